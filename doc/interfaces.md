@@ -1,0 +1,77 @@
+# Block interfaces and lane clocking
+
+What each leaf block of cells/ promises the blocks around it: levels, loads, budgets, and the
+clock phases that tie the samplers, demultiplexers and divider together. The README's block table
+is the short form; this page is the one a block designer works to. Supply vdd = 1.8 V ± 5 %,
+vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
+
+## Analog front end
+
+| block | port | level, direction, load |
+|---|---|---|
+| rx_term | padp, padn | the receiver pads; 50 Ω each (res_high_po) to an inner centre tap held at ≈ 1.1 V; the pads are also the first CTLE stage's inputs |
+| rx_term | en_fast | CMOS in; high during START: a low-impedance path that charges the off-chip DC blocks (R14) |
+| ctle_stage | inp, inn | CML in; stage 1: common mode ≈ 1.1 V from rx_term; stage 2: stage 1's output |
+| ctle_stage | outp, outn | CML out, common mode 1.2 to 1.4 V; stage 2 drives four sa_latch inputs (≤ 10 fF each) and ≈ 150 µm of wire |
+| ctle_stage | b0 b1 b2 | CMOS in, boost code (both stages get the same code) |
+| ctle_stage | en | CMOS in, high = on |
+| ctle_stage | nbias | bias voltage from bias_gen: the gate of a diode of 2 units (sky130_fd_pr__nfet_01v8, W = 2, L = 0.5, 50 µA a unit at tt); each stage's tail mirrors it with 40 such units (2 mA) |
+| bias_gen | en | CMOS in, high = on, with start-up |
+| bias_gen | nbias_ctle | the diode voltage above, 100 µA at tt, set by a kit resistor so that the CTLE current follows the load resistors' spread |
+| bias_gen | iref_dco, iref_dac | currents sourced by bias_gen (out of the port) into an NMOS diode inside dco_core and idac10 |
+
+## DCO, DAC and divider
+
+| block | port | level, direction, load |
+|---|---|---|
+| idac10 | c0 … c9 | CMOS in, fine code, c0 = LSB |
+| idac10 | iref | current in, from bias_gen.iref_dac, into the DAC's NMOS reference diode |
+| idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine |
+| dco_core | ifine | dco_core's summing node (a PMOS diode); idac10 sinks the fine current from it |
+| dco_core | iref | current in, from bias_gen.iref_dco; sets B0 and the band currents |
+| dco_core | band0 band1 | CMOS in; each band step adds S = 768 fine LSBs of current |
+| dco_core | en | CMOS in, high = ring on |
+| dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, 562.5 to 687.5 MHz in use, ≤ 1.25 GHz at the top code at every corner |
+| dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div |
+| clk_div | ckdiv | CMOS in, ≤ 10 fF |
+| clk_div | en | CMOS in, low = held in a defined state |
+| clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 |
+| clk_div | clk_word | CMOS out, ckdiv ÷ 8, toggling on ckd4 falling edges; drives the logic |
+
+## Samplers and demultiplexers
+
+| block | port | level, direction, load |
+|---|---|---|
+| sa_latch | clk | CMOS in, ≤ 20 fF; rising edge = evaluate, low = precharge |
+| sa_latch | inp, inn | CML in, common mode 1.2 to 1.4 V, ≤ 10 fF, kickback ≤ 10 mV |
+| sa_latch | q, qb | CMOS out from a NAND SR latch: q = 1 when inp > inn at the rising edge, held through precharge; clk → q ≤ 350 ps at ss |
+| tspc_demux4 | d | CMOS in, one sampler's q |
+| tspc_demux4 | ckr | CMOS in: clock of the input retiming flop (port added to the architecture's list, see below) |
+| tspc_demux4 | ck | CMOS in: the common shift phase, ck180 for all four demultiplexers |
+| tspc_demux4 | ckd4 | CMOS in: the rising edge loads q0 … q3 |
+| tspc_demux4 | q0 … q3 | CMOS out, static, launched on ckd4 rising, q0 oldest; each loads as one logic input (≈ 2 fF) and ≈ 100 µm of wire |
+
+## Clock phases (R4)
+
+The four samplers take their own phase: data D0 on ck0, edge E90 on ck90, data D180 on ck180, edge
+E270 on ck270. At 625 MHz the phases are 400 ps apart and a sampler's output is valid from its
+clk → q (≤ 350 ps) to a period later, so the four valid windows overlap by only ≈ 200 ps, too little
+for one flop clock at ss. Each demultiplexer therefore retimes its sampler first, on the phase that
+lies nearest the middle of that sampler's window, and then all four shift on ck180:
+
+| sampler | sampled at | ckr (retime) | retimed at | window left for ck180 |
+|---|---|---|---|---|
+| D0 | ck0 (0 ps) | ck270 | 1200 ps | 1200 + t_cq to 2800 + t_cq |
+| E90 | ck90 (400 ps) | ck270 | 1200 ps | 1200 + t_cq to 2800 + t_cq |
+| D180 | ck180 (800 ps) | ck0 | 1600 ps | 1600 + t_cq to 3200 + t_cq |
+| E270 | ck270 (1200 ps) | ck90 | 2000 ps | 2000 + t_cq to 3600 + t_cq |
+
+All four retimed outputs are valid from 2000 + t_cq to 2800 + t_cq; ck180's rising edge at 2400 ps
+sits in the middle, 400 ps from each end (at 625 MHz), so the one set (D0, E90, D180, E270) taken from
+one DCO period enters the four shift registers on the same edge. clk_div runs from ckdiv, the 0°
+phase, so the ckd4 edge that loads the outputs falls half a DCO period away from the shift update on
+ck180, at every rate.
+
+Port-to-time map, per ckd4 cycle (eight UI): d_in[i] is time bit i (i = 0 oldest) and e_in[i] the
+edge half a UI after it. The D0 demultiplexer's q0 … q3 give d_in[0, 2, 4, 6]; D180's give d_in[1, 3,
+5, 7]; E90's give e_in[0, 2, 4, 6]; E270's give e_in[1, 3, 5, 7].
