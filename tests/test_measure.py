@@ -133,16 +133,24 @@ def test_align_finds_shift_and_counts_errors():
     assert measure.align_and_count(received, pattern) == (3, 160, 37)
 
 
-def test_align_does_not_hide_an_inverted_stream():
+def test_align_does_not_hide_an_inverted_stream_or_noise():
     pattern = measure.prbs7(127)
-    with pytest.raises(MeasureError):            # no shift of PRBS7 matches its complement
-        measure.align_and_count(1 - np.tile(pattern, 2)[:160], pattern)
+    errors, bits, _ = measure.align_and_count(1 - np.tile(pattern, 2)[:160], pattern)
+    assert errors > bits // 4                    # no shift of PRBS7 matches its complement
+    errors, bits, _ = measure.align_and_count(np.random.default_rng(3).integers(0, 2, 160), pattern)
+    assert errors > bits // 4
 
 
-def test_align_fails_on_noise_or_short_input():
+def test_align_counts_a_slip_as_errors():
     pattern = measure.prbs7(127)
-    with pytest.raises(MeasureError):
-        measure.align_and_count(np.random.default_rng(3).integers(0, 2, 160), pattern)
+    stream = np.tile(pattern, 2)
+    slipped = np.concatenate([stream[:80], stream[81:161]])      # one bit lost after 80
+    errors, bits, _ = measure.align_and_count(slipped, pattern)
+    assert bits == 160 and errors >= 30
+
+
+def test_align_fails_on_short_or_garbled_input():
+    pattern = measure.prbs7(127)
     with pytest.raises(MeasureError):
         measure.align_and_count(pattern[:100], pattern)
     with pytest.raises(MeasureError):

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by reading and arithmetic; each finding was checked against the kit's model files or by
+recomputing it, and the plan was fixed with no requirement eased. A second review of the plan
+added case S1. This table keeps the result: the failing case, its severity, the fix, and the test
+or run that covers it. "Not yet covered" means what it says: the part is not built, and the case
+stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the DCO above the rate (700 MHz, 1.125 Gb/s, short channel, 1 ps RJ) no pulse is narrower
+       than a DCO UI, so the ABPD gives no extra early; the integral random-walks and a plain
+       \|nE − nL\| detector calls the stall a lock.
+     - Serious
+     - r virtual earlies a word while unlocked; the lock detector works on Σc, which includes r.
+     - Not yet covered: the loop model (lock time against RJ for r = 0 and the default r) is not built.
+   * - R1
+     - The kit's resistor alone moves a resistor-set current ×0.83 (ss, 125 °C) and ×1.21 (ff, −40 °C),
+       so a 455 to 875 MHz typical range just misses 550 to 700 MHz at the corners.
+     - Serious
+     - Typical range ≈ 430 to 930 MHz, top ≤ 1.25 GHz at every corner; samplers, demultiplexers and
+       divider rated to 1.25 GHz.
+     - Partly: dco_core is designed for that range (its design runs are in its header); the
+       dco_range bench, schematic against extracted, is not built (pending).
+   * - R2
+     - The 100 nF DC blocks (τ = 10 µs) keep the first bit's charge through a 160 ns lane, shifting
+       the eye by half a swing when the pattern starts on a 1.
+     - Serious
+     - The driver sits at 0 V differential through the operating point and start-up.
+     - The lane (benches/lane.py): driver at 0 V differential for 10 ns after the operating point;
+       it prints eye_offset_mv over the compared bits (README results). The started-on-1/started-on-0
+       eye-height comparison waits for the ctle_eye bench (pending).
+   * - R3
+     - The agreement figure compared a 1e-12 statistical eye with a noiseless transient; 10 ps RJ alone
+       narrows the eye by 0.176 UI.
+     - Serious
+     - Agreement on deterministic eyes on both sides, one measuring function.
+     - Not yet covered: the model is not built (model_agreement pending).
+   * - R4
+     - Four shift registers updating 400 ps apart, loaded by one ckd4 edge ≈ 300 ps late: one stream
+       slips a cycle during the sweep, and the detector's triples span 2.5 UI.
+     - Serious
+     - A written port-to-time map; each sampler retimed onto ck180 (through a retiming flop on the
+       phase mid-way in its valid window, doc/interfaces.md), ckd4 from the 0° phase, half a DCO
+       period from the shift update; bits read through the map.
+     - tests/test_measure.py (the map, round trip and order); the lane reads its bits through the map
+       (0 errors at tt); ``make lane-phase`` moves the data ±0.15 UI on transistors and reads the
+       detector's early and late calls (doc/lane_runs.rst). Through rx_logic's 1:2 and checker, and at
+       562.5, 687.5 MHz and the top code: not yet covered (logic not built).
+   * - R5
+     - With 3 words of latency, r = 2, ki = kp = 8 the DCO stalls at +14 LSB with c ≈ 0, which passes
+       a \|Σc\| lock detector.
+     - Serious
+     - Latency ≤ 2 words in the model's gains; after the switch to IAPD with r = 0, lock is qualified
+       again for N windows, else back to ACQ.
+     - Not yet covered: logic and model not built.
+   * - R6
+     - Over 200 UI, ±0.2 UI of drift allows \|Δf\| ≤ 0.1 %; a curve not tied to the lane's netlist, or a
+       stored code that includes the proportional kick, misses that.
+     - Serious
+     - Stored code is intg's; the DCO curve comes from the same netlist and loads at the corner; the
+       lane prints dco_error_ppm and drift_ui.
+     - The lane finds its code from short runs of its own netlist and loads and prints dco_error_ppm
+       and drift_ui (README results); ``make lane-code-offset`` sets the code 1 % high and gets errors
+       (doc/lane_runs.rst). The stored-code rule waits for rx_logic.
+   * - R7
+     - The cold-lock budget used the top's word rate; at LSB 0.13 MHz, s = 0.6, 1100 → 562.5 MHz takes
+       68.8 µs > 60.
+     - Serious
+     - s = r·2^(ki−10) ≥ 1 code a word; budget ≈ 32 + 2 + 4 µs at ff.
+     - Not yet covered: model not built.
+   * - R8
+     - Loss of data in TRACK with offsets (1,0,0,1) gives c = +16 a word and runs the DCO away with
+       ``locked`` high.
+     - Serious
+     - Unlock on clamp, on \|Σc\| > T_u, or on transition density outside 25 to 75 %; freeze intg; warm
+       re-acquisition.
+     - Not yet covered: logic not built.
+   * - R9
+     - Band steps and the wrap active in TRACK: a lock at band 2, fine ≈ 1, dithers below 0 and jumps
+       +63 codes (1.2 %).
+     - Serious
+     - TRACK clamps intg (a clamp hit unlocks); ACQ steps the band at a low-water mark L.
+     - Not yet covered: logic not built.
+   * - R10
+     - Entering IDLE stopped clk_word before the stored code crossed domains.
+     - Serious
+     - TRACK → STORE (freeze, snapshot, acknowledge with time-out) → IDLE.
+     - Not yet covered: logic not built.
+   * - R11
+     - 0.45 UI at 120 mV less 14.07 × 10 ps of RJ leaves 0.274 UI < 0.3 UIpp of SJ.
+     - Serious
+     - Eye width ≥ 0.55 UI at ±30 mV with no RJ, at every corner, printed by the model.
+     - Not yet covered: model not built.
+   * - R12
+     - dac_steps by transient at every carry and sample costs ≈ 7,200 CPU s.
+     - Serious
+     - dac_steps from operating-point currents × df/dI from a few transients; the lane simulates only
+       the band that holds the rate; a CPU figure for each bench.
+     - Partly: the lane simulates one band (its code search runs short transients of the whole lane,
+       4 to 6 of them). dac_steps not built.
+   * - R13
+     - rx_term spread is +21/−17 %; warm relock ≈ 4 + 4 µs puts the 5 µs stretch at risk; 7.5 ns logic
+       period did not cover a 1.1 GHz top.
+     - Minor
+     - Plan corrected (rx_term budget, 6.4 ns clk_word).
+     - rx_term's header states its spread; the rest waits for the logic.
+   * - R14
+     - Through a 2 kΩ divider the DC blocks' common mode settles in ≈ 1 ms; below ≈ 0.9 V the CTLE tail
+       has no headroom and ACQ sweeps with no data.
+     - Serious
+     - rx_term's en_fast charges the blocks during START; t_start ≥ the measured settling.
+     - Partly: rx_term has en_fast (its design run is in its header); the start-up bench from pads at
+       0 V is not built.
+   * - S1
+     - At ff the cold sweep from ≈ 1.2 GHz reaches 1125 MHz, twice the right 562.5 MHz for 1.125 Gb/s,
+       before the right frequency. Each bit then spans a whole DCO period: the data samplers take it
+       twice and the 270° edge sampler sits on the real transitions, so the loop has a stable lock
+       point; d's transitions fall to 64/254 = 25.2 % for PRBS7, just inside the 25 to 75 % window,
+       and Σc ≈ 0 passes both lock qualifications; a warm restart 2 % higher locks there again.
+     - Serious
+     - Rule for rx_logic and the model: before ``locked`` rises, the qualification windows must hold
+       single-bit runs in d (at twice the frequency every run in d is even, so there are none); a
+       rejected lock moves intg down past the pull-in range and goes on sweeping. The model counts a
+       lock only at the right frequency, so a false lock can't shorten cold_lock_us.
+     - Not yet covered: logic and model not built; stands on signoff/pending
+       (review2_case1_double_rate_lock).
