@@ -21,3 +21,15 @@ real delay, impedance and loss shape and takes one fitted loss scale (board 8.43
 Cause: pulse_from_s21 took |S21(df)| for the DC bin, so a sign-swapped S21 gave a pulse offset by
 +S21(0) x area / window; the known-answer test on -S21 caught it. Fix: |S21(df)| with the sign of
 its real part.
+
+## rx_term: the en_fast divider gave 1.03 V instead of 1.1 V
+Cause: its two legs were sized from the body resistance alone; at W = 2.85 um the poly heads add
+~115 ohm a leg, which shifted the ratio (benches/blocks/rx_term_dc.sp, tt). Fix: heads counted in
+each leg's length; vcm_fast_v now 1.199 V against 1.200 V (after the move to 1.2 V below).
+
+## ctle_stage: stage 1's tails fell into triode at ss 125 C and the DC gain rose above 0 dB
+Cause: a 40 um LVT pair under the pads' 1.1 V common mode left the half-tails 0.28 V against a 0.33 V
+Vdsat (ss, res/cap high); their low output resistance shunted Rs/2, so stage 1's DC gain read +0.27 dB
+(limit 0 dB) in benches/blocks/ctle_ac.sp. Fix: pair widened to 80 um and rx_term's centre tap raised
+to 1.2 V: tail Vds 0.43 V at ss, stage 1 DC gain -1.4 dB there.
+(Measured after the fix, the same bench at ss: stage 1 tail Vds 0.41 V against 0.33 V Vdsat.)
