@@ -38,7 +38,8 @@ UI_S = 1 / RATE_BPS
 F_TARGET_HZ = RATE_BPS / 2          # half rate: one DCO period is two UI
 EDGE_S = 150e-12                    # driver edges, 0 to 100 %
 DRIVE_V = 0.4                       # open-circuit volts a side: 800 mVppd into a matched load
-T_SETTLE_S = 10e-9                  # driver at 0 V differential while the DCO and divider start (R2)
+T_SETTLE_S = 6e-9                   # driver at 0 V differential while the DCO and divider start (R2)
+T_STEP_S = 10e-12                   # the largest time step; edges take smaller ones by error control
 BOOST = (1, 0, 1)                   # b0 b1 b2: the CTLE code for the long channel (README)
 BAND_S = 768                        # fine codes a band adds (architecture)
 B0 = 2870                           # the DCO's base current in fine codes (architecture)
@@ -114,7 +115,7 @@ def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, c
         lane_netlist(vdd_v, band, fine, driver_points, channel_name),
         ".control",
         "set num_threads=1",
-        f"tran 2p {tstop_s:.4e}",
+        f"tran {T_STEP_S:.3e} {tstop_s:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
@@ -146,13 +147,13 @@ def quiet_driver(tstop_s):
 
 def dco_frequency(folder, vdd_v, band, fine, tag, channel_name):
     """Frequency of ck0 at one code, from a short run of the whole lane with the driver quiet."""
-    tstop = 30e-9
+    tstop = 16e-9
     run(folder, tag, deck(f"* lane, DCO at band {band} fine {fine}, driver quiet", vdd_v, band, fine,
                           quiet_driver(tstop), tstop, ["v(ck0)"], f"{tag}.dat", channel_name))
     wave = measure.read_wrdata(folder / f"{tag}.dat", ["v(ck0)"])
     t, ck0 = wave["time"], wave["v(ck0)"]
     edges = measure.crossings(t, ck0, vdd_v / 2)
-    return measure.frequency_hz(edges[edges > 8e-9])
+    return measure.frequency_hz(edges[edges > 6e-9])
 
 
 def split(linear):
@@ -205,7 +206,7 @@ def main(argv=None):
     parser.add_argument("--code-offset-pct", type=float,
                         default=float(os.environ.get("SIGNOFF_CODE_OFFSET_PCT", 0)))
     parser.add_argument("--channel", choices=("long", "short"), default="long")
-    parser.add_argument("--bits", type=int, default=200, help="PRBS7 bits sent")
+    parser.add_argument("--bits", type=int, default=168, help="PRBS7 bits sent")
     args = parser.parse_args(argv)
     folder = Path(env("SIGNOFF_DIR"))
     vdd_v = float(env("SIGNOFF_VDD"))
@@ -222,7 +223,7 @@ def main(argv=None):
 
     # 2. Alignment: a short run with data, then the shift that puts the eye centre on the clock.
     t_data = T_SETTLE_S
-    align_bits = measure.prbs7(48)
+    align_bits = measure.prbs7(32)
     tstop = t_data + len(align_bits) * UI_S + 2e-9
     points = measure.nrz_pwl(align_bits, UI_S, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
     run(folder, "align", deck("* lane, alignment run", vdd_v, band, fine, points, tstop,
@@ -246,7 +247,7 @@ def main(argv=None):
     # 3. The lane.
     t_data = T_SETTLE_S + shift_s
     bits = measure.prbs7(args.bits)
-    tstop = t_data + len(bits) * UI_S + delay_s + 25e-9
+    tstop = t_data + len(bits) * UI_S + delay_s + 8 / F_TARGET_HZ   # two more words to read them out
     points = measure.nrz_pwl(bits, UI_S, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
     run(folder, "lane", deck(f"* lane, PRBS7 through the {args.channel} channel", vdd_v, band, fine, points, tstop,
                              lane_vectors(), "lane.dat", args.channel))

@@ -36,7 +36,7 @@ def test_lane_reads_every_bit_at_the_known_code(tmp_path):
     done, figures = run_lane(tmp_path)
     assert done.returncode == 0, done.stderr
     assert (figures["dco_band"], figures["dco_fine"]) == (1, 529)
-    assert figures["dco_error_ppm"] == pytest.approx(80.0, abs=1.0)
+    assert figures["dco_error_ppm"] == pytest.approx(80.0, abs=5.0)      # edges read on 10 ps steps
     assert figures["errors"] == 0 and figures["bits"] >= 127
     assert figures["drift_ui"] < 0                       # a fast clock samples earlier and earlier
     assert figures["drift_ui"] == pytest.approx(-80e-6 * (figures["bits"] / 2 + 8) * 2, rel=0.35)

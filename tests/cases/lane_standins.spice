@@ -55,7 +55,7 @@ Bdiv ckdiv vss V={0.9 + 0.9*tanh(25*sin(6.283185307*v(phi)))}
 .ends dco_core
 
 .subckt sa_latch clk inp inn q qb vdd vss
-Bcmp cmp vss V={v(inp) > v(inn) ? 1.8 : 0}
+Bcmp cmp vss V={0.9 + 0.9*tanh((v(inp) - v(inn))/2m)} $ smooth, so the solver meets no step
 Aad [cmp clk] [dcmp dclk] sa_adc
 Aff dcmp dclk NULL NULL dq dqb sa_dff
 Ada [dq dqb] [q qb] sa_dac

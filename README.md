@@ -1,0 +1,87 @@
+# brisk-sweep: a referenceless NRZ receiver slice on SKY130
+
+A transistor-level receiver slice for SKY130 serial-link chips with no reference-clock pin:
+1.25 Gb/s NRZ (any rate 1.125 to 1.375 Gb/s), from the pads to a 16-bit word at half rate, with
+single-direction frequency acquisition by an asymmetric binary phase detector (ABPD) that sweeps a
+digitally controlled ring oscillator downward until it locks, then tracks with the inverse Alexander
+detector. Supply 1.8 V ± 5 %, −40 to 125 °C. Every analog block is a hand-written ngspice
+subcircuit on the kit's devices; the logic (SystemVerilog) and the loop model (Python) come next.
+
+```
+ bench driver 50 Ω ─ channel (RLGC, 100 nF DC blocks, 200 fF pads) ─ padp/padn
+   rx_term (2 × 50 Ω res_high_po to vcm) ─ ctle_stage ─ ctle_stage ─┬ sa_latch ck0   ─ tspc_demux4 (ckr ck270) ─┐ d_in[0,2,4,6]
+                               boost[2:0] to both stages            ├ sa_latch ck90  ─ tspc_demux4 (ckr ck270) ─┤ e_in[0,2,4,6]
+   bias_gen ─ currents to ctle, dco_core, idac10                    ├ sa_latch ck180 ─ tspc_demux4 (ckr ck0)   ─┤ d_in[1,3,5,7]
+   idac10 (fine[9:0]) ─┐                                            └ sa_latch ck270 ─ tspc_demux4 (ckr ck90)  ─┘ e_in[1,3,5,7]
+   dco_core (band[1:0]: band switches, 4-stage ring, phase buffers) ─ ck0 ck90 ck180 ck270, ckdiv      all shift on ck180
+   clk_div (TSPC ÷2 ÷4 ÷8, from ckdiv) ─ ckd4 to the demultiplexers, clk_word to the logic
+   rx_logic (not built yet)  clk_word: 1:2 ─ ABPD/IAPD ─ Σ ─ PI filter ─ band/fine ─ lock ─ PRBS7 checker
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only `signoff`'s last line SIGNOFF PASS means signed off. CI's run ends in SIGNOFF OPEN: everything
+not yet met or not yet built stands, with its reason, in [signoff/pending](signoff/pending), which
+CI prints.
+
+## Two commands
+
+    make lane    # the typical lane: PRBS7 through the long channel on transistors, printing its figures
+    make test    # the tests, then `signoff run` on each configuration in signoff/
+
+Each sets up what it needs on a fresh machine (a Python virtual environment in build/venv from
+requirements.txt, the channel subcircuits in build/gen). `bash .ci/run` is what CI runs: it checks
+that the machine's tools are there, then runs `make test`.
+
+Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
+the machine; the project writes no check of its own for what it checks), ngspice 45, Python 3.11
+with venv, GNU make, and the SKY130 kit under `$PDK_ROOT/sky130A`.
+
+More runs, kept as make targets and recorded in [doc/lane_runs.rst](doc/lane_runs.rst), not in CI:
+
+    make lane-phase        # data phase moved ±0.15 UI: the detector's early and late calls (R4)
+    make lane-code-offset  # DCO code set 1 % high: the lane must make errors (R6)
+    make plots             # plots/channel_loss.png from ngspice runs
+
+## Blocks
+
+One subcircuit a file in [cells/](cells); the header of each gives its ports, levels, loads and
+budget, and every device carries the reason for its size. The contract between blocks (levels,
+loads, clock phases, the port-to-time map) is [doc/interfaces.md](doc/interfaces.md).
+
+| block | ports | what it is |
+|---|---|---|
+| rx_term | padp padn en_fast vdd vss | 2 × 50 Ω res_high_po to a 1.2 V centre tap (kit-resistor divider, MIM decap); en_fast charges the DC blocks at start-up (R14) |
+| ctle_stage ×2 | inp inn outp outn b0 b1 b2 en nbias vdd vss | source-degenerated NMOS pair, res_high_po loads, MIM degeneration switched by b[2:0], 2 mA tail |
+| bias_gen | en nbias_ctle iref_dco iref_dac vdd vss | resistor-set reference with start-up, mirrors to the CTLE, DCO and DAC |
+| sa_latch ×4 | clk inp inn q qb vdd vss | StrongARM sampler with NAND SR latch |
+| tspc_demux4 ×4 | d **ckr** ck ckd4 q0 q1 q2 q3 vdd vss | retiming flop on ckr, 4-stage TSPC shift register on ck, output register on ckd4 |
+| clk_div | ckdiv en ckd4 ckd4b clk_word vdd vss | TSPC ÷2 ÷4 ÷8 |
+| idac10 | c0..c9 iref iout vdd vss | 10-bit current DAC sinking from dco_core's summing node |
+| dco_core | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring, band currents, phase buffers |
+
+Changes from the architecture's port and level lists, with their reasons:
+- tspc_demux4 gains the port **ckr**, the clock of its input retiming flop. At 625 MHz the four
+  samplers' valid windows overlap by only about 200 ps, too little for one flop clock at ss; each
+  sampler is first retimed on the phase mid-way in its own window (ck270, ck270, ck0, ck90), and all
+  four then shift together on ck180 (doc/interfaces.md, R4).
+- rx_term's centre tap is 1.2 V, not about 1.1 V: at 1.1 V the first CTLE stage's tails went into
+  triode at ss, 125 °C, and its DC gain rose above 0 dB (doc/failures.md).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| cells/ | the eight leaf blocks (SPICE subcircuits, transistors) |
+| benches/ | lane.py (the lane bench), measure.py (its measurements), run.sh (a deck by hand at one corner), blocks/ (each block's design decks) |
+| model/ | channel.py (the two channels; the loop and eye models come next) |
+| signoff/ | rx.toml (the configuration), rx.limits.toml (the locked limits), pending (open items) |
+| tests/ | pytest tests; tests/cases/ holds inputs written here |
+| doc/ | interfaces, design review, design failures, recorded runs |
+| plots/ | small PNG plots, each naming the run that made it |
+
+The channels are the project's own models (RLGC ladders fitted to the specified loss); no
+compliance with any standard is claimed. A short transistor run proves no low error rate: the
+figures give the count of bits simulated.
