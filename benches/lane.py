@@ -42,7 +42,7 @@ T_SETTLE_S = 6e-9                   # driver at 0 V differential while the DCO a
 T_STEP_S = 10e-12                   # the largest time step; edges take smaller ones by error control
 BOOST = (1, 0, 1)                   # b0 b1 b2: the CTLE code for the long channel (README)
 BAND_S = 768                        # fine codes a band adds (architecture)
-B0 = 2870                           # the DCO's base current in fine codes (architecture)
+B0 = 1536                           # dco_core's base current in fine LSBs (its header: I = LSB (B0 + 768 band + fine))
 PATTERN = measure.prbs7(127)
 DEMUXES = ("d0", "e90", "d180", "e270")
 SAMPLER_PHASE = {"d0": "ck0", "e90": "ck90", "d180": "ck180", "e270": "ck270"}
@@ -115,6 +115,7 @@ def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, c
         lane_netlist(vdd_v, band, fine, driver_points, channel_name),
         ".control",
         "set num_threads=1",
+        "option klu",                   # about a fifth faster than Sparse on this deck (no bipolars here)
         f"tran {T_STEP_S:.3e} {tstop_s:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -216,7 +217,7 @@ def main(argv=None):
     (band, fine), f_found, tried = find_code(folder, vdd_v, F_TARGET_HZ, args.channel)
     if args.code_offset_pct:
         linear = band * BAND_S + fine
-        # the DCO's current is K (B0 + band S + fine): P % of that whole code is about P % in frequency
+        # P % of the DCO's whole current code B0 + band S + fine (about 0.8 P % in frequency at 625 MHz)
         band, fine = split(linear + int(round(args.code_offset_pct / 100 * (B0 + linear))))
         print(f"# code offset {args.code_offset_pct:+g} %: linear code {linear} -> {band * BAND_S + fine}")
     print(f"# DCO code for {F_TARGET_HZ / 1e6:.1f} MHz: band {band} fine {fine} ({f_found / 1e6:.4f} MHz found)")

@@ -1,0 +1,34 @@
+* bias_dc: bias_gen output currents into their real diodes, its own current, and the off state
+* en is a CMOS level; each output is loaded by the diode that receives it in the lane (the
+* dco_core and idac10 reference diodes, and the CTLE diode inside bias_gen). Zero-volt sources
+* in series measure the currents.
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xb en nbias_ctle idco idac vdd 0 bias_gen
+Vmdco idco dco_d 0
+XNdco dco_d dco_d 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ dco_core's reference diode
+Vmdac idac dac_d 0
+XNdac dac_d dac_d 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=12 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=64 $ idac10's reference diode
+* one CTLE tail unit (1/40 of a stage) to read the mirrored current: 50 uA a unit at tt
+Vmct ct 0 1.0
+XNct ct nbias_ctle 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+.control
+set num_threads=1
+op
+let i_dco = i(Vmdco)*1e6
+let i_dac = i(Vmdac)*1e6
+let i_ctle_unit = i(Vmct)*1e6
+let i_own = (-i(Vdd) - i(Vmdco) - i(Vmdac))*1e6
+echo "iref_dco_ua = $&i_dco"
+echo "iref_dac_ua = $&i_dac"
+echo "ctle_unit_ua = $&i_ctle_unit"
+echo "bias_own_ua = $&i_own"
+echo "nbias_ctle_v = $&v(nbias_ctle)"
+alter Ven dc = 0
+op
+let off_dco = i(Vmdco)*1e9
+let off_ct = i(Vmct)*1e9
+echo "off_iref_dco_na = $&off_dco"
+echo "off_ctle_unit_na = $&off_ct"
+.endc
+.end

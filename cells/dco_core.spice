@@ -1,0 +1,148 @@
+* dco_core: four-stage pseudo-differential current-starved ring with cross-coupled keepers,
+*   band switches, and phase buffers to full-swing CMOS clocks
+* Ports: en           - CMOS in, high = ring on; low = sources off, ring nodes held, clocks static
+*        band0 band1  - CMOS in, band = 2 band1 + band0; each band adds S = 768 LSBs (8 mirror units)
+*        ifine        - the summing node (an LVT PMOS diode, ~1.1 V at tt); idac10 sinks code x LSB here
+*        iref         - current in, bias_gen.iref_dco (30 uA = 192 LSBs at tt) into a 2-unit NMOS diode
+*        ck0 ck90 ck180 ck270 - CMOS out, full swing, quadrature (ck90 lags ck0 by a quarter period)
+*        ckdiv        - CMOS out, the 0 degree phase through its own last two stages, to clk_div
+*        vdd vss
+* Law: I(ifine) = LSB x (B0 + 768 band + code), LSB = iref_dac/64 (161 nA at tt), B0 = 1536 LSBs
+*      (16 mirror units of 96 LSBs); each stage's source and sink carry 3/15 of it. f rises with it,
+*      slightly compressive: 406 to 941 MHz at tt, 0.175 MHz/LSB at 625 MHz (dco_range, dco_slope).
+* Loads expected: ck0 40 fF, ck90 40 fF, ck180 110 fF, ck270 45 fF, ckdiv 15 fF (samplers, demux
+*      clocks, wire; in the bench). Budget: ring + buffers <= 3 mA at 625 MHz.
+*      Benches: benches/blocks/dco_range.sp, dco_phase.sp, dco_start.sp (with idac10 and bias_gen).
+.subckt dco_core en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss
+
+* enable
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ drives the reset and off devices only
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ as XMEP
+
+* reference mirror: unit nfet W=2 L=1 carries 96 LSBs (15 uA, Vov ~ 0.2 V); L=1 for matching
+* and rout, since the mirror drains sit ~0.4 V above the diode
+XMRD iref iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ the diode: 2 units for the 192-LSB iref
+XMMB0 dB0 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ B0 = 16 units = 1536 LSBs: band 0, code 0 at ~410 MHz at tt, so ff -40 C still reaches 550 MHz
+XMWB0 ifine en dB0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ switch at the drain: it only has to stay in triode, its drop does not set the current
+XMMS1 dS1 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ band0: 8 units = S = 768 LSBs
+XMWS1 ifine band0 dS1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ switch at the drain: it only has to stay in triode, its drop does not set the current
+XMMS2 dS2 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ band1: 16 units = 2S
+XMWS2 ifine band1 dS2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ switch at the drain: it only has to stay in triode, its drop does not set the current
+
+* summing diode and the two bias rails (LVT: the standard pfet needs ~1.2 V of Vsg here)
+XMPD ifine ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=15 m=15 $ 15 units, 17 to 53 uA a unit over the range, Vov < 0.25 V; 15 (not 14) with B0 sets the tt range
+XMPOFF ifine en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: sources off (the DAC's current then flows here)
+XMPNB vbn ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ 2/15 of the sum into the NMOS rail's diode
+XMNNB vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2 $ NMOS rail diode, 2 units; each stage sinks 3 units = the PMOS source's current
+XMNOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: sinks off
+
+* ring: stage k drives op_k, on_k; stage k+1 takes (op_k, on_k); stage 1 takes (on4, op4), the
+* crossing that makes the loop invert. Each stage has its own source (vp) and sink (vn) rails
+* shared by its two halves and its keepers: the rising half draws from vp as the falling half
+* sinks into vn. Keepers at 0.6 x the main inverter: weaker ones (0.4) let the stage sit with
+* op = on (a common-mode latch of the even ring) at ss from .op; see doc/failures.md.
+* stage 1
+XMPS1 vp1 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/15 of the sum, XMPD's unit for matching between stages
+XMNS1 vn1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
+XMAP1 on1 on4 vp1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
+XMAN1 on1 on4 vn1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance
+XMBP1 op1 op4 vp1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main, other half
+XMBN1 op1 op4 vn1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main, other half
+XMKAP1 on1 op1 vp1 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKAN1 on1 op1 vn1 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMKBP1 op1 on1 vp1 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKBN1 op1 on1 vn1 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMRN1 op1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
+XMRP1 on1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
+* stage 2
+XMPS2 vp2 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/15 of the sum, XMPD's unit for matching between stages
+XMNS2 vn2 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
+XMAP2 on2 op1 vp2 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
+XMAN2 on2 op1 vn2 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance
+XMBP2 op2 on1 vp2 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main, other half
+XMBN2 op2 on1 vn2 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main, other half
+XMKAP2 on2 op2 vp2 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKAN2 on2 op2 vn2 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMKBP2 op2 on2 vp2 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKBN2 op2 on2 vn2 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMRN2 op2 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
+XMRP2 on2 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
+* stage 3
+XMPS3 vp3 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/15 of the sum, XMPD's unit for matching between stages
+XMNS3 vn3 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
+XMAP3 on3 op2 vp3 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
+XMAN3 on3 op2 vn3 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance
+XMBP3 op3 on2 vp3 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main, other half
+XMBN3 op3 on2 vn3 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main, other half
+XMKAP3 on3 op3 vp3 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKAN3 on3 op3 vn3 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMKBP3 op3 on3 vp3 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKBN3 op3 on3 vn3 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMRN3 op3 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
+XMRP3 on3 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
+* stage 4
+XMPS4 vp4 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/15 of the sum, XMPD's unit for matching between stages
+XMNS4 vn4 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
+XMAP4 on4 op3 vp4 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
+XMAN4 on4 op3 vn4 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance
+XMBP4 op4 on3 vp4 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main, other half
+XMBN4 op4 on3 vn4 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main, other half
+XMKAP4 on4 op4 vp4 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKAN4 on4 op4 vn4 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMKBP4 op4 on4 vp4 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1 $ keeper 0.6 x main
+XMKBN4 op4 on4 vn4 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1 $ keeper 0.6 x main
+XMRN4 op4 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
+XMRP4 on4 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
+
+* phase buffers: every ring node drives one first inverter of the same size (equal stage
+* delays, so 45 degrees a stage); each first inverter drives two second-stage inputs (real or
+* dummy) so every first stage sees the same load. Three inversions from node to clock.
+XB1P_op1 b1_op1 op1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_op1 b1_op1 op1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XB2P_ck180 b2_ck180 b1_op1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1 $ ck180 second stage, fan-out ~3 into the last
+XB2N_ck180 b2_ck180 b1_op1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ ck180 second stage
+XB3P_ck180 ck180 b2_ck180 vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1 m=1 $ ck180 driver for 110 fF (sampler 20, four shift clocks 60, wire 30): 9/18 puts its edge within 9 ps of its share at tt (dco_phase)
+XB3N_ck180 ck180 b2_ck180 vss vss sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1 $ ck180 driver
+XB1P_on1 b1_on1 on1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_on1 b1_on1 on1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XB2P_ck0 b2_ck0 b1_on1 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ ck0 second stage, fan-out ~3 into the last
+XB2N_ck0 b2_ck0 b1_on1 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ ck0 second stage
+XB3P_ck0 ck0 b2_ck0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 $ ck0 driver, sized to its load 40 fF (sampler 20, retime 5, wire 15) for matched delay
+XB3N_ck0 ck0 b2_ck0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ ck0 driver
+XD2P d2 b1_on1 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ ckdiv second stage, from ck0's first inverter
+XD2N d2 b1_on1 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ ckdiv second stage
+XD3P ckdiv d2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ ckdiv driver: clk_div input 10 fF + 5 fF wire; the edge leads ck0 by ~26 ps, far inside clk_div's half-period margin
+XD3N ckdiv d2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ ckdiv driver
+XB1P_op2 b1_op2 op2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_op2 b1_op2 op2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XDMP_op2 dm_op2 b1_op2 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1 $ dummy: the two second-stage gates an output node's first inverter drives
+XDMN_op2 dm_op2 b1_op2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ dummy
+XB1P_on2 b1_on2 on2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_on2 b1_on2 on2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XDMP_on2 dm_on2 b1_on2 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1 $ dummy: the two second-stage gates an output node's first inverter drives
+XDMN_on2 dm_on2 b1_on2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ dummy
+XB1P_op3 b1_op3 op3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_op3 b1_op3 op3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XB2P_ck270 b2_ck270 b1_op3 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ ck270 second stage, fan-out ~3 into the last
+XB2N_ck270 b2_ck270 b1_op3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ ck270 second stage
+XB3P_ck270 ck270 b2_ck270 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 $ ck270 driver for 45 fF (sampler 20, two retime 10, wire 15): as ck0's; a larger one loads the second stage and adds skew
+XB3N_ck270 ck270 b2_ck270 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ ck270 driver
+XDMP_op3 dm_op3 b1_op3 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ dummy: brings this first inverter's load to ck0's (second stage + ckdiv stage)
+XDMN_op3 dm_op3 b1_op3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ dummy
+XB1P_on3 b1_on3 on3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_on3 b1_on3 on3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XB2P_ck90 b2_ck90 b1_on3 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ ck90 second stage, fan-out ~3 into the last
+XB2N_ck90 b2_ck90 b1_on3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ ck90 second stage
+XB3P_ck90 ck90 b2_ck90 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 $ ck90 driver, sized to its load 40 fF (as ck0) for matched delay
+XB3N_ck90 ck90 b2_ck90 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ ck90 driver
+XDMP_on3 dm_on3 b1_on3 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ dummy: brings this first inverter's load to ck0's (second stage + ckdiv stage)
+XDMN_on3 dm_on3 b1_on3 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ dummy
+XB1P_op4 b1_op4 op4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_op4 b1_op4 op4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XDMP_op4 dm_op4 b1_op4 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1 $ dummy: the two second-stage gates an output node's first inverter drives
+XDMN_op4 dm_op4 b1_op4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ dummy
+XB1P_on4 b1_on4 on4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ first inverter, ~4 fF on the ring node
+XB1N_on4 b1_on4 on4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ first inverter
+XDMP_on4 dm_on4 b1_on4 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1 $ dummy: the two second-stage gates an output node's first inverter drives
+XDMN_on4 dm_on4 b1_on4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ dummy
+.ends dco_core

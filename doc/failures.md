@@ -33,3 +33,43 @@ Vdsat (ss, res/cap high); their low output resistance shunted Rs/2, so stage 1's
 (limit 0 dB) in benches/blocks/ctle_ac.sp. Fix: pair widened to 80 um and rx_term's centre tap raised
 to 1.2 V: tail Vds 0.43 V at ss, stage 1 DC gain -1.4 dB there.
 (Measured after the fix, the same bench at ss: stage 1 tail Vds 0.41 V against 0.33 V Vdsat.)
+
+## sa_latch: decided -5 mV after a -200 mV decision wrongly (hysteresis > 5 mV)
+Cause: the NAND SR latch hung directly on the StrongARM nodes xp/xn; its input load depends on its
+state (one NAND's stack is conducting, the other's floats), so the side of the last decision carried
+less charge and the latch favoured repeating it (benches/blocks/sa_latch.sp, tt: 4 errors of 12).
+Fix: an inverter pair on each of xp/xn ahead of the SR latch, so both nodes see the same load; 0 errors
+of 12 at tt, ss, ff, and 0.5 mV of hysteresis in sa_offset.sp.
+
+## sa_latch bench: kickback figures read 0 mV
+Cause: in the ngspice control section `let win = time > 3.2e-9` is an output redirection, not a
+comparison, so the window vector was time itself and the peak search ran on garbage.
+Fix: use gt/lt/ne in control expressions and .meas with from/to for windows.
+
+## dco_core: ring held a common-mode latch from the operating point at ss
+Cause: with keepers at 0.4 x the main inverters, the even (four-stage) pseudo-differential ring had a
+stable state with op = on ~ 0.40 V in a stage (scratch transient from .op, ss 125 C, B0 + 150 uA).
+Fix: keepers at 0.6 x main on the stage's own starved rails; the balanced point is then unstable and
+the ring starts from .op and from 0 V (benches/blocks/dco_start.sp).
+
+## bias_gen: Vgs/R core settled with its follower starved (PMOS |Vt| ~ 1 V)
+Cause: the standard pfet_01v8 needs ~1.3 V of Vsg at W/L = 4 and 11 uA, so the mirror diode sat at
+0.53 V and capped the resistor node at ~0.5 V, below Vgs of the sensing NMOS (scratch op, all corners).
+Fix: pfet_01v8_lvt mirrors (Vsg ~ 0.65 V); the same change lifted dco_core's summing node to ~1.1 V.
+
+## dco_core: f(I) seemed to collapse below ~300 uA (a bench error)
+Cause: the scratch sweep measured 25 rising edges inside a 50 ns run; at 476 MHz the measure fell
+outside the run and read as no oscillation. Fix: the decks measure 8 periods after the 6th edge and
+size the run to the lowest frequency (40 ns at 430 MHz).
+
+## idac10: 1.9 LSB lost at the 511 -> 512 carry with no mismatch at all
+Cause: one 2 um switch carried the MSB's 72 uA, so its 512 units sat ~0.2 V lower in Vds than the
+lower bits' units, and at L = 12 in weak inversion that moved the MSB by 0.4 % (benches/blocks/dac_dc.sp, tt).
+Fix: switches scaled with the bit (m = 2^k/8), the same current a micron in every switch: every carry
+now steps 0.99 to 1.00 LSB at tt.
+
+## bias_gen: constant-gm core for the DCO moved x0.63 to x1.76 over the corners' temperatures
+Cause: I ~ 1/(u R^2): flat at the two signoff pairs (ss 125 C R high, ff -40 C R low), but at ss -40 C
+with R high it fell to 17 uA and at ff 125 C with R low rose to 48 uA (27 uA at tt; bias_dc.sp with
+TEMP set), enough to lose 700 MHz or 550 MHz in the DCO rows run at -40 and 125 C.
+Fix: one Vgs/R core feeds the DCO, the DAC and the CTLE: x0.79 to x1.25 over the corners, near R1's x0.83/x1.21.
