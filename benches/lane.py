@@ -222,28 +222,40 @@ def main(argv=None):
         print(f"# code offset {args.code_offset_pct:+g} %: linear code {linear} -> {band * BAND_S + fine}")
     print(f"# DCO code for {F_TARGET_HZ / 1e6:.1f} MHz: band {band} fine {fine} ({f_found / 1e6:.4f} MHz found)")
 
-    # 2. Alignment: a short run with data, then the shift that puts the eye centre on the clock.
+    # 2. Alignment: a short run with data. The samplers decide a little after their clock's
+    #    mid-rail crossing (the aperture delay, read from their own decisions); the data is then
+    #    moved so that the data samplers' decision instants sit at the eye centre.
     t_data = T_SETTLE_S
-    align_bits = measure.prbs7(32)
+    align_bits = measure.prbs7(40)
     tstop = t_data + len(align_bits) * UI_S + 2e-9
     points = measure.nrz_pwl(align_bits, UI_S, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
-    run(folder, "align", deck("* lane, alignment run", vdd_v, band, fine, points, tstop,
-                              ["v(ck0)", "v(ck180)", "v(c2p)", "v(c2n)"], "align.dat", args.channel))
-    wave = measure.read_wrdata(folder / "align.dat", ["v(ck0)", "v(ck180)", "v(c2p)", "v(c2n)"])
+    phases = [SAMPLER_PHASE[name] for name in DEMUXES]
+    vectors = [f"v({ck})" for ck in phases] + ["v(c2p)", "v(c2n)"] + [f"v(s_{name})" for name in DEMUXES]
+    run(folder, "align", deck("* lane, alignment run", vdd_v, band, fine, points, tstop, vectors, "align.dat",
+                              args.channel))
+    wave = measure.read_wrdata(folder / "align.dat", vectors)
     t, vdiff = wave["time"], wave["v(c2p)"] - wave["v(c2n)"]
     arrived = t[(t > t_data) & (np.abs(vdiff) > 0.05)]
     if arrived.size == 0:
         raise LaneError("no data reached the CTLE output in the alignment run")
     delay_s = arrived[0] - t_data
-    cross = measure.crossings(t, vdiff, 0.0, True)
-    cross = np.concatenate([cross, measure.crossings(t, vdiff, 0.0, False)])
-    cross = cross[cross > t_data + delay_s + 2 * UI_S]
-    clocks = np.concatenate([measure.crossings(t, wave[v], vdd_v / 2) for v in ("v(ck0)", "v(ck180)")])
-    clocks = clocks[clocks > t_data + delay_s + 2 * UI_S]
-    offset_s = measure.eye_centre_offset_s(cross, clocks, UI_S)
+    settled = t_data + delay_s + 2 * UI_S
+    period_s = 1 / F_TARGET_HZ
+    edges, decisions = [], []
+    for name in DEMUXES:
+        clock = measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
+        clock = clock[(clock > settled) & (clock < t[-1] - period_s)]
+        edges.append(clock)
+        decisions.append((measure.sample(t, wave[f"v(s_{name})"], clock + period_s / 2) > vdd_v / 2).astype(int))
+    aperture_s = measure.aperture_delay_s(t, vdiff, np.concatenate(edges), np.concatenate(decisions))
+    cross = np.concatenate([measure.crossings(t, vdiff, 0.0, True), measure.crossings(t, vdiff, 0.0, False)])
+    cross = cross[cross > settled]
+    data_clocks = np.concatenate([edges[DEMUXES.index("d0")], edges[DEMUXES.index("d180")]])
+    offset_s = measure.eye_centre_offset_s(cross, data_clocks + aperture_s, UI_S)
     shift_s = offset_s % UI_S + args.phase_ui * UI_S     # delaying the data moves the eye centre later
-    print(f"# path delay {delay_s * 1e9:.3f} ns; samples {offset_s * 1e12:+.1f} ps from the eye centre; "
-          f"data moved {shift_s * 1e12:.1f} ps ({args.phase_ui:+g} UI past aligned)")
+    print(f"# path delay {delay_s * 1e9:.3f} ns; sampler aperture delay {aperture_s * 1e12:.1f} ps; decisions "
+          f"{offset_s * 1e12:+.1f} ps from the eye centre; data moved {shift_s * 1e12:.1f} ps "
+          f"({args.phase_ui:+g} UI past aligned)")
 
     # 3. The lane.
     t_data = T_SETTLE_S + shift_s
@@ -258,7 +270,6 @@ def main(argv=None):
     last_s = t_data + delay_s + (len(bits) - 2) * UI_S          # the last one
     loads = measure.crossings(t, wave["v(ckd4)"], vdd_v / 2, True)
     reads = measure.crossings(t, wave["v(ckd4)"], vdd_v / 2, False)
-    period_s = 1 / F_TARGET_HZ
     # A word loaded at a ckd4 rising edge holds bits sampled within the six DCO periods before it.
     words = [load for load in loads if load - 6 * period_s > first_s and load < last_s]
     read_at = [reads[reads > load][0] for load in words if np.any(reads > load)]
@@ -276,7 +287,8 @@ def main(argv=None):
     ck0 = ck0[(ck0 >= t0) & (ck0 <= t1)]
     f_lane = measure.frequency_hz(ck0)
     energy = measure.energy_per_bit_j(t, -wave["i(vdd)"], vdd_v, t0, t1, (t1 - t0) / UI_S)
-    eye_offset = measure.mean_level(t, wave["v(c2p)"] - wave["v(c2n)"], first_s, last_s)
+    # over one whole PRBS7 period, so that the pattern's own imbalance (1 bit in 127) is all it holds
+    eye_offset = measure.mean_level(t, wave["v(c2p)"] - wave["v(c2n)"], first_s, first_s + len(PATTERN) * UI_S)
     print(f"# {len(read_at)} words read; pattern shift {shift}; ck0 edges in the window {ck0.size}")
     print(f"errors = {errors}")
     print(f"bits = {compared}")

@@ -217,3 +217,27 @@ def eye_centre_offset_s(crossing_times_s, sample_times_s, ui_s):
     centre = circular_mean(crossings_) + ui_s / 2
     offset = circular_mean(samples) - centre
     return float((offset + ui_s / 2) % ui_s - ui_s / 2)
+
+
+def aperture_delay_s(t_s, vdiff, clock_edges_s, decisions, span_s=(-100e-12, 250e-12), step_s=1e-12):
+    """How long after its clock's mid-rail crossing a sampler decides: the delay d for which the
+    sign of vdiff at edge + d best predicts the sampler's decisions (1 where it decided vdiff > 0).
+    Only the informative edges count, those where vdiff changes sign within the span; at least
+    five must be there, and the best delay must explain at least 90 % of them. Returns the middle
+    of the delays that do best."""
+    edges, decisions = np.asarray(clock_edges_s, float), np.asarray(decisions)
+    if edges.shape != decisions.shape or not np.isin(decisions, (0, 1)).all():
+        raise MeasureError("one decision of 0 or 1 is needed for each clock edge")
+    delays = np.arange(span_s[0], span_s[1] + step_s / 2, step_s)
+    at = edges[None, :] + delays[:, None]
+    if at.min() < t_s[0] or at.max() > t_s[-1]:
+        raise MeasureError("a clock edge plus the delay span lies outside the record")
+    predicted = (np.interp(at, t_s, vdiff) > 0).astype(int)
+    informative = predicted.min(axis=0) != predicted.max(axis=0)
+    if informative.sum() < 5:
+        raise MeasureError(f"only {informative.sum()} clock edges fall near a data transition")
+    misses = (predicted[:, informative] != decisions[informative]).sum(axis=1)
+    if misses.min() > 0.1 * informative.sum():
+        raise MeasureError(f"no delay explains the decisions: {misses.min()} of {informative.sum()} missed at best")
+    best = delays[misses == misses.min()]
+    return float(0.5 * (best.min() + best.max()))

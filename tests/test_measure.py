@@ -221,3 +221,26 @@ def test_eye_centre_offset_both_signs():
     spread = np.arange(16) * UI / 16             # crossings all over the UI: no eye to centre on
     with pytest.raises(MeasureError):
         measure.eye_centre_offset_s(spread, late, UI)
+
+
+def test_aperture_delay_found_and_signed():
+    t = np.linspace(0, 200e-9, 2000001)
+    rng = np.random.default_rng(11)
+    bits = rng.integers(0, 2, 250)
+    vdiff = np.interp(t, np.arange(250) * UI + 0.5 * UI, np.where(bits == 1, 0.2, -0.2))  # ramps between bit centres
+    edges = np.arange(1, 241) * UI + (UI / 240 * np.arange(240))                           # one edge a UI, walking over it
+    for true_delay in (60e-12, -40e-12):
+        decisions = (np.interp(edges + true_delay, t, vdiff) > 0).astype(int)
+        assert measure.aperture_delay_s(t, vdiff, edges, decisions) == pytest.approx(true_delay, abs=10e-12)
+
+
+def test_aperture_delay_refuses_random_decisions_and_garbled_input():
+    t = np.linspace(0, 40e-9, 40001)
+    vdiff = 0.2 * np.sin(2 * np.pi * t / (2 * UI))
+    edges = np.arange(2, 40) * UI
+    with pytest.raises(MeasureError):
+        measure.aperture_delay_s(t, vdiff, edges, np.random.default_rng(5).integers(0, 2, edges.size))
+    with pytest.raises(MeasureError):
+        measure.aperture_delay_s(t, vdiff, edges, np.full(edges.size, 2))
+    with pytest.raises(MeasureError):
+        measure.aperture_delay_s(t, vdiff, edges[:3], np.zeros(5, int))
