@@ -92,16 +92,25 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name):
         "Xdac " + " ".join(f"c{k}" for k in range(10)) + " iref_dac ifine vdd 0 idac10",
         "Xdco en_dco band0 band1 ifine iref_dco ck0 ck90 ck180 ck270 ckdiv vdd 0 dco_core",
         "Xdiv ckdiv en_div ckd4 ckd4b clk_word vdd 0 clk_div",
-        "* clk_word into the logic: its clock pin and 150 um of wire",
-        "Cload_clk_word clk_word 0 25f",
+        "* loads of the next stage: rx_logic's clock pins on clk_word (its wire is in clk_div)",
+        "Cload_clk_word clk_word 0 20f",
+        "* wires between blocks (estimates at 0.15 fF/um; the cells hold their own inner wires)",
+        "Ccw_c1p c1p 0 4.5f $ 30 um, stage 1 to stage 2",
+        "Ccw_c1n c1n 0 4.5f $ 30 um, stage 1 to stage 2",
+        "Ccw_c2p c2p 0 22.5f $ 150 um, stage 2 to the four samplers",
+        "Ccw_c2n c2n 0 22.5f $ 150 um, stage 2 to the four samplers",
+        "Ccw_ck0 ck0 0 15f $ 100 um to sampler D0 and demultiplexer D180's ckr",
+        "Ccw_ck90 ck90 0 15f $ 100 um to sampler E90 and demultiplexer E270's ckr",
+        "Ccw_ck180 ck180 0 30f $ 200 um to sampler D180 and the four demultiplexers' ck",
+        "Ccw_ck270 ck270 0 15f $ 100 um to sampler E270 and demultiplexers D0 and E90's ckr",
+        "Ccw_ckdiv ckdiv 0 5f $ 30 um to clk_div",
     ]
     for name in DEMUXES:
         lines.append(f"Xsa_{name} {SAMPLER_PHASE[name]} c2p c2n s_{name} sb_{name} vdd 0 sa_latch")
         outputs = " ".join(f"q_{name}_{k}" for k in range(4))
         lines.append(f"Xdm_{name} s_{name} {RETIME_PHASE[name]} ck180 ckd4 {outputs} vdd 0 tspc_demux4")
-        lines += [f"Cload_q_{name}_{k} q_{name}_{k} 0 17f $ one logic input 2 fF + 100 um of wire 15 fF"
+        lines += [f"Cload_q_{name}_{k} q_{name}_{k} 0 2f $ one logic input (the wire is in tspc_demux4)"
                   for k in range(4)]
-        lines.append(f"Cload_sb_{name} sb_{name} 0 2f $ qb unused: its own wire stub")
     return "\n".join(lines)
 
 

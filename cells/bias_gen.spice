@@ -41,4 +41,11 @@ XPODCO iref_dco b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.
 XPOCT nbias_ctle b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10 $ 10 units = 100 uA
 XNCT nbias_ctle nbias_ctle vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ the interface's diode: 2 units at 50 uA, mirrored x20 by each CTLE tail
 XNCOFF nbias_ctle enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: CTLE tails held off
+* wire loads (estimates, 0.15 fF/um of met1/met2; they go when the block is drawn)
+Ccw_b b vss 3f $ wire: 20 um, the core's PMOS gate line along its five output mirrors
+Ccw_g g vss 1.5f $ wire: 10 um, core resistor to the follower
+Ccw_nbias_ctle nbias_ctle vss 30f $ wire: 200 um met2 to the two CTLE stages' tail gates
+Ccw_iref_dco iref_dco vss 15f $ wire: 100 um met2 to dco_core's reference diode
+Ccw_iref_dac iref_dac vss 15f $ wire: 100 um met2 to idac10's reference diode
+
 .ends bias_gen

@@ -41,4 +41,8 @@ XMU8 d8 iref vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=12 nf=1 ad=0.435 as=0.435 p
 XMS8 iout c8 d8 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ switch, 32 x 1 um: <= 1.2 uA a micron in every bit
 XMU9 d9 iref vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=12 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=512 m=512 $ bit 9: 512 units, 81.92 uA
 XMS9 iout c9 d9 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64 $ switch, 64 x 1 um: <= 1.2 uA a micron in every bit
+* wire loads (estimates, 0.15 fF/um; they go when the block is drawn)
+Ccw_iout iout vss 7.5f $ wire: 50 um met2 from the bit switches' drains to dco_core's summing node
+Ccw_iref iref vss 3f $ wire: 20 um, the reference diode's gate line under the ten bits
+
 .ends idac10

@@ -32,4 +32,9 @@ XMfn vss_sw en_fast vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1
 XMip en_fast_b en_fast vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ inverter for the PMOS gate: drives ~50 um of gate (~0.1 pF) in < 1 ns, far below the ms start-up
 XMin en_fast_b en_fast vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ inverter NMOS, half the PMOS width for a mid-rail threshold
 
+* wire loads (estimates; the pads' own 200 fF is in the channel model)
+Ccw_padp padp vss 10f $ wire: 50 um of 2 um met3 from the pad to the termination and stage 1, 0.2 fF/um
+Ccw_padn padn vss 10f $ wire: 50 um of 2 um met3, as padp
+Ccw_vcm vcm vss 3f $ wire: 20 um met1, centre tap to the divider and decap
+
 .ends rx_term
