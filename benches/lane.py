@@ -210,6 +210,59 @@ def lane_vectors():
             + [f"v(q_{name}_{k})" for name in DEMUXES for k in range(4)])
 
 
+def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s):
+    """The samplers' aperture delay at this corner: one sa_latch, its clock through 50 ohm with
+    40 ps edges, its inputs through 500 ohm a side (the CTLE's load resistors) at the CTLE's output
+    common mode, swing and slope read from the alignment run. Cycle by cycle the input's zero
+    crossing walks from 150 ps before the clock's mid-rail crossing to 300 ps after it, rising for
+    one pass and falling for another; the decision flips where the sampler really samples."""
+    period, offsets = 1 / F_TARGET_HZ, np.arange(-150e-12, 300.1e-12, 5e-12)
+    half_ramp = amp_v / slope_v_per_s
+    if not 20e-12 < half_ramp < 300e-12:
+        raise LaneError(f"an input ramp of {2 * half_ramp * 1e12:.0f} ps does not fit the vernier's cycle")
+    t_first = 2e-9
+    clock, vd, reads, kinds = [(0.0, 0.0)], [(0.0, -amp_v)], [], []
+    for k, (sign, x) in enumerate([(+1, x) for x in offsets] + [(-1, x) for x in offsets]):
+        t_k = t_first + k * period
+        clock += [(t_k - 20e-12, 0.0), (t_k + 20e-12, vdd_v), (t_k + period / 2 - 20e-12, vdd_v),
+                  (t_k + period / 2 + 20e-12, 0.0)]
+        before = -sign * amp_v
+        if k and kinds[-1] != sign:          # between the passes: turn the resting level over
+            vd += [(t_k - 500e-12, vd[-1][1]), (t_k - 500e-12 + 2 * half_ramp, before)]
+        vd += [(t_k + x - half_ramp, before), (t_k + x + half_ramp, -before),
+               (t_k + 850e-12, -before), (t_k + 850e-12 + 2 * half_ramp, before)]
+        reads.append(t_k + period / 2 + 300e-12)
+        kinds.append(sign)
+    tstop = reads[-1] + 100e-12
+    def pwl(points, scale, offset):
+        return "PWL(" + " ".join(f"{t:.6e} {offset + scale * v:.6f}" for t, v in points) + ")"
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    text = "\n".join([
+        "* lane: the samplers' aperture delay, a vernier of input crossings against the clock",
+        f".include {header}", f".include {netlist}",
+        f"Vdd vdd 0 {vdd_v}",
+        f"Vck ckd 0 {pwl(clock, 1, 0)}", "Rck ckd clk 50",
+        f"Vinp ipd 0 {pwl(vd, 0.5, cm_v)}", f"Vinn ind 0 {pwl(vd, -0.5, cm_v)}",
+        "Rinp ipd inp 500", "Rinn ind inn 500",
+        "Xsa clk inp inn q qb vdd 0 sa_latch",
+        "Cq q 0 2f $ the demultiplexer's d", "Cqb qb 0 2f",
+        ".control", "set num_threads=1", f"tran {T_STEP_S / 2:.3e} {tstop:.4e}",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+        "wrdata aperture.dat v(clk) v(q)", "quit", ".endc", ".end"]) + "\n"
+    run(folder, "aperture", text)
+    wave = measure.read_wrdata(folder / "aperture.dat", ["v(clk)", "v(q)"])
+    edges = measure.crossings(wave["time"], wave["v(clk)"], vdd_v / 2)
+    if edges.size != len(reads):
+        raise LaneError(f"the aperture bench's clock gave {edges.size} edges, not {len(reads)}")
+    decided = (measure.sample(wave["time"], wave["v(q)"], reads) > vdd_v / 2).astype(int)
+    kinds, n = np.array(kinds), offsets.size
+    # the input's crossing against the clock's own mid-rail crossing, as simulated
+    x = np.concatenate([offsets, offsets]) + (t_first + np.arange(2 * n) * period - edges)
+    rise = measure.flip_time_s(x[kinds > 0], decided[kinds > 0], rising=True)
+    fall = measure.flip_time_s(x[kinds < 0], decided[kinds < 0], rising=False)
+    return 0.5 * (rise + fall), rise, fall
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--phase-ui", type=float, default=float(os.environ.get("SIGNOFF_PHASE_UI", 0)))
@@ -226,20 +279,23 @@ def main(argv=None):
     (band, fine), f_found, tried = find_code(folder, vdd_v, F_TARGET_HZ, args.channel)
     if args.code_offset_pct:
         linear = band * BAND_S + fine
-        # P % of the DCO's whole current code B0 + band S + fine (about 0.8 P % in frequency at 625 MHz)
-        band, fine = split(linear + int(round(args.code_offset_pct / 100 * (B0 + linear))))
+        # P % of the DCO's whole current code B0 + band S + fine, added to the fine code in the
+        # same band (about 0.7 P % in frequency at 625 MHz at tt)
+        step = int(round(args.code_offset_pct / 100 * (B0 + linear)))
+        if not 0 <= fine + step <= 1023:
+            raise LaneError(f"a {args.code_offset_pct:+g} % offset ({step:+d} codes) leaves band {band}'s fine range")
+        fine += step
         print(f"# code offset {args.code_offset_pct:+g} %: linear code {linear} -> {band * BAND_S + fine}")
     print(f"# DCO code for {F_TARGET_HZ / 1e6:.1f} MHz: band {band} fine {fine} ({f_found / 1e6:.4f} MHz found)")
 
     # 2. Alignment: a short run with data. The samplers decide a little after their clock's
-    #    mid-rail crossing (the aperture delay, read from their own decisions); the data is then
-    #    moved so that the data samplers' decision instants sit at the eye centre.
+    #    mid-rail crossing (the aperture delay, from a vernier run of one sampler at this corner);
+    #    the data is then moved so that the data samplers' decision instants sit at the eye centre.
     t_data = T_SETTLE_S
     align_bits = measure.prbs7(40)
     tstop = t_data + len(align_bits) * UI_S + 2e-9
     points = measure.nrz_pwl(align_bits, UI_S, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
-    phases = [SAMPLER_PHASE[name] for name in DEMUXES]
-    vectors = [f"v({ck})" for ck in phases] + ["v(c2p)", "v(c2n)"] + [f"v(s_{name})" for name in DEMUXES]
+    vectors = ["v(ck0)", "v(ck180)", "v(c2p)", "v(c2n)"]
     run(folder, "align", deck("* lane, alignment run", vdd_v, band, fine, points, tstop, vectors, "align.dat",
                               args.channel))
     wave = measure.read_wrdata(folder / "align.dat", vectors)
@@ -250,19 +306,23 @@ def main(argv=None):
     delay_s = arrived[0] - t_data
     settled = t_data + delay_s + 2 * UI_S
     period_s = 1 / F_TARGET_HZ
-    edges, decisions = [], []
-    for name in DEMUXES:
-        clock = measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
-        clock = clock[(clock > settled) & (clock < t[-1] - period_s)]
-        edges.append(clock)
-        decisions.append((measure.sample(t, wave[f"v(s_{name})"], clock + period_s / 2) > vdd_v / 2).astype(int))
-    aperture_s = measure.aperture_delay_s(t, vdiff, np.concatenate(edges), np.concatenate(decisions))
     cross = np.concatenate([measure.crossings(t, vdiff, 0.0, True), measure.crossings(t, vdiff, 0.0, False)])
     cross = cross[cross > settled]
-    data_clocks = np.concatenate([edges[DEMUXES.index("d0")], edges[DEMUXES.index("d180")]])
+    data_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
+                                  for name in ("d0", "d180")])
+    data_clocks = data_clocks[(data_clocks > settled) & (data_clocks < t[-1] - period_s)]
+    # the CTLE output as the samplers see it: common mode, eye level and slope at the crossings
+    inside = t > settled
+    cm_v = float(np.mean((wave["v(c2p)"][inside] + wave["v(c2n)"][inside]) / 2))
+    amp_v = float(np.median(np.abs(measure.sample(t, vdiff, data_clocks))))
+    slope = np.gradient(vdiff, t)
+    slope_v_per_s = float(np.median(np.abs(np.interp(cross, t, slope))))
+    aperture_s, rise_s, fall_s = sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s)
     offset_s = measure.eye_centre_offset_s(cross, data_clocks + aperture_s, UI_S)
     shift_s = offset_s % UI_S + args.phase_ui * UI_S     # delaying the data moves the eye centre later
-    print(f"# path delay {delay_s * 1e9:.3f} ns; sampler aperture delay {aperture_s * 1e12:.1f} ps; decisions "
+    print(f"# CTLE output {cm_v:.3f} V common mode, {amp_v * 1e3:.0f} mV at the clocks, {slope_v_per_s / 1e9:.2f} V/ns; "
+          f"sampler aperture delay {aperture_s * 1e12:.1f} ps (rising {rise_s * 1e12:.1f}, falling {fall_s * 1e12:.1f})")
+    print(f"# path delay {delay_s * 1e9:.3f} ns; decisions "
           f"{offset_s * 1e12:+.1f} ps from the eye centre; data moved {shift_s * 1e12:.1f} ps "
           f"({args.phase_ui:+g} UI past aligned)")
 

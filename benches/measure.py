@@ -219,25 +219,21 @@ def eye_centre_offset_s(crossing_times_s, sample_times_s, ui_s):
     return float((offset + ui_s / 2) % ui_s - ui_s / 2)
 
 
-def aperture_delay_s(t_s, vdiff, clock_edges_s, decisions, span_s=(-100e-12, 250e-12), step_s=1e-12):
-    """How long after its clock's mid-rail crossing a sampler decides: the delay d for which the
-    sign of vdiff at edge + d best predicts the sampler's decisions (1 where it decided vdiff > 0).
-    Only the informative edges count, those where vdiff changes sign within the span; at least
-    five must be there, and the best delay must explain at least 90 % of them. Returns the middle
-    of the delays that do best."""
-    edges, decisions = np.asarray(clock_edges_s, float), np.asarray(decisions)
-    if edges.shape != decisions.shape or not np.isin(decisions, (0, 1)).all():
-        raise MeasureError("one decision of 0 or 1 is needed for each clock edge")
-    delays = np.arange(span_s[0], span_s[1] + step_s / 2, step_s)
-    at = edges[None, :] + delays[:, None]
-    if at.min() < t_s[0] or at.max() > t_s[-1]:
-        raise MeasureError("a clock edge plus the delay span lies outside the record")
-    predicted = (np.interp(at, t_s, vdiff) > 0).astype(int)
-    informative = predicted.min(axis=0) != predicted.max(axis=0)
-    if informative.sum() < 5:
-        raise MeasureError(f"only {informative.sum()} clock edges fall near a data transition")
-    misses = (predicted[:, informative] != decisions[informative]).sum(axis=1)
-    if misses.min() > 0.1 * informative.sum():
-        raise MeasureError(f"no delay explains the decisions: {misses.min()} of {informative.sum()} missed at best")
-    best = delays[misses == misses.min()]
-    return float(0.5 * (best.min() + best.max()))
+
+def flip_time_s(offsets_s, decisions, rising=True):
+    """Where a sampler's decision flips as the input's crossing moves against its clock. Each
+    entry is one clock edge whose input crossed zero offsets_s after the clock's mid-rail
+    crossing (upward if rising, else downward), and the sampler's decision (1: it saw the input
+    high). Early crossings are seen as crossed, late ones not, so the decisions must change once,
+    and only once, with the offset; the flip time is midway between the last offset on one side
+    and the first on the other. That is the sampler's aperture delay."""
+    offsets, decisions = np.asarray(offsets_s, float), np.asarray(decisions)
+    if offsets.shape != decisions.shape or offsets.size < 4 or not np.isin(decisions, (0, 1)).all():
+        raise MeasureError("one decision of 0 or 1 is needed for each of four or more offsets")
+    order = np.argsort(offsets)
+    offsets, crossed = offsets[order], decisions[order] if rising else 1 - decisions[order]
+    changes = np.nonzero(np.diff(crossed))[0]
+    if changes.size != 1 or crossed[0] != 1:
+        raise MeasureError(f"the decisions do not flip once from crossed to not crossed: {''.join(map(str, crossed))}")
+    k = changes[0]
+    return float(0.5 * (offsets[k] + offsets[k + 1]))

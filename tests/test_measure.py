@@ -223,24 +223,24 @@ def test_eye_centre_offset_both_signs():
         measure.eye_centre_offset_s(spread, late, UI)
 
 
-def test_aperture_delay_found_and_signed():
-    t = np.linspace(0, 200e-9, 2000001)
-    rng = np.random.default_rng(11)
-    bits = rng.integers(0, 2, 250)
-    vdiff = np.interp(t, np.arange(250) * UI + 0.5 * UI, np.where(bits == 1, 0.2, -0.2))  # ramps between bit centres
-    edges = np.arange(1, 241) * UI + (UI / 240 * np.arange(240))                           # one edge a UI, walking over it
-    for true_delay in (60e-12, -40e-12):
-        decisions = (np.interp(edges + true_delay, t, vdiff) > 0).astype(int)
-        assert measure.aperture_delay_s(t, vdiff, edges, decisions) == pytest.approx(true_delay, abs=10e-12)
+
+def test_flip_time_of_a_sampler_both_directions():
+    offsets = np.arange(-100, 301, 4) * 1e-12
+    seen_high = (offsets < 97e-12).astype(int)            # decides 97 ps after its clock
+    assert measure.flip_time_s(offsets, seen_high) == pytest.approx(98e-12, abs=1e-15)
+    seen_low = (offsets >= -21e-12).astype(int)           # a falling input: 1 where not yet fallen
+    assert measure.flip_time_s(offsets, seen_low, rising=False) == pytest.approx(-22e-12, abs=1e-15)
+    shuffled = np.random.default_rng(2).permutation(offsets.size)
+    assert measure.flip_time_s(offsets[shuffled], seen_high[shuffled]) == pytest.approx(98e-12, abs=1e-15)
 
 
-def test_aperture_delay_refuses_random_decisions_and_garbled_input():
-    t = np.linspace(0, 40e-9, 40001)
-    vdiff = 0.2 * np.sin(2 * np.pi * t / (2 * UI))
-    edges = np.arange(2, 40) * UI
+def test_flip_time_refuses_a_sampler_that_does_not_flip_once():
+    offsets = np.arange(10) * 20e-12
     with pytest.raises(MeasureError):
-        measure.aperture_delay_s(t, vdiff, edges, np.random.default_rng(5).integers(0, 2, edges.size))
+        measure.flip_time_s(offsets, np.array([1, 1, 0, 1, 0, 0, 0, 0, 0, 0]))      # flips three times
     with pytest.raises(MeasureError):
-        measure.aperture_delay_s(t, vdiff, edges, np.full(edges.size, 2))
+        measure.flip_time_s(offsets, np.zeros(10, int))                             # never sees the input
     with pytest.raises(MeasureError):
-        measure.aperture_delay_s(t, vdiff, edges[:3], np.zeros(5, int))
+        measure.flip_time_s(offsets, np.array([0] * 5 + [1] * 5))                   # the swapped sense
+    with pytest.raises(MeasureError):
+        measure.flip_time_s(offsets[:3], np.array([1, 0, 0]))

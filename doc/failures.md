@@ -73,3 +73,35 @@ Cause: I ~ 1/(u R^2): flat at the two signoff pairs (ss 125 C R high, ff -40 C R
 with R high it fell to 17 uA and at ff 125 C with R low rose to 48 uA (27 uA at tt; bias_dc.sp with
 TEMP set), enough to lose 700 MHz or 550 MHz in the DCO rows run at -40 and 125 C.
 Fix: one Vgs/R core feeds the DCO, the DAC and the CTLE: x0.79 to x1.25 over the corners, near R1's x0.83/x1.21.
+## lane: behavioural samplers beside the transistor front end stopped on 'timestep too small'
+Swapping rx_term and ctle_stage in first, with the XSPICE stand-ins for the samplers, demultiplexers
+and divider still in place, stopped the alignment run at a driver corner (25.125 ns, tt) with the
+time step at 2.5e-24 s; gear integration, looser tolerances, rshunt and a 2 ps step did not help,
+and the same deck on stand-ins alone ran. Not root-caused. Fix taken: the samplers, demultiplexers
+and divider were swapped in next, together, which removed the XSPICE bridges from the lane.
+
+## lane: the transistor lane cost 24 ms a time step
+The first all-transistor deck (about 800 MOSFETs and the 2,000-element long channel) took ~12 s of
+CPU a nanosecond with a 2 ps step. Fix: a 10 ps largest step (edges still take small steps by error
+control), KLU in place of Sparse (a fifth faster on this deck), shorter code-search (16 ns) and
+alignment runs; the lane at tt now takes about 15 CPU minutes (README).
+
+## dco_core: wire loads on the ring nodes slowed the DCO by about 12 %
+Adding the estimated Ccw_* of 2 fF on each ring node moved the code for 625 MHz at tt from band 1,
+fine 388 to fine 872, and left the top at ss 125 C at 690 MHz, under the 700 MHz row (dco_range
+through dco_corner.py, with the summing diode at 14 units). Cause: the ring nodes carry only ~15 fF
+of their own. Fix: the summing diode at 13 units (the stages' share 3/13): 401 to 912 MHz at tt, 324
+to 720 at ss 125 C, 512 to 1159 at ff -40 C.
+
+## lane: the first aperture estimate, from the lane's own decisions, was ill-posed
+Reading the samplers' decision delay from which delay best explained their decisions in the short
+alignment run gave 98 ps at tt, -13.5 at ss and 28.5 at ff: with an open eye, every delay across
+most of the UI explains every decision, and the middle of that span is not the aperture. The lane
+then sat off centre (IAPD 74 early, 0 late at tt). Fix: a vernier bench of one sampler at the corner,
+its input crossing walking in 5 ps steps against the clock, rising and falling (22 ps at tt).
+
+## lane: a +1 % code offset that crossed into the next band landed on the same frequency
+The R6 run set linear code 1640 (band 1, fine 872) 32 codes up as band 2, fine 136: the lane ran
+722 ppm slow and made no errors, because a band step of 768 codes is exact in current but not in
+frequency. Fix: the offset is added to the fine code within the band, as the logic's code would be.
+
