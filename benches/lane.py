@@ -5,7 +5,8 @@ corner's models, temperature and vdd) and $SIGNOFF_NETLIST (the cells) in its ow
 $SIGNOFF_DIR and runs one ngspice thread at a time. Steps:
   1. The DCO code nearest rate/2: short runs of the whole lane with the driver held at 0 V
      differential, the DCO's frequency read from ck0 (until rx_logic finds the code, R6).
-  2. Alignment: a short run with data, placing the data eye's centre on the data samplers' clocks.
+  2. Alignment: a short run with data, and a vernier run of one sampler for its aperture delay;
+     the data is moved so that the data samplers decide at the eye's centre.
   3. The lane: >= 127 PRBS7 bits through driver (50 ohm a side, 800 mVppd into a matched load,
      150 ps edges), long channel, rx_term, two CTLE stages, four samplers, four demultiplexers;
      the bits read at the demultiplexer outputs through the port-to-time map (R4).
@@ -199,12 +200,6 @@ def find_code(folder, vdd_v, target_hz, channel_name):
     return split(best), tried[best], sorted(tried.items())
 
 
-def read_lane(path, vdd_v):
-    names = ["v(ck0)", "v(ck180)", "v(ckd4)", "v(c2p)", "v(c2n)", "i(vdd)"]
-    names += [f"v(q_{name}_{k})" for name in DEMUXES for k in range(4)]
-    return measure.read_wrdata(path, names)
-
-
 def lane_vectors():
     return (["v(ck0)", "v(ck180)", "v(ckd4)", "v(c2p)", "v(c2n)", "i(vdd)"]
             + [f"v(q_{name}_{k})" for name in DEMUXES for k in range(4)])
@@ -333,7 +328,7 @@ def main(argv=None):
     points = measure.nrz_pwl(bits, UI_S, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
     run(folder, "lane", deck(f"* lane, PRBS7 through the {args.channel} channel", vdd_v, band, fine, points, tstop,
                              lane_vectors(), "lane.dat", args.channel))
-    wave = read_lane(folder / "lane.dat", vdd_v)
+    wave = measure.read_wrdata(folder / "lane.dat", lane_vectors())
     t = wave["time"]
     first_s = t_data + delay_s + 2 * UI_S                       # the first bit wholly at the samplers
     last_s = t_data + delay_s + (len(bits) - 2) * UI_S          # the last one

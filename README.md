@@ -20,7 +20,26 @@ subcircuit on the kit's devices; the logic (SystemVerilog) and the loop model (P
 
 ## Results
 
-RESULTS_TABLE
+Every figure names the run that made it and what it comes from. "Transistors" means ngspice on
+the cells' schematic netlists (junction areas and estimated wire loads, no layout yet); no figure
+here comes from an extracted layout or from the model, which are not built yet.
+
+| figure | result | limit | run | from |
+|---|---|---|---|---|
+| Bit errors, PRBS7, long channel, 1.25 Gb/s, tt | **0 in 152 bits** | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits: met) | `make lane`, commit 4f488fc ([doc/lane_runs.rst](doc/lane_runs.rst)) | transistors |
+| The same at ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C) | 0 in 152, 0 in 152 | 0 in ≥ 127 with the extracted ring | `signoff sim … --corner ss` / `ff`, commit 4f488fc | transistors, schematic ring (pending: extracted ring) |
+| Energy per bit, tt, all analog blocks and clock buffers | **8.31 pJ/bit** (ss 6.74, ff 10.26) | ≤ 36 (energy: met) | as above | transistors |
+| DCO error at the found code; sampling drift over 152 bits; eye-centre offset (R6, R2) | −8.2 ppm; 0.0013 UI; −0.09 mV | ±500 ppm; < 0.1 UI; ≤ 5 mV (design review) | `make lane` | transistors |
+| Data phase ±0.15 UI: IAPD early / late (R4) | +0.15 UI: 74 / 0; −0.15 UI: 0 / 74 (aligned: 28 / 41) | the majority turns over | `make lane-phase` | transistors |
+| DCO code 1 % high (R6) | 30 errors in 152 bits | must give errors | `make lane-code-offset` | transistors |
+| CTLE output eye, long channel, boost code 5 | 254 mV held over 0.45 UI, 0.89 UI wide at ±30 mV (tt) | ≥ 120 mVppd at every corner | design deck benches/blocks/ctle_eye.sp by benches/run.sh, commit 0122845 | transistors (pending: no ctle_eye bench in signoff) |
+| DCO range, lowest to highest code | 401–912 MHz tt; 324–720 ss 125 °C; 512–1159 ff −40 °C | ≤ 550 and ≥ 700, no gap, extracted | design deck benches/blocks/dco_range.sp by dco_corner.py, commit 4f488fc | transistors, schematic (pending) |
+| Sampler offset, 20 mismatch samples | −18.4 to +20.8 mV (mean ± 3σ) | within ±30 mV | design deck benches/blocks/sa_offset.sp, tt, commit e4441e9 | transistors (pending: no sampler bench in signoff) |
+| Cold lock, warm relock, jitter tolerance, model agreement | not built | ≤ 60 µs, ≤ 10 µs, ≥ 0.3 UIpp, ≤ 20 % | — | model (pending) |
+| Logic bench, reset test, OpenROAD flow | not built | 0 failures, ≥ 8 cases, 0 unknowns, slack ≥ 0, 0 violations | — | logic (pending) |
+
+CPU of the lane at one corner: 12 to 15 minutes (one ngspice thread; about 800 MOSFETs and the
+2,000-element long channel; 152 bits compared).
 
 Only `signoff`'s last line SIGNOFF PASS means signed off. CI's run ends in SIGNOFF OPEN: everything
 not yet met or not yet built stands, with its reason, in [signoff/pending](signoff/pending), which
@@ -59,8 +78,8 @@ loads, clock phases, the port-to-time map) is [doc/interfaces.md](doc/interfaces
 | sa_latch ×4 | clk inp inn q qb vdd vss | StrongARM sampler with NAND SR latch |
 | tspc_demux4 ×4 | d **ckr** ck ckd4 q0 q1 q2 q3 vdd vss | retiming flop on ckr, 4-stage TSPC shift register on ck, output register on ckd4 |
 | clk_div | ckdiv en ckd4 ckd4b clk_word vdd vss | TSPC ÷2 ÷4 ÷8 |
-| idac10 | c0..c9 iref iout vdd vss | 10-bit current DAC sinking from dco_core's summing node |
-| dco_core | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring, band currents, phase buffers |
+| idac10 | c0..c9 iref iout vdd vss | 10-bit binary current DAC, 161 nA a code at tt, sinking from dco_core's summing node |
+| dco_core | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring with keepers, I = LSB (1536 + 768 band + fine), phase buffers; 401 to 912 MHz at tt |
 
 Changes from the architecture's port and level lists, with their reasons:
 - tspc_demux4 gains the port **ckr**, the clock of its input retiming flop. At 625 MHz the four
@@ -69,6 +88,10 @@ Changes from the architecture's port and level lists, with their reasons:
   four then shift together on ck180 (doc/interfaces.md, R4).
 - rx_term's centre tap is 1.2 V, not about 1.1 V: at 1.1 V the first CTLE stage's tails went into
   triode at ss, 125 °C, and its DC gain rose above 0 dB (doc/failures.md).
+- dco_core's base current is B0 = 1536 fine LSBs (the architecture's 2870 was an estimate for a
+  linear law); its law bends, so at 625 MHz one code is about 0.14 MHz at tt.
+- Transistors that stand for several in parallel carry `mult` beside `m` (the kit's convention), so
+  that the kit's mismatch model scales with the device's real area.
 
 ## Layout of the repository
 

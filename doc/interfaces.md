@@ -9,9 +9,9 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 
 | block | port | level, direction, load |
 |---|---|---|
-| rx_term | padp, padn | the receiver pads; 50 Ω each (res_high_po) to an inner centre tap held at ≈ 1.1 V; the pads are also the first CTLE stage's inputs |
+| rx_term | padp, padn | the receiver pads; 50 Ω each (res_high_po) to an inner centre tap held at 1.2 V (≈ 1.1 V in the architecture: at 1.1 V stage 1's tails left saturation at ss, 125 °C); the pads are also the first CTLE stage's inputs |
 | rx_term | en_fast | CMOS in; high during START: a low-impedance path that charges the off-chip DC blocks (R14) |
-| ctle_stage | inp, inn | CML in; stage 1: common mode ≈ 1.1 V from rx_term; stage 2: stage 1's output |
+| ctle_stage | inp, inn | CML in; stage 1: common mode 1.2 V from rx_term; stage 2: stage 1's output |
 | ctle_stage | outp, outn | CML out, common mode 1.2 to 1.4 V; stage 2 drives four sa_latch inputs (≤ 10 fF each) and ≈ 150 µm of wire |
 | ctle_stage | b0 b1 b2 | CMOS in, boost code (both stages get the same code) |
 | ctle_stage | en | CMOS in, high = on |
@@ -26,10 +26,10 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 |---|---|---|
 | idac10 | c0 … c9 | CMOS in, fine code, c0 = LSB |
 | idac10 | iref | current in, from bias_gen.iref_dac, into the DAC's NMOS reference diode |
-| idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine |
+| idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine; I_LSB = iref_dac / 64 (161 nA at tt); dco_core's base current is B0 = 1536 LSBs |
 | dco_core | ifine | dco_core's summing node (a PMOS diode); idac10 sinks the fine current from it |
 | dco_core | iref | current in, from bias_gen.iref_dco; sets B0 and the band currents |
-| dco_core | band0 band1 | CMOS in; each band step adds S = 768 fine LSBs of current |
+| dco_core | band0 band1 | CMOS in; each band step adds S = 768 fine LSBs of current (exact in current; in frequency the ring's law bends, so a band step is not exactly 768 codes' worth) |
 | dco_core | en | CMOS in, high = ring on |
 | dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, 562.5 to 687.5 MHz in use, ≤ 1.25 GHz at the top code at every corner |
 | dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div |
