@@ -61,6 +61,19 @@ def env(name):
     return value
 
 
+def pwl(points, scale=1.0, offset=0.0):
+    """An ngspice PWL source's value from (time, volts) corners, scaled and offset."""
+    return "PWL(" + " ".join(f"{t:.6e} {offset + scale * v:.6f}" for t, v in points) + ")"
+
+
+def control(tstep_s, tstop_s, vectors, data_file):
+    """The deck's control section: one thread, KLU, a transient, the vectors written as columns."""
+    return [".control", "set num_threads=1",
+            "option klu",                   # about a fifth faster than Sparse on the lane (no bipolars here)
+            f"tran {tstep_s:.3e} {tstop_s:.4e}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+            f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end"]
+
+
 def control_sources(vdd_v, band, fine, boost):
     """The bench's stand-ins for rx_logic's static outputs: CMOS levels on the code and enables."""
     if not (0 <= band <= 3 and 0 <= fine <= 1023):
@@ -74,12 +87,10 @@ def control_sources(vdd_v, band, fine, boost):
 
 def lane_netlist(vdd_v, band, fine, driver_points, channel_name):
     """The whole slice at the top level, every block as transistors, each loaded by its next stage."""
-    def pwl(sign):
-        return "PWL(" + " ".join(f"{t:.6e} {sign * v:.6f}" for t, v in driver_points) + ")"
     lines = [
         "* driver: 50 ohm a side, +-0.4 V open circuit a side (800 mVppd into 100 ohm), 150 ps edges",
-        f"Vdrvp drvp 0 {pwl(+1)}",
-        f"Vdrvn drvn 0 {pwl(-1)}",
+        f"Vdrvp drvp 0 {pwl(driver_points, +1)}",
+        f"Vdrvn drvn 0 {pwl(driver_points, -1)}",
         "Rdrvp drvp txp 50",
         "Rdrvn drvn txn 50",
         f"Xch txp txn padp padn channel_{channel_name}",
@@ -123,17 +134,7 @@ def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, c
         f".include {netlist}",
         ".include channel.spice",
         lane_netlist(vdd_v, band, fine, driver_points, channel_name),
-        ".control",
-        "set num_threads=1",
-        "option klu",                   # about a fifth faster than Sparse on this deck (no bipolars here)
-        f"tran {T_STEP_S:.3e} {tstop_s:.4e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"wrdata {data_file} " + " ".join(vectors),
-        "quit",
-        ".endc",
-        ".end",
+        *control(T_STEP_S, tstop_s, vectors, data_file),
     ]) + "\n"
 
 
@@ -229,8 +230,6 @@ def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s):
         reads.append(t_k + period / 2 + 300e-12)
         kinds.append(sign)
     tstop = reads[-1] + 100e-12
-    def pwl(points, scale, offset):
-        return "PWL(" + " ".join(f"{t:.6e} {offset + scale * v:.6f}" for t, v in points) + ")"
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     text = "\n".join([
         "* lane: the samplers' aperture delay, a vernier of input crossings against the clock",
@@ -241,9 +240,7 @@ def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s):
         "Rinp ipd inp 500", "Rinn ind inn 500",
         "Xsa clk inp inn q qb vdd 0 sa_latch",
         "Cq q 0 2f $ the demultiplexer's d", "Cqb qb 0 2f",
-        ".control", "set num_threads=1", f"tran {T_STEP_S / 2:.3e} {tstop:.4e}",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-        "wrdata aperture.dat v(clk) v(q)", "quit", ".endc", ".end"]) + "\n"
+        *control(T_STEP_S / 2, tstop, ["v(clk)", "v(q)"], "aperture.dat")]) + "\n"
     run(folder, "aperture", text)
     wave = measure.read_wrdata(folder / "aperture.dat", ["v(clk)", "v(q)"])
     edges = measure.crossings(wave["time"], wave["v(clk)"], vdd_v / 2)

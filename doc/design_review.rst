@@ -30,16 +30,20 @@ stands on signoff/pending.
      - Serious
      - Typical range ≈ 430 to 930 MHz, top ≤ 1.25 GHz at every corner; samplers, demultiplexers and
        divider rated to 1.25 GHz.
-     - Partly: dco_core is designed for that range (its design runs are in its header); the
-       dco_range bench, schematic against extracted, is not built (pending).
+     - Partly: dco_core spans 401 to 912 MHz at tt, 324 to 720 at ss 125 °C and 512 to 1159 at
+       ff −40 °C (design deck benches/blocks/dco_range.sp, commit 4f488fc); the dco_range bench,
+       the −40/125 °C extremes of every corner, and schematic against extracted are not run
+       (pending).
    * - R2
      - The 100 nF DC blocks (τ = 10 µs) keep the first bit's charge through a 160 ns lane, shifting
        the eye by half a swing when the pattern starts on a 1.
      - Serious
      - The driver sits at 0 V differential through the operating point and start-up.
-     - The lane (benches/lane.py): driver at 0 V differential for 10 ns after the operating point;
-       it prints eye_offset_mv over the compared bits (README results). The started-on-1/started-on-0
-       eye-height comparison waits for the ctle_eye bench (pending).
+     - The lane (benches/lane.py): driver at 0 V differential for 6 ns after the operating point;
+       eye_offset_mv over one PRBS7 period of the compared bits is −0.09 (tt), +0.03 (ss) and
+       −0.20 mV (ff) (CI's signoff run, doc/lane_runs.rst). The same PRBS started on a 0 and on a 1
+       gave eye heights of 253.6 and 257.9 mV, 1.7 % apart, in the design deck
+       benches/blocks/ctle_eye.sp at tt; as a signoff bench (ctle_eye) it is pending.
    * - R3
      - The agreement figure compared a 1e-12 statistical eye with a noiseless transient; 10 ps RJ alone
        narrows the eye by 0.176 UI.
@@ -54,9 +58,10 @@ stands on signoff/pending.
        phase mid-way in its valid window, doc/interfaces.md), ckd4 from the 0° phase, half a DCO
        period from the shift update; bits read through the map.
      - tests/test_measure.py (the map, round trip and order); the lane reads its bits through the map
-       (0 errors at tt); ``make lane-phase`` moves the data ±0.15 UI on transistors and reads the
-       detector's early and late calls (doc/lane_runs.rst). Through rx_logic's 1:2 and checker, and at
-       562.5, 687.5 MHz and the top code: not yet covered (logic not built).
+       (0 errors in 152 at tt, ss and ff); ``make lane-phase``: with the data 0.15 UI later the IAPD
+       calls 74 early, 0 late, and 0 early, 74 late with it 0.15 UI earlier (doc/lane_runs.rst).
+       Through rx_logic's 1:2 and checker, and at 562.5, 687.5 MHz and the top code: not yet
+       covered (logic not built).
    * - R5
      - With 3 words of latency, r = 2, ki = kp = 8 the DCO stalls at +14 LSB with c ≈ 0, which passes
        a \|Σc\| lock detector.
@@ -70,8 +75,9 @@ stands on signoff/pending.
      - Serious
      - Stored code is intg's; the DCO curve comes from the same netlist and loads at the corner; the
        lane prints dco_error_ppm and drift_ui.
-     - The lane finds its code from short runs of its own netlist and loads and prints dco_error_ppm
-       and drift_ui (README results); ``make lane-code-offset`` sets the code 1 % high and gets errors
+     - The lane finds its code from short runs of its own netlist and loads: dco_error_ppm −8.2,
+       +32.8, +87.2 and drift_ui 0.001, −0.005, −0.013 over 152 bits at tt, ss, ff;
+       ``make lane-code-offset`` sets the code 1 % high: 30 errors in 152 bits, drift −1.13 UI
        (doc/lane_runs.rst). The stored-code rule waits for rx_logic.
    * - R7
      - The cold-lock budget used the top's word rate; at LSB 0.13 MHz, s = 0.6, 1100 → 562.5 MHz takes
@@ -120,8 +126,9 @@ stands on signoff/pending.
        has no headroom and ACQ sweeps with no data.
      - Serious
      - rx_term's en_fast charges the blocks during START; t_start ≥ the measured settling.
-     - Partly: rx_term has en_fast (its design run is in its header); the start-up bench from pads at
-       0 V is not built.
+     - Partly: with en_fast high the pads settle within 10 mV of 1.2 V in 342 µs from 0 V (7.2 ms
+       to reach 1.0 V without it) in the design deck benches/blocks/rx_term_settle.sp at tt; the
+       start-up bench with the sequencer is not built.
    * - S1
      - At ff the cold sweep from ≈ 1.2 GHz reaches 1125 MHz, twice the right 562.5 MHz for 1.125 Gb/s,
        before the right frequency. Each bit then spans a whole DCO period: the data samplers take it
