@@ -105,3 +105,9 @@ The R6 run set linear code 1640 (band 1, fine 872) 32 codes up as band 2, fine 1
 722 ppm slow and made no errors, because a band step of 768 codes is exact in current but not in
 frequency. Fix: the offset is added to the fine code within the band, as the logic's code would be.
 
+## lane: eye_offset_mv read -11.8 mV at tt
+The first all-transistor lane averaged the CTLE output over its 152 compared bits, 1.2 PRBS7
+periods; the extra 25 bits hold more zeros than ones, so the figure was the pattern's own mean, not
+an offset of the eye (make lane, tt). Fix: the mean is taken over exactly one PRBS7 period (127 bits,
+one more one than zeros): -0.09 mV at tt.
+
