@@ -51,8 +51,11 @@ CI prints.
     make test    # the tests, then `signoff run` on each configuration in signoff/
 
 Each sets up what it needs on a fresh machine (a Python virtual environment in build/venv from
-requirements.txt, the channel subcircuits in build/gen). `bash .ci/run` is what CI runs: it checks
-that the machine's tools are there, then runs `make test`.
+requirements.txt, the channel subcircuits in build/gen). `make lane` runs `signoff sim` on the lane
+at tt (about 12 CPU minutes); signoff's own line for the row model_agreement stays unmet until the
+model exists, so `make lane` fails only when the lane bench itself gives no figures. `bash .ci/run`
+is what CI runs: it checks that the machine's tools are there, prints the open items, then runs
+`make test` (CI's last run: about 16 minutes on 8 cores, SIGNOFF OPEN).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
 the machine; the project writes no check of its own for what it checks), ngspice 45, Python 3.11
