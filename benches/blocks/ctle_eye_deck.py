@@ -9,6 +9,11 @@ operating point and the first T0_S so that the DC blocks hold the pattern mean (
         --out build/ctle/ctle_eye_standin.sp
 """
 import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches import measure  # noqa: E402
 
 UI_S = 800e-12            # 1.25 Gb/s
 EDGE_S = 150e-12          # 0-100 % linear edge
@@ -19,15 +24,8 @@ SEED = 0x7F
 
 
 def prbs7(n, seed=SEED, start=0):
-    """Bits of PRBS7 (x^7 + x^6 + 1), Fibonacci form, from a 7-bit non-zero seed; `start` skips bits."""
-    state = seed & 0x7F
-    assert state, "PRBS7 seed must be non-zero"
-    out = []
-    for _ in range(n + start):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out.append(bit)
-    return out[start:]
+    """Bits of PRBS7 (the lane's generator, benches/measure.py), `start` bits skipped."""
+    return [int(bit) for bit in measure.prbs7(n + start, seed)[start:]]
 
 
 def pwl_points(bits, sign):
