@@ -142,3 +142,105 @@ stands on signoff/pending.
        lock only at the right frequency, so a false lock can't shorten cold_lock_us.
      - Not yet covered: logic and model not built; stands on signoff/pending
        (review2_case1_double_rate_lock).
+   * - S2
+     - Warm relock waits for DC-block settling: if IDLE dropped vcm or the bias, warm START would
+       have to wait the 342 µs of R14 again, and warm_relock_us would miss 10 µs by far.
+     - Serious
+     - vcm and bias held through IDLE (en_bias stays high, en_fast low); warm START has its own short
+       wait (bias, CTLE and DCO only), and warm_relock_us is measured from the wake request with that
+       wait included.
+     - PENDING_S2
+   * - S3
+     - A dead data path (a stuck sampler or demultiplexer) passes the PRBS rows: a self-synchronising
+       checker locks onto an all-zero stream and counts no errors, and a lane that compares with
+       itself reads clean.
+     - Serious
+     - The lane compares with the bits sent (data and edge bits); rx_logic's checker counts seven or
+       more zeros in a row as errors and drops sync.
+     - PENDING_S3
+   * - S4
+     - Data stops before idle is commanded: the loop unlocks and the warm sweep moves intg before the
+       idle request arrives, so the stored code is the sweep's, not the lock's.
+     - Serious
+     - On unlock the frozen intg and band are stored before the warm sweep; idle is accepted from ACQ
+       and FAIL without overwriting the stored code.
+     - PENDING_S4
+
+Review of the first lane
+------------------------
+
+The first lane (schematic, before logic and model) was reviewed by reading its cells, decks and
+waveforms and by runs at skipped and crossed corners. Each case below, its fix and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The DCO's top at ss 125 °C 1.71 V was 720 MHz, and +0.55 fF on each ring node takes it below
+       700 MHz: about 3 % left for the layout.
+     - Serious
+     - Re-centre dco_core to ≥ 770 MHz at ss 125 °C on the schematic, ≤ 550 MHz at ff −40 °C.
+     - PENDING_C1
+   * - C2
+     - The double rate is reachable at ff and grows with C1's fix.
+     - Serious
+     - S1 in rx_logic; the model counts a lock only at the right frequency.
+     - PENDING_C2
+   * - C3
+     - Supply pushing ≈ 0.5 % per 10 mV at ff −40 °C.
+     - Margin
+     - The model states it, and JTOL's assumptions name the supply noise taken.
+     - PENDING_C3
+   * - C4
+     - The sampler's kickback bench drove through 250 Ω; the CTLE's load is 520 Ω.
+     - Margin
+     - 520 Ω, a second sampler on the opposite phase, budget as the differential kick at its
+       decision; clk→q budget of half a period at the corner's top less the retiming setup.
+     - PENDING_C4
+   * - C5
+     - CTLE decks forced a 1.2 V common mode and an ideal 100 µA bias, and loaded stage 2 with gate
+       capacitors.
+     - Margin
+     - ctle_eye through the channel, rx_term and bias_gen, with the four clocked samplers as load.
+     - PENDING_C5
+   * - C6
+     - `mult` missing on multi-device transistors; wire caps to node 0 in sa_latch and clk_div.
+     - Margin
+     - `mult` on every multi-device transistor; wire caps to vss.
+     - PENDING_C6
+   * - L1
+     - The lane judged d only: an edge path stuck or swapped left errors at 0.
+     - Serious for coverage
+     - Edge errors (e[i] ≠ d[i] where d[i] = d[i+1]) count into the lane's errors.
+     - PENDING_L1
+   * - L2
+     - The ring started from an unstable operating point, and the alignment was carried from another
+       run unchecked.
+     - Margin
+     - en_dco low through the operating point, released by an edge; the judged run prints its own
+       sampling offset and fails above 0.05 UI.
+     - PENDING_L2
+   * - L3
+     - The driver's 150 ps edge was 0 to 100 % (≈ 90 ps from 20 to 80 %).
+     - Margin
+     - 150 ps from 20 to 80 %.
+     - PENDING_L3
+   * - N1
+     - The lane as a new user met it: buffered progress, a good run ending on "Error 1 (ignored)",
+       the CPU stated twice and low, rate and channel not settable.
+     - Margin
+     - Flushed progress, `--at rate_gbps=`, `--at channel=`, the results' place printed.
+     - PENDING_N1
+   * - X1
+     - Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
+       never run on the blocks.
+     - Margin
+     - Each block's shortest bench once at those crossings, outside CI (doc/crossed_corners.rst).
+     - PENDING_X1
