@@ -1,0 +1,104 @@
+// rx_pkg: widths, register map, state codes and register defaults of rx_logic.
+// One source for the defaults: model/registers.py parses the localparams named DEF_* below
+// (one `localparam int DEF_NAME = value;` a line), and a test fails if it can't.
+// Rules and the exact behaviour word by word: doc/logic.md.
+package rx_pkg;
+
+  // --- widths ---------------------------------------------------------------------------------
+  localparam int W_D      = 8;    // d_in, e_in: one ckd4 cycle of the four samplers
+  localparam int W_WORD   = 16;   // the retimed word: 16 data + 16 edge bits, bit 0 oldest
+  localparam int W_C      = 6;    // the correction c = nL - nE - r, two's complement
+  localparam int W_INTG   = 21;   // the PI filter's integral, two's complement
+  localparam int W_FRAC   = 10;   // fraction bits of intg below the fine code
+  localparam int W_FINE   = 10;   // the DAC's fine code
+  localparam int W_BAND   = 2;    // the band
+  localparam int W_GAIN   = 4;    // ki, kp (shift counts)
+  localparam int W_R      = 4;    // acquisition bias r (virtual earlies a word)
+  localparam int W_KW     = 4;    // window 2^kw words
+  localparam int W_NWIN   = 4;    // N windows
+  localparam int W_SUMC   = 17;   // sum of c over a window (|c| <= 32, 2^KW_MAX words)
+  localparam int W_CNT    = 15;   // per-window bit counts (16 * 2^KW_MAX)
+  localparam int W_CODE   = 10;   // S, M, L
+  localparam int W_B0     = 13;   // B0
+  localparam int W_REG    = 16;   // APB data
+  localparam int W_ADDR   = 6;    // APB address: the register number (one 16-bit register an address)
+  localparam int W_TIME   = 16;   // t_start, t_acq, t_warm in ticks
+  localparam int W_ERRCNT = 16;   // PRBS error count, saturating
+
+  localparam int KW_MAX      = 10;   // kw above this is taken as 10
+  localparam int FINE_MAX    = (1 << W_FINE) - 1;          // 1023
+  localparam int INTG_MAX    = (1 << (W_FINE + W_FRAC)) - 1; // 2^20 - 1: fine 1023, fraction all ones
+  localparam int BAND_TOP    = (1 << W_BAND) - 1;          // 3
+
+  // --- constants of the rules (doc/logic.md) --------------------------------------------------
+  localparam int TICK_PCLK      = 16;  // one tick of t_start, t_acq, t_warm: 16 pclk = 320 ns
+  localparam int STORE_TIMEOUT  = 64;  // pclk cycles STORE waits for the acknowledge and snapshots
+  localparam int STORE_SNAPS    = 2;   // status snapshots completed after the acknowledge (R10)
+  localparam int S1_DROP        = 64;  // codes intg drops on a window with no single-bit run (S1)
+  localparam int DENS_LO_NUM    = 1;   // transition density window 25 % .. 75 % (R8):
+  localparam int DENS_HI_NUM    = 3;   //   trans * 4 >= 1 * bits and trans * 4 <= 3 * bits
+  localparam int ISO_PER_WORD   = 1;   // S1: at least 2^kw single-bit runs in a window
+  localparam int EERR_SHIFT     = 3;   // edge errors above bits/8 in a window: no data (R8, noise)
+  localparam int WARM_MUL       = 5243; // delta = ((x + 49) * 5243) >> 18 = ceil(x / 50) = ceil(0.02 x)
+  localparam int WARM_ADD       = 49;
+  localparam int WARM_SHIFT     = 18;
+  localparam int PRBS_ORDER     = 7;   // x^7 + x^6 + 1
+  localparam int PRBS_TAP       = 6;
+  localparam int PRBS_ZERO_RUN  = 7;   // seven or more zeros in a row count as errors (S3)
+  localparam int PRBS_SYNC_WORDS = 2;  // clean words in a row before sync rises
+
+  // --- register defaults ----------------------------------------------------------------------
+  localparam int DEF_BOOST   = 5;     // CTLE boost code (both channels until the short one is measured)
+  localparam int DEF_R       = 2;     // virtual earlies a word while unlocked (P1)
+  localparam int DEF_KI_ACQ  = 9;     // s = r 2^(ki - 10) = 1 code a word (R7)
+  localparam int DEF_KP_ACQ  = 12;
+  localparam int DEF_KI_TRK  = 7;
+  localparam int DEF_KP_TRK  = 11;
+  localparam int DEF_KW      = 6;     // window 64 words
+  localparam int DEF_N       = 2;     // windows in a row, before and after the switch to IAPD
+  localparam int DEF_T       = 32;    // |sum c| <= T over a window qualifies
+  localparam int DEF_T_U     = 96;    // |sum c| > T_u over a window unlocks (R8)
+  localparam int DEF_S       = 768;   // a band step in fine codes
+  localparam int DEF_M       = 48;    // reload margin
+  localparam int DEF_L       = 128;   // low-water mark (R9)
+  localparam int DEF_B0      = 1536;  // the DCO's base current in fine LSBs (warm offset)
+  localparam int DEF_T_START = 1280;  // ticks: 409.6 us >= the DC blocks' 342 us with en_fast (R14)
+  localparam int DEF_T_ACQ   = 320;   // ticks: 102.4 us
+  localparam int DEF_T_WARM  = 2;     // ticks: 640 ns for bias, CTLE and DCO only (S2)
+
+  // --- register numbers (paddr) ---------------------------------------------------------------
+  localparam int A_CTRL    = 0;
+  localparam int A_BOOST   = 1;
+  localparam int A_R       = 2;
+  localparam int A_GAIN_A  = 3;   // [3:0] ki, [7:4] kp (acquisition)
+  localparam int A_GAIN_T  = 4;   // [3:0] ki, [7:4] kp (tracking)
+  localparam int A_KW      = 5;
+  localparam int A_N       = 6;
+  localparam int A_T       = 7;
+  localparam int A_T_U     = 8;
+  localparam int A_S       = 9;
+  localparam int A_M       = 10;
+  localparam int A_L       = 11;
+  localparam int A_B0      = 12;
+  localparam int A_T_START = 13;
+  localparam int A_T_ACQ   = 14;
+  localparam int A_T_WARM  = 15;
+  localparam int A_STORED  = 16;  // read only
+  localparam int A_STATUS  = 17;  // read only
+  localparam int A_CODE    = 18;  // read only
+  localparam int A_PRBS    = 19;  // read only
+
+  // CTRL bits
+  localparam int C_ENABLE = 0;
+  localparam int C_WARM   = 1;
+  localparam int C_IDLE   = 2;    // request, pending until taken
+  localparam int C_WAKE   = 3;    // request, pending until taken
+  localparam int C_PCLR   = 4;    // write 1: clear the PRBS error count (reads 0)
+
+  // --- state codes ----------------------------------------------------------------------------
+  localparam logic [2:0] SQ_OFF = 3'd0, SQ_START = 3'd1, SQ_ACQ = 3'd2, SQ_TRACK = 3'd3,
+                         SQ_STORE = 3'd4, SQ_IDLE = 3'd5, SQ_FAIL = 3'd6;
+  localparam logic [2:0] LM_HOLD = 3'd0, LM_ACQ = 3'd1, LM_CONFIRM = 3'd2, LM_TRACK = 3'd3,
+                         LM_WAIT = 3'd4;
+
+endpackage

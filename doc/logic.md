@@ -1,0 +1,236 @@
+# rx_logic: register map and rules, word by word
+
+This page and the RTL in rtl/ say the same thing; where they differ, the RTL is what runs and this
+page is wrong (tell the logic designer). It is written so that the loop can be ported bit for bit
+(model/loop.py). Names in `CAPS` are localparams of rtl/rx_pkg.sv; model/registers.py reads them
+from there (DEFAULTS, ADDRESS, CONSTANT).
+
+## Modules
+
+| file | module | clock, reset | latency |
+|---|---|---|---|
+| rx_pkg.sv | package rx_pkg | widths, constants, defaults, register numbers, state codes | |
+| rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (pclk domain) | word in to DAC code: 2 words |
+| rx_deser.sv | 1:2 | clk_word, both edges; rst_n | word complete at the rising edge |
+| rx_detect.sv | detector and sum | clk_word rising; rst_n | 1 word |
+| rx_loop.sv | PI filter, bands, lock, unlock, stored code, warm start | clk_word rising; rst_n | 1 word |
+| rx_prbs7.sv | PRBS7 checker | clk_word rising; rst_n | 1 word |
+| rx_seq.sv | wake sequencer | pclk rising; presetn | 1 pclk |
+| rx_apb.sv | APB registers | pclk rising; presetn | writes at the access phase's edge; reads combinational |
+| rx_snap.sv | request/acknowledge snapshot of a multi-bit value | source and destination clocks | 3 + 3 cycles a round |
+| rx_sync2.sv | two-flop synchroniser for a level | receiving clock | 2 cycles |
+| rx_rst_sync.sv | reset synchroniser: asynchronous assert, release after 2 edges | its domain's clock | 2 cycles |
+
+Every reset is asynchronous and active low. rst_n and presetn each pass through rx_rst_sync in
+their own domain; while clk_word does not run (DCO off) its domain stays reset once rst_n has been
+low. Reset values: sequencer OFF with every enable low; loop mode HOLD, band 3, intg = 1023·2^10
+(fine 1023: the cold start code); stored code invalid; PRBS count 0; registers at their defaults.
+
+## Ports
+
+clk_word, rst_n, d_in[7:0], e_in[7:0]; band[1:0], fine[9:0], boost[2:0], en_bias, en_rx, en_fast,
+en_dco; pclk, presetn, psel, penable, pwrite, paddr[5:0], pwdata[15:0], prdata[15:0], pready;
+rx_data[15:0], locked, fail. boost, en_* and fail come from pclk flops; band, fine, locked and
+rx_data from clk_word flops.
+
+## Register map (APB, 16-bit registers, paddr = register number)
+
+paddr is the register's number (not a byte address). pready is always 1 (no wait states); there is
+no pslverr. Unmapped numbers read 0 and ignore writes; read-only registers ignore writes. A write
+takes effect at the rising pclk edge with psel, penable and pwrite high.
+
+| paddr | name | bits | default | access |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] warm, [2] idle request, [3] wake request, [4] PRBS clear (write 1) | 0 | [1:0] RW; [2], [3]: writing 1 sets the request (and clears the other one), it reads 1 while pending and clears when the sequencer takes it (or in OFF); [4] reads 0 |
+| 1 | BOOST | [2:0] CTLE boost code, to the boost port | 5 | RW |
+| 2 | R | [3:0] r, virtual earlies a word while unlocked | 2 | RW |
+| 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 9, kp 12 | RW |
+| 4 | GAIN_T | [3:0] ki, [7:4] kp, confirmation and tracking | ki 7, kp 11 | RW |
+| 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
+| 6 | N | [3:0] N windows (0 taken as 1) | 2 | RW |
+| 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 32 | RW |
+| 8 | T_U | [15:0] unlock: \|Σc\| > T_u over a window | 96 | RW |
+| 9 | S | [9:0] band step in fine codes | 768 | RW |
+| 10 | M | [9:0] reload margin | 48 | RW |
+| 11 | L | [9:0] low-water mark | 128 | RW |
+| 12 | B0 | [12:0] the DCO's base current in fine LSBs (warm offset) | 1536 | RW |
+| 13 | T_START | [15:0] cold START wait in ticks of `TICK_PCLK` = 16 pclk (320 ns) | 1280 (409.6 µs) | RW |
+| 14 | T_ACQ | [15:0] ACQ time-out in ticks | 320 (102.4 µs) | RW |
+| 15 | T_WARM | [15:0] warm START wait in ticks | 2 (640 ns) | RW |
+| 16 | STORED | [9:0] stored fine code, [11:10] stored band, [15] valid | 0 | RO |
+| 17 | STATUS | [2:0] sequencer state, [3] locked, [4] fail, [5] PRBS sync, [8:6] loop mode, [9] STORE timed out (sticky) | | RO |
+| 18 | CODE | [9:0] intg's fine code, [11:10] band | | RO |
+| 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
+
+A time register of 0 is taken as 1 tick. STORED, STATUS[3], STATUS[5], STATUS[8:6], CODE and
+PRBS are the clk_word domain's values through the status snapshot (a few words and pclk cycles
+old); STATUS[2:0], [4] and [9] are the sequencer's own. Sequencer states: OFF 0, START 1, ACQ 2,
+TRACK 3, STORE 4, IDLE 5, FAIL 6. Loop modes: HOLD 0, ACQ 1, CONFIRM 2, TRACK 3, WAIT 4.
+
+## Crossings
+
+- pclk to clk_word, levels through rx_sync2: start (sequencer in START), warm (this start is warm),
+  run (sequencer in ACQ, TRACK or STORE), store_req (sequencer in STORE), and the PRBS clear toggle
+  (a clear pulse at each change).
+- clk_word to pclk, levels through rx_sync2: locked, waiting (loop mode WAIT), store_ack.
+- The configuration (r, both gain sets, kw, N, T, T_u, S, M, L, B0) crosses into clk_word by a
+  repeating snapshot (rx_snap); the loop uses the last copy, reset to the defaults. The status
+  (mode, locked, band, code, stored band, fine and valid, PRBS count and sync) crosses out by
+  another.
+- boost, t_start, t_acq and t_warm stay in pclk.
+
+## The clk_word pipeline
+
+At each rising edge of clk_word every register takes its new value from the values before the edge:
+
+1. rx_deser: the word register takes {d_in now, d_in at the last falling edge} (and the same for
+   e): bit i of the falling-edge half is bit i, the rising-edge half bits 8 to 15. rx_data is this
+   register.
+2. rx_detect: from the word register as it was (word k), the previous word's d[14], d[15], e[15],
+   the loop mode as it was (ABPD and r when ACQ, else IAPD and no r) and r: c, n_trans, n_iso,
+   n_eerr of word k.
+3. rx_loop: from c and the counts of rx_detect as they were (word k − 1's): intg, band, fine, mode.
+4. rx_prbs7: from the word register as it was.
+
+So word k, complete at edge t, gives its c at t + 1 and moves the DAC code at t + 2 (2 words).
+The mode that picks the detector for word k is the one the loop held before edge t + 1.
+
+## Detector and sum (rx_detect)
+
+For i = 0..15 the triple is (e[i−1], d[i], e[i]) with e[−1] the previous word's e[15]. Table I of
+the cited paper, {early, late}:
+
+| e[i−1] d[i] e[i] | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| IAPD | 0,0 | 0,1 | 0,0 | 1,0 | 1,0 | 0,0 | 0,1 | 0,0 |
+| ABPD | 0,0 | 0,1 | 1,0 | 1,0 | 1,0 | 1,0 | 0,1 | 0,0 |
+
+nE, nL: the numbers of earlies and lates in the word. c = nL − nE − (mode = ACQ ? r : 0), 6-bit
+two's complement (−31..16).
+
+Per-word counts (d[−1], d[−2] the previous word's d[15], d[14]):
+- n_trans = #{i = 0..15 : d[i] ≠ d[i−1]}.
+- n_iso = #{j = −1..14 : d[j−1] ≠ d[j] and d[j] ≠ d[j+1]} (single-bit runs centred on the previous
+  word's d[15] and on d[0..14]).
+- n_eerr = #{j = −1..14 : d[j] = d[j+1] and e[j] ≠ d[j]} (edge errors: an edge between two equal
+  bits that disagrees with them).
+
+## The loop (rx_loop), at each rising edge
+
+intg is 21-bit two's complement; its code is intg[19:10], the fraction intg[9:0]. X_TOP = 1023·2^10
+(fine 1023, fraction 0); INTG_MAX = 2^20 − 1. The arithmetic below is exact in 23 bits.
+
+Window: the loop counts words in a window (wcnt) and sums c, n_trans, n_iso, n_eerr over it. The
+word with wcnt ≥ 2^kw' − 1 (kw' = min(kw, 10)) ends the window; its own values are in the totals
+(Σc, trans, iso, eerr). With bits = 16·2^kw':
+- dens_ok: 4·trans ≥ bits and 4·trans ≤ 3·bits (25 % to 75 %).
+- iso_ok: iso ≥ 2^kw' (on average one single-bit run a word; PRBS7 has four, twice the rate none).
+- eerr_ok: eerr ≤ bits/8.
+- sum_ok: |Σc| ≤ T; sum_bad: |Σc| > T_u. data_ok = dens_ok and eerr_ok. good = sum_ok and dens_ok
+  and iso_ok.
+
+warm(b, f): x = b·S + f + B0; Δ = ((x + 49)·5243) >> 18 (= ⌈x/50⌉ = ⌈0.02·x⌉ for every x the
+registers allow); f' = f + Δ; if f' > 1023: if b < 3 then b ← b + 1, f' ← f' − S + M clamped to
+0..1023, else f' ← 1023. Result: band b, intg = f'·2^10 (fraction 0).
+
+The controls are taken in this order; the first that applies is the word's action:
+
+1. start: load the start code: warm and stored valid: (band, intg) = warm(stored band, stored fine);
+   else band 3, intg = X_TOP (cold). Mode HOLD, armed set. fine = intg's code.
+2. not run: mode HOLD; intg and band held; fine = intg's code.
+3. store_req and not store_ack: if mode is TRACK, stored ← (band, intg's code), valid. Mode HOLD;
+   store_ack set. (store_ack clears at any edge where store_req is low.)
+4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
+5. mode WAIT: at a window's end with data_ok: (band, intg) = warm(stored), mode ACQ. Else held.
+6. mode ACQ, CONFIRM or TRACK: the PI filter. ki, kp: GAIN_A in ACQ, GAIN_T otherwise.
+   x = intg + c·2^ki.
+   - ACQ:
+     1. at a window's end with sum_ok, dens_ok and not iso_ok (S1): x ← x − S1_DROP·2^10
+        (`S1_DROP` = 64 codes), and the count of good windows restarts.
+     2. x > INTG_MAX: x ← INTG_MAX (no step up).
+     3. band > 0 and x < L·2^10: band − 1, x ← x + (S + M)·2^10. Else band = 0 and x < 0: band 3,
+        x ← X_TOP (the wrap).
+     4. at a window's end: good: q ← q + 1, and q ≥ N' (N' = max(N, 1)) switches to CONFIRM; else
+        q ← 0.
+   - CONFIRM and TRACK: x < 0: x ← 0, clamp hit; x > INTG_MAX: x ← INTG_MAX, clamp hit. No band step
+     or wrap (R9).
+     - CONFIRM: clamp hit, or a window's end that is not good: (band, intg) = warm(band, x's code),
+       mode ACQ (R5). Else at a window's end q ← q + 1, and q ≥ N' switches to TRACK.
+     - TRACK (unlock rules, R8): clamp hit, or a window's end with not data_ok or sum_bad: stored ←
+       (cp2 band, cp2 intg's code), valid (S4); then, at a window's end with not data_ok: (band,
+       intg) = cp2 and mode WAIT (no data: the code is held until data returns); else (band, intg)
+       = warm(cp2) and mode ACQ.
+   fine = out[19:10] saturated to 0..1023 with out = x + c·2^kp, except on a word where a rule
+   loaded (band, intg) (CONFIRM's return to ACQ, TRACK's unlock): there fine = intg's code.
+7. locked = (mode after the edge = TRACK).
+
+Checkpoints: cp1 holds (band, intg) after the last window's end and cp2 the one before; at a
+window's end cp2 ← cp1 and cp1 ← the new (band, intg). Whenever the mode changes (and on every
+start load) the window, its sums, q and both checkpoints restart from the new (band, intg). In
+HOLD the window stays at zero. So an unlock returns the code of one to two windows before the
+failing window's end, before whatever ran the DCO away (R8: code held).
+
+Cold start: band 3, code 1023. Sweep rate in ACQ with no detector imbalance: s = r·2^(ki−10)
+codes a word (1 with the defaults, R7).
+
+## PRBS7 checker (rx_prbs7)
+
+Bits of rx_data in time order (bit 0 oldest), polynomial x^7 + x^6 + 1, self-synchronising: bit
+b[n] is an error when the seven bits before it have been received and b[n] ≠ b[n−6] ⊕ b[n−7]
+(the received bits are the predictor). A zero that makes seven or more zeros in a row is also an
+error (S3: an all-zero stream satisfies the recursion; PRBS7 has at most six zeros in a row).
+Count: 16-bit, saturating at 65535, the sum of a word's errors; a clear (CTRL[4]) zeroes it. sync:
+low at any word with an error; high after `PRBS_SYNC_WORDS` = 2 clean words in a row. All ones
+give an error on every bit; a dead (constant) path never reads clean.
+
+## Sequencer (rx_seq, pclk)
+
+The time-out counter counts pclk: t ticks load t·16 − 1 and the state moves when it reads 0. At
+each pclk edge, first that applies:
+- enable low: OFF (pending requests cleared).
+- OFF: START (cold), t_start.
+- START: at the time-out: ACQ, t_acq.
+- ACQ: idle request: IDLE (request taken; stored code untouched, S4). Else locked: TRACK. Else at
+  the time-out: FAIL. While waiting (loop mode WAIT: unlocked with no data) the counter holds.
+- TRACK: idle request: STORE (request taken), counter `STORE_TIMEOUT` − 1 = 63 pclk. Else locked
+  low (unlock): ACQ, t_acq.
+- STORE: once store_ack has been seen, and after that `STORE_SNAPS` = 2 status snapshots have
+  arrived (so STORED holds the stored code): IDLE. At the time-out instead: IDLE and STATUS[9] set.
+- IDLE: wake request: START, warm when CTRL.warm (t_warm; the loop loads warm(stored) if the
+  stored code is valid, else the cold code), cold otherwise (t_start).
+- FAIL: idle request: IDLE.
+
+Enables (flops, from the new state): en_bias in every state but OFF; en_rx and en_dco in every
+state but OFF and IDLE; en_fast in a cold START only; fail in FAIL. The loop's levels: start in
+START, warm as set at START's entry, run in ACQ, TRACK and STORE, store_req in STORE.
+
+warm_relock_us counts from the wake request: t_warm (640 ns) plus the warm sweep from stored + Δ
+and 2N windows of qualification (S2). vcm and bias are held in IDLE (en_bias high, en_fast low), so
+the DC blocks stay charged and a warm START does not wait t_start.
+
+## What each review rule is, in this logic
+
+| rule | where |
+|---|---|
+| P1 | c includes −r in ACQ; lock needs \|Σc\| ≤ T with r in, then again with r = 0 |
+| R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
+| R5 | latency 2 words; CONFIRM (IAPD, r = 0, tracking gains, N windows) before locked, else ACQ from warm(band, code) |
+| R6 | the stored and reported code is intg's, never out's |
+| R7 | s = r·2^(ki−10) = 1 code a word with the defaults |
+| R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 |
+| R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ |
+| R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
+| S1 | a window with no single-bit runs (fewer than one a word) is not good; in ACQ it drops intg by 64 codes |
+| S2 | warm START waits t_warm only; en_bias held in IDLE |
+| S3 | seven zeros in a row are errors; sync drops |
+| S4 | the stored code is written at unlock (cp2) and in STORE from TRACK only; idle from ACQ and FAIL goes straight to IDLE |
+
+One rule added to the architecture's three for R8: edge errors above 1/8 of a window's bits also
+unlock (to WAIT). A dead input with a noisy front end gives random bits: their transition density
+is 50 % and Σc is a random walk of about 22 rms over a 64-word window, so neither the density rule
+nor T_u unlocks it within two windows; random bits give edge errors on a quarter of the bits, locked
+data almost none.
+
+Unlock with no data (density or edge errors) goes to WAIT, not ACQ: the code is held and ACQ's
+time-out is not counted until a window has data again, then the warm sweep starts from
+stored + Δ. A link that goes quiet waits with locked low and fail low.
