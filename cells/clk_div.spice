@@ -1,17 +1,3 @@
-* clk_div: TSPC ripple divider from the DCO's 0 degree phase: /2, /4 (ckd4, ckd4b) and /8 (clk_word).
-* Each stage is a TSPC flop whose stage-3 output o is its own d, so o toggles on every rising clock
-* edge and each output is 50 % duty whatever the input's duty. Stage b clocks on stage a's output,
-* stage c on ckd4b, so clk_word toggles on ckd4's falling edges, mid-word of the demultiplexers.
-* Ports: ckdiv  CMOS in, dco_core's divider buffer, 400 MHz to 1.25 GHz, about 5 fF here (<= 10 fF)
-*        en  CMOS in, low = held: ckd4 = 0, ckd4b = 1, clk_word = 0 (asynchronous); high = run
-*        ckd4 ckd4b  CMOS out, ckdiv / 4 and its complement; ckd4 drives the four tspc_demux4 ckd4 pins
-*        clk_word  CMOS out, ckdiv / 8, edges on ckd4 falling; drives rx_logic (about 20 fF)
-*        vdd vss  1.8 V +/- 5 %, 0 V
-* Loads: ckd4 four demux pins (about 2.5 fF each) and 200 um of wire; ckd4b 50 um of wire;
-*        clk_word 20 fF of logic (in the bench) and 200 um of wire (Ccw_*, here).
-* Budget: 400 MHz to 1.25 GHz at every corner, 0.6 mW at 625 MHz (tt).
-* Bench: benches/blocks/div_sweep.sp (frequency, duty, delay, en), and the slice bench
-*        benches/blocks/demux_slice_625.sp and demux_slice_1g25.sp.
 .subckt clk_div ckdiv en ckd4 ckd4b clk_word vdd vss
 * stage a, /2 on ckdiv (x, y, o: TSPC stages 1, 2, 3; o is fed back as d)
 XMa1 ap ao vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ stage 1 pull-up on d = o: x = not o while the clock is low
@@ -31,17 +17,17 @@ XMa12 ck2 ao vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1
 XMa13 ck2 ao vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=1 $ twice n
 
 * stage b, /4 on ck2
-XMb1 bp bo vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ as in stage a
-XMb2 bx ck2 bp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ as in stage a
-XMb3 bx bo vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ as in stage a
-XMb4 by ck2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1 $ as in stage a
-XMb5 by bx bb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMb6 bb ck2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMb7 bo by vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMb8 bo by bc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMb9 bc ck2 be vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMb10 be en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMb11 bo en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ as in stage a
+XMb1 bp bo vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XMb2 bx ck2 bp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XMb3 bx bo vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMb4 by ck2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1
+XMb5 by bx bb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMb6 bb ck2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMb7 bo by vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMb8 bo by bc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMb9 bc ck2 be vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMb10 be en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMb11 bo en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * ckd4 = not ob through three inverters (taper about x2.5 to the 45 fF of pins and wire);
 * ckd4b = ob through two: ckd4b falls about one gate before ckd4 rises
@@ -57,17 +43,17 @@ XMb20 ckd4b d4bi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 XMb21 ckd4b d4bi vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ twice n
 
 * stage c, /8 on ckd4b, i.e. on ckd4 falling
-XMc1 cp co vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ as in stage a
-XMc2 cx ckd4b cp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ as in stage a
-XMc3 cx co vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ as in stage a
-XMc4 cy ckd4b vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1 $ as in stage a
-XMc5 cy cx cb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMc6 cb ckd4b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMc7 co cy vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMc8 co cy cc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMc9 cc ckd4b ce vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMc10 ce en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as in stage a
-XMc11 co en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ as in stage a
+XMc1 cp co vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XMc2 cx ckd4b cp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XMc3 cx co vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMc4 cy ckd4b vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1
+XMc5 cy cx cb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMc6 cb ckd4b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMc7 co cy vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMc8 co cy cc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMc9 cc ckd4b ce vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMc10 ce en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMc11 co en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * clk_word = not oc (three inverters to 20 fF of logic and 200 um of wire)
 XMc12 cwi co vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ small on o's node
@@ -78,7 +64,7 @@ XMc16 clk_word cwii vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0
 XMc17 clk_word cwii vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ twice n
 
 * wire loads
-Ccw_ckd4 ckd4 0 30f $ wire: 200 um met2 along the four demultiplexers, 0.15 fF/um
-Ccw_ckd4b ckd4b 0 7.5f $ wire: 50 um met1, 0.15 fF/um
-Ccw_word clk_word 0 30f $ wire: 200 um met2 to rx_logic, 0.15 fF/um
+Ccw_ckd4 ckd4 vss 30f $ wire: 200 um met2 along the four demultiplexers, 0.15 fF/um
+Ccw_ckd4b ckd4b vss 7.5f $ wire: 50 um met1, 0.15 fF/um
+Ccw_word clk_word vss 30f $ wire: 200 um met2 to rx_logic, 0.15 fF/um
 .ends clk_div

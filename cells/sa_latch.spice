@@ -1,13 +1,3 @@
-* sa_latch: StrongARM sampler with a NAND SR latch; one of four in the slice (D0, E90, D180, E270).
-* Ports: clk  CMOS in, rising edge = evaluate, low = precharge, <= 20 fF
-*        inp inn  CML in from ctle_stage 2, common mode 1.2 to 1.4 V, <= 10 fF, kickback <= 10 mV
-*        q qb  CMOS out, q = 1 when inp > inn at the rising edge, held through precharge
-*        vdd vss  1.8 V +/- 5 %, 0 V
-* Loads: q drives one tspc_demux4 d input (about 2 fF) over about 20 um of wire; qb is wired to nothing
-*        but carries the same wire as q so both latch sides see one load.
-* Budget: offset mean +/- 3 sigma within +/- 30 mV untrimmed, clk -> q <= 350 ps at ss,
-*         0.2 mW at 625 MHz (tt), clean decisions to a 1.25 GHz clock at ff, clock pin <= 20 fF.
-* Benches: benches/blocks/sa_latch.sp (clk->q, decisions, kickback, clock charge), sa_offset.sp (mismatch).
 .subckt sa_latch clk inp inn q qb vdd vss
 
 * tail switch: the one evaluate device
@@ -51,6 +41,6 @@ XM26 qb  q   nb  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XM27 nb  rbb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ mirror of XM23
 
 * wire loads
-Ccw_q  q  0 3f $ wire: 20 um met1 to the demultiplexer's d, 0.15 fF/um
-Ccw_qb qb 0 3f $ wire: dummy 20 um on qb so the SR latch is balanced
+Ccw_q  q  vss 3f $ wire: 20 um met1 to the demultiplexer's d, 0.15 fF/um
+Ccw_qb qb vss 3f $ wire: dummy 20 um on qb so the SR latch is balanced
 .ends sa_latch
