@@ -22,30 +22,38 @@ build/gen/channel_long.spice build/gen/channel_short.spice &: model/channel.py $
 
 build: $(VENV)/ready build/gen/channel_long.spice
 
-# The typical lane: PRBS7 through the long channel on transistors, printing its figures.
-# `signoff sim` exits non-zero while a row that the lane feeds has no figure yet (model_agreement:
-# the model is not built); this target fails only where the lane bench itself printed no figures.
-LANE_LOG = build/signoff/rx.sim.lane/spec/lane/tt*/command.log
+# The typical lane: PRBS7 through the long channel on transistors, printing its figures and where
+# they are. RATE=1.375 (Gb/s) and CHANNEL=short choose the rate and channel (signoff's --at). The
+# target fails where the lane bench printed no figures or stopped on its own error; signoff's row
+# lines stand as it printed them (model_agreement has no figure until the model exists).
+LANE_DIR = build/signoff/rx.sim.lane/spec/lane
+LANE_AT = $(if $(RATE),--at rate_gbps=$(RATE)) $(if $(CHANNEL),--at channel=$(CHANNEL))
+define lane_run
+	@signoff sim signoff/rx.toml lane --corner tt $(LANE_AT) $(1) || echo "make: signoff sim exited with $$?: the rows it did not find met are listed above"
+	@log=$$(ls $(LANE_DIR)/tt*/command.log 2>/dev/null | head -n 1); \
+	if [ -z "$$log" ] || ! grep -q '^bits = ' "$$log" || grep -q '^Error: lane:' "$$log"; then \
+	  echo "make: the lane bench gave no figures or stopped on an error; see $${log:-$(LANE_DIR)}" >&2; exit 1; fi; \
+	echo "Lane results in $$(dirname $$log) (decks, ngspice logs, waveforms); the bench's log: $$log"; \
+	grep 'CPU of this bench' "$$log" | sed 's/^# [0-9:]* /  /'; \
+	echo "  figures:"; grep -E '^[a-z_0-9]+ = ' "$$log" | sed 's/^/    /'
+endef
+
 lane: build
-	-signoff sim signoff/rx.toml lane --corner tt
-	@grep -q '^bits = ' $(LANE_LOG) || { echo "make lane: the lane bench gave no figures; see $(LANE_LOG)" >&2; exit 1; }
+	$(call lane_run,)
 
 test: build
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # R4: the data phase moved +0.15 UI and -0.15 UI from the aligned one, on transistors.
-# Results are recorded in doc/lane_runs.md; these runs are not part of CI.
+# Results are recorded in doc/lane_runs.rst; these runs are not part of CI.
 lane-phase: build
-	-signoff sim signoff/rx.toml lane --corner tt --at phase_ui=0.15
-	@grep -q '^bits = ' $(LANE_LOG) || { echo "make lane-phase: no figures; see $(LANE_LOG)" >&2; exit 1; }
-	-signoff sim signoff/rx.toml lane --corner tt --at phase_ui=-0.15
-	@grep -q '^bits = ' $(LANE_LOG) || { echo "make lane-phase: no figures; see $(LANE_LOG)" >&2; exit 1; }
+	$(call lane_run,--at phase_ui=0.15)
+	$(call lane_run,--at phase_ui=-0.15)
 
 # R6: the DCO code set 1 % above the one found must give errors. Not part of CI.
 lane-code-offset: build
-	-signoff sim signoff/rx.toml lane --corner tt --at code_offset_pct=1
-	@grep -q '^bits = ' $(LANE_LOG) || { echo "make lane-code-offset: no figures; see $(LANE_LOG)" >&2; exit 1; }
+	$(call lane_run,--at code_offset_pct=1)
 
 plots: build
 	$(PYTHON) -m model.channel --plot plots/channel_loss.png

@@ -1,29 +1,38 @@
-"""Bench lane: the receiver slice on transistors, PRBS7 through the long channel, bits compared.
+"""Bench lane: the receiver slice on transistors, PRBS7 through a channel, bits compared.
 
 Run by signoff as a command bench (every leaf block in `cell`): it includes $SIGNOFF_HEADER (the
 corner's models, temperature and vdd) and $SIGNOFF_NETLIST (the cells) in its own decks, works in
-$SIGNOFF_DIR and runs one ngspice thread at a time. Steps:
+$SIGNOFF_DIR and runs one ngspice thread at a time. In every deck the DCO's enable is held low
+through the operating point and released by a real edge (L2); nothing else starts the ring. Steps:
   1. The DCO code nearest rate/2: short runs of the whole lane with the driver held at 0 V
-     differential, the DCO's frequency read from ck0 (until rx_logic finds the code, R6).
+     differential, the DCO's frequency read from ck0 (find_code; until rx_logic finds the code, R6).
   2. Alignment: a short run with data, and a vernier run of one sampler for its aperture delay;
      the data is moved so that the data samplers decide at the eye's centre.
-  3. The lane: >= 127 PRBS7 bits through driver (50 ohm a side, 800 mVppd into a matched load,
-     150 ps edges), long channel, rx_term, two CTLE stages, four samplers, four demultiplexers;
-     the bits read at the demultiplexer outputs through the port-to-time map (R4).
-Prints: errors, bits, energy_pj_per_bit, dco_error_ppm, drift_ui, eye_offset_mv, and the early and
-late calls of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane's bits.
-Options (stimulus of this bench, for the design-review runs kept as make targets; each may also
-come from `signoff sim ... --at phase_ui=X`, which sets $SIGNOFF_PHASE_UI, and likewise
-$SIGNOFF_CODE_OFFSET_PCT):
-  --phase-ui X         move the data X UI later than the aligned phase (R4: +-0.15)
-  --code-offset-pct P  set the DCO code P % of B0 + band S + fine above the one found (R6: +1)
-  --channel NAME       long (the default, the specification's lane) or short
+  3. The lane: PRBS7 bits through the driver (50 ohm a side, 800 mVppd into a matched load, edges
+     150 ps from 20 to 80 %), the channel, rx_term, two CTLE stages, four samplers, four
+     demultiplexers; the bits read at the demultiplexer outputs through the port-to-time map (R4).
+     The run checks its own alignment: its data samplers' offset from its own eye centre (its clocks,
+     the measured aperture, its CTLE output's crossings) must be within 0.05 UI, else the bench fails.
+Prints: errors (data_errors + edge_errors: a data bit against the bit sent, and an edge sample
+against the bits sent wherever two neighbours are equal, L1), bits, energy_pj_per_bit and
+eye_offset_mv (over whole PRBS7 periods), dco_error_ppm, drift_ui, sampling_offset_ui, and the early
+and late calls of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane's bits.
+Options (each may also come from `signoff sim ... --at NAME=VALUE`, which sets $SIGNOFF_NAME):
+  --rate-gbps R        the data rate, 1.125 to 1.375 (rate_gbps; default 1.25)
+  --channel NAME       long (the default, the specification's lane) or short (channel); the CTLE
+                       boost is the register value for that channel (model/registers.py)
+  --phase-ui X         move the data X UI later than the aligned phase (phase_ui; R4: +-0.15)
+  --code-offset-pct P  set the DCO code P % of B0 + band S + fine above the one found
+                       (code_offset_pct; R6: +1)
 """
 
 import argparse
+import importlib
 import os
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -34,24 +43,50 @@ sys.path.insert(0, str(ROOT))
 from benches import measure  # noqa: E402
 from model import channel  # noqa: E402
 
-RATE_BPS = 1.25e9
-UI_S = 1 / RATE_BPS
-F_TARGET_HZ = RATE_BPS / 2          # half rate: one DCO period is two UI
-EDGE_S = 150e-12                    # driver edges, 0 to 100 %
+RATE_GBPS = 1.25                    # the specification's rate
+RATE_RANGE_GBPS = (1.125, 1.375)    # the product's rates
+EDGE_2080_S = 150e-12               # bench driver edges, 20 to 80 %
+EDGE_S = measure.ramp_0_100_s(EDGE_2080_S)    # the same linear edge, 0 to 100 % (250 ps)
 DRIVE_V = 0.4                       # open-circuit volts a side: 800 mVppd into a matched load
+T_EN_DCO_S = 0.5e-9                 # en_dco's release edge (mid-rail), after the operating point (L2)
 T_SETTLE_S = 6e-9                   # driver at 0 V differential while the DCO and divider start (R2)
 T_STEP_S = 10e-12                   # the largest time step; edges take smaller ones by error control
-BOOST = (1, 0, 1)                   # b0 b1 b2: the CTLE code for the long channel (README)
+SAMPLING_OFFSET_MAX_UI = 0.05       # the judged run's own sampling offset from its eye centre (L2)
 BAND_S = 768                        # fine codes a band adds (architecture)
-B0 = 1536                           # dco_core's base current in fine LSBs (its header: I = LSB (B0 + 768 band + fine))
+B0 = 1536                           # dco_core's base current in fine LSBs (doc/interfaces.md: I = LSB (B0 + 768 band + fine))
 PATTERN = measure.prbs7(127)
 DEMUXES = ("d0", "e90", "d180", "e270")
 SAMPLER_PHASE = {"d0": "ck0", "e90": "ck90", "d180": "ck180", "e270": "ck270"}
 RETIME_PHASE = {"d0": "ck270", "e90": "ck270", "d180": "ck0", "e270": "ck90"}   # doc/interfaces.md
+# signoff writes each --at value into the header as `.param NAME=VALUE`; a word such as `short`
+# must then name a parameter, or ngspice stops on the header. The channel names are defined here.
+CHANNEL_PARAMS = ".param long=1 short=2 $ channel names, so that the header's .param channel=NAME reads"
 
 
 class LaneError(RuntimeError):
     """The bench can't give its figures."""
+
+
+def say(line):
+    """A progress line, with the wall-clock time, flushed at once (command.log fills as it goes)."""
+    print(f"# {time.strftime('%H:%M:%S')} {line}", flush=True)
+
+
+def cpu_s():
+    """CPU seconds used so far by this bench and the simulators it ran."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def boost_for(channel_name):
+    """The CTLE boost code for a channel and its bits (b0, b1, b2): rx_logic's register value,
+    BOOST_BY_CHANNEL of model/registers.py (read from the RTL's package)."""
+    try:
+        registers = importlib.import_module("model.registers")
+        code = registers.BOOST_BY_CHANNEL[channel_name]
+        return code, tuple(registers.boost_bits(code))
+    except (ImportError, KeyError, ValueError, OSError, AttributeError) as error:
+        raise LaneError(f"no boost code for the {channel_name} channel from model/registers.py: {error!r}") from None
 
 
 def env(name):
@@ -74,21 +109,32 @@ def control(tstep_s, tstop_s, vectors, data_file):
             f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end"]
 
 
+def en_dco_points(vdd_v):
+    """en_dco: low through the operating point, then one rising edge to the lane's CMOS level vdd,
+    150 ps from 20 to 80 % (a 250 ps linear ramp), mid-rail at T_EN_DCO_S (L2)."""
+    return [(0.0, 0.0), (T_EN_DCO_S - EDGE_S / 2, 0.0), (T_EN_DCO_S + EDGE_S / 2, vdd_v)]
+
+
 def control_sources(vdd_v, band, fine, boost):
-    """The bench's stand-ins for rx_logic's static outputs: CMOS levels on the code and enables."""
+    """The bench's stand-ins for rx_logic's outputs: static CMOS levels on the code and enables,
+    and en_dco released by a real edge through 50 ohm (a bench driver) after the operating point."""
     if not (0 <= band <= 3 and 0 <= fine <= 1023):
         raise LaneError(f"no such DCO code: band {band}, fine {fine}")
     levels = {f"c{k}": (fine >> k) & 1 for k in range(10)}
     levels |= {"band0": band & 1, "band1": band >> 1 & 1}
     levels |= {f"b{k}": bit for k, bit in enumerate(boost)}
-    levels |= {"en_bias": 1, "en_rx": 1, "en_dco": 1, "en_div": 1, "en_fast": 0}
-    return "\n".join(f"V{name} {name} 0 {vdd_v if bit else 0}" for name, bit in levels.items())
+    levels |= {"en_bias": 1, "en_rx": 1, "en_div": 1, "en_fast": 0}
+    lines = [f"V{name} {name} 0 {vdd_v if bit else 0}" for name, bit in levels.items()]
+    lines += ["* en_dco held low through the operating point, then released by one edge (the ring starts from it)",
+              f"Ven_dco en_dco_drv 0 {pwl(en_dco_points(vdd_v))}",
+              "Ren_dco en_dco_drv en_dco 50"]
+    return "\n".join(lines)
 
 
-def lane_netlist(vdd_v, band, fine, driver_points, channel_name):
+def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
     """The whole slice at the top level, every block as transistors, each loaded by its next stage."""
     lines = [
-        "* driver: 50 ohm a side, +-0.4 V open circuit a side (800 mVppd into 100 ohm), 150 ps edges",
+        "* driver: 50 ohm a side, +-0.4 V open circuit a side (800 mVppd into 100 ohm), edges 150 ps 20 to 80 %",
         f"Vdrvp drvp 0 {pwl(driver_points, +1)}",
         f"Vdrvn drvn 0 {pwl(driver_points, -1)}",
         "Rdrvp drvp txp 50",
@@ -96,7 +142,7 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name):
         f"Xch txp txn padp padn channel_{channel_name}",
         "* the receiver's supply: every analog block and clock buffer draws from vdd",
         f"Vdd vdd 0 {vdd_v}",
-        control_sources(vdd_v, band, fine, BOOST),
+        control_sources(vdd_v, band, fine, boost),
         "Xterm padp padn en_fast vdd 0 rx_term",
         "Xctle1 padp padn c1p c1n b0 b1 b2 en_rx nbias vdd 0 ctle_stage",
         "Xctle2 c1p c1n c2p c2n b0 b1 b2 en_rx nbias vdd 0 ctle_stage",
@@ -126,24 +172,28 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name):
     return "\n".join(lines)
 
 
-def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, channel_name):
+def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, channel_name, boost):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     return "\n".join([
         title,
+        CHANNEL_PARAMS,
         f".include {header}",
         f".include {netlist}",
         ".include channel.spice",
-        lane_netlist(vdd_v, band, fine, driver_points, channel_name),
+        lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost),
         *control(T_STEP_S, tstop_s, vectors, data_file),
     ]) + "\n"
 
 
-def run(folder, name, text):
+def run(folder, name, text, what):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
+    say(f"ngspice {path.name}: {what}")
+    start = cpu_s()
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    say(f"ngspice {path.name} ended ({cpu_s() - start:.1f} CPU s)")
     body = log.read_text(errors="replace")
     fatal = ("timestep too small", "simulation(s) aborted", "singular matrix", "source stepping failed",
              "no such vector", "unknown subckt", "could not find a valid modelname")
@@ -157,15 +207,17 @@ def quiet_driver(tstop_s):
     return [(0.0, 0.0), (tstop_s, 0.0)]
 
 
-def dco_frequency(folder, vdd_v, band, fine, tag, channel_name):
-    """Frequency of ck0 at one code, from a short run of the whole lane with the driver quiet."""
-    tstop = 16e-9
+def dco_frequency(folder, vdd_v, band, fine, tag, channel_name, boost):
+    """Frequency of ck0 at one code, from a short run of the whole lane with the driver quiet,
+    read after T_SETTLE_S (the time at which the lane's data starts)."""
+    tstop = T_SETTLE_S + 10e-9
     run(folder, tag, deck(f"* lane, DCO at band {band} fine {fine}, driver quiet", vdd_v, band, fine,
-                          quiet_driver(tstop), tstop, ["v(ck0)"], f"{tag}.dat", channel_name))
+                          quiet_driver(tstop), tstop, ["v(ck0)"], f"{tag}.dat", channel_name, boost),
+        f"the DCO at band {band}, fine {fine}, {tstop * 1e9:.0f} ns with the driver quiet")
     wave = measure.read_wrdata(folder / f"{tag}.dat", ["v(ck0)"])
     t, ck0 = wave["time"], wave["v(ck0)"]
     edges = measure.crossings(t, ck0, vdd_v / 2)
-    return measure.frequency_hz(edges[edges > 6e-9])
+    return measure.frequency_hz(edges[edges > T_SETTLE_S])
 
 
 def split(linear):
@@ -175,15 +227,18 @@ def split(linear):
     return band, int(np.clip(linear - band * BAND_S, 0, 1023))
 
 
-def find_code(folder, vdd_v, target_hz, channel_name):
-    """The (band, fine) nearest target_hz, by secant steps on the linear code band*S + fine."""
+def find_code(folder, vdd_v, target_hz, channel_name, boost):
+    """The (band, fine) nearest target_hz, by secant steps on the linear code band*S + fine.
+    Returns ((band, fine), frequency found, every (linear code, frequency) tried). This is the
+    lane's own code search, in this one function, until rx_logic acquiring on the model gives
+    the code (R6)."""
     tried = {}
     def at(linear):
         band, fine = split(int(round(linear)))
         key = band * BAND_S + fine
         if key not in tried:
-            tried[key] = dco_frequency(folder, vdd_v, band, fine, f"dco_{band}_{fine}", channel_name)
-            print(f"# DCO band {band} fine {fine}: {tried[key] / 1e6:.4f} MHz")
+            tried[key] = dco_frequency(folder, vdd_v, band, fine, f"dco_{band}_{fine}", channel_name, boost)
+            say(f"DCO band {band} fine {fine}: {tried[key] / 1e6:.4f} MHz")
         return key, tried[key]
     a, fa = at(BAND_S + 384)
     b, fb = at(BAND_S + 640)
@@ -206,13 +261,13 @@ def lane_vectors():
             + [f"v(q_{name}_{k})" for name in DEMUXES for k in range(4)])
 
 
-def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s):
+def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s, period_s):
     """The samplers' aperture delay at this corner: one sa_latch, its clock through 50 ohm with
     40 ps edges, its inputs through 500 ohm a side (the CTLE's load resistors) at the CTLE's output
     common mode, swing and slope read from the alignment run. Cycle by cycle the input's zero
     crossing walks from 150 ps before the clock's mid-rail crossing to 300 ps after it, rising for
     one pass and falling for another; the decision flips where the sampler really samples."""
-    period, offsets = 1 / F_TARGET_HZ, np.arange(-150e-12, 300.1e-12, 5e-12)
+    period, offsets = period_s, np.arange(-150e-12, 300.1e-12, 5e-12)
     half_ramp = amp_v / slope_v_per_s
     if not 20e-12 < half_ramp < 300e-12:
         raise LaneError(f"an input ramp of {2 * half_ramp * 1e12:.0f} ps does not fit the vernier's cycle")
@@ -233,7 +288,7 @@ def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     text = "\n".join([
         "* lane: the samplers' aperture delay, a vernier of input crossings against the clock",
-        f".include {header}", f".include {netlist}",
+        CHANNEL_PARAMS, f".include {header}", f".include {netlist}",
         f"Vdd vdd 0 {vdd_v}",
         f"Vck ckd 0 {pwl(clock, 1, 0)}", "Rck ckd clk 50",
         f"Vinp ipd 0 {pwl(vd, 0.5, cm_v)}", f"Vinn ind 0 {pwl(vd, -0.5, cm_v)}",
@@ -241,7 +296,7 @@ def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s):
         "Xsa clk inp inn q qb vdd 0 sa_latch",
         "Cq q 0 2f $ the demultiplexer's d", "Cqb qb 0 2f",
         *control(T_STEP_S / 2, tstop, ["v(clk)", "v(q)"], "aperture.dat")]) + "\n"
-    run(folder, "aperture", text)
+    run(folder, "aperture", text, f"one sampler, {2 * len(offsets)} clock cycles of a vernier for its aperture delay")
     wave = measure.read_wrdata(folder / "aperture.dat", ["v(clk)", "v(q)"])
     edges = measure.crossings(wave["time"], wave["v(clk)"], vdd_v / 2)
     if edges.size != len(reads):
@@ -256,19 +311,32 @@ def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s):
 
 
 def main(argv=None):
+    sys.stdout.reconfigure(line_buffering=True)         # progress reaches command.log as it is printed
+    sys.stderr.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--rate-gbps", type=float, default=float(os.environ.get("SIGNOFF_RATE_GBPS", RATE_GBPS)))
+    parser.add_argument("--channel", choices=("long", "short"), default=os.environ.get("SIGNOFF_CHANNEL", "long"))
     parser.add_argument("--phase-ui", type=float, default=float(os.environ.get("SIGNOFF_PHASE_UI", 0)))
     parser.add_argument("--code-offset-pct", type=float,
                         default=float(os.environ.get("SIGNOFF_CODE_OFFSET_PCT", 0)))
-    parser.add_argument("--channel", choices=("long", "short"), default="long")
     parser.add_argument("--bits", type=int, default=168, help="PRBS7 bits sent")
     args = parser.parse_args(argv)
+    if args.channel not in ("long", "short"):
+        raise LaneError(f"no channel {args.channel!r}: long or short")
+    if not RATE_RANGE_GBPS[0] <= args.rate_gbps <= RATE_RANGE_GBPS[1]:
+        raise LaneError(f"{args.rate_gbps} Gb/s lies outside the product's {RATE_RANGE_GBPS[0]} to {RATE_RANGE_GBPS[1]} Gb/s")
     folder = Path(env("SIGNOFF_DIR"))
     vdd_v = float(env("SIGNOFF_VDD"))
+    ui_s = 1e-9 / args.rate_gbps
+    f_target_hz = 0.5 / ui_s                    # half rate: one DCO period is two UI
+    period_s = 1 / f_target_hz
+    code, boost = boost_for(args.channel)
     (folder / "channel.spice").write_text(channel.subckt_text(args.channel))
+    say(f"lane at {args.rate_gbps:g} Gb/s on the {args.channel} channel, boost code {code} "
+        f"(b0 b1 b2 = {boost[0]} {boost[1]} {boost[2]}), vdd {vdd_v} V, in {folder}")
 
     # 1. The DCO code nearest rate/2, at this corner, on this netlist and these loads.
-    (band, fine), f_found, tried = find_code(folder, vdd_v, F_TARGET_HZ, args.channel)
+    (band, fine), f_found, tried = find_code(folder, vdd_v, f_target_hz, args.channel, boost)
     if args.code_offset_pct:
         linear = band * BAND_S + fine
         # P % of the DCO's whole current code B0 + band S + fine, added to the fine code in the
@@ -277,27 +345,26 @@ def main(argv=None):
         if not 0 <= fine + step <= 1023:
             raise LaneError(f"a {args.code_offset_pct:+g} % offset ({step:+d} codes) leaves band {band}'s fine range")
         fine += step
-        print(f"# code offset {args.code_offset_pct:+g} %: linear code {linear} -> {band * BAND_S + fine}")
-    print(f"# DCO code for {F_TARGET_HZ / 1e6:.1f} MHz: band {band} fine {fine} ({f_found / 1e6:.4f} MHz found)")
+        say(f"code offset {args.code_offset_pct:+g} %: linear code {linear} -> {band * BAND_S + fine}")
+    say(f"DCO code for {f_target_hz / 1e6:.2f} MHz: band {band} fine {fine} ({f_found / 1e6:.4f} MHz found)")
 
     # 2. Alignment: a short run with data. The samplers decide a little after their clock's
     #    mid-rail crossing (the aperture delay, from a vernier run of one sampler at this corner);
     #    the data is then moved so that the data samplers' decision instants sit at the eye centre.
     t_data = T_SETTLE_S
     align_bits = measure.prbs7(40)
-    tstop = t_data + len(align_bits) * UI_S + 2e-9
-    points = measure.nrz_pwl(align_bits, UI_S, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
+    tstop = t_data + len(align_bits) * ui_s + 2e-9
+    points = measure.nrz_pwl(align_bits, ui_s, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
     vectors = ["v(ck0)", "v(ck180)", "v(c2p)", "v(c2n)"]
     run(folder, "align", deck("* lane, alignment run", vdd_v, band, fine, points, tstop, vectors, "align.dat",
-                              args.channel))
+                              args.channel, boost), f"alignment, {len(align_bits)} bits")
     wave = measure.read_wrdata(folder / "align.dat", vectors)
     t, vdiff = wave["time"], wave["v(c2p)"] - wave["v(c2n)"]
     arrived = t[(t > t_data) & (np.abs(vdiff) > 0.05)]
     if arrived.size == 0:
         raise LaneError("no data reached the CTLE output in the alignment run")
     delay_s = arrived[0] - t_data
-    settled = t_data + delay_s + 2 * UI_S
-    period_s = 1 / F_TARGET_HZ
+    settled = t_data + delay_s + 2 * ui_s
     cross = np.concatenate([measure.crossings(t, vdiff, 0.0, True), measure.crossings(t, vdiff, 0.0, False)])
     cross = cross[cross > settled]
     data_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
@@ -309,26 +376,26 @@ def main(argv=None):
     amp_v = float(np.median(np.abs(measure.sample(t, vdiff, data_clocks))))
     slope = np.gradient(vdiff, t)
     slope_v_per_s = float(np.median(np.abs(np.interp(cross, t, slope))))
-    aperture_s, rise_s, fall_s = sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s)
-    offset_s = measure.eye_centre_offset_s(cross, data_clocks + aperture_s, UI_S)
-    shift_s = offset_s % UI_S + args.phase_ui * UI_S     # delaying the data moves the eye centre later
-    print(f"# CTLE output {cm_v:.3f} V common mode, {amp_v * 1e3:.0f} mV at the clocks, {slope_v_per_s / 1e9:.2f} V/ns; "
-          f"sampler aperture delay {aperture_s * 1e12:.1f} ps (rising {rise_s * 1e12:.1f}, falling {fall_s * 1e12:.1f})")
-    print(f"# path delay {delay_s * 1e9:.3f} ns; decisions "
-          f"{offset_s * 1e12:+.1f} ps from the eye centre; data moved {shift_s * 1e12:.1f} ps "
-          f"({args.phase_ui:+g} UI past aligned)")
+    aperture_s, rise_s, fall_s = sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s, period_s)
+    offset_s = measure.eye_centre_offset_s(cross, data_clocks + aperture_s, ui_s)
+    shift_s = offset_s % ui_s + args.phase_ui * ui_s     # delaying the data moves the eye centre later
+    say(f"CTLE output {cm_v:.3f} V common mode, {amp_v * 1e3:.0f} mV at the clocks, {slope_v_per_s / 1e9:.2f} V/ns; "
+        f"sampler aperture delay {aperture_s * 1e12:.1f} ps (rising {rise_s * 1e12:.1f}, falling {fall_s * 1e12:.1f})")
+    say(f"path delay {delay_s * 1e9:.3f} ns; decisions {offset_s * 1e12:+.1f} ps from the eye centre; "
+        f"data moved {shift_s * 1e12:.1f} ps ({args.phase_ui:+g} UI past aligned)")
 
     # 3. The lane.
     t_data = T_SETTLE_S + shift_s
     bits = measure.prbs7(args.bits)
-    tstop = t_data + len(bits) * UI_S + delay_s + 8 / F_TARGET_HZ   # two more words to read them out
-    points = measure.nrz_pwl(bits, UI_S, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
+    tstop = t_data + len(bits) * ui_s + delay_s + 8 * period_s   # two more words to read them out
+    points = measure.nrz_pwl(bits, ui_s, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
     run(folder, "lane", deck(f"* lane, PRBS7 through the {args.channel} channel", vdd_v, band, fine, points, tstop,
-                             lane_vectors(), "lane.dat", args.channel))
+                             lane_vectors(), "lane.dat", args.channel, boost),
+        f"the lane, {len(bits)} PRBS7 bits (about one CPU second a bit on transistors)")
     wave = measure.read_wrdata(folder / "lane.dat", lane_vectors())
     t = wave["time"]
-    first_s = t_data + delay_s + 2 * UI_S                       # the first bit wholly at the samplers
-    last_s = t_data + delay_s + (len(bits) - 2) * UI_S          # the last one
+    first_s = t_data + delay_s + 2 * ui_s                       # the first bit wholly at the samplers
+    last_s = t_data + delay_s + (len(bits) - 2) * ui_s          # the last one
     loads = measure.crossings(t, wave["v(ckd4)"], vdd_v / 2, True)
     reads = measure.crossings(t, wave["v(ckd4)"], vdd_v / 2, False)
     # A word loaded at a ckd4 rising edge holds bits sampled within the six DCO periods before it.
@@ -339,7 +406,10 @@ def main(argv=None):
     outputs = {name: np.stack([measure.sample(t, wave[f"v(q_{name}_{k})"], read_at) > vdd_v / 2
                                for k in range(4)], axis=1).astype(np.int8) for name in DEMUXES}
     d_in, e_in = measure.words_from_demux(outputs)
-    errors, compared, shift = measure.align_and_count(d_in, PATTERN)
+    data_errors, compared, shift = measure.align_and_count(d_in, PATTERN)
+    sent = PATTERN[(np.arange(d_in.size) + shift) % PATTERN.size]      # the bits sent, aligned to d_in
+    edge_errors = measure.edge_errors(sent, e_in)
+    edge_judged = int(np.count_nonzero(sent[:-1] == sent[1:]))
     early, late = measure.detector_counts(d_in, e_in, measure.IAPD)
     a_early, a_late = measure.detector_counts(d_in, e_in, measure.ABPD)
 
@@ -347,16 +417,39 @@ def main(argv=None):
     ck0 = measure.crossings(t, wave["v(ck0)"], vdd_v / 2)
     ck0 = ck0[(ck0 >= t0) & (ck0 <= t1)]
     f_lane = measure.frequency_hz(ck0)
-    energy = measure.energy_per_bit_j(t, -wave["i(vdd)"], vdd_v, t0, t1, (t1 - t0) / UI_S)
-    # over one whole PRBS7 period, so that the pattern's own imbalance (1 bit in 127) is all it holds
-    eye_offset = measure.mean_level(t, wave["v(c2p)"] - wave["v(c2n)"], first_s, first_s + len(PATTERN) * UI_S)
-    print(f"# {len(read_at)} words read; pattern shift {shift}; ck0 edges in the window {ck0.size}")
-    print(f"errors = {errors}")
+    # energy and eye offset over whole PRBS7 periods, so that the pattern's own imbalance (1 bit in
+    # 127) is all that they hold
+    w0, w1, w_bits = measure.whole_periods(first_s, last_s, ui_s, PATTERN.size)
+    energy = measure.energy_per_bit_j(t, -wave["i(vdd)"], vdd_v, w0, w1, w_bits)
+    vdiff = wave["v(c2p)"] - wave["v(c2n)"]
+    eye_offset = measure.mean_level(t, vdiff, w0, w1)
+    # this run's own alignment: its data clocks plus the aperture against its own CTLE crossings
+    lane_cross = np.concatenate([measure.crossings(t, vdiff, 0.0, True), measure.crossings(t, vdiff, 0.0, False)])
+    lane_cross = lane_cross[(lane_cross > first_s) & (lane_cross < last_s)]
+    lane_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
+                                  for name in ("d0", "d180")])
+    lane_clocks = lane_clocks[(lane_clocks > first_s) & (lane_clocks < last_s)]
+    try:
+        sampling_offset = measure.sampling_offset_ui(lane_cross, lane_clocks, aperture_s, ui_s)
+    except measure.MeasureError as error:
+        if not args.code_offset_pct:
+            raise
+        sampling_offset = None
+        say(f"no sampling offset: with the code set {args.code_offset_pct:+g} % off, the phase walks over the UI ({error})")
+    say(f"{len(read_at)} words read; pattern shift {shift}; ck0 edges in the window {ck0.size}; "
+        f"{edge_judged} edge samples judged (between equal bits)")
+    say(f"CPU of this bench: {cpu_s() / 60:.1f} min (its ngspice runs and its own Python)")
+    say(f"results in {folder}: lane.sp, lane.log, lane.dat (the judged run); figures below and in command.log")
+    print(f"errors = {data_errors + edge_errors}")
+    print(f"data_errors = {data_errors}")
+    print(f"edge_errors = {edge_errors}")
     print(f"bits = {compared}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"dco_error_ppm = {(f_lane / F_TARGET_HZ - 1) * 1e6:.1f}")
-    print(f"drift_ui = {measure.drift_ui(ck0, UI_S):.5f}")
+    print(f"dco_error_ppm = {(f_lane / f_target_hz - 1) * 1e6:.1f}")
+    print(f"drift_ui = {measure.drift_ui(ck0, ui_s):.5f}")
     print(f"eye_offset_mv = {eye_offset * 1e3:.3f}")
+    if sampling_offset is not None:
+        print(f"sampling_offset_ui = {sampling_offset:.4f}")
     print(f"iapd_early = {early}")
     print(f"iapd_late = {late}")
     print(f"abpd_early = {a_early}")
@@ -364,12 +457,26 @@ def main(argv=None):
     print(f"dco_band = {band}")
     print(f"dco_fine = {fine}")
     print(f"dco_found_mhz = {f_found / 1e6:.4f}")
+    print(f"boost_code = {code}")
+    print(f"rate_gbps = {args.rate_gbps:g}")
+    # The judged run checks its own alignment (L2). A run with the data moved on purpose (R4) is
+    # held to the phase it asked for; a run with the code set off on purpose (R6) drifts by design.
+    if sampling_offset is not None and not args.code_offset_pct:
+        wanted = -args.phase_ui          # data moved later: the samples fall earlier in the eye
+        if abs(sampling_offset - wanted) > SAMPLING_OFFSET_MAX_UI:
+            raise LaneError(f"the judged run samples {sampling_offset:+.4f} UI from its own eye centre "
+                            f"({wanted:+g} UI asked): more than {SAMPLING_OFFSET_MAX_UI} UI off; the alignment did not hold")
     return 0
 
 
-if __name__ == "__main__":
+def cli(argv=None):
+    """The bench as a command: its figures and exit code 0, or an error line and exit code 1."""
     try:
-        sys.exit(main())
+        return main(argv)
     except (LaneError, measure.MeasureError) as error:
-        print(f"Error: lane: {error}", file=sys.stderr)
-        sys.exit(1)
+        print(f"Error: lane: {error}", file=sys.stderr, flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(cli())

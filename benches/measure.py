@@ -29,6 +29,14 @@ def prbs7(n_bits, seed=0x7F):
 
 # --- Stimulus ---------------------------------------------------------------------------
 
+def ramp_0_100_s(t_20_80_s):
+    """The 0 to 100 % time of a linear edge whose 20 to 80 % time is t_20_80_s (60 % of the swing):
+    a bench driver's 150 ps from 20 to 80 % is a 250 ps ramp."""
+    if not t_20_80_s > 0:
+        raise MeasureError(f"an edge time must be positive, not {t_20_80_s}")
+    return t_20_80_s / 0.6
+
+
 def nrz_pwl(bits, ui_s, t_start_s, edge_s, high_v, low_v):
     """Corner points of an NRZ waveform: the midpoint of high_v and low_v until t_start_s, then one bit a UI with linear
     edges of edge_s (0 to 100 %) centred on each bit boundary. Before t_start_s the source sits
@@ -152,6 +160,21 @@ def align_and_count(received, pattern):
     return int(errors[best]), int(received.size), best
 
 
+def edge_errors(d, e):
+    """Errors of the edge path: e[i] (the edge sample half a UI after d[i]) against d[i], counted
+    wherever d[i] = d[i + 1]. With no transition between two bits the edge sampler decides on a
+    settled level and must agree with both neighbours; at a transition it may go either way, and
+    that is the detector's information, not an error. d is the reference bit stream (the bits
+    sent, aligned to the received ones), so that a data error is not counted twice."""
+    d, e = np.asarray(d), np.asarray(e)
+    if d.shape != e.shape or d.ndim != 1 or d.size < 2:
+        raise MeasureError("edge errors need a data and an edge stream of one equal length, two bits or more")
+    if not (np.isin(d, (0, 1)).all() and np.isin(e, (0, 1)).all()):
+        raise MeasureError("the data and edge streams must hold only 0 and 1")
+    settled = d[:-1] == d[1:]
+    return int(np.count_nonzero(settled & (e[:-1] != d[:-1])))
+
+
 # --- Phase detector (architecture, detector table) --------------------------------------
 
 # (e[i-1], d[i], e[i]) -> (early, late); early means the clock samples early against the data.
@@ -181,6 +204,19 @@ def mean_level(t_s, v, t0_s, t1_s):
         raise MeasureError(f"the window {t0_s} to {t1_s} s does not lie inside the record")
     grid = np.concatenate(([t0_s], t_s[(t_s > t0_s) & (t_s < t1_s)], [t1_s]))
     return np.trapezoid(np.interp(grid, t_s, v), grid) / (t1_s - t0_s)
+
+
+def whole_periods(t_first_s, t_last_s, ui_s, period_bits=127):
+    """The longest window of whole pattern periods (PRBS7: 127 bits) that starts at t_first_s and
+    ends by t_last_s, as (t0_s, t1_s, bits). A mean over it holds the pattern's own balance and
+    nothing of a part-period; a window shorter than one period fails."""
+    if not ui_s > 0 or period_bits < 1:
+        raise MeasureError("a window of periods needs a positive UI and period")
+    periods = int(np.floor((t_last_s - t_first_s) / (period_bits * ui_s) + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"{(t_last_s - t_first_s) / ui_s:.1f} UI hold no whole period of {period_bits} bits")
+    bits = periods * period_bits
+    return t_first_s, t_first_s + bits * ui_s, bits
 
 
 def energy_per_bit_j(t_s, supply_current_a, vdd_v, t0_s, t1_s, bits):
@@ -218,6 +254,13 @@ def eye_centre_offset_s(crossing_times_s, sample_times_s, ui_s):
     offset = circular_mean(samples) - centre
     return float((offset + ui_s / 2) % ui_s - ui_s / 2)
 
+
+def sampling_offset_ui(crossing_times_s, clock_times_s, aperture_s, ui_s):
+    """How far a run's data samplers decide from its own eye centre, in UI: the decisions fall
+    aperture_s after the clocks' mid-rail crossings (the sampler's measured aperture delay), the
+    centre is placed from the same run's data crossings (eye_centre_offset_s). Positive: late."""
+    clocks = np.asarray(clock_times_s, float)
+    return eye_centre_offset_s(crossing_times_s, clocks + aperture_s, ui_s) / ui_s
 
 
 def flip_time_s(offsets_s, decisions, rising=True):

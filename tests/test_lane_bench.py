@@ -1,10 +1,13 @@
 """The lane bench end to end, on the behavioural stand-ins of tests/cases/lane_standins.spice.
 
-The stand-ins' DCO runs at exactly f = 0.15 MHz x (2870 + 768 band + fine) and their samplers are
-ideal, so the bench's answers are known: the code nearest 625 MHz is band 1, fine 529 (625.05 MHz,
-+80 ppm), every bit is read right, the clock is fast so drift is negative, and moving the data
-+0.15 UI (later) makes the clock early against it. The short channel keeps the stand-ins' crude
-equaliser out of the question. Each run takes a few seconds of ngspice with XSPICE parts.
+The stand-ins' DCO runs at exactly f = 0.15 MHz x (2870 + 768 band + fine) while its en is high,
+and their samplers are ideal, so the bench's answers are known: the code nearest 625 MHz is band 1,
+fine 529 (625.05 MHz, +80 ppm), every data and edge bit is read right, the clock is fast so drift
+is negative, and moving the data +0.15 UI (later) makes the clock early against it. At 1.375 Gb/s
+the code nearest 687.5 MHz is band 2, fine 177 (687.45 MHz, -72.7 ppm). The short channel keeps the
+stand-ins' crude equaliser out of the question. Each run takes a few seconds of ngspice with XSPICE
+parts. Faults of the lane's own wiring (an edge demultiplexer stuck, a pair swapped) and a wrong
+alignment are planted by patching the bench in the test's own process, never in the product.
 """
 
 import os
@@ -13,33 +16,84 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import lane, measure  # noqa: E402
+
+# Runs the bench with a patch applied first: PATCH is Python that may rebind names in lane or measure.
+PATCHED = """
+import sys
+from benches import lane, measure
+exec(sys.argv[1])
+sys.exit(lane.cli(sys.argv[2:]))
+"""
 
 
-def run_lane(tmp_path, *args, netlist=ROOT / "tests/cases/lane_standins.spice"):
+def run_lane(tmp_path, *args, netlist=ROOT / "tests/cases/lane_standins.spice", patch=None, extra_env=None):
     header = tmp_path / "header.spice"
-    header.write_text("* no device models: the stand-ins hold none\n")
+    header.write_text("* no device models: the stand-ins hold none\n.param channel=short\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     env = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SPICE_USERINIT_DIR": str(tmp_path)}
-    env.pop("SIGNOFF_PHASE_UI", None)
-    env.pop("SIGNOFF_CODE_OFFSET_PCT", None)
-    done = subprocess.run([sys.executable, "-m", "benches.lane", "--channel", "short", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=300)
+    for name in ("PHASE_UI", "CODE_OFFSET_PCT", "RATE_GBPS", "CHANNEL"):
+        env.pop(f"SIGNOFF_{name}", None)
+    env |= extra_env or {}
+    command = [sys.executable, "-m", "benches.lane"] if patch is None else [sys.executable, "-c", PATCHED, patch]
+    if "SIGNOFF_CHANNEL" not in env:
+        args = ("--channel", "short", *args)
+    done = subprocess.run([*command, *args], cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, figures
 
 
-def test_lane_reads_every_bit_at_the_known_code(tmp_path):
-    done, figures = run_lane(tmp_path)
+@pytest.fixture(scope="module")
+def default_run(tmp_path_factory):
+    """One run at the defaults, read by the tests that follow."""
+    folder = tmp_path_factory.mktemp("lane")
+    done, figures = run_lane(folder)
+    return folder, done, figures
+
+
+def test_lane_reads_every_bit_at_the_known_code(default_run):
+    _, done, figures = default_run
     assert done.returncode == 0, done.stderr
     assert (figures["dco_band"], figures["dco_fine"]) == (1, 529)
     assert figures["dco_error_ppm"] == pytest.approx(80.0, abs=5.0)      # edges read on 10 ps steps
     assert figures["errors"] == 0 and figures["bits"] >= 127
+    assert figures["data_errors"] == 0 and figures["edge_errors"] == 0
     assert figures["drift_ui"] < 0                       # a fast clock samples earlier and earlier
     assert figures["drift_ui"] == pytest.approx(-80e-6 * (figures["bits"] / 2 + 8) * 2, rel=0.35)
+    assert abs(figures["sampling_offset_ui"]) < 0.02     # the judged run sits on its own eye centre
+
+
+def test_progress_lines_come_before_the_figures_and_the_figures_end_the_output(default_run):
+    tmp_path, done, _ = default_run
+    lines = done.stdout.splitlines()
+    assert lines[0].startswith("# ") and any("ngspice lane.sp" in line for line in lines)
+    assert re.fullmatch(r"\w+ = \S+", lines[-1])
+    assert sum("CPU of this bench" in line for line in lines) == 1
+    assert any(f"results in {tmp_path}" in line for line in lines)
+
+
+def test_en_dco_is_released_by_an_edge_after_the_operating_point(default_run):
+    tmp_path, done, _ = default_run
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "lane.sp").read_text()
+    assert not re.search(r"(?im)^\s*\.(ic|nodeset)\b", text)          # nothing props the ring
+    source = re.search(r"(?m)^Ven_dco en_dco_drv 0 PWL\((.*)\)$", text)
+    assert source and re.search(r"(?m)^Ren_dco en_dco_drv en_dco 50$", text)
+    t, v = np.array(source[1].split(), float).reshape(-1, 2).T
+    assert v[0] == 0 and v[-1] == pytest.approx(1.8)                  # low through the operating point
+    t20, t80 = measure.crossings(t, v, 0.36, True)[0], measure.crossings(t, v, 1.44, True)[0]
+    assert t80 - t20 == pytest.approx(150e-12, rel=1e-3)               # a bench driver's edge
+    wave = measure.read_wrdata(tmp_path / "lane.dat", ["v(ck0)"])
+    ck0 = measure.crossings(wave["time"], wave["v(ck0)"], 0.9, True)
+    # the stand-in's ck0 is static until en rises (mid-rail at 0.5 ns), then rises 1/8 cycle on
+    assert ck0[0] == pytest.approx(0.5e-9 + 0.125 / 625.05e6, abs=20e-12)
 
 
 @pytest.mark.parametrize("phase_ui, early_wins", [(0.15, True), (-0.15, False)])
@@ -49,12 +103,77 @@ def test_moved_data_phase_moves_the_detector(tmp_path, phase_ui, early_wins):
     assert figures["errors"] == 0
     early, late = figures["iapd_early"], figures["iapd_late"]
     assert (early > 2 * late) if early_wins else (late > 2 * early)
+    assert figures["sampling_offset_ui"] == pytest.approx(-phase_ui, abs=0.02)   # later data: earlier in the eye
 
 
 def test_a_code_one_percent_high_gives_errors(tmp_path):
     done, figures = run_lane(tmp_path, "--code-offset-pct", "1")
     assert done.returncode == 0, done.stderr
     assert figures["errors"] > 0
+
+
+def test_the_rate_option_moves_the_code(tmp_path):
+    done, figures = run_lane(tmp_path, extra_env={"SIGNOFF_RATE_GBPS": "1.375", "SIGNOFF_CHANNEL": "short"})
+    assert done.returncode == 0, done.stderr
+    assert (figures["dco_band"], figures["dco_fine"]) == (2, 177)
+    assert figures["dco_error_ppm"] == pytest.approx(-72.7, abs=5.0)
+    assert figures["rate_gbps"] == 1.375
+    assert figures["errors"] == 0 and figures["bits"] >= 127
+    assert abs(figures["sampling_offset_ui"]) < 0.02
+
+
+def test_a_rate_outside_the_product_fails(tmp_path):
+    done, _ = run_lane(tmp_path, "--rate-gbps", "1.5")
+    assert done.returncode != 0 and "outside" in done.stderr
+
+
+EDGE_FAULTS = {
+    # E90's demultiplexer takes ground in place of its sampler: e_in[0, 2, 4, 6] stuck at 0
+    "stuck": "f = lane.lane_netlist; lane.lane_netlist = lambda *a: f(*a).replace('Xdm_e90 s_e90 ', 'Xdm_e90 0 ')",
+    # the two edge demultiplexers' outputs swapped on their way to the logic
+    "swapped": ("f = lane.lane_netlist; lane.lane_netlist = lambda *a: f(*a).replace('q_e90_', 'q_tmp_')"
+                ".replace('q_e270_', 'q_e90_').replace('q_tmp_', 'q_e270_')"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(EDGE_FAULTS))
+def test_a_broken_edge_path_gives_edge_errors(tmp_path, fault):
+    done, figures = run_lane(tmp_path, patch=EDGE_FAULTS[fault])
+    assert done.returncode == 0, done.stderr
+    assert figures["data_errors"] == 0                           # the data path is whole
+    assert figures["edge_errors"] >= 10                          # about 19 in 152 bits either way
+    assert figures["errors"] == figures["data_errors"] + figures["edge_errors"]
+
+
+def test_a_misaligned_judged_run_fails_the_bench(tmp_path):
+    # the alignment's first reading is taken 0.1 UI wrong; the judged run must see it and fail
+    patch = ("g = measure.eye_centre_offset_s\n"
+             "calls = []\n"
+             "def wrong(c, s, ui):\n"
+             "    calls.append(1)\n"
+             "    return g(c, s, ui) + (0.1 * ui if len(calls) == 1 else 0)\n"
+             "measure.eye_centre_offset_s = wrong")
+    done, figures = run_lane(tmp_path, patch=patch)
+    assert done.returncode != 0
+    assert "sampling_offset_ui" in figures and abs(abs(figures["sampling_offset_ui"]) - 0.1) < 0.02
+    assert "from its own eye centre" in done.stderr
+
+
+def test_boost_is_the_register_value_of_the_channel():
+    from model import registers
+    for name in ("long", "short"):
+        code = registers.BOOST_BY_CHANNEL[name]
+        assert lane.boost_for(name) == (code, (code & 1, code >> 1 & 1, code >> 2 & 1))
+    with pytest.raises(lane.LaneError):
+        lane.boost_for("nochannel")
+
+
+def test_the_deck_carries_the_boost_bits(default_run):
+    tmp_path, _, figures = default_run
+    text = (tmp_path / "lane.sp").read_text()
+    code = int(figures["boost_code"])
+    for k in range(3):
+        assert re.search(rf"(?m)^Vb{k} b{k} 0 {1.8 if code >> k & 1 else 0}$", text)
 
 
 def test_lane_fails_without_its_netlist(tmp_path):

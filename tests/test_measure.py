@@ -34,6 +34,16 @@ def test_nrz_pwl_edges_and_levels():
     assert max(v) == 0.4 and min(v) == -0.4
 
 
+def test_a_150_ps_20_to_80_edge_is_a_250_ps_ramp():
+    assert measure.ramp_0_100_s(150e-12) == pytest.approx(250e-12, rel=1e-12)
+    points = measure.nrz_pwl([0, 1], UI, 10e-9, measure.ramp_0_100_s(150e-12), 0.4, -0.4)
+    t, v = np.array(points).T
+    t20, t80 = measure.crossings(t, v, -0.4 + 0.2 * 0.8, True)[0], measure.crossings(t, v, -0.4 + 0.8 * 0.8, True)[0]
+    assert t80 - t20 == pytest.approx(150e-12, rel=1e-9)            # 0 to 100 % would read 90 ps here
+    with pytest.raises(MeasureError):
+        measure.ramp_0_100_s(0)
+
+
 @pytest.mark.parametrize("bits", [[], [0, 2, 1]])
 def test_nrz_pwl_refuses_garbled_bits(bits):
     with pytest.raises(MeasureError):
@@ -157,6 +167,60 @@ def test_align_fails_on_short_or_garbled_input():
         measure.align_and_count(np.full(160, 2), pattern)
 
 
+# --- Edge errors (L1) -----------------------------------------------------------------------
+# Counts of PRBS7 over one period (127 cyclic pairs, from 128 bits): 32 pairs 11, 31 pairs 00, and
+# 16 each of the triples 011, 100, 001 and 110 (every 3-bit word but 000 appears 16 times).
+
+def clean_edges(d, rng=None):
+    """Edge samples of a right edge path: the settled level between equal bits, and at a
+    transition the old bit, the new bit, or (rng given) either at random."""
+    d = np.asarray(d)
+    e = d[:-1].copy() if rng is None else np.where(rng.integers(0, 2, d.size - 1) == 1, d[1:], d[:-1])
+    return np.append(e, d[-1])
+
+
+def test_edge_errors_of_a_clean_edge_stream_are_zero():
+    d = np.tile(measure.prbs7(127), 2)[:128]
+    assert measure.edge_errors(d, clean_edges(d)) == 0                                  # edges early
+    assert measure.edge_errors(d, np.append(d[1:], d[0])) == 0                          # edges late
+    assert measure.edge_errors(d, clean_edges(d, np.random.default_rng(4))) == 0       # either at random
+
+
+def test_edge_errors_of_stuck_edge_streams():
+    d = np.tile(measure.prbs7(127), 2)[:128]
+    assert measure.edge_errors(d, np.zeros(128, int)) == 32       # wrong on every settled 11
+    assert measure.edge_errors(d, np.ones(128, int)) == 31        # wrong on every settled 00
+
+
+def test_edge_errors_of_an_edge_stream_shifted_by_one_bit():
+    stream = np.tile(measure.prbs7(127), 3)
+    d = stream[1:129]
+    early = stream[1:129]                      # e[i] = d[i]: right, as above
+    delayed = stream[0:128]                    # e[i] = d[i - 1]: wrong where 011 or 100
+    assert measure.edge_errors(d, early) == 0 and measure.edge_errors(d, delayed) == 32
+    late = stream[2:130]                       # e[i] = d[i + 1]: right
+    advanced = stream[3:131]                   # e[i] = d[i + 2]: wrong where 001 or 110
+    assert measure.edge_errors(d, late) == 0 and measure.edge_errors(d, advanced) == 32
+
+
+def test_edge_errors_of_a_swapped_pair_of_edge_demultiplexers():
+    d = np.tile(measure.prbs7(127), 8)[:1016]                      # 127 words of 8 bits
+    right = demux_outputs_of(d, clean_edges(d))
+    swapped = dict(right, e90=right["e270"], e270=right["e90"])
+    d_in, e_in = measure.words_from_demux(right)
+    assert measure.edge_errors(d_in, e_in) == 0
+    d_in, e_in = measure.words_from_demux(swapped)
+    # odd bits get the edge before them: wrong where 011 or 100 starts on an even bit, 32 in 254
+    assert measure.edge_errors(d_in, e_in) == 128
+
+
+@pytest.mark.parametrize("d, e", [([0, 1, 1], [0, 1]), ([0, 1, 2], [0, 1, 1]), ([0, 1], [0, 3]), ([1], [1]),
+                                  ([[0, 1], [1, 0]], [[0, 1], [1, 0]])])
+def test_edge_errors_refuse_garbled_streams(d, e):
+    with pytest.raises(MeasureError):
+        measure.edge_errors(d, e)
+
+
 # --- Detector table ------------------------------------------------------------------------
 
 def test_detector_calls_late_for_a_late_clock_and_early_for_an_early_one():
@@ -191,6 +255,16 @@ def test_mean_level_of_a_ramp_and_a_window_outside():
         measure.mean_level(t, t, 5e-9, 20e-9)
 
 
+def test_whole_prbs7_periods_in_a_window():
+    t0, t1, bits = measure.whole_periods(10e-9, 10e-9 + 300 * UI, UI)
+    assert (t0, bits) == (10e-9, 254) and t1 == pytest.approx(10e-9 + 254 * UI, rel=1e-12)
+    t0, t1, bits = measure.whole_periods(10e-9, 10e-9 + 164 * UI, UI)
+    assert bits == 127 and t1 == pytest.approx(10e-9 + 127 * UI, rel=1e-12)
+    assert measure.whole_periods(0, 127 * UI, UI)[2] == 127                # exactly one period fits
+    with pytest.raises(MeasureError):
+        measure.whole_periods(0, 126 * UI, UI)                              # no whole period
+
+
 def test_energy_per_bit_known_answer():
     t = np.linspace(0, 200e-9, 2001)
     current = np.full_like(t, 10e-3)             # 10 mA at 1.8 V over 100 ns and 125 bits
@@ -222,6 +296,15 @@ def test_eye_centre_offset_both_signs():
     with pytest.raises(MeasureError):
         measure.eye_centre_offset_s(spread, late, UI)
 
+
+def test_sampling_offset_adds_the_aperture_to_the_clocks():
+    crossings = np.arange(20) * UI + 100e-12
+    clocks = np.arange(0, 20, 2) * UI + 100e-12 + UI / 2 - 30e-12      # clocks 30 ps before the centre
+    assert measure.sampling_offset_ui(crossings, clocks, 30e-12, UI) == pytest.approx(0.0, abs=1e-9)
+    assert measure.sampling_offset_ui(crossings, clocks, 70e-12, UI) == pytest.approx(0.05, abs=1e-9)
+    assert measure.sampling_offset_ui(crossings, clocks, -10e-12, UI) == pytest.approx(-0.05, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.sampling_offset_ui(crossings[:3], clocks, 30e-12, UI)
 
 
 def test_flip_time_of_a_sampler_both_directions():

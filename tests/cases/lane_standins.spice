@@ -3,7 +3,7 @@
 * bench (benches/lane.py) before the transistors existed, and now give tests/test_lane_bench.py a
 * lane whose answers are known: a DCO at exactly f = K (B0 + 768 band + fine), K = 0.15 MHz, and
 * ideal samplers, so the bench must find band 1, fine 529 for 625 MHz, read every bit right and
-* report the frequency error of that code (+80 ppm).
+* report the frequency error of that code (+80 ppm). The DCO runs only while en is high.
 
 .model sa_adc adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p)
 .model sa_dac dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)
@@ -43,15 +43,17 @@ Bdac iout vss I={0.5u*((v(c0)>0.9)+2*(v(c1)>0.9)+4*(v(c2)>0.9)+8*(v(c3)>0.9)+16*
 
 .subckt dco_core en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss
 Vfine ifine vss 1.0
-* phase in cycles integrates f = K (B0 + 768 band + fine)
+* phase in cycles integrates f = K (B0 + 768 band + fine) while en is high; with en low it stands
+* still at 0, where every clock sits away from mid-rail (the phases are taken 1/8 cycle on), so the
+* clocks are static until en rises and the first ck0 edge comes 1/8 cycle after the release
 Cphi phi vss 1n
 Rphi phi vss 1e12 $ DC path for the operating point; its leak (1000 s) is nothing over a run
-Bf vss phi I={(time > 0 ? 1n : 0)*0.15e6*(2870 + 768*(v(band0)>0.9) + 1536*(v(band1)>0.9) - i(Vfine)/0.5u)}
-B0 ck0 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*v(phi)))}
-B90 ck90 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.25)))}
-B180 ck180 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.5)))}
-B270 ck270 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.75)))}
-Bdiv ckdiv vss V={0.9 + 0.9*tanh(25*sin(6.283185307*v(phi)))}
+Bf vss phi I={(v(en) > 0.9 ? 1n : 0)*0.15e6*(2870 + 768*(v(band0)>0.9) + 1536*(v(band1)>0.9) - i(Vfine)/0.5u)}
+B0 ck0 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.125)))}
+B90 ck90 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.375)))}
+B180 ck180 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.625)))}
+B270 ck270 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.875)))}
+Bdiv ckdiv vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.125)))}
 .ends dco_core
 
 .subckt sa_latch clk inp inn q qb vdd vss
