@@ -313,6 +313,9 @@ def _half_word(fs, ist, rng, bt, bv, step, f_hz, out):
                     t_edge = t_ideal + fs[F_RJ] * _normal(rng) \
                         + fs[F_SJ_A] * math.sin(fs[F_SJ_W] * t_ideal + fs[F_SJ_PH])
                     h = ist[I_HEAD]
+                    if h - ist[I_OLD] >= NB - 1:          # buffer full: the oldest bit has settled
+                        ist[I_BSET] = bv[ist[I_OLD] % NB]
+                        ist[I_OLD] += 1
                     bt[h % NB] = t_edge
                     bv[h % NB] = b
                     ist[I_HEAD] = h + 1
@@ -494,6 +497,8 @@ class Link:
     def set_data(self):
         """Data again (PRBS continues), from the present time; the line starts from a settled level."""
         self._ist[I_MODE] = MODE_DATA
+        if self._ist[I_HEAD] > 0:
+            self._ist[I_BSET] = self._bv[(self._ist[I_HEAD] - 1) % NB]
         self._ist[I_OLD] = self._ist[I_HEAD]
         t = self._fs[F_T_DCO]
         ui = self._fs[F_UI0]
@@ -514,6 +519,13 @@ class Link:
         """Every decision a coin toss (a dead input with a noisy front end)."""
         self._ist[I_MODE] = MODE_NOISE
 
+    def skip(self, t_s):
+        """The DCO stopped for t_s (idle): no decisions; the data runs on and is picked up again
+        from a settled line."""
+        self._fs[F_T_DCO] += float(t_s)
+        if self._ist[I_MODE] == MODE_DATA:
+            self.set_data()
+
     def assumptions(self):
         """What the link assumes, as one line for the benches' output."""
         ui = 1.0 / self.rate_bps
@@ -524,3 +536,517 @@ class Link:
                 f"sampler noise {self.sampler_noise_v * 1e3:.2f} mV rms, offsets "
                 + "/".join(f"{o * 1e3:+.1f}" for o in self.offsets_v) + " mV, pattern " + self.pattern
                 + f", response {self.response.name}, DCO law {self.dco_law.name}")
+
+
+# --- rx_logic's clk_word rules (rtl/rx_deser.sv, rx_detect.sv, rx_loop.sv; doc/logic.md) -----------
+#
+# One call of _logic_word is one clk_word cycle: the falling edge takes d_in/e_in's first half word
+# (bits 0-7), the rising edge the second (bits 8-15) and updates every register from the values it
+# held before the edge, as the RTL's non-blocking assignments do. Widths and constants are the
+# package's (rtl/rx_pkg.sv); the register values come in `regs` (model/registers.py's defaults).
+
+def _rtl_constants():
+    """The rules' constants from the RTL's package (model/registers.py reads it: one source)."""
+    from model import registers
+    return registers.CONSTANT
+
+
+_K = _rtl_constants()
+W_FRAC = 10                       # rx_pkg W_FRAC: fraction bits of intg below the fine code
+FINE_MAX = 1023
+INTG_MAX = (1 << 20) - 1
+X_TOP = FINE_MAX << W_FRAC
+BAND_TOP = 3
+KW_MAX = _K["KW_MAX"]
+S1_DROP = _K["S1_DROP"]
+ISO_PER_WORD = _K["ISO_PER_WORD"]
+EERR_SHIFT = _K["EERR_SHIFT"]
+DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
+WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
+LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
+
+# registers (regs[...])
+R_R, R_KI_ACQ, R_KP_ACQ, R_KI_TRK, R_KP_TRK, R_KW, R_N, R_T, R_T_U, R_S, R_M, R_L, R_B0, R_WCNT_BITS = range(14)
+N_REGS = 14
+# logic state (ls[...])
+(L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PD14, L_PD15, L_PE15, L_C, L_NTR, L_NISO, L_NEERR,
+ L_MODE, L_BAND, L_INTG, L_FINE, L_LOCKED, L_ARMED, L_STORE_ACK, L_WCNT, L_SUMC, L_ATR, L_AISO,
+ L_AEERR, L_QCOUNT, L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV) = range(31)
+N_LS = 31
+# controls (ctl[...]): synchronised levels into clk_word
+C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
+
+
+@njit(cache=False)
+def _warm_code(b, f, s, m, base):
+    """(band, intg) of the warm start: stored code + ceil(0.02 (band S + fine + B0)) codes up."""
+    x = b * s + f + base
+    delta = ((x + WARM_ADD) * WARM_MUL) >> WARM_SHIFT
+    fu = f + delta
+    bo = b
+    if fu > FINE_MAX:
+        if b < BAND_TOP:
+            bo = b + 1
+            fu = fu - s + m
+            if fu < 0:
+                fu = 0
+            if fu > FINE_MAX:
+                fu = FINE_MAX
+        else:
+            fu = FINE_MAX
+    return bo, fu << W_FRAC
+
+
+@njit(cache=False)
+def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
+    """One clk_word cycle of rx_deser, rx_detect and rx_loop. acq_top: the detector's acq input
+    as rx_logic wires it (1 while the loop acquires)."""
+    # ---------------- rx_loop (uses the detector's registered outputs) ----------------
+    mode = ls[L_MODE]
+    band = ls[L_BAND]
+    intg = ls[L_INTG]
+    c = ls[L_C]
+    kwe = regs[R_KW] if regs[R_KW] <= KW_MAX else KW_MAX
+    ne = regs[R_N] if regs[R_N] != 0 else 1
+    wcnt = ls[L_WCNT]
+    win_end = wcnt >= (1 << kwe) - 1
+    tot_c = ls[L_SUMC] + c
+    abs_c = -tot_c if tot_c < 0 else tot_c
+    tot_trans = ls[L_ATR] + ls[L_NTR]
+    tot_iso = ls[L_AISO] + ls[L_NISO]
+    tot_eerr = ls[L_AEERR] + ls[L_NEERR]
+    bits = 16 << kwe
+    dens_ok = tot_trans * 4 >= bits * DENS_LO_NUM and tot_trans * 4 <= bits * DENS_HI_NUM
+    iso_ok = tot_iso >= (ISO_PER_WORD << kwe)
+    eerr_ok = tot_eerr <= (bits >> EERR_SHIFT)
+    sum_ok = abs_c <= regs[R_T]
+    sum_bad = abs_c > regs[R_T_U]
+    data_ok = dens_ok and eerr_ok
+
+    x = intg
+    b_n = band
+    m_n = mode
+    q_n = ls[L_QCOUNT]
+    kick = False
+    restart = False
+    clamp = False
+    ki = regs[R_KI_ACQ] if mode == LM_ACQ else regs[R_KI_TRK]
+    kp = regs[R_KP_ACQ] if mode == LM_ACQ else regs[R_KP_TRK]
+    out = 0
+    n_armed = ls[L_ARMED]
+    n_ack = ls[L_STORE_ACK]
+    n_sb = ls[L_SB]
+    n_sf = ls[L_SF]
+    n_sv = ls[L_SV]
+    s_step = regs[R_S]
+    m_margin = regs[R_M]
+    b0 = regs[R_B0]
+    if ctl[C_STORE_REQ] == 0:
+        n_ack = 0
+    if ctl[C_START] != 0:
+        if ctl[C_WARM] != 0 and ls[L_SV] != 0:
+            b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
+        else:
+            b_n = BAND_TOP
+            x = X_TOP
+        m_n = LM_HOLD
+        restart = True
+        n_armed = 1
+    elif ctl[C_RUN] == 0:
+        m_n = LM_HOLD
+    elif ctl[C_STORE_REQ] != 0 and ls[L_STORE_ACK] == 0:
+        if mode == LM_TRACK:
+            n_sb = band
+            n_sf = (intg >> W_FRAC) & FINE_MAX
+            n_sv = 1
+        m_n = LM_HOLD
+        n_ack = 1
+    elif mode == LM_HOLD:
+        if ls[L_ARMED] != 0 and ctl[C_STORE_REQ] == 0:
+            m_n = LM_ACQ
+            restart = True
+            n_armed = 0
+    elif mode == LM_WAIT:
+        if win_end and data_ok:
+            b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
+            m_n = LM_ACQ
+            restart = True
+    else:
+        x = intg + (c << ki)
+        kick = True
+        if mode == LM_ACQ:
+            if win_end and sum_ok and dens_ok and not iso_ok:
+                x = x - (S1_DROP << W_FRAC)
+            if x > INTG_MAX:
+                x = INTG_MAX
+            if band != 0 and x < (regs[R_L] << W_FRAC):
+                b_n = band - 1
+                x = x + ((s_step + m_margin) << W_FRAC)
+            elif band == 0 and x < 0:
+                b_n = BAND_TOP
+                x = X_TOP
+            if win_end:
+                if sum_ok and dens_ok and iso_ok:
+                    q_n = (ls[L_QCOUNT] + 1) & 15
+                    if q_n >= ne:
+                        m_n = LM_CONFIRM
+                        restart = True
+                else:
+                    q_n = 0
+        else:
+            if x < 0:
+                x = 0
+                clamp = True
+            if x > INTG_MAX:
+                x = INTG_MAX
+                clamp = True
+            if mode == LM_CONFIRM:
+                if clamp or (win_end and not (sum_ok and dens_ok and iso_ok)):
+                    b_n, x = _warm_code(band, (x >> W_FRAC) & FINE_MAX, s_step, m_margin, b0)
+                    m_n = LM_ACQ
+                    restart = True
+                    kick = False
+                elif win_end:
+                    q_n = (ls[L_QCOUNT] + 1) & 15
+                    if q_n >= ne:
+                        m_n = LM_TRACK
+                        restart = True
+            else:
+                if clamp or (win_end and ((not data_ok) or sum_bad)):
+                    n_sb = ls[L_CP2B]
+                    n_sf = (ls[L_CP2I] >> W_FRAC) & FINE_MAX
+                    n_sv = 1
+                    if win_end and not data_ok:
+                        b_n = ls[L_CP2B]
+                        x = ls[L_CP2I]
+                        m_n = LM_WAIT
+                    else:
+                        b_n, x = _warm_code(ls[L_CP2B], (ls[L_CP2I] >> W_FRAC) & FINE_MAX,
+                                            s_step, m_margin, b0)
+                        m_n = LM_ACQ
+                    restart = True
+                    kick = False
+        out = x + (c << kp)
+    if m_n != mode:
+        restart = True
+    # 21-bit two's complement intg
+    x21 = x & ((1 << 21) - 1)
+    if x21 >= (1 << 20):
+        x21 -= 1 << 21
+    if kick:
+        if out < 0:
+            fine_n = 0
+        elif out > INTG_MAX:
+            fine_n = FINE_MAX
+        else:
+            fine_n = (out >> W_FRAC) & FINE_MAX
+    else:
+        fine_n = (x >> W_FRAC) & FINE_MAX
+    wmask = (1 << regs[R_WCNT_BITS]) - 1
+    if restart:
+        ls[L_WCNT] = 0
+        ls[L_SUMC] = 0
+        ls[L_ATR] = 0
+        ls[L_AISO] = 0
+        ls[L_AEERR] = 0
+        ls[L_QCOUNT] = 0
+        ls[L_CP1B] = b_n
+        ls[L_CP2B] = b_n
+        ls[L_CP1I] = x21
+        ls[L_CP2I] = x21
+    elif mode == LM_HOLD:
+        ls[L_WCNT] = 0
+        ls[L_SUMC] = 0
+        ls[L_ATR] = 0
+        ls[L_AISO] = 0
+        ls[L_AEERR] = 0
+    elif win_end:
+        ls[L_WCNT] = 0
+        ls[L_SUMC] = 0
+        ls[L_ATR] = 0
+        ls[L_AISO] = 0
+        ls[L_AEERR] = 0
+        ls[L_QCOUNT] = q_n
+        ls[L_CP2B] = ls[L_CP1B]
+        ls[L_CP2I] = ls[L_CP1I]
+        ls[L_CP1B] = b_n
+        ls[L_CP1I] = x21
+    else:
+        ls[L_WCNT] = (wcnt + 1) & wmask
+        ls[L_SUMC] = tot_c
+        ls[L_ATR] = tot_trans
+        ls[L_AISO] = tot_iso
+        ls[L_AEERR] = tot_eerr
+    ls[L_MODE] = m_n
+    ls[L_BAND] = b_n
+    ls[L_INTG] = x21
+    ls[L_FINE] = fine_n
+    ls[L_LOCKED] = 1 if m_n == LM_TRACK else 0
+    ls[L_ARMED] = n_armed
+    ls[L_STORE_ACK] = n_ack
+    ls[L_SB] = n_sb
+    ls[L_SF] = n_sf
+    ls[L_SV] = n_sv
+
+    # ---------------- rx_detect (on the word rx_deser completed at the last edge) ----------------
+    dw = ls[L_D_WORD]
+    ew = ls[L_E_WORD]
+    ne_ = 0
+    nl_ = 0
+    ntr = 0
+    nis = 0
+    ner = 0
+    # e_ext[i] = e[i-1] (e_ext[0] = previous e15); d_ext[j]: prev d14, prev d15, d[0..15]
+    e_ext = (ew << 1) | ls[L_PE15]
+    d_ext = (dw << 2) | (ls[L_PD15] << 1) | ls[L_PD14]
+    for i in range(16):
+        t = (((e_ext >> i) & 1) << 2) | (((dw >> i) & 1) << 1) | ((e_ext >> (i + 1)) & 1)
+        if acq_top:
+            early = 1 if (t == 2 or t == 3 or t == 4 or t == 5) else 0     # ABPD: 010 011 100 101
+            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
+        else:
+            early = 1 if (t == 3 or t == 4) else 0                         # IAPD: 011 100
+            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
+        ne_ += early
+        nl_ += late
+        a = (d_ext >> i) & 1
+        b = (d_ext >> (i + 1)) & 1
+        cc = (d_ext >> (i + 2)) & 1
+        ntr += cc ^ b
+        if a != b and b != cc:
+            nis += 1
+        if b == cc and ((e_ext >> i) & 1) != b:
+            ner += 1
+    cv = nl_ - ne_ - (regs[R_R] if acq_top else 0)
+    cv &= 63                                    # 6-bit two's complement
+    if cv >= 32:
+        cv -= 64
+    ls[L_C] = cv
+    ls[L_NTR] = ntr
+    ls[L_NISO] = nis
+    ls[L_NEERR] = ner
+    ls[L_PD14] = (dw >> 14) & 1
+    ls[L_PD15] = (dw >> 15) & 1
+    ls[L_PE15] = (ew >> 15) & 1
+
+    # ---------------- rx_deser ----------------
+    ls[L_D_WORD] = (d_hi_in << 8) | d_lo_in
+    ls[L_E_WORD] = (e_hi_in << 8) | e_lo_in
+    ls[L_D_LO] = d_lo_in
+    ls[L_E_LO] = e_lo_in
+
+
+# --- The loop closed around the link (numba) ---------------------------------------------------------
+
+# trace columns (tr[n, ...]), one row a word, after the word's rising edge
+T_TIME, T_BAND, T_FINE, T_CODE, T_MODE, T_LOCKED, T_C, T_NTR, T_NISO, T_NEERR, T_DLO, T_ELO, T_DHI, T_EHI, \
+    T_FDCO, T_INTG = range(16)
+N_TR = 16
+
+
+@njit(cache=False)
+def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_locked, tr, tr_on, t_now):
+    """Up to n_words clk_word cycles: each word's two half words come from the link at the code
+    that rx_logic drives (band, fine registers), then one _logic_word. Stops after the word whose
+    edge raises locked when stop_locked. Returns (words run, time at the end)."""
+    out = np.zeros(2, np.int64)
+    for n in range(n_words):
+        band = ls[L_BAND]
+        fine = ls[L_FINE]
+        f = f_tab[band, fine]
+        fs[F_F_LAST] = f
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out)
+        d_lo = out[0]
+        e_lo = out[1]
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out)
+        d_hi = out[0]
+        e_hi = out[1]
+        acq = 1 if ls[L_MODE] == LM_ACQ else 0
+        _logic_word(ls, regs, ctl, d_lo, e_lo, d_hi, e_hi, acq)
+        if tr_on:
+            tr[n, T_TIME] = t_now
+            tr[n, T_BAND] = ls[L_BAND]
+            tr[n, T_FINE] = ls[L_FINE]
+            tr[n, T_CODE] = (ls[L_INTG] >> W_FRAC) & FINE_MAX
+            tr[n, T_MODE] = ls[L_MODE]
+            tr[n, T_LOCKED] = ls[L_LOCKED]
+            tr[n, T_C] = ls[L_C]
+            tr[n, T_NTR] = ls[L_NTR]
+            tr[n, T_NISO] = ls[L_NISO]
+            tr[n, T_NEERR] = ls[L_NEERR]
+            tr[n, T_DLO] = d_lo
+            tr[n, T_ELO] = e_lo
+            tr[n, T_DHI] = d_hi
+            tr[n, T_EHI] = e_hi
+            tr[n, T_FDCO] = f
+            tr[n, T_INTG] = ls[L_INTG]
+        if stop_locked and ls[L_LOCKED] != 0:
+            return n + 1, t_now
+    return n_words, t_now
+
+
+# --- The loop with its sequencer, in Python around the kernels ------------------------------------
+
+PCLK_S = 20e-9           # pclk period (architecture: 20 ns, asynchronous to clk_word)
+TICK_PCLK = _K["TICK_PCLK"]   # one tick of t_start, t_acq, t_warm in pclk
+SYNC_WORDS = 2           # a pclk level reaches rx_loop through two clk_word flops
+REG_NAMES = ("r", "ki_acq", "kp_acq", "ki_trk", "kp_trk", "kw", "n", "t", "t_u", "s", "m", "l", "b0")
+
+
+def default_regs():
+    """rx_logic's register defaults, from model/registers.py (which reads them from the RTL)."""
+    from model import registers
+    d = registers.DEFAULTS
+    return {name: int(d[name.upper()]) for name in REG_NAMES + ("t_start", "t_acq", "t_warm")}
+
+
+class Loop:
+    """rx_logic's clk_word rules closed around a Link, with the pclk sequencer's waits in time.
+
+    regs: {name: value} over REG_NAMES (+ t_start, t_acq, t_warm in ticks of 16 pclk); missing
+    names take default_regs(). The trace (self.trace, a list of arrays, one row a word; columns
+    T_*) holds each word's time, code, mode, detector counts and the half words fed to the logic."""
+
+    def __init__(self, link, regs=None, wcnt_bits=KW_MAX):
+        self.link = link
+        r = default_regs()
+        unknown = set(regs or {}) - set(r)
+        if unknown:
+            raise ValueError(f"Loop: no register {sorted(unknown)}")
+        r.update(regs or {})
+        self.regs_d = r
+        self.regs = np.array([r[n] for n in REG_NAMES] + [wcnt_bits], np.int64)
+        self.ls = np.zeros(N_LS, np.int64)
+        self.ctl = np.zeros(4, np.int64)
+        self.t_s = 0.0
+        self.trace = []
+        self.events = {}
+        self.reset()
+
+    # --- state ---
+    def reset(self):
+        """rst_n: HOLD, band 3, intg at code 1023, stored code invalid."""
+        ls = self.ls
+        ls[:] = 0
+        ls[L_MODE] = LM_HOLD
+        ls[L_BAND] = BAND_TOP
+        ls[L_INTG] = X_TOP
+        ls[L_FINE] = FINE_MAX
+        ls[L_CP1B] = ls[L_CP2B] = BAND_TOP
+        ls[L_CP1I] = ls[L_CP2I] = X_TOP
+
+    @property
+    def band(self):
+        return int(self.ls[L_BAND])
+
+    @property
+    def fine(self):
+        return int(self.ls[L_FINE])
+
+    @property
+    def code(self):
+        return int((self.ls[L_INTG] >> W_FRAC) & FINE_MAX)
+
+    @property
+    def mode(self):
+        return int(self.ls[L_MODE])
+
+    @property
+    def locked(self):
+        return bool(self.ls[L_LOCKED])
+
+    @property
+    def stored(self):
+        """(band, fine, valid) of the stored code."""
+        return int(self.ls[L_SB]), int(self.ls[L_SF]), bool(self.ls[L_SV])
+
+    # --- running words ---
+    def words(self, n, start=0, warm=0, run=1, store_req=0, stop_locked=False, trace=True):
+        """n clk_word cycles with steady synchronised controls; returns the words run."""
+        self.ctl[:] = (start, warm, run, store_req)
+        tr = np.zeros((n if trace else 1, N_TR))
+        lk = self.link
+        done, t = _run_words(lk._fs, lk._ist, lk._rng, lk._bt, lk._bv, lk._step, lk._f_tab, self.ls,
+                             self.regs, self.ctl, n, stop_locked, tr, trace, self.t_s)
+        self.t_s = t
+        if trace:
+            self.trace.append(tr[:done])
+        return done
+
+    def word_s(self):
+        """The present word's length (8 DCO periods at the present code)."""
+        return 8.0 / self.link._f_tab[self.band, self.fine]
+
+    def _sequenced(self, levels, t_end_s):
+        """Words until t_end_s with pclk-domain levels changing at given times: levels is a list
+        of (t_s, (start, warm, run, store_req)); each word's edge sees the level of two edges
+        earlier (two-flop synchroniser)."""
+        hist = [self.t_s, self.t_s]
+        while self.t_s < t_end_s:
+            t_seen = hist[-2]
+            lv = levels[0][1]
+            for t_l, v in levels:
+                if t_l <= t_seen:
+                    lv = v
+            self.words(1, *lv)
+            hist.append(self.t_s)
+
+    # --- sequences ---
+    def cold_start(self, t_start_s=None):
+        """Reset, START with the DCO running (t_start, or t_start_s if given), then ACQ. Returns the
+        time ACQ begins in rx_loop (its mode leaves HOLD): cold_lock_us counts from there."""
+        self.reset()
+        t_start = self.regs_d["t_start"] * TICK_PCLK * PCLK_S if t_start_s is None else t_start_s
+        t0 = self.t_s
+        self._sequenced([(t0, (1, 0, 0, 0)), (t0 + t_start, (0, 0, 1, 0))], t0 + t_start)
+        while self.mode == LM_HOLD:
+            self.words(1, 0, 0, 1, 0)
+        self.events["acq_start_s"] = self.t_s
+        return self.t_s
+
+    def run_until_locked(self, t_max_s, chunk=256):
+        """ACQ/TRACK words until locked rises or t_max_s passes; the time of the rise or None."""
+        while self.t_s < t_max_s:
+            n = max(1, min(chunk, int((t_max_s - self.t_s) / self.word_s()) + 1))
+            self.words(n, 0, int(self.ctl[C_WARM]), 1, 0, stop_locked=True)
+            if self.locked:
+                return self.t_s
+        return None
+
+    def hold(self, t_s):
+        """Run steadily (ACQ/TRACK) for t_s more."""
+        t_end = self.t_s + t_s
+        while self.t_s < t_end:
+            self.words(max(1, min(4096, int((t_end - self.t_s) / self.word_s()) + 1)), 0,
+                       int(self.ctl[C_WARM]), 1, 0)
+
+    def go_idle(self, t_idle_s):
+        """STORE (freeze, store, acknowledge) then IDLE for t_idle_s with the DCO stopped (no
+        words); the data runs on."""
+        while not self.ls[L_STORE_ACK]:
+            self.words(1, 0, 0, 1, 1)
+        for _ in range(4):
+            self.words(1, 0, 0, 1, 1)              # the sequencer's snapshots before IDLE
+        self.words(SYNC_WORDS, 0, 0, 0, 0)
+        self.link.skip(t_idle_s)
+        self.t_s += t_idle_s
+
+    def wake(self, warm=True, t_warm_s=None):
+        """A wake request now: START (warm: t_warm) with the DCO running, then ACQ. Returns the
+        request's time (warm_relock_us counts from it)."""
+        t_req = self.t_s
+        # the request is taken on the next pclk edge; START follows on it
+        t0 = t_req + PCLK_S
+        ticks = self.regs_d["t_warm"] if warm else self.regs_d["t_start"]
+        t_wait = ticks * TICK_PCLK * PCLK_S if t_warm_s is None else t_warm_s
+        self.t_s = t0                             # the ring restarts with en_dco on that edge
+        self.link.skip(t0 - t_req)
+        w = 1 if warm else 0
+        self._sequenced([(t0, (1, w, 0, 0)), (t0 + t_wait, (0, w, 1, 0))], t0 + t_wait)
+        while self.mode == LM_HOLD:
+            self.words(1, 0, w, 1, 0)
+        self.events["wake_s"] = t_req
+        return t_req
+
+    def trace_array(self):
+        return np.concatenate(self.trace) if self.trace else np.zeros((0, N_TR))

@@ -1,0 +1,75 @@
+"""model/loop.py held equal to rx_logic word for word on one cold lock.
+
+The model runs a cold lock (typed tt law, long channel, 10 ps RJ); the words it fed its own copy of
+the logic are replayed into rx_logic in Icarus (tests/rtl_replay_tb.sv), and band, fine, locked,
+the loop's mode, the detector's c and counts and intg's code are compared at every word. Needs
+iverilog on PATH: without it the test fails (a check that can't run is no pass)."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop, registers
+
+ROOT = Path(__file__).resolve().parent.parent
+COLS = (loop.T_BAND, loop.T_FINE, loop.T_LOCKED, loop.T_MODE, loop.T_C, loop.T_NTR, loop.T_NISO,
+        loop.T_NEERR, loop.T_CODE)
+NAMES = ("band", "fine", "locked", "mode", "c", "n_trans", "n_iso", "n_eerr", "code")
+
+
+def model_cold_lock(regs, rate_bps=1.25e9, words_after_lock=300):
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=11, channel="long")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)           # the samplers read zeros until ACQ (the bench does too)
+    t0 = lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    t_lock = lp.run_until_locked(t0 + 100e-6)
+    assert t_lock is not None, "the model did not lock: no cold lock to compare"
+    lp.words(words_after_lock)
+    return lp.trace_array()
+
+
+def replay(tr, regs, folder):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog/vvp not on PATH: the RTL comparison can't run"
+    words = folder / "words.txt"
+    with open(words, "w") as fh:
+        for row in tr:
+            fh.write("%02x %02x %02x %02x\n" % tuple(int(row[k]) for k in (loop.T_DLO, loop.T_ELO, loop.T_DHI, loop.T_EHI)))
+    regfile = folder / "regs.txt"
+    a = registers.ADDRESS
+    with open(regfile, "w") as fh:
+        for name, value in (("R", regs["r"]), ("GAIN_A", regs["ki_acq"] | regs["kp_acq"] << 4),
+                            ("GAIN_T", regs["ki_trk"] | regs["kp_trk"] << 4), ("KW", regs["kw"]),
+                            ("N", regs["n"]), ("T", regs["t"]), ("T_U", regs["t_u"]), ("S", regs["s"]),
+                            ("M", regs["m"]), ("L", regs["l"]), ("B0", regs["b0"]), ("T_START", 1),
+                            ("T_ACQ", 0xFFFF), ("T_WARM", regs["t_warm"])):
+            fh.write(f"{a[name]:x} {value:x}\n")
+    sources = [ROOT / "rtl" / "rx_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "rx_pkg.sv")
+    vvp_file = folder / "replay.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(vvp_file), "-s", "rtl_replay_tb", *map(str, sources),
+                    str(ROOT / "tests" / "rtl_replay_tb.sv")], check=True, capture_output=True)
+    out = folder / "rtl.txt"
+    run = subprocess.run([vvp, "-n", str(vvp_file), f"+regs={regfile}", f"+words={words}", f"+n={len(tr)}",
+                          f"+out={out}"], capture_output=True, text=True)
+    assert run.returncode == 0 and out.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+    rows = np.loadtxt(out, ndmin=2)
+    assert rows.shape == (len(tr), len(COLS)), f"the RTL wrote {rows.shape} rows, the model {len(tr)}"
+    return rows
+
+
+def test_model_equals_rtl_word_for_word_on_a_cold_lock(tmp_path):
+    regs = loop.default_regs()
+    tr = model_cold_lock(regs)
+    rtl = replay(tr, regs, tmp_path)
+    model = tr[:, COLS]
+    for k, name in enumerate(NAMES):
+        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
+        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
+                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    # the run went through every mode of a cold lock, so the comparison covers them
+    assert {1, 2, 3} <= set(model[:, 3].astype(int))
