@@ -1,18 +1,3 @@
-* bias_gen: the lane's current reference, a self-biased Vgs/R core on res_high_po, with start-up
-* Ports: en         - CMOS in, high = on; low = core off, every output current zero
-*        nbias_ctle - out, the gate-drain of the CTLE reference diode (2 units nfet_01v8 W=2 L=0.5)
-*                     carrying 100 uA at tt; each ctle_stage mirrors it with 40 units (2 mA)
-*        iref_dco   - current out of the port, 30 uA at tt, into dco_core's NMOS diode (2 units)
-*        iref_dac   - current out of the port, 10 uA at tt, into idac10's NMOS diode (64 units)
-*        vdd vss
-* Law: I = Vgs(XNB1)/R(XRB). Vgs falls with temperature as R rises, and the kit's R spread adds:
-*      I moves x0.79 (ss 125 C, R high) to x1.25 (ff -40 C, R low), near R1's resistor-alone
-*      x0.83 / x1.21, so the DCO keeps the range that R1 planned; I x RL stays near Vgs, so the
-*      CTLE load drop holds within ~5 % over the corners. (A constant-gm core, tried first, moved
-*      x0.63 to x1.76 over the corners at -40 and 125 C: doc/failures.md.)
-* Loads: iref_dco and iref_dac see an NMOS diode at 0.6 to 0.9 V; nbias_ctle sees 80 gates of the CTLEs.
-* Budget: <= 0.3 mA of its own (core 2 x 20 uA, CTLE diode 100 uA, start-up < 1 uA); the 40 uA
-*         handed to dco_core and idac10 is counted there. Bench: benches/blocks/bias_dc.sp.
 .subckt bias_gen en nbias_ctle iref_dco iref_dac vdd vss
 
 * enable inverter
@@ -26,7 +11,7 @@ XNB1 y g vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 p
 XNB2 b y g vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ follower that puts Vgs(XNB1) on XRB
 XRB g vss vss sky130_fd_pr__res_high_po W=0.69 L=73 m=1 $ ~35 kohm: 20 uA at Vgs ~ 0.72 V
 * core start-up: XSB3 pulls the diode gate b low while y is still at 0 V
-XSB1 sb enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ weak pull-up, < 1 uA once XSB2 holds sb low
+XSB1 sb enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ weak pull-up, ~1 uA once XSB2 holds sb low; L=20 falls in a kit bin whose ss model aborts ngspice (Pclm < 0)
 XSB2 sb y vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ y ~ 1.4 V in operation holds sb low
 XSB3 b sb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ the kick into the core
 XSB4 sb enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ holds the kick off while en is low

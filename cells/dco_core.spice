@@ -1,19 +1,3 @@
-* dco_core: four-stage pseudo-differential current-starved ring with cross-coupled keepers,
-*   band switches, and phase buffers to full-swing CMOS clocks
-* Ports: en           - CMOS in, high = ring on; low = sources off, ring nodes held, clocks static
-*        band0 band1  - CMOS in, band = 2 band1 + band0; each band adds S = 768 LSBs (8 mirror units)
-*        ifine        - the summing node (an LVT PMOS diode, ~1.1 V at tt); idac10 sinks code x LSB here
-*        iref         - current in, bias_gen.iref_dco (30 uA = 192 LSBs at tt) into a 2-unit NMOS diode
-*        ck0 ck90 ck180 ck270 - CMOS out, full swing, quadrature (ck90 lags ck0 by a quarter period)
-*        ckdiv        - CMOS out, the 0 degree phase through its own last two stages, to clk_div
-*        vdd vss
-* Law: I(ifine) = LSB x (B0 + 768 band + code), LSB = iref_dac/64 (161 nA at tt), B0 = 1536 LSBs
-*      (16 mirror units of 96 LSBs); each stage's source and sink carry 3/13 of it. f rises with it,
-*      slightly compressive: 401 to 912 MHz at tt, 324 to 720 at ss 125 C, 512 to 1159 at ff -40 C,
-*      with the ring nodes' wire loads (dco_range via dco_corner.py); about 0.14 MHz/LSB at 625 MHz at tt.
-* Loads expected: ck0 40 fF, ck90 40 fF, ck180 110 fF, ck270 45 fF, ckdiv 15 fF (samplers, demux
-*      clocks, wire; in the bench). Budget: ring + buffers <= 3 mA at 625 MHz.
-*      Benches: benches/blocks/dco_range.sp, dco_phase.sp, dco_start.sp (with idac10 and bias_gen).
 .subckt dco_core en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss
 
 * enable
@@ -23,7 +7,7 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * reference mirror: unit nfet W=2 L=1 carries 96 LSBs (15 uA, Vov ~ 0.2 V); L=1 for matching
 * and rout, since the mirror drains sit ~0.4 V above the diode
 XMRD iref iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ the diode: 2 units for the 192-LSB iref
-XMMB0 dB0 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ B0 = 16 units = 1536 LSBs: band 0, code 0 at ~410 MHz at tt, so ff -40 C still reaches 550 MHz
+XMMB0 dB0 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=14 m=14 $ B0 = 14 units = 1344 LSBs: band 0, code 0 at 534 MHz at ff -40 C, under the 550 MHz row
 XMWB0 ifine en dB0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ switch at the drain: it only has to stay in triode, its drop does not set the current
 XMMS1 dS1 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ band0: 8 units = S = 768 LSBs
 XMWS1 ifine band0 dS1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ switch at the drain: it only has to stay in triode, its drop does not set the current
@@ -31,9 +15,10 @@ XMMS2 dS2 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4
 XMWS2 ifine band1 dS2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ switch at the drain: it only has to stay in triode, its drop does not set the current
 
 * summing diode and the two bias rails (LVT: the standard pfet needs ~1.2 V of Vsg here)
-XMPD ifine ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=13 m=13 $ 13 units, 19 to 62 uA a unit over the range, Vov < 0.25 V; 13 with B0 sets the range with the ring nodes' wire loads (14 left ss 125 C at 690 MHz, dco_range)
+XMPD ifine ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=10 m=10 $ 10.8 units with XMPDT, so each stage gets 3/10.8 of the sum: the ring's top at ss 125 C is 775 MHz (>= 770) and at ff -40 C 1256 MHz
+XMPDT ifine ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=0.5 nf=1 ad=1.856 as=1.856 pd=13.78 ps=13.78 mult=1 m=1 $ the 0.8 unit that trims the split (11 units gave 768 MHz at ss 125 C)
 XMPOFF ifine en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: sources off (the DAC's current then flows here)
-XMPNB vbn ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ 2/13 of the sum into the NMOS rail's diode
+XMPNB vbn ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ 2/10.8 of the sum into the NMOS rail's diode
 XMNNB vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2 $ NMOS rail diode, 2 units; each stage sinks 3 units = the PMOS source's current
 XMNOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: sinks off
 
@@ -43,7 +28,7 @@ XMNOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 * sinks into vn. Keepers at 0.6 x the main inverter: weaker ones (0.4) let the stage sit with
 * op = on (a common-mode latch of the even ring) at ss from .op; see doc/failures.md.
 * stage 1
-XMPS1 vp1 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/13 of the sum, XMPD's unit for matching between stages
+XMPS1 vp1 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/10.8 of the sum, XMPD's unit for matching
 XMNS1 vn1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
 XMAP1 on1 on4 vp1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
 XMAN1 on1 on4 vn1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance
@@ -56,7 +41,7 @@ XMKBN1 op1 on1 vn1 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.2
 XMRN1 op1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
 XMRP1 on1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
 * stage 2
-XMPS2 vp2 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/13 of the sum, XMPD's unit for matching between stages
+XMPS2 vp2 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/10.8 of the sum, XMPD's unit for matching
 XMNS2 vn2 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
 XMAP2 on2 op1 vp2 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
 XMAN2 on2 op1 vn2 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance
@@ -69,7 +54,7 @@ XMKBN2 op2 on2 vn2 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.2
 XMRN2 op2 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
 XMRP2 on2 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
 * stage 3
-XMPS3 vp3 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/13 of the sum, XMPD's unit for matching between stages
+XMPS3 vp3 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/10.8 of the sum, XMPD's unit for matching
 XMNS3 vn3 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
 XMAP3 on3 op2 vp3 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
 XMAN3 on3 op2 vn3 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance
@@ -82,7 +67,7 @@ XMKBN3 op3 on3 vn3 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.2
 XMRN3 op3 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
 XMRP3 on3 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
 * stage 4
-XMPS4 vp4 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/13 of the sum, XMPD's unit for matching between stages
+XMPS4 vp4 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/10.8 of the sum, XMPD's unit for matching
 XMNS4 vn4 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
 XMAP4 on4 op3 vp4 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
 XMAN4 on4 op3 vn4 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1 $ main: with the keeper and first buffer, its gate and drain are the node's capacitance

@@ -1,18 +1,3 @@
-* idac10: 10-bit binary current DAC that sinks code x I_LSB from dco_core's summing node
-* Ports: c0 .. c9 - CMOS in, fine code, c0 = LSB (1 = unit on)
-*        iref     - current in, bias_gen.iref_dac (10 uA at tt = 64 LSBs) into the reference diode
-*        iout     - current out of the node: sinks code x ~160 nA (tt) from dco_core.ifine (~1.1 V)
-*        vdd vss  - vdd is not used by any device (the DAC is NMOS only), kept for the contract
-* Unit: nfet_01v8 W=1.5 L=12 at ~160 nA (weak inversion); bit k is 2^k units by m, with mult = m so
-*       the kit draws the mismatch of 2^k averaged units (without mult it draws one unit's sigma for
-*       the whole bit: 12 LSB of sigma at the MSB carry). Kit: 3.36 mV um / sqrt(WL) = 0.79 mV a
-*       unit, x gm/I ~ 25 /V ~ 2 % a unit; the MSB carry (511 -> 512) then has a DNL sigma of
-*       sqrt(1023) x 2 % ~ 0.6 LSB; measured 0.44 LSB over 10 samples (dac_dc, ttmm, seeds 1-10;
-*       every carry stepped 0.49 to 1.78 LSB), against a 0.5 MHz step = 2.4 LSB and a 0.2 MHz
-*       reversal = -1.0 LSB at the steepest 0.205 MHz/LSB (band 0, tt).
-* Loads: iout sits at a PMOS diode (Vsg ~ 0.7 V), so the units keep ~1 V of Vds.
-* Budget: full scale 164 uA + 10 uA reference at tt. Benches: benches/blocks/dac_dc.sp (currents by
-*         operating point at every carry), benches/blocks/dco_range.sp (with dco_core and bias_gen).
 .subckt idac10 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iref iout vdd vss
 
 * reference diode: 64 units, the same device as the bits, so I_LSB = iref / 64
