@@ -49,7 +49,9 @@ EDGE_2080_S = 150e-12               # bench driver edges, 20 to 80 %
 EDGE_S = measure.ramp_0_100_s(EDGE_2080_S)    # the same linear edge, 0 to 100 % (250 ps)
 DRIVE_V = 0.4                       # open-circuit volts a side: 800 mVppd into a matched load
 T_EN_DCO_S = 0.5e-9                 # en_dco's release edge (mid-rail), after the operating point (L2)
-T_SETTLE_S = 6e-9                   # driver at 0 V differential while the DCO and divider start (R2)
+T_SETTLE_S = 20e-9                  # driver at 0 V differential while the DCO starts and settles (R2, L2):
+                                    # the release kicks the DCO's mirror gate, tau about 2.3 ns at tt (doc/failures.md)
+T_FREQ_S = 8e-9                     # the code search reads the DCO's frequency over this long after T_SETTLE_S
 T_STEP_S = 10e-12                   # the largest time step; edges take smaller ones by error control
 SAMPLING_OFFSET_MAX_UI = 0.05       # the judged run's own sampling offset from its eye centre (L2)
 BAND_S = 768                        # fine codes a band adds (architecture)
@@ -210,14 +212,19 @@ def quiet_driver(tstop_s):
 def dco_frequency(folder, vdd_v, band, fine, tag, channel_name, boost):
     """Frequency of ck0 at one code, from a short run of the whole lane with the driver quiet,
     read after T_SETTLE_S (the time at which the lane's data starts)."""
-    tstop = T_SETTLE_S + 10e-9
+    tstop = T_SETTLE_S + T_FREQ_S
     run(folder, tag, deck(f"* lane, DCO at band {band} fine {fine}, driver quiet", vdd_v, band, fine,
                           quiet_driver(tstop), tstop, ["v(ck0)"], f"{tag}.dat", channel_name, boost),
         f"the DCO at band {band}, fine {fine}, {tstop * 1e9:.0f} ns with the driver quiet")
     wave = measure.read_wrdata(folder / f"{tag}.dat", ["v(ck0)"])
     t, ck0 = wave["time"], wave["v(ck0)"]
     edges = measure.crossings(t, ck0, vdd_v / 2)
-    return measure.frequency_hz(edges[edges > T_SETTLE_S])
+    edges = edges[edges > T_SETTLE_S]
+    half = edges.size // 2
+    if half >= 3:       # still settling shows as a difference between the window's halves
+        ppm = (measure.frequency_hz(edges[half:]) / measure.frequency_hz(edges[:half + 1]) - 1) * 1e6
+        say(f"DCO band {band} fine {fine}: second half of the window {ppm:+.0f} ppm against the first")
+    return measure.frequency_hz(edges)
 
 
 def split(linear):
@@ -245,7 +252,10 @@ def find_code(folder, vdd_v, target_hz, channel_name, boost):
     for _ in range(6):
         if fb == fa:
             raise LaneError(f"the DCO gives {fa / 1e6:.3f} MHz at linear codes {a} and {b}: no slope")
-        guess = b + (target_hz - fb) * (b - a) / (fb - fa)
+        slope = (fb - fa) / (b - a)                 # Hz a code
+        if abs(fb - target_hz) <= abs(slope) / 2:   # no neighbouring code can lie nearer
+            break
+        guess = b + (target_hz - fb) / slope
         if not -BAND_S <= guess <= 3 * BAND_S + 2 * 1023:
             raise LaneError(f"{target_hz / 1e6:.1f} MHz lies outside the DCO's range (secant gave {guess:.0f})")
         c, fc = at(guess)
