@@ -1,9 +1,10 @@
 // rx_detect: the phase detector on (e[i-1], d[i], e[i]), e[-1] from the previous word, and the sum
 // c = nL - nE - r (r only while acquiring), with the per-word counts the lock rules use:
 // d transitions, single-bit runs in d (S1), and edge errors (e[i] != d[i] where d[i] = d[i+1]).
-// Clock: clk_word, rising. Reset: rst_n, asynchronous, active low (all outputs 0).
-// Latency: one word: the outputs at a rising edge belong to the word that the previous rising
-// edge completed (d_word, e_word), with the detector and r chosen by acq at that edge.
+// Clock: clk_word, rising (only the previous word's last bits are kept). Reset: rst_n,
+// asynchronous, active low (those bits 0).
+// Latency: none: c and the counts are combinational from the word register (d_word, e_word) and
+// acq; rx_loop takes them at the next rising edge.
 module rx_detect
   import rx_pkg::*;
 (
@@ -70,13 +71,8 @@ module rx_detect
     end
   end
 
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) begin
-      c <= '0; n_trans <= '0; n_iso <= '0; n_eerr <= '0;
-    end else begin
-      c       <= W_C'($signed({1'b0, nl}) - $signed({1'b0, ne}) - (acq ? $signed({2'b0, r}) : 6'sd0));
-      n_trans <= ntr;
-      n_iso   <= nis;
-      n_eerr  <= ner;
-    end
+  assign c       = W_C'($signed({1'b0, nl}) - $signed({1'b0, ne}) - (acq ? $signed({2'b0, r}) : 6'sd0));
+  assign n_trans = ntr;
+  assign n_iso   = nis;
+  assign n_eerr  = ner;
 endmodule

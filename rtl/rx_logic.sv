@@ -7,8 +7,8 @@
 // Clocks: clk_word (f_DCO / 8, both edges in the 1:2) and pclk (APB, 50 MHz), asynchronous.
 // Resets: rst_n for the clk_word domain and presetn for the pclk domain, each asynchronous and
 // active low, released through a two-flop reset synchroniser in its own domain.
-// Latency: from a word's last bit at clk_word rising to the DAC code: 2 words (1 in rx_detect,
-// 1 in rx_loop). Register map and rules: doc/logic.md.
+// Latency: from a word's last bit at clk_word rising to the DAC code: 1 word (rx_detect is
+// combinational from the word register into rx_loop's registers). Register map and rules: doc/logic.md.
 module rx_logic
   import rx_pkg::*;
 (

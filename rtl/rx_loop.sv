@@ -3,8 +3,9 @@
 // TRACK clamp and unlock rules (R8, R9), the stored code (S4, R10) and the warm start.
 // Clock: clk_word, rising. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
 // code 1023 (the cold start), stored code invalid.
-// Latency: c of a word (rx_detect's output) moves intg, band and fine at the next rising edge;
-// from a word's completion in rx_deser to the DAC code: 2 words.
+// Latency: c of a word (rx_detect's combinational output from the word register) moves intg,
+// band and fine at the next rising edge: from a word's completion in rx_deser to the DAC code,
+// 1 word.
 // Controls are levels already synchronised to clk_word: start (load the start code), warm (the
 // start is warm), run (ACQ allowed), store_req (freeze and store; answered by store_ack).
 // Every rule, word by word: doc/logic.md.

@@ -49,15 +49,15 @@ package rx_pkg;
 
   // --- register defaults ----------------------------------------------------------------------
   localparam int DEF_BOOST   = 5;     // CTLE boost code (both channels until the short one is measured)
-  localparam int DEF_R       = 2;     // virtual earlies a word while unlocked (P1)
-  localparam int DEF_KI_ACQ  = 9;     // s = r 2^(ki - 10) = 1 code a word (R7)
-  localparam int DEF_KP_ACQ  = 12;
+  localparam int DEF_R       = 4;     // virtual earlies a word while unlocked (P1)
+  localparam int DEF_KI_ACQ  = 8;     // s = r 2^(ki - 10) = 1 code a word (R7)
+  localparam int DEF_KP_ACQ  = 11;
   localparam int DEF_KI_TRK  = 7;
   localparam int DEF_KP_TRK  = 11;
   localparam int DEF_KW      = 6;     // window 64 words
   localparam int DEF_N       = 2;     // windows in a row, before and after the switch to IAPD
-  localparam int DEF_T       = 32;    // |sum c| <= T over a window qualifies
-  localparam int DEF_T_U     = 96;    // |sum c| > T_u over a window unlocks (R8)
+  localparam int DEF_T       = 96;    // |sum c| <= T over a window qualifies
+  localparam int DEF_T_U     = 192;   // |sum c| > T_u over a window unlocks (R8)
   localparam int DEF_S       = 768;   // a band step in fine codes
   localparam int DEF_M       = 48;    // reload margin
   localparam int DEF_L       = 128;   // low-water mark (R9)

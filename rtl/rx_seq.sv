@@ -2,8 +2,9 @@
 // OFF -> START (cold: en_bias, en_rx, en_fast, en_dco; t_start) -> ACQ -> TRACK on locked, or
 // FAIL when t_acq runs out; TRACK -> STORE (freeze and store, acknowledge and two status
 // snapshots, or a time-out) -> IDLE (en_dco, en_rx low; bias held) -> START (warm: en_fast low,
-// t_warm) on wake; TRACK -> ACQ on unlock; idle is taken from ACQ and FAIL straight to IDLE,
-// leaving the stored code as it is (S4). enable low sends every state to OFF.
+// t_warm) on wake; TRACK -> ACQ on unlock. Idle is also taken from ACQ and FAIL, through the same
+// STORE handshake (the loop freezes; it writes the stored code only when its mode is TRACK, so
+// the code stored at an unlock stays, S4). enable low sends every state to OFF.
 // Clock: pclk, rising. Reset: presetn, asynchronous, active low (OFF, every enable low).
 // Latency: one pclk from a request or an input level to the state and the enables; the
 // clk_word levels (locked, waiting, store_ack) arrive through two-flop synchronisers.
@@ -76,8 +77,10 @@ module rx_seq
             if (done) begin s_n = SQ_ACQ; t_n = ticks(t_acq); end
           SQ_ACQ: begin
             if (waiting_s) t_n = tmr;                      // no data after an unlock: held, not timed
-            if (idle_req) begin s_n = SQ_IDLE; idle_take <= 1'b1; end
-            else if (locked_s) s_n = SQ_TRACK;
+            if (idle_req) begin
+              s_n = SQ_STORE; idle_take <= 1'b1; t_n = W_TMR'(STORE_TIMEOUT - 1);
+              got_ack <= 1'b0; snaps <= '0;
+            end else if (locked_s) s_n = SQ_TRACK;
             else if (done && !waiting_s) s_n = SQ_FAIL;
           end
           SQ_TRACK:
@@ -98,14 +101,17 @@ module rx_seq
               t_n = warm_en ? ticks(t_warm) : ticks(t_start);
             end
           SQ_FAIL:
-            if (idle_req) begin s_n = SQ_IDLE; idle_take <= 1'b1; end
+            if (idle_req) begin
+              s_n = SQ_STORE; idle_take <= 1'b1; t_n = W_TMR'(STORE_TIMEOUT - 1);
+              got_ack <= 1'b0; snaps <= '0;
+            end
           default: s_n = SQ_OFF;
         endcase
       end
       state     <= s_n;
       tmr       <= t_n;
       start     <= (s_n == SQ_START);
-      run       <= (s_n == SQ_ACQ) || (s_n == SQ_TRACK) || (s_n == SQ_STORE);
+      run       <= (s_n == SQ_ACQ) || (s_n == SQ_TRACK) || (s_n == SQ_STORE);  // STORE: store_req freezes
       store_req <= (s_n == SQ_STORE);
       en_bias   <= (s_n != SQ_OFF);
       en_rx     <= (s_n != SQ_OFF) && (s_n != SQ_IDLE);

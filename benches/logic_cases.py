@@ -1,0 +1,789 @@
+"""The logic bench's cases: cocotb tests of rx_logic (Verilator), run by benches/logic.py.
+
+Each case drives clk_word from the DCO law at the code rx_logic outputs (a word is eight DCO
+periods; clk_word toggles at the middle of each ckd4 cycle, when the demultiplexers' outputs are
+half a cycle old) and d_in/e_in from model/loop.py's Link; pclk runs at 20 ns, asynchronous. A
+case records one line of JSON (name, passed, detail) in $LOGIC_RESULTS and prints
+`case NAME: pass|fail (detail)`.
+
+Jitter as the specification's cases: 10 ps rms of data RJ on the long channel, 1 ps rms on the
+short one (the low-jitter case); the Link's other assumptions are printed by each case.
+Times are simulated time. The cold-start cases shorten t_start to 4 ticks (1.28 us) where the
+START wait is not what they test; sequence_start_idle_wake runs the default t_start.
+"""
+
+import json
+import math
+import os
+import random
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model import registers as regs
+from model.loop import DcoLaw, Link
+
+A = regs.ADDRESS
+D = regs.DEFAULTS
+K = regs.CONSTANT
+PCLK_NS = 20
+SEQ = {"OFF": 0, "START": 1, "ACQ": 2, "TRACK": 3, "STORE": 4, "IDLE": 5, "FAIL": 6}
+MODE = {"HOLD": 0, "ACQ": 1, "CONFIRM": 2, "TRACK": 3, "WAIT": 4}
+RJ_S = {"long": 10e-12, "short": 1e-12}
+WINDOW_WORDS = 1 << D["KW"]
+RIGHT_F_TOL = 0.005          # a lock is at the right frequency within 0.5 % (the double is +100 %)
+COLD_LOCK_US = 60.0          # the specification's cold-lock row (the model's figure; here a check)
+WARM_RELOCK_US = 10.0        # the specification's warm-relock row
+SHORT_T_START = 4            # ticks (1.28 us): START shortened where it is not the subject
+
+_LAWS = {}
+
+
+def law(corner):
+    if corner not in _LAWS:
+        _LAWS[corner] = DcoLaw.typed(corner)
+    return _LAWS[corner]
+
+
+def now_us():
+    return get_sim_time("ns") / 1000.0
+
+
+def record(name, passed, detail):
+    line = f"case {name}: {'pass' if passed else 'fail'} ({detail})"
+    print(line, flush=True)
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        with open(path, "a") as f:
+            f.write(json.dumps({"name": name, "passed": bool(passed), "detail": detail}) + "\n")
+
+
+class Bench:
+    """rx_logic with its clocks, the Link on d_in/e_in, and APB access."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.link = None
+        self.clk = 0
+        self.words = 0
+        self.driver = None
+        self.manual = None          # a function giving (d8, e8) a ckd4 cycle instead of the link
+        self.trace = None           # a list of (t_s, band, fine, code, mode) a word, when on
+        self.word_hook = None
+
+    # --- reset and clocks ---
+    async def reset(self):
+        dut = self.dut
+        dut.clk_word.value = 0
+        dut.d_in.value = 0
+        dut.e_in.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.rst_n.value = 0
+        dut.presetn.value = 0
+        Clock(dut.pclk, PCLK_NS, unit="ns").start(start_high=False)
+        await Timer(3 * PCLK_NS, unit="ns")
+        # clk_word edges so that its reset synchroniser sees the reset
+        for _ in range(4):
+            dut.clk_word.value = 1
+            await Timer(3200, unit="ps")
+            dut.clk_word.value = 0
+            await Timer(3200, unit="ps")
+        dut.rst_n.value = 1
+        dut.presetn.value = 1
+        await Timer(3 * PCLK_NS, unit="ns")
+
+    def start_driver(self):
+        self.driver = cocotb.start_soon(self._drive())
+
+    async def _drive(self):
+        dut = self.dut
+        link = self.link
+        carry = 0.0
+        pending = (0, 0)            # the demultiplexers launch a ckd4 cycle's bits one cycle later
+        while True:
+            if int(dut.en_dco.value) == 0 and self.manual is None:
+                # the DCO is off: clk_word stands; the data runs on (the link's time advances)
+                t_off = 0.0
+                while t_off < 100e-9:
+                    _, _, t = link.half_word(int(dut.band.value), int(dut.fine.value))
+                    t_off += t
+                await Timer(round(t_off * 1e12), unit="ps")
+                continue
+            if self.manual is not None:
+                d8, e8 = self.manual()
+                t = 6.4e-9
+                pending = (d8, e8)
+            else:
+                d8, e8, t = link.half_word(int(dut.band.value), int(dut.fine.value))
+            dut.d_in.value = pending[0]
+            dut.e_in.value = pending[1]
+            pending = (d8, e8)
+            h = t * 0.5e12 + carry
+            h1 = max(1, round(h))
+            carry = h - h1
+            await Timer(h1, unit="ps")
+            self.clk ^= 1
+            dut.clk_word.value = self.clk
+            h = t * 0.5e12 + carry
+            h2 = max(1, round(h))
+            carry = h - h2
+            await Timer(h2, unit="ps")
+            if self.clk:
+                self.words += 1
+                if self.trace is not None:
+                    self.trace.append((get_sim_time("ns") * 1e-9, int(dut.band.value), int(dut.fine.value),
+                                       int(dut.u_loop.code.value), int(dut.u_loop.mode.value)))
+                if self.word_hook is not None:
+                    self.word_hook(self)
+
+    # --- APB ---
+    async def write(self, addr, data):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = addr
+        dut.pwdata.value = data
+        dut.penable.value = 0
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = addr
+        dut.penable.value = 0
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await Timer(1, unit="ns")
+        if int(dut.pready.value) != 1:
+            raise RuntimeError("pready low")
+        value = int(dut.prdata.value)
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value
+
+    async def ctrl(self, enable=1, warm=0, idle=0, wake=0, pclr=0):
+        await self.write(A["CTRL"], enable | warm << 1 | idle << 2 | wake << 3 | pclr << 4)
+
+    # --- waiting ---
+    async def wait_until(self, cond, timeout_us, poll_ns=200):
+        t_end = now_us() + timeout_us
+        while now_us() < t_end:
+            if cond():
+                return True
+            await Timer(poll_ns, unit="ns")
+        return cond()
+
+    async def run_words(self, n):
+        target = self.words + n
+        while self.words < target:
+            await Timer(200, unit="ns")
+
+    # --- what the DUT holds ---
+    def sig(self, name):
+        return int(getattr(self.dut, name).value)
+
+    def loop(self, name):
+        return int(getattr(self.dut.u_loop, name).value)
+
+    def seq_state(self):
+        return int(self.dut.u_seq.state.value)
+
+    def code(self):
+        return self.loop("band"), self.loop("code")
+
+    def prbs_count(self):
+        return int(self.dut.u_prbs.count.value)
+
+    def f_code_hz(self, corner):
+        b, c = self.code()
+        return law(corner).f_hz(b, c)
+
+
+def new_link(corner, rate, channel, seed, rj_s=None, **kw):
+    rj_s = RJ_S[channel] if rj_s is None else rj_s
+    return Link(rate, law(corner), rj_ui_rms=rj_s * rate, channel=channel, seed=seed, **kw)
+
+
+async def start_bench(dut, corner, rate, channel, seed, t_start=SHORT_T_START, regs_w=(), **kw):
+    b = Bench(dut)
+    await b.reset()
+    b.link = new_link(corner, rate, channel, seed, **kw)
+    b.start_driver()
+    if t_start is not None:
+        await b.write(A["T_START"], t_start)
+    for addr, val in regs_w:
+        await b.write(addr, val)
+    return b
+
+
+def f_err(b, corner, rate):
+    """Relative error of the DCO at intg's code against the rate's half."""
+    return b.f_code_hz(corner) / (rate / 2) - 1
+
+
+async def lock_and_hold(b, corner, rate, timeout_us, hold_windows=4):
+    """Enable, wait for locked, check the frequency and hold: (ok, t_lock_us, detail)."""
+    t0 = now_us()
+    await b.ctrl(enable=1)
+    got = await b.wait_until(lambda: b.sig("locked") == 1 or b.sig("fail") == 1, timeout_us)
+    t_lock = now_us() - t0
+    if not got or b.sig("locked") != 1:
+        return False, t_lock, f"no lock in {timeout_us:.0f} us (fail={b.sig('fail')}, code {b.code()})"
+    err = f_err(b, corner, rate)
+    n0 = b.prbs_count()
+    band0 = b.loop("band")
+    w0 = b.words
+    await b.run_words(hold_windows * WINDOW_WORDS)
+    held = b.sig("locked") == 1 and b.loop("band") == band0
+    slips = b.prbs_count() - n0
+    ok = abs(err) <= RIGHT_F_TOL and held and slips == 0
+    return ok, t_lock, (f"locked at {t_lock:.2f} us, code {b.code()}, f error {err * 100:+.3f} %, "
+                        f"held {b.words - w0} words: {'yes' if held else 'no'}, PRBS errors after lock {slips}")
+
+
+# --- the cases --------------------------------------------------------------------------------
+
+
+async def cold_case(dut, name, rate, channel, corner="tt", seed=11):
+    b = await start_bench(dut, corner, rate, channel, seed)
+    print(f"  {name}: {b.link.assumptions()}", flush=True)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
+    ok = ok and t_lock - SHORT_T_START * 0.32 <= COLD_LOCK_US
+    record(name, ok, f"{rate / 1e9:.4g} Gb/s {channel}, {corner} law: " + detail
+           + f"; from the end of START {t_lock - SHORT_T_START * 0.32:.2f} us (<= {COLD_LOCK_US:.0f})")
+
+
+@cocotb.test()
+async def case_cold_long_1g125(dut):
+    await cold_case(dut, "cold_long_1g125", 1.125e9, "long")
+
+
+@cocotb.test()
+async def case_cold_long_1g25(dut):
+    await cold_case(dut, "cold_long_1g25", 1.25e9, "long")
+
+
+@cocotb.test()
+async def case_cold_long_1g375(dut):
+    await cold_case(dut, "cold_long_1g375", 1.375e9, "long")
+
+
+@cocotb.test()
+async def case_cold_short_1g125(dut):
+    await cold_case(dut, "cold_short_1g125", 1.125e9, "short")
+
+
+@cocotb.test()
+async def case_cold_short_1g25(dut):
+    await cold_case(dut, "cold_short_1g25", 1.25e9, "short")
+
+
+@cocotb.test()
+async def case_cold_short_1g375(dut):
+    await cold_case(dut, "cold_short_1g375", 1.375e9, "short")
+
+
+@cocotb.test()
+async def case_double_rate_ff_1g125(dut):
+    """C2, S1: at ff -40 C the cold sweep passes 1125 MHz, twice 562.5; lock must come at 562.5."""
+    name, corner, rate = "double_rate_ff_1g125", "ff", 1.125e9
+    b = await start_bench(dut, corner, rate, "short", seed=21)
+    top = law(corner).f_hz(3, 1023)
+    passed_double = {"seen": False, "locked_there": False}
+
+    def hook(bb):
+        f = bb.f_code_hz(corner)
+        if abs(f / rate - 1) < 0.01:
+            passed_double["seen"] = True
+            if bb.sig("locked"):
+                passed_double["locked_there"] = True
+    b.word_hook = hook
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 60)
+    b.word_hook = None
+    ok = ok and passed_double["seen"] and not passed_double["locked_there"]
+    record(name, ok, f"ff law top {top / 1e6:.0f} MHz; the sweep passed 1125 MHz: "
+           f"{'yes' if passed_double['seen'] else 'no'}, locked there: "
+           f"{'yes' if passed_double['locked_there'] else 'no'}; " + detail)
+
+
+async def out_of_range(dut, name, rate):
+    corner = "tt"
+    b = await start_bench(dut, corner, rate, "long", seed=31)
+    lo, hi = law(corner).f_hz(0, 0), law(corner).f_hz(3, 1023)
+    t0 = now_us()
+    await b.ctrl(enable=1)
+    seen_lock = {"v": False}
+
+    def hook(bb):
+        if bb.sig("locked"):
+            seen_lock["v"] = True
+    b.word_hook = hook
+    t_acq_us = D["T_ACQ"] * K["TICK_PCLK"] * PCLK_NS / 1000
+    got = await b.wait_until(lambda: b.sig("fail") == 1, SHORT_T_START * 0.32 + t_acq_us + 20)
+    t_fail = now_us() - t0
+    b.word_hook = None
+    state = b.seq_state()
+    ok = got and not seen_lock["v"] and state == SEQ["FAIL"] and t_fail >= t_acq_us
+    record(name, ok, f"{rate / 1e9:.3g} Gb/s against the tt law's {2 * lo / 1e9:.3f} to {2 * hi / 1e9:.3f} Gb/s: "
+           f"fail at {t_fail:.1f} us (t_acq {t_acq_us:.1f} us after a {SHORT_T_START * 0.32:.2f} us START), "
+           f"locked seen: {'yes' if seen_lock['v'] else 'no'}, state {state}")
+
+
+@cocotb.test()
+async def case_out_of_range_above(dut):
+    await out_of_range(dut, "out_of_range_above", 2.0e9)
+
+
+@cocotb.test()
+async def case_out_of_range_below(dut):
+    await out_of_range(dut, "out_of_range_below", 0.7e9)
+
+
+async def go_idle(b, timeout_us=5):
+    """Request idle; wait for IDLE. (ok, pclk cycles taken)"""
+    t0 = now_us()
+    await b.ctrl(enable=1, warm=1, idle=1)
+    got = await b.wait_until(lambda: b.seq_state() == SEQ["IDLE"], timeout_us, poll_ns=20)
+    return got, (now_us() - t0) * 1000 / PCLK_NS
+
+
+async def warm_case(dut, name, ppm):
+    corner, rate, channel = "tt", 1.25e9, "long"
+    b = await start_bench(dut, corner, rate, channel, seed=41)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
+    if not ok:
+        record(name, False, "cold lock first: " + detail)
+        return
+    idle_ok, _ = await go_idle(b)
+    stored = await b.read(A["STORED"])
+    await Timer(5, unit="us")                         # idle 5 us; the rate moves meanwhile
+    b.link.set_ppm(ppm)
+    t0 = now_us()
+    await b.ctrl(enable=1, warm=1, wake=1)
+    got = await b.wait_until(lambda: b.sig("locked") == 1, WARM_RELOCK_US + 20, poll_ns=50)
+    t_relock = now_us() - t0
+    err = f_err(b, corner, rate * (1 + ppm * 1e-6))
+    n0 = b.prbs_count()
+    await b.run_words(4 * WINDOW_WORDS)
+    slips = b.prbs_count() - n0
+    ok = idle_ok and got and t_relock <= WARM_RELOCK_US and abs(err) <= RIGHT_F_TOL and slips == 0 \
+        and b.sig("locked") == 1
+    record(name, ok, f"1.25 Gb/s long, tt law, stored band {(stored >> 10) & 3} code {stored & 1023} "
+           f"(valid {stored >> 15}); rate {ppm / 1e4:+.1f} %; relock {t_relock:.2f} us from the wake "
+           f"request (<= {WARM_RELOCK_US:.0f}), f error {err * 100:+.3f} %, PRBS errors after {slips}")
+
+
+@cocotb.test()
+async def case_warm_relock_plus1(dut):
+    await warm_case(dut, "warm_relock_plus1", +10000)
+
+
+@cocotb.test()
+async def case_warm_relock_minus1(dut):
+    await warm_case(dut, "warm_relock_minus1", -10000)
+
+
+@cocotb.test()
+async def case_loss_of_data_r8(dut):
+    """R8: in TRACK, each of the 16 constant patterns (d0, e90, d180, e270) and noise, for longer
+    than t_acq; then data at +1 % and -1 % in turn: unlock within 2 windows, code held +/-2, no
+    FAIL, relock <= 10 us, 0 PRBS errors after."""
+    name, corner, rate, channel = "loss_of_data_r8", "tt", 1.25e9, "long"
+    t_acq = 40                                         # ticks: 12.8 us, so that the loss outlasts it
+    b = await start_bench(dut, corner, rate, channel, seed=51)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
+    if not ok:
+        record(name, False, "cold lock first: " + detail)
+        return
+    await b.write(A["T_ACQ"], t_acq)
+    loss_us = 2 * t_acq * K["TICK_PCLK"] * PCLK_NS / 1000
+    patterns = [("const", p) for p in range(16)] + [("noise", None)]
+    bad = []
+    worst_unlock = 0.0
+    worst_held = 0
+    worst_relock = 0.0
+    for k, (kind, p) in enumerate(patterns):
+        ppm = 10000 if k % 2 == 0 else -10000
+        code0 = b.code()
+        w0 = b.words
+        if kind == "const":
+            b.link.set_constant(p & 1, p >> 1 & 1, p >> 2 & 1, p >> 3 & 1)
+        else:
+            b.link.set_noise()
+        got = await b.wait_until(lambda: b.sig("locked") == 0, 3 * WINDOW_WORDS * 0.02, poll_ns=20)
+        windows = (b.words - w0) / WINDOW_WORDS
+        worst_unlock = max(worst_unlock, windows)
+        await Timer(round(loss_us * 1000), unit="ns")
+        held = b.code()
+        dh = abs(held[1] - code0[1]) if held[0] == code0[0] else 9999
+        worst_held = max(worst_held, dh)
+        state = b.seq_state()
+        b.link.set_ppm(ppm)
+        b.link.set_data()
+        t0 = now_us()
+        relocked = await b.wait_until(lambda: b.sig("locked") == 1, WARM_RELOCK_US + 10, poll_ns=50)
+        t_rel = now_us() - t0
+        worst_relock = max(worst_relock, t_rel)
+        n0 = b.prbs_count()
+        await b.run_words(2 * WINDOW_WORDS)
+        slips = b.prbs_count() - n0
+        err = f_err(b, corner, rate * (1 + ppm * 1e-6))
+        what = f"{kind} {p if p is not None else ''}".strip()
+        if not (got and windows <= 2 and dh <= 2 and state != SEQ["FAIL"] and relocked
+                and t_rel <= WARM_RELOCK_US and slips == 0 and abs(err) <= RIGHT_F_TOL):
+            bad.append(f"{what}: unlock {windows:.2f} windows, held {dh}, state {state}, relock "
+                       f"{t_rel:.2f} us, errors {slips}, f error {err * 100:+.2f} %")
+    record(name, not bad, f"17 losses of {loss_us:.1f} us each (t_acq {loss_us / 2:.1f} us; the review's "
+           f"1 ms shortened: the code is held and ACQ's time-out stands still while there is no data); "
+           f"worst unlock {worst_unlock:.2f} windows, worst code held {worst_held} codes off, worst relock "
+           f"{worst_relock:.2f} us" + ("; " + "; ".join(bad) if bad else ""))
+
+
+@cocotb.test()
+async def case_band_edge_r9(dut):
+    """R9: a rate whose lock sits L + a few codes above a band's bottom (band 2), then the rate
+    drifting 1 % down over 100 us: no band step, locked held, 0 PRBS errors."""
+    name, corner = "band_edge_r9", "tt"
+    tt = law(corner)
+    target_code = D["L"] + 12
+    rate = 2 * tt.f_hz(2, target_code)
+    b = await start_bench(dut, corner, rate, "long", seed=61)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
+    if not ok:
+        record(name, False, f"{rate / 1e9:.4f} Gb/s: " + detail)
+        return
+    band0, code0 = b.code()
+    n0 = b.prbs_count()
+    bands = set()
+    lost = {"v": False}
+
+    def hook(bb):
+        bands.add(bb.loop("band"))
+        if bb.sig("locked") == 0:
+            lost["v"] = True
+    b.word_hook = hook
+    b.link.set_drift(-100.0)                          # -100 ppm a us: -1 % over 100 us
+    await Timer(100, unit="us")
+    b.link.set_drift(0.0)
+    b.word_hook = None
+    band1, code1 = b.code()
+    errs = b.prbs_count() - n0
+    ok = bands == {band0} and not lost["v"] and errs == 0
+    record(name, ok, f"{rate / 1e9:.4f} Gb/s locks at band {band0} code {code0} (L = {D['L']}); "
+           f"-1 % over 100 us: bands seen {sorted(bands)}, end code {code1}, locked lost: "
+           f"{'yes' if lost['v'] else 'no'}, PRBS errors {errs}")
+
+
+async def idle_phases(dut, name, rate, n_tries):
+    """R10: idle requested at many pclk phases against clk_word: STORED equals intg's code at the
+    freeze, no hang (IDLE within STORE's time-out, no time-out flag), then a warm relock."""
+    corner = "ff"
+    b = await start_bench(dut, corner, rate, "short", seed=71)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 60, hold_windows=1)
+    if not ok:
+        record(name, False, f"{rate / 1e9:.3g} Gb/s: " + detail)
+        return
+    f_dco = b.link.f_dco_hz
+    rng = random.Random(5)
+    bad = []
+    phases = []
+    worst_cycles = 0.0
+    worst_relock = 0.0
+    for k in range(n_tries):
+        await b.run_words(rng.randrange(3, 40))
+        await Timer(rng.randrange(0, PCLK_NS * 1000), unit="ps")
+        w_period_ps = 8e12 / b.link.f_dco_hz
+        phases.append((get_sim_time("ps") % w_period_ps) / w_period_ps)
+        got, cycles = await go_idle(b)
+        worst_cycles = max(worst_cycles, cycles)
+        stored = await b.read(A["STORED"])
+        status = await b.read(A["STATUS"])
+        frozen = (b.loop("band"), b.loop("code"))
+        s_code = ((stored >> 10) & 3, stored & 1023)
+        timeout = (status >> 9) & 1
+        await Timer(2, unit="us")
+        t0 = now_us()
+        await b.ctrl(enable=1, warm=1, wake=1)
+        relocked = await b.wait_until(lambda: b.sig("locked") == 1, WARM_RELOCK_US + 10, poll_ns=50)
+        t_rel = now_us() - t0
+        worst_relock = max(worst_relock, t_rel)
+        if not (got and stored >> 15 and s_code == frozen and not timeout and relocked
+                and t_rel <= WARM_RELOCK_US):
+            bad.append(f"try {k}: IDLE {'yes' if got else 'no'} in {cycles:.0f} pclk, stored {s_code} "
+                       f"against intg {frozen}, time-out flag {timeout}, relock {t_rel:.2f} us")
+    bins = len({int(p * 16) for p in phases})
+    record(name, not bad, f"{rate / 1e9:.3g} Gb/s short, ff law, DCO {f_dco / 1e6:.0f} MHz: {n_tries} idle "
+           f"requests, request phases cover {bins} of 16 sixteenths of a word; worst IDLE after "
+           f"{worst_cycles:.0f} pclk, worst warm relock {worst_relock:.2f} us"
+           + ("; " + "; ".join(bad[:4]) if bad else ""))
+
+
+@cocotb.test()
+async def case_idle_phases_r10_slow(dut):
+    await idle_phases(dut, "idle_phases_r10_slow", 1.10e9, 24)
+
+
+@cocotb.test()
+async def case_idle_phases_r10_fast(dut):
+    await idle_phases(dut, "idle_phases_r10_fast", 2.30e9, 24)
+
+
+@cocotb.test()
+async def case_data_stop_before_idle_s4(dut):
+    """S4: data stops in TRACK (unlock: the held code is stored), idle is then requested from ACQ
+    (WAIT): STORED keeps the code from before the loss; wake with data back at +1 %: warm relock."""
+    name, corner, rate = "data_stop_before_idle_s4", "tt", 1.25e9
+    b = await start_bench(dut, corner, rate, "long", seed=81)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
+    if not ok:
+        record(name, False, "cold lock first: " + detail)
+        return
+    code0 = b.code()
+    b.link.set_constant(0, 0, 0, 0)
+    unlocked = await b.wait_until(lambda: b.sig("locked") == 0, 3 * WINDOW_WORDS * 0.02, poll_ns=20)
+    await Timer(2, unit="us")
+    st = b.seq_state()
+    idle_ok, _ = await go_idle(b)
+    stored = await b.read(A["STORED"])
+    s_code = ((stored >> 10) & 3, stored & 1023)
+    await Timer(3, unit="us")
+    b.link.set_data()
+    b.link.set_ppm(10000)
+    t0 = now_us()
+    await b.ctrl(enable=1, warm=1, wake=1)
+    relocked = await b.wait_until(lambda: b.sig("locked") == 1, WARM_RELOCK_US + 10, poll_ns=50)
+    t_rel = now_us() - t0
+    dh = abs(s_code[1] - code0[1]) if s_code[0] == code0[0] else 9999
+    ok = unlocked and st == SEQ["ACQ"] and idle_ok and stored >> 15 and dh <= 2 and relocked \
+        and t_rel <= WARM_RELOCK_US
+    record(name, ok, f"code before the loss {code0}, sequencer after the unlock {st} (ACQ = 2), "
+           f"STORED {s_code} after idle from ACQ ({dh} codes off), warm relock at +1 % {t_rel:.2f} us")
+
+
+@cocotb.test()
+async def case_prbs_checker_s3(dut):
+    """S3: the checker on PRBS7 (0 errors, sync), a stuck-at-0 stream, a stuck-at-1 stream and a
+    dead path (the 180-degree data sampler's demultiplexer stuck at 0): errors counted, no sync."""
+    name = "prbs_checker_s3"
+    b = Bench(dut)
+    await b.reset()
+    lfsr = [0x7F]
+
+    def prbs_bits(n):
+        out = []
+        for _ in range(n):
+            lf = lfsr[0]
+            nb = ((lf >> 6) ^ (lf >> 5)) & 1
+            lfsr[0] = ((lf << 1) | nb) & 0x7F
+            out.append(nb)
+        return out
+
+    def pack(bits):
+        return sum(bit << i for i, bit in enumerate(bits))
+    streams = {
+        "prbs7": lambda: pack(prbs_bits(8)),
+        "stuck_at_0": lambda: 0,
+        "stuck_at_1": lambda: 0xFF,
+        "dead_path_d180": lambda: pack(prbs_bits(8)) & 0x55,
+    }
+    gen = {"f": streams["prbs7"]}
+    b.manual = lambda: (gen["f"](), 0)
+    b.link = None
+    b.start_driver()
+    res = {}
+    for sname, f in streams.items():
+        gen["f"] = f
+        await b.run_words(4)
+        await b.write(A["CTRL"], 1 << 4)             # clear the count (enable low: the loop is off)
+        await Timer(200, unit="ns")
+        w0 = b.words
+        await b.run_words(64)
+        res[sname] = (await b.read(A["PRBS"]), int(dut.u_prbs.sync.value), b.words - w0)
+    ok = res["prbs7"][0] == 0 and res["prbs7"][1] == 1
+    for sname in ("stuck_at_0", "stuck_at_1", "dead_path_d180"):
+        ok = ok and res[sname][0] > 0 and res[sname][1] == 0
+    record(name, ok, ", ".join(f"{k}: {v[0]} errors in {16 * v[2]} bits, sync {v[1]}" for k, v in res.items()))
+
+
+@cocotb.test()
+async def case_stall_14lsb_r5(dut):
+    """R5: the review's stall: ACQ started 14 codes above the rate's code with r = 2, ki = 8,
+    kp = 8, short channel, 1 ps RJ. locked must not rise while the code is off the rate, and after
+    locked no phase slip (0 PRBS errors) over N windows."""
+    name, corner, rate = "stall_14lsb_r5", "tt", 1.25e9
+    tt = law(corner)
+    band_r = 1                                         # the band that holds 625 MHz above L
+    code_r = min(range(1024), key=lambda c: abs(tt.f_hz(band_r, c) - rate / 2))
+    b = await start_bench(dut, corner, rate, "short", seed=91,
+                          regs_w=((A["R"], 2), (A["GAIN_A"], 8 | 8 << 4)))
+    await b.ctrl(enable=1)
+    ok_start = await b.wait_until(lambda: b.loop("mode") == MODE["ACQ"], 5, poll_ns=10)
+    # place intg 14 codes above the rate's code as ACQ begins
+    dut.u_loop.band.value = band_r
+    dut.u_loop.intg.value = (code_r + 14) << 10
+    await Timer(1, unit="ns")
+    start_code = b.code()
+    false_lock = {"v": False, "err": 0.0}
+
+    def hook(bb):
+        if bb.sig("locked"):
+            e = f_err(bb, corner, rate)
+            if abs(e) > 0.001:
+                false_lock["v"] = True
+                false_lock["err"] = e
+    b.word_hook = hook
+    got = await b.wait_until(lambda: b.sig("locked") == 1, 40, poll_ns=50)
+    n0 = b.prbs_count()
+    await b.run_words(D["N"] * WINDOW_WORDS)
+    b.word_hook = None
+    slips = b.prbs_count() - n0
+    err = f_err(b, corner, rate)
+    ok = ok_start and not false_lock["v"] and (not got or (slips == 0 and abs(err) <= 0.001))
+    record(name, ok, f"start {start_code} for the rate's ({band_r}, {code_r}); locked "
+           f"{'rose' if got else 'never rose'}; locked while more than 0.1 % off: "
+           f"{'yes' if false_lock['v'] else 'no'}; at the end f error {err * 100:+.3f} %, "
+           f"PRBS errors over N windows after locked {slips}")
+
+
+@cocotb.test()
+async def case_apb_readback(dut):
+    """Every register: the defaults (from rtl/rx_pkg.sv through model/registers.py), then ones,
+    0x5555 and 0xAAAA masked to each field, read back; the read-only registers and an unmapped
+    address ignore writes."""
+    name = "apb_readback"
+    b = Bench(dut)
+    await b.reset()
+    rw = {  # register: (mask, default)
+        "BOOST": (0x7, D["BOOST"]), "R": (0xF, D["R"]),
+        "GAIN_A": (0xFF, D["KI_ACQ"] | D["KP_ACQ"] << 4), "GAIN_T": (0xFF, D["KI_TRK"] | D["KP_TRK"] << 4),
+        "KW": (0xF, D["KW"]), "N": (0xF, D["N"]), "T": (0xFFFF, D["T"]), "T_U": (0xFFFF, D["T_U"]),
+        "S": (0x3FF, D["S"]), "M": (0x3FF, D["M"]), "L": (0x3FF, D["L"]), "B0": (0x1FFF, D["B0"]),
+        "T_START": (0xFFFF, D["T_START"]), "T_ACQ": (0xFFFF, D["T_ACQ"]), "T_WARM": (0xFFFF, D["T_WARM"]),
+    }
+    bad = []
+    n = 0
+    for reg, (mask, dflt) in rw.items():
+        v = await b.read(A[reg])
+        n += 1
+        if v != dflt:
+            bad.append(f"{reg} default {v} != {dflt}")
+    ro = {}
+    for reg in ("STORED", "STATUS", "CODE", "PRBS"):
+        ro[reg] = await b.read(A[reg])
+    for pat in (0xFFFF, 0x5555, 0xAAAA, 0x0000):
+        for reg, (mask, _) in rw.items():
+            await b.write(A[reg], pat)
+            v = await b.read(A[reg])
+            n += 1
+            if v != pat & mask:
+                bad.append(f"{reg} wrote {pat:#06x} read {v:#06x}")
+    ctrl_ok = True
+    for pat in (0b01, 0b10, 0b00):
+        await b.write(A["CTRL"], pat)
+        v = await b.read(A["CTRL"])
+        n += 1
+        if v & 0x3 != pat:
+            ctrl_ok = False
+            bad.append(f"CTRL wrote {pat} read {v}")
+    for reg in ("STORED", "STATUS", "CODE", "PRBS"):
+        await b.write(A[reg], 0xFFFF)
+        v = await b.read(A[reg])
+        n += 1
+        if v != ro[reg]:
+            bad.append(f"{reg} (read-only) changed to {v:#06x} from {ro[reg]:#06x} on a write")
+    await b.write(63, 0xFFFF)
+    v = await b.read(63)
+    if v != 0:
+        bad.append(f"unmapped 63 read {v:#06x}")
+    record(name, not bad and ctrl_ok, f"{n} reads of {len(rw) + 5} registers and 4 read-only ones"
+           + ("; " + "; ".join(bad[:6]) if bad else ": all as written, defaults as rtl/rx_pkg.sv"))
+
+
+@cocotb.test()
+async def case_sequence_start_idle_wake(dut):
+    """The sequencer's enables with the default t_start: START cold (en_fast high) lasts t_start;
+    IDLE holds en_bias with en_rx, en_dco and en_fast low; a warm START waits t_warm only, with
+    en_fast low (S2, R14)."""
+    name, corner, rate = "sequence_start_idle_wake", "tt", 1.25e9
+    b = await start_bench(dut, corner, rate, "long", seed=101, t_start=None)
+    en = lambda: (b.sig("en_bias"), b.sig("en_rx"), b.sig("en_fast"), b.sig("en_dco"))
+    off = en()
+    t0 = now_us()
+    await b.ctrl(enable=1)
+    await b.wait_until(lambda: b.seq_state() == SEQ["START"], 1, poll_ns=20)
+    start_en = en()
+    got = await b.wait_until(lambda: b.seq_state() != SEQ["START"], D["T_START"] * 0.32 + 5, poll_ns=500)
+    t_start = now_us() - t0
+    after = en()
+    want = D["T_START"] * K["TICK_PCLK"] * PCLK_NS / 1000
+    ok = off == (0, 0, 0, 0) and start_en == (1, 1, 1, 1) and after == (1, 1, 0, 1) \
+        and abs(t_start - want) < 1.0
+    locked = await b.wait_until(lambda: b.sig("locked") == 1, COLD_LOCK_US + 40)
+    idle_ok, _ = await go_idle(b)
+    idle_en = en()
+    await Timer(1, unit="us")
+    t1 = now_us()
+    await b.ctrl(enable=1, warm=1, wake=1)
+    await b.wait_until(lambda: b.seq_state() == SEQ["START"], 1, poll_ns=10)
+    warm_en = en()
+    await b.wait_until(lambda: b.seq_state() != SEQ["START"], 5, poll_ns=10)
+    t_warm = now_us() - t1
+    want_warm = D["T_WARM"] * K["TICK_PCLK"] * PCLK_NS / 1000
+    ok = ok and locked and idle_ok and idle_en == (1, 0, 0, 0) and warm_en == (1, 1, 0, 1) \
+        and t_warm < want_warm + 0.3
+    record(name, ok, f"enables (bias, rx, fast, dco): OFF {off}, cold START {start_en} for {t_start:.1f} us "
+           f"(t_start {want:.1f}), ACQ {after}, IDLE {idle_en}, warm START {warm_en} for {t_warm:.2f} us "
+           f"(t_warm {want_warm:.2f}); locked before idle: {'yes' if locked else 'no'}")
+
+
+# --- acquire(): the lane's code ------------------------------------------------------------------
+
+
+@cocotb.test()
+async def acquire_run(dut):
+    """Run by benches.logic.acquire() alone: lock, hold two windows, request idle, read STORED."""
+    corner = os.environ["ACQ_CORNER"]
+    rate = float(os.environ["ACQ_RATE"])
+    channel = os.environ.get("ACQ_CHANNEL", "long")
+    rj = os.environ.get("ACQ_RJ", "")
+    seed = int(os.environ.get("ACQ_SEED", "1"))
+    max_words = int(os.environ.get("ACQ_MAX_WORDS", "20000"))
+    out = os.environ["ACQ_OUT"]
+    b = Bench(dut)
+    await b.reset()
+    b.link = Link(rate, law(corner), rj_ui_rms=(float(rj) if rj else RJ_S[channel] * rate),
+                  channel=channel, seed=seed)
+    b.trace = []
+    b.start_driver()
+    await b.write(A["T_START"], SHORT_T_START)
+    await b.ctrl(enable=1)
+    rec = {"locked": False}
+    while b.words < max_words and b.sig("locked") == 0 and b.sig("fail") == 0:
+        await Timer(200, unit="ns")
+    if b.sig("locked"):
+        await b.run_words(2 * WINDOW_WORDS)
+        got, _ = await go_idle(b)
+        stored = await b.read(A["STORED"])
+        rec = {"locked": bool(got and stored >> 15), "band": (stored >> 10) & 3, "fine": stored & 1023,
+               "intg_code": list(b.code()), "why": "" if got else "no IDLE after the idle request"}
+    else:
+        rec["why"] = f"fail={b.sig('fail')}, words {b.words}"
+    rec["trace"] = b.trace
+    rec["assumptions"] = b.link.assumptions()
+    with open(out, "w") as f:
+        json.dump(rec, f)

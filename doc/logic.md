@@ -10,9 +10,9 @@ from there (DEFAULTS, ADDRESS, CONSTANT).
 | file | module | clock, reset | latency |
 |---|---|---|---|
 | rx_pkg.sv | package rx_pkg | widths, constants, defaults, register numbers, state codes | |
-| rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (pclk domain) | word in to DAC code: 2 words |
+| rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (pclk domain) | word in to DAC code: 1 word |
 | rx_deser.sv | 1:2 | clk_word, both edges; rst_n | word complete at the rising edge |
-| rx_detect.sv | detector and sum | clk_word rising; rst_n | 1 word |
+| rx_detect.sv | detector and sum | combinational from the word register (keeps the previous word's last bits on clk_word rising); rst_n | none |
 | rx_loop.sv | PI filter, bands, lock, unlock, stored code, warm start | clk_word rising; rst_n | 1 word |
 | rx_prbs7.sv | PRBS7 checker | clk_word rising; rst_n | 1 word |
 | rx_seq.sv | wake sequencer | pclk rising; presetn | 1 pclk |
@@ -43,13 +43,13 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 |---|---|---|---|---|
 | 0 | CTRL | [0] enable, [1] warm, [2] idle request, [3] wake request, [4] PRBS clear (write 1) | 0 | [1:0] RW; [2], [3]: writing 1 sets the request (and clears the other one), it reads 1 while pending and clears when the sequencer takes it (or in OFF); [4] reads 0 |
 | 1 | BOOST | [2:0] CTLE boost code, to the boost port | 5 | RW |
-| 2 | R | [3:0] r, virtual earlies a word while unlocked | 2 | RW |
-| 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 9, kp 12 | RW |
+| 2 | R | [3:0] r, virtual earlies a word while unlocked | 4 | RW |
+| 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 8, kp 11 | RW |
 | 4 | GAIN_T | [3:0] ki, [7:4] kp, confirmation and tracking | ki 7, kp 11 | RW |
 | 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
 | 6 | N | [3:0] N windows (0 taken as 1) | 2 | RW |
-| 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 32 | RW |
-| 8 | T_U | [15:0] unlock: \|Σc\| > T_u over a window | 96 | RW |
+| 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 96 | RW |
+| 8 | T_U | [15:0] unlock: \|Σc\| > T_u over a window | 192 | RW |
 | 9 | S | [9:0] band step in fine codes | 768 | RW |
 | 10 | M | [9:0] reload margin | 48 | RW |
 | 11 | L | [9:0] low-water mark | 128 | RW |
@@ -86,14 +86,13 @@ At each rising edge of clk_word every register takes its new value from the valu
 1. rx_deser: the word register takes {d_in now, d_in at the last falling edge} (and the same for
    e): bit i of the falling-edge half is bit i, the rising-edge half bits 8 to 15. rx_data is this
    register.
-2. rx_detect: from the word register as it was (word k), the previous word's d[14], d[15], e[15],
-   the loop mode as it was (ABPD and r when ACQ, else IAPD and no r) and r: c, n_trans, n_iso,
-   n_eerr of word k.
-3. rx_loop: from c and the counts of rx_detect as they were (word k − 1's): intg, band, fine, mode.
-4. rx_prbs7: from the word register as it was.
+2. rx_loop: from the word register as it was (word k) through rx_detect (combinational: c,
+   n_trans, n_iso, n_eerr of word k, with the detector and r chosen by the loop mode as it was):
+   intg, band, fine, mode. rx_detect keeps word k's d[14], d[15], e[15] for word k + 1.
+3. rx_prbs7: from the word register as it was.
 
-So word k, complete at edge t, gives its c at t + 1 and moves the DAC code at t + 2 (2 words).
-The mode that picks the detector for word k is the one the loop held before edge t + 1.
+So word k, complete at edge t, moves the DAC code at t + 1 (1 word). The mode that picks the
+detector for word k is the one the loop holds between edges t and t + 1.
 
 ## Detector and sum (rx_detect)
 
@@ -173,6 +172,13 @@ failing window's end, before whatever ran the DCO away (R8: code held).
 Cold start: band 3, code 1023. Sweep rate in ACQ with no detector imbalance: s = r·2^(ki−10)
 codes a word (1 with the defaults, R7).
 
+Why these gains (logic bench runs, typed tt and ff laws, commit of this page): with r = 2, ki = 9
+the ACQ sweep stalled 0.7 to 1.6 % above the rate (R5's case: the proportional and integral kicks,
+acting one to two words late, make the slipping phase dwell in the late region, and the net lates
+balance r), and the IAPD confirmation held the stall because the slip gives Σc ≈ 0. r = 4, ki = 8
+(s = 1) with kp = 11 captured at every rate tried; kp = 10 and 12 missed the capture at some rates.
+The gains are registers; model/loop.py's runs decide the defaults that meet the rows.
+
 ## PRBS7 checker (rx_prbs7)
 
 Bits of rx_data in time order (bit 0 oldest), polynomial x^7 + x^6 + 1, self-synchronising: bit
@@ -190,15 +196,20 @@ each pclk edge, first that applies:
 - enable low: OFF (pending requests cleared).
 - OFF: START (cold), t_start.
 - START: at the time-out: ACQ, t_acq.
-- ACQ: idle request: IDLE (request taken; stored code untouched, S4). Else locked: TRACK. Else at
-  the time-out: FAIL. While waiting (loop mode WAIT: unlocked with no data) the counter holds.
+- ACQ: idle request: STORE (request taken), counter `STORE_TIMEOUT` − 1. Else locked: TRACK.
+  Else at the time-out: FAIL. While waiting (loop mode WAIT: unlocked with no data) the counter
+  holds.
 - TRACK: idle request: STORE (request taken), counter `STORE_TIMEOUT` − 1 = 63 pclk. Else locked
   low (unlock): ACQ, t_acq.
 - STORE: once store_ack has been seen, and after that `STORE_SNAPS` = 2 status snapshots have
   arrived (so STORED holds the stored code): IDLE. At the time-out instead: IDLE and STATUS[9] set.
 - IDLE: wake request: START, warm when CTRL.warm (t_warm; the loop loads warm(stored) if the
   stored code is valid, else the cold code), cold otherwise (t_start).
-- FAIL: idle request: IDLE.
+- FAIL: idle request: STORE (request taken), counter `STORE_TIMEOUT` − 1.
+
+Every idle passes STORE: the loop freezes (mode HOLD, so `locked` is low before the DCO stops) and
+writes the stored code only if its mode is TRACK. After an unlock (mode WAIT or ACQ) or in FAIL
+(HOLD) the code stored at the unlock stays (S4).
 
 Enables (flops, from the new state): en_bias in every state but OFF; en_rx and en_dco in every
 state but OFF and IDLE; en_fast in a cold START only; fail in FAIL. The loop's levels: start in
@@ -214,7 +225,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 |---|---|
 | P1 | c includes −r in ACQ; lock needs \|Σc\| ≤ T with r in, then again with r = 0 |
 | R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
-| R5 | latency 2 words; CONFIRM (IAPD, r = 0, tracking gains, N windows) before locked, else ACQ from warm(band, code) |
+| R5 | latency 1 word; CONFIRM (IAPD, r = 0, tracking gains, N windows) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
 | R7 | s = r·2^(ki−10) = 1 code a word with the defaults |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 |
@@ -223,7 +234,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | S1 | a window with no single-bit runs (fewer than one a word) is not good; in ACQ it drops intg by 64 codes |
 | S2 | warm START waits t_warm only; en_bias held in IDLE |
 | S3 | seven zeros in a row are errors; sync drops |
-| S4 | the stored code is written at unlock (cp2) and in STORE from TRACK only; idle from ACQ and FAIL goes straight to IDLE |
+| S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK; an idle from ACQ (after an unlock) or FAIL keeps it |
 
 One rule added to the architecture's three for R8: edge errors above 1/8 of a window's bits also
 unlock (to WAIT). A dead input with a noisy front end gives random bits: their transition density
