@@ -245,8 +245,8 @@ class Response:
 
 # Float state: fs[...]
 F_T_DCO, F_T_IDEAL, F_UI0, F_PPM, F_DRIFT, F_SJ_A, F_SJ_W, F_SJ_PH, F_RJ, F_DCO_J, F_PUSH, \
-    F_SUP_A, F_SUP_W, F_SN, F_OFF0, F_OFF1, F_OFF2, F_OFF3, F_DT, F_SPAN, F_F_LAST = range(21)
-N_FS = 21
+    F_SUP_A, F_SUP_W, F_SN, F_OFF0, F_OFF1, F_OFF2, F_OFF3, F_DT, F_SPAN, F_F_LAST, F_T0, F_HN, F_PHREF = range(24)
+N_FS = 24
 # Integer state: ist[...]
 I_HEAD, I_OLD, I_BSET, I_MODE, I_PAT, I_LFSR, I_PRBS, I_CONST = range(8)
 N_IS = 8
@@ -275,9 +275,11 @@ def _normal(rng):
 
 
 @njit(cache=False)
-def _half_word(fs, ist, rng, bt, bv, step, f_hz, out):
+def _half_word(fs, ist, rng, bt, bv, step, f_hz, out, hist):
     """One ckd4 cycle (four DCO periods) at f_hz: out[0] = d8, out[1] = e8 (bit i = d_in[i]),
-    returns the cycle's length in seconds. Generates data edges as the samplers need them."""
+    returns the cycle's length in seconds. Generates data edges as the samplers need them. With
+    fs[F_HN] > 0, each data sample's phase against the jitter-free (SJ-displaced) bit grid is
+    counted into hist (Link.track_phase)."""
     t_start = fs[F_T_DCO]
     d8 = 0
     e8 = 0
@@ -341,6 +343,15 @@ def _half_word(fs, ist, rng, bt, bv, step, f_hz, out):
                             v += (b - prev) * sv
                         prev = b
                 bit = 1 if v + fs[F_SN] * _normal(rng) > fs[F_OFF0 + q] else 0
+                if fs[F_HN] > 0 and (q & 1) == 0:
+                    ui = fs[F_UI0]
+                    tau = ts - fs[F_SJ_A] * math.sin(fs[F_SJ_W] * ts + fs[F_SJ_PH]) - fs[F_T0] - fs[F_PHREF]
+                    ph = tau / ui - math.floor(tau / ui)
+                    nb_ = int(fs[F_HN])
+                    k_ = int(ph * nb_)
+                    if k_ >= nb_:
+                        k_ = nb_ - 1
+                    hist[k_] += 1.0
             elif mode == MODE_IDLE:
                 bit = 1 if fs[F_SN] * _normal(rng) > fs[F_OFF0 + q] else 0
             elif mode == MODE_CONST:
@@ -359,12 +370,12 @@ def _half_word(fs, ist, rng, bt, bv, step, f_hz, out):
 
 
 @njit(cache=False)
-def _link_words(fs, ist, rng, bt, bv, step, f_tab, bands, fines, out_d, out_e, out_t):
+def _link_words(fs, ist, rng, bt, bv, step, f_tab, bands, fines, out_d, out_e, out_t, hist):
     """Many ckd4 cycles at given codes (one per entry of bands/fines), for batch use."""
     out = np.zeros(2, np.int64)
     for n in range(bands.shape[0]):
         fs[F_F_LAST] = f_tab[bands[n], fines[n]]
-        out_t[n] = _half_word(fs, ist, rng, bt, bv, step, fs[F_F_LAST], out)
+        out_t[n] = _half_word(fs, ist, rng, bt, bv, step, fs[F_F_LAST], out, hist)
         out_d[n] = out[0]
         out_e[n] = out[1]
 
@@ -439,6 +450,8 @@ class Link:
         self._bt = np.zeros(NB)
         self._bv = np.zeros(NB, np.int64)
         self._out = np.zeros(2, np.int64)
+        self._hist = np.zeros(1)
+        fs[F_T0] = fs[F_T_IDEAL]
         self.supply_mvpp = float(supply_mvpp)
         self.supply_hz = float(supply_hz)
         self.dco_jitter_s_rms = float(dco_jitter_s_rms)
@@ -453,7 +466,7 @@ class Link:
             raise ValueError(f"Link.half_word: no code band {band}, fine {fine}")
         f = self._f_tab[int(band), int(fine)]
         self._fs[F_F_LAST] = f
-        t = _half_word(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, f, self._out)
+        t = _half_word(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, f, self._out, self._hist)
         return int(self._out[0]), int(self._out[1]), float(t)
 
     def half_words(self, bands, fines):
@@ -465,7 +478,7 @@ class Link:
         n = bands.size
         d, e, t = np.zeros(n, np.int64), np.zeros(n, np.int64), np.zeros(n)
         _link_words(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, self._f_tab,
-                    bands, fines, d, e, t)
+                    bands, fines, d, e, t, self._hist)
         return d, e, t
 
     # --- the rate ---
@@ -518,6 +531,28 @@ class Link:
     def set_noise(self):
         """Every decision a coin toss (a dead input with a noisy front end)."""
         self._ist[I_MODE] = MODE_NOISE
+
+    def set_sj(self, sj_uipp, sj_hz):
+        """Sinusoidal jitter on the data edges from now on, starting at zero displacement."""
+        if not (math.isfinite(sj_uipp) and sj_uipp >= 0 and sj_hz > 0):
+            raise ValueError("Link.set_sj: amplitude >= 0 and frequency > 0")
+        self.sj_uipp, self.sj_hz = float(sj_uipp), float(sj_hz)
+        self._fs[F_SJ_A] = 0.5 * sj_uipp * self._fs[F_UI0]
+        self._fs[F_SJ_W] = 2 * math.pi * sj_hz
+        self._fs[F_SJ_PH] = -self._fs[F_SJ_W] * self._fs[F_T_IDEAL]
+
+    def track_phase(self, n_bins, phase_ref_s):
+        """From now on count each data sample's phase (in n_bins bins of a UI) against the data's
+        jitter-free bit grid moved by the SJ: phase 0 lies phase_ref_s after a bit's edge as the
+        step response counts time (for the statistical eye: its t0 less the pulse record's start).
+        Valid with no rate offset or drift. Clears the counts."""
+        self._hist = np.zeros(int(n_bins))
+        self._fs[F_HN] = int(n_bins)
+        self._fs[F_PHREF] = float(phase_ref_s)
+
+    def phase_hist(self):
+        """The counts of track_phase, per bin."""
+        return self._hist.copy()
 
     def skip(self, t_s):
         """The DCO stopped for t_s (idle): no decisions; the data runs on and is picked up again
@@ -599,9 +634,51 @@ def _warm_code(b, f, s, m, base):
 
 @njit(cache=False)
 def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
-    """One clk_word cycle of rx_deser, rx_detect and rx_loop. acq_top: the detector's acq input
-    as rx_logic wires it (1 while the loop acquires)."""
-    # ---------------- rx_loop (uses the detector's registered outputs) ----------------
+    """One clk_word cycle of rx_deser, rx_detect and rx_loop. rx_detect is combinational from the
+    word register (the word completed at the last rising edge) into rx_loop, which takes it at this
+    edge: 1 word from a word's completion to the DAC code. acq_top: the detector's acq input as
+    rx_logic wires it (loop mode = ACQ before the edge)."""
+    # ---------------- rx_detect: combinational from the word register as it was ----------------
+    dw = ls[L_D_WORD]
+    ew = ls[L_E_WORD]
+    ne_ = 0
+    nl_ = 0
+    ntr = 0
+    nis = 0
+    ner = 0
+    # e_ext[i] = e[i-1] (e_ext[0] = previous e15); d_ext[j]: prev d14, prev d15, d[0..15]
+    e_ext = (ew << 1) | ls[L_PE15]
+    d_ext = (dw << 2) | (ls[L_PD15] << 1) | ls[L_PD14]
+    for i in range(16):
+        t = (((e_ext >> i) & 1) << 2) | (((dw >> i) & 1) << 1) | ((e_ext >> (i + 1)) & 1)
+        if acq_top:
+            early = 1 if (t == 2 or t == 3 or t == 4 or t == 5) else 0     # ABPD: 010 011 100 101
+            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
+        else:
+            early = 1 if (t == 3 or t == 4) else 0                         # IAPD: 011 100
+            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
+        ne_ += early
+        nl_ += late
+        a = (d_ext >> i) & 1
+        b = (d_ext >> (i + 1)) & 1
+        cc = (d_ext >> (i + 2)) & 1
+        ntr += cc ^ b
+        if a != b and b != cc:
+            nis += 1
+        if b == cc and ((e_ext >> i) & 1) != b:
+            ner += 1
+    cv = nl_ - ne_ - (regs[R_R] if acq_top else 0)
+    cv &= 63                                    # 6-bit two's complement
+    if cv >= 32:
+        cv -= 64
+    # the detector's outputs that the loop takes at this edge (kept for the trace)
+    ls[L_C] = cv
+    ls[L_NTR] = ntr
+    ls[L_NISO] = nis
+    ls[L_NEERR] = ner
+
+
+    # ---------------- rx_loop (takes the detector's outputs at the edge) ----------------
     mode = ls[L_MODE]
     band = ls[L_BAND]
     intg = ls[L_INTG]
@@ -788,48 +865,10 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     ls[L_SF] = n_sf
     ls[L_SV] = n_sv
 
-    # ---------------- rx_detect (on the word rx_deser completed at the last edge) ----------------
-    dw = ls[L_D_WORD]
-    ew = ls[L_E_WORD]
-    ne_ = 0
-    nl_ = 0
-    ntr = 0
-    nis = 0
-    ner = 0
-    # e_ext[i] = e[i-1] (e_ext[0] = previous e15); d_ext[j]: prev d14, prev d15, d[0..15]
-    e_ext = (ew << 1) | ls[L_PE15]
-    d_ext = (dw << 2) | (ls[L_PD15] << 1) | ls[L_PD14]
-    for i in range(16):
-        t = (((e_ext >> i) & 1) << 2) | (((dw >> i) & 1) << 1) | ((e_ext >> (i + 1)) & 1)
-        if acq_top:
-            early = 1 if (t == 2 or t == 3 or t == 4 or t == 5) else 0     # ABPD: 010 011 100 101
-            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
-        else:
-            early = 1 if (t == 3 or t == 4) else 0                         # IAPD: 011 100
-            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
-        ne_ += early
-        nl_ += late
-        a = (d_ext >> i) & 1
-        b = (d_ext >> (i + 1)) & 1
-        cc = (d_ext >> (i + 2)) & 1
-        ntr += cc ^ b
-        if a != b and b != cc:
-            nis += 1
-        if b == cc and ((e_ext >> i) & 1) != b:
-            ner += 1
-    cv = nl_ - ne_ - (regs[R_R] if acq_top else 0)
-    cv &= 63                                    # 6-bit two's complement
-    if cv >= 32:
-        cv -= 64
-    ls[L_C] = cv
-    ls[L_NTR] = ntr
-    ls[L_NISO] = nis
-    ls[L_NEERR] = ner
+    # ---------------- rx_detect keeps word k's last bits; rx_deser takes the new word ----------------
     ls[L_PD14] = (dw >> 14) & 1
     ls[L_PD15] = (dw >> 15) & 1
     ls[L_PE15] = (ew >> 15) & 1
-
-    # ---------------- rx_deser ----------------
     ls[L_D_WORD] = (d_hi_in << 8) | d_lo_in
     ls[L_E_WORD] = (e_hi_in << 8) | e_lo_in
     ls[L_D_LO] = d_lo_in
@@ -845,7 +884,7 @@ N_TR = 16
 
 
 @njit(cache=False)
-def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_locked, tr, tr_on, t_now):
+def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_locked, tr, tr_on, t_now, hist):
     """Up to n_words clk_word cycles: each word's two half words come from the link at the code
     that rx_logic drives (band, fine registers), then one _logic_word. Stops after the word whose
     edge raises locked when stop_locked. Returns (words run, time at the end)."""
@@ -855,10 +894,10 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
         fine = ls[L_FINE]
         f = f_tab[band, fine]
         fs[F_F_LAST] = f
-        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out)
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out, hist)
         d_lo = out[0]
         e_lo = out[1]
-        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out)
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out, hist)
         d_hi = out[0]
         e_hi = out[1]
         acq = 1 if ls[L_MODE] == LM_ACQ else 0
@@ -967,7 +1006,7 @@ class Loop:
         tr = np.zeros((n if trace else 1, N_TR))
         lk = self.link
         done, t = _run_words(lk._fs, lk._ist, lk._rng, lk._bt, lk._bv, lk._step, lk._f_tab, self.ls,
-                             self.regs, self.ctl, n, stop_locked, tr, trace, self.t_s)
+                             self.regs, self.ctl, n, stop_locked, tr, trace, self.t_s, lk._hist)
         self.t_s = t
         if trace:
             self.trace.append(tr[:done])

@@ -1,0 +1,426 @@
+"""Bench model: the blocks measured at the corner, then the loop model (cold lock, warm relock, JTOL).
+
+Run by signoff as a command bench with every leaf block in `cell`, once a corner: it includes
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks (through benches/dco_curve.py and
+benches/pulse.py, the measuring code that dco_range, dac_steps, ctle_eye and the lane use too) and
+works in $SIGNOFF_DIR. Benches share no results and write no cache: every figure below comes from
+the simulations of this run.
+
+  1. The DCO law: idac10's currents by operating point into dco_core's summing node at a few codes
+     of every band, and the ring's frequency by transient at three codes a band, with the lane's
+     loads and time step (benches/dco_curve.py); the law is interpolated on current (R6). One more
+     transient at a code between them checks the law (dco_law_check_ppm, R6 wants +-500 ppm).
+  2. The pulse responses at the samplers' inputs (c2p - c2n) through driver, channel, rx_term and
+     both CTLE stages with the samplers as load, at each channel's boost code from
+     model/registers.py's BOOST_BY_CHANNEL (benches/pulse.py).
+  3. The statistical eye (model/stateye.py) on the long channel: eye_width_30mv_ui with no random
+     jitter (R11: >= 0.55 UI), and at 1e-12 with the nominal jitter.
+  4. The loop (model/loop.py, rx_logic's rules bit for bit, registers from model/registers.py):
+     cold_lock_us: the worst time from ACQ's start at band 3, code 1023 (START's wait belongs to
+       start-up and is not counted) to `locked`, over 1.125 to 1.375 Gb/s in 25 Mb/s steps plus the
+       rates that lock at each band's edges, on both channels and both jitter cases (10 ps rms;
+       1 ps rms on the short channel), two seeds each. A lock counts only at the right frequency:
+       after `locked` rises the loop runs on and the DCO's mean frequency must be within
+       LOCK_PPM of rate/2 with `locked` held (S1, C2); otherwise the case reads the time-out.
+     warm_relock_us: the worst time from the wake request (warm START's wait t_warm included, S2)
+       to `locked`, after a lock in each band that holds a rate and at band edges, idle, and the
+       rate moved +1 % and -1 %.
+     jtol_20mhz_uipp: an estimate at 1e-12: the largest sinusoidal jitter at 20 MHz for which the
+       data samplers, tracking on the model with the nominal jitter, never sample at a phase where
+       the statistical eye (long channel, 1.25 Gb/s, sampler offset +-30 mV, data RJ 10 ps rms) has
+       an error probability above 1e-12, and the loop stays locked. The noise and jitter it assumes
+       are printed beside it.
+  5. R7's figures at 1.125 Gb/s (sweep, band reloads, lock qualification) and P1's line (lock time
+     against data RJ for r = 0 and the default r, short channel, 1.125 Gb/s).
+Progress lines are flushed; the bench ends on its figures and exits non-zero when a simulation
+fails or a figure can't be made.
+"""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop, registers, stateye  # noqa: E402
+
+RATE_LO_BPS, RATE_HI_BPS, RATE_STEP_BPS = 1.125e9, 1.375e9, 25e6
+RATE_NOM_BPS = 1.25e9
+RJ_NOM_S, RJ_LOW_S = 10e-12, 1e-12
+JITTER_CASES = (("long", RJ_NOM_S), ("short", RJ_NOM_S), ("short", RJ_LOW_S))
+SEEDS = (1, 2)
+OFFSET_V = 0.030                  # the samplers' untrimmed offset budget (+-30 mV)
+BER = 1e-12
+LOCK_PPM = 1000                   # a right lock: mean DCO frequency within this of rate/2
+HOLD_AFTER_LOCK_S = 4e-6          # the run after `locked` that judges the lock
+T_START_MODEL_S = 400e-9          # START's wait in the model's cold start (not counted)
+T_LIMIT_S = 102.4e-6              # a cold or warm lock not made by then reads this (t_acq's default)
+DRIFT_PCT = (+1.0, -1.0)
+T_IDLE_S = 2e-6                   # the idle time before a wake (the DCO stopped, data running)
+SJ_HZ = 20e6
+JTOL_FREQS_HZ = (0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
+N_PHASE = 128
+DCO_TRAN_CODES = (0, 512, 1023)   # transients a band
+DCO_CHECK = (1, 256)              # the law's check: a transient at a code between the others
+DAC_OP_CODES = (0, 128, 256, 384, 511, 512, 640, 768, 896, 1023)   # operating points a band
+
+
+class ModelBenchError(RuntimeError):
+    """The bench can't make its figures."""
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def figure(name, value, unit=""):
+    if value is None or not np.isfinite(value):
+        raise ModelBenchError(f"{name}: no value")
+    say(f"{name} = {value:.6g}" + (f"   # {unit}" if unit else ""))
+
+
+# --- 1. The DCO law ---------------------------------------------------------------------------------
+
+
+def measure_law(folder):
+    """DcoLaw from the corner's netlist: DAC currents at DAC_OP_CODES in every band, frequencies at
+    DCO_TRAN_CODES in every band, and a check transient (returned with its error in ppm)."""
+    from benches import dco_curve
+    ops = [(b, c) for b in range(4) for c in DAC_OP_CODES]
+    trans = [(b, c) for b in range(4) for c in DCO_TRAN_CODES] + [DCO_CHECK]
+    currents, freqs = dco_curve.measure(Path(folder), ops, trans, name="model_dco")
+    table = {b: (np.array(DCO_TRAN_CODES), np.array([freqs[(b, c)] for c in DCO_TRAN_CODES])) for b in range(4)}
+    dac = {b: (np.array(DAC_OP_CODES), np.array([currents[(b, c)] for c in DAC_OP_CODES])) for b in range(4)}
+    law = loop.DcoLaw(table, dac_currents=dac, name=f"{os.environ.get('SIGNOFF_CORNER', '?')} (this run)",
+                      run="benches/dco_curve.py in this run")
+    check_ppm = (law.f_hz(*DCO_CHECK) / freqs[DCO_CHECK] - 1) * 1e6
+    return law, check_ppm
+
+
+# --- 2. The pulse responses -----------------------------------------------------------------------
+
+
+def measure_pulses(folder):
+    """{channel: (t_s, v, v_base)} at 1.25 Gb/s, each channel at its boost code."""
+    from benches import pulse
+    out = {}
+    for channel in ("long", "short"):
+        boost = registers.BOOST_BY_CHANNEL[channel]
+        t, v, base = pulse.pulse_response(Path(folder) / f"pulse_{channel}", channel, RATE_NOM_BPS, boost)
+        out[channel] = (np.asarray(t), np.asarray(v), float(base))
+    return out
+
+
+def responses(pulses):
+    """Step responses (rate-free) from the 1.25 Gb/s pulses."""
+    return {ch: loop.Response.from_pulse(t, v, 1 / RATE_NOM_BPS, v_base=base, name=f"{ch} (this run)")
+            for ch, (t, v, base) in pulses.items()}
+
+
+# --- 4. The loop's cases -----------------------------------------------------------------------------
+
+
+def lock_is_right(lp, rate_bps):
+    """Run on HOLD_AFTER_LOCK_S after `locked`: (right, mean frequency error in ppm). Right: locked
+    held throughout and the mean DCO frequency within LOCK_PPM of the data's rate/2."""
+    n0 = sum(len(a) for a in lp.trace)
+    lp.hold(HOLD_AFTER_LOCK_S)
+    tr = lp.trace_array()[n0:]
+    held = bool(np.all(tr[:, loop.T_LOCKED] == 1))
+    f_mean = float(np.mean(tr[:, loop.T_FDCO]))
+    err_ppm = (f_mean / (lp.link.rate_now_bps() / 2) - 1) * 1e6
+    return held and abs(err_ppm) <= LOCK_PPM, err_ppm
+
+
+def phases(tr, t0):
+    """R7's split of a cold lock: ACQ start to the first CONFIRM (sweep), the band steps taken
+    and the wraps, first CONFIRM to `locked` (qualification and any return to ACQ)."""
+    mode = tr[:, loop.T_MODE]
+    band = tr[:, loop.T_BAND]
+    conf = np.nonzero(mode == loop.LM_CONFIRM)[0]
+    t_conf = tr[conf[0], loop.T_TIME] if conf.size else np.nan
+    steps = np.diff(band)
+    return {"sweep_us": (t_conf - t0) * 1e6, "band_steps": int(np.count_nonzero(steps < 0)),
+            "wraps": int(np.count_nonzero(steps > 0))}
+
+
+def cold_lock_case(law, resp, rate_bps, rj_s, seed, regs=None, keep=False):
+    """One cold lock: dict(t_us, right, err_ppm, ...); t_us is T_LIMIT_S's when no right lock."""
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
+    lp = loop.Loop(link, regs)
+    t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
+    t_lock = lp.run_until_locked(t0 + T_LIMIT_S)
+    out = {"rate": rate_bps, "rj_ps": rj_s * 1e12, "seed": seed, "right": False, "err_ppm": np.nan,
+           "t_us": T_LIMIT_S * 1e6, "band": lp.band, "code": lp.code}
+    tr = lp.trace_array()
+    out.update(phases(tr, t0))
+    if t_lock is not None:
+        out["t_lock_us"] = (t_lock - t0) * 1e6
+        out["qualify_us"] = out["t_lock_us"] - out["sweep_us"]
+        out["band"], out["code"] = lp.band, lp.code
+        right, err = lock_is_right(lp, rate_bps)
+        out["right"], out["err_ppm"] = right, err
+        if right:
+            out["t_us"] = out["t_lock_us"]
+    if keep:
+        out["loop"] = lp
+    return out
+
+
+def band_edge_rates(law, regs):
+    """Rates whose lock sits at a band's edges: just above the low-water mark L and just below
+    code 1023, in every band, where the rate is in range."""
+    rates = []
+    for band in range(4):
+        for code in (regs["l"] + 4, 1019):
+            r = 2 * law.f_hz(band, code)
+            if RATE_LO_BPS <= r <= RATE_HI_BPS:
+                rates.append(r)
+    return sorted(rates)
+
+
+def cold_rates(law, regs):
+    grid = list(np.arange(RATE_LO_BPS, RATE_HI_BPS + 1, RATE_STEP_BPS))
+    return [(r, "grid") for r in grid] + [(r, "band edge") for r in band_edge_rates(law, regs)]
+
+
+def warm_relock_case(law, resp, rate_bps, rj_s, band, code, drift_pct, seed, regs=None):
+    """Lock warm from a stored code (band, code) near the rate, idle T_IDLE_S while the rate moves
+    by drift_pct, then wake: dict(t_us from the wake request to `locked`, right, ...)."""
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
+    lp = loop.Loop(link, regs)
+    # the stored code as a lock in that band leaves it (S4: stored is intg's code)
+    lp.ls[loop.L_SB], lp.ls[loop.L_SF], lp.ls[loop.L_SV] = band, code, 1
+    lp.ls[loop.L_MODE] = loop.LM_HOLD
+    out = {"rate": rate_bps, "rj_ps": rj_s * 1e12, "drift_pct": drift_pct, "band0": band, "code0": code,
+           "seed": seed, "right": False, "t_us": T_LIMIT_S * 1e6}
+    lp.wake(warm=True)
+    if lp.run_until_locked(lp.t_s + T_LIMIT_S) is None:
+        out["stage"] = "first lock"
+        return out
+    right, _ = lock_is_right(lp, rate_bps)
+    if not right:
+        out["stage"] = "first lock wrong"
+        return out
+    out["stored"] = lp.ls[loop.L_BAND], lp.code
+    lp.go_idle(T_IDLE_S)
+    link.set_ppm(drift_pct * 1e4)
+    t_wake = lp.wake(warm=True)
+    t_lock = lp.run_until_locked(t_wake + T_LIMIT_S)
+    if t_lock is None:
+        out["stage"] = "relock"
+        return out
+    out["t_lock_us"] = (t_lock - t_wake) * 1e6
+    right, err = lock_is_right(lp, rate_bps * (1 + drift_pct / 100))
+    out["right"], out["err_ppm"] = right, err
+    out["band"], out["code"] = lp.band, lp.code
+    if right:
+        out["t_us"] = out["t_lock_us"]
+    return out
+
+
+def warm_cases(law, regs):
+    """(rate, band, code) of stored codes: the middle of every band's use at three rates, and the
+    band edges (just above L, just below 1023), wherever the rate is in range."""
+    cases = []
+    tab = law.table_hz()
+    for band in range(4):
+        for code in (regs["l"] + 4, 300, 600, 1019):
+            rate = 2 * tab[band, code]
+            if RATE_LO_BPS <= rate <= RATE_HI_BPS:
+                cases.append((rate, band, code))
+    return cases
+
+
+# --- JTOL ----------------------------------------------------------------------------------------------
+
+
+def phase_ref_s(resp_record_t0_s, eye):
+    """The offset between the link's bit edges and the eye's phase origin (see loop.Link.track_phase)."""
+    return eye.t0_s - resp_record_t0_s
+
+
+def jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, sj_uipp, seed, regs=None, t_run_s=None):
+    """True when the loop, locked and then under SJ of sj_uipp at sj_hz, stays locked and its data
+    samplers visit only phases where the eye's error probability (RJ, +-30 mV) is at most BER."""
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
+    lp = loop.Loop(link, regs)
+    t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
+    if lp.run_until_locked(t0 + T_LIMIT_S) is None:
+        say(f"# JTOL: no lock at {rate_bps / 1e9:.4g} Gb/s before the jitter: the tolerance reads 0")
+        return False, 1.0
+    lp.hold(2e-6)
+    link.set_sj(sj_uipp, sj_hz)
+    lp.hold(1e-6)                               # the loop settles on the jitter
+    link.track_phase(N_PHASE, eye.t0_s - t_rec0_s)
+    n0 = sum(len(a) for a in lp.trace)
+    lp.hold(t_run_s or max(10e-6, 20 / sj_hz))
+    tr = lp.trace_array()[n0:]
+    held = bool(np.all(tr[:, loop.T_LOCKED] == 1))
+    visited = link.phase_hist() > 0
+    _, p = eye.bathtub(OFFSET_V, rj_s * rate_bps)
+    worst = float(np.max(p[visited])) if visited.any() else 1.0
+    return held and worst <= BER, worst
+
+
+def jtol_uipp(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, seed=1, regs=None, hi=None):
+    """Bisection on the SJ amplitude (UIpp) between 0 and hi: the largest that passes, 0.01 UIpp."""
+    ok0, _ = jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, 0.0, seed, regs)
+    if not ok0:
+        return 0.0
+    lo, hi = 0.0, hi if hi is not None else max(1.0, 2e7 / sj_hz)
+    while jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, hi, seed, regs)[0] and hi < 200:
+        lo, hi = hi, 2 * hi
+    while hi - lo > 0.01:
+        mid = 0.5 * (lo + hi)
+        if jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, mid, seed, regs)[0]:
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+# --- The bench --------------------------------------------------------------------------------------
+
+
+def run_model(law, pulses, regs=None, corner="?", quick=False):
+    """Everything after the simulations: prints the figures and returns them."""
+    regs_d = loop.default_regs()
+    regs_d.update(regs or {})
+    res = responses(pulses)
+    t_l, v_l, base_l = pulses["long"]
+    eye = stateye.StatEye(t_l, v_l, 1 / RATE_NOM_BPS, v_base=base_l, n_phase=N_PHASE, name="long")
+    t_s, v_s, base_s = pulses["short"]
+    eye_s = stateye.StatEye(t_s, v_s, 1 / RATE_NOM_BPS, v_base=base_s, n_phase=N_PHASE, name="short")
+    figs = {}
+    figs["eye_width_30mv_ui"] = eye.eye_width_ui(OFFSET_V, 0.0)
+    figs["eye_width_30mv_short_ui"] = eye_s.eye_width_ui(OFFSET_V, 0.0)
+    figs["eye_width_1e12_ui"] = eye.eye_width_ui(OFFSET_V, RJ_NOM_S * RATE_NOM_BPS, BER)
+    say(f"# statistical eye, long channel, 1.25 Gb/s, +-{OFFSET_V * 1e3:.0f} mV: {figs['eye_width_30mv_ui']:.3f} UI "
+        f"with no RJ, {figs['eye_width_1e12_ui']:.3f} UI at 1e-12 with {RJ_NOM_S * 1e12:.0f} ps rms; short "
+        f"channel {figs['eye_width_30mv_short_ui']:.3f} UI with no RJ")
+    say("# registers: " + ", ".join(f"{k} {v}" for k, v in regs_d.items()))
+    say(f"# DCO law: {law.name}; band 0 code 0 {law.f_hz(0, 0) / 1e6:.1f} MHz, band 3 code 1023 "
+        f"{law.f_hz(3, 1023) / 1e6:.1f} MHz")
+
+    # cold lock
+    t_begin = time.process_time()
+    worst = None
+    rows = []
+    rates = cold_rates(law, regs_d)
+    for rate, kind in rates:
+        for channel, rj in JITTER_CASES:
+            for seed in (SEEDS[:1] if quick else SEEDS):
+                c = cold_lock_case(law, res[channel], rate, rj, seed, regs_d)
+                c.update(channel=channel, kind=kind)
+                rows.append(c)
+                if worst is None or c["t_us"] > worst["t_us"]:
+                    worst = c
+        r_rows = [c for c in rows if c["rate"] == rate]
+        say(f"# cold {rate / 1e9:.4f} Gb/s ({kind}): " + ", ".join(
+            f"{c['channel']} {c['rj_ps']:.0f} ps {'%.1f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % _why(c)}"
+            for c in r_rows))
+    figs["cold_lock_us"] = worst["t_us"]
+    figs["cold_lock_cases"] = len(rows)
+    figs["cold_lock_misses"] = sum(not c["right"] for c in rows)
+    say(f"# cold lock worst: {worst['rate'] / 1e9:.4f} Gb/s, {worst['channel']}, {worst['rj_ps']:.0f} ps, seed "
+        f"{worst['seed']}: {worst['t_us']:.1f} us (sweep {worst['sweep_us']:.1f} us, {worst['band_steps']} band "
+        f"steps, {worst['wraps']} wraps); {len(rows)} cases in {time.process_time() - t_begin:.0f} CPU s")
+
+    # R7 at 1.125 Gb/s
+    r7 = [c for c in rows if c["rate"] == RATE_LO_BPS]
+    w7 = max(r7, key=lambda c: c["t_us"])
+    word_s = 8 / (RATE_LO_BPS / 2)
+    s_codes = regs_d["r"] * 2 ** (regs_d["ki_acq"] - 10)
+    figs["r7_sweep_us"] = w7["sweep_us"]
+    figs["r7_reload_us"] = w7["band_steps"] * regs_d["m"] / max(s_codes, 1e-9) * word_s * 1e6
+    figs["r7_lock_us"] = w7["t_us"]
+    figs["r7_wraps"] = w7["wraps"]
+    say(f"# R7 at 1.125 Gb/s ({w7['channel']}, {w7['rj_ps']:.0f} ps): sweep {w7['sweep_us']:.1f} us to the first "
+        f"qualified window, {w7['band_steps']} band steps (reload M = {regs_d['m']} codes each at s = "
+        f"{s_codes:g} codes a word: {figs['r7_reload_us']:.2f} us), locked at {w7['t_us']:.1f} us, "
+        f"{w7['wraps']} wraps")
+
+    # warm relock
+    t_begin = time.process_time()
+    wrows = []
+    for rate, band, code in warm_cases(law, regs_d):
+        for drift in DRIFT_PCT:
+            for channel, rj in JITTER_CASES:
+                c = warm_relock_case(law, res[channel], rate, rj, band, code, drift, SEEDS[0], regs_d)
+                c["channel"] = channel
+                wrows.append(c)
+        say(f"# warm from band {band} code {code} ({rate / 1e9:.4f} Gb/s): " + ", ".join(
+            f"{c['drift_pct']:+.0f} % {c['channel']} {c['rj_ps']:.0f} ps "
+            f"{'%.2f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % c.get('stage', 'wrong frequency')}"
+            for c in wrows if c["band0"] == band and c["code0"] == code))
+    ww = max(wrows, key=lambda c: c["t_us"])
+    figs["warm_relock_us"] = ww["t_us"]
+    figs["warm_relock_cases"] = len(wrows)
+    say(f"# warm relock worst: from band {ww['band0']} code {ww['code0']}, {ww['drift_pct']:+.0f} %, "
+        f"{ww['channel']} {ww['rj_ps']:.0f} ps: {ww['t_us']:.2f} us from the wake request (t_warm "
+        f"{regs_d['t_warm'] * loop.TICK_PCLK * loop.PCLK_S * 1e6:.2f} us included); {len(wrows)} cases in "
+        f"{time.process_time() - t_begin:.0f} CPU s")
+
+    # JTOL
+    t_begin = time.process_time()
+    figs["jtol_20mhz_uipp"] = jtol_uipp(law, res["long"], eye, t_l[0], RATE_NOM_BPS, RJ_NOM_S, SJ_HZ, 1, regs_d)
+    probe = loop.Link(RATE_NOM_BPS, law, rj_ui_rms=RJ_NOM_S * RATE_NOM_BPS, response=res["long"])
+    say(f"# JTOL at 20 MHz: {figs['jtol_20mhz_uipp']:.3f} UIpp, an estimate at 1e-12 (long channel, 1.25 Gb/s, "
+        f"sampler offset +-{OFFSET_V * 1e3:.0f} mV in the eye); the model assumes: {probe.assumptions()}; "
+        f"{time.process_time() - t_begin:.0f} CPU s")
+    return figs, rows, wrows
+
+
+def _why(c):
+    if "t_lock_us" not in c:
+        return "no lock in %.0f us" % (T_LIMIT_S * 1e6)
+    return "locked at %.1f us %+.0f ppm off" % (c["t_lock_us"], c["err_ppm"])
+
+
+def p1_line(law, res, regs_d):
+    """P1: lock time against data RJ for r = 0 and the default r (short channel, 1.125 Gb/s)."""
+    parts = []
+    for r in (0, regs_d["r"]):
+        regs = dict(regs_d, r=r)
+        for rj in (1e-12, 3e-12, 10e-12, 20e-12):
+            c = cold_lock_case(law, res["short"], RATE_LO_BPS, rj, 1, regs)
+            parts.append(f"r {r} RJ {rj * 1e12:.0f} ps: " + (f"{c['t_us']:.1f} us" if c["right"] else "no lock"))
+    say("# P1 (short channel, 1.125 Gb/s, cold): " + "; ".join(parts))
+
+
+def main():
+    cpu0 = time.process_time()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise ModelBenchError("$SIGNOFF_DIR is not set: run through signoff (signoff sim signoff/rx.toml model)")
+    say(f"# model bench at {corner}: the DCO curve and the pulse responses from this run's netlist, then the loop")
+    law, check_ppm = measure_law(folder / "dco")
+    say(f"# DCO law measured ({time.process_time() - cpu0:.0f} s of this process; ngspice's CPU in its logs)")
+    figure("dco_law_check_ppm", check_ppm, f"band {DCO_CHECK[0]} code {DCO_CHECK[1]} against its transient")
+    pulses = measure_pulses(folder)
+    say("# pulse responses measured")
+    regs_d = loop.default_regs()
+    figs, rows, wrows = run_model(law, pulses, corner=corner)
+    p1_line(law, responses(pulses), regs_d)
+    for name in ("eye_width_30mv_ui", "eye_width_30mv_short_ui", "eye_width_1e12_ui", "r7_sweep_us",
+                 "r7_reload_us", "r7_lock_us", "r7_wraps", "cold_lock_cases", "cold_lock_misses",
+                 "warm_relock_cases", "cold_lock_us", "warm_relock_us", "jtol_20mhz_uipp"):
+        figure(name, figs[name])
+    kids = os.times()
+    say(f"# CPU: {time.process_time() - cpu0:.0f} s in Python, {kids.children_user + kids.children_system:.0f} s "
+        f"in ngspice")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelBenchError, RuntimeError, ValueError, OSError) as err:
+        print(f"model bench failed: {err}", flush=True)
+        sys.exit(1)
