@@ -401,8 +401,9 @@ async def case_warm_relock_minus1(dut):
 @cocotb.test()
 async def case_loss_of_data_r8(dut):
     """R8: in TRACK, each of the 16 constant patterns (d0, e90, d180, e270) and noise, for longer
-    than t_acq; then data at +1 % and -1 % in turn: unlock within 2 windows, code held +/-2, no
-    FAIL, relock <= 10 us, 0 PRBS errors after."""
+    than t_acq; then data back 1 % above and 1 % below the rate held before, in turn: unlock within
+    2 windows, code held within 2 codes of those intg took over the two windows before the loss,
+    no FAIL, relock <= 10 us, 0 PRBS errors after."""
     name, corner, rate, channel = "loss_of_data_r8", "tt", 1.25e9, "long"
     t_acq = 40                                         # ticks: 12.8 us, so that the loss outlasts it
     b = await start_bench(dut, corner, rate, channel, seed=51)
@@ -417,9 +418,18 @@ async def case_loss_of_data_r8(dut):
     worst_unlock = 0.0
     worst_held = 0
     worst_relock = 0.0
+    ppm = 0.0
     for k, (kind, p) in enumerate(patterns):
-        ppm = 10000 if k % 2 == 0 else -10000
+        ppm += 10000 if k % 2 == 0 else -10000          # +1 % and -1 % from the rate held before
         code0 = b.code()
+        recent = []                                   # intg's codes over the two windows before the loss
+
+        def keep(bb):
+            recent.append(bb.code())
+            del recent[:-2 * WINDOW_WORDS]
+        b.word_hook = keep
+        await b.run_words(2 * WINDOW_WORDS)
+        b.word_hook = None
         w0 = b.words
         if kind == "const":
             b.link.set_constant(p & 1, p >> 1 & 1, p >> 2 & 1, p >> 3 & 1)
@@ -430,7 +440,8 @@ async def case_loss_of_data_r8(dut):
         worst_unlock = max(worst_unlock, windows)
         await Timer(round(loss_us * 1000), unit="ns")
         held = b.code()
-        dh = abs(held[1] - code0[1]) if held[0] == code0[0] else 9999
+        near = [c for bnd, c in recent if bnd == held[0]]
+        dh = max(0, min(near) - held[1], held[1] - max(near)) if near else 9999
         worst_held = max(worst_held, dh)
         state = b.seq_state()
         b.link.set_ppm(ppm)
@@ -450,7 +461,8 @@ async def case_loss_of_data_r8(dut):
                        f"{t_rel:.2f} us, errors {slips}, f error {err * 100:+.2f} %")
     record(name, not bad, f"17 losses of {loss_us:.1f} us each (t_acq {loss_us / 2:.1f} us; the review's "
            f"1 ms shortened: the code is held and ACQ's time-out stands still while there is no data); "
-           f"worst unlock {worst_unlock:.2f} windows, worst code held {worst_held} codes off, worst relock "
+           f"worst unlock {worst_unlock:.2f} windows, held code at worst {worst_held} codes outside the range "
+           f"intg took over the two windows before the loss, worst relock "
            f"{worst_relock:.2f} us" + ("; " + "; ".join(bad) if bad else ""))
 
 

@@ -206,14 +206,8 @@ module rx_loop
             if (clamp || (win_end && (!data_ok || sum_bad))) begin
               stored_band <= cp2_band; stored_fine <= cp2_intg[W_FRAC+W_FINE-1:W_FRAC];
               stored_valid <= 1'b1;
-              if (win_end && !data_ok) begin              // no data: hold the code, wait for data
-                b_n = cp2_band; x = WX'(cp2_intg);
-                m_n = LM_WAIT;
-              end else begin                              // warm re-acquisition from the held code
-                wc = warm_code(cp2_band, cp2_intg[W_FRAC+W_FINE-1:W_FRAC], s_step, m_margin, b0);
-                b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
-                m_n = LM_ACQ;
-              end
+              b_n = cp2_band; x = WX'(cp2_intg);          // hold the code until a window has data,
+              m_n = LM_WAIT;                              // then warm re-acquisition (WAIT)
               restart = 1'b1; kick = 1'b0;
             end
           end

@@ -156,9 +156,8 @@ The controls are taken in this order; the first that applies is the word's actio
      - CONFIRM: clamp hit, or a window's end that is not good: (band, intg) = warm(band, x's code),
        mode ACQ (R5). Else at a window's end q ← q + 1, and q ≥ N' switches to TRACK.
      - TRACK (unlock rules, R8): clamp hit, or a window's end with not data_ok or sum_bad: stored ←
-       (cp2 band, cp2 intg's code), valid (S4); then, at a window's end with not data_ok: (band,
-       intg) = cp2 and mode WAIT (no data: the code is held until data returns); else (band, intg)
-       = warm(cp2) and mode ACQ.
+       (cp2 band, cp2 intg's code), valid (S4); (band, intg) = cp2 and mode WAIT: the code is held
+       until a window has data, and WAIT then starts the warm sweep from stored + Δ.
    fine = out[19:10] saturated to 0..1023 with out = x + c·2^kp, except on a word where a rule
    loaded (band, intg) (CONFIRM's return to ACQ, TRACK's unlock): there fine = intg's code.
 7. locked = (mode after the edge = TRACK).
@@ -228,7 +227,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | R5 | latency 1 word; CONFIRM (IAPD, r = 0, tracking gains, N windows) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
 | R7 | s = r·2^(ki−10) = 1 code a word with the defaults |
-| R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 |
+| R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 and waits (WAIT) for a window with data |
 | R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ |
 | R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
 | S1 | a window with no single-bit runs (fewer than one a word) is not good; in ACQ it drops intg by 64 codes |
@@ -242,6 +241,8 @@ is 50 % and Σc is a random walk of about 22 rms over a 64-word window, so neith
 nor T_u unlocks it within two windows; random bits give edge errors on a quarter of the bits, locked
 data almost none.
 
-Unlock with no data (density or edge errors) goes to WAIT, not ACQ: the code is held and ACQ's
-time-out is not counted until a window has data again, then the warm sweep starts from
-stored + Δ. A link that goes quiet waits with locked low and fail low.
+Every unlock goes to WAIT, not straight to ACQ: the code is held and ACQ's time-out is not counted
+until a window has data again (density 25-75 % and edge errors at most 1/8), then the warm sweep
+starts from stored + Δ. With data present this costs one window; without it (data lost in the
+middle of a window can pass the density rule and trip T_u first) the sweep would run away on a
+constant pattern. A link that goes quiet waits with locked low and fail low.
