@@ -322,26 +322,36 @@ async def case_double_rate_ff_1g125(dut):
 
 
 async def out_of_range(dut, name, rate):
+    """A rate the DCO can't reach: no lock, FAIL when t_acq runs out, and the sweep wraps from band
+    0 to band 3 at code 1023 (the whole range is swept again)."""
     corner = "tt"
     b = await start_bench(dut, corner, rate, "long", seed=31)
     lo, hi = law(corner).f_hz(0, 0), law(corner).f_hz(3, 1023)
     t0 = now_us()
     await b.ctrl(enable=1)
     seen_lock = {"v": False}
+    wraps = []                                        # intg's code on each band 0 -> 3 step
+    last_band = [3]
 
     def hook(bb):
         if bb.sig("locked"):
             seen_lock["v"] = True
+        band = bb.loop("band")
+        if last_band[0] == 0 and band == 3:
+            wraps.append(bb.loop("code"))
+        last_band[0] = band
     b.word_hook = hook
     t_acq_us = D["T_ACQ"] * K["TICK_PCLK"] * PCLK_NS / 1000
     got = await b.wait_until(lambda: b.sig("fail") == 1, SHORT_T_START * 0.32 + t_acq_us + 20)
     t_fail = now_us() - t0
     b.word_hook = None
     state = b.seq_state()
-    ok = got and not seen_lock["v"] and state == SEQ["FAIL"] and t_fail >= t_acq_us
+    ok = got and not seen_lock["v"] and state == SEQ["FAIL"] and t_fail >= t_acq_us \
+        and wraps and all(c == 1023 for c in wraps)
     record(name, ok, f"{rate / 1e9:.3g} Gb/s against the tt law's {2 * lo / 1e9:.3f} to {2 * hi / 1e9:.3f} Gb/s: "
            f"fail at {t_fail:.1f} us (t_acq {t_acq_us:.1f} us after a {SHORT_T_START * 0.32:.2f} us START), "
-           f"locked seen: {'yes' if seen_lock['v'] else 'no'}, state {state}")
+           f"locked seen: {'yes' if seen_lock['v'] else 'no'}, state {state}; wraps from band 0 to band 3 "
+           f"at codes {wraps} (each must be 1023)")
 
 
 @cocotb.test()

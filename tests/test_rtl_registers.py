@@ -1,0 +1,64 @@
+"""model/registers.py: the defaults come from rtl/rx_pkg.sv and nowhere else."""
+
+import shutil
+
+import pytest
+
+from model import registers
+
+
+def test_defaults_parse_from_the_package():
+    d, a, c = registers.load()
+    assert set(d) == set(registers.NAMES)
+    assert d["S"] == 768 and d["M"] == 48 and d["L"] == 128
+    assert a["CTRL"] == 0 and len(set(a.values())) == len(a)          # one number a register
+    assert c["TICK_PCLK"] == 16
+
+
+def test_sweep_rate_meets_r7():
+    assert registers.sweep_codes_per_word() >= 1.0
+    assert registers.sweep_codes_per_word(r=2, ki=8) == 0.5
+
+
+def test_a_package_without_a_default_fails(tmp_path):
+    text = registers.RTL_PKG.read_text().replace("localparam int DEF_T_ACQ", "localparam int XDEF_T_ACQ")
+    p = tmp_path / "rx_pkg.sv"
+    p.write_text(text)
+    with pytest.raises(ValueError, match="DEF_T_ACQ"):
+        registers.load(p)
+
+
+def test_a_missing_package_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        registers.load(tmp_path / "none.sv")
+
+
+def test_a_garbled_reference_fails(tmp_path):
+    text = registers.RTL_PKG.read_text().replace("= (1 << W_FINE) - 1;", "= (1 << W_FINEX) - 1;")
+    p = tmp_path / "rx_pkg.sv"
+    p.write_text(text)
+    with pytest.raises(ValueError, match="unknown name"):
+        registers.parse_package(p)
+
+
+def test_warm_delta_is_the_ceiling_of_two_percent_everywhere():
+    # exact over every x the registers allow (band <= 3, S and fine <= 1023, B0 <= 8191)
+    c = registers.CONSTANT
+    for x in range(0, 3 * 1023 + 1023 + 8191 + 1):
+        assert ((x + c["WARM_ADD"]) * c["WARM_MUL"]) >> c["WARM_SHIFT"] == -(-x // 50)
+
+
+def test_warm_delta_known_answers():
+    # band 1, fine 872, S 768, B0 1536: x = 3176, 2 % = 63.52 -> 64; a factor of 2 would give 32 or 128
+    assert registers.warm_delta(1, 872) == 64
+    assert registers.warm_delta(0, 0, b0=50) == 1
+    assert registers.warm_delta(0, 0, b0=51) == 2
+
+
+def test_boost_bits_order_and_range():
+    assert registers.boost_bits(5) == (1, 0, 1)
+    assert registers.boost_bits(6) == (0, 1, 1)          # b0 is the least significant bit
+    assert registers.boost_bits(1) == (1, 0, 0)
+    with pytest.raises(ValueError):
+        registers.boost_bits(8)
+    assert set(registers.BOOST_BY_CHANNEL) == {"long", "short"}
