@@ -43,8 +43,8 @@ T_STEP_S = 10e-12          # the lane's largest time step (benches/lane.py T_STE
 T_EN_S = 1e-9              # en_dco released here ...
 EDGE_0_100_S = 250e-12     # ... by a linear edge of 150 ps from 20 to 80 %
 T_SETTLE_S = 20e-9         # edges counted from here: dco_core.iref settles with tau ~ 3 ns after en
-T_STOP_S = 46e-9           # 26 ns of window: >= 8 periods down to 310 MHz
-STEP_SETTLE_S = 6e-9       # after a code step within a transient (measure_schedule)
+PERIODS = 8                # periods counted a point, at 0.9 x the band's slowest code ...
+BAND_FLOOR_HZ = (336e6, 470e6, 580e6, 673e6)   # ... code 0 of each band at ss 125 C, the slowest corner
 SETTLE_TOL = 2e-3          # the window's two halves must agree to 0.2 % in period, else the ring has not settled
 CODES = (0, 256, 512, 768, 1023)
 BANDS = (0, 1, 2, 3)
@@ -71,6 +71,13 @@ def env(name):
     return value
 
 
+def tstop_for(band):
+    """A transient's stop time: settling, then PERIODS periods at 0.9 x the band's slowest frequency
+    (a slower ring gives too few periods, which fails), rounded up to a whole number of steps."""
+    steps = np.ceil((T_SETTLE_S + PERIODS / (0.9 * BAND_FLOOR_HZ[band])) / T_STEP_S)
+    return float(steps * T_STEP_S)          # on the step grid: ngspice stopped on 'timestep too small' at 46.455 ns
+
+
 def code_levels(band, fine):
     """{source name: 0/1} of the band and fine-code inputs."""
     if band not in BANDS or not 0 <= fine <= 1023 or int(fine) != fine:
@@ -80,34 +87,18 @@ def code_levels(band, fine):
     return levels
 
 
-def control_sources(vdd_v, band, fine, schedule=None):
-    """The band and code inputs: DC levels, or with a schedule [(t_s, band, fine), ...] (times
-    rising, the first at or before T_EN_S) PWL steps with the bench's real edges; the DC value
-    (for .op) is then the schedule's first code."""
-    if not schedule:
-        return [f"V{name} {name} 0 dc {vdd_v if bit else 0}" for name, bit in code_levels(band, fine).items()]
-    times = [t for t, _, _ in schedule]
-    if times[0] > T_EN_S or any(b <= a for a, b in zip(times, times[1:])):
-        raise DcoCurveError("a code schedule starts after en or its times do not rise")
-    levels = [code_levels(b, c) for _, b, c in schedule]
-    lines = []
-    for name in levels[0]:
-        points = [(0.0, levels[0][name])]
-        for t, level in zip(times[1:], levels[1:]):
-            if level[name] != points[-1][1]:
-                points += [(t, points[-1][1]), (t + EDGE_0_100_S, level[name])]
-        pwl = " ".join(f"{t:.5e} {vdd_v if bit else 0}" for t, bit in points)
-        lines.append(f"V{name} {name} 0 dc {vdd_v if levels[0][name] else 0} pwl({pwl})")
-    return lines
+def control_sources(vdd_v, band, fine):
+    """The band and code inputs as DC levels (altered between analyses)."""
+    return [f"V{name} {name} 0 dc {vdd_v if bit else 0}" for name, bit in code_levels(band, fine).items()]
 
 
-def netlist(vdd_v, band=1, fine=512, schedule=None):
+def netlist(vdd_v, band=1, fine=512):
     """The top level: the DCO's three blocks and the lane's loads on its clocks."""
     t1 = T_EN_S + EDGE_0_100_S
     lines = [
         f"Vdd vdd 0 {vdd_v}",
         "* control inputs, CMOS levels from vdd (the logic's outputs in the lane)",
-        *control_sources(vdd_v, band, fine, schedule),
+        *control_sources(vdd_v, band, fine),
         f"Ven_bias en_bias 0 dc {vdd_v}",
         "* en_dco: high for .op (the DAC currents), low through a transient's operating point, then an edge",
         f"Ven_dco en_dco 0 dc {vdd_v} pwl(0 0 {T_EN_S:.4e} 0 {t1:.4e} {vdd_v})",
@@ -135,23 +126,19 @@ def alter_lines(vdd_v, band, fine):
     return [f"alter v{name} dc = {vdd_v if bit else 0}" for name, bit in code_levels(band, fine).items()]
 
 
-def deck(vdd_v, op_points, tran_points, tstop_s=T_STOP_S, title="* dco_curve", schedule=None):
+def deck(vdd_v, op_points, tran_points, tstop_s=None, title="* dco_curve"):
     """One session: an .op at each op point (idac10's current echoed), then a transient at each
-    tran point with ck0 written to tran_b{band}_c{fine}.dat; with a schedule, one transient that
-    steps through it, written to tran_schedule.dat."""
+    tran point (to tstop_s, or to tstop_for(band)) with ck0 written to tran_b{band}_c{fine}.dat."""
     header, cells = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    body = [title, f".include {header}", f".include {cells}", netlist(vdd_v, schedule=schedule), ".control",
+    body = [title, f".include {header}", f".include {cells}", netlist(vdd_v), ".control",
             "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     for band, code in op_points:
         body += alter_lines(vdd_v, band, code)
         body += ["op", "let ia = i(vmdac)", f"echo \"dac_b{band}_c{code} = $&ia\"", "destroy all"]
     for band, code in tran_points:
         body += alter_lines(vdd_v, band, code)
-        body += [f"tran {T_STEP_S:.3e} {tstop_s:.4e}", f"wrdata tran_b{band}_c{code}.dat v(ck0)",
+        body += [f"tran {T_STEP_S:.3e} {tstop_s or tstop_for(band):.4e}", f"wrdata tran_b{band}_c{code}.dat v(ck0)",
                  f"echo \"tag_b{band}_c{code} = 1\"", "destroy all"]
-    if schedule:
-        body += [f"tran {T_STEP_S:.3e} {tstop_s:.4e}", "wrdata tran_schedule.dat v(ck0)",
-                 f"echo \"tag_b{schedule[0][1]}_c{schedule[0][2]} = 1\""]
     body += ["quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
@@ -243,7 +230,7 @@ def settled_frequency_hz(t_s, v, level, t_from_s=T_SETTLE_S, min_periods=8, tol=
     return periods / (edges[-1] - edges[0])
 
 
-def measure(folder, op_points=(), tran_points=(), tstop_s=T_STOP_S, name="dco_curve"):
+def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve", t_from_s=T_SETTLE_S):
     """idac10's currents at op_points and the frequencies at tran_points, one session."""
     folder = Path(folder)
     vdd_v = float(env("SIGNOFF_VDD"))
@@ -260,39 +247,15 @@ def measure(folder, op_points=(), tran_points=(), tstop_s=T_STOP_S, name="dco_cu
     freqs = {}
     for band, code in tran_points:
         t, v = read_wave(folder / f"tran_b{band}_c{code}.dat")
-        freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2)
+        freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
     return currents, freqs
 
 
-def measure_schedule(folder, op_points, schedule, tstop_s, settle_s=STEP_SETTLE_S, name="dco_steps"):
-    """idac10's currents at op_points by .op, and the frequency at each code of one transient
-    that steps through schedule [(t_s, band, fine), ...]: the first entry's window opens at
-    T_SETTLE_S, every later one settle_s after its step, each closes at the next step (or tstop_s).
-    Returns ({(band, code): A}, [f_hz for each schedule entry])."""
-    folder = Path(folder)
-    vdd_v = float(env("SIGNOFF_VDD"))
-    op_points = [tuple(map(int, p)) for p in op_points]
-    for band, code in op_points:
-        code_levels(band, code)
-    stale = folder / "tran_schedule.dat"
-    if stale.exists():
-        stale.unlink()
-    log = run(folder, name, deck(vdd_v, op_points, (), tstop_s, schedule=schedule))
-    currents = parse_log(log, op_points, [schedule[0][1:]])
-    t, v = read_wave(stale)
-    ends = [entry[0] for entry in schedule[1:]] + [tstop_s]
-    freqs = []
-    for k, (start, end) in enumerate(zip([T_SETTLE_S] + [e[0] + settle_s for e in schedule[1:]], ends)):
-        window = (t >= start) & (t <= end)
-        freqs.append(settled_frequency_hz(t[window], v[window], vdd_v / 2, t_from_s=start))
-    return currents, freqs
-
-
-def frequencies_hz(folder, points, tstop_s=T_STOP_S):
+def frequencies_hz(folder, points, tstop_s=None):
     return measure(folder, (), points, tstop_s, name="dco_freq")[1]
 
 
-def frequency_hz(folder, band, fine, tstop_s=T_STOP_S):
+def frequency_hz(folder, band, fine, tstop_s=None):
     """The DCO's frequency at (band, fine), Hz, with the lane's loads and time step."""
     return frequencies_hz(folder, [(band, fine)], tstop_s)[(band, fine)]
 
@@ -329,7 +292,7 @@ def step_figures(steps_hz):
     return float(np.max(np.abs(steps))), float(max(0.0, -np.min(steps)))
 
 
-def curve(folder, codes=CODES, bands=BANDS, tstop_s=T_STOP_S):
+def curve(folder, codes=CODES, bands=BANDS, tstop_s=None):
     """Per band: (codes, f_hz) arrays from transients."""
     points = [(b, c) for b in bands for c in codes]
     freqs = frequencies_hz(folder, points, tstop_s)

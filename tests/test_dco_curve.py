@@ -160,3 +160,10 @@ def test_env_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(dc.DcoCurveError, match="SIGNOFF_HEADER"):
         dc.env("SIGNOFF_HEADER")
+
+
+def test_stop_times_on_the_step_grid_and_long_enough():
+    for band in dc.BANDS:
+        t = dc.tstop_for(band)
+        assert abs(t / dc.T_STEP_S - round(t / dc.T_STEP_S)) < 1e-6
+        assert t - dc.T_SETTLE_S >= dc.PERIODS / dc.BAND_FLOOR_HZ[band]
