@@ -642,44 +642,52 @@ async def case_prbs_checker_s3(dut):
     record(name, ok, ", ".join(f"{k}: {v[0]} errors in {16 * v[2]} bits, sync {v[1]}" for k, v in res.items()))
 
 
-@cocotb.test()
-async def case_stall_14lsb_r5(dut):
-    """R5: the review's stall: ACQ started 14 codes above the rate's code with r = 2, ki = 8,
-    kp = 8, short channel, 1 ps RJ. locked must not rise while the code is off the rate, and after
-    locked no phase slip (0 PRBS errors) over N windows."""
-    name, corner, rate = "stall_14lsb_r5", "tt", 1.25e9
+async def stall_run(dut, corner, rate, regs_w, seed):
+    """ACQ started 14 codes above the rate's code: (started, false lock, locked, slips, f error)."""
     tt = law(corner)
     band_r = 1                                         # the band that holds 625 MHz above L
     code_r = min(range(1024), key=lambda c: abs(tt.f_hz(band_r, c) - rate / 2))
-    b = await start_bench(dut, corner, rate, "short", seed=91,
-                          regs_w=((A["R"], 2), (A["GAIN_A"], 8 | 8 << 4)))
+    b = await start_bench(dut, corner, rate, "short", seed=seed, regs_w=regs_w)
     await b.ctrl(enable=1)
     ok_start = await b.wait_until(lambda: b.loop("mode") == MODE["ACQ"], 5, poll_ns=10)
-    # place intg 14 codes above the rate's code as ACQ begins
-    dut.u_loop.band.value = band_r
+    dut.u_loop.band.value = band_r                     # intg 14 codes above the rate's code
     dut.u_loop.intg.value = (code_r + 14) << 10
     await Timer(1, unit="ns")
     start_code = b.code()
-    false_lock = {"v": False, "err": 0.0}
+    false_lock = {"v": False}
 
     def hook(bb):
-        if bb.sig("locked"):
-            e = f_err(bb, corner, rate)
-            if abs(e) > 0.001:
-                false_lock["v"] = True
-                false_lock["err"] = e
+        if bb.sig("locked") and abs(f_err(bb, corner, rate)) > 0.001:
+            false_lock["v"] = True
     b.word_hook = hook
     got = await b.wait_until(lambda: b.sig("locked") == 1, 40, poll_ns=50)
     n0 = b.prbs_count()
     await b.run_words(D["N"] * WINDOW_WORDS)
     b.word_hook = None
-    slips = b.prbs_count() - n0
-    err = f_err(b, corner, rate)
-    ok = ok_start and not false_lock["v"] and (not got or (slips == 0 and abs(err) <= 0.001))
-    record(name, ok, f"start {start_code} for the rate's ({band_r}, {code_r}); locked "
-           f"{'rose' if got else 'never rose'}; locked while more than 0.1 % off: "
-           f"{'yes' if false_lock['v'] else 'no'}; at the end f error {err * 100:+.3f} %, "
-           f"PRBS errors over N windows after locked {slips}")
+    b.driver.cancel()
+    return ok_start and start_code == (band_r, code_r + 14), false_lock["v"], got, b.prbs_count() - n0, \
+        f_err(b, corner, rate), (band_r, code_r)
+
+
+@cocotb.test()
+async def case_stall_14lsb_r5(dut):
+    """R5: ACQ started 14 codes above the rate's code (1.25 Gb/s, short channel, 1 ps RJ), once with
+    the review's gains (r = 2, ki = 8, kp = 8) and once with the defaults. `locked` must never be
+    high while intg's code is more than 0.1 % off the rate, and a lock must hold N windows with no
+    phase slip (0 PRBS errors)."""
+    name, corner, rate = "stall_14lsb_r5", "tt", 1.25e9
+    parts = []
+    ok = True
+    for label, regs_w, seed in (("review gains r 2, ki 8, kp 8", ((A["R"], 2), (A["GAIN_A"], 8 | 8 << 4)), 91),
+                                ("defaults", (), 92)):
+        started, false, got, slips, err, rate_code = await stall_run(dut, corner, rate, regs_w, seed)
+        part_ok = started and not false and (not got or (slips == 0 and abs(err) <= 0.001))
+        ok = ok and part_ok
+        parts.append(f"{label}: started at the rate's {rate_code} + 14: {'yes' if started else 'no'}, "
+                     f"locked {'rose' if got else 'never rose in 40 us'}, locked while off: "
+                     f"{'yes' if false else 'no'}" + (f", after locked {slips} PRBS errors, f error "
+                                                      f"{err * 100:+.3f} %" if got else ""))
+    record(name, ok, "; ".join(parts))
 
 
 @cocotb.test()
