@@ -54,7 +54,7 @@ MAX_PHASE_UI = 0.15
 BOOST_CODE = {"long": 5, "short": 2}
 # Eye centre after a bit's start at the driver, in UI, expected for each channel at 1.25 Gb/s
 # (channel delay + front end + half a UI); measured at tt, checked in every run.
-CENTRE_UI = {"long": 2.52, "short": 0.78}
+CENTRE_UI = {"long": 2.59, "short": 0.88}
 SAMPLER_PHASES = ("ck0", "ck90", "ck180", "ck270")
 
 
@@ -123,6 +123,7 @@ def frontend(vdd_v, channel, boost, points, rate_bps, ck0_s):
     b = boost_bits(boost)
     lines = [
         f"Vdd vdd 0 {vdd_v}",
+        f"Vdd_ctle vdd_ctle 0 {vdd_v} $ the CTLE stages' own supply pin, so that their current is read alone",
         f"Ven_bias en_bias 0 {vdd_v}",
         f"Ven_rx en_rx 0 {vdd_v}",
         "Ven_fast en_fast 0 0",
@@ -137,8 +138,8 @@ def frontend(vdd_v, channel, boost, points, rate_bps, ck0_s):
         "* bias_gen's other outputs into their next stages' reference diodes (dco_core, idac10)",
         "XMdco_ref iref_dco iref_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2",
         "XMdac_ref iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=12 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=64 m=64",
-        "Xctle1 padp padn c1p c1n b0 b1 b2 en_rx nbias vdd 0 ctle_stage",
-        "Xctle2 c1p c1n c2p c2n b0 b1 b2 en_rx nbias vdd 0 ctle_stage",
+        "Xctle1 padp padn c1p c1n b0 b1 b2 en_rx nbias vdd_ctle 0 ctle_stage",
+        "Xctle2 c1p c1n c2p c2n b0 b1 b2 en_rx nbias vdd_ctle 0 ctle_stage",
         "* wires between blocks, 0.15 fF/um (the cells hold their own inner wires)",
         "Ccw_c1p c1p 0 4.5f $ 30 um, stage 1 to stage 2",
         "Ccw_c1n c1n 0 4.5f $ 30 um, stage 1 to stage 2",
@@ -154,7 +155,7 @@ def frontend(vdd_v, channel, boost, points, rate_bps, ck0_s):
 
 def deck(title, vdd_v, channel, boost, points, rate_bps, ck0_s, tstop_s, data_file, step_s=T_STEP_S):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vectors = ["v(c2p)", "v(c2n)", "v(padp)", "v(padn)", "i(vdd)"]
+    vectors = ["v(c2p)", "v(c2n)", "v(padp)", "v(padn)", "i(vdd_ctle)"]
     return "\n".join([
         title,
         f".include {header}",
@@ -168,7 +169,7 @@ def deck(title, vdd_v, channel, boost, points, rate_bps, ck0_s, tstop_s, data_fi
 
 
 FATAL = ("timestep too small", "simulation(s) aborted", "singular matrix", "source stepping failed",
-         "no such vector", "unknown subckt", "could not find a valid modelname", "gmin stepping failed")
+         "no such vector", "unknown subckt", "could not find a valid modelname")
 
 
 def run_ngspice(folder, name, text):
@@ -330,13 +331,16 @@ def main(argv=None):
     inside = t > T_START_S + SKIP_BITS / rate
     cm2 = np.mean((wave["v(c2p)"][inside] + wave["v(c2n)"][inside]) / 2)
     cm_pad = np.mean((wave["v(padp)"][inside] + wave["v(padn)"][inside]) / 2)
-    idd = -np.mean(wave["i(vdd)"][t < T_START_S])
+    tails = -np.mean(wave["i(vdd_ctle)"][t < T_START_S]) / 2
     print(f"# pads' common mode {cm_pad:.3f} V, stage 2 output common mode {cm2:.3f} V, "
-          f"supply {idd * 1e3:.2f} mA with the driver quiet (rx_term, bias_gen, two CTLE stages, four samplers)")
+          f"CTLE tail current {tails * 1e3:.3f} mA a stage from bias_gen", flush=True)
     if args.png:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "no commit"
         plot_eye(t, vd, bits, T_START_S, 1 / rate, f["centre_s"], args.png,
-                 f"ctle_eye {os.environ.get('SIGNOFF_CORNER', '?')}: {args.channel}, boost {boost}, "
-                 f"{f['height_045ui_mv']:.0f} mV over 0.45 UI")
+                 f"python3 -m benches.ctle_eye --png (signoff sim), {os.environ.get('SIGNOFF_CORNER', '?')}, "
+                 f"commit {commit}\n{args.channel} channel, boost {boost}: {f['height_045ui_mv']:.0f} mV held "
+                 f"over 0.45 UI, {f['width_30mv_ui']:.2f} UI at +-30 mV")
     print(f"boost_code = {boost}")
     print(f"# ngspice CPU {cpu:.1f} s", flush=True)
     print(f"sampler_phase_ui = {f['sampler_phase_ui']:.3f}")

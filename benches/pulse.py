@@ -15,7 +15,11 @@ gives both. The step is taken instead of two isolated-bit runs because it starts
 steady state (the DC blocks hold no charge from earlier bits, R2), leaves no baseline to subtract,
 and one run gives the bit response at any UI. What superposition leaves out (the CTLE's compression
 at the largest swings, the samplers' data-dependent kick) is measured by check_linearity: a PRBS7
-waveform rebuilt from s(t) against the same PRBS7 simulated by benches/ctle_eye.py.
+waveform rebuilt from s(t) against the same PRBS7 simulated by benches/ctle_eye.py. Checked once,
+`python3 -m benches.pulse --check-linearity` as a command bench under `signoff sim` at tt, long
+channel, boost 5, 1.25 Gb/s, commit dc07957: 2.8 mV rms and 11.9 mV peak error over one PRBS7
+period of c2p - c2n; eye height held over 0.45 UI 252.5 mV simulated, 246.5 mV rebuilt; width at
++-30 mV 0.884 UI simulated, 0.875 UI rebuilt.
 
     pulse_response(folder, channel, rate_bps, boost) -> (t_s, v)   h(t); t_s from the bit's start
     step_response(folder, channel, rate_bps, boost)  -> Step       s(t), dc_v, delay_s, cpu_s
