@@ -111,3 +111,13 @@ periods; the extra 25 bits hold more zeros than ones, so the figure was the patt
 an offset of the eye (make lane, tt). Fix: the mean is taken over exactly one PRBS7 period (127 bits,
 one more one than zeros): -0.09 mV at tt.
 
+## ctle_stage: the kit's mismatch model saw the 80 um input pair as one 5 um finger
+Cause: the pair (m=16), the tails (m=20), the boost switches and MIMs (m=2, m=4) and rx_term's
+en_fast switches and termination segments carried `m` without `mult`. The kit's mismatch terms
+divide by sqrt(W L mult) and take mult=1 by default, so a mismatch run drew one finger's sigma for
+the whole device. A scratch run of 100 ctle_stage instances under the tt_mm models (one seed,
+inputs swept by a DC source at 1.2 V common mode, bias from bias_gen; build/work/ctle/mm, not
+committed) gave the pair alone an input offset sigma of 9.20 mV with mult=1 against 2.37 mV with
+mult=16 (the model's 5.456 mV um / sqrt(0.15 x 5 x 16) x sqrt(2) = 2.23 mV). Fix: `mult` beside `m`
+on every device of both cells (commit dc07957). The whole stage's sigma is 9.05 mV input-referred at
+tt: its load resistors' mismatch (their poly heads above all) outweighs the pair's.

@@ -9,13 +9,15 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 
 | block | port | level, direction, load |
 |---|---|---|
-| rx_term | padp, padn | the receiver pads; 50 Ω each (res_high_po) to an inner centre tap held at 1.2 V (≈ 1.1 V in the architecture: at 1.1 V stage 1's tails left saturation at ss, 125 °C); the pads are also the first CTLE stage's inputs |
-| rx_term | en_fast | CMOS in; high during START: a low-impedance path that charges the off-chip DC blocks (R14) |
-| ctle_stage | inp, inn | CML in; stage 1: common mode 1.2 V from rx_term; stage 2: stage 1's output |
-| ctle_stage | outp, outn | CML out, common mode 1.2 to 1.4 V; stage 2 drives four sa_latch inputs (≤ 10 fF each) and ≈ 150 µm of wire |
-| ctle_stage | b0 b1 b2 | CMOS in, boost code (both stages get the same code) |
-| ctle_stage | en | CMOS in, high = on |
-| ctle_stage | nbias | bias voltage from bias_gen: the gate of a diode of 2 units (sky130_fd_pr__nfet_01v8, W = 2, L = 0.5, 50 µA a unit at tt); each stage's tail mirrors it with 40 such units (2 mA) |
+| rx_term | padp, padn | the receiver pads; 50 Ω each (four res_high_po segments, heads counted; +18/−16 % at ss 125 °C / ff −40 °C) to an inner centre tap at 2/3 of vdd from a 90 kΩ kit-resistor divider with 3.6 pF of MIM decap: 1.20 V at 1.80 V, 1.14 V at 1.71 V (ss), 1.26 V at 1.89 V (≈ 1.1 V in the architecture: at 1.1 V stage 1's tails left saturation at ss, 125 °C); the pads are also stage 1's inputs; loads: the channel's 200 fF pads and 10 fF of wire a side (in the cell) |
+| rx_term | en_fast | CMOS in; high during START: a 0.29 kΩ divider at the same ratio that charges the off-chip DC blocks (200 nF × 0.32 kΩ = 63 µs, R14), 1.33 mA while high |
+| rx_term | budget, benches | static ≤ 0.2 mA (20 µA at tt); benches/blocks/rx_term_dc.sp (resistance, centre tap, current), rx_term_settle.sp (en_fast settling); in the front end: benches/ctle_eye.py |
+| ctle_stage | inp, inn | CML in; stage 1: the pads, common mode from rx_term (1.14 to 1.26 V with the supply); stage 2: stage 1's output over 30 µm of wire (4.5 fF a side) |
+| ctle_stage | outp, outn | CML out, common mode vdd − I·RL: 1.30 V at tt, 1.25 V at ss 125 °C 1.71 V, 1.36 V at ff −40 °C 1.89 V (benches/ctle_eye.py); stage 2's real load is the four clocked sa_latch inputs (≈ 10 fF each, with their kickback at every clock edge) and 150 µm of wire (22.5 fF a side), as in the lane |
+| ctle_stage | b0 b1 b2 | CMOS in, boost code b2 b1 b0 (binary weights of the degeneration capacitor); both stages get the same code; rx_logic's register default per channel: long 5, short 2 (benches/ctle_eye.py, BOOST_CODE) |
+| ctle_stage | en | CMOS in, high = on; low = tails off, outputs at vdd |
+| ctle_stage | nbias | bias voltage from bias_gen: the gate of a diode of 2 units (sky130_fd_pr__nfet_01v8, W = 2, L = 0.5, 50 µA a unit at tt); each stage's tail mirrors it with 40 such units. bias_gen's current follows its Vgs/R law (about 26 % less at ss 125 °C), and the tails with it, so they are not 2 mA at every corner: 1.92 mA a stage at tt, 1.50 mA (−22 %) at ss 125 °C 1.71 V, 2.42 mA (+26 %) at ff −40 °C 1.89 V (benches/ctle_eye.py); I·RL holds the output common mode within 1.25 to 1.36 V |
+| ctle_stage | budget, benches | 2 mA a stage at tt; DC gain −6 to 0 dB a stage; both stages 0 to ≥ 16 dB of peaking at 625 MHz over the codes, ≥ 2 GHz into real loads, linear to ±0.4 V differential at DC; benches/ctle_eye.py (row ctle_eye: the eye through driver, channel, rx_term, bias_gen and the four clocked samplers), benches/pulse.py (the model's pulse responses through the same path), benches/blocks/ctle_ac.sp and ctle_dc.sp (design decks, with a bench bias current) |
 | bias_gen | en | CMOS in, high = on, with start-up |
 | bias_gen | nbias_ctle | the diode voltage above, 100 µA at tt, set by a kit resistor so that the CTLE current follows the load resistors' spread |
 | bias_gen | iref_dco, iref_dac | currents sourced by bias_gen (out of the port) into an NMOS diode inside dco_core and idac10 |
