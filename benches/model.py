@@ -67,7 +67,7 @@ JTOL_FREQS_HZ = (0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
 N_PHASE = 128
 DCO_TRAN_CODES = (0, 512, 1023)   # transients a band
 DCO_CHECK = (1, 256)              # the law's check: a transient at a code between the others
-DAC_OP_CODES = (0, 128, 256, 384, 511, 512, 640, 768, 896, 1023)   # operating points a band
+DAC_OP_CODES = (0, 511, 512, 1023)   # operating points a band: the ends and the MSB carry
 
 
 class ModelBenchError(RuntimeError):
@@ -106,20 +106,37 @@ def measure_law(folder):
 
 
 def measure_pulses(folder):
-    """{channel: (t_s, v, v_base)} at 1.25 Gb/s, each channel at its boost code."""
+    """{channel: (t_s, p, v_base, step Response)} at 1.25 Gb/s, each channel at its boost code.
+
+    benches/pulse.py gives s(t), the response to a step of the driver from 0 V differential to the
+    ones' level (bits a_k = +-1 give v = sum_k (a_k - a_(k-1)) s(t - k UI)). The model's step runs
+    from the zeros' level to the ones' (2 s) and its pulse is a 1 among 0s against the zeros'
+    level (2 h, h(t) = s(t) - s(t - UI)): p's baseline is 0."""
     from benches import pulse
     out = {}
+    ui = 1 / RATE_NOM_BPS
     for channel in ("long", "short"):
         boost = registers.BOOST_BY_CHANNEL[channel]
-        t, v, base = pulse.pulse_response(Path(folder) / f"pulse_{channel}", channel, RATE_NOM_BPS, boost)
-        out[channel] = (np.asarray(t), np.asarray(v), float(base))
+        step = pulse.step_response(Path(folder) / f"pulse_{channel}", channel, RATE_NOM_BPS, boost)
+        t, h = pulse.pulse_from_step(step.t_s, step.v, ui)
+        resp = loop.Response(float(step.t_s[1] - step.t_s[0]), 2 * np.asarray(step.v),
+                             name=f"{channel}, boost {boost} (this run)")
+        out[channel] = (np.asarray(t), 2 * np.asarray(h), 0.0, resp)
+        say(f"# pulse {channel}: boost {boost}, ones' level {step.dc_v * 1e3:.1f} mV against 0 V differential, "
+            f"delay {step.delay_s * 1e12:.0f} ps, step run {step.cpu_s:.0f} CPU s")
     return out
 
 
 def responses(pulses):
-    """Step responses (rate-free) from the 1.25 Gb/s pulses."""
-    return {ch: loop.Response.from_pulse(t, v, 1 / RATE_NOM_BPS, v_base=base, name=f"{ch} (this run)")
-            for ch, (t, v, base) in pulses.items()}
+    """The step responses (rate-free) for the link."""
+    out = {}
+    for ch, val in pulses.items():
+        if len(val) == 4:
+            out[ch] = val[3]
+        else:
+            t, v, base = val
+            out[ch] = loop.Response.from_pulse(t, v, 1 / RATE_NOM_BPS, v_base=base, name=f"{ch}")
+    return out
 
 
 # --- 4. The loop's cases -----------------------------------------------------------------------------
@@ -293,9 +310,9 @@ def run_model(law, pulses, regs=None, corner="?", quick=False):
     regs_d = loop.default_regs()
     regs_d.update(regs or {})
     res = responses(pulses)
-    t_l, v_l, base_l = pulses["long"]
+    t_l, v_l, base_l = pulses["long"][:3]
     eye = stateye.StatEye(t_l, v_l, 1 / RATE_NOM_BPS, v_base=base_l, n_phase=N_PHASE, name="long")
-    t_s, v_s, base_s = pulses["short"]
+    t_s, v_s, base_s = pulses["short"][:3]
     eye_s = stateye.StatEye(t_s, v_s, 1 / RATE_NOM_BPS, v_base=base_s, n_phase=N_PHASE, name="short")
     figs = {}
     figs["eye_width_30mv_ui"] = eye.eye_width_ui(OFFSET_V, 0.0)
@@ -394,6 +411,114 @@ def p1_line(law, res, regs_d):
     say("# P1 (short channel, 1.125 Gb/s, cold): " + "; ".join(parts))
 
 
+def run_name(corner):
+    """The command, corner and commit that make this run's figures (for the plots' titles)."""
+    import subprocess
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, timeout=10).stdout.strip() or "no commit"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "model", "benches/model.py"], cwd=ROOT,
+                               capture_output=True, text=True, timeout=10).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        commit, dirty = "no commit", ""
+    return f"signoff sim signoff/rx.toml model --corner {corner}, commit {commit}{'+' if dirty else ''}"
+
+
+def write_plots(folder, law, pulses, regs_d, corner):
+    """The eye, bathtub, training trace and JTOL plots of this run, as small PNGs in folder."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = run_name(corner)
+    res = responses(pulses)
+    ui = 1 / RATE_NOM_BPS
+    eyes = {ch: stateye.StatEye(*pulses[ch][:2], ui, v_base=pulses[ch][2], n_phase=N_PHASE, name=ch)
+            for ch in ("long", "short")}
+    small = dict(figsize=(6, 3.6), dpi=90)
+
+    # eye
+    fig, ax = plt.subplots(**small)
+    ph, v, img = eyes["long"].density()
+    ax.imshow(np.maximum(img, -16), origin="lower", aspect="auto", cmap="viridis",
+              extent=(ph[0], ph[-1] + ph[1] - ph[0], v[0] * 1e3, v[-1] * 1e3))
+    for y in (-OFFSET_V, OFFSET_V):
+        ax.axhline(y * 1e3, color="w", lw=0.8, ls="--")
+    ax.set_xlabel("phase (UI)")
+    ax.set_ylabel("c2p - c2n (mV)")
+    ax.set_title(f"Statistical eye, long channel, 1.25 Gb/s, {corner} (log10 density)\n{name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(folder / f"eye_{corner}.png")
+    plt.close(fig)
+
+    # bathtub
+    fig, ax = plt.subplots(**small)
+    for ch, style in (("long", "-"), ("short", "--")):
+        for rj, color in ((0.0, "k"), (RJ_NOM_S, "C0"), (RJ_LOW_S, "C1")):
+            if ch == "long" and rj == RJ_LOW_S:
+                continue
+            phs, p = eyes[ch].bathtub(OFFSET_V, rj * RATE_NOM_BPS)
+            ax.semilogy(phs, np.maximum(p, 1e-20), style, color=color, lw=1,
+                        label=f"{ch}, RJ {rj * 1e12:.0f} ps")
+    ax.axhline(BER, color="r", lw=0.8)
+    ax.set_ylim(1e-20, 2)
+    ax.set_xlabel("phase (UI)")
+    ax.set_ylabel("error probability, offset +-30 mV")
+    ax.legend(fontsize=6)
+    ax.set_title(f"Bathtub, 1.25 Gb/s, {corner}\n{name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(folder / f"bathtub_{corner}.png")
+    plt.close(fig)
+
+    # training: a cold start and a warm start (+1 % after idle) at 1.25 Gb/s, long channel
+    link = loop.Link(RATE_NOM_BPS, law, rj_ui_rms=RJ_NOM_S * RATE_NOM_BPS, seed=1, response=res["long"])
+    lp = loop.Loop(link, regs_d)
+    t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
+    lp.run_until_locked(t0 + T_LIMIT_S)
+    lp.hold(2e-6)
+    cold = lp.trace_array()
+    lp.trace = []
+    lp.go_idle(T_IDLE_S)
+    link.set_ppm(1e4)
+    t_w = lp.wake(warm=True)
+    lp.run_until_locked(t_w + T_LIMIT_S)
+    lp.hold(1e-6)
+    warm = lp.trace_array()
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.2), dpi=90)
+    for ax, tr, t_ref, label in ((axes[0], cold, t0, "cold start from ACQ (band 3, code 1023)"),
+                                 (axes[1], warm, t_w, "warm start from the wake request, rate +1 %")):
+        tt = (tr[:, loop.T_TIME] - t_ref) * 1e6
+        ax.plot(tt, tr[:, loop.T_BAND] * 1024 + tr[:, loop.T_FINE], lw=0.6, label="band x 1024 + fine")
+        ax.set_ylabel("code")
+        ax2 = ax.twinx()
+        ax2.plot(tt, tr[:, loop.T_LOCKED], "r", lw=0.8, label="locked")
+        ax2.plot(tt, tr[:, loop.T_MODE] / 4, "g", lw=0.6, label="mode / 4")
+        ax2.set_ylim(-0.1, 1.1)
+        ax.set_title(label, fontsize=7)
+    axes[1].set_xlabel("time (us)")
+    fig.suptitle(f"Training at 1.25 Gb/s, long channel, {corner}\n{name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(folder / f"training_{corner}.png")
+    plt.close(fig)
+
+    # JTOL against frequency
+    eye = eyes["long"]
+    t_rec0 = pulses["long"][0][0]
+    amps = [jtol_uipp(law, res["long"], eye, t_rec0, RATE_NOM_BPS, RJ_NOM_S, f, 1, regs_d) for f in JTOL_FREQS_HZ]
+    fig, ax = plt.subplots(**small)
+    ax.loglog(np.array(JTOL_FREQS_HZ) / 1e6, amps, "o-")
+    ax.plot([SJ_HZ / 1e6], [0.3], "rv", label="row: >= 0.3 UIpp at 20 MHz")
+    ax.set_xlabel("SJ frequency (MHz)")
+    ax.set_ylabel("tolerated SJ (UIpp), estimate at 1e-12")
+    ax.legend(fontsize=6)
+    ax.set_title(f"JTOL, long channel, 1.25 Gb/s, RJ 10 ps, {corner}\n{name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(folder / f"jtol_{corner}.png")
+    plt.close(fig)
+    return dict(zip(JTOL_FREQS_HZ, amps))
+
+
 def main():
     cpu0 = time.process_time()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -413,6 +538,10 @@ def main():
                  "r7_reload_us", "r7_lock_us", "r7_wraps", "cold_lock_cases", "cold_lock_misses",
                  "warm_relock_cases", "cold_lock_us", "warm_relock_us", "jtol_20mhz_uipp"):
         figure(name, figs[name])
+    if os.environ.get("MODEL_PLOTS"):
+        amps = write_plots(os.environ["MODEL_PLOTS"], law, pulses, regs_d, corner)
+        say("# plots written to " + os.environ["MODEL_PLOTS"] + "; JTOL (UIpp) at " + ", ".join(
+            f"{f / 1e6:g} MHz {a:.2f}" for f, a in amps.items()))
     kids = os.times()
     say(f"# CPU: {time.process_time() - cpu0:.0f} s in Python, {kids.children_user + kids.children_system:.0f} s "
         f"in ngspice")
