@@ -95,12 +95,12 @@ def run_reset_test(work, rtl_dir=None, words=4000, seed=7):
 
 # --- 2. Verilator and cocotb -------------------------------------------------------------------
 
-def build_verilator(build_dir, rtl_dir=None):
+def build_verilator(build_dir, rtl_dir=None, always=True):
     import cocotb_tools.runner as runner_mod
     runner_mod.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     runner = runner_mod.get_runner("verilator")
     runner.build(sources=[str(p) for p in rtl_paths(rtl_dir)], hdl_toplevel="rx_logic",
-                 build_dir=str(build_dir), always=True, timescale=("1ps", "1ps"),
+                 build_dir=str(build_dir), always=always, timescale=("1ps", "1ps"),
                  build_args=["-Wno-fatal", "-O3"], log_file=str(Path(build_dir) / "build.log"))
     return runner
 
@@ -108,6 +108,8 @@ def build_verilator(build_dir, rtl_dir=None):
 def run_cocotb(runner, build_dir, test_dir, testcases, env):
     test_dir = Path(test_dir)
     test_dir.mkdir(parents=True, exist_ok=True)
+    if str(ROOT) not in sys.path:                      # cocotb's runner hands sys.path to the simulator
+        sys.path.insert(0, str(ROOT))
     extra = {"PYTHONPATH": str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""),
              "COCOTB_RESOLVE_X": "ZEROS"}
     extra.update(env)
@@ -186,17 +188,19 @@ def _children_cpu():
 # --- 3. the lane's code: acquire() ---------------------------------------------------------------
 
 def acquire(dco_law_corner, rate_bps, channel="long", rj_ui_rms=None, seed=1, work=None,
-            max_words=20000, rtl_dir=None):
+            max_words=20000, rtl_dir=None, rebuild=True):
     """Run rx_logic (Verilator) around model/loop.py's Link with DcoLaw.typed(dco_law_corner) until
     `locked`, then two more windows, and return (band, fine, trace): the stored code (intg's, read
     back through the STORED register after an idle request: R6, R10) and the trace, a list of
-    (t_s, band, fine_out, code, mode) a word. Raises when rx_logic does not lock within max_words."""
+    (t_s, band, fine_out, code, mode) a word. work: the caller's own folder (a bench passes its
+    $SIGNOFF_DIR: benches share no results); rebuild=False reuses a build already in work.
+    Raises when rx_logic does not lock within max_words."""
     work = Path(work or ROOT / "build" / "work" / "logic" / "acquire")
     work.mkdir(parents=True, exist_ok=True)
     out = work / "acquire.json"
     if out.exists():
         out.unlink()
-    runner = build_verilator(work / "verilator", rtl_dir)
+    runner = build_verilator(work / "verilator", rtl_dir, always=rebuild)
     env = {"ACQ_CORNER": str(dco_law_corner), "ACQ_RATE": repr(float(rate_bps)), "ACQ_CHANNEL": channel,
            "ACQ_RJ": "" if rj_ui_rms is None else repr(float(rj_ui_rms)), "ACQ_SEED": str(int(seed)),
            "ACQ_MAX_WORDS": str(int(max_words)), "ACQ_OUT": str(out)}
