@@ -111,6 +111,20 @@ periods; the extra 25 bits hold more zeros than ones, so the figure was the patt
 an offset of the eye (make lane, tt). Fix: the mean is taken over exactly one PRBS7 period (127 bits,
 one more one than zeros): -0.09 mV at tt.
 
+
+## lane: the ring released by en_dco ran 14 % fast for its first nanoseconds
+With en_dco held low through the operating point and released by an edge (review L2), the ring at
+band 1, fine 384 started at 698 MHz and came down to 612.3 MHz with a time constant of about 2.3 ns
+(periods 698, 647, 631, 622, 617, 615, 614 MHz...). Cause: the release switches XMWB0 and the band
+switches on, their drains (dB0) jump from 0 to 0.69 V, and the mirrors' gate-drain capacitance kicks
+dco_core's reference gate iref_dco up by 35 mV; the gate relaxes through the 30 uA diode (about
+0.7 pF of mirror gates). The lane's 6 ns start then read the frequency 0.6 % high and would have
+chosen a code 0.6 % low. Seen in the code-search deck of `signoff sim signoff/rx.toml lane --corner
+tt` at commit ab8b165 (dco_1_384), rerun by hand to 30 ns with ck0, iref_dco and ifine written out.
+Fix: the lane releases en_dco at 0.5 ns and starts its data and its frequency readings at 20 ns
+(8.5 time constants, about 30 ppm at tt); the judged run's dco_error_ppm, drift_ui and its own
+sampling offset show what is left. The kick itself is dco_core's (in the lane designer's report to the lead).
+
 ## ctle_stage: the kit's mismatch model saw the 80 um input pair as one 5 um finger
 Cause: the pair (m=16), the tails (m=20), the boost switches and MIMs (m=2, m=4) and rx_term's
 en_fast switches and termination segments carried `m` without `mult`. The kit's mismatch terms
@@ -121,3 +135,43 @@ committed) gave the pair alone an input offset sigma of 9.20 mV with mult=1 agai
 mult=16 (the model's 5.456 mV um / sqrt(0.15 x 5 x 16) x sqrt(2) = 2.23 mV). Fix: `mult` beside `m`
 on every device of both cells (commit dc07957). The whole stage's sigma is 9.05 mV input-referred at
 tt: its load resistors' mismatch (their poly heads above all) outweighs the pair's.
+
+## rx_logic: the ACQ sweep stalled 1.3 to 1.6 % above the rate and passed both lock qualifications
+Cause: R5's case, live. With the detector registered (2 words of RTL latency, plus the
+demultiplexers' cycle) and r = 2, ki = 9, kp = 12, the proportional and integral kicks arrive when
+the slipping phase has moved on about half a UI; the phase then dwells in the late region, the net
+lates balance r, intg stands still and Σc ≈ 0, and the IAPD confirmation (r = 0) held the stall too
+(it even drifted up in TRACK). `locked` rose at +1.6 % with PRBS errors on every slip. Fix: the
+detector is combinational into the loop's registers (1 word from a word's completion to the DAC
+code), and r = 4, ki = 8 (s = 1 code a word), kp = 11: the bias r is larger than the anti-pull.
+kp = 10 and 12 missed the capture at some rates, so the window is narrow; the model's runs set the
+defaults. (Logic bench case cold_long_1g25 at commit dc0dbc8; gain scans on the typed tt and ff
+laws, build/work/logic/prof, not committed.)
+
+## rx_logic: warm relock took 14 to 19 us: the first window after the switch to IAPD failed
+Cause: when r is removed the phase moves to its new balance and the integral overshoots; the first
+CONFIRM window's |Σc| was 35 to 56 against T = 32, so the loop went back to ACQ from intg + Δ and
+swept again, twice or three times. Fix: T = 96 (a sweep gives |Σc| = 256 a window at s = 1), T_u =
+192. Relock 4.8 and 5.7 us after. (Logic bench warm_relock_plus1 and _minus1, commit 827d419.)
+
+## rx_logic: data lost in the middle of a window unlocked through T_u and the warm sweep ran on a constant pattern
+Cause: with the loss in the window's second half the density stayed inside 25-75 % while Σc passed
+T_u, so the unlock went straight to a warm ACQ, which swept down on the alternating pattern
+(1,1,0,0) until t_acq gave FAIL. Fix: every unlock holds the code in WAIT until a window has data
+(density 25-75 %, edge errors at most 1/8), then starts the warm sweep. (Logic bench
+loss_of_data_r8, pattern 3, commit 8057a60's parent.)
+
+## rx_logic: an idle taken from ACQ left `locked` high in IDLE
+Cause: ACQ went straight to IDLE; en_dco fell on the same pclk edge as run, the ring stopped before
+the loop saw run low, and a loop that had just locked kept `locked` high with no clock. Fix: every
+idle passes STORE: the loop freezes (mode HOLD) and writes the stored code only if it is in TRACK,
+so an idle after an unlock keeps the code stored at the unlock (S4). (Logic bench
+idle_phases_r10_slow, commit dc0dbc8.)
+
+## logic bench: the loss-of-data case asked the warm start for a 2 % step
+Cause: the case returned the data at +1 % and -1 % of the nominal rate in turn, so every second
+relock started 2 % below the new rate; Δ = ⌈0.02 (band S + fine + B0)⌉ is 2 % of the DCO current,
+about 1.4 % of frequency on the typed law (f grows about as the current to the 0.7), and can't reach
+it. Fix: each return is ±1 % from the rate held before the loss, as R8 asks. The margin left at +1 %
+is about 0.4 % of frequency on the typed law; B0 (register) sets Δ. (Logic bench loss_of_data_r8,
+commit 8b736f6.)
