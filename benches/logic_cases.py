@@ -476,19 +476,14 @@ async def case_loss_of_data_r8(dut):
            f"{worst_relock:.2f} us" + ("; " + "; ".join(bad) if bad else ""))
 
 
-@cocotb.test()
-async def case_band_edge_r9(dut):
-    """R9: a rate whose lock sits L + a few codes above a band's bottom (band 2), then the rate
-    drifting 1 % down over 100 us: no band step, locked held, 0 PRBS errors."""
-    name, corner = "band_edge_r9", "tt"
-    tt = law(corner)
-    target_code = D["L"] + 12
-    rate = 2 * tt.f_hz(2, target_code)
-    b = await start_bench(dut, corner, rate, "long", seed=61)
+async def band_edge_run(dut, corner, band, code, drift_ppm_per_us, seed):
+    """Lock at the rate of (band, code), then drift the rate 1 % over 100 us: (ok, detail)."""
+    rate = 2 * law(corner).f_hz(band, code)
+    b = await start_bench(dut, corner, rate, "long", seed=seed)
     ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
     if not ok:
-        record(name, False, f"{rate / 1e9:.4f} Gb/s: " + detail)
-        return
+        b.driver.cancel()
+        return False, f"{rate / 1e9:.4f} Gb/s: " + detail
     band0, code0 = b.code()
     n0 = b.prbs_count()
     bands = set()
@@ -499,16 +494,34 @@ async def case_band_edge_r9(dut):
         if bb.sig("locked") == 0:
             lost["v"] = True
     b.word_hook = hook
-    b.link.set_drift(-100.0)                          # -100 ppm a us: -1 % over 100 us
+    b.link.set_drift(drift_ppm_per_us)
     await Timer(100, unit="us")
     b.link.set_drift(0.0)
     b.word_hook = None
     band1, code1 = b.code()
     errs = b.prbs_count() - n0
+    b.driver.cancel()
     ok = bands == {band0} and not lost["v"] and errs == 0
-    record(name, ok, f"{rate / 1e9:.4f} Gb/s locks at band {band0} code {code0} (L = {D['L']}); "
-           f"-1 % over 100 us: bands seen {sorted(bands)}, end code {code1}, locked lost: "
-           f"{'yes' if lost['v'] else 'no'}, PRBS errors {errs}")
+    return ok, (f"{rate / 1e9:.4f} Gb/s locks at ({band0}, {code0}), {drift_ppm_per_us * 100 / 1e4:+.0f} % over "
+                f"100 us: bands {sorted(bands)}, end code {code1}, locked lost: {'yes' if lost['v'] else 'no'}, "
+                f"PRBS errors {errs}")
+
+
+@cocotb.test()
+async def case_band_edge_r9(dut):
+    """R9: rates whose lock sits just above a band's low-water mark (bands 1, 2, 3: code L + 12),
+    drifting 1 % down over 100 us, and one at the top of the codes a lock takes in band 1 (the
+    frequency of band 2 at code L - 4, just under its low-water mark, so the lock is in band 1 near
+    code 890) drifting 1 % up: no band step, locked held, 0 PRBS errors."""
+    name, corner = "band_edge_r9", "tt"
+    runs = [(1, D["L"] + 12, -100.0), (2, D["L"] + 12, -100.0), (3, D["L"] + 12, -100.0), (2, D["L"] - 4, +100.0)]
+    ok = True
+    parts = []
+    for k, (band, code, drift) in enumerate(runs):
+        r_ok, detail = await band_edge_run(dut, corner, band, code, drift, seed=61 + k)
+        ok = ok and r_ok
+        parts.append(detail)
+    record(name, ok, f"L = {D['L']}; " + "; ".join(parts))
 
 
 async def idle_phases(dut, name, rate, n_tries):
@@ -557,12 +570,12 @@ async def idle_phases(dut, name, rate, n_tries):
 
 @cocotb.test()
 async def case_idle_phases_r10_slow(dut):
-    await idle_phases(dut, "idle_phases_r10_slow", 1.10e9, 24)
+    await idle_phases(dut, "idle_phases_r10_slow", 1.10e9, 50)
 
 
 @cocotb.test()
 async def case_idle_phases_r10_fast(dut):
-    await idle_phases(dut, "idle_phases_r10_fast", 2.30e9, 24)
+    await idle_phases(dut, "idle_phases_r10_fast", 2.30e9, 50)
 
 
 @cocotb.test()
