@@ -175,3 +175,36 @@ about 1.4 % of frequency on the typed law (f grows about as the current to the 0
 it. Fix: each return is ±1 % from the rate held before the loss, as R8 asks. The margin left at +1 %
 is about 0.4 % of frequency on the typed law; B0 (register) sets Δ. (Logic bench loss_of_data_r8,
 commit 8b736f6.)
+
+## bias_gen: ngspice aborted at ss, at every temperature, on the start-up pull-up
+The first DCO deck at ss (1.71 V, 125 °C, res and cap high) stopped in ngspice's parameter check:
+"Fatal: Pclm = -0.00102272 is not positive" for bias_gen's XSB1 (pfet_01v8, W = 0.42, L = 20).
+Cause: that width and length fall in a bin of the kit's PMOS model whose ss parameters give a
+negative Pclm; ss at −40 °C aborts too, tt, ff, sf and fs do not. Fix: L = 10 (still a weak
+pull-up of about 1 µA); a deck with bias_gen alone ran with no fatal line at tt, ss, ff, sf and fs
+at −40 and 125 °C. (Scratch decks in build/work/dco by benches/blocks/dco_at.py.)
+
+## idac10: a code step left the DCO 13 % off 23 ns later
+Each bit's units were switched at their drains; a unit switched off fell into triode at 0 V, and
+switching 512 of them on moved the charge of their gates on the shared reference line (about
+150 pF, about 0.3 mS of diode transconductance: tau ≈ 0.5 µs). In one transient at tt, band 0
+stepped from code 0 to 512 read a period of 1625 ps 23 ns after the step against 1862.8 ps in a
+fresh run at code 512 (benches/dco_curve.py decks, tt). Fix: each bit steered by a pair of switches
+to iout or to vdd, so no unit ever stops: the same step settles within two periods (1863.1 ps).
+The DAC now draws its full scale (165 µA at tt) at every code.
+
+## dco_core: the top at ss 125 °C left 3 % for the layout (review C1)
+The top (band 3, code 1023) was 720 MHz at ss, 1.71 V, 125 °C. Fix: B0 from 16 to 14 mirror units
+(1536 to 1344 LSBs) to widen the range, and the summing diode from 13 to 10.8 units so that each
+stage carries 3/10.8 of the sum: 336 to 775 MHz at ss 125 °C, 534 to 1256 MHz at ff −40 °C
+(benches/dco_curve.py at the lane's 10 ps step, commit 6cf228c). The corner ratio of the top
+(ff −40 °C over ss 125 °C) is 1.62, so 770 MHz at ss puts the ff top at 1.25 GHz; the top is
+1256 MHz, 0.4 % above the 1.25 GHz that the samplers, demultiplexers and divider are rated to.
+
+## dco_curve: ngspice stopped on 'timestep too small' at 46.455 ns
+Twice at the same time, 46.455 ns: once where a code step's breakpoint fell, once where a fresh
+transient's stop time fell (20 ns of settling and 8 periods at 0.9 × 336 MHz); the trouble node
+was the DAC's ammeter, then en_dco's source when the ammeter was replaced. The same deck with the
+step at 46.0 ns, or with gear integration, ran. Not root-caused beyond the time's being off the
+10 ps step grid. Fix: stop times rounded up to whole steps, and one transient a code (no steps
+inside a transient); dco_range at tt then ran at −40 and 125 °C.
