@@ -55,7 +55,7 @@ T_FREQ_S = 8e-9                     # the code search reads the DCO's frequency 
 T_STEP_S = 10e-12                   # the largest time step; edges take smaller ones by error control
 SAMPLING_OFFSET_MAX_UI = 0.05       # the judged run's own sampling offset from its eye centre (L2)
 BAND_S = 768                        # fine codes a band adds (architecture)
-B0 = 1536                           # dco_core's base current in fine LSBs (doc/interfaces.md: I = LSB (B0 + 768 band + fine))
+B0 = 1344                           # dco_core's base current in fine LSBs, 14 mirror units (cells/dco_core.spice, XMMB0)
 PATTERN = measure.prbs7(127)
 DEMUXES = ("d0", "e90", "d180", "e270")
 SAMPLER_PHASE = {"d0": "ck0", "e90": "ck90", "d180": "ck180", "e270": "ck270"}
@@ -221,7 +221,7 @@ def dco_frequency(folder, vdd_v, band, fine, tag, channel_name, boost):
     edges = measure.crossings(t, ck0, vdd_v / 2)
     edges = edges[edges > T_SETTLE_S]
     half = edges.size // 2
-    if half >= 3:       # still settling shows as a difference between the window's halves
+    if half >= 2 and edges.size - half >= 3:     # still settling shows as a difference between the halves
         ppm = (measure.frequency_hz(edges[half:]) / measure.frequency_hz(edges[:half + 1]) - 1) * 1e6
         say(f"DCO band {band} fine {fine}: second half of the window {ppm:+.0f} ppm against the first")
     return measure.frequency_hz(edges)
