@@ -300,25 +300,61 @@ async def case_cold_short_1g375(dut):
 
 @cocotb.test()
 async def case_double_rate_ff_1g125(dut):
-    """C2, S1: at ff -40 C the cold sweep passes 1125 MHz, twice 562.5; lock must come at 562.5."""
+    """C2, S1: at ff -40 C the DCO reaches 1125 MHz, twice 562.5. Part 1: a cold sweep with the
+    defaults passes 1125 MHz and locks at 562.5. Part 2: with r = 2 (a register setting at which
+    the doubled pattern holds a lock with Σc within T), ACQ starts 20 codes above the DCO code of
+    1125 MHz: `locked` must not rise there, and the S1 rule (a window with no single-bit run drops
+    intg by 64 codes) must be what moves it on."""
     name, corner, rate = "double_rate_ff_1g125", "ff", 1.125e9
+    L = law(corner)
     b = await start_bench(dut, corner, rate, "short", seed=21)
-    top = law(corner).f_hz(3, 1023)
+    top = L.f_hz(3, 1023)
     passed_double = {"seen": False, "locked_there": False}
 
     def hook(bb):
-        f = bb.f_code_hz(corner)
-        if abs(f / rate - 1) < 0.01:
+        if abs(bb.f_code_hz(corner) / rate - 1) < 0.01:
             passed_double["seen"] = True
             if bb.sig("locked"):
                 passed_double["locked_there"] = True
     b.word_hook = hook
-    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 60)
+    ok1, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 60)
     b.word_hook = None
-    ok = ok and passed_double["seen"] and not passed_double["locked_there"]
-    record(name, ok, f"ff law top {top / 1e6:.0f} MHz; the sweep passed 1125 MHz: "
+    b.driver.cancel()
+    ok1 = ok1 and passed_double["seen"] and not passed_double["locked_there"]
+
+    b = await start_bench(dut, corner, rate, "short", seed=22, regs_w=((A["R"], 2),))
+    await b.ctrl(enable=1)
+    started = await b.wait_until(lambda: b.loop("mode") == MODE["ACQ"], 5, poll_ns=10)
+    bd, cd = L.code_for(rate)                          # the DCO at the bit rate: twice the right one
+    dut.u_loop.band.value = bd
+    dut.u_loop.intg.value = (cd + 20) << 10
+    u = dut.u_loop
+    st = {"near": 0, "locked_near": False, "s1": 0}
+
+    def hook2(bb):
+        near = abs(bb.f_code_hz(corner) / rate - 1) < 0.01
+        st["near"] += near
+        if near and bb.sig("locked"):
+            st["locked_near"] = True
+    b.word_hook = hook2
+
+    def s1_window():                                  # this word ends an ACQ window that S1 rejects
+        return (int(u.mode.value) == MODE["ACQ"] and int(u.win_end.value) and int(u.sum_ok.value)
+                and int(u.dens_ok.value) and not int(u.iso_ok.value))
+    t_end = now_us() + 30
+    while now_us() < t_end:
+        if s1_window():
+            st["s1"] += 1
+        await Timer(2, unit="ns")
+        if st["s1"] and st["near"] > 4 * WINDOW_WORDS and now_us() > t_end - 25:
+            break
+    b.word_hook = None
+    ok2 = started and st["near"] > 0 and not st["locked_near"] and st["s1"] > 0
+    record(name, ok1 and ok2, f"part 1, defaults, ff law top {top / 1e6:.0f} MHz: the sweep passed 1125 MHz: "
            f"{'yes' if passed_double['seen'] else 'no'}, locked there: "
-           f"{'yes' if passed_double['locked_there'] else 'no'}; " + detail)
+           f"{'yes' if passed_double['locked_there'] else 'no'}; " + detail
+           + f"; part 2, r = 2, ACQ from ({bd}, {cd + 20}): {st['near']} words within 1 % of 1125 MHz, "
+           f"locked there: {'yes' if st['locked_near'] else 'no'}, S1 rejections {st['s1']}")
 
 
 async def out_of_range(dut, name, rate):
