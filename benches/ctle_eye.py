@@ -277,14 +277,17 @@ def plot_eye(t_s, v, bits, t0_s, ui_s, centre_s, png, title, first=SKIP_BITS, co
 
 # --- The bench --------------------------------------------------------------------------
 
-def prbs_bits(rate_bps=RATE_BPS):
-    return measure.prbs7(SKIP_BITS + PERIOD_BITS + int(np.ceil(SPAN_UI)) + 1)
+def prbs_bits(start=0):
+    """The bits sent: PRBS7 from the lane's seed, its first `start` bits left out (the seed's
+    sequence opens on six zeros; start=6 opens on a one, for R2's start-on-a-1 run)."""
+    n = SKIP_BITS + PERIOD_BITS + int(np.ceil(SPAN_UI)) + 1
+    return measure.prbs7(n + start)[start:]
 
 
-def run_eye(folder, vdd_v, channel, boost, rate_bps=RATE_BPS, centre_ui=None, tag="eye"):
-    """One transient of the PRBS7 through the front end; returns (t_s, vdiff, figures, wave)."""
+def run_eye(folder, vdd_v, channel, boost, rate_bps=RATE_BPS, centre_ui=None, tag="eye", start=0):
+    """One transient of the PRBS7 through the front end; returns (t_s, vdiff, figures, wave, bits)."""
     ui = 1 / rate_bps
-    bits = prbs_bits(rate_bps)
+    bits = prbs_bits(start)
     points = driver_points(np.where(bits == 1, 1, -1), ui, T_START_S)
     centre_ui = CENTRE_UI[channel] if centre_ui is None else centre_ui
     ck0_s = T_START_S + centre_ui * ui
@@ -305,6 +308,8 @@ def main(argv=None):
     parser.add_argument("--channel", choices=("long", "short"), default=os.environ.get("SIGNOFF_CHANNEL", "long"))
     parser.add_argument("--boost", type=int, default=None, help="boost code 0 to 7 (default: the channel's)")
     parser.add_argument("--rate-gbps", type=float, default=float(os.environ.get("SIGNOFF_RATE_GBPS", RATE_BPS / 1e9)))
+    parser.add_argument("--start-bit", type=int, default=int(float(os.environ.get("SIGNOFF_START_BIT", 0))),
+                        help="PRBS7 bits left out at the start (6: the pattern opens on a one, R2)")
     parser.add_argument("--png", help="eye plot to write")
     args = parser.parse_args(argv)
     folder = Path(env("SIGNOFF_DIR"))
@@ -314,9 +319,9 @@ def main(argv=None):
         boost = int(float(os.environ["SIGNOFF_BOOST"]))
     rate = args.rate_gbps * 1e9
     write_channel(folder, args.channel)
-    print(f"# ctle_eye: {args.channel} channel, boost {boost}, {rate / 1e9:g} Gb/s, corner "
+    print(f"# ctle_eye: {args.channel} channel, boost {boost}, {rate / 1e9:g} Gb/s, PRBS7 from bit {args.start_bit}, corner "
           f"{os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd_v} V; PRBS7 transient ...", flush=True)
-    t, vd, f, wave, bits = run_eye(folder, vdd_v, args.channel, boost, rate)
+    t, vd, f, wave, bits = run_eye(folder, vdd_v, args.channel, boost, rate, start=args.start_bit)
     cpu = f["cpu_s"]
     print(f"# eye centre {f['centre_s'] * rate:.3f} UI after the bit's start; data samplers "
           f"{f['sampler_phase_ui']:+.3f} UI from it; {cpu:.1f} s CPU", flush=True)
@@ -324,7 +329,8 @@ def main(argv=None):
         centre_ui = f["centre_s"] * rate
         print(f"# samplers off the centre by more than {MAX_PHASE_UI} UI: rerun with them at {centre_ui:.3f} UI",
               flush=True)
-        t, vd, f, wave, bits = run_eye(folder, vdd_v, args.channel, boost, rate, centre_ui, tag="eye2")
+        t, vd, f, wave, bits = run_eye(folder, vdd_v, args.channel, boost, rate, centre_ui, tag="eye2",
+                                       start=args.start_bit)
         cpu += f["cpu_s"]
         if abs(f["sampler_phase_ui"]) > MAX_PHASE_UI:
             raise BenchError(f"the samplers stay {f['sampler_phase_ui']:+.3f} UI off the eye centre")

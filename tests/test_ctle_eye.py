@@ -157,3 +157,12 @@ def test_env_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ce.BenchError):
         ce.env("SIGNOFF_HEADER")
+
+
+def test_pattern_opens_on_a_zero_or_on_a_one():
+    assert ce.prbs_bits(0)[0] == 0 and ce.prbs_bits(6)[0] == 1
+    assert np.array_equal(ce.prbs_bits(6)[:20], measure.prbs7(26)[6:])
+    # one whole PRBS7 period is measured: 64 ones and 63 zeros whatever the start
+    for start in (0, 6, 50):
+        period = ce.prbs_bits(start)[ce.SKIP_BITS:ce.SKIP_BITS + ce.PERIOD_BITS]
+        assert period.sum() == 64 and period.size == 127
