@@ -19,7 +19,8 @@ waveform rebuilt from s(t) against the same PRBS7 simulated by benches/ctle_eye.
 `python3 -m benches.pulse --check-linearity` as a command bench under `signoff sim` at tt, long
 channel, boost 5, 1.25 Gb/s, commit dc07957: 2.8 mV rms and 11.9 mV peak error over one PRBS7
 period of c2p - c2n; eye height held over 0.45 UI 252.5 mV simulated, 246.5 mV rebuilt; width at
-+-30 mV 0.884 UI simulated, 0.875 UI rebuilt.
++-30 mV 0.884 UI simulated, 0.875 UI rebuilt. The same at ss and ff (commit 804f2c2): 6.0 and 2.4 mV
+rms, 23.6 and 10.4 mV peak; heights 294.7 / 287.4 and 210.1 / 202.6 mV simulated / rebuilt.
 
     pulse_response(folder, channel, rate_bps, boost) -> (t_s, v)   h(t); t_s from the bit's start
     step_response(folder, channel, rate_bps, boost)  -> Step       s(t), dc_v, delay_s, cpu_s
