@@ -789,7 +789,8 @@ async def case_apb_readback(dut):
     v = await b.read(63)
     if v != 0:
         bad.append(f"unmapped 63 read {v:#06x}")
-    record(name, not bad and ctrl_ok, f"{n} reads of {len(rw) + 5} registers and 4 read-only ones"
+    record(name, not bad and ctrl_ok, f"{n} reads: {len(rw)} read-write registers, CTRL, 4 read-only "
+           f"registers and an unmapped address"
            + ("; " + "; ".join(bad[:6]) if bad else ": all as written, defaults as rtl/rx_pkg.sv"))
 
 

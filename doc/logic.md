@@ -246,3 +246,21 @@ until a window has data again (density 25-75 % and edge errors at most 1/8), the
 starts from stored + Δ. With data present this costs one window; without it (data lost in the
 middle of a window can pass the density rule and trip T_u first) the sweep would run away on a
 constant pattern. A link that goes quiet waits with locked low and fail low.
+
+## Verification
+
+- The logic bench, `signoff sim signoff/rx.toml logic` (benches/logic.py, cases in
+  benches/logic_cases.py; cocotb 2.1 on Verilator 5.046 around model/loop.py's Link and typed DCO
+  laws; the Icarus 13 reset test first): failures = 0, cases = 20, unknown_outputs = 0, 113 CPU s
+  (112 s user + 3 s system for the whole command), tree at commit f9f8896 with rx_logic and the
+  bench as committed in c5a64ee. Each case prints its own figures (lock times, codes, frequency
+  errors, relock times from the wake request, PRBS errors after lock).
+- Planted slips checked on copies in build/work/logic/ (not committed, except the signoff fault):
+  the wrap to band 3 code 0 (tests/faults/logic_wrap_to_code0.patch) fails out_of_range_above and
+  _below; S1 removed fails double_rate_ff_1g125 (a lock held at 1125 MHz with r = 2); the edge-error
+  rule removed fails loss_of_data_r8 (noise unlocks after 4.7 windows, code 24 off); the zero-run
+  rule removed fails prbs_checker_s3 (stuck-at-0 reads 0 errors with sync); STORE's wait removed
+  fails both idle_phases_r10 cases (STORED stale against intg).
+- tests/test_rtl_registers.py (defaults read from rx_pkg.sv, the warm offset's ceiling),
+  tests/test_rtl_reset.py (the reset test clean, and catching a reset removed in a copy),
+  tests/test_rtl_acquire.py (acquire() returns the rate's code; no lock out of range).
