@@ -63,8 +63,10 @@ def load(path=RTL_PKG):
 
 DEFAULTS, ADDRESS, CONSTANT = load()
 
-# The CTLE boost code by channel. The short channel's code is not yet measured (the ctle designer
-# reports it to the lead); until then both channels use 5, the long channel's code.
+# The CTLE boost code by channel. The short channel's code is not yet measured: the ctle designer
+# reports it to the lead (doc/interfaces.md's ctle_stage row now names 2, from benches/ctle_eye.py's
+# BOOST_CODE, with no recorded run behind it). Until the lead confirms it, both channels use 5, the
+# long channel's code.
 BOOST_BY_CHANNEL = {"long": 5, "short": 5}
 
 
