@@ -95,7 +95,7 @@ def node_set(s, clocked):
         else:
             clk = "0"
         lines += [f"Xs_{name}{s} {clk} inp{s} inn{s} q_{name}{s} qb_{name}{s} vdd 0 sa_latch",
-                  f"Cq_{name}{s} q_{name}{s} 0 1.3f"]
+                  f"Cq_{name}{s} q_{name}{s} 0 1.6f"]
     return lines
 
 

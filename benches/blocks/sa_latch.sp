@@ -5,7 +5,7 @@ sa_latch bench: decisions at +/-5, 20, 200 mV, clk->q, pin capacitances, power; 
 *   clock fall, so each decision sees a settled input. Kickback: benches/blocks/sa_kick.py.
 * Clock: a bench source with 150 ps edges (20 to 80 %) through the last two stages of dco_core's phase
 *   buffer (n 1.5/p 3, n 4/p 8), 100 um of wire (15 fF), then a 0 V ammeter into the clk pin.
-*   Load on q: one demultiplexer d pin (1.3 fF, demux_setup.py).
+*   Load on q: one demultiplexer d pin (1.6 fF, cin_d_ff of demux_setup.py).
 * Decision pattern, k = 0..12: -200, +5, -5, +20, -20, +200, -200, +5, -200, +5, -20, +200, -5 mV;
 *   every step flips the sign, so q toggles every cycle and each cycle gives one clk->q. Weak inputs
 *   after strong ones of the other sign test the sampler's memory.
@@ -13,7 +13,7 @@ sa_latch bench: decisions at +/-5, 20, 200 mV, clk->q, pin capacitances, power; 
 *   the cycles at that amplitude, clk pin 50 % to q 50 %); cin_ff (average inp pin capacitance over
 *   clock cycles, slow common-mode ramp); cclk_ff (charge into the clk pin over a rising edge / vdd);
 *   power_625_uw (sampler supply at 625 MHz, clock driver excluded).
-.param vcm={vdd-0.494} cwire=22.5f cother=15f cdemux=1.3f
+.param vcm={vdd-0.494} cwire=22.5f cother=15f cdemux=1.6f
 
 Vdd vdd 0 {vdd}
 

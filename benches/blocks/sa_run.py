@@ -9,7 +9,8 @@ a header in the form that signoff writes (the kit's continuous model files for t
 passive corner, no mismatch, the temperature and .param vdd), the cells that it instantiates, and
 its own text after the title line. A deck may be a .sp file or a .py generator whose output is the
 deck (it gets the corner's vdd as its first argument, then the ARGs). Prints the deck's 'name = number' lines and
-exits non-zero when ngspice fails.
+exits non-zero when ngspice fails. A generator whose text holds '--post' is called again as
+`DECK --post OUTDIR` after the run, to read the waveforms that its deck wrote and print figures.
 """
 
 import os
@@ -83,6 +84,12 @@ def main():
     for line in body.splitlines():
         if figure.match(line):
             print(line, flush=True)
+    if not (done.returncode or bad) and deck.suffix == ".py" and "--post" in deck.read_text():
+        post = subprocess.run([sys.executable, str(deck), "--post", str(out)], capture_output=True, text=True)
+        print(post.stdout, end="", flush=True)
+        if post.returncode:
+            print(f"sa_run: {deck.name} --post failed: {post.stderr.strip().splitlines()[-1:]}", file=sys.stderr)
+            sys.exit(1)
     if done.returncode or bad:
         print(f"sa_run: ngspice failed on {out}/deck.sp: {(bad or ['exit %d' % done.returncode])[0]}",
               file=sys.stderr, flush=True)

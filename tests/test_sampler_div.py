@@ -1,0 +1,74 @@
+"""clk_div's en-release measurements (benches/blocks/div_en_release.py) on waveforms of known shape.
+
+Square waves with known edges give the crossing times and pulse widths; a runt of known height is
+counted and a full pulse is not; a short pulse shows in the width figure, in either order of a short
+and a long pulse; a file with a missing column or no rows fails.
+"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("div_en_release", ROOT / "benches/blocks/div_en_release.py")
+der = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(der)
+
+VDD = 1.8
+DT = 1e-12
+
+
+def wave(edges, t_end, slope_s=40e-12, level0=0.0):
+    """A piecewise-linear logic wave toggling at the given mid-rail times, sampled every DT."""
+    t = np.arange(0, t_end, DT)
+    v = np.full_like(t, level0)
+    level = level0
+    for e in edges:
+        new = VDD - level
+        ramp = np.clip((t - (e - slope_s / 2)) / slope_s, 0, 1)
+        v = np.where(t >= e - slope_s / 2, level + (new - level) * ramp, v)
+        level = new
+    return t, v
+
+
+def test_crossings_find_known_edges():
+    t, v = wave([1e-9, 2.5e-9, 4e-9], 5e-9)
+    up = der.crossings(t, v, VDD / 2, True)
+    dn = der.crossings(t, v, VDD / 2, False)
+    assert up == pytest.approx([1e-9, 4e-9], abs=2e-12)
+    assert dn == pytest.approx([2.5e-9], abs=2e-12)
+
+
+def test_widths_are_the_times_between_edges():
+    t, v = wave([1e-9, 2.6e-9, 5.8e-9, 7.4e-9], 8e-9)
+    w = der.widths(t, v, VDD, 0.5e-9)
+    assert w == pytest.approx([1.6e-9, 3.2e-9, 1.6e-9], abs=3e-12)
+
+
+@pytest.mark.parametrize("order", ["short first", "short last"])
+def test_a_short_pulse_is_the_minimum_in_either_order(order):
+    edges = [1e-9, 1.4e-9, 3e-9, 4.6e-9] if order == "short first" else [1e-9, 2.6e-9, 4.2e-9, 4.6e-9]
+    t, v = wave(edges, 5e-9)
+    assert der.widths(t, v, VDD, 0.5e-9).min() == pytest.approx(0.4e-9, abs=3e-12)
+
+
+def test_a_runt_is_counted_and_full_pulses_are_not():
+    t, v = wave([1e-9, 2e-9, 3e-9, 4e-9], 5e-9)
+    assert der.runts(v, VDD) == 0
+    bump = 0.6 * VDD * np.exp(-((t - 4.5e-9) / 50e-12) ** 2)     # rises to 0.6 vdd and falls back
+    assert der.runts(v + bump, VDD) == 1
+    dip = -0.6 * VDD * np.exp(-((t - 1.5e-9) / 50e-12) ** 2)      # a dip from the high rail
+    assert der.runts(v + dip + bump, VDD) == 2
+
+
+def test_a_garbled_waveform_file_fails(tmp_path):
+    bad = tmp_path / "cut.dat"
+    bad.write_text("time v(a) v(b)\n0 1 2\n1e-12 1\n")
+    with pytest.raises(ValueError):
+        der.read_wrdata(bad)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("time v(a)\n")
+    with pytest.raises(ValueError):
+        der.read_wrdata(empty)
