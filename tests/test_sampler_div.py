@@ -72,3 +72,38 @@ def test_a_garbled_waveform_file_fails(tmp_path):
     empty.write_text("time v(a)\n")
     with pytest.raises(ValueError):
         der.read_wrdata(empty)
+
+
+# the slice bench's measurements (benches/blocks/demux_slice.py)
+spec_slice = importlib.util.spec_from_file_location("demux_slice", ROOT / "benches/blocks/demux_slice.py")
+slc = importlib.util.module_from_spec(spec_slice)
+spec_slice.loader.exec_module(slc)
+
+
+def test_prbs7_has_period_127_and_balance():
+    bits = slc.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert any(bits[k:k + 127] != bits[:127] for k in range(1, 127))
+
+
+def test_margins_take_the_least_on_each_side():
+    edges = np.array([1.0, 2.0, 3.0])
+    changes = np.array([0.7, 1.2, 1.9, 2.5, 2.8, 3.6])
+    su, h = slc.margins(edges, changes)
+    assert su == pytest.approx(0.1)     # 1.9 before 2.0
+    assert h == pytest.approx(0.2)      # 1.2 after 1.0
+
+
+def test_margins_in_the_other_order_of_sides():
+    edges = np.array([1.0, 2.0])
+    changes = np.array([0.95, 1.4, 1.5, 2.05])
+    su, h = slc.margins(edges, changes)
+    assert su == pytest.approx(0.05) and h == pytest.approx(0.05)
+    su, h = slc.margins(edges, np.array([0.6, 1.02, 1.5, 2.45]))
+    assert su == pytest.approx(0.4) and h == pytest.approx(0.02)
+
+
+def test_slice_crossings_both_ways():
+    t, v = wave([1e-9, 2.5e-9], 4e-9)
+    assert slc.crossings(t, v, VDD / 2) == pytest.approx([1e-9, 2.5e-9], abs=2e-12)
