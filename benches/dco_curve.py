@@ -43,8 +43,8 @@ T_STEP_S = 10e-12          # the lane's largest time step (benches/lane.py T_STE
 T_EN_S = 1e-9              # en_dco released here ...
 EDGE_0_100_S = 250e-12     # ... by a linear edge of 150 ps from 20 to 80 %
 T_SETTLE_S = 20e-9         # edges counted from here: dco_core.iref settles with tau ~ 3 ns after en
-PERIODS = 8                # periods counted a point, at 0.9 x the band's slowest code ...
-BAND_FLOOR_HZ = (336e6, 470e6, 580e6, 673e6)   # ... code 0 of each band at ss 125 C, the slowest corner
+PERIODS = 8                # periods counted a point, at 0.85 x the band's slowest code ...
+BAND_FLOOR_HZ = (324e6, 464e6, 580e6, 673e6)   # ... code 0 of each band at its slowest corner (ss, -40 or 125 C)
 SETTLE_TOL = 2e-3          # the window's two halves must agree to 0.2 % in period, else the ring has not settled
 CODES = (0, 256, 512, 768, 1023)
 BANDS = (0, 1, 2, 3)
@@ -72,9 +72,9 @@ def env(name):
 
 
 def tstop_for(band):
-    """A transient's stop time: settling, then PERIODS periods at 0.9 x the band's slowest frequency
+    """A transient's stop time: settling, then PERIODS + 1 periods at 0.85 x the band's slowest frequency
     (a slower ring gives too few periods, which fails), rounded up to a whole number of steps."""
-    steps = np.ceil((T_SETTLE_S + PERIODS / (0.9 * BAND_FLOOR_HZ[band])) / T_STEP_S)
+    steps = np.ceil((T_SETTLE_S + (PERIODS + 1) / (0.85 * BAND_FLOOR_HZ[band])) / T_STEP_S)
     return float(steps * T_STEP_S)          # on the step grid: ngspice stopped on 'timestep too small' at 46.455 ns
 
 
@@ -299,13 +299,17 @@ def curve(folder, codes=CODES, bands=BANDS, tstop_s=None):
     return {b: (np.array(codes), np.array([freqs[(b, c)] for c in codes])) for b in bands}
 
 
-def main():
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="the DCO's curve at the corner that $SIGNOFF_* names")
+    parser.add_argument("--codes", default=",".join(map(str, CODES)), help="fine codes, with commas")
+    codes = tuple(int(c) for c in parser.parse_args(argv).codes.split(","))
     folder = Path(env("SIGNOFF_DIR"))
     print(f"# DCO curve at {os.environ.get('SIGNOFF_CORNER', '?')}, {env('SIGNOFF_VDD')} V, "
           f"{os.environ.get('SIGNOFF_TEMP', '?')} C: dco_core + idac10 + bias_gen, lane loads, "
           f"{T_STEP_S * 1e12:.0f} ps step", flush=True)
-    for band, (codes, f) in curve(folder).items():
-        for c, fc in zip(codes, f):
+    for band, (got, f) in curve(folder, codes).items():
+        for c, fc in zip(got, f):
             print(f"f_b{band}_c{c}_mhz = {fc / 1e6:.4f}", flush=True)
 
 

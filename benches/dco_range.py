@@ -34,7 +34,7 @@ def main():
     folder = Path(dco_curve.env("SIGNOFF_DIR"))
     start = time.process_time()
     print(f"# dco_range at {os.environ.get('SIGNOFF_CORNER', '?')}, {dco_curve.env('SIGNOFF_VDD')} V, "
-          f"{os.environ.get('SIGNOFF_TEMP', '?')} C: 8 transients of 33 to 47 ns, "
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C: 8 transients of 38 to 53 ns, "
           f"{dco_curve.T_STEP_S * 1e12:.0f} ps step", flush=True)
     freqs = {}
     for band in range(4):

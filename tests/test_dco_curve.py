@@ -166,4 +166,4 @@ def test_stop_times_on_the_step_grid_and_long_enough():
     for band in dc.BANDS:
         t = dc.tstop_for(band)
         assert abs(t / dc.T_STEP_S - round(t / dc.T_STEP_S)) < 1e-6
-        assert t - dc.T_SETTLE_S >= dc.PERIODS / dc.BAND_FLOOR_HZ[band]
+        assert t - dc.T_SETTLE_S >= (dc.PERIODS + 1) / (0.85 * dc.BAND_FLOOR_HZ[band])
