@@ -18,27 +18,44 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | ctle_stage | en | CMOS in, high = on; low = tails off, outputs at vdd |
 | ctle_stage | nbias | bias voltage from bias_gen: the gate of a diode of 2 units (sky130_fd_pr__nfet_01v8, W = 2, L = 0.5, 50 µA a unit at tt); each stage's tail mirrors it with 40 such units. bias_gen's current follows its Vgs/R law (about 26 % less at ss 125 °C), and the tails with it, so they are not 2 mA at every corner: 1.92 mA a stage at tt, 1.50 mA (−22 %) at ss 125 °C 1.71 V, 2.42 mA (+26 %) at ff −40 °C 1.89 V (benches/ctle_eye.py); I·RL holds the output common mode within 1.25 to 1.36 V |
 | ctle_stage | budget, benches | 2 mA a stage at tt; DC gain −6 to 0 dB a stage; both stages 0 to ≥ 16 dB of peaking at 625 MHz over the codes, ≥ 2 GHz into real loads, linear to ±0.4 V differential at DC; benches/ctle_eye.py (row ctle_eye: the eye through driver, channel, rx_term, bias_gen and the four clocked samplers), benches/pulse.py (the model's pulse responses through the same path), benches/blocks/ctle_ac.sp and ctle_dc.sp (design decks, with a bench bias current) |
-| bias_gen | en | CMOS in, high = on, with start-up |
+| bias_gen | en | CMOS in, high = on, with start-up; low = core off, every output current zero |
 | bias_gen | nbias_ctle | the diode voltage above, 100 µA at tt, set by a kit resistor so that the CTLE current follows the load resistors' spread |
-| bias_gen | iref_dco, iref_dac | currents sourced by bias_gen (out of the port) into an NMOS diode inside dco_core and idac10 |
+| bias_gen | iref_dco, iref_dac | currents sourced by bias_gen (out of the port), each over 100 µm of wire (15 fF, inside the cell): iref_dco 30 µA at tt (192 DAC LSBs) into dco_core's 2-unit NMOS diode, iref_dac 10 µA (64 LSBs) into idac10's 64-unit diode, both diodes at 0.6 to 0.9 V |
+| bias_gen | law, budget, benches | I = Vgs(XNB1) / R(XRB), res_high_po: × 0.79 (ss 125 °C, R high) to × 1.25 (ff −40 °C, R low) of tt (benches/blocks/bias_dc.sp), the DCO's corner spread (R1); the DCO's and the DAC's references share the core, so a band step stays 768 LSBs at every corner; ≤ 0.3 mA of its own (core 2 × 20 µA, CTLE diode 100 µA, start-up ≈ 1 µA); with the DCO: dco_range |
 
 ## DCO, DAC and divider
 
 | block | port | level, direction, load |
 |---|---|---|
-| idac10 | c0 … c9 | CMOS in, fine code, c0 = LSB |
-| idac10 | iref | current in, from bias_gen.iref_dac, into the DAC's NMOS reference diode |
-| idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine; I_LSB = iref_dac / 64 (161 nA at tt); dco_core's base current is B0 = 1536 LSBs |
-| dco_core | ifine | dco_core's summing node (a PMOS diode); idac10 sinks the fine current from it |
-| dco_core | iref | current in, from bias_gen.iref_dco; sets B0 and the band currents |
+| idac10 | c0 … c9 | CMOS in, fine code, c0 = LSB; each drives its bit's steering switch and an inverter (c9: ≈ 80 fF) |
+| idac10 | iref | current in, from bias_gen.iref_dac, into a reference diode of 64 units (nfet_01v8 W = 1.5, L = 12, the bits' unit) |
+| idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine (≈ 1.1 V); I_LSB = iref_dac / 64 (161 nA at tt); dco_core's base current is B0 = 1344 LSBs |
+| idac10 | law, budget, benches | binary: bit k is 2^k units, steered by a switch pair to iout (c_k high) or to vdd, so no unit ever stops and a code step settles within two DCO periods; full scale 165 µA drawn from vdd at every code (0.3 mW at tt); dac_steps (the carry rows, R12), dco_range |
+| dco_core | ifine | dco_core's summing node, an LVT PMOS diode of 10.8 units (W = 8, L = 0.5), ≈ 1.1 V at tt; B0, the bands and idac10 sink from it, and each of the four stages' source and sink carries 3/10.8 of the sum |
+| dco_core | iref | current in, from bias_gen.iref_dco (192 LSBs), into a 2-unit NMOS diode; mirror units of 96 LSBs: B0 = 14 units = 1344 LSBs, band0 8 units, band1 16 |
 | dco_core | band0 band1 | CMOS in; each band step adds S = 768 fine LSBs of current (exact in current; in frequency the ring's law bends, so a band step is not exactly 768 codes' worth) |
-| dco_core | en | CMOS in, high = ring on |
-| dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, 562.5 to 687.5 MHz in use, ≤ 1.25 GHz at the top code at every corner |
-| dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div |
+| dco_core | en | CMOS in, high = ring on; low = sources and sinks off, every stage's op low and on high, clocks static. The ring's operating point with en high is unstable: hold en low through it and release it by an edge. After en rises (or a band step) the frequency settles with τ ≈ 3 ns, to 100 ppm in ≈ 20 ns |
+| dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, quadrature (ck90 lags ck0 by a quarter period); loads: ck0 and ck90 40 fF + 100 µm, ck180 110 fF + 200 µm, ck270 45 fF + 100 µm; 562.5 to 687.5 MHz in use; the top code gives 1256 MHz at ff −40 °C, 0.4 % above the 1.25 GHz rating (see the law below) |
+| dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div (≤ 10 fF + 30 µm) |
+| dco_core | law, budget, benches | I(ifine) = I_LSB · (B0 + 768 · band + fine), B0 = 1344; f rises with I, compressive (table below); ring + buffers ≤ 3 mA at 625 MHz; dco_range, dac_steps, and benches/dco_curve.py, the measurement library (frequency_hz, dac_currents_a, curve) that the model and the lane use |
 | clk_div | ckdiv | CMOS in, ≤ 10 fF |
 | clk_div | en | CMOS in, low = held in a defined state |
 | clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 |
 | clk_div | clk_word | CMOS out, ckdiv ÷ 8, toggling on ckd4 falling edges; drives the logic |
+
+The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clock loads, benches/dco_curve.py frequencies_hz at the lane's 10 ps step, commit 6537f92's cells; runs by benches/blocks/dco_at.py at each corner, build/work/dco). Frequencies in MHz; the last column is where 625 MHz falls (the band that leaves the code nearest mid-range) and the step of one code there. The model reads its curve from benches/dco_curve.py at the corner, not from this table.
+
+| corner | band 0: code 0 / 512 / 1023 | band 1 | band 2 | band 3 | 625 MHz at (band, code): MHz a code |
+|---|---|---|---|---|---|
+| tt 1.8 V −40 °C | 417.2 / 540.6 / 650.5 | 591.6 / 696.5 / 790.9 | 738.3 / 828.9 / 910.6 | 866.7 / 945.0 / 1015.5 | (1, 158): 0.209 |
+| tt 1.8 V 27 °C | 417.3 / 536.8 / 642.6 | 586.4 / 687.1 / 777.1 | 727.3 / 813.4 / 890.4 | 849.4 / 922.8 / 988.3 | (1, 190): 0.199 |
+| tt 1.8 V 125 °C | 409.6 / 521.4 / 619.5 | 568.0 / 661.1 / 743.5 | 698.6 / 777.0 / 846.2 | 809.9 / 875.5 / 933.1 | (1, 306): 0.180 |
+| ss 1.71 V −40 °C, res and cap high | 324.2 / 423.7 / 512.5 | 464.1 / 549.0 / 625.1 | 581.9 / 654.9 / 720.3 | 684.6 / 747.2 / 802.9 | (2, 296): 0.141 |
+| ss 1.71 V 27 °C, res and cap high | 336.0 / 435.3 / 523.2 | 475.7 / 559.4 / 633.7 | 591.8 / 662.7 / 725.6 | 691.6 / 751.3 / 804.0 | (2, 233): 0.139 |
+| ss 1.71 V 125 °C, res and cap high | 336.4 / 431.8 / 515.4 | 470.8 / 549.9 / 619.5 | 580.8 / 646.7 / 704.3 | 673.5 / 727.8 / 774.9 | (2, 336): 0.126 |
+| ff 1.89 V −40 °C, res and cap low | 533.9 / 684.5 / 817.2 | 747.3 / 873.6 / 986.6 | 924.9 / 1033.0 / 1130.4 | 1078.9 / 1171.9 / 1255.5 | (0, 303): 0.291 |
+| ff 1.89 V 27 °C, res and cap low | 523.4 / 666.4 / 791.8 | 726.3 / 845.3 / 951.2 | 893.8 / 994.9 / 1085.2 | 1037.8 / 1123.9 / 1200.6 | (0, 357): 0.273 |
+| ff 1.89 V 125 °C, res and cap low | 511.2 / 642.0 / 756.0 | 697.3 / 805.0 / 900.0 | 849.1 / 939.4 / 1019.2 | 978.0 / 1053.5 / 1120.1 | (0, 442): 0.244 |
 
 ## Samplers and demultiplexers
 
