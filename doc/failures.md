@@ -208,3 +208,17 @@ was the DAC's ammeter, then en_dco's source when the ammeter was replaced. The s
 step at 46.0 ns, or with gear integration, ran. Not root-caused beyond the time's being off the
 10 ps step grid. Fix: stop times rounded up to whole steps, and one transient a code (no steps
 inside a transient); dco_range at tt then ran at −40 and 125 °C.
+
+## rx_logic: the loop's one-word path is far longer than the 6.4 ns clk_word at ss (estimate, not the flow)
+Cause: the detector is combinational into the loop (one word of latency, needed for capture: with
+a registered detector, two words, the cold cases missed the capture at 1.125 and 1.25 Gb/s on both
+channels, logic bench on a copy). Between two clk_word edges run five popcounts, the 6-bit sum, the
+23-bit integral add, the S1 drop, the band-step compare and reload add, the proportional add and
+the saturation, plus the window's sum, absolute value and compares, all on ripple adders. A quick
+estimate (Yosys generic synth + abc -D 6400 on sky130_fd_sc_hd ss_100C_1v60, OpenROAD global
+placement, repair_design and repair_timing, wires as met2, no CTS; scripts in build/work/logic,
+not committed) gave a worst setup slack of -37.5 ns (path 43.7 ns, a chain of maj3 carry cells).
+The stock flow's own figure is the flow row's. Not fixed yet: the adds can run in parallel
+(candidates intg + c 2^ki + {0, -S1, +(S+M)} and the same plus c 2^kp, chosen by the compares) on
+fast adders, and the window verdicts can come from the previous word's sums, without changing the
+behaviour word by word.
