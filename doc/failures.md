@@ -220,5 +220,5 @@ placement, repair_design and repair_timing, wires as met2, no CTS; scripts in bu
 not committed) gave a worst setup slack of -37.5 ns (path 43.7 ns, a chain of maj3 carry cells).
 The stock flow's own figure is the flow row's. Not fixed yet: the adds can run in parallel
 (candidates intg + c 2^ki + {0, -S1, +(S+M)} and the same plus c 2^kp, chosen by the compares) on
-fast adders, and the window verdicts can come from the previous word's sums, without changing the
-behaviour word by word.
+fast adders without changing the behaviour word by word; taking the window verdicts from the
+previous word's sums would change the rules (doc/logic.md and model/loop.py with them).
