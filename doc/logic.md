@@ -255,6 +255,15 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   (112 s user + 3 s system for the whole command), tree at commit f9f8896 with rx_logic and the
   bench as committed in c5a64ee. Each case prints its own figures (lock times, codes, frequency
   errors, relock times from the wake request, PRBS errors after lock).
+- How the bench drives rx_logic (benches/logic_cases.py, Bench._drive), as the hardware does:
+  each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts; its
+  bits reach d_in/e_in one ckd4 cycle later (the demultiplexers launch on ckd4 rising what they
+  sampled in the cycle before); clk_word toggles in the middle of each ckd4 cycle (ckd4 falling),
+  so a falling edge takes the older half and the next rising edge the newer one; a new code from a
+  rising edge reaches the DCO from the next ckd4 cycle. From the last bit of a word to the DCO's new
+  code this is about 1.25 words on top of rx_logic's own word. model/loop.py's run_loop applies a
+  word's code to both its halves and processes the word as soon as it ends, so its loop runs about
+  a word faster than this bench; the stall of R5 depends on that latency.
 - Planted slips checked on copies in build/work/logic/ (not committed, except the signoff fault):
   the wrap to band 3 code 0 (tests/faults/logic_wrap_to_code0.patch) fails out_of_range_above and
   _below; S1 removed fails double_rate_ff_1g125 (a lock held at 1125 MHz with r = 2); the edge-error
