@@ -261,9 +261,10 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   sampled in the cycle before); clk_word toggles in the middle of each ckd4 cycle (ckd4 falling),
   so a falling edge takes the older half and the next rising edge the newer one; a new code from a
   rising edge reaches the DCO from the next ckd4 cycle. From the last bit of a word to the DCO's new
-  code this is about 1.25 words on top of rx_logic's own word. model/loop.py's run_loop applies a
-  word's code to both its halves and processes the word as soon as it ends, so its loop runs about
-  a word faster than this bench; the stall of R5 depends on that latency.
+  code this is 1.5 words: a quarter word to the rising edge that completes the word, rx_logic's one
+  word, and a quarter word to the next ckd4 cycle. model/loop.py's run_loop (as read at commit
+  4031f00's parent) processes a word as soon as it ends and applies the new code to the next word
+  at once, so its loop runs 1.5 words faster than this bench; R5's stall depends on that latency.
 - Planted slips checked on copies in build/work/logic/ (not committed, except the signoff fault):
   the wrap to band 3 code 0 (tests/faults/logic_wrap_to_code0.patch) fails out_of_range_above and
   _below; S1 removed fails double_rate_ff_1g125 (a lock held at 1125 MHz with r = 2); the edge-error
