@@ -218,7 +218,10 @@ the saturation, plus the window's sum, absolute value and compares, all on rippl
 estimate (Yosys generic synth + abc -D 6400 on sky130_fd_sc_hd ss_100C_1v60, OpenROAD global
 placement, repair_design and repair_timing, wires as met2, no CTS; scripts in build/work/logic,
 not committed) gave a worst setup slack of -37.5 ns (path 43.7 ns, a chain of maj3 carry cells).
-The stock flow's own figure is the flow row's. Not fixed yet: the adds can run in parallel
+With the flow's Kogge-Stone adders (-extra-map lcu_kogge_stone.v) the same estimate gave -32.7 ns,
+and -18.5 ns with the warm code's arithmetic (a constant multiply for ⌈x/50⌉) taken out, so the
+integral, window and mode chain alone is about four words' budget. The stock flow's own figure is
+the flow row's. Not fixed yet: the adds can run in parallel
 (candidates intg + c 2^ki + {0, -S1, +(S+M)} and the same plus c 2^kp, chosen by the compares) on
 fast adders without changing the behaviour word by word; taking the window verdicts from the
 previous word's sums would change the rules (doc/logic.md and model/loop.py with them).
