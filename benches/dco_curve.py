@@ -17,10 +17,11 @@ mirrors' gate line settles with tau ~ 3 ns, 100 ppm in ~ 20 ns): whole periods b
 the first and last edge of the window, the two halves of the window compared as a check.
 
 The decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST (signoff writes both) and run in a given
-folder. Operating points and transients of one call share one ngspice session, so one mismatch
-sample holds for both. Functions:
+folder. A call's operating points share one ngspice session and each transient has its own (as
+in the lane); the netlist and seed are the same in all, so one mismatch sample holds throughout,
+and each transient's session checks that by its own .op. Functions:
     frequency_hz(folder, band, fine)            f of one code, Hz
-    frequencies_hz(folder, points)              {(band, fine): Hz}, one session
+    frequencies_hz(folder, points)              {(band, fine): Hz}, a session a point
     dac_currents_a(folder, codes, band=1)       {code: A}, idac10's sink out of dco_core's ifine, by .op
     measure(folder, op_points, tran_points)     both at once: ({(band, code): A}, {(band, code): Hz})
     dfdi_hz_per_a(currents_a, freqs_hz, at_a)   df/dI of one band from a few transients (R12)
@@ -231,22 +232,32 @@ def settled_frequency_hz(t_s, v, level, t_from_s=T_SETTLE_S, min_periods=8, tol=
 
 
 def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve", t_from_s=T_SETTLE_S):
-    """idac10's currents at op_points and the frequencies at tran_points, one session."""
+    """idac10's currents at op_points (one session) and the frequencies at tran_points (a session
+    each, as the lane runs one transient a deck: a second transient in one session read 0.15 %
+    faster at ff, as a 2 ps step does). Each transient's session also takes the .op at its own
+    code first; where that code is an op point too, the two currents must agree to 1e-6, which
+    holds the mismatch draw the same in every session (same netlist, same seed)."""
     folder = Path(folder)
     vdd_v = float(env("SIGNOFF_VDD"))
     op_points = [tuple(map(int, p)) for p in op_points]
     tran_points = [tuple(map(int, p)) for p in tran_points]
     for band, code in op_points + tran_points:
         code_levels(band, code)
-    for band, code in tran_points:
-        stale = folder / f"tran_b{band}_c{code}.dat"
-        if stale.exists():
-            stale.unlink()
-    log = run(folder, name, deck(vdd_v, op_points, tran_points, tstop_s))
-    currents = parse_log(log, op_points, tran_points)
+    currents = {}
+    if op_points:
+        currents = parse_log(run(folder, f"{name}_op", deck(vdd_v, op_points, (), tstop_s)), op_points, ())
     freqs = {}
     for band, code in tran_points:
-        t, v = read_wave(folder / f"tran_b{band}_c{code}.dat")
+        data = folder / f"tran_b{band}_c{code}.dat"
+        if data.exists():
+            data.unlink()
+        point = [(band, code)]
+        log = run(folder, f"{name}_b{band}_c{code}", deck(vdd_v, point, point, tstop_s))
+        again = parse_log(log, point, point)[(band, code)]
+        if (band, code) in currents and abs(again - currents[(band, code)]) > 1e-6 * abs(currents[(band, code)]) + 1e-12:
+            raise DcoCurveError(f"idac10 gave {currents[(band, code)]:.6e} A and {again:.6e} A at band {band} "
+                                f"code {code} in two sessions: the mismatch draw differs")
+        t, v = read_wave(data)
         freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
     return currents, freqs
 
