@@ -7,7 +7,8 @@
     versions of this bench.)
 
 Clocks: five bench sources with 150 ps edges (20 to 80 %) at quadrature, each through the last two
-stages of its dco_core buffer (ck0..ck270: n 1.5/p 3, n 4/p 8; ckdiv: n 1.5/p 3, n 2/p 4) and its wire
+stages of its dco_core buffer (ck0, ck90, ck270: n 1.5/p 3, n 4/p 8; ck180, which also clocks the four
+shift registers: n 3/p 6, n 9/p 18; ckdiv: n 1.5/p 3, n 2/p 4) and its wire
 (ck0, ck90, ck270 100 um; ck180 200 um; ckdiv 30 um). Four sa_latch on ck0/ck90/ck180/ck270, each q
 into a tspc_demux4 wired as doc/interfaces.md (D0 and E90 retimed on ck270, D180 on ck0, E270 on ck90,
 all shifted on ck180); clk_div from ckdiv with en rising after three periods; its ckd4 into the four
@@ -37,7 +38,8 @@ T_OFF = 1.0e-9                     # ck0's first mid-rail crossing at its source
 RAMP = 0.15e-9 / 0.6
 PHASE = {"ck0": 0.0, "ck90": 0.25, "ck180": 0.5, "ck270": 0.75, "ckdiv": 0.0}
 WIRE = {"ck0": "15f", "ck90": "15f", "ck180": "30f", "ck270": "15f", "ckdiv": "5f"}
-LAST = {"ckdiv": ("2", "4", "0.58", "1.16", "4.58", "8.58")}
+LAST = {"ckdiv": ("2", "4", "0.58", "1.16", "4.58", "8.58"), "ck180": ("9", "18", "2.61", "5.22", "18.58", "36.58")}
+SECOND = {"ck180": ("3", "6", "0.87", "1.74", "6.58", "12.58")}
 SAMPLERS = {"d0": ("ck0", "ck270", 0), "e90": ("ck90", "ck270", 1), "d180": ("ck180", "ck0", 2),
             "e270": ("ck270", "ck90", 3)}   # clock, ckr, slot index within a period
 
@@ -68,9 +70,10 @@ def deck(vdd, f_hz):
             pts += [(t - RAMP / 2, 0.0), (t + RAMP / 2, vdd), (t + T / 2 - RAMP / 2, vdd), (t + T / 2 + RAMP / 2, 0.0)]
             t += T
         wn, wp, adn, adp, pdn, pdp = LAST.get(name, ("4", "8", "1.16", "2.32", "8.58", "16.58"))
+        sn, sp, sadn, sadp, spdn, spdp = SECOND.get(name, ("1.5", "3", "0.435", "0.87", "3.58", "6.58"))
         lines += [f"Vs_{name} s_{name} 0 {fmt(pts)}",
-                  f"XB2N_{name} m_{name} s_{name} 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1",
-                  f"XB2P_{name} m_{name} s_{name} vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1",
+                  f"XB2N_{name} m_{name} s_{name} 0 0 sky130_fd_pr__nfet_01v8 W={sn} L=0.15 nf=1 ad={sadn} as={sadn} pd={spdn} ps={spdn} m=1",
+                  f"XB2P_{name} m_{name} s_{name} vdd vdd sky130_fd_pr__pfet_01v8 W={sp} L=0.15 nf=1 ad={sadp} as={sadp} pd={spdp} ps={spdp} m=1",
                   f"XB3N_{name} {name} m_{name} 0 0 sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={adn} as={adn} pd={pdn} ps={pdn} m=1",
                   f"XB3P_{name} {name} m_{name} vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={adp} as={adp} pd={pdp} ps={pdp} m=1",
                   f"Cw_{name} {name} 0 {WIRE[name]}"]
