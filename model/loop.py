@@ -45,20 +45,25 @@ N_FINE = 1024
 # --- The DCO law ---------------------------------------------------------------------------------
 
 # Typed-in DCO laws (benches share no results and write no cache, so a bench that runs no SPICE,
-# such as the logic bench, types in the law from recorded runs). Until the dco designer publishes
-# the re-centred law in doc/interfaces.md's dco_core row, these are the README's figures of the
-# first lane (design deck benches/blocks/dco_range.sp by dco_corner.py, commit 4f488fc): band 0
-# code 0 and band 3 code 1023 at each corner, and 625 MHz at band 1, code 872 at tt (the lane's
-# code search, same commit). Law: f is a quadratic in the total current in fine LSBs,
-# I = B0 + S band + fine (B0 = 1536, S = 768), through the three tt points; ss and ff are the tt
-# law scaled and offset through their two end points. Near 625 MHz this gives 0.153 MHz a code
-# at tt (the README states about 0.14).
-TYPED_B0 = 1536
-TYPED_S = 768
-TYPED_TT_POINTS = ((1536, 401e6), (1536 + 768 + 872, 625e6), (1536 + 3 * 768 + 1023, 912e6))
-TYPED_ENDS_HZ = {"tt": (401e6, 912e6), "ss": (324e6, 720e6), "ff": (512e6, 1159e6)}
-TYPED_RUN = ("README, first lane: benches/blocks/dco_range.sp by dco_corner.py at tt 27 C, ss 125 C "
-             "1.71 V, ff -40 C 1.89 V, commit 4f488fc (before the re-centring of issue 7)")
+# such as the logic bench, types in the law from recorded runs): doc/interfaces.md's dco_core law
+# table, the schematic with the lane's clock loads (benches/dco_curve.py at the lane's 10 ps step,
+# commit 6537f92's cells, runs by benches/blocks/dco_at.py at each corner), f in MHz at codes 0,
+# 512 and 1023 of each band. Keys: the signoff corners at their temperature ("tt" 27 C, "ss"
+# 125 C, "ff" -40 C) and each corner at the other temperatures ("tt-40", "ss27", "ff125", ...).
+TYPED_CODES = (0, 512, 1023)
+TYPED_MHZ = {
+    "tt-40": ((417.2, 540.6, 650.5), (591.6, 696.5, 790.9), (738.3, 828.9, 910.6), (866.7, 945.0, 1015.5)),
+    "tt": ((417.3, 536.8, 642.6), (586.4, 687.1, 777.1), (727.3, 813.4, 890.4), (849.4, 922.8, 988.3)),
+    "tt125": ((409.6, 521.4, 619.5), (568.0, 661.1, 743.5), (698.6, 777.0, 846.2), (809.9, 875.5, 933.1)),
+    "ss-40": ((324.2, 423.7, 512.5), (464.1, 549.0, 625.1), (581.9, 654.9, 720.3), (684.6, 747.2, 802.9)),
+    "ss27": ((336.0, 435.3, 523.2), (475.7, 559.4, 633.7), (591.8, 662.7, 725.6), (691.6, 751.3, 804.0)),
+    "ss": ((336.4, 431.8, 515.4), (470.8, 549.9, 619.5), (580.8, 646.7, 704.3), (673.5, 727.8, 774.9)),
+    "ff": ((533.9, 684.5, 817.2), (747.3, 873.6, 986.6), (924.9, 1033.0, 1130.4), (1078.9, 1171.9, 1255.5)),
+    "ff27": ((523.4, 666.4, 791.8), (726.3, 845.3, 951.2), (893.8, 994.9, 1085.2), (1037.8, 1123.9, 1200.6)),
+    "ff125": ((511.2, 642.0, 756.0), (697.3, 805.0, 900.0), (849.1, 939.4, 1019.2), (978.0, 1053.5, 1120.1)),
+}
+TYPED_RUN = ("doc/interfaces.md, dco_core's law table: benches/blocks/dco_at.py runs of benches/dco_curve.py "
+             "at each corner, commit 6537f92's cells (schematic, the lane's clock loads, 10 ps step)")
 
 
 def _lagrange(x_pts, y_pts, x):
@@ -156,20 +161,12 @@ class DcoLaw:
 
     @classmethod
     def typed(cls, corner_name):
-        """The law typed in from recorded dco_range runs (TYPED_RUN names them)."""
-        if corner_name not in TYPED_ENDS_HZ:
+        """The law typed in from recorded runs (TYPED_RUN names them): a quadratic in the code
+        through each band's three points."""
+        if corner_name not in TYPED_MHZ:
             raise ValueError(f"DcoLaw.typed: no typed law for corner {corner_name!r}")
-        x_tt = [p[0] for p in TYPED_TT_POINTS]
-        y_tt = [p[1] for p in TYPED_TT_POINTS]
-        lo_tt, hi_tt = TYPED_ENDS_HZ["tt"]
-        lo, hi = TYPED_ENDS_HZ[corner_name]
-        gain = (hi - lo) / (hi_tt - lo_tt)
-        offset = lo - gain * lo_tt
-        codes = np.array([0.0, 341.0, 682.0, 1023.0])
-        table = {}
-        for band in range(N_BANDS):
-            current = TYPED_B0 + TYPED_S * band + codes
-            table[band] = (codes, offset + gain * _lagrange(x_tt, y_tt, current))
+        table = {b: (np.array(TYPED_CODES, float), 1e6 * np.array(TYPED_MHZ[corner_name][b]))
+                 for b in range(N_BANDS)}
         return cls(table, name=f"typed {corner_name}", run=TYPED_RUN)
 
 

@@ -55,11 +55,14 @@ def test_garbled_law_fails(bad):
         DcoLaw(bad)
 
 
-def test_typed_laws_hold_their_recorded_ends():
-    for corner, (lo, hi) in {"tt": (401e6, 912e6), "ss": (324e6, 720e6), "ff": (512e6, 1159e6)}.items():
-        law = DcoLaw.typed(corner)
-        assert law.f_hz(0, 0) == pytest.approx(lo)
-        assert law.f_hz(3, 1023) == pytest.approx(hi)
+def test_typed_laws_hold_their_recorded_points():
+    # doc/interfaces.md's table: tt band 0 code 0 417.3 MHz, ss band 3 code 1023 774.9 MHz,
+    # ff band 3 code 1023 1255.5 MHz (above twice 562.5: the double rate is reachable, C2)
+    assert DcoLaw.typed("tt").f_hz(0, 0) == pytest.approx(417.3e6)
+    assert DcoLaw.typed("tt").f_hz(1, 512) == pytest.approx(687.1e6)
+    assert DcoLaw.typed("ss").f_hz(3, 1023) == pytest.approx(774.9e6)
+    assert DcoLaw.typed("ff").f_hz(3, 1023) == pytest.approx(1255.5e6)
+    assert DcoLaw.typed("ff").f_hz(3, 1023) > 2 * 562.5e6
     with pytest.raises(ValueError):
         DcoLaw.typed("nokit")
 
