@@ -233,8 +233,7 @@ def settled_frequency_hz(t_s, v, level, t_from_s=T_SETTLE_S, min_periods=8, tol=
 
 def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve", t_from_s=T_SETTLE_S):
     """idac10's currents at op_points (one session) and the frequencies at tran_points (a session
-    each, as the lane runs one transient a deck: a second transient in one session read 0.15 %
-    faster at ff, as a 2 ps step does). Each transient's session also takes the .op at its own
+    each, as the lane runs one transient a deck). Each transient's session also takes the .op at its own
     code first; where that code is an op point too, the two currents must agree to 1e-6, which
     holds the mismatch draw the same in every session (same netlist, same seed)."""
     folder = Path(folder)

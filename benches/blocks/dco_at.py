@@ -57,7 +57,10 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     (out / "header.spice").write_text(header(o.process, o.vdd, o.temp, o.res, o.cap, o.seed))
     (out / "cells.spice").write_text("".join((Path(o.cells) / f"{c}.spice").read_text() + "\n" for c in CELLS))
-    env = dict(os.environ, SIGNOFF_HEADER=str(out / "header.spice"), SIGNOFF_NETLIST=str(out / "cells.spice"),
+    # the ngspice settings that signoff gives its runs (ngbehavior=hsa moved f by 0.15 % at ff)
+    (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                    "set ngbehavior=hsa\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(out), SIGNOFF_HEADER=str(out / "header.spice"), SIGNOFF_NETLIST=str(out / "cells.spice"),
                SIGNOFF_DIR=str(out), SIGNOFF_VDD=str(o.vdd), SIGNOFF_TEMP=str(o.temp),
                SIGNOFF_PROCESS=o.process, SIGNOFF_CORNER=f"{o.process}_{o.vdd}V_{o.temp}C",
                SIGNOFF_SEED=str(o.seed) if o.seed else "")
