@@ -63,11 +63,13 @@ def load(path=RTL_PKG):
 
 DEFAULTS, ADDRESS, CONSTANT = load()
 
-# The CTLE boost code by channel. The short channel's code is not yet measured: the ctle designer
-# reports it to the lead (doc/interfaces.md's ctle_stage row now names 2, from benches/ctle_eye.py's
-# BOOST_CODE, with no recorded run behind it). Until the lead confirms it, both channels use 5, the
-# long channel's code.
-BOOST_BY_CHANNEL = {"long": 5, "short": 5}
+# The CTLE boost code by channel: the code whose eye is within about 5 % of the best worst-corner
+# height and 0.01 UI of the best worst-corner width, from boost sweeps of the ctle_eye bench at tt,
+# ss and ff (`signoff sim signoff/rx.toml ctle_eye --at boost=N`, commit f9f8896): long channel 5
+# (250.5 / 294.7 / 210.1 mV held over 0.45 UI), short channel 2 (360.3 / 401.1 / 308.3 mV).
+# The register holds one code; firmware writes the one for its channel (rx_pkg.sv's DEF_BOOST is
+# the long channel's, the specification's lane).
+BOOST_BY_CHANNEL = {"long": 5, "short": 2}
 
 
 def boost_bits(code):

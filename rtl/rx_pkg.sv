@@ -48,7 +48,7 @@ package rx_pkg;
   localparam int PRBS_SYNC_WORDS = 2;  // clean words in a row before sync rises
 
   // --- register defaults ----------------------------------------------------------------------
-  localparam int DEF_BOOST   = 5;     // CTLE boost code (both channels until the short one is measured)
+  localparam int DEF_BOOST   = 5;     // CTLE boost code of the long channel (the short one's is 2: model/registers.py)
   localparam int DEF_R       = 4;     // virtual earlies a word while unlocked (P1)
   localparam int DEF_KI_ACQ  = 8;     // s = r 2^(ki - 10) = 1 code a word (R7)
   localparam int DEF_KP_ACQ  = 11;
