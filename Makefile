@@ -58,5 +58,10 @@ lane-code-offset: build
 plots: build
 	$(PYTHON) -m model.channel --plot plots/channel_loss.png
 
+# The model's plots at tt (eye, bathtub, training trace, JTOL against frequency), written by the
+# model bench itself from its own run (benches/model.py, MODEL_PLOTS); about 5 CPU minutes.
+model-plots: build
+	MODEL_PLOTS=$(CURDIR)/plots signoff sim signoff/rx.toml model --corner tt
+
 clean:
 	rm -rf build

@@ -1,0 +1,117 @@
+Loop register defaults: what was run and what met
+=================================================
+
+The loop model (model/loop.py, rx_logic's clk_word rules ported bit for bit and held equal to the
+RTL word for word by tests/test_loop_rtl.py) reads its registers from model/registers.py, which
+reads rtl/rx_pkg.sv. This page records the runs that judged those defaults against the model's
+rows (cold_lock ≤ 60 µs, warm_relock ≤ 10 µs (stretch 5 µs), jtol_20mhz ≥ 0.3 UIpp) and what
+they showed. Every figure is from the model: an estimate, with the noise and jitter that
+Link.assumptions() prints (data RJ 10 ps rms, 1 ps on the short channel as the low-jitter case;
+DCO period jitter 1 ps rms, white; supply noise 2 mVpp at 1 MHz with pushing 0.5 % a 10 mV;
+sampler noise 0.5 mV rms, no sampler offset in the loop; PRBS7).
+
+Defaults judged
+---------------
+
+The RTL's defaults at commit 827d419 (rx_pkg.sv), unchanged since:
+
+=========  =====  ======================================================================
+register   value  role
+=========  =====  ======================================================================
+r          4      virtual earlies a word while unlocked (P1)
+ki, kp     8, 11  acquisition gains: sweep s = r·2^(ki−10) = 1 code a word (R7)
+ki, kp     7, 11  confirmation and tracking gains
+kw, N      6, 2   windows of 64 words, two in a row before and after the switch to IAPD
+T, T_u     96,    lock and unlock thresholds on \|Σc\| over a window
+           192
+S, M, L    768,   band step, reload margin, low-water mark
+           48,
+           128
+B0         1536   warm offset base (dco_core's B0 is now 1344 LSBs: see below)
+t_warm     2      640 ns warm START wait (S2)
+t_acq      320    102.4 µs ACQ time-out; the model reads a lock not made by then as that time
+=========  =====  ======================================================================
+
+Runs of the model bench (signoff, schematic cells)
+--------------------------------------------------
+
+``signoff sim signoff/rx.toml model --corner C``; DCO law and pulse responses measured in the
+same run (benches/dco_curve.py, benches/pulse.py); 78 cold-lock cases (11 rates 1.125 to
+1.375 Gb/s in 25 Mb/s steps plus the band-edge rates, long 10 ps, short 10 ps, short 1 ps, two
+seeds), warm relock from stored codes in every band that holds a rate and at band edges, ±1 %.
+
+====  =======================  ================  ============  ===============  ==========
+corn  commit                   cold_lock_us      warm_relock   jtol_20mhz       eye ±30 mV
+====  =======================  ================  ============  ===============  ==========
+tt    1a3faf5                  34.4 (0 misses)   5.72          0.48 UIpp        0.849 UI
+ss    1a3faf5 (run after       29.0 (0 misses)   5.85          0.46 UIpp        0.800 UI
+      4611f9c)
+ff    1a3faf5 (run after       102.4: no lock    (not made:    0 (no lock at    0.836 UI
+      4611f9c)                 at 1.125 and      bench stopped 1.25 Gb/s long)
+                               1.25 Gb/s long;   on a NaN,
+                               1.375 Gb/s 28 µs  since mended)
+====  =======================  ================  ============  ===============  ==========
+
+So the defaults meet cold_lock, warm_relock and jtol_20mhz at tt and ss, miss the 5 µs stretch
+(5.7 to 5.9 µs), and miss all three rows at ff (−40 °C, 1.89 V).
+
+Why ff misses: the DCO's fine step
+----------------------------------
+
+The loop's gains are in codes; its dynamics are in relative frequency. The fine step near
+562.5 MHz is about 225 ppm a code at ss, 320 at tt and 540 at ff −40 °C (doc/interfaces.md's law
+table: 0.126, 0.199 and 0.29 MHz a code). A run on a geometric law (constant ppm a code, f =
+625 MHz·exp(δ (code − 1700))), 1.2, 1.25 and 1.3 Gb/s, both channels, both jitter cases, two
+seeds, dev pulses (build/work/model, not committed):
+
+===========  =========================  ============================
+δ ppm/code   defaults (kp_acq 11)       kp_acq 10
+===========  =========================  ============================
+150          18/18 right, worst 27 µs   15/18
+225          18/18, 25 µs               13/18
+300          18/18, 23 µs               18/18, 64 µs
+375          18/18, 22 µs               16/18
+450          18/18, 61 µs               16/18
+525          3/18                       15/18
+600          0/18                       17/18
+===========  =========================  ============================
+
+At 525 ppm a code and above the proportional kick (2 codes per unit of c, c down to −14 in ACQ
+with r and the ABPD's earlies below the rate) moves the sampling phase by up to 0.2 UI a word,
+and the sweep passes the rate without capture, then wraps. One step less of kp captures only
+by chance at every δ. No register set tried meets the rows at all three corners:
+
+* typed laws (doc/interfaces.md's table) at tt, ss, ff, dev pulses, full case set
+  (build/work/model/tune2.py): r 3, ki 8, kp 11, T 64: tt 44.5 µs, ss 37.4 µs, ff 7 misses;
+  r 6, ki 7, kp 10, T 64: ff 84.7 µs with no miss, but ss 5 misses; r 4, ki 7, kp 10:
+  ss 2 misses; r 5, ki 7, kp 10: tt 3 and ss 5 misses;
+* a search over r 2 to 6, ki 7 to 9, kp 9 to 12 with 0.75 ≤ s ≤ 2 (tune4.py), and over T 48 to
+  96 with tracking gains (7, 11), (7, 10), (6, 10) (tune5.py): none had zero misses at ff with
+  worst lock ≤ 60 µs while meeting tt and ss;
+* the ff run's own law and pulses (run_ff): the defaults 35 misses, r 3 ki 8 kp 11 T 64 9
+  misses, kp_acq 10 9 misses.
+
+The fix that the model points to is a fine step at ff within about 400 ppm a code near
+562.5 MHz (≤ 0.22 MHz a code), where the defaults capture; or a logic change that scales the
+acquisition gains with the DCO's step. Neither is made; cold_lock, warm_relock and jtol_20mhz
+stand unmet at ff with the best figures above.
+
+Other findings
+--------------
+
+* Tracking gains: lower kp_trk lowers the JTOL estimate (at tt, run_model on the tt run's law:
+  (7, 11) 0.51 UIpp, (6, 10) 0.45, (6, 9) 0.38, (5, 8) 0.30); kp_trk 12 gives 0 (the dither
+  alone leaves the 1e-12 eye). (7, 11) and (8, 11) are the best tried.
+* Warm relock stretch: N = 1 (one window before and one after the switch) gives 4.0 µs at tt
+  with no miss in the full case set (tt run's law, dev pulses); kw = 5 with T = 48 gives 5.5 µs;
+  kw = 5, N = 1 misses a cold lock. N = 1 halves the evidence against a stall (R5), so it is not
+  proposed as a default.
+* T = 32 (the first RTL default) with the 2-word latency of the first RTL failed every
+  confirmation (r's removal moves Σc by r a word); with the 1-word latency T = 48 to 96 all met.
+* B0: dco_core's base current is 1344 LSBs since its re-centring (doc/interfaces.md); the warm
+  offset uses the register B0 = 1536, so Δ comes out 0.1 to 0.2 % larger than 2 % of the
+  current. The model ran with 1536 (the RTL's); the logic designer may set 1344.
+* R6: the law from three transients a band, interpolated on the DAC's operating-point current,
+  reads the check transient (band 1, code 256) within −159 ppm at tt and −124 ppm at ss in the
+  bench runs above; a dev run with five transients a band at tt gave at most −297 ppm at
+  codes 256 and 768 (band 0), all within ±500 ppm.
