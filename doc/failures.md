@@ -225,3 +225,39 @@ the flow row's. Not fixed yet: the adds can run in parallel
 (candidates intg + c 2^ki + {0, -S1, +(S+M)} and the same plus c 2^kp, chosen by the compares) on
 fast adders without changing the behaviour word by word; taking the window verdicts from the
 previous word's sums would change the rules (doc/logic.md and model/loop.py with them).
+
+## model: the loop misses the capture at ff -40 C with the register defaults
+The model bench at ff (signoff sim signoff/rx.toml model --corner ff, commit 1a3faf5) found no lock
+at 1.125 and 1.25 Gb/s in 102 us on the long channel (cold_lock_us 102.4; tt 34.4 and ss 29.0 us
+with the same defaults). Cause: the DCO's fine step at ff -40 C is about 540 ppm a code near
+562.5 MHz (0.29 MHz), against 225 at ss and 320 at tt; the acquisition gains are in codes, so at ff
+the proportional kick (2 codes per unit of c, c down to -14 with r and the ABPD's earlies) moves
+the sampling phase by up to 0.2 UI a word and the sweep passes the rate without capture, then
+wraps. On a law of constant ppm a code the defaults capture every case up to 450 ppm a code and 3
+of 18 at 525 (doc/loop_defaults.rst). Fix: not made. No register set tried meets all three
+corners; a fine step within about 400 ppm a code at ff (dco_core, idac10), or acquisition gains
+that follow the DCO's step (rx_logic), would. The rows stand unmet at ff.
+
+## model: the first port of the loop locked 1.5 % above the rate (2-word latency, kp 12)
+With the first RTL's defaults (r 2, ki 9, kp 12, T 32) and its registered detector (2 words from a
+word to the DAC code) the model locked at +1.5 % on a typed response: a bang-bang limit cycle in
+which the proportional kicks of +-64 codes made the slipping phase pass both windows (Sigma c ~ 0),
+R5's case. Cause: kp 3 steps above ki with two words of delay. Fix: the logic now takes the
+detector combinationally (1 word), with r 4, ki 8, kp 11, T 96; the model follows the RTL (held
+equal by tests/test_loop_rtl.py). (Runs: build/work/model/try_trace.py, typed tt law.)
+
+## model bench: the first circuit fault for the model crashed the bench instead of moving a row
+A planted slip with dco_core's band1 switch on the band0 mirror left bands 2 and 3 at band 1's
+current; their transients in the bench's DCO curve started late and benches/dco_curve.py found 7
+periods where it needs 8, so the bench stopped with an error (signoff sim ... model --corner tt on a
+patched copy in build/work/model). A crash is no catch, and the dco designer's own fault is close
+to it. Fix: the model's fault is a CTLE slip (the b2 capacitors' switch gated by b1), which closes
+the long channel's eye and takes jtol_20mhz to 0 at tt while the bench runs through.
+
+## rtl_replay_tb: rx_detect's acq read x in Icarus
+The replay of the model's words into rx_logic gave c = x from the first word (Icarus 13). Cause:
+rx_logic connects .acq(mode == LM_ACQ), a port expression that names a package constant; Icarus
+evaluates it as x (and as 0 in a force written the same way), while a continuous assignment of the
+same expression works (a three-line case in /tmp showed it). Fix in the test bench only: it assigns
+the expression to a net of its own and forces rx_detect's acq from it; rx_logic.sv would avoid it
+with an assign into a named net (the logic designer's file).
