@@ -345,6 +345,8 @@ def run_model(law, pulses, regs=None, corner="?", quick=False):
     figs["cold_lock_us"] = worst["t_us"]
     figs["cold_lock_cases"] = len(rows)
     figs["cold_lock_misses"] = sum(not c["right"] for c in rows)
+    say("# cold lock: from ACQ's start at band 3, code 1023 to `locked` (START's wait belongs to start-up and "
+        "is not counted); a lock counts only at the right frequency")
     say(f"# cold lock worst: {worst['rate'] / 1e9:.4f} Gb/s, {worst['channel']}, {worst['rj_ps']:.0f} ps, seed "
         f"{worst['seed']}: {worst['t_us']:.1f} us (sweep {worst['sweep_us']:.1f} us, {worst['band_steps']} band "
         f"steps, {worst['wraps']} wraps); {len(rows)} cases in {time.process_time() - t_begin:.0f} CPU s")
