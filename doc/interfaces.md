@@ -35,7 +35,7 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | dco_core | iref | current in, from bias_gen.iref_dco (192 LSBs), into a 2-unit NMOS diode; mirror units of 96 LSBs: B0 = 14 units = 1344 LSBs, band0 8 units, band1 16 |
 | dco_core | band0 band1 | CMOS in; each band step adds S = 768 fine LSBs of current (exact in current; in frequency the ring's law bends, so a band step is not exactly 768 codes' worth) |
 | dco_core | en | CMOS in, high = ring on; low = sources and sinks off, every stage's op low and on high, clocks static. The ring's operating point with en high is unstable: hold en low through it and release it by an edge. After en rises (or a band step) the frequency settles with τ ≈ 3 ns, to 100 ppm in ≈ 20 ns |
-| dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, quadrature (ck90 lags ck0 by a quarter period); loads: ck0 and ck90 40 fF + 100 µm, ck180 110 fF + 200 µm, ck270 45 fF + 100 µm; 562.5 to 687.5 MHz in use; the top code gives 1256 MHz at ff −40 °C, 0.4 % above the 1.25 GHz rating (see the law below) |
+| dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, quadrature (ck90 lags ck0 by a quarter period); loads: ck0 and ck90 40 fF + 100 µm, ck180 110 fF + 200 µm, ck270 45 fF + 100 µm; 562.5 to 687.5 MHz in use; the top code gives 1257 MHz at ff −40 °C, 0.6 % above the 1.25 GHz rating (see the law below) |
 | dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div (≤ 10 fF + 30 µm) |
 | dco_core | law, budget, benches | I(ifine) = I_LSB · (B0 + 768 · band + fine), B0 = 1344; f rises with I, compressive (table below); ring + buffers ≤ 3 mA at 625 MHz; dco_range, dac_steps, and benches/dco_curve.py, the measurement library (frequency_hz, dac_currents_a, curve) that the model and the lane use |
 | clk_div | ckdiv | CMOS in, ≤ 10 fF |
@@ -43,19 +43,19 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 |
 | clk_div | clk_word | CMOS out, ckdiv ÷ 8, toggling on ckd4 falling edges; drives the logic |
 
-The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clock loads, benches/dco_curve.py frequencies_hz at the lane's 10 ps step, commit 6537f92's cells; runs by benches/blocks/dco_at.py at each corner, build/work/dco). Frequencies in MHz; the last column is where 625 MHz falls (the band that leaves the code nearest mid-range) and the step of one code there. The model reads its curve from benches/dco_curve.py at the corner, not from this table.
+The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clock loads, benches/dco_curve.py frequencies_hz at the lane's 10 ps step and signoff's ngspice settings, commit c35404e; runs by benches/blocks/dco_at.py at each corner; codes 0 and 1023 are also dco_range's own figures from `signoff sim signoff/rx.toml dco_range --corner tt,ss,ff`, which agree to 0.01 MHz). Frequencies in MHz; the last column is where 625 MHz falls (the band that leaves the code nearest mid-range) and the step of one code there. The model reads its curve from benches/dco_curve.py at the corner, not from this table.
 
 | corner | band 0: code 0 / 512 / 1023 | band 1 | band 2 | band 3 | 625 MHz at (band, code): MHz a code |
 |---|---|---|---|---|---|
 | tt 1.8 V −40 °C | 417.2 / 540.6 / 650.5 | 591.6 / 696.5 / 790.9 | 738.3 / 828.9 / 910.6 | 866.7 / 945.0 / 1015.5 | (1, 158): 0.209 |
 | tt 1.8 V 27 °C | 417.3 / 536.8 / 642.6 | 586.4 / 687.1 / 777.1 | 727.3 / 813.4 / 890.4 | 849.4 / 922.8 / 988.3 | (1, 190): 0.199 |
-| tt 1.8 V 125 °C | 409.6 / 521.4 / 619.5 | 568.0 / 661.1 / 743.5 | 698.6 / 777.0 / 846.2 | 809.9 / 875.5 / 933.1 | (1, 306): 0.180 |
-| ss 1.71 V −40 °C, res and cap high | 324.2 / 423.7 / 512.5 | 464.1 / 549.0 / 625.1 | 581.9 / 654.9 / 720.3 | 684.6 / 747.2 / 802.9 | (2, 296): 0.141 |
-| ss 1.71 V 27 °C, res and cap high | 336.0 / 435.3 / 523.2 | 475.7 / 559.4 / 633.7 | 591.8 / 662.7 / 725.6 | 691.6 / 751.3 / 804.0 | (2, 233): 0.139 |
-| ss 1.71 V 125 °C, res and cap high | 336.4 / 431.8 / 515.4 | 470.8 / 549.9 / 619.5 | 580.8 / 646.7 / 704.3 | 673.5 / 727.8 / 774.9 | (2, 336): 0.126 |
-| ff 1.89 V −40 °C, res and cap low | 533.9 / 684.5 / 817.2 | 747.3 / 873.6 / 986.6 | 924.9 / 1033.0 / 1130.4 | 1078.9 / 1171.9 / 1255.5 | (0, 303): 0.291 |
-| ff 1.89 V 27 °C, res and cap low | 523.4 / 666.4 / 791.8 | 726.3 / 845.3 / 951.2 | 893.8 / 994.9 / 1085.2 | 1037.8 / 1123.9 / 1200.6 | (0, 357): 0.273 |
-| ff 1.89 V 125 °C, res and cap low | 511.2 / 642.0 / 756.0 | 697.3 / 805.0 / 900.0 | 849.1 / 939.4 / 1019.2 | 978.0 / 1053.5 / 1120.1 | (0, 442): 0.244 |
+| tt 1.8 V 125 °C | 409.6 / 521.3 / 619.5 | 568.0 / 661.1 / 743.5 | 698.6 / 777.0 / 846.2 | 809.9 / 875.5 / 933.1 | (1, 306): 0.180 |
+| ss 1.71 V −40 °C, res and cap high | 323.7 / 423.0 / 511.6 | 463.4 / 548.1 / 624.0 | 581.0 / 653.8 / 719.1 | 683.5 / 746.0 / 801.7 | (2, 303): 0.141 |
+| ss 1.71 V 27 °C, res and cap high | 335.9 / 435.1 / 522.8 | 475.4 / 558.9 / 633.0 | 591.2 / 662.1 / 724.8 | 690.9 / 750.6 / 803.2 | (2, 237): 0.139 |
+| ss 1.71 V 125 °C, res and cap high | 336.7 / 431.9 / 515.4 | 470.8 / 549.9 / 619.3 | 580.6 / 646.5 / 704.0 | 673.3 / 727.5 / 774.6 | (2, 338): 0.126 |
+| ff 1.89 V −40 °C, res and cap low | 533.5 / 684.3 / 817.4 | 747.4 / 873.9 / 987.2 | 925.4 / 1033.9 / 1131.6 | 1080.0 / 1173.3 / 1257.4 | (0, 303): 0.291 |
+| ff 1.89 V 27 °C, res and cap low | 522.7 / 665.9 / 791.6 | 726.0 / 845.3 / 951.6 | 893.9 / 995.4 / 1086.2 | 1038.6 / 1125.1 / 1202.3 | (0, 359): 0.273 |
+| ff 1.89 V 125 °C, res and cap low | 510.3 / 641.4 / 755.8 | 696.9 / 805.0 / 900.5 | 849.3 / 940.0 / 1020.4 | 978.9 / 1054.9 / 1122.0 | (0, 444): 0.244 |
 
 ## Samplers and demultiplexers
 
