@@ -261,3 +261,28 @@ evaluates it as x (and as 0 in a force written the same way), while a continuous
 same expression works (a three-line case in /tmp showed it). Fix in the test bench only: it assigns
 the expression to a net of its own and forces rx_detect's acq from it; rx_logic.sv would avoid it
 with an assign into a named net (the logic designer's file).
+
+## clk_div: en released while ckdiv was high gave an early first edge
+Cause: en cut each TSPC stage's output pull-down directly; released while ckdiv was high, stage a's
+o fell at the release itself (y high, clock device on), not at a rising edge, so ckd4 rose 332 ps
+after the release with its first high time 69 to 97 % of two periods, and clk_word's first high
+time was 42 to 66 % of its half period at every release phase, since stage c's clock ckd4b is high
+while held (benches/blocks/div_en_release.py, tt, 625 MHz, 16 release phases; figures
+en_min_width_pct 42.3, en_align_ps 1015). Fix: en reaches the stages through a latch open while
+ckdiv is high and a NAND (hold rises at once when en falls, falls only while ckdiv is high); hold
+keeps each stage's y low and stops its precharge, so o first falls at a rising edge after a whole
+low half. After the fix: no runt, shortest first pulse 98.1 % (tt, 625 MHz), 98.6 % (ss -40 C,
+310 MHz), 96.6 % (ff, 1250 MHz), edges within 69 ps of their steady delay (same bench, commit 31da3a5).
+
+## demux_slice bench: D180 decided the E270 slot at 1.25 GHz
+Cause: the bench drove ck180 through the stand-in of ck0's buffer (n 4/p 8), but ck180 also clocks
+the four shift registers (about 90 fF); its edge came late enough that D180 sampled the next
+quarter-period slot, which changes T/8 = 100 ps after the instant at 1.25 GHz: 13 errors in 96
+bits, D180's q equal to E270's (benches/blocks/demux_slice.py, ff, 1250 MHz). Fix: ck180 through
+dco_core's own ck180 sizes (n 3/p 6, n 9/p 18): 0 errors in 112 bits at ff, 1250 MHz.
+
+## demux_setup bench: the first cycle read a clock-to-r delay of a whole period
+Cause: the retiming flop's state from the operating point was already the one that the first cycle
+wanted, so the first crossing of r after the clock edge was the next cycle's; the vernier's reference
+delay read 862 ps (ff, 1250 MHz) and every setup figure failed. Fix: two clock cycles with d low
+before the vernier; setup 66 ps at ff.
