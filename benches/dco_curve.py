@@ -150,11 +150,11 @@ def run(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    log, err = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(err, "w") as notes:     # apart: a merged note split an echoed line
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=notes)
     body = log.read_text(errors="replace")
-    bad = [line for line in body.splitlines()
+    bad = [line for line in (body + "\n" + err.read_text(errors="replace")).splitlines()
            if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in FATAL)]
     if done.returncode != 0 or bad:
         raise DcoCurveError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
