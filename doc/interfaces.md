@@ -38,10 +38,11 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, quadrature (ck90 lags ck0 by a quarter period); loads: ck0 and ck90 40 fF + 100 µm, ck180 110 fF + 200 µm, ck270 45 fF + 100 µm; 562.5 to 687.5 MHz in use; the top code gives 1257 MHz at ff −40 °C, 0.6 % above the 1.25 GHz rating (see the law below) |
 | dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div (≤ 10 fF + 30 µm) |
 | dco_core | law, budget, benches | I(ifine) = I_LSB · (B0 + 768 · band + fine), B0 = 1344; f rises with I, compressive (table below); ring + buffers ≤ 3 mA at 625 MHz; dco_range, dac_steps, and benches/dco_curve.py, the measurement library (frequency_hz, dac_currents_a, curve) that the model and the lane use |
-| clk_div | ckdiv | CMOS in, ≤ 10 fF |
-| clk_div | en | CMOS in, low = held in a defined state |
-| clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 |
-| clk_div | clk_word | CMOS out, ckdiv ÷ 8, toggling on ckd4 falling edges; drives the logic |
+| clk_div | ckdiv | CMOS in from dco_core's divider buffer, ≈ 5 fF (≤ 10 fF); 310 MHz (the DCO's bottom, ss −40 °C) to 1.25 GHz (its top, ff −40 °C) |
+| clk_div | en | CMOS in (≈ 3 fF); low = held, at once: ckd4 = 0, ckd4b = 1, clk_word = 0; high = run. It may rise at any phase of ckdiv: inside, the release waits for ckdiv high, and the first output edges come at ckdiv rising edges, with full-width first pulses (div_en_release.py) |
+| clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 pins (≈ 2.5 fF each) over 200 µm of wire, ckd4b 50 µm of wire (both wires inside the cell) |
+| clk_div | clk_word | CMOS out, ckdiv ÷ 8, toggling on ckd4 falling edges; drives the logic (≈ 20 fF) over 200 µm of wire (inside the cell) |
+| clk_div | budget, benches | 0.6 mW at 625 MHz (tt); benches/blocks/div_sweep.sp (frequency, duty, delay, hold under en), div_en_release.py (en released at every phase of ckdiv), demux_slice.py (with the samplers and demultiplexers) |
 
 The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clock loads, benches/dco_curve.py frequencies_hz at the lane's 10 ps step and signoff's ngspice settings, commit c35404e; runs by benches/blocks/dco_at.py at each corner; codes 0 and 1023 are also dco_range's own figures from `signoff sim signoff/rx.toml dco_range --corner tt,ss,ff`, which agree to 0.01 MHz). Frequencies in MHz; the last column is where 625 MHz falls (the band that leaves the code nearest mid-range) and the step of one code there. The model reads its curve from benches/dco_curve.py at the corner, not from this table.
 
@@ -61,20 +62,22 @@ The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clo
 
 | block | port | level, direction, load |
 |---|---|---|
-| sa_latch | clk | CMOS in, ≤ 20 fF; rising edge = evaluate, low = precharge |
-| sa_latch | inp, inn | CML in, common mode 1.2 to 1.4 V, ≤ 10 fF, kickback ≤ 10 mV |
-| sa_latch | q, qb | CMOS out from a NAND SR latch: q = 1 when inp > inn at the rising edge, held through precharge; clk → q ≤ 350 ps at ss |
-| tspc_demux4 | d | CMOS in, one sampler's q |
+| sa_latch | clk | CMOS in from a dco_core phase buffer, ≤ 20 fF; rising edge = evaluate, low = precharge |
+| sa_latch | inp, inn | CML in from ctle_stage 2 (520 Ω a side), common mode 1.2 to 1.4 V, ≤ 10 fF (8.8 to 9.2 fF over tt, ss, ff). Kickback: the differential kick that one sampler leaves on the shared CTLE output over the 50 ps after another sampler's decision instant (its aperture) ≤ 5 mV, a sixth of the ±30 mV offset at which the eye width is budgeted (R11); the opposite sampler's precharge falls on that instant. The architecture's 10 mV was a common-mode figure, the peak move of one input through 250 Ω: a common-mode step reaches a decision only through the deciding sampler's mismatch, so it is printed (kick_cm_peak_mv, 30 to 52 mV through 520 Ω) but is not the budget |
+| sa_latch | q, qb | CMOS out from a NAND SR latch: q = 1 when inp > inn at the rising edge, held through precharge; q drives one tspc_demux4 d pin (1.6 fF) over 20 µm of wire; qb drives nothing but carries the same wire (inside the cell) so both latch sides see one load |
+| sa_latch | budget, benches | offset mean ± 3σ within ±30 mV untrimmed (benches/sampler.py, the sampler row); clk → q at ±5 mV ≤ half a period at the corner's top DCO frequency less the retiming flop's setup time (tspc_demux4's input flop, demux_setup.py): tt 912 MHz 548 − 76 = 472 ps, ss 125 °C 720 MHz 694 − 90 = 604 ps (649 − 90 = 559 ps at 770 MHz), ff −40 °C 1159 MHz 431 − 66 = 365 ps (400 − 66 = 334 ps at 1.25 GHz): E90 is retimed on ck270, half a period after its own clock; clean decisions to a 1.25 GHz clock at ff; 0.2 mW at 625 MHz (tt); benches/blocks/sa_latch.sp (decisions, clk → q, pin capacitances, power), sa_kick.sp (kickback), sa_offset.sp (offset on a slow ramp) |
+| tspc_demux4 | d | CMOS in, one sampler's q; 1.6 fF (the retiming flop's first stage; cin_d_ff of demux_setup.py at tt, ss, ff); setup to ckr rising 76 ps (tt), 90 ps (ss), 66 ps (ff) |
 | tspc_demux4 | ckr | CMOS in: clock of the input retiming flop (port added to the architecture's list, see below) |
 | tspc_demux4 | ck | CMOS in: the common shift phase, ck180 for all four demultiplexers |
 | tspc_demux4 | ckd4 | CMOS in: the rising edge loads q0 … q3 |
-| tspc_demux4 | q0 … q3 | CMOS out, static, launched on ckd4 rising, q0 oldest; each loads as one logic input (≈ 2 fF) and ≈ 100 µm of wire |
+| tspc_demux4 | q0 … q3 | CMOS out, static, launched on ckd4 rising, q0 oldest; each loads as one logic input (≈ 2 fF) and ≈ 100 µm of wire (inside the cell) |
+| tspc_demux4 | budget, benches | ck to 1.25 GHz at ff; outputs held over a whole ckd4 period at the DCO's bottom (ss); 0.3 mW at 625 MHz (tt); benches/blocks/demux_slice.py (four samplers, four demultiplexers and clk_div at a given rate), demux_hold.sp (hold of every node over a slow ckd4), demux_setup.sp (the retiming flop's setup time) |
 
 ## Clock phases (R4)
 
 The four samplers take their own phase: data D0 on ck0, edge E90 on ck90, data D180 on ck180, edge
 E270 on ck270. At 625 MHz the phases are 400 ps apart and a sampler's output is valid from its
-clk → q (≤ 350 ps) to a period later, so the four valid windows overlap by only ≈ 200 ps, too little
+clk → q (352 ps at ss, ±5 mV) to a period later, so the four valid windows overlap by only ≈ 200 ps, too little
 for one flop clock at ss. Each demultiplexer therefore retimes its sampler first, on the phase that
 lies nearest the middle of that sampler's window, and then all four shift on ck180:
 
