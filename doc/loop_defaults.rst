@@ -40,20 +40,28 @@ same run (benches/dco_curve.py, benches/pulse.py); 78 cold-lock cases (11 rates 
 1.375 Gb/s in 25 Mb/s steps plus the band-edge rates, long 10 ps, short 10 ps, short 1 ps, two
 seeds), warm relock from stored codes in every band that holds a rate and at band edges, ±1 %.
 
-====  =======================  ================  ============  ===============  ==========
-corn  commit                   cold_lock_us      warm_relock   jtol_20mhz       eye ±30 mV
-====  =======================  ================  ============  ===============  ==========
-tt    1a3faf5                  34.4 (0 misses)   5.72          0.48 UIpp        0.849 UI
-ss    1a3faf5 (run after       29.0 (0 misses)   5.85          0.46 UIpp        0.800 UI
-      4611f9c)
-ff    1a3faf5 (run after       102.4: no lock    (not made:    0 (no lock at    0.836 UI
-      4611f9c)                 at 1.125 and      bench stopped 1.25 Gb/s long)
-                               1.25 Gb/s long;   on a NaN,
-                               1.375 Gb/s 28 µs  since mended)
-====  =======================  ================  ============  ===============  ==========
+====  ========  ==========================  ============  ===============  ==========  ============
+corn  commit    cold_lock_us                warm_relock   jtol_20mhz       eye ±30 mV  CPU
+====  ========  ==========================  ============  ===============  ==========  ============
+tt    85b5b70   33.7 (0 misses in 78)       5.72 µs       0.48 UIpp        0.849 UI    27 s + 209 s
+ss    773b489   58.3 (0 misses; one case    5.85 µs       0.41 UIpp        0.800 UI    13 s + 181 s
+                missed the capture once
+                and wrapped: 1.325 Gb/s
+                long, seed 1)
+ff    224e6b2   102.4 (37 misses in 72:     102.4 (no     0 (no lock at    0.836 UI    16 s + 199 s
+                no lock at 1.125 to         relock in 8   1.25 Gb/s long
+                1.25 Gb/s; 1.375 locks)     of 12)        before the SJ)
+====  ========  ==========================  ============  ===============  ==========  ============
 
-So the defaults meet cold_lock, warm_relock and jtol_20mhz at tt and ss, miss the 5 µs stretch
-(5.7 to 5.9 µs), and miss all three rows at ff (−40 °C, 1.89 V).
+CPU: Python (the loop and eye) + ngspice (16 DAC operating points, 13 DCO transients, two step
+runs). The eye width at ±30 mV with no RJ (R11, ≥ 0.55 UI) is met at every corner; at 1e-12 with
+10 ps rms it is 0.715 (tt), 0.657 (ss) and 0.706 UI (ff). The fault model_ctle_b2_switch_on_b1
+on a patched copy (build/work/model, tt, commit 4611f9c's tree) gave jtol_20mhz 0, eye 0 UI, with
+cold_lock 33.6 µs and warm_relock 5.72 µs still met.
+
+So the defaults meet cold_lock, warm_relock and jtol_20mhz at tt and ss (ss's cold lock with
+1.7 µs to spare, after a missed capture), miss the 5 µs stretch (5.7 to 5.9 µs), and miss all
+three rows at ff (−40 °C, 1.89 V).
 
 Why ff misses: the DCO's fine step
 ----------------------------------
@@ -91,6 +99,13 @@ by chance at every δ. No register set tried meets the rows at all three corners
 * the ff run's own law and pulses (run_ff): the defaults 35 misses, r 3 ki 8 kp 11 T 64 9
   misses, kp_acq 10 9 misses.
 
+The capture is marginal at the low end too: on the geometric law with 63 cases a step (1.15 to
+1.36 Gb/s, three seeds), 200 and 300 ppm a code gave 63/63 with no wrap and 400 ppm 60/63 with 6
+wraps; the real ss law (about 170 to 250 ppm a code in use) missed once in 78. Two changes to the
+logic were tried on a copy of the model (not the RTL): the acquisition kick from the IAPD's count
+alone (without r and the ABPD's earlies), and c clamped to ±4 or ±6 in the kick; neither widened
+the range (27 misses at ff; 19 to 30 of 30 at 150 to 550 ppm).
+
 The fix that the model points to is a fine step at ff within about 400 ppm a code near
 562.5 MHz (≤ 0.22 MHz a code), where the defaults capture; or a logic change that scales the
 acquisition gains with the DCO's step. Neither is made; cold_lock, warm_relock and jtol_20mhz
@@ -99,19 +114,21 @@ stand unmet at ff with the best figures above.
 Other findings
 --------------
 
-* Tracking gains: lower kp_trk lowers the JTOL estimate (at tt, run_model on the tt run's law:
+* Tracking gains: lower kp_trk lowers the JTOL estimate (at tt, run_model on a tt run's law and
+  dev pulses:
   (7, 11) 0.51 UIpp, (6, 10) 0.45, (6, 9) 0.38, (5, 8) 0.30); kp_trk 12 gives 0 (the dither
   alone leaves the 1e-12 eye). (7, 11) and (8, 11) are the best tried.
 * Warm relock stretch: N = 1 (one window before and one after the switch) gives 4.0 µs at tt
   with no miss in the full case set (tt run's law, dev pulses); kw = 5 with T = 48 gives 5.5 µs;
   kw = 5, N = 1 misses a cold lock. N = 1 halves the evidence against a stall (R5), so it is not
   proposed as a default.
-* T = 32 (the first RTL default) with the 2-word latency of the first RTL failed every
-  confirmation (r's removal moves Σc by r a word); with the 1-word latency T = 48 to 96 all met.
+* T = 32 (the first RTL default) with the 2-word latency of the first RTL failed most
+  confirmations in the first port's runs (r's removal moves Σc by r a word); with the 1-word
+  latency T = 48 to 96 all captured alike (tune5.py).
 * B0: dco_core's base current is 1344 LSBs since its re-centring (doc/interfaces.md); the warm
-  offset uses the register B0 = 1536, so Δ comes out 0.1 to 0.2 % larger than 2 % of the
-  current. The model ran with 1536 (the RTL's); the logic designer may set 1344.
+  offset uses the register B0 = 1536, so Δ comes out about 4 codes (0.1 % of frequency) more
+  than 2 % of the current. The model ran with 1536 (the RTL's); the logic designer may set 1344.
 * R6: the law from three transients a band, interpolated on the DAC's operating-point current,
-  reads the check transient (band 1, code 256) within −159 ppm at tt and −124 ppm at ss in the
+  reads the check transient (band 1, code 256) within −158 ppm at tt, −123 ppm at ss and −181 ppm at ff in the
   bench runs above; a dev run with five transients a band at tt gave at most −297 ppm at
   codes 256 and 768 (band 0), all within ±500 ppm.
