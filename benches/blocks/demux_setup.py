@@ -77,14 +77,14 @@ def main():
         rising = k % 2 == 0
         want = 1 if rising else 0
         lines += [f"if (rv gt vh) eq {want}",
-                  "  let tcm = tc - 1e-12",
+                  "  let tcm = tc - 20e-12",
                   "  meas tran tq trig v(ckr) val=$&vh rise=1 td=$&tcm targ v(xd.r) val=$&vh cross=1 td=$&tc",
                   "end"]
         if k < 2:
-            lines += [f"let ref{k} = tq", f"if ref{k} ge {T / 2:.4e}", "  let okr = 0", "  let okf = 0", "end"]
+            lines += [f"let ref{k} = tq", f"if (ref{k} ge {T / 2:.4e}) or (ref{k} le 0)", "  let okr = 0", "  let okf = 0", "end"]
         ok, s = ("okr", "sr") if rising else ("okf", "sf")
         ref = "ref0" if rising else "ref1"
-        lines += [f"if ({ok} eq 1) and ((rv gt vh) eq {want}) and (tq le 1.1*{ref})",
+        lines += [f"if ({ok} eq 1) and ((rv gt vh) eq {want}) and (tq le 1.1*{ref}) and (tq gt 0)",
                   f"  let {s} = tc - tdd",
                   "else",
                   f"  let {ok} = 0",
