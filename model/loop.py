@@ -46,24 +46,25 @@ N_FINE = 1024
 
 # Typed-in DCO laws (benches share no results and write no cache, so a bench that runs no SPICE,
 # such as the logic bench, types in the law from recorded runs): doc/interfaces.md's dco_core law
-# table, the schematic with the lane's clock loads (benches/dco_curve.py at the lane's 10 ps step,
-# commit 6537f92's cells, runs by benches/blocks/dco_at.py at each corner), f in MHz at codes 0,
+# table, the schematic with the lane's clock loads (benches/dco_curve.py at the lane's 10 ps step
+# and signoff's ngspice settings, commit c35404e, runs by benches/blocks/dco_at.py at each
+# corner; codes 0 and 1023 agree with dco_range's own figures), f in MHz at codes 0,
 # 512 and 1023 of each band. Keys: the signoff corners at their temperature ("tt" 27 C, "ss"
 # 125 C, "ff" -40 C) and each corner at the other temperatures ("tt-40", "ss27", "ff125", ...).
 TYPED_CODES = (0, 512, 1023)
 TYPED_MHZ = {
     "tt-40": ((417.2, 540.6, 650.5), (591.6, 696.5, 790.9), (738.3, 828.9, 910.6), (866.7, 945.0, 1015.5)),
     "tt": ((417.3, 536.8, 642.6), (586.4, 687.1, 777.1), (727.3, 813.4, 890.4), (849.4, 922.8, 988.3)),
-    "tt125": ((409.6, 521.4, 619.5), (568.0, 661.1, 743.5), (698.6, 777.0, 846.2), (809.9, 875.5, 933.1)),
-    "ss-40": ((324.2, 423.7, 512.5), (464.1, 549.0, 625.1), (581.9, 654.9, 720.3), (684.6, 747.2, 802.9)),
-    "ss27": ((336.0, 435.3, 523.2), (475.7, 559.4, 633.7), (591.8, 662.7, 725.6), (691.6, 751.3, 804.0)),
-    "ss": ((336.4, 431.8, 515.4), (470.8, 549.9, 619.5), (580.8, 646.7, 704.3), (673.5, 727.8, 774.9)),
-    "ff": ((533.9, 684.5, 817.2), (747.3, 873.6, 986.6), (924.9, 1033.0, 1130.4), (1078.9, 1171.9, 1255.5)),
-    "ff27": ((523.4, 666.4, 791.8), (726.3, 845.3, 951.2), (893.8, 994.9, 1085.2), (1037.8, 1123.9, 1200.6)),
-    "ff125": ((511.2, 642.0, 756.0), (697.3, 805.0, 900.0), (849.1, 939.4, 1019.2), (978.0, 1053.5, 1120.1)),
+    "tt125": ((409.6, 521.3, 619.5), (568.0, 661.1, 743.5), (698.6, 777.0, 846.2), (809.9, 875.5, 933.1)),
+    "ss-40": ((323.7, 423.0, 511.6), (463.4, 548.1, 624.0), (581.0, 653.8, 719.1), (683.5, 746.0, 801.7)),
+    "ss27": ((335.9, 435.1, 522.8), (475.4, 558.9, 633.0), (591.2, 662.1, 724.8), (690.9, 750.6, 803.2)),
+    "ss": ((336.7, 431.9, 515.4), (470.8, 549.9, 619.3), (580.6, 646.5, 704.0), (673.3, 727.5, 774.6)),
+    "ff": ((533.5, 684.3, 817.4), (747.4, 873.9, 987.2), (925.4, 1033.9, 1131.6), (1080.0, 1173.3, 1257.4)),
+    "ff27": ((522.7, 665.9, 791.6), (726.0, 845.3, 951.6), (893.9, 995.4, 1086.2), (1038.6, 1125.1, 1202.3)),
+    "ff125": ((510.3, 641.4, 755.8), (696.9, 805.0, 900.5), (849.3, 940.0, 1020.4), (978.9, 1054.9, 1122.0)),
 }
 TYPED_RUN = ("doc/interfaces.md, dco_core's law table: benches/blocks/dco_at.py runs of benches/dco_curve.py "
-             "at each corner, commit 6537f92's cells (schematic, the lane's clock loads, 10 ps step)")
+             "at each corner, commit c35404e (schematic, the lane's clock loads, 10 ps step, signoff's settings)")
 
 
 def _lagrange(x_pts, y_pts, x):

@@ -56,12 +56,12 @@ def test_garbled_law_fails(bad):
 
 
 def test_typed_laws_hold_their_recorded_points():
-    # doc/interfaces.md's table: tt band 0 code 0 417.3 MHz, ss band 3 code 1023 774.9 MHz,
-    # ff band 3 code 1023 1255.5 MHz (above twice 562.5: the double rate is reachable, C2)
+    # doc/interfaces.md's table: tt band 0 code 0 417.3 MHz, ss band 3 code 1023 774.6 MHz,
+    # ff band 3 code 1023 1257.4 MHz (above twice 562.5: the double rate is reachable, C2)
     assert DcoLaw.typed("tt").f_hz(0, 0) == pytest.approx(417.3e6)
     assert DcoLaw.typed("tt").f_hz(1, 512) == pytest.approx(687.1e6)
-    assert DcoLaw.typed("ss").f_hz(3, 1023) == pytest.approx(774.9e6)
-    assert DcoLaw.typed("ff").f_hz(3, 1023) == pytest.approx(1255.5e6)
+    assert DcoLaw.typed("ss").f_hz(3, 1023) == pytest.approx(774.6e6)
+    assert DcoLaw.typed("ff").f_hz(3, 1023) == pytest.approx(1257.4e6)
     assert DcoLaw.typed("ff").f_hz(3, 1023) > 2 * 562.5e6
     with pytest.raises(ValueError):
         DcoLaw.typed("nokit")
