@@ -56,7 +56,7 @@ ff    224e6b2   102.4 (37 misses in 72:     102.4 (no     0 (no lock at    0.836
 CPU: Python (the loop and eye) + ngspice (16 DAC operating points, 13 DCO transients, two step
 runs). The eye width at ±30 mV with no RJ (R11, ≥ 0.55 UI) is met at every corner; at 1e-12 with
 10 ps rms it is 0.715 (tt), 0.657 (ss) and 0.706 UI (ff). The fault model_ctle_b2_switch_on_b1
-on a patched copy (build/work/model, tt, commit 4611f9c's tree) gave jtol_20mhz 0, eye 0 UI, with
+on a patched copy (build/work/model, tt, commit 1a3faf5's tree) gave jtol_20mhz 0, eye 0 UI, with
 cold_lock 33.6 µs and warm_relock 5.72 µs still met.
 
 So the defaults meet cold_lock, warm_relock and jtol_20mhz at tt and ss (ss's cold lock with
