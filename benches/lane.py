@@ -267,7 +267,7 @@ def find_code(folder, vdd_v, target_hz, channel_name, boost):
 
 
 def lane_vectors():
-    return (["v(ck0)", "v(ck180)", "v(ckd4)", "v(c2p)", "v(c2n)", "i(vdd)"]
+    return (["v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ckd4)", "v(c2p)", "v(c2n)", "i(vdd)"]
             + [f"v(q_{name}_{k})" for name in DEMUXES for k in range(4)])
 
 
@@ -446,6 +446,14 @@ def main(argv=None):
             raise
         sampling_offset = None
         say(f"no sampling offset: with the code set {args.code_offset_pct:+g} % off, the phase walks over the UI ({error})")
+    edge_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
+                                  for name in ("e90", "e270")])
+    edge_clocks = edge_clocks[(edge_clocks > first_s) & (edge_clocks < last_s)]
+    try:    # where the edge samplers decide against the data crossings (information, not judged)
+        edge_ui = measure.sampling_offset_ui(lane_cross, edge_clocks + ui_s / 2, aperture_s, ui_s)
+        say(f"edge samplers decide {edge_ui:+.4f} UI from the data crossings (positive: after them)")
+    except measure.MeasureError as error:
+        say(f"edge samplers' place against the data crossings not taken: {error}")
     say(f"{len(read_at)} words read; pattern shift {shift}; ck0 edges in the window {ck0.size}; "
         f"{edge_judged} edge samples judged (between equal bits)")
     say(f"CPU of this bench: {cpu_s() / 60:.1f} min (its ngspice runs and its own Python)")

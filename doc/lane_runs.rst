@@ -2,15 +2,99 @@ Recorded lane runs
 ==================
 
 Runs of the transistor lane (benches/lane.py) that are kept as make targets and recorded here,
-not run by CI, and the corner runs that CI repeats. Every run below was made on commit 4f488fc
-(every block of cells/ as transistors, the long channel, 1.25 Gb/s PRBS7, 168 bits sent, 152
-compared at the demultiplexer outputs through the port-to-time map), one ngspice thread each,
-through ``signoff sim signoff/rx.toml lane`` with the corner and ``--at`` value given. Each line's
-figures are the ones the bench printed; "CPU" is the user time of the whole bench (code search,
-sampler aperture, alignment and the lane run).
+not run by CI, and the corner runs that CI repeats. Every run is one ngspice thread at a time,
+through ``signoff sim signoff/rx.toml lane`` with the corner and ``--at`` values given, on the
+committed files of the commit named (a clean export of that commit, so that no one's uncommitted
+edit is in the run): every block of cells/ as transistors, PRBS7, 168 bits sent, 152 compared at
+the demultiplexer outputs through the port-to-time map. Each line's figures are the ones the bench
+printed; "CPU" is the bench's own line "CPU of this bench" (user and system time of the bench and
+its ngspice runs: code search, sampler aperture, alignment and the lane run).
+
+After the first lane's review (L1 to L3, N1)
+--------------------------------------------
+
+From commit 1d78328 on, the lane counts edge errors beside data errors (L1: an edge sample against
+the bits sent wherever the two bits around it are equal); holds en_dco low through the operating
+point and releases it with one edge, 150 ps from 20 to 80 %, through 50 ohm at 0.5 ns, then waits
+until 20 ns for the ring to settle (doc/failures.md) before its data and frequency readings; checks
+its judged run's own sampling offset from its own eye centre (from that run's clocks, the sampler's
+measured aperture and that run's CTLE crossings) and fails above 0.05 UI (L2); drives 150 ps from
+20 to 80 % (a 250 ps linear ramp, L3); and takes energy and eye offset over whole PRBS7 periods
+(127 bits of the 152). dco_core is the re-centred one of commit 6cf228c (B0 = 1344 LSBs).
 
 The lane at the three corners
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Long channel, 1.25 Gb/s, boost code 5 (BOOST_BY_CHANNEL of model/registers.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, command, commit
+     - errors (data + edge) / bits
+     - energy (pJ/bit)
+     - DCO code (band, fine), found
+     - dco_error_ppm
+     - drift_ui
+     - eye_offset_mv
+     - sampling_offset_ui
+     - IAPD early / late; ABPD early / late
+     - sampler aperture
+     - CPU
+   * - tt (1.80 V, 27 °C); ``make lane``; 1d78328
+     - 0 (0 + 0) / 152
+     - 8.20
+     - 1, 190; 625.079 MHz
+     - +129.4
+     - −0.0199
+     - −0.094
+     - −0.0097
+     - 42 / 32; 42 / 32
+     - 22.0 ps
+     - 20.7 min
+   * - ss (1.71 V, 125 °C, res and cap high); ``signoff sim signoff/rx.toml lane --corner ss``; bd0f5a2
+     - 0 (0 + 0) / 152
+     - 6.75
+     - 2, 337; 624.957 MHz
+     - −149.5
+     - +0.0230
+     - +0.029
+     - +0.0041
+     - 36 / 38; 36 / 38
+     - 32.0 ps
+     - 22.3 min
+   * - ff (1.89 V, −40 °C, res and cap low); ``signoff sim signoff/rx.toml lane --corner ff``; bd0f5a2
+     - 0 (0 + 0) / 152
+     - 10.38
+     - 0, 303; 625.142 MHz
+     - +259.4
+     - −0.0399
+     - −0.198
+     - −0.0177
+     - 51 / 5; 60 / 5
+     - 12.0 ps
+     - 24.4 min
+
+tt ran at 1d78328 and ss and ff at bd0f5a2, which differ in the lane bench only in B0 (the base of
+a code offset, unused here) and a progress line; the cells are the same. Errors are 0 in 152 data
+bits and 0 in the edge samples judged (those between two equal bits sent) at every corner, and the
+judged run's own sampling offset stays within 0.02 UI of its eye centre. The code search reads the
+DCO between 20 and 28 ns after en_dco's release: at ss its window's halves still differed by 90 to
+130 ppm, and the lane's own frequency came 80 ppm under the search's (dco_error_ppm −149.5 against
+−68 found), at ff 32 ppm over; both stay within ±500 ppm (R6), with drift under 0.04 UI. At ff the
+tracking detector calls 51 early against 5 late with the data samplers 0.018 UI early of the eye
+centre: where the edge samplers decide against the crossings at ff is printed from the next runs on
+(the tt, ss and ff runs above did not write ck90 and ck270). CPU: the code search took 7.3 (tt),
+9.1 (ss) and 10.8 (ff) of the bench's minutes, the lane run itself 9.7, 9.6 and 9.7.
+
+Runs of the first lane (before the review, commit 4f488fc)
+----------------------------------------------------------
+
+These ran with en_dco high through the operating point, a 150 ps 0 to 100 % driver edge (about
+90 ps from 20 to 80 %), data errors only, and the DCO before its re-centre.
+
+The first lane at the three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Command: ``make lane`` (tt), and ``signoff sim signoff/rx.toml lane --corner ss`` (and ``ff``),
 which CI runs again inside ``signoff run``.
@@ -63,8 +147,8 @@ At the aligned phase the tracking detector's early and late calls are roughly ba
 corner, as they should be when the data samplers decide at the eye centre. The eye offset is the
 CTLE output's mean differential level over one whole PRBS7 period of the compared bits (R2).
 
-R4: the data phase moved ±0.15 UI
----------------------------------
+R4: the data phase moved ±0.15 UI (first lane)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Command: ``make lane-phase`` (tt; the data moved 0.15 UI later, then 0.15 UI earlier, than the
 aligned phase). The edge and data bits read at the demultiplexer outputs through the port-to-time
@@ -95,8 +179,8 @@ Late calls outnumber early ones with the data moved earlier, and the reverse wit
 the edge samplers, the retiming, the demultiplexers and the map keep each edge beside its own bit.
 CPU 12.8 and 12.7 min.
 
-R6: a code 1 % high
--------------------
+R6: a code 1 % high (first lane)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Command: ``make lane-code-offset`` (tt). The bench found band 1, fine 460 (624.98 MHz) and then
 set the fine code 1 % of B0 + band·S + fine higher: 28 codes, fine 488.
