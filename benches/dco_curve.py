@@ -65,6 +65,10 @@ class DcoCurveError(RuntimeError):
     """A measurement of the DCO that can't be made."""
 
 
+class TooFewPeriods(DcoCurveError):
+    """The run held too few settled periods: the ring is slower than the window was sized for."""
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -220,7 +224,7 @@ def settled_frequency_hz(t_s, v, level, t_from_s=T_SETTLE_S, min_periods=8, tol=
     edges = edges[edges >= t_from_s]
     periods = edges.size - 1
     if periods < min_periods:
-        raise DcoCurveError(f"{max(periods, 0)} periods after {t_from_s * 1e9:.1f} ns: too few "
+        raise TooFewPeriods(f"{max(periods, 0)} periods after {t_from_s * 1e9:.1f} ns: too few "
                             f"(at least {min_periods}); the ring did not run or the run is short")
     half = periods // 2
     first = (edges[half] - edges[0]) / half
@@ -251,13 +255,21 @@ def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve"
         if data.exists():
             data.unlink()
         point = [(band, code)]
-        log = run(folder, f"{name}_b{band}_c{code}", deck(vdd_v, point, point, tstop_s))
+        stop = tstop_s or tstop_for(band)
+        log = run(folder, f"{name}_b{band}_c{code}", deck(vdd_v, point, point, stop))
         again = parse_log(log, point, point)[(band, code)]
         if (band, code) in currents and abs(again - currents[(band, code)]) > 1e-6 * abs(currents[(band, code)]) + 1e-12:
             raise DcoCurveError(f"idac10 gave {currents[(band, code)]:.6e} A and {again:.6e} A at band {band} "
                                 f"code {code} in two sessions: the mismatch draw differs")
         t, v = read_wave(data)
-        freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
+        try:
+            freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
+        except TooFewPeriods:
+            # a ring slower than the band's floor (a fault, a corner never run): once more, a window 3 x as long
+            stop = float(np.ceil((t_from_s + 3 * (stop - t_from_s)) / T_STEP_S) * T_STEP_S)
+            run(folder, f"{name}_b{band}_c{code}_long", deck(vdd_v, (), point, stop))
+            t, v = read_wave(data)
+            freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
     return currents, freqs
 
 

@@ -61,7 +61,7 @@ def test_settled_frequency_fails_on_a_drifting_ring():
 
 def test_settled_frequency_fails_on_too_few_periods_and_a_flat_line():
     t, v = clock(200e6, 46e-9)
-    with pytest.raises(dc.DcoCurveError, match="too few"):
+    with pytest.raises(dc.TooFewPeriods, match="too few"):
         dc.settled_frequency_hz(t, v, 0.9)
     with pytest.raises(dc.DcoCurveError, match="too few"):
         dc.settled_frequency_hz(t, np.full_like(t, 1.8), 0.9)
