@@ -109,3 +109,67 @@ offset within R2's 5 mV, and stage 1's tails in saturation. The least headroom i
 with low passives (67 mV): bias_gen's current rises as its resistor falls while the pads' common
 mode stays at 2/3 of 1.71 V, so the tails carry 1.98 mA with the slow pair's larger Vgs above them.
 It is the case to watch if the centre tap or the tail size moves. Nothing was mended.
+
+
+sa_latch, tspc_demux4 and clk_div (design decks)
+------------------------------------------------
+
+Benches: the design decks of benches/blocks/ run by ``build/venv/bin/python benches/blocks/sa_run.py
+DECK CORNER`` (it writes the kit's continuous model files for the corner, no mismatch, and the
+cells the deck instantiates), cells and benches as at commit 847f5d4 (clk_div with the en-release
+mend of commit 31da3a5). Crossed corners: ss_cold = ss, 1.71 V, −40 °C, res and cap high; ff_hot =
+ff, 1.71 V, 125 °C, res and cap low; sf and fs at 1.71 V, 27 °C, typical passives (these blocks hold
+no kit resistor or capacitor, so the passives' crossings do not bear on them). Figures:
+sa_latch.sp, decisions wrong of 12 at 625 MHz and 1.25 GHz and clk → q at ±5 mV (clock pin to q,
+625 MHz / 1.25 GHz); demux_setup.py, the retiming flop's setup time (ckr at 912 MHz; 1250 MHz at
+ff_hot); demux_hold.sp, one demultiplexer at 400 MHz, bits wrong and the largest droop of a held
+output over a 10 ns word; div_sweep.sp, clk_div at 310, 400, 625 and 1250 MHz: held under en low,
+÷4 and ÷8, and the duty cycle of ckd4 (worst of the four frequencies); demux_slice.py, the four
+samplers, four demultiplexers and clk_div at 310 MHz, the DCO's bottom (bits wrong of 112).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - sa_latch.sp: errors (625 MHz, 1.25 GHz)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - sa_latch.sp: clk → q at ±5 mV (ps, 625 MHz / 1.25 GHz)
+     - 341 / 405
+     - 251 / 250
+     - 282 / 297
+     - 293 / 293
+   * - demux_setup.py: setup time (ps)
+     - 112
+     - 63
+     - 99
+     - 74
+   * - demux_hold.sp: errors of 28, droop (mV)
+     - 0, 1.7
+     - 0, 1.5
+     - 0, 2.0
+     - 0, 1.7
+   * - div_sweep.sp: held, ÷4 and ÷8 at every frequency; worst ckd4 duty (%)
+     - yes, yes, 52.1
+     - yes, yes, 51.7
+     - yes, yes, 51.5
+     - yes, yes, 52.2
+   * - demux_slice.py at 310 MHz: errors of 112
+     - 0
+     - 0
+     - not run
+     - not run
+
+The slice at 310 MHz was also run at the locked ss corner (125 °C): 0 of 112. Nothing failed at the
+crossings. The one figure to watch is clk → q at ss_cold with a 1.25 GHz clock, 405 ps (its
+precharge half period is short there): with that corner's setup time of 112 ps, the clk → q budget
+of doc/interfaces.md (half a period at the corner's top DCO frequency less the setup) holds while
+the DCO's top at ss, −40 °C stays below 1/(2 × (405 + 112) ps) = 967 MHz; the dco_range bench at
+−40 °C gives that top. Nothing was mended for the crossings; clk_div's en release was mended before
+these runs (doc/failures.md).
