@@ -73,6 +73,8 @@ The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clo
 | tspc_demux4 | q0 … q3 | CMOS out, static, launched on ckd4 rising, q0 oldest; each loads as one logic input (≈ 2 fF) and ≈ 100 µm of wire (inside the cell) |
 | tspc_demux4 | budget, benches | ck to 1.25 GHz at ff; outputs held over a whole ckd4 period at the DCO's bottom (ss); 0.3 mW at 625 MHz (tt); benches/blocks/demux_slice.py (four samplers, four demultiplexers and clk_div at a given rate), demux_hold.sp (hold of every node over a slow ckd4), demux_setup.sp (the retiming flop's setup time) |
 
+Figures in the sa_latch, tspc_demux4 and clk_div rows come from the design decks named there, run by `build/venv/bin/python benches/blocks/sa_run.py DECK CORNER` at tt, ss and ff (clk_div's en release at ss −40 °C, 310 MHz; tt, 625 MHz; ff, 1250 MHz), cells and benches at commit 847f5d4; the offset from `signoff sim signoff/rx.toml sampler --samples 20`.
+
 ## Clock phases (R4)
 
 The four samplers take their own phase: data D0 on ck0, edge E90 on ck90, data D180 on ck180, edge
