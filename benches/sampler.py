@@ -18,8 +18,9 @@ Each trial holds the input at one differential level for two clock cycles (the f
 latch state left by the operating point) and reads q 100 ps before the third edge. The first two
 trials are -64 and +64 mV (q must read 0 and 1, else the sign is swapped or the offset lies outside
 the range); then ten halvings. Prints offset_mv, the middle of the last bracket (0.125 mV wide),
-once. A 10 ps step gave the same offset as a 2 ps step (6.01 mV, tt, seed 1); about 28 CPU s a
-sample at tt.
+once. With three cycles a trial and a 0.098 mV bracket, a 10 ps step gave the same offset as a 2 ps
+step (6.006 mV, tt, seed 1); this bench gives 6.06 mV there. About 25 CPU s a sample at tt (20
+samples: 509 CPU s).
 """
 
 import os
