@@ -1,13 +1,14 @@
 sa_latch offset: threshold of one sampler on a slow differential ramp, up then down, 625 MHz clock
-* Input: 1.3 V common mode, 250 ohm per side (ctle_stage 2's load), 37 fF per pin (150 um of wire and
-*   the other three samplers). The differential ramps -40 -> +40 mV over 160 clock cycles (0.5 mV a
-*   decision), then back down; the input moves 0.5 mV in a cycle, far below any hysteresis to resolve.
-* Clock: ideal pulse, 50 ps edges, through the bench's two-inverter driver. Load on q: 2 fF (demux d).
+* Input: the CTLE output's common mode (vdd - 0.95 mA x 520 ohm) through 520 ohm per side
+*   (ctle_stage 2's load), 37.5 fF per pin (150 um of wire and the other three samplers). The
+*   differential ramps -40 -> +40 mV over 160 clock cycles (0.5 mV a decision), then back down; the input moves 0.5 mV in a cycle, far below any hysteresis to resolve.
+* Clock: ideal pulse, 50 ps edges, through the bench's two-inverter driver. Load on q: 1.6 fF (demux d).
+*   At tt without mismatch (sa_run.py, commit of this line): offset -0.01 mV, hysteresis 0.55 mV.
 * Figures: vth_up_mv (input at the first q rise on the up ramp), vth_dn_mv (at the first q fall on the
 *   down ramp), offset_mv (their mean), hyst_mv (their difference). With the kit's mismatch section
 *   (tt_mm, a fixed rndseed per sample) it gives one offset sample a run; with tt it gives the
-*   systematic offset alone.
-.param vcm=1.3 cwire=22f cother=15f cdemux=2f
+*   systematic offset alone. The offset row is judged by benches/sampler.py (bisection, 20 samples).
+.param vcm={vdd-0.494} cwire=22.5f cother=15f cdemux=1.6f
 
 Vdd vdd 0 {vdd}
 
@@ -24,8 +25,8 @@ Xdr cs ck vdd 0 clkdrv
 Vd dd 0 PWL(0 -40m 1.6n -40m 257.6n 40m 513.6n -40m)
 Bp sp 0 V=vcm+v(dd)/2
 Bn sn 0 V=vcm-v(dd)/2
-Rp sp ip 250
-Rn sn in 250
+Rp sp ip 520
+Rn sn in 520
 Cp ip 0 {cwire+cother}
 Cn in 0 {cwire+cother}
 Xs ck ip in q qb vdd 0 sa_latch
