@@ -170,6 +170,7 @@ The slice at 310 MHz was also run at the locked ss corner (125 °C): 0 of 112. N
 crossings. The one figure to watch is clk → q at ss_cold with a 1.25 GHz clock, 405 ps (its
 precharge half period is short there): with that corner's setup time of 112 ps, the clk → q budget
 of doc/interfaces.md (half a period at the corner's top DCO frequency less the setup) holds while
-the DCO's top at ss, −40 °C stays below 1/(2 × (405 + 112) ps) = 967 MHz; the dco_range bench at
-−40 °C gives that top. Nothing was mended for the crossings; clk_div's en release was mended before
+the DCO's top at ss, −40 °C stays below 1/(2 × (405 + 112) ps) = 967 MHz. The dco_range bench
+gave 801.7 MHz there (``signoff sim signoff/rx.toml dco_range``, ss at −40 °C, dco_core as at
+commit 83ff29e): half a period, 624 ps, less 112 ps leaves 512 ps against 405. Nothing was mended for the crossings; clk_div's en release was mended before
 these runs (doc/failures.md).
