@@ -65,7 +65,7 @@ The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clo
 | sa_latch | clk | CMOS in from a dco_core phase buffer, ≤ 20 fF; rising edge = evaluate, low = precharge |
 | sa_latch | inp, inn | CML in from ctle_stage 2 (520 Ω a side), common mode 1.2 to 1.4 V, ≤ 10 fF (8.8 to 9.2 fF over tt, ss, ff). Kickback: the differential kick that one sampler leaves on the shared CTLE output over the 50 ps after another sampler's decision instant (its aperture) ≤ 5 mV, a sixth of the ±30 mV offset at which the eye width is budgeted (R11); the opposite sampler's precharge falls on that instant. The architecture's 10 mV was a common-mode figure, the peak move of one input through 250 Ω: a common-mode step reaches a decision only through the deciding sampler's mismatch, so it is printed (kick_cm_peak_mv, 30 to 52 mV through 520 Ω) but is not the budget |
 | sa_latch | q, qb | CMOS out from a NAND SR latch: q = 1 when inp > inn at the rising edge, held through precharge; q drives one tspc_demux4 d pin (1.6 fF) over 20 µm of wire; qb drives nothing but carries the same wire (inside the cell) so both latch sides see one load |
-| sa_latch | budget, benches | offset mean ± 3σ within ±30 mV untrimmed (benches/sampler.py, the sampler row); clk → q at ±5 mV ≤ half a period at the corner's top DCO frequency less the retiming flop's setup time (tspc_demux4's input flop, demux_setup.py): tt 912 MHz 548 − 76 = 472 ps, ss 125 °C 720 MHz 694 − 90 = 604 ps (649 − 90 = 559 ps at 770 MHz), ff −40 °C 1159 MHz 431 − 66 = 365 ps (400 − 66 = 334 ps at 1.25 GHz): E90 is retimed on ck270, half a period after its own clock; clean decisions to a 1.25 GHz clock at ff; 0.2 mW at 625 MHz (tt); benches/blocks/sa_latch.sp (decisions, clk → q, pin capacitances, power), sa_kick.py (kickback), sa_offset.sp (offset on a slow ramp) |
+| sa_latch | budget, benches | offset mean ± 3σ within ±30 mV untrimmed (benches/sampler.py, the sampler row); clk → q at ±5 mV ≤ half a period at the corner's top DCO frequency less the retiming flop's setup time (tspc_demux4's input flop, demux_setup.py): tt 912 MHz 548 − 76 = 472 ps (1016 MHz at −40 °C: 416 ps), ss 125 °C 775 MHz 645 − 90 = 555 ps, ff −40 °C 1257 MHz 398 − 66 = 332 ps (tops from dco_range with dco_core at commit 83ff29e; 912 MHz from the first lane); measured 255, 354 and 187 ps (1.25 GHz clock): E90 is retimed on ck270, half a period after its own clock; clean decisions to a 1.25 GHz clock at ff; 0.2 mW at 625 MHz (tt); benches/blocks/sa_latch.sp (decisions, clk → q, pin capacitances, power), sa_kick.py (kickback), sa_offset.sp (offset on a slow ramp) |
 | tspc_demux4 | d | CMOS in, one sampler's q; 1.6 fF (the retiming flop's first stage; cin_d_ff of demux_setup.py at tt, ss, ff); setup to ckr rising 76 ps (tt), 90 ps (ss), 66 ps (ff) |
 | tspc_demux4 | ckr | CMOS in: clock of the input retiming flop (port added to the architecture's list, see below) |
 | tspc_demux4 | ck | CMOS in: the common shift phase, ck180 for all four demultiplexers |
