@@ -19,7 +19,7 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model import registers as regs
@@ -326,6 +326,7 @@ async def case_double_rate_ff_1g125(dut):
     await b.ctrl(enable=1)
     started = await b.wait_until(lambda: b.loop("mode") == MODE["ACQ"], 5, poll_ns=10)
     bd, cd = L.code_for(rate)                          # the DCO at the bit rate: twice the right one
+    await FallingEdge(dut.clk_word)                    # half a word before the loop's next edge
     dut.u_loop.band.value = bd
     dut.u_loop.intg.value = (cd + 20) << 10
     u = dut.u_loop
@@ -699,6 +700,7 @@ async def stall_run(dut, corner, rate, regs_w, seed):
     b = await start_bench(dut, corner, rate, "short", seed=seed, regs_w=regs_w)
     await b.ctrl(enable=1)
     ok_start = await b.wait_until(lambda: b.loop("mode") == MODE["ACQ"], 5, poll_ns=10)
+    await FallingEdge(dut.clk_word)                    # half a word before the loop's next edge
     dut.u_loop.band.value = band_r                     # intg 14 codes above the rate's code
     dut.u_loop.intg.value = (code_r + 14) << 10
     await Timer(1, unit="ns")
@@ -751,7 +753,7 @@ async def case_apb_readback(dut):
         "BOOST": (0x7, D["BOOST"]), "R": (0xF, D["R"]),
         "GAIN_A": (0xFF, D["KI_ACQ"] | D["KP_ACQ"] << 4), "GAIN_T": (0xFF, D["KI_TRK"] | D["KP_TRK"] << 4),
         "KW": (0xF, D["KW"]), "N": (0xF, D["N"]), "T": (0xFFFF, D["T"]), "T_U": (0xFFFF, D["T_U"]),
-        "S": (0x3FF, D["S"]), "M": (0x3FF, D["M"]), "L": (0x3FF, D["L"]), "B0": (0x1FFF, D["B0"]),
+        "S": (0x3FF, D["S"]), "M": (0x3FF, D["M"]), "L": (0x3FF, D["L"]), "B0": (0x1FFF, D["B0"]), "GX": (0x1F, D["GX"]),
         "T_START": (0xFFFF, D["T_START"]), "T_ACQ": (0xFFFF, D["T_ACQ"]), "T_WARM": (0xFFFF, D["T_WARM"]),
     }
     bad = []

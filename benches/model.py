@@ -355,7 +355,10 @@ def run_model(law, pulses, regs=None, corner="?", quick=False):
     r7 = [c for c in rows if c["rate"] == RATE_LO_BPS]
     w7 = max(r7, key=lambda c: c["t_us"])
     word_s = 8 / (RATE_LO_BPS / 2)
-    s_codes = regs_d["r"] * 2 ** (regs_d["ki_acq"] - 10)
+    # the sweep at the lock's code, with the gain schedule's factor G there (doc/logic.md)
+    g_mul, g_sh = loop._schedule(w7["band"], w7["code"] << loop.W_FRAC, regs_d["s"], regs_d["b0"], regs_d["gx"],
+                                 regs_d["ki_acq"])
+    s_codes = regs_d["r"] * g_mul * 2.0 ** (g_sh - 10)
     figs["r7_sweep_us"] = w7["sweep_us"] if np.isfinite(w7["sweep_us"]) else T_LIMIT_S * 1e6   # never qualified
     figs["r7_reload_us"] = w7["band_steps"] * regs_d["m"] / max(s_codes, 1e-9) * word_s * 1e6
     figs["r7_lock_us"] = w7["t_us"]

@@ -594,18 +594,20 @@ KW_MAX = _K["KW_MAX"]
 S1_DROP = _K["S1_DROP"]
 ISO_PER_WORD = _K["ISO_PER_WORD"]
 EERR_SHIFT = _K["EERR_SHIFT"]
+EERR_LOCK_SHIFT = _K["EERR_LOCK_SHIFT"]
 DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
 WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
 LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
+SH_MAX, SH_NEG = _K["SH_MAX"], _K["SH_NEG"]
 
 # registers (regs[...])
-R_R, R_KI_ACQ, R_KP_ACQ, R_KI_TRK, R_KP_TRK, R_KW, R_N, R_T, R_T_U, R_S, R_M, R_L, R_B0, R_WCNT_BITS = range(14)
-N_REGS = 14
+R_R, R_KI_ACQ, R_KP_ACQ, R_KI_TRK, R_KP_TRK, R_KW, R_N, R_T, R_T_U, R_S, R_M, R_L, R_B0, R_GX, R_WCNT_BITS = range(15)
+N_REGS = 15
 # logic state (ls[...])
 (L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PD14, L_PD15, L_PE15, L_C, L_NTR, L_NISO, L_NEERR,
  L_MODE, L_BAND, L_INTG, L_FINE, L_LOCKED, L_ARMED, L_STORE_ACK, L_WCNT, L_SUMC, L_ATR, L_AISO,
- L_AEERR, L_QCOUNT, L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV) = range(31)
-N_LS = 31
+ L_AEERR, L_QCOUNT, L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_PEND_D, L_PEND_E) = range(33)
+N_LS = 33
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
@@ -628,6 +630,35 @@ def _warm_code(b, f, s, m, base):
         else:
             fu = FINE_MAX
     return bo, fu << W_FRAC
+
+
+@njit(cache=False)
+def _schedule(band, intg, s_step, b0, gx, k):
+    """The gain schedule (rx_loop, doc/logic.md): (mantissa, shift) with which c moves intg or out
+    by (c mantissa) 2^shift. xl = band S + code + B0 (the DCO's current in fine LSBs) to three
+    significant bits, 2^p (4 + m) / 4, over 2^gx[3:0], times 3/4 when gx[4] is set; gx[3:0] = 0: no
+    schedule (c 2^k)."""
+    if gx & 15 == 0:
+        return 1, k
+    g3 = (gx >> 4) & 1
+    xl = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
+    p = 0
+    for i in range(14):
+        if (xl >> i) & 1:
+            p = i
+    m = ((xl << 2) >> p) & 3
+    sh = k + p - 2 - (gx & 15) - 2 * g3
+    if sh > SH_MAX:
+        sh = SH_MAX
+    if sh < -SH_NEG:
+        sh = -SH_NEG
+    return (4 + m) * (3 if g3 else 1), sh
+
+
+@njit(cache=False)
+def _shift(v, sh):
+    """v 2^sh, arithmetic (floor) for sh < 0, as the RTL's <<< and >>>."""
+    return v << sh if sh >= 0 else v >> (-sh)
 
 
 @njit(cache=False)
@@ -694,6 +725,7 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     dens_ok = tot_trans * 4 >= bits * DENS_LO_NUM and tot_trans * 4 <= bits * DENS_HI_NUM
     iso_ok = tot_iso >= (ISO_PER_WORD << kwe)
     eerr_ok = tot_eerr <= (bits >> EERR_SHIFT)
+    eerr_lock = tot_eerr <= (bits >> EERR_LOCK_SHIFT)
     sum_ok = abs_c <= regs[R_T]
     sum_bad = abs_c > regs[R_T_U]
     data_ok = dens_ok and eerr_ok
@@ -707,6 +739,9 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     clamp = False
     ki = regs[R_KI_ACQ] if mode == LM_ACQ else regs[R_KI_TRK]
     kp = regs[R_KP_ACQ] if mode == LM_ACQ else regs[R_KP_TRK]
+    g_mul, sh_i = _schedule(band, intg, regs[R_S], regs[R_B0], regs[R_GX], ki)
+    g_mul, sh_p = _schedule(band, intg, regs[R_S], regs[R_B0], regs[R_GX], kp)
+    cg = c * g_mul
     out = 0
     n_armed = ls[L_ARMED]
     n_ack = ls[L_STORE_ACK]
@@ -747,7 +782,7 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
             m_n = LM_ACQ
             restart = True
     else:
-        x = intg + (c << ki)
+        x = intg + _shift(cg, sh_i)
         kick = True
         if mode == LM_ACQ:
             if win_end and sum_ok and dens_ok and not iso_ok:
@@ -776,7 +811,7 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
                 x = INTG_MAX
                 clamp = True
             if mode == LM_CONFIRM:
-                if clamp or (win_end and not (sum_ok and dens_ok and iso_ok)):
+                if clamp or (win_end and not (sum_ok and dens_ok and iso_ok and eerr_lock)):
                     b_n, x = _warm_code(band, (x >> W_FRAC) & FINE_MAX, s_step, m_margin, b0)
                     m_n = LM_ACQ
                     restart = True
@@ -791,17 +826,12 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
                     n_sb = ls[L_CP2B]
                     n_sf = (ls[L_CP2I] >> W_FRAC) & FINE_MAX
                     n_sv = 1
-                    if win_end and not data_ok:
-                        b_n = ls[L_CP2B]
-                        x = ls[L_CP2I]
-                        m_n = LM_WAIT
-                    else:
-                        b_n, x = _warm_code(ls[L_CP2B], (ls[L_CP2I] >> W_FRAC) & FINE_MAX,
-                                            s_step, m_margin, b0)
-                        m_n = LM_ACQ
+                    b_n = ls[L_CP2B]               # the code held until a window has data (WAIT),
+                    x = ls[L_CP2I]                 # then the warm sweep from stored + delta
+                    m_n = LM_WAIT
                     restart = True
                     kick = False
-        out = x + (c << kp)
+        out = x + _shift(cg, sh_p)
     if m_n != mode:
         restart = True
     # 21-bit two's complement intg
@@ -892,12 +922,16 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
         fine = ls[L_FINE]
         f = f_tab[band, fine]
         fs[F_F_LAST] = f
-        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out, hist)
-        d_lo = out[0]
-        e_lo = out[1]
+        # the demultiplexers launch a ckd4 cycle's bits one cycle later: the falling edge takes the
+        # last cycle's half word (the one before this word's first), the rising edge this word's first
+        d_lo = ls[L_PEND_D]
+        e_lo = ls[L_PEND_E]
         t_now += _half_word(fs, ist, rng, bt, bv, step, f, out, hist)
         d_hi = out[0]
         e_hi = out[1]
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out, hist)
+        ls[L_PEND_D] = out[0]
+        ls[L_PEND_E] = out[1]
         acq = 1 if ls[L_MODE] == LM_ACQ else 0
         _logic_word(ls, regs, ctl, d_lo, e_lo, d_hi, e_hi, acq)
         if tr_on:
@@ -927,7 +961,7 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
 PCLK_S = 20e-9           # pclk period (architecture: 20 ns, asynchronous to clk_word)
 TICK_PCLK = _K["TICK_PCLK"]   # one tick of t_start, t_acq, t_warm in pclk
 SYNC_WORDS = 2           # a pclk level reaches rx_loop through two clk_word flops
-REG_NAMES = ("r", "ki_acq", "kp_acq", "ki_trk", "kp_trk", "kw", "n", "t", "t_u", "s", "m", "l", "b0")
+REG_NAMES = ("r", "ki_acq", "kp_acq", "ki_trk", "kp_trk", "kw", "n", "t", "t_u", "s", "m", "l", "b0", "gx")
 
 
 def default_regs():

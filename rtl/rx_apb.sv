@@ -31,6 +31,7 @@ module rx_apb
   output logic [W_REG-1:0]   t_lock, t_unlock,
   output logic [W_CODE-1:0]  s_step, m_margin, l_mark,
   output logic [W_B0-1:0]    b0,
+  output logic [W_GX-1:0]    gx,
   output logic [W_TIME-1:0]  t_start, t_acq, t_warm,
   // status (pclk domain: the sequencer's, and the clk_word snapshot)
   input  logic [2:0]         seq_state,
@@ -59,7 +60,7 @@ module rx_apb
       kw <= W_KW'(DEF_KW); n_win <= W_NWIN'(DEF_N);
       t_lock <= W_REG'(DEF_T); t_unlock <= W_REG'(DEF_T_U);
       s_step <= W_CODE'(DEF_S); m_margin <= W_CODE'(DEF_M); l_mark <= W_CODE'(DEF_L);
-      b0 <= W_B0'(DEF_B0);
+      b0 <= W_B0'(DEF_B0); gx <= W_GX'(DEF_GX);
       t_start <= W_TIME'(DEF_T_START); t_acq <= W_TIME'(DEF_T_ACQ); t_warm <= W_TIME'(DEF_T_WARM);
     end else begin
       if (idle_take) idle_req <= 1'b0;
@@ -85,6 +86,7 @@ module rx_apb
           A_M:       m_margin <= pwdata[W_CODE-1:0];
           A_L:       l_mark <= pwdata[W_CODE-1:0];
           A_B0:      b0 <= pwdata[W_B0-1:0];
+          A_GX:      gx <= pwdata[W_GX-1:0];
           A_T_START: t_start <= pwdata;
           A_T_ACQ:   t_acq <= pwdata;
           A_T_WARM:  t_warm <= pwdata;
@@ -109,6 +111,7 @@ module rx_apb
       A_M:       prdata = W_REG'(m_margin);
       A_L:       prdata = W_REG'(l_mark);
       A_B0:      prdata = W_REG'(b0);
+      A_GX:      prdata = W_REG'(gx);
       A_T_START: prdata = t_start;
       A_T_ACQ:   prdata = t_acq;
       A_T_WARM:  prdata = t_warm;

@@ -50,6 +50,7 @@ module rx_logic
   logic [W_REG-1:0] t_p, tu_p;
   logic [W_CODE-1:0] s_p, m_p, l_p;
   logic [W_B0-1:0] b0_p;
+  logic [W_GX-1:0] gx_p;
   logic [W_TIME-1:0] t_start, t_acq, t_warm;
   logic [2:0] seq_state;
   logic store_timeout;
@@ -74,7 +75,7 @@ module rx_logic
     .idle_take(idle_take), .wake_take(wake_take), .pclr_t(pclr_t),
     .boost(boost), .r(r_p), .ki_acq(ki_acq_p), .kp_acq(kp_acq_p), .ki_trk(ki_trk_p), .kp_trk(kp_trk_p),
     .kw(kw_p), .n_win(n_p), .t_lock(t_p), .t_unlock(tu_p), .s_step(s_p), .m_margin(m_p), .l_mark(l_p),
-    .b0(b0_p), .t_start(t_start), .t_acq(t_acq), .t_warm(t_warm),
+    .b0(b0_p), .gx(gx_p), .t_start(t_start), .t_acq(t_acq), .t_warm(t_warm),
     .seq_state(seq_state), .fail(fail), .store_timeout(store_timeout), .loop_mode(mode_p),
     .loop_locked(locked_p), .band(band_p), .code(code_p), .stored_band(stored_band_p),
     .stored_fine(stored_fine_p), .stored_valid(stored_valid_p), .prbs_count(prbs_count_p),
@@ -90,10 +91,10 @@ module rx_logic
     .fail(fail), .store_timeout(store_timeout));
 
   // --- crossings ------------------------------------------------------------------------------
-  localparam int W_CFG = W_R + 4 * W_GAIN + W_KW + W_NWIN + 2 * W_REG + 3 * W_CODE + W_B0;
+  localparam int W_CFG = W_R + 4 * W_GAIN + W_KW + W_NWIN + 2 * W_REG + 3 * W_CODE + W_B0 + W_GX;
   localparam logic [W_CFG-1:0] CFG_DEF = {W_R'(DEF_R), W_GAIN'(DEF_KI_ACQ), W_GAIN'(DEF_KP_ACQ),
       W_GAIN'(DEF_KI_TRK), W_GAIN'(DEF_KP_TRK), W_KW'(DEF_KW), W_NWIN'(DEF_N), W_REG'(DEF_T),
-      W_REG'(DEF_T_U), W_CODE'(DEF_S), W_CODE'(DEF_M), W_CODE'(DEF_L), W_B0'(DEF_B0)};
+      W_REG'(DEF_T_U), W_CODE'(DEF_S), W_CODE'(DEF_M), W_CODE'(DEF_L), W_B0'(DEF_B0), W_GX'(DEF_GX)};
   logic [W_CFG-1:0] cfg_w;
   logic cfg_upd_unused;
   logic [W_R-1:0] r_w;
@@ -103,11 +104,12 @@ module rx_logic
   logic [W_REG-1:0] t_w, tu_w;
   logic [W_CODE-1:0] s_w, m_w, l_w;
   logic [W_B0-1:0] b0_w;
-  assign {r_w, ki_acq_w, kp_acq_w, ki_trk_w, kp_trk_w, kw_w, n_w, t_w, tu_w, s_w, m_w, l_w, b0_w} = cfg_w;
+  logic [W_GX-1:0] gx_w;
+  assign {r_w, ki_acq_w, kp_acq_w, ki_trk_w, kp_trk_w, kw_w, n_w, t_w, tu_w, s_w, m_w, l_w, b0_w, gx_w} = cfg_w;
 
   rx_snap #(.W(W_CFG), .RESET_VAL(CFG_DEF)) u_cfg_snap (
     .src_clk(pclk), .src_rst_n(rst_p),
-    .src_data({r_p, ki_acq_p, kp_acq_p, ki_trk_p, kp_trk_p, kw_p, n_p, t_p, tu_p, s_p, m_p, l_p, b0_p}),
+    .src_data({r_p, ki_acq_p, kp_acq_p, ki_trk_p, kp_trk_p, kw_p, n_p, t_p, tu_p, s_p, m_p, l_p, b0_p, gx_p}),
     .dst_clk(clk_word), .dst_rst_n(rst_w), .dst_data(cfg_w), .dst_upd(cfg_upd_unused));
 
   rx_snap #(.W(W_ST)) u_st_snap (
@@ -132,6 +134,7 @@ module rx_logic
   logic [W_FINE-1:0] code, stored_fine;
   logic [W_BAND-1:0] stored_band;
   logic stored_valid, prbs_sync;
+  logic acq;                               // the detector's mode (ABPD and r): the loop in ACQ
   logic [W_ERRCNT-1:0] prbs_count;
 
   always_ff @(posedge clk_word or negedge rst_w)
@@ -142,13 +145,13 @@ module rx_logic
                     .d_word(d_word), .e_word(e_word));
 
   rx_detect u_detect (.clk_word(clk_word), .rst_n(rst_w), .d_word(d_word), .e_word(e_word),
-                      .acq(mode == LM_ACQ), .r(r_w), .c(c), .n_trans(n_trans), .n_iso(n_iso),
+                      .acq(acq), .r(r_w), .c(c), .n_trans(n_trans), .n_iso(n_iso),
                       .n_eerr(n_eerr));
 
   rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .n_trans(n_trans), .n_iso(n_iso),
                   .n_eerr(n_eerr), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_trk(ki_trk_w),
                   .kp_trk(kp_trk_w), .kw(kw_w), .n_win(n_w), .t_lock(t_w), .t_unlock(tu_w),
-                  .s_step(s_w), .m_margin(m_w), .l_mark(l_w), .b0(b0_w),
+                  .s_step(s_w), .m_margin(m_w), .l_mark(l_w), .b0(b0_w), .gx(gx_w),
                   .start(start_w), .warm(warm_w), .run(run_w), .store_req(store_w),
                   .store_ack(ack_w), .mode(mode), .band(band), .fine(fine), .code(code),
                   .locked(locked), .stored_band(stored_band), .stored_fine(stored_fine),
@@ -157,6 +160,7 @@ module rx_logic
   rx_prbs7 u_prbs (.clk_word(clk_word), .rst_n(rst_w), .data(d_word), .clr(pclr_w ^ pclr_d),
                    .count(prbs_count), .sync(prbs_sync));
 
+  assign acq       = (mode == LM_ACQ);
   assign rx_data   = d_word;
   assign waiting_w = (mode == LM_WAIT);
   assign st_w = {mode, locked, band, code, stored_band, stored_fine, stored_valid, prbs_count, prbs_sync};

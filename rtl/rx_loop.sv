@@ -3,6 +3,8 @@
 // TRACK clamp and unlock rules (R8, R9), the stored code (S4, R10) and the warm start.
 // Clock: clk_word, rising. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
 // code 1023 (the cold start), stored code invalid.
+// Gains: c 2^ki and c 2^kp scaled by the DCO's linear code to three bits over 2^gx (the gain
+// schedule), so that the loop's gains in relative frequency are alike at every corner and rate.
 // Latency: c of a word (rx_detect's combinational output from the word register) moves intg,
 // band and fine at the next rising edge: from a word's completion in rx_deser to the DAC code,
 // 1 word.
@@ -26,6 +28,7 @@ module rx_loop
   input  logic [W_REG-1:0]      t_lock, t_unlock,
   input  logic [W_CODE-1:0]     s_step, m_margin, l_mark,
   input  logic [W_B0-1:0]       b0,
+  input  logic [W_GX-1:0]       gx,
   // controls (synchronised levels)
   input  logic                  start, warm, run, store_req,
   output logic                  store_ack,
@@ -39,7 +42,7 @@ module rx_loop
   output logic [W_FINE-1:0]     stored_fine,
   output logic                  stored_valid
 );
-  localparam int WX = W_INTG + 2;                       // headroom for intg + c 2^k (23 bits)
+  localparam int WX = W_INTG + 5;                       // headroom for intg + cg 2^15 (26 bits)
   localparam logic signed [WX-1:0] X_MAX  = WX'(INTG_MAX);
   localparam logic signed [WX-1:0] X_TOP  = WX'(FINE_MAX) <<< W_FRAC;   // code 1023, fraction 0
 
@@ -88,6 +91,54 @@ module rx_loop
     else                  sat_fine = x[W_FRAC+W_FINE-1:W_FRAC];
   endfunction
 
+  // --- the gain schedule (doc/logic.md, "Gain schedule") ---------------------------------------
+  // The DCO's fine step in relative frequency goes as 1/xl, xl = band S + code + B0 (its current
+  // in fine LSBs). c is multiplied by xl to three significant bits, 2^p (4 + m) / 4, over 2^gx,
+  // in the integral, proportional and sweep (r) paths alike, and by 3/4 more when gx[4] is set
+  // (a half step between powers of two): the loop's gains in relative frequency stay within
+  // -20 %..0 of (xl's ppm a code) xl 2^-gx at every corner and rate. xl comes from the registered
+  // band and intg, in parallel with the detector; on c's path: c (4 + m) and its 3/4, three adds,
+  // before the shift that was there. gx[3:0] = 0: no schedule (c 2^ki, c 2^kp).
+  logic [W_XL-1:0]          xl;
+  logic [3:0]               g_p;
+  logic [1:0]               g_m;
+  logic signed [6:0]        sh_i, sh_p;
+  logic signed [W_CG-1:0]   cg, cg0;
+  logic [3:0]               gxe;
+
+  function automatic logic signed [6:0] sh_clamp(input logic signed [6:0] v);
+    if (v > 7'sd15)       sh_clamp = 7'(SH_MAX);
+    else if (v < -7'sd8)  sh_clamp = -7'(SH_NEG);
+    else                  sh_clamp = v;
+  endfunction
+
+  function automatic logic signed [WX-1:0] shift_cg(input logic signed [W_CG-1:0] v,
+                                                    input logic signed [6:0] sh);
+    if (sh >= 0) shift_cg = WX'(v) <<< sh;
+    else         shift_cg = WX'(v) >>> (-sh);
+  endfunction
+
+  always_comb begin
+    logic [3:0] ki_m, kp_m;
+    xl = W_XL'(band) * W_XL'(s_step) + W_XL'(intg[W_FRAC+W_FINE-1:W_FRAC]) + W_XL'(b0);
+    g_p = '0;
+    for (int i = 0; i < W_XL; i++) if (xl[i]) g_p = 4'(i);
+    g_m = 2'({xl, 2'b00} >> g_p);                         // xl's two bits below its leading one
+    ki_m = (mode == LM_ACQ) ? ki_acq : ki_trk;
+    kp_m = (mode == LM_ACQ) ? kp_acq : kp_trk;
+    gxe = gx[3:0] + (gx[4] ? 4'd2 : 4'd0);                // x 3/4: three times, two more right
+    cg0 = W_CG'(c) * $signed({1'b0, 1'b1, g_m});
+    if (gx[3:0] == '0) begin
+      cg   = W_CG'(c);
+      sh_i = 7'(ki_m);
+      sh_p = 7'(kp_m);
+    end else begin
+      cg   = gx[4] ? cg0 + (cg0 <<< 1) : cg0;
+      sh_i = sh_clamp(7'(ki_m) + 7'(g_p) - 7'sd2 - 7'(gxe));
+      sh_p = sh_clamp(7'(kp_m) + 7'(g_p) - 7'sd2 - 7'(gxe));
+    end
+  end
+
   // --- this word's window totals and verdicts -----------------------------------------------
   logic [3:0]               kwe;
   logic [W_NWIN-1:0]        ne;
@@ -95,7 +146,7 @@ module rx_loop
   logic signed [W_SUMC-1:0] tot_c, abs_c;
   logic [W_CNT-1:0]         tot_trans, tot_iso, tot_eerr;
   logic [W_CNT+2:0]         bits;
-  logic                     dens_ok, iso_ok, eerr_ok, sum_ok, sum_bad, data_ok;
+  logic                     dens_ok, iso_ok, eerr_ok, eerr_lock, sum_ok, sum_bad, data_ok;
 
   always_comb begin
     kwe       = (kw > W_KW'(KW_MAX)) ? 4'(KW_MAX) : 4'(kw);
@@ -111,6 +162,7 @@ module rx_loop
                 ((W_CNT+3)'(tot_trans) * 4 <= bits * DENS_HI_NUM);
     iso_ok    = (W_CNT+3)'(tot_iso) >= ((W_CNT+3)'(ISO_PER_WORD) << kwe);
     eerr_ok   = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_SHIFT);
+    eerr_lock = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_LOCK_SHIFT);
     sum_ok    = (abs_c <= $signed({1'b0, t_lock}));
     sum_bad   = (abs_c >  $signed({1'b0, t_unlock}));
     data_ok   = dens_ok && eerr_ok;
@@ -126,7 +178,6 @@ module rx_loop
     logic restart;     // 1: the mode changed; a fresh window and checkpoints
     logic clamp;
     logic [W_BAND+W_INTG-1:0] wc;
-    logic [3:0] ki, kp;
     if (!rst_n) begin
       mode <= LM_HOLD; band <= W_BAND'(BAND_TOP); intg <= W_INTG'(X_TOP);
       fine <= W_FINE'(FINE_MAX); locked <= 1'b0; armed <= 1'b0; store_ack <= 1'b0;
@@ -137,8 +188,6 @@ module rx_loop
     end else begin
       x = WX'(intg); b_n = band; m_n = mode; q_n = qcount;
       kick = 1'b0; restart = 1'b0; clamp = 1'b0;
-      ki = (mode == LM_ACQ) ? ki_acq : ki_trk;
-      kp = (mode == LM_ACQ) ? kp_acq : kp_trk;
       out = '0;
       if (!store_req) store_ack <= 1'b0;
 
@@ -171,7 +220,7 @@ module rx_loop
           m_n = LM_ACQ; restart = 1'b1;
         end
       end else begin                                      // ACQ, CONFIRM, TRACK: the PI filter
-        x = WX'(intg) + (WX'(c) <<< ki);
+        x = WX'(intg) + shift_cg(cg, sh_i);
         kick = 1'b1;
         if (mode == LM_ACQ) begin
           if (win_end && sum_ok && dens_ok && !iso_ok)     // S1: no single-bit run: drop and sweep on
@@ -194,7 +243,7 @@ module rx_loop
           if (x < 0)      begin x = '0;    clamp = 1'b1; end
           if (x > X_MAX)  begin x = X_MAX; clamp = 1'b1; end
           if (mode == LM_CONFIRM) begin
-            if (clamp || (win_end && !(sum_ok && dens_ok && iso_ok))) begin   // R5: back to ACQ from intg + delta
+            if (clamp || (win_end && !(sum_ok && dens_ok && iso_ok && eerr_lock))) begin   // R5: back to ACQ from intg + delta
               wc = warm_code(band, x[W_FRAC+W_FINE-1:W_FRAC], s_step, m_margin, b0);
               b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
               m_n = LM_ACQ; restart = 1'b1; kick = 1'b0;
@@ -212,7 +261,7 @@ module rx_loop
             end
           end
         end
-        out = x + (WX'(c) <<< kp);
+        out = x + shift_cg(cg, sh_p);
       end
 
       if (m_n != mode) restart = 1'b1;

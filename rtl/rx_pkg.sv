@@ -20,12 +20,17 @@ package rx_pkg;
   localparam int W_CNT    = 15;   // per-window bit counts (16 * 2^KW_MAX)
   localparam int W_CODE   = 10;   // S, M, L
   localparam int W_B0     = 13;   // B0
+  localparam int W_GX     = 5;    // the gain schedule: [3:0] reference exponent, [4] times 3/4
+  localparam int W_XL     = 14;   // the linear code band S + code + B0 (<= 3 1023 + 1023 + 8191)
+  localparam int W_CG     = 11;   // c times the schedule's mantissa (4..7, or 3 (4..7)), two's complement
   localparam int W_REG    = 16;   // APB data
   localparam int W_ADDR   = 6;    // APB address: the register number (one 16-bit register an address)
   localparam int W_TIME   = 16;   // t_start, t_acq, t_warm in ticks
   localparam int W_ERRCNT = 16;   // PRBS error count, saturating
 
   localparam int KW_MAX      = 10;   // kw above this is taken as 10
+  localparam int SH_MAX      = 15;   // the scheduled gain shift is clamped to -SH_NEG..SH_MAX
+  localparam int SH_NEG      = 8;
   localparam int FINE_MAX    = (1 << W_FINE) - 1;          // 1023
   localparam int INTG_MAX    = (1 << (W_FINE + W_FRAC)) - 1; // 2^20 - 1: fine 1023, fraction all ones
   localparam int BAND_TOP    = (1 << W_BAND) - 1;          // 3
@@ -39,6 +44,7 @@ package rx_pkg;
   localparam int DENS_HI_NUM    = 3;   //   trans * 4 >= 1 * bits and trans * 4 <= 3 * bits
   localparam int ISO_PER_WORD   = 1;   // S1: at least 2^kw single-bit runs in a window
   localparam int EERR_SHIFT     = 3;   // edge errors above bits/8 in a window: no data (R8, noise)
+  localparam int EERR_LOCK_SHIFT = 9; // CONFIRM: edge errors above bits/512 fail a window (R5: a slip)
   localparam int WARM_MUL       = 5243; // delta = ((x + 49) * 5243) >> 18 = ceil(x / 50) = ceil(0.02 x)
   localparam int WARM_ADD       = 49;
   localparam int WARM_SHIFT     = 18;
@@ -61,7 +67,8 @@ package rx_pkg;
   localparam int DEF_S       = 768;   // a band step in fine codes
   localparam int DEF_M       = 48;    // reload margin
   localparam int DEF_L       = 128;   // low-water mark (R9)
-  localparam int DEF_B0      = 1536;  // the DCO's base current in fine LSBs (warm offset)
+  localparam int DEF_B0      = 1344;  // the DCO's base current in fine LSBs (dco_core since its re-centre)
+  localparam int DEF_GX      = 27;    // gains scaled by (3/4) x_q / 2^11, x_q = band S + code + B0 to 3 bits (doc/logic.md)
   localparam int DEF_T_START = 1280;  // ticks: 409.6 us >= the DC blocks' 342 us with en_fast (R14)
   localparam int DEF_T_ACQ   = 320;   // ticks: 102.4 us
   localparam int DEF_T_WARM  = 2;     // ticks: 640 ns for bias, CTLE and DCO only (S2)
@@ -87,6 +94,7 @@ package rx_pkg;
   localparam int A_STATUS  = 17;  // read only
   localparam int A_CODE    = 18;  // read only
   localparam int A_PRBS    = 19;  // read only
+  localparam int A_GX      = 20;  // [3:0] gain schedule exponent (0: no schedule), [4] gains times 3/4
 
   // CTRL bits
   localparam int C_ENABLE = 0;

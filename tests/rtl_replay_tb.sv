@@ -25,13 +25,6 @@ module rtl_replay_tb;
 
   rx_logic dut (.*);
 
-  // Icarus 13 evaluates a port expression that names a package constant as x: rx_logic wires
-  // rx_detect's acq as .acq(mode == LM_ACQ), and Icarus gives x there (and 0 in a force written the
-  // same way), while a continuous assignment of the same expression works. The tb computes it so
-  // and forces it onto the port; under a simulator without the fault the force changes nothing.
-  logic acq_w;
-  assign acq_w = (dut.mode == LM_ACQ);
-
   always #6.4 clk_word = ~clk_word;
   always #10.0 pclk = ~pclk;
 
@@ -68,7 +61,6 @@ module rtl_replay_tb;
     if (fd_regs == 0) begin $display("rtl_replay_tb: can't read %0s", f_regs); $fatal(1); end
     while ($fscanf(fd_regs, "%h %h\n", ra, rd) == 2) apb_write(ra[5:0], rd[15:0]);
     $fclose(fd_regs);
-    force dut.u_detect.acq = acq_w;
     repeat (20) @(posedge pclk);                      // the configuration snapshot crosses
     apb_write(A_CTRL, 16'h0001);                      // enable, cold
     // zeros until the loop leaves HOLD

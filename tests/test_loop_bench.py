@@ -48,12 +48,12 @@ def test_the_double_rate_never_raises_locked():
     assert not np.any(tr[near_double, loop.T_LOCKED] == 1)
 
 
-@pytest.mark.xfail(strict=True, reason="ff -40 C: with the register defaults the loop misses the capture at "
-                   "1.125 Gb/s and wraps (doc/loop_defaults.rst); the lock at 562.5 MHz is not made in 102 us")
 def test_lock_at_the_right_frequency_after_the_double_rate():
+    # ff -40 C, 1.125 Gb/s: missed before the gain schedule (doc/loop_defaults.rst); with it the
+    # sweep passes the double rate and locks at 562.5 MHz within the cold-lock limit
     law = loop.DcoLaw.typed("ff")
     c = M.cold_lock_case(law, loop.Response.typed("short"), 1.125e9, 1e-12, 1, None)
-    assert c["right"]
+    assert c["right"] and c["wraps"] == 0 and c["t_us"] <= 60.0
     assert law.f_hz(c["band"], c["code"]) == pytest.approx(562.5e6, rel=0.01)
 
 

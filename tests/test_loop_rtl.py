@@ -33,6 +33,27 @@ def model_cold_lock(regs, rate_bps=1.25e9, words_after_lock=300):
     return lp.trace_array()
 
 
+def model_unlock_relock(regs, rate_bps=1.25e9):
+    """A cold lock, then the data lost (the samplers read a constant pattern: TRACK unlocks to WAIT
+    and holds the code), then data back 1 % faster: WAIT's warm sweep and a relock."""
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=12, channel="short")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    t0 = lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock cold"
+    lp.words(200)
+    link.set_constant(1, 0, 0, 1)            # R8's idle pattern: c = +16 a word
+    lp.words(400)
+    assert not lp.locked and lp.mode == loop.LM_WAIT, "the lost data did not unlock to WAIT"
+    link.set_data()
+    link.set_ppm(1e4)
+    assert lp.run_until_locked(lp.t_s + 100e-6) is not None, "the model did not relock warm"
+    lp.words(300)
+    return lp.trace_array()
+
+
 def replay(tr, regs, folder):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog/vvp not on PATH: the RTL comparison can't run"
@@ -46,7 +67,7 @@ def replay(tr, regs, folder):
         for name, value in (("R", regs["r"]), ("GAIN_A", regs["ki_acq"] | regs["kp_acq"] << 4),
                             ("GAIN_T", regs["ki_trk"] | regs["kp_trk"] << 4), ("KW", regs["kw"]),
                             ("N", regs["n"]), ("T", regs["t"]), ("T_U", regs["t_u"]), ("S", regs["s"]),
-                            ("M", regs["m"]), ("L", regs["l"]), ("B0", regs["b0"]), ("T_START", 1),
+                            ("M", regs["m"]), ("L", regs["l"]), ("B0", regs["b0"]), ("GX", regs["gx"]), ("T_START", 1),
                             ("T_ACQ", 0xFFFF), ("T_WARM", regs["t_warm"])):
             fh.write(f"{a[name]:x} {value:x}\n")
     sources = [ROOT / "rtl" / "rx_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "rx_pkg.sv")
@@ -73,3 +94,18 @@ def test_model_equals_rtl_word_for_word_on_a_cold_lock(tmp_path):
                                f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
     # the run went through every mode of a cold lock, so the comparison covers them
     assert {1, 2, 3} <= set(model[:, 3].astype(int))
+
+
+def test_model_equals_rtl_word_for_word_on_an_unlock_and_warm_relock(tmp_path):
+    regs = loop.default_regs()
+    tr = model_unlock_relock(regs)
+    rtl = replay(tr, regs, tmp_path)
+    model = tr[:, COLS]
+    for k, name in enumerate(NAMES):
+        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
+        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
+                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    # TRACK, then WAIT (the unlock), then ACQ and TRACK again
+    modes = model[:, 3].astype(int)
+    i_wait = np.nonzero(modes == loop.LM_WAIT)[0]
+    assert i_wait.size and np.any(modes[i_wait[-1]:] == loop.LM_TRACK)

@@ -50,7 +50,9 @@ def test_warm_delta_is_the_ceiling_of_two_percent_everywhere():
 
 def test_warm_delta_known_answers():
     # band 1, fine 872, S 768, B0 1536: x = 3176, 2 % = 63.52 -> 64; a factor of 2 would give 32 or 128
-    assert registers.warm_delta(1, 872) == 64
+    assert registers.warm_delta(1, 872, b0=1536) == 64
+    # the default B0 is dco_core's base current, 1344: x = 2984, 59.68 -> 60
+    assert registers.DEFAULTS["B0"] == 1344 and registers.warm_delta(1, 872) == 60
     assert registers.warm_delta(0, 0, b0=50) == 1
     assert registers.warm_delta(0, 0, b0=51) == 2
 

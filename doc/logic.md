@@ -53,7 +53,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 9 | S | [9:0] band step in fine codes | 768 | RW |
 | 10 | M | [9:0] reload margin | 48 | RW |
 | 11 | L | [9:0] low-water mark | 128 | RW |
-| 12 | B0 | [12:0] the DCO's base current in fine LSBs (warm offset) | 1536 | RW |
+| 12 | B0 | [12:0] the DCO's base current in fine LSBs (warm offset, gain schedule) | 1344 | RW |
 | 13 | T_START | [15:0] cold START wait in ticks of `TICK_PCLK` = 16 pclk (320 ns) | 1280 (409.6 µs) | RW |
 | 14 | T_ACQ | [15:0] ACQ time-out in ticks | 320 (102.4 µs) | RW |
 | 15 | T_WARM | [15:0] warm START wait in ticks | 2 (640 ns) | RW |
@@ -61,6 +61,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 17 | STATUS | [2:0] sequencer state, [3] locked, [4] fail, [5] PRBS sync, [8:6] loop mode, [9] STORE timed out (sticky) | | RO |
 | 18 | CODE | [9:0] intg's fine code, [11:10] band | | RO |
 | 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
+| 20 | GX | [3:0] gain schedule exponent gx (0: no schedule), [4] gains times 3/4 | 27 (gx 11, times 3/4) | RW |
 
 A time register of 0 is taken as 1 tick. STORED, STATUS[3], STATUS[5], STATUS[8:6], CODE and
 PRBS are the clk_word domain's values through the status snapshot (a few words and pclk cycles
@@ -125,6 +126,7 @@ word with wcnt ≥ 2^kw' − 1 (kw' = min(kw, 10)) ends the window; its own valu
 - dens_ok: 4·trans ≥ bits and 4·trans ≤ 3·bits (25 % to 75 %).
 - iso_ok: iso ≥ 2^kw' (on average one single-bit run a word; PRBS7 has four, twice the rate none).
 - eerr_ok: eerr ≤ bits/8.
+- eerr_lock: eerr ≤ bits/512 (`EERR_LOCK_SHIFT` = 9: 2 in a window of 64 words), CONFIRM's only.
 - sum_ok: |Σc| ≤ T; sum_bad: |Σc| > T_u. data_ok = dens_ok and eerr_ok. good = sum_ok and dens_ok
   and iso_ok.
 
@@ -142,7 +144,8 @@ The controls are taken in this order; the first that applies is the word's actio
 4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
 5. mode WAIT: at a window's end with data_ok: (band, intg) = warm(stored), mode ACQ. Else held.
 6. mode ACQ, CONFIRM or TRACK: the PI filter. ki, kp: GAIN_A in ACQ, GAIN_T otherwise.
-   x = intg + c·2^ki.
+   x = intg + sched(c, ki), out (below) = x + sched(c, kp), with the gain schedule's sched (next
+   section; c·2^k when GX[3:0] = 0).
    - ACQ:
      1. at a window's end with sum_ok, dens_ok and not iso_ok (S1): x ← x − S1_DROP·2^10
         (`S1_DROP` = 64 codes), and the count of good windows restarts.
@@ -153,12 +156,12 @@ The controls are taken in this order; the first that applies is the word's actio
         q ← 0.
    - CONFIRM and TRACK: x < 0: x ← 0, clamp hit; x > INTG_MAX: x ← INTG_MAX, clamp hit. No band step
      or wrap (R9).
-     - CONFIRM: clamp hit, or a window's end that is not good: (band, intg) = warm(band, x's code),
-       mode ACQ (R5). Else at a window's end q ← q + 1, and q ≥ N' switches to TRACK.
+     - CONFIRM: clamp hit, or a window's end that is not good or not eerr_lock: (band, intg) =
+       warm(band, x's code), mode ACQ (R5). Else at a window's end q ← q + 1, and q ≥ N' switches to TRACK.
      - TRACK (unlock rules, R8): clamp hit, or a window's end with not data_ok or sum_bad: stored ←
        (cp2 band, cp2 intg's code), valid (S4); (band, intg) = cp2 and mode WAIT: the code is held
        until a window has data, and WAIT then starts the warm sweep from stored + Δ.
-   fine = out[19:10] saturated to 0..1023 with out = x + c·2^kp, except on a word where a rule
+   fine = out[19:10] saturated to 0..1023 with out = x + sched(c, kp), except on a word where a rule
    loaded (band, intg) (CONFIRM's return to ACQ, TRACK's unlock): there fine = intg's code.
 7. locked = (mode after the edge = TRACK).
 
@@ -168,8 +171,53 @@ start load) the window, its sums, q and both checkpoints restart from the new (b
 HOLD the window stays at zero. So an unlock returns the code of one to two windows before the
 failing window's end, before whatever ran the DCO away (R8: code held).
 
-Cold start: band 3, code 1023. Sweep rate in ACQ with no detector imbalance: s = r·2^(ki−10)
-codes a word (1 with the defaults, R7).
+Cold start: band 3, code 1023. Sweep rate in ACQ with no detector imbalance: s = r·2^(ki−10)·G
+codes a word, G the gain schedule's factor below (R7).
+
+## Gain schedule
+
+The loop's dynamics are in relative frequency; its arithmetic is in codes. dco_core's frequency
+goes about as its current, and its current in fine LSBs is xl = band·S + code + B0 (B0 the base
+current, 1344 LSBs since the DCO's re-centre, doc/interfaces.md), so a fine code moves the
+frequency by about α/xl with α = 0.60 to 0.78 on every law of doc/interfaces.md's table (the law
+is slightly compressive). At 562.5 to 687.5 MHz the step is 160 to 250 ppm a code at ss, 270 to
+380 at tt and 400 to 540 at ff −40 °C: a loop with gains in codes has 2.4 times the gain at ff
+that it has at ss, and no one set of gains captured at every corner (doc/loop_defaults.rst). The
+schedule multiplies c by xl, so that δ·G = α/X_REF, the same at every corner and rate:
+
+  xl = band·S + intg's code + B0 (14 bits, from the registered band and intg);
+  p = the position of xl's leading one, m = the two bits of xl below it (xl ≈ 2^p·(4 + m)/4,
+  truncated: within −20 %..0 of xl);
+  sched(c, k) = (c·(4 + m)·g3) shifted by k + p − 2 − gx', arithmetically (floor) when negative,
+  the shift clamped to −`SH_NEG`..`SH_MAX` (−8..15); gx = GX[3:0], and with GX[4] set g3 = 3 and
+  gx' = gx + 2 (times 3/4), else g3 = 1 and gx' = gx.
+
+So G = (xl's three-bit value)·g3/(4·2^gx') ≈ xl/X_REF with X_REF = 2^gx (·4/3 with GX[4]): with the
+default GX = 27, X_REF = 2731 and the loop's gains are those of a constant-step loop at
+α/X_REF = 220 to 285 ppm a code (less up to 20 % for the truncation), sweep, integral and
+proportional paths together (r is part of c). GX[3:0] = 0 switches the schedule off: c·2^k as before.
+
+Why these numbers (model runs on the typed laws of doc/interfaces.md at tt, ss and ff, dev pulses,
+bench latency, build/work/loop/, not committed; the runs that judge the defaults are in
+doc/loop_defaults.rst): with the 1.5-word latency of the hardware (next paragraph) the loop
+captures reliably only at about 120 to 290 ppm a code equivalent with (r, ki, kp) = (4, 8, 11):
+gx 11 (340 ppm) wrapped in 1 to 4 of 72 to 78 cases a corner; gx 12 (170 ppm) captured everywhere
+but swept the ff range in 56 µs; gx 11 with 3/4 wrapped in 1 of 684 cases over six more seeds
+(tt 34.3, ss 25.6, ff 64.9 µs worst) against 2 of 684 for gx 12. Lower kp (10) or more r (5 to 8)
+lost the capture at every δ: the proportional kick is what pulls in, the integral what limits
+the sweep.
+
+R7 in relative frequency: the sweep is r·2^(ki−10)·δ·G = α/X_REF·(4·2^−2) ≈ 175 to 285 ppm a word; the
+widest range to sweep is ff's, band 3 code 1023 (1257 MHz) to 562.5 MHz, ln 2.24 = 0.80, about
+3,000 to 4,600 words (28 to 40 µs at the words' mean length there) plus the band steps' reloads; at
+ss (R7's own case, 0.13 MHz a code) G ≈ 0.9 to 1.3, so s ≥ 1 code a word holds where it mattered.
+The budget closes in the model at every corner (doc/loop_defaults.rst), not with margin for a
+missed capture: a capture missed once costs a wrap and a second sweep.
+
+On clk_word's one-word path (issue 9's −32.7 ns at ss) the schedule adds, after c: c·(4 + m)
+(two adds of 8 to 10 bits), its 3/4 (one more add) and a wider shift (26 bits, was 23). xl, its
+leading one and the shift counts come from registered band and intg in parallel with the
+detector, off c's path.
 
 Why these gains (logic bench runs, typed tt and ff laws, commit of this page): with r = 2, ki = 9
 the ACQ sweep stalled 0.7 to 1.6 % above the rate (R5's case: the proportional and integral kicks,
@@ -224,9 +272,9 @@ the DC blocks stay charged and a warm START does not wait t_start.
 |---|---|
 | P1 | c includes −r in ACQ; lock needs \|Σc\| ≤ T with r in, then again with r = 0 |
 | R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
-| R5 | latency 1 word; CONFIRM (IAPD, r = 0, tracking gains, N windows) before locked, else ACQ from warm(band, code) |
+| R5 | latency 1 word in rx_logic (1.5 words from a word's last bit to the DCO with the demultiplexers and the DAC, in the model and the bench alike); CONFIRM (IAPD, r = 0, tracking gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
-| R7 | s = r·2^(ki−10) = 1 code a word with the defaults |
+| R7 | s = r·2^(ki−10)·G codes a word, G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 and waits (WAIT) for a window with data |
 | R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ |
 | R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
@@ -234,6 +282,18 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | S2 | warm START waits t_warm only; en_bias held in IDLE |
 | S3 | seven zeros in a row are errors; sync drops |
 | S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK; an idle from ACQ (after an unlock) or FAIL keeps it |
+
+One rule added to R5's confirmation: a window in CONFIRM with more than bits/512 edge errors
+fails. A phase that slips fast (the DCO 0.3 % or more off the rate: a slip of 0.05 UI a word and
+more) turns through every phase within a window, so the IAPD's earlies and lates cancel and
+|Σc| stays within T with r = 0: in the model, with the gains at zero and the code held 3.5 %, 1 %,
+0.3 % and 0.1 % below and above the rate (tt law, build/work/loop/eerr2.py, not committed), every
+window passed T and the loop reached TRACK. At a lock the edge sampler between two equal bits reads
+them (0 edge errors in every window of the tt cold locks, long channel with 10 ps and short with
+1 ps); slipping below the rate it reads 5 to 11 a window at −3.5 % and 0 to 6 at −1 %. The
+logic bench's stall_14lsb_r5 with the review's gains (r 2, ki 8, kp 8) under the gain schedule
+stalled 3.5 % below the rate and locked there (293 PRBS errors) before this rule. Above the rate
+the slip gives no edge errors; there the sweep, not the lock detector, carries the loop on.
 
 One rule added to the architecture's three for R8: edge errors above 1/8 of a window's bits also
 unlock (to WAIT). A dead input with a noisy front end gives random bits: their transition density
@@ -262,9 +322,11 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   so a falling edge takes the older half and the next rising edge the newer one; a new code from a
   rising edge reaches the DCO from the next ckd4 cycle. From the last bit of a word to the DCO's new
   code this is 1.5 words: a quarter word to the rising edge that completes the word, rx_logic's one
-  word, and a quarter word to the next ckd4 cycle. model/loop.py's run_loop (as read at commit
-  4031f00's parent) processes a word as soon as it ends and applies the new code to the next word
-  at once, so its loop runs 1.5 words faster than this bench; R5's stall depends on that latency.
+  word, and a quarter word to the next ckd4 cycle. model/loop.py's _run_words does the same since
+  this round: each word's first half reaches the logic one ckd4 cycle after it was sampled (the
+  demultiplexers' cycle), and the code from a rising edge drives the next ckd4 cycle, so the model,
+  this bench and the hardware all have 1.5 words from a word's last bit to the DCO; tests/test_loop_rtl.py
+  replays the model's own d_in/e_in into the RTL.
 - Planted slips checked on copies in build/work/logic/ (not committed, except the signoff fault):
   the wrap to band 3 code 0 (tests/faults/logic_wrap_to_code0.patch) fails out_of_range_above and
   _below; S1 removed fails double_rate_ff_1g125 (a lock held at 1125 MHz with r = 2); the edge-error
