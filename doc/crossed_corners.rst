@@ -174,3 +174,86 @@ the DCO's top at ss, −40 °C stays below 1/(2 × (405 + 112) ps) = 967 MHz. Th
 gave 801.7 MHz there (``signoff sim signoff/rx.toml dco_range``, ss at −40 °C, dco_core as at
 commit 83ff29e): half a period, 624 ps, less 112 ps leaves 512 ps against 405. Nothing was mended for the crossings; clk_div's en release was mended before
 these runs (doc/failures.md).
+
+dco_core, idac10, bias_gen (dco_range)
+--------------------------------------
+
+Bench: dco_range (dco_core + idac10 + bias_gen with the lane's clock loads, every band at codes 0
+and 1023, benches/dco_curve.py at the lane's 10 ps step), run once at each crossing by
+``python3 benches/blocks/dco_at.py --process P --vdd V --temp T --res R --cap C OUT -- python3 -m
+benches.dco_range`` (the kit's model files for that corner, signoff's ngspice settings), cells of
+commit 734526f. Limits as the rows: low ≤ 550 MHz, high ≥ 700 MHz, overlap ≥ 0; the top is also
+held against the 1.25 GHz that the samplers, demultiplexers and divider are rated to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low (MHz)
+     - high (MHz)
+     - least overlap (MHz)
+     - ngspice CPU (s)
+   * - ss 1.71 V −40 °C, res and cap high
+     - 323.7
+     - 801.7
+     - 35.6
+     - 109
+   * - ss 1.89 V −40 °C, res and cap high
+     - 363.4
+     - 912.0
+     - 40.9
+     - 89
+   * - ff 1.71 V 125 °C, res and cap low
+     - 485.0
+     - 1042.7
+     - 37.5
+     - 88
+   * - sf 1.80 V 27 °C
+     - 409.8
+     - 957.5
+     - 38.4
+     - 107
+   * - sf 1.89 V −40 °C
+     - 425.3
+     - 1022.5
+     - 42.6
+     - 111
+   * - sf 1.71 V 125 °C
+     - 384.8
+     - 876.0
+     - 33.8
+     - 108
+   * - fs 1.80 V 27 °C
+     - 431.3
+     - 1011.6
+     - 41.7
+     - 121
+   * - fs 1.89 V −40 °C
+     - 446.7
+     - 1099.1
+     - 48.2
+     - 117
+   * - fs 1.71 V 125 °C
+     - 429.0
+     - 912.9
+     - 32.6
+     - 88
+   * - ss 1.71 V 125 °C, res and cap low
+     - 417.1
+     - 881.1
+     - 30.0
+     - 107
+   * - ff 1.89 V −40 °C, res and cap high
+     - 424.1
+     - 1052.6
+     - 46.2
+     - 106
+
+Every crossing lies inside the locked corners' extremes: the lowest top is ss 125 °C with high
+passives (774.6 MHz), the highest bottom ff −40 °C with low passives (533.5 MHz), both from
+``signoff sim signoff/rx.toml dco_range --corner tt,ss,ff``. The top exceeds 1.25 GHz only at the
+locked ff −40 °C, 1.89 V (1257.4 MHz); at every crossing it is 1099 MHz or less. What failed at a
+crossing: before these runs, bias_gen's start-up pull-up (pfet W = 0.42, L = 20) aborted ngspice at
+ss at every temperature (a kit model bin with a negative Pclm at ss); mended by L = 10, and bias_gen
+alone then ran at tt, ss, ff, sf and fs at −40 and 125 °C (doc/failures.md). Nothing failed in the
+runs above, and nothing else was mended.
