@@ -58,7 +58,7 @@ package rx_pkg;
   localparam int DEF_R       = 4;     // virtual earlies a word while unlocked (P1)
   localparam int DEF_KI_ACQ  = 8;     // s = r 2^(ki - 10) = 1 code a word (R7)
   localparam int DEF_KP_ACQ  = 11;
-  localparam int DEF_KI_TRK  = 7;
+  localparam int DEF_KI_TRK  = 6;     // intg wanders half as far in TRACK as with 7 (stored code, R6, S4)
   localparam int DEF_KP_TRK  = 11;
   localparam int DEF_KW      = 6;     // window 64 words
   localparam int DEF_N       = 2;     // windows in a row, before and after the switch to IAPD

@@ -286,3 +286,34 @@ Cause: the retiming flop's state from the operating point was already the one th
 wanted, so the first crossing of r after the clock edge was the next cycle's; the vernier's reference
 delay read 862 ps (ff, 1250 MHz) and every setup figure failed. Fix: two clock cycles with d low
 before the vernier; setup 66 ps at ff.
+
+## Loop: gains counted in codes missed the capture at ff −40 °C
+Cause: rx_loop's gains were shifts of c in fine codes, but the loop's dynamics are in relative
+frequency, and dco_core's fine step near 562.5 MHz is about 225 ppm a code at ss, 320 at tt and
+540 at ff −40 °C (α/xl, xl = band·S + code + B0 its current in LSBs): the model bench at ff gave
+102.4 µs with 37 of 72 cold cases never captured (doc/loop_defaults.rst, first round). With the
+demultiplexers' ckd4 cycle in the model (1.5 words to the DCO, as the hardware), gains in codes
+also wrapped 1 to 4 of 72 to 78 cases at tt and ff. Fix: a gain schedule in rx_loop and the model:
+c times xl to three significant bits over 2^gx (GX register, default gx 11 with 3/4), in the
+sweep, integral and proportional paths alike, so that the loop is the same constant-step loop
+(about 220 to 285 ppm a code) at every corner and rate (doc/logic.md, "Gain schedule"). Typed
+laws, dev pulses (build/work/loop/tune.py, commit fe9d2c0's tree): no miss in 78/78/72 cases at
+tt/ss/ff; over six more seeds 1 wrap in 684 cases.
+
+## R5: CONFIRM passed a phase slipping 3.5 % below the rate
+Cause: with the gain schedule, the logic bench's stall_14lsb_r5 with the review's gains (r 2,
+ki 8, kp 8) stalled 3.5 % below the rate (the ABPD's lates balancing r) and raised locked there
+(293 PRBS errors after lock). A phase that slips fast turns through every phase within a window,
+so the IAPD's earlies and lates cancel and |Σc| stays within T with r = 0: in the model with the
+gains at zero and the code held 0.1 to 3.5 % off the rate, every window passed T
+(build/work/loop/eerr2.py). Fix: CONFIRM also fails a window with more than bits/512 edge errors
+(2 in 64 words): a lock has none (tt cold locks, both channels), the slip below the rate 5 to 11 a
+window at −3.5 %. After it, the review's gains never raise locked in 40 µs, the defaults lock with
+0 PRBS errors (logic bench, LOGIC_CASES=stall_14lsb_r5, commit fe9d2c0's tree).
+
+## Logic bench: a forced start code raced clk_word's edge
+Cause: stall_14lsb_r5 and double_rate_ff_1g125 wrote intg and band from cocotb at an arbitrary
+time and read the code 1 ns later; when a rising edge of clk_word fell in that nanosecond the loop
+had already moved the code, and the case reported "started: no" (the defaults' run, once the loop's
+timing changed). Fix in the bench: the write waits for clk_word's falling edge, half a word before
+the loop's next edge.

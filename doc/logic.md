@@ -45,7 +45,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 1 | BOOST | [2:0] CTLE boost code, to the boost port | 5 | RW |
 | 2 | R | [3:0] r, virtual earlies a word while unlocked | 4 | RW |
 | 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 8, kp 11 | RW |
-| 4 | GAIN_T | [3:0] ki, [7:4] kp, confirmation and tracking | ki 7, kp 11 | RW |
+| 4 | GAIN_T | [3:0] ki, [7:4] kp, confirmation and tracking | ki 6, kp 11 | RW |
 | 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
 | 6 | N | [3:0] N windows (0 taken as 1) | 2 | RW |
 | 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 96 | RW |
