@@ -87,6 +87,48 @@ centre: where the edge samplers decide against the crossings at ff is printed fr
 (the tt, ss and ff runs above did not write ck90 and ck270). CPU: the code search took 7.3 (tt),
 9.1 (ss) and 10.8 (ff) of the bench's minutes, the lane run itself 9.7, 9.6 and 9.7.
 
+Held-out runs at tt: the short channel and the top rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commands: ``make lane CHANNEL=short`` and ``make lane RATE=1.375`` (``signoff sim signoff/rx.toml
+lane --corner tt --at channel=short``, and ``--at rate_gbps=1.375``), commit 7400ad9, which also
+holds clk_div with en latched while ckdiv is high (31da3a5). The boost code is the channel's
+register value: 2 for the short channel, 5 for the long one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - errors (data + edge) / bits
+     - energy (pJ/bit)
+     - DCO code (band, fine), found
+     - dco_error_ppm
+     - drift_ui
+     - eye_offset_mv
+     - sampling_offset_ui; edge samplers from the crossings
+     - IAPD early / late; ABPD early / late
+     - CPU
+   * - short channel, 1.25 Gb/s, boost 2
+     - 0 (0 + 0) / 152
+     - 8.37
+     - 1, 190; 625.079 MHz
+     - +143.1
+     - −0.0220
+     - +1.128
+     - −0.0086; −0.0103 UI
+     - 26 / 12; 44 / 12
+     - 16.3 min
+   * - long channel, 1.375 Gb/s, boost 5
+     - 0 (0 + 0) / 152
+     - 7.82
+     - 1, 514; 687.442 MHz
+     - −81.5
+     - +0.0126
+     - −0.191
+     - +0.0029; +0.0009 UI
+     - 36 / 39; 36 / 39
+     - 18.9 min
+
 Runs of the first lane (before the review, commit 4f488fc)
 ----------------------------------------------------------
 
