@@ -317,3 +317,13 @@ time and read the code 1 ns later; when a rising edge of clk_word fell in that n
 had already moved the code, and the case reported "started: no" (the defaults' run, once the loop's
 timing changed). Fix in the bench: the write waits for clk_word's falling edge, half a word before
 the loop's next edge.
+
+## dco benches: scratch runs read the ff top 0.15 % below signoff's
+The same deck of benches/dco_curve.py gave 1255.5 MHz at ff −40 °C, band 3, code 1023, when run by
+hand and 1257.4 MHz under `signoff sim` (a 2 ps step gives 1257.1). Cause: signoff's runs read a
+.spiceinit with `set ngbehavior=hsa`, which the scratch runs (benches/blocks/dco_at.py) lacked; the
+mismatch draw of a given seed differs too (tt sample 1: carry step 0.2974 against 0.2784 MHz).
+Fix: dco_at.py writes signoff's ngspice settings for its runs; the DCO law in doc/interfaces.md was
+run again with them and equals dco_range's figures. (An earlier commit message blamed a second
+transient in one session; that was not the cause.) benches/run.sh and benches/blocks/dco_corner.py
+still run without them.
