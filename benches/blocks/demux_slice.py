@@ -1,6 +1,6 @@
 """The sampler slice at a given DCO frequency: four samplers, four tspc_demux4 and clk_div.
 
-    python3 benches/blocks/demux_slice.py VDD F_MHZ             writes the deck (stdout)
+    python3 benches/blocks/demux_slice.py VDD F_MHZ [DELAY_PS]  writes the deck (stdout)
     python3 benches/blocks/demux_slice.py --post RUNDIR         reads its waveforms, prints figures
     (both run by benches/blocks/sa_run.py: the DCO's bottom, 310 MHz, at ss_cold; its top, 1250 MHz,
     at ff; 625 MHz at any corner. demux_slice_625.sp and demux_slice_1g25.sp are the first, fixed
@@ -16,7 +16,10 @@ demultiplexers and clk_word into 20 fF of logic; every q0..q3 into one logic inp
 Input: 100 mV differential at the CTLE output's common mode (vdd - 0.95 mA x 520 ohm) through 520 ohm
 a side and 150 um of wire, in quarter-period slots centred on the samplers' instants: slot 4p is the
 data bit 2p (D0), 4p+1 the edge value after it (E90), 4p+2 bit 2p+1 (D180), 4p+3 the edge after that
-(E270); all slots from one PRBS7 (x^7 + x^6 + 1, seed 0x5A), so e_in is tested too.
+(E270); all slots from one PRBS7 (x^7 + x^6 + 1, seed 0x5A), so e_in is tested too. DELAY_PS (default
+0) moves the slots later, onto the samplers' real instants: the clock buffers' delay. At ss the
+buffers take about 140 ps, and at 770 MHz a slot's edge (T/8 = 162 ps from the source's instant)
+then fell inside D180's aperture: run ss with 140.
 Check: at each ckd4 rise after 12 periods, with m the index of the last ck180 rise before it (counted
 from the first), q3 of each demultiplexer must hold period m-1, q2 m-2, q1 m-3, q0 m-4 (q0 oldest),
 read two periods after the load.
@@ -57,7 +60,7 @@ def fmt(points):
     return "PWL(" + " ".join(f"{t * 1e9:.4f}n {v:.4f}" for t, v in points) + ")"
 
 
-def deck(vdd, f_hz):
+def deck(vdd, f_hz, delay_s=0.0):
     T = 1 / f_hz
     tstop = T_OFF + PERIODS * T
     slots = prbs7(4 * PERIODS + 8)
@@ -80,7 +83,7 @@ def deck(vdd, f_hz):
     # slot k is centred on sampler instant k (T_OFF + k T/4) and changes T/8 either side
     pts, edge = [(0.0, 0.05 if slots[0] else -0.05)], 30e-12
     for k in range(1, 4 * PERIODS + 4):
-        t = T_OFF + (k - 1) * T / 4 + T / 8
+        t = T_OFF + delay_s + (k - 1) * T / 4 + T / 8
         a, b = (0.05 if slots[k - 1] else -0.05), (0.05 if slots[k] else -0.05)
         pts += [(t - edge / 2, a), (t + edge / 2, b)]
     t_en = T_OFF + 3 * T + T / 4
@@ -180,7 +183,7 @@ def main(argv):
         for name, value in judge(read_wrdata(folder / "slice.dat"), vdd, f_mhz * 1e6).items():
             print(f"{name} = {value:.5g}", flush=True)
     else:
-        print(deck(float(argv[0]), float(argv[1]) * 1e6))
+        print(deck(float(argv[0]), float(argv[1]) * 1e6, float(argv[2]) * 1e-12 if len(argv) > 2 else 0.0))
 
 
 if __name__ == "__main__":

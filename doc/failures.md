@@ -327,3 +327,10 @@ Fix: dco_at.py writes signoff's ngspice settings for its runs; the DCO law in do
 run again with them and equals dco_range's figures. (An earlier commit message blamed a second
 transient in one session; that was not the cause.) benches/run.sh and benches/blocks/dco_corner.py
 still run without them.
+
+## demux_slice bench: D180 again took the next slot at ss, 770 MHz
+Cause: the bench centred its data slots on the clock sources' instants, but at ss the phase buffers
+delay the clocks by about 140 ps; at 770 MHz a slot changes T/8 = 162 ps after the source's instant,
+inside D180's aperture (its ck180 buffer is the slowest): 15 errors in 112 bits, D180's q equal to
+E270's (benches/blocks/demux_slice.py, ss, 770 MHz). Fix: the slots move later by the buffers'
+delay (a third argument, 140 ps at ss): 0 errors in 112 at ss, 770 MHz (commit of this note).
