@@ -13,32 +13,79 @@ sampler noise 0.5 mV rms, no sampler offset in the loop; PRBS7).
 Defaults judged
 ---------------
 
-The RTL's defaults at commit 827d419 (rx_pkg.sv), unchanged since:
+The RTL's defaults at commit b2aa445 (rx_pkg.sv):
 
 =========  =====  ======================================================================
 register   value  role
 =========  =====  ======================================================================
 r          4      virtual earlies a word while unlocked (P1)
-ki, kp     8, 11  acquisition gains: sweep s = r·2^(ki−10) = 1 code a word (R7)
-ki, kp     7, 11  confirmation and tracking gains
+ki, kp     8, 11  acquisition gains, in units of the gain schedule
+ki, kp     6, 11  confirmation and tracking gains (ki 7 until b2aa445)
+GX         27     gain schedule: c times xl = band·S + code + B0 to three bits, over 2^11, times
+                  3/4 (doc/logic.md, "Gain schedule"): a constant-step loop at about 220 to 285
+                  ppm a code at every corner; sweep r·2^(ki−10)·G, 175 to 285 ppm a word (R7)
 kw, N      6, 2   windows of 64 words, two in a row before and after the switch to IAPD
-T, T_u     96,    lock and unlock thresholds on \|Σc\| over a window
-           192
+T, T_u     128,   lock and unlock thresholds on \|Σc\| over a window; CONFIRM also fails a window
+           192    with more than 2 edge errors (bits/512, R5)
 S, M, L    768,   band step, reload margin, low-water mark
            48,
            128
-B0         1536   warm offset base (dco_core's B0 is now 1344 LSBs: see below)
+B0         1344   dco_core's base current in fine LSBs (doc/interfaces.md): the warm offset is
+                  2 % of the current, and the schedule's xl
 t_warm     2      640 ns warm START wait (S2)
 t_acq      320    102.4 µs ACQ time-out; the model reads a lock not made by then as that time
 =========  =====  ======================================================================
 
-Runs of the model bench (signoff, schematic cells)
---------------------------------------------------
+The model and the logic bench now share the hardware's latency: 1.5 words from a word's last bit
+to the DCO (the demultiplexers' ckd4 cycle, rx_logic's word, the DAC's next ckd4 cycle); the
+first round's model ran 0.5 word faster. Every TRACK unlock goes to WAIT in the model as in the RTL.
 
-``signoff sim signoff/rx.toml model --corner C``; DCO law and pulse responses measured in the
-same run (benches/dco_curve.py, benches/pulse.py); 78 cold-lock cases (11 rates 1.125 to
-1.375 Gb/s in 25 Mb/s steps plus the band-edge rates, long 10 ps, short 10 ps, short 1 ps, two
-seeds), warm relock from stored codes in every band that holds a rate and at band edges, ±1 %.
+Runs of the model bench (signoff, schematic cells), this round
+--------------------------------------------------------------
+
+``signoff sim signoff/rx.toml model --corner C -j 1``; DCO law and pulse responses measured in the
+same run (benches/dco_curve.py, benches/pulse.py); 78 cold-lock cases at tt and ss, 72 at ff
+(11 rates 1.125 to 1.375 Gb/s in 25 Mb/s steps plus the band-edge rates, long 10 ps, short 10 ps,
+short 1 ps, two seeds), warm relock from stored codes in every band that holds a rate and at band
+edges, ±1 %.
+
+@@RUNS@@
+
+Attempts on the way (model, typed laws of doc/interfaces.md at tt, ss, ff, dev tt pulses,
+bench latency; build/work/loop/tune.py and seeds.py, not committed; cold worst µs / cases without
+a right lock / warm worst µs / JTOL UIpp):
+
+==============================  ===========================  ===========================  ===========================
+registers                       tt                           ss                           ff
+==============================  ===========================  ===========================  ===========================
+no schedule (gx 0), first       102.4 / 2 / 43.0 / 0.55      29.0 / 0 / 6.18 / 0.48       102.4 / 66 / 102.4 / 0
+round's gains, 1.5-word latency
+gx 11 (≈ 340 ppm a code)        102.4 / 1 / 38.3 / 0.58      60.6 / 0 / 38.9 / 0.58       102.4 / 4 / 62.8 / 0.55
+gx 11, kp_acq 10                102.4 / 36 / 102.4 / 0.13    102.4 / 41 / 102.4 / 0       102.4 / 34 / 102.4 / 0.05
+gx 12 (≈ 170 ppm a code)        48.7 / 0 / 8.21 / 0.47       79.9 / 0 / 82.5 / 0.44       56.4 / 0 / 6.96 / 0.45
+gx 12, r 5 / r 6 / r 7          102.4 / 1, 4, 19 misses      91.6 / 0, 5, 24              102.4 / 1, 1, 16
+gx 12, kp_acq 12                49.7 / 0 / 9.04 / 0.48       102.4 / 1 / 9.26 / 0.46      102.4 / 1 / 6.96 / 0.46
+gx 12, T 64; kw 7, T 192; N 1   48.9; 51.7; 46.9 (no miss)   79.9; 83.6; 78.4             64.0; 61.1; 54.6
+gx 11 × 3/4 (GX 27)             33.6 / 0 / 5.72 / 0.54       63.6 / 0 / 52.7 / 0.52       65.7 / 0 / 6.07 / 0.55
+GX 27, kp_acq 12                102.4 / 51 / … / 0           102.4 / 21 / … / 0.48        102.4 / 66 / … / 0
+GX 27, ki_trk 6                 36.4 / 0 / 5.72 / 0.52       63.6 / 0 / 9.02 / 0.50       65.7 / 0 / 9.66 / 0.53
+GX 27, ki_trk 6, T 128          33.6 / 0 / 5.72 / 0.52       63.6 / 0 / 9.02 / 0.50       65.7 / 0 / 6.06 / 0.52
+(the defaults)
+==============================  ===========================  ===========================  ===========================
+
+Over six more seeds (3 to 8, cold cases only): GX 27 wrapped once in 684 cases (ff 64.9 µs; tt
+34.3, ss 25.6 worst otherwise), gx 12 twice (tt 97.7 µs) with ff's worst 57.2 µs from the slow
+sweep. The capture is what limits the sweep: the proportional kick pulls in (kp 10 loses it at
+every setting), and a faster sweep (more r, or the integral's gain) misses it more often. A missed
+capture costs a wrap and a second sweep over the whole range (48 µs at ss), so the cold lock's
+worst case is set by the rare miss: GX 27's cold-lock figures at ss and ff above, 63.6 and 65.7
+µs, are each one wrapped case of 78 and 72 on the typed laws. ki_trk 6 halves intg's wander in
+TRACK (tt, long, 10 ps: the 99th percentile of the code's change over 128 words 2 codes, against
+6 with ki_trk 7 and 7 with the first round's loop): the stored code (R6) and the logic bench's S4
+case (code held ±2) need it.
+
+First round (gains in codes, 1-word model latency)
+--------------------------------------------------
 
 ====  ========  ==========================  ============  ===============  ==========  ============
 corn  commit    cold_lock_us                warm_relock   jtol_20mhz       eye ±30 mV  CPU
@@ -53,18 +100,8 @@ ff    224e6b2   102.4 (37 misses in 72:     102.4 (no     0 (no lock at    0.836
                 1.25 Gb/s; 1.375 locks)     of 12)        before the SJ)
 ====  ========  ==========================  ============  ===============  ==========  ============
 
-CPU: Python (the loop and eye) + ngspice (16 DAC operating points, 13 DCO transients, two step
-runs). The eye width at ±30 mV with no RJ (R11, ≥ 0.55 UI) is met at every corner; at 1e-12 with
-10 ps rms it is 0.715 (tt), 0.657 (ss) and 0.706 UI (ff). The fault model_ctle_b2_switch_on_b1
-on a patched copy (build/work/model, tt, commit 1a3faf5's tree) gave jtol_20mhz 0, eye 0 UI, with
-cold_lock 33.6 µs and warm_relock 5.72 µs still met.
-
-So the defaults meet cold_lock, warm_relock and jtol_20mhz at tt and ss (ss's cold lock with
-1.7 µs to spare, after a missed capture), miss the 5 µs stretch (5.7 to 5.9 µs), and miss all
-three rows at ff (−40 °C, 1.89 V).
-
-Why ff misses: the DCO's fine step
-----------------------------------
+Why ff missed in the first round: the DCO's fine step
+-----------------------------------------------------
 
 The loop's gains are in codes; its dynamics are in relative frequency. The fine step near
 562.5 MHz is about 225 ppm a code at ss, 320 at tt and 540 at ff −40 °C (doc/interfaces.md's law
@@ -106,16 +143,15 @@ logic were tried on a copy of the model (not the RTL): the acquisition kick from
 alone (without r and the ABPD's earlies), and c clamped to ±4 or ±6 in the kick; neither widened
 the range (27 misses at ff; 19 to 30 of 30 at 150 to 550 ppm).
 
-The fix that the model points to is a fine step at ff within about 400 ppm a code near
-562.5 MHz (≤ 0.22 MHz a code), where the defaults capture; or a logic change that scales the
-acquisition gains with the DCO's step. Neither is made; cold_lock, warm_relock and jtol_20mhz
-stand unmet at ff with the best figures above.
+The fix that the model pointed to: a fine step at ff within about 400 ppm a code, or a logic
+change that scales the gains with the DCO's step. The second is made this round (the gain
+schedule, above).
 
 Other findings
 --------------
 
-* Tracking gains: lower kp_trk lowers the JTOL estimate (at tt, run_model on a tt run's law and
-  dev pulses:
+* Tracking gains (first round, gains in codes, 1-word latency): lower kp_trk lowers the JTOL
+  estimate (at tt, run_model on a tt run's law and dev pulses:
   (7, 11) 0.51 UIpp, (6, 10) 0.45, (6, 9) 0.38, (5, 8) 0.30); kp_trk 12 gives 0 (the dither
   alone leaves the 1e-12 eye). (7, 11) and (8, 11) are the best tried.
 * Warm relock stretch: N = 1 (one window before and one after the switch) gives 4.0 µs at tt
@@ -125,9 +161,8 @@ Other findings
 * T = 32 (the first RTL default) with the 2-word latency of the first RTL failed most
   confirmations in the first port's runs (r's removal moves Σc by r a word); with the 1-word
   latency T = 48 to 96 all captured alike (tune5.py).
-* B0: dco_core's base current is 1344 LSBs since its re-centring (doc/interfaces.md); the warm
-  offset uses the register B0 = 1536, so Δ comes out about 4 codes (0.1 % of frequency) more
-  than 2 % of the current. The model ran with 1536 (the RTL's); the logic designer may set 1344.
+* B0: dco_core's base current is 1344 LSBs since its re-centring (doc/interfaces.md); the
+  register's default is 1344 since this round (it was 1536: Δ 4 codes more than 2 %).
 * R6: the law from three transients a band, interpolated on the DAC's operating-point current,
   reads the check transient (band 1, code 256) within −158 ppm at tt, −123 ppm at ss and −181 ppm at ff in the
   bench runs above; a dev run with five transients a band at tt gave at most −297 ppm at

@@ -62,7 +62,7 @@ package rx_pkg;
   localparam int DEF_KP_TRK  = 11;
   localparam int DEF_KW      = 6;     // window 64 words
   localparam int DEF_N       = 2;     // windows in a row, before and after the switch to IAPD
-  localparam int DEF_T       = 96;    // |sum c| <= T over a window qualifies
+  localparam int DEF_T       = 128;   // |sum c| <= T over a window qualifies (96 before the gain schedule)
   localparam int DEF_T_U     = 192;   // |sum c| > T_u over a window unlocks (R8)
   localparam int DEF_S       = 768;   // a band step in fine codes
   localparam int DEF_M       = 48;    // reload margin

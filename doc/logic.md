@@ -48,7 +48,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 4 | GAIN_T | [3:0] ki, [7:4] kp, confirmation and tracking | ki 6, kp 11 | RW |
 | 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
 | 6 | N | [3:0] N windows (0 taken as 1) | 2 | RW |
-| 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 96 | RW |
+| 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 128 | RW |
 | 8 | T_U | [15:0] unlock: \|Σc\| > T_u over a window | 192 | RW |
 | 9 | S | [9:0] band step in fine codes | 768 | RW |
 | 10 | M | [9:0] reload margin | 48 | RW |
@@ -224,7 +224,9 @@ the ACQ sweep stalled 0.7 to 1.6 % above the rate (R5's case: the proportional a
 acting one to two words late, make the slipping phase dwell in the late region, and the net lates
 balance r), and the IAPD confirmation held the stall because the slip gives Σc ≈ 0. r = 4, ki = 8
 (s = 1) with kp = 11 captured at every rate tried; kp = 10 and 12 missed the capture at some rates.
-The gains are registers; model/loop.py's runs decide the defaults that meet the rows.
+The gains are registers; model/loop.py's runs decide the defaults that meet the rows. Those runs
+were on gains in codes, before the gain schedule; since it, ki and kp are in the schedule's units
+(doc/loop_defaults.rst has the runs that chose GX 27 with (4, 8, 11) and tracking (6, 11)).
 
 ## PRBS7 checker (rx_prbs7)
 
