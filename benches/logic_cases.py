@@ -752,6 +752,7 @@ async def case_apb_readback(dut):
     rw = {  # register: (mask, default)
         "BOOST": (0x7, D["BOOST"]), "R": (0xF, D["R"]),
         "GAIN_A": (0xFF, D["KI_ACQ"] | D["KP_ACQ"] << 4), "GAIN_T": (0xFF, D["KI_TRK"] | D["KP_TRK"] << 4),
+        "GAIN_C": (0xFF, D["KI_CNF"] | D["KP_CNF"] << 4),
         "KW": (0xF, D["KW"]), "N": (0xF, D["N"]), "T": (0xFFFF, D["T"]), "T_U": (0xFFFF, D["T_U"]),
         "S": (0x3FF, D["S"]), "M": (0x3FF, D["M"]), "L": (0x3FF, D["L"]), "B0": (0x1FFF, D["B0"]), "GX": (0x1F, D["GX"]),
         "T_START": (0xFFFF, D["T_START"]), "T_ACQ": (0xFFFF, D["T_ACQ"]), "T_WARM": (0xFFFF, D["T_WARM"]),

@@ -601,8 +601,9 @@ LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
 SH_MAX, SH_NEG = _K["SH_MAX"], _K["SH_NEG"]
 
 # registers (regs[...])
-R_R, R_KI_ACQ, R_KP_ACQ, R_KI_TRK, R_KP_TRK, R_KW, R_N, R_T, R_T_U, R_S, R_M, R_L, R_B0, R_GX, R_WCNT_BITS = range(15)
-N_REGS = 15
+R_R, R_KI_ACQ, R_KP_ACQ, R_KI_TRK, R_KP_TRK, R_KW, R_N, R_T, R_T_U, R_S, R_M, R_L, R_B0, R_GX, R_KI_CNF, R_KP_CNF, \
+    R_WCNT_BITS = range(17)
+N_REGS = 17
 # logic state (ls[...])
 (L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PD14, L_PD15, L_PE15, L_C, L_NTR, L_NISO, L_NEERR,
  L_MODE, L_BAND, L_INTG, L_FINE, L_LOCKED, L_ARMED, L_STORE_ACK, L_WCNT, L_SUMC, L_ATR, L_AISO,
@@ -737,8 +738,8 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     kick = False
     restart = False
     clamp = False
-    ki = regs[R_KI_ACQ] if mode == LM_ACQ else regs[R_KI_TRK]
-    kp = regs[R_KP_ACQ] if mode == LM_ACQ else regs[R_KP_TRK]
+    ki = regs[R_KI_ACQ] if mode == LM_ACQ else (regs[R_KI_CNF] if mode == LM_CONFIRM else regs[R_KI_TRK])
+    kp = regs[R_KP_ACQ] if mode == LM_ACQ else (regs[R_KP_CNF] if mode == LM_CONFIRM else regs[R_KP_TRK])
     g_mul, sh_i = _schedule(band, intg, regs[R_S], regs[R_B0], regs[R_GX], ki)
     g_mul, sh_p = _schedule(band, intg, regs[R_S], regs[R_B0], regs[R_GX], kp)
     cg = c * g_mul
@@ -961,7 +962,8 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
 PCLK_S = 20e-9           # pclk period (architecture: 20 ns, asynchronous to clk_word)
 TICK_PCLK = _K["TICK_PCLK"]   # one tick of t_start, t_acq, t_warm in pclk
 SYNC_WORDS = 2           # a pclk level reaches rx_loop through two clk_word flops
-REG_NAMES = ("r", "ki_acq", "kp_acq", "ki_trk", "kp_trk", "kw", "n", "t", "t_u", "s", "m", "l", "b0", "gx")
+REG_NAMES = ("r", "ki_acq", "kp_acq", "ki_trk", "kp_trk", "kw", "n", "t", "t_u", "s", "m", "l", "b0", "gx", "ki_cnf",
+             "kp_cnf")
 
 
 def default_regs():

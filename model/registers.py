@@ -13,10 +13,10 @@ from pathlib import Path
 RTL_PKG = Path(__file__).resolve().parent.parent / "rtl" / "rx_pkg.sv"
 
 # The defaults every port of rx_logic needs (register name -> the package's DEF_ name).
-NAMES = ("BOOST", "R", "KI_ACQ", "KP_ACQ", "KI_TRK", "KP_TRK", "KW", "N", "T", "T_U", "S", "M", "L",
+NAMES = ("BOOST", "R", "KI_ACQ", "KP_ACQ", "KI_CNF", "KP_CNF", "KI_TRK", "KP_TRK", "KW", "N", "T", "T_U", "S", "M", "L",
          "B0", "GX", "T_START", "T_ACQ", "T_WARM")
 ADDRESSES = ("CTRL", "BOOST", "R", "GAIN_A", "GAIN_T", "KW", "N", "T", "T_U", "S", "M", "L", "B0",
-             "T_START", "T_ACQ", "T_WARM", "STORED", "STATUS", "CODE", "PRBS", "GX")
+             "T_START", "T_ACQ", "T_WARM", "STORED", "STATUS", "CODE", "PRBS", "GX", "GAIN_C")
 # Constants of the rules that a bit-true port needs (doc/logic.md names each).
 CONSTANTS = ("TICK_PCLK", "STORE_TIMEOUT", "STORE_SNAPS", "S1_DROP", "DENS_LO_NUM", "DENS_HI_NUM",
              "ISO_PER_WORD", "EERR_SHIFT", "WARM_MUL", "WARM_ADD", "WARM_SHIFT", "KW_MAX",

@@ -25,7 +25,7 @@ module rx_apb
   // configuration
   output logic [2:0]         boost,
   output logic [W_R-1:0]     r,
-  output logic [W_GAIN-1:0]  ki_acq, kp_acq, ki_trk, kp_trk,
+  output logic [W_GAIN-1:0]  ki_acq, kp_acq, ki_cnf, kp_cnf, ki_trk, kp_trk,
   output logic [W_KW-1:0]    kw,
   output logic [W_NWIN-1:0]  n_win,
   output logic [W_REG-1:0]   t_lock, t_unlock,
@@ -56,6 +56,7 @@ module rx_apb
       enable <= 1'b0; warm_en <= 1'b0; idle_req <= 1'b0; wake_req <= 1'b0; pclr_t <= 1'b0;
       boost <= 3'(DEF_BOOST); r <= W_R'(DEF_R);
       ki_acq <= W_GAIN'(DEF_KI_ACQ); kp_acq <= W_GAIN'(DEF_KP_ACQ);
+      ki_cnf <= W_GAIN'(DEF_KI_CNF); kp_cnf <= W_GAIN'(DEF_KP_CNF);
       ki_trk <= W_GAIN'(DEF_KI_TRK); kp_trk <= W_GAIN'(DEF_KP_TRK);
       kw <= W_KW'(DEF_KW); n_win <= W_NWIN'(DEF_N);
       t_lock <= W_REG'(DEF_T); t_unlock <= W_REG'(DEF_T_U);
@@ -78,6 +79,7 @@ module rx_apb
           A_R:       r <= pwdata[W_R-1:0];
           A_GAIN_A:  {kp_acq, ki_acq} <= pwdata[2*W_GAIN-1:0];
           A_GAIN_T:  {kp_trk, ki_trk} <= pwdata[2*W_GAIN-1:0];
+          A_GAIN_C:  {kp_cnf, ki_cnf} <= pwdata[2*W_GAIN-1:0];
           A_KW:      kw <= pwdata[W_KW-1:0];
           A_N:       n_win <= pwdata[W_NWIN-1:0];
           A_T:       t_lock <= pwdata;
@@ -103,6 +105,7 @@ module rx_apb
       A_R:       prdata = W_REG'(r);
       A_GAIN_A:  prdata = W_REG'({kp_acq, ki_acq});
       A_GAIN_T:  prdata = W_REG'({kp_trk, ki_trk});
+      A_GAIN_C:  prdata = W_REG'({kp_cnf, ki_cnf});
       A_KW:      prdata = W_REG'(kw);
       A_N:       prdata = W_REG'(n_win);
       A_T:       prdata = t_lock;

@@ -44,7 +44,7 @@ module rx_logic
   // --- pclk domain ----------------------------------------------------------------------------
   logic enable, warm_en, idle_req, wake_req, idle_take, wake_take, pclr_t;
   logic [W_R-1:0] r_p;
-  logic [W_GAIN-1:0] ki_acq_p, kp_acq_p, ki_trk_p, kp_trk_p;
+  logic [W_GAIN-1:0] ki_acq_p, kp_acq_p, ki_cnf_p, kp_cnf_p, ki_trk_p, kp_trk_p;
   logic [W_KW-1:0] kw_p;
   logic [W_NWIN-1:0] n_p;
   logic [W_REG-1:0] t_p, tu_p;
@@ -73,7 +73,8 @@ module rx_logic
     .pwdata(pwdata), .prdata(prdata), .pready(pready),
     .enable(enable), .warm_en(warm_en), .idle_req(idle_req), .wake_req(wake_req),
     .idle_take(idle_take), .wake_take(wake_take), .pclr_t(pclr_t),
-    .boost(boost), .r(r_p), .ki_acq(ki_acq_p), .kp_acq(kp_acq_p), .ki_trk(ki_trk_p), .kp_trk(kp_trk_p),
+    .boost(boost), .r(r_p), .ki_acq(ki_acq_p), .kp_acq(kp_acq_p), .ki_cnf(ki_cnf_p), .kp_cnf(kp_cnf_p),
+    .ki_trk(ki_trk_p), .kp_trk(kp_trk_p),
     .kw(kw_p), .n_win(n_p), .t_lock(t_p), .t_unlock(tu_p), .s_step(s_p), .m_margin(m_p), .l_mark(l_p),
     .b0(b0_p), .gx(gx_p), .t_start(t_start), .t_acq(t_acq), .t_warm(t_warm),
     .seq_state(seq_state), .fail(fail), .store_timeout(store_timeout), .loop_mode(mode_p),
@@ -91,25 +92,25 @@ module rx_logic
     .fail(fail), .store_timeout(store_timeout));
 
   // --- crossings ------------------------------------------------------------------------------
-  localparam int W_CFG = W_R + 4 * W_GAIN + W_KW + W_NWIN + 2 * W_REG + 3 * W_CODE + W_B0 + W_GX;
-  localparam logic [W_CFG-1:0] CFG_DEF = {W_R'(DEF_R), W_GAIN'(DEF_KI_ACQ), W_GAIN'(DEF_KP_ACQ),
+  localparam int W_CFG = W_R + 6 * W_GAIN + W_KW + W_NWIN + 2 * W_REG + 3 * W_CODE + W_B0 + W_GX;
+  localparam logic [W_CFG-1:0] CFG_DEF = {W_R'(DEF_R), W_GAIN'(DEF_KI_ACQ), W_GAIN'(DEF_KP_ACQ), W_GAIN'(DEF_KI_CNF), W_GAIN'(DEF_KP_CNF),
       W_GAIN'(DEF_KI_TRK), W_GAIN'(DEF_KP_TRK), W_KW'(DEF_KW), W_NWIN'(DEF_N), W_REG'(DEF_T),
       W_REG'(DEF_T_U), W_CODE'(DEF_S), W_CODE'(DEF_M), W_CODE'(DEF_L), W_B0'(DEF_B0), W_GX'(DEF_GX)};
   logic [W_CFG-1:0] cfg_w;
   logic cfg_upd_unused;
   logic [W_R-1:0] r_w;
-  logic [W_GAIN-1:0] ki_acq_w, kp_acq_w, ki_trk_w, kp_trk_w;
+  logic [W_GAIN-1:0] ki_acq_w, kp_acq_w, ki_cnf_w, kp_cnf_w, ki_trk_w, kp_trk_w;
   logic [W_KW-1:0] kw_w;
   logic [W_NWIN-1:0] n_w;
   logic [W_REG-1:0] t_w, tu_w;
   logic [W_CODE-1:0] s_w, m_w, l_w;
   logic [W_B0-1:0] b0_w;
   logic [W_GX-1:0] gx_w;
-  assign {r_w, ki_acq_w, kp_acq_w, ki_trk_w, kp_trk_w, kw_w, n_w, t_w, tu_w, s_w, m_w, l_w, b0_w, gx_w} = cfg_w;
+  assign {r_w, ki_acq_w, kp_acq_w, ki_cnf_w, kp_cnf_w, ki_trk_w, kp_trk_w, kw_w, n_w, t_w, tu_w, s_w, m_w, l_w, b0_w, gx_w} = cfg_w;
 
   rx_snap #(.W(W_CFG), .RESET_VAL(CFG_DEF)) u_cfg_snap (
     .src_clk(pclk), .src_rst_n(rst_p),
-    .src_data({r_p, ki_acq_p, kp_acq_p, ki_trk_p, kp_trk_p, kw_p, n_p, t_p, tu_p, s_p, m_p, l_p, b0_p, gx_p}),
+    .src_data({r_p, ki_acq_p, kp_acq_p, ki_cnf_p, kp_cnf_p, ki_trk_p, kp_trk_p, kw_p, n_p, t_p, tu_p, s_p, m_p, l_p, b0_p, gx_p}),
     .dst_clk(clk_word), .dst_rst_n(rst_w), .dst_data(cfg_w), .dst_upd(cfg_upd_unused));
 
   rx_snap #(.W(W_ST)) u_st_snap (
@@ -149,7 +150,7 @@ module rx_logic
                       .n_eerr(n_eerr));
 
   rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .n_trans(n_trans), .n_iso(n_iso),
-                  .n_eerr(n_eerr), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_trk(ki_trk_w),
+                  .n_eerr(n_eerr), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_cnf(ki_cnf_w), .kp_cnf(kp_cnf_w), .ki_trk(ki_trk_w),
                   .kp_trk(kp_trk_w), .kw(kw_w), .n_win(n_w), .t_lock(t_w), .t_unlock(tu_w),
                   .s_step(s_w), .m_margin(m_w), .l_mark(l_w), .b0(b0_w), .gx(gx_w),
                   .start(start_w), .warm(warm_w), .run(run_w), .store_req(store_w),

@@ -22,7 +22,7 @@ module rx_loop
   input  logic [4:0]            n_iso,
   input  logic [4:0]            n_eerr,
   // configuration (registers, snapshot into clk_word)
-  input  logic [W_GAIN-1:0]     ki_acq, kp_acq, ki_trk, kp_trk,
+  input  logic [W_GAIN-1:0]     ki_acq, kp_acq, ki_cnf, kp_cnf, ki_trk, kp_trk,
   input  logic [W_KW-1:0]       kw,
   input  logic [W_NWIN-1:0]     n_win,
   input  logic [W_REG-1:0]      t_lock, t_unlock,
@@ -124,8 +124,8 @@ module rx_loop
     g_p = '0;
     for (int i = 0; i < W_XL; i++) if (xl[i]) g_p = 4'(i);
     g_m = 2'({xl, 2'b00} >> g_p);                         // xl's two bits below its leading one
-    ki_m = (mode == LM_ACQ) ? ki_acq : ki_trk;
-    kp_m = (mode == LM_ACQ) ? kp_acq : kp_trk;
+    ki_m = (mode == LM_ACQ) ? ki_acq : (mode == LM_CONFIRM) ? ki_cnf : ki_trk;
+    kp_m = (mode == LM_ACQ) ? kp_acq : (mode == LM_CONFIRM) ? kp_cnf : kp_trk;
     gxe = gx[3:0] + (gx[4] ? 4'd2 : 4'd0);                // x 3/4: three times, two more right
     cg0 = W_CG'(c) * $signed({1'b0, 1'b1, g_m});
     if (gx[3:0] == '0) begin

@@ -58,11 +58,13 @@ package rx_pkg;
   localparam int DEF_R       = 4;     // virtual earlies a word while unlocked (P1)
   localparam int DEF_KI_ACQ  = 8;     // s = r 2^(ki - 10) = 1 code a word (R7)
   localparam int DEF_KP_ACQ  = 11;
+  localparam int DEF_KI_CNF  = 7;     // confirmation gains (CONFIRM): the warm relock's confirmation at ff
+  localparam int DEF_KP_CNF  = 11;
   localparam int DEF_KI_TRK  = 6;     // intg wanders half as far in TRACK as with 7 (stored code, R6, S4)
   localparam int DEF_KP_TRK  = 11;
   localparam int DEF_KW      = 6;     // window 64 words
   localparam int DEF_N       = 2;     // windows in a row, before and after the switch to IAPD
-  localparam int DEF_T       = 128;   // |sum c| <= T over a window qualifies (96 before the gain schedule)
+  localparam int DEF_T       = 96;    // |sum c| <= T over a window qualifies (128 let the review's gains lock off the rate)
   localparam int DEF_T_U     = 192;   // |sum c| > T_u over a window unlocks (R8)
   localparam int DEF_S       = 768;   // a band step in fine codes
   localparam int DEF_M       = 48;    // reload margin
@@ -94,6 +96,7 @@ package rx_pkg;
   localparam int A_STATUS  = 17;  // read only
   localparam int A_CODE    = 18;  // read only
   localparam int A_PRBS    = 19;  // read only
+  localparam int A_GAIN_C  = 21;  // [3:0] ki, [7:4] kp (confirmation)
   localparam int A_GX      = 20;  // [3:0] gain schedule exponent (0: no schedule), [4] gains times 3/4
 
   // CTRL bits

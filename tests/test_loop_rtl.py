@@ -65,7 +65,8 @@ def replay(tr, regs, folder):
     a = registers.ADDRESS
     with open(regfile, "w") as fh:
         for name, value in (("R", regs["r"]), ("GAIN_A", regs["ki_acq"] | regs["kp_acq"] << 4),
-                            ("GAIN_T", regs["ki_trk"] | regs["kp_trk"] << 4), ("KW", regs["kw"]),
+                            ("GAIN_T", regs["ki_trk"] | regs["kp_trk"] << 4),
+                            ("GAIN_C", regs["ki_cnf"] | regs["kp_cnf"] << 4), ("KW", regs["kw"]),
                             ("N", regs["n"]), ("T", regs["t"]), ("T_U", regs["t_u"]), ("S", regs["s"]),
                             ("M", regs["m"]), ("L", regs["l"]), ("B0", regs["b0"]), ("GX", regs["gx"]), ("T_START", 1),
                             ("T_ACQ", 0xFFFF), ("T_WARM", regs["t_warm"])):

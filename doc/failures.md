@@ -297,8 +297,9 @@ also wrapped 1 to 4 of 72 to 78 cases at tt and ff. Fix: a gain schedule in rx_l
 c times xl to three significant bits over 2^gx (GX register, default gx 11 with 3/4), in the
 sweep, integral and proportional paths alike, so that the loop is the same constant-step loop
 (about 220 to 285 ppm a code) at every corner and rate (doc/logic.md, "Gain schedule"). Typed
-laws, dev pulses (build/work/loop/tune.py, commit fe9d2c0's tree): no miss in 78/78/72 cases at
-tt/ss/ff; over six more seeds 1 wrap in 684 cases.
+laws, dev pulses (build/work/loop/tune.py, commit fe9d2c0's tree): every case locked at the right
+frequency at tt, ss and ff, with one wrapped case at ss and one at ff (63.6 and 65.7 µs); over six
+more seeds 1 wrap in 684 cases.
 
 ## R5: CONFIRM passed a phase slipping 3.5 % below the rate
 Cause: with the gain schedule, the logic bench's stall_14lsb_r5 with the review's gains (r 2,
