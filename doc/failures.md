@@ -335,3 +335,13 @@ delay the clocks by about 140 ps; at 770 MHz a slot changes T/8 = 162 ps after t
 inside D180's aperture (its ck180 buffer is the slowest): 15 errors in 112 bits, D180's q equal to
 E270's (benches/blocks/demux_slice.py, ss, 770 MHz). Fix: the slots move later by the buffers'
 delay (a third argument, 140 ps at ss): 0 errors in 112 at ss, 770 MHz (commit of this note).
+
+## Tracking ki 6 slowed the warm relock at ff's low codes (CONFIRM shared the tracking gains)
+Cause: with ki 7 in TRACK intg wandered 5 to 7 codes (99th percentile over 128 words, tt, long,
+10 ps), and the logic bench's data_stop_before_idle_s4 read the stored code 3 codes from the code at
+the loss (±2 allowed). ki 6 halves the wander, but CONFIRM used the same gains: right after the
+switch to IAPD with r = 0 it failed windows, and idle_phases_r10_slow (ff law, 1.1 Gb/s, band 0
+code 53) relocked in 12.8 and 20.0 µs (> 10) in 2 of 50 tries (commit b2aa445). T 128 mended the
+relock in the model but let the review's gains raise locked off the rate in stall_14lsb_r5
+(commit fd09fdc), so it was not kept. Fix: the confirmation has gains of its own (GAIN_C, ki 7,
+kp 11), tracking keeps ki 6 (commit 8238603); model, ff typed law, 81 warm cases: worst 6.3 µs.

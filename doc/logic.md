@@ -45,10 +45,10 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 1 | BOOST | [2:0] CTLE boost code, to the boost port | 5 | RW |
 | 2 | R | [3:0] r, virtual earlies a word while unlocked | 4 | RW |
 | 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 8, kp 11 | RW |
-| 4 | GAIN_T | [3:0] ki, [7:4] kp, confirmation and tracking | ki 6, kp 11 | RW |
+| 4 | GAIN_T | [3:0] ki, [7:4] kp, tracking | ki 6, kp 11 | RW |
 | 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
 | 6 | N | [3:0] N windows (0 taken as 1) | 2 | RW |
-| 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 128 | RW |
+| 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 96 | RW |
 | 8 | T_U | [15:0] unlock: \|Σc\| > T_u over a window | 192 | RW |
 | 9 | S | [9:0] band step in fine codes | 768 | RW |
 | 10 | M | [9:0] reload margin | 48 | RW |
@@ -62,6 +62,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 18 | CODE | [9:0] intg's fine code, [11:10] band | | RO |
 | 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
 | 20 | GX | [3:0] gain schedule exponent gx (0: no schedule), [4] gains times 3/4 | 27 (gx 11, times 3/4) | RW |
+| 21 | GAIN_C | [3:0] ki, [7:4] kp, confirmation (CONFIRM) | ki 7, kp 11 | RW |
 
 A time register of 0 is taken as 1 tick. STORED, STATUS[3], STATUS[5], STATUS[8:6], CODE and
 PRBS are the clk_word domain's values through the status snapshot (a few words and pclk cycles
@@ -143,7 +144,8 @@ The controls are taken in this order; the first that applies is the word's actio
    store_ack set. (store_ack clears at any edge where store_req is low.)
 4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
 5. mode WAIT: at a window's end with data_ok: (band, intg) = warm(stored), mode ACQ. Else held.
-6. mode ACQ, CONFIRM or TRACK: the PI filter. ki, kp: GAIN_A in ACQ, GAIN_T otherwise.
+6. mode ACQ, CONFIRM or TRACK: the PI filter. ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM, GAIN_T in
+   TRACK.
    x = intg + sched(c, ki), out (below) = x + sched(c, kp), with the gain schedule's sched (next
    section; c·2^k when GX[3:0] = 0).
    - ACQ:
@@ -226,7 +228,11 @@ balance r), and the IAPD confirmation held the stall because the slip gives Σc 
 (s = 1) with kp = 11 captured at every rate tried; kp = 10 and 12 missed the capture at some rates.
 The gains are registers; model/loop.py's runs decide the defaults that meet the rows. Those runs
 were on gains in codes, before the gain schedule; since it, ki and kp are in the schedule's units
-(doc/loop_defaults.rst has the runs that chose GX 27 with (4, 8, 11) and tracking (6, 11)).
+(doc/loop_defaults.rst has the runs that chose GX 27 with (4, 8, 11), confirmation (7, 11) and
+tracking (6, 11)). The confirmation has gains of its own since this round: tracking ki 6 halves
+intg's wander in TRACK (the stored code, R6, S4), but in CONFIRM, just after the switch to IAPD with
+r = 0, it failed more windows (warm relocks from ff's low codes up to 16 µs in the model, 12.8 and
+20 µs in the logic bench's idle_phases_r10_slow); ki 7 there gives the first round's confirmation.
 
 ## PRBS7 checker (rx_prbs7)
 
@@ -274,7 +280,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 |---|---|
 | P1 | c includes −r in ACQ; lock needs \|Σc\| ≤ T with r in, then again with r = 0 |
 | R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
-| R5 | latency 1 word in rx_logic (1.5 words from a word's last bit to the DCO with the demultiplexers and the DAC, in the model and the bench alike); CONFIRM (IAPD, r = 0, tracking gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
+| R5 | latency 1 word in rx_logic (1.5 words from a word's last bit to the DCO with the demultiplexers and the DAC, in the model and the bench alike); CONFIRM (IAPD, r = 0, confirmation gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
 | R7 | s = r·2^(ki−10)·G codes a word, G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 and waits (WAIT) for a window with data |
@@ -311,12 +317,14 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
 
 ## Verification
 
-- The logic bench, `signoff sim signoff/rx.toml logic` (benches/logic.py, cases in
+- The logic bench, `signoff sim signoff/rx.toml logic -j 1` (benches/logic.py, cases in
   benches/logic_cases.py; cocotb 2.1 on Verilator 5.046 around model/loop.py's Link and typed DCO
-  laws; the Icarus 13 reset test first): failures = 0, cases = 20, unknown_outputs = 0, 113 CPU s
-  (112 s user + 3 s system for the whole command), tree at commit f9f8896 with rx_logic and the
-  bench as committed in c5a64ee. Each case prints its own figures (lock times, codes, frequency
-  errors, relock times from the wake request, PRBS errors after lock).
+  laws; the Icarus 13 reset test first): failures = 0, cases = 20, unknown_outputs = 0, 101 CPU s
+  user + 2 s system for the whole command, commit 8238603. Each case prints its own figures (lock
+  times, codes, frequency errors, relock times from the wake request, PRBS errors after lock):
+  cold locks 20.6 to 33.8 µs from START's end (tt law), double_rate_ff_1g125 locked at 562.5 MHz
+  after passing 1125 MHz, warm relocks 3.4 to 6.3 µs, stall_14lsb_r5 never locked with the
+  review's gains and locked at the rate with the defaults.
 - How the bench drives rx_logic (benches/logic_cases.py, Bench._drive), as the hardware does:
   each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts; its
   bits reach d_in/e_in one ckd4 cycle later (the demultiplexers launch on ckd4 rising what they
