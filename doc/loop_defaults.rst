@@ -13,19 +13,20 @@ sampler noise 0.5 mV rms, no sampler offset in the loop; PRBS7).
 Defaults judged
 ---------------
 
-The RTL's defaults at commit b2aa445 (rx_pkg.sv):
+The RTL's defaults at commit 8238603 (rx_pkg.sv):
 
 =========  =====  ======================================================================
 register   value  role
 =========  =====  ======================================================================
 r          4      virtual earlies a word while unlocked (P1)
 ki, kp     8, 11  acquisition gains, in units of the gain schedule
-ki, kp     6, 11  confirmation and tracking gains (ki 7 until b2aa445)
+ki, kp     7, 11  confirmation gains (GAIN_C, since 8238603; GAIN_T's before)
+ki, kp     6, 11  tracking gains (ki 7 until b2aa445)
 GX         27     gain schedule: c times xl = band·S + code + B0 to three bits, over 2^11, times
                   3/4 (doc/logic.md, "Gain schedule"): a constant-step loop at about 220 to 285
                   ppm a code at every corner; sweep r·2^(ki−10)·G, 175 to 285 ppm a word (R7)
 kw, N      6, 2   windows of 64 words, two in a row before and after the switch to IAPD
-T, T_u     128,   lock and unlock thresholds on \|Σc\| over a window; CONFIRM also fails a window
+T, T_u     96,    lock and unlock thresholds on \|Σc\| over a window; CONFIRM also fails a window
            192    with more than 2 edge errors (bits/512, R5)
 S, M, L    768,   band step, reload margin, low-water mark
            48,
@@ -49,7 +50,32 @@ same run (benches/dco_curve.py, benches/pulse.py); 78 cold-lock cases at tt and 
 short 1 ps, two seeds), warm relock from stored codes in every band that holds a rate and at band
 edges, ±1 %.
 
-@@RUNS@@
+====  ========  ==========================  ============  ===============  ==========  ============
+corn  commit    cold_lock_us                warm_relock   jtol_20mhz       eye ±30 mV  CPU
+====  ========  ==========================  ============  ===============  ==========  ============
+tt    8238603   34.3 (0 misses in 78, no    5.72 µs       0.52 UIpp        0.849 UI    21 s + 207 s
+                wrap; 1.125 Gb/s long)
+ss    8238603   24.8 (0 misses in 78, no    5.85 µs       0.47 UIpp        0.800 UI    13 s + 196 s
+                wrap; 1.125 Gb/s short)
+ff    8238603   39.5 (0 misses in 72, no    6.06 µs       0.54 UIpp        0.836 UI    17 s + 234 s
+                wrap; 1.125 Gb/s short)
+====  ========  ==========================  ============  ===============  ==========  ============
+
+CPU: Python (the loop and eye) + ngspice; the whole command 3 min 47 s (tt), 3 min 29 s (ss),
+4 min 10 s (ff) user time. So the defaults meet cold_lock (≤ 60 µs), warm_relock (≤ 10 µs) and
+jtol_20mhz (≥ 0.3 UIpp) at tt, ss and ff; the 5 µs warm stretch stays missed (5.72, 5.85,
+6.06 µs: t_warm 0.64 µs, the sweep from stored + Δ and four windows of qualification; N = 1 would
+reach it and halve R5's evidence, not taken). The tt run wrote plots/ (MODEL_PLOTS, make
+model-plots). R7 at 1.125 Gb/s: sweep 32.5 (tt), 23.0 (ss), 37.7 µs (ff) to the first qualified
+window, no wrap. On the same tree (b2aa445, tracking ki 6 in CONFIRM too, T 96) ss and ff gave
+27.3 / 5.85 / 0.47 and 44.0 / 6.06 / 0.54; the typed-law dev runs above saw one wrap at ss and at
+ff that these real-law runs did not: the cold lock's margin rests on the capture, which misses
+about once in 300 to 700 passes in the model.
+
+Faults on patched copies of commit 8238603's tree (build/work/loop/fault_*): the logic fault
+logic_wrap_to_code0 gave logic failures 2 (out_of_range_above and _below); the model fault
+model_ctle_b2_switch_on_b1 at tt gave jtol_20mhz 0 and an eye of 0 UI at ±30 mV (its row fails), with
+cold_lock 97.5 µs and warm_relock 5.72 µs.
 
 Attempts on the way (model, typed laws of doc/interfaces.md at tt, ss, ff, dev tt pulses,
 bench latency; build/work/loop/tune.py and seeds.py, not committed; cold worst µs / cases without
@@ -70,7 +96,8 @@ gx 11 × 3/4 (GX 27)             33.6 / 0 / 5.72 / 0.54       63.6 / 0 / 52.7 / 
 GX 27, kp_acq 12                102.4 / 51 / … / 0           102.4 / 21 / … / 0.48        102.4 / 66 / … / 0
 GX 27, ki_trk 6                 36.4 / 0 / 5.72 / 0.52       63.6 / 0 / 9.02 / 0.50       65.7 / 0 / 9.66 / 0.53
 GX 27, ki_trk 6, T 128          33.6 / 0 / 5.72 / 0.52       63.6 / 0 / 9.02 / 0.50       65.7 / 0 / 6.06 / 0.52
-(the defaults)
+                                (T 128: the logic bench's stall_14lsb_r5 raised locked off the rate
+                                with the review's gains; not taken)
 ==============================  ===========================  ===========================  ===========================
 
 Over six more seeds (3 to 8, cold cases only): GX 27 wrapped once in 684 cases (ff 64.9 µs; tt

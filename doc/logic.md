@@ -211,15 +211,20 @@ the sweep.
 
 R7 in relative frequency: the sweep is r·2^(ki−10)·δ·G = α/X_REF·(4·2^−2) ≈ 175 to 285 ppm a word; the
 widest range to sweep is ff's, band 3 code 1023 (1257 MHz) to 562.5 MHz, ln 2.24 = 0.80, about
-3,000 to 4,600 words (28 to 40 µs at the words' mean length there) plus the band steps' reloads; at
-ss (R7's own case, 0.13 MHz a code) G ≈ 0.9 to 1.3, so s ≥ 1 code a word holds where it mattered.
-The budget closes in the model at every corner (doc/loop_defaults.rst), not with margin for a
-missed capture: a capture missed once costs a wrap and a second sweep.
+3,000 to 4,600 words (28 to 40 µs at the words' mean length there) plus the band steps' reloads.
+At ss, R7's own case (0.13 MHz a code), 562.5 MHz sits at band 1 code 600: G = 15/16, so s = 0.94
+code a word there, below the review's 1 code; the budget still closes, since the schedule makes
+the sweep faster than 1 code a word above it (G up to 2·3/4 at band 3's top): the model bench's R7
+figures at 1.125 Gb/s are 32.5 (tt), 23.0 (ss) and 37.7 µs (ff) to the first qualified window, no
+wrap (commit 8238603, doc/loop_defaults.rst). There is no margin for a missed capture: one costs a
+wrap and a second sweep over the whole range.
 
 On clk_word's one-word path (issue 9's −32.7 ns at ss) the schedule adds, after c: c·(4 + m)
 (two adds of 8 to 10 bits), its 3/4 (one more add) and a wider shift (26 bits, was 23). xl, its
 leading one and the shift counts come from registered band and intg in parallel with the
-detector, off c's path.
+detector, off c's path. The confirmation gains (GAIN_C) add a third input to the ki/kp select,
+from the registered mode, also off c's path. The edge-error test of CONFIRM (eerr_lock) is a
+compare beside eerr_ok's on the window's count.
 
 Why these gains (logic bench runs, typed tt and ff laws, commit of this page): with r = 2, ki = 9
 the ACQ sweep stalled 0.7 to 1.6 % above the rate (R5's case: the proportional and integral kicks,
