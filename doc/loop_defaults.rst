@@ -68,7 +68,7 @@ jtol_20mhz (≥ 0.3 UIpp) at tt, ss and ff; the 5 µs warm stretch stays missed 
 reach it and halve R5's evidence, not taken). The tt run wrote plots/ (MODEL_PLOTS, make
 model-plots). R7 at 1.125 Gb/s: sweep 32.5 (tt), 23.0 (ss), 37.7 µs (ff) to the first qualified
 window, no wrap. On the same tree (b2aa445, tracking ki 6 in CONFIRM too, T 96) ss and ff gave
-27.3 / 5.85 / 0.47 and 44.0 / 6.06 / 0.54; the typed-law dev runs above saw one wrap at ss and at
+27.3 / 5.85 / 0.47 and 44.0 / 6.06 / 0.54; the typed-law dev runs below saw one wrap at ss and at
 ff that these real-law runs did not: the cold lock's margin rests on the capture, which misses
 about once in 300 to 700 passes in the model.
 
