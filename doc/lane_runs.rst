@@ -84,7 +84,11 @@ DCO between 20 and 28 ns after en_dco's release: at ss its window's halves still
 −68 found), at ff 32 ppm over; both stay within ±500 ppm (R6), with drift under 0.04 UI. At ff the
 tracking detector calls 51 early against 5 late with the data samplers 0.018 UI early of the eye
 centre: where the edge samplers decide against the crossings at ff is printed from the next runs on
-(the tt, ss and ff runs above did not write ck90 and ck270). CPU: the code search took 7.3 (tt),
+(the tt, ss and ff runs above did not write ck90 and ck270): ff rerun at 7400ad9 (``signoff sim
+signoff/rx.toml lane --corner ff``, 24.7 CPU min) gave the same figures (0 + 0 errors in 152, 10.39
+pJ/bit, +260.9 ppm, drift −0.0402 UI, sampling offset −0.0177 UI, IAPD 50 / 5) and put the edge
+samplers −0.0195 UI from the data crossings, beside the data samplers' −0.0177: the quadrature holds,
+and the early calls come from a clock that samples a little early and runs 260 ppm fast. CPU: the code search took 7.3 (tt),
 9.1 (ss) and 10.8 (ff) of the bench's minutes, the lane run itself 9.7, 9.6 and 9.7.
 
 Held-out runs at tt: the short channel and the top rate
