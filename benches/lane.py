@@ -4,8 +4,13 @@ Run by signoff as a command bench (every leaf block in `cell`): it includes $SIG
 corner's models, temperature and vdd) and $SIGNOFF_NETLIST (the cells) in its own decks, works in
 $SIGNOFF_DIR and runs one ngspice thread at a time. In every deck the DCO's enable is held low
 through the operating point and released by a real edge (L2); nothing else starts the ring. Steps:
-  1. The DCO code nearest rate/2: short runs of the whole lane with the driver held at 0 V
-     differential, the DCO's frequency read from ck0 (find_code; until rx_logic finds the code, R6).
+  1. The code from rx_logic (R6): the DCO law at this corner, measured in this run's folder as the
+     model bench measures it (benches/model.py measure_law: benches/dco_curve.py's operating points
+     and transients, model/loop.py's DcoLaw); then rx_logic in Verilator acquiring on the model at
+     this rate and channel (benches/logic.py acquire(): model/loop.py's Link until `locked`), whose
+     stored code (intg's) the lane runs at. acquire() takes a corner's law by name
+     (DcoLaw.typed: recorded dco_curve runs at that corner), so the law measured here gives the
+     model's frequency at the code beside the typed one, not the law the logic acquired on.
   2. Alignment: a short run with data, and a vernier run of one sampler for its aperture delay;
      the data is moved so that the data samplers decide at the eye's centre.
   3. The lane: PRBS7 bits through the driver (50 ohm a side, 800 mVppd into a matched load, edges
@@ -13,17 +18,27 @@ through the operating point and released by a real edge (L2); nothing else start
      demultiplexers; the bits read at the demultiplexer outputs through the port-to-time map (R4).
      The run checks its own alignment: its data samplers' offset from its own eye centre (its clocks,
      the measured aperture, its CTLE output's crossings) must be within 0.05 UI, else the bench fails.
+  4. Model agreement (R3): the deterministic eye width (no jitter, no offset, threshold 0;
+     model/stateye.py's eye_width_ui) of the lane's CTLE output over the bits sent that lie wholly in
+     its window, and of the same bits superposed (stateye.superpose) from the transistor bit
+     response at this corner, channel, rate and boost (benches/pulse.py, run in this folder).
 Prints: errors (data_errors + edge_errors: a data bit against the bit sent, and an edge sample
 against the bits sent wherever two neighbours are equal, L1), bits, energy_pj_per_bit and
-eye_offset_mv (over whole PRBS7 periods), dco_error_ppm, drift_ui, sampling_offset_ui, and the early
-and late calls of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane's bits.
+eye_offset_mv (over whole PRBS7 periods), dco_error_ppm (R6: the bench fails above 500 ppm at
+rx_logic's code, after printing its figures), drift_ui, sampling_offset_ui, the early and late calls
+of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane's bits, the code
+(dco_band, dco_fine; dco_acquired_band and _fine before any offset), dco_model_mhz (the law
+measured here at the acquired code), dco_typed_mhz (the typed law the logic acquired on),
+dco_law_check_ppm, lock_time_us (ACQ's start to `locked` on the model), eye_width_lane_ui,
+eye_width_model_ui and eye_width_error_pct (100 |W_model - W_lane| / W_lane).
 Options (each may also come from `signoff sim ... --at NAME=VALUE`, which sets $SIGNOFF_NAME):
   --rate-gbps R        the data rate, 1.125 to 1.375 (rate_gbps; default 1.25)
   --channel NAME       long (the default, the specification's lane) or short (channel); the CTLE
                        boost is the register value for that channel (model/registers.py)
   --phase-ui X         move the data X UI later than the aligned phase (phase_ui; R4: +-0.15)
-  --code-offset-pct P  set the DCO code P % of B0 + band S + fine above the one found
+  --code-offset-pct P  set the DCO code P % of B0 + band S + fine above the one rx_logic gave
                        (code_offset_pct; R6: +1)
+Needs $SIGNOFF_CORNER (the corner's typed law for acquire()) besides signoff's other variables.
 """
 
 import argparse
@@ -41,7 +56,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
-from model import channel  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from model import channel, loop  # noqa: E402
 
 RATE_GBPS = 1.25                    # the specification's rate
 RATE_RANGE_GBPS = (1.125, 1.375)    # the product's rates
@@ -51,7 +67,7 @@ DRIVE_V = 0.4                       # open-circuit volts a side: 800 mVppd into 
 T_EN_DCO_S = 0.5e-9                 # en_dco's release edge (mid-rail), after the operating point (L2)
 T_SETTLE_S = 20e-9                  # driver at 0 V differential while the DCO starts and settles (R2, L2):
                                     # the release kicks the DCO's mirror gate, tau about 2.3 ns at tt (doc/failures.md)
-T_FREQ_S = 8e-9                     # the code search reads the DCO's frequency over this long after T_SETTLE_S
+DCO_ERROR_MAX_PPM = 500             # R6: the lane's DCO at rx_logic's code; further off, the open-loop lane drifts out of the eye
 T_STEP_S = 10e-12                   # the largest time step; edges take smaller ones by error control
 SAMPLING_OFFSET_MAX_UI = 0.05       # the judged run's own sampling offset from its eye centre (L2)
 BAND_S = 768                        # fine codes a band adds (architecture)
@@ -205,65 +221,58 @@ def run(folder, name, text, what):
         raise LaneError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
 
 
-def quiet_driver(tstop_s):
-    return [(0.0, 0.0), (tstop_s, 0.0)]
+def lane_header(folder):
+    """A header for the library decks that include $SIGNOFF_HEADER as it is (benches/dco_curve.py,
+    benches/pulse.py): the channel names first, then signoff's header. Returns its path."""
+    path = Path(folder) / "header_lane.spice"
+    path.write_text(f"* the lane's header: the channel names, then signoff's\n{CHANNEL_PARAMS}\n"
+                    f".include {env('SIGNOFF_HEADER')}\n")
+    return path
 
 
-def dco_frequency(folder, vdd_v, band, fine, tag, channel_name, boost):
-    """Frequency of ck0 at one code, from a short run of the whole lane with the driver quiet,
-    read after T_SETTLE_S (the time at which the lane's data starts)."""
-    tstop = T_SETTLE_S + T_FREQ_S
-    run(folder, tag, deck(f"* lane, DCO at band {band} fine {fine}, driver quiet", vdd_v, band, fine,
-                          quiet_driver(tstop), tstop, ["v(ck0)"], f"{tag}.dat", channel_name, boost),
-        f"the DCO at band {band}, fine {fine}, {tstop * 1e9:.0f} ns with the driver quiet")
-    wave = measure.read_wrdata(folder / f"{tag}.dat", ["v(ck0)"])
-    t, ck0 = wave["time"], wave["v(ck0)"]
-    edges = measure.crossings(t, ck0, vdd_v / 2)
-    edges = edges[edges > T_SETTLE_S]
-    half = edges.size // 2
-    if half >= 2 and edges.size - half >= 3:     # still settling shows as a difference between the halves
-        ppm = (measure.frequency_hz(edges[half:]) / measure.frequency_hz(edges[:half + 1]) - 1) * 1e6
-        say(f"DCO band {band} fine {fine}: second half of the window {ppm:+.0f} ppm against the first")
-    return measure.frequency_hz(edges)
+def measured_law(folder):
+    """The DCO law at this corner, measured in folder exactly as the model bench measures it
+    (benches/model.py measure_law: benches/dco_curve.py's operating points and transients with the
+    lane's loads, model/loop.py's DcoLaw), and its check transient's error in ppm."""
+    from benches import dco_curve
+    try:
+        return model_bench.measure_law(folder)
+    except (dco_curve.DcoCurveError, ValueError) as error:
+        raise LaneError(f"the DCO law could not be measured: {error}") from None
 
 
-def split(linear):
-    """(band, fine) for a linear code band*S + fine: the band that leaves the fine code nearest
-    its middle (ties to the lower band), the fine code clipped to 0..1023."""
-    band = min(range(4), key=lambda b: (abs(linear - b * BAND_S - 512), b))
-    return band, int(np.clip(linear - band * BAND_S, 0, 1023))
+def acquire_code(folder, corner, rate_bps, channel_name):
+    """rx_logic (Verilator) acquiring on the model (benches/logic.py acquire(): model/loop.py's Link
+    at this rate and channel, the DCO law DcoLaw.typed(corner)) until `locked`: (band, fine, trace),
+    the stored code (intg's) and a (t_s, band, fine, code, mode) a word."""
+    from benches import logic
+    try:
+        return logic.acquire(corner, rate_bps, channel_name, work=Path(folder).resolve())
+    except Exception as error:      # a build, a simulator or a lock that fails: the lane has no code
+        raise LaneError(f"rx_logic gave no code on the model: {error}") from None
 
 
-def find_code(folder, vdd_v, target_hz, channel_name, boost):
-    """The (band, fine) nearest target_hz, by secant steps on the linear code band*S + fine.
-    Returns ((band, fine), frequency found, every (linear code, frequency) tried). This is the
-    lane's own code search, in this one function, until rx_logic acquiring on the model gives
-    the code (R6)."""
-    tried = {}
-    def at(linear):
-        band, fine = split(int(round(linear)))
-        key = band * BAND_S + fine
-        if key not in tried:
-            tried[key] = dco_frequency(folder, vdd_v, band, fine, f"dco_{band}_{fine}", channel_name, boost)
-            say(f"DCO band {band} fine {fine}: {tried[key] / 1e6:.4f} MHz")
-        return key, tried[key]
-    a, fa = at(BAND_S + 384)
-    b, fb = at(BAND_S + 640)
-    for _ in range(6):
-        if fb == fa:
-            raise LaneError(f"the DCO gives {fa / 1e6:.3f} MHz at linear codes {a} and {b}: no slope")
-        slope = (fb - fa) / (b - a)                 # Hz a code
-        if abs(fb - target_hz) <= abs(slope) / 2:   # no neighbouring code can lie nearer
-            break
-        guess = b + (target_hz - fb) / slope
-        if not -BAND_S <= guess <= 3 * BAND_S + 2 * 1023:
-            raise LaneError(f"{target_hz / 1e6:.1f} MHz lies outside the DCO's range (secant gave {guess:.0f})")
-        c, fc = at(guess)
-        if c in (a, b):
-            break
-        a, fa, b, fb = b, fb, c, fc
-    best = min(tried, key=lambda key: abs(tried[key] - target_hz))
-    return split(best), tried[best], sorted(tried.items())
+def model_eye_wave(t_pulse_s, h_v, ui_s, bits, t_grid_s):
+    """The lane's own stimulus rebuilt from the transistor bit response h (one bit of the +-1 stream,
+    benches/pulse.py): the driver at 0 V differential before bit 0, then bits a_k = +-1, so
+    v(t) = sum_(k>=0) (2 b_k - 1) h(t - k UI) = superpose(2 h, bits) - superpose(h, all ones)
+    (model/stateye.py's superpose, bit 0 starting at t = 0)."""
+    from model import stateye
+    bits = np.asarray(bits)
+    ones = stateye.superpose(t_pulse_s, 2 * np.asarray(h_v, float), ui_s, bits, t_grid_s, v_base=0.0)
+    level = stateye.superpose(t_pulse_s, h_v, ui_s, np.ones(bits.size, dtype=int), t_grid_s, v_base=0.0)
+    return ones - level
+
+
+def deterministic_eye_ui(t_s, v, ui_s, bits, t_first_s):
+    """The deterministic eye width (UI) of a waveform over bits, bit 0's slot near t_first_s: no
+    jitter, no offset, threshold 0 (model/stateye.py's eye_width_ui, the one function for both the
+    lane and the model)."""
+    from model import stateye
+    try:
+        return stateye.eye_width_ui(t_s, v, ui_s, bits, t_first_s, threshold_v=0.0)[0]
+    except ValueError as error:
+        raise LaneError(f"no deterministic eye width: {error}") from None
 
 
 def lane_vectors():
@@ -345,8 +354,26 @@ def main(argv=None):
     say(f"lane at {args.rate_gbps:g} Gb/s on the {args.channel} channel, boost code {code} "
         f"(b0 b1 b2 = {boost[0]} {boost[1]} {boost[2]}), vdd {vdd_v} V, in {folder}")
 
-    # 1. The DCO code nearest rate/2, at this corner, on this netlist and these loads.
-    (band, fine), f_found, tried = find_code(folder, vdd_v, f_target_hz, args.channel, boost)
+    # 1. The code from rx_logic: the DCO law at this corner measured as the model bench measures it,
+    #    then rx_logic in Verilator acquiring on the model at this rate and channel (R6).
+    corner = env("SIGNOFF_CORNER")
+    os.environ["SIGNOFF_HEADER"] = str(lane_header(folder))     # the library decks read the channel names too
+    say(f"1. the DCO law at {corner}: benches/dco_curve.py as the model bench runs it, in {folder / 'dco_law'}")
+    law, law_check_ppm = measured_law(folder / "dco_law")
+    parts = {"DCO law": cpu_s()}
+    say(f"DCO law measured ({cpu_s() / 60:.1f} CPU min so far); its check transient at band "
+        f"{model_bench.DCO_CHECK[0]} code {model_bench.DCO_CHECK[1]}: {law_check_ppm:+.1f} ppm against the law")
+    say(f"rx_logic (Verilator) acquiring on the model: {args.rate_gbps:g} Gb/s, {args.channel} channel, "
+        f"DcoLaw.typed({corner!r}) (benches/logic.py acquire() takes a corner's law by name)")
+    t_acquire = cpu_s()
+    band, fine, trace = acquire_code(folder / "acquire", corner, args.rate_gbps * 1e9, args.channel)
+    parts["acquire"] = cpu_s()
+    lock_s = measure.lock_time_s(trace, loop.LM_ACQ, loop.LM_TRACK)
+    f_model, f_typed = law.f_hz(band, fine), loop.DcoLaw.typed(corner).f_hz(band, fine)
+    say(f"rx_logic locked on the model {lock_s * 1e6:.2f} us after ACQ's start and stored band {band} fine "
+        f"{fine} ({cpu_s() - t_acquire:.0f} CPU s); the model's frequency there {f_model / 1e6:.4f} MHz "
+        f"(the law measured here; {f_typed / 1e6:.4f} MHz on the typed law it acquired on)")
+    found = (band, fine)
     if args.code_offset_pct:
         linear = band * BAND_S + fine
         # P % of the DCO's whole current code B0 + band S + fine, added to the fine code in the
@@ -356,7 +383,17 @@ def main(argv=None):
             raise LaneError(f"a {args.code_offset_pct:+g} % offset ({step:+d} codes) leaves band {band}'s fine range")
         fine += step
         say(f"code offset {args.code_offset_pct:+g} %: linear code {linear} -> {band * BAND_S + fine}")
-    say(f"DCO code for {f_target_hz / 1e6:.2f} MHz: band {band} fine {fine} ({f_found / 1e6:.4f} MHz found)")
+    say(f"DCO code for {f_target_hz / 1e6:.2f} MHz: band {band} fine {fine}")
+
+    def code_figures():
+        print(f"dco_band = {band}")
+        print(f"dco_fine = {fine}")
+        print(f"dco_acquired_band = {found[0]}")
+        print(f"dco_acquired_fine = {found[1]}")
+        print(f"dco_model_mhz = {f_model / 1e6:.4f}")
+        print(f"dco_typed_mhz = {f_typed / 1e6:.4f}")
+        print(f"dco_law_check_ppm = {law_check_ppm:.1f}")
+        print(f"lock_time_us = {lock_s * 1e6:.3f}")
 
     # 2. Alignment: a short run with data. The samplers decide a little after their clock's
     #    mid-rail crossing (the aperture delay, from a vernier run of one sampler at this corner);
@@ -375,6 +412,16 @@ def main(argv=None):
         raise LaneError("no data reached the CTLE output in the alignment run")
     delay_s = arrived[0] - t_data
     settled = t_data + delay_s + 2 * ui_s
+    # R6 at rx_logic's code, first read here: a DCO far off rate/2 leaves no eye centre to align to
+    ck0_align = measure.crossings(t, wave["v(ck0)"], vdd_v / 2)
+    align_ppm = (measure.frequency_hz(ck0_align[ck0_align > settled]) / f_target_hz - 1) * 1e6
+    say(f"alignment run: the DCO {align_ppm:+.1f} ppm from rate/2")
+    if not args.code_offset_pct and abs(align_ppm) > DCO_ERROR_MAX_PPM:
+        print(f"dco_error_ppm = {align_ppm:.1f}")
+        code_figures()
+        raise LaneError(f"the lane's DCO runs {align_ppm:+.1f} ppm from rate/2 at rx_logic's code (band {band}, fine "
+                        f"{fine}; alignment run): more than {DCO_ERROR_MAX_PPM} ppm (R6); the open-loop lane drifts "
+                        "out of the eye")
     cross = np.concatenate([measure.crossings(t, vdiff, 0.0, True), measure.crossings(t, vdiff, 0.0, False)])
     cross = cross[cross > settled]
     data_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
@@ -394,6 +441,8 @@ def main(argv=None):
     say(f"path delay {delay_s * 1e9:.3f} ns; decisions {offset_s * 1e12:+.1f} ps from the eye centre; "
         f"data moved {shift_s * 1e12:.1f} ps ({args.phase_ui:+g} UI past aligned)")
 
+    parts["alignment and aperture"] = cpu_s()
+
     # 3. The lane.
     t_data = T_SETTLE_S + shift_s
     bits = measure.prbs7(args.bits)
@@ -402,6 +451,7 @@ def main(argv=None):
     run(folder, "lane", deck(f"* lane, PRBS7 through the {args.channel} channel", vdd_v, band, fine, points, tstop,
                              lane_vectors(), "lane.dat", args.channel, boost),
         f"the lane, {len(bits)} PRBS7 bits (about one CPU second a bit on transistors)")
+    parts["lane run"] = cpu_s()
     wave = measure.read_wrdata(folder / "lane.dat", lane_vectors())
     t = wave["time"]
     first_s = t_data + delay_s + 2 * ui_s                       # the first bit wholly at the samplers
@@ -439,13 +489,15 @@ def main(argv=None):
     lane_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
                                   for name in ("d0", "d180")])
     lane_clocks = lane_clocks[(lane_clocks > first_s) & (lane_clocks < last_s)]
+    dco_error_ppm = (f_lane / f_target_hz - 1) * 1e6
+    off_code = args.code_offset_pct or abs(dco_error_ppm) > DCO_ERROR_MAX_PPM
     try:
         sampling_offset = measure.sampling_offset_ui(lane_cross, lane_clocks, aperture_s, ui_s)
     except measure.MeasureError as error:
-        if not args.code_offset_pct:
+        if not off_code:
             raise
         sampling_offset = None
-        say(f"no sampling offset: with the code set {args.code_offset_pct:+g} % off, the phase walks over the UI ({error})")
+        say(f"no sampling offset: with the DCO {dco_error_ppm:+.0f} ppm off, the phase walks over the UI ({error})")
     edge_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
                                   for name in ("e90", "e270")])
     edge_clocks = edge_clocks[(edge_clocks > first_s) & (edge_clocks < last_s)]
@@ -454,16 +506,38 @@ def main(argv=None):
         say(f"edge samplers decide {edge_ui:+.4f} UI from the data crossings (positive: after them)")
     except measure.MeasureError as error:
         say(f"edge samplers' place against the data crossings not taken: {error}")
+    # 4. Model agreement (R3): the deterministic eye width of this run's CTLE output over the bits
+    #    sent that lie wholly in the window, against the same bits superposed from the transistor
+    #    bit response at this corner, channel, rate and boost (benches/pulse.py, run here).
+    k0, k1 = 2, len(bits) - 2
+    w_lane = deterministic_eye_ui(t, vdiff, ui_s, bits[k0:k1], t_data + delay_s + k0 * ui_s)
+    from benches import ctle_eye, pulse
+    t_pulse = cpu_s()
+    try:
+        t_h, h = pulse.pulse_response(folder / "pulse", args.channel, 1 / ui_s, code)
+    except (ctle_eye.BenchError, measure.MeasureError, ValueError) as error:
+        raise LaneError(f"no transistor bit response for the model's eye: {error}") from None
+    grid = np.arange(0.0, (len(bits) + 4) * ui_s, 1e-12)
+    v_model = model_eye_wave(t_h, h, ui_s, bits, grid)
+    lead_s = float(t_h[np.argmax(h >= 0.5 * np.max(h))])     # the bit response's half-height, near its slot's start
+    w_model = deterministic_eye_ui(grid, v_model, ui_s, bits[k0:k1], lead_s + k0 * ui_s)
+    eye_error = measure.eye_width_error_pct(w_model, w_lane)
+    parts["bit response and model eye"] = cpu_s()
+    say(f"model agreement: deterministic eye {w_lane:.4f} UI in the lane, {w_model:.4f} UI superposed from "
+        f"the bit response ({cpu_s() - t_pulse:.0f} CPU s), bits {k0} to {k1 - 1} sent")
     say(f"{len(read_at)} words read; pattern shift {shift}; ck0 edges in the window {ck0.size}; "
         f"{edge_judged} edge samples judged (between equal bits)")
-    say(f"CPU of this bench: {cpu_s() / 60:.1f} min (its ngspice runs and its own Python)")
+    marks = list(parts.items())
+    by_part = "; ".join(f"{name} {(at - (marks[k - 1][1] if k else 0)) / 60:.1f}" for k, (name, at) in enumerate(marks))
+    say(f"CPU of this bench: {cpu_s() / 60:.1f} min (its ngspice runs, Verilator and its own Python); "
+        f"by part, min: {by_part}")
     say(f"results in {folder}: lane.sp, lane.log, lane.dat (the judged run); figures below and in command.log")
     print(f"errors = {data_errors + edge_errors}")
     print(f"data_errors = {data_errors}")
     print(f"edge_errors = {edge_errors}")
     print(f"bits = {compared}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"dco_error_ppm = {(f_lane / f_target_hz - 1) * 1e6:.1f}")
+    print(f"dco_error_ppm = {dco_error_ppm:.1f}")
     print(f"drift_ui = {measure.drift_ui(ck0, ui_s):.5f}")
     print(f"eye_offset_mv = {eye_offset * 1e3:.3f}")
     if sampling_offset is not None:
@@ -472,11 +546,17 @@ def main(argv=None):
     print(f"iapd_late = {late}")
     print(f"abpd_early = {a_early}")
     print(f"abpd_late = {a_late}")
-    print(f"dco_band = {band}")
-    print(f"dco_fine = {fine}")
-    print(f"dco_found_mhz = {f_found / 1e6:.4f}")
+    code_figures()
+    print(f"eye_width_lane_ui = {w_lane:.4f}")
+    print(f"eye_width_model_ui = {w_model:.4f}")
+    print(f"eye_width_error_pct = {eye_error:.2f}")
     print(f"boost_code = {code}")
     print(f"rate_gbps = {args.rate_gbps:g}")
+    # R6: at rx_logic's code the lane's DCO must be within DCO_ERROR_MAX_PPM of rate/2 (not judged
+    # on a run with the code set off on purpose).
+    if not args.code_offset_pct and abs(dco_error_ppm) > DCO_ERROR_MAX_PPM:
+        raise LaneError(f"the lane's DCO runs {dco_error_ppm:+.1f} ppm from rate/2 at rx_logic's code (band {band}, "
+                        f"fine {fine}): more than {DCO_ERROR_MAX_PPM} ppm (R6); the open-loop lane drifts out of the eye")
     # The judged run checks its own alignment (L2). A run with the data moved on purpose (R4) is
     # held to the phase it asked for; a run with the code set off on purpose (R6) drifts by design.
     if sampling_offset is not None and not args.code_offset_pct:

@@ -280,3 +280,32 @@ def flip_time_s(offsets_s, decisions, rising=True):
         raise MeasureError(f"the decisions do not flip once from crossed to not crossed: {''.join(map(str, crossed))}")
     k = changes[0]
     return float(0.5 * (offsets[k] + offsets[k + 1]))
+
+
+# --- The code from rx_logic and the model's agreement ----------------------------------------
+
+def lock_time_s(trace, acq_mode, track_mode):
+    """From the first word in acq_mode to the first word in track_mode after it (rx_loop raises
+    `locked` with TRACK), seconds; trace holds (t_s, band, fine, code, mode) a word, in time order."""
+    try:
+        rows = np.array([[float(row[0]), float(row[4])] for row in trace], dtype=float)
+    except (TypeError, ValueError, IndexError):
+        raise MeasureError("the acquisition trace is garbled: (t_s, band, fine, code, mode) a word") from None
+    if rows.shape[0] < 2 or not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError("the acquisition trace needs two or more words in rising time")
+    acq = np.nonzero(rows[:, 1] == acq_mode)[0]
+    if acq.size == 0:
+        raise MeasureError("the acquisition trace never enters ACQ")
+    track = np.nonzero((rows[:, 1] == track_mode) & (np.arange(rows.shape[0]) > acq[0]))[0]
+    if track.size == 0:
+        raise MeasureError("the acquisition trace never reaches TRACK after ACQ: no lock")
+    return float(rows[track[0], 0] - rows[acq[0], 0])
+
+
+def eye_width_error_pct(width_model_ui, width_lane_ui):
+    """R3's model agreement: 100 |W_model - W_lane| / W_lane, the lane's width the reference."""
+    wm, wl = float(width_model_ui), float(width_lane_ui)
+    if not (np.isfinite(wm) and np.isfinite(wl)) or wl <= 0 or wm < 0 or wm > 1 or wl > 1:
+        raise MeasureError(f"eye widths {width_model_ui!r} (model) and {width_lane_ui!r} (lane) are not 0 to 1 UI, "
+                           "with the lane's open")
+    return 100.0 * abs(wm - wl) / wl

@@ -8,10 +8,20 @@ the code nearest 687.5 MHz is band 2, fine 177 (687.45 MHz, -72.7 ppm). The shor
 stand-ins' crude equaliser out of the question. Each run takes a few seconds of ngspice with XSPICE
 parts. Faults of the lane's own wiring (an edge demultiplexer stuck, a pair swapped) and a wrong
 alignment are planted by patching the bench in the test's own process, never in the product.
+
+The code: the bench measures the DCO law through benches/dco_curve.py (on the stand-ins it must read
+their exact law) and then runs benches/logic.py's acquire(), which acquires on a corner's typed law
+by name (DcoLaw.typed), not on a law handed to it: on the stand-ins no typed law holds. So most runs
+replace acquire_code, in the test's process, with the stand-ins' exact law's nearest code (what
+rx_logic acquiring on that law would store, within its wander) and a short trace; the plumbing from
+there (the code into the decks, the lock time, the law measured here at the code) is what they test.
+One run calls the real acquire() in Verilator on the typed tt law: its code (band 1, about fine 190)
+runs the stand-ins' DCO 8 % slow, and the bench must print the code's figures and fail on R6's 500 ppm.
 """
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -32,20 +42,36 @@ exec(sys.argv[1])
 sys.exit(lane.cli(sys.argv[2:]))
 """
 
+# The stand-ins' exact law's nearest code in place of acquire() (see the module's note): locked
+# 1 us after ACQ's start, as the short trace says.
+STANDIN_ACQUIRE = """
+import numpy as np
+from model.loop import DcoLaw
+_law = DcoLaw({b: (np.array([0.0, 1023.0]), 0.15e6 * (2870 + 768 * b + np.array([0.0, 1023.0]))) for b in range(4)})
+def _acquire(folder, corner, rate_bps, channel):
+    band, fine = _law.code_for(rate_bps / 2)
+    return band, fine, [(0.0, 3, 1023, 1023, 0), (0.1e-6, 3, 1023, 1023, 1), (1.1e-6, band, fine, fine, 3)]
+lane.acquire_code = _acquire
+"""
 
-def run_lane(tmp_path, *args, netlist=ROOT / "tests/cases/lane_standins.spice", patch=None, extra_env=None):
+
+def run_lane(tmp_path, *args, netlist=ROOT / "tests/cases/lane_standins.spice", patch=None, extra_env=None,
+             real_acquire=False):
     header = tmp_path / "header.spice"
     header.write_text("* no device models: the stand-ins hold none\n.param channel=short\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     env = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SPICE_USERINIT_DIR": str(tmp_path)}
+                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SPICE_USERINIT_DIR": str(tmp_path),
+                        "SIGNOFF_CORNER": "tt"}
     for name in ("PHASE_UI", "CODE_OFFSET_PCT", "RATE_GBPS", "CHANNEL"):
         env.pop(f"SIGNOFF_{name}", None)
     env |= extra_env or {}
+    if not real_acquire:
+        patch = STANDIN_ACQUIRE + (patch or "")
     command = [sys.executable, "-m", "benches.lane"] if patch is None else [sys.executable, "-c", PATCHED, patch]
     if "SIGNOFF_CHANNEL" not in env:
         args = ("--channel", "short", *args)
-    done = subprocess.run([*command, *args], cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    done = subprocess.run([*command, *args], cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, figures
 
@@ -68,6 +94,61 @@ def test_lane_reads_every_bit_at_the_known_code(default_run):
     assert figures["drift_ui"] < 0                       # a fast clock samples earlier and earlier
     assert figures["drift_ui"] == pytest.approx(-80e-6 * (figures["bits"] / 2 + 8) * 2, rel=0.35)
     assert abs(figures["sampling_offset_ui"]) < 0.02     # the judged run sits on its own eye centre
+    assert (figures["dco_acquired_band"], figures["dco_acquired_fine"]) == (1, 529)
+    assert figures["lock_time_us"] == pytest.approx(1.0)
+    assert figures["dco_model_mhz"] == pytest.approx(625.05, abs=0.02)  # the law measured on the stand-ins
+    assert abs(figures["dco_law_check_ppm"]) < 30
+
+
+def test_the_lane_and_the_model_see_one_eye_on_the_linear_stand_ins(default_run):
+    _, done, figures = default_run
+    assert done.returncode == 0, done.stderr
+    # the stand-ins' front end is linear, so superposition is exact and the two widths agree
+    assert 0.9 < figures["eye_width_lane_ui"] <= 1.0
+    assert figures["eye_width_model_ui"] == pytest.approx(figures["eye_width_lane_ui"], abs=0.005)
+    assert figures["eye_width_error_pct"] < 0.5
+
+
+def test_a_bit_response_of_the_wrong_sign_shows_as_model_disagreement(tmp_path):
+    patch = "f = lane.model_eye_wave; lane.model_eye_wave = lambda t, h, *a: f(t, -h, *a)"
+    done, figures = run_lane(tmp_path, patch=patch)
+    assert done.returncode == 0, done.stderr
+    assert figures["errors"] == 0                                   # the lane itself is whole
+    assert figures["eye_width_model_ui"] == 0 and figures["eye_width_error_pct"] == pytest.approx(100)
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not on PATH")
+def test_the_code_of_rx_logic_on_the_typed_law_fails_r6_on_the_stand_ins(tmp_path):
+    done, figures = run_lane(tmp_path, real_acquire=True)
+    assert done.returncode != 0
+    assert "more than 500 ppm (R6)" in done.stderr
+    assert figures["dco_band"] == 1 and 180 <= figures["dco_fine"] <= 200      # 625 MHz on the typed tt law
+    assert figures["dco_typed_mhz"] == pytest.approx(625.0, abs=1.0)
+    expected = (0.15 * (2870 + 768 + figures["dco_fine"]) / 625.0 - 1) * 1e6  # the stand-ins' DCO there, -8 %
+    assert figures["dco_error_ppm"] == pytest.approx(expected, abs=200)
+    assert figures["dco_model_mhz"] == pytest.approx(0.15 * (3638 + figures["dco_fine"]), abs=0.05)
+    assert 1 < figures["lock_time_us"] < 100
+    assert "alignment run" in done.stderr                                    # found before the lane's long run
+
+
+def test_the_lane_needs_its_corner(tmp_path):
+    done, _ = run_lane(tmp_path, extra_env={"SIGNOFF_CORNER": ""})
+    assert done.returncode != 0 and "SIGNOFF_CORNER" in done.stderr
+
+
+def test_model_eye_wave_of_a_one_ui_pulse_is_the_nrz_stream():
+    ui = 1e-9
+    t = np.arange(-1e-9, 5e-9, 1e-12)
+    h = np.where((t >= 0) & (t < ui), 1.0, 0.0)                  # one bit: 1 V for one UI
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    grid = np.arange(0, 10e-9, 1e-12)
+    v = lane.model_eye_wave(t, h, ui, bits, grid)
+    mids = (np.arange(bits.size) + 0.5) * ui
+    assert np.allclose(np.interp(mids, grid, v), 2 * bits - 1)     # +-1 in each bit's middle
+    assert np.allclose(v[grid > bits.size * ui + 0.1e-9], 0)      # back to 0 V after the stream
+    assert lane.deterministic_eye_ui(grid, v, ui, bits, 0.0) == pytest.approx(1.0, abs=0.01)
+    with pytest.raises(lane.LaneError):                              # garbled bits
+        lane.deterministic_eye_ui(grid, v, ui, np.array([1, 2, 0, 1, 0]), 0.0)
 
 
 def test_progress_lines_come_before_the_figures_and_the_figures_end_the_output(default_run):

@@ -327,3 +327,40 @@ def test_flip_time_refuses_a_sampler_that_does_not_flip_once():
         measure.flip_time_s(offsets, np.array([0] * 5 + [1] * 5))                   # the swapped sense
     with pytest.raises(MeasureError):
         measure.flip_time_s(offsets[:3], np.array([1, 0, 0]))
+
+
+# --- lock time and model agreement ---
+
+def test_lock_time_from_acq_to_the_first_track_after_it():
+    # modes: HOLD 0, ACQ 1, CONFIRM 2, TRACK 3; a TRACK before ACQ (a stale state) does not count
+    trace = [(0.1e-6, 3, 1023, 1023, 3), (0.2e-6, 3, 1023, 1023, 1), (0.3e-6, 1, 200, 200, 2),
+             (1.7e-6, 1, 190, 190, 3), (1.8e-6, 1, 190, 190, 3)]
+    assert measure.lock_time_s(trace, 1, 3) == pytest.approx(1.5e-6)
+    assert measure.lock_time_s(trace[1:], 1, 3) == pytest.approx(1.5e-6)
+
+
+@pytest.mark.parametrize("trace", [
+    [],                                                            # nothing
+    [(0.0, 3, 0, 0, 1), (1e-6, 1, 0, 0, 2)],                       # no TRACK: no lock
+    [(0.0, 3, 0, 0, 0), (1e-6, 1, 0, 0, 3)],                       # no ACQ
+    [(1e-6, 3, 0, 0, 1), (0.5e-6, 1, 0, 0, 3)],                    # time runs back
+    [(0.0, 3, 0, 0), (1e-6, 1, 0, 0)],                             # no mode
+    [(0.0, 3, 0, 0, "x"), (1e-6, 1, 0, 0, 3)],                     # garbled
+])
+def test_lock_time_refuses_a_trace_without_a_lock_or_garbled(trace):
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time_s(trace, 1, 3)
+
+
+def test_eye_width_error_is_against_the_lane_both_orders():
+    assert measure.eye_width_error_pct(0.6, 0.5) == pytest.approx(20.0)
+    assert measure.eye_width_error_pct(0.5, 0.6) == pytest.approx(100 / 6)     # the lane is the reference
+    assert measure.eye_width_error_pct(0.4, 0.5) == pytest.approx(20.0)        # narrower counts as wider
+    assert measure.eye_width_error_pct(0.5, 0.5) == 0
+
+
+@pytest.mark.parametrize("wm, wl", [(0.5, 0.0), (0.5, -0.1), (float("nan"), 0.5), (0.5, float("inf")),
+                                    (1.5, 0.5), (-0.1, 0.5), ("x", 0.5)])
+def test_eye_width_error_refuses_garbled_widths(wm, wl):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        measure.eye_width_error_pct(wm, wl)

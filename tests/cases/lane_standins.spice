@@ -85,3 +85,15 @@ Ai d4 d4n sa_inv
 A8 d8b d4n NULL NULL d8 d8b sa_dff
 Ada [d4 d4b d8] [ckd4 ckd4b clk_word] sa_dac
 .ends clk_div
+
+* Stand-ins for the two kit devices that benches/dco_curve.py's deck (the DCO law the lane measures,
+* as the model bench does) places beside the blocks: the next stages' clock pins as MIM capacitors
+* (2 fF/um2 over (W + 0.15)(L + 0.15) um, as the deck's comment says) and the CTLE tails' load on
+* nbias (an nfet that draws nothing here: the stand-in bias_gen is three resistors).
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 W=1 L=1 mult=1
+C c0 c1 {2f*(W + 0.15)*(L + 0.15)}
+.ends sky130_fd_pr__cap_mim_m3_1
+
+.subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=0.15 nf=1 ad=0 as=0 pd=0 ps=0 mult=1
+R d s 1e9
+.ends sky130_fd_pr__nfet_01v8
