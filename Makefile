@@ -25,7 +25,8 @@ build: $(VENV)/ready build/gen/channel_long.spice
 # The typical lane: PRBS7 through the long channel on transistors, printing its figures and where
 # they are. RATE=1.375 (Gb/s) and CHANNEL=short choose the rate and channel (signoff's --at). The
 # target fails where the lane bench printed no figures or stopped on its own error; signoff's row
-# lines stand as it printed them (model_agreement has no figure until the model exists).
+# lines stand as it printed them. The code is rx_logic's, acquiring on the model (Verilator); the
+# words go on through rx_logic's 1:2 and PRBS7 checker (Icarus).
 LANE_DIR = build/signoff/rx.sim.lane/spec/lane
 LANE_AT = $(if $(RATE),--at rate_gbps=$(RATE)) $(if $(CHANNEL),--at channel=$(CHANNEL))
 define lane_run
@@ -51,7 +52,7 @@ lane-phase: build
 	$(call lane_run,--at phase_ui=0.15)
 	$(call lane_run,--at phase_ui=-0.15)
 
-# R6: the DCO code set 1 % above the one found must give errors. Not part of CI.
+# R6: the DCO code set 1 % above the one rx_logic acquired must give errors. Not part of CI.
 lane-code-offset: build
 	$(call lane_run,--at code_offset_pct=1)
 

@@ -252,6 +252,82 @@ def acquire_code(folder, corner, rate_bps, channel_name):
         raise LaneError(f"rx_logic gave no code on the model: {error}") from None
 
 
+REPLAY_TB = ROOT / "benches" / "lane_replay_tb.sv"
+HALF_BITS = 8           # d_in/e_in: one ckd4 cycle; two make one of rx_logic's 16-bit words
+
+
+def replay_rows(d_in, e_in):
+    """The replay bench's input rows "d_lo e_lo d_hi e_hi" (hex) of the lane's whole words: two
+    ckd4 cycles a word, bit i of a cycle's byte the i-th oldest bit."""
+    d, e = np.asarray(d_in), np.asarray(e_in)
+    if d.shape != e.shape or d.ndim != 1 or not np.all((d == 0) | (d == 1)) or not np.all((e == 0) | (e == 1)):
+        raise LaneError("the replay needs d_in and e_in as equal streams of 0 and 1")
+    words = d.size // (2 * HALF_BITS)
+    if words < 3:
+        raise LaneError(f"{d.size} bits hold {words} whole words: the replay needs three at least")
+    weights = 1 << np.arange(HALF_BITS)
+    def bytes_of(x):
+        return (x[:words * 2 * HALF_BITS].reshape(words, 2, HALF_BITS) * weights).sum(axis=2)
+    db, eb = bytes_of(d), bytes_of(e)
+    return [f"{db[j, 0]:02x} {eb[j, 0]:02x} {db[j, 1]:02x} {eb[j, 1]:02x}" for j in range(words)]
+
+
+def parse_replay(text, words):
+    """(rx_data bits, checker counts, checker syncs) from the replay bench's rows: words + 1 rows
+    "rx_data count sync"; rx_data's bit i is the i-th oldest bit of its word."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) != words + 1 or any(len(row) != 3 for row in rows):
+        raise LaneError(f"the replay wrote {len(rows)} rows, not {words + 1} of three fields")
+    try:
+        data = [int(row[0], 16) for row in rows[:words]]
+        counts = np.array([int(row[1]) for row in rows])
+        syncs = np.array([int(row[2]) for row in rows])
+    except ValueError:
+        raise LaneError("the replay's rows are garbled") from None
+    if np.any(counts < 0) or np.any(np.diff(counts) < 0) or not np.all((syncs == 0) | (syncs == 1)) \
+            or any(not 0 <= x < 1 << 2 * HALF_BITS for x in data):
+        raise LaneError("the replay's rows hold a count that falls, a sync not 0 or 1, or a word out of range")
+    bits = np.array([(x >> i) & 1 for x in data for i in range(2 * HALF_BITS)], dtype=np.int8)
+    return bits, counts, syncs
+
+
+def checker_figures(counts, syncs):
+    """(errors, bits judged, sync) of rx_logic's PRBS7 checker over the replayed words: row j holds
+    the checker after the words before j, so the errors of words 1 .. n-1 are counts[n] - counts[1]
+    (word 0 fills the checker's seven bits of history); sync as the last word left it."""
+    words = len(counts) - 1
+    return int(counts[words] - counts[1]), (words - 1) * 2 * HALF_BITS, int(syncs[words])
+
+
+def replay(folder, d_in, e_in):
+    """The lane's words through rx_logic in Icarus (benches/lane_replay_tb.sv): parse_replay's arrays."""
+    from benches import logic
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = replay_rows(d_in, e_in)
+    (folder / "replay_words.txt").write_text("\n".join(rows) + "\n")
+    out = folder / "replay_rows.txt"
+    if out.exists():
+        out.unlink()
+    try:
+        sources = [str(p) for p in logic.rtl_paths()]
+    except FileNotFoundError as error:
+        raise LaneError(str(error)) from None
+    say(f"Icarus: {len(rows)} of the lane's words through rx_logic's 1:2 and PRBS7 checker")
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-o", "replay.vvp", *sources, str(REPLAY_TB)],
+                               cwd=folder, capture_output=True, text=True, timeout=300)
+        if build.returncode != 0:
+            raise LaneError(f"iverilog failed on the replay bench: {(build.stderr or build.stdout).strip()[:300]}")
+        done = subprocess.run(["vvp", "-n", "replay.vvp", "+words=replay_words.txt", f"+n={len(rows)}",
+                               "+out=replay_rows.txt"], cwd=folder, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise LaneError(f"the replay could not run: {error}") from None
+    if done.returncode != 0 or "fatal" in done.stdout.lower() or not out.is_file():
+        raise LaneError(f"the replay failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return parse_replay(out.read_text(), len(rows))
+
+
 def model_eye_wave(t_pulse_s, h_v, ui_s, bits, t_grid_s):
     """The lane's own stimulus rebuilt from the transistor bit response h (one bit of the +-1 stream,
     benches/pulse.py): the driver at 0 V differential before bit 0, then bits a_k = +-1, so
@@ -469,6 +545,13 @@ def main(argv=None):
     data_errors, compared, shift = measure.align_and_count(d_in, PATTERN)
     sent = PATTERN[(np.arange(d_in.size) + shift) % PATTERN.size]      # the bits sent, aligned to d_in
     edge_errors = measure.edge_errors(sent, e_in)
+    # R4, S3: the same words through rx_logic's 1:2 and its PRBS7 checker
+    rx_bits, counts, syncs = replay(folder / "replay", d_in, e_in)
+    rx_data_errors = int(np.count_nonzero(rx_bits != sent[:rx_bits.size]))
+    checker_errors, checker_bits, checker_sync = checker_figures(counts, syncs)
+    parts["replay"] = cpu_s()
+    say(f"rx_logic's rx_data: {rx_data_errors} errors in {rx_bits.size} bits against the bits sent; PRBS7 "
+        f"checker: {checker_errors} errors in {checker_bits} bits (words 1 on), sync {checker_sync}")
     edge_judged = int(np.count_nonzero(sent[:-1] == sent[1:]))
     early, late = measure.detector_counts(d_in, e_in, measure.IAPD)
     a_early, a_late = measure.detector_counts(d_in, e_in, measure.ABPD)
@@ -532,9 +615,14 @@ def main(argv=None):
     say(f"CPU of this bench: {cpu_s() / 60:.1f} min (its ngspice runs, Verilator and its own Python); "
         f"by part, min: {by_part}")
     say(f"results in {folder}: lane.sp, lane.log, lane.dat (the judged run); figures below and in command.log")
-    print(f"errors = {data_errors + edge_errors}")
+    print(f"errors = {data_errors + edge_errors + rx_data_errors}")
     print(f"data_errors = {data_errors}")
     print(f"edge_errors = {edge_errors}")
+    print(f"rx_data_errors = {rx_data_errors}")
+    print(f"rx_data_bits = {rx_bits.size}")
+    print(f"checker_errors = {checker_errors}")
+    print(f"checker_bits = {checker_bits}")
+    print(f"checker_sync = {checker_sync}")
     print(f"bits = {compared}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"dco_error_ppm = {dco_error_ppm:.1f}")

@@ -260,3 +260,83 @@ def test_the_deck_carries_the_boost_bits(default_run):
 def test_lane_fails_without_its_netlist(tmp_path):
     done, _ = run_lane(tmp_path, netlist=tmp_path / "missing.spice")
     assert done.returncode != 0
+
+
+# --- rx_logic's 1:2 and PRBS7 checker on the lane's words (benches/lane_replay_tb.sv, Icarus) ---
+
+def test_the_lane_words_come_out_of_rx_logic_as_sent(default_run):
+    _, done, figures = default_run
+    assert done.returncode == 0, done.stderr
+    assert figures["rx_data_errors"] == 0 and figures["rx_data_bits"] == 144        # 9 whole words of 152 bits
+    assert figures["checker_errors"] == 0 and figures["checker_bits"] == 128 and figures["checker_sync"] == 1
+    assert figures["errors"] == figures["data_errors"] + figures["edge_errors"] + figures["rx_data_errors"]
+
+
+def test_a_stuck_data_demultiplexer_shows_in_rx_data_and_the_checker(tmp_path):
+    patch = "f = lane.lane_netlist; lane.lane_netlist = lambda *a: f(*a).replace('Xdm_d0 s_d0 ', 'Xdm_d0 0 ')"
+    done, figures = run_lane(tmp_path, patch=patch)
+    assert done.returncode == 0, done.stderr
+    assert figures["data_errors"] >= 20 and figures["rx_data_errors"] >= 20       # a quarter of the bits, half of them wrong
+    assert figures["checker_errors"] >= 20 and figures["checker_sync"] == 0
+    assert figures["errors"] == figures["data_errors"] + figures["edge_errors"] + figures["rx_data_errors"]
+
+
+def test_replay_rows_put_each_ckd4_cycle_in_its_half_word():
+    d = np.zeros(48, np.int8)
+    d[0] = 1          # word 0, first cycle, oldest bit
+    d[15] = 1         # word 0, second cycle, newest bit
+    d[17] = 1         # word 1, first cycle, bit 1
+    e = np.zeros(48, np.int8)
+    e[8] = 1          # word 0, second cycle, oldest edge
+    assert lane.replay_rows(d, e) == ["01 00 80 01", "02 00 00 00", "00 00 00 00"]
+    for bad in (d[:40], np.where(d == 1, 2, 0)):
+        with pytest.raises(lane.LaneError):
+            lane.replay_rows(bad, e[:bad.size])
+    with pytest.raises(lane.LaneError):
+        lane.replay_rows(d[:32], e[:32])                     # two words: too few for the checker
+
+
+def replayed(tmp_path, d):
+    return lane.replay(tmp_path, d, np.zeros_like(d))
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+def test_replay_of_prbs7_gives_the_bits_and_a_clean_checker(tmp_path):
+    d = measure.prbs7(160)
+    bits, counts, syncs = replayed(tmp_path, d)
+    assert np.array_equal(bits, d)
+    assert lane.checker_figures(counts, syncs) == (0, 144, 1)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+def test_replay_of_a_stuck_stream_counts_every_bit_and_drops_sync(tmp_path):
+    bits, counts, syncs = replayed(tmp_path, np.zeros(160, np.int8))
+    assert not bits.any()
+    assert lane.checker_figures(counts, syncs) == (144, 144, 0)    # the zero-run rule: an error a bit
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+def test_replay_of_one_flipped_bit_counts_three_checker_errors(tmp_path):
+    d = measure.prbs7(160)
+    d[130] ^= 1                        # word 8: wrong itself, and wrong in the predictions of bits 136 and 137
+    bits, counts, syncs = replayed(tmp_path, d)
+    assert np.array_equal(bits, d)
+    assert lane.checker_figures(counts, syncs) == (3, 144, 0)     # one clean word after it: not yet in sync
+
+
+@pytest.mark.parametrize("text", [
+    "0000 0 0\n" * 3,                                  # one row short
+    "0000 0 0\n0000 0 0\nzzzz 0 0\n0000 0 0\n",        # not hex
+    "0000 5 0\n0000 4 0\n0000 4 0\n0000 4 0\n",        # a count that falls
+    "0000 0 0\n0000 0 2\n0000 0 0\n0000 0 0\n",        # sync not 0 or 1
+    "0000 0\n0000 0 0\n0000 0 0\n0000 0 0\n",          # a field missing
+])
+def test_parse_replay_refuses_garbled_rows(text):
+    with pytest.raises(lane.LaneError):
+        lane.parse_replay(text, 3)
+
+
+def test_parse_replay_and_checker_figures_known_answer():
+    bits, counts, syncs = lane.parse_replay("8001 40 0\n0003 43 0\n0000 43 1\n0000 45 0\n", 3)
+    assert bits[0] == 1 and bits[15] == 1 and bits[16] == 1 and bits[17] == 1 and bits.sum() == 4
+    assert lane.checker_figures(counts, syncs) == (2, 32, 0)       # words 1 and 2: 45 - 43
