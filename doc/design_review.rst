@@ -23,33 +23,36 @@ stands on signoff/pending.
        \|nE − nL\| detector calls the stall a lock.
      - Serious
      - r virtual earlies a word while unlocked; the lock detector works on Σc, which includes r.
-     - Not yet covered: the loop model (lock time against RJ for r = 0 and the default r) is not built.
+     - benches/model.py prints a P1 line at every corner: with r = 0 no lock at 1, 3, 10 or 20 ps of
+       RJ; with r = 4 (default) every cold case locks (signoff sim model, tt/ss/ff, commit 8238603).
+       The logic bench's stall_14lsb_r5 and tests/test_loop_rtl.py hold r inside Σc in ACQ and its
+       removal for the confirmation.
    * - R1
      - The kit's resistor alone moves a resistor-set current ×0.83 (ss, 125 °C) and ×1.21 (ff, −40 °C),
        so a 455 to 875 MHz typical range just misses 550 to 700 MHz at the corners.
      - Serious
      - Typical range ≈ 430 to 930 MHz, top ≤ 1.25 GHz at every corner; samplers, demultiplexers and
        divider rated to 1.25 GHz.
-     - Partly: dco_core spans 401 to 912 MHz at tt, 324 to 720 at ss 125 °C and 512 to 1159 at
-       ff −40 °C (design deck benches/blocks/dco_range.sp, commit 4f488fc); the dco_range bench,
-       the −40/125 °C extremes of every corner, and schematic against extracted are not run
-       (pending).
+     - dco_range (signoff sim dco_range --corner tt,ss,ff, both temperature ends, commit c889762,
+       schematic): lowest 533.5 MHz (ff −40 °C), highest 774.6 MHz (ss 125 °C), least band overlap
+       30.7 MHz; the top is at most 1.25 GHz at every corner but ff −40 °C (1257.4 MHz, pending
+       dco_top_above_1g25). Eleven crossed corners inside those ends (doc/crossed_corners.rst).
+       Schematic against extracted waits for the layout (issue 8).
    * - R2
      - The 100 nF DC blocks (τ = 10 µs) keep the first bit's charge through a 160 ns lane, shifting
        the eye by half a swing when the pattern starts on a 1.
      - Serious
      - The driver sits at 0 V differential through the operating point and start-up.
-     - The lane (benches/lane.py): driver at 0 V differential for 6 ns after the operating point;
-       eye_offset_mv over one PRBS7 period of the compared bits is −0.09 (tt), +0.03 (ss) and
-       −0.20 mV (ff) (CI's signoff run, doc/lane_runs.rst). The same PRBS started on a 0 and on a 1
-       gave eye heights of 253.6 and 257.9 mV, 1.7 % apart, in the design deck
-       benches/blocks/ctle_eye.sp at tt; as a signoff bench (ctle_eye) it is pending.
+     - ctle_eye bench (tt/ss/ff, commit f9f8896): eye-centre offset +1.67, +0.86, +1.68 mV; started
+       on a 1 and on a 0 at tt, 251.1 and 250.5 mV held over 0.45 UI (0.2 % apart). The lane holds
+       the driver at 0 V differential through the operating point: eye_offset_mv −0.094, +0.029,
+       −0.198 at tt, ss, ff over whole PRBS7 periods (doc/lane_runs.rst).
    * - R3
      - The agreement figure compared a 1e-12 statistical eye with a noiseless transient; 10 ps RJ alone
        narrows the eye by 0.176 UI.
      - Serious
      - Agreement on deterministic eyes on both sides, one measuring function.
-     - Not yet covered: the model is not built (model_agreement pending).
+     - LANE_R3
    * - R4
      - Four shift registers updating 400 ps apart, loaded by one ckd4 edge ≈ 300 ps late: one stream
        slips a cycle during the sweep, and the detector's triples span 2.5 UI.
@@ -57,78 +60,95 @@ stands on signoff/pending.
      - A written port-to-time map; each sampler retimed onto ck180 (through a retiming flop on the
        phase mid-way in its valid window, doc/interfaces.md), ckd4 from the 0° phase, half a DCO
        period from the shift update; bits read through the map.
-     - tests/test_measure.py (the map, round trip and order); the lane reads its bits through the map
-       (0 errors in 152 at tt, ss and ff); ``make lane-phase``: with the data 0.15 UI later the IAPD
-       calls 74 early, 0 late, and 0 early, 74 late with it 0.15 UI earlier (doc/lane_runs.rst).
-       Through rx_logic's 1:2 and checker, and at 562.5, 687.5 MHz and the top code: not yet
-       covered (logic not built).
+     - LANE_R4
    * - R5
      - With 3 words of latency, r = 2, ki = kp = 8 the DCO stalls at +14 LSB with c ≈ 0, which passes
        a \|Σc\| lock detector.
      - Serious
      - Latency ≤ 2 words in the model's gains; after the switch to IAPD with r = 0, lock is qualified
        again for N windows, else back to ACQ.
-     - Not yet covered: logic and model not built.
+     - Latency: one word in rx_logic, 1.5 words from a word's last bit to the DCO, the same in
+       model/loop.py and the logic bench (doc/logic.md); after the switch to IAPD with r = 0 the
+       lock is confirmed for N windows with |Σc| ≤ T and at most bits/512 edge errors. Logic bench
+       stall_14lsb_r5: with the review's gains locked never rises; with the defaults it locks at the
+       rate with 0 PRBS errors (signoff sim logic, commit 8238603). tests/test_loop_rtl.py holds the
+       model equal to the RTL word for word on a cold lock and on an unlock with a warm relock.
    * - R6
      - Over 200 UI, ±0.2 UI of drift allows \|Δf\| ≤ 0.1 %; a curve not tied to the lane's netlist, or a
        stored code that includes the proportional kick, misses that.
      - Serious
      - Stored code is intg's; the DCO curve comes from the same netlist and loads at the corner; the
        lane prints dco_error_ppm and drift_ui.
-     - The lane finds its code from short runs of its own netlist and loads: dco_error_ppm −8.2,
-       +32.8, +87.2 and drift_ui 0.001, −0.005, −0.013 over 152 bits at tt, ss, ff;
-       ``make lane-code-offset`` sets the code 1 % high: 30 errors in 152 bits, drift −1.13 UI
-       (doc/lane_runs.rst). The stored-code rule waits for rx_logic.
+     - LANE_R6
    * - R7
      - The cold-lock budget used the top's word rate; at LSB 0.13 MHz, s = 0.6, 1100 → 562.5 MHz takes
        68.8 µs > 60.
      - Serious
      - s = r·2^(ki−10) ≥ 1 code a word; budget ≈ 32 + 2 + 4 µs at ff.
-     - Not yet covered: model not built.
+     - s = r·2^(ki−10) scaled by the gain schedule (doc/logic.md): 175 to 285 ppm a word. Model
+       bench R7 lines at 1.125 Gb/s, sweep to the first qualified window: 32.5 µs (tt), 23.0 µs
+       (ss), 37.7 µs (ff); cold_lock_us worst 34.3, 24.8, 39.5 µs with no case wrapping (commit
+       8238603).
    * - R8
      - Loss of data in TRACK with offsets (1,0,0,1) gives c = +16 a word and runs the DCO away with
        ``locked`` high.
      - Serious
      - Unlock on clamp, on \|Σc\| > T_u, or on transition density outside 25 to 75 %; freeze intg; warm
        re-acquisition.
-     - Not yet covered: logic not built.
+     - Logic bench loss_of_data_r8: 16 constant patterns and noise in TRACK, unlock within 1.53
+       windows at worst, the code held, relock at most 6.05 µs, 0 PRBS errors; the loss lasts 25.6
+       µs (over twice the bench's t_acq), not the review's 1 ms. tests/test_loop_rtl.py replays an
+       unlock and warm relock word for word.
    * - R9
      - Band steps and the wrap active in TRACK: a lock at band 2, fine ≈ 1, dithers below 0 and jumps
        +63 codes (1.2 %).
      - Serious
      - TRACK clamps intg (a clamp hit unlocks); ACQ steps the band at a low-water mark L.
-     - Not yet covered: logic not built.
+     - Logic bench band_edge_r9: locks just above the low-water mark of bands 1 to 3 and at the top
+       of band 1, then ±1 % drift over 100 µs: no band step, locked held, 0 errors (commit 8238603).
    * - R10
      - Entering IDLE stopped clk_word before the stored code crossed domains.
      - Serious
      - TRACK → STORE (freeze, snapshot, acknowledge with time-out) → IDLE.
-     - Not yet covered: logic not built.
+     - Logic bench idle_phases_r10_slow and _fast: 50 idle requests each with the DCO at 550 and
+       1155 MHz, 15 and 16 of 16 pclk phase bins; STORED equals intg; IDLE within 18 pclk; warm
+       relock ≤ 10 µs. tests/test_rtl_reset.py: Icarus four-state reset test, unknown_outputs 0
+       (signoff sim logic).
    * - R11
      - 0.45 UI at 120 mV less 14.07 × 10 ps of RJ leaves 0.274 UI < 0.3 UIpp of SJ.
      - Serious
      - Eye width ≥ 0.55 UI at ±30 mV with no RJ, at every corner, printed by the model.
-     - Not yet covered: model not built.
+     - Model bench eye width at ±30 mV with no RJ: 0.849 UI (tt), 0.800 (ss), 0.836 (ff), each ≥
+       0.55 UI; jtol_20mhz 0.52, 0.47, 0.54 UIpp (commit 8238603). tests/test_stateye.py: a
+       rectangular pulse of known width and σ returns width − 14.07σ at 1e-12.
    * - R12
      - dac_steps by transient at every carry and sample costs ≈ 7,200 CPU s.
      - Serious
      - dac_steps from operating-point currents × df/dI from a few transients; the lane simulates only
        the band that holds the rate; a CPU figure for each bench.
-     - Partly: the lane simulates one band (its code search runs short transients of the whole lane,
-       4 to 6 of them). dac_steps not built.
+     - dac_steps: operating-point currents at every carry of every band × df/dI from three
+       transients a band, 2.8 CPU min a mismatch sample (10 samples 27.6 CPU min); carry_step 0.255
+       to 0.319 MHz, reversal 0 (commit f71c059). Recorded run benches/blocks/dco_at.py ...
+       dac_steps --direct (tt, seed 1, commit fb82f76): the current-based step matches a direct
+       transient pair at the MSB carry within 0.0020 MHz in every band. Per-bench CPU in the closing
+       note.
    * - R13
      - rx_term spread is +21/−17 %; warm relock ≈ 4 + 4 µs puts the 5 µs stretch at risk; 7.5 ns logic
        period did not cover a 1.1 GHz top.
      - Minor
      - Plan corrected (rx_term budget, 6.4 ns clk_word).
-     - rx_term's header states its spread; the rest waits for the logic.
+     - rx_term's contract in doc/interfaces.md states its spread; clk_word is 6.4 ns in the logic's
+       constraints (flow, issue 9). The warm-relock stretch (5 µs) is missed: 5.72, 5.85, 6.06 µs at
+       tt, ss, ff (model bench, commit 8238603).
    * - R14
      - Through a 2 kΩ divider the DC blocks' common mode settles in ≈ 1 ms; below ≈ 0.9 V the CTLE tail
        has no headroom and ACQ sweeps with no data.
      - Serious
      - rx_term's en_fast charges the blocks during START; t_start ≥ the measured settling.
-     - Partly: with en_fast high the pads settle within 10 mV of 1.2 V in 342 µs from 0 V (7.2 ms
-       to reach 1.0 V without it) in the design deck benches/blocks/rx_term_settle.sp at tt; the
-       start-up bench with the sequencer is not built.
+     - Partly: with en_fast high the pads settle within 10 mV of 1.2 V in 342 µs from 0 V (design
+       deck benches/blocks/rx_term_settle.sp, tt); the logic bench's sequence_start_idle_wake gives
+       a cold START of 410.1 µs with en_fast high, IDLE keeping en_bias, warm START 0.71 µs. The
+       start-up bench on transistors is issue 9 (pending startup_on_transistors).
    * - S1
      - At ff the cold sweep from ≈ 1.2 GHz reaches 1125 MHz, twice the right 562.5 MHz for 1.125 Gb/s,
        before the right frequency. Each bit then spans a whole DCO period: the data samplers take it
@@ -140,8 +160,10 @@ stands on signoff/pending.
        single-bit runs in d (at twice the frequency every run in d is even, so there are none); a
        rejected lock moves intg down past the pull-in range and goes on sweeping. The model counts a
        lock only at the right frequency, so a false lock can't shorten cold_lock_us.
-     - Not yet covered: logic and model not built; stands on signoff/pending
-       (review2_case1_double_rate_lock).
+     - Logic bench double_rate_ff_1g125: the sweep passes 1125 MHz and locks at 562.5 MHz; started
+       at 1125 MHz, S1 rejects every window there. tests/test_loop_bench.py's two double-rate tests
+       on the ff law; the model bench counts a lock only within 1000 ppm of the right frequency
+       (commit 8238603). A copy with S1 removed locked at 1125 MHz.
    * - S2
      - Warm relock waits for DC-block settling: if IDLE dropped vcm or the bias, warm START would
        have to wait the 342 µs of R14 again, and warm_relock_us would miss 10 µs by far.
@@ -149,7 +171,10 @@ stands on signoff/pending.
      - vcm and bias held through IDLE (en_bias stays high, en_fast low); warm START has its own short
        wait (bias, CTLE and DCO only), and warm_relock_us is measured from the wake request with that
        wait included.
-     - PENDING_S2
+     - IDLE keeps en_bias (vcm and bias held); warm START waits t_warm (640 ns); warm_relock_us
+       counts from the wake request with that wait: 5.72, 5.85, 6.06 µs at tt, ss, ff (model bench,
+       commit 8238603); logic bench sequence_start_idle_wake (warm START 0.71 µs) and warm_relock ±1
+       %.
    * - S3
      - A dead data path (a stuck sampler or demultiplexer) passes the PRBS rows: a self-synchronising
        checker locks onto an all-zero stream and counts no errors, and a lane that compares with
@@ -157,14 +182,20 @@ stands on signoff/pending.
      - Serious
      - The lane compares with the bits sent (data and edge bits); rx_logic's checker counts seven or
        more zeros in a row as errors and drops sync.
-     - PENDING_S3
+     - rx_logic's PRBS7 checker: logic bench prbs_checker_s3 gives 0 errors with sync on PRBS7, and
+       1328, 1376 and 752 errors with no sync on a stuck-at-0, a stuck-at-1 and a dead d180 path; a
+       copy without the zero-run rule read a stuck-at-0 stream clean. The lane compares data and
+       edge bits with the bits sent (LANE_S3).
    * - S4
      - Data stops before idle is commanded: the loop unlocks and the warm sweep moves intg before the
        idle request arrives, so the stored code is the sweep's, not the lock's.
      - Serious
      - On unlock the frozen intg and band are stored before the warm sweep; idle is accepted from ACQ
        and FAIL without overwriting the stored code.
-     - PENDING_S4
+     - Logic bench data_stop_before_idle_s4: the stored code after an idle that follows a loss of
+       data is the code from before the loss; relock 4.79 µs. doc/logic.md states the rule (unlock
+       stores intg and band before the warm sweep; an idle from ACQ (after an unlock) or FAIL keeps
+       the stored code; STORE writes it only from TRACK).
 
 Review of the first lane
 ------------------------
@@ -187,60 +218,109 @@ covers it.
        700 MHz: about 3 % left for the layout.
      - Serious
      - Re-centre dco_core to ≥ 770 MHz at ss 125 °C on the schematic, ≤ 550 MHz at ff −40 °C.
-     - PENDING_C1
+     - dco_core re-centred (B0 1344 LSBs, summing diode 10.8 units; commit 6cf228c): 774.6 MHz at ss
+       125 °C 1.71 V and 533.5 MHz at ff −40 °C 1.89 V (dco_range, commit c889762); 700 MHz is
+       crossed at +2.0 fF a ring node (was +0.55). With mismatch the ss top is 752.0 to 776.2 MHz
+       over 3 samples (pending dco_ss_top_mismatch).
    * - C2
      - The double rate is reachable at ff and grows with C1's fix.
      - Serious
      - S1 in rx_logic; the model counts a lock only at the right frequency.
-     - PENDING_C2
+     - As S1; the re-centred top at ff −40 °C is 1257.4 MHz, above 2 × 562.5 MHz.
    * - C3
      - Supply pushing ≈ 0.5 % per 10 mV at ff −40 °C.
      - Margin
      - The model states it, and JTOL's assumptions name the supply noise taken.
-     - PENDING_C3
+     - Link.assumptions() prints the supply noise (2 mVpp at 1 MHz) and pushing (0.5 % a 10 mV)
+       beside jtol_20mhz_uipp in the model bench's output.
    * - C4
      - The sampler's kickback bench drove through 250 Ω; the CTLE's load is 520 Ω.
      - Margin
      - 520 Ω, a second sampler on the opposite phase, budget as the differential kick at its
        decision; clk→q budget of half a period at the corner's top less the retiming setup.
-     - PENDING_C4
+     - benches/blocks/sa_kick.py (520 Ω a side at the CTLE common mode, four samplers on the node):
+       differential kick at another sampler's decision instant 1.17, 1.26, 0.99 mV at tt, ss, ff
+       against the new 5 mV budget (doc/interfaces.md); clk→q 255, 354, 187 ps against half a period
+       at the corner's top less the retiming flop's setup (472, 555, 332 ps; setup from
+       demux_setup.py 76, 90, 66 ps).
    * - C5
      - CTLE decks forced a 1.2 V common mode and an ideal 100 µA bias, and loaded stage 2 with gate
        capacitors.
      - Margin
      - ctle_eye through the channel, rx_term and bias_gen, with the four clocked samplers as load.
-     - PENDING_C5
+     - ctle_eye bench through the long channel, rx_term, bias_gen and four clocked samplers: 250.5,
+       294.7, 210.1 mV held over 0.45 UI at tt, ss, ff (signoff sim ctle_eye, commit f9f8896).
    * - C6
      - `mult` missing on multi-device transistors; wire caps to node 0 in sa_latch and clk_div.
      - Margin
      - `mult` on every multi-device transistor; wire caps to vss.
-     - PENDING_C6
+     - mult beside m on ctle_stage's and rx_term's multi-device transistors (commit dc07957) and
+       dco_core's, idac10's and bias_gen's (6cf228c): the input pair's offset sigma 2.37 mV with
+       mult against 9.20 mV without (100 mismatch samples, tt). Wire caps to vss in sa_latch and
+       clk_div (6fa82fc).
    * - L1
      - The lane judged d only: an edge path stuck or swapped left errors at 0.
      - Serious for coverage
      - Edge errors (e[i] ≠ d[i] where d[i] = d[i+1]) count into the lane's errors.
-     - PENDING_L1
+     - measure.edge_errors with known answers (stuck-at-0 32, stuck-at-1 31, shifted 32, swapped
+       edge demultiplexers 128 in 1016 bits, clean 0, garbled fails; tests/test_measure.py); on the
+       stand-ins a stuck and a swapped edge demultiplexer give edge errors with 0 data errors
+       (tests/test_lane_bench.py); the transistor lane 0 + 0 in 152 at tt, ss and ff
+       (doc/lane_runs.rst).
    * - L2
      - The ring started from an unstable operating point, and the alignment was carried from another
        run unchecked.
      - Margin
      - en_dco low through the operating point, released by an edge; the judged run prints its own
        sampling offset and fails above 0.05 UI.
-     - PENDING_L2
+     - en_dco low through the operating point, released by a 150 ps edge through 50 Ω, 20 ns to
+       settle; the judged run's own sampling_offset_ui −0.0097, +0.0041, −0.0177 at tt, ss, ff and
+       the bench fails above 0.05 UI (test_a_misaligned_judged_run_fails_the_bench).
    * - L3
      - The driver's 150 ps edge was 0 to 100 % (≈ 90 ps from 20 to 80 %).
      - Margin
      - 150 ps from 20 to 80 %.
-     - PENDING_L3
+     - Driver edges 150 ps from 20 to 80 % (a 250 ps linear ramp;
+       test_a_150_ps_20_to_80_edge_is_a_250_ps_ramp); the lane was rerun at tt, ss and ff.
    * - N1
      - The lane as a new user met it: buffered progress, a good run ending on "Error 1 (ignored)",
        the CPU stated twice and low, rate and channel not settable.
      - Margin
      - Flushed progress, `--at rate_gbps=`, `--at channel=`, the results' place printed.
-     - PENDING_N1
+     - Progress lines flushed with time and CPU per ngspice run; make lane ends cleanly and prints
+       the run folder, log, CPU and figures; --at rate_gbps=1.375 and --at channel=short were run at
+       tt (0 errors in 152 each, doc/lane_runs.rst); the lane's CPU as measured in the README.
    * - X1
      - Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
        never run on the blocks.
      - Margin
      - Each block's shortest bench once at those crossings, outside CI (doc/crossed_corners.rst).
-     - PENDING_X1
+     - doc/crossed_corners.rst: ctle_eye at ss −40 °C, ff 125 °C 1.71 V, sf, fs and passives against
+       transistors (lowest 210.9 mV held); dco_range at eleven crossings (top ≤ 1099 MHz, least
+       overlap 30.0 MHz); sa_latch, demux setup and hold, div_sweep and the slice at ss −40 °C, ff
+       125 °C 1.71 V, sf and fs. Nothing failed; nothing needed mending.
+   * - D1
+     - clk_div and the demultiplexers were swept from 400 MHz, above the DCO's real bottom (≈ 310 MHz
+       at ss −40 °C), and clk_div's en released while ckdiv was high was never swept.
+     - Margin
+     - Sweep from 310 MHz to 1.25 GHz; release en at every phase of ckdiv.
+     - div_sweep.sp at 310, 400, 625, 1250 MHz (tt, ss, ff, ss −40 °C): ÷4 and ÷8 correct, duty ≤ 52.5 %;
+       demux_slice.py 0 errors in 112 bits at 310 MHz (ss −40 °C, ss, ff 125 °C), 770 MHz (ss) and
+       1250 MHz (ff). div_en_release.py found an early first edge (first ckd4 pulse 69 to 97 % wide);
+       clk_div now releases en only while ckdiv is high, through a latch (commit 31da3a5), and the
+       shortest first pulse is 96.6 to 98.6 % (doc/failures.md).
+   * - H1
+     - Cell files opened with 10 to 16 line headers that restated the contract, which drifted from
+       doc/interfaces.md.
+     - Minor
+     - Each cell file starts at its .subckt line; the contract lives in doc/interfaces.md; device
+       comments keep the reason for a size where it is not obvious.
+     - Commits 6cf228c (dco_core, idac10, bias_gen), dc07957 (ctle_stage, rx_term), 6fa82fc
+       (sa_latch, tspc_demux4, clk_div); doc/interfaces.md rows in a4c39ee, cb57dd5 and 0da7a92.
+   * - K1
+     - The lock gained signoff/dco_core.limits.toml (the drawn ring's corners and quadrature row);
+       signoff's lock check fails until the project holds an equal copy.
+     - Minor
+     - The copy, unchanged.
+     - Commit e9ce8ed; `signoff lock` passes in the working tree (a clean clone has no lock beside
+       it, where signoff reports the check N/A).
