@@ -42,9 +42,15 @@ endef
 lane: build
 	$(call lane_run,)
 
+# The tests run beside signoff (they take about 3 CPU minutes, mostly one core, while signoff's
+# benches fill the others); their log is printed after signoff's, and either failing fails the target.
 test: build
-	$(PYTHON) -m pytest -q tests
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	@rm -f build/pytest.rc; ( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
+	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	wait; echo "== pytest -q tests (ran beside signoff; log build/pytest.log)"; cat build/pytest.log; \
+	rc=$$(cat build/pytest.rc 2>/dev/null || echo 1); \
+	[ "$$rc" = 0 ] || echo "make test: the tests failed (exit $$rc)" >&2; \
+	[ "$$rc" = 0 ] && [ "$$status" = 0 ]
 
 # R4: the data phase moved +0.15 UI and -0.15 UI from the aligned one, on transistors.
 # Results are recorded in doc/lane_runs.rst; these runs are not part of CI.
