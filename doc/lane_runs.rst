@@ -8,7 +8,79 @@ committed files of the commit named (a clean export of that commit, so that no o
 edit is in the run): every block of cells/ as transistors, PRBS7, 168 bits sent, 152 compared at
 the demultiplexer outputs through the port-to-time map. Each line's figures are the ones the bench
 printed; "CPU" is the bench's own line "CPU of this bench" (user and system time of the bench and
-its ngspice runs: code search, sampler aperture, alignment and the lane run).
+its ngspice runs: in the first round the code search, sampler aperture, alignment and the lane run;
+from the second round on the DCO law, rx_logic's acquisition, alignment and aperture, the lane run,
+the replay through rx_logic and the bit response, each printed).
+
+Second round: the code from rx_logic, rx_logic's 1:2 and checker, model agreement
+-----------------------------------------------------------------------------------
+
+From commit 247f31f on (2fb22af for the replay), the lane no longer searches its own DCO code. It
+measures the DCO law at its corner in its own folder exactly as the model bench does
+(benches/model.py ``measure_law``: benches/dco_curve.py's operating points and twelve transients
+plus a check transient, model/loop.py's ``DcoLaw``), then runs rx_logic in Verilator acquiring on the
+model at the lane's rate and channel (benches/logic.py ``acquire()``) and runs the transistor lane
+at the stored code (intg's). ``acquire()`` takes a corner's law by name (``DcoLaw.typed``, from
+recorded dco_curve runs at that corner), not a law handed to it, so the logic acquires on the typed
+law; the law measured in the run gives the model's frequency at the acquired code beside it. R6 is
+judged on the lane itself: above 500 ppm from rate/2 at that code the bench prints the code's
+figures and fails (read first in the alignment run). The lane's words (the four demultiplexers
+through the port-to-time map) then go word by word through rx_logic's 1:2 and PRBS7 checker in
+Icarus (benches/lane_replay_tb.sv): rx_data is compared with the bits sent and counts in
+``errors`` beside data and edge errors; the checker's errors are counted from the second word on
+(the first fills its seven bits of history). Model agreement (R3): the deterministic eye width (no
+jitter, no offset, threshold 0; model/stateye.py's ``eye_width_ui``) of the lane's own CTLE output
+(c2p − c2n) over the bits sent that lie wholly in its window (bits 2 to 165), and of the same bits
+superposed (``stateye.superpose``, from 0 V differential before the first bit, as the lane's
+driver) from the transistor bit response of benches/pulse.py at the lane's corner, channel, rate
+and boost, run in the lane's folder.
+
+The second-round lane at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Command: ``signoff sim signoff/rx.toml lane --corner tt`` on a clean export of commit 2fb22af;
+long channel, 1.25 Gb/s, boost 5. Signoff's rows at tt: prbs_tt_errors, prbs_tt_bits,
+prbs_errors, prbs_bits, model_agreement and energy met (on the schematic). ss and ff were not run
+here (CI runs them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 2fb22af
+   * - errors (data + edge + rx_data) / bits
+     - 0 (0 + 0 + 0) / 152; rx_data 144 bits (9 whole words)
+   * - rx_logic's PRBS7 checker: errors / bits, sync
+     - 0 / 128, sync 1
+   * - DCO code acquired on the model (band, fine); lock time from ACQ's start
+     - 1, 190; 26.26 µs
+   * - the model's frequency at the code: the law measured in the run; the typed law acquired on
+     - 624.974 MHz; 624.998 MHz
+   * - the law's check transient (band 1, code 256) against the law
+     - −157.9 ppm
+   * - dco_error_ppm (the lane at that code; R6 ≤ 500)
+     - +127.5
+   * - drift_ui; sampling_offset_ui; edge samplers from the crossings
+     - −0.0196; −0.0096; −0.0113 UI
+   * - energy (pJ/bit); eye_offset_mv
+     - 8.41; −0.094
+   * - IAPD early / late; ABPD early / late
+     - 42 / 32; 42 / 32
+   * - deterministic eye: lane; model; eye_width_error_pct (R3 ≤ 20)
+     - 0.9316 UI; 0.9323 UI; 0.07 %
+   * - sampler aperture
+     - 22.0 ps
+   * - CPU by part (min): DCO law; acquire (Verilator build and run); alignment and aperture; lane run; replay (Icarus); bit response and model eye; all
+     - 2.7; 0.6; 3.6; 9.8; 0.0; 0.3; 17.1
+
+rx_logic stored the same code (band 1, fine 190) that the first round's own search found at tt,
+and the lane ran +127.5 ppm at it (+129.4 in the first round). The law measured in the DCO's own
+deck puts that code 170 ppm lower (624.974 MHz) than the lane reads it, and the typed law 40 ppm
+above the measured one. The eye figure compares the lane with superposition of its own front end's
+step (the bit response comes from the same cells, channel and boost): it measures what linearity
+leaves out at threshold 0, not the channel model, and at threshold 0 with no jitter the two differ
+by 0.0007 UI. The R4 (``make lane-phase``) and R6 (``make lane-code-offset``) runs, the short channel
+and 1.375 Gb/s were not run again with the acquired code.
 
 After the first lane's review (L1 to L3, N1)
 --------------------------------------------
