@@ -18,6 +18,9 @@ through the operating point and released by a real edge (L2); nothing else start
      demultiplexers; the bits read at the demultiplexer outputs through the port-to-time map (R4).
      The run checks its own alignment: its data samplers' offset from its own eye centre (its clocks,
      the measured aperture, its CTLE output's crossings) must be within 0.05 UI, else the bench fails.
+     The lane's whole words then go through rx_logic's 1:2 and PRBS7 checker in Icarus
+     (benches/lane_replay_tb.sv; R4, S3): rx_data against the bits sent, the checker's count from
+     the second word on (the first fills its history) and its sync after the last.
   4. Model agreement (R3): the deterministic eye width (no jitter, no offset, threshold 0;
      model/stateye.py's eye_width_ui) of the lane's CTLE output over the bits sent that lie wholly in
      its window, and of the same bits superposed (stateye.superpose) from the transistor bit
@@ -29,7 +32,8 @@ rx_logic's code, after printing its figures), drift_ui, sampling_offset_ui, the 
 of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane's bits, the code
 (dco_band, dco_fine; dco_acquired_band and _fine before any offset), dco_model_mhz (the law
 measured here at the acquired code), dco_typed_mhz (the typed law the logic acquired on),
-dco_law_check_ppm, lock_time_us (ACQ's start to `locked` on the model), eye_width_lane_ui,
+dco_law_check_ppm, lock_time_us (ACQ's start to `locked` on the model), rx_data_errors (counted in
+errors too), rx_data_bits, checker_errors, checker_bits, checker_sync, eye_width_lane_ui,
 eye_width_model_ui and eye_width_error_pct (100 |W_model - W_lane| / W_lane).
 Options (each may also come from `signoff sim ... --at NAME=VALUE`, which sets $SIGNOFF_NAME):
   --rate-gbps R        the data rate, 1.125 to 1.375 (rate_gbps; default 1.25)
