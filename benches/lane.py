@@ -8,9 +8,7 @@ through the operating point and released by a real edge (L2); nothing else start
      model bench measures it (benches/model.py measure_law: benches/dco_curve.py's operating points
      and transients, model/loop.py's DcoLaw); then rx_logic in Verilator acquiring on the model at
      this rate and channel (benches/logic.py acquire(): model/loop.py's Link until `locked`), whose
-     stored code (intg's) the lane runs at. acquire() takes a corner's law by name
-     (DcoLaw.typed: recorded dco_curve runs at that corner), so the law measured here gives the
-     model's frequency at the code beside the typed one, not the law the logic acquired on.
+     stored code (intg's) the lane runs at; rx_logic acquires on the law measured here.
   2. Alignment: a short run with data, and a vernier run of one sampler for its aperture delay;
      the data is moved so that the data samplers decide at the eye's centre.
   3. The lane: PRBS7 bits through the driver (50 ohm a side, 800 mVppd into a matched load, edges
@@ -31,8 +29,7 @@ eye_offset_mv (over whole PRBS7 periods), dco_error_ppm (R6: the bench fails abo
 rx_logic's code, after printing its figures), drift_ui, sampling_offset_ui, the early and late calls
 of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane's bits, the code
 (dco_band, dco_fine; dco_acquired_band and _fine before any offset), dco_model_mhz (the law
-measured here at the acquired code), dco_typed_mhz (the typed law the logic acquired on),
-dco_law_check_ppm, lock_time_us (ACQ's start to `locked` on the model), rx_data_errors (counted in
+measured here at the acquired code, the law the logic acquired on), dco_law_check_ppm, lock_time_us (ACQ's start to `locked` on the model), rx_data_errors (counted in
 errors too), rx_data_bits, checker_errors, checker_bits, checker_sync, eye_width_lane_ui,
 eye_width_model_ui and eye_width_error_pct (100 |W_model - W_lane| / W_lane).
 Options (each may also come from `signoff sim ... --at NAME=VALUE`, which sets $SIGNOFF_NAME):
@@ -42,7 +39,6 @@ Options (each may also come from `signoff sim ... --at NAME=VALUE`, which sets $
   --phase-ui X         move the data X UI later than the aligned phase (phase_ui; R4: +-0.15)
   --code-offset-pct P  set the DCO code P % of B0 + band S + fine above the one rx_logic gave
                        (code_offset_pct; R6: +1)
-Needs $SIGNOFF_CORNER (the corner's typed law for acquire()) besides signoff's other variables.
 """
 
 import argparse
@@ -245,13 +241,13 @@ def measured_law(folder):
         raise LaneError(f"the DCO law could not be measured: {error}") from None
 
 
-def acquire_code(folder, corner, rate_bps, channel_name):
+def acquire_code(folder, law, rate_bps, channel_name):
     """rx_logic (Verilator) acquiring on the model (benches/logic.py acquire(): model/loop.py's Link
-    at this rate and channel, the DCO law DcoLaw.typed(corner)) until `locked`: (band, fine, trace),
-    the stored code (intg's) and a (t_s, band, fine, code, mode) a word."""
+    at this rate and channel, on the DCO law `law` measured in this run) until `locked`: (band, fine,
+    trace), the stored code (intg's) and a (t_s, band, fine, code, mode) a word."""
     from benches import logic
     try:
-        return logic.acquire(corner, rate_bps, channel_name, work=Path(folder).resolve())
+        return logic.acquire(law, rate_bps, channel_name, work=Path(folder).resolve())
     except Exception as error:      # a build, a simulator or a lock that fails: the lane has no code
         raise LaneError(f"rx_logic gave no code on the model: {error}") from None
 
@@ -436,7 +432,7 @@ def main(argv=None):
 
     # 1. The code from rx_logic: the DCO law at this corner measured as the model bench measures it,
     #    then rx_logic in Verilator acquiring on the model at this rate and channel (R6).
-    corner = env("SIGNOFF_CORNER")
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     os.environ["SIGNOFF_HEADER"] = str(lane_header(folder))     # the library decks read the channel names too
     say(f"1. the DCO law at {corner}: benches/dco_curve.py as the model bench runs it, in {folder / 'dco_law'}")
     law, law_check_ppm = measured_law(folder / "dco_law")
@@ -444,15 +440,14 @@ def main(argv=None):
     say(f"DCO law measured ({cpu_s() / 60:.1f} CPU min so far); its check transient at band "
         f"{model_bench.DCO_CHECK[0]} code {model_bench.DCO_CHECK[1]}: {law_check_ppm:+.1f} ppm against the law")
     say(f"rx_logic (Verilator) acquiring on the model: {args.rate_gbps:g} Gb/s, {args.channel} channel, "
-        f"DcoLaw.typed({corner!r}) (benches/logic.py acquire() takes a corner's law by name)")
+        f"on the law just measured (benches/logic.py acquire())")
     t_acquire = cpu_s()
-    band, fine, trace = acquire_code(folder / "acquire", corner, args.rate_gbps * 1e9, args.channel)
+    band, fine, trace = acquire_code(folder / "acquire", law, args.rate_gbps * 1e9, args.channel)
     parts["acquire"] = cpu_s()
     lock_s = measure.lock_time_s(trace, loop.LM_ACQ, loop.LM_TRACK)
-    f_model, f_typed = law.f_hz(band, fine), loop.DcoLaw.typed(corner).f_hz(band, fine)
+    f_model = law.f_hz(band, fine)
     say(f"rx_logic locked on the model {lock_s * 1e6:.2f} us after ACQ's start and stored band {band} fine "
-        f"{fine} ({cpu_s() - t_acquire:.0f} CPU s); the model's frequency there {f_model / 1e6:.4f} MHz "
-        f"(the law measured here; {f_typed / 1e6:.4f} MHz on the typed law it acquired on)")
+        f"{fine} ({cpu_s() - t_acquire:.0f} CPU s); the model's frequency there {f_model / 1e6:.4f} MHz")
     found = (band, fine)
     if args.code_offset_pct:
         linear = band * BAND_S + fine
@@ -471,7 +466,6 @@ def main(argv=None):
         print(f"dco_acquired_band = {found[0]}")
         print(f"dco_acquired_fine = {found[1]}")
         print(f"dco_model_mhz = {f_model / 1e6:.4f}")
-        print(f"dco_typed_mhz = {f_typed / 1e6:.4f}")
         print(f"dco_law_check_ppm = {law_check_ppm:.1f}")
         print(f"lock_time_us = {lock_s * 1e6:.3f}")
 

@@ -187,10 +187,12 @@ def _children_cpu():
 
 # --- 3. the lane's code: acquire() ---------------------------------------------------------------
 
-def acquire(dco_law_corner, rate_bps, channel="long", rj_ui_rms=None, seed=1, work=None,
+def acquire(dco_law, rate_bps, channel="long", rj_ui_rms=None, seed=1, work=None,
             max_words=20000, rtl_dir=None, rebuild=True):
-    """Run rx_logic (Verilator) around model/loop.py's Link with DcoLaw.typed(dco_law_corner) until
-    `locked`, then two more windows, and return (band, fine, trace): the stored code (intg's, read
+    """Run rx_logic (Verilator) around model/loop.py's Link with the DCO law dco_law until `locked`,
+    then two more windows, and return (band, fine, trace). dco_law is a model/loop.py DcoLaw (the law
+    that a bench measured at its corner: its table at every code is written into work for the
+    simulation to read) or a corner's name (DcoLaw.typed). The result: the stored code (intg's, read
     back through the STORED register after an idle request: R6, R10) and the trace, a list of
     (t_s, band, fine_out, code, mode) a word. work: the caller's own folder (a bench passes its
     $SIGNOFF_DIR: benches share no results); rebuild=False reuses a build already in work.
@@ -201,7 +203,14 @@ def acquire(dco_law_corner, rate_bps, channel="long", rj_ui_rms=None, seed=1, wo
     if out.exists():
         out.unlink()
     runner = build_verilator(work / "verilator", rtl_dir, always=rebuild)
-    env = {"ACQ_CORNER": str(dco_law_corner), "ACQ_RATE": repr(float(rate_bps)), "ACQ_CHANNEL": channel,
+    if isinstance(dco_law, str):
+        law_env = {"ACQ_CORNER": dco_law}
+    else:
+        law_file = work / "acquire_law.json"
+        law_file.write_text(json.dumps({"name": dco_law.name, "run": dco_law.run,
+                                        "f_hz": dco_law.table_hz().tolist()}))
+        law_env = {"ACQ_LAW": str(law_file)}
+    env = {**law_env, "ACQ_RATE": repr(float(rate_bps)), "ACQ_CHANNEL": channel,
            "ACQ_RJ": "" if rj_ui_rms is None else repr(float(rj_ui_rms)), "ACQ_SEED": str(int(seed)),
            "ACQ_MAX_WORDS": str(int(max_words)), "ACQ_OUT": str(out)}
     run_cocotb(runner, work / "verilator", work / "run", ["acquire_run"], env)

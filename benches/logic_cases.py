@@ -16,6 +16,9 @@ import json
 import math
 import os
 import random
+from pathlib import Path
+
+import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
@@ -840,7 +843,16 @@ async def case_sequence_start_idle_wake(dut):
 @cocotb.test()
 async def acquire_run(dut):
     """Run by benches.logic.acquire() alone: lock, hold two windows, request idle, read STORED."""
-    corner = os.environ["ACQ_CORNER"]
+    if os.environ.get("ACQ_LAW"):
+        # the law a bench measured at its corner, at every code (benches/logic.py acquire())
+        rec_law = json.loads(Path(os.environ["ACQ_LAW"]).read_text())
+        f_hz = np.asarray(rec_law["f_hz"], dtype=float)
+        if f_hz.shape != (4, 1024):
+            raise ValueError(f"acquire_run: the law file holds a {f_hz.shape} table, not (4, 1024)")
+        the_law = DcoLaw({b: (np.arange(1024, dtype=float), f_hz[b]) for b in range(4)},
+                         name=rec_law.get("name", "measured"), run=rec_law.get("run", ""))
+    else:
+        the_law = law(os.environ["ACQ_CORNER"])
     rate = float(os.environ["ACQ_RATE"])
     channel = os.environ.get("ACQ_CHANNEL", "long")
     rj = os.environ.get("ACQ_RJ", "")
@@ -849,7 +861,7 @@ async def acquire_run(dut):
     out = os.environ["ACQ_OUT"]
     b = Bench(dut)
     await b.reset()
-    b.link = Link(rate, law(corner), rj_ui_rms=(float(rj) if rj else RJ_S[channel] * rate),
+    b.link = Link(rate, the_law, rj_ui_rms=(float(rj) if rj else RJ_S[channel] * rate),
                   channel=channel, seed=seed)
     b.trace = []
     b.start_driver()

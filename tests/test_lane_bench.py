@@ -10,18 +10,18 @@ parts. Faults of the lane's own wiring (an edge demultiplexer stuck, a pair swap
 alignment are planted by patching the bench in the test's own process, never in the product.
 
 The code: the bench measures the DCO law through benches/dco_curve.py (on the stand-ins it must read
-their exact law) and then runs benches/logic.py's acquire(), which acquires on a corner's typed law
-by name (DcoLaw.typed), not on a law handed to it: on the stand-ins no typed law holds. So most runs
-replace acquire_code, in the test's process, with the stand-ins' exact law's nearest code (what
-rx_logic acquiring on that law would store, within its wander) and a short trace; the plumbing from
-there (the code into the decks, the lock time, the law measured here at the code) is what they test.
-One run calls the real acquire() in Verilator on the typed tt law: its code (band 1, about fine 190)
-runs the stand-ins' DCO 8 % slow, and the bench must print the code's figures and fail on R6's 500 ppm.
+their exact law) and then runs benches/logic.py's acquire() on that law. Most runs replace
+acquire_code, in the test's process, with the stand-ins' exact law's nearest code (what rx_logic
+acquiring on that law would store, within its wander) and a short trace, so that they take seconds;
+the plumbing from there (the code into the decks, the lock time, the law measured here at the code)
+is what they test. One run calls the real acquire() in Verilator on the law measured from the
+stand-ins: rx_logic must store the known code within its wander (band 1, fine 529), and the lane
+must read every bit there; a second hands acquire() a law 8 % fast, so that its code runs the
+stand-ins' DCO 8 % slow, and the bench must print the code's figures and fail on R6's 500 ppm.
 """
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -48,7 +48,7 @@ STANDIN_ACQUIRE = """
 import numpy as np
 from model.loop import DcoLaw
 _law = DcoLaw({b: (np.array([0.0, 1023.0]), 0.15e6 * (2870 + 768 * b + np.array([0.0, 1023.0]))) for b in range(4)})
-def _acquire(folder, corner, rate_bps, channel):
+def _acquire(folder, law, rate_bps, channel):
     band, fine = _law.code_for(rate_bps / 2)
     return band, fine, [(0.0, 3, 1023, 1023, 0), (0.1e-6, 3, 1023, 1023, 1), (1.1e-6, band, fine, fine, 3)]
 lane.acquire_code = _acquire
@@ -117,23 +117,38 @@ def test_a_bit_response_of_the_wrong_sign_shows_as_model_disagreement(tmp_path):
     assert figures["eye_width_model_ui"] == 0 and figures["eye_width_error_pct"] == pytest.approx(100)
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not on PATH")
-def test_the_code_of_rx_logic_on_the_typed_law_fails_r6_on_the_stand_ins(tmp_path):
+def test_rx_logic_acquires_the_known_code_on_the_stand_ins_law(tmp_path):
     done, figures = run_lane(tmp_path, real_acquire=True)
+    assert done.returncode == 0, done.stderr
+    assert figures["dco_acquired_band"] == 1 and abs(figures["dco_acquired_fine"] - 529) <= 4
+    assert abs(figures["dco_error_ppm"]) < 500
+    assert figures["errors"] == 0 and figures["bits"] >= 127
+    assert 1 < figures["lock_time_us"] < 60
+
+
+# A law 8 % fast handed to acquire() (in the test's process): rx_logic's code then runs the
+# stand-ins' DCO about 8 % slow, which R6's 500 ppm must stop before the lane's long run.
+FAST_LAW = """
+_real = lane.acquire_code
+def _fast(folder, law, rate_bps, channel):
+    import numpy as np
+    from model.loop import DcoLaw
+    tab = law.table_hz() * 1.08
+    fast = DcoLaw({b: (np.arange(1024.0), tab[b]) for b in range(4)}, name="8 % fast")
+    return _real(folder, fast, rate_bps, channel)
+lane.acquire_code = _fast
+"""
+
+
+def test_a_code_from_a_wrong_law_fails_r6_on_the_stand_ins(tmp_path):
+    done, figures = run_lane(tmp_path, real_acquire=True, patch=FAST_LAW)
     assert done.returncode != 0
     assert "more than 500 ppm (R6)" in done.stderr
-    assert figures["dco_band"] == 1 and 180 <= figures["dco_fine"] <= 200      # 625 MHz on the typed tt law
-    assert figures["dco_typed_mhz"] == pytest.approx(625.0, abs=1.0)
-    expected = (0.15 * (2870 + 768 + figures["dco_fine"]) / 625.0 - 1) * 1e6  # the stand-ins' DCO there, -8 %
+    expected = (0.15 * (2870 + 768 * figures["dco_band"] + figures["dco_fine"]) / 625.0 - 1) * 1e6
+    assert expected < -50000                                                  # the stand-ins' DCO there, about -8 %
     assert figures["dco_error_ppm"] == pytest.approx(expected, abs=200)
-    assert figures["dco_model_mhz"] == pytest.approx(0.15 * (3638 + figures["dco_fine"]), abs=0.05)
     assert 1 < figures["lock_time_us"] < 100
     assert "alignment run" in done.stderr                                    # found before the lane's long run
-
-
-def test_the_lane_needs_its_corner(tmp_path):
-    done, _ = run_lane(tmp_path, extra_env={"SIGNOFF_CORNER": ""})
-    assert done.returncode != 0 and "SIGNOFF_CORNER" in done.stderr
 
 
 def test_model_eye_wave_of_a_one_ui_pulse_is_the_nrz_stream():
@@ -300,7 +315,6 @@ def replayed(tmp_path, d):
     return lane.replay(tmp_path, d, np.zeros_like(d))
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_replay_of_prbs7_gives_the_bits_and_a_clean_checker(tmp_path):
     d = measure.prbs7(160)
     bits, counts, syncs = replayed(tmp_path, d)
@@ -308,14 +322,12 @@ def test_replay_of_prbs7_gives_the_bits_and_a_clean_checker(tmp_path):
     assert lane.checker_figures(counts, syncs) == (0, 144, 1)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_replay_of_a_stuck_stream_counts_every_bit_and_drops_sync(tmp_path):
     bits, counts, syncs = replayed(tmp_path, np.zeros(160, np.int8))
     assert not bits.any()
     assert lane.checker_figures(counts, syncs) == (144, 144, 0)    # the zero-run rule: an error a bit
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_replay_of_one_flipped_bit_counts_three_checker_errors(tmp_path):
     d = measure.prbs7(160)
     d[130] ^= 1                        # word 8: wrong itself, and wrong in the predictions of bits 136 and 137

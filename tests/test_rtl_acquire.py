@@ -1,14 +1,12 @@
 """benches.logic.acquire(): rx_logic (Verilator) locks around the model's Link and returns intg's
 code, which must be the rate's half within 0.5 % on the typed tt law (not twice it, not a band off)."""
 
-import shutil
 
 import pytest
 
 from benches import logic
 from model.loop import DcoLaw
 
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not on PATH")
 
 
 def test_acquire_returns_the_code_of_the_rate_and_fails_out_of_range(tmp_path):

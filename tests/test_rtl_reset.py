@@ -8,7 +8,6 @@ import pytest
 
 from benches import logic
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 
 
 def test_product_has_no_unknown_output(tmp_path):
