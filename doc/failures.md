@@ -345,3 +345,19 @@ code 53) relocked in 12.8 and 20.0 µs (> 10) in 2 of 50 tries (commit b2aa445).
 relock in the model but let the review's gains raise locked off the rate in stall_14lsb_r5
 (commit fd09fdc), so it was not kept. Fix: the confirmation has gains of its own (GAIN_C, ki 7,
 kp 11), tracking keeps ki 6 (commit 8238603); model, ff typed law, 81 warm cases: worst 6.3 µs.
+
+## lane: rx_logic acquired the lane's code on a typed law, not on the law the lane measured
+The lane's second round measured the DCO law at its corner (benches/dco_curve.py, as the model
+bench does) but benches/logic.py's acquire() took only a corner's name and ran rx_logic on the law
+typed in from earlier dco_range runs (DcoLaw.typed). At tt the two agreed within 24 ppm at the code
+(624.974 against 624.998 MHz; `signoff sim signoff/rx.toml lane --corner tt`, commit 2fb22af), but
+at ff the typed law read 465 ppm under the lane's own measurement at the first round's code, close to
+R6's 500 ppm. Cause: the acquire() interface was written before the lane called it. Fix: acquire()
+takes a DcoLaw (the measured law's table at every code goes to its run folder) or a corner's name;
+the lane hands it the law it measured (commit 26006ab). The stand-in test now runs the real
+acquisition on the stand-ins' measured law and gets their known code (band 1, fine 529 within 4),
+and a law 8 % fast handed to acquire() must fail R6 before the lane's long run.
+
+## lane replay: Icarus stopped on `import rx_pkg`
+benches/lane_replay_tb.sv was compiled ahead of the RTL package, so Icarus found no rx_pkg when it
+read the bench (first replay test, commit 2fb22af's work). Fix: the bench goes last in the file list.
