@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases by reading and arithmetic; each finding was checked against the kit's model files or by
 recomputing it, and the plan was fixed with no requirement eased. A second review of the plan
 added case S1. This table keeps the result: the failing case, its severity, the fix, and the test
-or run that covers it. "Not yet covered" means what it says: the part is not built, and the case
-stands on signoff/pending.
+or run that covers it. "Not run" and "pending" mean what they say: the case stands on
+signoff/pending, or the run was not repeated after the part changed.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,12 @@ stands on signoff/pending.
        narrows the eye by 0.176 UI.
      - Serious
      - Agreement on deterministic eyes on both sides, one measuring function.
-     - LANE_R3
+     - Agreement on deterministic eyes on both sides: the lane prints eye_width_error_pct from
+       model/stateye.py's eye_width_ui applied to its own CTLE output and to the same bits superposed from
+       the transistor bit response at the corner (benches/pulse.py): 0.07 % at tt (lane 0.9316 UI, model
+       0.9323 UI; `signoff sim signoff/rx.toml lane --corner tt`, commit 2fb22af), the other corners in
+       CI's run. tests/test_stateye.py: doubling RJ moves only the 1e-12 figure. The bit response comes
+       from the same front-end cells, so the figure checks superposition, not the channel model.
    * - R4
      - Four shift registers updating 400 ps apart, loaded by one ckd4 edge ≈ 300 ps late: one stream
        slips a cycle during the sweep, and the detector's triples span 2.5 UI.
@@ -60,7 +65,13 @@ stands on signoff/pending.
      - A written port-to-time map; each sampler retimed onto ck180 (through a retiming flop on the
        phase mid-way in its valid window, doc/interfaces.md), ckd4 from the 0° phase, half a DCO
        period from the shift update; bits read through the map.
-     - LANE_R4
+     - The lane reads its bits through the port-to-time map and then through rx_logic's 1:2 and PRBS7
+       checker (benches/lane_replay_tb.sv in Icarus): at tt rx_data 0 errors in 144 bits, checker 0
+       errors in 128 bits with sync (commit 2fb22af); 0 data and 0 edge errors in 152 bits at tt, ss and
+       ff. ``make lane-phase`` (+0.15 UI: 74 early, 0 late; −0.15 UI: 0 early, 74 late) is from the first
+       lane (commit 4f488fc) and was not rerun; the codes for 562.5, 687.5 MHz and the top code were
+       not run through the checker (slice bench demux_slice.py: 0 errors at 310, 625, 770 and
+       1250 MHz).
    * - R5
      - With 3 words of latency, r = 2, ki = kp = 8 the DCO stalls at +14 LSB with c ≈ 0, which passes
        a \|Σc\| lock detector.
@@ -79,7 +90,12 @@ stands on signoff/pending.
      - Serious
      - Stored code is intg's; the DCO curve comes from the same netlist and loads at the corner; the
        lane prints dco_error_ppm and drift_ui.
-     - LANE_R6
+     - The lane runs at the code that rx_logic stores (intg's) after acquiring on the model, on the DCO
+       law measured in the lane's own run with its loads and time step (benches/logic.py acquire(),
+       commit 26006ab): at tt band 1, fine 190, dco_error_ppm +127.5, drift −0.0196 UI over 152 bits
+       (commit 2fb22af, on the typed law then); the bench fails above 500 ppm. The model's law reads
+       its check transient within −158 (tt), −123 (ss), −181 ppm (ff) (model bench). R6's +1 % code
+       run (``make lane-code-offset``: 30 errors in 152) is from the first lane and was not rerun.
    * - R7
      - The cold-lock budget used the top's word rate; at LSB 0.13 MHz, s = 0.6, 1100 → 562.5 MHz takes
        68.8 µs > 60.
@@ -185,7 +201,9 @@ stands on signoff/pending.
      - rx_logic's PRBS7 checker: logic bench prbs_checker_s3 gives 0 errors with sync on PRBS7, and
        1328, 1376 and 752 errors with no sync on a stuck-at-0, a stuck-at-1 and a dead d180 path; a
        copy without the zero-run rule read a stuck-at-0 stream clean. The lane compares data and
-       edge bits with the bits sent (LANE_S3).
+       edge bits with the bits sent; rx_logic's checker on the transistor lane's words: 0 errors in
+       128 bits with sync at tt (commit 2fb22af); on replayed words a stuck stream counts every bit
+       and drops sync (tests/test_lane_bench.py).
    * - S4
      - Data stops before idle is commanded: the loop unlocks and the warm sweep moves intg before the
        idle request arrives, so the stored code is the sweep's, not the lock's.
