@@ -241,6 +241,32 @@ def measured_law(folder):
         raise LaneError(f"the DCO law could not be measured: {error}") from None
 
 
+def anchored_law(folder, law, f_target_hz):
+    """R6 at the rate: the law from a few transients a band can read several hundred ppm off near
+    the rate (at ff, where one code is about 460 ppm near 625 MHz, +420 ppm was seen at band 0,
+    code 304), and the open-loop lane then drifts. Each band that holds f_target_hz is measured by
+    one more transient at the law's code for it, and that band is rescaled to read it. Returns the
+    anchored law and [(band, fine, f_measured_hz, law's error in ppm there)]."""
+    from benches import dco_curve
+    tab = law.table_hz()
+    anchors = []
+    for band in range(len(tab)):
+        row = tab[band]
+        if not row.min() <= f_target_hz <= row.max():
+            continue
+        fine = int(np.argmin(np.abs(row - f_target_hz)))
+        try:
+            f_meas = dco_curve.frequency_hz(Path(folder), band, fine)
+        except (dco_curve.DcoCurveError, ValueError) as error:
+            raise LaneError(f"the DCO's anchor transient at band {band}, code {fine} failed: {error}") from None
+        anchors.append((band, fine, f_meas, (row[fine] / f_meas - 1) * 1e6))
+        tab[band] = row * (f_meas / row[fine])
+    if not anchors:
+        raise LaneError(f"no band of the measured DCO law holds {f_target_hz / 1e6:.2f} MHz")
+    table = {b: (np.arange(tab.shape[1], dtype=float), tab[b]) for b in range(len(tab))}
+    return loop.DcoLaw(table, name=f"{law.name}, anchored at the rate", run=law.run), anchors
+
+
 def acquire_code(folder, law, rate_bps, channel_name):
     """rx_logic (Verilator) acquiring on the model (benches/logic.py acquire(): model/loop.py's Link
     at this rate and channel, on the DCO law `law` measured in this run) until `locked`: (band, fine,
@@ -439,6 +465,11 @@ def main(argv=None):
     parts = {"DCO law": cpu_s()}
     say(f"DCO law measured ({cpu_s() / 60:.1f} CPU min so far); its check transient at band "
         f"{model_bench.DCO_CHECK[0]} code {model_bench.DCO_CHECK[1]}: {law_check_ppm:+.1f} ppm against the law")
+    law, anchors = anchored_law(folder / "dco_anchor", law, f_target_hz)
+    for a_band, a_fine, a_f, a_ppm in anchors:
+        say(f"anchor: band {a_band} code {a_fine} reads {a_f / 1e6:.4f} MHz; the law from the transients "
+            f"read {a_ppm:+.1f} ppm there, and that band is rescaled to it")
+    parts["DCO law"] = cpu_s()
     say(f"rx_logic (Verilator) acquiring on the model: {args.rate_gbps:g} Gb/s, {args.channel} channel, "
         f"on the law just measured (benches/logic.py acquire())")
     t_acquire = cpu_s()
@@ -467,6 +498,8 @@ def main(argv=None):
         print(f"dco_acquired_fine = {found[1]}")
         print(f"dco_model_mhz = {f_model / 1e6:.4f}")
         print(f"dco_law_check_ppm = {law_check_ppm:.1f}")
+        for a_band, _, _, a_ppm in anchors:
+            print(f"dco_anchor_band{a_band}_ppm = {a_ppm:.1f}")
         print(f"lock_time_us = {lock_s * 1e6:.3f}")
 
     # 2. Alignment: a short run with data. The samplers decide a little after their clock's

@@ -98,6 +98,8 @@ def test_lane_reads_every_bit_at_the_known_code(default_run):
     assert figures["lock_time_us"] == pytest.approx(1.0)
     assert figures["dco_model_mhz"] == pytest.approx(625.05, abs=0.02)  # the law measured on the stand-ins
     assert abs(figures["dco_law_check_ppm"]) < 30
+    assert abs(figures["dco_anchor_band1_ppm"]) < 30     # the stand-ins' law is exact: no rescale to speak of
+    assert "dco_anchor_band0_ppm" not in figures and "dco_anchor_band2_ppm" not in figures  # 625 MHz: band 1 alone
 
 
 def test_the_lane_and_the_model_see_one_eye_on_the_linear_stand_ins(default_run):
