@@ -361,3 +361,16 @@ and a law 8 % fast handed to acquire() must fail R6 before the lane's long run.
 ## lane replay: Icarus stopped on `import rx_pkg`
 benches/lane_replay_tb.sv was compiled ahead of the RTL package, so Icarus found no rx_pkg when it
 read the bench (first replay test, commit 2fb22af's work). Fix: the bench goes last in the file list.
+
+## lane: at ff the lane's DCO ran +717 ppm at rx_logic's code, past R6's 500 ppm
+CI's run in a clean clone at commit c4300c4 (`bash .ci/run`, lane at ff) stopped the lane after its
+alignment run: rx_logic, acquiring on the law measured in the run, stored band 0, fine 304, which the
+law put at 625.185 MHz (+296 ppm, the loop's last code before its dither), and the transistor lane
+ran at +717 ppm there. Cause: the law from three transients a band, interpolated on the DAC's
+current, read 407 ppm low at band 0, code 303 at ff −40 °C, where one code is about 460 ppm near
+625 MHz; its check transient elsewhere (band 1, code 256) had read only −181 ppm. Fix: the lane
+anchors the law at the rate, with one more transient in each band that holds rate/2, and rescales
+that band to it before rx_logic acquires (commit eb5ae30). The same lane at ff then ran +223.5 ppm
+at rx_logic's code in its alignment run (`signoff sim signoff/rx.toml lane --corner ff`, working tree
+at eb5ae30). The model bench's law keeps its three transients a band: its rows do not hinge on a few
+hundred ppm.
