@@ -82,6 +82,65 @@ leaves out at threshold 0, not the channel model, and at threshold 0 with no jit
 by 0.0007 UI. The R4 (``make lane-phase``) and R6 (``make lane-code-offset``) runs, the short channel
 and 1.375 Gb/s were not run again with the acquired code.
 
+The lane at the three corners in CI's run (anchored law)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bash .ci/run`` in a clean clone with an empty HOME, commit eb5ae30: signoff's lane bench at tt, ss
+and ff, long channel, 1.25 Gb/s, boost 5. From this commit the lane anchors the measured DCO law at
+the rate with one more transient in each band that holds rate/2 (doc/failures.md: at ff the law from
+three transients a band read 407 ppm low at band 0, code 303, and CI's run at c4300c4 stopped the ff
+lane at +717 ppm), then rx_logic acquires on it. Errors are data + edge + rx_data (rx_logic's 1:2
+on the lane's words); the anchor column gives the law's error at the anchor before its band is
+rescaled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - errors / bits
+     - checker
+     - code (band, fine); lock on the model
+     - anchor (ppm)
+     - dco_error_ppm
+     - drift_ui
+     - sampling_offset_ui
+     - eye_width_error_pct
+     - pJ/bit
+     - CPU (by part)
+   * - tt
+     - 0 (0 + 0 + 0) / 152
+     - 0 in 128, sync 1
+     - 1, 189; 26.262 µs
+     - band 0: 184.4; band 1: -169.7
+     - -178.0
+     - 0.02742
+     - 0.0104
+     - 0.07
+     - 8.3983
+     - 17.9 min (DCO law 3.5; acquire 0.7; alignment and aperture 3.6; lane run 9.8; replay 0.0; bit response and model eye 0.3)
+   * - ss
+     - 0 (0 + 0 + 0) / 152
+     - 0 in 128, sync 1
+     - 2, 339; 16.516 µs
+     - band 2: -62.1
+     - 255.1
+     - -0.03927
+     - -0.0222
+     - 0.33
+     - 6.7580
+     - 16.9 min (DCO law 3.0; acquire 0.5; alignment and aperture 3.3; lane run 9.7; replay 0.0; bit response and model eye 0.3)
+   * - ff
+     - 0 (0 + 0 + 0) / 152
+     - 0 in 128, sync 1
+     - 0, 303; 33.619 µs
+     - band 0: -407.0
+     - 260.9
+     - -0.04018
+     - -0.0177
+     - 0.25
+     - 10.3920
+     - 18.6 min (DCO law 3.5; acquire 0.7; alignment and aperture 3.9; lane run 10.2; replay 0.0; bit response and model eye 0.4)
+
 After the first lane's review (L1 to L3, N1)
 --------------------------------------------
 

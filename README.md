@@ -5,7 +5,8 @@ A transistor-level receiver slice for SKY130 serial-link chips with no reference
 single-direction frequency acquisition by an asymmetric binary phase detector (ABPD) that sweeps a
 digitally controlled ring oscillator downward until it locks, then tracks with the inverse Alexander
 detector. Supply 1.8 V ± 5 %, −40 to 125 °C. Every analog block is a hand-written ngspice
-subcircuit on the kit's devices; the logic (SystemVerilog) and the loop model (Python) come next.
+subcircuit on the kit's devices; the logic is synthesisable SystemVerilog (rtl/), and the loop and
+eye model is Python with numba (model/), held equal to the RTL word for word.
 
 ```
  bench driver 50 Ω ─ channel (RLGC, 100 nF DC blocks, 200 fF pads) ─ padp/padn
@@ -15,74 +16,99 @@ subcircuit on the kit's devices; the logic (SystemVerilog) and the loop model (P
    idac10 (fine[9:0]) ─┐                                            └ sa_latch ck270 ─ tspc_demux4 (ckr ck90)  ─┘ e_in[1,3,5,7]
    dco_core (band[1:0]: band switches, 4-stage ring, phase buffers) ─ ck0 ck90 ck180 ck270, ckdiv      all shift on ck180
    clk_div (TSPC ÷2 ÷4 ÷8, from ckdiv) ─ ckd4 to the demultiplexers, clk_word to the logic
-   rx_logic (not built yet)  clk_word: 1:2 ─ ABPD/IAPD ─ Σ ─ PI filter ─ band/fine ─ lock ─ PRBS7 checker
+   rx_logic  clk_word: 1:2 ─ ABPD/IAPD ─ Σ ─ gain schedule ─ PI filter ─ band/fine ─ lock ─ PRBS7 checker
+             pclk:     APB registers, wake sequencer with time-outs
 ```
 
 ## Results
 
-Every figure names the run that made it and what it comes from. "Transistors" means ngspice on
-the cells' schematic netlists (junction areas and estimated wire loads, no layout yet); no figure
-here comes from an extracted layout or from the model, which are not built yet.
+Every figure names the run that made it and what it comes from: "transistors" is ngspice on the
+cells' schematic netlists (junction areas and estimated wire loads; dco_core is not drawn yet, so no
+figure comes from an extracted layout), "model" is the loop and eye model fed by block simulations
+made in the same run at the same corner, an estimate with the noise and jitter it prints. Corners:
+tt 1.80 V 27 °C; ss 1.71 V 125 °C, res and cap high; ff 1.89 V −40 °C, res and cap low.
 
-| figure | result | limit | run | from |
+| figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
-| Bit errors, PRBS7, long channel, 1.25 Gb/s, tt | **0 in 152 bits** | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits: met) | `make lane`, commit 4f488fc ([doc/lane_runs.rst](doc/lane_runs.rst)) | transistors |
-| The same at ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C) | 0 in 152, 0 in 152 | 0 in ≥ 127 with the extracted ring | `signoff sim … --corner ss` / `ff`, commit 4f488fc | transistors, schematic ring (pending: extracted ring) |
-| Energy per bit, tt, all analog blocks and clock buffers | **8.31 pJ/bit** (ss 6.74, ff 10.26) | ≤ 36 (energy: met) | as above | transistors |
-| DCO error at the found code; sampling drift over 152 bits; eye-centre offset (R6, R2) | −8.2 ppm; 0.0013 UI; −0.09 mV | ±500 ppm; < 0.1 UI; ≤ 5 mV (design review) | `make lane` | transistors |
-| Data phase ±0.15 UI: IAPD early / late (R4) | +0.15 UI: 74 / 0; −0.15 UI: 0 / 74 (aligned: 28 / 41) | the majority turns over | `make lane-phase` | transistors |
-| DCO code 1 % high (R6) | 30 errors in 152 bits | must give errors | `make lane-code-offset` | transistors |
-| CTLE output eye, long channel, boost code 5 | 254 mV held over 0.45 UI, 0.89 UI wide at ±30 mV (tt) | ≥ 120 mVppd at every corner | design deck benches/blocks/ctle_eye.sp by benches/run.sh, commit 0122845 | transistors (pending: no ctle_eye bench in signoff) |
-| DCO range, lowest to highest code | 401–912 MHz tt; 324–720 ss 125 °C; 512–1159 ff −40 °C | ≤ 550 and ≥ 700, no gap, extracted | design deck benches/blocks/dco_range.sp by dco_corner.py, commit 4f488fc | transistors, schematic (pending) |
-| Sampler offset, 20 mismatch samples | −18.4 to +20.8 mV (mean ± 3σ) | within ±30 mV | design deck benches/blocks/sa_offset.sp, tt, commit e4441e9 | transistors (pending: no sampler bench in signoff) |
-| Cold lock, warm relock, jitter tolerance, model agreement | not built | ≤ 60 µs, ≤ 10 µs, ≥ 0.3 UIpp, ≤ 20 % | — | model (pending) |
-| Logic bench, reset test, OpenROAD flow | not built | 0 failures, ≥ 8 cases, 0 unknowns, slack ≥ 0, 0 violations | — | logic (pending) |
+| Bit errors, PRBS7, long channel, 1.25 Gb/s: data, edge (L1) and rx_data through rx_logic's 1:2 (R4) | **0 / 0 / 0 in 152 bits** (data + edge + rx_data 0 + 0 + 0 at each corner) | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits, prbs_errors, prbs_bits: met on the schematic ring; the extracted ring is pending) | CI's `signoff run` in a clean clone, commit eb5ae30 | transistors |
+| rx_logic's PRBS7 checker on the lane's words (S3) | 0 / 0 / 0 errors in 128 bits, sync 1 / 1 / 1 | (no row) | as above | transistors, logic |
+| DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 189; ss 2, 339; ff 0, 303; 26.3 / 16.5 / 33.6 µs | (no row) | as above | model, logic |
+| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | -178.0 / +255.1 / +260.9 ppm; +0.0274 / -0.0393 / -0.0402 UI; -0.09 / +0.03 / -0.20 mV; +0.0104 / -0.0222 / -0.0177 UI | ≤ 500 ppm and ≤ 0.05 UI (the bench fails beyond); ≤ 5 mV (design review, R2) | as above | transistors |
+| Energy per bit, all analog blocks and clock buffers | **8.40 pJ/bit** at tt (ss 6.76, ff 10.39) | ≤ 36 at tt (energy: met) | as above | transistors |
+| Model agreement: deterministic eye width, model on the lane's bits against the lane (R3) | 0.07 / 0.33 / 0.25 % (lane 0.932 / 0.862 / 0.946 UI) | ≤ 20 % (model_agreement: met) | as above | model against transistors |
+| CTLE output eye, long channel, boost 5: height held over 0.45 UI | **250.5 / 294.7 / 210.1 mV**; width at ±30 mV 0.878 / 0.818 / 0.873 UI; eye-centre offset +1.67 / +0.86 / +1.68 mV | ≥ 120 mVppd (ctle_eye: met) | `signoff sim signoff/rx.toml ctle_eye`, commit f9f8896 | transistors (driver, channel, rx_term, bias_gen, four clocked samplers) |
+| The same, short channel, boost 2 | 360.3 / 401.1 / 308.3 mV | (no row) | `--at boost=2` on the short channel, f9f8896 | transistors |
+| DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner | lowest 533.5 MHz (ff −40 °C), highest 774.6 MHz (ss 125 °C), least band overlap 30.7 MHz (ss 125 °C) | ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met on the schematic; the rows want the extracted ring: pending) | `signoff sim signoff/rx.toml dco_range`, commit c889762 | transistors, schematic ring |
+| DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.255 to 0.319 MHz; 0 | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | `signoff sim signoff/rx.toml dac_steps --samples 10`, commit f71c059 | transistors, schematic |
+| Sampler offset, mean ± 3σ, 20 mismatch samples | −27.99 to +28.42 mV (σ 9.4 mV) | within ±30 mV (sampler_offset: met) | `signoff sim signoff/rx.toml sampler --samples 20`, commit 734526f | transistors |
+| Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges), both channels, 10 ps and 1 ps RJ | **34.3 / 24.8 / 39.5 µs**, no case missed or wrapped | ≤ 60 µs (cold_lock: met) | `signoff sim signoff/rx.toml model`, commit 8238603 | model |
+| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges | **5.72 / 5.85 / 6.06 µs** | ≤ 10 µs (warm_relock: met); stretch ≤ 5 µs: missed | as above | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.52 / 0.47 / 0.54 UIpp** (data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing) | ≥ 0.3 UIpp (jtol_20mhz: met) | as above | model |
+| Eye width at ±30 mV, no RJ (R11) | 0.849 / 0.800 / 0.836 UI | ≥ 0.55 UI (design review) | as above | model from transistor pulse responses |
+| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | 0 failures in 20 cases; 0 unknown outputs | 0, ≥ 8, 0 (logic rows: met) | `signoff sim signoff/rx.toml logic`, commit 8238603 | logic |
+| OpenROAD flow of rx_logic | not built (issue 9); a placement estimate gives about −33 ns of setup slack at ss against 6.4 ns (doc/failures.md) | slack ≥ 0, 0 violations | — | logic (pending) |
 
-CPU of the lane at one corner: 12 to 15 minutes (one ngspice thread; about 800 MOSFETs and the
-2,000-element long channel; 152 bits compared).
+CI's run in a clean clone at commit eb5ae30 (`bash .ci/run`, empty HOME) gave every figure of this
+table again, the lane's rows above being its own.
+
+Block budgets met on design benches (benches/blocks/, runs named in doc/interfaces.md and
+doc/failures.md): sampler kickback, differential, at another sampler's decision instant 1.17 /
+1.26 / 0.99 mV (≤ 5 mV); clk→q 255 / 354 / 187 ps against half a period at the corner's top less
+the retiming flop's setup (472 / 555 / 332 ps); clk_div and the demultiplexers from 310 MHz
+(ss −40 °C) to 1.25 GHz; DCO quadrature skew ≤ 6.8 ps (≤ 20); DCO supply 1.39 mA at 663 MHz (≤ 3 mA).
+Crossed corners (slow and cold, fast and hot at 1.71 V, sf, fs, passives against transistors) were
+run once on every block outside CI: nothing failed ([doc/crossed_corners.rst](doc/crossed_corners.rst)).
 
 Only `signoff`'s last line SIGNOFF PASS means signed off. CI's run ends in SIGNOFF OPEN: everything
-not yet met or not yet built stands, with its reason, in [signoff/pending](signoff/pending), which
-CI prints.
+not yet met or not yet built stands, with its reason and best figure, in
+[signoff/pending](signoff/pending), which CI prints.
 
 ## Two commands
 
     make lane    # the typical lane: PRBS7 through the long channel on transistors, printing its figures
-    make test    # the tests, then `signoff run` on each configuration in signoff/
+    make test    # the tests and, beside them, `signoff run` on each configuration in signoff/
 
 Each sets up what it needs on a fresh machine (a Python virtual environment in build/venv from
 requirements.txt, the channel subcircuits in build/gen). `make lane` runs `signoff sim` on the lane
-at tt (about 12 CPU minutes); signoff's own line for the row model_agreement stays unmet until the
-model exists, so `make lane` fails only when the lane bench itself gives no figures. `bash .ci/run`
-is what CI runs: it checks that the machine's tools are there, prints the open items, then runs
-`make test` (CI's last run: about 16 minutes on 8 cores, SIGNOFF OPEN).
+at tt, prints its progress as it goes, and ends on where its results are and its figures; `make
+lane RATE=1.375` and `make lane CHANNEL=short` choose the rate and the channel (the CTLE boost is
+the channel's register value, model/registers.py). The lane takes 17.9 / 16.9 / 18.6 CPU minutes at tt / ss / ff (CI's `signoff run` in a clean clone, commit eb5ae30), one ngspice thread. `bash .ci/run` is what CI runs: it
+checks the machine's tools (installing Icarus or Verilator from Debian's packages if either is
+missing), prints the open items, then runs `make test` (CI's last run, commit eb5ae30 in a clean
+clone with an empty HOME: 28.4 minutes on 8 cores, 150 CPU minutes, SIGNOFF OPEN).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
-the machine; the project writes no check of its own for what it checks), ngspice 45, Python 3.11
-with venv, GNU make, and the SKY130 kit under `$PDK_ROOT/sky130A`.
+the machine; the project writes no check of its own for what it checks), ngspice 45, Icarus Verilog
+and Verilator, Python 3.11 with venv, GNU make, and the SKY130 kit under `$PDK_ROOT/sky130A`.
+The Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) come from requirements.txt.
 
-More runs, kept as make targets and recorded in [doc/lane_runs.rst](doc/lane_runs.rst), not in CI:
+More runs, kept as make targets and recorded in [doc/lane_runs.rst](doc/lane_runs.rst) and
+[doc/loop_defaults.rst](doc/loop_defaults.rst), not in CI:
 
     make lane-phase        # data phase moved ±0.15 UI: the detector's early and late calls (R4)
     make lane-code-offset  # DCO code set 1 % high: the lane must make errors (R6)
+    make model-plots       # the model's plots at tt (eye, bathtub, training trace, JTOL)
     make plots             # plots/channel_loss.png from ngspice runs
 
 ## Blocks
 
-One subcircuit a file in [cells/](cells); the header of each gives its ports, levels, loads and
-budget, and every device carries the reason for its size. The contract between blocks (levels,
-loads, clock phases, the port-to-time map) is [doc/interfaces.md](doc/interfaces.md).
+One subcircuit a file in [cells/](cells), starting at its .subckt line; every device carries the
+reason for its size where it is not obvious. The contract between blocks (levels, loads, budgets,
+clock phases, the port-to-time map, the DCO's law at every corner) is
+[doc/interfaces.md](doc/interfaces.md); rx_logic's register map and its rules word by word are
+[doc/logic.md](doc/logic.md).
 
 | block | ports | what it is |
 |---|---|---|
-| rx_term | padp padn en_fast vdd vss | 2 × 50 Ω res_high_po to a 1.2 V centre tap (kit-resistor divider, MIM decap); en_fast charges the DC blocks at start-up (R14) |
-| ctle_stage ×2 | inp inn outp outn b0 b1 b2 en nbias vdd vss | source-degenerated NMOS pair, res_high_po loads, MIM degeneration switched by b[2:0], 2 mA tail |
+| rx_term | padp padn en_fast vdd vss | 2 × 50 Ω res_high_po to a 1.2 V centre tap (1.14 V at 1.71 V; kit-resistor divider, MIM decap); en_fast charges the DC blocks at start-up (R14) |
+| ctle_stage ×2 | inp inn outp outn b0 b1 b2 en nbias vdd vss | source-degenerated NMOS pair, res_high_po loads, MIM degeneration switched by b[2:0], 1.9 mA tail at tt from bias_gen (1.5 at ss, 2.4 at ff) |
 | bias_gen | en nbias_ctle iref_dco iref_dac vdd vss | resistor-set reference with start-up, mirrors to the CTLE, DCO and DAC |
 | sa_latch ×4 | clk inp inn q qb vdd vss | StrongARM sampler with NAND SR latch |
 | tspc_demux4 ×4 | d **ckr** ck ckd4 q0 q1 q2 q3 vdd vss | retiming flop on ckr, 4-stage TSPC shift register on ck, output register on ckd4 |
-| clk_div | ckdiv en ckd4 ckd4b clk_word vdd vss | TSPC ÷2 ÷4 ÷8 |
-| idac10 | c0..c9 iref iout vdd vss | 10-bit binary current DAC, 161 nA a code at tt, sinking from dco_core's summing node |
-| dco_core | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring with keepers, I = LSB (1536 + 768 band + fine), phase buffers; 401 to 912 MHz at tt |
+| clk_div | ckdiv en ckd4 ckd4b clk_word vdd vss | TSPC ÷2 ÷4 ÷8; en released only while ckdiv is high, so the first edges are whole |
+| idac10 | c0..c9 iref iout vdd vss | 10-bit binary current DAC, 161 nA a code at tt, each bit steered to dco_core's summing node or to vdd |
+| dco_core | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring with keepers, I = LSB (1344 + 768 band + fine), phase buffers; 417 to 988 MHz at tt |
+| rx_logic (rtl/) | clk_word, rst_n, d_in[7:0], e_in[7:0]; band, fine, boost, en_*; APB; rx_data, locked, fail | 1:2, ABPD/IAPD, Σ with the acquisition bias r, a gain schedule that follows the DCO's step, 21-bit PI filter, bands with low-water mark and wrap, lock with a second qualification (R5, S1), TRACK clamp and unlock (R8, R9), warm start, sequencer with time-outs and STORE (R10), PRBS7 checker (S3) |
 
 Changes from the architecture's port and level lists, with their reasons:
 - tspc_demux4 gains the port **ckr**, the clock of its input retiming flop. At 625 MHz the four
@@ -91,8 +117,15 @@ Changes from the architecture's port and level lists, with their reasons:
   four then shift together on ck180 (doc/interfaces.md, R4).
 - rx_term's centre tap is 1.2 V, not about 1.1 V: at 1.1 V the first CTLE stage's tails went into
   triode at ss, 125 °C, and its DC gain rose above 0 dB (doc/failures.md).
-- dco_core's base current is B0 = 1536 fine LSBs (the architecture's 2870 was an estimate for a
-  linear law); its law bends, so at 625 MHz one code is about 0.14 MHz at tt.
+- dco_core's base current is B0 = 1344 fine LSBs (the architecture's 2870 was an estimate for a
+  linear law); re-centred so that the schematic reaches 774.6 MHz at ss 125 °C (C1). Its law bends,
+  so one code near 562.5 MHz is about 225 ppm at ss, 320 at tt and 540 at ff; rx_logic therefore
+  scales its loop gains with the DCO's linear code (register GX, doc/logic.md), so that the loop
+  keeps one gain in relative frequency at every corner.
+- rx_logic has two registers more than the architecture lists: GX (the gain schedule) and GAIN_C
+  (the gains of the confirmation after the switch to IAPD).
+- The sampler's kickback budget is the differential kick at another sampler's decision instant
+  (≤ 5 mV), not a common-mode peak (C4, doc/interfaces.md).
 - Transistors that stand for several in parallel carry `mult` beside `m` (the kit's convention), so
   that the kit's mismatch model scales with the device's real area.
 
@@ -101,13 +134,14 @@ Changes from the architecture's port and level lists, with their reasons:
 | folder | what |
 |---|---|
 | cells/ | the eight leaf blocks (SPICE subcircuits, transistors) |
-| benches/ | lane.py (the lane bench), measure.py (its measurements), run.sh (a deck by hand at one corner), blocks/ (each block's design decks) |
-| model/ | channel.py (the two channels; the loop and eye models come next) |
-| signoff/ | rx.toml (the configuration), rx.limits.toml (the locked limits), pending (open items) |
-| tests/ | pytest tests; tests/cases/ holds inputs written here |
-| doc/ | interfaces, design review, design failures, recorded runs |
+| rtl/ | rx_logic, one module a file (SystemVerilog) |
+| benches/ | the signoff benches: lane.py, ctle_eye.py, dco_range.py, dac_steps.py, sampler.py, model.py, logic.py; their shared measurements (measure.py, dco_curve.py, pulse.py); blocks/ (each block's design decks) |
+| model/ | channel.py (the two channels), loop.py (the bit-level loop, bit-true to rx_logic), stateye.py (statistical and deterministic eyes), registers.py (rx_logic's defaults, read from rtl/rx_pkg.sv) |
+| signoff/ | rx.toml (the configuration), rx.limits.toml and dco_core.limits.toml (the locked limits), pending (open items) |
+| tests/ | pytest tests; tests/cases/ holds inputs written here; tests/faults/ the planted faults (patches) |
+| doc/ | interfaces, logic, design review, design failures, recorded runs, loop defaults, crossed corners |
 | plots/ | small PNG plots, each naming the run that made it |
 
 The channels are the project's own models (RLGC ladders fitted to the specified loss); no
 compliance with any standard is claimed. A short transistor run proves no low error rate: the
-figures give the count of bits simulated.
+figures give the count of bits simulated; a rate or a tolerance from the model is an estimate.
