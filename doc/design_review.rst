@@ -55,8 +55,8 @@ signoff/pending, or the run was not repeated after the part changed.
      - Agreement on deterministic eyes on both sides: the lane prints eye_width_error_pct from
        model/stateye.py's eye_width_ui applied to its own CTLE output and to the same bits superposed from
        the transistor bit response at the corner (benches/pulse.py): 0.07 % at tt (lane 0.9316 UI, model
-       0.9323 UI; `signoff sim signoff/rx.toml lane --corner tt`, commit 2fb22af), the other corners in
-       CI's run. tests/test_stateye.py: doubling RJ moves only the 1e-12 figure. The bit response comes
+       0.9323 UI; `signoff sim signoff/rx.toml lane --corner tt`, commit 2fb22af); 0.07, 0.33, 0.25 % at
+       tt, ss, ff in CI's run at eb5ae30. tests/test_stateye.py: doubling RJ moves only the 1e-12 figure. The bit response comes
        from the same front-end cells, so the figure checks superposition, not the channel model.
    * - R4
      - Four shift registers updating 400 ps apart, loaded by one ckd4 edge ≈ 300 ps late: one stream
@@ -91,11 +91,12 @@ signoff/pending, or the run was not repeated after the part changed.
      - Stored code is intg's; the DCO curve comes from the same netlist and loads at the corner; the
        lane prints dco_error_ppm and drift_ui.
      - The lane runs at the code that rx_logic stores (intg's) after acquiring on the model, on the DCO
-       law measured in the lane's own run with its loads and time step (benches/logic.py acquire(),
-       commit 26006ab): at tt band 1, fine 190, dco_error_ppm +127.5, drift −0.0196 UI over 152 bits
-       (commit 2fb22af, on the typed law then); the bench fails above 500 ppm. The model's law reads
-       its check transient within −158 (tt), −123 (ss), −181 ppm (ff) (model bench). R6's +1 % code
-       run (``make lane-code-offset``: 30 errors in 152) is from the first lane and was not rerun.
+       law measured in the lane's own run with its loads and time step and anchored at the rate by one
+       more transient in each band that holds it (benches/logic.py acquire(), benches/lane.py): CI's
+       run at eb5ae30 gave dco_error_ppm −178.0, +255.1, +260.9 and drift +0.027, −0.039, −0.040 UI
+       over 152 bits at tt, ss, ff; the bench fails above 500 ppm (CI's run at c4300c4, before the
+       anchor, stopped the ff lane at +717 ppm: doc/failures.md). R6's +1 % code run (``make
+       lane-code-offset``: 30 errors in 152) is from the first lane and was not rerun.
    * - R7
      - The cold-lock budget used the top's word rate; at LSB 0.13 MHz, s = 0.6, 1100 → 562.5 MHz takes
        68.8 µs > 60.
