@@ -44,10 +44,23 @@ lane: build
 
 # The tests run beside signoff (they take about 3 CPU minutes, mostly one core, while signoff's
 # benches fill the others); their log is printed after signoff's, and either failing fails the target.
+# signoff/rx.toml runs in the foreground; every other configuration (the drawn blocks, short runs)
+# runs beside it on SIDE_CORES cores into build/signoff_NAME.log, printed once rx's run has ended.
+MAIN_CONFIG := signoff/rx.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+SIDE_CORES ?= 2
 test: build
-	@rm -f build/pytest.rc; ( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
-	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
-	wait; echo "== pytest -q tests (ran beside signoff; log build/pytest.log)"; cat build/pytest.log; \
+	@rm -f build/pytest.rc build/signoff_*.rc; ( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
+	for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config -j $(SIDE_CORES) (beside $(MAIN_CONFIG); log build/signoff_$$name.log)"; \
+	  ( signoff run $$config -j $(SIDE_CORES) > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.rc ) & \
+	done; \
+	status=0; echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; \
+	wait; for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (ran beside $(MAIN_CONFIG); log build/signoff_$$name.log)"; cat build/signoff_$$name.log; \
+	  [ "$$(cat build/signoff_$$name.rc 2>/dev/null || echo 1)" = 0 ] || status=1; \
+	done; \
+	echo "== pytest -q tests (ran beside signoff; log build/pytest.log)"; cat build/pytest.log; \
 	rc=$$(cat build/pytest.rc 2>/dev/null || echo 1); \
 	[ "$$rc" = 0 ] || echo "make test: the tests failed (exit $$rc)" >&2; \
 	[ "$$rc" = 0 ] && [ "$$status" = 0 ]

@@ -33,6 +33,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -235,7 +236,7 @@ def settled_frequency_hz(t_s, v, level, t_from_s=T_SETTLE_S, min_periods=8, tol=
     return periods / (edges[-1] - edges[0])
 
 
-def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve", t_from_s=T_SETTLE_S):
+def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve", t_from_s=T_SETTLE_S, jobs=1):
     """idac10's currents at op_points (one session) and the frequencies at tran_points (a session
     each, as the lane runs one transient a deck). Each transient's session also takes the .op at its own
     code first; where that code is an op point too, the two currents must agree to 1e-6, which
@@ -249,32 +250,37 @@ def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve"
     currents = {}
     if op_points:
         currents = parse_log(run(folder, f"{name}_op", deck(vdd_v, op_points, (), tstop_s)), op_points, ())
-    freqs = {}
-    for band, code in tran_points:
+    def one(point):
+        band, code = point
         data = folder / f"tran_b{band}_c{code}.dat"
         if data.exists():
             data.unlink()
-        point = [(band, code)]
         stop = tstop_s or tstop_for(band)
-        log = run(folder, f"{name}_b{band}_c{code}", deck(vdd_v, point, point, stop))
-        again = parse_log(log, point, point)[(band, code)]
-        if (band, code) in currents and abs(again - currents[(band, code)]) > 1e-6 * abs(currents[(band, code)]) + 1e-12:
-            raise DcoCurveError(f"idac10 gave {currents[(band, code)]:.6e} A and {again:.6e} A at band {band} "
+        log = run(folder, f"{name}_b{band}_c{code}", deck(vdd_v, [point], [point], stop))
+        again = parse_log(log, [point], [point])[point]
+        if point in currents and abs(again - currents[point]) > 1e-6 * abs(currents[point]) + 1e-12:
+            raise DcoCurveError(f"idac10 gave {currents[point]:.6e} A and {again:.6e} A at band {band} "
                                 f"code {code} in two sessions: the mismatch draw differs")
         t, v = read_wave(data)
         try:
-            freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
+            return settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
         except TooFewPeriods:
             # a ring slower than the band's floor (a fault, a corner never run): once more, a window 3 x as long
             stop = float(np.ceil((t_from_s + 3 * (stop - t_from_s)) / T_STEP_S) * T_STEP_S)
-            run(folder, f"{name}_b{band}_c{code}_long", deck(vdd_v, (), point, stop))
+            run(folder, f"{name}_b{band}_c{code}_long", deck(vdd_v, (), [point], stop))
             t, v = read_wave(data)
-            freqs[(band, code)] = settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
+            return settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
+
+    # The transients are independent sessions (own deck, log and data file), run `jobs` at a time,
+    # each ngspice on one thread; the first failure is raised once all have ended.
+    with ThreadPoolExecutor(max(1, min(jobs, len(tran_points)))) as pool:
+        futures = [(point, pool.submit(one, point)) for point in tran_points]
+    freqs = {point: future.result() for point, future in futures}
     return currents, freqs
 
 
-def frequencies_hz(folder, points, tstop_s=None):
-    return measure(folder, (), points, tstop_s, name="dco_freq")[1]
+def frequencies_hz(folder, points, tstop_s=None, jobs=1):
+    return measure(folder, (), points, tstop_s, name="dco_freq", jobs=jobs)[1]
 
 
 def frequency_hz(folder, band, fine, tstop_s=None):

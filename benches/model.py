@@ -68,6 +68,8 @@ N_PHASE = 128
 DCO_TRAN_CODES = (0, 512, 1023)   # transients a band
 DCO_CHECK = (1, 256)              # the law's check: a transient at a code between the others
 DAC_OP_CODES = (0, 511, 512, 1023)   # operating points a band: the ends and the MSB carry
+LAW_JOBS = 4                      # the law's 13 transients run 4 sessions at a time (one ngspice thread each):
+                                  # the lane and model benches wait on the law, at the head of CI's longest path
 
 
 class ModelBenchError(RuntimeError):
@@ -93,7 +95,7 @@ def measure_law(folder):
     from benches import dco_curve
     ops = [(b, c) for b in range(4) for c in DAC_OP_CODES]
     trans = [(b, c) for b in range(4) for c in DCO_TRAN_CODES] + [DCO_CHECK]
-    currents, freqs = dco_curve.measure(Path(folder), ops, trans, name="model_dco")
+    currents, freqs = dco_curve.measure(Path(folder), ops, trans, name="model_dco", jobs=LAW_JOBS)
     table = {b: (np.array(DCO_TRAN_CODES), np.array([freqs[(b, c)] for c in DCO_TRAN_CODES])) for b in range(4)}
     dac = {b: (np.array(DAC_OP_CODES), np.array([currents[(b, c)] for c in DAC_OP_CODES])) for b in range(4)}
     law = loop.DcoLaw(table, dac_currents=dac, name=f"{os.environ.get('SIGNOFF_CORNER', '?')} (this run)",
