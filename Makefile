@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff runs the benches with this PATH, so the benches' python3 is the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build lane test lane-phase lane-code-offset plots clean
+.PHONY: all build gds layout-plot lane test lane-phase lane-code-offset plots clean
 
 all: build
 
@@ -20,7 +20,18 @@ $(VENV)/ready: requirements.txt
 build/gen/channel_long.spice build/gen/channel_short.spice &: model/channel.py $(VENV)/ready
 	$(PYTHON) -m model.channel --out build/gen
 
-build: $(VENV)/ready build/gen/channel_long.spice
+# The drawn block: layout/dco_core.py (klayout.db) writes build/gds/dco_core.gds, which signoff
+# judges (signoff/dco_core.toml). It runs under the first of $(PYTHON_EXE), the EDA python and
+# python3 that imports klayout.db; with none, the target fails.
+KLAYOUT_PY = $(firstword $(foreach p,$(PYTHON_EXE) /opt/eda/bin/python3 python3,$(if $(shell $(p) -c 'import klayout.db' >/dev/null 2>&1 && echo ok),$(p))))
+
+build/gds/dco_core.gds: layout/dco_core.py
+	@test -n "$(KLAYOUT_PY)" || { echo "make: no python with the klayout module (tried PYTHON_EXE='$(PYTHON_EXE)', /opt/eda/bin/python3, python3)" >&2; exit 1; }
+	$(KLAYOUT_PY) layout/dco_core.py $@
+
+gds: build/gds/dco_core.gds
+
+build: $(VENV)/ready build/gen/channel_long.spice build/gds/dco_core.gds
 
 # The typical lane: PRBS7 through the long channel on transistors, printing its figures and where
 # they are. RATE=1.375 (Gb/s) and CHANNEL=short choose the rate and channel (signoff's --at). The

@@ -131,20 +131,5 @@ XB1P_on4 b1_on4 on4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0
 XB1N_on4 b1_on4 on4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XDMP_on4 dm_on4 b1_on4 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1 $ dummy: the two second-stage gates an output node's first inverter drives
 XDMN_on4 dm_on4 b1_on4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-* wire loads (estimates, 0.15 fF/um of met1; dco_core loses them when it is drawn)
-Ccw_op1 op1 vss 2f $ wire: 13 um, stage 1's output to stage 2, its keeper and first buffer
-Ccw_on1 on1 vss 2f $ wire: 13 um, as op1
-Ccw_op2 op2 vss 2f $ wire: 13 um, stage 2's output to stage 3, its keeper and first buffer
-Ccw_on2 on2 vss 2f $ wire: 13 um, as op2
-Ccw_op3 op3 vss 2f $ wire: 13 um, stage 3's output to stage 4, its keeper and first buffer
-Ccw_on3 on3 vss 2f $ wire: 13 um, as op3
-Ccw_op4 op4 vss 2f $ wire: 13 um, stage 4's output to stage 1, its keeper and first buffer
-Ccw_on4 on4 vss 2f $ wire: 13 um, as op4
-Ccw_ifine ifine vss 4.5f $ wire: 30 um, the summing diode's gate line to the eight stage sources and XMPNB
-Ccw_vbn vbn vss 3f $ wire: 20 um, the NMOS rail's gate line to the four stage sinks
-Ccw_b2_ck0 b2_ck0 vss 1.5f $ wire: 10 um, second stage to the ck0 driver
-Ccw_b2_ck90 b2_ck90 vss 1.5f $ wire: 10 um, as ck0
-Ccw_b2_ck180 b2_ck180 vss 1.5f $ wire: 10 um, as ck0
-Ccw_b2_ck270 b2_ck270 vss 1.5f $ wire: 10 um, as ck0
 
 .ends dco_core
