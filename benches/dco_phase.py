@@ -371,7 +371,7 @@ def main():
 def cli():
     try:
         return main()
-    except (PhaseError, measure.MeasureError, OSError) as error:
+    except (PhaseError, ValueError, OSError) as error:     # ValueError holds MeasureError and a garbled record
         print(f"Error: dco_phase: {error}", file=sys.stderr, flush=True)
         return 1
 
