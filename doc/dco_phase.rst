@@ -96,7 +96,7 @@ without (0e41e73)         ff         10.88    +1.76    +10.88   +4.01    987.95 
 ========================  =========  =======  =======  =======  =======  =======  ===========  ======
 
 Duty cycles: 49.7 to 49.9 % at tt, 50.5 % at ss, 48.6 to 49.2 % at ff (ck180 the lowest at ff,
-48.8 and 48.6 %). ``quadrature_halves_ps`` 0.27 to 0.39 in every run. The row is met at every
+48.8 and 48.6 %). ``quadrature_halves_ps`` 0.28 to 0.39 in each of these six runs. The row is met at every
 corner on both schematics; ck180 is the latest phase everywhere and sets the row. Removing the wire
 estimates raised the frequency at band 1, code 512 by 13 % (687 to 776 MHz at tt) and the row by
 1.6 to 2.7 ps.
@@ -118,8 +118,8 @@ ck180   −191.72    −94.63          −41.69          +12.02
 ck270   −192.29    −94.83          −40.79          +4.79
 ======  =========  ==============  ==============  ==============
 
-The ring's nodes lie within 1.3 ps of their quarters and the first two buffer stages add at most
-2.9 ps more; ck180's last stage (9/18 µm into sampler D180's clock, the four demultiplexers' ck and
+The ring's four nodes keep their quarter spacing within 1.3 ps of each other, and after the first two
+buffer stages the four lie within 2.9 ps; ck180's last stage (9/18 µm into sampler D180's clock, the four demultiplexers' ck and
 30 fF of wire) takes 53.7 ps against ck0's 43.7 ps (4/8 µm into its sampler, one ckr and 15 fF).
 Resizing that driver alone does not remove it, since its gate loads the second stage: 7/14 µm gave
 11.79 ps, 9/18 12.02 ps, 11/22 14.53 ps, and the second stage at 4/8 µm (from 3/6) with the driver
