@@ -143,105 +143,131 @@ def mos(pen, x0, yb, w, l, nf, imp, bar=None, bar_side="top", li_ext=None):
 
 
 # ---------------------------------------------------------------- the ring stage (one cell, x4)
-# y levels in the stage's frame (top row; the bottom row is this turned by 180 degrees)
-VDD_Y = 0                    # centre line: ntap strip and the vdd rail, shared by both rows
-VP_Y = 730                   # the stage's source rail (met1)
-PT = 2600                    # top of the PMOS diffusions
-TRK = [PT + 800 + 400 * i for i in range(6)]   # channel tracks, i0 nearest the PMOS
-T_LINK_OP, T_LINK_ON, T_EN, T_OP, T_ON, T_ENB = TRK
-NB = 5700                    # bottom of the NMOS diffusions
-VN_Y, VBN_Y = 6800, 7200     # the stage's sink rail and the NMOS bias line (met1)
-NSB = 7900                   # bottom of the sink device
-VSS_Y = 9905                 # vss rail centre (ptap strip 9700..10110)
-STAGE_TOP = 10300
-# columns: name, left diff edge, fingers, W of one PMOS finger, W of one NMOS finger
-COLS = [("KA", 300, 2, 900, 450), ("B1on", 1800, 2, 1000, 500), ("A", 3300, 2, 1500, 750),
-        ("R", 4800, 1, 420, 420),
-        ("B", 5900, 2, 1500, 750), ("B1op", 7400, 2, 1000, 500), ("KB", 8900, 2, 900, 450)]
-WS = 10370                   # stage pitch
-VPX = 445                    # where the stage's source rail goes up to its met3 line
-BUS_VBN, BUS_EN, BUS_ENB = -1400, -1900, -2400   # bus lines left of the ring (from XR)
-NS_X0 = 2670                 # sink device (6 fingers W=1.5 L=0.5 = XMNS, 9 um)
+# y levels in the stage's frame (top row; the bottom row is this turned by 180 degrees about the
+# ring's centre): the NMOS half toward the centre line, the PMOS half outward, 0.8 um between
+# them; the gates run straight through that gap and meet their nets there. The ring's signal
+# tracks are met3 over the NMOS half and the gap, so every drain and gate reaches its track by a
+# short met1 stub and a via stack, and the two rows' tracks are 3.3 to 3.9 um apart.
+VSS_C = 0                    # centre: ptap strip and the vss rail, shared by both rows
+VN_Y = 730                   # the stage's sink rail (met1)
+ENB_Y = 1130                 # enb (met1), to the reset NMOS
+NT = 2000                    # top of the NMOS diffusions
+PB = 2800                    # bottom of the PMOS diffusions
+GC_Y = 2400                  # gate contacts, in the gap
+TRK = [1650, 2280, 2910, 3540]   # met3 tracks (330 wide, 300 apart)
+T_LOP, T_OP, T_LON, T_ON = TRK   # link op, own op, link on, own on: no partner is a neighbour
+EN_Y = 4000                  # en (met1), to the reset PMOS
+VP_Y = 4600                  # the stage's source rail (met1)
+VDD_E = 5250                 # vdd rail and ntap strip at the row's outer edge
+NW_Y = (2400, 5750)          # the row's nwell
+B1_Y = (4700, 5350, 6000, 6650)  # met3: the first inverters' outputs (row frame), 1 um over
+#                                  the last track
+B1_LINE = ((1, 2), (0, 3))   # which B1_Y each stage's (on, op) takes: first, second stage
+VP_M3_Y = (7300, 7950)       # met3: the source rails to the PMOS bank (first, second stage)
+VN_M3_Y = (1000, 350)        # met3: the sink rails to the NMOS bank (first, second stage)
+# columns (stage frame): name, left diff edge, fingers, W of a PMOS finger, W of an NMOS finger
+# AB = XMAP/XMAN (fingers 0, 1; drain on) and XMBP/XMBN (2, 3; drain op) on one diffusion;
+# K = the keepers XMKA (gate op, drain on) and XMKB (gate on, drain op); B1 = the first phase
+# inverters on on and op; R = the reset pair XMRP (en, on) and XMRN (enb, op).
+COLS = [("AB", 300, 4, 1500, 750), ("K", 2680, 4, 900, 450), ("B1", 5060, 4, 1000, 500),
+        ("R", 7440, 1, 420, 420)]
+WS = 8320                    # stage pitch
+VPX = 445                    # where the rails go up to met3 (an AB source strip)
+BUS_EN, BUS_ENB = -1900, -2400   # bus lines left of the ring (from XR)
+XV_RING = -3200              # where the ring's vdd rails meet the bias's vdd line (met3)
 
 
 def col_geom(name):
     for n, x0, nf, wp, wn in COLS:
         if n == name:
             pitch = SD + 150
-            return dict(x0=x0, nf=nf, wp=wp, wn=wn, cx=x0 + SD / 2 + pitch,
+            return dict(x0=x0, nf=nf, wp=wp, wn=wn,
                         fx=[x0 + SD + i * pitch + 75 for i in range(nf)],
                         sx=[x0 + SD / 2 + i * pitch for i in range(nf + 1)])
     raise KeyError(name)
 
 
+# the nets of each column's drains (sx[1], sx[3]) and gates (two-finger halves, contacted over
+# the outer sources sx[0], sx[4], away from the drains), seen from the stage
+DRAIN = {"AB": ("on", "op"), "K": ("on", "op"), "B1": ("b1on", "b1op")}
+GATE = {"AB": ("in_a", "in_b"), "K": ("op", "on"), "B1": ("on", "op")}
+
+
+def gate_bar(pen, fx, xg, wp, wn):
+    """Fingers fx straight from the NMOS through the gap to the PMOS, joined in the gap by a
+    poly bar that reaches xg (over a source), where gate_contact() meets the net."""
+    for x in fx:
+        pen.box("poly", x - 75, NT - wn - 130, x + 75, PB + wp + 130)
+    pen.box("poly", min(fx[0] - 75, xg - 165), GC_Y - 165, max(fx[-1] + 75, xg + 165),
+            GC_Y + 165)
+
+
+def gate_contact(pen, x):
+    """The gate bar's contact at (x, GC_Y): licon, li, mcon, and met1 to be led to a track."""
+    pen.sq("licon", x, GC_Y, CO)
+    pen.sq("npc", x, GC_Y, 370)
+    pen.box("li", x - 165, GC_Y - 85, x + 165, GC_Y + 85)
+    pen.mcon(x, GC_Y)
+
+
+def to_track(pen, x, y0, t):
+    """met1 from y0 (a contact or a drain stack at x) to the met3 track at t: met1, via, via2."""
+    pen.vwire("m1", x, min(y0, t) - 160, max(y0, t) + 160, 260)
+    pen.via(x, t)
+    pen.via2(x, t)
+
+
+def pair_column(pen, x0, wp, wn, src_p, src_n):
+    """Four fingers, two gates (fingers 0-1 and 2-3), PMOS above, NMOS below; each drain (sx[1],
+    sx[3]) joined by met1 across the gap. src_p/src_n: the y the source strips run to."""
+    sx, fx, _ = mos(pen, x0, PB, wp, 150, 4, "", bar_side=None,
+                    li_ext={0: src_p, 2: src_p, 4: src_p})
+    mos(pen, x0, NT - wn, wn, 150, 4, "", bar_side=None, li_ext={0: src_n, 2: src_n, 4: src_n})
+    for h in (0, 2):
+        xd, xg = sx[h + 1], sx[2 * h]
+        gate_bar(pen, fx[h:h + 2], xg, wp, wn)
+        gate_contact(pen, xg)
+        pen.mcon(xd, PB + 225)
+        pen.mcon(xd, NT - 225)
+        pen.vwire("m1", xd, NT - 225, PB + 225, 260)
+    return sx, fx
+
+
 def draw_stage(pen):
-    """Devices and the wiring inside one stage; the channel tracks are drawn by the rows."""
-    vdd_src = {"B1on", "B1op"}
+    """Devices and the wiring inside one stage; the tracks and stubs to them are the rows'."""
     for name, x0, nf, wp, wn in COLS:
-        g = col_geom(name)
         if name == "R":
-            # XMRP: [on | en | vdd], XMRN: [vss | enb | op], separate gates
-            sx, fx, _ = mos(pen, x0, PT - wp, wp, 150, 1, "p", bar_side="top",
-                            li_ext={1: VDD_Y})
-            pen.vwire("li", fx[0], PT + 200, T_EN + 85, 170)        # gate to the en track
-            pen.mcon(sx[0], PT - 225)                                # drain -> on (met1 to A)
-            pen.hwire("m1", col_geom("A")["cx"], sx[0] + 130, PT - 225, 320)
-            sx, fx, _ = mos(pen, x0, NB, wn, 150, 1, "n", bar_side="bot")
-            pen.vwire("li", fx[0], NB - 530, NB - 200, 170)         # gate to the enb track
-            pen.stack(sx[0], NB + 225)                               # source -> vss (met2 up)
-            pen.vwire("m2", sx[0], NB + 225, VSS_Y, 260)
-            pen.via(sx[0], VSS_Y)
-            pen.mcon(sx[1], NB + 225)                                # drain -> op (met1 to B)
-            pen.hwire("m1", sx[1] - 130, col_geom("B")["cx"], NB + 225, 320)
+            # XMRP [vdd | en | on]: gate led right to the en track; XMRN [op | enb | vss]: gate
+            # led left to the enb track; each drain stub to its track is drawn by the row
+            sx, fx, _ = mos(pen, x0, PB, wp, 150, 1, "", bar_side=None, li_ext={0: VDD_E})
+            pen.box("poly", fx[0] - 75, PB + wp, fx[0] + 75, EN_Y + 165)
+            pen.box("poly", fx[0] - 75, EN_Y - 165, x0 + 930, EN_Y + 165)
+            pen.sq("licon", x0 + 765, EN_Y, CO)
+            pen.box("npc", x0 + 580, EN_Y - 185, x0 + 950, EN_Y + 185)
+            pen.box("li", x0 + 600, EN_Y - 165, x0 + 930, EN_Y + 165)
+            pen.sq("mcon", x0 + 765, EN_Y, CO)
+            pen.mcon(sx[1], PB + 225)
+            sx, fx, _ = mos(pen, x0, NT - wn, wn, 150, 1, "", bar_side=None, li_ext={1: VSS_C})
+            pen.box("poly", fx[0] - 75, ENB_Y - 165, fx[0] + 75, NT - wn)
+            pen.box("poly", x0 - 200, ENB_Y - 165, fx[0] + 75, ENB_Y + 165)
+            pen.sq("licon", x0 - 35, ENB_Y, CO)
+            pen.box("npc", x0 - 220, ENB_Y - 185, x0 + 150, ENB_Y + 185)
+            pen.box("li", x0 - 200, ENB_Y - 165, x0 + 130, ENB_Y + 165)
+            pen.sq("mcon", x0 - 35, ENB_Y, CO)
+            pen.mcon(sx[0], NT - 225)
             continue
-        src_p = VDD_Y if name in vdd_src else VP_Y - 85
-        mos(pen, x0, PT - wp, wp, 150, nf, "p", bar_side=None, li_ext={0: src_p, 2: src_p})
-        mos(pen, x0, NB, wn, 150, nf, "n", bar_side=None,
-            li_ext={} if name in vdd_src else {0: VN_Y + 85, 2: VN_Y + 85})
-        # continuous gates from the PMOS through the channel to the NMOS, joined by a bar
-        for x in g["fx"]:
-            pen.box("poly", x - 75, PT - wp - 130, x + 75, NB + wn + 130)
-        pen.box("poly", g["fx"][0] - 135, PT + 130, g["fx"][-1] + 135, PT + 530)
-        pen.box("npc", g["fx"][0] - 175, PT + 180, g["fx"][-1] + 175, PT + 550)
-        for x in g["fx"]:
-            pen.box("licon", x - 85, PT + 280, x + 85, PT + 450)
-        pen.vwire("li", g["fx"][0], PT + 200, T_ON + 85, 170)      # gate li up to the tracks
-        pen.box("li", g["fx"][0] - 85, PT + 200, g["fx"][-1] + 85, PT + 530)
-        # drain: met2 from the PMOS drain to the NMOS drain through the channel
-        pen.stack(g["cx"], PT - 225)
-        pen.stack(g["cx"], NB + 225)
-        pen.vwire("m2", g["cx"], PT - 225, NB + 225, 260)
-        if name in vdd_src:
-            for x in (g["sx"][0], g["sx"][2]):                      # NMOS sources -> vss
-                pen.stack(x, NB + 225)
-                pen.vwire("m2", x, NB + 225, VSS_Y, 260)
-                pen.via(x, VSS_Y)
-        else:
-            for x in (g["sx"][0], g["sx"][2]):                      # sources on the rails
-                pen.mcon(x, VP_Y, m1=False)
-                pen.mcon(x, VN_Y, m1=False)
-    # rails of the stage
-    pen.hwire("m1", col_geom("KA")["sx"][0] - 145, col_geom("KB")["sx"][2] + 145, VP_Y, 260)
-    pen.hwire("m1", col_geom("KA")["sx"][0] - 145, col_geom("KB")["sx"][2] + 145, VN_Y, 260)
-    # the sink XMNS (3 x W3 L0.5 drawn as 6 x W1.5): [vss vn vss vn vss vn vss], bar toward vbn
-    sx, fx, bary = mos(pen, NS_X0, NSB, 1500, 500, 6, "n", bar_side="bot",
-                       li_ext={0: VSS_Y, 1: VN_Y - 85, 2: VSS_Y, 3: VN_Y - 85, 4: VSS_Y,
-                               5: VN_Y - 85, 6: VSS_Y})
-    col_src = [x for n, *_ in COLS if n not in ("R", "B1on", "B1op")
-               for x in (col_geom(n)["sx"][0], col_geom(n)["sx"][2])]
-    for i in (1, 3, 5):
-        near = [x for x in col_src if abs(x - sx[i]) < 400]
-        if near:   # shares the column source's mcon: one li bridge joins the two strips
-            pen.box("li", min(near[0], sx[i]) - 85, VN_Y - 85, max(near[0], sx[i]) + 85, VN_Y + 85)
-        else:
-            pen.mcon(sx[i], VN_Y, m1=False)
-    for x in (fx[0], fx[-1]):
-        pen.vwire("li", x, VBN_Y - 85, bary + 165, 170)
-        pen.mcon(x, VBN_Y, m1=False)
-    # implants of the stage
-    pen.box("psdm", 0, PT - 1500 - 125, WS, PT + 125)
-    pen.box("nsdm", 0, NB - 125, WS, NB + 750 + 125)
-    pen.box("nsdm", NS_X0 - 125, NSB - 125, NS_X0 + 5030 + 125, 9550)
+        vdd_src = name == "B1"
+        sx, fx = pair_column(pen, x0, wp, wn, VDD_E if vdd_src else VP_Y + 85,
+                             VSS_C if vdd_src else VN_Y - 85)
+        if not vdd_src:
+            for x in sx[0::2]:
+                pen.sq("mcon", x, VP_Y, CO)
+                pen.sq("mcon", x, VN_Y, CO)
+    x1, x2 = col_geom("AB")["x0"], col_geom("K")["x0"] + 2050
+    pen.hwire("m1", x1, x2, VP_Y, 260)
+    pen.hwire("m1", x1, x2, VN_Y, 260)
+    pen.box("psdm", 0, PB - 125, WS, PB + 1500 + 125)
+    pen.box("nsdm", 0, NT - 750 - 125, WS, NT + 125)
 
 
 def tap_strip(pen, kind, x1, x2, y, metal=True):
@@ -260,105 +286,75 @@ def tap_strip(pen, kind, x1, x2, y, metal=True):
             pen.sq("mcon", x0 + i * 380 + 85, y, CO)
 
 
-def row_wires(pen, crossing, away):
-    """The channel tracks of one row in its own frame: first stage at x = 0, second at WS.
-
-    crossing: the first stage takes (on, op) of the stage before it (stage 1). away: the frame's
-    x sign toward the bias (-1: left) for the rails and bias lines that leave the row.
-    """
-    g = {n: col_geom(n) for n in ("KA", "B1on", "A", "R", "B", "B1op", "KB")}
-    f = lambda n: g[n]["fx"][0]
-    c = lambda n: g[n]["cx"]
-    xr_op, xr_on = 2 * WS + 300, 2 * WS + 800    # the link down to the other row (right edge)
-    xl_op, xl_on = -300, -800                    # the link up from the other row (left edge)
-    for off, t_op, t_on, end_op, end_on in (
-            (0, T_OP, T_ON, WS + f("B"), WS + f("B")),
-            (WS, T_LINK_OP, T_LINK_ON, xr_op, xr_on)):
-        x1 = off + f("KA")
-        pen.hwire("m1", x1 - 200, end_op + 200, t_op, 260)
-        pen.hwire("m1", x1 - 200, end_on + 200, t_on, 260)
-        for n in ("B", "KB"):
-            pen.sq("via", off + c(n), t_op, 150)
-        for n in ("KA", "A"):
-            pen.sq("via", off + c(n), t_on, 150)
-        for n in ("KA", "B1op"):
-            pen.sq("mcon", off + f(n), t_op, CO)
-        for n in ("KB", "B1on"):
-            pen.sq("mcon", off + f(n), t_on, CO)
-        pen.sq("mcon", off + f("R"), T_EN, CO)
-        sxr = g["R"]["x0"] + SD + 75
-        pen.sq("mcon", off + sxr, T_ENB, CO)
-    # second stage's inputs: op of the first on A, on of the first on B
-    pen.sq("mcon", WS + f("A"), T_OP, CO)
-    pen.sq("mcon", WS + f("B"), T_ON, CO)
-    # first stage's inputs from the left link
-    pen.hwire("m1", xl_op - 200, f("B") + 200, T_LINK_OP, 260)
-    pen.hwire("m1", xl_on - 200, f("B") + 200, T_LINK_ON, 260)
-    if crossing:
-        pen.sq("mcon", f("A"), T_LINK_ON, CO)
-        pen.sq("mcon", f("B"), T_LINK_OP, CO)
+def stage_nets(k):
+    """Net names of stage k (1..4) as its columns see them."""
+    prev = 4 if k == 1 else k - 1
+    n = {"on": f"on{k}", "op": f"op{k}", "b1on": f"b1_on{k}", "b1op": f"b1_op{k}"}
+    if k == 1:      # the crossing that makes the loop invert
+        n.update(in_a=f"on{prev}", in_b=f"op{prev}")
     else:
-        pen.sq("mcon", f("A"), T_LINK_OP, CO)
-        pen.sq("mcon", f("B"), T_LINK_ON, CO)
-    # the right-edge link to the other row (its image at -y)
-    for x, t in ((xr_op, T_LINK_OP), (xr_on, T_LINK_ON)):
-        pen.vwire("m2", x, -t - 160, t + 160, 260)
-        pen.sq("via", x, t, 150)
-        pen.sq("via", x, -t, 150)
+        n.update(in_a=f"op{prev}", in_b=f"on{prev}")
+    return n
 
 
-def draw_ring(ly, top, XR, XL_BIAS, XL_VDD, XEND):
-    """The folded ring: stage cell x4, rows, rails. XL_BIAS: x where the rails end (left); the
-    en, enb and vbn tracks end on their bus lines at XR + BUS_EN, BUS_ENB, BUS_VBN."""
-    stage = ly.create_cell("dco_stage")
-    draw_stage(Pen(ly, stage))
-    t_top = db.Trans(XR, 0)
-    t_bot = db.Trans(db.Trans.R180, XR + 2 * WS, 0)
-    for t in (db.Trans(XR, 0), db.Trans(XR + WS, 0),
-              db.Trans(db.Trans.R180, XR + 2 * WS, 0), db.Trans(db.Trans.R180, XR + WS, 0)):
-        top.insert(db.CellInstArray(stage.cell_index(), t))
-    pen = Pen(ly, top)
-    for t, crossing in ((t_top, True), (t_bot, False)):
-        rp = Pen(ly, top, t)
-        row_wires(rp, crossing, -1)
-        fr = col_geom("R")["x0"] + SD + 75
-        for y, a, b, xbus in ((T_EN, fr, WS + fr, BUS_EN), (T_ENB, fr, WS + fr, BUS_ENB),
-                              (VBN_Y, NS_X0 + SD + 250, WS + NS_X0 + 5030 - SD - 250, BUS_VBN)):
-            xb = t.inverted().trans(db.Point(XR + xbus, 0)).x
-            rp.hwire("m1", min(xb - 160, a - 200), max(xb + 160, b + 200), y, 260)
-    # each stage's source rail up to met3 and over to the PMOS bank (CH3): the four lines run to
-    # one far end, so they are alike in length
-    xfar = XR + 2 * WS - VPX + 165
-    for t, names in ((t_top, ("vp1", "vp2")), (t_bot, ("vp3", "vp4"))):
-        rp = Pen(ly, top, t)
-        for k, n in enumerate(names):
-            x = k * WS + VPX
-            rp.via(x, VP_Y)
-            rp.vwire("m2", x, VP_Y, abs(VP_M3[n]) + 185, 260)
-            rp.via2(x, abs(VP_M3[n]))
-            pen.hwire("m3", CH3[n] - 165, xfar, VP_M3[n], 330)
-    # the buses at the ring's left that join the two rows' en, enb and vbn tracks
-    for xbus, y in ((BUS_EN, T_EN), (BUS_ENB, T_ENB), (BUS_VBN, VBN_Y)):
-        pen.vwire("m2", XR + xbus, -y - 160, y + 160, 260)
-        pen.sq("via", XR + xbus, y, 150)
-        pen.sq("via", XR + xbus, -y, 150)
-    # rails: vdd (centre, ntap in the shared nwell), vss (both outer edges, ptap)
-    x1, x2 = XR + 100, XEND - 300
-    tap_strip(pen, "n", x1, x2, 0)
-    pen.hwire("m1", XL_VDD, x2, 0, 800)
-    pen.box("nwell", XR - 100, -PT - 400, XEND, PT + 400)
-    for s in (1, -1):
-        tap_strip(pen, "p", x1, x2, s * VSS_Y)
-        pen.hwire("m1", XL_BIAS, x2, s * VSS_Y, 600)
-    # the first inverters' outputs (B1on, B1op drains) up to their met3 lines
-    for t in (t_top, t_bot):
-        rp = Pen(ly, top, t)
-        for k in (0, 1):
-            for j, n in enumerate(("B1on", "B1op")):
-                x, y = k * WS + col_geom(n)["cx"], B1_Y[2 * k + j]
-                rp.vwire("m2", x, NB + 225, y + 185, 260)
-                rp.via2(x, y)
-    return t_top, t_bot
+def row_wires(pen, first, second):
+    """The channel tracks of one row in its own frame: stage `first` at x = 0, `second` at WS.
+
+    Tracks: i0 the second stage's op (out at the right edge) and the first stage's incoming link
+    on the left; i1 the first stage's op; i2 the second stage's on / the first's other incoming;
+    i3 the first stage's on. Every link is drawn to one length (dummy wire where it is short)."""
+    xr = {T_LOP: 2 * WS + 300, T_LON: 2 * WS + 1300}   # the links to the other row (right edge)
+    xl = {T_LOP: -1300, T_LON: -300}                   # and from it (left edge, crossed)
+    # where each net touches a track: {(net, track): [x, ...]}
+    touch = {}
+    for off, k, t_op, t_on in ((0, first, T_OP, T_ON), (WS, second, T_LOP, T_LON)):
+        nets = stage_nets(k)
+        own = {nets["op"]: t_op, nets["on"]: t_on}
+        for name in ("AB", "K", "B1"):
+            g = col_geom(name)
+            for h, (d, gt) in enumerate(zip(DRAIN[name], GATE[name])):
+                x, xg = off + g["sx"][1 + 2 * h], off + g["sx"][4 * h]
+                if nets.get(d) in own:
+                    touch.setdefault((nets[d], own[nets[d]]), []).append(("via", x))
+                if name == "AB":
+                    continue                               # inputs: below
+                touch.setdefault((nets[gt], own[nets[gt]]), []).append(("gate", xg))
+        r = col_geom("R")
+        touch.setdefault((nets["on"], t_on), []).append(("rp", off + r["sx"][1]))
+        touch.setdefault((nets["op"], t_op), []).append(("rn", off + r["sx"][0]))
+    # inputs: the first stage's from the link tracks, the second's from the first's tracks
+    ab = col_geom("AB")
+    xa, xb = ab["sx"][0], ab["sx"][4]
+    n1, n2 = stage_nets(first), stage_nets(second)
+    for net, x in ((n2["in_a"], WS + xa), (n2["in_b"], WS + xb)):
+        t = T_OP if net == n1["op"] else T_ON
+        touch[(net, t)].append(("gate", x))
+    # the first stage's incoming pair arrives crossed: i0 carries the previous stage's on, i2 its
+    # op (see the right-edge links)
+    prev = stage_nets(first)
+    for key, x in ((("in_a",), xa), (("in_b",), xb)):
+        net = prev[key[0]]
+        t = T_LOP if net.startswith("on") else T_LON
+        touch.setdefault((net, t), []).append(("gate", x))
+    for (net, t), pts in touch.items():
+        xs = [x for _, x in pts]
+        lo, hi = min(xs), max(xs)
+        if (net, t) in (((n2["op"]), T_LOP), ((n2["on"]), T_LON)):
+            hi = xr[t]
+        if t in (T_LOP, T_LON) and lo < WS:
+            lo = xl[t]
+        pen.hwire("m3", lo - 200, hi + 200, t, 330)
+        for kind, x in pts:
+            y0 = {"via": min(max(t, NT - 225), PB + 225), "gate": GC_Y, "rp": PB + 225,
+                  "rn": NT - 225}[kind]
+            to_track(pen, x, y0, t)
+    # the right-edge links to the other row, crossed: i0 -> the other row's i2, i2 -> its i0
+    for t, tb in ((T_LOP, T_LON), (T_LON, T_LOP)):
+        x = xr[t]
+        pen.vwire("m2", x, -tb - 185, t + 185, 280)
+        pen.via2(x, t)
+        pen.via2(x, -tb)
+    return touch
 
 
 # ---------------------------------------------------------------- the bias (left of the ring)
@@ -386,11 +382,20 @@ PB_STRAP = {"vdd": 950, "vp1": 1950, "vp2": 2950, "vbn": 3950, "ifine": 6950,
             "vp3": 1950, "vp4": 2950}
 PB_W, PB_L = 8000, 500
 PB_YB = 700
-CH3 = {"vp1": 34700, "vp2": 35200, "vp3": 35700, "vp4": 36200, "vbn": 36700}
-VP_M3 = {"vp1": 1200, "vp2": 1900, "vp3": -1200, "vp4": -1900}   # the lines to the stages
-N2_X0 = 37500                # XMNNB (the NMOS rail's diode) and XMNOFF
-EN_M3, ENB_M3, VBN_M3 = 3000, -3000, 6500
-N2_TAP = -1500
+CH3 = {"vp1": 34700, "vp2": 35200, "vp3": 35700, "vp4": 36200}
+VP_M3 = {"vp1": 7300, "vp2": 7950, "vp3": -7300, "vp4": -7950}   # the lines to the stages
+VN_M3 = {"vn1": 1000, "vn2": 350, "vn3": -1000, "vn4": -350}
+OFFN_X0 = 36800              # XMNOFF
+NB_X0 = 37500                # NMOS bank: XMNNB and XMNS1..4, W=3 L=0.5 fingers
+NB_YB, NB_TAP = 3700, 7300   # a row's diff bottom (bar below it) and its ptap
+NB_ROWS = [  # frame sign, the source/drain regions
+    (1, ["vn1", "vss", "vbn", "vss", "vn1", "vss", "vn2", "vss", "vn2"]),
+    (-1, ["vn3", "vss", "vn3", "vss", "vn4", "vss", "vn4"]),
+]
+NB_STRAP = {"vbn": 3950, "vn1": 5150, "vn2": 5750, "vn3": 5150, "vn4": 5750}
+CH4 = {"vss": 44500, "vbn": 45000, "vn1": 45500, "vn2": 46000, "vn3": 46500, "vn4": 47000}
+EN_M3, ENB_M3 = 3000, -3000
+VSS_Y = 9905                 # the bias's vss rails (ptap) at both edges
 
 
 def strap_mos(pen, x0, yb, w, l, nets, straps, bar_side, imp=""):
@@ -524,7 +529,7 @@ def draw_bias(ly, top, XR):
             p.sq("mcon", x, bary, CO)
             p.box("m1", x - 130, PB_STRAP["ifine"] - 130, x + 130, bary + 160)
         p.hwire("m1", CH2["ifine"] - 160, xend, PB_STRAP["ifine"], 260)
-        for n in set(nets) - {"vdd", "ifine"}:
+        for n in set(nets) - {"vdd", "ifine", "vbn"}:   # vbn runs on into the NMOS bank
             p.hwire("m1", PB_X0, CH3[n] + 160, PB_STRAP[n], 260)
             p.sq("via", CH3[n], PB_STRAP[n], 150)
     pen.box("m1", NW_X1, -1080, xend, 1080)               # vdd: the straps and the centre rail
@@ -534,51 +539,72 @@ def draw_bias(ly, top, XR):
     pen.box("lvtn", PB_X0 - 300, -PB_YB - PB_W - 600, xend + 300, -PB_YB + 300)
     pen.box("lvtn", PB_X0 - 300, PB_YB - 300, xend + 300, PB_YB + PB_W + 600)
     pen.box("nwell", NW_X1, -9400, xend + 500, 9400)
-    # --- CH3: the vp lines to met3 toward the stages, vbn up to its met3 line
+    # the vdd riser: the bank's centre vdd up to the ring's edge rails (which run left to it)
+    pen.box("m1", xend, -400, XL_VDD + 300, 400)
+    pen.via(XL_VDD, 0, vertical=False)
+    pen.vwire("m2", XL_VDD, -VDD_E - 185, VDD_E + 185, 280)
+    for y in (VDD_E, -VDD_E):                # on met3 over the NMOS bank to the ring's rails
+        pen.via2(XL_VDD, y)
+        pen.hwire("m3", XL_VDD - 165, XR + XV_RING + 165, y, 330)
+    # --- CH3: the vp lines to met3 toward the stages
     for n in ("vp1", "vp2", "vp3", "vp4"):
         ys, ym = PB_STRAP[n] * (1 if n in ("vp1", "vp2") else -1), VP_M3[n]
         pen.vwire("m2", CH3[n], min(ys, ym) - 185, max(ys, ym) + 185, 280)
         pen.via2(CH3[n], ym)
-    pen.vwire("m2", CH3["vbn"], PB_STRAP["vbn"] - 160, VBN_M3 + 185, 280)
-    pen.via2(CH3["vbn"], VBN_M3)
-    # --- XMNNB (the NMOS rail's diode: 2 fingers W=3 L=0.5, [vss | vbn | vss]) and XMNOFF
-    sx, fx, bary = mos(pen, N2_X0, 6000, 3000, 500, 2, "n", bar_side="bot",
-                       li_ext={0: VSS_Y, 2: VSS_Y})
-    pen.box("li", fx[0] - 85, bary - 165, fx[1] + 85, bary + 165)
-    pen.sq("mcon", fx[0], bary, CO)
-    pen.box("m1", fx[0] - 130, bary - 160, sx[1] + 130, VBN_M3 + 160)
-    pen.stack(sx[1], VBN_M3, top="m3")
-    # XMNOFF [vbn | enb | vss], W=1: drain to the vbn line (met2 up), gate down to the enb line
-    sx, fx, _ = mos(pen, N2_X0, 3000, 1000, 150, 1, "n", bar_side=None, li_ext={1: N2_TAP})
-    yc = side_gate(pen, fx[0], 150, 3000, -1, N2_X0 - 350)
-    pen.stack(N2_X0 - 350, yc)
-    pen.vwire("m2", N2_X0 - 350, ENB_M3, yc, 260)
-    pen.via2(N2_X0 - 350, ENB_M3)
-    pen.stack(sx[0], 3500)
-    pen.vwire("m2", sx[0], 3500, VBN_M3, 260)
-    pen.via2(sx[0], VBN_M3)
-    tap_strip(pen, "p", N2_X0 - 200, N2_X0 + 2200, N2_TAP)
-    pen.hwire("m1", N2_X0 - 200, N2_X0 + 2200, N2_TAP, 330)
-    pen.via(N2_X0 + 2000, N2_TAP)
-    pen.vwire("m2", N2_X0 + 2000, -VSS_Y, N2_TAP, 260)
-    pen.via(N2_X0 + 2000, -VSS_Y)
-    # the vss rails' ptap over the bias (the ring draws its own from XR + 100)
+    # --- the NMOS bank: XMNNB (the rail's diode, 2 units) and the stage sinks XMNS1..4 (3 units
+    # each), W=3 L=0.5 fingers in two mirrored rows, ends and pairs as in the PMOS bank
+    for sgn, nets in NB_ROWS:
+        p = Pen(ly, top, db.Trans(db.Trans.M0, 0, 0) if sgn < 0 else db.Trans())
+        straps = {n: NB_STRAP[n] for n in set(nets) | {"vbn"} if n != "vss"}
+        sx, fx, bary = strap_mos(p, NB_X0, NB_YB, 3000, 500, nets, straps, "bot", "n")
+        for i, n in enumerate(nets):
+            if n == "vss":
+                p.box("li", sx[i] - 85, NB_YB + 2500, sx[i] + 85, NB_TAP)
+        p.box("li", fx[0] - 85, bary - 165, fx[-1] + 85, bary + 165)
+        for x in fx[1::4]:                                  # gate (vbn) up to its strap
+            p.sq("mcon", x, bary, CO)
+            p.box("m1", x - 130, bary - 160, x + 130, NB_STRAP["vbn"] + 130)
+        for n, y in straps.items():
+            p.hwire("m1", PB_X0 if (n, sgn) == ("vbn", 1) else NB_X0, CH4[n] + 160, y, 260)
+            p.sq("via", CH4[n], y, 150)
+        tap_strip(p, "p", NB_X0, NB_X0 + 6610, NB_TAP)
+        p.hwire("m1", NB_X0, CH4["vss"] + 160, NB_TAP, 330)
+        p.sq("via", CH4["vss"], NB_TAP, 150)
+    pen.vwire("m2", CH4["vbn"], -NB_STRAP["vbn"] - 160, NB_STRAP["vbn"] + 160, 260)
+    pen.vwire("m2", CH4["vss"], -VSS_Y - 160, VSS_Y + 160, 260)
+    for y in (VSS_Y, -VSS_Y, 0):
+        pen.sq("via", CH4["vss"], y, 150)
+    for n, y in VN_M3.items():
+        ys = NB_STRAP[n] * (1 if y > 0 else -1)
+        pen.vwire("m2", CH4[n], min(ys, y) - 185, max(ys, y) + 185, 260)
+        pen.via2(CH4[n], y)
+    # XMNOFF [vbn | enb | vss], W=1: drain up to the vbn strap, source down to the centre vss,
+    # gate led right and down to the enb line on met3
+    sx, fx, _ = mos(pen, OFFN_X0, 1000, 1000, 150, 1, "n", bar_side=None,
+                    li_ext={0: NB_STRAP["vbn"] + 85, 1: 0})
+    pen.sq("mcon", sx[0], NB_STRAP["vbn"], CO)
+    yc = side_gate(pen, fx[0], 150, 1000, -1, OFFN_X0 + 1100)
+    pen.stack(OFFN_X0 + 1100, yc)
+    pen.vwire("m2", OFFN_X0 + 1100, ENB_M3 - 185, yc, 260)
+    pen.via2(OFFN_X0 + 1100, ENB_M3)
+    # vss: the bias rails at both edges and a ptap on the centre line up to the ring
     for y in (VSS_Y, -VSS_Y):
-        tap_strip(pen, "p", MB_X0, XR - 200, y)
-        pen.box("psdm", XR - 400, y - 330, XR + 300, y + 330)
-    # the met3 lines from the bias to the ring's buses and stages
+        tap_strip(pen, "p", MB_X0, CH4["vss"] + 300, y)
+        pen.hwire("m1", MB_X0, CH4["vss"] + 300, y, 600)
+    tap_strip(pen, "p", XL_VSS, XR - 200, 0)
+    pen.box("psdm", XR - 400, -330, XR + 300, 330)
+    # the met3 lines from the bias to the ring's buses
     pen.hwire("m3", CH2["en"] - 165, XR + BUS_EN + 165, EN_M3, 330)
     pen.hwire("m3", SW_X0, XR + BUS_ENB + 165, ENB_M3, 330)
-    pen.hwire("m3", CH3["vbn"] - 165, XR + BUS_VBN + 165, VBN_M3, 330)
-    for xbus, y in ((BUS_EN, EN_M3), (BUS_ENB, ENB_M3), (BUS_VBN, VBN_M3)):
+    for xbus, y in ((BUS_EN, EN_M3), (BUS_ENB, ENB_M3)):
         pen.via2(XR + xbus, y)
     return xend
 
 
 # ---------------------------------------------------------------- the phase buffers (right)
-# Two halves like the ring's rows (PMOS toward the centre line, NMOS outward), columns of
-# inverters with the gates through the channel; the first inverters sit in the stages (B1on,
-# B1op) and their outputs come here on eight met3 lines of one length.
+# Two halves on the ring rows' y levels (NMOS toward the centre line, PMOS outward), columns of
+# inverters with the gates straight through the channel; the first inverters sit in the stages
+# (column B1) and their outputs come here on eight met3 lines of one length.
 # column: name, fingers, W of a PMOS finger, W of an NMOS finger, gate net, output net
 BUF_TOP = [("DMop2", 4, 1500, 750, "b1_op2", "dm_op2"), ("DMon2", 4, 1500, 750, "b1_on2", "dm_on2"),
            ("B2ck0", 2, 1500, 750, "b1_on1", "b2_ck0"), ("D2", 2, 1500, 750, "b1_on1", "d2"),
@@ -588,37 +614,32 @@ BUF_BOT = [("DMop4", 4, 1500, 750, "b1_op4", "dm_op4"), ("DMon4", 4, 1500, 750, 
            ("B2ck90", 2, 1500, 750, "b1_on3", "b2_ck90"), ("DMon3", 2, 1500, 750, "b1_on3", "dm_on3"),
            ("B2ck270", 2, 1500, 750, "b1_op3", "b2_ck270"), ("DMop3", 2, 1500, 750, "b1_op3", "dm_op3"),
            ("B3ck90", 8, 1000, 500, "b2_ck90", "ck90"), ("B3ck270", 8, 1000, 500, "b2_ck270", "ck270")]
-# channel track of each net in the buffers (index into TRK); the dummies' outputs join on i5
-BUF_TRK = {"b1_on1": 0, "ck180": 0, "b2_ck0": 1, "d2": 2, "ck0": 2, "b2_ck180": 3, "ckdiv": 4,
+# channel track (index into TRK) of each net that needs one; ckdiv leaves on met1 at EN_Y, and
+# the dummies' outputs are only their own drains
+BUF_TRK = {"b1_on1": 0, "ck180": 0, "b2_ck0": 1, "d2": 2, "ck0": 2, "b2_ck180": 3,
            "b1_op1": 0, "b1_op2": 0, "b1_on2": 0,
            "b1_on3": 0, "ck270": 0, "b2_ck90": 1, "b1_op3": 2, "ck90": 2, "b2_ck270": 3,
            "b1_op4": 0, "b1_on4": 0}
-# the b1 lines (met3) in each row's frame: first stage's on, op, second stage's on, op
-B1_Y = (7400, 8050, 8700, 9350)
 
 
 def inv_col(pen, x0, nf, wp, wn):
-    """An inverter of nf fingers on the ring's y levels: sources to the rails, drains joined by
-    met2 through the channel. Returns the first finger's x, the drains' x, the left source x."""
-    pitch = SD + 150
-    ext_p = {i: VDD_Y for i in range(0, nf + 1, 2)}
-    ext_n = {i: VSS_Y for i in range(0, nf + 1, 2)}
-    sx, fx, _ = mos(pen, x0, PT - wp, wp, 150, nf, "", bar_side=None, li_ext=ext_p)
-    mos(pen, x0, NB, wn, 150, nf, "", bar_side=None, li_ext=ext_n)
-    for x in fx:
-        pen.box("poly", x - 75, PT - wp - 130, x + 75, NB + wn + 130)
-    pen.box("poly", fx[0] - 135, PT + 130, fx[-1] + 135, PT + 530)
-    pen.box("npc", fx[0] - 175, PT + 180, fx[-1] + 175, PT + 550)
-    for x in fx:
-        pen.box("licon", x - 85, PT + 280, x + 85, PT + 450)
-    pen.box("li", fx[0] - 85, PT + 200, fx[-1] + 85, PT + 530)
-    pen.vwire("li", fx[0], PT + 200, T_ON + 85, 170)
+    """An inverter of nf fingers (nf even) on the ring's y levels: sources to the rails, each
+    drain joined across the gap by met1, the drains joined at GC_Y, the gate bar in the gap with
+    its contact over the left source. Returns the gate contact's x, the drains' x, the right edge."""
+    sx, fx, _ = mos(pen, x0, PB, wp, 150, nf, "", bar_side=None,
+                    li_ext={i: VDD_E for i in range(0, nf + 1, 2)})
+    mos(pen, x0, NT - wn, wn, 150, nf, "", bar_side=None,
+        li_ext={i: VSS_C for i in range(0, nf + 1, 2)})
+    xg = sx[0]
+    gate_bar(pen, fx, xg, wp, wn)
+    gate_contact(pen, xg)
     drains = sx[1::2]
     for x in drains:
-        pen.stack(x, PT - 225)
-        pen.stack(x, NB + 225)
-        pen.vwire("m2", x, PT - 225, NB + 225, 260)
-    return fx[0], drains, sx[0], x0 + (nf + 1) * SD + nf * 150
+        pen.mcon(x, PB + 225)
+        pen.mcon(x, NT - 225)
+        pen.vwire("m1", x, NT - 225, PB + 225, 260)
+    pen.hwire("m1", drains[0] - 130, drains[-1] + 130, GC_Y, 260)
+    return xg, drains, x0 + (nf + 1) * SD + nf * 150
 
 
 def bx_end(BX0):
@@ -626,73 +647,146 @@ def bx_end(BX0):
 
 
 def draw_buffers(ly, top, BX0):
-    """Both halves; returns {net: (x, y)} of the output ports at the right edge."""
-    drops, ports, xr_all = {}, {}, 0
+    """Both halves; returns the b1 drops {net: (x, row)} and the ports {net: (layer, x, y)}."""
+    drops, ports = {}, {}
+    xend = bx_end(BX0)
     for sgn, cols in ((1, BUF_TOP), (-1, BUF_BOT)):
         pen = Pen(ly, top, db.Trans(db.Trans.M0, 0, 0) if sgn < 0 else db.Trans())
+        users = {}
+        for c in cols:
+            users[c[4]] = users.get(c[4], 0) + 1
         x, seg = BX0, {}
         for name, nf, wp, wn, gnet, onet in cols:
-            f0, drains, xs0, xr = inv_col(pen, x, nf, wp, wn)
-            t = BUF_TRK.get(onet, 5)
-            for d in drains:
-                pen.sq("via", d, TRK[t], 150)
-            seg.setdefault((onet, t), []).extend(drains)
-            tg = BUF_TRK[gnet]
-            pen.sq("mcon", f0, TRK[tg], CO)
-            seg.setdefault((gnet, tg), []).append(f0)
+            xg, drains, xr = inv_col(pen, x, nf, wp, wn)
+            if onet in BUF_TRK:
+                t = TRK[BUF_TRK[onet]]
+                for d in drains:
+                    to_track(pen, d, min(max(t, NT - 225), PB + 225), t)
+                seg.setdefault((onet, t), []).extend(drains)
+            elif onet == "ckdiv":                    # out on met1 at the en level
+                for d in drains:
+                    pen.vwire("m1", d, PB + 225, EN_Y + 130, 260)
+                pen.hwire("m1", drains[0] - 130, xend - 100, EN_Y, 260)
+                ports[onet] = ("m1", xend - 300, sgn * EN_Y)
             if gnet.startswith("b1_") and gnet not in drops:   # its b1 line comes down here
-                drops[gnet] = (xs0, sgn)
-                pen.sq("via", xs0, TRK[tg], 150)
-                seg[(gnet, tg)].append(xs0)
+                drops[gnet] = (xg, sgn)
+                pen.via(xg, GC_Y)
+            if users[gnet] > 1 or not gnet.startswith("b1_"):
+                t = TRK[BUF_TRK[gnet]]
+                to_track(pen, xg, GC_Y, t)
+                seg.setdefault((gnet, t), []).append(xg)
             x = xr + 330
-            xr_all = max(xr_all, x)
         for (net, t), xs in seg.items():
             hi = max(xs) + 200
             if net.startswith("ck"):
-                hi = bx_end(BX0) - 100
-                ports[net] = (hi - 200, sgn * TRK[t])
-            pen.hwire("m1", min(xs) - 200, hi, TRK[t], 260)
-    return drops, ports, xr_all
+                hi = xend - 100
+                ports[net] = ("m3", hi - 200, sgn * t)
+            pen.hwire("m3", min(xs) - 200, hi, t, 330)
+    return drops, ports
 
 
-XR = 42600                  # the ring's left edge
+def draw_ring(ly, top, XR, XEND):
+    """The folded ring: stage cell x4, channel tracks, en/enb to their buses, rails, and each
+    stage's rails and first-inverter outputs up to met3."""
+    stage = ly.create_cell("dco_stage")
+    draw_stage(Pen(ly, stage))
+    t_top = db.Trans(XR, 0)
+    t_bot = db.Trans(db.Trans.R180, XR + 2 * WS, 0)
+    for t in (db.Trans(XR, 0), db.Trans(XR + WS, 0),
+              db.Trans(db.Trans.R180, XR + 2 * WS, 0), db.Trans(db.Trans.R180, XR + WS, 0)):
+        top.insert(db.CellInstArray(stage.cell_index(), t))
+    pen = Pen(ly, top)
+    r = col_geom("R")
+    for t, (first, second) in ((t_top, (1, 2)), (t_bot, (3, 4))):
+        rp = Pen(ly, top, t)
+        row_wires(rp, first, second)
+        for y, xs, xbus in ((EN_Y, r["x0"] + 765, BUS_EN), (ENB_Y, r["x0"] - 35, BUS_ENB)):
+            xb = t.inverted().trans(db.Point(XR + xbus, 0)).x
+            a, b = xs, WS + xs
+            rp.hwire("m1", min(xb - 160, a - 200), max(xb + 160, b + 200), y, 260)
+        for k in (0, 1):
+            x = k * WS + VPX
+            rp.via(x, VP_Y, vertical=False)
+            rp.vwire("m2", x, VP_Y - 130, VP_M3_Y[k] + 185, 320)
+            rp.via2(x, VP_M3_Y[k])
+            rp.via(x, VN_Y, vertical=False)
+            rp.vwire("m2", x, min(VN_Y - 130, VN_M3_Y[k] - 185), max(VN_Y + 130, VN_M3_Y[k] + 185),
+                     320)
+            rp.via2(x, VN_M3_Y[k])
+            b1 = col_geom("B1")
+            for j, xd in enumerate((b1["sx"][1], b1["sx"][3])):
+                y = B1_Y[B1_LINE[k][j]]
+                rp.via(k * WS + xd, PB + 225)
+                rp.vwire("m2", k * WS + xd, PB + 65, y + 185, 260)
+                rp.via2(k * WS + xd, y)
+    for xbus, y in ((BUS_EN, EN_Y), (BUS_ENB, ENB_Y)):     # (they reach the met3 lines too)
+        h = max(y + 160, 3185)
+        pen.vwire("m2", XR + xbus, -h, h, 260)
+        pen.sq("via", XR + xbus, y, 150)
+        pen.sq("via", XR + xbus, -y, 150)
+    # rails: vss and its ptap on the centre line, vdd and its ntap at both outer edges
+    x1, x2 = XR + 100, XEND - 300
+    tap_strip(pen, "p", x1, x2, VSS_C)
+    pen.hwire("m1", XL_VSS, XEND - 100, VSS_C, 660)
+    for s in (1, -1):
+        tap_strip(pen, "n", x1, x2, s * VDD_E)
+        pen.hwire("m1", XR + XV_RING - 160, XEND - 100, s * VDD_E, 610)
+        pen.via(XR + XV_RING, s * VDD_E)              # vdd from the bias on met3 (draw_bias)
+        pen.via2(XR + XV_RING, s * VDD_E)
+        pen.box("nwell", XR - 100, s * NW_Y[0], XEND, s * NW_Y[1])
+        pen.box("psdm", XR + 2 * WS, s * (PB - 125), XEND - 100, s * (PB + 1500 + 125))
+        pen.box("nsdm", XR + 2 * WS, s * (NT - 750 - 125), XEND - 100, s * (NT + 125))
+    return t_top, t_bot
+
+
+XR = 51000                  # the ring's left edge
+XL_VDD = 34250              # where the ring's vdd rails end on the left (the vdd riser)
+XL_VSS = 36600              # and its vss rail
 
 
 def main(out):
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("dco_core")
-    xend = draw_bias(ly, top, XR)
-    bx0 = XR + 2 * WS + 1500
+    draw_bias(ly, top, XR)
+    bx0 = XR + 2 * WS + 2000
     XEND = bx_end(bx0)
-    drops, ports, _ = draw_buffers(ly, top, bx0)
-    t_top, t_bot = draw_ring(ly, top, XR, MB_X0, xend, XEND)
+    drops, ports = draw_buffers(ly, top, bx0)
+    t_top, t_bot = draw_ring(ly, top, XR, XEND)
     pen = Pen(ly, top)
-    # the eight b1 lines: one length, from the first stage's B1on to past the last drop
-    x_lo = XR + col_geom("B1on")["cx"] - 165
+    # the source and sink rails' met3 lines: from the banks to one far end, all alike
+    xfar = XR + 2 * WS - VPX + 165
+    for n, y in VP_M3.items():
+        pen.hwire("m3", CH3[n] - 165, xfar, y, 330)
+    for n, y in VN_M3.items():
+        pen.hwire("m3", CH4[n] - 165, xfar, y, 300)
+    # the eight b1 lines: one length, from the leftmost B1 riser to past the last drop
+    b1 = col_geom("B1")
+    x_lo = XR + WS - b1["sx"][3] - 165
     x_hi = max(x for x, _ in drops.values()) + 165
     for row, names in ((1, ("b1_on1", "b1_op1", "b1_on2", "b1_op2")),
                        (-1, ("b1_on3", "b1_op3", "b1_on4", "b1_op4"))):
-        for y, n in zip(B1_Y, names):
+        for n, y in zip(names, (B1_Y[B1_LINE[0][0]], B1_Y[B1_LINE[0][1]], B1_Y[B1_LINE[1][0]],
+                                B1_Y[B1_LINE[1][1]])):
             pen.hwire("m3", x_lo, x_hi, row * y, 300)
             x, sgn = drops[n]
             assert sgn == row
-            pen.vwire("m2", x, row * (TRK[BUF_TRK[n]] - 160), row * (y + 185), 260)
+            pen.vwire("m2", x, row * (GC_Y - 160), row * (y + 185), 260)
             pen.via2(x, row * y)
     # ports, labelled on metal in the top cell (text and a pin shape), names as in the .subckt
     pins = [("m2", "iref", CH1["iref"], 0), ("m2", "en", CH2["en"], -1000),
             ("m2", "band0", CH2["band0"], 2835), ("m2", "band1", CH2["band1"], 6435),
-            ("m2", "ifine", CH2["ifine"], 0), ("m1", "vdd", XR + 500, 0),
-            ("m1", "vss", XR + 500, VSS_Y)]
-    pins += [("m1", n, x, y) for n, (x, y) in ports.items()]
+            ("m2", "ifine", CH2["ifine"], 0), ("m1", "vdd", XR + 500, VDD_E),
+            ("m1", "vss", XR + 500, VSS_C)]
+    pins += [(lay, n, x, y) for n, (lay, x, y) in ports.items()]
     for lay, name, x, y in pins:
         pen.label(lay + "lbl", name, x, y)
         pen.sq(lay + "pin", x, y, 140)
-    # buffer area implants (the ring's nwell and rails run on to XEND)
-    for s in (1, -1):
-        pen.box("psdm", bx0 - 400, s * (PT - 1500 - 125), XEND - 100, s * (PT + 125))
-        pen.box("nsdm", bx0 - 400, s * (NB - 125), XEND - 100, s * (NB + 750 + 125))
     top.flatten(-1, True)
+    npc = ly.layer(*LAY["npc"])                 # npc boxes closer than its spacing: merged
+    r = db.Region(top.shapes(npc)).merged().sized(140).sized(-140)
+    top.shapes(npc).clear()
+    top.shapes(npc).insert(r)
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     ly.write(out)
     b = top.dbbox()
