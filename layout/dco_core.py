@@ -28,7 +28,7 @@ LAY = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44), "m1lbl": (68, 5), "m1pin": (68, 16), "m2lbl": (69, 5), "m2pin": (69, 16),
-    "m3lbl": (70, 5), "m3pin": (70, 16),
+    "m3lbl": (70, 5), "m3pin": (70, 16), "via3": (70, 44), "m4": (71, 20),
 }
 
 # rules used (um x 1000): licon 170, space 170; diff encl. of licon 60 along the finger; licon to
@@ -72,6 +72,11 @@ class Pen:
         self.sq("via2", x, y, 200)
         self.box("m2", x - 140, y - 185, x + 140, y + 185)
         self.box("m3", x - 165, y - 165, x + 165, y + 165)
+
+    def via3(self, x, y):             # met3 -> met4
+        self.sq("via3", x, y, 200)
+        self.box("m3", x - 250, y - 250, x + 250, y + 250)     # (met3's least area)
+        self.box("m4", x - 165, y - 165, x + 165, y + 165)
 
     def stack(self, x, y, top="m2"):    # li up to met2 (or met3)
         self.mcon(x, y)
@@ -144,18 +149,21 @@ def mos(pen, x0, yb, w, l, nf, imp, bar=None, bar_side="top", li_ext=None):
 
 # ---------------------------------------------------------------- the ring stage (one cell, x4)
 # y levels in the stage's frame (top row; the bottom row is this turned by 180 degrees about the
-# ring's centre): the NMOS half toward the centre line, the PMOS half outward, 0.8 um between
+# ring's centre): the NMOS half toward the centre line, the PMOS half outward, 0.65 um between
 # them; the gates run straight through that gap and meet their nets there. The ring's signal
 # tracks are met3 over the NMOS half and the gap, so every drain and gate reaches its track by a
 # short met1 stub and a via stack, and the two rows' tracks are 3.3 to 3.9 um apart.
 VSS_C = 0                    # centre: ptap strip and the vss rail, shared by both rows
-VN_Y = 730                   # the stage's sink rail (met1)
-ENB_Y = 1130                 # enb (met1), to the reset NMOS
+ENB_Y = 525                  # enb (met1), to the reset NMOS
+VN_Y = 925                   # the stage's sink rail (met1)
 NT = 2000                    # top of the NMOS diffusions
-PB = 2800                    # bottom of the PMOS diffusions
-GC_Y = 2400                  # gate contacts, in the gap
-TRK = [1650, 2280, 2910, 3540]   # met3 tracks (330 wide, 300 apart)
-T_LOP, T_OP, T_LON, T_ON = TRK   # link op, own op, link on, own on: no partner is a neighbour
+PB = 2650                    # bottom of the PMOS diffusions
+GC_Y = 2320                  # gate contacts, in the gap (licon 235 from each diffusion)
+# met3 tracks (330 wide): the first stage's op and on on the inner pair (GC_Y -/+ 365, 400
+# apart), the second stage's on the outer pair (GC_Y -/+ 995), so each stage's two nodes have
+# alike stubs; only the inner pair are neighbours
+TRK = [1325, 1955, 2685, 3315]
+T_LOP, T_OP, T_ON, T_LON = TRK   # link op, own op, own on, link on
 EN_Y = 4000                  # en (met1), to the reset PMOS
 VP_Y = 4600                  # the stage's source rail (met1)
 VDD_E = 5250                 # vdd rail and ntap strip at the row's outer edge
@@ -164,7 +172,8 @@ B1_Y = (4700, 5350, 6000, 6650)  # met3: the first inverters' outputs (row frame
 #                                  the last track
 B1_LINE = ((1, 2), (0, 3))   # which B1_Y each stage's (on, op) takes: first, second stage
 VP_M3_Y = (7300, 7950)       # met3: the source rails to the PMOS bank (first, second stage)
-VN_M3_Y = (1000, 350)        # met3: the sink rails to the NMOS bank (first, second stage)
+VN_M4_Y = (950, 330)         # met4: the sink rails to the NMOS bank (first, second stage)
+VNX = 3705                   # where a stage's sink rail goes down/up to its met4 line (K's sx2)
 # columns (stage frame): name, left diff edge, fingers, W of a PMOS finger, W of an NMOS finger
 # AB = XMAP/XMAN (fingers 0, 1; drain on) and XMBP/XMBN (2, 3; drain op) on one diffusion;
 # K = the keepers XMKA (gate op, drain on) and XMKB (gate on, drain op); B1 = the first phase
@@ -174,7 +183,7 @@ COLS = [("AB", 300, 4, 1500, 750), ("K", 2680, 4, 900, 450), ("B1", 5060, 4, 100
 WS = 8320                    # stage pitch
 VPX = 445                    # where the rails go up to met3 (an AB source strip)
 BUS_EN, BUS_ENB = -1900, -2400   # bus lines left of the ring (from XR)
-XV_RING = -3200              # where the ring's vdd rails meet the bias's vdd line (met3)
+XV_RING = -3140              # where the ring's vdd rails meet the bias's vdd line (met3)
 
 
 def col_geom(name):
@@ -212,8 +221,9 @@ def gate_contact(pen, x):
 
 def to_track(pen, x, y0, t):
     """met1 from y0 (a contact or a drain stack at x) to the met3 track at t: met1, via, via2."""
-    pen.vwire("m1", x, min(y0, t) - 160, max(y0, t) + 160, 260)
-    pen.via(x, t)
+    lo, hi = min(y0, t), max(y0, t)
+    pen.vwire("m1", x, lo - (130 if lo == t else 160), hi + (130 if hi == t else 160), 260)
+    pen.via(x, t, vertical=False)
     pen.via2(x, t)
 
 
@@ -252,7 +262,7 @@ def draw_stage(pen):
             pen.box("poly", x0 - 200, ENB_Y - 165, fx[0] + 75, ENB_Y + 165)
             pen.sq("licon", x0 - 35, ENB_Y, CO)
             pen.box("npc", x0 - 220, ENB_Y - 185, x0 + 150, ENB_Y + 185)
-            pen.box("li", x0 - 200, ENB_Y - 165, x0 + 130, ENB_Y + 165)
+            pen.box("li", x0 - 200, ENB_Y - 85, x0 + 130, ENB_Y + 85)
             pen.sq("mcon", x0 - 35, ENB_Y, CO)
             pen.mcon(sx[0], NT - 225)
             continue
@@ -297,15 +307,22 @@ def stage_nets(k):
     return n
 
 
-def row_wires(pen, first, second):
-    """The channel tracks of one row in its own frame: stage `first` at x = 0, `second` at WS.
+# the links to the other row (right edge) and from it (left edge), crossed: this row's i0 lands
+# on the other row's i2 and its i2 on the other's i0; op's link runs further out, on's lands
+# further from its gate
+XR_LINK = {T_LOP: 2 * WS + 1300, T_LON: 2 * WS + 300}
+XL_LINK = {T_LOP: -300, T_LON: -1300}
+CROSS = {T_LOP: T_LON, T_LON: T_LOP}
 
-    Tracks: i0 the second stage's op (out at the right edge) and the first stage's incoming link
-    on the left; i1 the first stage's op; i2 the second stage's on / the first's other incoming;
-    i3 the first stage's on. Every link is drawn to one length (dummy wire where it is short)."""
-    xr = {T_LOP: 2 * WS + 300, T_LON: 2 * WS + 1300}   # the links to the other row (right edge)
-    xl = {T_LOP: -1300, T_LON: -300}                   # and from it (left edge, crossed)
-    # where each net touches a track: {(net, track): [x, ...]}
+
+def stub_y(kind, t):
+    """Where a touch's met1 stub starts (a drain's stack, a gate contact, a reset's drain)."""
+    return {"via": min(max(t, NT - 225), PB + 225), "gate": GC_Y, "rp": PB + 225,
+            "rn": NT - 225}[kind]
+
+
+def row_segments(first, second):
+    """The met3 segments of one row in its frame: {(net, track): [lo, hi, [(kind, x), ...]]}."""
     touch = {}
     for off, k, t_op, t_on in ((0, first, T_OP, T_ON), (WS, second, T_LOP, T_LON)):
         nets = stage_nets(k)
@@ -322,39 +339,72 @@ def row_wires(pen, first, second):
         r = col_geom("R")
         touch.setdefault((nets["on"], t_on), []).append(("rp", off + r["sx"][1]))
         touch.setdefault((nets["op"], t_op), []).append(("rn", off + r["sx"][0]))
-    # inputs: the first stage's from the link tracks, the second's from the first's tracks
+    # inputs: the second stage's from the first's tracks; the first stage's arrive on the link
+    # tracks (crossed at the other row's edge: i0 carries the previous stage's on, i2 its op)
     ab = col_geom("AB")
     xa, xb = ab["sx"][0], ab["sx"][4]
     n1, n2 = stage_nets(first), stage_nets(second)
     for net, x in ((n2["in_a"], WS + xa), (n2["in_b"], WS + xb)):
-        t = T_OP if net == n1["op"] else T_ON
-        touch[(net, t)].append(("gate", x))
-    # the first stage's incoming pair arrives crossed: i0 carries the previous stage's on, i2 its
-    # op (see the right-edge links)
-    prev = stage_nets(first)
-    for key, x in ((("in_a",), xa), (("in_b",), xb)):
-        net = prev[key[0]]
-        t = T_LOP if net.startswith("on") else T_LON
-        touch.setdefault((net, t), []).append(("gate", x))
+        touch[(net, T_OP if net == n1["op"] else T_ON)].append(("gate", x))
+    for net, x in ((n1["in_a"], xa), (n1["in_b"], xb)):
+        touch.setdefault((net, T_LOP if net.startswith("on") else T_LON), []).append(("gate", x))
+    seg = {}
     for (net, t), pts in touch.items():
         xs = [x for _, x in pts]
-        lo, hi = min(xs), max(xs)
-        if (net, t) in (((n2["op"]), T_LOP), ((n2["on"]), T_LON)):
-            hi = xr[t]
+        lo, hi = min(xs) - 200, max(xs) + 200
+        if (net, t) in ((n2["op"], T_LOP), (n2["on"], T_LON)):
+            hi = XR_LINK[t] + 200
         if t in (T_LOP, T_LON) and lo < WS:
-            lo = xl[t]
-        pen.hwire("m3", lo - 200, hi + 200, t, 330)
+            lo = XL_LINK[t] - 200
+        seg[(net, t)] = [lo, hi, pts]
+    return seg
+
+
+def seg_length(sg, t):
+    lo, hi, pts = sg
+    return (hi - lo) + sum(abs(t - stub_y(kind, t)) for kind, _ in pts)
+
+
+def node_lengths(first, second):
+    """Each of this row's four nodes' wire in nm (met3 segments, met1 stubs, the link's met2
+    and its landing in the other row), before any dummy wire."""
+    seg, other = row_segments(first, second), row_segments(*((3, 4) if first == 1 else (1, 2)))
+    L = {}
+    for (net, t), sg in seg.items():
+        L[net] = L.get(net, 0) + seg_length(sg, t)
+    for net, t in ((f"op{second}", T_LOP), (f"on{second}", T_LON)):
+        tb = CROSS[t]
+        L[net] += t + tb + 370 + seg_length(other[(net, tb)], tb)
+    return {n: L[n] for n in (f"op{first}", f"on{first}", f"op{second}", f"on{second}")}
+
+
+def row_wires(pen, first, second):
+    """The met3 tracks of one row in its own frame: stage `first` at x = 0, `second` at WS.
+
+    Tracks: i0 the second stage's op (out at the right edge) and the first stage's incoming link
+    on the left; i1 the first stage's op; i2 the second stage's on / the first's other incoming;
+    i3 the first stage's on. In each stage op and on get one length: the shorter of the two
+    runs on as dummy met3 (the first stage's to the right, the second stage's to the left)."""
+    seg = row_segments(first, second)
+    L = node_lengths(first, second)
+    for k, (t_op, t_on), end in ((first, (T_OP, T_ON), 1), (second, (T_LOP, T_LON), 0)):
+        op, on = f"op{k}", f"on{k}"
+        short, t = (op, t_op) if L[op] < L[on] else (on, t_on)
+        d = abs(L[on] - L[op])
+        if end:
+            seg[(short, t)][1] += d
+        else:               # (not past the first stage's sink riser)
+            seg[(short, t)][0] = max(seg[(short, t)][0] - d, VNX + 700)
+    for (net, t), (lo, hi, pts) in seg.items():
+        pen.hwire("m3", lo, hi, t, 330)
         for kind, x in pts:
-            y0 = {"via": min(max(t, NT - 225), PB + 225), "gate": GC_Y, "rp": PB + 225,
-                  "rn": NT - 225}[kind]
-            to_track(pen, x, y0, t)
-    # the right-edge links to the other row, crossed: i0 -> the other row's i2, i2 -> its i0
-    for t, tb in ((T_LOP, T_LON), (T_LON, T_LOP)):
-        x = xr[t]
+            to_track(pen, x, stub_y(kind, t), t)
+    for t, tb in CROSS.items():
+        x = XR_LINK[t]
         pen.vwire("m2", x, -tb - 185, t + 185, 280)
         pen.via2(x, t)
         pen.via2(x, -tb)
-    return touch
+    return seg
 
 
 # ---------------------------------------------------------------- the bias (left of the ring)
@@ -384,7 +434,7 @@ PB_W, PB_L = 8000, 500
 PB_YB = 700
 CH3 = {"vp1": 34700, "vp2": 35200, "vp3": 35700, "vp4": 36200}
 VP_M3 = {"vp1": 7300, "vp2": 7950, "vp3": -7300, "vp4": -7950}   # the lines to the stages
-VN_M3 = {"vn1": 1000, "vn2": 350, "vn3": -1000, "vn4": -350}
+VN_M4 = {"vn1": 950, "vn2": 330, "vn3": -950, "vn4": -330}
 OFFN_X0 = 36800              # XMNOFF
 NB_X0 = 37500                # NMOS bank: XMNNB and XMNS1..4, W=3 L=0.5 fingers
 NB_YB, NB_TAP = 3700, 7300   # a row's diff bottom (bar below it) and its ptap
@@ -393,8 +443,8 @@ NB_ROWS = [  # frame sign, the source/drain regions
     (-1, ["vn3", "vss", "vn3", "vss", "vn4", "vss", "vn4"]),
 ]
 NB_STRAP = {"vbn": 3950, "vn1": 5150, "vn2": 5750, "vn3": 5150, "vn4": 5750}
-CH4 = {"vss": 44500, "vbn": 45000, "vn1": 45500, "vn2": 46000, "vn3": 46500, "vn4": 47000}
-EN_M3, ENB_M3 = 3000, -3000
+CH4 = {"vss": 44500, "vbn": 45000, "vn1": 45500, "vn2": 46300, "vn3": 47100, "vn4": 47900}
+EN_M3, ENB_M3 = 4200, -3000   # (en's above the ring's tracks where they reach the buses)
 VSS_Y = 9905                 # the bias's vss rails (ptap) at both edges
 
 
@@ -487,7 +537,7 @@ def draw_bias(ly, top, XR):
     pen.vwire("m2", sx[1], -7300, ENB_M3, 260)
     pen.via2(sx[1], ENB_M3)
     # --- CH2 lines: en (also up to the en line on met3), band0, band1, ifine
-    pen.vwire("m2", CH2["en"], -7300, 3800, 260)
+    pen.vwire("m2", CH2["en"], -7300, EN_M3 + 185, 260)
     pen.via2(CH2["en"], EN_M3)
     pen.vwire("m2", CH2["band0"], 2835 - 300, 2835 + 300, 260)
     pen.vwire("m2", CH2["band1"], 6435 - 300, 6435 + 300, 260)
@@ -574,10 +624,11 @@ def draw_bias(ly, top, XR):
     pen.vwire("m2", CH4["vss"], -VSS_Y - 160, VSS_Y + 160, 260)
     for y in (VSS_Y, -VSS_Y, 0):
         pen.sq("via", CH4["vss"], y, 150)
-    for n, y in VN_M3.items():
+    for n, y in VN_M4.items():
         ys = NB_STRAP[n] * (1 if y > 0 else -1)
         pen.vwire("m2", CH4[n], min(ys, y) - 185, max(ys, y) + 185, 260)
         pen.via2(CH4[n], y)
+        pen.via3(CH4[n], y)
     # XMNOFF [vbn | enb | vss], W=1: drain up to the vbn strap, source down to the centre vss,
     # gate led right and down to the enb line on met3
     sx, fx, _ = mos(pen, OFFN_X0, 1000, 1000, 150, 1, "n", bar_side=None,
@@ -638,7 +689,7 @@ def inv_col(pen, x0, nf, wp, wn):
         pen.mcon(x, PB + 225)
         pen.mcon(x, NT - 225)
         pen.vwire("m1", x, NT - 225, PB + 225, 260)
-    pen.hwire("m1", drains[0] - 130, drains[-1] + 130, GC_Y, 260)
+    pen.hwire("m1", drains[0] - 130, drains[-1] + 130, NT - 225, 320)
     return xg, drains, x0 + (nf + 1) * SD + nf * 150
 
 
@@ -709,10 +760,12 @@ def draw_ring(ly, top, XR, XEND):
             rp.via(x, VP_Y, vertical=False)
             rp.vwire("m2", x, VP_Y - 130, VP_M3_Y[k] + 185, 320)
             rp.via2(x, VP_M3_Y[k])
+            x = k * WS + VNX
             rp.via(x, VN_Y, vertical=False)
-            rp.vwire("m2", x, min(VN_Y - 130, VN_M3_Y[k] - 185), max(VN_Y + 130, VN_M3_Y[k] + 185),
+            rp.vwire("m2", x, min(VN_Y - 130, VN_M4_Y[k] - 185), max(VN_Y + 130, VN_M4_Y[k] + 185),
                      320)
-            rp.via2(x, VN_M3_Y[k])
+            rp.via2(x, VN_M4_Y[k])
+            rp.via3(x, VN_M4_Y[k])
             b1 = col_geom("B1")
             for j, xd in enumerate((b1["sx"][1], b1["sx"][3])):
                 y = B1_Y[B1_LINE[k][j]]
@@ -720,14 +773,14 @@ def draw_ring(ly, top, XR, XEND):
                 rp.vwire("m2", k * WS + xd, PB + 65, y + 185, 260)
                 rp.via2(k * WS + xd, y)
     for xbus, y in ((BUS_EN, EN_Y), (BUS_ENB, ENB_Y)):     # (they reach the met3 lines too)
-        h = max(y + 160, 3185)
+        h = max(y + 160, abs(EN_M3 if xbus == BUS_EN else ENB_M3) + 185)
         pen.vwire("m2", XR + xbus, -h, h, 260)
         pen.sq("via", XR + xbus, y, 150)
         pen.sq("via", XR + xbus, -y, 150)
     # rails: vss and its ptap on the centre line, vdd and its ntap at both outer edges
     x1, x2 = XR + 100, XEND - 300
     tap_strip(pen, "p", x1, x2, VSS_C)
-    pen.hwire("m1", XL_VSS, XEND - 100, VSS_C, 660)
+    pen.hwire("m1", XL_VSS, XEND - 100, VSS_C, 500)
     for s in (1, -1):
         tap_strip(pen, "n", x1, x2, s * VDD_E)
         pen.hwire("m1", XR + XV_RING - 160, XEND - 100, s * VDD_E, 610)
@@ -739,7 +792,7 @@ def draw_ring(ly, top, XR, XEND):
     return t_top, t_bot
 
 
-XR = 51000                  # the ring's left edge
+XR = 51500                  # the ring's left edge
 XL_VDD = 34250              # where the ring's vdd rails end on the left (the vdd riser)
 XL_VSS = 36600              # and its vss rail
 
@@ -758,8 +811,8 @@ def main(out):
     xfar = XR + 2 * WS - VPX + 165
     for n, y in VP_M3.items():
         pen.hwire("m3", CH3[n] - 165, xfar, y, 330)
-    for n, y in VN_M3.items():
-        pen.hwire("m3", CH4[n] - 165, xfar, y, 300)
+    for n, y in VN_M4.items():
+        pen.hwire("m4", CH4[n] - 165, xfar, y, 300)
     # the eight b1 lines: one length, from the leftmost B1 riser to past the last drop
     b1 = col_geom("B1")
     x_lo = XR + WS - b1["sx"][3] - 165
