@@ -86,8 +86,16 @@ lane-phase: build
 lane-code-offset: build
 	$(call lane_run,--at code_offset_pct=1)
 
-plots: build
+plots: build layout-plot
 	$(PYTHON) -m model.channel --plot plots/channel_loss.png
+
+# plots/layout.png: the drawn dco_core from the GDS that `make gds` writes, in the kit's colours
+# (layout/plot_layout.py: KLayout renders, matplotlib titles it with the script's commit).
+layout-plot: build/gds/dco_core.gds $(VENV)/ready
+	@test -n "$(KLAYOUT_PY)" || { echo "make: no python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PY) layout/plot_layout.py render build/gds/dco_core.gds build/layout_raw.png
+	$(PYTHON) layout/plot_layout.py title build/layout_raw.png plots/layout.png \
+	  "dco_core drawn by layout/dco_core.py at $$(git log -1 --format=%h -- layout/dco_core.py)$$(git diff --quiet HEAD -- layout/dco_core.py || echo ' (uncommitted changes)'): $$(cat build/layout_raw.png.txt)"
 
 # The model's plots at tt (eye, bathtub, training trace, JTOL against frequency), written by the
 # model bench itself from its own run (benches/model.py, MODEL_PLOTS); about 5 CPU minutes.

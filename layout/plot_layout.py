@@ -4,8 +4,9 @@ Two steps, because KLayout's renderer and matplotlib live in different pythons h
 layout-plot` runs both):
     $KLAYOUT_PY layout/plot_layout.py render build/gds/dco_core.gds build/layout_raw.png
     build/venv/bin/python3 layout/plot_layout.py title build/layout_raw.png plots/layout.png TITLE
-render draws every layer of the GDS in the kit's colours (sky130A.lyp); title puts the title
-(the script and the commit that drew the GDS) and a micrometre scale on it.
+render draws every layer of the GDS in the kit's colours (sky130A.lyp) and writes the block's
+size beside the picture (RAW.png.txt); title puts the title (the script, the commit that drew
+the GDS, the size) over it.
 """
 import os
 import sys
@@ -55,7 +56,10 @@ def title(raw, out, text):
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "render":
         b = render(sys.argv[2], sys.argv[3])
-        print(f"plot_layout: {sys.argv[3]} from {sys.argv[2]}, {b.width():.2f} x {b.height():.2f} um")
+        size = f"{b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2"
+        with open(sys.argv[3] + ".txt", "w") as f:     # for the title step
+            f.write(size)
+        print(f"plot_layout: {sys.argv[3]} from {sys.argv[2]}, {size}")
     elif len(sys.argv) == 5 and sys.argv[1] == "title":
         title(sys.argv[2], sys.argv[3], sys.argv[4])
         print(f"plot_layout: {sys.argv[3]} ({os.path.getsize(sys.argv[3]) // 1024} kB)")
