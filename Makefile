@@ -21,12 +21,12 @@ build/gen/channel_long.spice build/gen/channel_short.spice &: model/channel.py $
 	$(PYTHON) -m model.channel --out build/gen
 
 # The drawn block: layout/dco_core.py (klayout.db) writes build/gds/dco_core.gds, which signoff
-# judges (signoff/dco_core.toml). It runs under the first of $(PYTHON_EXE), the EDA python and
-# python3 that imports klayout.db; with none, the target fails.
-KLAYOUT_PY = $(firstword $(foreach p,$(PYTHON_EXE) /opt/eda/bin/python3 python3,$(if $(shell $(p) -c 'import klayout.db' >/dev/null 2>&1 && echo ok),$(p))))
+# judges (signoff/dco_core.toml). It runs under the first of $(PYTHON_EXE), the EDA python, the
+# system python and python3 that imports klayout.db; with none, the target fails.
+KLAYOUT_PY = $(firstword $(foreach p,$(PYTHON_EXE) /opt/eda/bin/python3 /usr/bin/python3 python3,$(if $(shell $(p) -c 'import klayout.db' >/dev/null 2>&1 && echo ok),$(p))))
 
 build/gds/dco_core.gds: layout/dco_core.py
-	@test -n "$(KLAYOUT_PY)" || { echo "make: no python with the klayout module (tried PYTHON_EXE='$(PYTHON_EXE)', /opt/eda/bin/python3, python3)" >&2; exit 1; }
+	@test -n "$(KLAYOUT_PY)" || { echo "make: no python with the klayout module (tried PYTHON_EXE='$(PYTHON_EXE)', /opt/eda/bin/python3, /usr/bin/python3, python3)" >&2; exit 1; }
 	$(KLAYOUT_PY) layout/dco_core.py $@
 
 gds: build/gds/dco_core.gds
