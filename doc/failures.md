@@ -374,3 +374,21 @@ that band to it before rx_logic acquires (commit eb5ae30). The same lane at ff t
 at rx_logic's code in its alignment run (`signoff sim signoff/rx.toml lane --corner ff`, working tree
 at eb5ae30). The model bench's law keeps its three transients a band: its rows do not hinge on a few
 hundred ppm.
+
+## dco_core layout: ring nodes of 10 to 12.5 fF in the first draw
+The first draw of dco_core (layout/dco_core.py at commit 0e41e73; `signoff extract
+signoff/dco_core.toml`) carried 10.2 to 12.5 fF of wiring on each ring node against the 2 fF the
+schematic had assumed, 2.6 to 3.6 fF of it to the node's own partner. Cause: six met1 tracks at the
+least spacing in a 3 µm channel between the PMOS and NMOS halves, en and enb among the node tracks,
+the gate contacts' li under the partner drain's met2, and links drawn past their last gate. Fix: the
+NMOS halves toward the centre line, a 0.65 µm gap crossed by straight gates contacted over their
+sources, the node tracks on met3 over the NMOS half, the stage sinks moved into a bank beside the
+PMOS bank, en and enb beside the diffusions (commits f6bf8f9, d069d3e): 5.3 to 6.7 fF.
+
+## dco_core extracted: the ring's top misses dco_high at ss
+`signoff sim signoff/rx.toml dco_range --corner ss` on the extracted dco_core gave high_mhz 641.96
+at 125 °C and 654.10 at −40 °C (layout at commit d069d3e) against the 700 MHz row; the schematic with
+2 fF a node gave 774.6. Cause: 5.3 to 6.7 fF of wiring a ring node (1.25 to 1.58 fF of it between
+the two nodes of a stage), where the row is crossed at about 0.75 of that (single transients on the
+same netlist, doc/layout.rst). Open: a tighter stage, or more current a stage (one of XMPD's ten
+units out gives 670.74 MHz there); the circuit was not changed.
