@@ -98,7 +98,7 @@ crossed at about 0.75 of the ring nodes' present wiring; with one of XMPD's ten 
 (each stage's share of the sum up) 670.74 MHz.
 
 Earlier draws, same commands: 0e41e73 (NMOS outward, six met1 tracks in a 3 µm channel) 10 to 12.5
-fF a ring node; an uncommitted draw between it and f6bf8f9 (met1 tracks in a 2.1 µm channel) 5.9 to
+fF a ring node; an uncommitted draw between it and f6bf8f9 (met1 tracks in a 2.1 µm channel) 6.0 to
 7.7 fF and dco_range high 622.54 MHz at ss 125 °C; f6bf8f9 4.5 to 6.6 fF and 646.75 MHz.
 
 Not done
