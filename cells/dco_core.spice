@@ -15,68 +15,69 @@ XMMS2 dS2 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4
 XMWS2 ifine band1 dS2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
 * summing diode and the two bias rails (LVT: the standard pfet needs ~1.2 V of Vsg here)
-XMPD ifine ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=10 m=10 $ 10.8 units with XMPDT, so each stage gets 3/10.8 of the sum: the ring's top at ss 125 C is 775 MHz (>= 770) and at ff -40 C 1256 MHz
-XMPDT ifine ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=0.5 nf=1 ad=1.856 as=1.856 pd=13.78 ps=13.78 mult=1 m=1 $ the 0.8 unit that trims the split (11 units gave 768 MHz at ss 125 C)
+XMPD ifine ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8 m=8 $ 8 units: each stage gets 3/8 of the sum, for the drawn ring's 5 to 7 fF of wire a node
 XMPOFF ifine en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: sources off (the DAC's current then flows here)
-XMPNB vbn ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ 2/10.8 of the sum into the NMOS rail's diode
+XMPNB vbn ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ 2/8 of the sum into the NMOS rail's diode
 XMNNB vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2 $ NMOS rail diode, 2 units; each stage sinks 3 units = the PMOS source's current
 XMNOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: sinks off
 
 * ring: stage k drives op_k, on_k; stage k+1 takes (op_k, on_k); stage 1 takes (on4, op4), the
 * crossing that makes the loop invert. Each stage has its own source (vp) and sink (vn) rails
 * shared by its two halves and its keepers: the rising half draws from vp as the falling half
-* sinks into vn. Keepers at 0.6 x the main inverter: weaker ones (0.4) let the stage sit with
-* op = on (a common-mode latch of the even ring) at ss from .op; see doc/failures.md.
+* sinks into vn. Keepers at 0.5 x the main inverter (were 0.6): the mains grew for the drawn
+* wire and 0.5 keeps the top at ss 125 C; it still starts from .op and from 0 V at the corners
+* of doc/failures.md. Weaker ones (0.4) let the stage sit with op = on (a common-mode latch of
+* the even ring) at ss from .op.
 * stage 1
-XMPS1 vp1 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/10.8 of the sum, XMPD's unit for matching
+XMPS1 vp1 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ source: 3/8 of the sum, XMPD's unit for matching
 XMNS1 vn1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3 $ sink: 3 units of XMNNB
-XMAP1 on1 on4 vp1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall, so the phases keep 50 % duty
-XMAN1 on1 on4 vn1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMBP1 op1 op4 vp1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-XMBN1 op1 op4 vn1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMKAP1 on1 op1 vp1 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKAN1 on1 op1 vn1 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
-XMKBP1 op1 on1 vp1 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKBN1 op1 on1 vn1 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
+XMAP1 on1 on4 vp1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ main: Wp = 2 Wn for equal rise and fall; W 4/2 (was 3/1.5) for the drawn wire
+XMAN1 on1 on4 vn1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMBP1 op1 op4 vp1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMBN1 op1 op4 vn1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKAP1 on1 op1 vp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ keeper: 0.5 x the main
+XMKAN1 on1 op1 vn1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKBP1 op1 on1 vp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKBN1 op1 on1 vn1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMRN1 op1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ en low: op low, on high in every stage; the crossing at stage 1 is then the one edge that starts the ring
 XMRP1 on1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 $ as XMRN, minimum size to load the node least
 * stage 2
 XMPS2 vp2 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
 XMNS2 vn2 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3
-XMAP2 on2 op1 vp2 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-XMAN2 on2 op1 vn2 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMBP2 op2 on1 vp2 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-XMBN2 op2 on1 vn2 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMKAP2 on2 op2 vp2 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKAN2 on2 op2 vn2 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
-XMKBP2 op2 on2 vp2 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKBN2 op2 on2 vn2 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
+XMAP2 on2 op1 vp2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMAN2 on2 op1 vn2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMBP2 op2 on1 vp2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMBN2 op2 on1 vn2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKAP2 on2 op2 vp2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKAN2 on2 op2 vn2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKBP2 op2 on2 vp2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKBN2 op2 on2 vn2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMRN2 op2 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XMRP2 on2 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * stage 3
 XMPS3 vp3 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
 XMNS3 vn3 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3
-XMAP3 on3 op2 vp3 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-XMAN3 on3 op2 vn3 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMBP3 op3 on2 vp3 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-XMBN3 op3 on2 vn3 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMKAP3 on3 op3 vp3 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKAN3 on3 op3 vn3 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
-XMKBP3 op3 on3 vp3 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKBN3 op3 on3 vn3 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
+XMAP3 on3 op2 vp3 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMAN3 on3 op2 vn3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMBP3 op3 on2 vp3 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMBN3 op3 on2 vn3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKAP3 on3 op3 vp3 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKAN3 on3 op3 vn3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKBP3 op3 on3 vp3 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKBN3 op3 on3 vn3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMRN3 op3 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XMRP3 on3 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * stage 4
 XMPS4 vp4 ifine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
 XMNS4 vn4 vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=3 m=3
-XMAP4 on4 op3 vp4 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-XMAN4 on4 op3 vn4 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMBP4 op4 on3 vp4 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
-XMBN4 op4 on3 vn4 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
-XMKAP4 on4 op4 vp4 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKAN4 on4 op4 vn4 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
-XMKBP4 op4 on4 vp4 vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 mult=1 m=1
-XMKBN4 op4 on4 vn4 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 mult=1 m=1
+XMAP4 on4 op3 vp4 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMAN4 on4 op3 vn4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMBP4 op4 on3 vp4 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMBN4 op4 on3 vn4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKAP4 on4 op4 vp4 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKAN4 on4 op4 vn4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKBP4 op4 on4 vp4 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMKBN4 op4 on4 vn4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMRN4 op4 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XMRP4 on4 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 

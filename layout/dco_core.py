@@ -3,8 +3,8 @@
 Run: $PYTHON_EXE layout/dco_core.py [OUT.gds]   (any python with the klayout module; `make gds`).
 
 Floorplan (x to the right, y up, nm; the ring's centre line is y = 0):
-  left   the bias: the PMOS bank (XMPD, XMPDT, XMPNB and the four stage sources XMPS1..4, one
-         LVT W=4 L=0.5 finger each, interleaved in two mirrored rows), the NMOS mirror bank (XMRD,
+  left   the bias: the PMOS bank (XMPD, XMPNB and the four stage sources XMPS1..4, 22 LVT
+         W=8 L=0.5 fingers, one a unit, interleaved in two mirrored rows), the NMOS mirror bank (XMRD,
          XMMB0, XMMS1, XMMS2, W=2 L=1 units in pairs, interleaved in two mirrored rows), the band
          switches, the NMOS rail diode, the enable inverter and the off devices.
   middle the folded ring: stages 1 and 2 in the top row (left to right), stages 4 and 3 in the
@@ -178,7 +178,7 @@ VNX = 3705                   # where a stage's sink rail goes down/up to its met
 # AB = XMAP/XMAN (fingers 0, 1; drain on) and XMBP/XMBN (2, 3; drain op) on one diffusion;
 # K = the keepers XMKA (gate op, drain on) and XMKB (gate on, drain op); B1 = the first phase
 # inverters on on and op; R = the reset pair XMRP (en, on) and XMRN (enb, op).
-COLS = [("AB", 300, 4, 1500, 750), ("K", 2680, 4, 900, 450), ("B1", 5060, 4, 1000, 500),
+COLS = [("AB", 300, 4, 2000, 1000), ("K", 2680, 4, 1000, 500), ("B1", 5060, 4, 1000, 500),
         ("R", 7440, 1, 420, 420)]
 WS = 8320                    # stage pitch
 VPX = 445                    # where the rails go up to met3 (an AB source strip)
@@ -276,8 +276,8 @@ def draw_stage(pen):
     x1, x2 = col_geom("AB")["x0"], col_geom("K")["x0"] + 2050
     pen.hwire("m1", x1, x2, VP_Y, 260)
     pen.hwire("m1", x1, x2, VN_Y, 260)
-    pen.box("psdm", 0, PB - 125, WS, PB + 1500 + 125)
-    pen.box("nsdm", 0, NT - 750 - 125, WS, NT + 125)
+    pen.box("psdm", 0, PB - 125, WS, PB + 2000 + 125)
+    pen.box("nsdm", 0, NT - 1000 - 125, WS, NT + 125)
 
 
 def tap_strip(pen, kind, x1, x2, y, metal=True):
@@ -421,12 +421,12 @@ SW_X0 = 16900                # band switches and the enable inverter's NMOS
 CH2 = {"en": 18600, "band0": 19100, "band1": 19600, "ifine": 20100}
 NW_X1 = 20700                # the bias nwell (XMPOFF, XMEP, the PMOS bank)
 OFF_X0 = 21300               # XMPOFF (top), XMEP (bottom)
-PB_X0 = 22700                # PMOS bank: 2 rows of 12 LVT fingers W=4 L=0.5 (two per W=8 unit)
-PB_ROWS = [  # frame sign, the 13 source/drain regions (drains between vdd sources)
-    (1, ["vp1", "vdd", "ifine", "vdd", "vp2", "vdd", "vbn", "vdd", "vp1", "vdd", "ifine", "vdd",
-         "vp2"]),
-    (-1, ["vp3", "vdd", "ifine", "vdd", "vp4", "vdd", "ifine", "vdd", "vp3", "vdd", "ifine",
-          "vdd", "vp4"]),
+PB_X0 = 22700                # PMOS bank: 22 LVT fingers W=8 L=0.5 (one a unit) in two rows
+PB_ROWS = [  # frame sign, the first finger's offset, the source/drain regions (drains between
+    #          vdd sources): 12 fingers on top, 10 below centred under them
+    (1, 0, ["vp1", "vdd", "ifine", "vdd", "vp2", "vdd", "vbn", "vdd", "vp1", "vdd", "ifine", "vdd",
+            "vp2"]),
+    (-1, 790, ["vp3", "vdd", "ifine", "vdd", "vp4", "vdd", "vp3", "vdd", "ifine", "vdd", "vp4"]),
 ]
 PB_STRAP = {"vdd": 950, "vp1": 1950, "vp2": 2950, "vbn": 3950, "ifine": 6950,
             "vp3": 1950, "vp4": 2950}
@@ -562,19 +562,13 @@ def draw_bias(ly, top, XR):
             p.vwire("m2", sx[0], -ENB_M3, 4300, 260)
             p.via2(sx[0], -ENB_M3)
     # --- PMOS bank
-    for sgn, nets in PB_ROWS:
+    xend = PB_X0 + 11250                                  # (the nwell's right end)
+    for sgn, dx, nets in PB_ROWS:
         p = Pen(ly, top, db.Trans(db.Trans.M0, 0, 0) if sgn < 0 else db.Trans())
         straps = {n: PB_STRAP[n] for n in set(nets)}
-        sx, fx, bary = strap_mos(p, PB_X0, PB_YB, PB_W, PB_L, nets, straps, "top")
-        # XMPDT (W=6.4, the 0.8 unit) beside the row in the top half: [vdd | ifine | ifine]
-        xdt = PB_X0 + 9770 + 400
-        if sgn > 0:
-            sxd, fxd, _ = strap_mos(p, xdt, PB_YB + PB_W - 6400, 6400, PB_L, ["vdd", "ifine"],
-                                    {"vdd": PB_STRAP["vdd"], "ifine": PB_STRAP["ifine"]}, "top")
-        xend = xdt + 1080
-        p.box("poly", fx[0] - 250, bary - 235, (xend - 290) if sgn > 0 else fx[-1] + 250,
-              bary + 165)                                 # one gate bar over the row and XMPDT
-        p.box("li", fx[0] - 85, bary - 165, (fxd[0] if sgn > 0 else fx[-1]) + 85, bary + 165)
+        sx, fx, bary = strap_mos(p, PB_X0 + dx, PB_YB, PB_W, PB_L, nets, straps, "top")
+        p.box("poly", fx[0] - 250, bary - 235, fx[-1] + 250, bary + 165)   # the row's gate bar
+        p.box("li", fx[0] - 85, bary - 165, fx[-1] + 85, bary + 165)
         for x in (fx[1], fx[5], fx[9]):                   # gate (ifine) down to its strap
             p.sq("mcon", x, bary, CO)
             p.box("m1", x - 130, PB_STRAP["ifine"] - 130, x + 130, bary + 160)
