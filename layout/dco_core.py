@@ -9,10 +9,12 @@ Floorplan (x to the right, y up, nm; the ring's centre line is y = 0):
          switches, the NMOS rail diode, the enable inverter and the off devices.
   middle the folded ring: stages 1 and 2 in the top row (left to right), stages 4 and 3 in the
          bottom row, the bottom row the top row turned by 180 degrees about the ring's centre, so
-         the links 1->2 and 3->4 are alike, and so are 2->3 (right edge) and 4->1 (left edge).
-         Each stage is one cell, the same four times: columns KA, B1on, A, R, B, B1op, KB with the
-         PMOS half toward the shared nwell at the centre line and the NMOS half outward, the
-         channel between them with six met1 tracks (two link tracks, en, two own tracks, enb).
+         the links 1->2 and 3->4 are alike, and so are 2->3 and 4->1 (each node drops on met2
+         across the centre line onto the gate it drives).
+         Each stage is one cell, the same four times: columns AB (mains), K (keepers), B1 (first
+         phase inverters), R (resets), the NMOS half toward the centre line (shared vss), the
+         PMOS half outward, the gap between them crossed by the gates; the nodes on four met3
+         tracks over the NMOS half.
   right  the phase buffers: second stages and drivers, outputs on the right edge.
 Layers are the kit's GDS numbers (sky130A.lyp); rules are the kit's DRC decks (KLayout, Magic).
 """
@@ -307,12 +309,26 @@ def stage_nets(k):
     return n
 
 
-# the links to the other row (right edge) and from it (left edge), crossed: this row's i0 lands
-# on the other row's i2 and its i2 on the other's i0; op's link runs further out, on's lands
-# further from its gate
-XR_LINK = {T_LOP: 2 * WS + 1300, T_LON: 2 * WS + 300}
-XL_LINK = {T_LOP: -300, T_LON: -1300}
-CROSS = {T_LOP: T_LON, T_LON: T_LOP}
+# the links to the other row: each of the second stage's nodes drops on met2 straight across the
+# centre line, at the x of the other row's first-stage gate that it drives (x' = 2 WS - x in the
+# other row's frame), onto that gate's contact; no met3 runs past the ring's edge and none lands
+# in the other row. on's drop to gate A would meet op's reset stub there, so it drops at its own
+# reset's drain (R's sx[1]) and jogs 150 nm at the gate; op's reset stub joins its drop by met1.
+
+
+def link_drops(first, second):
+    """The second stage's two drops in this row's frame: [(net, track, x_drop, x_gate)]."""
+    ab, r = col_geom("AB"), col_geom("R")
+    n2 = stage_nets(second)
+    no = stage_nets(3 if first == 1 else 1)          # the other row's first stage
+    drops = []
+    for net, xg in ((no["in_a"], ab["sx"][0]), (no["in_b"], ab["sx"][4])):
+        t = T_LOP if net == n2["op"] else T_LON
+        x = 2 * WS - xg
+        if t == T_LON and xg == ab["sx"][0]:
+            x = WS + r["sx"][1]
+        drops.append((net, t, x, 2 * WS - xg))
+    return drops
 
 
 def stub_y(kind, t):
@@ -339,71 +355,69 @@ def row_segments(first, second):
         r = col_geom("R")
         touch.setdefault((nets["on"], t_on), []).append(("rp", off + r["sx"][1]))
         touch.setdefault((nets["op"], t_op), []).append(("rn", off + r["sx"][0]))
-    # inputs: the second stage's from the first's tracks; the first stage's arrive on the link
-    # tracks (crossed at the other row's edge: i0 carries the previous stage's on, i2 its op)
+    # inputs: the second stage's from the first's tracks; the first stage's come across the
+    # centre line from the other row (link_drops there); the drops here meet their tracks
     ab = col_geom("AB")
     xa, xb = ab["sx"][0], ab["sx"][4]
     n1, n2 = stage_nets(first), stage_nets(second)
     for net, x in ((n2["in_a"], WS + xa), (n2["in_b"], WS + xb)):
         touch[(net, T_OP if net == n1["op"] else T_ON)].append(("gate", x))
-    for net, x in ((n1["in_a"], xa), (n1["in_b"], xb)):
-        touch.setdefault((net, T_LOP if net.startswith("on") else T_LON), []).append(("gate", x))
+    for net, t, x, _ in link_drops(first, second):
+        pts = touch[(net, t)]   # a reset stub beside the drop comes over to it on met1
+        pts[:] = [(("rnj" if kd == "rn" and abs(xx - x) < 400 else kd), xx) for kd, xx in pts]
+        pts.append(("drop", x))
     seg = {}
     for (net, t), pts in touch.items():
         xs = [x for _, x in pts]
-        lo, hi = min(xs) - 200, max(xs) + 200
-        if (net, t) in ((n2["op"], T_LOP), (n2["on"], T_LON)):
-            hi = XR_LINK[t] + 200
-        if t in (T_LOP, T_LON) and lo < WS:
-            lo = XL_LINK[t] - 200
-        seg[(net, t)] = [lo, hi, pts]
+        seg[(net, t)] = [min(xs) - 200, max(xs) + 200, pts]
     return seg
 
 
-def seg_length(sg, t):
-    lo, hi, pts = sg
-    return (hi - lo) + sum(abs(t - stub_y(kind, t)) for kind, _ in pts)
-
-
-def node_lengths(first, second):
-    """Each of this row's four nodes' wire in nm (met3 segments, met1 stubs, the link's met2
-    and its landing in the other row), before any dummy wire."""
-    seg, other = row_segments(first, second), row_segments(*((3, 4) if first == 1 else (1, 2)))
-    L = {}
-    for (net, t), sg in seg.items():
-        L[net] = L.get(net, 0) + seg_length(sg, t)
-    for net, t in ((f"op{second}", T_LOP), (f"on{second}", T_LON)):
-        tb = CROSS[t]
-        L[net] += t + tb + 370 + seg_length(other[(net, tb)], tb)
-    return {n: L[n] for n in (f"op{first}", f"on{first}", f"op{second}", f"on{second}")}
+# dummy met3 (nm) on each ring node, so that all eight carry about one wiring capacitance as
+# extracted (on2, the longest drop, is the mark; tuned on `signoff extract`, doc/layout.rst):
+# the first stage's runs on to the left past the ring's edge (to X_DUMMY, clear of the phase
+# buffers' tracks beside the bottom row), the second stage's to the left within the row
+X_DUMMY = -1300
+DUMMY = {"op1": 3700, "on1": 2450, "op2": 1800, "on2": 0,
+         "op3": 4500, "on3": 2400, "op4": 1260, "on4": 1040}
 
 
 def row_wires(pen, first, second):
     """The met3 tracks of one row in its own frame: stage `first` at x = 0, `second` at WS.
 
-    Tracks: i0 the second stage's op (out at the right edge) and the first stage's incoming link
-    on the left; i1 the first stage's op; i2 the second stage's on / the first's other incoming;
-    i3 the first stage's on. In each stage op and on get one length: the shorter of the two
-    runs on as dummy met3 (the first stage's to the right, the second stage's to the left)."""
+    Tracks: i0 the second stage's op, i1 the first stage's op, i2 the first stage's on, i3 the
+    second stage's on; the second stage's two nodes drop to the other row (link_drops). Each
+    node's track runs on by its DUMMY."""
     seg = row_segments(first, second)
-    L = node_lengths(first, second)
     for k, (t_op, t_on), end in ((first, (T_OP, T_ON), 1), (second, (T_LOP, T_LON), 0)):
-        op, on = f"op{k}", f"on{k}"
-        short, t = (op, t_op) if L[op] < L[on] else (on, t_on)
-        d = abs(L[on] - L[op])
-        if end:
-            seg[(short, t)][1] += d
-        else:               # (not past the first stage's sink riser)
-            seg[(short, t)][0] = max(seg[(short, t)][0] - d, VNX + 700)
+        for net, t in ((f"op{k}", t_op), (f"on{k}", t_on)):
+            d = DUMMY[net]
+            if end:         # left, up to 1.3 um past the ring's edge, then right
+                left = min(d, seg[(net, t)][0] - X_DUMMY)
+                seg[(net, t)][0] -= left
+                seg[(net, t)][1] += d - left
+            else:           # (not past the first stage's sink riser)
+                assert seg[(net, t)][0] - d >= VNX + 700, net
+                seg[(net, t)][0] -= d
     for (net, t), (lo, hi, pts) in seg.items():
         pen.hwire("m3", lo, hi, t, 330)
         for kind, x in pts:
+            if kind == "drop":
+                continue
+            if kind == "rnj":       # to the drop's stack on met1
+                xd = [xx for kd, xx in pts if kd == "drop"][0]
+                pen.vwire("m1", x, t, NT - 225 + 160, 260)
+                pen.box("m1", min(x, xd) - 130, t - 160, max(x, xd) + 130, t + 160)
+                continue
             to_track(pen, x, stub_y(kind, t), t)
-    for t, tb in CROSS.items():
-        x = XR_LINK[t]
-        pen.vwire("m2", x, -tb - 185, t + 185, 280)
+    for net, t, x, xl in link_drops(first, second):
+        if any(kd == "rnj" for kd, _ in seg[(net, t)][2]):   # a reset stub comes in on met1
+            pen.via(x, t)
         pen.via2(x, t)
-        pen.via2(x, -tb)
+        pen.vwire("m2", x, -GC_Y - 130, t + 130, 280)
+        if x != xl:
+            pen.hwire("m2", min(x, xl) - 140, max(x, xl), -GC_Y, 260)
+        pen.via(xl, -GC_Y)
     return seg
 
 
