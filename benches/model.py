@@ -37,6 +37,7 @@ fails or a figure can't be made.
 """
 
 import math
+import json
 import os
 import sys
 import time
@@ -534,7 +535,12 @@ def main():
         raise ModelBenchError("$SIGNOFF_DIR is not set: run through signoff (signoff sim signoff/rx.toml model)")
     say(f"# model bench at {corner}: the DCO curve and the pulse responses from this run's netlist, then the loop")
     law, check_ppm = measure_law(folder / "dco")
-    say(f"# DCO law measured ({time.process_time() - cpu0:.0f} s of this process; ngspice's CPU in its logs)")
+    # the law as measured, for replaying a case of this run in the model alone (DcoLaw(table) of
+    # every code; not read back by any bench: benches share no results)
+    (folder / "dco_law.json").write_text(json.dumps({"name": law.name, "run": law.run,
+                                                    "f_hz": law.table_hz().tolist()}))
+    say(f"# DCO law measured ({time.process_time() - cpu0:.0f} s of this process; ngspice's CPU in its logs); "
+        f"its table in {folder / 'dco_law.json'}")
     figure("dco_law_check_ppm", check_ppm, f"band {DCO_CHECK[0]} code {DCO_CHECK[1]} against its transient")
     pulses = measure_pulses(folder)
     say("# pulse responses measured")
