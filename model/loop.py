@@ -607,15 +607,16 @@ N_REGS = 17
 # logic state (ls[...])
 (L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PD14, L_PD15, L_PE15, L_C, L_NTR, L_NISO, L_NEERR,
  L_MODE, L_BAND, L_INTG, L_FINE, L_LOCKED, L_ARMED, L_STORE_ACK, L_WCNT, L_SUMC, L_ATR, L_AISO,
- L_AEERR, L_QCOUNT, L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_PEND_D, L_PEND_E) = range(33)
-N_LS = 33
+ L_AEERR, L_QCOUNT, L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_PEND_D, L_PEND_E, L_REACH_ON,
+ L_REACH_FLOOR) = range(35)
+N_LS = 35
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
 
 @njit(cache=False)
 def _warm_code(b, f, s, m, base):
-    """(band, intg) of the warm start: stored code + ceil(0.02 (band S + fine + B0)) codes up."""
+    """(band, intg) of the warm start: stored code + ceil((band S + fine + B0) / 32) codes up."""
     x = b * s + f + base
     delta = ((x + WARM_ADD) * WARM_MUL) >> WARM_SHIFT
     fu = f + delta
@@ -631,6 +632,14 @@ def _warm_code(b, f, s, m, base):
         else:
             fu = FINE_MAX
     return bo, fu << W_FRAC
+
+
+@njit(cache=False)
+def _warm_floor(b, f, s, base):
+    """The warm sweep's reach: the stored code's linear code x = band S + fine + B0 less the warm
+    offset (x - delta): a warm sweep whose linear code falls below it reloads warm(stored) once."""
+    x = b * s + f + base
+    return x - (((x + WARM_ADD) * WARM_MUL) >> WARM_SHIFT)
 
 
 @njit(cache=False)
@@ -754,12 +763,18 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     b0 = regs[R_B0]
     if ctl[C_STORE_REQ] == 0:
         n_ack = 0
+    n_reach = ls[L_REACH_ON]
+    n_floor = ls[L_REACH_FLOOR]
+    xl_now = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
     if ctl[C_START] != 0:
         if ctl[C_WARM] != 0 and ls[L_SV] != 0:
             b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
+            n_reach = 1
+            n_floor = _warm_floor(ls[L_SB], ls[L_SF], s_step, b0)
         else:
             b_n = BAND_TOP
             x = X_TOP
+            n_reach = 0
         m_n = LM_HOLD
         restart = True
         n_armed = 1
@@ -782,6 +797,8 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
             b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
             m_n = LM_ACQ
             restart = True
+            n_reach = 1
+            n_floor = _warm_floor(ls[L_SB], ls[L_SF], s_step, b0)
     else:
         x = intg + _shift(cg, sh_i)
         kick = True
@@ -793,10 +810,18 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
             if band != 0 and x < (regs[R_L] << W_FRAC):
                 b_n = band - 1
                 x = x + ((s_step + m_margin) << W_FRAC)
+                restart = True                 # a band step or wrap: a fresh window and count
             elif band == 0 and x < 0:
                 b_n = BAND_TOP
                 x = X_TOP
-            if win_end:
+                restart = True
+            if ls[L_REACH_ON] != 0 and xl_now < ls[L_REACH_FLOOR]:
+                # the warm sweep passed its reach (stored - delta) unlocked: warm(stored) once more
+                b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
+                restart = True
+                kick = False
+                n_reach = 0
+            if win_end and not restart:        # no window verdict across a band step, wrap or reload
                 if sum_ok and dens_ok and iso_ok:
                     q_n = (ls[L_QCOUNT] + 1) & 15
                     if q_n >= ne:
@@ -893,6 +918,8 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     ls[L_SB] = n_sb
     ls[L_SF] = n_sf
     ls[L_SV] = n_sv
+    ls[L_REACH_ON] = n_reach
+    ls[L_REACH_FLOOR] = n_floor
 
     # ---------------- rx_detect keeps word k's last bits; rx_deser takes the new word ----------------
     ls[L_PD14] = (dw >> 14) & 1

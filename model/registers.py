@@ -88,9 +88,17 @@ def sweep_codes_per_word(r=None, ki=None):
 
 
 def warm_delta(band, fine, s=None, b0=None):
-    """The warm offset in codes, as the RTL computes it: ((x + 49) 5243) >> 18 with
-    x = band S + fine + B0, which equals ceil(0.02 x) over the registers' range (tested)."""
+    """The warm offset in codes, as the RTL computes it: ((x + 31) 1) >> 5 with
+    x = band S + fine + B0, which equals ceil(x / 32) over the registers' range (tested)."""
     s = DEFAULTS["S"] if s is None else s
     b0 = DEFAULTS["B0"] if b0 is None else b0
     x = band * s + fine + b0
     return ((x + CONSTANT["WARM_ADD"]) * CONSTANT["WARM_MUL"]) >> CONSTANT["WARM_SHIFT"]
+
+
+def warm_floor(band, fine, s=None, b0=None):
+    """The warm sweep's reach in the linear code xl = band S + code + B0: the stored code's x less
+    its warm offset. A warm sweep whose xl falls below it, unlocked, reloads warm(stored) once."""
+    s = DEFAULTS["S"] if s is None else s
+    b0 = DEFAULTS["B0"] if b0 is None else b0
+    return band * s + fine + b0 - warm_delta(band, fine, s, b0)

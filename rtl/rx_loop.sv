@@ -1,6 +1,7 @@
 // rx_loop: the loop's word-rate rules: the 21-bit PI filter, the band steps and the wrap (ACQ), the
 // lock over windows, the confirmation with IAPD and r = 0 (R5), the double-rate rule (S1), the
-// TRACK clamp and unlock rules (R8, R9), the stored code (S4, R10) and the warm start.
+// TRACK clamp and unlock rules (R8, R9), the stored code (S4, R10), the warm start and the warm
+// sweep's reach (a warm sweep that passes stored - delta unlocked reloads warm(stored) once).
 // Clock: clk_word, rising. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
 // code 1023 (the cold start), stored code invalid.
 // Gains: c 2^ki and c 2^kp scaled by the DCO's linear code to three bits over 2^gx (the gain
@@ -54,9 +55,11 @@ module rx_loop
   logic [W_BAND-1:0]        cp1_band, cp2_band;  // checkpoints: (band, intg) at the start of
   logic signed [W_INTG-1:0] cp1_intg, cp2_intg;  //   this window (cp1) and the previous one (cp2)
   logic                     armed;
+  logic                     reach_on;      // a warm sweep's one reload is still to come
+  logic [W_XL-1:0]          reach_floor;   // its floor: the stored code's linear code less delta
 
   // --- the warm offset: (band, fine) -> (band', intg') ------------------------------------
-  // delta = ceil(0.02 (band S + fine + B0)) = ((x + 49) * 5243) >> 18, exact over the register range
+  // delta = ceil((band S + fine + B0) / 32) = ((x + 31) * 1) >> 5 (WARM_*: rx_pkg)
   function automatic logic [W_BAND+W_INTG-1:0] warm_code(input logic [W_BAND-1:0] b,
                                                          input logic [W_FINE-1:0] f,
                                                          input logic [W_CODE-1:0] s,
@@ -83,6 +86,18 @@ module rx_loop
       end
     end
     warm_code = {bo, W_INTG'(fu[W_FINE-1:0]) <<< W_FRAC};
+  endfunction
+
+  // the warm sweep's floor: x - delta, x = band S + fine + B0 of the stored code (in xl's units)
+  function automatic logic [W_XL-1:0] warm_floor(input logic [W_BAND-1:0] b,
+                                                 input logic [W_FINE-1:0] f,
+                                                 input logic [W_CODE-1:0] s,
+                                                 input logic [W_B0-1:0]   base);
+    logic [15:0] x;
+    logic [31:0] prod;
+    x     = 16'(b) * 16'(s) + 16'(f) + 16'(base);
+    prod  = (32'(x) + 32'(WARM_ADD)) * 32'(WARM_MUL);
+    warm_floor = W_XL'(x - 16'(prod >> WARM_SHIFT));
   endfunction
 
   function automatic logic [W_FINE-1:0] sat_fine(input logic signed [WX-1:0] x);
@@ -175,7 +190,7 @@ module rx_loop
     logic [2:0] m_n;
     logic [W_NWIN-1:0] q_n;
     logic kick;        // 1: fine = out (proportional path); 0: fine = intg's code
-    logic restart;     // 1: the mode changed; a fresh window and checkpoints
+    logic restart;     // 1: the mode changed, a band step, wrap or reload; a fresh window and checkpoints
     logic clamp;
     logic [W_BAND+W_INTG-1:0] wc;
     if (!rst_n) begin
@@ -185,6 +200,7 @@ module rx_loop
       cp1_band <= W_BAND'(BAND_TOP); cp2_band <= W_BAND'(BAND_TOP);
       cp1_intg <= W_INTG'(X_TOP); cp2_intg <= W_INTG'(X_TOP);
       stored_band <= '0; stored_fine <= '0; stored_valid <= 1'b0;
+      reach_on <= 1'b0; reach_floor <= '0;
     end else begin
       x = WX'(intg); b_n = band; m_n = mode; q_n = qcount;
       kick = 1'b0; restart = 1'b0; clamp = 1'b0;
@@ -195,8 +211,10 @@ module rx_loop
         if (warm && stored_valid) begin
           wc = warm_code(stored_band, stored_fine, s_step, m_margin, b0);
           b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
+          reach_on <= 1'b1; reach_floor <= warm_floor(stored_band, stored_fine, s_step, b0);
         end else begin
           b_n = W_BAND'(BAND_TOP); x = X_TOP;
+          reach_on <= 1'b0;
         end
         m_n = LM_HOLD; restart = 1'b1;
         armed <= 1'b1;
@@ -218,6 +236,7 @@ module rx_loop
           wc = warm_code(stored_band, stored_fine, s_step, m_margin, b0);
           b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
           m_n = LM_ACQ; restart = 1'b1;
+          reach_on <= 1'b1; reach_floor <= warm_floor(stored_band, stored_fine, s_step, b0);
         end
       end else begin                                      // ACQ, CONFIRM, TRACK: the PI filter
         x = WX'(intg) + shift_cg(cg, sh_i);
@@ -229,11 +248,19 @@ module rx_loop
           if (band != '0 && x < $signed(WX'(l_mark) <<< W_FRAC)) begin   // band step at the low-water mark
             b_n = band - 1'b1;
             x = x + $signed((WX'(s_step) + WX'(m_margin)) <<< W_FRAC);
+            restart = 1'b1;                                // a fresh window and count after it
           end else if (band == '0 && x < 0) begin          // wrap: band 3, code 1023
             b_n = W_BAND'(BAND_TOP);
             x = X_TOP;
+            restart = 1'b1;
           end
-          if (win_end) begin
+          if (reach_on && xl < reach_floor) begin          // the warm sweep passed stored - delta
+            wc = warm_code(stored_band, stored_fine, s_step, m_margin, b0);   // unlocked: once more
+            b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
+            restart = 1'b1; kick = 1'b0;
+            reach_on <= 1'b0;
+          end
+          if (win_end && !restart) begin                  // no verdict across a step, wrap or reload
             if (sum_ok && dens_ok && iso_ok) begin
               q_n = qcount + 1'b1;
               if (q_n >= ne) begin m_n = LM_CONFIRM; restart = 1'b1; end

@@ -45,9 +45,9 @@ package rx_pkg;
   localparam int ISO_PER_WORD   = 1;   // S1: at least 2^kw single-bit runs in a window
   localparam int EERR_SHIFT     = 3;   // edge errors above bits/8 in a window: no data (R8, noise)
   localparam int EERR_LOCK_SHIFT = 9; // CONFIRM: edge errors above bits/512 fail a window (R5: a slip)
-  localparam int WARM_MUL       = 5243; // delta = ((x + 49) * 5243) >> 18 = ceil(x / 50) = ceil(0.02 x)
-  localparam int WARM_ADD       = 49;
-  localparam int WARM_SHIFT     = 18;
+  localparam int WARM_MUL       = 1;   // delta = ((x + 31) * 1) >> 5 = ceil(x / 32) = ceil(0.03125 x)
+  localparam int WARM_ADD       = 31;  //   (was ceil(0.02 x): 1.2 % of frequency at ss, too close to +1 %)
+  localparam int WARM_SHIFT     = 5;
   localparam int PRBS_ORDER     = 7;   // x^7 + x^6 + 1
   localparam int PRBS_TAP       = 6;
   localparam int PRBS_ZERO_RUN  = 7;   // seven or more zeros in a row count as errors (S3)

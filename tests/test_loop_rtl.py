@@ -1,4 +1,5 @@
-"""model/loop.py held equal to rx_logic word for word on one cold lock.
+"""model/loop.py held equal to rx_logic word for word on a cold lock, an unlock with a warm relock,
+and a warm sweep that passes its reach.
 
 The model runs a cold lock (typed tt law, long channel, 10 ps RJ); the words it fed its own copy of
 the logic are replayed into rx_logic in Icarus (tests/rtl_replay_tb.sv), and band, fine, locked,
@@ -52,6 +53,57 @@ def model_unlock_relock(regs, rate_bps=1.25e9):
     assert lp.run_until_locked(lp.t_s + 100e-6) is not None, "the model did not relock warm"
     lp.words(300)
     return lp.trace_array()
+
+
+def model_warm_reach(regs, rate_bps=1.25e9, drop_pct=-6.0):
+    """A cold lock, the data lost (unlock to WAIT), then data back drop_pct off: WAIT's warm sweep
+    from stored + delta passes the reach (stored - delta) unlocked, reloads warm(stored) once, and
+    the second sweep runs on past it to the rate."""
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=13, channel="short")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    t0 = lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock cold"
+    lp.words(200)
+    link.set_constant(1, 0, 0, 1)
+    lp.words(400)
+    assert lp.mode == loop.LM_WAIT, "the lost data did not unlock to WAIT"
+    stored = lp.stored
+    link.set_data()
+    link.set_ppm(drop_pct * 1e4)
+    lp.run_until_locked(lp.t_s + 60e-6)
+    lp.words(100)
+    return lp.trace_array(), stored
+
+
+def reloads(tr):
+    """Words of a trace where ACQ's code jumped up in the same band or one above (not a band step
+    down, not the wrap from band 0 to band 3, not the PI filter's few codes)."""
+    b, c, m = tr[:, loop.T_BAND].astype(int), tr[:, loop.T_CODE].astype(int), tr[:, loop.T_MODE].astype(int)
+    up = (b[1:] * 1024 + c[1:]) - (b[:-1] * 1024 + c[:-1]) > 16
+    wrap = (b[:-1] == 0) & (b[1:] == 3)
+    return np.nonzero(up & ~wrap & (m[:-1] == loop.LM_ACQ) & (m[1:] == loop.LM_ACQ))[0] + 1
+
+
+def test_warm_sweep_reloads_once_at_its_reach():
+    regs = loop.default_regs()
+    tr, (sb, sf, sv) = model_warm_reach(regs)
+    assert sv
+    k = reloads(tr)
+    assert k.size == 1, f"{k.size} reloads in the warm sweep (one expected)"
+    k = int(k[0])
+    # where it reloaded: the linear code had just fallen below stored - delta (one word before)
+    xl = lambda i: int(tr[i, loop.T_BAND]) * regs["s"] + int(tr[i, loop.T_CODE]) + regs["b0"]
+    floor = registers.warm_floor(sb, sf)
+    assert xl(k - 1) < floor <= xl(k - 2), (xl(k - 2), xl(k - 1), floor)
+    # to what: warm(stored), the stored code + delta
+    delta = registers.warm_delta(sb, sf)
+    assert (int(tr[k, loop.T_BAND]), int(tr[k, loop.T_CODE])) == ((sb, sf + delta) if sf + delta <= 1023
+                                                                   else (sb + 1, sf + delta - regs["s"] + regs["m"]))
+    # a cold lock has no reach: no reload before the unlock
+    assert not np.any(tr[:k, loop.T_MODE] == loop.LM_WAIT) or reloads(tr[:np.nonzero(tr[:, loop.T_MODE] == loop.LM_WAIT)[0][0]]).size == 0
 
 
 def replay(tr, regs, folder):
@@ -110,3 +162,15 @@ def test_model_equals_rtl_word_for_word_on_an_unlock_and_warm_relock(tmp_path):
     modes = model[:, 3].astype(int)
     i_wait = np.nonzero(modes == loop.LM_WAIT)[0]
     assert i_wait.size and np.any(modes[i_wait[-1]:] == loop.LM_TRACK)
+
+
+def test_model_equals_rtl_word_for_word_on_a_warm_sweep_past_its_reach(tmp_path):
+    regs = loop.default_regs()
+    tr, _ = model_warm_reach(regs)
+    assert reloads(tr).size == 1
+    rtl = replay(tr, regs, tmp_path)
+    model = tr[:, COLS]
+    for k, name in enumerate(NAMES):
+        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
+        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
+                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")

@@ -41,20 +41,27 @@ def test_a_garbled_reference_fails(tmp_path):
         registers.parse_package(p)
 
 
-def test_warm_delta_is_the_ceiling_of_two_percent_everywhere():
+def test_warm_delta_is_the_ceiling_of_x_over_32_everywhere():
     # exact over every x the registers allow (band <= 3, S and fine <= 1023, B0 <= 8191)
     c = registers.CONSTANT
     for x in range(0, 3 * 1023 + 1023 + 8191 + 1):
-        assert ((x + c["WARM_ADD"]) * c["WARM_MUL"]) >> c["WARM_SHIFT"] == -(-x // 50)
+        assert ((x + c["WARM_ADD"]) * c["WARM_MUL"]) >> c["WARM_SHIFT"] == -(-x // 32)
 
 
 def test_warm_delta_known_answers():
-    # band 1, fine 872, S 768, B0 1536: x = 3176, 2 % = 63.52 -> 64; a factor of 2 would give 32 or 128
-    assert registers.warm_delta(1, 872, b0=1536) == 64
-    # the default B0 is dco_core's base current, 1344: x = 2984, 59.68 -> 60
-    assert registers.DEFAULTS["B0"] == 1344 and registers.warm_delta(1, 872) == 60
-    assert registers.warm_delta(0, 0, b0=50) == 1
-    assert registers.warm_delta(0, 0, b0=51) == 2
+    # band 1, fine 872, S 768, B0 1536: x = 3176, /32 = 99.25 -> 100; a factor of 2 would give 50 or 200
+    assert registers.warm_delta(1, 872, b0=1536) == 100
+    # the default B0 is dco_core's base current, 1344: x = 2984, 93.25 -> 94
+    assert registers.DEFAULTS["B0"] == 1344 and registers.warm_delta(1, 872) == 94
+    assert registers.warm_delta(0, 0, b0=32) == 1
+    assert registers.warm_delta(0, 0, b0=33) == 2
+
+
+def test_warm_floor_known_answers():
+    # the warm sweep's reach: x - delta in xl's units (band S + fine + B0)
+    assert registers.warm_floor(1, 872) == 2984 - 94
+    assert registers.warm_floor(2, 0, b0=1344) == 2880 - 90
+    assert registers.warm_floor(0, 0, b0=33) == 31
 
 
 def test_boost_bits_order_and_range():
