@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff runs the benches with this PATH, so the benches' python3 is the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build gds layout-plot lane test lane-phase lane-code-offset plots clean
+.PHONY: all build gds gds-layout layout-plot lane test lane-phase lane-code-offset plots clean
 
 all: build
 
@@ -29,9 +29,24 @@ build/gds/dco_core.gds: layout/dco_core.py
 	@test -n "$(KLAYOUT_PY)" || { echo "make: no python with the klayout module (tried PYTHON_EXE='$(PYTHON_EXE)', /opt/eda/bin/python3, /usr/bin/python3, python3)" >&2; exit 1; }
 	$(KLAYOUT_PY) layout/dco_core.py $@
 
-gds: build/gds/dco_core.gds
+# The netlist that the benches simulate: Magic's extraction of that GDS (`signoff extract` on
+# layout/dco_core_magic.toml, which names the drawn block without an `extracted` netlist), with
+# its parallel fingers merged into one instance each (layout/merge_fingers.py: 334 fingers, 110
+# instances; a DCO transient 3.4 times quicker, the frequency within 10 ppm). signoff/dco_core.toml
+# and signoff/rx.toml name it as dco_core's `extracted`, and signoff holds it to the schematic and
+# to Magic's capacitance. `signoff extract` refuses a layout that does not match the schematic.
+EXTRACTED := build/extracted/dco_core_merged.spice
+$(EXTRACTED): build/gds/dco_core.gds cells/dco_core.spice layout/merge_fingers.py layout/dco_core_magic.toml
+	rm -f build/extracted/dco_core.spice
+	signoff extract layout/dco_core_magic.toml
+	python3 layout/merge_fingers.py build/extracted/dco_core.spice $@
 
-build: $(VENV)/ready build/gen/channel_long.spice build/gds/dco_core.gds
+gds: build/gds/dco_core.gds $(EXTRACTED)
+
+# The GDS alone (a planted layout fault that LVS must catch: `signoff extract` refuses that layout).
+gds-layout: build/gds/dco_core.gds
+
+build: $(VENV)/ready build/gen/channel_long.spice build/gds/dco_core.gds $(EXTRACTED)
 
 # The typical lane: PRBS7 through the long channel on transistors, printing its figures and where
 # they are. RATE=1.375 (Gb/s) and CHANNEL=short choose the rate and channel (signoff's --at). The
