@@ -392,3 +392,18 @@ at 125 °C and 654.10 at −40 °C (layout at commit d069d3e) against the 700 MH
 the two nodes of a stage), where the row is crossed at about 0.75 of that (single transients on the
 same netlist, doc/layout.rst). Open: a tighter stage, or more current a stage (one of XMPD's ten
 units out gives 670.74 MHz there); the circuit was not changed.
+
+## dco_core: the drawn ring's wire needed more drive a stage (dco_high at ss)
+Cause: the drawn ring nodes carry 5.3 to 6.7 fF of wiring (d069d3e) where the schematic had
+estimated 2 fF, so the extracted top at ss 125 °C, band 3, code 1023 fell to 622.54 MHz (an
+uncommitted draw before f6bf8f9), 646.75 (f6bf8f9) and 641.96 MHz (d069d3e) against 700.
+Fix: more current and drive a stage (commit 51091fb): the summing diode 8 units (XMPDT out), so each
+stage gets 3/8 of the sum; ring mains W 4/2 (were 3/1.5); keepers W 2/1, 0.5 x the mains (were
+0.6). The layout then put the cross-centre links straight onto their gates and equal dummy wire on
+the eight nodes, 5.90 to 6.14 fF (6b093f3). `signoff sim signoff/rx.toml dco_range` at 6b093f3:
+ss 125 °C high 746.29, low 338.50, overlap 26.95 MHz; ss −40 °C high 769.08; ff −40 °C low 519.95,
+high 1222.70 MHz; ff 125 °C low 500.84, high 1093.01 MHz; all rows met. dco_phase: 6.80, 9.12,
+5.11 ps at tt, ss, ff.
+From .op and from 0 V the extracted ring starts at band 0, code 0 (ss 125 and −40 °C, tt,
+ff −40 °C, ff 125 °C 1.71 V) and at band 3, code 1023 (ss 125 °C, tt, ff −40 °C) with the keepers at
+0.5 (benches/blocks/dco_start.sp and a band-3 copy through benches/blocks/dco_at.py, doc/layout.rst).
