@@ -13,7 +13,8 @@ sampler noise 0.5 mV rms, no sampler offset in the loop; PRBS7).
 Defaults judged
 ---------------
 
-The RTL's defaults at commit 8238603 (rx_pkg.sv):
+The RTL's defaults at commit 8238603 (rx_pkg.sv); since d691ba2 the warm offset Δ is ⌈x/32⌉ of the
+linear code x = band·S + fine + B0 (a constant of rx_pkg.sv, was ⌈0.02·x⌉):
 
 =========  =====  ======================================================================
 register   value  role
@@ -32,7 +33,7 @@ S, M, L    768,   band step, reload margin, low-water mark
            48,
            128
 B0         1344   dco_core's base current in fine LSBs (doc/interfaces.md): the warm offset is
-                  2 % of the current, and the schedule's xl
+                  1/32 of the current (2 % until d691ba2), and the schedule's xl
 t_warm     2      640 ns warm START wait (S2)
 t_acq      320    102.4 µs ACQ time-out; the model reads a lock not made by then as that time
 =========  =====  ======================================================================
@@ -41,8 +42,53 @@ The model and the logic bench now share the hardware's latency: 1.5 words from a
 to the DCO (the demultiplexers' ckd4 cycle, rx_logic's word, the DAC's next ckd4 cycle); the
 first round's model ran 0.5 word faster. Every TRACK unlock goes to WAIT in the model as in the RTL.
 
-Runs of the model bench (signoff, schematic cells), this round
---------------------------------------------------------------
+Runs on the extracted dco_core (commit d691ba2)
+-----------------------------------------------
+
+dco_core drawn (commits 51091fb, 6b093f3) changed the law the benches measure: band 0 code 0 to
+band 3 code 1023 410.5 to 957.6 MHz at tt and 338.5 to 746.3 MHz at ss 125 °C. On it the model bench
+at 6b093f3 missed cold_lock at tt (67.6 µs) and ss (102.4 µs) and warm_relock at tt (49.9 µs) and
+ss (53.3 µs). Replayed in the model alone from each run's law (dco_law.json) and its own pulse
+records (build/loop_helper/, not committed), three causes, none in the law's gain fit (the gain
+schedule's δ·G at the lock codes is 174 to 285 ppm a code on the extracted laws, as on the typed
+ones):
+
+* ss cold, 1.1828 Gb/s (band 2 code 132), long, 10 ps, seed 2: captured at band 2 code 133, the
+  integral's wander crossed L and stepped to band 1 code 944, 1.7 % above the rate, inside a window
+  whose good sums were already counted; q reached N, CONFIRM (no edge errors above the rate) passed
+  and the loop locked +17,423 ppm off. Fix: a band step or wrap in ACQ restarts the window and q.
+* ss warm, +1 %: Δ = ⌈0.02·x⌉ moved band 2 code 293 by +1.20 % of frequency on the ss law, so the
+  sweep began 0.2 % above the rate and missed the capture (4 of 168 warm cases over seeds 1 to 4).
+  Fix: Δ = ⌈x/32⌉ (+1.87 to +2.90 % at the bench's stored codes, tt and ss).
+* tt warm, −1 %, and the remaining warm misses: a capture missed once costs a wrap, 44 µs at tt.
+  Fix: the warm sweep's reach: passing stored − Δ unlocked reloads warm(stored) once
+  (doc/logic.md). Over seeds 1 to 8 (model, this round's laws): 0 of 144 warm cases at tt and 0 of
+  336 at ss above 10 µs, worst 6.62 and 8.15 µs; with the reach and the old Δ ss kept 3 above 10 µs.
+* tt cold, 1.3 Gb/s, long, 10 ps, seed 1: the sweep passed the rate at band 1 code 357 without
+  capture (c −8 to −14 for 16 words at the crossing, no good window), wrapped, and locked on the
+  second pass at 67.6 µs. Not fixed: the capture's own miss rate. Long channel, 10 ps, 24 seeds, the
+  runs' laws and pulses (commit d691ba2): 1 wrap in 312 cases at tt, 2 in 360 at ss (worst 54.6 µs),
+  4 in 264 at ff (worst 74.3 µs); over all three channels (tt seeds 1 to 24, ss 9 to 24, ff 1 to 16)
+  every wrap was on the long channel. On the typed ff law with the same pulses, 0 in 576 (all
+  channels, seeds 1 to 16). kp_acq 10 or 12, ki_acq 7 with r 8 miss in 6 to 98 % of
+  those cases; r 3 none at tt but 1 wrong lock at ss and 86.4 µs at ff; gx 12 11 wraps at ss.
+
+``signoff sim signoff/rx.toml model --corner tt,ss,ff -j 1`` at d691ba2 (extracted dco_core):
+
+====  ===================================  ============  ==========  =====================
+corn  cold_lock_us                         warm_relock   jtol_20mhz  CPU (Python + ngspice)
+====  ===================================  ============  ==========  =====================
+tt    67.6 (0 misses in 78; 1.3 Gb/s long  6.62 µs       0.52 UIpp   6 s + 355 s
+      seed 1 wrapped; others ≤ 34.0)
+ss    25.2 (0 misses in 90, no wrap)       6.78 µs       0.45 UIpp   6 s + 280 s
+ff    39.4 (0 misses in 66, no wrap)       6.58 µs       0.53 UIpp   6 s + 234 s
+====  ===================================  ============  ==========  =====================
+
+At 6b093f3 (the same netlists, the lead's run) the figures were tt 67.6 / 49.9, ss 102.4 / 53.3,
+ff 39.1 / 5.74 µs (cold / warm). cold_lock stays missed at tt; the 5 µs warm stretch stays missed.
+
+Runs of the model bench (signoff, schematic cells), round before
+----------------------------------------------------------------
 
 ``signoff sim signoff/rx.toml model --corner C -j 1``; DCO law and pulse responses measured in the
 same run (benches/dco_curve.py, benches/pulse.py); 78 cold-lock cases at tt and ss, 72 at ff

@@ -407,3 +407,21 @@ high 1222.70 MHz; ff 125 °C low 500.84, high 1093.01 MHz; all rows met. dco_pha
 From .op and from 0 V the extracted ring starts at band 0, code 0 (ss 125 and −40 °C, tt,
 ff −40 °C, ff 125 °C 1.71 V) and at band 3, code 1023 (ss 125 °C, tt, ff −40 °C) with the keepers at
 0.5 (benches/blocks/dco_start.sp and a band-3 copy through benches/blocks/dco_at.py, doc/layout.rst).
+
+## rx_logic: on the extracted dco_core the loop locked 1.7 % off at ss and warm relocks took 50 µs
+The model bench on the extracted ring (6b093f3) missed cold_lock at ss (102.4 µs), warm_relock at
+tt and ss (49.9, 53.3 µs) and cold_lock at tt (67.6 µs). Replayed in the model from the runs' own
+laws and pulse records. Causes: (1) at ss, 1.1828 Gb/s (band 2 code 132), the loop captured at band
+2 code 133, its integral's wander crossed L and stepped to band 1 code 944, 1.7 % above the rate,
+inside a window already counted good; the window's end gave q = N, CONFIRM sees no edge errors
+above the rate, and the loop locked +17,423 ppm off. (2) Δ = ⌈0.02·x⌉ moved band 2 code 293 by only
++1.20 % of frequency on the ss law, so after a +1 % drift the warm sweep began 0.2 % above the rate
+and missed the capture. (3) Any missed warm capture swept on to the wrap (44 µs at tt).
+Fix (commit d691ba2, rx_loop and model/loop.py alike): a band step or wrap in ACQ restarts the
+window and q; Δ = ⌈x/32⌉; a warm sweep that passes stored − Δ unlocked reloads warm(stored) once.
+`signoff sim signoff/rx.toml model --corner tt,ss,ff -j 1` at d691ba2: cold 67.6 / 25.2 / 39.4 µs,
+warm 6.62 / 6.78 / 6.58 µs; logic bench 0 failures in 20 (warm relocks up to 8.89 µs, were 6.34).
+Open: cause (4), the cold capture itself misses on the long channel (1 in 312 cases at tt, 2 in 360
+at ss, 4 in 264 at ff over 24 seeds) and a miss costs a wrap; tt's 1.3 Gb/s, long, seed 1 is one
+(67.6 µs > 60). Not a DCO-law effect (δ·G at the lock codes 174 to 285 ppm a code, as on the typed
+laws); no register set tried removes it (doc/loop_defaults.rst).

@@ -131,19 +131,30 @@ word with wcnt ≥ 2^kw' − 1 (kw' = min(kw, 10)) ends the window; its own valu
 - sum_ok: |Σc| ≤ T; sum_bad: |Σc| > T_u. data_ok = dens_ok and eerr_ok. good = sum_ok and dens_ok
   and iso_ok.
 
-warm(b, f): x = b·S + f + B0; Δ = ((x + 49)·5243) >> 18 (= ⌈x/50⌉ = ⌈0.02·x⌉ for every x the
-registers allow); f' = f + Δ; if f' > 1023: if b < 3 then b ← b + 1, f' ← f' − S + M clamped to
-0..1023, else f' ← 1023. Result: band b, intg = f'·2^10 (fraction 0).
+warm(b, f): x = b·S + f + B0; Δ = ((x + 31)·1) >> 5 (`WARM_ADD`, `WARM_MUL`, `WARM_SHIFT`:
+= ⌈x/32⌉, 3.125 % of the DCO's current, for every x the registers allow); f' = f + Δ; if f' > 1023:
+if b < 3 then b ← b + 1, f' ← f' − S + M clamped to 0..1023, else f' ← 1023. Result: band b,
+intg = f'·2^10 (fraction 0). floor(b, f) = x − Δ, in the units of the gain schedule's xl (band·S
++ code + B0): the warm sweep's reach.
+
+Δ was ⌈0.02·x⌉ until commit d691ba2: on the extracted dco_core's law at ss (the model bench's
+law, `signoff sim signoff/rx.toml model --corner ss`, build/loop_helper/m_ss) 2 % of the current
+moved band 2 code 293 by +1.20 % of frequency, so a warm start after a +1 % drift began 0.2 %
+above the rate and missed the capture in 4 of 168 cases (seeds 1 to 4); ⌈x/32⌉ moves it +1.87 %
+there and +2.04 to +2.90 % at the tt and ss stored codes of the bench's warm cases, and the floor
+sits 1.9 to 2.4 % below the stored code.
 
 The controls are taken in this order; the first that applies is the word's action:
 
-1. start: load the start code: warm and stored valid: (band, intg) = warm(stored band, stored fine);
-   else band 3, intg = X_TOP (cold). Mode HOLD, armed set. fine = intg's code.
+1. start: load the start code: warm and stored valid: (band, intg) = warm(stored band, stored fine),
+   the reach armed with floor(stored band, stored fine); else band 3, intg = X_TOP (cold), the reach
+   disarmed. Mode HOLD, armed set. fine = intg's code.
 2. not run: mode HOLD; intg and band held; fine = intg's code.
 3. store_req and not store_ack: if mode is TRACK, stored ← (band, intg's code), valid. Mode HOLD;
    store_ack set. (store_ack clears at any edge where store_req is low.)
 4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
-5. mode WAIT: at a window's end with data_ok: (band, intg) = warm(stored), mode ACQ. Else held.
+5. mode WAIT: at a window's end with data_ok: (band, intg) = warm(stored), mode ACQ, the reach
+   armed with floor(stored). Else held.
 6. mode ACQ, CONFIRM or TRACK: the PI filter. ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM, GAIN_T in
    TRACK.
    x = intg + sched(c, ki), out (below) = x + sched(c, kp), with the gain schedule's sched (next
@@ -153,9 +164,15 @@ The controls are taken in this order; the first that applies is the word's actio
         (`S1_DROP` = 64 codes), and the count of good windows restarts.
      2. x > INTG_MAX: x ← INTG_MAX (no step up).
      3. band > 0 and x < L·2^10: band − 1, x ← x + (S + M)·2^10. Else band = 0 and x < 0: band 3,
-        x ← X_TOP (the wrap).
-     4. at a window's end: good: q ← q + 1, and q ≥ N' (N' = max(N, 1)) switches to CONFIRM; else
-        q ← 0.
+        x ← X_TOP (the wrap). Either restarts the window (below).
+     4. the reach: armed and xl < floor (xl from the registered band and intg, as the gain
+        schedule's): (band, intg) = warm(stored), the reach disarmed, the window restarts; this
+        word's fine is intg's code. A warm sweep that has passed 1.9 to 2.4 % below the stored code
+        unlocked (a missed capture) starts once more from stored + Δ instead of sweeping on to the
+        wrap; a second pass runs on as a cold sweep does. CONFIRM's return to ACQ leaves the reach
+        as it is; a cold start disarms it.
+     5. at a window's end, unless 3 or 4 moved (band, intg) on this word: good: q ← q + 1, and
+        q ≥ N' (N' = max(N, 1)) switches to CONFIRM; else q ← 0.
    - CONFIRM and TRACK: x < 0: x ← 0, clamp hit; x > INTG_MAX: x ← INTG_MAX, clamp hit. No band step
      or wrap (R9).
      - CONFIRM: clamp hit, or a window's end that is not good or not eerr_lock: (band, intg) =
@@ -164,12 +181,19 @@ The controls are taken in this order; the first that applies is the word's actio
        (cp2 band, cp2 intg's code), valid (S4); (band, intg) = cp2 and mode WAIT: the code is held
        until a window has data, and WAIT then starts the warm sweep from stored + Δ.
    fine = out[19:10] saturated to 0..1023 with out = x + sched(c, kp), except on a word where a rule
-   loaded (band, intg) (CONFIRM's return to ACQ, TRACK's unlock): there fine = intg's code.
+   loaded (band, intg) (CONFIRM's return to ACQ, TRACK's unlock, the reach's reload): there fine =
+   intg's code.
 7. locked = (mode after the edge = TRACK).
 
 Checkpoints: cp1 holds (band, intg) after the last window's end and cp2 the one before; at a
 window's end cp2 ← cp1 and cp1 ← the new (band, intg). Whenever the mode changes (and on every
-start load) the window, its sums, q and both checkpoints restart from the new (band, intg). In
+start load, band step, wrap and reach reload) the window, its sums, q and both checkpoints restart
+from the new (band, intg). A band step restarts them since commit d691ba2: before it, a loop
+captured at band 2 code 133 (just above L) at ss stepped on its integral's wander to band 1 code
+944, 1.7 % above the rate, in the middle of a window whose good sums were counted; the window's end
+gave q = N, CONFIRM (IAPD, r = 0) saw no edge errors above the rate and |Σc| within T, and the
+loop locked 1.74 % off (the model bench at ss on the extracted dco_core, 1.1828 Gb/s, long, 10 ps,
+seed 2; doc/failures.md). In
 HOLD the window stays at zero. So an unlock returns the code of one to two windows before the
 failing window's end, before whatever ran the DCO away (R8: code held).
 
@@ -217,7 +241,10 @@ code a word there, below the review's 1 code; the budget still closes, since the
 the sweep faster than 1 code a word above it (G up to 2·3/4 at band 3's top): the model bench's R7
 figures at 1.125 Gb/s are 32.5 (tt), 23.0 (ss) and 37.7 µs (ff) to the first qualified window, no
 wrap (commit 8238603, doc/loop_defaults.rst). There is no margin for a missed capture: one costs a
-wrap and a second sweep over the whole range.
+wrap and a second sweep over the whole range (a warm sweep, since d691ba2, reloads warm(stored) once
+instead). On the extracted dco_core's laws the cold capture on the long channel with 10 ps missed in
+1 of 312 cases at tt, 2 of 360 at ss and 4 of 264 at ff (24 seeds, commit d691ba2,
+doc/loop_defaults.rst), and the bench's tt case 1.3 Gb/s, long, seed 1 is one: cold_lock 67.6 µs.
 
 On clk_word's one-word path (issue 9's −32.7 ns at ss) the schedule adds, after c: c·(4 + m)
 (two adds of 8 to 10 bits), its 3/4 (one more add) and a wider shift (26 bits, was 23). xl, its
@@ -289,10 +316,10 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | R6 | the stored and reported code is intg's, never out's |
 | R7 | s = r·2^(ki−10)·G codes a word, G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 and waits (WAIT) for a window with data |
-| R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ |
+| R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ, each restarting the window and its count |
 | R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
 | S1 | a window with no single-bit runs (fewer than one a word) is not good; in ACQ it drops intg by 64 codes |
-| S2 | warm START waits t_warm only; en_bias held in IDLE |
+| S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ reloads once when it passes stored − Δ unlocked |
 | S3 | seven zeros in a row are errors; sync drops |
 | S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK; an idle from ACQ (after an unlock) or FAIL keeps it |
 
@@ -330,6 +357,14 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   cold locks 20.6 to 33.8 µs from START's end (tt law), double_rate_ff_1g125 locked at 562.5 MHz
   after passing 1125 MHz, warm relocks 3.4 to 6.3 µs, stall_14lsb_r5 never locked with the
   review's gains and locked at the rate with the defaults.
+  At commit d691ba2 (band step restarts the window, Δ = ⌈x/32⌉, the warm sweep's reach; `signoff
+  sim signoff/rx.toml logic`, logic bench CPU 71 s): failures = 0, cases = 20, unknown_outputs = 0;
+  cold locks 21.2 to 33.6 µs from START's end; warm relocks warm_relock_plus1 4.79 µs, _minus1
+  6.54, loss_of_data_r8 worst 6.90, idle_phases_r10_slow worst 8.89, _fast worst 5.64,
+  data_stop_before_idle_s4 4.79 µs. The same bench at 8ecc148, before the change: 3.99, 5.69, 6.10,
+  6.34, 3.39 and 4.79 µs: the larger Δ starts every warm sweep and every return from CONFIRM
+  further above the rate (in the model at the ff law, 2.3 Gb/s, a return from CONFIRM made 5.55 µs
+  of a 3.33 µs relock).
 - How the bench drives rx_logic (benches/logic_cases.py, Bench._drive), as the hardware does:
   each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts; its
   bits reach d_in/e_in one ckd4 cycle later (the demultiplexers launch on ckd4 rising what they
