@@ -595,6 +595,7 @@ S1_DROP = _K["S1_DROP"]
 ISO_PER_WORD = _K["ISO_PER_WORD"]
 EERR_SHIFT = _K["EERR_SHIFT"]
 EERR_LOCK_SHIFT = _K["EERR_LOCK_SHIFT"]
+HINT_RUN = _K["HINT_RUN"]
 DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
 WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
 LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
@@ -608,8 +609,8 @@ N_REGS = 17
 (L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PD14, L_PD15, L_PE15, L_C, L_NTR, L_NISO, L_NEERR,
  L_MODE, L_BAND, L_INTG, L_FINE, L_LOCKED, L_ARMED, L_STORE_ACK, L_WCNT, L_SUMC, L_ATR, L_AISO,
  L_AEERR, L_QCOUNT, L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_PEND_D, L_PEND_E, L_REACH_ON,
- L_REACH_FLOOR) = range(35)
-N_LS = 35
+ L_REACH_FLOOR, L_REACH_B, L_REACH_F, L_HINT_USED, L_RUN) = range(39)
+N_LS = 39
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
@@ -765,16 +766,24 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
         n_ack = 0
     n_reach = ls[L_REACH_ON]
     n_floor = ls[L_REACH_FLOOR]
+    n_rb = ls[L_REACH_B]
+    n_rf = ls[L_REACH_F]
+    n_hused = ls[L_HINT_USED]
+    n_run = 0
     xl_now = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
     if ctl[C_START] != 0:
         if ctl[C_WARM] != 0 and ls[L_SV] != 0:
             b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
             n_reach = 1
             n_floor = _warm_floor(ls[L_SB], ls[L_SF], s_step, b0)
+            n_rb = ls[L_SB]
+            n_rf = ls[L_SF]
+            n_hused = 1
         else:
             b_n = BAND_TOP
             x = X_TOP
             n_reach = 0
+            n_hused = 0
         m_n = LM_HOLD
         restart = True
         n_armed = 1
@@ -799,6 +808,9 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
             restart = True
             n_reach = 1
             n_floor = _warm_floor(ls[L_SB], ls[L_SF], s_step, b0)
+            n_rb = ls[L_SB]
+            n_rf = ls[L_SF]
+            n_hused = 1
     else:
         x = intg + _shift(cg, sh_i)
         kick = True
@@ -815,12 +827,27 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
                 b_n = BAND_TOP
                 x = X_TOP
                 restart = True
+                n_reach = 0
+                n_hused = 0
+            n_run = ls[L_RUN] + 1 if c >= 0 else 0
+            if n_run > 15:
+                n_run = 15
             if ls[L_REACH_ON] != 0 and xl_now < ls[L_REACH_FLOOR]:
-                # the warm sweep passed its reach (stored - delta) unlocked: warm(stored) once more
-                b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
+                # the sweep passed its reach (base - delta) unlocked: warm(base) once more (base: the
+                # stored code in a warm sweep, the hint's code in a cold one)
+                b_n, x = _warm_code(ls[L_REACH_B], ls[L_REACH_F], s_step, m_margin, b0)
                 restart = True
                 kick = False
                 n_reach = 0
+                n_run = 0
+            elif ls[L_REACH_ON] == 0 and ls[L_HINT_USED] == 0 and n_run >= HINT_RUN:
+                # HINT_RUN words in a row with c >= 0 (the phase slips slowly: the rate within about
+                # 0.5 %): the reach from this code, once a pass (a wrap allows the next)
+                n_reach = 1
+                n_rb = band
+                n_rf = (intg >> W_FRAC) & FINE_MAX
+                n_floor = _warm_floor(band, n_rf, s_step, b0)
+                n_hused = 1
             if win_end and not restart:        # no window verdict across a band step, wrap or reload
                 if sum_ok and dens_ok and iso_ok:
                     q_n = (ls[L_QCOUNT] + 1) & 15
@@ -920,6 +947,10 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     ls[L_SV] = n_sv
     ls[L_REACH_ON] = n_reach
     ls[L_REACH_FLOOR] = n_floor
+    ls[L_REACH_B] = n_rb
+    ls[L_REACH_F] = n_rf
+    ls[L_HINT_USED] = n_hused
+    ls[L_RUN] = n_run
 
     # ---------------- rx_detect keeps word k's last bits; rx_deser takes the new word ----------------
     ls[L_PD14] = (dw >> 14) & 1

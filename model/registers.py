@@ -20,7 +20,7 @@ ADDRESSES = ("CTRL", "BOOST", "R", "GAIN_A", "GAIN_T", "KW", "N", "T", "T_U", "S
 # Constants of the rules that a bit-true port needs (doc/logic.md names each).
 CONSTANTS = ("TICK_PCLK", "STORE_TIMEOUT", "STORE_SNAPS", "S1_DROP", "DENS_LO_NUM", "DENS_HI_NUM",
              "ISO_PER_WORD", "EERR_SHIFT", "WARM_MUL", "WARM_ADD", "WARM_SHIFT", "KW_MAX",
-             "PRBS_ZERO_RUN", "PRBS_SYNC_WORDS", "SH_MAX", "SH_NEG", "EERR_LOCK_SHIFT")
+             "PRBS_ZERO_RUN", "PRBS_SYNC_WORDS", "SH_MAX", "SH_NEG", "EERR_LOCK_SHIFT", "HINT_RUN")
 
 _LINE = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([^;]+);")
 

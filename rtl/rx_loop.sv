@@ -1,7 +1,8 @@
 // rx_loop: the loop's word-rate rules: the 21-bit PI filter, the band steps and the wrap (ACQ), the
 // lock over windows, the confirmation with IAPD and r = 0 (R5), the double-rate rule (S1), the
-// TRACK clamp and unlock rules (R8, R9), the stored code (S4, R10), the warm start and the warm
-// sweep's reach (a warm sweep that passes stored - delta unlocked reloads warm(stored) once).
+// TRACK clamp and unlock rules (R8, R9), the stored code (S4, R10), the warm start and the
+// sweep's reach (a sweep that passes base - delta unlocked reloads warm(base) once; base: the stored
+// code in a warm sweep, in a cold one the code where HINT_RUN words in a row had c >= 0).
 // Clock: clk_word, rising. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
 // code 1023 (the cold start), stored code invalid.
 // Gains: c 2^ki and c 2^kp scaled by the DCO's linear code to three bits over 2^gx (the gain
@@ -55,8 +56,12 @@ module rx_loop
   logic [W_BAND-1:0]        cp1_band, cp2_band;  // checkpoints: (band, intg) at the start of
   logic signed [W_INTG-1:0] cp1_intg, cp2_intg;  //   this window (cp1) and the previous one (cp2)
   logic                     armed;
-  logic                     reach_on;      // a warm sweep's one reload is still to come
-  logic [W_XL-1:0]          reach_floor;   // its floor: the stored code's linear code less delta
+  logic                     reach_on;      // the sweep's one reload is still to come
+  logic [W_XL-1:0]          reach_floor;   // its floor: the base's linear code less delta
+  logic [W_BAND-1:0]        reach_band;    // its base: the stored code (warm) or the hint's (cold)
+  logic [W_FINE-1:0]        reach_fine;
+  logic                     hint_used;     // this pass has had its hint (a wrap clears it)
+  logic [3:0]               run_pos;       // ACQ: words in a row with c >= 0, to 15
 
   // --- the warm offset: (band, fine) -> (band', intg') ------------------------------------
   // delta = ceil((band S + fine + B0) / 32) = ((x + 31) * 1) >> 5 (WARM_*: rx_pkg)
@@ -193,6 +198,7 @@ module rx_loop
     logic restart;     // 1: the mode changed, a band step, wrap or reload; a fresh window and checkpoints
     logic clamp;
     logic [W_BAND+W_INTG-1:0] wc;
+    logic [3:0] run_n;
     if (!rst_n) begin
       mode <= LM_HOLD; band <= W_BAND'(BAND_TOP); intg <= W_INTG'(X_TOP);
       fine <= W_FINE'(FINE_MAX); locked <= 1'b0; armed <= 1'b0; store_ack <= 1'b0;
@@ -200,8 +206,10 @@ module rx_loop
       cp1_band <= W_BAND'(BAND_TOP); cp2_band <= W_BAND'(BAND_TOP);
       cp1_intg <= W_INTG'(X_TOP); cp2_intg <= W_INTG'(X_TOP);
       stored_band <= '0; stored_fine <= '0; stored_valid <= 1'b0;
-      reach_on <= 1'b0; reach_floor <= '0;
+      reach_on <= 1'b0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0;
+      hint_used <= 1'b0; run_pos <= '0;
     end else begin
+      run_pos <= '0;                                     // outside ACQ; ACQ counts below
       x = WX'(intg); b_n = band; m_n = mode; q_n = qcount;
       kick = 1'b0; restart = 1'b0; clamp = 1'b0;
       out = '0;
@@ -212,9 +220,10 @@ module rx_loop
           wc = warm_code(stored_band, stored_fine, s_step, m_margin, b0);
           b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
           reach_on <= 1'b1; reach_floor <= warm_floor(stored_band, stored_fine, s_step, b0);
+          reach_band <= stored_band; reach_fine <= stored_fine; hint_used <= 1'b1;
         end else begin
           b_n = W_BAND'(BAND_TOP); x = X_TOP;
-          reach_on <= 1'b0;
+          reach_on <= 1'b0; hint_used <= 1'b0;
         end
         m_n = LM_HOLD; restart = 1'b1;
         armed <= 1'b1;
@@ -237,6 +246,7 @@ module rx_loop
           b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
           m_n = LM_ACQ; restart = 1'b1;
           reach_on <= 1'b1; reach_floor <= warm_floor(stored_band, stored_fine, s_step, b0);
+          reach_band <= stored_band; reach_fine <= stored_fine; hint_used <= 1'b1;
         end
       end else begin                                      // ACQ, CONFIRM, TRACK: the PI filter
         x = WX'(intg) + shift_cg(cg, sh_i);
@@ -253,13 +263,21 @@ module rx_loop
             b_n = W_BAND'(BAND_TOP);
             x = X_TOP;
             restart = 1'b1;
+            reach_on <= 1'b0; hint_used <= 1'b0;           // a new pass: a new hint allowed
           end
-          if (reach_on && xl < reach_floor) begin          // the warm sweep passed stored - delta
-            wc = warm_code(stored_band, stored_fine, s_step, m_margin, b0);   // unlocked: once more
+          run_n = (c >= 0) ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
+          if (reach_on && xl < reach_floor) begin          // the sweep passed base - delta unlocked:
+            wc = warm_code(reach_band, reach_fine, s_step, m_margin, b0);     // warm(base) once more
             b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
             restart = 1'b1; kick = 1'b0;
             reach_on <= 1'b0;
+            run_n = '0;
+          end else if (!reach_on && !hint_used && 32'(run_n) >= HINT_RUN) begin   // the rate is near:
+            reach_on <= 1'b1; hint_used <= 1'b1;           // the reach from this code
+            reach_band <= band; reach_fine <= intg[W_FRAC+W_FINE-1:W_FRAC];
+            reach_floor <= warm_floor(band, intg[W_FRAC+W_FINE-1:W_FRAC], s_step, b0);
           end
+          run_pos <= run_n;
           if (win_end && !restart) begin                  // no verdict across a step, wrap or reload
             if (sum_ok && dens_ok && iso_ok) begin
               q_n = qcount + 1'b1;

@@ -48,6 +48,8 @@ package rx_pkg;
   localparam int WARM_MUL       = 1;   // delta = ((x + 31) * 1) >> 5 = ceil(x / 32) = ceil(0.03125 x)
   localparam int WARM_ADD       = 31;  //   (was ceil(0.02 x): 1.2 % of frequency at ss, too close to +1 %)
   localparam int WARM_SHIFT     = 5;
+  localparam int HINT_RUN       = 8;   // ACQ: words in a row with c >= 0 that mark the rate near (the
+                                       //   cold sweep's reach from there, once a pass)
   localparam int PRBS_ORDER     = 7;   // x^7 + x^6 + 1
   localparam int PRBS_TAP       = 6;
   localparam int PRBS_ZERO_RUN  = 7;   // seven or more zeros in a row count as errors (S3)

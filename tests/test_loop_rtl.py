@@ -1,5 +1,5 @@
 """model/loop.py held equal to rx_logic word for word on a cold lock, an unlock with a warm relock,
-and a warm sweep that passes its reach.
+a warm sweep that passes its reach, and a cold sweep that reloads from its hint.
 
 The model runs a cold lock (typed tt law, long channel, 10 ps RJ); the words it fed its own copy of
 the logic are replayed into rx_logic in Icarus (tests/rtl_replay_tb.sv), and band, fine, locked,
@@ -104,6 +104,70 @@ def test_warm_sweep_reloads_once_at_its_reach():
                                                                    else (sb + 1, sf + delta - regs["s"] + regs["m"]))
     # a cold lock has no reach: no reload before the unlock
     assert not np.any(tr[:k, loop.T_MODE] == loop.LM_WAIT) or reloads(tr[:np.nonzero(tr[:, loop.T_MODE] == loop.LM_WAIT)[0][0]]).size == 0
+
+
+def model_cold_hint(regs, rate_bps=1.25e9):
+    """A cold sweep with T = 0 (no window is good, so the loop never leaves ACQ): it captures the rate
+    and arms the reach from the hint (HINT_RUN words in a row with c >= 0); then the data run 5 %
+    faster, the DCO is below the rate, the sweep passes the hint's floor, reloads warm(hint) once,
+    sweeps on to the wrap (which allows the next hint) and captures the new rate."""
+    regs = dict(regs, t=0)
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=14, channel="short")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    lp.hold(32e-6)
+    assert lp.ls[loop.L_REACH_ON] == 1 and lp.ls[loop.L_HINT_USED] == 1, "no hint at the capture"
+    hint = int(lp.ls[loop.L_REACH_B]), int(lp.ls[loop.L_REACH_F])
+    link.set_ppm(5e4)
+    lp.hold(60e-6)
+    hint2 = int(lp.ls[loop.L_REACH_B]), int(lp.ls[loop.L_REACH_F])
+    assert lp.ls[loop.L_REACH_ON] == 1 and hint2 != hint, "no new hint after the wrap"
+    link.set_ppm(10e4)                       # and once more: the second pass reloads from its own hint
+    lp.hold(20e-6)
+    return lp.trace_array(), hint, lp, regs
+
+
+def hint_words(tr):
+    """Words where ACQ's run of c >= 0 reached HINT_RUN (the hint's edge)."""
+    run, out = 0, []
+    for k in range(len(tr)):
+        run = run + 1 if (tr[k, loop.T_MODE] == loop.LM_ACQ and tr[k, loop.T_C] >= 0) else 0
+        if run == loop.HINT_RUN:
+            out.append(k)
+    return out
+
+
+def test_cold_sweep_reloads_once_from_its_hint():
+    tr, hint, lp, regs = model_cold_hint(loop.default_regs())
+    k = reloads(tr)
+    b = tr[:, loop.T_BAND].astype(int)
+    wraps = np.nonzero((b[:-1] == 0) & (b[1:] == 3))[0] + 1
+    # one reload a pass: the first pass's before the wrap, the second pass's after it
+    assert k.size == 2 and wraps.size >= 1 and k[0] < wraps[0] < k[1], (k, wraps)
+    # the hint's base: the registered code at the first word whose run reached HINT_RUN
+    h = hint_words(tr)[0]
+    assert hint == (int(tr[h - 1, loop.T_BAND]), int(tr[h - 1, loop.T_CODE]))
+    delta = registers.warm_delta(*hint)
+    assert (int(tr[k[0], loop.T_BAND]), int(tr[k[0], loop.T_CODE])) == (hint[0], hint[1] + delta)
+    # reloaded where the linear code fell below the hint's floor
+    xl = lambda i: int(tr[i, loop.T_BAND]) * regs["s"] + int(tr[i, loop.T_CODE]) + regs["b0"]
+    assert xl(k[0] - 1) < registers.warm_floor(*hint) <= xl(k[0] - 2)
+    # the second pass's hint came after the wrap, at the new rate
+    assert hint_words(tr[wraps[0]:k[1]])
+
+
+def test_model_equals_rtl_word_for_word_on_a_cold_hint_and_its_reload(tmp_path):
+    tr, _, _, regs = model_cold_hint(loop.default_regs())
+    assert reloads(tr).size == 2
+    rtl = replay(tr, regs, tmp_path)
+    model = tr[:, COLS]
+    for k, name in enumerate(NAMES):
+        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
+        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
+                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
 
 
 def replay(tr, regs, folder):
