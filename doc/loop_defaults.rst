@@ -66,7 +66,7 @@ ones):
   336 at ss above 10 µs, worst 6.62 and 8.15 µs; with the reach and the old Δ ss kept 3 above 10 µs.
 * tt cold, 1.3 Gb/s, long, 10 ps, seed 1: the sweep passed the rate at band 1 code 357 without
   capture (c −8 to −14 for 16 words at the crossing, no good window), wrapped, and locked on the
-  second pass at 67.6 µs. Not fixed: the capture's own miss rate. Long channel, 10 ps, 24 seeds, the
+  second pass at 67.6 µs. Mended in part at 18d9c8a (below): the capture's own miss rate stays. Long channel, 10 ps, 24 seeds, the
   runs' laws and pulses (commit d691ba2): 1 wrap in 312 cases at tt, 2 in 360 at ss (worst 54.6 µs),
   4 in 264 at ff (worst 74.3 µs); over all three channels (tt seeds 1 to 24, ss 9 to 24, ff 1 to 16)
   every wrap was on the long channel. On the typed ff law with the same pulses, 0 in 576 (all
@@ -86,6 +86,40 @@ ff    39.4 (0 misses in 66, no wrap)       6.58 µs       0.53 UIpp   6 s + 234 
 
 At 6b093f3 (the same netlists, the lead's run) the figures were tt 67.6 / 49.9, ss 102.4 / 53.3,
 ff 39.1 / 5.74 µs (cold / warm). cold_lock stays missed at tt; the 5 µs warm stretch stays missed.
+
+The cold sweep's hint (commit 18d9c8a): in that tt miss the phase dwelt 8 words with c ≥ 0 at
+−350 to −570 ppm before the sweep ran on. Eight words in a row with c ≥ 0 in ACQ arm the reach from
+that code (doc/logic.md), once a pass; over the model bench's cold cases (tt and ff laws, three
+seeds) every such run came within 0.56 % of the rate (runs of c < 0 of any length come far from
+it, where c ≈ −r). The first run of 5 words came more than 1 % off in 49 of 117 tt cases, of 6 words
+in 5 of 117 (and 28 of 99 at ff, the double rate among them), of 8 in none: so 8. Over
+seeds 1 to 24, all three channels, the d691ba2 runs' laws and pulses: wraps 0 of 936 cases at tt
+(was 1), 1 of 1080 at ss (54.4 µs), 5 of 792 at ff (64.9 to 74.7 µs); warm cases over seeds 1 to 8:
+none above 10 µs (tt 6.62, ss 8.15, ff 6.58 µs worst). At ff the misses show no dwell: the
+proportional kicks swing the DCO ±0.8 % across the rate and the phase never rests 8 words, so the
+hint does not arm there; those misses stay open, as does any ss miss without a dwell.
+
+``signoff sim signoff/rx.toml model --corner tt,ss,ff -j 1`` at 18d9c8a. dco_core's extracted
+netlist had changed between the two runs (commit 80b3f9a, parallel fingers merged: the law's check
+point moved −175.71 → −175.91 ppm at tt, −197.18 → −196.68 at ss, −171.15 → −171.04 at ff), which
+is enough to move which case misses:
+
+====  ===================================  ============  ==========  =====================
+corn  cold_lock_us                         warm_relock   jtol_20mhz  CPU (Python + ngspice)
+====  ===================================  ============  ==========  =====================
+tt    33.8 (0 misses in 78, no wrap)       6.62 µs       0.52 UIpp   7 s + 118 s
+ss    60.4 (0 misses in 90; 1.325 Gb/s     6.78 µs       0.45 UIpp   7 s + 107 s
+      long seed 1 wrapped)
+ff    73.7 (0 misses in 66; 1.2 Gb/s long  5.74 µs       0.53 UIpp   6 s + 117 s
+      seed 2 wrapped)
+====  ===================================  ============  ==========  =====================
+
+Both wrapped cases replay to the same figures in the model at d691ba2 (no hint): a miss without a
+dwell, on the new netlist. So cold_lock is missed at ss and ff on this run; the row's verdict over
+a few dozen long-channel cases a corner rests on a capture that misses about once in 160 passes at
+ff (5 in 792) and once in a thousand at ss and tt. What remains is the capture at ff's gains
+(δ·G 245 to 285 ppm a code at the lock codes, the top of the range that captures); no register set
+tried helps (above).
 
 Runs of the model bench (signoff, schematic cells), round before
 ----------------------------------------------------------------

@@ -425,3 +425,16 @@ Open: cause (4), the cold capture itself misses on the long channel (1 in 312 ca
 at ss, 4 in 264 at ff over 24 seeds) and a miss costs a wrap; tt's 1.3 Gb/s, long, seed 1 is one
 (67.6 µs > 60). Not a DCO-law effect (δ·G at the lock codes 174 to 285 ppm a code, as on the typed
 laws); no register set tried removes it (doc/loop_defaults.rst).
+
+## rx_logic: a missed cold capture cost a wrap (tt 67.6 µs on the extracted dco_core)
+Cause: the cold sweep passed the rate (tt, 1.3 Gb/s, long, 10 ps, seed 1, band 1 code 357) without
+capture, swept on to band 0 code 0, wrapped and locked on the second pass; the capture misses about
+once in 300 to 1000 passes on the long channel and nothing gave the loop a second look near the
+rate. Fix (commit 18d9c8a, rx_loop and model/loop.py alike): eight words in a row with c ≥ 0 in ACQ
+(the phase dwelling near the rate: within 0.56 % in every such run of the model bench's cold cases)
+arm the reach from that code, once a pass; passing its floor unlocked reloads warm(hint) once. That
+case then locks at 26.1 µs (one reload); over 24 seeds, the d691ba2 runs' laws: wraps 0 of 936 at tt (was
+1), 1 of 1080 at ss, 5 of 792 at ff. Open: the ff misses show no dwell (the proportional kicks swing
+the DCO ±0.8 % across the rate), so they still cost a wrap (64.9 to 74.7 µs); on the merged-finger
+extraction (80b3f9a) the model bench at 18d9c8a read cold_lock 33.8 / 60.4 / 73.7 µs at tt / ss / ff,
+ss and ff each one wrapped case (the same figures without the hint, at d691ba2).

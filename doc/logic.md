@@ -147,14 +147,14 @@ sits 1.9 to 2.4 % below the stored code.
 The controls are taken in this order; the first that applies is the word's action:
 
 1. start: load the start code: warm and stored valid: (band, intg) = warm(stored band, stored fine),
-   the reach armed with floor(stored band, stored fine); else band 3, intg = X_TOP (cold), the reach
-   disarmed. Mode HOLD, armed set. fine = intg's code.
+   the reach armed with base = stored and floor(base), hint used; else band 3, intg = X_TOP (cold),
+   the reach disarmed, hint not used. Mode HOLD, armed set. fine = intg's code.
 2. not run: mode HOLD; intg and band held; fine = intg's code.
 3. store_req and not store_ack: if mode is TRACK, stored ← (band, intg's code), valid. Mode HOLD;
    store_ack set. (store_ack clears at any edge where store_req is low.)
 4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
 5. mode WAIT: at a window's end with data_ok: (band, intg) = warm(stored), mode ACQ, the reach
-   armed with floor(stored). Else held.
+   armed with base = stored and floor(base), hint used. Else held.
 6. mode ACQ, CONFIRM or TRACK: the PI filter. ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM, GAIN_T in
    TRACK.
    x = intg + sched(c, ki), out (below) = x + sched(c, kp), with the gain schedule's sched (next
@@ -164,14 +164,23 @@ The controls are taken in this order; the first that applies is the word's actio
         (`S1_DROP` = 64 codes), and the count of good windows restarts.
      2. x > INTG_MAX: x ← INTG_MAX (no step up).
      3. band > 0 and x < L·2^10: band − 1, x ← x + (S + M)·2^10. Else band = 0 and x < 0: band 3,
-        x ← X_TOP (the wrap). Either restarts the window (below).
-     4. the reach: armed and xl < floor (xl from the registered band and intg, as the gain
-        schedule's): (band, intg) = warm(stored), the reach disarmed, the window restarts; this
-        word's fine is intg's code. A warm sweep that has passed 1.9 to 2.4 % below the stored code
-        unlocked (a missed capture) starts once more from stored + Δ instead of sweeping on to the
-        wrap; a second pass runs on as a cold sweep does. CONFIRM's return to ACQ leaves the reach
-        as it is; a cold start disarms it.
-     5. at a window's end, unless 3 or 4 moved (band, intg) on this word: good: q ← q + 1, and
+        x ← X_TOP (the wrap), the reach disarmed and the hint not used (a new pass). Either
+        restarts the window (below).
+     4. run: the words in a row with c ≥ 0 in ACQ, counted to 15 (0 in any other mode and on a
+        reload).
+     5. the reach: armed and xl < floor (xl from the registered band and intg, as the gain
+        schedule's): (band, intg) = warm(base), the reach disarmed, run 0, the window restarts;
+        this word's fine is intg's code. Else the hint: not armed, hint not used and run ≥
+        `HINT_RUN` (8): the reach armed with base = (band, intg's code) as registered and
+        floor(base), hint used. A sweep that has passed 1.9 to 2.4 % below its base unlocked (a
+        missed capture) starts once more from base + Δ instead of sweeping on to the wrap, once a
+        pass. The base is the stored code in a warm sweep; in a cold sweep, the code where the phase
+        first slipped slowly enough to leave eight words in a row without net earlies (with r in
+        c): over the cold cases of the model bench's laws (tt and ff, three seeds), every such run
+        of eight came within 0.56 % of the rate, while runs of c < 0 of any length are the sweep
+        far from it (c ≈ −r when the phase turns within a word). CONFIRM's return to ACQ leaves
+        the reach as it is.
+     6. at a window's end, unless 3 or 5 moved (band, intg) on this word: good: q ← q + 1, and
         q ≥ N' (N' = max(N, 1)) switches to CONFIRM; else q ← 0.
    - CONFIRM and TRACK: x < 0: x ← 0, clamp hit; x > INTG_MAX: x ← INTG_MAX, clamp hit. No band step
      or wrap (R9).
@@ -241,17 +250,22 @@ code a word there, below the review's 1 code; the budget still closes, since the
 the sweep faster than 1 code a word above it (G up to 2·3/4 at band 3's top): the model bench's R7
 figures at 1.125 Gb/s are 32.5 (tt), 23.0 (ss) and 37.7 µs (ff) to the first qualified window, no
 wrap (commit 8238603, doc/loop_defaults.rst). There is no margin for a missed capture: one costs a
-wrap and a second sweep over the whole range (a warm sweep, since d691ba2, reloads warm(stored) once
-instead). On the extracted dco_core's laws the cold capture on the long channel with 10 ps missed in
-1 of 312 cases at tt, 2 of 360 at ss and 4 of 264 at ff (24 seeds, commit d691ba2,
-doc/loop_defaults.rst), and the bench's tt case 1.3 Gb/s, long, seed 1 is one: cold_lock 67.6 µs.
+wrap and a second sweep over the whole range (since d691ba2 a warm sweep reloads warm(stored) once
+instead, and since 18d9c8a a cold sweep reloads once from its hint, where the phase dwelt). On the
+extracted dco_core's laws the cold capture missed, with the hint, in 0 of 936 cases at tt, 1 of 1080
+at ss and 5 of 792 at ff (seeds 1 to 24, doc/loop_defaults.rst); the ff misses show no dwell and
+cost a wrap (64.9 to 74.7 µs). The model bench at 18d9c8a: cold_lock 33.8, 60.4 and 73.7 µs at tt,
+ss and ff, each over 60 a single wrapped case.
 
 On clk_word's one-word path (issue 9's −32.7 ns at ss) the schedule adds, after c: c·(4 + m)
 (two adds of 8 to 10 bits), its 3/4 (one more add) and a wider shift (26 bits, was 23). xl, its
 leading one and the shift counts come from registered band and intg in parallel with the
 detector, off c's path. The confirmation gains (GAIN_C) add a third input to the ki/kp select,
 from the registered mode, also off c's path. The edge-error test of CONFIRM (eerr_lock) is a
-compare beside eerr_ok's on the window's count.
+compare beside eerr_ok's on the window's count. The hint (since 18d9c8a) puts c's sign bit into a
+4-bit run counter and a compare with 8 before the reach's register enables, beside the window's sum;
+the reach's floor compare and its reload take registered band, intg and base, off c's path. Not
+timed here (the one-word path is the flow's to close).
 
 Why these gains (logic bench runs, typed tt and ff laws, commit of this page): with r = 2, ki = 9
 the ACQ sweep stalled 0.7 to 1.6 % above the rate (R5's case: the proportional and integral kicks,
@@ -319,7 +333,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ, each restarting the window and its count |
 | R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
 | S1 | a window with no single-bit runs (fewer than one a word) is not good; in ACQ it drops intg by 64 codes |
-| S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ reloads once when it passes stored − Δ unlocked |
+| S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ reloads once when it passes stored − Δ unlocked (the cold sweep likewise from its hint) |
 | S3 | seven zeros in a row are errors; sync drops |
 | S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK; an idle from ACQ (after an unlock) or FAIL keeps it |
 
