@@ -31,32 +31,26 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | idac10 | iref | current in, from bias_gen.iref_dac, into a reference diode of 64 units (nfet_01v8 W = 1.5, L = 12, the bits' unit) |
 | idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine (≈ 1.1 V); I_LSB = iref_dac / 64 (161 nA at tt); dco_core's base current is B0 = 1344 LSBs |
 | idac10 | law, budget, benches | binary: bit k is 2^k units, steered by a switch pair to iout (c_k high) or to vdd, so no unit ever stops and a code step settles within two DCO periods; full scale 165 µA drawn from vdd at every code (0.3 mW at tt); dac_steps (the carry rows, R12), dco_range |
-| dco_core | ifine | dco_core's summing node, an LVT PMOS diode of 10.8 units (W = 8, L = 0.5), ≈ 1.1 V at tt; B0, the bands and idac10 sink from it, and each of the four stages' source and sink carries 3/10.8 of the sum |
+| dco_core | ifine | dco_core's summing node, an LVT PMOS diode of 8 units (W = 8, L = 0.5), ≈ 1.1 V at tt; B0, the bands and idac10 sink from it, and each of the four stages' source and sink carries 3/8 of the sum |
 | dco_core | iref | current in, from bias_gen.iref_dco (192 LSBs), into a 2-unit NMOS diode; mirror units of 96 LSBs: B0 = 14 units = 1344 LSBs, band0 8 units, band1 16 |
 | dco_core | band0 band1 | CMOS in; each band step adds S = 768 fine LSBs of current (exact in current; in frequency the ring's law bends, so a band step is not exactly 768 codes' worth) |
 | dco_core | en | CMOS in, high = ring on; low = sources and sinks off, every stage's op low and on high, clocks static. The ring's operating point with en high is unstable: hold en low through it and release it by an edge. After en rises (or a band step) the frequency settles with τ ≈ 3 ns, to 100 ppm in ≈ 20 ns |
-| dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, quadrature (ck90 lags ck0 by a quarter period); loads: ck0 and ck90 40 fF + 100 µm, ck180 110 fF + 200 µm, ck270 45 fF + 100 µm; 562.5 to 687.5 MHz in use; the top code gives 1257 MHz at ff −40 °C, 0.6 % above the 1.25 GHz rating (see the law below) |
+| dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, quadrature (ck90 lags ck0 by a quarter period); loads: ck0 and ck90 40 fF + 100 µm, ck180 110 fF + 200 µm, ck270 45 fF + 100 µm; 562.5 to 687.5 MHz in use; the top code gives 1222.7 MHz at ff −40 °C on the extracted block, under the 1.25 GHz rating (see the law below) |
 | dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div (≤ 10 fF + 30 µm) |
-| dco_core | law, budget, benches | I(ifine) = I_LSB · (B0 + 768 · band + fine), B0 = 1344; f rises with I, compressive (table below); ring + buffers ≤ 3 mA at 625 MHz; dco_range, dac_steps, and benches/dco_curve.py, the measurement library (frequency_hz, dac_currents_a, curve) that the model and the lane use |
+| dco_core | law, budget, benches | I(ifine) = I_LSB · (B0 + 768 · band + fine), B0 = 1344; f rises with I, compressive (table below); ring + buffers ≤ 3 mA at 625 MHz (extracted, band 1 code 512: 1.59 / 1.25 / 2.06 mA at tt / ss / ff); drawn by layout/dco_core.py and judged by signoff/dco_core.toml (DRC, LVS, quadrature by benches/dco_phase.py; doc/layout.rst); dco_range, dac_steps, and benches/dco_curve.py, the measurement library (frequency_hz, dac_currents_a, curve) that the model and the lane use |
 | clk_div | ckdiv | CMOS in from dco_core's divider buffer, ≈ 5 fF (≤ 10 fF); 310 MHz (the DCO's bottom, ss −40 °C) to 1.25 GHz (its top, ff −40 °C) |
 | clk_div | en | CMOS in (≈ 3 fF); low = held, at once: ckd4 = 0, ckd4b = 1, clk_word = 0; high = run. It may rise at any phase of ckdiv: inside, the release waits for ckdiv high, and the first output edges come at ckdiv rising edges, with full-width first pulses (div_en_release.py) |
 | clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 pins (≈ 2.5 fF each) over 200 µm of wire, ckd4b 50 µm of wire (both wires inside the cell) |
 | clk_div | clk_word | CMOS out, ckdiv ÷ 8, toggling on ckd4 falling edges; drives the logic (≈ 20 fF) over 200 µm of wire (inside the cell) |
 | clk_div | budget, benches | 0.6 mW at 625 MHz (tt); benches/blocks/div_sweep.sp (frequency, duty, delay, hold under en), div_en_release.py (en released at every phase of ckdiv), demux_slice.py (with the samplers and demultiplexers) |
 
-The DCO's law on the schematic (dco_core + idac10 + bias_gen with the lane's clock loads, benches/dco_curve.py frequencies_hz at the lane's 10 ps step and signoff's ngspice settings, commit c35404e; runs by benches/blocks/dco_at.py at each corner; codes 0 and 1023 are also dco_range's own figures from `signoff sim signoff/rx.toml dco_range --corner tt,ss,ff`, which agree to 0.01 MHz). Frequencies in MHz; the last column is where 625 MHz falls (the band that leaves the code nearest mid-range) and the step of one code there. The model reads its curve from benches/dco_curve.py at the corner, not from this table.
+The DCO's law on the extracted dco_core (layout at commit 6b093f3, Magic's wiring capacitance; idac10 and bias_gen schematics, the lane's clock loads; benches/dco_curve.py transients at the lane's 10 ps step as the model bench measures them, `signoff sim signoff/rx.toml model` in a clean worktree at 6b093f3). Frequencies in MHz; the last column is the code rx_logic stored in that run's lane for 625 MHz and the step of one code there (the lane's law, anchored at the rate). The model reads its curve from benches/dco_curve.py at the corner, not from this table. Codes 0 and 1023 at −40 and 125 °C of each corner are in doc/margins.rst (dco_range); the law on the schematic before drawing (2 fF estimated wire a ring node, summing diode 10.8 units) is in this file's history at commit 17f078d.
 
 | corner | band 0: code 0 / 512 / 1023 | band 1 | band 2 | band 3 | 625 MHz at (band, code): MHz a code |
 |---|---|---|---|---|---|
-| tt 1.8 V −40 °C | 417.2 / 540.6 / 650.5 | 591.6 / 696.5 / 790.9 | 738.3 / 828.9 / 910.6 | 866.7 / 945.0 / 1015.5 | (1, 158): 0.209 |
-| tt 1.8 V 27 °C | 417.3 / 536.8 / 642.6 | 586.4 / 687.1 / 777.1 | 727.3 / 813.4 / 890.4 | 849.4 / 922.8 / 988.3 | (1, 190): 0.199 |
-| tt 1.8 V 125 °C | 409.6 / 521.3 / 619.5 | 568.0 / 661.1 / 743.5 | 698.6 / 777.0 / 846.2 | 809.9 / 875.5 / 933.1 | (1, 306): 0.180 |
-| ss 1.71 V −40 °C, res and cap high | 323.7 / 423.0 / 511.6 | 463.4 / 548.1 / 624.0 | 581.0 / 653.8 / 719.1 | 683.5 / 746.0 / 801.7 | (2, 303): 0.141 |
-| ss 1.71 V 27 °C, res and cap high | 335.9 / 435.1 / 522.8 | 475.4 / 558.9 / 633.0 | 591.2 / 662.1 / 724.8 | 690.9 / 750.6 / 803.2 | (2, 237): 0.139 |
-| ss 1.71 V 125 °C, res and cap high | 336.7 / 431.9 / 515.4 | 470.8 / 549.9 / 619.3 | 580.6 / 646.5 / 704.0 | 673.3 / 727.5 / 774.6 | (2, 338): 0.126 |
-| ff 1.89 V −40 °C, res and cap low | 533.5 / 684.3 / 817.4 | 747.4 / 873.9 / 987.2 | 925.4 / 1033.9 / 1131.6 | 1080.0 / 1173.3 / 1257.4 | (0, 303): 0.291 |
-| ff 1.89 V 27 °C, res and cap low | 522.7 / 665.9 / 791.6 | 726.0 / 845.3 / 951.6 | 893.9 / 995.4 / 1086.2 | 1038.6 / 1125.1 / 1202.3 | (0, 359): 0.273 |
-| ff 1.89 V 125 °C, res and cap low | 510.3 / 641.4 / 755.8 | 696.9 / 805.0 / 900.5 | 849.3 / 940.0 / 1020.4 | 978.9 / 1054.9 / 1122.0 | (0, 444): 0.244 |
+| tt 1.8 V 27 °C | 410.5 / 530.6 / 635.3 | 579.7 / 678.6 / 764.8 | 717.1 / 798.8 / 869.9 | 832.1 / 899.3 / 957.6 | (1, 227): 0.194 |
+| ss 1.71 V 125 °C, res and cap high | 338.5 / 433.5 / 514.3 | 471.4 / 546.8 / 610.7 | 575.1 / 635.0 / 685.7 | 658.7 / 706.0 / 746.3 | (2, 419): 0.111 |
+| ff 1.89 V −40 °C, res and cap low | 520.0 / 671.2 / 803.7 | 733.8 / 859.3 / 969.8 | 909.3 / 1014.3 / 1106.7 | 1057.9 / 1145.6 / 1222.7 | (0, 348): 0.289 |
 
 ## Samplers and demultiplexers
 
