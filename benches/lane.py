@@ -203,6 +203,28 @@ def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, c
     ]) + "\n"
 
 
+NGSPICE_FATAL = ("timestep too small", "simulation(s) aborted", "singular matrix", "source stepping failed",
+                 "no such vector", "unknown subckt", "could not find a valid modelname")
+TRAN_OP_DONE = "transient op finished successfully"
+
+
+def ngspice_failures(body):
+    """The lines of an ngspice log that void its run. The operating point's stepping warnings
+    (gmin, then source stepping) stand excused only where ngspice's last fallback, the transient
+    operating point, is reported finished after them: the run then starts from a found point (met
+    with the extracted dco_core at ff, alignment run). Anything else stays fatal."""
+    lines = body.splitlines()
+    done_at = max((n for n, line in enumerate(lines) if TRAN_OP_DONE in line.lower()), default=-1)
+    bad = []
+    for n, line in enumerate(lines):
+        low = line.lower()
+        if "stepping failed" in low and n < done_at:
+            continue
+        if low.startswith(("error", "fatal")) or any(word in low for word in NGSPICE_FATAL):
+            bad.append(line)
+    return bad
+
+
 def run(folder, name, text, what):
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -212,11 +234,7 @@ def run(folder, name, text, what):
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     say(f"ngspice {path.name} ended ({cpu_s() - start:.1f} CPU s)")
-    body = log.read_text(errors="replace")
-    fatal = ("timestep too small", "simulation(s) aborted", "singular matrix", "source stepping failed",
-             "no such vector", "unknown subckt", "could not find a valid modelname")
-    bad = [line for line in body.splitlines()
-           if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in fatal)]
+    bad = ngspice_failures(log.read_text(errors="replace"))
     if done.returncode != 0 or bad:
         raise LaneError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
 

@@ -354,3 +354,28 @@ def test_parse_replay_and_checker_figures_known_answer():
     bits, counts, syncs = lane.parse_replay("8001 40 0\n0003 43 0\n0000 43 1\n0000 45 0\n", 3)
     assert bits[0] == 1 and bits[15] == 1 and bits[16] == 1 and bits[17] == 1 and bits.sum() == 4
     assert lane.checker_figures(counts, syncs) == (2, 32, 0)       # words 1 and 2: 45 - 43
+
+
+# ngspice's log: which lines void a run (lane.ngspice_failures)
+STEPPING = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+            "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+            "Note: Starting source stepping", "Warning: source stepping failed"]
+
+
+def test_stepping_warnings_before_a_finished_transient_op_do_not_void_the_run():
+    body = "\n".join([*STEPPING, "Note: Transient op started", "Note: Transient op finished successfully",
+                      "No. of Data Rows : 5519", "ngspice-45 done"])
+    assert lane.ngspice_failures(body) == []
+
+
+def test_stepping_warnings_with_no_transient_op_after_them_void_the_run():
+    assert lane.ngspice_failures("\n".join([*STEPPING, "ngspice-45 done"])) == ["Warning: source stepping failed"]
+    # a transient op reported before the failures does not excuse them
+    body = "\n".join(["Note: Transient op finished successfully", *STEPPING])
+    assert lane.ngspice_failures(body) == ["Warning: source stepping failed"]
+
+
+def test_an_abort_or_an_error_voids_the_run_even_after_a_transient_op():
+    body = "\n".join([*STEPPING, "Note: Transient op finished successfully", "Error: timestep too small",
+                      "simulation(s) aborted"])
+    assert lane.ngspice_failures(body) == ["Error: timestep too small", "simulation(s) aborted"]
