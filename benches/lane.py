@@ -123,6 +123,10 @@ def control(tstep_s, tstop_s, vectors, data_file):
     """The deck's control section: one thread, KLU, a transient, the vectors written as columns."""
     return [".control", "set num_threads=1",
             "option klu",                   # about a fifth faster than Sparse on the lane (no bipolars here)
+            # 1 Tohm from every node to ground (1.9 pA at 1.89 V): with the extracted dco_core at ff, 1.89 V,
+            # -40 C, KLU's source stepping failed without it and completed with it (the CTLE's output within
+            # 0.05 mV of Sparse's point); ngspice's transient-op fallback had left the CTLE with no data
+            "option rshunt=1e12",
             f"tran {tstep_s:.3e} {tstop_s:.4e}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
             f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end"]
 
@@ -205,24 +209,14 @@ def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, c
 
 NGSPICE_FATAL = ("timestep too small", "simulation(s) aborted", "singular matrix", "source stepping failed",
                  "no such vector", "unknown subckt", "could not find a valid modelname")
-TRAN_OP_DONE = "transient op finished successfully"
 
 
 def ngspice_failures(body):
-    """The lines of an ngspice log that void its run. The operating point's stepping warnings
-    (gmin, then source stepping) stand excused only where ngspice's last fallback, the transient
-    operating point, is reported finished after them: the run then starts from a found point (met
-    with the extracted dco_core at ff, alignment run). Anything else stays fatal."""
-    lines = body.splitlines()
-    done_at = max((n for n, line in enumerate(lines) if TRAN_OP_DONE in line.lower()), default=-1)
-    bad = []
-    for n, line in enumerate(lines):
-        low = line.lower()
-        if "stepping failed" in low and n < done_at:
-            continue
-        if low.startswith(("error", "fatal")) or any(word in low for word in NGSPICE_FATAL):
-            bad.append(line)
-    return bad
+    """The lines of an ngspice log that void its run. A failed operating-point step voids it even
+    where ngspice's transient-op fallback then reports success: at ff with the extracted dco_core
+    that fallback's state left the CTLE with no data in the alignment run (doc/failures.md)."""
+    return [line for line in body.splitlines()
+            if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in NGSPICE_FATAL)]
 
 
 def run(folder, name, text, what):

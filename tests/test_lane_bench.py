@@ -362,20 +362,22 @@ STEPPING = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepp
             "Note: Starting source stepping", "Warning: source stepping failed"]
 
 
-def test_stepping_warnings_before_a_finished_transient_op_do_not_void_the_run():
+def test_stepping_warnings_void_the_run_even_where_a_transient_op_follows():
     body = "\n".join([*STEPPING, "Note: Transient op started", "Note: Transient op finished successfully",
                       "No. of Data Rows : 5519", "ngspice-45 done"])
-    assert lane.ngspice_failures(body) == []
-
-
-def test_stepping_warnings_with_no_transient_op_after_them_void_the_run():
-    assert lane.ngspice_failures("\n".join([*STEPPING, "ngspice-45 done"])) == ["Warning: source stepping failed"]
-    # a transient op reported before the failures does not excuse them
-    body = "\n".join(["Note: Transient op finished successfully", *STEPPING])
     assert lane.ngspice_failures(body) == ["Warning: source stepping failed"]
+    assert lane.ngspice_failures("\n".join([*STEPPING, "ngspice-45 done"])) == ["Warning: source stepping failed"]
+    assert lane.ngspice_failures("Note: Source stepping completed\nngspice-45 done") == []
+
+
+def test_the_lane_decks_carry_the_shunt_that_lets_the_operating_point_converge():
+    text = "\n".join(lane.control(1e-11, 5e-8, ["v(ck0)"], "x.dat"))
+    assert "option rshunt=1e12" in text and "option klu" in text
+    assert text.index("option rshunt") < text.index("tran ")
 
 
 def test_an_abort_or_an_error_voids_the_run_even_after_a_transient_op():
     body = "\n".join([*STEPPING, "Note: Transient op finished successfully", "Error: timestep too small",
                       "simulation(s) aborted"])
-    assert lane.ngspice_failures(body) == ["Error: timestep too small", "simulation(s) aborted"]
+    assert lane.ngspice_failures(body) == ["Warning: source stepping failed", "Error: timestep too small",
+                                           "simulation(s) aborted"]

@@ -438,3 +438,32 @@ case then locks at 26.1 µs (one reload); over 24 seeds, the d691ba2 runs' laws:
 the DCO ±0.8 % across the rate), so they still cost a wrap (64.9 to 74.7 µs); on the merged-finger
 extraction (80b3f9a) the model bench at 18d9c8a read cold_lock 33.8 / 60.4 / 73.7 µs at tt / ss / ff,
 ss and ff each one wrapped case (the same figures without the hint, at d691ba2).
+
+## CI: the extracted dco_core tripled the DCO's transient time
+With dco_core drawn, every bench that names it simulated Magic's extraction: 334 kit-device
+instances, one a drawn finger, against the schematic's 111. A DCO transient (tt, band 1, code 512)
+took 25.6 CPU s against 9.0 on the schematic, and the CPU of CI's benches would have grown by about
+100 minutes (dac_steps' 10 samples alone 60 CPU min), past CI's 30 minutes. Cause: fingers in
+parallel are each a BSIM4 instance. Fix (commit 80b3f9a): layout/merge_fingers.py merges parallel
+fingers (same model, gate, bulk, diffusion nets, w and l) into one instance with m = mult = N, sizes
+averaged in one orientation; the configurations name the result as dco_core's `extracted`, which
+signoff holds to the schematic and to Magic's capacitance. 110 instances; the same transient 7.6
+CPU s and 7 ppm from the unmerged netlist; dco_range at every corner equal to 0.01 MHz (CI at
+129a274 against the design runs at 6b093f3); CI's main batch of rx.toml took 13.2 minutes.
+
+## lane: at ff the alignment run's operating point failed with the extracted dco_core
+CI in a clean clone at 129a274: on the merged extraction at ff, 1.89 V, −40 °C, gmin and source
+stepping failed under KLU, ngspice fell back to its transient operating point, and the lane stopped
+on "source stepping failed". Excusing the warning where the transient op reported success
+(commit 2d45b7a) was wrong: the state it found left the CTLE with no data ("no data reached the CTLE
+output in the alignment run", `signoff run signoff/rx.toml --only faults`, clean run at 6397114).
+The same deck's `op` converged without KLU (c2p 1.35969 V) and with KLU and `option rshunt=1e12`
+(1.35964 V). Fix: the lane's decks carry `option rshunt=1e12` (1 Tohm a node, 1.9 pA at 1.89 V), and
+a failed stepping stays fatal whatever follows it (tests in tests/test_lane_bench.py). The ff
+alignment deck then completed its source stepping and its transient.
+
+## Faults: a regenerated patch lost its first lines, another no longer applied
+CI at 129a274 refused tests/faults/dco_band1_gate.patch (no 'deliberate' in its first lines: the
+shell read the header from the file it was rewriting) and logic_wrap_to_code0.patch (rx_loop's wrap
+moved by 18d9c8a). Fix (commit 6397114): the header written again; the patch made again from the
+present rx_loop.sv; every patch in tests/faults/ checked with `patch --dry-run` on the tree.
