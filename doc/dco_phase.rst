@@ -54,7 +54,7 @@ t0[n] + k·T[n]/4, as a phase of T[n]. The phases are averaged over the periods 
 mean period:
 
 - ``skew90_ps``, ``skew180_ps``, ``skew270_ps``: the mean errors, positive = later than the quarter;
-- ``quadrature_error_ps`` = max |skew| over k = 1, 2, 3 (the row);
+- ``quadrature_error_ps`` = max \|skew\| over k = 1, 2, 3 (the row);
 - ``quadrature_halves_ps``: the largest change of a skew between the window's first and second
   halves; above 3 ps the bench fails (not settled);
 - ``f_mhz`` (ck0 over the window), ``idd_dco_ma`` (mean over whole ck0 periods), ``duty0_pct`` …

@@ -35,9 +35,11 @@ signoff/pending, or the run was not repeated after the part changed.
        divider rated to 1.25 GHz.
      - dco_range (signoff sim dco_range --corner tt,ss,ff, both temperature ends, commit c889762,
        schematic): lowest 533.5 MHz (ff −40 °C), highest 774.6 MHz (ss 125 °C), least band overlap
-       30.7 MHz; the top is at most 1.25 GHz at every corner but ff −40 °C (1257.4 MHz, pending
-       dco_top_above_1g25). Eleven crossed corners inside those ends (doc/crossed_corners.rst).
-       Schematic against extracted waits for the layout (issue 8).
+       30.7 MHz; the top was at most 1.25 GHz at every corner but ff −40 °C (1257.4 MHz). Eleven
+       crossed corners inside those ends (doc/crossed_corners.rst). Drawn and extracted (CI in a
+       clean clone at e74f348): lowest 519.95 MHz (ff −40 °C), highest 746.29 MHz (ss 125 °C), least
+       overlap 26.95 MHz, top at ff −40 °C 1222.7 MHz, under 1.25 GHz at every corner; schematic
+       against extracted in doc/margins.rst.
    * - R2
      - The 100 nF DC blocks (τ = 10 µs) keep the first bit's charge through a 160 ns lane, shifting
        the eye by half a swing when the pattern starts on a 1.
@@ -80,7 +82,7 @@ signoff/pending, or the run was not repeated after the part changed.
        again for N windows, else back to ACQ.
      - Latency: one word in rx_logic, 1.5 words from a word's last bit to the DCO, the same in
        model/loop.py and the logic bench (doc/logic.md); after the switch to IAPD with r = 0 the
-       lock is confirmed for N windows with |Σc| ≤ T and at most bits/512 edge errors. Logic bench
+       lock is confirmed for N windows with \|Σc\| ≤ T and at most bits/512 edge errors. Logic bench
        stall_14lsb_r5: with the review's gains locked never rises; with the defaults it locks at the
        rate with 0 PRBS errors (signoff sim logic, commit 8238603). tests/test_loop_rtl.py holds the
        model equal to the RTL word for word on a cold lock and on an unlock with a warm relock.
@@ -239,8 +241,12 @@ covers it.
      - Re-centre dco_core to ≥ 770 MHz at ss 125 °C on the schematic, ≤ 550 MHz at ff −40 °C.
      - dco_core re-centred (B0 1344 LSBs, summing diode 10.8 units; commit 6cf228c): 774.6 MHz at ss
        125 °C 1.71 V and 533.5 MHz at ff −40 °C 1.89 V (dco_range, commit c889762); 700 MHz is
-       crossed at +2.0 fF a ring node (was +0.55). With mismatch the ss top is 752.0 to 776.2 MHz
-       over 3 samples (pending dco_ss_top_mismatch).
+       crossed at +2.0 fF a ring node (was +0.55). With mismatch the ss top was 752.0 to 776.2 MHz
+       over 3 samples. Drawn, the ring nodes carried 5.3 to 6.7 fF of wire and the extracted top
+       fell to 642.0 MHz (d069d3e); summing diode 8 units, mains 4/2, keepers 0.5 × (51091fb) and
+       equal wire of 5.90 to 6.14 fF a node (6b093f3) give 746.3 MHz at ss 125 °C and 520.0 MHz at
+       ff −40 °C extracted (CI, e74f348), 733.5 to 738.5 MHz at ss 125 °C over 3 mismatch samples;
+       schematic against extracted at every corner in doc/margins.rst.
    * - C2
      - The double rate is reachable at ff and grows with C1's fix.
      - Serious

@@ -164,8 +164,7 @@ a right lock / warm worst µs / JTOL UIpp):
 ==============================  ===========================  ===========================  ===========================
 registers                       tt                           ss                           ff
 ==============================  ===========================  ===========================  ===========================
-no schedule (gx 0), first       102.4 / 2 / 43.0 / 0.55      29.0 / 0 / 6.18 / 0.48       102.4 / 66 / 102.4 / 0
-round's gains, 1.5-word latency
+gx 0, first round's gains       102.4 / 2 / 43.0 / 0.55      29.0 / 0 / 6.18 / 0.48       102.4 / 66 / 102.4 / 0
 gx 11 (≈ 340 ppm a code)        102.4 / 1 / 38.3 / 0.58      60.6 / 0 / 38.9 / 0.58       102.4 / 4 / 62.8 / 0.55
 gx 11, kp_acq 10                102.4 / 36 / 102.4 / 0.13    102.4 / 41 / 102.4 / 0       102.4 / 34 / 102.4 / 0.05
 gx 12 (≈ 170 ppm a code)        48.7 / 0 / 8.21 / 0.47       79.9 / 0 / 82.5 / 0.44       56.4 / 0 / 6.96 / 0.45
@@ -176,9 +175,10 @@ gx 11 × 3/4 (GX 27)             33.6 / 0 / 5.72 / 0.54       63.6 / 0 / 52.7 / 
 GX 27, kp_acq 12                102.4 / 51 / … / 0           102.4 / 21 / … / 0.48        102.4 / 66 / … / 0
 GX 27, ki_trk 6                 36.4 / 0 / 5.72 / 0.52       63.6 / 0 / 9.02 / 0.50       65.7 / 0 / 9.66 / 0.53
 GX 27, ki_trk 6, T 128          33.6 / 0 / 5.72 / 0.52       63.6 / 0 / 9.02 / 0.50       65.7 / 0 / 6.06 / 0.52
-                                (T 128: the logic bench's stall_14lsb_r5 raised locked off the rate
-                                with the review's gains; not taken)
 ==============================  ===========================  ===========================  ===========================
+
+(GX 27, ki_trk 6, T 128: the logic bench's stall_14lsb_r5 raised locked off the rate with the
+review's gains; not taken.)
 
 Over six more seeds (3 to 8, cold cases only): GX 27 wrapped once in 684 cases (ff 64.9 µs; tt
 34.3, ss 25.6 worst otherwise), gx 12 twice (tt 97.7 µs) with ff's worst 57.2 µs from the slow

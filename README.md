@@ -5,7 +5,8 @@ A transistor-level receiver slice for SKY130 serial-link chips with no reference
 single-direction frequency acquisition by an asymmetric binary phase detector (ABPD) that sweeps a
 digitally controlled ring oscillator downward until it locks, then tracks with the inverse Alexander
 detector. Supply 1.8 V ± 5 %, −40 to 125 °C. Every analog block is a hand-written ngspice
-subcircuit on the kit's devices; the logic is synthesisable SystemVerilog (rtl/), and the loop and
+subcircuit on the kit's devices, and the ring oscillator's core is drawn (a klayout.db script,
+DRC-clean, LVS-matched, its extracted netlist in every bench that runs it); the logic is synthesisable SystemVerilog (rtl/), and the loop and
 eye model is Python with numba (model/), held equal to the RTL word for word.
 
 ```
@@ -22,42 +23,61 @@ eye model is Python with numba (model/), held equal to the RTL word for word.
 
 ## Results
 
-Every figure names the run that made it and what it comes from: "transistors" is ngspice on the
-cells' schematic netlists (junction areas and estimated wire loads; dco_core is not drawn yet, so no
-figure comes from an extracted layout), "model" is the loop and eye model fed by block simulations
-made in the same run at the same corner, an estimate with the noise and jitter it prints. Corners:
-tt 1.80 V 27 °C; ss 1.71 V 125 °C, res and cap high; ff 1.89 V −40 °C, res and cap low.
+Every figure names the run that made it and what it comes from: "extracted" is ngspice with
+dco_core's extracted netlist (drawn by layout/dco_core.py; Magic's wiring capacitance, parallel
+fingers merged) and the other blocks' schematic netlists (junction areas and estimated wire loads);
+"transistors" is ngspice on schematic netlists only; "model" is the loop and eye model fed by block
+simulations made in the same run at the same corner, an estimate with the noise and jitter it
+prints. Corners: tt 1.80 V 27 °C; ss 1.71 V 125 °C, res and cap high; ff 1.89 V −40 °C, res and
+cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME at commit e74f348.
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
-| Bit errors, PRBS7, long channel, 1.25 Gb/s: data, edge (L1) and rx_data through rx_logic's 1:2 (R4) | **0 / 0 / 0 in 152 bits** (data + edge + rx_data 0 + 0 + 0 at each corner) | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits, prbs_errors, prbs_bits: met on the schematic ring; the extracted ring is pending) | CI's `signoff run` in a clean clone, commit eb5ae30 | transistors |
-| rx_logic's PRBS7 checker on the lane's words (S3) | 0 / 0 / 0 errors in 128 bits, sync 1 / 1 / 1 | (no row) | as above | transistors, logic |
-| DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 189; ss 2, 339; ff 0, 303; 26.3 / 16.5 / 33.6 µs | (no row) | as above | model, logic |
-| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | -178.0 / +255.1 / +260.9 ppm; +0.0274 / -0.0393 / -0.0402 UI; -0.09 / +0.03 / -0.20 mV; +0.0104 / -0.0222 / -0.0177 UI | ≤ 500 ppm and ≤ 0.05 UI (the bench fails beyond); ≤ 5 mV (design review, R2) | as above | transistors |
-| Energy per bit, all analog blocks and clock buffers | **8.40 pJ/bit** at tt (ss 6.76, ff 10.39) | ≤ 36 at tt (energy: met) | as above | transistors |
-| Model agreement: deterministic eye width, model on the lane's bits against the lane (R3) | 0.07 / 0.33 / 0.25 % (lane 0.932 / 0.862 / 0.946 UI) | ≤ 20 % (model_agreement: met) | as above | model against transistors |
-| CTLE output eye, long channel, boost 5: height held over 0.45 UI | **250.5 / 294.7 / 210.1 mV**; width at ±30 mV 0.878 / 0.818 / 0.873 UI; eye-centre offset +1.67 / +0.86 / +1.68 mV | ≥ 120 mVppd (ctle_eye: met) | `signoff sim signoff/rx.toml ctle_eye`, commit f9f8896 | transistors (driver, channel, rx_term, bias_gen, four clocked samplers) |
+| Bit errors, PRBS7, long channel, 1.25 Gb/s: data, edge (L1) and rx_data through rx_logic's 1:2 (R4) | **0 / 0 / 0 in 152 bits** (data + edge + rx_data at each corner) | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits, prbs_errors, prbs_bits: met) | CI | extracted dco_core, transistors |
+| rx_logic's PRBS7 checker on the lane's words (S3) | 0 / 0 / 0 errors in 128 bits, sync 1 / 1 / 1 | (no row) | CI | extracted, logic |
+| DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 227; ss 2, 421; ff 0, 349; 25.7 / 15.9 / 32.4 µs | (no row) | CI | model, logic |
+| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | +289.1 / −73.1 / +436.7 ppm; −0.0445 / +0.0113 / −0.0672 UI; −0.09 / +0.03 / −0.20 mV; −0.0197 / −0.0000 / −0.0273 UI | ≤ 500 ppm and ≤ 0.05 UI (the bench fails beyond); ≤ 5 mV (design review, R2) | CI | extracted |
+| Energy per bit, all analog blocks and clock buffers | **8.69 pJ/bit** at tt (ss 7.01, ff 10.73) | ≤ 36 at tt (energy: met) | CI | extracted |
+| Model agreement: deterministic eye width, model on the lane's bits against the lane (R3) | 0.03 / 0.30 / 0.31 % | ≤ 20 % (model_agreement: met) | CI | model against extracted |
+| CTLE output eye, long channel, boost 5: height held over 0.45 UI | **250.5 / 294.7 / 210.1 mV**; width at ±30 mV 0.878 / 0.818 / 0.873 UI; eye-centre offset +1.67 / +0.86 / +1.68 mV | ≥ 120 mVppd (ctle_eye: met) | CI (height); `signoff sim signoff/rx.toml ctle_eye`, commit f9f8896 (width, offset) | transistors (driver, channel, rx_term, bias_gen, four clocked samplers) |
 | The same, short channel, boost 2 | 360.3 / 401.1 / 308.3 mV | (no row) | `--at boost=2` on the short channel, f9f8896 | transistors |
-| DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner | lowest 533.5 MHz (ff −40 °C), highest 774.6 MHz (ss 125 °C), least band overlap 30.7 MHz (ss 125 °C) | ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met on the schematic; the rows want the extracted ring: pending) | `signoff sim signoff/rx.toml dco_range`, commit c889762 | transistors, schematic ring |
-| DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.255 to 0.319 MHz; 0 | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | `signoff sim signoff/rx.toml dac_steps --samples 10`, commit f71c059 | transistors, schematic |
-| Sampler offset, mean ± 3σ, 20 mismatch samples | −27.99 to +28.42 mV (σ 9.4 mV) | within ±30 mV (sampler_offset: met) | `signoff sim signoff/rx.toml sampler --samples 20`, commit 734526f | transistors |
-| Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges), both channels, 10 ps and 1 ps RJ | **34.3 / 24.8 / 39.5 µs**, no case missed or wrapped | ≤ 60 µs (cold_lock: met) | `signoff sim signoff/rx.toml model`, commit 8238603 | model |
-| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges | **5.72 / 5.85 / 6.06 µs** | ≤ 10 µs (warm_relock: met); stretch ≤ 5 µs: missed | as above | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.52 / 0.47 / 0.54 UIpp** (data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing) | ≥ 0.3 UIpp (jtol_20mhz: met) | as above | model |
-| Eye width at ±30 mV, no RJ (R11) | 0.849 / 0.800 / 0.836 UI | ≥ 0.55 UI (design review) | as above | model from transistor pulse responses |
-| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | 0 failures in 20 cases; 0 unknown outputs | 0, ≥ 8, 0 (logic rows: met) | `signoff sim signoff/rx.toml logic`, commit 8238603 | logic |
-| OpenROAD flow of rx_logic | not built (issue 9); a placement estimate gives about −33 ns of setup slack at ss against 6.4 ns (doc/failures.md) | slack ≥ 0, 0 violations | — | logic (pending) |
+| DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner | lowest 519.95 MHz (ff −40 °C), highest **746.29 MHz** (ss 125 °C), least band overlap 26.95 MHz (ss 125 °C); top at ff −40 °C 1222.7 MHz (≤ 1.25 GHz rating) | ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met) | CI | extracted |
+| The same with mismatch, 3 samples | ss 125 °C top 733.5 to 738.5 MHz; ff −40 °C low 477.5 to 522.7, top 1191.9 to 1207.9 MHz | as above | `benches/blocks/dco_at.py --seed 1..3`, extraction of 6b093f3 | extracted |
+| DCO quadrature error, band 1, fine 512, lane's loads (signoff/dco_core.toml) | **6.80 / 9.12 / 5.11 ps** at 678.7 / 547.2 / 859.3 MHz; dco_core 1.59 / 1.25 / 2.06 mA | ≤ 20 ps (quadrature_error: met) | CI | extracted |
+| dco_core drawn (signoff/dco_core.toml) | DRC 0 (Magic's full rules and the kit's KLayout deck), LVS 110 devices and 12 ports match, 1896 µm² (92.6 × 20.5 µm), 352 fF of wiring; ring nodes 5.90 to 6.14 fF; SIGNOFF PASS | 0, match | CI | layout |
+| DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.259 to 0.324 MHz; 0 | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | CI | extracted dco_core, idac10 schematic |
+| Sampler offset, mean ± 3σ, 20 mismatch samples | −27.99 to +28.42 mV (σ 9.4 mV) | within ±30 mV (sampler_offset: met) | CI | transistors |
+| Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges), both channels, 10 ps and 1 ps RJ | 33.8 / **60.4 / 73.7 µs**: one case at ss and one at ff sweeps past the rate and wraps | ≤ 60 µs (cold_lock: **missed at ss and ff**, pending with three recorded attempts) | CI | model, extracted DCO law |
+| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges | **6.62 / 6.78 / 5.74 µs** | ≤ 10 µs (warm_relock: met); stretch ≤ 5 µs: missed | CI | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.52 / 0.45 / 0.53 UIpp** (data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing) | ≥ 0.3 UIpp (jtol_20mhz: met) | CI | model |
+| Eye width at ±30 mV, no RJ (R11) | 0.849 / 0.800 / 0.836 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
+| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | 0 failures in 20 cases; 0 unknown outputs | 0, ≥ 8, 0 (logic rows: met) | CI | logic |
+| OpenROAD flow of rx_logic | not built (issue 9); a placement estimate gave about −33 ns of setup slack at ss against 6.4 ns before this round's additions to the loop (doc/failures.md) | slack ≥ 0, 0 violations | — | logic (pending) |
 
-CI's run in a clean clone at commit eb5ae30 (`bash .ci/run`, empty HOME) gave every figure of this
-table again, the lane's rows above being its own.
+How the margins moved from the schematic to the extracted ring, corner by corner, is in
+[doc/margins.rst](doc/margins.rst); in short:
+
+| figure (worst corner) | before drawing (schematic, 2 fF estimated wire a ring node, old sizes) | schematic now (no wire) | extracted |
+|---|---|---|---|
+| DCO top at ss 125 °C (≥ 700) | 774.6 MHz | 983.6 MHz | 746.3 MHz |
+| DCO low at ff −40 °C (≤ 550) | 533.5 MHz | 694.0 MHz (missed) | 520.0 MHz |
+| Least band overlap (≥ 0) | 30.7 MHz | 37.2 MHz | 26.9 MHz |
+| DCO top at ff −40 °C (≤ 1250 rating) | 1257.4 MHz | 1632.4 MHz | 1222.7 MHz |
+| Quadrature error (≤ 20 ps) | 10.35 ps | 12.59 ps | 9.12 ps |
+| dco_core current, band 1 code 512, tt | 1.38 mA | 1.67 mA | 1.59 mA |
+
+The drawn block, from the script's GDS ([doc/layout.rst](doc/layout.rst)):
+
+![dco_core layout](plots/layout.png)
 
 Block budgets met on design benches (benches/blocks/, runs named in doc/interfaces.md and
-doc/failures.md): sampler kickback, differential, at another sampler's decision instant 1.17 /
-1.26 / 0.99 mV (≤ 5 mV); clk→q 255 / 354 / 187 ps against half a period at the corner's top less
-the retiming flop's setup (472 / 555 / 332 ps); clk_div and the demultiplexers from 310 MHz
-(ss −40 °C) to 1.25 GHz; DCO quadrature skew ≤ 6.8 ps (≤ 20); DCO supply 1.39 mA at 663 MHz (≤ 3 mA).
-Crossed corners (slow and cold, fast and hot at 1.71 V, sf, fs, passives against transistors) were
-run once on every block outside CI: nothing failed ([doc/crossed_corners.rst](doc/crossed_corners.rst)).
+doc/failures.md, on the schematic before drawing): sampler kickback, differential, at another
+sampler's decision instant 1.17 / 1.26 / 0.99 mV (≤ 5 mV); clk→q 255 / 354 / 187 ps against half a
+period at the corner's top less the retiming flop's setup (472 / 555 / 332 ps); clk_div and the
+demultiplexers from 310 MHz (ss −40 °C) to 1.25 GHz; dco_core's supply 1.25 to 2.06 mA at band 1,
+code 512 (extracted, ≤ 3 mA at 625 MHz). Crossed corners (slow and cold, fast and hot at 1.71 V, sf,
+fs, passives against transistors) were run once on every block outside CI, before dco_core was drawn:
+nothing failed ([doc/crossed_corners.rst](doc/crossed_corners.rst)).
 
 Only `signoff`'s last line SIGNOFF PASS means signed off. CI's run ends in SIGNOFF OPEN: everything
 not yet met or not yet built stands, with its reason and best figure, in
@@ -69,13 +89,17 @@ not yet met or not yet built stands, with its reason and best figure, in
     make test    # the tests and, beside them, `signoff run` on each configuration in signoff/
 
 Each sets up what it needs on a fresh machine (a Python virtual environment in build/venv from
-requirements.txt, the channel subcircuits in build/gen). `make lane` runs `signoff sim` on the lane
-at tt, prints its progress as it goes, and ends on where its results are and its figures; `make
-lane RATE=1.375` and `make lane CHANNEL=short` choose the rate and the channel (the CTLE boost is
-the channel's register value, model/registers.py). The lane takes 17.9 / 16.9 / 18.6 CPU minutes at tt / ss / ff (CI's `signoff run` in a clean clone, commit eb5ae30), one ngspice thread. `bash .ci/run` is what CI runs: it
-checks the machine's tools (installing Icarus or Verilator from Debian's packages if either is
-missing), prints the open items, then runs `make test` (CI's last run, commit eb5ae30 in a clean
-clone with an empty HOME: 28.4 minutes on 8 cores, 150 CPU minutes, SIGNOFF OPEN).
+requirements.txt, the channel subcircuits in build/gen, dco_core's GDS in build/gds from
+layout/dco_core.py and its extracted netlist in build/extracted). `make lane` runs `signoff sim` on
+the lane at tt, prints its progress as it goes, and ends on where its results are and its figures;
+`make lane RATE=1.375` and `make lane CHANNEL=short` choose the rate and the channel (the CTLE
+boost is the channel's register value, model/registers.py). The lane takes 10.1 / 9.7 / 10.5 CPU
+minutes at tt / ss / ff (CI's run at e74f348), one ngspice thread a run. `bash .ci/run` is what CI
+runs: it checks the machine's tools (installing Icarus or Verilator from Debian's packages if
+either is missing), prints the open items, then runs `make test`: signoff/rx.toml in the
+foreground, signoff/dco_core.toml and the tests beside it (CI's last run, commit e74f348 in a clean
+clone with an empty HOME: 14.7 minutes on 8 cores, 84 CPU minutes; rx SIGNOFF OPEN, dco_core
+SIGNOFF PASS, 295 tests passed).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
 the machine; the project writes no check of its own for what it checks), ngspice 45, Icarus Verilog
@@ -88,7 +112,7 @@ More runs, kept as make targets and recorded in [doc/lane_runs.rst](doc/lane_run
     make lane-phase        # data phase moved ±0.15 UI: the detector's early and late calls (R4)
     make lane-code-offset  # DCO code set 1 % high: the lane must make errors (R6)
     make model-plots       # the model's plots at tt (eye, bathtub, training trace, JTOL)
-    make plots             # plots/channel_loss.png from ngspice runs
+    make plots             # plots/channel_loss.png, and plots/layout.png from the GDS (make layout-plot)
 
 ## Blocks
 
@@ -107,7 +131,7 @@ clock phases, the port-to-time map, the DCO's law at every corner) is
 | tspc_demux4 ×4 | d **ckr** ck ckd4 q0 q1 q2 q3 vdd vss | retiming flop on ckr, 4-stage TSPC shift register on ck, output register on ckd4 |
 | clk_div | ckdiv en ckd4 ckd4b clk_word vdd vss | TSPC ÷2 ÷4 ÷8; en released only while ckdiv is high, so the first edges are whole |
 | idac10 | c0..c9 iref iout vdd vss | 10-bit binary current DAC, 161 nA a code at tt, each bit steered to dco_core's summing node or to vdd |
-| dco_core | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring with keepers, I = LSB (1344 + 768 band + fine), phase buffers; 417 to 988 MHz at tt |
+| dco_core (drawn) | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring with keepers at 0.5 × the mains, I = LSB (1344 + 768 band + fine), phase buffers; drawn by layout/dco_core.py (klayout.db), 92.6 × 20.5 µm; 410.5 to 957.6 MHz at tt, extracted |
 | rx_logic (rtl/) | clk_word, rst_n, d_in[7:0], e_in[7:0]; band, fine, boost, en_*; APB; rx_data, locked, fail | 1:2, ABPD/IAPD, Σ with the acquisition bias r, a gain schedule that follows the DCO's step, 21-bit PI filter, bands with low-water mark and wrap, lock with a second qualification (R5, S1), TRACK clamp and unlock (R8, R9), warm start, sequencer with time-outs and STORE (R10), PRBS7 checker (S3) |
 
 Changes from the architecture's port and level lists, with their reasons:
@@ -118,7 +142,10 @@ Changes from the architecture's port and level lists, with their reasons:
 - rx_term's centre tap is 1.2 V, not about 1.1 V: at 1.1 V the first CTLE stage's tails went into
   triode at ss, 125 °C, and its DC gain rose above 0 dB (doc/failures.md).
 - dco_core's base current is B0 = 1344 fine LSBs (the architecture's 2870 was an estimate for a
-  linear law); re-centred so that the schematic reaches 774.6 MHz at ss 125 °C (C1). Its law bends,
+  linear law); re-centred so that the schematic reached 774.6 MHz at ss 125 °C (C1). Drawn, its ring
+  nodes carry 5.9 to 6.1 fF of wire against the 2 fF estimated, and the top fell to 642 MHz; the
+  summing diode went from 10.8 to 8 units and the ring's devices were resized (keepers 0.5 × the
+  mains), and the extracted top at ss 125 °C is 746.3 MHz (doc/margins.rst). Its law bends,
   so one code near 562.5 MHz is about 225 ppm at ss, 320 at tt and 540 at ff; rx_logic therefore
   scales its loop gains with the DCO's linear code (register GX, doc/logic.md), so that the loop
   keeps one gain in relative frequency at every corner.
@@ -134,12 +161,13 @@ Changes from the architecture's port and level lists, with their reasons:
 | folder | what |
 |---|---|
 | cells/ | the eight leaf blocks (SPICE subcircuits, transistors) |
+| layout/ | dco_core.py (the klayout.db script that draws dco_core), merge_fingers.py (the simulated netlist: Magic's extraction with parallel fingers merged), plot_layout.py, wire_caps.py, dco_core_magic.toml (for `signoff extract` in the build) |
 | rtl/ | rx_logic, one module a file (SystemVerilog) |
-| benches/ | the signoff benches: lane.py, ctle_eye.py, dco_range.py, dac_steps.py, sampler.py, model.py, logic.py; their shared measurements (measure.py, dco_curve.py, pulse.py); blocks/ (each block's design decks) |
+| benches/ | the signoff benches: lane.py, ctle_eye.py, dco_range.py, dac_steps.py, sampler.py, model.py, logic.py, dco_phase.py; their shared measurements (measure.py, dco_curve.py, pulse.py); blocks/ (each block's design decks) |
 | model/ | channel.py (the two channels), loop.py (the bit-level loop, bit-true to rx_logic), stateye.py (statistical and deterministic eyes), registers.py (rx_logic's defaults, read from rtl/rx_pkg.sv) |
-| signoff/ | rx.toml (the configuration), rx.limits.toml and dco_core.limits.toml (the locked limits), pending (open items) |
+| signoff/ | rx.toml (the slice), dco_core.toml (the drawn block: DRC, LVS, extraction, quadrature), rx.limits.toml and dco_core.limits.toml (the locked limits), pending (open items) |
 | tests/ | pytest tests; tests/cases/ holds inputs written here; tests/faults/ the planted faults (patches) |
-| doc/ | interfaces, logic, design review, design failures, recorded runs, loop defaults, crossed corners |
+| doc/ | interfaces, logic, design review, design failures, recorded runs, loop defaults, crossed corners, layout, margins (schematic against extracted), dco_phase |
 | plots/ | small PNG plots, each naming the run that made it |
 
 The channels are the project's own models (RLGC ladders fitted to the specified loss); no
