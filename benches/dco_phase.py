@@ -55,7 +55,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
+from benches import lane, measure  # noqa: E402
 
 BAND, FINE = 1, 512                 # the row's code
 PHASES = ("ck0", "ck90", "ck180", "ck270")
@@ -74,9 +74,6 @@ DATA_SWING_V = 0.1                  # +- a side
 R_CTLE_OHM = 520.0                  # ctle_stage's load resistor (benches/sampler.py R_SOURCE_OHM)
 I_CTLE_LOAD_A = 0.95e-3             # its current (benches/sampler.py I_CTLE_LOAD_A)
 NEIGHBOURS = ("bias_gen", "idac10", "sa_latch", "tspc_demux4", "clk_div")
-DEMUXES = ("d0", "e90", "d180", "e270")
-SAMPLER_PHASE = {"d0": "ck0", "e90": "ck90", "d180": "ck180", "e270": "ck270"}    # benches/lane.py
-RETIME_PHASE = {"d0": "ck270", "e90": "ck270", "d180": "ck0", "e270": "ck90"}
 FATAL = ("timestep too small", "simulation(s) aborted", "singular matrix", "source stepping failed",
          "no such vector", "unknown subckt", "could not find a valid modelname")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -267,20 +264,11 @@ def netlist(vdd_v, t_end_s):
         f"Vdn dn 0 {data_pwl(vdd_v, t_end_s, -1)}",
         f"Rdp dp c2p {R_CTLE_OHM:g}",
         f"Rdn dn c2n {R_CTLE_OHM:g}",
-        "Ccw_c2p c2p 0 22.5f $ 150 um, stage 2 to the four samplers",
-        "Ccw_c2n c2n 0 22.5f $ 150 um, stage 2 to the four samplers",
-        "* the lane's wires between dco_core and its loads (0.15 fF/um)",
-        "Ccw_ck0 ck0 0 15f $ 100 um to sampler D0 and demultiplexer D180's ckr",
-        "Ccw_ck90 ck90 0 15f $ 100 um to sampler E90 and demultiplexer E270's ckr",
-        "Ccw_ck180 ck180 0 30f $ 200 um to sampler D180 and the four demultiplexers' ck",
-        "Ccw_ck270 ck270 0 15f $ 100 um to sampler E270 and demultiplexers D0 and E90's ckr",
-        "Ccw_ckdiv ckdiv 0 5f $ 30 um to clk_div",
+        *lane.SAMPLER_WIRES,
+        "* the lane's wires between dco_core and its loads (0.15 fF/um), and its samplers and demultiplexers",
+        *lane.CLOCK_WIRES,
+        *lane.sampler_bank(),
     ]
-    for name in DEMUXES:
-        lines.append(f"Xsa_{name} {SAMPLER_PHASE[name]} c2p c2n s_{name} sb_{name} vdd 0 sa_latch")
-        outputs = " ".join(f"q_{name}_{k}" for k in range(4))
-        lines.append(f"Xdm_{name} s_{name} {RETIME_PHASE[name]} ck180 ckd4 {outputs} vdd 0 tspc_demux4")
-        lines += [f"Cload_q_{name}_{k} q_{name}_{k} 0 2f $ one logic input (the lane's)" for k in range(4)]
     return "\n".join(lines)
 
 

@@ -177,21 +177,35 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
         "* wires between blocks (estimates at 0.15 fF/um; the cells hold their own inner wires)",
         "Ccw_c1p c1p 0 4.5f $ 30 um, stage 1 to stage 2",
         "Ccw_c1n c1n 0 4.5f $ 30 um, stage 1 to stage 2",
-        "Ccw_c2p c2p 0 22.5f $ 150 um, stage 2 to the four samplers",
-        "Ccw_c2n c2n 0 22.5f $ 150 um, stage 2 to the four samplers",
-        "Ccw_ck0 ck0 0 15f $ 100 um to sampler D0 and demultiplexer D180's ckr",
-        "Ccw_ck90 ck90 0 15f $ 100 um to sampler E90 and demultiplexer E270's ckr",
-        "Ccw_ck180 ck180 0 30f $ 200 um to sampler D180 and the four demultiplexers' ck",
-        "Ccw_ck270 ck270 0 15f $ 100 um to sampler E270 and demultiplexers D0 and E90's ckr",
-        "Ccw_ckdiv ckdiv 0 5f $ 30 um to clk_div",
+        *SAMPLER_WIRES,
+        *CLOCK_WIRES,
+        *sampler_bank(),
     ]
+    return "\n".join(lines)
+
+
+# The wires from ctle_stage 2 to the samplers and from dco_core to its loads (estimates at
+# 0.15 fF/um), and the four samplers with their demultiplexers: the DCO's loads in the lane, which
+# benches/dco_phase.py hangs on the drawn ring as they are here.
+SAMPLER_WIRES = ["Ccw_c2p c2p 0 22.5f $ 150 um, stage 2 to the four samplers",
+                 "Ccw_c2n c2n 0 22.5f $ 150 um, stage 2 to the four samplers"]
+CLOCK_WIRES = ["Ccw_ck0 ck0 0 15f $ 100 um to sampler D0 and demultiplexer D180's ckr",
+               "Ccw_ck90 ck90 0 15f $ 100 um to sampler E90 and demultiplexer E270's ckr",
+               "Ccw_ck180 ck180 0 30f $ 200 um to sampler D180 and the four demultiplexers' ck",
+               "Ccw_ck270 ck270 0 15f $ 100 um to sampler E270 and demultiplexers D0 and E90's ckr",
+               "Ccw_ckdiv ckdiv 0 5f $ 30 um to clk_div"]
+
+
+def sampler_bank():
+    """The four samplers on c2p/c2n, each into its demultiplexer, each output loaded by one logic input."""
+    lines = []
     for name in DEMUXES:
         lines.append(f"Xsa_{name} {SAMPLER_PHASE[name]} c2p c2n s_{name} sb_{name} vdd 0 sa_latch")
         outputs = " ".join(f"q_{name}_{k}" for k in range(4))
         lines.append(f"Xdm_{name} s_{name} {RETIME_PHASE[name]} ck180 ckd4 {outputs} vdd 0 tspc_demux4")
         lines += [f"Cload_q_{name}_{k} q_{name}_{k} 0 2f $ one logic input (the wire is in tspc_demux4)"
                   for k in range(4)]
-    return "\n".join(lines)
+    return lines
 
 
 def deck(title, vdd_v, band, fine, driver_points, tstop_s, vectors, data_file, channel_name, boost):

@@ -34,10 +34,10 @@ def model_cold_lock(regs, rate_bps=1.25e9, words_after_lock=300):
     return lp.trace_array()
 
 
-def model_unlock_relock(regs, rate_bps=1.25e9):
-    """A cold lock, then the data lost (the samplers read a constant pattern: TRACK unlocks to WAIT
-    and holds the code), then data back 1 % faster: WAIT's warm sweep and a relock."""
-    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=12, channel="short")
+def locked_then_lost(regs, rate_bps, seed):
+    """The model after a cold lock and 200 words locked, then the data lost for 400 words (R8's idle
+    pattern, c = +16 a word): TRACK has unlocked to WAIT and holds the code. Returns (link, loop)."""
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=seed, channel="short")
     lp = loop.Loop(link, regs)
     link.set_constant(0, 0, 0, 0)
     t0 = lp.cold_start(t_start_s=400e-9)
@@ -45,9 +45,17 @@ def model_unlock_relock(regs, rate_bps=1.25e9):
     lp.trace = []
     assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock cold"
     lp.words(200)
-    link.set_constant(1, 0, 0, 1)            # R8's idle pattern: c = +16 a word
+    link.set_constant(1, 0, 0, 1)
     lp.words(400)
-    assert not lp.locked and lp.mode == loop.LM_WAIT, "the lost data did not unlock to WAIT"
+    assert lp.mode == loop.LM_WAIT, "the lost data did not unlock to WAIT"
+    return link, lp
+
+
+def model_unlock_relock(regs, rate_bps=1.25e9):
+    """A cold lock, then the data lost (the samplers read a constant pattern: TRACK unlocks to WAIT
+    and holds the code), then data back 1 % faster: WAIT's warm sweep and a relock."""
+    link, lp = locked_then_lost(regs, rate_bps, seed=12)
+    assert not lp.locked
     link.set_data()
     link.set_ppm(1e4)
     assert lp.run_until_locked(lp.t_s + 100e-6) is not None, "the model did not relock warm"
@@ -59,17 +67,7 @@ def model_warm_reach(regs, rate_bps=1.25e9, drop_pct=-6.0):
     """A cold lock, the data lost (unlock to WAIT), then data back drop_pct off: WAIT's warm sweep
     from stored + delta passes the reach (stored - delta) unlocked, reloads warm(stored) once, and
     the second sweep runs on past it to the rate."""
-    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=13, channel="short")
-    lp = loop.Loop(link, regs)
-    link.set_constant(0, 0, 0, 0)
-    t0 = lp.cold_start(t_start_s=400e-9)
-    link.set_data()
-    lp.trace = []
-    assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock cold"
-    lp.words(200)
-    link.set_constant(1, 0, 0, 1)
-    lp.words(400)
-    assert lp.mode == loop.LM_WAIT, "the lost data did not unlock to WAIT"
+    link, lp = locked_then_lost(regs, rate_bps, seed=13)
     stored = lp.stored
     link.set_data()
     link.set_ppm(drop_pct * 1e4)
