@@ -467,3 +467,19 @@ CI at 129a274 refused tests/faults/dco_band1_gate.patch (no 'deliberate' in its 
 shell read the header from the file it was rewriting) and logic_wrap_to_code0.patch (rx_loop's wrap
 moved by 18d9c8a). Fix (commit 6397114): the header written again; the patch made again from the
 present rx_loop.sv; every patch in tests/faults/ checked with `patch --dry-run` on the tree.
+
+## Fault dco_band1_gate: a schematic-only slip would no longer reach the benches
+Once signoff/rx.toml gave dco_core its layout key (commit 601c74b), dco_range simulated the
+extracted ring, and the fault's patch to cells/dco_core.spice alone changed nothing that it
+simulated: the fault would have gone uncaught. Cause: the slip lived in one view of a block that now
+has two. Fix (commit 1a5aef6, header mended in 6397114): the patch makes the same slip in the
+schematic and in layout/dco_core.py (the band1 switch's gate strapped to the band0 line), its build
+draws the GDS and the extraction again, LVS still matches, and dco_overlap falls to −254 to −144 MHz
+(`signoff run signoff/rx.toml --only faults` at 6397114; caught again in CI at e74f348).
+
+## bias_gen: the DAC's reference did not come up from 0 V in a uic run (open)
+Found by the layout's start-up runs (benches/blocks/dco_start.sp through benches/blocks/dco_at.py,
+band 3 code 1023, extracted dco_core at 6b093f3): with every node at 0 V and vdd stepped up in 1 ns,
+iref_dac sat at 29 mV for the 290 ns run (600 mV from .op) and the DCO ran 11 to 15 % slow (702.7
+against 788.5 MHz at ss 125 °C). Cause not found yet; the .op start is right. Open on
+signoff/pending (dac_reference_start_from_0v) for R14's start-up bench (issue 9).
