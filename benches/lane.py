@@ -31,7 +31,10 @@ of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane'
 (dco_band, dco_fine; dco_acquired_band and _fine before any offset), dco_model_mhz (the law
 measured here at the acquired code, the law the logic acquired on), dco_law_check_ppm, lock_time_us (ACQ's start to `locked` on the model), rx_data_errors (counted in
 errors too), rx_data_bits, checker_errors, checker_bits, checker_sync, eye_width_lane_ui,
-eye_width_model_ui and eye_width_error_pct (100 |W_model - W_lane| / W_lane).
+eye_width_model_ui and eye_width_error_pct (100 |W_model - W_lane| / W_lane). Each block draws from
+vdd through its own 0 V ammeter (SUPPLY_BLOCKS), and its energy per bit over the same whole PRBS7
+periods as energy_pj_per_bit is printed as '# energy_by_block NAME PJ_PER_BIT'; the blocks must
+add up to the supply's total within 0.5 %, else the bench fails (a block left off its ammeter).
 Options (each may also come from `signoff sim ... --at NAME=VALUE`, which sets $SIGNOFF_NAME):
   --rate-gbps R        the data rate, 1.125 to 1.375 (rate_gbps; default 1.25)
   --channel NAME       long (the default, the specification's lane) or short (channel); the CTLE
@@ -76,6 +79,14 @@ PATTERN = measure.prbs7(127)
 DEMUXES = ("d0", "e90", "d180", "e270")
 SAMPLER_PHASE = {"d0": "ck0", "e90": "ck90", "d180": "ck180", "e270": "ck270"}
 RETIME_PHASE = {"d0": "ck270", "e90": "ck270", "d180": "ck0", "e270": "ck90"}   # doc/interfaces.md
+# Every block's supply pin hangs on its own node, fed from vdd through a 0 V ammeter V<node>, so that
+# the energy splits by block (the elements otherwise as with one supply node). The wires and loads
+# are capacitors to ground: what charges them is drawn by the block that drives them.
+SUPPLY_BLOCKS = {"rx_term": "vdd_term", "ctle_stage1": "vdd_ctle1", "ctle_stage2": "vdd_ctle2",
+                 "bias_gen": "vdd_bias", "idac10": "vdd_dac", "dco_core": "vdd_dco", "clk_div": "vdd_div",
+                 "sa_latch_x4": "vdd_sa", "tspc_demux4_x4": "vdd_dm"}
+ENERGY_SPLIT_TOLERANCE = 0.005      # the blocks' sum against the supply's total
+ENERGY_SPLIT_FLOOR_J = 1e-18        # below 1 aJ a bit the sum and total are both nothing (the 1 Tohm shunts)
 # signoff writes each --at value into the header as `.param NAME=VALUE`; a word such as `short`
 # must then name a parameter, or ngspice stops on the header. The channel names are defined here.
 CHANNEL_PARAMS = ".param long=1 short=2 $ channel names, so that the header's .param channel=NAME reads"
@@ -162,16 +173,17 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
         "Rdrvp drvp txp 50",
         "Rdrvn drvn txn 50",
         f"Xch txp txn padp padn channel_{channel_name}",
-        "* the receiver's supply: every analog block and clock buffer draws from vdd",
+        "* the receiver's supply: every block draws from vdd through its own 0 V ammeter (its energy by block)",
         f"Vdd vdd 0 {vdd_v}",
+        *supply_ammeters(),
         control_sources(vdd_v, band, fine, boost),
-        "Xterm padp padn en_fast vdd 0 rx_term",
-        "Xctle1 padp padn c1p c1n b0 b1 b2 en_rx nbias vdd 0 ctle_stage",
-        "Xctle2 c1p c1n c2p c2n b0 b1 b2 en_rx nbias vdd 0 ctle_stage",
-        "Xbias en_bias nbias iref_dco iref_dac vdd 0 bias_gen",
-        "Xdac " + " ".join(f"c{k}" for k in range(10)) + " iref_dac ifine vdd 0 idac10",
-        "Xdco en_dco band0 band1 ifine iref_dco ck0 ck90 ck180 ck270 ckdiv vdd 0 dco_core",
-        "Xdiv ckdiv en_div ckd4 ckd4b clk_word vdd 0 clk_div",
+        f"Xterm padp padn en_fast {SUPPLY_BLOCKS['rx_term']} 0 rx_term",
+        f"Xctle1 padp padn c1p c1n b0 b1 b2 en_rx nbias {SUPPLY_BLOCKS['ctle_stage1']} 0 ctle_stage",
+        f"Xctle2 c1p c1n c2p c2n b0 b1 b2 en_rx nbias {SUPPLY_BLOCKS['ctle_stage2']} 0 ctle_stage",
+        f"Xbias en_bias nbias iref_dco iref_dac {SUPPLY_BLOCKS['bias_gen']} 0 bias_gen",
+        "Xdac " + " ".join(f"c{k}" for k in range(10)) + f" iref_dac ifine {SUPPLY_BLOCKS['idac10']} 0 idac10",
+        f"Xdco en_dco band0 band1 ifine iref_dco ck0 ck90 ck180 ck270 ckdiv {SUPPLY_BLOCKS['dco_core']} 0 dco_core",
+        f"Xdiv ckdiv en_div ckd4 ckd4b clk_word {SUPPLY_BLOCKS['clk_div']} 0 clk_div",
         "* loads of the next stage: rx_logic's clock pins on clk_word (its wire is in clk_div)",
         "Cload_clk_word clk_word 0 20f",
         "* wires between blocks (estimates at 0.15 fF/um; the cells hold their own inner wires)",
@@ -179,9 +191,35 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
         "Ccw_c1n c1n 0 4.5f $ 30 um, stage 1 to stage 2",
         *SAMPLER_WIRES,
         *CLOCK_WIRES,
-        *sampler_bank(),
+        *sampler_bank(SUPPLY_BLOCKS["sa_latch_x4"], SUPPLY_BLOCKS["tspc_demux4_x4"]),
     ]
     return "\n".join(lines)
+
+
+def supply_ammeters():
+    """A 0 V source from vdd to each block's supply node: its current (into the block) is the block's."""
+    return [f"V{node} vdd {node} 0 $ ammeter: {name}" for name, node in SUPPLY_BLOCKS.items()]
+
+
+def energy_by_block_j(wave, vdd_v, t0_s, t1_s, bits):
+    """Energy per bit of each block of SUPPLY_BLOCKS over [t0_s, t1_s] (measure.energy_per_bit_j on
+    its ammeter's column i(v<node>)), and the supply's total from i(vdd). Returns ({name: J/bit},
+    total J/bit); a missing column, or blocks that do not add up to the total within
+    ENERGY_SPLIT_TOLERANCE (a block that draws from vdd past its ammeter), fail."""
+    missing = [f"i(v{node})" for node in SUPPLY_BLOCKS.values() if f"i(v{node})" not in wave]
+    missing += [name for name in ("time", "i(vdd)") if name not in wave]
+    if missing:
+        raise LaneError(f"no column for {', '.join(missing)}: the energy can't be split by block")
+    t = wave["time"]
+    total = measure.energy_per_bit_j(t, -wave["i(vdd)"], vdd_v, t0_s, t1_s, bits)
+    blocks = {name: measure.energy_per_bit_j(t, wave[f"i(v{node})"], vdd_v, t0_s, t1_s, bits)
+              for name, node in SUPPLY_BLOCKS.items()}
+    gap = sum(blocks.values()) - total
+    if abs(gap) > max(ENERGY_SPLIT_TOLERANCE * abs(total), ENERGY_SPLIT_FLOOR_J):
+        raise LaneError(f"the blocks add up to {sum(blocks.values()) * 1e12:.4f} pJ/bit against the supply's "
+                        f"{total * 1e12:.4f} ({100 * gap / total if total else float('inf'):+.2f} %): more than "
+                        f"{100 * ENERGY_SPLIT_TOLERANCE:g} % apart; a block draws from vdd past its ammeter")
+    return blocks, total
 
 
 # The wires from ctle_stage 2 to the samplers and from dco_core to its loads (estimates at
@@ -196,13 +234,14 @@ CLOCK_WIRES = ["Ccw_ck0 ck0 0 15f $ 100 um to sampler D0 and demultiplexer D180'
                "Ccw_ckdiv ckdiv 0 5f $ 30 um to clk_div"]
 
 
-def sampler_bank():
-    """The four samplers on c2p/c2n, each into its demultiplexer, each output loaded by one logic input."""
+def sampler_bank(sa_supply="vdd", dm_supply="vdd"):
+    """The four samplers on c2p/c2n, each into its demultiplexer, each output loaded by one logic input;
+    the samplers on sa_supply, the demultiplexers on dm_supply."""
     lines = []
     for name in DEMUXES:
-        lines.append(f"Xsa_{name} {SAMPLER_PHASE[name]} c2p c2n s_{name} sb_{name} vdd 0 sa_latch")
+        lines.append(f"Xsa_{name} {SAMPLER_PHASE[name]} c2p c2n s_{name} sb_{name} {sa_supply} 0 sa_latch")
         outputs = " ".join(f"q_{name}_{k}" for k in range(4))
-        lines.append(f"Xdm_{name} s_{name} {RETIME_PHASE[name]} ck180 ckd4 {outputs} vdd 0 tspc_demux4")
+        lines.append(f"Xdm_{name} s_{name} {RETIME_PHASE[name]} ck180 ckd4 {outputs} {dm_supply} 0 tspc_demux4")
         lines += [f"Cload_q_{name}_{k} q_{name}_{k} 0 2f $ one logic input (the wire is in tspc_demux4)"
                   for k in range(4)]
     return lines
@@ -405,7 +444,8 @@ def deterministic_eye_ui(t_s, v, ui_s, bits, t_first_s):
 
 def lane_vectors():
     return (["v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ckd4)", "v(c2p)", "v(c2n)", "i(vdd)"]
-            + [f"v(q_{name}_{k})" for name in DEMUXES for k in range(4)])
+            + [f"v(q_{name}_{k})" for name in DEMUXES for k in range(4)]
+            + [f"i(v{node})" for node in SUPPLY_BLOCKS.values()])
 
 
 def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s, period_s):
@@ -621,6 +661,10 @@ def main(argv=None):
     # 127) is all that they hold
     w0, w1, w_bits = measure.whole_periods(first_s, last_s, ui_s, PATTERN.size)
     energy = measure.energy_per_bit_j(t, -wave["i(vdd)"], vdd_v, w0, w1, w_bits)
+    try:
+        energy_blocks, split_error = energy_by_block_j(wave, vdd_v, w0, w1, w_bits), None
+    except LaneError as error:      # printed with the figures, then the bench fails
+        energy_blocks, split_error = None, error
     vdiff = wave["v(c2p)"] - wave["v(c2n)"]
     eye_offset = measure.mean_level(t, vdiff, w0, w1)
     # this run's own alignment: its data clocks plus the aperture against its own CTLE crossings
@@ -672,6 +716,12 @@ def main(argv=None):
     say(f"CPU of this bench: {cpu_s() / 60:.1f} min (its ngspice runs, Verilator and its own Python); "
         f"by part, min: {by_part}")
     say(f"results in {folder}: lane.sp, lane.log, lane.dat (the judged run); figures below and in command.log")
+    if energy_blocks is not None:
+        blocks, total = energy_blocks
+        say(f"energy by block over {w_bits} bits (whole PRBS7 periods): the blocks add up to "
+            f"{sum(blocks.values()) * 1e12:.4f} pJ/bit, the supply's total {total * 1e12:.4f}")
+        for name, joules in blocks.items():
+            print(f"# energy_by_block {name} {joules * 1e12:.4f}")
     print(f"errors = {data_errors + edge_errors + rx_data_errors}")
     print(f"data_errors = {data_errors}")
     print(f"edge_errors = {edge_errors}")
@@ -697,6 +747,8 @@ def main(argv=None):
     print(f"eye_width_error_pct = {eye_error:.2f}")
     print(f"boost_code = {code}")
     print(f"rate_gbps = {args.rate_gbps:g}")
+    if split_error is not None:
+        raise split_error
     # R6: at rx_logic's code the lane's DCO must be within DCO_ERROR_MAX_PPM of rate/2 (not judged
     # on a run with the code set off on purpose).
     if not args.code_offset_pct and abs(dco_error_ppm) > DCO_ERROR_MAX_PPM:

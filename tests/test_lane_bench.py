@@ -381,3 +381,122 @@ def test_an_abort_or_an_error_voids_the_run_even_after_a_transient_op():
                       "simulation(s) aborted"])
     assert lane.ngspice_failures(body) == ["Warning: source stepping failed", "Error: timestep too small",
                                            "simulation(s) aborted"]
+
+
+# --- Energy by block: each block on its own 0 V ammeter from vdd ------------------------------------
+
+def split_wave(currents_a, t_end_s=10e-9, points=1001, extra_a=0.0):
+    """A wave as read_wrdata gives it: each block's ammeter at its constant current, the supply's
+    i(vdd) at minus their sum (plus extra_a drawn past the ammeters)."""
+    t = np.linspace(0.0, t_end_s, points)
+    wave = {"time": t}
+    for name, node in lane.SUPPLY_BLOCKS.items():
+        wave[f"i(v{node})"] = np.full(t.size, currents_a[name])
+    wave["i(vdd)"] = -np.full(t.size, sum(currents_a.values()) + extra_a)
+    return wave
+
+
+# unequal currents, each block its own, so that a block read from another's column shows
+BLOCK_CURRENTS_A = {name: (k + 1) * 1e-4 for k, name in enumerate(lane.SUPPLY_BLOCKS)}
+
+
+def test_energy_by_block_known_answer():
+    wave = split_wave(BLOCK_CURRENTS_A)
+    blocks, total = lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
+    assert list(blocks) == list(lane.SUPPLY_BLOCKS)
+    for name, amps in BLOCK_CURRENTS_A.items():
+        assert blocks[name] == pytest.approx(1.8 * amps * 6e-9 / 5, rel=1e-9)    # V I T / bits
+    assert total == pytest.approx(1.8 * 4.5e-3 * 6e-9 / 5, rel=1e-9)             # 0.1 + ... + 0.9 mA
+    # a current that steps inside the window: only the window's part counts
+    wave["i(vvdd_dco)"] = np.where(wave["time"] < 5e-9, 0.0, 1e-3)
+    wave["i(vdd)"] = -sum(wave[f"i(v{node})"] for node in lane.SUPPLY_BLOCKS.values())
+    blocks, _ = lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
+    assert blocks["dco_core"] == pytest.approx(1.8 * 1e-3 * 3e-9 / 5, rel=2e-3)
+
+
+@pytest.mark.parametrize("drop", ["i(vvdd_term)", "i(vvdd_dm)", "i(vdd)"])
+def test_energy_by_block_fails_on_a_missing_column(drop):
+    wave = split_wave(BLOCK_CURRENTS_A)
+    del wave[drop]
+    with pytest.raises(lane.LaneError, match=re.escape(drop)):
+        lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
+
+
+@pytest.mark.parametrize("extra_pct, fails", [(0.4, False), (-0.4, False), (0.6, True), (-0.6, True)])
+def test_energy_by_block_fails_where_the_blocks_miss_the_total(extra_pct, fails):
+    wave = split_wave(BLOCK_CURRENTS_A, extra_a=4.5e-3 * extra_pct / 100)
+    if fails:
+        with pytest.raises(lane.LaneError, match="past its ammeter"):
+            lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
+    else:
+        lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
+
+
+def test_energy_by_block_of_a_supply_reversed_fails():
+    wave = split_wave(BLOCK_CURRENTS_A)
+    wave["i(vdd)"] = -wave["i(vdd)"]            # the supply read with the wrong sign
+    with pytest.raises(lane.LaneError, match="past its ammeter"):
+        lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
+
+
+def test_every_block_of_the_lane_hangs_on_its_own_ammeter():
+    text = lane.lane_netlist(1.8, 1, 190, [(0.0, 0.0), (1e-9, 0.4)], "long", (1, 0, 1))
+    instances = [line.split() for line in text.splitlines() if line.startswith("X") and not line.startswith("Xch")]
+    supplies = [fields[-3] for fields in instances]          # ... vdd vss subckt
+    assert "vdd" not in supplies and all(fields[-2] == "0" for fields in instances)
+    nodes = lane.SUPPLY_BLOCKS
+    for name, node in nodes.items():
+        assert re.search(rf"(?m)^V{node} vdd {node} 0\b", text), name
+    blocks = {fields[-1]: set() for fields in instances}
+    for fields in instances:
+        blocks[fields[-1]].add(fields[-3])
+    assert blocks["rx_term"] == {nodes["rx_term"]} and blocks["dco_core"] == {nodes["dco_core"]}
+    assert blocks["sa_latch"] == {nodes["sa_latch_x4"]} and blocks["tspc_demux4"] == {nodes["tspc_demux4_x4"]}
+    ctle = [fields[-3] for fields in instances if fields[-1] == "ctle_stage"]
+    assert ctle == [nodes["ctle_stage1"], nodes["ctle_stage2"]]
+    assert sum(fields[-1] == "sa_latch" for fields in instances) == 4
+    # nothing else on vdd but the supply and the ammeters
+    on_vdd = [line.split()[0] for line in text.splitlines() if " vdd " in f" {line} " and not line.startswith("*")]
+    assert sorted(on_vdd) == sorted(["Vdd", *[f"V{node}" for node in nodes.values()]])
+    # dco_phase hangs the same bank on one supply node
+    bank = [line for line in lane.sampler_bank() if line.startswith("X")]
+    assert len(bank) == 8 and all(line.split()[-3] == "vdd" for line in bank)
+
+
+# the stand-ins with a resistor from each block's vdd to its vss: block k draws 1.8 V / R_k
+SUPPLY_LOADS_OHM = {"rx_term": 1800, "ctle_stage": 900, "bias_gen": 3600, "idac10": 7200, "dco_core": 600,
+                    "clk_div": 2400, "sa_latch": 4800, "tspc_demux4": 9600}
+
+
+def loaded_standins(folder):
+    text = (ROOT / "tests/cases/lane_standins.spice").read_text()
+    for cell, ohms in SUPPLY_LOADS_OHM.items():
+        text, n = re.subn(rf"(?m)^(\.subckt {cell} .*)$", rf"\1\nRsupply vdd vss {ohms}", text)
+        assert n == 1, cell
+    path = folder / "standins_loaded.spice"
+    path.write_text(text)
+    return path
+
+
+def test_the_lane_prints_each_blocks_known_energy(tmp_path):
+    done, figures = run_lane(tmp_path, netlist=loaded_standins(tmp_path))
+    assert done.returncode == 0, done.stderr
+    printed = {name: float(value) for name, value in re.findall(r"(?m)^# energy_by_block (\w+) (\S+)$", done.stdout)}
+    ui = 0.8e-9
+    pj = {name: 1.8 ** 2 / ohms * ui * 1e12 for name, ohms in SUPPLY_LOADS_OHM.items()}
+    expected = {"rx_term": pj["rx_term"], "ctle_stage1": pj["ctle_stage"], "ctle_stage2": pj["ctle_stage"],
+                "bias_gen": pj["bias_gen"], "idac10": pj["idac10"], "dco_core": pj["dco_core"],
+                "clk_div": pj["clk_div"], "sa_latch_x4": 4 * pj["sa_latch"], "tspc_demux4_x4": 4 * pj["tspc_demux4"]}
+    assert list(printed) == list(expected)
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=2e-3), name
+    assert figures["energy_pj_per_bit"] == pytest.approx(sum(expected.values()), rel=2e-3)
+
+
+def test_a_block_past_its_ammeter_fails_the_lane(tmp_path):
+    patch = ("_n = lane.lane_netlist\n"
+             "lane.lane_netlist = lambda *a: _n(*a) + '\\nRmissed vdd 0 1800 $ a block on vdd past the ammeters'")
+    done, figures = run_lane(tmp_path, netlist=loaded_standins(tmp_path), patch=patch)
+    assert done.returncode == 1
+    assert "past its ammeter" in done.stderr
+    assert figures["bits"] >= 127            # the figures were printed before the bench failed
