@@ -62,6 +62,50 @@ rated to.
      - 655.98 / 1448.2 / 53.16
      - 500.84 / 1093.01 / 38.59
 
+Crossed corners on the extracted ring (sf and fs)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings that doc/crossed_corners.rst ran before drawing, now on the drawn ring:
+``python3 benches/blocks/dco_at.py --process P --vdd V --temp T --cells DIR OUT -- python3 -m
+benches.dco_range`` at commit a3289ca (cells and benches as at b9dc570), DIR holding cells/ with
+dco_core.spice replaced by build/extracted/dco_core_merged.spice from ``make build`` (layout of
+6b093f3, fingers merged by 80b3f9a's script), typical passives. The same harness at tt 1.80 V
+−40 °C gave 406.10 / 981.24 / 40.80 MHz, signoff's extracted row above to the digit. Each run took
+47 to 50 CPU s (one ngspice thread).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before drawing (low / high / overlap; doc/crossed_corners.rst)
+     - extracted (low / high / overlap)
+   * - sf 1.80 V 27 °C
+     - 409.8 / 957.5 / 38.4
+     - 390.56 / 917.10 / 35.50
+   * - sf 1.89 V −40 °C
+     - 425.3 / 1022.5 / 42.6
+     - 398.61 / 979.68 / 40.19
+   * - sf 1.71 V 125 °C
+     - 384.8 / 876.0 / 33.8
+     - 372.66 / 838.28 / 30.48
+   * - fs 1.80 V 27 °C
+     - 431.3 / 1011.6 / 41.7
+     - 434.64 / 982.18 / 37.31
+   * - fs 1.89 V −40 °C
+     - 446.7 / 1099.1 / 48.2
+     - 448.53 / 1082.89 / 45.26
+   * - fs 1.71 V 125 °C
+     - 429.0 / 912.9 / 32.6
+     - 427.94 / 869.74 / 28.19
+
+Every crossing meets dco_low, dco_high and dco_overlap and stays under 1.25 GHz, inside the locked
+corners' extremes on the extracted ring: the lowest top is still ss 125 °C (746.29 MHz against
+838.28 at sf 1.71 V 125 °C), the highest bottom ff −40 °C (519.95 against 448.53 at fs 1.89 V
+−40 °C), and the least overlap ss 125 °C (26.95 against 28.19 at fs 1.71 V 125 °C, the closest
+crossing). Against the ring before drawing, the tops came down 38 to 43 MHz at sf and 16 to 43 MHz
+at fs, the sf bottoms 12 to 27 MHz, the fs bottoms moved by 3.4 MHz or less, and every overlap lost
+2.4 to 4.4 MHz.
+
 With mismatch (three samples, seeds 1 to 3, ``benches/blocks/dco_at.py --seed N`` with the
 extracted netlist of 6b093f3 -- ``python3 -m benches.dco_range``): at ss 125 °C the top is 733.5 to
 738.5 MHz and the overlap 25.9 to 35.3 MHz; at ff −40 °C the low end is 477.5 to 522.7 MHz and the
