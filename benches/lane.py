@@ -138,6 +138,10 @@ def control(tstep_s, tstop_s, vectors, data_file):
             # -40 C, KLU's source stepping failed without it and completed with it (the CTLE's output within
             # 0.05 mV of Sparse's point); ngspice's transient-op fallback had left the CTLE with no data
             "option rshunt=1e12",
+            # 500 Newton iterations a DC step (100 by default): with the supply ammeters at tt, band 1 fine 250,
+            # dynamic gmin stepping failed at 100 and completed at 500 on the one-supply deck's point (within
+            # 0.2 mV); at fine 227 the point is the same to every printed digit with 100 or 500 (doc/failures.md)
+            "option itl1=500",
             f"tran {tstep_s:.3e} {tstop_s:.4e}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
             f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end"]
 

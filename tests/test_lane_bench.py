@@ -372,8 +372,8 @@ def test_stepping_warnings_void_the_run_even_where_a_transient_op_follows():
 
 def test_the_lane_decks_carry_the_shunt_that_lets_the_operating_point_converge():
     text = "\n".join(lane.control(1e-11, 5e-8, ["v(ck0)"], "x.dat"))
-    assert "option rshunt=1e12" in text and "option klu" in text
-    assert text.index("option rshunt") < text.index("tran ")
+    assert "option rshunt=1e12" in text and "option klu" in text and "option itl1=500" in text
+    assert text.index("option rshunt") < text.index("tran ") and text.index("option itl1") < text.index("tran ")
 
 
 def test_an_abort_or_an_error_voids_the_run_even_after_a_transient_op():

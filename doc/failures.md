@@ -483,3 +483,16 @@ band 3 code 1023, extracted dco_core at 6b093f3): with every node at 0 V and vdd
 iref_dac sat at 29 mV for the 290 ns run (600 mV from .op) and the DCO ran 11 to 15 % slow (702.7
 against 788.5 MHz at ss 125 °C). Cause not found yet; the .op start is right. Open on
 signoff/pending (dac_reference_start_from_0v) for R14's start-up bench (issue 9).
+
+## The lane's supply ammeters: the operating point failed at band 1, fine 250 (tt)
+With each block on its own 0 V ammeter from vdd (commit b9dc570), ``signoff sim signoff/rx.toml
+lane --corner tt --at code_offset_pct=1`` (R6's run, code band 1 fine 227 + 23) stopped in its
+alignment deck: dynamic gmin, true gmin and source stepping all failed under KLU. The same deck with
+one supply node (the ammeters taken out) completed its dynamic gmin stepping. Cause: the lane's
+operating point, with the ring stopped and every latch bistable, is reached only by gmin stepping,
+and 100 Newton iterations a step (ngspice's itl1) were too few once the ammeters' branches changed
+the solver's path. Fix: the lane's decks carry ``option itl1=500``. With it the ammeter deck's
+dynamic gmin stepping completed at fine 250 on the one-supply deck's point (every node within
+0.2 mV), and at fine 227 (the tt lane) the point was the same to every printed digit with 100 and
+500. The one-supply deck with 500 converged at fine 250 by plain Newton on another state of the
+demultiplexers' latches: the limit changes which point is found where gmin stepping was not needed.
