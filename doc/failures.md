@@ -488,10 +488,10 @@ signoff/pending (dac_reference_start_from_0v) for R14's start-up bench (issue 9)
 With each block on its own 0 V ammeter from vdd (commit b9dc570), ``signoff sim signoff/rx.toml
 lane --corner tt --at code_offset_pct=1`` (R6's run, code band 1 fine 227 + 23) stopped in its
 alignment deck: dynamic gmin, true gmin and source stepping all failed under KLU. The same deck with
-one supply node (the ammeters taken out) completed its dynamic gmin stepping. Cause: the lane's
-operating point, with the ring stopped and every latch bistable, is reached only by gmin stepping,
-and 100 Newton iterations a step (ngspice's itl1) were too few once the ammeters' branches changed
-the solver's path. Fix: the lane's decks carry ``option itl1=500``. With it the ammeter deck's
+one supply node (the ammeters taken out) completed its dynamic gmin stepping. Cause: in both decks
+plain Newton fails within ngspice's 100 iterations (itl1) and the point is reached by gmin
+stepping; the ammeters' branches changed the solver's path, and on it 100 iterations a step were
+too few. Fix: the lane's decks carry ``option itl1=500``. With it the ammeter deck's
 dynamic gmin stepping completed at fine 250 on the one-supply deck's point (every node within
 0.2 mV), and at fine 227 (the tt lane) the point was the same to every printed digit with 100 and
 500. The one-supply deck with 500 converged at fine 250 by plain Newton on another state of the
