@@ -496,3 +496,39 @@ dynamic gmin stepping completed at fine 250 on the one-supply deck's point (ever
 0.2 mV), and at fine 227 (the tt lane) the point was the same to every printed digit with 100 and
 500. The one-supply deck with 500 converged at fine 250 by plain Newton on another state of the
 demultiplexers' latches: the limit changes which point is found where gmin stepping was not needed.
+
+## rx_term: en_fast's divider left START at 342 µs against a 35 to 60 µs lock (R14)
+Cause: the blocks (2 × 100 nF) charged through a 0.29 kΩ Thevenin divider plus the terminations
+and the long channel's DC resistance: τ ≈ 200 nF × 0.35 kΩ, 10 mV of 1.2 V in 342 µs at tt (R14's
+design deck). Fix (commit 54a9b7c): a 40 Ω divider of one res_high_po unit (ratio 2/3 by
+construction) with switches at ~3 % of their legs; 88.1 / 95.7 / 83.0 µs from START's entry at tt
+/ ss / ff (`signoff sim signoff/rx.toml startup`), ~10 mA while en_fast is high. Below ~57 µs no
+divider can go: the channel, driver and terminations alone leave 200 nF × 60 Ω = 12 µs of τ.
+
+## rx_term: a large L = 0.15 µm en_fast switch lifted vcm at hot through its off-leakage
+Found while resizing the path: a 1 mm PMOS switch at L = 0.15 leaked into the 20 kΩ that holds vcm
+and raised it 8 mV at ss 125 °C (a 3 mm one 24 mV; .op of rx_term with en_fast low). The leakage
+is 0.31 nA/µm at ss 125 °C and 11 nA/µm at ff 125 °C for pfet_01v8 at L = 0.15, 0.4 pA/µm at
+L = 0.35; the old 50 µm switch already put vcm 8 mV high at ff 125 °C, 1.71 V (1.148 V against
+1.140 V). Fix: the PMOS switch at L = 0.35 (vcm 1.1398 V there with the 4 mm switch).
+
+## startup bench: the ammeters read ±0.7 % of trapezoidal ringing on a 150 pF node
+The first run B read iref_dac 0.7 % low and iref_dco 0.8 % high at START's end (tt) with every
+node within µV of the operating point: at 0.1 µs steps the trapezoidal rule's capacitor current on
+idac10's 150 pF gate line flipped sign every step and never decayed (10.381 and 10.234 µA in turn,
+the mean the .op's 10.307 µA). Fix: runs A and B integrate by Gear's rule (0.0003 % after it).
+
+## startup bench: the ring's runs from run B's state kicked the bias to zero at ss
+With `.ic` on every node and `uic`, the devices' inner body nodes (name#body, which .ic can't set)
+started at 0 V; their junctions pulled bias_gen's outputs to zero for ~10 ns and the ring released
+at START's end had not settled in its window at ss (dco_curve's check: 1493.5 against 1356.4 ps).
+Fix: `.ic` without `uic`, so the transient's operating point pins every named node and solves the
+inner ones; the released ring then reads 746.27 against 746.29 MHz at ss.
+
+## bias_gen: the DAC's reference from 0 V (the open entry above): no fault, the run was short
+R14's start-up bench on a 10 µs supply ramp with en_bias at START's entry: bias_gen's currents are
+within 1 % of their .op 2.2 / 2.7 / 3.3 µs after it and idac10's output at code 1023 within 1 %
+after 5.0 / 6.3 / 8.3 µs (ff / tt / ss): the 10 µA reference charges idac10's 150 pF gate line, so
+a 290 ns run saw it far from its level. The ring started with the bias from zero at tt ran at
+832 MHz over 100 to 200 ns after en (957.6 MHz at its .op), and at START's end it is within 0.1 %
+of the .op frequency at every corner. No start-up change is needed in bias_gen.
