@@ -397,6 +397,39 @@ def frontend_figures(wave, ops, t_start):
     return fig
 
 
+def plot_frontend(wave, ops, fig, t_start, png, title):
+    """startup.png: the pads and vcm from 0 V (upper), the pads' distance from vcm's operating point
+    with the 10 mV band (lower); START's entry and end and the settling time marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t_us = wave["time"] * 1e6
+    vcm = ops["vcm_op"]
+    marks = [(T_RAMP_S * 1e6, "START"), (fig["pads_settle_us"], "settled"), ((T_RAMP_S + t_start) * 1e6, "ACQ")]
+    f, (ax1, ax2) = plt.subplots(2, 1, figsize=(4.2, 4.0), dpi=100, sharex=True)
+    ax1.plot(t_us, wave["v(padp)"], lw=1.0, label="padp")
+    ax1.plot(t_us, wave["v(padn)"], lw=1.0, ls="--", label="padn")
+    ax1.plot(t_us, wave["v(xterm.vcm)"], lw=0.8, label="vcm")
+    ax1.set_ylabel("V")
+    ax1.legend(fontsize=6, loc="lower right")
+    for pad in ("v(padp)", "v(padn)"):
+        ax2.plot(t_us, np.clip(1e3 * (wave[pad] - vcm), -50, 50), lw=1.0)
+    ax2.axhspan(-1e3 * PAD_BAND_V, 1e3 * PAD_BAND_V, color="tab:green", alpha=0.15, lw=0)
+    ax2.set_ylim(-52, 52)
+    ax2.set_ylabel("pad - vcm (mV, clipped)")
+    ax2.set_xlabel("time from the supply ramp's start (us)")
+    for ax in (ax1, ax2):
+        ax.grid(alpha=0.3)
+        for x, name in marks:
+            ax.axvline(x, color="k", lw=0.6, alpha=0.5)
+    for x, name in marks:
+        ax2.annotate(name, (x, 40), fontsize=6, rotation=90, ha="right")
+    ax1.set_title(title, fontsize=6.5)
+    f.tight_layout()
+    f.savefig(png)
+    plt.close(f)
+
+
 # --- B to E. the DCO's references and the ring ------------------------------------------------------
 
 
@@ -529,6 +562,12 @@ def main():
     front = frontend_figures(wave, ops, t_start)
     say(f"A done ({parts['A_frontend']:.1f} CPU s): pads within {PAD_BAND_V * 1e3:.0f} mV of vcm "
         f"{front['vcm_op_v']:.4f} V at {front['pads_settle_us']:.1f} us")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "no commit"
+    plot_frontend(wave, ops, front, t_start, folder / "startup.png",
+                  f"signoff sim signoff/rx.toml startup --corner {corner}, commit {commit}\n"
+                  f"ramp {T_RAMP_S * 1e6:.0f} us, en_fast high for t_start = {t_start * 1e6:.1f} us: pads within "
+                  f"{PAD_BAND_V * 1e3:.0f} mV at {front['pads_settle_us']:.1f} us")
 
     say("B. bias_gen, idac10 and dco_core (ring held in reset) from 0 V through the ramp and START")
     body, parts["B_references"] = run_ngspice(folder, "references", references_deck(vdd_v, t_start))
