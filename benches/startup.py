@@ -566,7 +566,7 @@ def main():
                             text=True).stdout.strip() or "no commit"
     plot_frontend(wave, ops, front, t_start, folder / "startup.png",
                   f"signoff sim signoff/rx.toml startup --corner {corner}, commit {commit}\n"
-                  f"ramp {T_RAMP_S * 1e6:.0f} us, en_fast high for t_start = {t_start * 1e6:.1f} us: pads within "
+                  f"ramp {T_RAMP_S * 1e6:.0f} us, t_start {t_start * 1e6:.1f} us: pads within "
                   f"{PAD_BAND_V * 1e3:.0f} mV at {front['pads_settle_us']:.1f} us")
 
     say("B. bias_gen, idac10 and dco_core (ring held in reset) from 0 V through the ramp and START")
