@@ -13,9 +13,15 @@ the simulations of this run.
   2. The pulse responses at the samplers' inputs (c2p - c2n) through driver, channel, rx_term and
      both CTLE stages with the samplers as load, at each channel's boost code from
      model/registers.py's BOOST_BY_CHANNEL (benches/pulse.py).
-  3. The statistical eye (model/stateye.py) on the long channel: eye_width_30mv_ui with no random
-     jitter (R11: >= 0.55 UI), and at 1e-12 with the nominal jitter.
-  4. The loop (model/loop.py, rx_logic's rules bit for bit, registers from model/registers.py):
+  3. The offset at the samplers: the CTLE chain's, 200 mismatch samples at the corner by operating
+     point (benches/ctle_offset.py), with one sampler's +-30 mV budget: offset_budget_mv =
+     |mean| + sqrt(30^2 + (3 sigma)^2) mV (the two are independent; the sum keeps the sampler row's
+     3-sigma coverage; benches/ctle_offset.py's combined_offset_v says why).
+  4. The statistical eye (model/stateye.py) on the long channel: eye_width_30mv_ui with no random
+     jitter at the samplers' +-30 mV alone (R11 as written: >= 0.55 UI), eye_width_offset_ui with no
+     random jitter at +-offset_budget_mv, and eye_width_1e12_ui at 1e-12 with the nominal jitter at
+     +-offset_budget_mv.
+  5. The loop (model/loop.py, rx_logic's rules bit for bit, registers from model/registers.py):
      cold_lock_us: the worst time from ACQ's start at band 3, code 1023 (START's wait belongs to
        start-up and is not counted) to `locked`, over 1.125 to 1.375 Gb/s in 25 Mb/s steps plus the
        rates that lock at each band's edges, on both channels and both jitter cases (10 ps rms;
@@ -27,10 +33,10 @@ the simulations of this run.
        rate moved +1 % and -1 %.
      jtol_20mhz_uipp: an estimate at 1e-12: the largest sinusoidal jitter at 20 MHz for which the
        data samplers, tracking on the model with the nominal jitter, never sample at a phase where
-       the statistical eye (long channel, 1.25 Gb/s, sampler offset +-30 mV, data RJ 10 ps rms) has
+       the statistical eye (long channel, 1.25 Gb/s, offset +-offset_budget_mv, data RJ 10 ps rms) has
        an error probability above 1e-12, and the loop stays locked. The noise and jitter it assumes
        are printed beside it.
-  5. R7's figures at 1.125 Gb/s (sweep, band reloads, lock qualification) and P1's line (lock time
+  6. R7's figures at 1.125 Gb/s (sweep, band reloads, lock qualification) and P1's line (lock time
      against data RJ for r = 0 and the default r, short channel, 1.125 Gb/s).
 Progress lines are flushed; the bench ends on its figures and exits non-zero when a simulation
 fails or a figure can't be made.
@@ -55,7 +61,7 @@ RATE_NOM_BPS = 1.25e9
 RJ_NOM_S, RJ_LOW_S = 10e-12, 1e-12
 JITTER_CASES = (("long", RJ_NOM_S), ("short", RJ_NOM_S), ("short", RJ_LOW_S))
 SEEDS = (1, 2)
-OFFSET_V = 0.030                  # the samplers' untrimmed offset budget (+-30 mV)
+OFFSET_V = 0.030                  # the samplers' untrimmed offset budget alone (+-30 mV, row sampler_offset)
 BER = 1e-12
 LOCK_PPM = 1000                   # a right lock: mean DCO frequency within this of rate/2
 HOLD_AFTER_LOCK_S = 4e-6          # the run after `locked` that judges the lock
@@ -265,9 +271,10 @@ def phase_ref_s(resp_record_t0_s, eye):
     return eye.t0_s - resp_record_t0_s
 
 
-def jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, sj_uipp, seed, regs=None, t_run_s=None):
+def jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, sj_uipp, seed, regs=None, t_run_s=None, *,
+              offset_v):
     """True when the loop, locked and then under SJ of sj_uipp at sj_hz, stays locked and its data
-    samplers visit only phases where the eye's error probability (RJ, +-30 mV) is at most BER."""
+    samplers visit only phases where the eye's error probability (RJ, offset +-offset_v) is at most BER."""
     link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
     lp = loop.Loop(link, regs)
     t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
@@ -283,22 +290,22 @@ def jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, sj_uipp, seed, re
     tr = lp.trace_array()[n0:]
     held = bool(np.all(tr[:, loop.T_LOCKED] == 1))
     visited = link.phase_hist() > 0
-    _, p = eye.bathtub(OFFSET_V, rj_s * rate_bps)
+    _, p = eye.bathtub(offset_v, rj_s * rate_bps)
     worst = float(np.max(p[visited])) if visited.any() else 1.0
     return held and worst <= BER, worst
 
 
-def jtol_uipp(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, seed=1, regs=None, hi=None):
+def jtol_uipp(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, seed=1, regs=None, hi=None, *, offset_v):
     """Bisection on the SJ amplitude (UIpp) between 0 and hi: the largest that passes, 0.01 UIpp."""
-    ok0, _ = jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, 0.0, seed, regs)
+    ok0, _ = jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, 0.0, seed, regs, offset_v=offset_v)
     if not ok0:
         return 0.0
     lo, hi = 0.0, hi if hi is not None else max(1.0, 2e7 / sj_hz)
-    while jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, hi, seed, regs)[0] and hi < 200:
+    while jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, hi, seed, regs, offset_v=offset_v)[0] and hi < 200:
         lo, hi = hi, 2 * hi
     while hi - lo > 0.01:
         mid = 0.5 * (lo + hi)
-        if jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, mid, seed, regs)[0]:
+        if jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, mid, seed, regs, offset_v=offset_v)[0]:
             lo = mid
         else:
             hi = mid
@@ -308,8 +315,9 @@ def jtol_uipp(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, seed=1, regs=None
 # --- The bench --------------------------------------------------------------------------------------
 
 
-def run_model(law, pulses, regs=None, corner="?", quick=False):
-    """Everything after the simulations: prints the figures and returns them."""
+def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v):
+    """Everything after the simulations: prints the figures and returns them. offset_v: the offset
+    bound at the samplers (the CTLE's with the samplers', benches/ctle_offset.py)."""
     regs_d = loop.default_regs()
     regs_d.update(regs or {})
     res = responses(pulses)
@@ -320,10 +328,12 @@ def run_model(law, pulses, regs=None, corner="?", quick=False):
     figs = {}
     figs["eye_width_30mv_ui"] = eye.eye_width_ui(OFFSET_V, 0.0)
     figs["eye_width_30mv_short_ui"] = eye_s.eye_width_ui(OFFSET_V, 0.0)
-    figs["eye_width_1e12_ui"] = eye.eye_width_ui(OFFSET_V, RJ_NOM_S * RATE_NOM_BPS, BER)
-    say(f"# statistical eye, long channel, 1.25 Gb/s, +-{OFFSET_V * 1e3:.0f} mV: {figs['eye_width_30mv_ui']:.3f} UI "
-        f"with no RJ, {figs['eye_width_1e12_ui']:.3f} UI at 1e-12 with {RJ_NOM_S * 1e12:.0f} ps rms; short "
-        f"channel {figs['eye_width_30mv_short_ui']:.3f} UI with no RJ")
+    figs["eye_width_offset_ui"] = eye.eye_width_ui(offset_v, 0.0)
+    figs["eye_width_1e12_ui"] = eye.eye_width_ui(offset_v, RJ_NOM_S * RATE_NOM_BPS, BER)
+    say(f"# statistical eye, long channel, 1.25 Gb/s: {figs['eye_width_30mv_ui']:.3f} UI with no RJ at the "
+        f"samplers' +-{OFFSET_V * 1e3:.0f} mV alone (short channel {figs['eye_width_30mv_short_ui']:.3f} UI); at "
+        f"+-{offset_v * 1e3:.1f} mV (CTLE and sampler) {figs['eye_width_offset_ui']:.3f} UI with no RJ, "
+        f"{figs['eye_width_1e12_ui']:.3f} UI at 1e-12 with {RJ_NOM_S * 1e12:.0f} ps rms")
     say("# registers: " + ", ".join(f"{k} {v}" for k, v in regs_d.items()))
     say(f"# DCO law: {law.name}; band 0 code 0 {law.f_hz(0, 0) / 1e6:.1f} MHz, band 3 code 1023 "
         f"{law.f_hz(3, 1023) / 1e6:.1f} MHz")
@@ -394,10 +404,11 @@ def run_model(law, pulses, regs=None, corner="?", quick=False):
 
     # JTOL
     t_begin = time.process_time()
-    figs["jtol_20mhz_uipp"] = jtol_uipp(law, res["long"], eye, t_l[0], RATE_NOM_BPS, RJ_NOM_S, SJ_HZ, 1, regs_d)
+    figs["jtol_20mhz_uipp"] = jtol_uipp(law, res["long"], eye, t_l[0], RATE_NOM_BPS, RJ_NOM_S, SJ_HZ, 1, regs_d,
+                                        offset_v=offset_v)
     probe = loop.Link(RATE_NOM_BPS, law, rj_ui_rms=RJ_NOM_S * RATE_NOM_BPS, response=res["long"])
     say(f"# JTOL at 20 MHz: {figs['jtol_20mhz_uipp']:.3f} UIpp, an estimate at 1e-12 (long channel, 1.25 Gb/s, "
-        f"sampler offset +-{OFFSET_V * 1e3:.0f} mV in the eye); the model assumes: {probe.assumptions()}; "
+        f"offset +-{offset_v * 1e3:.1f} mV in the eye, CTLE and sampler); the model assumes: {probe.assumptions()}; "
         f"{time.process_time() - t_begin:.0f} CPU s")
     return figs, rows, wrows
 
@@ -432,7 +443,7 @@ def run_name(corner):
     return f"signoff sim signoff/rx.toml model --corner {corner}, commit {commit}{'+' if dirty else ''}"
 
 
-def write_plots(folder, law, pulses, regs_d, corner):
+def write_plots(folder, law, pulses, regs_d, corner, *, offset_v):
     """The eye, bathtub, training trace and JTOL plots of this run, as small PNGs in folder."""
     import matplotlib
     matplotlib.use("Agg")
@@ -451,7 +462,7 @@ def write_plots(folder, law, pulses, regs_d, corner):
     ph, v, img = eyes["long"].density()
     ax.imshow(np.maximum(img, -16), origin="lower", aspect="auto", cmap="viridis",
               extent=(ph[0], ph[-1] + ph[1] - ph[0], v[0] * 1e3, v[-1] * 1e3))
-    for y in (-OFFSET_V, OFFSET_V):
+    for y in (-offset_v, offset_v):
         ax.axhline(y * 1e3, color="w", lw=0.8, ls="--")
     ax.set_xlabel("phase (UI)")
     ax.set_ylabel("c2p - c2n (mV)")
@@ -466,13 +477,13 @@ def write_plots(folder, law, pulses, regs_d, corner):
         for rj, color in ((0.0, "k"), (RJ_NOM_S, "C0"), (RJ_LOW_S, "C1")):
             if ch == "long" and rj == RJ_LOW_S:
                 continue
-            phs, p = eyes[ch].bathtub(OFFSET_V, rj * RATE_NOM_BPS)
+            phs, p = eyes[ch].bathtub(offset_v, rj * RATE_NOM_BPS)
             ax.semilogy(phs, np.maximum(p, 1e-20), style, color=color, lw=1,
                         label=f"{ch}, RJ {rj * 1e12:.0f} ps")
     ax.axhline(BER, color="r", lw=0.8)
     ax.set_ylim(1e-20, 2)
     ax.set_xlabel("phase (UI)")
-    ax.set_ylabel("error probability, offset +-30 mV")
+    ax.set_ylabel(f"error probability, offset +-{offset_v * 1e3:.1f} mV")
     ax.legend(fontsize=6)
     ax.set_title(f"Bathtub, 1.25 Gb/s, {corner}\n{name}", fontsize=7)
     fig.tight_layout()
@@ -513,7 +524,8 @@ def write_plots(folder, law, pulses, regs_d, corner):
     # JTOL against frequency
     eye = eyes["long"]
     t_rec0 = pulses["long"][0][0]
-    amps = [jtol_uipp(law, res["long"], eye, t_rec0, RATE_NOM_BPS, RJ_NOM_S, f, 1, regs_d) for f in JTOL_FREQS_HZ]
+    amps = [jtol_uipp(law, res["long"], eye, t_rec0, RATE_NOM_BPS, RJ_NOM_S, f, 1, regs_d, offset_v=offset_v)
+            for f in JTOL_FREQS_HZ]
     fig, ax = plt.subplots(**small)
     ax.loglog(np.array(JTOL_FREQS_HZ) / 1e6, amps, "o-")
     ax.plot([SJ_HZ / 1e6], [0.3], "rv", label="row: >= 0.3 UIpp at 20 MHz")
@@ -544,15 +556,20 @@ def main():
     figure("dco_law_check_ppm", check_ppm, f"band {DCO_CHECK[0]} code {DCO_CHECK[1]} against its transient")
     pulses = measure_pulses(folder)
     say("# pulse responses measured")
+    from benches import ctle_offset
+    off = ctle_offset.measure(folder / "ctle_offset")
+    say(ctle_offset.summary(off))
+    figure("ctle_offset_sigma_mv", off["sigma_v"] * 1e3, "the CTLE chain's offset at the samplers, sigma")
+    figure("offset_budget_mv", off["budget_v"] * 1e3, "|mean| + sqrt(30^2 + (3 sigma)^2): the eye's and JTOL's offset")
     regs_d = loop.default_regs()
-    figs, rows, wrows = run_model(law, pulses, corner=corner)
+    figs, rows, wrows = run_model(law, pulses, corner=corner, offset_v=off["budget_v"])
     p1_line(law, responses(pulses), regs_d)
-    for name in ("eye_width_30mv_ui", "eye_width_30mv_short_ui", "eye_width_1e12_ui", "r7_sweep_us",
+    for name in ("eye_width_30mv_ui", "eye_width_30mv_short_ui", "eye_width_offset_ui", "eye_width_1e12_ui", "r7_sweep_us",
                  "r7_reload_us", "r7_lock_us", "r7_wraps", "cold_lock_cases", "cold_lock_misses",
                  "warm_relock_cases", "cold_lock_us", "warm_relock_us", "jtol_20mhz_uipp"):
         figure(name, figs[name])
     if os.environ.get("MODEL_PLOTS"):
-        amps = write_plots(os.environ["MODEL_PLOTS"], law, pulses, regs_d, corner)
+        amps = write_plots(os.environ["MODEL_PLOTS"], law, pulses, regs_d, corner, offset_v=off["budget_v"])
         say("# plots written to " + os.environ["MODEL_PLOTS"] + "; JTOL (UIpp) at " + ", ".join(
             f"{f / 1e6:g} MHz {a:.2f}" for f, a in amps.items()))
     kids = os.times()
