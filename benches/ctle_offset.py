@@ -311,9 +311,11 @@ def plot(png, runs, title):
             ax.axvline(x * 1e3, color=f"C{k}", lw=0.7, ls="--")
     for x in (-SAMPLER_BUDGET_V, SAMPLER_BUDGET_V):
         ax.axvline(x * 1e3, color="k", lw=0.7, ls=":")
-    ax.set_xlabel("c2p - c2n at the samplers' inputs, no signal (mV); dashed: mean +- 3 sigma; dotted: sampler's +-30")
-    ax.set_ylabel("samples")
-    ax.xaxis.label.set_size(7)
+    ax.set_xlabel("c2p - c2n at the samplers' inputs, no signal (mV)", fontsize=8)
+    ax.set_ylabel("samples", fontsize=8)
+    ax.set_ylim(0, 1.45 * ax.get_ylim()[1])
+    ax.text(0.99, 0.97, "dashed: mean +- 3 sigma\ndotted: sampler's +-30 mV", transform=ax.transAxes,
+            ha="right", va="top", fontsize=6)
     ax.legend(fontsize=6, loc="upper left")
     ax.set_title(title, fontsize=7)
     fig.tight_layout()
