@@ -532,3 +532,65 @@ after 5.0 / 6.3 / 8.3 µs (ff / tt / ss): the 10 µA reference charges idac10's 
 a 290 ns run saw it far from its level. The ring started with the bias from zero at tt ran at
 832 MHz over 100 to 200 ns after en (957.6 MHz at its .op), and at START's end it is within 0.1 %
 of the .op frequency at every corner. No start-up change is needed in bias_gen.
+
+## rx_logic: no loop tried meets clk_word's 6.4 ns at ss and still captures (issue 9, open)
+The present loop needs 1 word from a word's completion to its proportional kick (1.5 words from its
+last bit to the DCO); its detector alone takes 7.35 ns at ss_100C_1v60 (Yosys + abc, no wires). Three
+attempts, each in the model on the typed laws (benches/model.py's cold and warm cases) and in
+synthesis at ss; scripts and the RTL patch in build/loop_helper/, not committed (runs of 2026-12-20):
+1. More latency, same loop. The DAC code applied one word later (2.5 words from the last bit): 39 of
+   78 cold cases missed at tt (kp_acq 9, 10, 12: 78, 78, 77); half a word later (2.0 words): no
+   miss, worst 80.0 µs. Cause: the kick, a word later, swings the phase past the ABPD's late side
+   (c from +5 to −15 a word) and the sweep never dwells. A lower ki (7) captures (0 misses in 21
+   tt cases) but sweeps at 0.5 code a word: 63.7 µs.
+2. Two sweep rates for 2.5 words: r_far = 8 virtual earlies (1 code a word) until the phase dwells
+   (HINT_RUN words with nL − nE ≥ r), then r = 4 (0.5 code a word); the reach's retry also slow;
+   ki_acq 7. Model (code delayed one word): cold 33.4 / 25.6 / 43.4 µs at tt / ss / ff, no miss.
+3. That loop pipelined in RTL and model alike (tests/test_loop_rtl.py's four replays equal word for
+   word): detector registered (first half word counted from the falling edge), kick from the
+   registered c in quarter codes, integral a word later, window verdicts two words after the
+   window, gain schedule and warm codes from pipelines. Model: cold 34.3 / 25.7 / 42.5 µs, no miss;
+   warm 8.17 / 7.14 / 7.02 µs (were 6.56 / 7.08 / 6.96). Logic bench 18 of 20: idle_phases_r10_slow
+   relocked once in 10.19 µs (200 relocks in the model at ff, 1.1 Gb/s: 4 above 10 µs) and
+   stall_14lsb_r5 with the review's gains locked 1 % above the rate (4 of 20 seeds in the model; TRACK
+   then held +1.36 % with Σc ≈ 0: a phase slipping uniformly above the rate passes every lock rule).
+   Timing: flow/rx_logic.sh (the flow helper's, uncommitted) on it, after CTS: WNS −13.3 ns, TNS
+   −2467 ns at ss (the present RTL in the same flow, floorplan: −53.8 ns).
+Why the row is out of reach for this loop: the capture needs the kick within 2 words of a word's
+completion (3.5 words from its last bit failed: ki 6, kp 10, r_far 12 to 15 missed or passed 60 µs),
+and at ss the detector (7.4 ns) and the kick (c times the scheduled gain plus the code, saturated:
+11.4 ns) need about 19 ns against those two words' 12.8 ns, before wires. The stock flow adds to it:
+sky130hd's adder map (extract_fa to fa/ha cells) makes every adder a ripple chain, 0.9 ns a bit at ss
+(a 10-bit accumulator 8.6 ns unplaced; 3.2 ns with abc's own adders). Not fixed: the present RTL is
+kept. Options (the lead's): time the ss Liberty at the DCO's ss top (774.6 MHz on the typed ss law:
+10.3 ns), leave adders to abc in the flow, or a capture that tolerates 3 words.
+
+## Model: the statistical eye and JTOL counted the samplers' offset alone
+The model bench estimated eye_width_1e12_ui and jtol_20mhz at ±30 mV, the samplers' own budget.
+The CTLE chain puts its own offset at the samplers' inputs, common to the lane's four samplers:
+σ 9.18 / 8.19 / 10.00 mV at tt / ss / ff, mean within 0.04 mV (benches/ctle_offset.py, 200
+mismatch samples a corner by operating point; `signoff sim signoff/rx.toml ctle_offset`, commit
+c19fbce). Stage 1's share at the samplers is 5.3 mV and stage 2's own 7.5 mV at tt (stage 2's DC
+gain 0.72); the cause within each stage is the earlier note's (the load resistors' heads). Cause:
+no row or budget took the CTLE's offset (pending row ctle_offset_not_budgeted). Fix (commit
+6275779): the model bench measures the chain's offset in its own run and estimates the eye at
+1e-12 and JTOL at |mean| + sqrt(30² + (3σ)²), 41.1 / 39.1 / 42.8 mV (the two offsets are
+independent; this keeps the sampler row's 3σ coverage). In a clone at 8a6aa0f with the change,
+`signoff sim signoff/rx.toml model --corner X`: jtol_20mhz 0.523 → 0.484 (tt), 0.453 → 0.422
+(ss), 0.531 → 0.492 UIpp (ff); eye_width_1e12 0.715 → 0.692, 0.657 → 0.642, 0.706 → 0.674 UI; all
+above 0.3 UIpp, so no sizing change. Adding the two 3σ bounds linearly (54.9 to 60.3 mV, a scratch
+run) still gave 0.469 / 0.406 / 0.445 UIpp.
+
+## ctle_offset: 50 chains in one operating point ran over 10 CPU min in 6.7 GB
+The first deck held every sample's chain with its four samplers in one netlist. Cause: the kit's
+FET subcircuits hold every model bin, copied into each instance, and ngspice's parse grew as the
+square of the instances (tt, samplers left out: 5 chains 1.2 s, 20 chains 14 s, 50 chains 97 s);
+the samplers were 104 of a chain's 147 FETs and carry no DC current. Fix (commit a016fe0): the
+samplers out (with them, a 5-chain deck gave the same offsets to every printed digit at 7.9 times
+the CPU), four chains a deck with a seed a deck: 200 samples in 31 to 40 CPU s a corner.
+
+## ctle_offset: its check for a seed not taken failed on a coincidence
+The first check asked that all 200 printed offsets differ; at ss in the model bench two chains of
+different decks printed −3.44877 mV (six digits) and the bench stopped. Fix (commit a016fe0): a
+deck fails only when all its chains repeat another deck's (tests/test_ctle_offset.py has both
+cases).
