@@ -15,9 +15,10 @@ subcircuit), so every copy is an independent sample of every device of its chain
 header from signoff is used with its mismatch switch turned on (MC_MM_SWITCH=1, as in signoff's own
 mismatch samples); deck j takes the fixed seed 1000 x (the header's seed) + j. With the same netlist
 the decks draw the same devices at every corner (tt against ss: correlation 0.999 of the 200
-offsets); the model bench's netlist holds every cell and draws other samples. A deck whose chains
-repeat another deck's (a seed not taken) fails; one value printed alike in two decks does not (six
-digits: it happened once in 200 at ss).
+offsets), and the model bench draws the same as this bench (c19fbce: equal figures at tt, ss and
+ff); a change to a cell of the chain draws other devices (rx_term's at 54a9b7c did). A deck whose
+chains repeat another deck's (a seed not taken) fails; one value printed alike in two decks does
+not (six digits: it happened once in 200 at ss).
 Stage 1's output difference (c1p - c1n) is printed too, to tell the two stages' shares apart.
 
 Figures (mV at the samplers' inputs, over N_CHAINS samples):
