@@ -578,8 +578,10 @@ no row or budget took the CTLE's offset (pending row ctle_offset_not_budgeted). 
 independent; this keeps the sampler row's 3σ coverage). In a clone at 8a6aa0f with the change,
 `signoff sim signoff/rx.toml model --corner X`: jtol_20mhz 0.523 → 0.484 (tt), 0.453 → 0.422
 (ss), 0.531 → 0.492 UIpp (ff); eye_width_1e12 0.715 → 0.692, 0.657 → 0.642, 0.706 → 0.674 UI; all
-above 0.3 UIpp, so no sizing change. Adding the two 3σ bounds linearly (54.9 to 60.3 mV, a scratch
-run) still gave 0.469 / 0.406 / 0.445 UIpp.
+above 0.3 UIpp, so no sizing change. At c19fbce (rx_term's new en_fast path): 0.484 / 0.422 /
+0.492 UIpp at 40.8 / 38.8 / 42.5 mV. Adding the two 3σ bounds linearly (54.9 to 60.3 mV, a scratch
+run at 8a6aa0f) still gave 0.469 / 0.406 / 0.445 UIpp; the four samplers at +38.8 mV, or at
++, −, −, + 38.8 mV, in the loop model's JTOL runs as well (scratch, ss, c19fbce) gave 0.438 UIpp.
 
 ## ctle_offset: 50 chains in one operating point ran over 10 CPU min in 6.7 GB
 The first deck held every sample's chain with its four samplers in one netlist. Cause: the kit's
