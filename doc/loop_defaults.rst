@@ -274,3 +274,40 @@ Other findings
   reads the check transient (band 1, code 256) within −158 ppm at tt, −123 ppm at ss and −181 ppm at ff in the
   bench runs above; a dev run with five transients a band at tt gave at most −297 ppm at
   codes 256 and 768 (band 0), all within ±500 ppm.
+
+Latency: the loop against clk_word's 6.4 ns at ss (issue 9, not adopted)
+-------------------------------------------------------------------------
+
+The defaults above hold with rx_logic's 1 word from a word's completion to the DAC code (1.5 words
+from its last bit to the DCO), which does not fit 6.4 ns at ss (doc/failures.md). Runs of
+2026-12-20 on the typed laws (benches/model.py's cold cases, 78 / 78 / 72 at tt / ss / ff, and warm
+cases, 18 / 30 / 12), scripts build/loop_helper/cases.py, warm.py, grid.py on model copies, not
+committed; the present loop (rtl/ and model/loop.py at a3289ca):
+
+====================================================  ================================  ==================
+loop (latency from a word's last bit to the DCO)      cold: misses, worst µs tt/ss/ff   warm worst µs
+====================================================  ================================  ==================
+present, 1.5 words                                    0, 33.5 / 24.7 / 39.6             6.56 / 7.08 / 6.96
+code half a word later, 2.0 words                     tt: 0, 80.0 (4 above 60)
+code a word later, 2.5 words                          tt: 39 misses
+  same, kp_acq 9 / 10 / 12                            tt: 78 / 78 / 77 misses
+  same, ki_acq 7 (half the cases, seed 1)             tt: 0 of 21, 63.7
+  ki_acq 7, r_far 8 until the dwell, then r 4 (a)     0, 33.4 / 25.6 / 43.4             9.59 / 7.09 / 6.07
+(a) pipelined in RTL and model alike (b)              0, 34.3 / 25.7 / 42.5             8.17 / 7.14 / 7.02
+(a) with the code 1.5 words later still, 3.5 words    ff: every set tried above 60 or missed (c)
+====================================================  ================================  ==================
+
+(a) HINT_RUN words in a row with nL − nE ≥ r (the phase dwelling) switch the sweep from r_far to r
+and arm the reach as the hint does now; the reach's retry also slow; HINT_RUN 7 here, 5 in (b)
+(6 and 7 in (b): 2 and 3 ff cases above 60 µs). (b) rx_detect registered (the first half word's
+counts from the falling edge), the kick in quarter codes from the registered c and the code, the
+integral's step a word after the kick, the window's verdicts two words after its last word, the
+gain schedule and warm codes from registered pipelines, the reach blanked for an edge after a
+load, the retry from base + Δ/2; tests/test_loop_rtl.py's four replays equal word for word. Its
+JTOL estimate at 20 MHz on the typed long step's pulse: 0.469 UIpp (present loop 0.516). Its logic
+bench: 18 of 20 cases (doc/failures.md). (c) ki 6, kp 10, r_far 12 or 15, r 3 or 4, HINT_RUN 6 or 8,
+half the cases (seed 1): ff worst 61.1 to 102.4 µs. Warm relocks in the model at ff, 1.1 Gb/s
+(stored band 0 code 54, 200 relocks after idles): (b) worst 10.36 µs, 4 above 10 (ss, 1.15 Gb/s:
+9.81 µs, none); r 3 or 5 near the
+rate: 10 and 19 above 10; HINT_RUN 4: 3. A floor at half of Δ below the dwell: ff 0 above 10 but
+ss 51 of 200 above 8 µs (the dwell came 1 % above the rate and the floor fell on it).

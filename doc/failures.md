@@ -554,12 +554,15 @@ synthesis at ss; scripts and the RTL patch in build/loop_helper/, not committed 
    relocked once in 10.19 µs (200 relocks in the model at ff, 1.1 Gb/s: 4 above 10 µs) and
    stall_14lsb_r5 with the review's gains locked 1 % above the rate (4 of 20 seeds in the model; TRACK
    then held +1.36 % with Σc ≈ 0: a phase slipping uniformly above the rate passes every lock rule).
-   Timing: flow/rx_logic.sh (the flow helper's, uncommitted) on it, after CTS: WNS −13.3 ns, TNS
-   −2467 ns at ss (the present RTL in the same flow, floorplan: −53.8 ns).
+   Timing, routed by flow/rx_logic.sh (uncommitted at the time): setup WNS −11.98 ns (TNS −1913 ns)
+   at ss and +0.77 ns at ff, hold met at both; the present RTL in the same flow: −52.99 ns (TNS
+   −7420 ns) at ss and −11.52 ns at ff. The worst ss path: S and M through the band step's offset
+   into the 28-bit integral add (a ripple of fa_2 cells) to cp1_intg.
 Why the row is out of reach for this loop: the capture needs the kick within 2 words of a word's
-completion (3.5 words from its last bit failed: ki 6, kp 10, r_far 12 to 15 missed or passed 60 µs),
-and at ss the detector (7.4 ns) and the kick (c times the scheduled gain plus the code, saturated:
-11.4 ns) need about 19 ns against those two words' 12.8 ns, before wires. The stock flow adds to it:
+completion (3.5 words from its last bit failed: ki 6, kp 10, r_far 12 to 15 missed or passed 60 µs
+at ff on half the cases), and at ss the detector (7.4 to 7.7 ns) and the kick (c times the scheduled
+gain plus the code, saturated: 11.4 ns register to register with abc's adders) need about 19 ns
+against those two words' 12.8 ns, before wires. The stock flow adds to it:
 sky130hd's adder map (extract_fa to fa/ha cells) makes every adder a ripple chain, 0.9 ns a bit at ss
 (a 10-bit accumulator 8.6 ns unplaced; 3.2 ns with abc's own adders). Not fixed: the present RTL is
 kept. Options (the lead's): time the ss Liberty at the DCO's ss top (774.6 MHz on the typed ss law:

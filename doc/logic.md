@@ -264,8 +264,11 @@ detector, off c's path. The confirmation gains (GAIN_C) add a third input to the
 from the registered mode, also off c's path. The edge-error test of CONFIRM (eerr_lock) is a
 compare beside eerr_ok's on the window's count. The hint (since 18d9c8a) puts c's sign bit into a
 4-bit run counter and a compare with 8 before the reach's register enables, beside the window's sum;
-the reach's floor compare and its reload take registered band, intg and base, off c's path. Not
-timed here (the one-word path is the flow's to close).
+the reach's floor compare and its reload take registered band, intg and base, off c's path. The
+stock flow (flow/rx_logic.sh, routed, rtl/ as at a3289ca) reads a worst setup slack of −52.99 ns at
+ss and −11.52 ns at ff on this path (band to fine); a pipelined loop that keeps the capture (2.5
+words from a word's last bit to the DCO, two sweep rates) met ff and read −11.98 ns at ss, and was
+not adopted (doc/failures.md, "no loop tried meets clk_word's 6.4 ns at ss"; doc/loop_defaults.rst).
 
 Why these gains (logic bench runs, typed tt and ff laws, commit of this page): with r = 2, ki = 9
 the ACQ sweep stalled 0.7 to 1.6 % above the rate (R5's case: the proportional and integral kicks,
