@@ -599,3 +599,14 @@ The first check asked that all 200 printed offsets differ; at ss in the model be
 different decks printed −3.44877 mV (six digits) and the bench stopped. Fix (commit a016fe0): a
 deck fails only when all its chains repeat another deck's (tests/test_ctle_offset.py has both
 cases).
+
+## rx_logic: a rate step of 1 % or more in TRACK leaves `locked` high while the phase slips (open)
+Found while tracing attempt 3 above, then run on the present loop (model, typed tt law, 1.25 Gb/s,
+long channel, 10 ps, seeds 1 to 3; a cold lock, 5 µs held, then the data rate stepped; scratch
+build/loop_helper/slipstep.py at f8a5ffa, not committed): a step of ±0.5 % unlocks within 0.7 µs
+and relocks at the rate; steps of +1, +1.5, +2, +3 % and −1, −1.5, −3 % leave `locked` high for the
+30 µs run, the DCO 1.8 to 3.2 % off the new rate. Cause: a phase slipping uniformly gives Σc ≈ 0
+with the IAPD and r = 0, its transition density and edge errors stay within R8's bounds, so no unlock
+rule fires; the tracking gains' proportional dwell pulls in about 0.5 % and no more. Slow drifts
+(band_edge_r9's 1 % over 100 µs) and the warm cases' ±1 % across an idle are tracked or reacquired.
+Not fixed: an unlock on a slip needs evidence that a slipping phase gives and a lock does not.
