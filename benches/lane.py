@@ -32,9 +32,10 @@ of the tracking detector (IAPD) and the acquisition detector (ABPD) on the lane'
 measured here at the acquired code, the law the logic acquired on), dco_law_check_ppm, lock_time_us (ACQ's start to `locked` on the model), rx_data_errors (counted in
 errors too), rx_data_bits, checker_errors, checker_bits, checker_sync, eye_width_lane_ui,
 eye_width_model_ui and eye_width_error_pct (100 |W_model - W_lane| / W_lane). Each block draws from
-vdd through its own 0 V ammeter (SUPPLY_BLOCKS), and its energy per bit over the same whole PRBS7
-periods as energy_pj_per_bit is printed as '# energy_by_block NAME PJ_PER_BIT'; the blocks must
-add up to the supply's total within 0.5 %, else the bench fails (a block left off its ammeter).
+its own ideal supply at vdd (SUPPLY_BLOCKS), and its energy per bit over the same whole PRBS7
+periods as energy_pj_per_bit (the sum over every supply) is printed as '# energy_by_block NAME
+PJ_PER_BIT'; the blocks must make up the total within 0.5 %, else the bench fails (a block left on
+the node vdd, which no block should draw from).
 Options (each may also come from `signoff sim ... --at NAME=VALUE`, which sets $SIGNOFF_NAME):
   --rate-gbps R        the data rate, 1.125 to 1.375 (rate_gbps; default 1.25)
   --channel NAME       long (the default, the specification's lane) or short (channel); the CTLE
@@ -79,9 +80,12 @@ PATTERN = measure.prbs7(127)
 DEMUXES = ("d0", "e90", "d180", "e270")
 SAMPLER_PHASE = {"d0": "ck0", "e90": "ck90", "d180": "ck180", "e270": "ck270"}
 RETIME_PHASE = {"d0": "ck270", "e90": "ck270", "d180": "ck0", "e270": "ck90"}   # doc/interfaces.md
-# Every block's supply pin hangs on its own node, fed from vdd through a 0 V ammeter V<node>, so that
-# the energy splits by block (the elements otherwise as with one supply node). The wires and loads
-# are capacitors to ground: what charges them is drawn by the block that drives them.
+# Every block's supply pin hangs on its own node, held at vdd by its own ideal source V<node>, so that
+# the energy splits by block; vdd itself feeds nothing, and a block left on it shows as the blocks
+# missing the total. (0 V ammeters from one vdd node left that node with no conductance of its own,
+# and KLU's operating point then failed at ff and at 1.125 Gb/s: doc/failures.md.) Every node
+# solves as with one supply node. The wires and loads are capacitors to ground: what charges them
+# is drawn by the block that drives them.
 SUPPLY_BLOCKS = {"rx_term": "vdd_term", "ctle_stage1": "vdd_ctle1", "ctle_stage2": "vdd_ctle2",
                  "bias_gen": "vdd_bias", "idac10": "vdd_dac", "dco_core": "vdd_dco", "clk_div": "vdd_div",
                  "sa_latch_x4": "vdd_sa", "tspc_demux4_x4": "vdd_dm"}
@@ -138,10 +142,6 @@ def control(tstep_s, tstop_s, vectors, data_file):
             # -40 C, KLU's source stepping failed without it and completed with it (the CTLE's output within
             # 0.05 mV of Sparse's point); ngspice's transient-op fallback had left the CTLE with no data
             "option rshunt=1e12",
-            # 500 Newton iterations a DC step (100 by default): with the supply ammeters at tt, band 1 fine 250,
-            # dynamic gmin stepping failed at 100 and completed at 500 on the one-supply deck's point (within
-            # 0.2 mV); at fine 227 the point is the same to every printed digit with 100 or 500 (doc/failures.md)
-            "option itl1=500",
             f"tran {tstep_s:.3e} {tstop_s:.4e}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
             f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end"]
 
@@ -177,9 +177,9 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
         "Rdrvp drvp txp 50",
         "Rdrvn drvn txn 50",
         f"Xch txp txn padp padn channel_{channel_name}",
-        "* the receiver's supply: every block draws from vdd through its own 0 V ammeter (its energy by block)",
+        "* the receiver's supply: every block on its own ideal source at vdd (its energy by block); vdd feeds nothing",
         f"Vdd vdd 0 {vdd_v}",
-        *supply_ammeters(),
+        *block_supplies(vdd_v),
         control_sources(vdd_v, band, fine, boost),
         f"Xterm padp padn en_fast {SUPPLY_BLOCKS['rx_term']} 0 rx_term",
         f"Xctle1 padp padn c1p c1n b0 b1 b2 en_rx nbias {SUPPLY_BLOCKS['ctle_stage1']} 0 ctle_stage",
@@ -200,29 +200,34 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
     return "\n".join(lines)
 
 
-def supply_ammeters():
-    """A 0 V source from vdd to each block's supply node: its current (into the block) is the block's."""
-    return [f"V{node} vdd {node} 0 $ ammeter: {name}" for name, node in SUPPLY_BLOCKS.items()]
+def block_supplies(vdd_v):
+    """Each block's own ideal source at vdd: minus its current is what the block draws."""
+    return [f"V{node} {node} 0 {vdd_v} $ supply of {name}" for name, node in SUPPLY_BLOCKS.items()]
 
 
 def energy_by_block_j(wave, vdd_v, t0_s, t1_s, bits):
     """Energy per bit of each block of SUPPLY_BLOCKS over [t0_s, t1_s] (measure.energy_per_bit_j on
-    its ammeter's column i(v<node>)), and the supply's total from i(vdd). Returns ({name: J/bit},
-    total J/bit); a missing column, or blocks that do not add up to the total within
-    ENERGY_SPLIT_TOLERANCE (a block that draws from vdd past its ammeter), fail."""
+    minus its source's column i(v<node>)), and the total over every supply (the blocks' and vdd's,
+    which no block should draw from). Returns ({name: J/bit}, total J/bit); a missing column, or
+    blocks that do not make up the total within ENERGY_SPLIT_TOLERANCE (a block left on vdd), fail."""
     missing = [f"i(v{node})" for node in SUPPLY_BLOCKS.values() if f"i(v{node})" not in wave]
     missing += [name for name in ("time", "i(vdd)") if name not in wave]
     if missing:
         raise LaneError(f"no column for {', '.join(missing)}: the energy can't be split by block")
     t = wave["time"]
-    total = measure.energy_per_bit_j(t, -wave["i(vdd)"], vdd_v, t0_s, t1_s, bits)
-    blocks = {name: measure.energy_per_bit_j(t, wave[f"i(v{node})"], vdd_v, t0_s, t1_s, bits)
+    drawn = -wave["i(vdd)"] - sum(wave[f"i(v{node})"] for node in SUPPLY_BLOCKS.values())
+    total = measure.energy_per_bit_j(t, drawn, vdd_v, t0_s, t1_s, bits)
+    blocks = {name: measure.energy_per_bit_j(t, -wave[f"i(v{node})"], vdd_v, t0_s, t1_s, bits)
               for name, node in SUPPLY_BLOCKS.items()}
+    negative = [name for name, joules in blocks.items() if joules < -ENERGY_SPLIT_FLOOR_J]
+    if negative:
+        raise LaneError(f"{', '.join(negative)} returned energy to its supply over whole periods: a source "
+                        "read with the wrong sign")
     gap = sum(blocks.values()) - total
     if abs(gap) > max(ENERGY_SPLIT_TOLERANCE * abs(total), ENERGY_SPLIT_FLOOR_J):
         raise LaneError(f"the blocks add up to {sum(blocks.values()) * 1e12:.4f} pJ/bit against the supply's "
                         f"{total * 1e12:.4f} ({100 * gap / total if total else float('inf'):+.2f} %): more than "
-                        f"{100 * ENERGY_SPLIT_TOLERANCE:g} % apart; a block draws from vdd past its ammeter")
+                        f"{100 * ENERGY_SPLIT_TOLERANCE:g} % apart; a block draws from vdd past its own supply")
     return blocks, total
 
 
@@ -664,7 +669,9 @@ def main(argv=None):
     # energy and eye offset over whole PRBS7 periods, so that the pattern's own imbalance (1 bit in
     # 127) is all that they hold
     w0, w1, w_bits = measure.whole_periods(first_s, last_s, ui_s, PATTERN.size)
-    energy = measure.energy_per_bit_j(t, -wave["i(vdd)"], vdd_v, w0, w1, w_bits)
+    # the energy over every supply (the blocks' and vdd's), and each block's
+    drawn = -wave["i(vdd)"] - sum(wave[f"i(v{node})"] for node in SUPPLY_BLOCKS.values())
+    energy = measure.energy_per_bit_j(t, drawn, vdd_v, w0, w1, w_bits)
     try:
         energy_blocks, split_error = energy_by_block_j(wave, vdd_v, w0, w1, w_bits), None
     except LaneError as error:      # printed with the figures, then the bench fails
@@ -723,7 +730,7 @@ def main(argv=None):
     if energy_blocks is not None:
         blocks, total = energy_blocks
         say(f"energy by block over {w_bits} bits (whole PRBS7 periods): the blocks add up to "
-            f"{sum(blocks.values()) * 1e12:.4f} pJ/bit, the supply's total {total * 1e12:.4f}")
+            f"{sum(blocks.values()) * 1e12:.4f} pJ/bit, every supply's {total * 1e12:.4f}")
         for name, joules in blocks.items():
             print(f"# energy_by_block {name} {joules * 1e12:.4f}")
     print(f"errors = {data_errors + edge_errors + rx_data_errors}")

@@ -372,8 +372,8 @@ def test_stepping_warnings_void_the_run_even_where_a_transient_op_follows():
 
 def test_the_lane_decks_carry_the_shunt_that_lets_the_operating_point_converge():
     text = "\n".join(lane.control(1e-11, 5e-8, ["v(ck0)"], "x.dat"))
-    assert "option rshunt=1e12" in text and "option klu" in text and "option itl1=500" in text
-    assert text.index("option rshunt") < text.index("tran ") and text.index("option itl1") < text.index("tran ")
+    assert "option rshunt=1e12" in text and "option klu" in text
+    assert text.index("option rshunt") < text.index("tran ")
 
 
 def test_an_abort_or_an_error_voids_the_run_even_after_a_transient_op():
@@ -383,16 +383,16 @@ def test_an_abort_or_an_error_voids_the_run_even_after_a_transient_op():
                                            "simulation(s) aborted"]
 
 
-# --- Energy by block: each block on its own 0 V ammeter from vdd ------------------------------------
+# --- Energy by block: each block on its own ideal supply at vdd -------------------------------------
 
 def split_wave(currents_a, t_end_s=10e-9, points=1001, extra_a=0.0):
-    """A wave as read_wrdata gives it: each block's ammeter at its constant current, the supply's
-    i(vdd) at minus their sum (plus extra_a drawn past the ammeters)."""
+    """A wave as read_wrdata gives it: each block's source delivering its constant current (ngspice's
+    sign: minus what the block draws), and vdd's source extra_a (a block left on vdd)."""
     t = np.linspace(0.0, t_end_s, points)
     wave = {"time": t}
     for name, node in lane.SUPPLY_BLOCKS.items():
-        wave[f"i(v{node})"] = np.full(t.size, currents_a[name])
-    wave["i(vdd)"] = -np.full(t.size, sum(currents_a.values()) + extra_a)
+        wave[f"i(v{node})"] = -np.full(t.size, currents_a[name])
+    wave["i(vdd)"] = -np.full(t.size, extra_a)
     return wave
 
 
@@ -408,8 +408,7 @@ def test_energy_by_block_known_answer():
         assert blocks[name] == pytest.approx(1.8 * amps * 6e-9 / 5, rel=1e-9)    # V I T / bits
     assert total == pytest.approx(1.8 * 4.5e-3 * 6e-9 / 5, rel=1e-9)             # 0.1 + ... + 0.9 mA
     # a current that steps inside the window: only the window's part counts
-    wave["i(vvdd_dco)"] = np.where(wave["time"] < 5e-9, 0.0, 1e-3)
-    wave["i(vdd)"] = -sum(wave[f"i(v{node})"] for node in lane.SUPPLY_BLOCKS.values())
+    wave["i(vvdd_dco)"] = np.where(wave["time"] < 5e-9, 0.0, -1e-3)
     blocks, _ = lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
     assert blocks["dco_core"] == pytest.approx(1.8 * 1e-3 * 3e-9 / 5, rel=2e-3)
 
@@ -426,27 +425,27 @@ def test_energy_by_block_fails_on_a_missing_column(drop):
 def test_energy_by_block_fails_where_the_blocks_miss_the_total(extra_pct, fails):
     wave = split_wave(BLOCK_CURRENTS_A, extra_a=4.5e-3 * extra_pct / 100)
     if fails:
-        with pytest.raises(lane.LaneError, match="past its ammeter"):
+        with pytest.raises(lane.LaneError, match="past its own supply"):
             lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
     else:
         lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
 
 
-def test_energy_by_block_of_a_supply_reversed_fails():
+def test_energy_by_block_of_a_source_read_with_the_wrong_sign():
     wave = split_wave(BLOCK_CURRENTS_A)
-    wave["i(vdd)"] = -wave["i(vdd)"]            # the supply read with the wrong sign
-    with pytest.raises(lane.LaneError, match="past its ammeter"):
+    wave["i(vvdd_ctle1)"] = -wave["i(vvdd_ctle1)"]      # a source read with the wrong sign: the block negative
+    with pytest.raises(lane.LaneError, match="ctle_stage1 returned energy"):
         lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
 
 
-def test_every_block_of_the_lane_hangs_on_its_own_ammeter():
+def test_every_block_of_the_lane_hangs_on_its_own_supply():
     text = lane.lane_netlist(1.8, 1, 190, [(0.0, 0.0), (1e-9, 0.4)], "long", (1, 0, 1))
     instances = [line.split() for line in text.splitlines() if line.startswith("X") and not line.startswith("Xch")]
     supplies = [fields[-3] for fields in instances]          # ... vdd vss subckt
     assert "vdd" not in supplies and all(fields[-2] == "0" for fields in instances)
     nodes = lane.SUPPLY_BLOCKS
     for name, node in nodes.items():
-        assert re.search(rf"(?m)^V{node} vdd {node} 0\b", text), name
+        assert re.search(rf"(?m)^V{node} {node} 0 1.8\b", text), name
     blocks = {fields[-1]: set() for fields in instances}
     for fields in instances:
         blocks[fields[-1]].add(fields[-3])
@@ -455,9 +454,9 @@ def test_every_block_of_the_lane_hangs_on_its_own_ammeter():
     ctle = [fields[-3] for fields in instances if fields[-1] == "ctle_stage"]
     assert ctle == [nodes["ctle_stage1"], nodes["ctle_stage2"]]
     assert sum(fields[-1] == "sa_latch" for fields in instances) == 4
-    # nothing else on vdd but the supply and the ammeters
+    # nothing on vdd but its source
     on_vdd = [line.split()[0] for line in text.splitlines() if " vdd " in f" {line} " and not line.startswith("*")]
-    assert sorted(on_vdd) == sorted(["Vdd", *[f"V{node}" for node in nodes.values()]])
+    assert on_vdd == ["Vdd"]
     # dco_phase hangs the same bank on one supply node
     bank = [line for line in lane.sampler_bank() if line.startswith("X")]
     assert len(bank) == 8 and all(line.split()[-3] == "vdd" for line in bank)
@@ -493,10 +492,10 @@ def test_the_lane_prints_each_blocks_known_energy(tmp_path):
     assert figures["energy_pj_per_bit"] == pytest.approx(sum(expected.values()), rel=2e-3)
 
 
-def test_a_block_past_its_ammeter_fails_the_lane(tmp_path):
+def test_a_block_left_on_vdd_fails_the_lane(tmp_path):
     patch = ("_n = lane.lane_netlist\n"
-             "lane.lane_netlist = lambda *a: _n(*a) + '\\nRmissed vdd 0 1800 $ a block on vdd past the ammeters'")
+             "lane.lane_netlist = lambda *a: _n(*a) + '\\nRmissed vdd 0 1800 $ a block left on vdd'")
     done, figures = run_lane(tmp_path, netlist=loaded_standins(tmp_path), patch=patch)
     assert done.returncode == 1
-    assert "past its ammeter" in done.stderr
+    assert "past its own supply" in done.stderr
     assert figures["bits"] >= 127            # the figures were printed before the bench failed

@@ -484,129 +484,17 @@ iref_dac sat at 29 mV for the 290 ns run (600 mV from .op) and the DCO ran 11 to
 against 788.5 MHz at ss 125 °C). Cause not found yet; the .op start is right. Open on
 signoff/pending (dac_reference_start_from_0v) for R14's start-up bench (issue 9).
 
-## The lane's supply ammeters: the operating point failed at band 1, fine 250 (tt)
-With each block on its own 0 V ammeter from vdd (commit b9dc570), ``signoff sim signoff/rx.toml
-lane --corner tt --at code_offset_pct=1`` (R6's run, code band 1 fine 227 + 23) stopped in its
-alignment deck: dynamic gmin, true gmin and source stepping all failed under KLU. The same deck with
-one supply node (the ammeters taken out) completed its dynamic gmin stepping. Cause: in both decks
-plain Newton fails within ngspice's 100 iterations (itl1) and the point is reached by gmin
-stepping; the ammeters' branches changed the solver's path, and on it 100 iterations a step were
-too few. Fix: the lane's decks carry ``option itl1=500``. With it the ammeter deck's
-dynamic gmin stepping completed at fine 250 on the one-supply deck's point (every node within
-0.2 mV), and at fine 227 (the tt lane) the point was the same to every printed digit with 100 and
-500. The one-supply deck with 500 converged at fine 250 by plain Newton on another state of the
-demultiplexers' latches: the limit changes which point is found where gmin stepping was not needed.
-
-## rx_term: en_fast's divider left START at 342 µs against a 35 to 60 µs lock (R14)
-Cause: the blocks (2 × 100 nF) charged through a 0.29 kΩ Thevenin divider plus the terminations
-and the long channel's DC resistance: τ ≈ 200 nF × 0.35 kΩ, 10 mV of 1.2 V in 342 µs at tt (R14's
-design deck). Fix (commit 54a9b7c): a 40 Ω divider of one res_high_po unit (ratio 2/3 by
-construction) with switches at ~3 % of their legs; 88.1 / 95.7 / 83.0 µs from START's entry at tt
-/ ss / ff (`signoff sim signoff/rx.toml startup`), ~10 mA while en_fast is high. Below ~57 µs no
-divider can go: the channel, driver and terminations alone leave 200 nF × 60 Ω = 12 µs of τ.
-
-## rx_term: a large L = 0.15 µm en_fast switch lifted vcm at hot through its off-leakage
-Found while resizing the path: a 1 mm PMOS switch at L = 0.15 leaked into the 20 kΩ that holds vcm
-and raised it 8 mV at ss 125 °C (a 3 mm one 24 mV; .op of rx_term with en_fast low). The leakage
-is 0.31 nA/µm at ss 125 °C and 11 nA/µm at ff 125 °C for pfet_01v8 at L = 0.15, 0.4 pA/µm at
-L = 0.35; the old 50 µm switch already put vcm 8 mV high at ff 125 °C, 1.71 V (1.148 V against
-1.140 V). Fix: the PMOS switch at L = 0.35 (vcm 1.1398 V there with the 4 mm switch).
-
-## startup bench: the ammeters read ±0.7 % of trapezoidal ringing on a 150 pF node
-The first run B read iref_dac 0.7 % low and iref_dco 0.8 % high at START's end (tt) with every
-node within µV of the operating point: at 0.1 µs steps the trapezoidal rule's capacitor current on
-idac10's 150 pF gate line flipped sign every step and never decayed (10.381 and 10.234 µA in turn,
-the mean the .op's 10.307 µA). Fix: runs A and B integrate by Gear's rule (0.0003 % after it).
-
-## startup bench: the ring's runs from run B's state kicked the bias to zero at ss
-With `.ic` on every node and `uic`, the devices' inner body nodes (name#body, which .ic can't set)
-started at 0 V; their junctions pulled bias_gen's outputs to zero for ~10 ns and the ring released
-at START's end had not settled in its window at ss (dco_curve's check: 1493.5 against 1356.4 ps).
-Fix: `.ic` without `uic`, so the transient's operating point pins every named node and solves the
-inner ones; the released ring then reads 746.27 against 746.29 MHz at ss.
-
-## bias_gen: the DAC's reference from 0 V (the open entry above): no fault, the run was short
-R14's start-up bench on a 10 µs supply ramp with en_bias at START's entry: bias_gen's currents are
-within 1 % of their .op 2.2 / 2.7 / 3.3 µs after it and idac10's output at code 1023 within 1 %
-after 5.0 / 6.3 / 8.3 µs (ff / tt / ss): the 10 µA reference charges idac10's 150 pF gate line, so
-a 290 ns run saw it far from its level. The ring started with the bias from zero at tt ran at
-832 MHz over 100 to 200 ns after en (957.6 MHz at its .op), and at START's end it is within 0.1 %
-of the .op frequency at every corner. No start-up change is needed in bias_gen.
-
-## rx_logic: no loop tried meets clk_word's 6.4 ns at ss and still captures (issue 9, open)
-The present loop needs 1 word from a word's completion to its proportional kick (1.5 words from its
-last bit to the DCO); its detector alone takes 7.35 ns at ss_100C_1v60 (Yosys + abc, no wires). Three
-attempts, each in the model on the typed laws (benches/model.py's cold and warm cases) and in
-synthesis at ss; scripts and the RTL patch in build/loop_helper/, not committed (runs of 2026-12-20):
-1. More latency, same loop. The DAC code applied one word later (2.5 words from the last bit): 39 of
-   78 cold cases missed at tt (kp_acq 9, 10, 12: 78, 78, 77); half a word later (2.0 words): no
-   miss, worst 80.0 µs. Cause: the kick, a word later, swings the phase past the ABPD's late side
-   (c from +5 to −15 a word) and the sweep never dwells. A lower ki (7) captures (0 misses in 21
-   tt cases) but sweeps at 0.5 code a word: 63.7 µs.
-2. Two sweep rates for 2.5 words: r_far = 8 virtual earlies (1 code a word) until the phase dwells
-   (HINT_RUN words with nL − nE ≥ r), then r = 4 (0.5 code a word); the reach's retry also slow;
-   ki_acq 7. Model (code delayed one word): cold 33.4 / 25.6 / 43.4 µs at tt / ss / ff, no miss.
-3. That loop pipelined in RTL and model alike (tests/test_loop_rtl.py's four replays equal word for
-   word): detector registered (first half word counted from the falling edge), kick from the
-   registered c in quarter codes, integral a word later, window verdicts two words after the
-   window, gain schedule and warm codes from pipelines. Model: cold 34.3 / 25.7 / 42.5 µs, no miss;
-   warm 8.17 / 7.14 / 7.02 µs (were 6.56 / 7.08 / 6.96). Logic bench 18 of 20: idle_phases_r10_slow
-   relocked once in 10.19 µs (200 relocks in the model at ff, 1.1 Gb/s: 4 above 10 µs) and
-   stall_14lsb_r5 with the review's gains locked 1 % above the rate (4 of 20 seeds in the model; TRACK
-   then held +1.36 % with Σc ≈ 0: a phase slipping uniformly above the rate passes every lock rule).
-   Timing, routed by flow/rx_logic.sh (uncommitted at the time): setup WNS −11.98 ns (TNS −1913 ns)
-   at ss and +0.77 ns at ff, hold met at both; the present RTL in the same flow: −52.99 ns (TNS
-   −7420 ns) at ss and −11.52 ns at ff. The worst ss path: S and M through the band step's offset
-   into the 28-bit integral add (a ripple of fa_2 cells) to cp1_intg.
-Why the row is out of reach for this loop: the capture needs the kick within 2 words of a word's
-completion (3.5 words from its last bit failed: ki 6, kp 10, r_far 12 to 15 missed or passed 60 µs
-at ff on half the cases), and at ss the detector (7.4 to 7.7 ns) and the kick (c times the scheduled
-gain plus the code, saturated: 11.4 ns register to register with abc's adders) need about 19 ns
-against those two words' 12.8 ns, before wires. The stock flow adds to it:
-sky130hd's adder map (extract_fa to fa/ha cells) makes every adder a ripple chain, 0.9 ns a bit at ss
-(a 10-bit accumulator 8.6 ns unplaced; 3.2 ns with abc's own adders). Not fixed: the present RTL is
-kept. Options (the lead's): time the ss Liberty at the DCO's ss top (774.6 MHz on the typed ss law:
-10.3 ns), leave adders to abc in the flow, or a capture that tolerates 3 words.
-
-## Model: the statistical eye and JTOL counted the samplers' offset alone
-The model bench estimated eye_width_1e12_ui and jtol_20mhz at ±30 mV, the samplers' own budget.
-The CTLE chain puts its own offset at the samplers' inputs, common to the lane's four samplers:
-σ 9.18 / 8.19 / 10.00 mV at tt / ss / ff, mean within 0.04 mV (benches/ctle_offset.py, 200
-mismatch samples a corner by operating point; `signoff sim signoff/rx.toml ctle_offset`, commit
-c19fbce). Stage 1's share at the samplers is 5.3 mV and stage 2's own 7.5 mV at tt (stage 2's DC
-gain 0.72); the cause within each stage is the earlier note's (the load resistors' heads). Cause:
-no row or budget took the CTLE's offset (pending row ctle_offset_not_budgeted). Fix (commit
-6275779): the model bench measures the chain's offset in its own run and estimates the eye at
-1e-12 and JTOL at |mean| + sqrt(30² + (3σ)²), 41.1 / 39.1 / 42.8 mV (the two offsets are
-independent; this keeps the sampler row's 3σ coverage). In a clone at 8a6aa0f with the change,
-`signoff sim signoff/rx.toml model --corner X`: jtol_20mhz 0.523 → 0.484 (tt), 0.453 → 0.422
-(ss), 0.531 → 0.492 UIpp (ff); eye_width_1e12 0.715 → 0.692, 0.657 → 0.642, 0.706 → 0.674 UI; all
-above 0.3 UIpp, so no sizing change. At c19fbce (rx_term's new en_fast path): 0.484 / 0.422 /
-0.492 UIpp at 40.8 / 38.8 / 42.5 mV. Adding the two 3σ bounds linearly (54.9 to 60.3 mV, a scratch
-run at 8a6aa0f) still gave 0.469 / 0.406 / 0.445 UIpp; the four samplers at +38.8 mV, or at
-+, −, −, + 38.8 mV, in the loop model's JTOL runs as well (scratch, ss, c19fbce) gave 0.438 UIpp.
-
-## ctle_offset: 50 chains in one operating point ran over 10 CPU min in 6.7 GB
-The first deck held every sample's chain with its four samplers in one netlist. Cause: the kit's
-FET subcircuits hold every model bin, copied into each instance, and ngspice's parse grew as the
-square of the instances (tt, samplers left out: 5 chains 1.2 s, 20 chains 14 s, 50 chains 97 s);
-the samplers were 104 of a chain's 147 FETs and carry no DC current. Fix (commit a016fe0): the
-samplers out (with them, a 5-chain deck gave the same offsets to every printed digit at 7.9 times
-the CPU), four chains a deck with a seed a deck: 200 samples in 31 to 40 CPU s a corner.
-
-## ctle_offset: its check for a seed not taken failed on a coincidence
-The first check asked that all 200 printed offsets differ; at ss in the model bench two chains of
-different decks printed −3.44877 mV (six digits) and the bench stopped. Fix (commit a016fe0): a
-deck fails only when all its chains repeat another deck's (tests/test_ctle_offset.py has both
-cases).
-
-## rx_logic: a rate step of 1 % or more in TRACK leaves `locked` high while the phase slips (open)
-Found while tracing attempt 3 above, then run on the present loop (model, typed tt law, 1.25 Gb/s,
-long channel, 10 ps, seeds 1 to 3; a cold lock, 5 µs held, then the data rate stepped; scratch
-build/loop_helper/slipstep.py at f8a5ffa, not committed): a step of ±0.5 % unlocks within 0.7 µs
-and relocks at the rate; steps of +1, +1.5, +2, +3 % and −1, −1.5, −3 % leave `locked` high for the
-30 µs run, the DCO 1.8 to 3.2 % off the new rate. Cause: a phase slipping uniformly gives Σc ≈ 0
-with the IAPD and r = 0, its transition density and edge errors stay within R8's bounds, so no unlock
-rule fires; the tracking gains' proportional dwell pulls in about 0.5 % and no more. Slow drifts
-(band_edge_r9's 1 % over 100 µs) and the warm cases' ±1 % across an idle are tracked or reacquired.
-Not fixed: an unlock on a slip needs evidence that a slipping phase gives and a lock does not.
+## The lane's supply ammeters: the operating point failed under KLU
+With each block on its own 0 V ammeter from one vdd node (commit b9dc570), the lane's decks lost
+their operating point where the one-supply decks had found it: R6's run (``signoff sim
+signoff/rx.toml lane --corner tt --at code_offset_pct=1``, band 1 fine 250) stopped on "source
+stepping failed" in its alignment deck; with ``option itl1=500`` (commit 123b56c) that deck
+converged, but the ff lane (band 0 fine 349) and the 1.125 Gb/s lane at tt (band 0 fine 660) then
+failed dynamic gmin, true gmin and source stepping and sat in ngspice's transient op for over 10
+minutes (both stopped by hand). The same decks' ``op`` with one supply node converged (ff by source
+stepping, 1.125 Gb/s by plain Newton), and at ff the ammeter deck converged with Sparse in place of
+KLU. What differed: with the ammeters the node vdd carried no device at all, only the sources'
+branch currents and the 1 Tohm shunt. Fix: each block on its own ideal source at vdd from ground
+(the node vdd keeps its source and feeds nothing; a block left on it shows as the blocks missing the
+total), and ``option itl1=500`` taken out again. Those decks' ``op`` then took the one-supply decks'
+paths and reached their point: every node voltage equal as printed, at ff and at 1.125 Gb/s.
