@@ -1,0 +1,67 @@
+# rx_logic on sky130hd: the kit's stock OpenROAD flow (ORFS at $FLOW_HOME), read as its DESIGN_CONFIG.
+# flow/rx_logic.sh passes this file's absolute path, WORK_HOME (under build/flow/) and NUM_CORES;
+# nothing here or in the flow writes inside $FLOW_HOME.
+RX_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+RX_ROOT     := $(abspath $(RX_FLOW_DIR)/..)
+
+export DESIGN_NAME     = rx_logic
+export DESIGN_NICKNAME = rx_logic
+export PLATFORM        = sky130hd
+
+# The sources, in one place: the package first, then whatever else rtl/ holds. flow/rx_logic.sh
+# copies rtl/ into its run folder first (RX_RTL_DIR), so that an edit during the run is not taken
+# half-way. Yosys reads them with its built-in slang front end (packages, imports, typed ports).
+RX_RTL_DIR ?= $(RX_ROOT)/rtl
+export VERILOG_FILES      = $(RX_RTL_DIR)/rx_pkg.sv $(filter-out %/rx_pkg.sv,$(sort $(wildcard $(RX_RTL_DIR)/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+
+# Constraints: one SDC, read at every step (ORFS copies it into its results and writes it again
+# after each step). RX_SDC names it for the post-CTS hook, where SDC_FILE is unset.
+export SDC_FILE = $(RX_FLOW_DIR)/constraint.sdc
+export RX_SDC   = $(RX_FLOW_DIR)/constraint.sdc
+# ABC's delay target: clk_word's period (the SDC's first clock is computed, so it is given here).
+export ABC_CLOCK_PERIOD_IN_PS = 6400
+
+# Timing corners for placement, the tree, repair and the routed report. The flow repairs one
+# corner unless it is given both. sky130hd has no 125 C Liberty: the slow corner is the kit's
+# hottest slow view, ss 100 C 1.60 V (flow/rx_logic.sh says so when it starts).
+RX_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(RX_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(RX_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan: about 40 % of the core in cells leaves room for the hold buffers, the antenna diodes
+# and the routing of the loop's wide adders.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+# Cells spread by padding (sites each side): packed at the stock 0, the detailed router began with
+# 3500 violations, mostly met1 shorts at the cells' pins, and took about 2 minutes an iteration.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Hold is repaired with 0.1 ns to spare at both corners, so that the routed wires (longer than
+# the estimates the repair saw) leave it at or above zero.
+export HOLD_SLACK_MARGIN = 0.1
+# Setup repair: the stock one (every violating endpoint), unless the worst slack is beyond one
+# clk_word period; then the floorplan's repair works on the worst path alone and the later steps
+# repair hold alone (flow/setup_effort.tcl).
+export PRE_FLOORPLAN_TCL = $(RX_FLOW_DIR)/pre_floorplan.tcl
+
+# The port budgets follow the tree (the SDC's input and output delays count from the mean clock
+# arrival at the registers), so the repair after CTS runs in our hook with the SDC read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(RX_FLOW_DIR)/post_cts.tcl
+
+# conb_1 (tie cells) beside some cells breaks the kit's npc.2 rule: padded before each legalisation.
+export PRE_DETAIL_PLACE_TCL            = $(RX_FLOW_DIR)/pad_conb.tcl
+export PRE_CTS_TCL                     = $(RX_FLOW_DIR)/pad_conb.tcl
+export PRE_GLOBAL_ROUTE_TCL            = $(RX_FLOW_DIR)/pre_global_route.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(RX_FLOW_DIR)/pad_conb.tcl
+
+# Global routing keeps more of met1 and met2 free for the cells' pins (flow/fastroute.tcl).
+export FASTROUTE_TCL = $(RX_FLOW_DIR)/fastroute.tcl
+
+# Antennas: the flow inserts diodes after global routing and repairs again after detailed routing.
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
+export POST_GLOBAL_ROUTE_TCL = $(RX_FLOW_DIR)/antenna_margin.tcl
