@@ -117,5 +117,18 @@ layout-plot: build/gds/dco_core.gds $(VENV)/ready
 model-plots: build
 	MODEL_PLOTS=$(CURDIR)/plots signoff sim signoff/rx.toml model --corner tt
 
+# rx_logic's flow: the kit's stock OpenROAD flow on sky130hd (flow/rx_logic.sh, about 11 wall
+# minutes on two threads) into build/flow/, its routed figures (benches/flow.py: setup and hold
+# slack of both corners, route and antenna violations), then the routed block's picture
+# plots/rx_logic_layout.png, titled with the run that made it.
+FLOW_RESULTS = build/flow/results/sky130hd/rx_logic/base
+.PHONY: flow
+flow: $(VENV)/ready
+	@test -n "$(KLAYOUT_PY)" || { echo "make: no python with the klayout module" >&2; exit 1; }
+	$(PYTHON) -m benches.flow
+	$(KLAYOUT_PY) flow/plot_layout.py render $(FLOW_RESULTS)/6_final.gds build/flow/layout_raw.png
+	$(PYTHON) flow/plot_layout.py title build/flow/layout_raw.png plots/rx_logic_layout.png \
+	  "rx_logic routed by flow/rx_logic.sh, run of $$(paste -sd ' ' build/flow/run.txt): $$(cat build/flow/layout_raw.png.txt)\n$$(grep -E '^(setup_slack_ns|hold_slack_ns|route_violations|antenna_violations) = ' build/flow/flow_bench.txt | paste -sd ';' | sed 's/;/, /g'); $$(grep '^# cells:' build/flow/flow_bench.txt | sed 's/^# cells: //')"
+
 clean:
 	rm -rf build

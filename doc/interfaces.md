@@ -93,3 +93,31 @@ ck180, at every rate.
 Port-to-time map, per ckd4 cycle (eight UI): d_in[i] is time bit i (i = 0 oldest) and e_in[i] the
 edge half a UI after it. The D0 demultiplexer's q0 … q3 give d_in[0, 2, 4, 6]; D180's give d_in[1, 3,
 5, 7]; E90's give e_in[0, 2, 4, 6]; E270's give e_in[1, 3, 5, 7].
+
+## rx_logic's timing constraints
+
+flow/constraint.sdc, read at every step of rx_logic's flow (flow/rx_logic.sh) and by its routed
+report. Every port delay counts from the mean arrival of its clock at the registers (signoff's
+`at_mean_arrival`), so the budgets below are against the clock as the registers see it.
+
+| ports | clock | budget | why |
+|---|---|---|---|
+| clk_word | — | 6.4 ns period; both edges used (rx_deser) | f_DCO / 8 at the DCO's 1.25 GHz top |
+| pclk | — | 20 ns period | the APB clock, 50 MHz |
+| clk_word, pclk | — | asynchronous to each other (set_clock_groups) | unrelated sources; they meet only in rx_sync2 and rx_snap |
+| all clocks | — | uncertainty 0.10 ns setup, 0.05 ns hold | divider edge jitter and tree variation beyond the derate |
+| all cells and nets | — | derate 0.95 early, 1.05 late | the flow's 5 % |
+| d_in, e_in | clk_word, rising and falling edges | input delay max 2.0 ns, min 1.2 ns | launched on ckd4 rising, midway between two clk_word edges (clk_word toggles on ckd4 falling): at the 1.25 GHz top a ckd4 cycle is 3.2 ns, so the data change 1.6 ns after each clk_word edge and stay 1.6 ns past the next; ±0.4 ns for the demultiplexers' clk → q against clk_div's clk → clk_word and their wires |
+| psel, penable, pwrite, paddr, pwdata | pclk | input delay max 6 ns (30 %), min 1 ns | the APB master's outputs |
+| prdata, pready | pclk | output delay max 6 ns (30 %), min 0 | the master's register setup and wire; rx_apb's read path, combinational from paddr to prdata, keeps the middle 40 % (at 40 % each way it missed by 0.75 ns at ss) |
+| band, fine | clk_word | output delay max 3.2 ns (half a word), min 0 | to dco_core's band switches and idac10's steering switches, unclocked: the code reaches the DAC within half a word, and the DAC (settled within two DCO periods, 1.6 ns at the top) holds the new current for the rest of the word; the loop budgets the word of latency |
+| rx_data, locked | clk_word | output delay max 3.2 ns, min 0 | the chip's logic on clk_word |
+| boost, en_bias, en_rx, en_fast, en_dco, fail | pclk | output delay max 10 ns (half a period), min 0 | static levels to switches, bias and the DCO's enable, changed every few µs at most |
+| rst_n, presetn | clk_word, pclk | max delay 6.4 ns / 20 ns without clock latency; no hold check | asynchronous, each into its domain's two-flop reset synchroniser (rx_rst_sync) |
+
+Drivers and loads: data and APB inputs and the resets are driven as by a sky130_fd_sc_hd__buf_2,
+the clocks by a buf_4; band and fine carry 80 fF (idac10's c9 switch and inverter, the largest
+load in the table above), the enables 50 fF, the other outputs 20 fF.
+
+Corners: slow ss_100C_1v60 and fast ff_n40C_1v95 (sky130hd has no 125 °C Liberty; 100 °C is its
+hottest slow view), both repaired by the flow and both in the routed report.
