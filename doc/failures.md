@@ -498,3 +498,55 @@ branch currents and the 1 Tohm shunt. Fix: each block on its own ideal source at
 (the node vdd keeps its source and feeds nothing; a block left on it shows as the blocks missing the
 total), and ``option itl1=500`` taken out again. Those decks' ``op`` then took the one-supply decks'
 paths and reached their point: every node voltage equal as printed, at ff and at 1.125 Gb/s.
+
+## rx_logic's flow: the stock setup repair on a path eight words long
+The first runs of flow/rx_logic.sh (TNS_END_PERCENT 10) spent 3.5 of the flow's minutes in setup
+repair after floorplan, CTS and global routing on a path of about -53 ns (rx_loop's one-word path,
+"rx_logic: the loop's one-word path" above); the floorplan's repair ran for 800 passes over the
+worst 10 % of 687 violating endpoints, and the two later ones gained about 1.1 and 0.2 ns. Fix:
+flow/setup_effort.tcl: where the worst setup slack is beyond one clk_word period, the floorplan's
+repair works on the worst endpoint only (-63.2 to -53.8 ns in 17 s, run at 7f9503b) and the repairs
+after CTS and global routing fix hold alone (their setup margin at twice the worst slack: at 1 ns
+below the slack seen before global routing, the global route's parasitics moved it from -55.9 to
+-66.1 ns and 40 endpoints went to a repair of 143 s). Otherwise the stock repair runs.
+
+## rx_logic's flow: the detailed router's slow convergence
+With the platform's defaults (no cell padding, 20 % off every routing layer) the global router put
+met1 and met2 at 47 and 45 % and met3/met4 at 12 and 8 %; the detailed router began with 3506
+violations (1976 of them met1 shorts beside the cells' pins), took about 2 minutes an iteration
+and had 1602 after three; pin access took 2:52 in global routing and 3:47 in detailed routing.
+Padding the cells (2 sites each side in global placement, 1 in detailed placement) cut pin access
+to 1:11 and 1:27 but left 3256, 1457 and 1382 violations. Fix: the padding, and global routing's
+capacity on met1 and met2 cut by 50 and 35 % (flow/fastroute.tcl): 2082 violations at the first
+iteration, none at the fifth (run at 7567640).
+
+## rx_logic's flow: antenna repair after detailed routing
+The detailed router's wires broke the antenna rule on two or three nets that the global route's
+repair had passed; their repair (diodes, then a second pin access and routing pass) cost 2 minutes
+of the flow, also with a second repair at 20 % ratio margin after global routing. Fix:
+flow/antenna_margin.tcl repairs again after global routing at 50 % margin (35 more diodes); the
+routed check then found none (run at 7f9503b).
+
+## rx_logic's flow: the RTL edited during a run
+A run read rtl/ from the shared tree while rx_loop was being restructured there: make saw the
+sources newer than its synthesis and synthesised again half-way through the flow, on uncommitted
+RTL. Fix: flow/rx_logic.sh copies rtl/ into its run folder first (RX_RTL_REV=COMMIT takes it from a
+commit) and names the source in the run's run.txt and figures.
+
+## rx_logic's flow: the APB read path against 40 % port budgets
+rx_apb's read path is combinational from paddr to prdata; with input and output budgets of 40 % of
+pclk each it kept 4 ns and missed by 0.75 ns at ss (routed, run at 7567640). Fix: 30 % each
+(doc/interfaces.md, "rx_logic's timing constraints"): +1.74 ns at ss (run at 7f9503b).
+
+## rx_logic's flow: the tie cells' padding named by Liberty cell
+flow/pad_conb.tcl first gave set_placement_padding -masters a Liberty cell list, and detailed
+placement stopped (DPL-0039: no master matched). Fix: the master's name.
+
+## rx_logic's flow: the platform's full-adder map on the loop's path (not changed)
+The sky130hd platform maps adders onto full- and half-adder cells (ADDER_MAP_FILE): the routed worst
+path at ss (u_loop.band[0] to u_loop.fine[5], 62.3 ns of arrival) runs through 33 fa and 20 ha
+cells, a ripple chain. Without the map (the flow's Kogge-Stone adders kept) the same RTL routed at
+-34.43 ns at ss and -6.29 ns at ff (against -54.66 and -12.01), but with 10758 cells against 8033
+and 19.5 wall minutes against 11 (detailed routing 9 minutes and a second antenna pass), over the
+flow's CI budget (run at 8e2b0e1 with ADDER_MAP_FILE emptied in flow/config.mk, not committed;
+the -54.66 ns run at 7f9503b; rtl/ as at 18d9c8a in both). Kept: the platform's map.
