@@ -550,3 +550,52 @@ cells, a ripple chain. Without the map (the flow's Kogge-Stone adders kept) the 
 and 19.5 wall minutes against 11 (detailed routing 9 minutes and a second antenna pass), over the
 flow's CI budget (run at 8e2b0e1 with ADDER_MAP_FILE emptied in flow/config.mk, not committed;
 the -54.66 ns run at 7f9503b; rtl/ as at 18d9c8a in both). Kept: the platform's map.
+
+## rx_logic: no loop tried meets clk_word's 6.4 ns at ss and still captures (issue 9, open)
+The present loop needs 1 word from a word's completion to its proportional kick (1.5 words from its
+last bit to the DCO); its detector alone takes 7.35 ns at ss_100C_1v60 (Yosys + abc, no wires). Three
+attempts, each in the model on the typed laws (benches/model.py's cold and warm cases) and in
+synthesis at ss; scripts and the RTL patch in build/loop_helper/, not committed (runs of 2026-12-20):
+1. More latency, same loop. The DAC code applied one word later (2.5 words from the last bit): 39 of
+   78 cold cases missed at tt (kp_acq 9, 10, 12: 78, 78, 77); half a word later (2.0 words): no
+   miss, worst 80.0 µs. Cause: the kick, a word later, swings the phase past the ABPD's late side
+   (c from +5 to −15 a word) and the sweep never dwells. A lower ki (7) captures (0 misses in 21
+   tt cases) but sweeps at 0.5 code a word: 63.7 µs.
+2. Two sweep rates for 2.5 words: r_far = 8 virtual earlies (1 code a word) until the phase dwells
+   (HINT_RUN words with nL − nE ≥ r), then r = 4 (0.5 code a word); the reach's retry also slow;
+   ki_acq 7. Model (code delayed one word): cold 33.4 / 25.6 / 43.4 µs at tt / ss / ff, no miss.
+3. That loop pipelined in RTL and model alike (tests/test_loop_rtl.py's four replays equal word for
+   word): detector registered (first half word counted from the falling edge), kick from the
+   registered c in quarter codes, integral a word later, window verdicts two words after the
+   window, gain schedule and warm codes from pipelines. Model: cold 34.3 / 25.7 / 42.5 µs, no miss;
+   warm 8.17 / 7.14 / 7.02 µs (were 6.56 / 7.08 / 6.96). Logic bench 18 of 20: idle_phases_r10_slow
+   relocked once in 10.19 µs (200 relocks in the model at ff, 1.1 Gb/s: 4 above 10 µs) and
+   stall_14lsb_r5 with the review's gains locked 1 % above the rate (4 of 20 seeds in the model; TRACK
+   then held +1.36 % with Σc ≈ 0: a phase slipping uniformly above the rate passes every lock rule).
+   Timing, routed by flow/rx_logic.sh (uncommitted at the time): setup WNS −11.98 ns (TNS −1913 ns)
+   at ss and +0.77 ns at ff, hold met at both; the present RTL in the same flow: −52.99 ns (TNS
+   −7420 ns) at ss and −11.52 ns at ff. The worst ss path: S and M through the band step's offset
+   into the 28-bit integral add (a ripple of fa_2 cells) to cp1_intg.
+Why the row is out of reach for this loop: the capture needs the kick within 2 words of a word's
+completion (3.5 words from its last bit failed: ki 6, kp 10, r_far 12 to 15 missed or passed 60 µs
+at ff on half the cases), and at ss the detector (7.4 to 7.7 ns) and the kick (c times the scheduled
+gain plus the code, saturated: 11.4 ns register to register with abc's adders) need about 19 ns
+against those two words' 12.8 ns, before wires. The stock flow adds to it:
+sky130hd's adder map (extract_fa to fa/ha cells) makes every adder a ripple chain, 0.9 ns a bit at ss
+(a 10-bit accumulator 8.6 ns unplaced; 3.2 ns with abc's own adders). The same flow with
+ADDER_MAP_FILE empty (a scratch copy of flow/, not committed), routed: the present RTL −34.29 ns at
+ss and −6.27 ns at ff; attempt 3 −4.63 ns at ss (worst: the first stage of the warm codes and of xl,
+band S + code + B0, then the integral's update and the PRBS count) and +0.63 ns at ff. Not fixed:
+the present RTL is kept. Options (the lead's): time the ss Liberty at the DCO's ss top (774.6 MHz on
+the typed ss law: 10.3 ns), leave adders to abc in the flow, or a capture that tolerates 3 words.
+
+## rx_logic: a rate step of 1 % or more in TRACK leaves `locked` high while the phase slips (open)
+Found while tracing attempt 3 above, then run on the present loop (model, typed tt law, 1.25 Gb/s,
+long channel, 10 ps, seeds 1 to 3; a cold lock, 5 µs held, then the data rate stepped; scratch
+build/loop_helper/slipstep.py at f8a5ffa, not committed): a step of ±0.5 % unlocks within 0.7 µs
+and relocks at the rate; steps of +1, +1.5, +2, +3 % and −1, −1.5, −3 % leave `locked` high for the
+30 µs run, the DCO 1.8 to 3.2 % off the new rate. Cause: a phase slipping uniformly gives Σc ≈ 0
+with the IAPD and r = 0, its transition density and edge errors stay within R8's bounds, so no unlock
+rule fires; the tracking gains' proportional dwell pulls in about 0.5 % and no more. Slow drifts
+(band_edge_r9's 1 % over 100 µs) and the warm cases' ±1 % across an idle are tracked or reacquired.
+Not fixed: an unlock on a slip needs evidence that a slipping phase gives and a lock does not.
