@@ -499,6 +499,74 @@ branch currents and the 1 Tohm shunt. Fix: each block on its own ideal source at
 total), and ``option itl1=500`` taken out again. Those decks' ``op`` then took the one-supply decks'
 paths and reached their point: every node voltage equal as printed, at ff and at 1.125 Gb/s.
 
+## rx_term: en_fast's divider left START at 342 µs against a 35 to 60 µs lock (R14)
+Cause: the blocks (2 × 100 nF) charged through a 0.29 kΩ Thevenin divider plus the terminations
+and the long channel's DC resistance: τ ≈ 200 nF × 0.35 kΩ, 10 mV of 1.2 V in 342 µs at tt (R14's
+design deck). Fix (commit 54a9b7c): a 40 Ω divider of one res_high_po unit (ratio 2/3 by
+construction) with switches at ~3 % of their legs; 88.1 / 95.7 / 83.0 µs from START's entry at tt
+/ ss / ff (`signoff sim signoff/rx.toml startup`), ~10 mA while en_fast is high. Below ~57 µs no
+divider can go: the channel, driver and terminations alone leave 200 nF × 60 Ω = 12 µs of τ.
+
+## rx_term: a large L = 0.15 µm en_fast switch lifted vcm at hot through its off-leakage
+Found while resizing the path: a 1 mm PMOS switch at L = 0.15 leaked into the 20 kΩ that holds vcm
+and raised it 8 mV at ss 125 °C (a 3 mm one 24 mV; .op of rx_term with en_fast low). The leakage
+is 0.31 nA/µm at ss 125 °C and 11 nA/µm at ff 125 °C for pfet_01v8 at L = 0.15, 0.4 pA/µm at
+L = 0.35; the old 50 µm switch already put vcm 8 mV high at ff 125 °C, 1.71 V (1.148 V against
+1.140 V). Fix: the PMOS switch at L = 0.35 (vcm 1.1398 V there with the 4 mm switch).
+
+## startup bench: the ammeters read ±0.7 % of trapezoidal ringing on a 150 pF node
+The first run B read iref_dac 0.7 % low and iref_dco 0.8 % high at START's end (tt) with every
+node within µV of the operating point: at 0.1 µs steps the trapezoidal rule's capacitor current on
+idac10's 150 pF gate line flipped sign every step and never decayed (10.381 and 10.234 µA in turn,
+the mean the .op's 10.307 µA). Fix: runs A and B integrate by Gear's rule (0.0003 % after it).
+
+## startup bench: the ring's runs from run B's state kicked the bias to zero at ss
+With `.ic` on every node and `uic`, the devices' inner body nodes (name#body, which .ic can't set)
+started at 0 V; their junctions pulled bias_gen's outputs to zero for ~10 ns and the ring released
+at START's end had not settled in its window at ss (dco_curve's check: 1493.5 against 1356.4 ps).
+Fix: `.ic` without `uic`, so the transient's operating point pins every named node and solves the
+inner ones; the released ring then reads 746.27 against 746.29 MHz at ss.
+
+## bias_gen: the DAC's reference from 0 V (the open entry above): no fault, the run was short
+R14's start-up bench on a 10 µs supply ramp with en_bias at START's entry: bias_gen's currents are
+within 1 % of their .op 2.2 / 2.7 / 3.3 µs after it and idac10's output at code 1023 within 1 %
+after 5.0 / 6.3 / 8.3 µs (ff / tt / ss): the 10 µA reference charges idac10's 150 pF gate line, so
+a 290 ns run saw it far from its level. The ring started with the bias from zero at tt ran at
+832 MHz over 100 to 200 ns after en (957.6 MHz at its .op), and at START's end it is within 0.1 %
+of the .op frequency at every corner. No start-up change is needed in bias_gen.
+
+## Model: the statistical eye and JTOL counted the samplers' offset alone
+The model bench estimated eye_width_1e12_ui and jtol_20mhz at ±30 mV, the samplers' own budget.
+The CTLE chain puts its own offset at the samplers' inputs, common to the lane's four samplers:
+σ 9.18 / 8.19 / 10.00 mV at tt / ss / ff, mean within 0.04 mV (benches/ctle_offset.py, 200
+mismatch samples a corner by operating point; `signoff sim signoff/rx.toml ctle_offset`, commit
+c19fbce). Stage 1's share at the samplers is 5.3 mV and stage 2's own 7.5 mV at tt (stage 2's DC
+gain 0.72); the cause within each stage is the earlier note's (the load resistors' heads). Cause:
+no row or budget took the CTLE's offset (pending row ctle_offset_not_budgeted). Fix (commit
+6275779): the model bench measures the chain's offset in its own run and estimates the eye at
+1e-12 and JTOL at |mean| + sqrt(30² + (3σ)²), 41.1 / 39.1 / 42.8 mV (the two offsets are
+independent; this keeps the sampler row's 3σ coverage). In a clone at 8a6aa0f with the change,
+`signoff sim signoff/rx.toml model --corner X`: jtol_20mhz 0.523 → 0.484 (tt), 0.453 → 0.422
+(ss), 0.531 → 0.492 UIpp (ff); eye_width_1e12 0.715 → 0.692, 0.657 → 0.642, 0.706 → 0.674 UI; all
+above 0.3 UIpp, so no sizing change. At c19fbce (rx_term's new en_fast path): 0.484 / 0.422 /
+0.492 UIpp at 40.8 / 38.8 / 42.5 mV. Adding the two 3σ bounds linearly (54.9 to 60.3 mV, a scratch
+run at 8a6aa0f) still gave 0.469 / 0.406 / 0.445 UIpp; the four samplers at +38.8 mV, or at
++, −, −, + 38.8 mV, in the loop model's JTOL runs as well (scratch, ss, c19fbce) gave 0.438 UIpp.
+
+## ctle_offset: 50 chains in one operating point ran over 10 CPU min in 6.7 GB
+The first deck held every sample's chain with its four samplers in one netlist. Cause: the kit's
+FET subcircuits hold every model bin, copied into each instance, and ngspice's parse grew as the
+square of the instances (tt, samplers left out: 5 chains 1.2 s, 20 chains 14 s, 50 chains 97 s);
+the samplers were 104 of a chain's 147 FETs and carry no DC current. Fix (commit a016fe0): the
+samplers out (with them, a 5-chain deck gave the same offsets to every printed digit at 7.9 times
+the CPU), four chains a deck with a seed a deck: 200 samples in 31 to 40 CPU s a corner.
+
+## ctle_offset: its check for a seed not taken failed on a coincidence
+The first check asked that all 200 printed offsets differ; at ss in the model bench two chains of
+different decks printed −3.44877 mV (six digits) and the bench stopped. Fix (commit a016fe0): a
+deck fails only when all its chains repeat another deck's (tests/test_ctle_offset.py has both
+cases).
+
 ## rx_logic's flow: the stock setup repair on a path eight words long
 The first runs of flow/rx_logic.sh (TNS_END_PERCENT 10) spent 3.5 of the flow's minutes in setup
 repair after floorplan, CTS and global routing on a path of about -53 ns (rx_loop's one-word path,
