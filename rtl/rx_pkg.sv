@@ -73,7 +73,7 @@ package rx_pkg;
   localparam int DEF_L       = 128;   // low-water mark (R9)
   localparam int DEF_B0      = 1344;  // the DCO's base current in fine LSBs (dco_core since its re-centre)
   localparam int DEF_GX      = 27;    // gains scaled by (3/4) x_q / 2^11, x_q = band S + code + B0 to 3 bits (doc/logic.md)
-  localparam int DEF_T_START = 1280;  // ticks: 409.6 us >= the DC blocks' 342 us with en_fast (R14)
+  localparam int DEF_T_START = 400;   // ticks: 128.0 us >= the pads' 95.7 us at ss with en_fast (R14; benches/startup.py)
   localparam int DEF_T_ACQ   = 320;   // ticks: 102.4 us
   localparam int DEF_T_WARM  = 2;     // ticks: 640 ns for bias, CTLE and DCO only (S2)
 

@@ -54,7 +54,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 10 | M | [9:0] reload margin | 48 | RW |
 | 11 | L | [9:0] low-water mark | 128 | RW |
 | 12 | B0 | [12:0] the DCO's base current in fine LSBs (warm offset, gain schedule) | 1344 | RW |
-| 13 | T_START | [15:0] cold START wait in ticks of `TICK_PCLK` = 16 pclk (320 ns) | 1280 (409.6 µs) | RW |
+| 13 | T_START | [15:0] cold START wait in ticks of `TICK_PCLK` = 16 pclk (320 ns) | 400 (128.0 µs) | RW |
 | 14 | T_ACQ | [15:0] ACQ time-out in ticks | 320 (102.4 µs) | RW |
 | 15 | T_WARM | [15:0] warm START wait in ticks | 2 (640 ns) | RW |
 | 16 | STORED | [9:0] stored fine code, [11:10] stored band, [15] valid | 0 | RO |
