@@ -4,7 +4,7 @@ Two steps, because KLayout's renderer and matplotlib live in different pythons h
 runs both after the flow):
     $KLAYOUT_PY flow/plot_layout.py render build/flow/results/sky130hd/rx_logic/base/6_final.gds RAW.png
     build/venv/bin/python3 flow/plot_layout.py title RAW.png plots/rx_logic_layout.png TITLE
-render draws the flow's final GDS (cells and routing) in the kit's colours (sky130A.lyp) and
+render draws the flow's final GDS (its routing, met1 to met5) in the kit's colours (sky130A.lyp) and
 writes the block's size beside the picture (RAW.png.txt); title puts the title (the run that
 made the GDS, the size, the figures) over it.
 """
@@ -12,6 +12,8 @@ import os
 import sys
 
 SIZE_PX = 900
+# GDS layer/datatype of met1 ... met5 drawing and of the placement boundary in the kit's layer map.
+ROUTING = {(68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (235, 4)}
 
 
 def render(gds, out):
@@ -30,6 +32,13 @@ def render(gds, out):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    # The routing alone (met1 to met5) and the block's outline: with the cells' own layers drawn too,
+    # the picture is one colour.
+    it = view.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        node.visible = (node.source_layer, node.source_datatype) in ROUTING
+        it.next()
     view.max_hier()
     box = view.active_cellview().layout().top_cell().dbbox()
     view.zoom_box(box.enlarged(db.DVector(2.0, 2.0)))
