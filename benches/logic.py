@@ -40,7 +40,7 @@ CASES = [
     "cold_long_1g125", "cold_long_1g25", "cold_long_1g375",
     "cold_short_1g125", "cold_short_1g25", "cold_short_1g375",
     "double_rate_ff_1g125", "out_of_range_above", "out_of_range_below",
-    "warm_relock_plus1", "warm_relock_minus1", "loss_of_data_r8", "band_edge_r9",
+    "warm_relock_plus1", "warm_relock_minus1", "loss_of_data_r8", "band_edge_r9", "rate_step_track",
     "idle_phases_r10_slow", "idle_phases_r10_fast", "data_stop_before_idle_s4",
     "prbs_checker_s3", "stall_14lsb_r5",
 ]

@@ -564,6 +564,55 @@ async def case_band_edge_r9(dut):
     record(name, ok, f"L = {D['L']}; " + "; ".join(parts))
 
 
+STEP_UNLOCK_US = 5.0         # a rate step in TRACK the loop can't follow unlocks within this
+STEP_RELOCK_US = 25.0        # and relocks at the new rate within this of the step (WAIT, warm sweep)
+
+
+async def rate_step_run(dut, corner, rate, ppm, seed):
+    """Lock at rate, hold, then step the rate by ppm in TRACK: (ok, detail)."""
+    b = await start_bench(dut, corner, rate, "long", seed=seed)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
+    if not ok:
+        b.driver.cancel()
+        return False, f"{ppm / 1e4:+.1f} %: " + detail
+    t0 = now_us()
+    b.link.set_ppm(ppm)
+    fell = await b.wait_until(lambda: b.sig("locked") == 0, STEP_UNLOCK_US)
+    t_fell = now_us() - t0
+    rose = fell and await b.wait_until(lambda: b.sig("locked") == 1, STEP_RELOCK_US - t_fell)
+    t_rose = now_us() - t0
+    err, held, slips = float("nan"), False, -1
+    if rose:
+        err = f_err(b, corner, rate * (1 + ppm * 1e-6))
+        n0 = b.prbs_count()
+        await b.run_words(4 * WINDOW_WORDS)
+        held = b.sig("locked") == 1
+        slips = b.prbs_count() - n0
+    b.driver.cancel()
+    ok = fell and rose and abs(err) <= RIGHT_F_TOL and held and slips == 0
+    return ok, (f"{ppm / 1e4:+.1f} % at {rate / 1e9:.4g} Gb/s: unlocked "
+                + (f"{t_fell:.2f} us" if fell else f"no (>{STEP_UNLOCK_US:.0f} us)")
+                + ", relocked " + (f"{t_rose:.2f} us" if rose else "no")
+                + f" after the step, f error {err * 100:+.3f} %, held 4 windows: {'yes' if held else 'no'}, "
+                + f"PRBS errors after relock {slips}")
+
+
+@cocotb.test()
+async def case_rate_step_track(dut):
+    """R8: a rate step in TRACK that the tracking gains can't follow (+1.5 % and -2 %, 1.25 Gb/s,
+    long channel, tt law) leaves the phase slipping; the edge errors of its slips unlock within
+    STEP_UNLOCK_US, and the loop relocks at the new rate within STEP_RELOCK_US of the step
+    (within 0.5 %, held four windows with 0 PRBS errors)."""
+    name, corner = "rate_step_track", "tt"
+    ok = True
+    parts = []
+    for k, ppm in enumerate((15000, -20000)):
+        r_ok, detail = await rate_step_run(dut, corner, 1.25e9, ppm, seed=71 + k)
+        ok = ok and r_ok
+        parts.append(detail)
+    record(name, ok, "; ".join(parts))
+
+
 async def idle_phases(dut, name, rate, n_tries):
     """R10: idle requested at many pclk phases against clk_word: STORED equals intg's code at the
     freeze, no hang (IDLE within STORE's time-out, no time-out flag), then a warm relock."""

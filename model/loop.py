@@ -584,6 +584,12 @@ def _rtl_constants():
     return registers.CONSTANT
 
 
+def _rtl_param(name):
+    """One more of the package's constants by name (a missing one raises)."""
+    from model import registers
+    return registers.parse_package()[name]
+
+
 _K = _rtl_constants()
 W_FRAC = 10                       # rx_pkg W_FRAC: fraction bits of intg below the fine code
 FINE_MAX = 1023
@@ -595,6 +601,7 @@ S1_DROP = _K["S1_DROP"]
 ISO_PER_WORD = _K["ISO_PER_WORD"]
 EERR_SHIFT = _K["EERR_SHIFT"]
 EERR_LOCK_SHIFT = _K["EERR_LOCK_SHIFT"]
+EERR_TRACK_SHIFT = _rtl_param("EERR_TRACK_SHIFT")
 HINT_RUN = _K["HINT_RUN"]
 DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
 WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
@@ -737,6 +744,7 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     iso_ok = tot_iso >= (ISO_PER_WORD << kwe)
     eerr_ok = tot_eerr <= (bits >> EERR_SHIFT)
     eerr_lock = tot_eerr <= (bits >> EERR_LOCK_SHIFT)
+    eerr_track = tot_eerr <= (bits >> EERR_TRACK_SHIFT)
     sum_ok = abs_c <= regs[R_T]
     sum_bad = abs_c > regs[R_T_U]
     data_ok = dens_ok and eerr_ok
@@ -875,7 +883,7 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
                         m_n = LM_TRACK
                         restart = True
             else:
-                if clamp or (win_end and ((not data_ok) or sum_bad)):
+                if clamp or (win_end and ((not data_ok) or sum_bad or not eerr_track)):
                     n_sb = ls[L_CP2B]
                     n_sf = (ls[L_CP2I] >> W_FRAC) & FINE_MAX
                     n_sv = 1

@@ -166,7 +166,7 @@ module rx_loop
   logic signed [W_SUMC-1:0] tot_c, abs_c;
   logic [W_CNT-1:0]         tot_trans, tot_iso, tot_eerr;
   logic [W_CNT+2:0]         bits;
-  logic                     dens_ok, iso_ok, eerr_ok, eerr_lock, sum_ok, sum_bad, data_ok;
+  logic                     dens_ok, iso_ok, eerr_ok, eerr_lock, eerr_track, sum_ok, sum_bad, data_ok;
 
   always_comb begin
     kwe       = (kw > W_KW'(KW_MAX)) ? 4'(KW_MAX) : 4'(kw);
@@ -183,6 +183,7 @@ module rx_loop
     iso_ok    = (W_CNT+3)'(tot_iso) >= ((W_CNT+3)'(ISO_PER_WORD) << kwe);
     eerr_ok   = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_SHIFT);
     eerr_lock = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_LOCK_SHIFT);
+    eerr_track = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_TRACK_SHIFT);
     sum_ok    = (abs_c <= $signed({1'b0, t_lock}));
     sum_bad   = (abs_c >  $signed({1'b0, t_unlock}));
     data_ok   = dens_ok && eerr_ok;
@@ -296,8 +297,8 @@ module rx_loop
               q_n = qcount + 1'b1;
               if (q_n >= ne) begin m_n = LM_TRACK; restart = 1'b1; end
             end
-          end else begin                                  // TRACK: unlock rules (R8)
-            if (clamp || (win_end && (!data_ok || sum_bad))) begin
+          end else begin                                  // TRACK: unlock rules (R8; a slip: edge errors)
+            if (clamp || (win_end && (!data_ok || sum_bad || !eerr_track))) begin
               stored_band <= cp2_band; stored_fine <= cp2_intg[W_FRAC+W_FINE-1:W_FRAC];
               stored_valid <= 1'b1;
               b_n = cp2_band; x = WX'(cp2_intg);          // hold the code until a window has data,

@@ -45,6 +45,7 @@ package rx_pkg;
   localparam int ISO_PER_WORD   = 1;   // S1: at least 2^kw single-bit runs in a window
   localparam int EERR_SHIFT     = 3;   // edge errors above bits/8 in a window: no data (R8, noise)
   localparam int EERR_LOCK_SHIFT = 9; // CONFIRM: edge errors above bits/512 fail a window (R5: a slip)
+  localparam int EERR_TRACK_SHIFT = 11; // TRACK: edge errors above bits/2048 (any in a 64-word window) unlock (R8: a slip)
   localparam int WARM_MUL       = 1;   // delta = ((x + 31) * 1) >> 5 = ceil(x / 32) = ceil(0.03125 x)
   localparam int WARM_ADD       = 31;  //   (was ceil(0.02 x): 1.2 % of frequency at ss, too close to +1 %)
   localparam int WARM_SHIFT     = 5;

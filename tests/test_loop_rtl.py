@@ -63,6 +63,22 @@ def model_unlock_relock(regs, rate_bps=1.25e9):
     return lp.trace_array()
 
 
+def model_rate_step(regs, rate_bps=1.25e9, ppm=-20000):
+    """A cold lock, 200 words held, then the rate stepped by ppm in TRACK: the phase slips, its
+    edge errors unlock TRACK (R8) to WAIT, and the warm sweep relocks at the new rate."""
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=13, channel="long")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    t0 = lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock cold"
+    lp.words(200)
+    link.set_ppm(ppm)
+    lp.words(1600)
+    return lp.trace_array()
+
+
 def model_warm_reach(regs, rate_bps=1.25e9, drop_pct=-6.0):
     """A cold lock, the data lost (unlock to WAIT), then data back drop_pct off: WAIT's warm sweep
     from stored + delta passes the reach (stored - delta) unlocked, reloads warm(stored) once, and
@@ -236,3 +252,23 @@ def test_model_equals_rtl_word_for_word_on_a_warm_sweep_past_its_reach(tmp_path)
         bad = np.nonzero(model[:, k] != rtl[:, k])[0]
         assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
                                f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+
+
+def test_model_equals_rtl_word_for_word_on_a_rate_step_that_slips(tmp_path):
+    regs = loop.default_regs()
+    tr = model_rate_step(regs)
+    rtl = replay(tr, regs, tmp_path)
+    model = tr[:, COLS]
+    for k, name in enumerate(NAMES):
+        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
+        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
+                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    # TRACK unlocked to WAIT on edge errors alone (the window's density and sum were within R8's
+    # other bounds), then relocked
+    modes = model[:, 3].astype(int)
+    i_wait = np.nonzero((modes[1:] == loop.LM_WAIT) & (modes[:-1] == loop.LM_TRACK))[0] + 1
+    assert i_wait.size, "no unlock from TRACK after the step"
+    win = tr[i_wait[0] - 64:i_wait[0]]
+    assert win[:, loop.T_NEERR].sum() > 0
+    assert abs(win[:, loop.T_C].sum()) <= regs["t_u"]
+    assert np.any(modes[i_wait[0]:] == loop.LM_TRACK)

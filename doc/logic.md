@@ -128,6 +128,8 @@ word with wcnt ≥ 2^kw' − 1 (kw' = min(kw, 10)) ends the window; its own valu
 - iso_ok: iso ≥ 2^kw' (on average one single-bit run a word; PRBS7 has four, twice the rate none).
 - eerr_ok: eerr ≤ bits/8.
 - eerr_lock: eerr ≤ bits/512 (`EERR_LOCK_SHIFT` = 9: 2 in a window of 64 words), CONFIRM's only.
+- eerr_track: eerr ≤ bits/2048 (`EERR_TRACK_SHIFT` = 11: none in a window of 64 words, 1 in 128),
+  TRACK's only (a slip, R8).
 - sum_ok: |Σc| ≤ T; sum_bad: |Σc| > T_u. data_ok = dens_ok and eerr_ok. good = sum_ok and dens_ok
   and iso_ok.
 
@@ -186,7 +188,8 @@ The controls are taken in this order; the first that applies is the word's actio
      or wrap (R9).
      - CONFIRM: clamp hit, or a window's end that is not good or not eerr_lock: (band, intg) =
        warm(band, x's code), mode ACQ (R5). Else at a window's end q ← q + 1, and q ≥ N' switches to TRACK.
-     - TRACK (unlock rules, R8): clamp hit, or a window's end with not data_ok or sum_bad: stored ←
+     - TRACK (unlock rules, R8): clamp hit, or a window's end with not data_ok, sum_bad or not
+       eerr_track: stored ←
        (cp2 band, cp2 intg's code), valid (S4); (band, intg) = cp2 and mode WAIT: the code is held
        until a window has data, and WAIT then starts the warm sweep from stored + Δ.
    fine = out[19:10] saturated to 0..1023 with out = x + sched(c, kp), except on a word where a rule
@@ -261,9 +264,9 @@ On clk_word's one-word path (issue 9's −32.7 ns at ss) the schedule adds, afte
 (two adds of 8 to 10 bits), its 3/4 (one more add) and a wider shift (26 bits, was 23). xl, its
 leading one and the shift counts come from registered band and intg in parallel with the
 detector, off c's path. The confirmation gains (GAIN_C) add a third input to the ki/kp select,
-from the registered mode, also off c's path. The edge-error test of CONFIRM (eerr_lock) is a
-compare beside eerr_ok's on the window's count. The hint (since 18d9c8a) puts c's sign bit into a
-4-bit run counter and a compare with 8 before the reach's register enables, beside the window's sum;
+from the registered mode, also off c's path. The edge-error tests of CONFIRM (eerr_lock) and
+TRACK (eerr_track) are compares beside eerr_ok's on the window's count. The hint (since 18d9c8a)
+puts c's sign bit into a 4-bit run counter and a compare with 8 before the reach's register enables, beside the window's sum;
 the reach's floor compare and its reload take registered band, intg and base, off c's path. The
 stock flow (flow/rx_logic.sh, routed, rtl/ as at a3289ca) reads a worst setup slack of −52.99 ns at
 ss and −11.52 ns at ff on this path (band to fine); a pipelined loop that keeps the capture (2.5
@@ -332,7 +335,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | R5 | latency 1 word in rx_logic (1.5 words from a word's last bit to the DCO with the demultiplexers and the DAC, in the model and the bench alike); CONFIRM (IAPD, r = 0, confirmation gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
 | R7 | s = r·2^(ki−10)·G codes a word, G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
-| R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, or edge errors above 1/8 of the bits; the code returns to cp2 and waits (WAIT) for a window with data |
+| R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, edge errors above 1/8 of the bits (no data) or above bits/2048 (a slip: any in a 64-word window); the code returns to cp2 and waits (WAIT) for a window with data |
 | R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ, each restarting the window and its count |
 | R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
 | S1 | a window with no single-bit runs (fewer than one a word) is not good; in ACQ it drops intg by 64 codes |
@@ -358,6 +361,25 @@ is 50 % and Σc is a random walk of about 22 rms over a 64-word window, so neith
 nor T_u unlocks it within two windows; random bits give edge errors on a quarter of the bits, locked
 data almost none.
 
+A second edge-error rule for R8: a TRACK window with more than bits/2048 edge errors (any at all in
+the default 64-word window) unlocks. A step of the data rate that the tracking gains can't follow
+(1 % or more at 1.25 Gb/s) leaves the phase slipping through every phase: Σc ≈ 0 with the IAPD, the
+density stays within 25-75 % and the edge errors far below bits/8, so before this rule `locked`
+stayed high for 30 µs with the DCO 1.8 to 3.2 % off the new rate (doc/failures.md). When the
+slipping phase passes half a UI the data samplers sit on the transitions and the edge sampler on the
+bit centres: two equal data samples around an isolated bit read the bit's neighbours, an edge error.
+A lock does not put the data samplers there: in the model no TRACK word of a lock held 30 µs had an
+edge error (tt, ss, ff; 1.125, 1.25 and 1.375 Gb/s on the long channel with 10 ps RJ, 1.25 Gb/s on
+the short one with 1 ps; seeds 1 to 3; build/slip_helper/held.py, not committed), nor a TRACK window
+on the long channel under 20 MHz SJ of 0.3 and 0.5 UIpp or 50 MHz SJ of 0.2 and 0.4 UIpp (tt, ss,
+ff, seeds 1 to 4, 25 µs each); one window did at ss with 0.6 UIpp at 20 MHz, above the model's
+0.42 UIpp tolerance there. Above the rate the proportional kicks make the phase dwell near half a UI
+(4 to 16 edge errors a window at +1 to +3 %); below it they hurry the phase across (0 to 5 a window,
+some windows none), which is why the bound is no edge error rather than CONFIRM's bits/512: with
+more than 2 allowed, −3 % at tt held `locked` for 25 µs in two of four seeds
+(build/slip_helper/ev2.py, not committed). Figures after the rule: doc/failures.md, the rate-step
+note.
+
 Every unlock goes to WAIT, not straight to ACQ: the code is held and ACQ's time-out is not counted
 until a window has data again (density 25-75 % and edge errors at most 1/8), then the warm sweep
 starts from stored + Δ. With data present this costs one window; without it (data lost in the
@@ -382,6 +404,11 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   6.34, 3.39 and 4.79 µs: the larger Δ starts every warm sweep and every return from CONFIRM
   further above the rate (in the model at the ff law, 2.3 Gb/s, a return from CONFIRM made 5.55 µs
   of a 3.33 µs relock).
+  With TRACK's slip rule (eerr_track; `signoff sim signoff/rx.toml logic -j 1`, this tree before
+  its commit): failures = 0, cases = 21, unknown_outputs = 0; the new case rate_step_track (tt
+  law, 1.25 Gb/s, long channel) unlocked 0.80 µs after a +1.5 % step and relocked 5.60 µs after it
+  (f error +0.023 %), and 1.40 and 13.20 µs after a −2 % step (+0.006 %), 0 PRBS errors after
+  either relock.
 - How the bench drives rx_logic (benches/logic_cases.py, Bench._drive), as the hardware does:
   each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts; its
   bits reach d_in/e_in one ckd4 cycle later (the demultiplexers launch on ckd4 rising what they
