@@ -657,13 +657,29 @@ band S + code + B0, then the integral's update and the PRBS count) and +0.63 ns 
 the present RTL is kept. Options (the lead's): time the ss Liberty at the DCO's ss top (774.6 MHz on
 the typed ss law: 10.3 ns), leave adders to abc in the flow, or a capture that tolerates 3 words.
 
-## rx_logic: a rate step of 1 % or more in TRACK leaves `locked` high while the phase slips (open)
-Found while tracing attempt 3 above, then run on the present loop (model, typed tt law, 1.25 Gb/s,
+## rx_logic: a rate step of 1 % or more in TRACK left `locked` high while the phase slipped
+Found while tracing attempt 3 above, then run on the loop at f8a5ffa (model, typed tt law, 1.25 Gb/s,
 long channel, 10 ps, seeds 1 to 3; a cold lock, 5 µs held, then the data rate stepped; scratch
-build/loop_helper/slipstep.py at f8a5ffa, not committed): a step of ±0.5 % unlocks within 0.7 µs
-and relocks at the rate; steps of +1, +1.5, +2, +3 % and −1, −1.5, −3 % leave `locked` high for the
-30 µs run, the DCO 1.8 to 3.2 % off the new rate. Cause: a phase slipping uniformly gives Σc ≈ 0
-with the IAPD and r = 0, its transition density and edge errors stay within R8's bounds, so no unlock
-rule fires; the tracking gains' proportional dwell pulls in about 0.5 % and no more. Slow drifts
-(band_edge_r9's 1 % over 100 µs) and the warm cases' ±1 % across an idle are tracked or reacquired.
-Not fixed: an unlock on a slip needs evidence that a slipping phase gives and a lock does not.
+build/loop_helper/slipstep.py, not committed): a step of ±0.5 % unlocked within 0.7 µs and relocked
+at the rate; steps of +1, +1.5, +2, +3 % and −1, −1.5, −3 % left `locked` high for the 30 µs run,
+the DCO 1.8 to 3.2 % off the new rate. Cause: a phase slipping uniformly gives Σc ≈ 0 with the IAPD
+and r = 0, its transition density and edge errors stay within R8's bounds, so no unlock rule fired;
+the tracking gains' proportional dwell pulls in about 0.5 % and no more. Other signatures tried
+(model, build/slip_helper/, not committed): |c| summed over a window is larger at a lock (440 to
+470) than in a slip (200 to 450); sign changes of c a window (12 at a lock, 23 to 60 in a slip) are
+32 to 33 under 20 MHz SJ of 0.3 UIpp and more, and 37 to 41 under 50 MHz SJ of 0.2 UIpp, so a
+bound on them would cost JTOL; CONFIRM's bits/512 on edge errors left −3 % held for 25 µs in two of
+four seeds at tt. Fix (749895d): TRACK also unlocks on a window with more than bits/2048 edge errors
+(`EERR_TRACK_SHIFT` = 11: any in the default 64-word window), RTL and model alike (doc/logic.md, R8).
+A lock had none in 30 µs (tt, ss, ff; 1.125, 1.25, 1.375 Gb/s long, 1.25 short; seeds 1 to 3); a
+slip passing half a UI makes them. After it (model, typed laws, seeds 1 to 3, 40 µs after the step,
+build/slip_helper/step.py): ±1 to ±2 % unlock 0.7 to 2.3 µs after the step and relock 4.7 to 14.2 µs
+after it; −3 % unlocks 0.7 to 8.1 µs and relocks 10.2 to 20.3 µs after it; +3 %, beyond the warm
+sweep's reach (stored + Δ), unlocks in 0.7 µs and relocks after a wrap 43.9 to 53.6 µs after the step
+(200 µs runs); every relock within 0.01 % of the new rate, none dropped. Model bench (`signoff sim
+signoff/rx.toml model --corner X`, 749895d's tree): JTOL 0.484 / 0.422 / 0.492 UIpp at tt / ss / ff
+(as before), cold_lock 33.8 / 60.4 / 73.7 µs (as before), warm_relock 6.62 / 6.78 / 5.74 µs, no cold
+misses. Logic bench 21 of 21 with the new case rate_step_track. Not run: the flow (one more compare
+on the window's edge-error count, beside eerr_ok's). Left: the rule trusts that a lock gives no edge
+error in 64 words; that was run with the Link's default sampler noise (0.5 mV rms), offsets, DCO
+jitter and supply noise, not with more.
