@@ -156,18 +156,25 @@ signoff/pending, or the run was not repeated after the part changed.
        period did not cover a 1.1 GHz top.
      - Minor
      - Plan corrected (rx_term budget, 6.4 ns clk_word).
-     - rx_term's contract in doc/interfaces.md states its spread; clk_word is 6.4 ns in the logic's
-       constraints (flow, issue 9). The warm-relock stretch (5 µs) is missed: 5.72, 5.85, 6.06 µs at
-       tt, ss, ff (model bench, commit 8238603).
+     - rx_term's contract in doc/interfaces.md states its spread. clk_word is 6.4 ns in the flow's
+       constraints (flow/constraint.sdc): routed by the stock flow (flow/rx_logic.sh, the flow bench
+       at 5e33924) the present loop misses it by 54.66 ns at ss_100C_1v60 (hold +0.119 ns, 0 route
+       and 0 antenna violations); three recorded attempts show the setup row out of reach for this
+       loop (signoff/pending, doc/failures.md). The warm-relock stretch (5 µs) is missed: 5.72, 5.85,
+       6.06 µs at tt, ss, ff (model bench, commit 8238603).
    * - R14
      - Through a 2 kΩ divider the DC blocks' common mode settles in ≈ 1 ms; below ≈ 0.9 V the CTLE tail
        has no headroom and ACQ sweeps with no data.
      - Serious
      - rx_term's en_fast charges the blocks during START; t_start ≥ the measured settling.
-     - Partly: with en_fast high the pads settle within 10 mV of 1.2 V in 342 µs from 0 V (design
-       deck benches/blocks/rx_term_settle.sp, tt); the logic bench's sequence_start_idle_wake gives
-       a cold START of 410.1 µs with en_fast high, IDLE keeping en_bias, warm START 0.71 µs. The
-       start-up bench on transistors is issue 9 (pending startup_on_transistors).
+     - Met on transistors: benches/startup.py powers the slice from 0 V (10 µs supply ramp, bias
+       start, en_fast charging the DC blocks, CTLE headroom, the ring's start from band 3 code 1023)
+       and hands START's end to the loop model. rx_term's en_fast path is now a 40 Ω divider: the
+       pads settle within 10 mV of vcm 88.1 / 95.7 / 83.0 µs after START's entry at tt / ss / ff
+       (was 342 µs at tt); T_START's default is 400 ticks (128.0 µs, 32.3 µs of margin at ss);
+       `locked` 154.4 µs after the ramp's start at ss (`signoff sim signoff/rx.toml startup`, b78fa96;
+       tt and ff at 7c427d9 with the old T_START). The 290 ns run that left iref_dac at 29 mV was too
+       short: bias_gen's 10 µA charges idac10's 150 pF gate line in 5 to 8 µs (doc/failures.md).
    * - S1
      - At ff the cold sweep from ≈ 1.2 GHz reaches 1125 MHz, twice the right 562.5 MHz for 1.125 Gb/s,
        before the right frequency. Each bit then spans a whole DCO period: the data samplers take it

@@ -10,7 +10,7 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | block | port | level, direction, load |
 |---|---|---|
 | rx_term | padp, padn | the receiver pads; 50 Ω each (four res_high_po segments, heads counted; +18/−16 % at ss 125 °C / ff −40 °C) to an inner centre tap at 2/3 of vdd from a 90 kΩ kit-resistor divider with 3.6 pF of MIM decap: 1.20 V at 1.80 V, 1.14 V at 1.71 V (ss), 1.26 V at 1.89 V (≈ 1.1 V in the architecture: at 1.1 V stage 1's tails left saturation at ss, 125 °C); the pads are also stage 1's inputs; loads: the channel's 200 fF pads and 10 fF of wire a side (in the cell) |
-| rx_term | en_fast | CMOS in; high during START: a 0.29 kΩ divider at the same ratio that charges the off-chip DC blocks (200 nF × 0.32 kΩ = 63 µs, R14), 1.33 mA while high |
+| rx_term | en_fast | CMOS in; high during START: a 40 Ω Thevenin divider at the same 2/3 ratio (one res_high_po unit: 60 Ω up, 120 Ω down, switches about 3 % of their legs, a three-stage enable buffer) charges the off-chip DC blocks; with the channel, driver and terminations the pads settle within 10 mV of vcm 88.1 / 95.7 / 83.0 µs after START's entry at tt / ss / ff, drawing 9.72 / 7.69 / 12.28 mA while high (benches/startup.py, `signoff sim signoff/rx.toml startup`, bench at 7c427d9; ss at b78fa96); the 200 nF × 60 Ω of the channel, driver and terminations alone set a 12 µs time constant, so no divider settles below about 57 µs (R14) |
 | rx_term | budget, benches | static ≤ 0.2 mA (20 µA at tt); benches/blocks/rx_term_dc.sp (resistance, centre tap, current), rx_term_settle.sp (en_fast settling); in the front end: benches/ctle_eye.py |
 | ctle_stage | inp, inn | CML in; stage 1: the pads, common mode from rx_term (1.14 to 1.26 V with the supply); stage 2: stage 1's output over 30 µm of wire (4.5 fF a side) |
 | ctle_stage | outp, outn | CML out, common mode vdd − I·RL: 1.30 V at tt, 1.25 V at ss 125 °C 1.71 V, 1.36 V at ff −40 °C 1.89 V (benches/ctle_eye.py); stage 2's real load is the four clocked sa_latch inputs (≈ 10 fF each, with their kickback at every clock edge) and 150 µm of wire (22.5 fF a side), as in the lane |
