@@ -117,7 +117,7 @@ layout-plot: build/gds/dco_core.gds $(VENV)/ready
 model-plots: build
 	MODEL_PLOTS=$(CURDIR)/plots signoff sim signoff/rx.toml model --corner tt
 
-# rx_logic's flow: the kit's stock OpenROAD flow on sky130hd (flow/rx_logic.sh, about 11 wall
+# rx_logic's flow: the kit's stock OpenROAD flow on sky130hd (flow/rx_logic.sh, 11 to 15 wall
 # minutes on two threads) into build/flow/, its routed figures (benches/flow.py: setup and hold
 # slack of both corners, route and antenna violations), then the routed block's picture
 # plots/rx_logic_layout.png, titled with the run that made it.

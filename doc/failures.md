@@ -593,7 +593,8 @@ The detailed router's wires broke the antenna rule on two or three nets that the
 repair had passed; their repair (diodes, then a second pin access and routing pass) cost 2 minutes
 of the flow, also with a second repair at 20 % ratio margin after global routing. Fix:
 flow/antenna_margin.tcl repairs again after global routing at 50 % margin (35 more diodes); the
-routed check then found none (run at 7f9503b).
+routed check then found none at 7f9503b and 5e33924, and two at 45d7db4 (rtl/ as at b78fa96), which
+the flow's own pass after detailed routing repaired (0 in the end; that run took 15 wall minutes).
 
 ## rx_logic's flow: the RTL edited during a run
 A run read rtl/ from the shared tree while rx_loop was being restructured there: make saw the
