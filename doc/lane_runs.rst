@@ -12,6 +12,272 @@ its ngspice runs: in the first round the code search, sampler aperture, alignmen
 from the second round on the DCO law, rx_logic's acquisition, alignment and aperture, the lane run,
 the replay through rx_logic and the bit response, each printed).
 
+Third round: the drawn ring, energy by block
+--------------------------------------------
+
+From commit 8b49f33 on, every block of the lane draws from its own ideal source at vdd (the node
+vdd keeps its source and feeds nothing), and the bench prints each block's energy per bit over the
+same whole PRBS7 periods as energy_pj_per_bit, which is now the sum over every supply, as
+``# energy_by_block NAME PJ``; it fails where the blocks miss that total by more than 0.5 % (a block
+left on vdd) or a block returns energy. The first form, 0 V ammeters from one vdd node (commits
+b9dc570 and 123b56c), lost the operating point at ff and at 1.125 Gb/s (doc/failures.md).
+dco_core is the drawn ring (layout of 6b093f3): every run below simulates its extracted netlist
+with merged fingers (build/extracted/dco_core_merged.spice from ``make build``; each run's
+cells.spice holds it). Each run is ``signoff sim signoff/rx.toml lane --corner C`` with the
+``--at`` value given, in a clean export (``git archive``) of 8b49f33 with that extracted netlist,
+one export a run, at most two runs at once; the make targets run the same commands (``make
+lane-phase`` the two phase runs, ``make lane-code-offset``, ``make lane CHANNEL=short`` and
+``RATE=``). Long channel, 1.25 Gb/s, boost 5 unless the run says otherwise. CPU is the bench's own
+line.
+
+The lane at the three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run, ``--at``
+     - errors (data + edge + rx_data) / bits
+     - checker errors / bits, sync
+     - code (band, fine)
+     - dco_error_ppm
+     - drift_ui
+     - sampling offset; edge samplers from the crossings (UI)
+     - IAPD early / late; ABPD early / late
+     - pJ/bit
+     - eye_width_error_pct
+     - CPU (min)
+   * - tt (1.80 V, 27 °C)
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 1, 227
+     - +289.2
+     - −0.04453
+     - −0.0197; −0.0189
+     - 45 / 26; 46 / 26
+     - 8.6871
+     - 0.03
+     - 10.2
+   * - ss (1.71 V, 125 °C, res and cap high)
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 2, 421
+     - −73.1
+     - +0.01125
+     - −0.0000; −0.0001
+     - 36 / 38; 36 / 38
+     - 7.0135
+     - 0.30
+     - 12.4
+   * - ff (1.89 V, −40 °C, res and cap low)
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 0, 349
+     - +436.7
+     - −0.06723
+     - −0.0273; −0.0259
+     - 54 / 7; 60 / 7
+     - 10.7343
+     - 0.31
+     - 11.2
+
+Against CI's runs of the one-supply lane on the same ring (tt at 8e31e40: 0 errors in 152 bits,
+8.69 pJ/bit, +289.3 ppm; ss and ff at e74f348, doc/margins.rst: −73.1 and +436.7 ppm, 7.01 and
+10.73 pJ/bit, drift +0.0113 and −0.0672 UI, sampling offset −0.0000 and −0.0273 UI), the lane with
+a source a block moved dco_error_ppm at tt by 0.1 ppm and nothing else compared here. The ammeter
+form gave +289.3 ppm and 8.6873 pJ/bit at tt (b9dc570).
+
+Held-out runs at tt on the drawn ring (R4, R6, the short channel, the rates)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run, ``--at``
+     - errors (data + edge + rx_data) / bits
+     - checker errors / bits, sync
+     - code (band, fine)
+     - dco_error_ppm
+     - drift_ui
+     - sampling offset; edge samplers from the crossings (UI)
+     - IAPD early / late; ABPD early / late
+     - pJ/bit
+     - eye_width_error_pct
+     - CPU (min)
+   * - R4: data +0.15 UI later, ``phase_ui=0.15``
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 1, 227
+     - +299.9
+     - −0.04617
+     - −0.1705; −0.1697
+     - 74 / 0; 74 / 0
+     - 8.6832
+     - 0.09
+     - 10.4
+   * - R4: data 0.15 UI earlier, ``phase_ui=-0.15``
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 1, 227
+     - +320.1
+     - −0.04929
+     - +0.1280; +0.1290
+     - 0 / 74; 0 / 74
+     - 8.6794
+     - 0.03
+     - 10.1
+   * - R6: code +1 %, ``code_offset_pct=1``
+     - **68 (36 + 1 + 31) / 152**
+     - 4 / 128, 1
+     - 1, 250 (acquired 1, 227)
+     - +7433.4
+     - −1.13630
+     - none (the phase walks over the UI)
+     - 38 / 36; 38 / 36
+     - 8.7039
+     - 0.06
+     - 13.9
+   * - short channel, boost 2, ``channel=short``
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 1, 227
+     - +295.8
+     - −0.04554
+     - −0.0183; −0.0174
+     - 42 / 16; 50 / 16
+     - 8.6664
+     - 0.19
+     - 9.2
+   * - 1.375 Gb/s, ``rate_gbps=1.375``
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 1, 563
+     - +285.2
+     - −0.04390
+     - −0.0215; −0.0205
+     - 46 / 29; 46 / 29
+     - 8.1023
+     - 0.18
+     - 10.1
+   * - 1.125 Gb/s, ``rate_gbps=1.125``
+     - 0 (0 + 0 + 0) / 152
+     - 0 / 128, 1
+     - 0, 660
+     - −166.3
+     - +0.02561
+     - +0.0106; +0.0116
+     - 3 / 65; 6 / 65
+     - 9.2118
+     - 0.10
+     - 10.6
+
+R4 on the drawn ring: with the data 0.15 UI later every one of the 74 calls of both detectors is
+early, with it 0.15 UI earlier every one is late, and neither run makes an error; each run's own
+sampling offset follows the phase asked (−0.1705 and +0.1280 UI against −0.15 and +0.15, within the
+bench's 0.05 UI), as the first lane's runs did (74 / 0 and 0 / 74, commit 4f488fc). R6: the code 23
+fine steps above the acquired one (1 % of B0 + band S + fine) runs the ring 7433 ppm fast, the
+sampling phase walks 1.14 UI over the compared bits and the lane makes 68 errors, as R6 says it
+must. The short channel (boost 2) makes no error at the same code; it ran with ``--at
+channel=short``, which signoff writes into the header as ``.param channel=short`` and which the
+lane's decks read because they define ``short`` first (signoff/pending, lane_at_word_values). At
+1.375 and 1.125 Gb/s rx_logic's codes for 687.5 and 562.5 MHz (band 1 fine 563, band 0 fine 660)
+ran through its 1:2 and checker with no error; at 1.125 Gb/s the ring runs 166 ppm slow and the
+tracking detector calls 3 early against 65 late (at 1.25 Gb/s, +289 ppm, 45 against 26). The runs
+at fine 227 read +289 to +320 ppm at one code: the frequency is taken over each run's own window
+of words, which moves with the data's phase and path delay.
+
+The same held-out runs with the 0 V ammeters (commit 123b56c, ``option itl1=500``) gave the same
+errors and detector calls for R4, R6 and the short channel, dco_error_ppm within 0.1 ppm and
+sampling offsets within 0.0001 UI; at 1.375 Gb/s they read +278.2 ppm (7.0 ppm lower), drift
+−0.0428 UI and IAPD 44 / 30, with 0 errors. 1.125 Gb/s and ff did not run with the ammeters
+(doc/failures.md).
+
+Energy by block
+~~~~~~~~~~~~~~~
+
+pJ/bit over the 127 bits of one whole PRBS7 period, and each block's share of the total, from the
+runs above (8b49f33):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - tt
+     - ss
+     - ff
+     - tt, 1.375 Gb/s
+     - tt, 1.125 Gb/s
+   * - rx_term
+     - 0.0288 (0.3 %)
+     - 0.0219 (0.3 %)
+     - 0.0377 (0.4 %)
+     - 0.0262 (0.3 %)
+     - 0.0320 (0.3 %)
+   * - ctle_stage 1
+     - 2.7357 (31.5 %)
+     - 2.0208 (28.8 %)
+     - 3.6271 (33.8 %)
+     - 2.4873 (30.7 %)
+     - 3.0394 (33.0 %)
+   * - ctle_stage 2
+     - 2.7780 (32.0 %)
+     - 2.0702 (29.5 %)
+     - 3.6698 (34.2 %)
+     - 2.5255 (31.2 %)
+     - 3.0866 (33.5 %)
+   * - bias_gen
+     - 0.2556 (2.9 %)
+     - 0.1916 (2.7 %)
+     - 0.3363 (3.1 %)
+     - 0.2323 (2.9 %)
+     - 0.2840 (3.1 %)
+   * - idac10
+     - 0.1873 (2.2 %)
+     - 0.1063 (1.5 %)
+     - 0.2083 (1.9 %)
+     - 0.0983 (1.2 %)
+     - 0.0948 (1.0 %)
+   * - dco_core (ring, buffers, the clock wires it drives)
+     - 2.0812 (24.0 %)
+     - 1.9993 (28.5 %)
+     - 2.2049 (20.5 %)
+     - 2.1060 (26.0 %)
+     - 2.0616 (22.4 %)
+   * - clk_div
+     - 0.0761 (0.9 %)
+     - 0.0707 (1.0 %)
+     - 0.0822 (0.8 %)
+     - 0.0752 (0.9 %)
+     - 0.0745 (0.8 %)
+   * - sa_latch, four
+     - 0.2881 (3.3 %)
+     - 0.2776 (4.0 %)
+     - 0.2991 (2.8 %)
+     - 0.2891 (3.6 %)
+     - 0.2867 (3.1 %)
+   * - tspc_demux4, four
+     - 0.2564 (3.0 %)
+     - 0.2551 (3.6 %)
+     - 0.2688 (2.5 %)
+     - 0.2623 (3.2 %)
+     - 0.2523 (2.7 %)
+   * - sum of the blocks; every supply's total
+     - 8.6872; 8.6871
+     - 7.0135; 7.0135
+     - 10.7342; 10.7343
+     - 8.1022; 8.1023
+     - 9.2119; 9.2118
+
+The clock wires and loads are capacitors to ground with no supply of their own: their charge is
+drawn by the block that drives them (dco_core for ck0 to ck270 and ckdiv, clk_div for clk_word).
+At tt the two CTLE stages take 63.5 % of the lane's energy and the ring 24.0 %; the samplers,
+demultiplexers, bias, DAC, divider and termination together 12.5 %. The static blocks' energy a
+bit goes as one over the rate (ctle_stage 1: 3.0394, 2.7357 and 2.4873 pJ/bit at 1.125, 1.25 and
+1.375 Gb/s), while the ring's current follows its frequency and its energy a bit stays within 2.06
+to 2.11 pJ/bit. The other runs at fine 227 (both phases and the short channel) split within
+0.01 pJ/bit of tt's figures in every block; at code +1 % dco_core draws 2.0993 pJ/bit and idac10
+0.1818.
+
 Second round: the code from rx_logic, rx_logic's 1:2 and checker, model agreement
 -----------------------------------------------------------------------------------
 

@@ -185,6 +185,13 @@ The lane (PRBS7, long channel, 1.25 Gb/s, 152 bits on transistors)
      - 0.00 / 0.34 / —
      - 0.03 / 0.30 / 0.31
 
+The lane with each block on its own supply source (commit 8b49f33, ``signoff sim signoff/rx.toml
+lane --corner C`` in a clean export, doc/lane_runs.rst) gave the extracted column's figures again at
+ss and ff (−73.1 and +436.7 ppm, drift +0.0113 and −0.0672 UI, 7.01 and 10.73 pJ/bit, 0 errors) and
+at tt +289.2 ppm, drift −0.0445 UI, sampling offset −0.0197 UI, 8.69 pJ/bit; its energy by block is
+in doc/lane_runs.rst. On the same ring at tt, R4's phase runs (±0.15 UI: 74 / 0 and 0 / 74 calls, no
+error), R6's +1 % code (68 errors), the short channel and 1.375 and 1.125 Gb/s (no error) are recorded there.
+
 The model (loop on the corner's measured DCO law and pulses)
 ------------------------------------------------------------
 
