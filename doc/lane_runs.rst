@@ -346,7 +346,8 @@ above the measured one. The eye figure compares the lane with superposition of i
 step (the bit response comes from the same cells, channel and boost): it measures what linearity
 leaves out at threshold 0, not the channel model, and at threshold 0 with no jitter the two differ
 by 0.0007 UI. The R4 (``make lane-phase``) and R6 (``make lane-code-offset``) runs, the short channel
-and 1.375 Gb/s were not run again with the acquired code.
+and 1.375 Gb/s were not run again with the acquired code in this round (the third round, above, ran
+them on the drawn ring).
 
 The lane at the three corners in CI's run (anchored law)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
