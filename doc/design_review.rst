@@ -70,9 +70,10 @@ signoff/pending, or the run was not repeated after the part changed.
      - The lane reads its bits through the port-to-time map and then through rx_logic's 1:2 and PRBS7
        checker (benches/lane_replay_tb.sv in Icarus): at tt rx_data 0 errors in 144 bits, checker 0
        errors in 128 bits with sync (commit 2fb22af); 0 data and 0 edge errors in 152 bits at tt, ss and
-       ff. ``make lane-phase`` (+0.15 UI: 74 early, 0 late; −0.15 UI: 0 early, 74 late) is from the first
-       lane (commit 4f488fc) and was not rerun; the codes for 562.5, 687.5 MHz and the top code were
-       not run through the checker (slice bench demux_slice.py: 0 errors at 310, 625, 770 and
+       ff. On the drawn ring (doc/lane_runs.rst, third round, commit 8b49f33, tt): ``make lane-phase``
+       +0.15 UI: 74 early, 0 late; −0.15 UI: 0 early, 74 late; 0 errors in 152 bits in both. The
+       lanes at 1.125 and 1.375 Gb/s (562.5, 687.5 MHz) went through the checker with 0 errors in
+       152 bits; the top code was not (slice bench demux_slice.py: 0 errors at 310, 625, 770 and
        1250 MHz).
    * - R5
      - With 3 words of latency, r = 2, ki = kp = 8 the DCO stalls at +14 LSB with c ≈ 0, which passes
@@ -97,8 +98,9 @@ signoff/pending, or the run was not repeated after the part changed.
        more transient in each band that holds it (benches/logic.py acquire(), benches/lane.py): CI's
        run at eb5ae30 gave dco_error_ppm −178.0, +255.1, +260.9 and drift +0.027, −0.039, −0.040 UI
        over 152 bits at tt, ss, ff; the bench fails above 500 ppm (CI's run at c4300c4, before the
-       anchor, stopped the ff lane at +717 ppm: doc/failures.md). R6's +1 % code run (``make
-       lane-code-offset``: 30 errors in 152) is from the first lane and was not rerun.
+       anchor, stopped the ff lane at +717 ppm: doc/failures.md). R6's +1 % code run on the drawn ring
+       (``make lane-code-offset``, doc/lane_runs.rst third round, 8b49f33, tt): fine 250 against 227,
+       +7433 ppm, −1.136 UI of drift, 68 errors in 152 bits.
    * - R7
      - The cold-lock budget used the top's word rate; at LSB 0.13 MHz, s = 0.6, 1100 → 562.5 MHz takes
        68.8 µs > 60.
