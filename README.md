@@ -29,17 +29,19 @@ fingers merged) and the other blocks' schematic netlists (junction areas and est
 "transistors" is ngspice on schematic netlists only; "model" is the loop and eye model fed by block
 simulations made in the same run at the same corner, an estimate with the noise and jitter it
 prints. Corners: tt 1.80 V 27 °C; ss 1.71 V 125 °C, res and cap high; ff 1.89 V −40 °C, res and
-cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME at commit e74f348.
+cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME at commit 25923a7 (the figures
+that CI at e74f348 gave before are unchanged where the part did not change).
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
 | Bit errors, PRBS7, long channel, 1.25 Gb/s: data, edge (L1) and rx_data through rx_logic's 1:2 (R4) | **0 / 0 / 0 in 152 bits** (data + edge + rx_data at each corner) | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits, prbs_errors, prbs_bits: met) | CI | extracted dco_core, transistors |
 | rx_logic's PRBS7 checker on the lane's words (S3) | 0 / 0 / 0 errors in 128 bits, sync 1 / 1 / 1 | (no row) | CI | extracted, logic |
 | DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 227; ss 2, 421; ff 0, 349; 25.7 / 15.9 / 32.4 µs | (no row) | CI | model, logic |
-| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | +289.1 / −73.1 / +436.7 ppm; −0.0445 / +0.0113 / −0.0672 UI; −0.09 / +0.03 / −0.20 mV; −0.0197 / −0.0000 / −0.0273 UI | ≤ 500 ppm and ≤ 0.05 UI (the bench fails beyond); ≤ 5 mV (design review, R2) | CI | extracted |
+| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | +289.2 / −73.1 / +436.7 ppm; −0.0445 / +0.0113 / −0.0672 UI; −0.09 / +0.03 / −0.20 mV; −0.0197 / −0.0000 / −0.0273 UI | ≤ 500 ppm and ≤ 0.05 UI (the bench fails beyond); ≤ 5 mV (design review, R2) | CI | extracted |
 | Energy per bit, all analog blocks and clock buffers | **8.69 pJ/bit** at tt (ss 7.01, ff 10.73) | ≤ 36 at tt (energy: met) | CI | extracted |
+| The same by block at tt, pJ/bit (each block on its own supply in the lane) | CTLE stages 2.74 + 2.78, dco_core 2.08, sa_latch ×4 0.29, bias_gen 0.26, tspc_demux4 ×4 0.26, idac10 0.19, clk_div 0.08, rx_term 0.03 | (no row) | CI | extracted |
 | Model agreement: deterministic eye width, model on the lane's bits against the lane (R3) | 0.03 / 0.30 / 0.31 % | ≤ 20 % (model_agreement: met) | CI | model against extracted |
-| CTLE output eye, long channel, boost 5: height held over 0.45 UI | **250.5 / 294.7 / 210.1 mV**; width at ±30 mV 0.878 / 0.818 / 0.873 UI; eye-centre offset +1.67 / +0.86 / +1.68 mV | ≥ 120 mVppd (ctle_eye: met) | CI (height); `signoff sim signoff/rx.toml ctle_eye`, commit f9f8896 (width, offset) | transistors (driver, channel, rx_term, bias_gen, four clocked samplers) |
+| CTLE output eye, long channel, boost 5: height held over 0.45 UI | **250.5 / 294.6 / 210.1 mV**; width at ±30 mV 0.878 / 0.818 / 0.873 UI; eye-centre offset +1.67 / +0.86 / +1.68 mV | ≥ 120 mVppd (ctle_eye: met) | CI (height); `signoff sim signoff/rx.toml ctle_eye`, commit f9f8896 (width, offset) | transistors (driver, channel, rx_term, bias_gen, four clocked samplers) |
 | The same, short channel, boost 2 | 360.3 / 401.1 / 308.3 mV | (no row) | `--at boost=2` on the short channel, f9f8896 | transistors |
 | DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner | lowest 519.95 MHz (ff −40 °C), highest **746.29 MHz** (ss 125 °C), least band overlap 26.95 MHz (ss 125 °C); top at ff −40 °C 1222.7 MHz (≤ 1.25 GHz rating) | ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met) | CI | extracted |
 | The same with mismatch, 3 samples | ss 125 °C top 733.5 to 738.5 MHz; ff −40 °C low 477.5 to 522.7, top 1191.9 to 1207.9 MHz | as above | `benches/blocks/dco_at.py --seed 1..3`, extraction of 6b093f3 | extracted |
@@ -47,12 +49,14 @@ cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME at comm
 | dco_core drawn (signoff/dco_core.toml) | DRC 0 (Magic's full rules and the kit's KLayout deck), LVS 110 devices and 12 ports match, 1896 µm² (92.6 × 20.5 µm), 352 fF of wiring; ring nodes 5.90 to 6.14 fF; SIGNOFF PASS | 0, match | CI | layout |
 | DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.259 to 0.324 MHz; 0 | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | CI | extracted dco_core, idac10 schematic |
 | Sampler offset, mean ± 3σ, 20 mismatch samples | −27.99 to +28.42 mV (σ 9.4 mV) | within ±30 mV (sampler_offset: met) | CI | transistors |
+| CTLE chain's offset at the samplers' inputs, 200 mismatch samples by operating point | σ 9.18 / 8.19 / 10.00 mV, mean within 0.04 mV; the eye's and JTOL's offset budget \|mean\| + √(30² + (3σ)²) = 40.8 / 38.8 / 42.5 mV | (no row; counted in jtol_20mhz) | CI (model bench) | transistors |
 | Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges), both channels, 10 ps and 1 ps RJ | 33.8 / **60.4 / 73.7 µs**: one case at ss and one at ff sweeps past the rate and wraps | ≤ 60 µs (cold_lock: **missed at ss and ff**, pending with three recorded attempts) | CI | model, extracted DCO law |
 | Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges | **6.62 / 6.78 / 5.74 µs** | ≤ 10 µs (warm_relock: met); stretch ≤ 5 µs: missed | CI | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.52 / 0.45 / 0.53 UIpp** (data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing) | ≥ 0.3 UIpp (jtol_20mhz: met) | CI | model |
-| Eye width at ±30 mV, no RJ (R11) | 0.849 / 0.800 / 0.836 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
-| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | 0 failures in 20 cases; 0 unknown outputs | 0, ≥ 8, 0 (logic rows: met) | CI | logic |
-| OpenROAD flow of rx_logic | not built (issue 9); a placement estimate gave about −33 ns of setup slack at ss against 6.4 ns before this round's additions to the loop (doc/failures.md) | slack ≥ 0, 0 violations | — | logic (pending) |
+| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.484 / 0.422 / 0.492 UIpp** (CTLE and sampler offset ±40.8 / 38.8 / 42.5 mV in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing) | ≥ 0.3 UIpp (jtol_20mhz: met) | CI | model |
+| Eye width at ±30 mV, no RJ (R11); at the offset budget; at 1e-12 with 10 ps RJ and the budget | 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
+| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | 0 failures in 21 cases (with a rate step in TRACK: unlock and relock); 0 unknown outputs | 0, ≥ 8, 0 (logic rows: met) | CI | logic |
+| Start-up from 0 V (R14): pads within 10 mV of vcm after the supply ramp's start; `locked` after it (T_START 128 µs, then the first lock on the model) | 98.1 / 105.7 / 93.0 µs; 163.8 / 154.4 / 171.7 µs; bias, DAC, CTLE tail and headroom within 0.02 %, the ring at START's end within 0.003 % of its operating point | the project's startup rows (met) | CI | transistors (supply ramp, bias, en_fast, CTLE, ring), model (first lock) |
+| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns, pclk 20 ns), routed | setup **−51.19 ns** (slow; −11.34 fast), hold +0.092 ns, 0 route and 0 antenna violations; 8065 cells, 75,324 µm² of cells in a 152,083 µm² core | slack ≥ 0, 0 violations (flow_hold_slack, flow_route_violations, flow_antenna_violations: met; flow_setup_slack: **missed**, out of reach for this loop with three recorded attempts, pending) | CI | flow |
 
 How the margins moved from the schematic to the extracted ring, corner by corner, is in
 [doc/margins.rst](doc/margins.rst); in short:
@@ -69,6 +73,14 @@ How the margins moved from the schematic to the extracted ring, corner by corner
 The drawn block, from the script's GDS ([doc/layout.rst](doc/layout.rst)):
 
 ![dco_core layout](plots/layout.png)
+
+rx_logic routed by the stock flow (`make flow`; the plot from the flow run at 5e33924):
+
+![rx_logic routed](plots/rx_logic_layout.png)
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the pins, registers, operating
+conditions, every result with its source and run, the energy by block, start-up, the plots, and
+what is not met and not claimed.
 
 Block budgets met on design benches (benches/blocks/, runs named in doc/interfaces.md and
 doc/failures.md, on the schematic before drawing): sampler kickback, differential, at another
@@ -93,17 +105,19 @@ requirements.txt, the channel subcircuits in build/gen, dco_core's GDS in build/
 layout/dco_core.py and its extracted netlist in build/extracted). `make lane` runs `signoff sim` on
 the lane at tt, prints its progress as it goes, and ends on where its results are and its figures;
 `make lane RATE=1.375` and `make lane CHANNEL=short` choose the rate and the channel (the CTLE
-boost is the channel's register value, model/registers.py). The lane takes 10.1 / 9.7 / 10.5 CPU
-minutes at tt / ss / ff (CI's run at e74f348), one ngspice thread a run. `bash .ci/run` is what CI
-runs: it checks the machine's tools (installing Icarus or Verilator from Debian's packages if
-either is missing), prints the open items, then runs `make test`: signoff/rx.toml in the
-foreground, signoff/dco_core.toml and the tests beside it (CI's last run, commit e74f348 in a clean
-clone with an empty HOME: 14.7 minutes on 8 cores, 84 CPU minutes; rx SIGNOFF OPEN, dco_core
-SIGNOFF PASS, 295 tests passed).
+boost is the channel's register value, model/registers.py). The lane takes 12.3 / 12.1 / 13.5 CPU
+minutes at tt / ss / ff (CI's run at 25923a7, of which the lane run itself 6.5 / 6.5 / 7.2), one
+ngspice thread a run. `bash .ci/run` is what CI runs: it checks the machine's tools (installing
+Icarus or Verilator from Debian's packages if either is missing), prints the open items, then runs
+`make test`: signoff/rx.toml in the foreground, signoff/dco_core.toml and the tests beside it
+(CI at 25923a7 in a clean clone with an empty HOME: 27.1 minutes on 8 cores, 133 CPU minutes; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 389 tests passed).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
-the machine; the project writes no check of its own for what it checks), ngspice 45, Icarus Verilog
-and Verilator, Python 3.11 with venv, GNU make, and the SKY130 kit under `$PDK_ROOT/sky130A`.
+the machine; the project writes no check of its own for what it checks, and only its last line
+SIGNOFF PASS means signed off), ngspice 45, Icarus Verilog and Verilator, the OpenROAD flow
+scripts at `$FLOW_HOME` with Yosys and OpenROAD (rx_logic's flow), a Python with the klayout
+module (`$PYTHON_EXE`; dco_core's layout), Python 3.11 with venv, GNU make, and the SKY130 kit
+under `$PDK_ROOT/sky130A`.
 The Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) come from requirements.txt.
 
 More runs, kept as make targets and recorded in [doc/lane_runs.rst](doc/lane_runs.rst) and
@@ -113,6 +127,7 @@ More runs, kept as make targets and recorded in [doc/lane_runs.rst](doc/lane_run
     make lane-code-offset  # DCO code set 1 % high: the lane must make errors (R6)
     make model-plots       # the model's plots at tt (eye, bathtub, training trace, JTOL)
     make plots             # plots/channel_loss.png, and plots/layout.png from the GDS (make layout-plot)
+    make flow              # rx_logic's stock OpenROAD flow alone, its figures and plots/rx_logic_layout.png
 
 ## Blocks
 
@@ -163,11 +178,12 @@ Changes from the architecture's port and level lists, with their reasons:
 | cells/ | the eight leaf blocks (SPICE subcircuits, transistors) |
 | layout/ | dco_core.py (the klayout.db script that draws dco_core), merge_fingers.py (the simulated netlist: Magic's extraction with parallel fingers merged), plot_layout.py, wire_caps.py, dco_core_magic.toml (for `signoff extract` in the build) |
 | rtl/ | rx_logic, one module a file (SystemVerilog) |
-| benches/ | the signoff benches: lane.py, ctle_eye.py, dco_range.py, dac_steps.py, sampler.py, model.py, logic.py, dco_phase.py; their shared measurements (measure.py, dco_curve.py, pulse.py); blocks/ (each block's design decks) |
+| flow/ | rx_logic.sh (the kit's stock OpenROAD flow on sky130hd into build/flow), config.mk, constraint.sdc (clocks, derate, port budgets), its hooks, report.tcl (the routed timing at both Liberty corners), plot_layout.py |
+| benches/ | the signoff benches: lane.py, ctle_eye.py, dco_range.py, dac_steps.py, sampler.py, model.py, logic.py, dco_phase.py, flow.py, startup.py, ctle_offset.py; their shared measurements (measure.py, dco_curve.py, pulse.py); blocks/ (each block's design decks) |
 | model/ | channel.py (the two channels), loop.py (the bit-level loop, bit-true to rx_logic), stateye.py (statistical and deterministic eyes), registers.py (rx_logic's defaults, read from rtl/rx_pkg.sv) |
 | signoff/ | rx.toml (the slice), dco_core.toml (the drawn block: DRC, LVS, extraction, quadrature), rx.limits.toml and dco_core.limits.toml (the locked limits), pending (open items) |
 | tests/ | pytest tests; tests/cases/ holds inputs written here; tests/faults/ the planted faults (patches) |
-| doc/ | interfaces, logic, design review, design failures, recorded runs, loop defaults, crossed corners, layout, margins (schematic against extracted), dco_phase |
+| doc/ | the datasheet, interfaces, logic, design review, design failures, recorded runs, loop defaults, crossed corners, layout, margins (schematic against extracted), dco_phase |
 | plots/ | small PNG plots, each naming the run that made it |
 
 The channels are the project's own models (RLGC ladders fitted to the specified loss); no
