@@ -542,7 +542,9 @@ flow run at 5e33924 (its figures: setup −54.66 ns, hold +0.119 ns, 0 and 0).
 What is not met
 ===============
 
-Each stands in signoff/pending with its reason and is printed by CI.
+Each stands in signoff/pending with its reason and is printed by CI. `signoff run --release` on the
+slice therefore ends SIGNOFF FAIL on these two rows; on dco_core it ends SIGNOFF PASS
+(doc/release_check.md, at a1cc0af).
 
 * **rx_logic's setup slack** (flow_setup_slack ≥ 0): −51.19 ns at ss_100C_1v60 and −11.34 ns at
   ff_n40C_1v95 with clk_word at 6.4 ns (CI at 25923a7), on the one-word loop path from band through the
