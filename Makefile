@@ -126,8 +126,8 @@ FLOW_RESULTS = build/flow/results/sky130hd/rx_logic/base
 flow: $(VENV)/ready
 	@test -n "$(KLAYOUT_PY)" || { echo "make: no python with the klayout module" >&2; exit 1; }
 	$(PYTHON) -m benches.flow
-	$(KLAYOUT_PY) flow/plot_layout.py render $(FLOW_RESULTS)/6_final.gds build/flow/layout_raw.png
-	$(PYTHON) flow/plot_layout.py title build/flow/layout_raw.png plots/rx_logic_layout.png \
+	$(KLAYOUT_PY) layout/plot_layout.py render-routing $(FLOW_RESULTS)/6_final.gds build/flow/layout_raw.png
+	$(PYTHON) layout/plot_layout.py title build/flow/layout_raw.png plots/rx_logic_layout.png \
 	  "rx_logic routed by flow/rx_logic.sh at $$(sed -n 1p build/flow/run.txt | cut -d' ' -f2) ($$(sed -n 2p build/flow/run.txt)): $$(cat build/flow/layout_raw.png.txt), met1-met5\n$$(grep -E '^(setup_slack_ns|hold_slack_ns|route_violations|antenna_violations) = ' build/flow/flow_bench.txt | sed 's/_ns = / = /; s/$$/ ns/; s/violations = \([0-9]*\) ns/violations = \1/' | paste -sd ';' | sed 's/;/, /g')"
 
 clean:

@@ -176,9 +176,9 @@ Changes from the architecture's port and level lists, with their reasons:
 | folder | what |
 |---|---|
 | cells/ | the eight leaf blocks (SPICE subcircuits, transistors) |
-| layout/ | dco_core.py (the klayout.db script that draws dco_core), merge_fingers.py (the simulated netlist: Magic's extraction with parallel fingers merged), plot_layout.py, wire_caps.py, dco_core_magic.toml (for `signoff extract` in the build) |
+| layout/ | dco_core.py (the klayout.db script that draws dco_core), merge_fingers.py (the simulated netlist: Magic's extraction with parallel fingers merged), plot_layout.py (both layout pictures), wire_caps.py, dco_core_magic.toml (for `signoff extract` in the build) |
 | rtl/ | rx_logic, one module a file (SystemVerilog) |
-| flow/ | rx_logic.sh (the kit's stock OpenROAD flow on sky130hd into build/flow), config.mk, constraint.sdc (clocks, derate, port budgets), its hooks, report.tcl (the routed timing at both Liberty corners), plot_layout.py |
+| flow/ | rx_logic.sh (the kit's stock OpenROAD flow on sky130hd into build/flow), config.mk, constraint.sdc (clocks, derate, port budgets), its hooks, report.tcl (the routed timing at both Liberty corners) |
 | benches/ | the signoff benches: lane.py, ctle_eye.py, dco_range.py, dac_steps.py, sampler.py, model.py, logic.py, dco_phase.py, flow.py, startup.py, ctle_offset.py; their shared measurements (measure.py, dco_curve.py, pulse.py); blocks/ (each block's design decks) |
 | model/ | channel.py (the two channels), loop.py (the bit-level loop, bit-true to rx_logic), stateye.py (statistical and deterministic eyes), registers.py (rx_logic's defaults, read from rtl/rx_pkg.sv) |
 | signoff/ | rx.toml (the slice), dco_core.toml (the drawn block: DRC, LVS, extraction, quadrature), rx.limits.toml and dco_core.limits.toml (the locked limits), pending (open items) |
