@@ -173,15 +173,22 @@ def test_cold_sweep_reloads_once_from_its_hint():
     assert hint_words(tr[wraps[0]:k[1]])
 
 
-def test_model_equals_rtl_word_for_word_on_a_cold_hint_and_its_reload(tmp_path):
-    tr, _, _, regs = model_cold_hint(loop.default_regs())
-    assert reloads(tr).size == 2
+def assert_rtl_equals_model(tr, regs, tmp_path):
+    """Replays the model's trace tr through the RTL and asserts that every column of NAMES is equal
+    word for word; returns the model's columns."""
     rtl = replay(tr, regs, tmp_path)
     model = tr[:, COLS]
     for k, name in enumerate(NAMES):
         bad = np.nonzero(model[:, k] != rtl[:, k])[0]
         assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
                                f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    return model
+
+
+def test_model_equals_rtl_word_for_word_on_a_cold_hint_and_its_reload(tmp_path):
+    tr, _, _, regs = model_cold_hint(loop.default_regs())
+    assert reloads(tr).size == 2
+    model = assert_rtl_equals_model(tr, regs, tmp_path)
 
 
 def replay(tr, regs, folder):
@@ -217,12 +224,7 @@ def replay(tr, regs, folder):
 def test_model_equals_rtl_word_for_word_on_a_cold_lock(tmp_path):
     regs = loop.default_regs()
     tr = model_cold_lock(regs)
-    rtl = replay(tr, regs, tmp_path)
-    model = tr[:, COLS]
-    for k, name in enumerate(NAMES):
-        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
-        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
-                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    model = assert_rtl_equals_model(tr, regs, tmp_path)
     # the run went through every mode of a cold lock, so the comparison covers them
     assert {1, 2, 3} <= set(model[:, 3].astype(int))
 
@@ -230,12 +232,7 @@ def test_model_equals_rtl_word_for_word_on_a_cold_lock(tmp_path):
 def test_model_equals_rtl_word_for_word_on_an_unlock_and_warm_relock(tmp_path):
     regs = loop.default_regs()
     tr = model_unlock_relock(regs)
-    rtl = replay(tr, regs, tmp_path)
-    model = tr[:, COLS]
-    for k, name in enumerate(NAMES):
-        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
-        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
-                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    model = assert_rtl_equals_model(tr, regs, tmp_path)
     # TRACK, then WAIT (the unlock), then ACQ and TRACK again
     modes = model[:, 3].astype(int)
     i_wait = np.nonzero(modes == loop.LM_WAIT)[0]
@@ -246,23 +243,13 @@ def test_model_equals_rtl_word_for_word_on_a_warm_sweep_past_its_reach(tmp_path)
     regs = loop.default_regs()
     tr, _ = model_warm_reach(regs)
     assert reloads(tr).size == 1
-    rtl = replay(tr, regs, tmp_path)
-    model = tr[:, COLS]
-    for k, name in enumerate(NAMES):
-        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
-        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
-                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    assert_rtl_equals_model(tr, regs, tmp_path)
 
 
 def test_model_equals_rtl_word_for_word_on_a_rate_step_that_slips(tmp_path):
     regs = loop.default_regs()
     tr = model_rate_step(regs)
-    rtl = replay(tr, regs, tmp_path)
-    model = tr[:, COLS]
-    for k, name in enumerate(NAMES):
-        bad = np.nonzero(model[:, k] != rtl[:, k])[0]
-        assert bad.size == 0, (f"{name} differs first at word {bad[0]} of {len(tr)}: model "
-                               f"{model[bad[0], k]:.0f}, RTL {rtl[bad[0], k]:.0f}")
+    model = assert_rtl_equals_model(tr, regs, tmp_path)
     # TRACK unlocked to WAIT on edge errors alone (the window's density and sum were within R8's
     # other bounds), then relocked
     modes = model[:, 3].astype(int)
