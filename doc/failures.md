@@ -684,3 +684,11 @@ misses. Logic bench 21 of 21 with the new case rate_step_track. Not run: the flo
 on the window's edge-error count, beside eerr_ok's). Left: the rule trusts that a lock gives no edge
 error in 64 words; that was run with the Link's default sampler noise (0.5 mV rms), offsets, DCO
 jitter and supply noise, not with more.
+
+## CI: the flow bench listed first in signoff/rx.toml still started last
+CI at 25923a7 took 27.1 minutes: the flow (13.0 wall minutes on two threads) started after the model
+and logic benches and ran alone at the end. Cause: moving its [[bench]] entry to the top of
+signoff/rx.toml (a1cc0af) changed nothing; signoff starts the benches in the order of the rows that
+use them, and the flow's rows are the last of the locked limits file (CI at a1cc0af: the flow again
+last, 24.3 minutes in all). Fix: none in the order; the entry's comment says what sets its start
+(abd9f56). The flow's threads (two) were left as tested; more would shorten CI's tail.
