@@ -691,4 +691,8 @@ and logic benches and ran alone at the end. Cause: moving its [[bench]] entry to
 signoff/rx.toml (a1cc0af) changed nothing; signoff starts the benches in the order of the rows that
 use them, and the flow's rows are the last of the locked limits file (CI at a1cc0af: the flow again
 last, 24.3 minutes in all). Fix: none in the order; the entry's comment says what sets its start
-(abd9f56). The flow's threads (two) were left as tested; more would shorten CI's tail.
+(abd9f56). The flow's threads (two) were left as tested; more would shorten CI's tail. CI at
+8bbec5f (a clean clone, green) then took 30.4 minutes, past the 30 it aims at: the flow started 9.5
+minutes in and took 14.9 (detailed routing 677 s against 566 s at 25923a7), the faults 331 s against
+225 s. Not fixed: the flow on four threads in CI's tail, where most cores are idle, is the next
+step; it was not tried, as its routed figures would need a run of their own first.
