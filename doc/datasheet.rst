@@ -289,9 +289,10 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - (no row)
      - model, logic
      - CI
-   * - The lane's DCO at that code; drift over the bits
-     - +289.2 / −73.1 / +436.7 ppm; −0.045 / +0.011 / −0.067 UI
-     - ≤ 500 ppm, ≤ 0.05 UI drift a run (the lane fails beyond)
+   * - The lane's DCO at that code; drift over the bits; the judged run's sampling offset
+     - +289.2 / −73.1 / +436.7 ppm; −0.045 / +0.011 / −0.067 UI; −0.020 / −0.000 / −0.027 UI
+     - ≤ 500 ppm (the lane fails beyond, R6); drift printed, not judged; data samplers within
+       ±0.05 UI of the run's own eye centre (the lane fails beyond, L2)
      - extracted
      - CI
    * - Energy per bit, all analog blocks and clock buffers
@@ -574,5 +575,8 @@ What is not claimed
   sky130hd libraries have no 125 °C view, so the slow corner is ss_100C_1v60.
 * Only dco_core is drawn. The other blocks are schematics with estimated wire loads; no fill, no
   dummy devices in dco_core's banks, no LEF, no resistance extraction.
+* No antenna check runs on dco_core: its signoff (signoff/dco_core.toml) runs DRC (Magic's full
+  rules and the kit's KLayout deck), LVS, extraction and the quadrature bench, none of which checks
+  the antenna rule (doc/layout.rst). The antenna rows are rx_logic's, from the routed flow.
 * Crossed corners (sf, fs, slow-cold, fast-hot at 1.71 V) were run on blocks outside CI, not on the
   whole lane (doc/crossed_corners.rst, doc/margins.rst).

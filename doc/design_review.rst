@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by reading and arithmetic; each finding was checked against the kit's model files or by
+Before design work the plan was reviewed by working concrete cases through reading and
+arithmetic; each finding was checked against the kit's model files or by
 recomputing it, and the plan was fixed with no requirement eased. A second review of the plan
 added case S1. This table keeps the result: the failing case, its severity, the fix, and the test
 or run that covers it. "Not run" and "pending" mean what they say: the case stands on
@@ -84,7 +84,7 @@ signoff/pending, or the run was not repeated after the part changed.
      - Latency: one word in rx_logic, 1.5 words from a word's last bit to the DCO, the same in
        model/loop.py and the logic bench (doc/logic.md); after the switch to IAPD with r = 0 the
        lock is confirmed for N windows with \|Σc\| ≤ T and at most bits/512 edge errors. Logic bench
-       stall_14lsb_r5: with the review's gains locked never rises; with the defaults it locks at the
+       stall_14lsb_r5: with R5's gains (r 2, ki 8, kp 8) locked never rises; with the defaults it locks at the
        rate with 0 PRBS errors (signoff sim logic, commit 8238603). tests/test_loop_rtl.py holds the
        model equal to the RTL word for word on a cold lock and on an unlock with a warm relock.
    * - R6
@@ -118,7 +118,7 @@ signoff/pending, or the run was not repeated after the part changed.
        re-acquisition.
      - Logic bench loss_of_data_r8: 16 constant patterns and noise in TRACK, unlock within 1.53
        windows at worst, the code held, relock at most 6.05 µs, 0 PRBS errors; the loss lasts 25.6
-       µs (over twice the bench's t_acq), not the review's 1 ms. tests/test_loop_rtl.py replays an
+       µs (over twice the bench's t_acq); a 1 ms loss was not run. tests/test_loop_rtl.py replays an
        unlock and warm relock word for word.
    * - R9
      - Band steps and the wrap active in TRACK: a lock at band 2, fine ≈ 1, dithers below 0 and jumps
@@ -358,3 +358,157 @@ covers it.
      - The copy, unchanged.
      - Commit e9ce8ed; `signoff lock` passes in the working tree (a clean clone has no lock beside
        it, where signoff reports the check N/A).
+
+Review of the built slice
+-------------------------
+
+After the layout, the flow and the datasheet, the built slice was reviewed by reading its cells,
+the lane bench, rtl/, the loop's and the flow's failure notes and signoff/pending, by CI in a clean
+clone with an empty HOME, and by two small Icarus benches on rx_logic; no synthesis or timing of a
+changed loop was run. Each case below, its fix and the test that covers it. "In work" names the
+test being built with the fix; "not built yet" means that neither the fix nor its test is in the
+project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The loop does not run at its clock: routed with 5 % derate, rx_logic misses clk_word's 6.4 ns
+       by 51.19 ns at ss_100C_1v60 and by 11.34 ns at ff_n40C_1v95, since one cycle holds the
+       detector, the gain schedule's multiply and leading one, the warm code's multiply, the
+       integral, the kick and the saturation. The record does not show the row out of reach: the
+       pipelined attempt routed at −4.63 ns at ss with abc's adders (doc/failures.md), and three of
+       its four worst paths lay outside the one-word recursion.
+     - Serious
+     - The loop as a pipeline: intg's update the only wide one-word recursion, its candidates formed
+       in parallel and chosen by sign bits and the mode; the detector, the kick and the window
+       verdicts registered stages; the gain schedule, constants and warm codes from registers a word
+       or two old; fast adders in the flow.
+     - In work: the flow's setup rows at ss_100C_1v60 and ff_n40C_1v95, routed;
+       tests/test_loop_rtl.py's replays (RTL against model word for word).
+   * - V2
+     - A missed cold capture costs a wrap: about one cold case in 80 at ss and at ff sweeps past the
+       rate without a lock, so cold_lock reads 60.4 and 73.7 µs against 60.
+     - Serious
+     - Two sweep rates (fast while the phase races, slower once it dwells near the rate) and, after
+       a pass with no lock, a retry that does not wait for a dwell.
+     - In work: the capture runs on the extracted DCO laws at every corner, seeds 1 to 24, no wrap
+       allowed; cold_lock at every corner.
+   * - V3
+     - Enable written low leaves ``locked`` high with the clock stopped: the sequencer sends every
+       state to OFF and drops run and en_dco on the same pclk edge, so rx_loop never sees run low
+       (an Icarus bench from TRACK: ``locked`` and STATUS still read locked 10 µs later).
+     - Serious
+     - ``locked`` gated by en_dco; enable low passes through a stop state (freeze, acknowledge,
+       time-out, as STORE) before en_dco falls; with T3's reset of the clk_word domain.
+     - In work: logic-bench cases for enable low and for presetn from TRACK, with the DCO at its top
+       and at its bottom.
+   * - V4
+     - GX 30 and 31 overflow the gain schedule's 4-bit exponent: the RTL shifts by 15 where the
+       model shifts by 0 and −1.
+     - Minor
+     - A 5-bit exponent.
+     - In work: a replay of the model through the RTL at GX 30.
+   * - V5
+     - rx_snap's held data crosses into the other clock with no timing on it: the two clock groups
+       are asynchronous and no datapath-only maximum delay is set.
+     - Margin
+     - set_max_delay -datapath_only of one destination period on that crossing.
+     - In work: the flow's report of rx_snap's datapath-only constraint and its slack.
+   * - V6
+     - The DAC code's bits reach idac10 unretimed: the constraints let each bit arrive anywhere in
+       0 to 3.2 ns, so at the 511/512 crossing the DCO passes through code 0 or 1023 for the skew,
+       ±90 to 150 MHz, about 0.3 UI of phase a ns of skew at ff, whenever a kick crosses a major
+       carry.
+     - Serious
+     - A retiming register at the DAC, clocked a quarter word after rx_logic launches the code.
+     - Not built yet. Its test: a transient of the 255/256 and 511/512 crossings with the routed
+       skew, printing the phase hit.
+   * - V7
+     - Nothing in the product drives clk_div's en (the lane ties it high): in IDLE the ring stops
+       with ckdiv low, a stage node floats, leaks in about 1 µs at 125 °C and may clock a runt.
+     - Major
+     - en driven by rx_logic together with en_dco, and wired so in the lane.
+     - Not built yet. Its test: the ring stopped and restarted through IDLE at ff 125 °C.
+   * - V8
+     - The CTLE tails' bias crosses about 200 µm as a gate voltage: 15 to 24 mV of ground between
+       bias_gen's diode and the tails moves the tail current by 9 to 14 % (0.6 % a mV at ss).
+     - Major
+     - The bias sent as a current into a diode beside each stage's tails.
+     - Not built yet. Its test: ctle_eye unchanged, and a run with a ground offset.
+   * - V9
+     - The DCO shares the 1.8 V rail and is pushed 0.5 % a 10 mV; the model's 2 mVpp of supply
+       ripple at 1 MHz has no source.
+     - Serious for silicon
+     - The model prints the largest ripple at which jtol_20mhz stays ≥ 0.3 UIpp, and the datasheet
+       states that budget.
+     - Not built yet. Its test: the model's JTOL against ripple amplitude at 1, 3, 10 and 30 MHz.
+   * - V10
+     - CI's flow runs last and alone: 13 to 15 minutes on 2 threads after 9.5 minutes of the rest
+       (30.4 minutes at 8bbec5f, doc/failures.md); in the review's clean-clone run, under about
+       twice the load, the flow timed out at 30 minutes and the rx configuration ended in error.
+     - Margin
+     - The flow's rows first in the locked limits file, so that its bench starts first; the flow on
+       4 threads.
+     - In work: CI's wall time.
+   * - V11
+     - Stage 1's half-tails leave saturation at ss during long runs: 0.126 V of margin at rest,
+       about −0.05 V with ±0.18 V at the input.
+     - Margin
+     - A DC sweep at ss through rx_term and bias_gen, recorded; or a lower Vdsat for the tails.
+     - Not built yet. Its test: that sweep.
+
+Review of the repairs' plan
+---------------------------
+
+The plan for V1 to V10 (the pipelined loop and the repairs between the blocks) and for the
+offset-trimmed sampler bank was reviewed by reading, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The planned stages gave the kick 3 words and the DAC's retiming register half a word more:
+       3.75 words from a word's last bit to the DCO, where 3.5 words already failed the capture
+       (doc/failures.md).
+     - Serious
+     - The kick in one stage from the registered c with a held gain mantissa; the DAC's register on
+       ckd4's rising edge a quarter word after launch; at most 2.5 words end to end, the same in
+       RTL, model and lane.
+     - In work: the latency table in doc/logic.md.
+   * - T2
+     - A calibration early in a cold START runs while en_fast's divider still pulls the common mode
+       down to about 0.7 V: stage 1's tails are in triode and carry part of their current, so the
+       trim misses stage 1's offset (3σ about 16 mV against ±5 mV).
+     - Serious
+     - Calibrate at START's end; ACQ starts when the calibration is done or on a time-out.
+     - Not built yet (the trimmed sampler bank is not built, signoff/pending). Its test: the
+       start-up bench prints the residual after a calibration from 0 V at tt, ss and ff.
+   * - T3
+     - presetn stops en_dco at once, and with the divider held no clk_word edge carries run low:
+       ``locked`` stays 1 in OFF.
+     - Serious
+     - ``locked`` gated by en_dco; presetn also resets the clk_word domain; enable low passes
+       through a stop state (V3).
+     - In work: as V3, the logic-bench cases for enable low and presetn from TRACK at the DCO's top
+       and bottom.
+   * - T4
+     - The two-rate capture's evidence (78, 78 and 72 cold cases on the typed laws) cannot see the
+       recorded miss rate (no miss in 72 cases happens with 63 % chance at 1 in 160), and the
+       recorded ff misses show no dwell, so a retry armed by a dwell cannot act on them.
+     - Serious
+     - A retry that does not wait for a dwell; the loop accepted on the extracted laws at every
+       corner, seeds 1 to 24, both channels, with no wrap.
+     - In work: as V2, the capture runs on the extracted laws, seeds 1 to 24.

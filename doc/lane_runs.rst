@@ -87,8 +87,8 @@ Against CI's runs of the one-supply lane on the same ring (tt at 8e31e40: 0 erro
 a source a block moved dco_error_ppm at tt by 0.1 ppm and nothing else compared here. The ammeter
 form gave +289.3 ppm and 8.6873 pJ/bit at tt (b9dc570).
 
-Held-out runs at tt on the drawn ring (R4, R6, the short channel, the rates)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Runs at tt on the drawn ring, not in CI (R4, R6, the short channel, the rates)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ tracking detector calls 3 early against 65 late (at 1.25 Gb/s, +289 ppm, 45 agai
 at fine 227 read +289 to +320 ppm at one code: the frequency is taken over each run's own window
 of words, which moves with the data's phase and path delay.
 
-The same held-out runs with the 0 V ammeters (commit 123b56c, ``option itl1=500``) gave the same
+The same runs (not in CI) with the 0 V ammeters (commit 123b56c, ``option itl1=500``) gave the same
 errors and detector calls for R4, R6 and the short channel, dco_error_ppm within 0.1 ppm and
 sampling offsets within 0.0001 UI; at 1.375 Gb/s they read +278.2 ppm (7.0 ppm lower), drift
 −0.0428 UI and IAPD 44 / 30, with 0 errors. 1.125 Gb/s and ff did not run with the ammeters
@@ -489,8 +489,8 @@ samplers −0.0195 UI from the data crossings, beside the data samplers' −0.01
 and the early calls come from a clock that samples a little early and runs 260 ppm fast. CPU: the code search took 7.3 (tt),
 9.1 (ss) and 10.8 (ff) of the bench's minutes, the lane run itself 9.7, 9.6 and 9.7.
 
-Held-out runs at tt: the short channel and the top rate
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Runs at tt, not in CI: the short channel and the top rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Commands: ``make lane CHANNEL=short`` and ``make lane RATE=1.375`` (``signoff sim signoff/rx.toml
 lane --corner tt --at channel=short``, and ``--at rate_gbps=1.375``), commit 7400ad9, which also
@@ -596,8 +596,8 @@ R4: the data phase moved ±0.15 UI (first lane)
 
 Command: ``make lane-phase`` (tt; the data moved 0.15 UI later, then 0.15 UI earlier, than the
 aligned phase). The edge and data bits read at the demultiplexer outputs through the port-to-time
-map, run through the architecture's detector table (early: the clock samples early against the
-data):
+map, run through the detector's table (doc/logic.md, "Detector and sum"; early: the clock samples
+early against the data):
 
 .. list-table::
    :header-rows: 1

@@ -3,9 +3,9 @@
 Specification ("The IP"): the far end is a bench driver with 50 ohm source and 150 ps edges; two
 channels are RLGC ladders with skin and dielectric loss, each with 200 fF of pad and ESD capacitance;
 the short one, a package plus trace, loses 4 dB at 625 MHz; the long one, a board trace with
-connector, loses 14 dB. Architecture ("Model", channel.py): skin loss R ~ sqrt(f) from R-L branches,
-dielectric loss G ~ f from R-C branches, 100 nF DC blocks, 200 fF a pad; |S21| at 625 MHz
--4.0 +/- 0.3 dB (short), -14.0 +/- 0.5 dB (long); the pulse checked against an FFT of S21.
+connector, loses 14 dB. The models here: skin loss R ~ sqrt(f) from R-L branches, dielectric loss
+G ~ f from R-C branches, 100 nF DC blocks, 200 fF a pad; |S21| at 625 MHz held to -4.0 +/- 0.3 dB
+(short) and -14.0 +/- 0.5 dB (long); the pulse checked against an FFT of S21.
 
 Each side of the differential pair is its own ground-referenced 50 ohm line (no coupling), so the
 differential loss equals the single-ended loss. One side, transmitter to receiver:
@@ -55,7 +55,7 @@ from pathlib import Path
 
 import numpy as np
 
-# --- Fixed figures from the specification and architecture ------------------------------------
+# --- Fixed figures: the bench driver, the pads, the DC blocks and the loss targets -------------
 
 Z_REF_OHM = 50.0  # driver source and receiver termination, each side
 C_PAD_F = 200e-15  # pad and ESD capacitance at each pad

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Run a command bench outside signoff at any corner, crossed ones too (issue 5): writes a header
-as signoff writes it (the kit's continuous model files for the FET, resistor and capacitor
-corners, temperature, vdd, mismatch switch and seed) and the cells' netlist from cells/, sets the
-$SIGNOFF_* variables, then runs the command in OUTDIR.
+"""Run a command bench outside signoff at any corner, crossed ones too (doc/crossed_corners.rst):
+writes a header as signoff writes it (the kit's continuous model files for the FET, resistor and
+capacitor corners, temperature, vdd, mismatch switch and seed) and the cells' netlist from cells/,
+sets the $SIGNOFF_* variables, then runs the command in OUTDIR.
 
     python3 benches/blocks/dco_at.py --process sf --vdd 1.8 --temp 27 [--res nom] [--cap nom]
         [--seed N] [--cells DIR] OUTDIR -- python3 -m benches.dco_range

@@ -3,9 +3,9 @@
     build/venv/bin/python benches/blocks/sa_run.py DECK CORNER [OUTDIR [ARG ...]]
 
 CORNER is one of the locked three (tt, ss, ff, as in signoff/rx.limits.toml) or a crossed one of
-issue 5: ss_cold (ss, 1.71 V, -40 C, res and cap high), ff_hot (ff, 1.71 V, 125 C, res and cap low),
-sf and fs (1.71 V, 27 C, typical passives), or PROCESS:VDD:TEMP[:RES] for any other. The deck gets
-a header in the form that signoff writes (the kit's continuous model files for that process and
+doc/crossed_corners.rst: ss_cold (ss, 1.71 V, -40 C, res and cap high), ff_hot (ff, 1.71 V, 125 C,
+res and cap low), sf and fs (1.71 V, 27 C, typical passives), or PROCESS:VDD:TEMP[:RES] for any
+other. The deck gets a header in the form that signoff writes (the kit's continuous model files for that process and
 passive corner, no mismatch, the temperature and .param vdd), the cells that it instantiates, and
 its own text after the title line. A deck may be a .sp file or a .py generator whose output is the
 deck (it gets the corner's vdd as its first argument, then the ARGs). Prints the deck's 'name = number' lines and

@@ -37,7 +37,7 @@ that CI at e74f348 gave before are unchanged where the part did not change).
 | Bit errors, PRBS7, long channel, 1.25 Gb/s: data, edge (L1) and rx_data through rx_logic's 1:2 (R4) | **0 / 0 / 0 in 152 bits** (data + edge + rx_data at each corner) | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits, prbs_errors, prbs_bits: met) | CI | extracted dco_core, transistors |
 | rx_logic's PRBS7 checker on the lane's words (S3) | 0 / 0 / 0 errors in 128 bits, sync 1 / 1 / 1 | (no row) | CI | extracted, logic |
 | DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 227; ss 2, 421; ff 0, 349; 25.7 / 15.9 / 32.4 µs | (no row) | CI | model, logic |
-| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | +289.2 / −73.1 / +436.7 ppm; −0.0445 / +0.0113 / −0.0672 UI; −0.09 / +0.03 / −0.20 mV; −0.0197 / −0.0000 / −0.0273 UI | ≤ 500 ppm and ≤ 0.05 UI (the bench fails beyond); ≤ 5 mV (design review, R2) | CI | extracted |
+| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | +289.2 / −73.1 / +436.7 ppm; −0.0445 / +0.0113 / −0.0672 UI; −0.09 / +0.03 / −0.20 mV; −0.0197 / −0.0000 / −0.0273 UI | ≤ 500 ppm (the bench fails beyond); drift: no limit (printed); ≤ 5 mV (design review, R2); within ±0.05 UI of the run's own eye centre (the bench fails beyond) | CI | extracted |
 | Energy per bit, all analog blocks and clock buffers | **8.69 pJ/bit** at tt (ss 7.01, ff 10.73) | ≤ 36 at tt (energy: met) | CI | extracted |
 | The same by block at tt, pJ/bit (each block on its own supply in the lane) | CTLE stages 2.74 + 2.78, dco_core 2.08, sa_latch ×4 0.29, bias_gen 0.26, tspc_demux4 ×4 0.26, idac10 0.19, clk_div 0.08, rx_term 0.03 | (no row) | CI | extracted |
 | Model agreement: deterministic eye width, model on the lane's bits against the lane (R3) | 0.03 / 0.30 / 0.31 % | ≤ 20 % (model_agreement: met) | CI | model against extracted |
@@ -149,23 +149,23 @@ clock phases, the port-to-time map, the DCO's law at every corner) is
 | dco_core (drawn) | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring with keepers at 0.5 × the mains, I = LSB (1344 + 768 band + fine), phase buffers; drawn by layout/dco_core.py (klayout.db), 92.6 × 20.5 µm; 410.5 to 957.6 MHz at tt, extracted |
 | rx_logic (rtl/) | clk_word, rst_n, d_in[7:0], e_in[7:0]; band, fine, boost, en_*; APB; rx_data, locked, fail | 1:2, ABPD/IAPD, Σ with the acquisition bias r, a gain schedule that follows the DCO's step, 21-bit PI filter, bands with low-water mark and wrap, lock with a second qualification (R5, S1), TRACK clamp and unlock (R8, R9), warm start, sequencer with time-outs and STORE (R10), PRBS7 checker (S3) |
 
-Changes from the architecture's port and level lists, with their reasons:
+Choices in the blocks' ports, levels and registers, with their reasons (the IDs are doc/design_review.rst's):
 - tspc_demux4 gains the port **ckr**, the clock of its input retiming flop. At 625 MHz the four
   samplers' valid windows overlap by only about 200 ps, too little for one flop clock at ss; each
   sampler is first retimed on the phase mid-way in its own window (ck270, ck270, ck0, ck90), and all
   four then shift together on ck180 (doc/interfaces.md, R4).
 - rx_term's centre tap is 1.2 V, not about 1.1 V: at 1.1 V the first CTLE stage's tails went into
   triode at ss, 125 °C, and its DC gain rose above 0 dB (doc/failures.md).
-- dco_core's base current is B0 = 1344 fine LSBs (the architecture's 2870 was an estimate for a
-  linear law); re-centred so that the schematic reached 774.6 MHz at ss 125 °C (C1). Drawn, its ring
+- dco_core's base current is B0 = 1344 fine LSBs (2870 was the first estimate, on a linear law);
+  re-centred so that the schematic reached 774.6 MHz at ss 125 °C (C1). Drawn, its ring
   nodes carry 5.9 to 6.1 fF of wire against the 2 fF estimated, and the top fell to 642 MHz; the
   summing diode went from 10.8 to 8 units and the ring's devices were resized (keepers 0.5 × the
   mains), and the extracted top at ss 125 °C is 746.3 MHz (doc/margins.rst). Its law bends,
   so one code near 562.5 MHz is about 225 ppm at ss, 320 at tt and 540 at ff; rx_logic therefore
   scales its loop gains with the DCO's linear code (register GX, doc/logic.md), so that the loop
   keeps one gain in relative frequency at every corner.
-- rx_logic has two registers more than the architecture lists: GX (the gain schedule) and GAIN_C
-  (the gains of the confirmation after the switch to IAPD).
+- rx_logic has two registers beside the loop's own gains: GX (the gain schedule) and GAIN_C (the
+  gains of the confirmation after the switch to IAPD; doc/logic.md).
 - The sampler's kickback budget is the differential kick at another sampler's decision instant
   (≤ 5 mV), not a common-mode peak (C4, doc/interfaces.md).
 - Transistors that stand for several in parallel carry `mult` beside `m` (the kit's convention), so

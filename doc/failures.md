@@ -113,8 +113,8 @@ one more one than zeros): -0.09 mV at tt.
 
 
 ## lane: the ring released by en_dco ran 14 % fast for its first nanoseconds
-With en_dco held low through the operating point and released by an edge (review L2), the ring at
-band 1, fine 384 started at 698 MHz and came down to 612.3 MHz with a time constant of about 2.3 ns
+With en_dco held low through the operating point and released by an edge (design review L2), the
+ring at band 1, fine 384 started at 698 MHz and came down to 612.3 MHz with a time constant of about 2.3 ns
 (periods 698, 647, 631, 622, 617, 615, 614 MHz...). Cause: the release switches XMWB0 and the band
 switches on, their drains (dB0) jump from 0 to 0.69 V, and the mirrors' gate-drain capacitance kicks
 dco_core's reference gate iref_dco up by 35 mV; the gate relaxes through the 30 uA diode (about
@@ -123,7 +123,7 @@ chosen a code 0.6 % low. Seen in the code-search deck of `signoff sim signoff/rx
 tt` at commit ab8b165 (dco_1_384), rerun by hand to 30 ns with ck0, iref_dco and ifine written out.
 Fix: the lane releases en_dco at 0.5 ns and starts its data and its frequency readings at 20 ns
 (8.5 time constants, about 30 ppm at tt); the judged run's dco_error_ppm, drift_ui and its own
-sampling offset show what is left. The kick itself is dco_core's (in the lane designer's report to the lead).
+sampling offset show what is left. The kick itself is dco_core's; the cell was not changed for it.
 
 ## ctle_stage: the kit's mismatch model saw the 80 um input pair as one 5 um finger
 Cause: the pair (m=16), the tails (m=20), the boost switches and MIMs (m=2, m=4) and rx_term's
@@ -193,7 +193,7 @@ fresh run at code 512 (benches/dco_curve.py decks, tt). Fix: each bit steered by
 to iout or to vdd, so no unit ever stops: the same step settles within two periods (1863.1 ps).
 The DAC now draws its full scale (165 µA at tt) at every code.
 
-## dco_core: the top at ss 125 °C left 3 % for the layout (review C1)
+## dco_core: the top at ss 125 °C left 3 % for the layout (design review C1)
 The top (band 3, code 1023) was 720 MHz at ss, 1.71 V, 125 °C. Fix: B0 from 16 to 14 mirror units
 (1536 to 1344 LSBs) to widen the range, and the summing diode from 13 to 10.8 units so that each
 stage carries 3/10.8 of the sum: 336 to 775 MHz at ss 125 °C, 534 to 1256 MHz at ff −40 °C
@@ -250,8 +250,8 @@ equal by tests/test_loop_rtl.py). (Runs: build/work/model/try_trace.py, typed tt
 A planted slip with dco_core's band1 switch on the band0 mirror left bands 2 and 3 at band 1's
 current; their transients in the bench's DCO curve started late and benches/dco_curve.py found 7
 periods where it needs 8, so the bench stopped with an error (signoff sim ... model --corner tt on a
-patched copy in build/work/model). A crash is no catch, and the dco designer's own fault is close
-to it. Fix: the model's fault is a CTLE slip (the b2 capacitors' switch gated by b1), which closes
+patched copy in build/work/model). A crash is no catch, and this slip lies close to dco_core's
+own planted fault (dco_band1_gate). Fix: the model's fault is a CTLE slip (the b2 capacitors' switch gated by b1), which closes
 the long channel's eye and takes jtol_20mhz to 0 at tt while the bench runs through.
 
 ## rtl_replay_tb: rx_detect's acq read x in Icarus
@@ -259,8 +259,8 @@ The replay of the model's words into rx_logic gave c = x from the first word (Ic
 rx_logic connects .acq(mode == LM_ACQ), a port expression that names a package constant; Icarus
 evaluates it as x (and as 0 in a force written the same way), while a continuous assignment of the
 same expression works (a three-line case in /tmp showed it). Fix in the test bench only: it assigns
-the expression to a net of its own and forces rx_detect's acq from it; rx_logic.sv would avoid it
-with an assign into a named net (the logic designer's file).
+the expression to a net of its own and forces rx_detect's acq from it; rx_logic.sv has avoided it
+since fe9d2c0 by connecting acq through a named net.
 
 ## clk_div: en released while ckdiv was high gave an early first edge
 Cause: en cut each TSPC stage's output pull-down directly; released while ckdiv was high, stage a's
@@ -302,14 +302,14 @@ frequency at tt, ss and ff, with one wrapped case at ss and one at ff (63.6 and 
 more seeds 1 wrap in 684 cases.
 
 ## R5: CONFIRM passed a phase slipping 3.5 % below the rate
-Cause: with the gain schedule, the logic bench's stall_14lsb_r5 with the review's gains (r 2,
-ki 8, kp 8) stalled 3.5 % below the rate (the ABPD's lates balancing r) and raised locked there
-(293 PRBS errors after lock). A phase that slips fast turns through every phase within a window,
+Cause: with the gain schedule, the logic bench's stall_14lsb_r5 with R5's gains (r 2, ki 8, kp 8;
+doc/design_review.rst) stalled 3.5 % below the rate (the ABPD's lates balancing r) and raised
+locked there (293 PRBS errors after lock). A phase that slips fast turns through every phase within a window,
 so the IAPD's earlies and lates cancel and |Σc| stays within T with r = 0: in the model with the
 gains at zero and the code held 0.1 to 3.5 % off the rate, every window passed T
 (build/work/loop/eerr2.py). Fix: CONFIRM also fails a window with more than bits/512 edge errors
 (2 in 64 words): a lock has none (tt cold locks, both channels), the slip below the rate 5 to 11 a
-window at −3.5 %. After it, the review's gains never raise locked in 40 µs, the defaults lock with
+window at −3.5 %. After it, R5's gains never raise locked in 40 µs, the defaults lock with
 0 PRBS errors (logic bench, LOGIC_CASES=stall_14lsb_r5, commit fe9d2c0's tree).
 
 ## Logic bench: a forced start code raced clk_word's edge
@@ -342,7 +342,7 @@ Cause: with ki 7 in TRACK intg wandered 5 to 7 codes (99th percentile over 128 w
 the loss (±2 allowed). ki 6 halves the wander, but CONFIRM used the same gains: right after the
 switch to IAPD with r = 0 it failed windows, and idle_phases_r10_slow (ff law, 1.1 Gb/s, band 0
 code 53) relocked in 12.8 and 20.0 µs (> 10) in 2 of 50 tries (commit b2aa445). T 128 mended the
-relock in the model but let the review's gains raise locked off the rate in stall_14lsb_r5
+relock in the model but let R5's gains raise locked off the rate in stall_14lsb_r5
 (commit fd09fdc), so it was not kept. Fix: the confirmation has gains of its own (GAIN_C, ki 7,
 kp 11), tracking keeps ki 6 (commit 8238603); model, ff typed law, 81 warm cases: worst 6.3 µs.
 
@@ -482,7 +482,7 @@ Found by the layout's start-up runs (benches/blocks/dco_start.sp through benches
 band 3 code 1023, extracted dco_core at 6b093f3): with every node at 0 V and vdd stepped up in 1 ns,
 iref_dac sat at 29 mV for the 290 ns run (600 mV from .op) and the DCO ran 11 to 15 % slow (702.7
 against 788.5 MHz at ss 125 °C). Cause not found yet; the .op start is right. Open on
-signoff/pending (dac_reference_start_from_0v) for R14's start-up bench (issue 9).
+signoff/pending (dac_reference_start_from_0v) for R14's start-up bench.
 
 ## The lane's supply ammeters: the operating point failed under KLU
 With each block on its own 0 V ammeter from one vdd node (commit b9dc570), the lane's decks lost
@@ -620,7 +620,7 @@ and 19.5 wall minutes against 11 (detailed routing 9 minutes and a second antenn
 flow's CI budget (run at 8e2b0e1 with ADDER_MAP_FILE emptied in flow/config.mk, not committed;
 the -54.66 ns run at 7f9503b; rtl/ as at 18d9c8a in both). Kept: the platform's map.
 
-## rx_logic: no loop tried meets clk_word's 6.4 ns at ss and still captures (issue 9, open)
+## rx_logic: no loop tried meets clk_word's 6.4 ns at ss and still captures (open)
 The present loop needs 1 word from a word's completion to its proportional kick (1.5 words from its
 last bit to the DCO); its detector alone takes 7.35 ns at ss_100C_1v60 (Yosys + abc, no wires). Three
 attempts, each in the model on the typed laws (benches/model.py's cold and warm cases) and in
@@ -639,7 +639,7 @@ synthesis at ss; scripts and the RTL patch in build/loop_helper/, not committed 
    window, gain schedule and warm codes from pipelines. Model: cold 34.3 / 25.7 / 42.5 µs, no miss;
    warm 8.17 / 7.14 / 7.02 µs (were 6.56 / 7.08 / 6.96). Logic bench 18 of 20: idle_phases_r10_slow
    relocked once in 10.19 µs (200 relocks in the model at ff, 1.1 Gb/s: 4 above 10 µs) and
-   stall_14lsb_r5 with the review's gains locked 1 % above the rate (4 of 20 seeds in the model; TRACK
+   stall_14lsb_r5 with R5's gains locked 1 % above the rate (4 of 20 seeds in the model; TRACK
    then held +1.36 % with Σc ≈ 0: a phase slipping uniformly above the rate passes every lock rule).
    Timing, routed by flow/rx_logic.sh (uncommitted at the time): setup WNS −11.98 ns (TNS −1913 ns)
    at ss and +0.77 ns at ff, hold met at both; the present RTL in the same flow: −52.99 ns (TNS
@@ -655,7 +655,7 @@ sky130hd's adder map (extract_fa to fa/ha cells) makes every adder a ripple chai
 ADDER_MAP_FILE empty (a scratch copy of flow/, not committed), routed: the present RTL −34.29 ns at
 ss and −6.27 ns at ff; attempt 3 −4.63 ns at ss (worst: the first stage of the warm codes and of xl,
 band S + code + B0, then the integral's update and the PRBS count) and +0.63 ns at ff. Not fixed:
-the present RTL is kept. Options (the lead's): time the ss Liberty at the DCO's ss top (774.6 MHz on
+the present RTL is kept. Options open: time the ss Liberty at the DCO's ss top (774.6 MHz on
 the typed ss law: 10.3 ns), leave adders to abc in the flow, or a capture that tolerates 3 words.
 
 ## rx_logic: a rate step of 1 % or more in TRACK left `locked` high while the phase slipped

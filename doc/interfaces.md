@@ -2,14 +2,14 @@
 
 What each leaf block of cells/ promises the blocks around it: levels, loads, budgets, and the
 clock phases that tie the samplers, demultiplexers and divider together. The README's block table
-is the short form; this page is the one a block designer works to. Supply vdd = 1.8 V ± 5 %,
+is the short form; this page is the contract each block is designed to. Supply vdd = 1.8 V ± 5 %,
 vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 
 ## Analog front end
 
 | block | port | level, direction, load |
 |---|---|---|
-| rx_term | padp, padn | the receiver pads; 50 Ω each (four res_high_po segments, heads counted; +18/−16 % at ss 125 °C / ff −40 °C) to an inner centre tap at 2/3 of vdd from a 90 kΩ kit-resistor divider with 3.6 pF of MIM decap: 1.20 V at 1.80 V, 1.14 V at 1.71 V (ss), 1.26 V at 1.89 V (≈ 1.1 V in the architecture: at 1.1 V stage 1's tails left saturation at ss, 125 °C); the pads are also stage 1's inputs; loads: the channel's 200 fF pads and 10 fF of wire a side (in the cell) |
+| rx_term | padp, padn | the receiver pads; 50 Ω each (four res_high_po segments, heads counted; +18/−16 % at ss 125 °C / ff −40 °C) to an inner centre tap at 2/3 of vdd from a 90 kΩ kit-resistor divider with 3.6 pF of MIM decap: 1.20 V at 1.80 V, 1.14 V at 1.71 V (ss), 1.26 V at 1.89 V (not 1.1 V: at 1.1 V stage 1's tails left saturation at ss, 125 °C; doc/failures.md); the pads are also stage 1's inputs; loads: the channel's 200 fF pads and 10 fF of wire a side (in the cell) |
 | rx_term | en_fast | CMOS in; high during START: a 40 Ω Thevenin divider at the same 2/3 ratio (one res_high_po unit: 60 Ω up, 120 Ω down, switches about 3 % of their legs, a three-stage enable buffer) charges the off-chip DC blocks; with the channel, driver and terminations the pads settle within 10 mV of vcm 88.1 / 95.7 / 83.0 µs after START's entry at tt / ss / ff, drawing 9.72 / 7.69 / 12.28 mA while high (benches/startup.py, `signoff sim signoff/rx.toml startup`, bench at 7c427d9; ss at b78fa96); the 200 nF × 60 Ω of the channel, driver and terminations alone set a 12 µs time constant, so no divider settles below about 57 µs (R14) |
 | rx_term | budget, benches | static ≤ 0.2 mA (20 µA at tt); benches/blocks/rx_term_dc.sp (resistance, centre tap, current), rx_term_settle.sp (en_fast settling); in the front end: benches/ctle_eye.py |
 | ctle_stage | inp, inn | CML in; stage 1: the pads, common mode from rx_term (1.14 to 1.26 V with the supply); stage 2: stage 1's output over 30 µm of wire (4.5 fF a side) |
@@ -57,11 +57,11 @@ The DCO's law on the extracted dco_core (layout at commit 6b093f3, Magic's wirin
 | block | port | level, direction, load |
 |---|---|---|
 | sa_latch | clk | CMOS in from a dco_core phase buffer, ≤ 20 fF; rising edge = evaluate, low = precharge |
-| sa_latch | inp, inn | CML in from ctle_stage 2 (520 Ω a side), common mode 1.2 to 1.4 V, ≤ 10 fF (8.8 to 9.2 fF over tt, ss, ff). Kickback: the differential kick that one sampler leaves on the shared CTLE output over the 50 ps after another sampler's decision instant (its aperture) ≤ 5 mV, a sixth of the ±30 mV offset at which the eye width is budgeted (R11); the opposite sampler's precharge falls on that instant. The architecture's 10 mV was a common-mode figure, the peak move of one input through 250 Ω: a common-mode step reaches a decision only through the deciding sampler's mismatch, so it is printed (kick_cm_peak_mv, 30 to 52 mV through 520 Ω) but is not the budget |
+| sa_latch | inp, inn | CML in from ctle_stage 2 (520 Ω a side), common mode 1.2 to 1.4 V, ≤ 10 fF (8.8 to 9.2 fF over tt, ss, ff). Kickback: the differential kick that one sampler leaves on the shared CTLE output over the 50 ps after another sampler's decision instant (its aperture) ≤ 5 mV, a sixth of the ±30 mV offset at which the eye width is budgeted (R11); the opposite sampler's precharge falls on that instant. The common-mode kick (the peak move of one input) is not the budget (design review C4): a common-mode step reaches a decision only through the deciding sampler's mismatch, so it is printed (kick_cm_peak_mv, 30 to 52 mV through 520 Ω) and not judged |
 | sa_latch | q, qb | CMOS out from a NAND SR latch: q = 1 when inp > inn at the rising edge, held through precharge; q drives one tspc_demux4 d pin (1.6 fF) over 20 µm of wire; qb drives nothing but carries the same wire (inside the cell) so both latch sides see one load |
 | sa_latch | budget, benches | offset mean ± 3σ within ±30 mV untrimmed (benches/sampler.py, the sampler row); clk → q at ±5 mV ≤ half a period at the corner's top DCO frequency less the retiming flop's setup time (tspc_demux4's input flop, demux_setup.py): tt 912 MHz 548 − 76 = 472 ps (1016 MHz at −40 °C: 416 ps), ss 125 °C 775 MHz 645 − 90 = 555 ps, ff −40 °C 1257 MHz 398 − 66 = 332 ps (tops from dco_range with dco_core at commit 83ff29e; 912 MHz from the first lane); measured 255, 354 and 187 ps (1.25 GHz clock): E90 is retimed on ck270, half a period after its own clock; clean decisions to a 1.25 GHz clock at ff; 0.2 mW at 625 MHz (tt); benches/blocks/sa_latch.sp (decisions, clk → q, pin capacitances, power), sa_kick.py (kickback), sa_offset.sp (offset on a slow ramp) |
 | tspc_demux4 | d | CMOS in, one sampler's q; 1.6 fF (the retiming flop's first stage; cin_d_ff of demux_setup.py at tt, ss, ff); setup to ckr rising 76 ps (tt), 90 ps (ss), 66 ps (ff) |
-| tspc_demux4 | ckr | CMOS in: clock of the input retiming flop (port added to the architecture's list, see below) |
+| tspc_demux4 | ckr | CMOS in: clock of the input retiming flop (the retiming flop's own clock, see below) |
 | tspc_demux4 | ck | CMOS in: the common shift phase, ck180 for all four demultiplexers |
 | tspc_demux4 | ckd4 | CMOS in: the rising edge loads q0 … q3 |
 | tspc_demux4 | q0 … q3 | CMOS out, static, launched on ckd4 rising, q0 oldest; each loads as one logic input (≈ 2 fF) and ≈ 100 µm of wire (inside the cell) |

@@ -1,4 +1,4 @@
-# Release check, issue 9
+# Release check
 
 `signoff run --release` on each configuration in signoff/, run once, in the fresh clone at commit
 a1cc0af right after its CI (`bash .ci/run`, empty HOME: green, 24.3 minutes, rx SIGNOFF OPEN,
@@ -11,15 +11,15 @@ Results: dco_core SIGNOFF PASS (exit 0, 3.4 minutes); rx SIGNOFF FAIL (exit 1, 2
 CPU minutes). rx fails on its two open rows, cold_lock and flow_setup_slack, both measured, printed
 with their best figures in signoff/pending and out of reach after three recorded attempts each. The
 locked limits file (signoff/rx.limits.toml, an equal copy of the lock) gives neither row an
-out_of_reach entry, and only the lock's owner can add one; until then no release of rx can pass.
-`lock` reads N/A in a clone with no ../shared beside it; `signoff lock` in the working tree gives
-LOCK PASS (2 of 2 locked files equal).
+out_of_reach entry, and a locked file is never edited here: no release of rx can pass until both
+rows are met. `lock` reads N/A in a clone with no lock beside it; `signoff lock` in the working
+tree gives LOCK PASS (2 of 2 locked files equal).
 
-The summary lines as signoff printed them, each cut at 160 characters here (its row notes left out;
-the whole reasons are in signoff/pending):
+The summary lines as signoff printed them, each cut at 160 characters here (its row notes and the
+lock's path left out; the whole reasons are in signoff/pending):
 
 ## signoff/rx.toml --release
-    N/A   lock         there is no ../shared/lock, so nothing was compared
+    N/A   lock         there is no [lock], so nothing was compared
     N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: analog receiver blocks with no Liberty view; the specification rows judge their bench
     N/A   logic        no Liberty is given, and [[spec]] rows judge the model: analog receiver blocks with no Liberty view; the specification rows judge their bench
     N/A   reference    no Liberty is given, and [[spec]] rows judge the model: analog receiver blocks with no Liberty view; the specification rows judge their bench
@@ -35,7 +35,7 @@ the whole reasons are in signoff/pending):
 ## signoff/dco_core.toml --release
     N/A   lef          no block is handed over with a LEF
     N/A   rebuilt      no [[rebuilt]] view is listed
-    N/A   lock         there is no ../shared/lock, so nothing was compared
+    N/A   lock         there is no [lock], so nothing was compared
     PASS  pex          1 of 1 items passed, 3 s
     PASS  lvs          1 of 1 items passed, 3 s
     PASS  drc          1 of 1 items passed, 18 s
