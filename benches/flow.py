@@ -7,14 +7,21 @@ It runs flow/rx_logic.sh (synthesis to the routed GDS, then flow/report.tcl on t
 into build/flow/, prints the script's progress as it comes, and then reads:
 - WORK/rx_logic_routed.rpt (flow/report.tcl): both Liberty corners (slow ss_100C_1v60, fast
   ff_n40C_1v95), OpenRCX's parasitics, the committed SDC with its 5 % derate read again on the
-  built tree; worst setup and hold slack, the worst paths, cells, area, and the antenna check;
+  built tree; worst setup and hold slack, the worst paths, the worst path under each of the SDC's
+  named maximum delays (rx_snap's held data: MAX_DELAY_NAMES), cells, area, and the antenna check;
 - the detailed router's own report (reports/.../5_route_drc.rpt) and log (logs/.../5_2_route.log),
   which must agree on the violations left after the last routing pass.
 
 Figures: setup_slack_ns and hold_slack_ns (the worse of the two corners), route_violations,
-antenna_violations. Comment lines: cells, area, the five worst setup paths of each corner, CPU
-and wall time. A step that fails, a time-out, or a report that is missing or can't be read makes
-the bench exit non-zero without the figure that needed it.
+antenna_violations. Comment lines: cells, area, the five worst setup paths of each corner, the
+named maximum delays' paths and slack, CPU and wall time. A step that fails, a time-out, or a
+report that is missing or can't be read (a named maximum delay missing or without a path among
+them) makes the bench exit non-zero without the figure that needed it.
+
+The flow runs on NUM_CORES threads (default 4). Its time-out, TIMEOUT_S, is 50 minutes: on four
+threads the flow took 15 to 20 wall minutes (signoff/rx.toml); detailed routing alone once took 1462 s on two
+threads under twice the machine's load. signoff's limit for this bench (signoff/rx.toml) is longer,
+so that the bench's own time-out, with its message, comes first.
 """
 
 import argparse
@@ -31,7 +38,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "rx_logic.sh"
 WORK = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
-TIMEOUT_S = 25 * 60          # the flow took 11 to 15 wall minutes on two threads (7f9503b to 45d7db4)
+TIMEOUT_S = 50 * 60          # see the docstring: room for a machine under twice the load
+NUM_CORES = "4"
 RESULTS = Path("results/sky130hd/rx_logic/base")
 ROUTE_LOG = Path("logs/sky130hd/rx_logic/base/5_2_route.log")
 DRC_REPORT = Path("reports/sky130hd/rx_logic/base/5_route_drc.rpt")
@@ -57,7 +65,10 @@ def read_text(path):
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _DESIGN_KEYS = {"cells": int, "cell_area_um2": float, "core_area_um2": float, "diodes": int}
-_CORNER_KEYS = ("setup_wns_ns", "hold_wns_ns", "setup_tns_ns")
+_CORNER_KEYS = ("setup_wns_ns", "hold_wns_ns", "setup_tns_ns", "clk_word_insertion_ns")
+# The SDC's named maximum delays (flow/constraint.sdc, rx_max_delay_paths): each corner must report
+# every one of them with a path and its slack.
+MAX_DELAY_NAMES = ("u_cfg_snap.hold_to_dst_data", "u_st_snap.hold_to_dst_data")
 
 
 def _value(line, key, kind):
@@ -72,9 +83,11 @@ def _value(line, key, kind):
 
 def parse_routed_report(text):
     """The routed report's contents: {'design': {...}, 'corners': {NAME: {...}}, 'antenna_nets': N}.
-    Each corner holds setup_wns_ns, hold_wns_ns, setup_tns_ns and the lists setup_paths and
-    hold_paths of (start, end, slack_ns). Raises FlowReportError on a garbled line, a section or
-    key that is missing or repeated, or a report without its closing '== end'."""
+    Each corner holds setup_wns_ns, hold_wns_ns, setup_tns_ns, clk_word_insertion_ns, the lists setup_paths and
+    hold_paths of (start, end, slack_ns), and max_delay_paths {NAME: (start, end, slack_ns)}.
+    Raises FlowReportError on a garbled line, a section or key that is missing or repeated, a
+    named maximum delay (MAX_DELAY_NAMES) missing at a corner or without a path, or a report
+    without its closing '== end'."""
     design, corners, antenna = {}, {}, None
     section, ended = None, False
     for raw in text.splitlines():
@@ -90,7 +103,7 @@ def parse_routed_report(text):
             elif len(head) == 2 and head[0] == "corner":
                 if head[1] in corners:
                     raise FlowReportError(f"corner {head[1]} twice")
-                corners[head[1]] = {"setup_paths": [], "hold_paths": []}
+                corners[head[1]] = {"setup_paths": [], "hold_paths": [], "max_delay_paths": {}}
                 section = ("corner", head[1])
             elif head == ["antennas"]:
                 section = ("antennas",)
@@ -117,6 +130,15 @@ def parse_routed_report(text):
                 if len(parts) != 4 or not re.fullmatch(_NUMBER, parts[3]):
                     raise FlowReportError(f"garbled path line {line!r}")
                 corner[key + "s"].append((parts[1], parts[2], float(parts[3])))
+            elif key == "max_delay_path":
+                parts = line.split()
+                if len(parts) != 5:
+                    raise FlowReportError(f"garbled max_delay_path line {line!r}")
+                if parts[4] == "none":
+                    raise FlowReportError(f"no path under the maximum delay {parts[1]} at corner {section[1]}")
+                if not re.fullmatch(_NUMBER, parts[4]) or parts[1] in corner["max_delay_paths"]:
+                    raise FlowReportError(f"garbled or repeated max_delay_path line {line!r}")
+                corner["max_delay_paths"][parts[1]] = (parts[2], parts[3], float(parts[4]))
             else:
                 raise FlowReportError(f"unexpected line at corner {section[1]}: {line!r}")
         else:
@@ -130,6 +152,7 @@ def parse_routed_report(text):
         raise FlowReportError(f"design section lacks {', '.join(missing)}")
     for name, corner in corners.items():
         missing = [k for k in _CORNER_KEYS if k not in corner]
+        missing += [f"max_delay_path {n}" for n in MAX_DELAY_NAMES if n not in corner["max_delay_paths"]]
         if missing:
             raise FlowReportError(f"corner {name} lacks {', '.join(missing)}")
     if antenna is None:
@@ -194,7 +217,7 @@ def route_violations(drc_text, log_text):
 def run_flow(work, timeout_s=TIMEOUT_S):
     """flow/rx_logic.sh into work, its lines passed on as they come; raises on failure or time-out.
     Returns (wall_s, cpu_s) of the flow's processes."""
-    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", NUM_CORES))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
     proc = subprocess.Popen(["bash", str(SCRIPT), str(work)], cwd=ROOT, env=env, stdout=subprocess.PIPE,
@@ -240,9 +263,12 @@ def figures(work):
             if c is None:
                 continue
             notes.append(f"corner {name}: setup WNS {c['setup_wns_ns']:.3f} ns, TNS {c['setup_tns_ns']:.1f} ns, "
-                         f"hold WNS {c['hold_wns_ns']:.3f} ns")
+                         f"hold WNS {c['hold_wns_ns']:.3f} ns, clk_word's tree {c['clk_word_insertion_ns']:.3f} ns "
+                         f"(mean arrival at the registers)")
             for start, end, slack in worst_paths(c, "setup"):
                 notes.append(f"  setup {name}: {start} -> {end}: {slack:.3f} ns")
+            for md_name, (start, end, slack) in c["max_delay_paths"].items():
+                notes.append(f"  max delay {md_name} {name}: {start} -> {end}: {slack:.3f} ns")
         for key, fig in (("setup_wns_ns", "setup_slack_ns"), ("hold_wns_ns", "hold_slack_ns")):
             value, corner = worst_slack(rep["corners"], key)
             figs[fig] = value
@@ -265,7 +291,7 @@ def main(argv=None):
     work = args.reports or args.work
     timing = None
     if args.reports is None:
-        log(f"# flow: flow/rx_logic.sh into {work} (NUM_CORES={os.environ.get('NUM_CORES', '2')})")
+        log(f"# flow: flow/rx_logic.sh into {work} (NUM_CORES={os.environ.get('NUM_CORES', NUM_CORES)})")
         try:
             timing = run_flow(work)
         except (RuntimeError, OSError) as exc:

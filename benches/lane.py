@@ -373,11 +373,19 @@ def replay_rows(d_in, e_in):
 
 
 def parse_replay(text, words):
-    """(rx_data bits, checker counts, checker syncs) from the replay bench's rows: words + 1 rows
-    "rx_data count sync"; rx_data's bit i is the i-th oldest bit of its word."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) != words + 1 or any(len(row) != 3 for row in rows):
-        raise LaneError(f"the replay wrote {len(rows)} rows, not {words + 1} of three fields")
+    """(rx_data bits, checker counts, checker syncs) from the replay bench's output: a first line
+    "checker_latency L" (the checker's latency in rising edges, L >= 1), then words + L rows
+    "rx_data count sync"; rx_data's bit i is the i-th oldest bit of its word. Row r's count holds
+    the words before r - L + 1, so the counts and syncs returned (words + 1 of each) are realigned:
+    element j holds the checker after the words before j, whatever L."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "checker_latency" or not lines[0][1].isdigit() \
+            or int(lines[0][1]) < 1:
+        raise LaneError("the replay's first line is not 'checker_latency L' with L >= 1")
+    latency = int(lines[0][1])
+    rows = lines[1:]
+    if len(rows) != words + latency or any(len(row) != 3 for row in rows):
+        raise LaneError(f"the replay wrote {len(rows)} rows, not {words + latency} of three fields")
     try:
         data = [int(row[0], 16) for row in rows[:words]]
         counts = np.array([int(row[1]) for row in rows])
@@ -388,12 +396,13 @@ def parse_replay(text, words):
             or any(not 0 <= x < 1 << 2 * HALF_BITS for x in data):
         raise LaneError("the replay's rows hold a count that falls, a sync not 0 or 1, or a word out of range")
     bits = np.array([(x >> i) & 1 for x in data for i in range(2 * HALF_BITS)], dtype=np.int8)
-    return bits, counts, syncs
+    return bits, counts[latency - 1:], syncs[latency - 1:]
 
 
 def checker_figures(counts, syncs):
-    """(errors, bits judged, sync) of rx_logic's PRBS7 checker over the replayed words: row j holds
-    the checker after the words before j, so the errors of words 1 .. n-1 are counts[n] - counts[1]
+    """(errors, bits judged, sync) of rx_logic's PRBS7 checker over the replayed words: element j
+    (parse_replay's, realigned) holds the checker after the words before j, so the errors of words
+    1 .. n-1 are counts[n] - counts[1]
     (word 0 fills the checker's seven bits of history); sync as the last word left it."""
     words = len(counts) - 1
     return int(counts[words] - counts[1]), (words - 1) * 2 * HALF_BITS, int(syncs[words])

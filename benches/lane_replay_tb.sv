@@ -4,12 +4,13 @@
 // bit 0 oldest) a word.
 // Plusargs: +words=FILE lines "d_lo e_lo d_hi e_hi" (hex), word j's two ckd4 cycles, oldest first;
 //           +n=N the number of words; +out=FILE the rows written.
-// After reset (d_in/e_in at 0) word j's first cycle is driven after a rising edge of clk_word and
-// taken at the falling edge, its second taken at the next rising edge; then row j is written:
-// "rx_data prbs_count prbs_sync" (hex, decimal, 0/1) as they stand after that edge. The checker
-// takes a word one rising edge after it is in rx_data, so row j's count and sync hold the words
-// before word j; one more row (n + 1 in all) follows the last word. The APB side stays idle: the
-// checker counts from reset and is never cleared.
+// The first line is "checker_latency L": the checker's latency in rising edges, from a word in
+// rx_data to its errors in count and sync (rx_pkg's PRBS_LATENCY). After reset (d_in/e_in at 0)
+// word j's first cycle is driven after a rising edge of clk_word and taken at the falling edge, its
+// second taken at the next rising edge; then row j is written: "rx_data prbs_count prbs_sync" (hex,
+// decimal, 0/1) as they stand after that edge. Row r's count and sync hold the words before word
+// r - L + 1; L more rows (n + L in all) follow the last word, one a rising edge, so that the last
+// word is counted. The APB side stays idle: the checker counts from reset and is never cleared.
 // Clocks: clk_word 12.8 ns (the lane's rate does not matter to the logic), pclk 20 ns.
 `timescale 1ns/1ps
 module lane_replay_tb;
@@ -54,6 +55,7 @@ module lane_replay_tb;
     $fclose(fd_words);
     fd_out = $fopen(f_out, "w");
     if (fd_out == 0) begin $display("lane_replay_tb: can't write %0s", f_out); $fatal(1); end
+    $fwrite(fd_out, "checker_latency %0d\n", PRBS_LATENCY);
     #50; rst_n = 1; presetn = 1;
     repeat (4) @(posedge clk_word);                   // the reset synchronisers let go
     #1;
@@ -65,8 +67,10 @@ module lane_replay_tb;
       row;
     end
     d_in = 0; e_in = 0;
-    @(posedge clk_word); #1;
-    row;
+    repeat (PRBS_LATENCY) begin
+      @(posedge clk_word); #1;
+      row;
+    end
     $fclose(fd_out);
     $finish;
   end

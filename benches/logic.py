@@ -29,7 +29,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL_FILES = ["rx_pkg.sv", "rx_sync2.sv", "rx_rst_sync.sv", "rx_snap.sv", "rx_deser.sv", "rx_detect.sv",
+RTL_FILES = ["rx_pkg.sv", "rx_sync2.sv", "rx_rst_sync.sv", "rx_snap.sv", "rx_add.sv", "rx_deser.sv", "rx_detect.sv",
              "rx_loop.sv", "rx_prbs7.sv", "rx_seq.sv", "rx_apb.sv", "rx_logic.sv"]
 RESET_TB = ROOT / "tests" / "logic" / "reset_tb.sv"
 BUILD_JOBS = 2
@@ -43,6 +43,7 @@ CASES = [
     "warm_relock_plus1", "warm_relock_minus1", "loss_of_data_r8", "band_edge_r9", "rate_step_track",
     "idle_phases_r10_slow", "idle_phases_r10_fast", "data_stop_before_idle_s4",
     "prbs_checker_s3", "stall_14lsb_r5",
+    "enable_low_track_top", "enable_low_track_bottom", "presetn_track_top", "presetn_track_bottom",
 ]
 
 

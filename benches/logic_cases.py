@@ -886,6 +886,147 @@ async def case_sequence_start_idle_wake(dut):
            f"(t_warm {want_warm:.2f}); locked before idle: {'yes' if locked else 'no'}")
 
 
+# --- stopping from TRACK: enable written low, presetn (V3, T3) ------------------------------------
+
+SQ_STOP = 7                   # the sequencer's stop state (rtl/rx_pkg.sv SQ_STOP)
+OUTPUTS = ("band", "fine", "boost", "en_bias", "en_rx", "en_fast", "en_dco", "prdata", "pready",
+           "rx_data", "locked", "fail")
+STOP_CODES = {"top": (3, 990), "bottom": (0, 40)}    # ff law: the DCO near its top and its bottom
+
+
+def unknown_outputs(dut):
+    """The outputs that are not 0 or 1 in every bit now (Verilator is two-state: none can be
+    there; the check holds the cases to it on a four-state simulator too)."""
+    return [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+
+
+async def track_at(dut, name, where, seed):
+    """rx_logic locked in TRACK at the ff law's rate of STOP_CODES[where] (short channel):
+    (bench, detail) or (None, why)."""
+    corner = "ff"
+    rate = 2 * law(corner).f_hz(*STOP_CODES[where])
+    b = await start_bench(dut, corner, rate, "short", seed=seed)
+    ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 80, hold_windows=1)
+    in_track = await b.wait_until(lambda: b.seq_state() == SEQ["TRACK"], 2, poll_ns=20)
+    band = b.sig("band")
+    if not (ok and in_track and band == STOP_CODES[where][0]):
+        b.driver.cancel()
+        return None, (f"{rate / 1e9:.4f} Gb/s, ff law: no TRACK in band {STOP_CODES[where][0]} to stop from "
+                      f"(sequencer {b.seq_state()}, band {band}): " + detail)
+    return b, f"{rate / 1e9:.4f} Gb/s short, ff law, TRACK at band {band} fine {b.sig('fine')}"
+
+
+async def watch_stop(b, t_max_us, step_ns=2):
+    """Poll every step_ns until the sequencer is OFF and t_max_us has passed: when `locked` and
+    en_dco fell (us from now), whether STOP was seen and en_dco high all through it, and every
+    unknown output seen."""
+    dut = b.dut
+    t0 = now_us()
+    seen = {"stop": False, "en_dco_in_stop": True, "t_locked": None, "t_en_dco": None, "locked_again": False,
+            "unknown": set()}
+    while now_us() - t0 < t_max_us:
+        st = b.seq_state()
+        if st == SQ_STOP:
+            seen["stop"] = True
+            seen["en_dco_in_stop"] &= b.sig("en_dco") == 1
+        if seen["t_locked"] is None and b.sig("locked") == 0:
+            seen["t_locked"] = now_us() - t0
+        elif seen["t_locked"] is not None and b.sig("locked") == 1:
+            seen["locked_again"] = True
+        if seen["t_en_dco"] is None and b.sig("en_dco") == 0:
+            seen["t_en_dco"] = now_us() - t0
+        seen["unknown"].update(unknown_outputs(dut))
+        await Timer(step_ns, unit="ns")
+    return seen
+
+
+async def enable_low_case(dut, name, where, seed):
+    """V3: enable written low in TRACK. The sequencer passes STOP (en_dco still high: the loop
+    freezes and acknowledges, as in STORE), then OFF; `locked` falls (the loop's own, in STOP)
+    before en_dco falls and stays
+    low with the clock stopped; STATUS reads OFF, not locked, loop mode HOLD, no time-out; no
+    unknown output."""
+    b, where_detail = await track_at(dut, name, where, seed)
+    if b is None:
+        record(name, False, where_detail)
+        return
+    await b.run_words(random.Random(seed).randrange(3, 40))
+    await b.write(A["CTRL"], 0)                        # enable low
+    seen = await watch_stop(b, 4.0)
+    status = await b.read(A["STATUS"])
+    st_state, st_locked, st_mode, st_timeout = status & 7, (status >> 3) & 1, (status >> 6) & 7, (status >> 9) & 1
+    t_l, t_e = seen["t_locked"], seen["t_en_dco"]
+    ok = (seen["stop"] and seen["en_dco_in_stop"] and t_l is not None and t_e is not None and t_l < t_e
+          and not seen["locked_again"] and b.seq_state() == SEQ["OFF"] and b.sig("en_dco") == 0
+          and b.sig("locked") == 0 and st_state == SEQ["OFF"] and st_locked == 0 and st_mode == MODE["HOLD"]
+          and st_timeout == 0 and not seen["unknown"])
+    b.driver.cancel()
+    fmt = lambda t: "never" if t is None else f"{t * 1000:.0f} ns"
+    record(name, ok, f"{where_detail}; enable written low: STOP seen {'yes' if seen['stop'] else 'no'} "
+           f"(en_dco high through it: {'yes' if seen['en_dco_in_stop'] else 'no'}), locked fell after "
+           f"{fmt(t_l)}, en_dco after {fmt(t_e)}, locked high again: {'yes' if seen['locked_again'] else 'no'}; "
+           f"STATUS state {st_state}, locked {st_locked}, loop mode {st_mode}, time-out {st_timeout}; "
+           f"unknown outputs {sorted(seen['unknown']) or 'none'}")
+
+
+async def presetn_case(dut, name, where, seed):
+    """T3: presetn pulsed low (200 ns) in TRACK. `locked` and en_dco fall with it, at once (the
+    clk_word domain is reset with presetn, so no clock edge is needed); with presetn high again
+    the sequencer stays OFF (enable reset low), the clock stopped and `locked` low; STATUS reads
+    OFF and not locked; no unknown output. Then enable again: START, and the loop in ACQ."""
+    b, where_detail = await track_at(dut, name, where, seed)
+    if b is None:
+        record(name, False, where_detail)
+        return
+    await b.run_words(random.Random(seed).randrange(3, 40))
+    await Timer(random.Random(seed + 1).randrange(0, PCLK_NS * 1000), unit="ps")
+    dut.presetn.value = 0
+    await Timer(1, unit="ns")
+    at_once = (b.sig("locked"), b.sig("en_dco"))
+    seen = await watch_stop(b, 0.2)
+    dut.presetn.value = 1
+    w0 = b.words
+    after = await watch_stop(b, 2.0)
+    status = await b.read(A["STATUS"])
+    st_state, st_locked = status & 7, (status >> 3) & 1
+    edges, seq_off = b.words - w0, b.seq_state()
+    off_ok = (at_once == (0, 0) and not seen["locked_again"] and not after["locked_again"]
+              and after["t_locked"] is not None and after["t_locked"] < 0.01
+              and after["t_en_dco"] is not None and after["t_en_dco"] < 0.01 and seq_off == SEQ["OFF"]
+              and edges == 0
+              and st_state == SEQ["OFF"] and st_locked == 0 and not seen["unknown"] and not after["unknown"])
+    await b.write(A["T_START"], SHORT_T_START)       # the registers are back at their defaults
+    await b.ctrl(enable=1)
+    acq = await b.wait_until(lambda: b.seq_state() == SEQ["ACQ"] and b.loop("mode") == MODE["ACQ"], 5, poll_ns=20)
+    b.driver.cancel()
+    record(name, off_ok and acq, f"{where_detail}; presetn low for 200 ns: 1 ns later locked {at_once[0]}, "
+           f"en_dco {at_once[1]}; locked high again: {'yes' if seen['locked_again'] or after['locked_again'] else 'no'}; "
+           f"2 us after presetn rose: sequencer {seq_off}, clk_word rising edges {edges} since, "
+           f"STATUS state {st_state}, locked {st_locked}; unknown outputs "
+           f"{sorted(seen['unknown'] | after['unknown']) or 'none'}; enabled again: ACQ "
+           f"{'reached' if acq else 'not reached in 5 us'}")
+
+
+@cocotb.test()
+async def case_enable_low_track_top(dut):
+    await enable_low_case(dut, "enable_low_track_top", "top", seed=111)
+
+
+@cocotb.test()
+async def case_enable_low_track_bottom(dut):
+    await enable_low_case(dut, "enable_low_track_bottom", "bottom", seed=112)
+
+
+@cocotb.test()
+async def case_presetn_track_top(dut):
+    await presetn_case(dut, "presetn_track_top", "top", seed=113)
+
+
+@cocotb.test()
+async def case_presetn_track_bottom(dut):
+    await presetn_case(dut, "presetn_track_bottom", "bottom", seed=114)
+
+
 # --- acquire(): the lane's code ------------------------------------------------------------------
 
 

@@ -22,6 +22,17 @@ export RX_SDC   = $(RX_FLOW_DIR)/constraint.sdc
 # ABC's delay target: clk_word's period (the SDC's first clock is computed, so it is given here).
 export ABC_CLOCK_PERIOD_IN_PS = 6400
 
+# Adders: abc's own, not the kit's full-adder cells. sky130hd's platform sets ADDER_MAP_FILE
+# (cells_adders_hd.v): Yosys then extracts full adders and maps them to fa cells, a ripple carry
+# a bit deep (the rx_loop paths of doc/failures.md). Empty, the adders stay Yosys's parallel
+# prefix (Brent-Kung) for abc to restructure for delay. Routed by flow/rx_logic.sh on four threads,
+# the same loop (rx_loop at 0185d1b) gave worst setup -51.19 ns at ss and -11.34 at ff with the fa
+# cells, -33.62 and -6.23 with abc's (10742 cells against 8065). The flow's own alternatives,
+# SYNTH_WRAPPED_OPERATORS and SWAP_ARITH_OPERATORS (several adder architectures kept for
+# repair_timing to swap), need the hierarchical flow (OPENROAD_HIERARCHICAL) and were not taken;
+# the RTL writes no adder of its own.
+export ADDER_MAP_FILE =
+
 # Timing corners for placement, the tree, repair and the routed report. The flow repairs one
 # corner unless it is given both. sky130hd has no 125 C Liberty: the slow corner is the kit's
 # hottest slow view, ss 100 C 1.60 V (flow/rx_logic.sh says so when it starts).

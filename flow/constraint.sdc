@@ -10,9 +10,6 @@ set word_period 6.4
 set pclk_period 20.0
 create_clock -name clk_word -period $word_period [get_ports clk_word]
 create_clock -name pclk     -period $pclk_period [get_ports pclk]
-# The two domains meet only through rx_sync2 and rx_snap (two-flop synchronisers, request/acknowledge
-# snapshots); no path between them is timed.
-set_clock_groups -asynchronous -group [get_clocks clk_word] -group [get_clocks pclk]
 
 # The divider's edge jitter and the tree's variation beyond the derate.
 set_clock_uncertainty -setup 0.10 [all_clocks]
@@ -64,12 +61,19 @@ set_input_delay  {*}$at_pclk -min 1.0 $apb_inputs
 set_output_delay {*}$at_pclk -max [expr {0.3 * $pclk_period}] [get_ports {prdata[*] pready}]
 set_output_delay {*}$at_pclk -min 0.0 [get_ports {prdata[*] pready}]
 
-# band/fine: to dco_core's band switches and idac10's steering switches, asynchronous (no clock at
-# the DAC). The code must be at the DAC within half a word of clk_word rising, so that the DAC
-# (settled within two DCO periods, 1.6 ns at the top) holds the new current for the rest of the
-# word; the loop budgets that word of latency. No hold at an unclocked load.
-set_output_delay {*}$at_word -max [expr {0.5 * $word_period}] [get_ports {band[*] fine[*]}]
-set_output_delay {*}$at_word -min 0.0 [get_ports {band[*] fine[*]}]
+# band/fine: launched on clk_word's falling edge (the loop's last stage) and taken by idac10's
+# retiming register on ckd4's next rising edge, a quarter word later (ckd4 rises midway between two
+# clk_word edges: clk_word toggles on ckd4's falling edge). From the falling edge, as the registers
+# see it, the code has that quarter word (1.6 ns at the 1.25 GHz top) less the DAC register's setup,
+# dac_setup (not drawn yet: tspc_demux4's retiming flop needs 90 ps at ss): an output delay of 0.75
+# of a word plus dac_setup from the falling edge. A code launched on a rising edge would have a
+# quarter word less than nothing, and fails. Counting from the mean clock arrival asks of the DAC
+# that ckd4 reach its register no earlier than clk_word reaches rx_logic's registers (the tree's
+# insertion and clk_word's wire from clk_div: doc/interfaces.md). Hold: the code must not change
+# before the falling edge that launches it.
+set dac_setup 0.1
+set_output_delay {*}$at_word -clock_fall -max [expr {0.75 * $word_period + $dac_setup}] [get_ports {band[*] fine[*]}]
+set_output_delay {*}$at_word -clock_fall -min 0.0 [get_ports {band[*] fine[*]}]
 # rx_data and locked: the word and the lock flag for the chip's logic on clk_word, half a word each.
 set_output_delay {*}$at_word -max [expr {0.5 * $word_period}] [get_ports {rx_data[*] locked}]
 set_output_delay {*}$at_word -min 0.0 [get_ports {rx_data[*] locked}]
@@ -88,3 +92,37 @@ set_max_delay $word_period -ignore_clock_latency -from [get_ports rst_n]
 set_max_delay $pclk_period -ignore_clock_latency -from [get_ports presetn]
 # No hold check on an asynchronous input: the synchroniser's first stage takes it at any time.
 set_false_path -hold -from [get_ports {rst_n presetn}]
+
+# --- crossings between clk_word and pclk (unrelated sources) ----------------------------------
+# No clock groups: every path between the two clocks is timed at their edges unless it is one of
+# the crossings below, so that a crossing left out shows in the report as a failing path.
+# rx_find: the cells of a pattern, never none (a renamed instance stops the SDC, not the check).
+proc rx_find {kind pattern} {
+  set found [get_$kind -quiet $pattern]
+  if {[llength $found] == 0} { error "constraint.sdc: no $kind match '$pattern'" }
+  return $found
+}
+# Levels, into each rx_sync2's first flop (u_s_*: rx_logic's; u_req_sync, u_ack_sync: rx_snap's):
+# taken at any time, two flops deep; no path into them is timed from the other clock.
+set sync_first [concat [rx_find pins {u_s_*.meta*/D}] [rx_find pins {*_sync.meta*/D}]]
+set_false_path -from [get_clocks clk_word] -to $sync_first
+set_false_path -from [get_clocks pclk] -to $sync_first
+# rx_snap's held data (V5): the hold register is loaded a request round before the destination
+# copies it, and stays put until the acknowledge returns, so its bits need only reach the
+# destination's register within one destination period, whatever the two clocks' phase (no clock
+# latency on either side, no hold check). The routed report names each of these and its slack.
+set rx_max_delay_paths {}
+foreach {snap dst_period} [list u_cfg_snap $word_period u_st_snap $pclk_period] {
+  set from [rx_find cells "$snap.hold*"]
+  set to [rx_find cells "$snap.dst_data*"]
+  set_max_delay $dst_period -ignore_clock_latency -from $from -to $to
+  set_false_path -hold -from $from -to $to
+  lappend rx_max_delay_paths [list "$snap.hold_to_dst_data" $from $to $dst_period]
+}
+# `locked` is gated by en_dco (a pclk flop): the gate acts when the DCO stops, when clk_word has no
+# edges; its edge is asynchronous to clk_word and not timed against it.
+set_false_path -from [get_clocks pclk] -to [get_ports locked]
+# presetn also resets the clk_word domain (rx_rst_sync u_rst_w takes rst_n && presetn): its wire
+# into that synchroniser keeps clk_word's period, as rst_n's does.
+set_max_delay $word_period -ignore_clock_latency -from [get_ports presetn] -to [rx_find cells {u_rst_w.*}]
+

@@ -6,8 +6,11 @@
 #
 # The report (RX_REPORT) holds, each under its '== ' header:
 #   design      cells, cell_area_um2, core_area_um2, diodes (standard cells: fill, taps and decaps aside)
-#   corner C    setup_wns_ns, hold_wns_ns, setup_tns_ns, then 'setup_path START END SLACK' and
-#               'hold_path START END SLACK' lines, the worst first (up to 5 a path group)
+#   corner C    setup_wns_ns, hold_wns_ns, setup_tns_ns, clk_word_insertion_ns (the tree's mean
+#               arrival at the registers: the DAC's ckd4 budget, doc/interfaces.md), then 'setup_path START END SLACK' and
+#               'hold_path START END SLACK' lines, the worst first (up to 5 a path group), then one
+#               'max_delay_path NAME START END SLACK' line for each of the SDC's named maximum delays
+#               (rx_max_delay_paths: rx_snap's held data), its worst path ('- - none' if it has none)
 #   antennas    antenna_nets, antenna_pins (check_antennas on the routed nets)
 #   end         written last, so a cut report is seen as one
 # The worst path of each corner in full goes to RX_REPORT's folder as rx_logic_paths_C.rpt.
@@ -64,11 +67,24 @@ foreach corner $corners {
   put "setup_wns_ns [ns [sta::worst_slack -scene $corner -max]]"
   put "hold_wns_ns [ns [sta::worst_slack -scene $corner -min]]"
   put "setup_tns_ns [ns [sta::total_negative_slack -scene $corner -max]]"
+  put "clk_word_insertion_ns [ns [mean_clock_arrival clk_word $corner]]"
   foreach {kind delay} {setup max hold min} {
     foreach path_end [find_timing_paths -path_delay $delay -scenes $corner -group_path_count 5 -sort_by_slack] {
       set start [pin_name [get_property $path_end startpoint]]
       set end [pin_name [get_property $path_end endpoint]]
       put "${kind}_path $start $end [ns [get_property $path_end slack]]"
+    }
+  }
+  if {![info exists ::rx_max_delay_paths] || [llength $::rx_max_delay_paths] == 0} {
+    error "report.tcl: the SDC names no maximum delay (rx_max_delay_paths)"
+  }
+  foreach named $::rx_max_delay_paths {
+    lassign $named name from to limit
+    set worst [lindex [find_timing_paths -from $from -to $to -path_delay max -scenes $corner -sort_by_slack] 0]
+    if {$worst eq ""} {
+      put "max_delay_path $name - - none"
+    } else {
+      put "max_delay_path $name [pin_name [get_property $worst startpoint]] [pin_name [get_property $worst endpoint]] [ns [get_property $worst slack]]"
     }
   }
   set dir [file dirname $::env(RX_REPORT)]

@@ -6,13 +6,30 @@
 #   flow/rx_logic.sh [WORK]     # WORK defaults to build/flow; emptied first, every output lands there
 #
 # The sources are rtl/ as it stands, copied into WORK/src first; RX_RTL_REV=COMMIT takes them from
-# that commit instead. NUM_CORES (default 2) bounds OpenROAD's threads. Each step's log is WORK/steps/STEP.log; the
-# script prints a line as each step starts and ends, and stops on the first step that fails.
+# that commit instead. NUM_CORES (default 4) bounds OpenROAD's threads. Each step's log is
+# WORK/steps/STEP.log; the script prints a line as each step starts and ends, and stops on the
+# first step that fails.
+#
+# Each step runs in its own process group (job control on). Ended by TERM or INT, or leaving for
+# any reason, the script ends the running step's whole group (make, yosys, openroad) and waits
+# for it, so that no tool runs on after it.
 set -euo pipefail
+set -m
+step_pgid=""
+end_step() {
+  if [ -n "$step_pgid" ]; then
+    kill -TERM -- "-$step_pgid" 2>/dev/null || true
+    wait "$step_pgid" 2>/dev/null || true
+    step_pgid=""
+  fi
+}
+trap 'end_step; echo "flow: ended by a signal (TERM)" >&2; exit 143' TERM
+trap 'end_step; echo "flow: ended by a signal (INT)" >&2; exit 130' INT
+trap 'end_step' EXIT
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=$(realpath -m "${1:-$ROOT/build/flow}")
-NUM_CORES=${NUM_CORES:-2}
+NUM_CORES=${NUM_CORES:-4}
 : "${FLOW_HOME:?flow: FLOW_HOME is not set (the stock OpenROAD flow)}"
 : "${PDK_ROOT:?flow: PDK_ROOT is not set (the kit)}"
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no Makefile at FLOW_HOME=$FLOW_HOME" >&2; exit 1; }
@@ -55,8 +72,13 @@ step() {
   local name=$1; shift
   local t0; t0=$(date +%s)
   echo "flow: $name started ($(( t0 - start )) s)"
-  if ! "$@" > "$WORK/steps/$name.log" 2>&1; then
-    echo "flow: $name FAILED after $(( $(date +%s) - t0 )) s; the last lines of $WORK/steps/$name.log:" >&2
+  "$@" > "$WORK/steps/$name.log" 2>&1 &
+  step_pgid=$!
+  local rc=0
+  wait "$step_pgid" || rc=$?
+  step_pgid=""
+  if [ "$rc" != 0 ]; then
+    echo "flow: $name FAILED (exit $rc) after $(( $(date +%s) - t0 )) s; the last lines of $WORK/steps/$name.log:" >&2
     tail -n 30 "$WORK/steps/$name.log" >&2
     exit 1
   fi

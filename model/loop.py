@@ -39,6 +39,8 @@ import math
 import numpy as np
 from numba import njit
 
+from model import linecode
+
 N_BANDS = 4
 N_FINE = 1024
 
@@ -250,7 +252,8 @@ I_HEAD, I_OLD, I_BSET, I_MODE, I_PAT, I_LFSR, I_PRBS, I_CONST = range(8)
 N_IS = 8
 NB = 256                              # ring buffer of bit edges (more than a step's span of bits)
 MODE_DATA, MODE_IDLE, MODE_CONST, MODE_NOISE = 0, 1, 2, 3
-PATTERNS = {"prbs7": 7, "prbs15": 15, "prbs31": 31, "random": 0}
+PATTERNS = {"prbs7": 7, "prbs15": 15, "prbs31": 31, "random": 0, "8b10b": 10}
+ENC_8B10B = linecode.ENC_8B10B        # [rd row, byte]: the 10-bit group (bit 9 sent first) | new row << 10
 
 
 @njit(cache=False)
@@ -265,6 +268,37 @@ def _rand(rng):
 
 
 @njit(cache=False)
+def _pattern_bit(ist, rng):
+    """The data's next bit: PRBS7/15/31 (x^n + x^m + 1, the most recent bit in ist[I_LFSR]'s bit 0),
+    random bits, or 8b/10b-coded random bytes (ist[I_LFSR] = the group's bits still to send | their
+    count << 10 | the running disparity's row << 14; model/linecode.py)."""
+    pat = ist[I_PAT]
+    if pat == 0:
+        return 1 if _rand(rng) < 0.5 else 0
+    lf = ist[I_LFSR]
+    if pat == 10:
+        left = (lf >> 10) & 15
+        group = lf & 1023
+        row = (lf >> 14) & 1
+        if left == 0:
+            e = ENC_8B10B[row, int(_rand(rng) * 256.0) & 255]
+            group = e & 1023
+            row = (e >> 10) & 1
+            left = 10
+        b = (group >> (left - 1)) & 1
+        ist[I_LFSR] = group | ((left - 1) << 10) | (row << 14)
+        return b
+    if pat == 7:
+        nb = ((lf >> 6) ^ (lf >> 5)) & 1
+    elif pat == 15:
+        nb = ((lf >> 14) ^ (lf >> 13)) & 1
+    else:
+        nb = ((lf >> 30) ^ (lf >> 27)) & 1
+    ist[I_LFSR] = ((lf << 1) | nb) & ((1 << pat) - 1)
+    return nb
+
+
+@njit(cache=False)
 def _normal(rng):
     """A standard normal (Box-Muller on two uniforms)."""
     u1 = _rand(rng)
@@ -273,8 +307,9 @@ def _normal(rng):
 
 
 @njit(cache=False)
-def _half_word(fs, ist, rng, bt, bv, step, f_hz, out, hist):
-    """One ckd4 cycle (four DCO periods) at f_hz: out[0] = d8, out[1] = e8 (bit i = d_in[i]),
+def _half_word(fs, ist, rng, bt, bv, step, f_hz, f_hz2, out, hist):
+    """One ckd4 cycle (four DCO periods), the first two at f_hz and the last two at f_hz2 (a code
+    that changes a quarter word into the cycle, at the DAC's retiming register): out[0] = d8, out[1] = e8 (bit i = d_in[i]),
     returns the cycle's length in seconds. Generates data edges as the samplers need them. With
     fs[F_HN] > 0, each data sample's phase against the jitter-free (SJ-displaced) bit grid is
     counted into hist (Link.track_phase)."""
@@ -287,7 +322,7 @@ def _half_word(fs, ist, rng, bt, bv, step, f_hz, out, hist):
     for k in range(4):
         t0 = fs[F_T_DCO]
         v_sup = fs[F_SUP_A] * math.sin(fs[F_SUP_W] * t0)
-        period = (1.0 / f_hz) / (1.0 + fs[F_PUSH] * v_sup) + fs[F_DCO_J] * _normal(rng)
+        period = (1.0 / (f_hz if k < 2 else f_hz2)) / (1.0 + fs[F_PUSH] * v_sup) + fs[F_DCO_J] * _normal(rng)
         for q in range(4):                      # phases 0, 90, 180, 270 degrees
             ts = t0 + q * period / 4.0
             mode = ist[I_MODE]
@@ -295,20 +330,7 @@ def _half_word(fs, ist, rng, bt, bv, step, f_hz, out, hist):
                 # data edges up to ts (jittered edges: generate past ts by a margin)
                 while fs[F_T_IDEAL] < ts + 20.0 * fs[F_RJ] + fs[F_SJ_A] + 1e-12:
                     # next bit
-                    pat = ist[I_PAT]
-                    if pat == 0:
-                        b = 1 if _rand(rng) < 0.5 else 0
-                    else:
-                        lf = ist[I_LFSR]
-                        if pat == 7:
-                            nb = ((lf >> 6) ^ (lf >> 5)) & 1
-                        elif pat == 15:
-                            nb = ((lf >> 14) ^ (lf >> 13)) & 1
-                        else:
-                            nb = ((lf >> 30) ^ (lf >> 27)) & 1
-                        lf = ((lf << 1) | nb) & ((1 << pat) - 1)
-                        ist[I_LFSR] = lf
-                        b = nb
+                    b = _pattern_bit(ist, rng)
                     t_ideal = fs[F_T_IDEAL]
                     t_edge = t_ideal + fs[F_RJ] * _normal(rng) \
                         + fs[F_SJ_A] * math.sin(fs[F_SJ_W] * t_ideal + fs[F_SJ_PH])
@@ -373,7 +395,7 @@ def _link_words(fs, ist, rng, bt, bv, step, f_tab, bands, fines, out_d, out_e, o
     out = np.zeros(2, np.int64)
     for n in range(bands.shape[0]):
         fs[F_F_LAST] = f_tab[bands[n], fines[n]]
-        out_t[n] = _half_word(fs, ist, rng, bt, bv, step, fs[F_F_LAST], out, hist)
+        out_t[n] = _half_word(fs, ist, rng, bt, bv, step, fs[F_F_LAST], fs[F_F_LAST], out, hist)
         out_d[n] = out[0]
         out_e[n] = out[1]
 
@@ -385,7 +407,8 @@ class Link:
     rate_bps: the data rate; dco_law: a DcoLaw; rj_ui_rms: data random jitter in UI rms; sj_uipp,
     sj_hz: sinusoidal jitter on the data edges; seed: the generator's seed.
     Keywords: response (a Response; default Response.typed(channel)), channel ("long" or "short",
-    for the typed response only), pattern ("prbs7", "prbs15", "prbs31", "random"), offsets_v (the
+    for the typed response only), pattern ("prbs7", "prbs15", "prbs31", "random", "8b10b": coded
+    random bytes, model/linecode.py), offsets_v (the
     four samplers' offsets, 0/90/180/270 degrees, volts), sampler_noise_v (rms), dco_jitter_s_rms
     (a period), supply_mvpp and supply_hz (the assumed supply noise, a sine), push_per_v (relative
     frequency change a volt of supply: 0.5 % per 10 mV = 0.5), ppm and drift_ppm_per_us (the
@@ -439,7 +462,7 @@ class Link:
         self._fs = fs
         self._ist = np.zeros(N_IS, np.int64)
         self._ist[I_PAT] = PATTERNS[pattern]
-        self._ist[I_LFSR] = (1 << PATTERNS[pattern]) - 1 if PATTERNS[pattern] else 0
+        self._ist[I_LFSR] = (1 << PATTERNS[pattern]) - 1 if pattern.startswith("prbs") else 0
         self._rng = np.array([((0x9E3779B97F4A7C15 ^ (self.seed * 0x2545F4914F6CDD1D)) & (2**64 - 1)) | 1],
                              dtype=np.uint64)
         for _ in range(4):
@@ -464,7 +487,8 @@ class Link:
             raise ValueError(f"Link.half_word: no code band {band}, fine {fine}")
         f = self._f_tab[int(band), int(fine)]
         self._fs[F_F_LAST] = f
-        t = _half_word(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, f, self._out, self._hist)
+        t = _half_word(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, f, f, self._out,
+                       self._hist)
         return int(self._out[0]), int(self._out[1]), float(t)
 
     def half_words(self, bands, fines):
@@ -573,10 +597,15 @@ class Link:
 
 # --- rx_logic's clk_word rules (rtl/rx_deser.sv, rx_detect.sv, rx_loop.sv; doc/logic.md) -----------
 #
-# One call of _logic_word is one clk_word cycle: the falling edge takes d_in/e_in's first half word
-# (bits 0-7), the rising edge the second (bits 8-15) and updates every register from the values it
-# held before the edge, as the RTL's non-blocking assignments do. Widths and constants are the
-# package's (rtl/rx_pkg.sv); the register values come in `regs` (model/registers.py's defaults).
+# rx_logic's clk_word domain as registers, stage by stage (doc/logic.md, "The clk_word pipeline"):
+# _logic_fall is one falling edge of clk_word, _logic_rise one rising edge; each computes every
+# register it owns from the values all registers held before the edge, as the RTL's non-blocking
+# assignments do. Word W_k completes in the word register at rising edge k. Falling edge k + 1/2:
+# S0 (the lo half's detector sums of W_k and its proportional term) and the launch of band and fine
+# for W_(k-1). Rising edge k + 1: S1 (the hi half's sums, c), S3 (the integral's step of W_(k-1)),
+# S4 (intg, band, mode: the loop's one recursion, with W_(k-2)'s step), the windows, their verdicts
+# and the gain schedule's and warm codes' pipelines. Widths and constants are the package's
+# (rtl/rx_pkg.sv); the register values come in `regs` (model/registers.py's defaults).
 
 def _rtl_constants():
     """The rules' constants from the RTL's package (model/registers.py reads it: one source)."""
@@ -607,26 +636,49 @@ DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
 WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
 LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
 SH_MAX, SH_NEG = _K["SH_MAX"], _K["SH_NEG"]
+KICK_FRAC = _rtl_param("KICK_FRAC")          # the kick's fraction bits below the fine code (U)
+KICK_UNIT_MAX = _rtl_param("KICK_UNIT_MAX")  # the kick's unit u (2^-U code per unit of c), at most
+INTG_UNIT_MAX = _rtl_param("INTG_UNIT_MAX")  # the integral's unit ui (2^-10 code per unit of c), at most
+SINCE_MAX = 7
 
 # registers (regs[...])
 R_R, R_KI_ACQ, R_KP_ACQ, R_KI_TRK, R_KP_TRK, R_KW, R_N, R_T, R_T_U, R_S, R_M, R_L, R_B0, R_GX, R_KI_CNF, R_KP_CNF, \
     R_WCNT_BITS = range(17)
 N_REGS = 17
-# logic state (ls[...])
-(L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PD14, L_PD15, L_PE15, L_C, L_NTR, L_NISO, L_NEERR,
- L_MODE, L_BAND, L_INTG, L_FINE, L_LOCKED, L_ARMED, L_STORE_ACK, L_WCNT, L_SUMC, L_ATR, L_AISO,
- L_AEERR, L_QCOUNT, L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_PEND_D, L_PEND_E, L_REACH_ON,
- L_REACH_FLOOR, L_REACH_B, L_REACH_F, L_HINT_USED, L_RUN) = range(39)
-N_LS = 39
+# logic state (ls[...]): every register of the clk_word domain, by stage (doc/logic.md's table)
+(L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PF14, L_PF15, L_PFE15, L_PEND_D, L_PEND_E,     # deser, link
+ L_S0_C, L_S0_PLO, L_S0_TR, L_S0_ISO, L_S0_EERR,                                       # S0 (falling)
+ L_C, L_S1_CHI, L_NTR, L_NISO, L_NEERR,                                                # S1
+ L_FINE, L_BAND_O, L_DAC_B, L_DAC_F,                                                  # launch, DAC
+ L_INTG_F, L_BAND_F, L_KICK_F, L_RF, L_UF, L_RWF,                                      # falling copies
+ L_KB, L_CODE_F2, L_BAND_F2, L_KICK_F2, L_UF2,                                         # the kick's base
+ L_S3_I, L_RW,                                                                         # S3, the bias
+ L_MODE, L_BAND, L_INTG, L_KICK, L_LOCKED, L_ARMED, L_STORE_ACK, L_QCOUNT,             # S4
+ L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_REACH_ON, L_REACH_FLOOR, L_REACH_B, L_REACH_F,
+ L_REACH_WB, L_REACH_WI, L_HINT_USED, L_RUN, L_SINCE, L_RSTW,
+ L_WCNT, L_SUMC, L_ATR, L_AISO, L_AEERR, L_WT_V, L_WT_C, L_WT_TR, L_WT_ISO, L_WT_EERR,  # windows
+ L_VD_V, L_VD_SUMOK, L_VD_SUMBAD, L_VD_DENS, L_VD_ISO, L_VD_EERR, L_VD_ELOCK, L_VD_ETRACK,   # verdicts
+ L_G1_XL, L_G1_B, L_G1_F, L_G1_M,                                                      # gain schedule
+ L_G2_XL, L_G2_B, L_G2_F, L_G2_M, L_G2_P, L_G2_MM, L_G2_D,
+ L_G3_WB, L_G3_WF, L_G3_FLOOR, L_G3_B, L_G3_F, L_G3_M, L_G3_GMUL, L_G3_SHI, L_G3_SHP,
+ L_G4_U, L_G4_UI, L_G4_R, L_G5_U, L_G5_UI, L_G5_R, L_G6_U, L_G6_R,
+ L_SW1_X, L_SW1_B, L_SW1_F, L_SW2_X, L_SW2_B, L_SW2_F, L_SW2_D,                        # stored code's
+ L_WST_B, L_WST_F, L_FLST, L_WS_CNT) = range(118)                                      #   warm unit
+N_LS = 118
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
 
 @njit(cache=False)
-def _warm_code(b, f, s, m, base):
-    """(band, intg) of the warm start: stored code + ceil((band S + fine + B0) / 32) codes up."""
-    x = b * s + f + base
-    delta = ((x + WARM_ADD) * WARM_MUL) >> WARM_SHIFT
+def _warm_delta(x):
+    """The warm offset of a linear code x = band S + fine + B0, in fine codes."""
+    return ((x + WARM_ADD) * WARM_MUL) >> WARM_SHIFT
+
+
+@njit(cache=False)
+def _warm_code(b, f, s, m, delta):
+    """(band, intg) of the warm start from (b, f): fine + delta codes up, into the next band (less S,
+    plus M) past 1023."""
     fu = f + delta
     bo = b
     if fu > FINE_MAX:
@@ -644,27 +696,29 @@ def _warm_code(b, f, s, m, base):
 
 @njit(cache=False)
 def _warm_floor(b, f, s, base):
-    """The warm sweep's reach: the stored code's linear code x = band S + fine + B0 less the warm
-    offset (x - delta): a warm sweep whose linear code falls below it reloads warm(stored) once."""
+    """The warm sweep's reach: the linear code x = band S + fine + B0 less the warm offset."""
     x = b * s + f + base
-    return x - (((x + WARM_ADD) * WARM_MUL) >> WARM_SHIFT)
+    return x - _warm_delta(x)
 
 
 @njit(cache=False)
-def _schedule(band, intg, s_step, b0, gx, k):
-    """The gain schedule (rx_loop, doc/logic.md): (mantissa, shift) with which c moves intg or out
-    by (c mantissa) 2^shift. xl = band S + code + B0 (the DCO's current in fine LSBs) to three
-    significant bits, 2^p (4 + m) / 4, over 2^gx[3:0], times 3/4 when gx[4] is set; gx[3:0] = 0: no
-    schedule (c 2^k)."""
-    if gx & 15 == 0:
-        return 1, k
-    g3 = (gx >> 4) & 1
-    xl = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
+def _lead(xl):
+    """xl's leading one p and the two bits m below it (p = 0 for xl = 0)."""
     p = 0
     for i in range(14):
         if (xl >> i) & 1:
             p = i
-    m = ((xl << 2) >> p) & 3
+    return p, ((xl << 2) >> p) & 3
+
+
+@njit(cache=False)
+def _sched(p, m, gx, k):
+    """The gain schedule (rx_loop, doc/logic.md): (mantissa, shift) with which c moves intg or the
+    kick by (c mantissa) 2^shift: xl = 2^p (4 + m) / 4 over 2^gx[3:0], times 3/4 when gx[4] is set;
+    gx[3:0] = 0: no schedule (c 2^k). The exponent is 5 bits wide: GX 30 and 31 do not wrap."""
+    if gx & 15 == 0:
+        return 1, k
+    g3 = (gx >> 4) & 1
     sh = k + p - 2 - (gx & 15) - 2 * g3
     if sh > SH_MAX:
         sh = SH_MAX
@@ -674,38 +728,50 @@ def _schedule(band, intg, s_step, b0, gx, k):
 
 
 @njit(cache=False)
+def _schedule(band, intg, s_step, b0, gx, k):
+    """The schedule of a code at once (for tests): (mantissa, shift)."""
+    xl = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
+    p, m = _lead(xl)
+    return _sched(p, m, gx, k)
+
+
+@njit(cache=False)
 def _shift(v, sh):
     """v 2^sh, arithmetic (floor) for sh < 0, as the RTL's <<< and >>>."""
     return v << sh if sh >= 0 else v >> (-sh)
 
 
 @njit(cache=False)
-def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
-    """One clk_word cycle of rx_deser, rx_detect and rx_loop. rx_detect is combinational from the
-    word register (the word completed at the last rising edge) into rx_loop, which takes it at this
-    edge: 1 word from a word's completion to the DAC code. acq_top: the detector's acq input as
-    rx_logic wires it (loop mode = ACQ before the edge)."""
-    # ---------------- rx_detect: combinational from the word register as it was ----------------
-    dw = ls[L_D_WORD]
-    ew = ls[L_E_WORD]
-    ne_ = 0
-    nl_ = 0
+def _unit(g, sh, top):
+    """A gain unit: g 2^sh (floor), at most top."""
+    u = _shift(g, sh)
+    return top if u > top else u
+
+
+@njit(cache=False)
+def _half_sums(dw, ew, lo, pd14, pd15, pe15):
+    """The detector's sums over one half of a word, bits i0..i0+7 (i0 = 0 for lo, 8 for hi):
+    (late, early ABPD, early IAPD, transitions, single-bit runs, edge errors). dw, ew: the word's
+    16 data and edge bits; for the lo half, pd14, pd15, pe15 are the previous word's d[14], d[15],
+    e[15] (the hi half takes its d[6], d[7], e[7] from the word)."""
+    # e_ext[i + 1] = e[i], e_ext[0] = e[-1]; d_ext[j + 2] = d[j], d_ext[0..1] = d[-2], d[-1]
+    e_ext = (ew << 1) | pe15
+    d_ext = (dw << 2) | (pd15 << 1) | pd14
+    i0 = 0 if lo else 8
+    nl = 0
+    nea = 0
+    nei = 0
     ntr = 0
     nis = 0
     ner = 0
-    # e_ext[i] = e[i-1] (e_ext[0] = previous e15); d_ext[j]: prev d14, prev d15, d[0..15]
-    e_ext = (ew << 1) | ls[L_PE15]
-    d_ext = (dw << 2) | (ls[L_PD15] << 1) | ls[L_PD14]
-    for i in range(16):
+    for i in range(i0, i0 + 8):
         t = (((e_ext >> i) & 1) << 2) | (((dw >> i) & 1) << 1) | ((e_ext >> (i + 1)) & 1)
-        if acq_top:
-            early = 1 if (t == 2 or t == 3 or t == 4 or t == 5) else 0     # ABPD: 010 011 100 101
-            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
-        else:
-            early = 1 if (t == 3 or t == 4) else 0                         # IAPD: 011 100
-            late = 1 if (t == 1 or t == 6) else 0                          # 001 110
-        ne_ += early
-        nl_ += late
+        if t == 1 or t == 6:                                              # 001 110: late (both)
+            nl += 1
+        if t == 2 or t == 3 or t == 4 or t == 5:                          # ABPD early: 010 011 100 101
+            nea += 1
+        if t == 3 or t == 4:                                              # IAPD early: 011 100
+            nei += 1
         a = (d_ext >> i) & 1
         b = (d_ext >> (i + 1)) & 1
         cc = (d_ext >> (i + 2)) & 1
@@ -714,40 +780,110 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
             nis += 1
         if b == cc and ((e_ext >> i) & 1) != b:
             ner += 1
-    cv = nl_ - ne_ - (regs[R_R] if acq_top else 0)
-    cv &= 63                                    # 6-bit two's complement
-    if cv >= 32:
-        cv -= 64
-    # the detector's outputs that the loop takes at this edge (kept for the trace)
-    ls[L_C] = cv
-    ls[L_NTR] = ntr
-    ls[L_NISO] = nis
-    ls[L_NEERR] = ner
+    return nl, nea, nei, ntr, nis, ner
 
 
-    # ---------------- rx_loop (takes the detector's outputs at the edge) ----------------
+@njit(cache=False)
+def _wrap(v, bits):
+    """v as a bits-wide two's complement number."""
+    v &= (1 << bits) - 1
+    if v >= (1 << (bits - 1)):
+        v -= 1 << bits
+    return v
+
+
+@njit(cache=False)
+def _logic_fall(ls, regs, d_in, e_in):
+    """One falling edge of clk_word: rx_deser takes d_in/e_in (the next word's bits 0-7) and copies
+    the word register's last bits; S0 forms the lo half's sums of the word whose lo half it held
+    (W_k at falling edge k + 1/2) and its proportional term; S2 launches band and fine for W_(k-1)
+    (the DAC takes them a quarter word later); the next launch's base is formed from the falling
+    copies of intg, band, the kick's enable and the schedule's units."""
+    nw = ls.copy()
+    # ---- S0: W_k's lo half (d_lo, e_lo as held) and W_(k-1)'s last bits (the falling copies) ----
+    nl, nea, nei, ntr, nis, ner = _half_sums(ls[L_D_LO], ls[L_E_LO], True, ls[L_PF14], ls[L_PF15], ls[L_PFE15])
+    acq = ls[L_MODE] == LM_ACQ               # the mode after edge k picks the detector for W_k
+    c_lo = nl - nea if acq else nl - nei
+    nw[L_S0_C] = c_lo - ls[L_RWF] if acq else c_lo
+    nw[L_S0_PLO] = c_lo * ls[L_UF]           # the lo half's proportional term, 2^-U code
+    nw[L_S0_TR] = ntr
+    nw[L_S0_ISO] = nis
+    nw[L_S0_EERR] = ner
+    # ---- S2: the launch for W_(k-1): fine = sat((B + c_lo u + c_hi u) / 2^U), B = intg >> (10 - U) - R
+    # with intg as it was after edge k - 1 (registered a word ahead); band beside it ----
+    if ls[L_KICK_F2] != 0:
+        s = ls[L_KB] + ls[L_S0_PLO] + ls[L_S1_CHI] * ls[L_UF2]
+        if s < 0:
+            nw[L_FINE] = 0
+        elif s >= (FINE_MAX + 1) << KICK_FRAC:
+            nw[L_FINE] = FINE_MAX
+        else:
+            nw[L_FINE] = s >> KICK_FRAC
+    else:
+        nw[L_FINE] = ls[L_CODE_F2]
+    nw[L_BAND_O] = ls[L_BAND_F2]
+    # the kick's base a word ahead, and the copies it comes from
+    nw[L_KB] = (ls[L_INTG_F] >> (W_FRAC - KICK_FRAC)) - ls[L_RF]
+    nw[L_CODE_F2] = (ls[L_INTG_F] >> W_FRAC) & FINE_MAX
+    nw[L_BAND_F2] = ls[L_BAND_F]
+    nw[L_KICK_F2] = ls[L_KICK_F]
+    nw[L_UF2] = ls[L_UF]
+    nw[L_INTG_F] = ls[L_INTG]
+    nw[L_BAND_F] = ls[L_BAND]
+    nw[L_KICK_F] = ls[L_KICK]
+    nw[L_RF] = ls[L_G6_R]
+    nw[L_UF] = ls[L_G6_U]
+    nw[L_RWF] = ls[L_RW]
+    # ---- rx_deser ----
+    nw[L_D_LO] = d_in
+    nw[L_E_LO] = e_in
+    nw[L_PF14] = (ls[L_D_WORD] >> 14) & 1
+    nw[L_PF15] = (ls[L_D_WORD] >> 15) & 1
+    nw[L_PFE15] = (ls[L_E_WORD] >> 15) & 1
+    ls[:] = nw
+
+
+@njit(cache=False)
+def _logic_rise(ls, regs, ctl, d_in, e_in):
+    """One rising edge of clk_word: rx_deser completes the next word; S1 (W_k's hi half and c), S3
+    (W_(k-1)'s integral step), S4 and the rules (intg, band, mode, with W_(k-2)'s step), the windows
+    and verdicts, and the pipelines of the gain schedule and of the warm codes."""
+    nw = ls.copy()
     mode = ls[L_MODE]
     band = ls[L_BAND]
     intg = ls[L_INTG]
-    c = ls[L_C]
+    s_step = regs[R_S]
+    m_margin = regs[R_M]
+    b0 = regs[R_B0]
+
+    # ---------------- S1: W_k's hi half (the word register) and the word's sums ----------------
+    nl, nea, nei, ntr, nis, ner = _half_sums(ls[L_D_WORD], ls[L_E_WORD], False, 0, 0, 0)
+    acq = mode == LM_ACQ
+    c_hi = nl - nea if acq else nl - nei
+    nw[L_S1_CHI] = c_hi
+    nw[L_C] = _wrap(ls[L_S0_C] + c_hi, 6)
+    nw[L_NTR] = ls[L_S0_TR] + ntr
+    nw[L_NISO] = ls[L_S0_ISO] + nis
+    nw[L_NEERR] = ls[L_S0_EERR] + ner
+
+    # ---------------- S3: the integral's step of the word in S1 ----------------
+    nw[L_S3_I] = ls[L_C] * ls[L_G5_UI]
+
+    # ---------------- S4: the loop (takes S3's step and the registered verdicts) ----------------
+    c = ls[L_C]                                 # the word in S1's register (for the run count)
     kwe = regs[R_KW] if regs[R_KW] <= KW_MAX else KW_MAX
     ne = regs[R_N] if regs[R_N] != 0 else 1
-    wcnt = ls[L_WCNT]
-    win_end = wcnt >= (1 << kwe) - 1
-    tot_c = ls[L_SUMC] + c
-    abs_c = -tot_c if tot_c < 0 else tot_c
-    tot_trans = ls[L_ATR] + ls[L_NTR]
-    tot_iso = ls[L_AISO] + ls[L_NISO]
-    tot_eerr = ls[L_AEERR] + ls[L_NEERR]
-    bits = 16 << kwe
-    dens_ok = tot_trans * 4 >= bits * DENS_LO_NUM and tot_trans * 4 <= bits * DENS_HI_NUM
-    iso_ok = tot_iso >= (ISO_PER_WORD << kwe)
-    eerr_ok = tot_eerr <= (bits >> EERR_SHIFT)
-    eerr_lock = tot_eerr <= (bits >> EERR_LOCK_SHIFT)
-    eerr_track = tot_eerr <= (bits >> EERR_TRACK_SHIFT)
-    sum_ok = abs_c <= regs[R_T]
-    sum_bad = abs_c > regs[R_T_U]
+    rst_w = ls[L_RSTW] != 0                     # the last edge restarted: the windows restart now
+    vd = ls[L_VD_V] != 0 and not rst_w         # a window's verdict to act on at this edge
+    sum_ok = ls[L_VD_SUMOK] != 0
+    sum_bad = ls[L_VD_SUMBAD] != 0
+    dens_ok = ls[L_VD_DENS] != 0
+    iso_ok = ls[L_VD_ISO] != 0
+    eerr_ok = ls[L_VD_EERR] != 0
+    eerr_lock = ls[L_VD_ELOCK] != 0
+    eerr_track = ls[L_VD_ETRACK] != 0
     data_ok = dens_ok and eerr_ok
+    good = sum_ok and dens_ok and iso_ok
 
     x = intg
     b_n = band
@@ -755,75 +891,66 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
     q_n = ls[L_QCOUNT]
     kick = False
     restart = False
+    load = False                                # (band, intg) loaded or stepped: the pipelines' inputs jump
     clamp = False
-    ki = regs[R_KI_ACQ] if mode == LM_ACQ else (regs[R_KI_CNF] if mode == LM_CONFIRM else regs[R_KI_TRK])
-    kp = regs[R_KP_ACQ] if mode == LM_ACQ else (regs[R_KP_CNF] if mode == LM_CONFIRM else regs[R_KP_TRK])
-    g_mul, sh_i = _schedule(band, intg, regs[R_S], regs[R_B0], regs[R_GX], ki)
-    g_mul, sh_p = _schedule(band, intg, regs[R_S], regs[R_B0], regs[R_GX], kp)
-    cg = c * g_mul
-    out = 0
-    n_armed = ls[L_ARMED]
-    n_ack = ls[L_STORE_ACK]
-    n_sb = ls[L_SB]
-    n_sf = ls[L_SF]
-    n_sv = ls[L_SV]
-    s_step = regs[R_S]
-    m_margin = regs[R_M]
-    b0 = regs[R_B0]
-    if ctl[C_STORE_REQ] == 0:
-        n_ack = 0
-    n_reach = ls[L_REACH_ON]
-    n_floor = ls[L_REACH_FLOOR]
-    n_rb = ls[L_REACH_B]
-    n_rf = ls[L_REACH_F]
-    n_hused = ls[L_HINT_USED]
     n_run = 0
-    xl_now = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
+    st_wr = False                               # the stored code written at this edge
+    if ctl[C_STORE_REQ] == 0:
+        nw[L_STORE_ACK] = 0
     if ctl[C_START] != 0:
         if ctl[C_WARM] != 0 and ls[L_SV] != 0:
-            b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
-            n_reach = 1
-            n_floor = _warm_floor(ls[L_SB], ls[L_SF], s_step, b0)
-            n_rb = ls[L_SB]
-            n_rf = ls[L_SF]
-            n_hused = 1
+            b_n = ls[L_WST_B]
+            x = ls[L_WST_F] << W_FRAC
+            nw[L_REACH_ON] = 1
+            nw[L_REACH_FLOOR] = ls[L_FLST]
+            nw[L_REACH_B] = ls[L_SB]
+            nw[L_REACH_F] = ls[L_SF]
+            nw[L_REACH_WB] = ls[L_WST_B]
+            nw[L_REACH_WI] = ls[L_WST_F] << W_FRAC
+            nw[L_HINT_USED] = 1
         else:
             b_n = BAND_TOP
             x = X_TOP
-            n_reach = 0
-            n_hused = 0
+            nw[L_REACH_ON] = 0
+            nw[L_HINT_USED] = 0
         m_n = LM_HOLD
         restart = True
-        n_armed = 1
+        load = True
+        nw[L_ARMED] = 1
     elif ctl[C_RUN] == 0:
         m_n = LM_HOLD
     elif ctl[C_STORE_REQ] != 0 and ls[L_STORE_ACK] == 0:
         if mode == LM_TRACK:
-            n_sb = band
-            n_sf = (intg >> W_FRAC) & FINE_MAX
-            n_sv = 1
+            nw[L_SB] = band
+            nw[L_SF] = (intg >> W_FRAC) & FINE_MAX
+            nw[L_SV] = 1
+            st_wr = True
         m_n = LM_HOLD
-        n_ack = 1
+        nw[L_STORE_ACK] = 1
     elif mode == LM_HOLD:
         if ls[L_ARMED] != 0 and ctl[C_STORE_REQ] == 0:
             m_n = LM_ACQ
             restart = True
-            n_armed = 0
+            nw[L_ARMED] = 0
     elif mode == LM_WAIT:
-        if win_end and data_ok:
-            b_n, x = _warm_code(ls[L_SB], ls[L_SF], s_step, m_margin, b0)
+        if vd and data_ok and ls[L_WS_CNT] == 3:
+            b_n = ls[L_WST_B]
+            x = ls[L_WST_F] << W_FRAC
             m_n = LM_ACQ
             restart = True
-            n_reach = 1
-            n_floor = _warm_floor(ls[L_SB], ls[L_SF], s_step, b0)
-            n_rb = ls[L_SB]
-            n_rf = ls[L_SF]
-            n_hused = 1
+            load = True
+            nw[L_REACH_ON] = 1
+            nw[L_REACH_FLOOR] = ls[L_FLST]
+            nw[L_REACH_B] = ls[L_SB]
+            nw[L_REACH_F] = ls[L_SF]
+            nw[L_REACH_WB] = ls[L_WST_B]
+            nw[L_REACH_WI] = ls[L_WST_F] << W_FRAC
+            nw[L_HINT_USED] = 1
     else:
-        x = intg + _shift(cg, sh_i)
+        x = intg + ls[L_S3_I]
         kick = True
         if mode == LM_ACQ:
-            if win_end and sum_ok and dens_ok and not iso_ok:
+            if vd and sum_ok and dens_ok and not iso_ok:
                 x = x - (S1_DROP << W_FRAC)
             if x > INTG_MAX:
                 x = INTG_MAX
@@ -831,35 +958,42 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
                 b_n = band - 1
                 x = x + ((s_step + m_margin) << W_FRAC)
                 restart = True                 # a band step or wrap: a fresh window and count
+                load = True
             elif band == 0 and x < 0:
                 b_n = BAND_TOP
                 x = X_TOP
                 restart = True
-                n_reach = 0
-                n_hused = 0
+                load = True
+                kick = False
+                nw[L_REACH_ON] = 0
+                nw[L_HINT_USED] = 0
             n_run = ls[L_RUN] + 1 if c >= 0 else 0
             if n_run > 15:
                 n_run = 15
-            if ls[L_REACH_ON] != 0 and xl_now < ls[L_REACH_FLOOR]:
+            if ls[L_REACH_ON] != 0 and ls[L_SINCE] >= 1 and ls[L_G1_XL] < ls[L_REACH_FLOOR]:
                 # the sweep passed its reach (base - delta) unlocked: warm(base) once more (base: the
                 # stored code in a warm sweep, the hint's code in a cold one)
-                b_n, x = _warm_code(ls[L_REACH_B], ls[L_REACH_F], s_step, m_margin, b0)
+                b_n = ls[L_REACH_WB]
+                x = ls[L_REACH_WI]
                 restart = True
+                load = True
                 kick = False
-                n_reach = 0
+                nw[L_REACH_ON] = 0
                 n_run = 0
             elif ls[L_REACH_ON] == 0 and ls[L_HINT_USED] == 0 and n_run >= HINT_RUN:
                 # HINT_RUN words in a row with c >= 0 (the phase slips slowly: the rate within about
-                # 0.5 %): the reach from this code, once a pass (a wrap allows the next)
-                n_reach = 1
-                n_rb = band
-                n_rf = (intg >> W_FRAC) & FINE_MAX
-                n_floor = _warm_floor(band, n_rf, s_step, b0)
-                n_hused = 1
-            if win_end and not restart:        # no window verdict across a band step, wrap or reload
-                if sum_ok and dens_ok and iso_ok:
+                # 0.5 %): the reach from the code the warm codes' unit holds (three words before)
+                nw[L_REACH_ON] = 1
+                nw[L_REACH_B] = ls[L_G3_B]
+                nw[L_REACH_F] = ls[L_G3_F]
+                nw[L_REACH_FLOOR] = ls[L_G3_FLOOR]
+                nw[L_REACH_WB] = ls[L_G3_WB]
+                nw[L_REACH_WI] = ls[L_G3_WF] << W_FRAC
+                nw[L_HINT_USED] = 1
+            if vd:
+                if good:
                     q_n = (ls[L_QCOUNT] + 1) & 15
-                    if q_n >= ne:
+                    if q_n >= ne and not restart:  # no switch across a band step, wrap or reload
                         m_n = LM_CONFIRM
                         restart = True
                 else:
@@ -872,135 +1006,212 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in, acq_top):
                 x = INTG_MAX
                 clamp = True
             if mode == LM_CONFIRM:
-                if clamp or (win_end and not (sum_ok and dens_ok and iso_ok and eerr_lock)):
-                    b_n, x = _warm_code(band, (x >> W_FRAC) & FINE_MAX, s_step, m_margin, b0)
+                if clamp or (vd and not (good and eerr_lock)):
+                    b_n = ls[L_G3_WB]          # warm of the code the unit holds (three words before)
+                    x = ls[L_G3_WF] << W_FRAC
                     m_n = LM_ACQ
                     restart = True
+                    load = True
                     kick = False
-                elif win_end:
+                elif vd:
                     q_n = (ls[L_QCOUNT] + 1) & 15
                     if q_n >= ne:
                         m_n = LM_TRACK
                         restart = True
             else:
-                if clamp or (win_end and ((not data_ok) or sum_bad or not eerr_track)):
-                    n_sb = ls[L_CP2B]
-                    n_sf = (ls[L_CP2I] >> W_FRAC) & FINE_MAX
-                    n_sv = 1
+                if clamp or (vd and ((not data_ok) or sum_bad or not eerr_track)):
+                    nw[L_SB] = ls[L_CP2B]
+                    nw[L_SF] = (ls[L_CP2I] >> W_FRAC) & FINE_MAX
+                    nw[L_SV] = 1
+                    st_wr = True
                     b_n = ls[L_CP2B]               # the code held until a window has data (WAIT),
                     x = ls[L_CP2I]                 # then the warm sweep from stored + delta
                     m_n = LM_WAIT
                     restart = True
+                    load = True
                     kick = False
-        out = x + _shift(cg, sh_p)
     if m_n != mode:
         restart = True
-    # 21-bit two's complement intg
-    x21 = x & ((1 << 21) - 1)
-    if x21 >= (1 << 20):
-        x21 -= 1 << 21
-    if kick:
-        if out < 0:
-            fine_n = 0
-        elif out > INTG_MAX:
-            fine_n = FINE_MAX
-        else:
-            fine_n = (out >> W_FRAC) & FINE_MAX
-    else:
-        fine_n = (x >> W_FRAC) & FINE_MAX
-    wmask = (1 << regs[R_WCNT_BITS]) - 1
-    if restart:
-        ls[L_WCNT] = 0
-        ls[L_SUMC] = 0
-        ls[L_ATR] = 0
-        ls[L_AISO] = 0
-        ls[L_AEERR] = 0
-        ls[L_QCOUNT] = 0
-        ls[L_CP1B] = b_n
-        ls[L_CP2B] = b_n
-        ls[L_CP1I] = x21
-        ls[L_CP2I] = x21
-    elif mode == LM_HOLD:
-        ls[L_WCNT] = 0
-        ls[L_SUMC] = 0
-        ls[L_ATR] = 0
-        ls[L_AISO] = 0
-        ls[L_AEERR] = 0
-    elif win_end:
-        ls[L_WCNT] = 0
-        ls[L_SUMC] = 0
-        ls[L_ATR] = 0
-        ls[L_AISO] = 0
-        ls[L_AEERR] = 0
-        ls[L_QCOUNT] = q_n
-        ls[L_CP2B] = ls[L_CP1B]
-        ls[L_CP2I] = ls[L_CP1I]
-        ls[L_CP1B] = b_n
-        ls[L_CP1I] = x21
-    else:
-        ls[L_WCNT] = (wcnt + 1) & wmask
-        ls[L_SUMC] = tot_c
-        ls[L_ATR] = tot_trans
-        ls[L_AISO] = tot_iso
-        ls[L_AEERR] = tot_eerr
-    ls[L_MODE] = m_n
-    ls[L_BAND] = b_n
-    ls[L_INTG] = x21
-    ls[L_FINE] = fine_n
-    ls[L_LOCKED] = 1 if m_n == LM_TRACK else 0
-    ls[L_ARMED] = n_armed
-    ls[L_STORE_ACK] = n_ack
-    ls[L_SB] = n_sb
-    ls[L_SF] = n_sf
-    ls[L_SV] = n_sv
-    ls[L_REACH_ON] = n_reach
-    ls[L_REACH_FLOOR] = n_floor
-    ls[L_REACH_B] = n_rb
-    ls[L_REACH_F] = n_rf
-    ls[L_HINT_USED] = n_hused
-    ls[L_RUN] = n_run
+    x21 = _wrap(x, 21)                         # 21-bit two's complement intg
+    nw[L_MODE] = m_n
+    nw[L_BAND] = b_n
+    nw[L_INTG] = x21
+    nw[L_KICK] = 1 if (kick and (m_n == LM_ACQ or m_n == LM_CONFIRM or m_n == LM_TRACK)) else 0
+    nw[L_LOCKED] = 1 if m_n == LM_TRACK else 0
+    nw[L_RUN] = n_run
+    nw[L_SINCE] = 0 if load else (ls[L_SINCE] + 1 if ls[L_SINCE] < SINCE_MAX else SINCE_MAX)
 
-    # ---------------- rx_detect keeps word k's last bits; rx_deser takes the new word ----------------
-    ls[L_PD14] = (dw >> 14) & 1
-    ls[L_PD15] = (dw >> 15) & 1
-    ls[L_PE15] = (ew >> 15) & 1
-    ls[L_D_WORD] = (d_hi_in << 8) | d_lo_in
-    ls[L_E_WORD] = (e_hi_in << 8) | e_lo_in
-    ls[L_D_LO] = d_lo_in
-    ls[L_E_LO] = e_lo_in
+    # ---------------- windows (S1's registered counts) and their verdicts ----------------
+    # A restart (mode change, start load, band step, wrap, reload) restarts the window, its count and
+    # both checkpoints at the next edge, from (band, intg) as the restart left them; that edge's word
+    # (S1 took it in the old mode) is not counted, and a verdict in flight is dropped.
+    wmask = (1 << regs[R_WCNT_BITS]) - 1
+    bits = 16 << kwe
+    nw[L_RSTW] = 1 if restart else 0
+    if rst_w:
+        nw[L_WCNT] = 0
+        nw[L_SUMC] = 0
+        nw[L_ATR] = 0
+        nw[L_AISO] = 0
+        nw[L_AEERR] = 0
+        nw[L_QCOUNT] = 0
+        nw[L_CP1B] = band
+        nw[L_CP2B] = band
+        nw[L_CP1I] = intg
+        nw[L_CP2I] = intg
+        nw[L_WT_V] = 0
+        nw[L_VD_V] = 0
+    elif mode == LM_HOLD:
+        nw[L_WCNT] = 0
+        nw[L_SUMC] = 0
+        nw[L_ATR] = 0
+        nw[L_AISO] = 0
+        nw[L_AEERR] = 0
+        nw[L_WT_V] = 0
+        nw[L_VD_V] = 0
+    else:
+        if vd:                                 # the verdict acted on: the count and checkpoints
+            nw[L_QCOUNT] = q_n
+            nw[L_CP2B] = ls[L_CP1B]
+            nw[L_CP2I] = ls[L_CP1I]
+            nw[L_CP1B] = band
+            nw[L_CP1I] = intg
+        nw[L_WT_V] = 0
+        if ls[L_WCNT] >= (1 << kwe) - 1:       # the window's last word: its totals, registered
+            nw[L_WT_C] = ls[L_SUMC] + ls[L_C]
+            nw[L_WT_TR] = ls[L_ATR] + ls[L_NTR]
+            nw[L_WT_ISO] = ls[L_AISO] + ls[L_NISO]
+            nw[L_WT_EERR] = ls[L_AEERR] + ls[L_NEERR]
+            nw[L_WT_V] = 1
+            nw[L_WCNT] = 0
+            nw[L_SUMC] = 0
+            nw[L_ATR] = 0
+            nw[L_AISO] = 0
+            nw[L_AEERR] = 0
+        else:
+            nw[L_WCNT] = (ls[L_WCNT] + 1) & wmask
+            nw[L_SUMC] = ls[L_SUMC] + ls[L_C]
+            nw[L_ATR] = ls[L_ATR] + ls[L_NTR]
+            nw[L_AISO] = ls[L_AISO] + ls[L_NISO]
+            nw[L_AEERR] = ls[L_AEERR] + ls[L_NEERR]
+        # the verdict of a window whose totals were registered at the last edge
+        nw[L_VD_V] = ls[L_WT_V]
+        tc = ls[L_WT_C]
+        abs_c = -tc if tc < 0 else tc
+        ttr = ls[L_WT_TR]
+        teerr = ls[L_WT_EERR]
+        nw[L_VD_SUMOK] = 1 if abs_c <= regs[R_T] else 0
+        nw[L_VD_SUMBAD] = 1 if abs_c > regs[R_T_U] else 0
+        nw[L_VD_DENS] = 1 if (ttr * 4 >= bits * DENS_LO_NUM and ttr * 4 <= bits * DENS_HI_NUM) else 0
+        nw[L_VD_ISO] = 1 if ls[L_WT_ISO] >= (ISO_PER_WORD << kwe) else 0
+        nw[L_VD_EERR] = 1 if teerr <= (bits >> EERR_SHIFT) else 0
+        nw[L_VD_ELOCK] = 1 if teerr <= (bits >> EERR_LOCK_SHIFT) else 0
+        nw[L_VD_ETRACK] = 1 if teerr <= (bits >> EERR_TRACK_SHIFT) else 0
+
+    # ---------------- the sweep's bias ----------------
+    nw[L_RW] = regs[R_R]
+
+    # ---------------- the gain schedule and warm codes of the code as it was (6 stages) -----------
+    nw[L_G1_XL] = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
+    nw[L_G1_B] = band
+    nw[L_G1_F] = (intg >> W_FRAC) & FINE_MAX
+    nw[L_G1_M] = mode
+    p, mm = _lead(ls[L_G1_XL])
+    nw[L_G2_P] = p
+    nw[L_G2_MM] = mm
+    nw[L_G2_D] = _warm_delta(ls[L_G1_XL])
+    nw[L_G2_XL] = ls[L_G1_XL]
+    nw[L_G2_B] = ls[L_G1_B]
+    nw[L_G2_F] = ls[L_G1_F]
+    nw[L_G2_M] = ls[L_G1_M]
+    wb, wi = _warm_code(ls[L_G2_B], ls[L_G2_F], s_step, m_margin, ls[L_G2_D])
+    nw[L_G3_WB] = wb
+    nw[L_G3_WF] = wi >> W_FRAC
+    nw[L_G3_FLOOR] = ls[L_G2_XL] - ls[L_G2_D]
+    nw[L_G3_B] = ls[L_G2_B]
+    nw[L_G3_F] = ls[L_G2_F]
+    nw[L_G3_M] = ls[L_G2_M]
+    m2 = ls[L_G2_M]
+    ki = regs[R_KI_ACQ] if m2 == LM_ACQ else (regs[R_KI_CNF] if m2 == LM_CONFIRM else regs[R_KI_TRK])
+    kp = regs[R_KP_ACQ] if m2 == LM_ACQ else (regs[R_KP_CNF] if m2 == LM_CONFIRM else regs[R_KP_TRK])
+    g, shi = _sched(ls[L_G2_P], ls[L_G2_MM], regs[R_GX], ki)
+    g, shp = _sched(ls[L_G2_P], ls[L_G2_MM], regs[R_GX], kp)
+    nw[L_G3_GMUL] = g
+    nw[L_G3_SHI] = shi
+    nw[L_G3_SHP] = shp
+    nw[L_G4_U] = _unit(ls[L_G3_GMUL], ls[L_G3_SHP] - (W_FRAC - KICK_FRAC), KICK_UNIT_MAX)
+    nw[L_G4_UI] = _unit(ls[L_G3_GMUL], ls[L_G3_SHI], INTG_UNIT_MAX)
+    nw[L_G4_R] = ls[L_RW] if ls[L_G3_M] == LM_ACQ else 0
+    nw[L_G5_U] = ls[L_G4_U]
+    nw[L_G5_UI] = ls[L_G4_UI]
+    nw[L_G5_R] = ls[L_G4_R] * ls[L_G4_U]
+    nw[L_G6_U] = ls[L_G5_U]
+    nw[L_G6_R] = ls[L_G5_R]
+
+    # ---------------- the stored code's warm code and floor (3 stages, valid after 3 edges) --------
+    nw[L_SW1_X] = ls[L_SB] * s_step + ls[L_SF] + b0
+    nw[L_SW1_B] = ls[L_SB]
+    nw[L_SW1_F] = ls[L_SF]
+    nw[L_SW2_X] = ls[L_SW1_X]
+    nw[L_SW2_B] = ls[L_SW1_B]
+    nw[L_SW2_F] = ls[L_SW1_F]
+    nw[L_SW2_D] = _warm_delta(ls[L_SW1_X])
+    wb, wi = _warm_code(ls[L_SW2_B], ls[L_SW2_F], s_step, m_margin, ls[L_SW2_D])
+    nw[L_WST_B] = wb
+    nw[L_WST_F] = wi >> W_FRAC
+    nw[L_FLST] = ls[L_SW2_X] - ls[L_SW2_D]
+    nw[L_WS_CNT] = 0 if st_wr else (ls[L_WS_CNT] + 1 if ls[L_WS_CNT] < 3 else 3)
+
+    # ---------------- rx_deser: the word completes ----------------
+    nw[L_D_WORD] = (d_in << 8) | ls[L_D_LO]
+    nw[L_E_WORD] = (e_in << 8) | ls[L_E_LO]
+    ls[:] = nw
+
+
+@njit(cache=False)
+def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in):
+    """One clk_word cycle with no link: the falling edge takes (d_lo_in, e_lo_in), the rising edge
+    (d_hi_in, e_hi_in)."""
+    _logic_fall(ls, regs, d_lo_in, e_lo_in)
+    _logic_rise(ls, regs, ctl, d_hi_in, e_hi_in)
 
 
 # --- The loop closed around the link (numba) ---------------------------------------------------------
 
 # trace columns (tr[n, ...]), one row a word, after the word's rising edge
 T_TIME, T_BAND, T_FINE, T_CODE, T_MODE, T_LOCKED, T_C, T_NTR, T_NISO, T_NEERR, T_DLO, T_ELO, T_DHI, T_EHI, \
-    T_FDCO, T_INTG = range(16)
-N_TR = 16
+    T_FDCO, T_INTG, T_BAND_O = range(17)
+N_TR = 17
 
 
 @njit(cache=False)
 def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_locked, tr, tr_on, t_now, hist):
-    """Up to n_words clk_word cycles: each word's two half words come from the link at the code
-    that rx_logic drives (band, fine registers), then one _logic_word. Stops after the word whose
-    edge raises locked when stop_locked. Returns (words run, time at the end)."""
+    """Up to n_words clk_word cycles. A cycle: the half word after a rising edge (the word's bits
+    8-15, taken at the next rising edge) at the DAC's code; the falling edge (rx_deser takes the
+    half word before it as the next word's bits 0-7, and rx_logic launches band and fine); the half
+    word after it, whose first two DCO periods run at the DAC's old code and last two at the new
+    one (the DAC's retiming register takes the launch on ckd4's rising edge, a quarter word after
+    it); the rising edge. Stops after the word whose edge raises locked when stop_locked. Returns
+    (words run, time at the end)."""
     out = np.zeros(2, np.int64)
     for n in range(n_words):
-        band = ls[L_BAND]
-        fine = ls[L_FINE]
-        f = f_tab[band, fine]
-        fs[F_F_LAST] = f
-        # the demultiplexers launch a ckd4 cycle's bits one cycle later: the falling edge takes the
-        # last cycle's half word (the one before this word's first), the rising edge this word's first
-        d_lo = ls[L_PEND_D]
-        e_lo = ls[L_PEND_E]
-        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out, hist)
+        f_old = f_tab[ls[L_DAC_B], ls[L_DAC_F]]
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f_old, f_old, out, hist)
         d_hi = out[0]
         e_hi = out[1]
-        t_now += _half_word(fs, ist, rng, bt, bv, step, f, out, hist)
+        # the demultiplexers launch a ckd4 cycle's bits one cycle later: the falling edge takes the
+        # half word before the last one (this word's bits 0-7)
+        d_lo = ls[L_PEND_D]
+        e_lo = ls[L_PEND_E]
+        _logic_fall(ls, regs, d_lo, e_lo)
+        f_new = f_tab[ls[L_BAND_O], ls[L_FINE]]
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f_old, f_new, out, hist)
+        fs[F_F_LAST] = f_new
+        ls[L_DAC_B] = ls[L_BAND_O]
+        ls[L_DAC_F] = ls[L_FINE]
         ls[L_PEND_D] = out[0]
         ls[L_PEND_E] = out[1]
-        acq = 1 if ls[L_MODE] == LM_ACQ else 0
-        _logic_word(ls, regs, ctl, d_lo, e_lo, d_hi, e_hi, acq)
+        _logic_rise(ls, regs, ctl, d_hi, e_hi)
         if tr_on:
             tr[n, T_TIME] = t_now
             tr[n, T_BAND] = ls[L_BAND]
@@ -1016,8 +1227,9 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
             tr[n, T_ELO] = e_lo
             tr[n, T_DHI] = d_hi
             tr[n, T_EHI] = e_hi
-            tr[n, T_FDCO] = f
+            tr[n, T_FDCO] = f_new
             tr[n, T_INTG] = ls[L_INTG]
+            tr[n, T_BAND_O] = ls[L_BAND_O]
         if stop_locked and ls[L_LOCKED] != 0:
             return n + 1, t_now
     return n_words, t_now
@@ -1068,9 +1280,10 @@ class Loop:
         ls = self.ls
         ls[:] = 0
         ls[L_MODE] = LM_HOLD
-        ls[L_BAND] = BAND_TOP
-        ls[L_INTG] = X_TOP
-        ls[L_FINE] = FINE_MAX
+        ls[L_BAND] = ls[L_BAND_F] = ls[L_BAND_F2] = ls[L_BAND_O] = ls[L_DAC_B] = BAND_TOP
+        ls[L_INTG] = ls[L_INTG_F] = X_TOP
+        ls[L_KB] = X_TOP >> (W_FRAC - KICK_FRAC)
+        ls[L_FINE] = ls[L_DAC_F] = ls[L_CODE_F2] = FINE_MAX
         ls[L_CP1B] = ls[L_CP2B] = BAND_TOP
         ls[L_CP1I] = ls[L_CP2I] = X_TOP
 
@@ -1080,6 +1293,7 @@ class Loop:
 
     @property
     def fine(self):
+        """rx_logic's fine port (the last launch)."""
         return int(self.ls[L_FINE])
 
     @property
@@ -1113,8 +1327,8 @@ class Loop:
         return done
 
     def word_s(self):
-        """The present word's length (8 DCO periods at the present code)."""
-        return 8.0 / self.link._f_tab[self.band, self.fine]
+        """The present word's length (8 DCO periods at the DAC's present code)."""
+        return 8.0 / self.link._f_tab[self.ls[L_DAC_B], self.ls[L_DAC_F]]
 
     def _sequenced(self, levels, t_end_s):
         """Words until t_end_s with pclk-domain levels changing at given times: levels is a list

@@ -1,78 +1,163 @@
-// rx_detect: the phase detector on (e[i-1], d[i], e[i]), e[-1] from the previous word, and the sum
-// c = nL - nE - r (r only while acquiring), with the per-word counts the lock rules use:
-// d transitions, single-bit runs in d (S1), and edge errors (e[i] != d[i] where d[i] = d[i+1]).
-// Clock: clk_word, rising (only the previous word's last bits are kept). Reset: rst_n,
-// asynchronous, active low (those bits 0).
-// Latency: none: c and the counts are combinational from the word register (d_word, e_word) and
-// acq; rx_loop takes them at the next rising edge.
+// rx_detect: the phase detector on (e[i-1], d[i], e[i]), e[-1] from the previous word, in two
+// stages, and the per-word counts the lock rules use: d transitions, single-bit runs in d (S1),
+// edge errors (e[i] != d[i] where d[i] = d[i+1]).
+// S0, clk_word falling edge k + 1/2: word k's bits 0-7 (rx_deser's falling half, held since falling
+//   k - 1/2) with word k-1's d[14], d[15], e[15] (copied from the word register at falling k - 1/2):
+//   the lo half's late count and both detectors' early counts, so c_lo = nL - nE for the detector of
+//   the loop's mode (ABPD with r in ACQ, IAPD otherwise; the mode after rising edge k); the lo
+//   half's partial counts; and the lo half's proportional term |c_lo| u (from the unit's
+//   multiples u, 3u, 5u, 7u, 8u a shift) with c_lo's sign.
+// S1, rising edge k + 1: word k's bits 8-15 from the word register (e[7] and d[6], d[7] from it
+//   too): c_hi for the same detector, as a one-hot of c_hi + 8 for the kick's select, and the
+//   word's c = c_lo - r + c_hi (6 bits) and counts.
+// Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low (every register 0).
+// Latency: a word complete at rising edge k has its c and counts registered at k + 1.
 module rx_detect
   import rx_pkg::*;
 (
   input  logic              clk_word,
   input  logic              rst_n,
-  input  logic [W_WORD-1:0] d_word,
+  input  logic [W_D-1:0]    d_lo,     // rx_deser's falling half: word k's bits 0-7 before falling k + 1/2
+  input  logic [W_D-1:0]    e_lo,
+  input  logic [W_WORD-1:0] d_word,   // word k, from rising edge k
   input  logic [W_WORD-1:0] e_word,
-  input  logic              acq,      // 1: ABPD and r (ACQ); 0: IAPD, no r
-  input  logic [W_R-1:0]    r,
+  input  logic              acq,      // 1: ABPD and r (the loop in ACQ); 0: IAPD, no r
+  input  logic [W_R-1:0]    r_f,      // r, a falling-edge copy
+  input  logic [W_KM-1:0]   u1, u3, u5, u7,   // the kick's unit u and 3u, 5u, 7u (falling-edge copies)
+  // S0 (falling)
+  output logic [W_KM-1:0]   plo_m,    // |c_lo| u
+  output logic              plo_neg,  // c_lo < 0
+  // S1 (rising)
   output logic signed [W_C-1:0] c,
+  output logic [16:0]       chi_oh,   // one-hot of c_hi + 8
   output logic [4:0]        n_trans,  // 0..16 d transitions (d[-1] from the previous word)
   output logic [4:0]        n_iso,    // 0..16 single-bit runs centred on prev d[15], d[0..14]
   output logic [4:0]        n_eerr    // 0..16 edge errors on the pairs (prev d[15], d[0]), (d[i], d[i+1])
 );
-  // Table I of the cited paper, index {e[i-1], d[i], e[i]}, value {early, late}.
-  function automatic logic [1:0] iapd(input logic [2:0] t);
-    case (t)
-      3'b000: iapd = 2'b00;
-      3'b001: iapd = 2'b01;
-      3'b010: iapd = 2'b00;
-      3'b011: iapd = 2'b10;
-      3'b100: iapd = 2'b10;
-      3'b101: iapd = 2'b00;
-      3'b110: iapd = 2'b01;
-      default: iapd = 2'b00;   // 111
+  // Table I of the cited paper, index {e[i-1], d[i], e[i]}: late is common to both detectors
+  // (001, 110); early is 011, 100 for the IAPD and 010, 011, 100, 101 for the ABPD.
+  function automatic logic late_of(input logic [2:0] t);
+    late_of = (t == 3'b001) || (t == 3'b110);
+  endfunction
+  function automatic logic early_i(input logic [2:0] t);
+    early_i = (t == 3'b011) || (t == 3'b100);
+  endfunction
+  function automatic logic early_a(input logic [2:0] t);
+    early_a = t[2] ^ t[1];
+  endfunction
+
+  // |c| u for c = -8..8 (5-bit two's complement), from u, 3u, 5u, 7u (8u a shift)
+  function automatic logic [W_KM-1:0] mult(input logic signed [4:0] cc, input logic [W_KM-1:0] x1, x3, x5, x7);
+    case (cc)
+      5'sd1, -5'sd1: mult = x1;
+      5'sd2, -5'sd2: mult = x1 << 1;
+      5'sd3, -5'sd3: mult = x3;
+      5'sd4, -5'sd4: mult = x1 << 2;
+      5'sd5, -5'sd5: mult = x5;
+      5'sd6, -5'sd6: mult = x3 << 1;
+      5'sd7, -5'sd7: mult = x7;
+      5'sd8, -5'sd8: mult = x1 << 3;
+      default:       mult = '0;
     endcase
   endfunction
 
-  function automatic logic [1:0] abpd(input logic [2:0] t);
-    case (t)
-      3'b000: abpd = 2'b00;
-      3'b001: abpd = 2'b01;
-      3'b010: abpd = 2'b10;
-      3'b011: abpd = 2'b10;
-      3'b100: abpd = 2'b10;
-      3'b101: abpd = 2'b10;
-      3'b110: abpd = 2'b01;
-      default: abpd = 2'b00;   // 111
-    endcase
+  // sum over 8 bits of (late - early), as a balanced tree: pairs, quads, the eight (-8..8)
+  function automatic logic signed [4:0] sd8(input logic [7:0] l, input logic [7:0] e);
+    logic signed [2:0] p0, p1, p2, p3;
+    logic signed [3:0] q0, q1;
+    p0 = $signed({2'b0, l[0]}) - $signed({2'b0, e[0]}) + $signed({2'b0, l[1]}) - $signed({2'b0, e[1]});
+    p1 = $signed({2'b0, l[2]}) - $signed({2'b0, e[2]}) + $signed({2'b0, l[3]}) - $signed({2'b0, e[3]});
+    p2 = $signed({2'b0, l[4]}) - $signed({2'b0, e[4]}) + $signed({2'b0, l[5]}) - $signed({2'b0, e[5]});
+    p3 = $signed({2'b0, l[6]}) - $signed({2'b0, e[6]}) + $signed({2'b0, l[7]}) - $signed({2'b0, e[7]});
+    q0 = 4'(p0) + 4'(p1);
+    q1 = 4'(p2) + 4'(p3);
+    sd8 = 5'(q0) + 5'(q1);
   endfunction
 
-  logic p_d14, p_d15, p_e15;   // the previous word's last bits
+  // the number of ones among 8 bits, as a balanced tree
+  function automatic logic [3:0] pop8(input logic [7:0] b);
+    logic [1:0] p0, p1, p2, p3;
+    p0 = {1'b0, b[0]} + {1'b0, b[1]}; p1 = {1'b0, b[2]} + {1'b0, b[3]};
+    p2 = {1'b0, b[4]} + {1'b0, b[5]}; p3 = {1'b0, b[6]} + {1'b0, b[7]};
+    pop8 = ({2'b0, p0} + {2'b0, p1}) + ({2'b0, p2} + {2'b0, p3});
+  endfunction
 
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) {p_d14, p_d15, p_e15} <= '0;
-    else        {p_d14, p_d15, p_e15} <= {d_word[14], d_word[15], e_word[15]};
+  // ---- S0: the lo half (falling edge) ----
+  logic pf14, pf15, pfe15;                  // word k-1's d[14], d[15], e[15]
+  logic signed [W_C-1:0] s0_c;              // c_lo, less r in ACQ
+  logic [3:0] s0_tr, s0_iso, s0_eerr;
 
-  logic [W_WORD:0]   e_ext;   // e_ext[i+1] = e[i], e_ext[0] = e[-1]
-  logic [W_WORD+1:0] d_ext;   // d_ext[j] for j = 0..17: prev d14, prev d15, d[0..15]
-  assign e_ext = {e_word, p_e15};
-  assign d_ext = {d_word, p_d15, p_d14};
-
-  logic [4:0] ne, nl, ntr, nis, ner;
+  logic [3:0] tr_lo, iso_lo, eerr_lo;
+  logic signed [4:0] cla, cli;              // c_lo for the ABPD and the IAPD
   always_comb begin
-    logic [1:0] el;
-    ne = '0; nl = '0; ntr = '0; nis = '0; ner = '0;
-    for (int i = 0; i < W_WORD; i++) begin
-      el = acq ? abpd({e_ext[i], d_word[i], e_ext[i+1]}) : iapd({e_ext[i], d_word[i], e_ext[i+1]});
-      ne += {4'd0, el[1]};
-      nl += {4'd0, el[0]};
-      ntr += {4'd0, d_ext[i+2] ^ d_ext[i+1]};
-      nis += {4'd0, (d_ext[i] != d_ext[i+1]) && (d_ext[i+1] != d_ext[i+2])};
-      ner += {4'd0, (d_ext[i+1] == d_ext[i+2]) && (e_ext[i] != d_ext[i+1])};
+    logic [8:0] ee;                         // ee[i+1] = e[i], ee[0] = e[-1]
+    logic [9:0] dd;                         // dd[j+2] = d[j], dd[0..1] = d[-2], d[-1]
+    logic [2:0] t;
+    logic [7:0] lt, ea, ei, tr, is, er;
+    ee = {e_lo, pfe15};
+    dd = {d_lo, pf15, pf14};
+    for (int i = 0; i < 8; i++) begin
+      t = {ee[i], d_lo[i], ee[i+1]};
+      lt[i] = late_of(t);
+      ea[i] = early_a(t);
+      ei[i] = early_i(t);
+      tr[i] = dd[i+2] ^ dd[i+1];
+      is[i] = (dd[i] != dd[i+1]) && (dd[i+1] != dd[i+2]);
+      er[i] = (dd[i+1] == dd[i+2]) && (ee[i] != dd[i+1]);
     end
+    cla = sd8(lt, ea);
+    cli = sd8(lt, ei);
+    tr_lo = pop8(tr); iso_lo = pop8(is); eerr_lo = pop8(er);
   end
 
-  assign c       = W_C'($signed({1'b0, nl}) - $signed({1'b0, ne}) - (acq ? $signed({2'b0, r}) : 6'sd0));
-  assign n_trans = ntr;
-  assign n_iso   = nis;
-  assign n_eerr  = ner;
+  // the lo half's proportional term for each detector, then the mode's
+  logic [W_KM-1:0] pa_m, pi_m;
+  always_comb begin
+    pa_m = mult(cla, u1, u3, u5, u7);
+    pi_m = mult(cli, u1, u3, u5, u7);
+  end
+
+  always_ff @(negedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      {pf14, pf15, pfe15} <= '0;
+      s0_c <= '0; s0_tr <= '0; s0_iso <= '0; s0_eerr <= '0;
+      plo_m <= '0; plo_neg <= 1'b0;
+    end else begin
+      {pf14, pf15, pfe15} <= {d_word[14], d_word[15], e_word[15]};
+      s0_c    <= acq ? W_C'(cla) - W_C'({1'b0, r_f}) : W_C'(cli);
+      plo_m   <= acq ? pa_m : pi_m;
+      plo_neg <= acq ? cla[4] : cli[4];
+      s0_tr <= tr_lo; s0_iso <= iso_lo; s0_eerr <= eerr_lo;
+    end
+
+  // ---- S1: the hi half (rising edge) ----
+  (* keep *) logic [3:0] tr_hi, iso_hi, eerr_hi;    // kept: each half's sum apart, added last
+  (* keep *) logic signed [4:0] c_hi;
+  always_comb begin
+    logic [2:0] t;
+    logic [7:0] lt, ea, ei, tr, is, er;
+    for (int i = 8; i < 16; i++) begin
+      t = {e_word[i-1], d_word[i], e_word[i]};
+      lt[i-8] = late_of(t);
+      ea[i-8] = early_a(t);
+      ei[i-8] = early_i(t);
+      tr[i-8] = d_word[i] ^ d_word[i-1];
+      // single-bit runs centred on d[7..14]; edge errors on the pairs (d[7..14], d[8..15])
+      is[i-8] = (d_word[i-2] != d_word[i-1]) && (d_word[i-1] != d_word[i]);
+      er[i-8] = (d_word[i-1] == d_word[i]) && (e_word[i-1] != d_word[i-1]);
+    end
+    c_hi = sd8(lt, acq ? ea : ei);
+    tr_hi = pop8(tr); iso_hi = pop8(is); eerr_hi = pop8(er);
+  end
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      c <= '0; chi_oh <= '0; n_trans <= '0; n_iso <= '0; n_eerr <= '0;
+    end else begin
+      c       <= s0_c + W_C'(c_hi);
+      chi_oh  <= 17'(1) << (c_hi + 5'sd8);
+      n_trans <= {1'b0, s0_tr} + {1'b0, tr_hi};
+      n_iso   <= {1'b0, s0_iso} + {1'b0, iso_hi};
+      n_eerr  <= {1'b0, s0_eerr} + {1'b0, eerr_hi};
+    end
 endmodule

@@ -5,10 +5,12 @@
 // request/acknowledge snapshots (rx_snap): the configuration into clk_word, the status and the
 // stored code out of it.
 // Clocks: clk_word (f_DCO / 8, both edges in the 1:2) and pclk (APB, 50 MHz), asynchronous.
-// Resets: rst_n for the clk_word domain and presetn for the pclk domain, each asynchronous and
-// active low, released through a two-flop reset synchroniser in its own domain.
-// Latency: from a word's last bit at clk_word rising to the DAC code: 1 word (rx_detect is
-// combinational from the word register into rx_loop's registers). Register map and rules: doc/logic.md.
+// Resets: rst_n for the clk_word domain and presetn for both domains, each asynchronous and
+// active low, released through a two-flop reset synchroniser in its own domain (clk_word's takes
+// rst_n && presetn). `locked` and STATUS's locked bit are gated by en_dco.
+// Latency: band and fine are launched on clk_word's falling edge 1.5 words after the rising edge
+// that completes a word (rx_detect's S0 and S1, rx_loop's S2); the integral follows 1.5 words later.
+// Register map, rules and the table of stages: doc/logic.md.
 module rx_logic
   import rx_pkg::*;
 (
@@ -38,7 +40,7 @@ module rx_logic
 );
   // --- resets ---------------------------------------------------------------------------------
   logic rst_w, rst_p;
-  rx_rst_sync u_rst_w (.clk(clk_word), .arst_n(rst_n),   .rst_n(rst_w));
+  rx_rst_sync u_rst_w (.clk(clk_word), .arst_n(rst_n && presetn), .rst_n(rst_w));   // presetn too (T3)
   rx_rst_sync u_rst_p (.clk(pclk),     .arst_n(presetn), .rst_n(rst_p));
 
   // --- pclk domain ----------------------------------------------------------------------------
@@ -78,7 +80,7 @@ module rx_logic
     .kw(kw_p), .n_win(n_p), .t_lock(t_p), .t_unlock(tu_p), .s_step(s_p), .m_margin(m_p), .l_mark(l_p),
     .b0(b0_p), .gx(gx_p), .t_start(t_start), .t_acq(t_acq), .t_warm(t_warm),
     .seq_state(seq_state), .fail(fail), .store_timeout(store_timeout), .loop_mode(mode_p),
-    .loop_locked(locked_p), .band(band_p), .code(code_p), .stored_band(stored_band_p),
+    .loop_locked(locked_p && en_dco), .band(band_p), .code(code_p), .stored_band(stored_band_p),
     .stored_fine(stored_fine_p), .stored_valid(stored_valid_p), .prbs_count(prbs_count_p),
     .prbs_sync(prbs_sync_p));
 
@@ -118,12 +120,13 @@ module rx_logic
     .dst_clk(pclk), .dst_rst_n(rst_p), .dst_data(st_p), .dst_upd(st_upd));
 
   logic start_w, warm_w, run_w, store_w, pclr_w, pclr_d, ack_w, waiting_w;
+  logic locked_w;                          // the loop's own lock flag (clk_word)
   rx_sync2 u_s_start (.clk(clk_word), .rst_n(rst_w), .d(seq_start), .q(start_w));
   rx_sync2 u_s_warm  (.clk(clk_word), .rst_n(rst_w), .d(seq_warm),  .q(warm_w));
   rx_sync2 u_s_run   (.clk(clk_word), .rst_n(rst_w), .d(seq_run),   .q(run_w));
   rx_sync2 u_s_store (.clk(clk_word), .rst_n(rst_w), .d(seq_store), .q(store_w));
   rx_sync2 u_s_pclr  (.clk(clk_word), .rst_n(rst_w), .d(pclr_t),    .q(pclr_w));
-  rx_sync2 u_s_lock  (.clk(pclk), .rst_n(rst_p), .d(locked),    .q(locked_s));
+  rx_sync2 u_s_lock  (.clk(pclk), .rst_n(rst_p), .d(locked_w),  .q(locked_s));
   rx_sync2 u_s_wait  (.clk(pclk), .rst_n(rst_p), .d(waiting_w), .q(waiting_s));
   rx_sync2 u_s_ack   (.clk(pclk), .rst_n(rst_p), .d(ack_w),     .q(ack_s));
 
@@ -131,6 +134,12 @@ module rx_logic
   logic [W_WORD-1:0] d_word, e_word;
   logic signed [W_C-1:0] c;
   logic [4:0] n_trans, n_iso, n_eerr;
+  logic [W_D-1:0] d_lo, e_lo;              // rx_deser's falling half
+  logic [16:0] chi_oh;                     // S1: one-hot of c_hi + 8
+  logic [W_KM-1:0] plo_m, uf1, uf3, uf5, uf7;
+  logic plo_neg;
+  logic [W_R-1:0] r_f;
+  logic [W_BAND-1:0] band_loop;            // the loop's band (reported); band is the DAC's
   logic [2:0] mode;
   logic [W_FINE-1:0] code, stored_fine;
   logic [W_BAND-1:0] stored_band;
@@ -143,19 +152,21 @@ module rx_logic
     else        pclr_d <= pclr_w;
 
   rx_deser u_deser (.clk_word(clk_word), .rst_n(rst_w), .d_in(d_in), .e_in(e_in),
-                    .d_word(d_word), .e_word(e_word));
+                    .d_lo(d_lo), .e_lo(e_lo), .d_word(d_word), .e_word(e_word));
 
-  rx_detect u_detect (.clk_word(clk_word), .rst_n(rst_w), .d_word(d_word), .e_word(e_word),
-                      .acq(acq), .r(r_w), .c(c), .n_trans(n_trans), .n_iso(n_iso),
-                      .n_eerr(n_eerr));
+  rx_detect u_detect (.clk_word(clk_word), .rst_n(rst_w), .d_lo(d_lo), .e_lo(e_lo), .d_word(d_word),
+                      .e_word(e_word), .acq(acq), .r_f(r_f), .u1(uf1), .u3(uf3), .u5(uf5), .u7(uf7),
+                      .plo_m(plo_m), .plo_neg(plo_neg), .c(c), .chi_oh(chi_oh), .n_trans(n_trans),
+                      .n_iso(n_iso), .n_eerr(n_eerr));
 
-  rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .n_trans(n_trans), .n_iso(n_iso),
-                  .n_eerr(n_eerr), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_cnf(ki_cnf_w), .kp_cnf(kp_cnf_w), .ki_trk(ki_trk_w),
+  rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .chi_oh(chi_oh), .n_trans(n_trans), .n_iso(n_iso),
+                  .n_eerr(n_eerr), .plo_m(plo_m), .plo_neg(plo_neg), .r(r_w), .r_f(r_f),
+                  .uf1(uf1), .uf3(uf3), .uf5(uf5), .uf7(uf7), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_cnf(ki_cnf_w), .kp_cnf(kp_cnf_w), .ki_trk(ki_trk_w),
                   .kp_trk(kp_trk_w), .kw(kw_w), .n_win(n_w), .t_lock(t_w), .t_unlock(tu_w),
                   .s_step(s_w), .m_margin(m_w), .l_mark(l_w), .b0(b0_w), .gx(gx_w),
                   .start(start_w), .warm(warm_w), .run(run_w), .store_req(store_w),
-                  .store_ack(ack_w), .mode(mode), .band(band), .fine(fine), .code(code),
-                  .locked(locked), .stored_band(stored_band), .stored_fine(stored_fine),
+                  .store_ack(ack_w), .mode(mode), .band(band_loop), .band_dac(band), .fine(fine), .code(code),
+                  .locked(locked_w), .stored_band(stored_band), .stored_fine(stored_fine),
                   .stored_valid(stored_valid));
 
   rx_prbs7 u_prbs (.clk_word(clk_word), .rst_n(rst_w), .data(d_word), .clr(pclr_w ^ pclr_d),
@@ -164,5 +175,7 @@ module rx_logic
   assign acq       = (mode == LM_ACQ);
   assign rx_data   = d_word;
   assign waiting_w = (mode == LM_WAIT);
-  assign st_w = {mode, locked, band, code, stored_band, stored_fine, stored_valid, prbs_count, prbs_sync};
+  // `locked` falls with the DCO's enable, at once: with no clock the loop can't clear its own (V3, T3)
+  assign locked    = locked_w && en_dco;
+  assign st_w = {mode, locked_w, band_loop, code, stored_band, stored_fine, stored_valid, prbs_count, prbs_sync};
 endmodule

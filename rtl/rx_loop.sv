@@ -1,29 +1,50 @@
-// rx_loop: the loop's word-rate rules: the 21-bit PI filter, the band steps and the wrap (ACQ), the
-// lock over windows, the confirmation with IAPD and r = 0 (R5), the double-rate rule (S1), the
-// TRACK clamp and unlock rules (R8, R9), the stored code (S4, R10), the warm start and the
-// sweep's reach (a sweep that passes base - delta unlocked reloads warm(base) once; base: the stored
-// code in a warm sweep, in a cold one the code where HINT_RUN words in a row had c >= 0).
-// Clock: clk_word, rising. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
-// code 1023 (the cold start), stored code invalid.
-// Gains: c 2^ki and c 2^kp scaled by the DCO's linear code to three bits over 2^gx (the gain
-// schedule), so that the loop's gains in relative frequency are alike at every corner and rate.
-// Latency: c of a word (rx_detect's combinational output from the word register) moves intg,
-// band and fine at the next rising edge: from a word's completion in rx_deser to the DAC code,
-// 1 word.
+// rx_loop: the loop's word-rate rules as a pipeline (doc/logic.md, "The clk_word pipeline"): the
+// launch of band and fine (S2), the integral's step (S3), the 21-bit PI filter's one recursion with
+// the band steps and the wrap (ACQ), the lock over windows, the confirmation with IAPD and r = 0
+// (R5), the double-rate rule (S1), the TRACK clamp and unlock rules (R8, R9), the stored code (S4,
+// R10), the warm start and the sweep's reach (a sweep that passes base - delta unlocked reloads
+// warm(base) once; base: the stored code in a warm sweep, in a cold one the code where HINT_RUN
+// words in a row had c >= 0).
+// Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
+// code 1023 (the cold start), stored code invalid, every pipeline register 0 (the launch at band 3,
+// fine 1023).
+// Word k completes at rising edge k; rx_detect registers its lo half's sums and proportional term
+// at falling edge k + 1/2 (S0) and its c and hi half at rising edge k + 1 (S1).
+//   S2, falling edge k + 3/2: fine = sat((B + |c_lo| u +- c_hi u) >> KICK_FRAC), B = (intg >>> 6) - R
+//     registered at falling edge k + 1/2 from a falling copy of intg as it was after rising edge
+//     k - 1; the 17 sums for c_hi = -8..8 are formed beside each other and c_hi's one-hot picks one.
+//     band_dac from a falling copy of band beside it. A word after a load fine is intg's code.
+//   S3, rising edge k + 2: I = c ui (radix 8: two multiples of ui and one add).
+//   S4, rising edge k + 3: intg from its candidates formed in parallel (intg + I, less the S1
+//     drop, plus (S + M) 2^10 at a band step; compared with L 2^10 and the clamps by sign bits; the
+//     loads), band, mode and the rules.
+// Windows sum S1's registered counts; a window's totals are registered at the edge that adds its
+// last word, its verdict one edge later, and S4 acts on the verdict one edge after that. A restart
+// (mode change, load, band step, wrap, reload) restarts the window, its count and the checkpoints
+// at the next edge (registered: off S4's path), that edge's word uncounted and a verdict in flight
+// dropped.
+// Gains: c times the schedule's mantissa over 2^gx (the gain schedule) from a pipeline on the code
+// as it was (xl at one edge, its leading one and delta at the next, the warm code, floor and shifts
+// at the third, the units u, ui at the fourth, R and the multiples at the fifth, copied at the
+// sixth). The stored code's warm code and floor come from a three-stage pipeline with a valid count.
 // Controls are levels already synchronised to clk_word: start (load the start code), warm (the
 // start is warm), run (ACQ allowed), store_req (freeze and store; answered by store_ack).
-// Every rule, word by word: doc/logic.md.
+// Every rule, word by word: doc/logic.md; model/loop.py holds the same registers.
 module rx_loop
   import rx_pkg::*;
 (
   input  logic                  clk_word,
   input  logic                  rst_n,
-  // this word's detector outputs (rx_detect)
+  // rx_detect: S1 (rising) and S0 (falling)
   input  logic signed [W_C-1:0] c,
+  input  logic [16:0]           chi_oh,
   input  logic [4:0]            n_trans,
   input  logic [4:0]            n_iso,
   input  logic [4:0]            n_eerr,
+  input  logic [W_KM-1:0]       plo_m,
+  input  logic                  plo_neg,
   // configuration (registers, snapshot into clk_word)
+  input  logic [W_R-1:0]        r,
   input  logic [W_GAIN-1:0]     ki_acq, kp_acq, ki_cnf, kp_cnf, ki_trk, kp_trk,
   input  logic [W_KW-1:0]       kw,
   input  logic [W_NWIN-1:0]     n_win,
@@ -34,9 +55,13 @@ module rx_loop
   // controls (synchronised levels)
   input  logic                  start, warm, run, store_req,
   output logic                  store_ack,
+  // to rx_detect (falling-edge copies)
+  output logic [W_R-1:0]        r_f,
+  output logic [W_KM-1:0]       uf1, uf3, uf5, uf7,
   // outputs
   output logic [2:0]            mode,
-  output logic [W_BAND-1:0]     band,
+  output logic [W_BAND-1:0]     band,        // the loop's band (reported with code)
+  output logic [W_BAND-1:0]     band_dac,    // to the DAC, launched on falling edges with fine
   output logic [W_FINE-1:0]     fine,
   output logic [W_FINE-1:0]     code,        // intg's fine part (the reported code, R6)
   output logic                  locked,
@@ -44,295 +69,588 @@ module rx_loop
   output logic [W_FINE-1:0]     stored_fine,
   output logic                  stored_valid
 );
-  localparam int WX = W_INTG + 5;                       // headroom for intg + cg 2^15 (26 bits)
-  localparam logic signed [WX-1:0] X_MAX  = WX'(INTG_MAX);
-  localparam logic signed [WX-1:0] X_TOP  = WX'(FINE_MAX) <<< W_FRAC;   // code 1023, fraction 0
+  localparam logic signed [W_INTG-1:0] X_TOP = W_INTG'(FINE_MAX << W_FRAC);   // code 1023, fraction 0
+  localparam logic signed [W_INTG-1:0] X_MAX = W_INTG'(INTG_MAX);
+  localparam int WH = 14;                 // the candidates' upper part: bits 10 and up of intg + I + K
+  localparam int KS = 17;                 // the kick's sums, 2^-KICK_FRAC code, two's complement
+  localparam int SINCE_MAX = 7;
 
+  // ================= registers =================
   logic signed [W_INTG-1:0] intg;
-  logic [KW_MAX-1:0]        wcnt;          // words of the window so far
+  logic                     kick;          // the next launch adds the kick (a PI mode, no load)
+  logic [KW_MAX-1:0]        wcnt;
   logic signed [W_SUMC-1:0] sumc;
   logic [W_CNT-1:0]         acc_trans, acc_iso, acc_eerr;
+  logic                     wt_v;          // a window's totals registered at the last edge
+  logic signed [W_SUMC-1:0] wt_c;
+  logic [W_CNT-1:0]         wt_tr, wt_iso, wt_eerr;
+  logic                     vd_v;          // its verdict registered at the last edge: act on it
+  logic                     vd_sumok, vd_sumbad, vd_dens, vd_iso, vd_eerr, vd_elock, vd_etrack;
+  logic                     rst_w;         // the last edge restarted: the windows restart now
   logic [W_NWIN-1:0]        qcount;
-  logic [W_BAND-1:0]        cp1_band, cp2_band;  // checkpoints: (band, intg) at the start of
-  logic signed [W_INTG-1:0] cp1_intg, cp2_intg;  //   this window (cp1) and the previous one (cp2)
+  logic [W_BAND-1:0]        cp1_band, cp2_band;
+  logic signed [W_INTG-1:0] cp1_intg, cp2_intg;
   logic                     armed;
-  logic                     reach_on;      // the sweep's one reload is still to come
-  logic [W_XL-1:0]          reach_floor;   // its floor: the base's linear code less delta
-  logic [W_BAND-1:0]        reach_band;    // its base: the stored code (warm) or the hint's (cold)
-  logic [W_FINE-1:0]        reach_fine;
-  logic                     hint_used;     // this pass has had its hint (a wrap clears it)
-  logic [3:0]               run_pos;       // ACQ: words in a row with c >= 0, to 15
+  logic                     reach_on;
+  logic [W_XL-1:0]          reach_floor;
+  logic [W_BAND-1:0]        reach_band, reach_wb;
+  logic [W_FINE-1:0]        reach_fine, reach_wf;
+  logic                     hint_used;
+  logic [3:0]               run_pos;
+  logic [2:0]               since;         // edges since (band, intg) were loaded or stepped, to 7
+  logic signed [W_INTG-1:0] s3_i;          // S3: c ui of the word in S1 at the last edge
+  logic [W_R-1:0]           rw;            // the sweep's bias
+  // gain schedule and warm codes of the code as it was
+  logic [W_XL-1:0]          g1_xl, g2_xl, g3_floor;
+  logic [W_BAND-1:0]        g1_b, g2_b, g3_b, g3_wb;
+  logic [W_FINE-1:0]        g1_f, g2_f, g3_f, g3_wf;
+  logic [2:0]               g1_m, g2_m, g3_m;
+  logic [3:0]               g2_p;
+  logic [1:0]               g2_mm;
+  logic [11:0]              g2_d;
+  logic [4:0]               g3_gmul;
+  logic signed [6:0]        g3_shi, g3_shp;
+  logic [W_KU-1:0]          g4_u;
+  logic [W_IU-1:0]          g4_ui;
+  logic [W_R-1:0]           g4_r;
+  logic [W_KM-1:0]          g5_u1, g5_u3, g5_u5, g5_u7, g6_u1, g6_u3, g6_u5, g6_u7;
+  logic [W_IM-1:0]          g5_i1, g5_i3, g5_i5, g5_i7;
+  logic [W_KR-1:0]          g6_r;
+  logic [W_R-1:0]           g5_reff;      // the bias in R (r in ACQ, else 0)
+  // the stored code's warm code and floor
+  logic [W_XL-1:0]          sw1_x, sw2_x, flst;
+  logic [W_BAND-1:0]        sw1_b, sw2_b, wst_b;
+  logic [W_FINE-1:0]        sw1_f, sw2_f, wst_f;
+  logic [11:0]              sw2_d;
+  logic [1:0]               ws_cnt;
+  // constants from the registers
+  logic signed [WH-1:0]     k_sm, k_smd, k_nl, k_nld;   // S + M, S + M - S1_DROP, -L, -L - S1_DROP
+  logic [W_XL-1:0]          k_s3;                       // 3 S
+  logic signed [11:0]       k_ms;                       // M - S
+  // falling edge: the kick's base and the launch
+  logic signed [W_INTG-1:0] intg_f;
+  logic [W_BAND-1:0]        band_f, band_f2;
+  logic                     kick_f, kick_f2;
+  logic [W_KR-1:0]          rf;
+  logic [W_KM-1:0]          uf2_1, uf2_3, uf2_5, uf2_7;
+  logic signed [15:0]       kb;
+  logic [W_FINE-1:0]        code_f2;
 
-  // --- the warm offset: (band, fine) -> (band', intg') ------------------------------------
-  // delta = ceil((band S + fine + B0) / 32) = ((x + 31) * 1) >> 5 (WARM_*: rx_pkg)
-  function automatic logic [W_BAND+W_INTG-1:0] warm_code(input logic [W_BAND-1:0] b,
-                                                         input logic [W_FINE-1:0] f,
-                                                         input logic [W_CODE-1:0] s,
-                                                         input logic [W_CODE-1:0] m,
-                                                         input logic [W_B0-1:0]   base);
-    logic [15:0] x;
-    logic [31:0] prod;
-    logic [15:0] delta;
-    logic signed [17:0] fu;
-    logic [W_BAND-1:0] bo;
-    x     = 16'(b) * 16'(s) + 16'(f) + 16'(base);
-    prod  = (32'(x) + 32'(WARM_ADD)) * 32'(WARM_MUL);
-    delta = 16'(prod >> WARM_SHIFT);
-    fu    = 18'(f) + 18'(delta);
-    bo    = b;
-    if (fu > 18'(FINE_MAX)) begin
-      if (b < W_BAND'(BAND_TOP)) begin
-        bo = b + 1'b1;
-        fu = fu - 18'(s) + 18'(m);
-        if (fu < 0) fu = '0;
-        if (fu > 18'(FINE_MAX)) fu = 18'(FINE_MAX);
-      end else begin
-        fu = 18'(FINE_MAX);
-      end
+  // ================= functions =================
+
+
+  // the schedule's shift for gain k: k + p - 2 - gx[3:0] - 2 gx[4], in -SH_NEG..SH_MAX (5-bit exponent)
+  function automatic logic signed [6:0] sched_sh(input logic [3:0] k, input logic [3:0] p,
+                                                 input logic [W_GX-1:0] g);
+    logic signed [7:0] v;
+    if (g[3:0] == '0) sched_sh = 7'(k);
+    else begin
+      v = 8'(k) + 8'(p) - 8'sd2 - 8'(g[3:0]) - (g[4] ? 8'sd2 : 8'sd0);
+      if (v > 8'sd15)      sched_sh = 7'(SH_MAX);
+      else if (v < -8'sd8) sched_sh = -7'(SH_NEG);
+      else                 sched_sh = 7'(v);
     end
-    warm_code = {bo, W_INTG'(fu[W_FINE-1:0]) <<< W_FRAC};
   endfunction
 
-  // the warm sweep's floor: x - delta, x = band S + fine + B0 of the stored code (in xl's units)
-  function automatic logic [W_XL-1:0] warm_floor(input logic [W_BAND-1:0] b,
-                                                 input logic [W_FINE-1:0] f,
-                                                 input logic [W_CODE-1:0] s,
-                                                 input logic [W_B0-1:0]   base);
-    logic [15:0] x;
+  // a unit g 2^sh (floor), at most top
+  function automatic logic [19:0] unit(input logic [4:0] g, input logic signed [6:0] sh,
+                                       input logic [19:0] top);
+    logic [36:0] v;
+    if (sh >= 0) v = 37'(g) << sh;
+    else         v = 37'(g) >> (-sh);
+    unit = (v > 37'(top)) ? top : 20'(v);
+  endfunction
+
+  // the multiple m x for m = 0..8 from x, 3x, 5x, 7x
+  function automatic logic [W_KM-1:0] kmult(input logic [3:0] m, input logic [W_KM-1:0] x1, x3, x5, x7);
+    case (m)
+      4'd1:    kmult = x1;
+      4'd2:    kmult = x1 << 1;
+      4'd3:    kmult = x3;
+      4'd4:    kmult = x1 << 2;
+      4'd5:    kmult = x5;
+      4'd6:    kmult = x3 << 1;
+      4'd7:    kmult = x7;
+      4'd8:    kmult = x1 << 3;
+      default: kmult = '0;
+    endcase
+  endfunction
+
+  function automatic logic [W_IM-1:0] imult(input logic [2:0] m, input logic [W_IM-1:0] x1, x3, x5, x7);
+    case (m)
+      3'd1:    imult = x1;
+      3'd2:    imult = x1 << 1;
+      3'd3:    imult = x3;
+      3'd4:    imult = x1 << 2;
+      3'd5:    imult = x5;
+      3'd6:    imult = x3 << 1;
+      3'd7:    imult = x7;
+      default: imult = '0;
+    endcase
+  endfunction
+
+
+  // ================= the pipelines' adders (rx_add: parallel prefix; a `+` maps to a ripple) =========
+  // a + b + c as a carry-save row and one adder (W bits, mod 2^W)
+  // G1 and the stored code's first stage: band S + code + B0
+  logic [W_XL-1:0] bs_g, bs_s, xl_g, xl_s;
+  logic [W_XL-1:0] cs_g, cc_g, cs_s, cc_s;
+  logic            co_xg, co_xs;
+  assign bs_g = (band == 2'd3) ? k_s3 : (band == 2'd2) ? (W_XL'(s_step) << 1) : (band == 2'd1) ? W_XL'(s_step) : '0;
+  assign bs_s = (stored_band == 2'd3) ? k_s3 : (stored_band == 2'd2) ? (W_XL'(s_step) << 1) :
+                (stored_band == 2'd1) ? W_XL'(s_step) : '0;
+  assign cs_g = bs_g ^ W_XL'(intg[W_FRAC+W_FINE-1:W_FRAC]) ^ W_XL'(b0);
+  assign cc_g = (bs_g & W_XL'(intg[W_FRAC+W_FINE-1:W_FRAC])) | (bs_g & W_XL'(b0)) | (W_XL'(intg[W_FRAC+W_FINE-1:W_FRAC]) & W_XL'(b0));
+  assign cs_s = bs_s ^ W_XL'(stored_fine) ^ W_XL'(b0);
+  assign cc_s = (bs_s & W_XL'(stored_fine)) | (bs_s & W_XL'(b0)) | (W_XL'(stored_fine) & W_XL'(b0));
+  rx_add #(.W(W_XL)) u_xg (.a(cs_g), .b({cc_g[W_XL-2:0], 1'b0}), .ci(1'b0), .s(xl_g), .co(co_xg));
+  rx_add #(.W(W_XL)) u_xs (.a(cs_s), .b({cc_s[W_XL-2:0], 1'b0}), .ci(1'b0), .s(xl_s), .co(co_xs));
+
+  // the warm code: fine + delta, and fine + delta + M - S, side by side; the floor xl - delta
+  localparam int WW = 13;
+  logic [WW-1:0] fu_g, fv_g, fu_s, fv_s, vs_g, vc_g, vs_s, vc_s;
+  logic [W_XL-1:0] fl_g, fl_s;
+  logic co_w [0:5];
+  rx_add #(.W(WW)) u_fug (.a(WW'(g2_f)), .b(WW'(g2_d)), .ci(1'b0), .s(fu_g), .co(co_w[0]));
+  rx_add #(.W(WW)) u_fus (.a(WW'(sw2_f)), .b(WW'(sw2_d)), .ci(1'b0), .s(fu_s), .co(co_w[1]));
+  assign vs_g = WW'(g2_f) ^ WW'(g2_d) ^ WW'(k_ms);
+  assign vc_g = (WW'(g2_f) & WW'(g2_d)) | (WW'(g2_f) & WW'(k_ms)) | (WW'(g2_d) & WW'(k_ms));
+  assign vs_s = WW'(sw2_f) ^ WW'(sw2_d) ^ WW'(k_ms);
+  assign vc_s = (WW'(sw2_f) & WW'(sw2_d)) | (WW'(sw2_f) & WW'(k_ms)) | (WW'(sw2_d) & WW'(k_ms));
+  rx_add #(.W(WW)) u_fvg (.a(vs_g), .b({vc_g[WW-2:0], 1'b0}), .ci(1'b0), .s(fv_g), .co(co_w[2]));
+  rx_add #(.W(WW)) u_fvs (.a(vs_s), .b({vc_s[WW-2:0], 1'b0}), .ci(1'b0), .s(fv_s), .co(co_w[3]));
+  rx_add #(.W(W_XL)) u_flg (.a(g2_xl), .b(~W_XL'(g2_d)), .ci(1'b1), .s(fl_g), .co(co_w[4]));
+  rx_add #(.W(W_XL)) u_fls (.a(sw2_x), .b(~W_XL'(sw2_d)), .ci(1'b1), .s(fl_s), .co(co_w[5]));
+
+  function automatic logic [W_BAND+W_FINE-1:0] warm_pick(input logic [W_BAND-1:0] b,
+                                                         input logic [WW-1:0] fu, input logic [WW-1:0] fv);
+    if (fu[WW-1:W_FINE] == '0)       warm_pick = {b, fu[W_FINE-1:0]};        // f + delta <= 1023
+    else if (b == W_BAND'(BAND_TOP)) warm_pick = {b, W_FINE'(FINE_MAX)};
+    else if (fv[WW-1])               warm_pick = {b + 1'b1, W_FINE'(0)};
+    else if (fv[WW-2:W_FINE] != '0)  warm_pick = {b + 1'b1, W_FINE'(FINE_MAX)};
+    else                             warm_pick = {b + 1'b1, fv[W_FINE-1:0]};
+  endfunction
+
+  // the kick's base: (intg >>> 6) - R
+  logic [15:0] kb_n;
+  logic        co_kb;
+  rx_add #(.W(16)) u_kb (.a(16'(intg_f >>> (W_FRAC - KICK_FRAC))), .b(~16'(rf)), .ci(1'b1), .s(kb_n), .co(co_kb));
+
+  // the units' multiples 3x = x + 2x, 5x = x + 4x, 7x = 8x - x; R = r u at G6 (radix 8 on r)
+  logic [W_KM-1:0] u3_n, u5_n, u7_n;
+  logic [W_IM-1:0] i3_n, i5_n, i7_n;
+  logic [W_KR-1:0] r_n, r_lo, r_hi;
+  logic co_m [0:6];
+  rx_add #(.W(W_KM)) u_u3 (.a(W_KM'(g4_u)), .b(W_KM'(g4_u) << 1), .ci(1'b0), .s(u3_n), .co(co_m[0]));
+  rx_add #(.W(W_KM)) u_u5 (.a(W_KM'(g4_u)), .b(W_KM'(g4_u) << 2), .ci(1'b0), .s(u5_n), .co(co_m[1]));
+  rx_add #(.W(W_KM)) u_u7 (.a(W_KM'(g4_u) << 3), .b(~W_KM'(g4_u)), .ci(1'b1), .s(u7_n), .co(co_m[2]));
+  rx_add #(.W(W_IM)) u_i3 (.a(W_IM'(g4_ui)), .b(W_IM'(g4_ui) << 1), .ci(1'b0), .s(i3_n), .co(co_m[3]));
+  rx_add #(.W(W_IM)) u_i5 (.a(W_IM'(g4_ui)), .b(W_IM'(g4_ui) << 2), .ci(1'b0), .s(i5_n), .co(co_m[4]));
+  rx_add #(.W(W_IM)) u_i7 (.a(W_IM'(g4_ui) << 3), .b(~W_IM'(g4_ui)), .ci(1'b1), .s(i7_n), .co(co_m[5]));
+  assign r_lo = W_KR'(kmult({1'b0, g5_reff[2:0]}, g5_u1, g5_u3, g5_u5, g5_u7));
+  assign r_hi = g5_reff[3] ? (W_KR'(g5_u1) << 3) : '0;
+  rx_add #(.W(W_KR)) u_r (.a(r_lo), .b(r_hi), .ci(1'b0), .s(r_n), .co(co_m[6]));
+
+  // the windows' sums: this word's counts onto the window's
+  logic signed [W_SUMC-1:0] sumc_n;
+  logic [W_CNT-1:0]         tr_n, iso_n, eerr_n;
+  logic co_a [0:3];
+  rx_add #(.W(W_SUMC)) u_ac (.a(sumc), .b(W_SUMC'(c)), .ci(1'b0), .s(sumc_n), .co(co_a[0]));
+  rx_add #(.W(W_CNT)) u_at (.a(acc_trans), .b(W_CNT'(n_trans)), .ci(1'b0), .s(tr_n), .co(co_a[1]));
+  rx_add #(.W(W_CNT)) u_ai (.a(acc_iso), .b(W_CNT'(n_iso)), .ci(1'b0), .s(iso_n), .co(co_a[2]));
+  rx_add #(.W(W_CNT)) u_ae (.a(acc_eerr), .b(W_CNT'(n_eerr)), .ci(1'b0), .s(eerr_n), .co(co_a[3]));
+
+  // the constants from the registers (two edges to settle after a write: k_smd and k_nld from k_sm, k_nl)
+  logic [WH-1:0] ksm_n, ksmd_n, knl_n, knld_n;
+  logic [W_XL-1:0] ks3_n;
+  logic [11:0] kms_n;
+  logic co_k [0:5];
+  rx_add #(.W(WH)) u_ksm (.a(WH'(s_step)), .b(WH'(m_margin)), .ci(1'b0), .s(ksm_n), .co(co_k[0]));
+  rx_add #(.W(WH)) u_ksmd (.a(k_sm), .b(~WH'(S1_DROP)), .ci(1'b1), .s(ksmd_n), .co(co_k[1]));
+  rx_add #(.W(WH)) u_knl (.a('0), .b(~WH'(l_mark)), .ci(1'b1), .s(knl_n), .co(co_k[2]));
+  rx_add #(.W(WH)) u_knld (.a(k_nl), .b(~WH'(S1_DROP)), .ci(1'b1), .s(knld_n), .co(co_k[3]));
+  rx_add #(.W(W_XL)) u_ks3 (.a(W_XL'(s_step)), .b(W_XL'(s_step) << 1), .ci(1'b0), .s(ks3_n), .co(co_k[4]));
+  rx_add #(.W(12)) u_kms (.a(12'(m_margin)), .b(~12'(s_step)), .ci(1'b1), .s(kms_n), .co(co_k[5]));
+
+  // the warm offset (x + WARM_ADD) WARM_MUL >> WARM_SHIFT of xl (G2) and of the stored code's x
+  localparam int WD = W_XL + 2;
+  logic [WD-1:0] dx_g, dx_s;
+  logic co_d [0:1];
+  rx_add #(.W(WD)) u_dg (.a(WD'(g1_xl)), .b(WD'(WARM_ADD)), .ci(1'b0), .s(dx_g), .co(co_d[0]));
+  rx_add #(.W(WD)) u_ds (.a(WD'(sw1_x)), .b(WD'(WARM_ADD)), .ci(1'b0), .s(dx_s), .co(co_d[1]));
+  function automatic logic [11:0] warm_scale(input logic [WD-1:0] v);
     logic [31:0] prod;
-    x     = 16'(b) * 16'(s) + 16'(f) + 16'(base);
-    prod  = (32'(x) + 32'(WARM_ADD)) * 32'(WARM_MUL);
-    warm_floor = W_XL'(x - 16'(prod >> WARM_SHIFT));
+    prod = 32'(v) * 32'(WARM_MUL);
+    warm_scale = 12'(prod >> WARM_SHIFT);
   endfunction
 
-  function automatic logic [W_FINE-1:0] sat_fine(input logic signed [WX-1:0] x);
-    if (x < 0)            sat_fine = '0;
-    else if (x > X_MAX)   sat_fine = W_FINE'(FINE_MAX);
-    else                  sat_fine = x[W_FRAC+W_FINE-1:W_FRAC];
-  endfunction
+  // the window's word count + 1
+  logic [KW_MAX-1:0] wcnt_n;
+  logic co_wc;
+  rx_add #(.W(KW_MAX)) u_wc (.a(wcnt), .b('0), .ci(1'b1), .s(wcnt_n), .co(co_wc));
 
-  // --- the gain schedule (doc/logic.md, "Gain schedule") ---------------------------------------
-  // The DCO's fine step in relative frequency goes as 1/xl, xl = band S + code + B0 (its current
-  // in fine LSBs). c is multiplied by xl to three significant bits, 2^p (4 + m) / 4, over 2^gx,
-  // in the integral, proportional and sweep (r) paths alike, and by 3/4 more when gx[4] is set
-  // (a half step between powers of two): the loop's gains in relative frequency stay within
-  // -20 %..0 of (xl's ppm a code) xl 2^-gx at every corner and rate. xl comes from the registered
-  // band and intg, in parallel with the detector; on c's path: c (4 + m) and its 3/4, three adds,
-  // before the shift that was there. gx[3:0] = 0: no schedule (c 2^ki, c 2^kp).
-  logic [W_XL-1:0]          xl;
-  logic [3:0]               g_p;
-  logic [1:0]               g_m;
-  logic signed [6:0]        sh_i, sh_p;
-  logic signed [W_CG-1:0]   cg, cg0;
-  logic [3:0]               gxe;
+  // the verdict's compares of the window's sum with T and T_u: wt_c - T - 1, wt_c + T, and so on
+  localparam int WV = W_SUMC + 1;
+  logic [WV-1:0] v_le_t, v_ge_mt, v_le_tu, v_ge_mtu;
+  logic co_v [0:3];
+  rx_add #(.W(WV)) u_v0 (.a(WV'(wt_c)), .b(~WV'({1'b0, t_lock})),   .ci(1'b0), .s(v_le_t),   .co(co_v[0]));
+  rx_add #(.W(WV)) u_v1 (.a(WV'(wt_c)), .b(WV'({1'b0, t_lock})),    .ci(1'b0), .s(v_ge_mt),  .co(co_v[1]));
+  rx_add #(.W(WV)) u_v2 (.a(WV'(wt_c)), .b(~WV'({1'b0, t_unlock})), .ci(1'b0), .s(v_le_tu),  .co(co_v[2]));
+  rx_add #(.W(WV)) u_v3 (.a(WV'(wt_c)), .b(WV'({1'b0, t_unlock})),  .ci(1'b0), .s(v_ge_mtu), .co(co_v[3]));
 
-  function automatic logic signed [6:0] sh_clamp(input logic signed [6:0] v);
-    if (v > 7'sd15)       sh_clamp = 7'(SH_MAX);
-    else if (v < -7'sd8)  sh_clamp = -7'(SH_NEG);
-    else                  sh_clamp = v;
-  endfunction
-
-  function automatic logic signed [WX-1:0] shift_cg(input logic signed [W_CG-1:0] v,
-                                                    input logic signed [6:0] sh);
-    if (sh >= 0) shift_cg = WX'(v) <<< sh;
-    else         shift_cg = WX'(v) >>> (-sh);
-  endfunction
-
+  // ================= S3: I = c ui, c = 8 ch + cl (cl = c[2:0] >= 0, ch = c[5:3] in -4..3) =================
+  logic signed [W_INTG-1:0] i_next;
+  logic [W_INTG-1:0]        i_lo, i_hi;
+  logic                     i_neg, i_co;
   always_comb begin
-    logic [3:0] ki_m, kp_m;
-    xl = W_XL'(band) * W_XL'(s_step) + W_XL'(intg[W_FRAC+W_FINE-1:W_FRAC]) + W_XL'(b0);
-    g_p = '0;
-    for (int i = 0; i < W_XL; i++) if (xl[i]) g_p = 4'(i);
-    g_m = 2'({xl, 2'b00} >> g_p);                         // xl's two bits below its leading one
-    ki_m = (mode == LM_ACQ) ? ki_acq : (mode == LM_CONFIRM) ? ki_cnf : ki_trk;
-    kp_m = (mode == LM_ACQ) ? kp_acq : (mode == LM_CONFIRM) ? kp_cnf : kp_trk;
-    gxe = gx[3:0] + (gx[4] ? 4'd2 : 4'd0);                // x 3/4: three times, two more right
-    cg0 = W_CG'(c) * $signed({1'b0, 1'b1, g_m});
-    if (gx[3:0] == '0) begin
-      cg   = W_CG'(c);
-      sh_i = 7'(ki_m);
-      sh_p = 7'(kp_m);
-    end else begin
-      cg   = gx[4] ? cg0 + (cg0 <<< 1) : cg0;
-      sh_i = sh_clamp(7'(ki_m) + 7'(g_p) - 7'sd2 - 7'(gxe));
-      sh_p = sh_clamp(7'(kp_m) + 7'(g_p) - 7'sd2 - 7'(gxe));
-    end
+    logic [2:0] ch_m;
+    i_neg = c[5];
+    ch_m  = c[5] ? 3'(-$signed(c[5:3])) : c[5:3];          // |ch|, 0..4
+    i_lo  = W_INTG'(imult(c[2:0], g5_i1, g5_i3, g5_i5, g5_i7));
+    i_hi  = W_INTG'(imult(ch_m, g5_i1, g5_i3, g5_i5, g5_i7)) << 3;
+    if (i_neg) i_hi = ~i_hi;                                 // - |ch| 8 ui = ~(|ch| 8 ui) + 1
   end
+  rx_add #(.W(W_INTG)) u_s3 (.a(i_lo), .b(i_hi), .ci(i_neg), .s(i_next), .co(i_co));
 
-  // --- this word's window totals and verdicts -----------------------------------------------
+  // ================= S4: intg's candidates (PI modes) =================
+  // intg + I + K for K in {0, -S1_DROP, S + M, S + M - S1_DROP, -L, -L - S1_DROP} (K 2^10): the low
+  // 10 bits are common; the upper parts are separate adders with the low part's carry.
+  logic [9:0]            lo_s;
+  logic                  c10;
+  logic signed [WH-1:0]  hi_i, hi_I;
+  logic [WH-1:0]         hA, hD, hAS, hDS, hAL, hDL;
+  logic                  co_unused [0:6];
+  assign hi_i = WH'($signed(intg[W_INTG-1:W_FRAC]));
+  assign hi_I = WH'($signed(s3_i[W_INTG-1:W_FRAC]));
+  rx_add #(.W(10)) u_lo (.a(intg[9:0]), .b(s3_i[9:0]), .ci(1'b0), .s(lo_s), .co(c10));
+  rx_add #(.W(WH)) u_hA (.a(hi_i), .b(hi_I), .ci(c10), .s(hA), .co(co_unused[0]));
+
+  // a + b + k + ci as a carry-save row and one adder
+  logic [WH-1:0] csa_s [0:4], csa_c [0:4];
+  logic signed [WH-1:0] kconst [0:4];
+  assign kconst[0] = -WH'(S1_DROP);
+  assign kconst[1] = k_sm;
+  assign kconst[2] = k_smd;
+  assign kconst[3] = k_nl;
+  assign kconst[4] = k_nld;
+  logic [WH-1:0] hK [0:4];
+  for (genvar q = 0; q < 5; q++) begin : g_hk
+    assign csa_s[q] = hi_i ^ hi_I ^ kconst[q];
+    assign csa_c[q] = (hi_i & hi_I) | (hi_i & kconst[q]) | (hi_I & kconst[q]);
+    rx_add #(.W(WH)) u_hk (.a(csa_s[q]), .b({csa_c[q][WH-2:0], 1'b0}), .ci(c10), .s(hK[q]),
+                           .co(co_unused[q+1]));
+  end
+  assign hD = hK[0]; assign hAS = hK[1]; assign hDS = hK[2]; assign hAL = hK[3]; assign hDL = hK[4];
+
+  logic signed [W_INTG-1:0] xa, xd, xas, xds;
+  logic neg_a, neg_d, gt_a, gt_d, lt_a, lt_d;
+  assign xa  = {hA[W_INTG-W_FRAC-1:0], lo_s};
+  assign xd  = {hD[W_INTG-W_FRAC-1:0], lo_s};
+  assign xas = {hAS[W_INTG-W_FRAC-1:0], lo_s};
+  assign xds = {hDS[W_INTG-W_FRAC-1:0], lo_s};
+  assign neg_a = hA[WH-1];
+  assign neg_d = hD[WH-1];
+  assign gt_a  = !hA[WH-1] && (hA[WH-2:W_INTG-W_FRAC-1] != '0);    // intg + I > INTG_MAX (>= 2^20)
+  assign gt_d  = !hD[WH-1] && (hD[WH-2:W_INTG-W_FRAC-1] != '0);
+  assign lt_a  = hAL[WH-1];                                       // intg + I < L 2^10
+  assign lt_d  = hDL[WH-1];
+
+  // ================= S4: the rules =================
+  logic                     vd, vd_good, vd_data;
   logic [3:0]               kwe;
   logic [W_NWIN-1:0]        ne;
-  logic                     win_end;
-  logic signed [W_SUMC-1:0] tot_c, abs_c;
-  logic [W_CNT-1:0]         tot_trans, tot_iso, tot_eerr;
-  logic [W_CNT+2:0]         bits;
-  logic                     dens_ok, iso_ok, eerr_ok, eerr_lock, eerr_track, sum_ok, sum_bad, data_ok;
+  assign vd      = vd_v && !rst_w;            // a verdict to act on (none in flight across a restart)
+  assign vd_good = vd_sumok && vd_dens && vd_iso;
+  assign vd_data = vd_dens && vd_eerr;
+  assign kwe     = (kw > W_KW'(KW_MAX)) ? 4'(KW_MAX) : 4'(kw);
+  assign ne      = (n_win == '0) ? W_NWIN'(1) : n_win;
+
+  logic signed [W_INTG-1:0] x_n;
+  logic [W_BAND-1:0]        b_n;
+  logic [2:0]               m_n;
+  logic [W_NWIN-1:0]        q_n;
+  logic                     kick_n, restart, load, clamp, st_wr, ack_n, armed_n;
+  logic [3:0]               run_n;
+  logic                     reach_on_n, hint_used_n;
+  logic [W_XL-1:0]          reach_floor_n;
+  logic [W_BAND-1:0]        reach_band_n, reach_wb_n, sb_n;
+  logic [W_FINE-1:0]        reach_fine_n, reach_wf_n, sf_n;
+  logic                     sv_n;
 
   always_comb begin
-    kwe       = (kw > W_KW'(KW_MAX)) ? 4'(KW_MAX) : 4'(kw);
-    ne        = (n_win == '0) ? W_NWIN'(1) : n_win;
-    win_end   = (32'(wcnt) >= (32'(1) << kwe) - 1);
-    tot_c     = sumc + W_SUMC'(c);
-    abs_c     = (tot_c < 0) ? -tot_c : tot_c;
-    tot_trans = acc_trans + W_CNT'(n_trans);
-    tot_iso   = acc_iso + W_CNT'(n_iso);
-    tot_eerr  = acc_eerr + W_CNT'(n_eerr);
-    bits      = (W_CNT+3)'(W_WORD) << kwe;
-    dens_ok   = ((W_CNT+3)'(tot_trans) * 4 >= bits * DENS_LO_NUM) &&
-                ((W_CNT+3)'(tot_trans) * 4 <= bits * DENS_HI_NUM);
-    iso_ok    = (W_CNT+3)'(tot_iso) >= ((W_CNT+3)'(ISO_PER_WORD) << kwe);
-    eerr_ok   = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_SHIFT);
-    eerr_lock = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_LOCK_SHIFT);
-    eerr_track = (W_CNT+3)'(tot_eerr) <= (bits >> EERR_TRACK_SHIFT);
-    sum_ok    = (abs_c <= $signed({1'b0, t_lock}));
-    sum_bad   = (abs_c >  $signed({1'b0, t_unlock}));
-    data_ok   = dens_ok && eerr_ok;
+    logic drop, gt1, lt1, neg1;
+    x_n = intg; b_n = band; m_n = mode; q_n = qcount;
+    kick_n = 1'b0; restart = 1'b0; load = 1'b0; clamp = 1'b0; st_wr = 1'b0;
+    run_n = '0; armed_n = armed;
+    ack_n = store_req ? store_ack : 1'b0;
+    reach_on_n = reach_on; hint_used_n = hint_used; reach_floor_n = reach_floor;
+    reach_band_n = reach_band; reach_fine_n = reach_fine; reach_wb_n = reach_wb; reach_wf_n = reach_wf;
+    sb_n = stored_band; sf_n = stored_fine; sv_n = stored_valid;
+    drop = 1'b0; gt1 = 1'b0; lt1 = 1'b0; neg1 = 1'b0;
+    if (start) begin                                        // load the start code (cold or warm)
+      if (warm && stored_valid) begin
+        b_n = wst_b; x_n = {1'b0, wst_f, 10'd0};
+        reach_on_n = 1'b1; reach_floor_n = flst; reach_band_n = stored_band; reach_fine_n = stored_fine;
+        reach_wb_n = wst_b; reach_wf_n = wst_f; hint_used_n = 1'b1;
+      end else begin
+        b_n = W_BAND'(BAND_TOP); x_n = X_TOP;
+        reach_on_n = 1'b0; hint_used_n = 1'b0;
+      end
+      m_n = LM_HOLD; restart = 1'b1; load = 1'b1;
+      armed_n = 1'b1;
+    end else if (!run) begin
+      m_n = LM_HOLD;
+    end else if (store_req && !store_ack) begin            // STORE: freeze and store (R10)
+      if (mode == LM_TRACK) begin
+        sb_n = band; sf_n = intg[W_FRAC+W_FINE-1:W_FRAC]; sv_n = 1'b1; st_wr = 1'b1;
+      end
+      m_n = LM_HOLD;
+      ack_n = 1'b1;
+    end else if (mode == LM_HOLD) begin
+      if (armed && !store_req) begin
+        m_n = LM_ACQ; restart = 1'b1; armed_n = 1'b0;
+      end
+    end else if (mode == LM_WAIT) begin                     // unlocked with no data: held
+      if (vd && vd_data && ws_cnt == 2'd3) begin
+        b_n = wst_b; x_n = {1'b0, wst_f, 10'd0};
+        m_n = LM_ACQ; restart = 1'b1; load = 1'b1;
+        reach_on_n = 1'b1; reach_floor_n = flst; reach_band_n = stored_band; reach_fine_n = stored_fine;
+        reach_wb_n = wst_b; reach_wf_n = wst_f; hint_used_n = 1'b1;
+      end
+    end else begin                                          // ACQ, CONFIRM, TRACK: the PI filter
+      kick_n = 1'b1;
+      x_n = xa;
+      if (mode == LM_ACQ) begin
+        drop = vd && vd_sumok && vd_dens && !vd_iso;     // S1: no single-bit run: drop and sweep on
+        gt1  = drop ? gt_d : gt_a;
+        lt1  = drop ? lt_d : lt_a;
+        neg1 = drop ? neg_d : neg_a;
+        x_n  = gt1 ? X_MAX : (drop ? xd : xa);
+        if (band != '0 && lt1) begin                       // band step at the low-water mark
+          b_n = band - 1'b1;
+          x_n = drop ? xds : xas;
+          restart = 1'b1; load = 1'b1;
+        end else if (band == '0 && neg1) begin               // wrap: band 3, code 1023
+          b_n = W_BAND'(BAND_TOP);
+          x_n = X_TOP;
+          restart = 1'b1; load = 1'b1; kick_n = 1'b0;
+          reach_on_n = 1'b0; hint_used_n = 1'b0;
+        end
+        run_n = (c >= 0) ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
+        if (reach_on && since != '0 && g1_xl < reach_floor) begin   // passed base - delta unlocked:
+          b_n = reach_wb; x_n = {1'b0, reach_wf, 10'd0};             // warm(base) once more
+          restart = 1'b1; load = 1'b1; kick_n = 1'b0;
+          reach_on_n = 1'b0;
+          run_n = '0;
+        end else if (!reach_on && !hint_used && 32'(run_n) >= HINT_RUN) begin   // the rate is near:
+          reach_on_n = 1'b1; hint_used_n = 1'b1;            // the reach from the code the unit holds
+          reach_band_n = g3_b; reach_fine_n = g3_f; reach_floor_n = g3_floor;
+          reach_wb_n = g3_wb; reach_wf_n = g3_wf;
+        end
+        if (vd) begin
+          if (vd_good) begin
+            q_n = qcount + 1'b1;
+            if (q_n >= ne && !restart) begin m_n = LM_CONFIRM; restart = 1'b1; end   // none across a step, wrap or reload
+          end else q_n = '0;
+        end
+      end else begin                                        // CONFIRM, TRACK: clamped, no band step
+        if (neg_a)     begin x_n = '0;    clamp = 1'b1; end
+        else if (gt_a) begin x_n = X_MAX; clamp = 1'b1; end
+        if (mode == LM_CONFIRM) begin
+          if (clamp || (vd && !(vd_good && vd_elock))) begin   // R5: back to ACQ from warm(code)
+            b_n = g3_wb; x_n = {1'b0, g3_wf, 10'd0};
+            m_n = LM_ACQ; restart = 1'b1; load = 1'b1; kick_n = 1'b0;
+          end else if (vd) begin
+            q_n = qcount + 1'b1;
+            if (q_n >= ne) begin m_n = LM_TRACK; restart = 1'b1; end
+          end
+        end else begin                                      // TRACK: unlock rules (R8; a slip: edge errors)
+          if (clamp || (vd && (!vd_data || vd_sumbad || !vd_etrack))) begin
+            sb_n = cp2_band; sf_n = cp2_intg[W_FRAC+W_FINE-1:W_FRAC]; sv_n = 1'b1; st_wr = 1'b1;
+            b_n = cp2_band; x_n = cp2_intg;                 // hold the code until a window has data,
+            m_n = LM_WAIT;                                  // then warm re-acquisition (WAIT)
+            restart = 1'b1; load = 1'b1; kick_n = 1'b0;
+          end
+        end
+      end
+    end
+    if (m_n != mode) restart = 1'b1;
   end
 
-  // --- the word's update ----------------------------------------------------------------------
+  // ================= rising edge =================
   always_ff @(posedge clk_word or negedge rst_n) begin
-    logic signed [WX-1:0] x, out;
-    logic [W_BAND-1:0] b_n;
-    logic [2:0] m_n;
-    logic [W_NWIN-1:0] q_n;
-    logic kick;        // 1: fine = out (proportional path); 0: fine = intg's code
-    logic restart;     // 1: the mode changed, a band step, wrap or reload; a fresh window and checkpoints
-    logic clamp;
-    logic [W_BAND+W_INTG-1:0] wc;
-    logic [3:0] run_n;
+    logic [W_BAND+W_FINE-1:0] wc;
+    logic [3:0] pp;
+    logic [3:0] ki_m, kp_m;
+    logic [W_CNT+2:0] bits;
     if (!rst_n) begin
-      mode <= LM_HOLD; band <= W_BAND'(BAND_TOP); intg <= W_INTG'(X_TOP);
-      fine <= W_FINE'(FINE_MAX); locked <= 1'b0; armed <= 1'b0; store_ack <= 1'b0;
+      mode <= LM_HOLD; band <= W_BAND'(BAND_TOP); intg <= X_TOP; kick <= 1'b0;
+      locked <= 1'b0; armed <= 1'b0; store_ack <= 1'b0;
       wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0; qcount <= '0;
-      cp1_band <= W_BAND'(BAND_TOP); cp2_band <= W_BAND'(BAND_TOP);
-      cp1_intg <= W_INTG'(X_TOP); cp2_intg <= W_INTG'(X_TOP);
+      wt_v <= 1'b0; wt_c <= '0; wt_tr <= '0; wt_iso <= '0; wt_eerr <= '0; rst_w <= 1'b0;
+      vd_v <= 1'b0; vd_sumok <= 1'b0; vd_sumbad <= 1'b0; vd_dens <= 1'b0; vd_iso <= 1'b0;
+      vd_eerr <= 1'b0; vd_elock <= 1'b0; vd_etrack <= 1'b0;
+      cp1_band <= W_BAND'(BAND_TOP); cp2_band <= W_BAND'(BAND_TOP); cp1_intg <= X_TOP; cp2_intg <= X_TOP;
       stored_band <= '0; stored_fine <= '0; stored_valid <= 1'b0;
-      reach_on <= 1'b0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0;
-      hint_used <= 1'b0; run_pos <= '0;
+      reach_on <= 1'b0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0; reach_wb <= '0; reach_wf <= '0;
+      hint_used <= 1'b0; run_pos <= '0; since <= '0; s3_i <= '0; rw <= '0;
+      g1_xl <= '0; g1_b <= '0; g1_f <= '0; g1_m <= '0;
+      g2_xl <= '0; g2_b <= '0; g2_f <= '0; g2_m <= '0; g2_p <= '0; g2_mm <= '0; g2_d <= '0;
+      g3_wb <= '0; g3_wf <= '0; g3_floor <= '0; g3_b <= '0; g3_f <= '0; g3_m <= '0;
+      g3_gmul <= '0; g3_shi <= '0; g3_shp <= '0;
+      g4_u <= '0; g4_ui <= '0; g4_r <= '0;
+      g5_u1 <= '0; g5_u3 <= '0; g5_u5 <= '0; g5_u7 <= '0; g5_i1 <= '0; g5_i3 <= '0; g5_i5 <= '0; g5_i7 <= '0;
+      g5_reff <= '0; g6_u1 <= '0; g6_u3 <= '0; g6_u5 <= '0; g6_u7 <= '0; g6_r <= '0;
+      sw1_x <= '0; sw1_b <= '0; sw1_f <= '0; sw2_x <= '0; sw2_b <= '0; sw2_f <= '0; sw2_d <= '0;
+      wst_b <= '0; wst_f <= '0; flst <= '0; ws_cnt <= '0;
+      k_sm <= '0; k_smd <= '0; k_nl <= '0; k_nld <= '0; k_s3 <= '0; k_ms <= '0;
     end else begin
-      run_pos <= '0;                                     // outside ACQ; ACQ counts below
-      x = WX'(intg); b_n = band; m_n = mode; q_n = qcount;
-      kick = 1'b0; restart = 1'b0; clamp = 1'b0;
-      out = '0;
-      if (!store_req) store_ack <= 1'b0;
-
-      if (start) begin                                   // load the start code (cold or warm)
-        if (warm && stored_valid) begin
-          wc = warm_code(stored_band, stored_fine, s_step, m_margin, b0);
-          b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
-          reach_on <= 1'b1; reach_floor <= warm_floor(stored_band, stored_fine, s_step, b0);
-          reach_band <= stored_band; reach_fine <= stored_fine; hint_used <= 1'b1;
-        end else begin
-          b_n = W_BAND'(BAND_TOP); x = X_TOP;
-          reach_on <= 1'b0; hint_used <= 1'b0;
-        end
-        m_n = LM_HOLD; restart = 1'b1;
-        armed <= 1'b1;
-      end else if (!run) begin
-        m_n = LM_HOLD;
-      end else if (store_req && !store_ack) begin         // STORE: freeze and store (R10)
-        if (mode == LM_TRACK) begin
-          stored_band <= band; stored_fine <= intg[W_FRAC+W_FINE-1:W_FRAC]; stored_valid <= 1'b1;
-        end
-        m_n = LM_HOLD;
-        store_ack <= 1'b1;
-      end else if (mode == LM_HOLD) begin
-        if (armed && !store_req) begin
-          m_n = LM_ACQ; restart = 1'b1;
-          armed <= 1'b0;
-        end
-      end else if (mode == LM_WAIT) begin                  // unlocked with no data: held
-        if (win_end && data_ok) begin
-          wc = warm_code(stored_band, stored_fine, s_step, m_margin, b0);
-          b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
-          m_n = LM_ACQ; restart = 1'b1;
-          reach_on <= 1'b1; reach_floor <= warm_floor(stored_band, stored_fine, s_step, b0);
-          reach_band <= stored_band; reach_fine <= stored_fine; hint_used <= 1'b1;
-        end
-      end else begin                                      // ACQ, CONFIRM, TRACK: the PI filter
-        x = WX'(intg) + shift_cg(cg, sh_i);
-        kick = 1'b1;
-        if (mode == LM_ACQ) begin
-          if (win_end && sum_ok && dens_ok && !iso_ok)     // S1: no single-bit run: drop and sweep on
-            x = x - (WX'(S1_DROP) <<< W_FRAC);
-          if (x > X_MAX) x = X_MAX;
-          if (band != '0 && x < $signed(WX'(l_mark) <<< W_FRAC)) begin   // band step at the low-water mark
-            b_n = band - 1'b1;
-            x = x + $signed((WX'(s_step) + WX'(m_margin)) <<< W_FRAC);
-            restart = 1'b1;                                // a fresh window and count after it
-          end else if (band == '0 && x < 0) begin          // wrap: band 3, code 1023
-            b_n = W_BAND'(BAND_TOP);
-            x = X_TOP;
-            restart = 1'b1;
-            reach_on <= 1'b0; hint_used <= 1'b0;           // a new pass: a new hint allowed
-          end
-          run_n = (c >= 0) ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
-          if (reach_on && xl < reach_floor) begin          // the sweep passed base - delta unlocked:
-            wc = warm_code(reach_band, reach_fine, s_step, m_margin, b0);     // warm(base) once more
-            b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
-            restart = 1'b1; kick = 1'b0;
-            reach_on <= 1'b0;
-            run_n = '0;
-          end else if (!reach_on && !hint_used && 32'(run_n) >= HINT_RUN) begin   // the rate is near:
-            reach_on <= 1'b1; hint_used <= 1'b1;           // the reach from this code
-            reach_band <= band; reach_fine <= intg[W_FRAC+W_FINE-1:W_FRAC];
-            reach_floor <= warm_floor(band, intg[W_FRAC+W_FINE-1:W_FRAC], s_step, b0);
-          end
-          run_pos <= run_n;
-          if (win_end && !restart) begin                  // no verdict across a step, wrap or reload
-            if (sum_ok && dens_ok && iso_ok) begin
-              q_n = qcount + 1'b1;
-              if (q_n >= ne) begin m_n = LM_CONFIRM; restart = 1'b1; end
-            end else q_n = '0;
-          end
-        end else begin                                    // CONFIRM, TRACK: clamped, no band step
-          if (x < 0)      begin x = '0;    clamp = 1'b1; end
-          if (x > X_MAX)  begin x = X_MAX; clamp = 1'b1; end
-          if (mode == LM_CONFIRM) begin
-            if (clamp || (win_end && !(sum_ok && dens_ok && iso_ok && eerr_lock))) begin   // R5: back to ACQ from intg + delta
-              wc = warm_code(band, x[W_FRAC+W_FINE-1:W_FRAC], s_step, m_margin, b0);
-              b_n = wc[W_BAND+W_INTG-1:W_INTG]; x = WX'(wc[W_INTG-1:0]);
-              m_n = LM_ACQ; restart = 1'b1; kick = 1'b0;
-            end else if (win_end) begin
-              q_n = qcount + 1'b1;
-              if (q_n >= ne) begin m_n = LM_TRACK; restart = 1'b1; end
-            end
-          end else begin                                  // TRACK: unlock rules (R8; a slip: edge errors)
-            if (clamp || (win_end && (!data_ok || sum_bad || !eerr_track))) begin
-              stored_band <= cp2_band; stored_fine <= cp2_intg[W_FRAC+W_FINE-1:W_FRAC];
-              stored_valid <= 1'b1;
-              b_n = cp2_band; x = WX'(cp2_intg);          // hold the code until a window has data,
-              m_n = LM_WAIT;                              // then warm re-acquisition (WAIT)
-              restart = 1'b1; kick = 1'b0;
-            end
-          end
-        end
-        out = x + shift_cg(cg, sh_p);
-      end
-
-      if (m_n != mode) restart = 1'b1;
-      mode   <= m_n;
-      band   <= b_n;
-      intg   <= W_INTG'(x);
-      fine   <= kick ? sat_fine(out) : x[W_FRAC+W_FINE-1:W_FRAC];
+      // ---- S3 ----
+      s3_i <= i_next;
+      // ---- S4 ----
+      mode <= m_n; band <= b_n; intg <= x_n;
+      kick <= kick_n && (m_n == LM_ACQ || m_n == LM_CONFIRM || m_n == LM_TRACK);
       locked <= (m_n == LM_TRACK);
-      if (restart) begin
+      armed <= armed_n; store_ack <= ack_n;
+      stored_band <= sb_n; stored_fine <= sf_n; stored_valid <= sv_n;
+      reach_on <= reach_on_n; hint_used <= hint_used_n; reach_floor <= reach_floor_n;
+      reach_band <= reach_band_n; reach_fine <= reach_fine_n; reach_wb <= reach_wb_n; reach_wf <= reach_wf_n;
+      run_pos <= run_n;
+      since <= load ? 3'd0 : ((since == 3'(SINCE_MAX)) ? since : since + 3'd1);
+      // ---- windows (S1's registered counts) and their verdicts ----
+      bits = (W_CNT+3)'(W_WORD) << kwe;
+      rst_w <= restart;
+      if (rst_w) begin
         wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0;
         qcount <= '0;
-        cp1_band <= b_n; cp2_band <= b_n; cp1_intg <= W_INTG'(x); cp2_intg <= W_INTG'(x);
+        cp1_band <= band; cp2_band <= band; cp1_intg <= intg; cp2_intg <= intg;
+        wt_v <= 1'b0; vd_v <= 1'b0;
       end else if (mode == LM_HOLD) begin
         wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0;
-      end else if (win_end) begin
-        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0;
-        qcount <= q_n;
-        cp2_band <= cp1_band; cp2_intg <= cp1_intg;
-        cp1_band <= b_n;      cp1_intg <= W_INTG'(x);
+        wt_v <= 1'b0; vd_v <= 1'b0;
       end else begin
-        wcnt <= wcnt + 1'b1; sumc <= tot_c;
-        acc_trans <= tot_trans; acc_iso <= tot_iso; acc_eerr <= tot_eerr;
+        if (vd) begin                                       // the verdict acted on
+          qcount <= q_n;
+          cp2_band <= cp1_band; cp2_intg <= cp1_intg;
+          cp1_band <= band;     cp1_intg <= intg;
+        end
+        wt_v <= 1'b0;
+        if (32'(wcnt) >= (32'(1) << kwe) - 1) begin         // the window's last word: its totals
+          wt_c <= sumc_n; wt_tr <= tr_n; wt_iso <= iso_n; wt_eerr <= eerr_n;
+          wt_v <= 1'b1;
+          wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0;
+        end else begin
+          wcnt <= wcnt_n; sumc <= sumc_n;
+          acc_trans <= tr_n; acc_iso <= iso_n; acc_eerr <= eerr_n;
+        end
+        vd_v      <= wt_v;
+        vd_sumok  <= v_le_t[WV-1] && !v_ge_mt[WV-1];        // -T <= sum <= T
+        vd_sumbad <= !v_le_tu[WV-1] || v_ge_mtu[WV-1];      // sum > T_u or sum < -T_u
+        vd_dens   <= ((W_CNT+3)'(wt_tr) * 4 >= bits * DENS_LO_NUM) && ((W_CNT+3)'(wt_tr) * 4 <= bits * DENS_HI_NUM);
+        vd_iso    <= (W_CNT+3)'(wt_iso) >= ((W_CNT+3)'(ISO_PER_WORD) << kwe);
+        vd_eerr   <= (W_CNT+3)'(wt_eerr) <= (bits >> EERR_SHIFT);
+        vd_elock  <= (W_CNT+3)'(wt_eerr) <= (bits >> EERR_LOCK_SHIFT);
+        vd_etrack <= (W_CNT+3)'(wt_eerr) <= (bits >> EERR_TRACK_SHIFT);
       end
+      // ---- the sweep's bias and the constants ----
+      rw <= r;
+      k_sm <= ksm_n; k_smd <= ksmd_n; k_nl <= knl_n; k_nld <= knld_n; k_s3 <= ks3_n; k_ms <= kms_n;
+      // ---- the gain schedule and warm codes of the code as it was ----
+      g1_xl <= xl_g;
+      g1_b <= band; g1_f <= intg[W_FRAC+W_FINE-1:W_FRAC]; g1_m <= mode;
+      pp = '0;
+      for (int i = 0; i < W_XL; i++) if (g1_xl[i]) pp = 4'(i);
+      g2_p <= pp;
+      g2_mm <= 2'({g1_xl, 2'b00} >> pp);
+      g2_d <= warm_scale(dx_g);
+      g2_xl <= g1_xl; g2_b <= g1_b; g2_f <= g1_f; g2_m <= g1_m;
+      wc = warm_pick(g2_b, fu_g, fv_g);
+      g3_wb <= wc[W_BAND+W_FINE-1:W_FINE]; g3_wf <= wc[W_FINE-1:0];
+      g3_floor <= fl_g;
+      g3_b <= g2_b; g3_f <= g2_f; g3_m <= g2_m;
+      ki_m = (g2_m == LM_ACQ) ? ki_acq : (g2_m == LM_CONFIRM) ? ki_cnf : ki_trk;
+      kp_m = (g2_m == LM_ACQ) ? kp_acq : (g2_m == LM_CONFIRM) ? kp_cnf : kp_trk;
+      g3_gmul <= (gx[3:0] == '0) ? 5'd1 : (gx[4] ? 5'(3 * (4 + 32'(g2_mm))) : 5'(4 + 32'(g2_mm)));
+      g3_shi <= sched_sh(ki_m, g2_p, gx);
+      g3_shp <= sched_sh(kp_m, g2_p, gx);
+      g4_u  <= W_KU'(unit(g3_gmul, g3_shp - 7'(W_FRAC - KICK_FRAC), 20'(KICK_UNIT_MAX)));
+      g4_ui <= W_IU'(unit(g3_gmul, g3_shi, 20'(INTG_UNIT_MAX)));
+      g4_r  <= (g3_m == LM_ACQ) ? rw : '0;
+      g5_u1 <= W_KM'(g4_u); g5_u3 <= u3_n; g5_u5 <= u5_n; g5_u7 <= u7_n;
+      g5_i1 <= W_IM'(g4_ui); g5_i3 <= i3_n; g5_i5 <= i5_n; g5_i7 <= i7_n;
+      g5_reff <= g4_r;
+      g6_u1 <= g5_u1; g6_u3 <= g5_u3; g6_u5 <= g5_u5; g6_u7 <= g5_u7; g6_r <= r_n;
+      // ---- the stored code's warm code and floor ----
+      sw1_x <= xl_s;
+      sw1_b <= stored_band; sw1_f <= stored_fine;
+      sw2_x <= sw1_x; sw2_b <= sw1_b; sw2_f <= sw1_f; sw2_d <= warm_scale(dx_s);
+      wc = warm_pick(sw2_b, fu_s, fv_s);
+      wst_b <= wc[W_BAND+W_FINE-1:W_FINE]; wst_f <= wc[W_FINE-1:0];
+      flst <= fl_s;
+      ws_cnt <= st_wr ? 2'd0 : ((ws_cnt == 2'd3) ? ws_cnt : ws_cnt + 2'd1);
     end
   end
 
+  // ================= falling edge: the kick's base and the launch (S2) =================
+  // the 17 sums B + P + j u (j = c_hi = -8..8) side by side; c_hi's one-hot picks one
+  logic signed [KS-1:0] k_base, k_p;
+  logic                 k_pc;
+  assign k_base = KS'(kb);
+  assign k_p    = plo_neg ? ~KS'(plo_m) : KS'(plo_m);     // - |c_lo| u = ~(|c_lo| u) + 1
+  assign k_pc   = plo_neg;
+  logic [W_FINE-1:0] f_j [0:16];
+  for (genvar j = 0; j < 17; j++) begin : g_kick
+    localparam int JM = (j >= 8) ? j - 8 : 8 - j;
+    localparam bit JN = (j < 8);
+    logic [KS-1:0] m_j, s_j, cs, cc;
+    logic          co;
+    assign m_j = JN ? ~KS'(kmult(4'(JM), uf2_1, uf2_3, uf2_5, uf2_7)) : KS'(kmult(4'(JM), uf2_1, uf2_3, uf2_5, uf2_7));
+    assign cs  = k_base ^ k_p ^ m_j;
+    assign cc  = (k_base & k_p) | (k_base & m_j) | (k_p & m_j);
+    rx_add #(.W(KS)) u_k (.a(cs), .b({cc[KS-2:0], k_pc}), .ci(JN), .s(s_j), .co(co));
+    assign f_j[j] = s_j[KS-1] ? '0 : (s_j[KS-2:W_FINE+KICK_FRAC] != '0) ? W_FINE'(FINE_MAX)
+                                                                        : s_j[W_FINE+KICK_FRAC-1:KICK_FRAC];
+  end
+  // c_hi's one-hot picks one: an AND-OR of 17, as a balanced tree (32 leaves)
+  logic [W_FINE-1:0] f_or [0:62];
+  for (genvar j = 0; j < 32; j++) begin : g_leaf
+    if (j < 17) begin : g_used
+      assign f_or[31 + j] = chi_oh[j] ? f_j[j] : '0;
+    end else begin : g_zero
+      assign f_or[31 + j] = '0;
+    end
+  end
+  for (genvar n = 0; n < 31; n++) begin : g_node
+    assign f_or[n] = f_or[2 * n + 1] | f_or[2 * n + 2];
+  end
+  logic [W_FINE-1:0] f_sel;
+  assign f_sel = f_or[0];
+
+  always_ff @(negedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      fine <= W_FINE'(FINE_MAX); band_dac <= W_BAND'(BAND_TOP);
+      kb <= 16'(X_TOP >>> (W_FRAC - KICK_FRAC)); code_f2 <= W_FINE'(FINE_MAX);
+      band_f2 <= W_BAND'(BAND_TOP); kick_f2 <= 1'b0;
+      uf2_1 <= '0; uf2_3 <= '0; uf2_5 <= '0; uf2_7 <= '0;
+      intg_f <= X_TOP; band_f <= W_BAND'(BAND_TOP); kick_f <= 1'b0; rf <= '0;
+      uf1 <= '0; uf3 <= '0; uf5 <= '0; uf7 <= '0; r_f <= '0;
+    end else begin
+      fine     <= kick_f2 ? f_sel : code_f2;
+      band_dac <= band_f2;
+      kb       <= kb_n;
+      code_f2  <= intg_f[W_FRAC+W_FINE-1:W_FRAC];
+      band_f2  <= band_f; kick_f2 <= kick_f;
+      uf2_1 <= uf1; uf2_3 <= uf3; uf2_5 <= uf5; uf2_7 <= uf7;
+      intg_f <= intg; band_f <= band; kick_f <= kick; rf <= g6_r;
+      uf1 <= g6_u1; uf3 <= g6_u3; uf5 <= g6_u5; uf7 <= g6_u7; r_f <= rw;
+    end
+
   assign code = intg[W_FRAC+W_FINE-1:W_FRAC];
+
+  // names the logic bench reads: the verdict acted on at this edge
+  logic win_end, sum_ok, dens_ok, iso_ok;
+  assign win_end = vd;
+  assign sum_ok  = vd_sumok;
+  assign dens_ok = vd_dens;
+  assign iso_ok  = vd_iso;
 endmodule

@@ -22,7 +22,11 @@ package rx_pkg;
   localparam int W_B0     = 13;   // B0
   localparam int W_GX     = 5;    // the gain schedule: [3:0] reference exponent, [4] times 3/4
   localparam int W_XL     = 14;   // the linear code band S + code + B0 (<= 3 1023 + 1023 + 8191)
-  localparam int W_CG     = 11;   // c times the schedule's mantissa (4..7, or 3 (4..7)), two's complement
+  localparam int W_KM     = 12;   // the kick's unit multiples m u, m = 0..8 (u <= KICK_UNIT_MAX)
+  localparam int W_KU     = 9;    // the kick's unit u (2^-KICK_FRAC code a unit of c)
+  localparam int W_IU     = 15;   // the integral's unit ui (2^-W_FRAC code a unit of c)
+  localparam int W_IM     = 18;   // its multiples m ui, m = 0..7
+  localparam int W_KR     = 13;   // R = r u, the bias's share of the kick
   localparam int W_REG    = 16;   // APB data
   localparam int W_ADDR   = 6;    // APB address: the register number (one 16-bit register an address)
   localparam int W_TIME   = 16;   // t_start, t_acq, t_warm in ticks
@@ -49,12 +53,16 @@ package rx_pkg;
   localparam int WARM_MUL       = 1;   // delta = ((x + 31) * 1) >> 5 = ceil(x / 32) = ceil(0.03125 x)
   localparam int WARM_ADD       = 31;  //   (was ceil(0.02 x): 1.2 % of frequency at ss, too close to +1 %)
   localparam int WARM_SHIFT     = 5;
+  localparam int KICK_FRAC      = 4;   // the kick in 2^-4 code: fine = sat((intg >> 6 + c u) >> 4) (doc/logic.md)
+  localparam int KICK_UNIT_MAX  = 511; // the kick's unit u, 2^-4 code a unit of c: at most 32 codes
+  localparam int INTG_UNIT_MAX  = 32767; // the integral's unit ui, 2^-10 code a unit of c: at most 32 codes
   localparam int HINT_RUN       = 8;   // ACQ: words in a row with c >= 0 that mark the rate near (the
                                        //   cold sweep's reach from there, once a pass)
   localparam int PRBS_ORDER     = 7;   // x^7 + x^6 + 1
   localparam int PRBS_TAP       = 6;
   localparam int PRBS_ZERO_RUN  = 7;   // seven or more zeros in a row count as errors (S3)
   localparam int PRBS_SYNC_WORDS = 2;  // clean words in a row before sync rises
+  localparam int PRBS_LATENCY   = 3;   // rising edges from a word in rx_data to its errors in count and sync
 
   // --- register defaults ----------------------------------------------------------------------
   localparam int DEF_BOOST   = 5;     // CTLE boost code of the long channel (the short one's is 2: model/registers.py)
@@ -111,7 +119,7 @@ package rx_pkg;
 
   // --- state codes ----------------------------------------------------------------------------
   localparam logic [2:0] SQ_OFF = 3'd0, SQ_START = 3'd1, SQ_ACQ = 3'd2, SQ_TRACK = 3'd3,
-                         SQ_STORE = 3'd4, SQ_IDLE = 3'd5, SQ_FAIL = 3'd6;
+                         SQ_STORE = 3'd4, SQ_IDLE = 3'd5, SQ_FAIL = 3'd6, SQ_STOP = 3'd7;
   localparam logic [2:0] LM_HOLD = 3'd0, LM_ACQ = 3'd1, LM_CONFIRM = 3'd2, LM_TRACK = 3'd3,
                          LM_WAIT = 3'd4;
 

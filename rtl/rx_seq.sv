@@ -4,7 +4,10 @@
 // snapshots, or a time-out) -> IDLE (en_dco, en_rx low; bias held) -> START (warm: en_fast low,
 // t_warm) on wake; TRACK -> ACQ on unlock. Idle is also taken from ACQ and FAIL, through the same
 // STORE handshake (the loop freezes; it writes the stored code only when its mode is TRACK, so
-// the code stored at an unlock stays, S4). enable low sends every state to OFF.
+// the code stored at an unlock stays, S4). enable low: from ACQ, TRACK and STORE (the loop may
+// run) to STOP, the same handshake as STORE (freeze, store_ack and two status snapshots, or the
+// STORE_TIMEOUT time-out), then OFF; from every other state (the loop held or its clock stopped)
+// to OFF at once. So `locked` is low before en_dco falls (V3).
 // Clock: pclk, rising. Reset: presetn, asynchronous, active low (OFF, every enable low).
 // Latency: one pclk from a request or an input level to the state and the enables; the
 // clk_word levels (locked, waiting, store_ack) arrive through two-flop synchronisers.
@@ -65,9 +68,19 @@ module rx_seq
       done = (tmr == '0);
       t_n = done ? tmr : tmr - 1'b1;
       idle_take <= 1'b0; wake_take <= 1'b0;
-      if (!enable) begin
-        s_n = SQ_OFF;
+      if (state == SQ_STOP) begin                          // freeze before the DCO stops, then OFF
+        if (!enable) begin idle_take <= idle_req; wake_take <= wake_req; end
+        if (ack_s) got_ack <= 1'b1;
+        if (got_ack && snap_upd && snaps != 2'd3) snaps <= snaps + 1'b1;
+        if (got_ack && 32'(snaps) >= STORE_SNAPS) s_n = SQ_OFF;
+        else if (done) begin s_n = SQ_OFF; store_timeout <= 1'b1; end
+      end else if (!enable) begin
         idle_take <= idle_req; wake_take <= wake_req;
+        if (state == SQ_ACQ || state == SQ_TRACK || state == SQ_STORE) begin
+          s_n = SQ_STOP; t_n = W_TMR'(STORE_TIMEOUT - 1);
+          got_ack <= 1'b0; snaps <= '0;
+        end else
+          s_n = SQ_OFF;
       end else begin
         case (state)
           SQ_OFF: begin
@@ -111,8 +124,9 @@ module rx_seq
       state     <= s_n;
       tmr       <= t_n;
       start     <= (s_n == SQ_START);
-      run       <= (s_n == SQ_ACQ) || (s_n == SQ_TRACK) || (s_n == SQ_STORE);  // STORE: store_req freezes
-      store_req <= (s_n == SQ_STORE);
+      run       <= (s_n == SQ_ACQ) || (s_n == SQ_TRACK) || (s_n == SQ_STORE)   // STORE, STOP: store_req
+                || (s_n == SQ_STOP);                                            //   freezes
+      store_req <= (s_n == SQ_STORE) || (s_n == SQ_STOP);
       en_bias   <= (s_n != SQ_OFF);
       en_rx     <= (s_n != SQ_OFF) && (s_n != SQ_IDLE);
       en_dco    <= (s_n != SQ_OFF) && (s_n != SQ_IDLE);

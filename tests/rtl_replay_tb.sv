@@ -6,9 +6,9 @@
 // Until the loop leaves HOLD the samplers read all zeros (the model's start-up does the same); from
 // the word after the one whose rising edge puts the loop in ACQ, word j's first half is driven after
 // a rising edge and taken at the falling edge, its second half taken at the next rising edge, after
-// which row j is written: band fine locked mode (after that edge), the detector's c n_trans n_iso
-// n_eerr that rx_loop took at that edge (rx_detect is combinational from the word register, read
-// just before the edge), and intg's code.
+// which row j is written, every value as it is after that edge: the loop's band, the DAC's band and
+// fine (launched at the falling edge before), locked, the loop's mode, S1's registered c n_trans
+// n_iso n_eerr, and intg's code.
 // Clocks: clk_word 12.8 ns, pclk 20 ns (asynchronous to each other, as in the slice).
 `timescale 1ns/1ps
 module rtl_replay_tb;
@@ -35,7 +35,6 @@ module rtl_replay_tb;
   endtask
 
   integer fd_regs, fd_words, fd_out, n, j, got;
-  integer c_s, ntr_s, niso_s, neerr_s;
   reg [31:0] ra, rd;
   reg [7:0] w [0:3];
   reg [1023:0] f_regs, f_words, f_out;
@@ -69,11 +68,9 @@ module rtl_replay_tb;
       d_in = dlo[j]; e_in = elo[j];
       @(negedge clk_word); #1;
       d_in = dhi[j]; e_in = ehi[j];
-      // rx_detect is combinational from the word register: what rx_loop takes at the next edge
-      c_s = dut.c; ntr_s = dut.n_trans; niso_s = dut.n_iso; neerr_s = dut.n_eerr;
       @(posedge clk_word); #1;
-      $fwrite(fd_out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d\n", band, fine, locked, dut.u_loop.mode,
-              c_s, ntr_s, niso_s, neerr_s, dut.u_loop.code);
+      $fwrite(fd_out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", dut.u_loop.band, band, fine, locked,
+              dut.u_loop.mode, dut.c, dut.n_trans, dut.n_iso, dut.n_eerr, dut.u_loop.code);
     end
     $fclose(fd_out);
     $finish;

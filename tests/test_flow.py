@@ -2,6 +2,10 @@
 tests/cases/flow_*: worst slack of two corners in both orders, signs kept, violations counted, and
 every missing or garbled input refused."""
 
+import os
+import signal
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -21,8 +25,43 @@ def test_routed_report_known_answer():
     assert rep["design"] == {"cells": 7012, "cell_area_um2": 61544.3, "core_area_um2": 153600.0, "diodes": 12}
     assert rep["corners"]["slow"]["setup_wns_ns"] == pytest.approx(-52.7497)
     assert rep["corners"]["fast"]["hold_wns_ns"] == pytest.approx(0.031)
+    assert rep["corners"]["slow"]["clk_word_insertion_ns"] == pytest.approx(0.9099)
     assert len(rep["corners"]["slow"]["setup_paths"]) == 6
     assert rep["antenna_nets"] == 0
+
+
+def test_max_delay_paths_named_with_their_slack():
+    a = flow.parse_routed_report(text("flow_routed_a.rpt"))["corners"]
+    assert a["slow"]["max_delay_paths"]["u_cfg_snap.hold_to_dst_data"] == (
+        "u_cfg_snap.hold[71]$_DFFE_PN0P_/CLK", "u_cfg_snap.dst_data[71]$_DFFE_PN0P_/D", pytest.approx(4.7857))
+    assert a["fast"]["max_delay_paths"]["u_st_snap.hold_to_dst_data"][2] == pytest.approx(19.547)
+    # b: written in the other order, a negative slack kept as it is
+    b = flow.parse_routed_report(text("flow_routed_b.rpt"))["corners"]
+    assert b["fast"]["max_delay_paths"]["u_cfg_snap.hold_to_dst_data"][2] == pytest.approx(-0.021)
+    assert b["slow"]["max_delay_paths"]["u_cfg_snap.hold_to_dst_data"][2] == pytest.approx(1.25)
+    assert set(b["slow"]["max_delay_paths"]) == set(flow.MAX_DELAY_NAMES)
+
+
+@pytest.mark.parametrize("old, new", [
+    # a named maximum delay missing at one corner
+    ("max_delay_path u_st_snap.hold_to_dst_data u_st_snap.hold[24]$_DFFE_PN0P_/CLK "
+     "u_st_snap.dst_data[24]$_DFFE_PN0P_/D 18.3758\n", ""),
+    # the constraint found no path
+    ("max_delay_path u_cfg_snap.hold_to_dst_data u_cfg_snap.hold[71]$_DFFE_PN0P_/CLK "
+     "u_cfg_snap.dst_data[71]$_DFFE_PN0P_/D 4.7857", "max_delay_path u_cfg_snap.hold_to_dst_data - - none"),
+    # its slack cut off, or garbled
+    ("u_cfg_snap.dst_data[71]$_DFFE_PN0P_/D 4.7857", "u_cfg_snap.dst_data[71]$_DFFE_PN0P_/D"),
+    ("u_cfg_snap.dst_data[71]$_DFFE_PN0P_/D 4.7857", "u_cfg_snap.dst_data[71]$_DFFE_PN0P_/D 4.78.57"),
+    # the same name twice at a corner
+    ("max_delay_path u_st_snap.hold_to_dst_data u_st_snap.hold[24]$_DFFE_PN0P_/CLK "
+     "u_st_snap.dst_data[24]$_DFFE_PN0P_/D 18.3758", "max_delay_path u_cfg_snap.hold_to_dst_data "
+     "u_st_snap.hold[24]$_DFFE_PN0P_/CLK u_st_snap.dst_data[24]$_DFFE_PN0P_/D 18.3758"),
+])
+def test_a_named_max_delay_missing_or_garbled_raises(old, new):
+    good = text("flow_routed_a.rpt")
+    assert old in good
+    with pytest.raises(FlowReportError):
+        flow.parse_routed_report(good.replace(old, new, 1))
 
 
 def test_worst_slack_in_both_orders_and_signs_kept():
@@ -61,6 +100,7 @@ def test_a_missing_corner_is_no_figure():
     ("== antennas\nantenna_nets 0\n", ""),                   # section missing
     ("hold_wns_ns 0.0310\n", ""),                             # key missing at a corner
     ("diodes 12\n", ""),                                      # key missing in design
+    ("clk_word_insertion_ns 0.3610\n", ""),                  # the tree's insertion missing at a corner
     ("== corner fast", "== corner slow"),                     # a corner twice
     ("setup_path u_apb.r[0]$_DFF_PN0_/CLK prdata[0] 9.1200", "setup_path u_apb.r[0]$_DFF_PN0_/CLK 9.1200"),
     ("== design", "== desing"),
@@ -119,3 +159,52 @@ def test_figures_from_a_run_folder(tmp_path):
     figs, notes, errors = flow.figures(tmp_path)
     assert "route_violations" not in figs and len(errors) == 1
     assert flow.main(["--reports", str(tmp_path)]) == 1
+
+
+# --- flow/rx_logic.sh ends its steps when it is ended ------------------------------------------------
+
+@pytest.mark.parametrize("sig", [signal.SIGTERM, signal.SIGINT])
+def test_the_flow_script_ends_its_running_step(tmp_path, sig):
+    """A stand-in for the stock flow (FLOW_HOME with a Makefile whose synth step starts two sleeps
+    and writes their process ids): ended while that step runs, flow/rx_logic.sh must end the whole
+    step (make and both sleeps) before it exits, and say it was ended."""
+    home = tmp_path / "orfs"
+    home.mkdir()
+    pids = tmp_path / "pids"
+    (home / "Makefile").write_text(f"synth:\n\tsleep 300 & echo $$! > {pids}.1; sleep 301 & echo $$! > {pids}.2; wait\n")
+    env = dict(os.environ, FLOW_HOME=str(home), PDK_ROOT=os.environ.get("PDK_ROOT", str(tmp_path)))
+    proc = subprocess.Popen(["bash", str(flow.SCRIPT), str(tmp_path / "work")], env=env, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    sleeps = []
+    try:
+        deadline = time.monotonic() + 60
+        while not all(Path(f"{pids}.{k}").is_file() and Path(f"{pids}.{k}").read_text().strip() for k in (1, 2)):
+            assert proc.poll() is None and time.monotonic() < deadline, "the stand-in step never started"
+            time.sleep(0.1)
+        sleeps = [int(Path(f"{pids}.{k}").read_text()) for k in (1, 2)]
+        assert all(alive(p) for p in sleeps)
+        proc.send_signal(sig)
+        try:
+            out, _ = proc.communicate(timeout=30)
+        except subprocess.TimeoutExpired:
+            pytest.fail("the script ran on for 30 s after the signal")
+        assert proc.returncode == (143 if sig == signal.SIGTERM else 130), out
+        assert f"ended by a signal ({'TERM' if sig == signal.SIGTERM else 'INT'})" in out
+        assert not any(alive(p) for p in sleeps), "a step's process outlived the script"
+    finally:                                   # a failing script leaves nothing running either
+        if proc.poll() is None:
+            proc.kill()
+            proc.wait()
+        for p in sleeps:
+            if alive(p):
+                os.kill(p, signal.SIGTERM)
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    stat = Path(f"/proc/{pid}/stat")
+    return not (stat.is_file() and stat.read_text().split(") ", 1)[-1].startswith("Z"))

@@ -339,11 +339,15 @@ def test_replay_of_one_flipped_bit_counts_three_checker_errors(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "0000 0 0\n" * 3,                                  # one row short
-    "0000 0 0\n0000 0 0\nzzzz 0 0\n0000 0 0\n",        # not hex
-    "0000 5 0\n0000 4 0\n0000 4 0\n0000 4 0\n",        # a count that falls
-    "0000 0 0\n0000 0 2\n0000 0 0\n0000 0 0\n",        # sync not 0 or 1
-    "0000 0\n0000 0 0\n0000 0 0\n0000 0 0\n",          # a field missing
+    "checker_latency 1\n" + "0000 0 0\n" * 3,                         # one row short
+    "checker_latency 2\n" + "0000 0 0\n" * 4,                         # one row short for L = 2
+    "checker_latency 1\n0000 0 0\n0000 0 0\nzzzz 0 0\n0000 0 0\n",    # not hex
+    "checker_latency 1\n0000 5 0\n0000 4 0\n0000 4 0\n0000 4 0\n",    # a count that falls
+    "checker_latency 1\n0000 0 0\n0000 0 2\n0000 0 0\n0000 0 0\n",    # sync not 0 or 1
+    "checker_latency 1\n0000 0\n0000 0 0\n0000 0 0\n0000 0 0\n",      # a field missing
+    "0000 0 0\n" * 4,                                                 # no latency line
+    "checker_latency 0\n" + "0000 0 0\n" * 3,                         # a latency below 1
+    "checker_latency x\n" + "0000 0 0\n" * 4,                         # garbled latency
 ])
 def test_parse_replay_refuses_garbled_rows(text):
     with pytest.raises(lane.LaneError):
@@ -351,9 +355,21 @@ def test_parse_replay_refuses_garbled_rows(text):
 
 
 def test_parse_replay_and_checker_figures_known_answer():
-    bits, counts, syncs = lane.parse_replay("8001 40 0\n0003 43 0\n0000 43 1\n0000 45 0\n", 3)
+    bits, counts, syncs = lane.parse_replay("checker_latency 1\n8001 40 0\n0003 43 0\n0000 43 1\n0000 45 0\n", 3)
     assert bits[0] == 1 and bits[15] == 1 and bits[16] == 1 and bits[17] == 1 and bits.sum() == 4
     assert lane.checker_figures(counts, syncs) == (2, 32, 0)       # words 1 and 2: 45 - 43
+
+
+def test_parse_replay_realigns_a_two_edge_checker():
+    # the same words and checker as above, the checker a word later: one more row, each count a row down
+    text = "checker_latency 2\n8001 0 0\n0003 40 0\n0000 43 0\n0000 43 1\n0000 45 0\n"
+    bits, counts, syncs = lane.parse_replay(text, 3)
+    assert bits[0] == 1 and bits[15] == 1 and bits[16] == 1 and bits[17] == 1 and bits.sum() == 4
+    assert list(counts) == [40, 43, 43, 45] and list(syncs) == [0, 0, 1, 0]
+    assert lane.checker_figures(counts, syncs) == (2, 32, 0)
+    # read as a one-edge checker, the same rows would be one too many
+    with pytest.raises(lane.LaneError):
+        lane.parse_replay(text.replace("checker_latency 2", "checker_latency 1"), 3)
 
 
 # ngspice's log: which lines void a run (lane.ngspice_failures)

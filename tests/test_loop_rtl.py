@@ -16,9 +16,9 @@ import pytest
 from model import loop, registers
 
 ROOT = Path(__file__).resolve().parent.parent
-COLS = (loop.T_BAND, loop.T_FINE, loop.T_LOCKED, loop.T_MODE, loop.T_C, loop.T_NTR, loop.T_NISO,
+COLS = (loop.T_BAND, loop.T_BAND_O, loop.T_FINE, loop.T_LOCKED, loop.T_MODE, loop.T_C, loop.T_NTR, loop.T_NISO,
         loop.T_NEERR, loop.T_CODE)
-NAMES = ("band", "fine", "locked", "mode", "c", "n_trans", "n_iso", "n_eerr", "code")
+NAMES = ("band", "band_dac", "fine", "locked", "mode", "c", "n_trans", "n_iso", "n_eerr", "code")
 
 
 def model_cold_lock(regs, rate_bps=1.25e9, words_after_lock=300):
@@ -108,10 +108,12 @@ def test_warm_sweep_reloads_once_at_its_reach():
     k = reloads(tr)
     assert k.size == 1, f"{k.size} reloads in the warm sweep (one expected)"
     k = int(k[0])
-    # where it reloaded: the linear code had just fallen below stored - delta (one word before)
+    # where it reloaded: the linear code had just fallen below stored - delta. The reach compares
+    # the schedule's registered xl, the code as it was two edges before (doc/logic.md, the table of
+    # stages): the code of row k - 2 is below the floor, that of row k - 3 is not.
     xl = lambda i: int(tr[i, loop.T_BAND]) * regs["s"] + int(tr[i, loop.T_CODE]) + regs["b0"]
     floor = registers.warm_floor(sb, sf)
-    assert xl(k - 1) < floor <= xl(k - 2), (xl(k - 2), xl(k - 1), floor)
+    assert xl(k - 2) < floor <= xl(k - 3), (xl(k - 3), xl(k - 2), floor)
     # to what: warm(stored), the stored code + delta
     delta = registers.warm_delta(sb, sf)
     assert (int(tr[k, loop.T_BAND]), int(tr[k, loop.T_CODE])) == ((sb, sf + delta) if sf + delta <= 1023
@@ -161,14 +163,16 @@ def test_cold_sweep_reloads_once_from_its_hint():
     wraps = np.nonzero((b[:-1] == 0) & (b[1:] == 3))[0] + 1
     # one reload a pass: the first pass's before the wrap, the second pass's after it
     assert k.size == 2 and wraps.size >= 1 and k[0] < wraps[0] < k[1], (k, wraps)
-    # the hint's base: the registered code at the first word whose run reached HINT_RUN
+    # the hint's base: the code the warm codes' unit holds when the run reaches HINT_RUN. The run
+    # counts S1's registered c (row h is the word that completes it, taken at the next edge); the
+    # unit's third stage holds the code three rows before that (doc/logic.md, the table of stages).
     h = hint_words(tr)[0]
-    assert hint == (int(tr[h - 1, loop.T_BAND]), int(tr[h - 1, loop.T_CODE]))
+    assert hint == (int(tr[h - 3, loop.T_BAND]), int(tr[h - 3, loop.T_CODE]))
     delta = registers.warm_delta(*hint)
     assert (int(tr[k[0], loop.T_BAND]), int(tr[k[0], loop.T_CODE])) == (hint[0], hint[1] + delta)
     # reloaded where the linear code fell below the hint's floor
     xl = lambda i: int(tr[i, loop.T_BAND]) * regs["s"] + int(tr[i, loop.T_CODE]) + regs["b0"]
-    assert xl(k[0] - 1) < registers.warm_floor(*hint) <= xl(k[0] - 2)
+    assert xl(k[0] - 2) < registers.warm_floor(*hint) <= xl(k[0] - 3)
     # the second pass's hint came after the wrap, at the new rate
     assert hint_words(tr[wraps[0]:k[1]])
 
@@ -226,7 +230,7 @@ def test_model_equals_rtl_word_for_word_on_a_cold_lock(tmp_path):
     tr = model_cold_lock(regs)
     model = assert_rtl_equals_model(tr, regs, tmp_path)
     # the run went through every mode of a cold lock, so the comparison covers them
-    assert {1, 2, 3} <= set(model[:, 3].astype(int))
+    assert {1, 2, 3} <= set(model[:, NAMES.index("mode")].astype(int))
 
 
 def test_model_equals_rtl_word_for_word_on_an_unlock_and_warm_relock(tmp_path):
@@ -234,7 +238,7 @@ def test_model_equals_rtl_word_for_word_on_an_unlock_and_warm_relock(tmp_path):
     tr = model_unlock_relock(regs)
     model = assert_rtl_equals_model(tr, regs, tmp_path)
     # TRACK, then WAIT (the unlock), then ACQ and TRACK again
-    modes = model[:, 3].astype(int)
+    modes = model[:, NAMES.index("mode")].astype(int)
     i_wait = np.nonzero(modes == loop.LM_WAIT)[0]
     assert i_wait.size and np.any(modes[i_wait[-1]:] == loop.LM_TRACK)
 
@@ -252,10 +256,30 @@ def test_model_equals_rtl_word_for_word_on_a_rate_step_that_slips(tmp_path):
     model = assert_rtl_equals_model(tr, regs, tmp_path)
     # TRACK unlocked to WAIT on edge errors alone (the window's density and sum were within R8's
     # other bounds), then relocked
-    modes = model[:, 3].astype(int)
+    modes = model[:, NAMES.index("mode")].astype(int)
     i_wait = np.nonzero((modes[1:] == loop.LM_WAIT) & (modes[:-1] == loop.LM_TRACK))[0] + 1
     assert i_wait.size, "no unlock from TRACK after the step"
     win = tr[i_wait[0] - 64:i_wait[0]]
     assert win[:, loop.T_NEERR].sum() > 0
     assert abs(win[:, loop.T_C].sum()) <= regs["t_u"]
     assert np.any(modes[i_wait[0]:] == loop.LM_TRACK)
+
+
+def test_model_equals_rtl_word_for_word_at_gx_30(tmp_path):
+    """GX 30: exponent 14 and times 3/4, 16 in all (design review, V4). The exponent is 5 bits through
+    the shift arithmetic, so the shifts are those of the model's schedule, not of a wrapped 0: a cold
+    sweep's words replayed into the RTL are equal, and the model's registered shifts are k + p - 18."""
+    regs = dict(loop.default_regs(), gx=30)
+    link = loop.Link(1.25e9, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * 1.25e9, seed=15, channel="long")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    lp.words(3000)
+    p = int(lp.ls[loop.L_G2_P])
+    assert int(lp.ls[loop.L_G3_SHP]) == regs["kp_acq"] + p - 2 - 16
+    assert int(lp.ls[loop.L_G3_SHI]) == regs["ki_acq"] + p - 2 - 16
+    tr = lp.trace_array()
+    assert len(set(tr[:, loop.T_CODE].astype(int))) > 10, "the sweep did not move"
+    assert_rtl_equals_model(tr, regs, tmp_path)

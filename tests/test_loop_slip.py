@@ -28,27 +28,26 @@ def feed(lp, e_words):
     ctl = np.array([0, 0, 1, 0], np.int64)
     modes = []
     for e in e_words:
-        acq = 1 if lp.ls[loop.L_MODE] == loop.LM_ACQ else 0
-        loop._logic_word(lp.ls, lp.regs, ctl, D_WORD & 0xFF, e & 0xFF, D_WORD >> 8, e >> 8, acq)
+        loop._logic_word(lp.ls, lp.regs, ctl, D_WORD & 0xFF, e & 0xFF, D_WORD >> 8, e >> 8)
         modes.append(int(lp.ls[loop.L_MODE]))
     return modes
 
 
 def window_with_errors(kw, n_err):
     """From a lock: clean words up to and through a whole window, then one window of 2^kw words
-    with n_err edge errors (one a word) and two clean words after it. Returns (modes of the
+    with n_err edge errors (one a word) and four clean words after it. Returns (modes of the
     clean lead-in, modes of the test window and after, eerr counted by the detector)."""
     _, lp = locked_loop(regs={"kw": kw})
     n = 1 << kw
     lead = feed(lp, [E_WORD] * (2 * n + 1))
     assert all(m == loop.LM_TRACK for m in lead), "clean words unlocked: the pattern is not clean"
-    # align: run clean words until the window counter is at 0 (the next word starts a window,
-    # and the detector's output lags the word register by one word)
-    while lp.ls[loop.L_WCNT] != (n - 1):
+    # align (doc/logic.md's table of stages): a word fed at call f is in S1's register after call
+    # f + 1 and summed into a window at call f + 2. With n - 2 words counted after call f - 1, call
+    # f + 1 ends the window, so the test words fed from call f make up the next window; its totals
+    # are registered at call f + n + 1, its verdict at f + n + 2, and the loop acts at f + n + 3.
+    while lp.ls[loop.L_WCNT] != n - 2:
         assert feed(lp, [E_WORD])[-1] == loop.LM_TRACK
-    feed(lp, [E_WORD])
-    assert lp.ls[loop.L_WCNT] == 0
-    words = [E_WORD ^ E_FLIP if k < n_err else E_WORD for k in range(n)] + [E_WORD, E_WORD]
+    words = [E_WORD ^ E_FLIP if k < n_err else E_WORD for k in range(n)] + [E_WORD] * 4
     seen = 0
     modes = []
     for w in words:
@@ -74,10 +73,8 @@ def test_edge_errors_in_a_track_window(kw, n_err, unlocks):
     lead, modes, seen = window_with_errors(kw, n_err)
     assert seen == n_err, f"the detector counted {seen} edge errors, the words held {n_err}"
     n = 1 << kw
-    # the detector reads the word fed one call before (the word register): the window's n calls
-    # read the last lead-in word and the first n - 1 test words; its verdict is the mode after
-    # its n-th call
-    before, at = modes[:n - 1], modes[n - 1]
+    # the loop acts on the test window's verdict at its (n + 4)-th call (index n + 3)
+    before, at = modes[:n + 3], modes[n + 3]
     assert all(m == loop.LM_TRACK for m in before)
     assert at == (loop.LM_WAIT if unlocks else loop.LM_TRACK)
 

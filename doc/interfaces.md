@@ -104,16 +104,18 @@ report. Every port delay counts from the mean arrival of its clock at the regist
 |---|---|---|---|
 | clk_word | — | 6.4 ns period; both edges used (rx_deser) | f_DCO / 8 at the DCO's 1.25 GHz top |
 | pclk | — | 20 ns period | the APB clock, 50 MHz |
-| clk_word, pclk | — | asynchronous to each other (set_clock_groups) | unrelated sources; they meet only in rx_sync2 and rx_snap |
+| clk_word, pclk | — | asynchronous to each other; no clock groups: every path between them is timed at their edges unless it is one of the crossings below, so a crossing left out fails in the report | unrelated sources; they meet only in rx_sync2, rx_snap and `locked`'s gate |
 | all clocks | — | uncertainty 0.10 ns setup, 0.05 ns hold | divider edge jitter and tree variation beyond the derate |
 | all cells and nets | — | derate 0.95 early, 1.05 late | the flow's 5 % |
 | d_in, e_in | clk_word, rising and falling edges | input delay max 2.0 ns, min 1.2 ns | launched on ckd4 rising, midway between two clk_word edges (clk_word toggles on ckd4 falling): at the 1.25 GHz top a ckd4 cycle is 3.2 ns, so the data change 1.6 ns after each clk_word edge and stay 1.6 ns past the next; ±0.4 ns for the demultiplexers' clk → q against clk_div's clk → clk_word and their wires |
 | psel, penable, pwrite, paddr, pwdata | pclk | input delay max 6 ns (30 %), min 1 ns | the APB master's outputs |
 | prdata, pready | pclk | output delay max 6 ns (30 %), min 0 | the master's register setup and wire; rx_apb's read path, combinational from paddr to prdata, keeps the middle 40 % (at 40 % each way it missed by 0.75 ns at ss) |
-| band, fine | clk_word | output delay max 3.2 ns (half a word), min 0 | to dco_core's band switches and idac10's steering switches, unclocked: the code reaches the DAC within half a word, and the DAC (settled within two DCO periods, 1.6 ns at the top) holds the new current for the rest of the word; the loop budgets the word of latency |
-| rx_data, locked | clk_word | output delay max 3.2 ns, min 0 | the chip's logic on clk_word |
+| band, fine | clk_word, falling edge | output delay max 0.75 word + 0.1 ns = 4.9 ns from the falling edge, min 0 | launched on clk_word's falling edge and taken by idac10's retiming register on ckd4's next rising edge, a quarter word later (clk_word toggles on ckd4's falling edge): 1.6 ns at the 1.25 GHz top, less 0.1 ns for that register's setup (dac_setup; tspc_demux4's retiming flop needs 90 ps at ss), less the clock uncertainty. A code launched on a rising edge fails by design. The budget counts from clk_word's edge at rx_logic's registers (mean arrival): the DAC's ckd4 must reach its register no earlier than clk_word reaches them, that is clk_word's wire from clk_div plus rx_logic's tree (the routed tree's insertion is printed by the flow's report); a ckd4 taken straight from clk_div would leave the code that much less |
+| rx_data, locked | clk_word | output delay max 3.2 ns, min 0 | the chip's logic on clk_word; `locked` is the loop's flag gated by en_dco (a pclk flop), and the gate's path from pclk is not timed: it acts when the DCO stops and clk_word has no edge |
 | boost, en_bias, en_rx, en_fast, en_dco, fail | pclk | output delay max 10 ns (half a period), min 0 | static levels to switches, bias and the DCO's enable, changed every few µs at most |
-| rst_n, presetn | clk_word, pclk | max delay 6.4 ns / 20 ns without clock latency; no hold check | asynchronous, each into its domain's two-flop reset synchroniser (rx_rst_sync) |
+| rst_n, presetn | clk_word, pclk | max delay without clock latency: rst_n 6.4 ns, presetn 20 ns into pclk's synchroniser and 6.4 ns into clk_word's; no hold check | asynchronous, active low, into the two-flop reset synchronisers (rx_rst_sync): rst_n into clk_word's, presetn into both (clk_word's asynchronous input is rst_n && presetn, so presetn also resets the loop, the 1:2 and the checker, with no clock edge needed) |
+| rx_sync2's first flops (u_s_*, rx_snap's u_req_sync and u_ack_sync) | from the other clock | false path | levels, taken at any time and two flops deep |
+| rx_snap's held data (hold → dst_data, both snapshots) | — | max delay of one destination period (6.4 ns into clk_word, 20 ns into pclk) without clock latency; no hold check | the hold register is loaded a request round before the destination copies it and stays put until the acknowledge returns, so its bits need only arrive within a destination period whatever the clocks' phase; the routed report names each (max_delay_path) with its worst path and slack |
 
 Drivers and loads: data and APB inputs and the resets are driven as by a sky130_fd_sc_hd__buf_2,
 the clocks by a buf_4; band and fine carry 80 fF (idac10's c9 switch and inverter, the largest

@@ -10,20 +10,21 @@ from there (DEFAULTS, ADDRESS, CONSTANT).
 | file | module | clock, reset | latency |
 |---|---|---|---|
 | rx_pkg.sv | package rx_pkg | widths, constants, defaults, register numbers, state codes | |
-| rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (pclk domain) | word in to DAC code: 1 word |
+| rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (both domains) | word in to DAC code: 1 word |
 | rx_deser.sv | 1:2 | clk_word, both edges; rst_n | word complete at the rising edge |
 | rx_detect.sv | detector and sum | combinational from the word register (keeps the previous word's last bits on clk_word rising); rst_n | none |
 | rx_loop.sv | PI filter, bands, lock, unlock, stored code, warm start | clk_word rising; rst_n | 1 word |
-| rx_prbs7.sv | PRBS7 checker | clk_word rising; rst_n | 1 word |
+| rx_prbs7.sv | PRBS7 checker | clk_word rising; rst_n | 3 words (`PRBS_LATENCY`): error bits, their sum, then the count |
 | rx_seq.sv | wake sequencer | pclk rising; presetn | 1 pclk |
 | rx_apb.sv | APB registers | pclk rising; presetn | writes at the access phase's edge; reads combinational |
 | rx_snap.sv | request/acknowledge snapshot of a multi-bit value | source and destination clocks | 3 + 3 cycles a round |
 | rx_sync2.sv | two-flop synchroniser for a level | receiving clock | 2 cycles |
 | rx_rst_sync.sv | reset synchroniser: asynchronous assert, release after 2 edges | its domain's clock | 2 cycles |
 
-Every reset is asynchronous and active low. rst_n and presetn each pass through rx_rst_sync in
-their own domain; while clk_word does not run (DCO off) its domain stays reset once rst_n has been
-low. Reset values: sequencer OFF with every enable low; loop mode HOLD, band 3, intg = 1023·2^10
+Every reset is asynchronous and active low. presetn resets both domains: pclk's synchroniser
+takes presetn, clk_word's takes rst_n && presetn (each rx_rst_sync asserts at once and releases
+after two edges of its own clock); while clk_word does not run (DCO off) its domain stays reset
+once rst_n or presetn has been low. Reset values: sequencer OFF with every enable low; loop mode HOLD, band 3, intg = 1023·2^10
 (fine 1023: the cold start code); stored code invalid; PRBS count 0; registers at their defaults.
 
 ## Ports
@@ -58,7 +59,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 14 | T_ACQ | [15:0] ACQ time-out in ticks | 320 (102.4 µs) | RW |
 | 15 | T_WARM | [15:0] warm START wait in ticks | 2 (640 ns) | RW |
 | 16 | STORED | [9:0] stored fine code, [11:10] stored band, [15] valid | 0 | RO |
-| 17 | STATUS | [2:0] sequencer state, [3] locked, [4] fail, [5] PRBS sync, [8:6] loop mode, [9] STORE timed out (sticky) | | RO |
+| 17 | STATUS | [2:0] sequencer state, [3] locked, [4] fail, [5] PRBS sync, [8:6] loop mode, [9] STORE or STOP timed out (sticky) | | RO |
 | 18 | CODE | [9:0] intg's fine code, [11:10] band | | RO |
 | 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
 | 20 | GX | [3:0] gain schedule exponent gx (0: no schedule), [4] gains times 3/4 | 27 (gx 11, times 3/4) | RW |
@@ -66,13 +67,14 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 
 A time register of 0 is taken as 1 tick. STORED, STATUS[3], STATUS[5], STATUS[8:6], CODE and
 PRBS are the clk_word domain's values through the status snapshot (a few words and pclk cycles
-old); STATUS[2:0], [4] and [9] are the sequencer's own. Sequencer states: OFF 0, START 1, ACQ 2,
-TRACK 3, STORE 4, IDLE 5, FAIL 6. Loop modes: HOLD 0, ACQ 1, CONFIRM 2, TRACK 3, WAIT 4.
+old); STATUS[2:0], [4] and [9] are the sequencer's own; STATUS[3] is the snapshot's locked and
+en_dco (low at once when the DCO's enable falls). Sequencer states: OFF 0, START 1, ACQ 2,
+TRACK 3, STORE 4, IDLE 5, FAIL 6, STOP 7. Loop modes: HOLD 0, ACQ 1, CONFIRM 2, TRACK 3, WAIT 4.
 
 ## Crossings
 
 - pclk to clk_word, levels through rx_sync2: start (sequencer in START), warm (this start is warm),
-  run (sequencer in ACQ, TRACK or STORE), store_req (sequencer in STORE), and the PRBS clear toggle
+  run (sequencer in ACQ, TRACK, STORE or STOP), store_req (sequencer in STORE or STOP), and the PRBS clear toggle
   (a clear pulse at each change).
 - clk_word to pclk, levels through rx_sync2: locked, waiting (loop mode WAIT), store_ack.
 - The configuration (r, both gain sets, kw, N, T, T_u, S, M, L, B0) crosses into clk_word by a
@@ -293,14 +295,21 @@ b[n] is an error when the seven bits before it have been received and b[n] ≠ b
 (the received bits are the predictor). A zero that makes seven or more zeros in a row is also an
 error (S3: an all-zero stream satisfies the recursion; PRBS7 has at most six zeros in a row).
 Count: 16-bit, saturating at 65535, the sum of a word's errors; a clear (CTRL[4]) zeroes it. sync:
-low at any word with an error; high after `PRBS_SYNC_WORDS` = 2 clean words in a row. All ones
+low at any word with an error; high after `PRBS_SYNC_WORDS` = 2 clean words in a row. The sixteen
+bits are judged side by side (no chain from bit to bit): bit i from the word and the previous
+word's last seven bits, its zero run likewise. A word in rx_data after rising edge k has its
+sixteen error bits registered at k+1, their sum at k+2, and it is counted into count and sync at
+k+3 (`PRBS_LATENCY` = 3); a clear at an edge drops the word whose sum is registered then. All ones
 give an error on every bit; a dead (constant) path never reads clean.
 
 ## Sequencer (rx_seq, pclk)
 
 The time-out counter counts pclk: t ticks load t·16 − 1 and the state moves when it reads 0. At
 each pclk edge, first that applies:
-- enable low: OFF (pending requests cleared).
+- STOP: as STORE (store_ack seen, then `STORE_SNAPS` = 2 status snapshots, or the time-out with
+  STATUS[9] set), then OFF. Pending requests are cleared while enable is low.
+- enable low: from ACQ, TRACK and STORE, where the loop may run: STOP (counter `STORE_TIMEOUT` − 1);
+  from any other state: OFF (pending requests cleared).
 - OFF: START (cold), t_start.
 - START: at the time-out: ACQ, t_acq.
 - ACQ: idle request: STORE (request taken), counter `STORE_TIMEOUT` − 1. Else locked: TRACK.
@@ -314,13 +323,16 @@ each pclk edge, first that applies:
   stored code is valid, else the cold code), cold otherwise (t_start).
 - FAIL: idle request: STORE (request taken), counter `STORE_TIMEOUT` − 1.
 
-Every idle passes STORE: the loop freezes (mode HOLD, so `locked` is low before the DCO stops) and
-writes the stored code only if its mode is TRACK. After an unlock (mode WAIT or ACQ) or in FAIL
+Every idle passes STORE, and every stop with the loop running passes STOP: the loop freezes (mode
+HOLD, so `locked` is low before the DCO stops) and writes the stored code only if its mode is
+TRACK. rx_logic's `locked` is the loop's flag and en_dco, so it falls with the DCO's enable even
+where no clk_word edge follows (presetn, a STOP that times out). After an unlock (mode WAIT or ACQ) or in FAIL
 (HOLD) the code stored at the unlock stays (S4).
 
 Enables (flops, from the new state): en_bias in every state but OFF; en_rx and en_dco in every
-state but OFF and IDLE; en_fast in a cold START only; fail in FAIL. The loop's levels: start in
-START, warm as set at START's entry, run in ACQ, TRACK and STORE, store_req in STORE.
+state but OFF and IDLE (so high in STOP); en_fast in a cold START only; fail in FAIL. The loop's
+levels: start in START, warm as set at START's entry, run in ACQ, TRACK, STORE and STOP, store_req
+in STORE and STOP.
 
 warm_relock_us counts from the wake request: t_warm (640 ns) plus the warm sweep from stored + Δ
 and 2N windows of qualification (S2). vcm and bias are held in IDLE (en_bias high, en_fast low), so
