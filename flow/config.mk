@@ -41,9 +41,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(RX_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(RX_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan: about 40 % of the core in cells leaves room for the hold buffers, the antenna diodes
-# and the routing of the loop's wide adders.
-export CORE_UTILIZATION = 40
+# Floorplan: about 35 % of the core in cells leaves room for the hold buffers, the antenna diodes
+# and the routing of the loop's wide adders. At 40 % the pipelined loop (rtl/ at 63a8783, 14855
+# nets, placed at 48 to 51 % after the repairs) failed global routing with 5 overflows.
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 # Cells spread by padding (sites each side): packed at the stock 0, the detailed router began with
 # 3500 violations, mostly met1 shorts at the cells' pins, and took about 2 minutes an iteration.

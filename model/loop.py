@@ -627,7 +627,7 @@ X_TOP = FINE_MAX << W_FRAC
 BAND_TOP = 3
 KW_MAX = _K["KW_MAX"]
 S1_DROP = _K["S1_DROP"]
-ISO_PER_WORD = _K["ISO_PER_WORD"]
+ODD_PER_WORD = _K["ODD_PER_WORD"]
 EERR_SHIFT = _K["EERR_SHIFT"]
 EERR_LOCK_SHIFT = _K["EERR_LOCK_SHIFT"]
 EERR_TRACK_SHIFT = _rtl_param("EERR_TRACK_SHIFT")
@@ -643,36 +643,38 @@ SINCE_MAX = 7
 
 # registers (regs[...])
 R_R, R_KI_ACQ, R_KP_ACQ, R_KI_TRK, R_KP_TRK, R_KW, R_N, R_T, R_T_U, R_S, R_M, R_L, R_B0, R_GX, R_KI_CNF, R_KP_CNF, \
-    R_WCNT_BITS = range(17)
-N_REGS = 17
+    R_R_FAR, R_WCNT_BITS = range(18)
+N_REGS = 18
 # logic state (ls[...]): every register of the clk_word domain, by stage (doc/logic.md's table)
-(L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PF14, L_PF15, L_PFE15, L_PEND_D, L_PEND_E,     # deser, link
- L_S0_C, L_S0_PLO, L_S0_TR, L_S0_ISO, L_S0_EERR,                                       # S0 (falling)
- L_C, L_S1_CHI, L_NTR, L_NISO, L_NEERR,                                                # S1
+(L_D_LO, L_E_LO, L_D_WORD, L_E_WORD, L_PFD, L_PFE15, L_PEND_D, L_PEND_E,              # deser, link
+ L_S0_C, L_S0_PLO, L_S0_TR, L_S0_ODD, L_S0_EERR,                                       # S0 (falling)
+ L_C, L_S1_CHI, L_NTR, L_NODD, L_NEERR,                                                # S1
  L_FINE, L_BAND_O, L_DAC_B, L_DAC_F,                                                  # launch, DAC
  L_INTG_F, L_BAND_F, L_KICK_F, L_RF, L_UF, L_RWF,                                      # falling copies
  L_KB, L_CODE_F2, L_BAND_F2, L_KICK_F2, L_UF2,                                         # the kick's base
- L_S3_I, L_RW,                                                                         # S3, the bias
+ L_S3_I, L_RW, L_TA, L_TW, L_NEAR,                                                   # S3, the bias
  L_MODE, L_BAND, L_INTG, L_KICK, L_LOCKED, L_ARMED, L_STORE_ACK, L_QCOUNT,             # S4
  L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_REACH_ON, L_REACH_FLOOR, L_REACH_B, L_REACH_F,
  L_REACH_WB, L_REACH_WI, L_HINT_USED, L_RUN, L_SINCE, L_RSTW,
- L_WCNT, L_SUMC, L_ATR, L_AISO, L_AEERR, L_WT_V, L_WT_C, L_WT_TR, L_WT_ISO, L_WT_EERR,  # windows
- L_VD_V, L_VD_SUMOK, L_VD_SUMBAD, L_VD_DENS, L_VD_ISO, L_VD_EERR, L_VD_ELOCK, L_VD_ETRACK,   # verdicts
+ L_MARK_V, L_MARK_B, L_MARK_F, L_MARK_WB, L_MARK_WF, L_RETRY_USED,                     # the retry
+ L_WCNT, L_SUMC, L_ATR, L_AODD, L_AEERR, L_WT_V, L_WT_C, L_WT_TR, L_WT_ODD, L_WT_EERR,  # windows
+ L_VD_V, L_VD_SUMOK, L_VD_SUMBAD, L_VD_DENS, L_VD_ODD, L_VD_EERR, L_VD_ELOCK, L_VD_ETRACK,   # verdicts
  L_G1_XL, L_G1_B, L_G1_F, L_G1_M,                                                      # gain schedule
  L_G2_XL, L_G2_B, L_G2_F, L_G2_M, L_G2_P, L_G2_MM, L_G2_D,
  L_G3_WB, L_G3_WF, L_G3_FLOOR, L_G3_B, L_G3_F, L_G3_M, L_G3_GMUL, L_G3_SHI, L_G3_SHP,
  L_G4_U, L_G4_UI, L_G4_R, L_G5_U, L_G5_UI, L_G5_R, L_G6_U, L_G6_R,
  L_SW1_X, L_SW1_B, L_SW1_F, L_SW2_X, L_SW2_B, L_SW2_F, L_SW2_D,                        # stored code's
- L_WST_B, L_WST_F, L_FLST, L_WS_CNT) = range(118)                                      #   warm unit
-N_LS = 118
+ L_WST_B, L_WST_F, L_FLST, L_WS_CNT) = range(126)                                      #   warm unit
+N_LS = 126
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
 
 @njit(cache=False)
 def _warm_delta(x):
-    """The warm offset of a linear code x = band S + fine + B0, in fine codes."""
-    return ((x + WARM_ADD) * WARM_MUL) >> WARM_SHIFT
+    """The warm offset of a linear code x = band S + fine + B0, in fine codes: (x WARM_MUL + WARM_ADD)
+    >> WARM_SHIFT = ceil(x WARM_MUL / 2^WARM_SHIFT) with WARM_ADD = 2^WARM_SHIFT - 1."""
+    return (x * WARM_MUL + WARM_ADD) >> WARM_SHIFT
 
 
 @njit(cache=False)
@@ -749,20 +751,21 @@ def _unit(g, sh, top):
 
 
 @njit(cache=False)
-def _half_sums(dw, ew, lo, pd14, pd15, pe15):
+def _half_sums(dw, ew, lo, pd8, pe15):
     """The detector's sums over one half of a word, bits i0..i0+7 (i0 = 0 for lo, 8 for hi):
-    (late, early ABPD, early IAPD, transitions, single-bit runs, edge errors). dw, ew: the word's
-    16 data and edge bits; for the lo half, pd14, pd15, pe15 are the previous word's d[14], d[15],
-    e[15] (the hi half takes its d[6], d[7], e[7] from the word)."""
-    # e_ext[i + 1] = e[i], e_ext[0] = e[-1]; d_ext[j + 2] = d[j], d_ext[0..1] = d[-2], d[-1]
+    (late, early ABPD, early IAPD, transitions, odd-length runs ended, edge errors). dw, ew: the
+    word's 16 data and edge bits; for the lo half, pd8 holds the previous word's d[8..15] and pe15
+    its e[15] (the hi half takes what it needs from the word). An odd-length run is a run of 1, 3, 5
+    or 7 equal bits that ends at bit j (d[j] != d[j+1]), j = i0 - 1 .. i0 + 6."""
+    # e_ext[i + 1] = e[i], e_ext[0] = e[-1]; d_ext[j + 8] = d[j], d_ext[0..7] = d[-8..-1]
     e_ext = (ew << 1) | pe15
-    d_ext = (dw << 2) | (pd15 << 1) | pd14
+    d_ext = (dw << 8) | pd8
     i0 = 0 if lo else 8
     nl = 0
     nea = 0
     nei = 0
     ntr = 0
-    nis = 0
+    nodd = 0
     ner = 0
     for i in range(i0, i0 + 8):
         t = (((e_ext >> i) & 1) << 2) | (((dw >> i) & 1) << 1) | ((e_ext >> (i + 1)) & 1)
@@ -772,15 +775,18 @@ def _half_sums(dw, ew, lo, pd14, pd15, pe15):
             nea += 1
         if t == 3 or t == 4:                                              # IAPD early: 011 100
             nei += 1
-        a = (d_ext >> i) & 1
-        b = (d_ext >> (i + 1)) & 1
-        cc = (d_ext >> (i + 2)) & 1
+        b = (d_ext >> (i + 7)) & 1                                        # d[i - 1]
+        cc = (d_ext >> (i + 8)) & 1                                       # d[i]
         ntr += cc ^ b
-        if a != b and b != cc:
-            nis += 1
+        if b != cc:                                                       # a run ends at i - 1
+            n = 1
+            while n < 8 and ((d_ext >> (i + 7 - n)) & 1) == b:
+                n += 1
+            if n & 1:
+                nodd += 1
         if b == cc and ((e_ext >> i) & 1) != b:
             ner += 1
-    return nl, nea, nei, ntr, nis, ner
+    return nl, nea, nei, ntr, nodd, ner
 
 
 @njit(cache=False)
@@ -801,13 +807,13 @@ def _logic_fall(ls, regs, d_in, e_in):
     copies of intg, band, the kick's enable and the schedule's units."""
     nw = ls.copy()
     # ---- S0: W_k's lo half (d_lo, e_lo as held) and W_(k-1)'s last bits (the falling copies) ----
-    nl, nea, nei, ntr, nis, ner = _half_sums(ls[L_D_LO], ls[L_E_LO], True, ls[L_PF14], ls[L_PF15], ls[L_PFE15])
+    nl, nea, nei, ntr, nodd, ner = _half_sums(ls[L_D_LO], ls[L_E_LO], True, ls[L_PFD], ls[L_PFE15])
     acq = ls[L_MODE] == LM_ACQ               # the mode after edge k picks the detector for W_k
     c_lo = nl - nea if acq else nl - nei
     nw[L_S0_C] = c_lo - ls[L_RWF] if acq else c_lo
     nw[L_S0_PLO] = c_lo * ls[L_UF]           # the lo half's proportional term, 2^-U code
     nw[L_S0_TR] = ntr
-    nw[L_S0_ISO] = nis
+    nw[L_S0_ODD] = nodd
     nw[L_S0_EERR] = ner
     # ---- S2: the launch for W_(k-1): fine = sat((B + c_lo u + c_hi u) / 2^U), B = intg >> (10 - U) - R
     # with intg as it was after edge k - 1 (registered a word ahead); band beside it ----
@@ -837,8 +843,7 @@ def _logic_fall(ls, regs, d_in, e_in):
     # ---- rx_deser ----
     nw[L_D_LO] = d_in
     nw[L_E_LO] = e_in
-    nw[L_PF14] = (ls[L_D_WORD] >> 14) & 1
-    nw[L_PF15] = (ls[L_D_WORD] >> 15) & 1
+    nw[L_PFD] = (ls[L_D_WORD] >> 8) & 255
     nw[L_PFE15] = (ls[L_E_WORD] >> 15) & 1
     ls[:] = nw
 
@@ -857,13 +862,13 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     b0 = regs[R_B0]
 
     # ---------------- S1: W_k's hi half (the word register) and the word's sums ----------------
-    nl, nea, nei, ntr, nis, ner = _half_sums(ls[L_D_WORD], ls[L_E_WORD], False, 0, 0, 0)
+    nl, nea, nei, ntr, nodd, ner = _half_sums(ls[L_D_WORD], ls[L_E_WORD], False, 0, 0)
     acq = mode == LM_ACQ
     c_hi = nl - nea if acq else nl - nei
     nw[L_S1_CHI] = c_hi
     nw[L_C] = _wrap(ls[L_S0_C] + c_hi, 6)
     nw[L_NTR] = ls[L_S0_TR] + ntr
-    nw[L_NISO] = ls[L_S0_ISO] + nis
+    nw[L_NODD] = ls[L_S0_ODD] + nodd
     nw[L_NEERR] = ls[L_S0_EERR] + ner
 
     # ---------------- S3: the integral's step of the word in S1 ----------------
@@ -878,12 +883,12 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     sum_ok = ls[L_VD_SUMOK] != 0
     sum_bad = ls[L_VD_SUMBAD] != 0
     dens_ok = ls[L_VD_DENS] != 0
-    iso_ok = ls[L_VD_ISO] != 0
+    odd_ok = ls[L_VD_ODD] != 0
     eerr_ok = ls[L_VD_EERR] != 0
     eerr_lock = ls[L_VD_ELOCK] != 0
     eerr_track = ls[L_VD_ETRACK] != 0
     data_ok = dens_ok and eerr_ok
-    good = sum_ok and dens_ok and iso_ok
+    good = sum_ok and dens_ok and odd_ok
 
     x = intg
     b_n = band
@@ -894,6 +899,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     load = False                                # (band, intg) loaded or stepped: the pipelines' inputs jump
     clamp = False
     n_run = 0
+    n_near = ls[L_NEAR]                         # the dwell seen this pass: the sweep at r_near
     st_wr = False                               # the stored code written at this edge
     if ctl[C_STORE_REQ] == 0:
         nw[L_STORE_ACK] = 0
@@ -917,6 +923,10 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         restart = True
         load = True
         nw[L_ARMED] = 1
+        n_near = 0
+        nw[L_MARK_V] = 0
+        nw[L_RETRY_USED] = 0
+        nw[L_TW] = 8 << kwe                    # a word's nominal transitions until a window has counted
     elif ctl[C_RUN] == 0:
         m_n = LM_HOLD
     elif ctl[C_STORE_REQ] != 0 and ls[L_STORE_ACK] == 0:
@@ -946,11 +956,22 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             nw[L_REACH_WB] = ls[L_WST_B]
             nw[L_REACH_WI] = ls[L_WST_F] << W_FRAC
             nw[L_HINT_USED] = 1
+            n_near = 0
+            nw[L_MARK_V] = 0
+            nw[L_RETRY_USED] = 0
     else:
         x = intg + ls[L_S3_I]
         kick = True
         if mode == LM_ACQ:
-            if vd and sum_ok and dens_ok and not iso_ok:
+            if c >= 0 or (vd and sum_ok):
+                # a sign of the rate (a word with c >= 0, a window within T): the retry's mark, the
+                # code the warm codes' unit holds (three words before) and its warm code
+                nw[L_MARK_V] = 1
+                nw[L_MARK_B] = ls[L_G3_B]
+                nw[L_MARK_F] = ls[L_G3_F]
+                nw[L_MARK_WB] = ls[L_G3_WB]
+                nw[L_MARK_WF] = ls[L_G3_WF]
+            if vd and sum_ok and dens_ok and not odd_ok:
                 x = x - (S1_DROP << W_FRAC)
             if x > INTG_MAX:
                 x = INTG_MAX
@@ -960,16 +981,28 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
                 restart = True                 # a band step or wrap: a fresh window and count
                 load = True
             elif band == 0 and x < 0:
-                b_n = BAND_TOP
-                x = X_TOP
+                if ls[L_MARK_V] != 0 and ls[L_RETRY_USED] == 0:
+                    # the pass ends unlocked after a sign of the rate: the retry, warm(mark) at r_near
+                    b_n = ls[L_MARK_WB]
+                    x = ls[L_MARK_WF] << W_FRAC
+                    nw[L_RETRY_USED] = 1
+                    n_near = 1
+                else:                          # the wrap: band 3, code 1023, a new pass
+                    b_n = BAND_TOP
+                    x = X_TOP
+                    nw[L_REACH_ON] = 0
+                    nw[L_HINT_USED] = 0
+                    nw[L_RETRY_USED] = 0
+                    n_near = 0
+                nw[L_MARK_V] = 0
                 restart = True
                 load = True
                 kick = False
-                nw[L_REACH_ON] = 0
-                nw[L_HINT_USED] = 0
             n_run = ls[L_RUN] + 1 if c >= 0 else 0
             if n_run > 15:
                 n_run = 15
+            if n_run >= HINT_RUN:
+                n_near = 1                     # the phase dwells: r_near for the rest of the pass
             if ls[L_REACH_ON] != 0 and ls[L_SINCE] >= 1 and ls[L_G1_XL] < ls[L_REACH_FLOOR]:
                 # the sweep passed its reach (base - delta) unlocked: warm(base) once more (base: the
                 # stored code in a warm sweep, the hint's code in a cold one)
@@ -980,6 +1013,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
                 kick = False
                 nw[L_REACH_ON] = 0
                 n_run = 0
+                n_near = 1                     # the reach's retry at r_near
             elif ls[L_REACH_ON] == 0 and ls[L_HINT_USED] == 0 and n_run >= HINT_RUN:
                 # HINT_RUN words in a row with c >= 0 (the phase slips slowly: the rate within about
                 # 0.5 %): the reach from the code the warm codes' unit holds (three words before)
@@ -1039,6 +1073,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     nw[L_KICK] = 1 if (kick and (m_n == LM_ACQ or m_n == LM_CONFIRM or m_n == LM_TRACK)) else 0
     nw[L_LOCKED] = 1 if m_n == LM_TRACK else 0
     nw[L_RUN] = n_run
+    nw[L_NEAR] = n_near
     nw[L_SINCE] = 0 if load else (ls[L_SINCE] + 1 if ls[L_SINCE] < SINCE_MAX else SINCE_MAX)
 
     # ---------------- windows (S1's registered counts) and their verdicts ----------------
@@ -1052,7 +1087,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_WCNT] = 0
         nw[L_SUMC] = 0
         nw[L_ATR] = 0
-        nw[L_AISO] = 0
+        nw[L_AODD] = 0
         nw[L_AEERR] = 0
         nw[L_QCOUNT] = 0
         nw[L_CP1B] = band
@@ -1065,7 +1100,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_WCNT] = 0
         nw[L_SUMC] = 0
         nw[L_ATR] = 0
-        nw[L_AISO] = 0
+        nw[L_AODD] = 0
         nw[L_AEERR] = 0
         nw[L_WT_V] = 0
         nw[L_VD_V] = 0
@@ -1080,19 +1115,20 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         if ls[L_WCNT] >= (1 << kwe) - 1:       # the window's last word: its totals, registered
             nw[L_WT_C] = ls[L_SUMC] + ls[L_C]
             nw[L_WT_TR] = ls[L_ATR] + ls[L_NTR]
-            nw[L_WT_ISO] = ls[L_AISO] + ls[L_NISO]
+            nw[L_TW] = ls[L_ATR] + ls[L_NTR]
+            nw[L_WT_ODD] = ls[L_AODD] + ls[L_NODD]
             nw[L_WT_EERR] = ls[L_AEERR] + ls[L_NEERR]
             nw[L_WT_V] = 1
             nw[L_WCNT] = 0
             nw[L_SUMC] = 0
             nw[L_ATR] = 0
-            nw[L_AISO] = 0
+            nw[L_AODD] = 0
             nw[L_AEERR] = 0
         else:
             nw[L_WCNT] = (ls[L_WCNT] + 1) & wmask
             nw[L_SUMC] = ls[L_SUMC] + ls[L_C]
             nw[L_ATR] = ls[L_ATR] + ls[L_NTR]
-            nw[L_AISO] = ls[L_AISO] + ls[L_NISO]
+            nw[L_AODD] = ls[L_AODD] + ls[L_NODD]
             nw[L_AEERR] = ls[L_AEERR] + ls[L_NEERR]
         # the verdict of a window whose totals were registered at the last edge
         nw[L_VD_V] = ls[L_WT_V]
@@ -1103,13 +1139,18 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_VD_SUMOK] = 1 if abs_c <= regs[R_T] else 0
         nw[L_VD_SUMBAD] = 1 if abs_c > regs[R_T_U] else 0
         nw[L_VD_DENS] = 1 if (ttr * 4 >= bits * DENS_LO_NUM and ttr * 4 <= bits * DENS_HI_NUM) else 0
-        nw[L_VD_ISO] = 1 if ls[L_WT_ISO] >= (ISO_PER_WORD << kwe) else 0
+        nw[L_VD_ODD] = 1 if ls[L_WT_ODD] >= (ODD_PER_WORD << kwe) else 0
         nw[L_VD_EERR] = 1 if teerr <= (bits >> EERR_SHIFT) else 0
         nw[L_VD_ELOCK] = 1 if teerr <= (bits >> EERR_LOCK_SHIFT) else 0
         nw[L_VD_ETRACK] = 1 if teerr <= (bits >> EERR_TRACK_SHIFT) else 0
 
-    # ---------------- the sweep's bias ----------------
-    nw[L_RW] = regs[R_R]
+    # ---------------- the sweep's bias: r_far until the dwell, then r_near; times the last window's
+    # transitions a word over the nominal 8, rounded half up, at most 15 (two edges: the window's
+    # transitions a word in eighths, then r_w) ----------------
+    nw[L_TA] = (ls[L_TW] << 3) >> kwe          # transitions a word, 1/8 (64: 8 a word)
+    r_sel = regs[R_R] if (ls[L_NEAR] != 0 or regs[R_R_FAR] == 0) else regs[R_R_FAR]
+    rw = (r_sel * ls[L_TA] + 32) >> 6
+    nw[L_RW] = 15 if rw > 15 else rw
 
     # ---------------- the gain schedule and warm codes of the code as it was (6 stages) -----------
     nw[L_G1_XL] = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
@@ -1179,9 +1220,9 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in):
 # --- The loop closed around the link (numba) ---------------------------------------------------------
 
 # trace columns (tr[n, ...]), one row a word, after the word's rising edge
-T_TIME, T_BAND, T_FINE, T_CODE, T_MODE, T_LOCKED, T_C, T_NTR, T_NISO, T_NEERR, T_DLO, T_ELO, T_DHI, T_EHI, \
-    T_FDCO, T_INTG, T_BAND_O = range(17)
-N_TR = 17
+T_TIME, T_BAND, T_FINE, T_CODE, T_MODE, T_LOCKED, T_C, T_NTR, T_NODD, T_NEERR, T_DLO, T_ELO, T_DHI, T_EHI, \
+    T_FDCO, T_INTG, T_BAND_O, T_RW = range(18)
+N_TR = 18
 
 
 @njit(cache=False)
@@ -1221,7 +1262,7 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
             tr[n, T_LOCKED] = ls[L_LOCKED]
             tr[n, T_C] = ls[L_C]
             tr[n, T_NTR] = ls[L_NTR]
-            tr[n, T_NISO] = ls[L_NISO]
+            tr[n, T_NODD] = ls[L_NODD]
             tr[n, T_NEERR] = ls[L_NEERR]
             tr[n, T_DLO] = d_lo
             tr[n, T_ELO] = e_lo
@@ -1230,6 +1271,7 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
             tr[n, T_FDCO] = f_new
             tr[n, T_INTG] = ls[L_INTG]
             tr[n, T_BAND_O] = ls[L_BAND_O]
+            tr[n, T_RW] = ls[L_RW]
         if stop_locked and ls[L_LOCKED] != 0:
             return n + 1, t_now
     return n_words, t_now
@@ -1241,7 +1283,7 @@ PCLK_S = 20e-9           # pclk period (architecture: 20 ns, asynchronous to clk
 TICK_PCLK = _K["TICK_PCLK"]   # one tick of t_start, t_acq, t_warm in pclk
 SYNC_WORDS = 2           # a pclk level reaches rx_loop through two clk_word flops
 REG_NAMES = ("r", "ki_acq", "kp_acq", "ki_trk", "kp_trk", "kw", "n", "t", "t_u", "s", "m", "l", "b0", "gx", "ki_cnf",
-             "kp_cnf")
+             "kp_cnf", "r_far")
 
 
 def default_regs():

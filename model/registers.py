@@ -13,13 +13,13 @@ from pathlib import Path
 RTL_PKG = Path(__file__).resolve().parent.parent / "rtl" / "rx_pkg.sv"
 
 # The defaults every port of rx_logic needs (register name -> the package's DEF_ name).
-NAMES = ("BOOST", "R", "KI_ACQ", "KP_ACQ", "KI_CNF", "KP_CNF", "KI_TRK", "KP_TRK", "KW", "N", "T", "T_U", "S", "M", "L",
+NAMES = ("BOOST", "R", "R_FAR", "KI_ACQ", "KP_ACQ", "KI_CNF", "KP_CNF", "KI_TRK", "KP_TRK", "KW", "N", "T", "T_U", "S", "M", "L",
          "B0", "GX", "T_START", "T_ACQ", "T_WARM")
 ADDRESSES = ("CTRL", "BOOST", "R", "GAIN_A", "GAIN_T", "KW", "N", "T", "T_U", "S", "M", "L", "B0",
-             "T_START", "T_ACQ", "T_WARM", "STORED", "STATUS", "CODE", "PRBS", "GX", "GAIN_C")
+             "T_START", "T_ACQ", "T_WARM", "STORED", "STATUS", "CODE", "PRBS", "GX", "GAIN_C", "R_FAR")
 # Constants of the rules that a bit-true port needs (doc/logic.md names each).
 CONSTANTS = ("TICK_PCLK", "STORE_TIMEOUT", "STORE_SNAPS", "S1_DROP", "DENS_LO_NUM", "DENS_HI_NUM",
-             "ISO_PER_WORD", "EERR_SHIFT", "WARM_MUL", "WARM_ADD", "WARM_SHIFT", "KW_MAX",
+             "ODD_PER_WORD", "EERR_SHIFT", "WARM_MUL", "WARM_ADD", "WARM_SHIFT", "KW_MAX",
              "PRBS_ZERO_RUN", "PRBS_SYNC_WORDS", "SH_MAX", "SH_NEG", "EERR_LOCK_SHIFT", "HINT_RUN")
 
 _LINE = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([^;]+);")
@@ -88,12 +88,12 @@ def sweep_codes_per_word(r=None, ki=None):
 
 
 def warm_delta(band, fine, s=None, b0=None):
-    """The warm offset in codes, as the RTL computes it: ((x + 31) 1) >> 5 with
-    x = band S + fine + B0, which equals ceil(x / 32) over the registers' range (tested)."""
+    """The warm offset in codes, as the RTL computes it: (x WARM_MUL + WARM_ADD) >> WARM_SHIFT with
+    x = band S + fine + B0, which equals ceil(x WARM_MUL / 2^WARM_SHIFT) (tested)."""
     s = DEFAULTS["S"] if s is None else s
     b0 = DEFAULTS["B0"] if b0 is None else b0
     x = band * s + fine + b0
-    return ((x + CONSTANT["WARM_ADD"]) * CONSTANT["WARM_MUL"]) >> CONSTANT["WARM_SHIFT"]
+    return (x * CONSTANT["WARM_MUL"] + CONSTANT["WARM_ADD"]) >> CONSTANT["WARM_SHIFT"]
 
 
 def warm_floor(band, fine, s=None, b0=None):

@@ -24,7 +24,7 @@ module rx_apb
   output logic               pclr_t,
   // configuration
   output logic [2:0]         boost,
-  output logic [W_R-1:0]     r,
+  output logic [W_R-1:0]     r, r_far,
   output logic [W_GAIN-1:0]  ki_acq, kp_acq, ki_cnf, kp_cnf, ki_trk, kp_trk,
   output logic [W_KW-1:0]    kw,
   output logic [W_NWIN-1:0]  n_win,
@@ -54,7 +54,7 @@ module rx_apb
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
       enable <= 1'b0; warm_en <= 1'b0; idle_req <= 1'b0; wake_req <= 1'b0; pclr_t <= 1'b0;
-      boost <= 3'(DEF_BOOST); r <= W_R'(DEF_R);
+      boost <= 3'(DEF_BOOST); r <= W_R'(DEF_R); r_far <= W_R'(DEF_R_FAR);
       ki_acq <= W_GAIN'(DEF_KI_ACQ); kp_acq <= W_GAIN'(DEF_KP_ACQ);
       ki_cnf <= W_GAIN'(DEF_KI_CNF); kp_cnf <= W_GAIN'(DEF_KP_CNF);
       ki_trk <= W_GAIN'(DEF_KI_TRK); kp_trk <= W_GAIN'(DEF_KP_TRK);
@@ -77,6 +77,7 @@ module rx_apb
           end
           A_BOOST:   boost <= pwdata[2:0];
           A_R:       r <= pwdata[W_R-1:0];
+          A_R_FAR:   r_far <= pwdata[W_R-1:0];
           A_GAIN_A:  {kp_acq, ki_acq} <= pwdata[2*W_GAIN-1:0];
           A_GAIN_T:  {kp_trk, ki_trk} <= pwdata[2*W_GAIN-1:0];
           A_GAIN_C:  {kp_cnf, ki_cnf} <= pwdata[2*W_GAIN-1:0];
@@ -103,6 +104,7 @@ module rx_apb
       A_CTRL:    prdata = W_REG'({wake_req, idle_req, warm_en, enable});
       A_BOOST:   prdata = W_REG'(boost);
       A_R:       prdata = W_REG'(r);
+      A_R_FAR:   prdata = W_REG'(r_far);
       A_GAIN_A:  prdata = W_REG'({kp_acq, ki_acq});
       A_GAIN_T:  prdata = W_REG'({kp_trk, ki_trk});
       A_GAIN_C:  prdata = W_REG'({kp_cnf, ki_cnf});

@@ -1,8 +1,9 @@
 // rx_detect: the phase detector on (e[i-1], d[i], e[i]), e[-1] from the previous word, in two
-// stages, and the per-word counts the lock rules use: d transitions, single-bit runs in d (S1),
+// stages, and the per-word counts the lock rules use: d transitions, odd-length runs in d (runs of
+// 1, 3, 5 or 7 equal bits that end in the word: S1, at twice the rate every run has an even length),
 // edge errors (e[i] != d[i] where d[i] = d[i+1]).
 // S0, clk_word falling edge k + 1/2: word k's bits 0-7 (rx_deser's falling half, held since falling
-//   k - 1/2) with word k-1's d[14], d[15], e[15] (copied from the word register at falling k - 1/2):
+//   k - 1/2) with word k-1's d[8..15], e[15] (copied from the word register at falling k - 1/2):
 //   the lo half's late count and both detectors' early counts, so c_lo = nL - nE for the detector of
 //   the loop's mode (ABPD with r in ACQ, IAPD otherwise; the mode after rising edge k); the lo
 //   half's partial counts; and the lo half's proportional term |c_lo| u (from the unit's
@@ -31,7 +32,7 @@ module rx_detect
   output logic signed [W_C-1:0] c,
   output logic [16:0]       chi_oh,   // one-hot of c_hi + 8
   output logic [4:0]        n_trans,  // 0..16 d transitions (d[-1] from the previous word)
-  output logic [4:0]        n_iso,    // 0..16 single-bit runs centred on prev d[15], d[0..14]
+  output logic [4:0]        n_odd,    // 0..16 odd-length runs ending at prev d[15], d[0..14]
   output logic [4:0]        n_eerr    // 0..16 edge errors on the pairs (prev d[15], d[0]), (d[i], d[i+1])
 );
   // Table I of the cited paper, index {e[i-1], d[i], e[i]}: late is common to both detectors
@@ -74,6 +75,14 @@ module rx_detect
     sd8 = 5'(q0) + 5'(q1);
   endfunction
 
+  // a run of 1, 3, 5 or 7 equal bits ends at d[j]: w = d[j+1], d[j], ..., d[j-7] (w[8] first)
+  function automatic logic odd_end(input logic [8:0] w);
+    logic [6:0] eq;                         // eq[m]: d[j-m] = d[j-m-1]
+    for (int m = 0; m < 7; m++) eq[m] = (w[7-m] == w[6-m]);
+    odd_end = (w[8] != w[7]) && (!eq[0] || (eq[0] && eq[1] && !eq[2]) || (&eq[3:0] && !eq[4]) ||
+                                 (&eq[5:0] && !eq[6]));
+  endfunction
+
   // the number of ones among 8 bits, as a balanced tree
   function automatic logic [3:0] pop8(input logic [7:0] b);
     logic [1:0] p0, p1, p2, p3;
@@ -83,31 +92,32 @@ module rx_detect
   endfunction
 
   // ---- S0: the lo half (falling edge) ----
-  logic pf14, pf15, pfe15;                  // word k-1's d[14], d[15], e[15]
+  logic [7:0] pfd;                          // word k-1's d[8..15]
+  logic pfe15;                              // and e[15]
   logic signed [W_C-1:0] s0_c;              // c_lo, less r in ACQ
-  logic [3:0] s0_tr, s0_iso, s0_eerr;
+  logic [3:0] s0_tr, s0_odd, s0_eerr;
 
-  logic [3:0] tr_lo, iso_lo, eerr_lo;
+  logic [3:0] tr_lo, odd_lo, eerr_lo;
   logic signed [4:0] cla, cli;              // c_lo for the ABPD and the IAPD
   always_comb begin
     logic [8:0] ee;                         // ee[i+1] = e[i], ee[0] = e[-1]
-    logic [9:0] dd;                         // dd[j+2] = d[j], dd[0..1] = d[-2], d[-1]
+    logic [15:0] dd;                        // dd[j+8] = d[j], dd[0..7] = d[-8..-1]
     logic [2:0] t;
-    logic [7:0] lt, ea, ei, tr, is, er;
+    logic [7:0] lt, ea, ei, tr, od, er;
     ee = {e_lo, pfe15};
-    dd = {d_lo, pf15, pf14};
+    dd = {d_lo, pfd};
     for (int i = 0; i < 8; i++) begin
       t = {ee[i], d_lo[i], ee[i+1]};
       lt[i] = late_of(t);
       ea[i] = early_a(t);
       ei[i] = early_i(t);
-      tr[i] = dd[i+2] ^ dd[i+1];
-      is[i] = (dd[i] != dd[i+1]) && (dd[i+1] != dd[i+2]);
-      er[i] = (dd[i+1] == dd[i+2]) && (ee[i] != dd[i+1]);
+      tr[i] = dd[i+8] ^ dd[i+7];
+      od[i] = odd_end(dd[i+8 -: 9]);        // a run ending at d[i-1]
+      er[i] = (dd[i+7] == dd[i+8]) && (ee[i] != dd[i+7]);
     end
     cla = sd8(lt, ea);
     cli = sd8(lt, ei);
-    tr_lo = pop8(tr); iso_lo = pop8(is); eerr_lo = pop8(er);
+    tr_lo = pop8(tr); odd_lo = pop8(od); eerr_lo = pop8(er);
   end
 
   // the lo half's proportional term for each detector, then the mode's
@@ -119,45 +129,45 @@ module rx_detect
 
   always_ff @(negedge clk_word or negedge rst_n)
     if (!rst_n) begin
-      {pf14, pf15, pfe15} <= '0;
-      s0_c <= '0; s0_tr <= '0; s0_iso <= '0; s0_eerr <= '0;
+      pfd <= '0; pfe15 <= 1'b0;
+      s0_c <= '0; s0_tr <= '0; s0_odd <= '0; s0_eerr <= '0;
       plo_m <= '0; plo_neg <= 1'b0;
     end else begin
-      {pf14, pf15, pfe15} <= {d_word[14], d_word[15], e_word[15]};
+      pfd <= d_word[15:8]; pfe15 <= e_word[15];
       s0_c    <= acq ? W_C'(cla) - W_C'({1'b0, r_f}) : W_C'(cli);
       plo_m   <= acq ? pa_m : pi_m;
       plo_neg <= acq ? cla[4] : cli[4];
-      s0_tr <= tr_lo; s0_iso <= iso_lo; s0_eerr <= eerr_lo;
+      s0_tr <= tr_lo; s0_odd <= odd_lo; s0_eerr <= eerr_lo;
     end
 
   // ---- S1: the hi half (rising edge) ----
-  (* keep *) logic [3:0] tr_hi, iso_hi, eerr_hi;    // kept: each half's sum apart, added last
+  (* keep *) logic [3:0] tr_hi, odd_hi, eerr_hi;    // kept: each half's sum apart, added last
   (* keep *) logic signed [4:0] c_hi;
   always_comb begin
     logic [2:0] t;
-    logic [7:0] lt, ea, ei, tr, is, er;
+    logic [7:0] lt, ea, ei, tr, od, er;
     for (int i = 8; i < 16; i++) begin
       t = {e_word[i-1], d_word[i], e_word[i]};
       lt[i-8] = late_of(t);
       ea[i-8] = early_a(t);
       ei[i-8] = early_i(t);
       tr[i-8] = d_word[i] ^ d_word[i-1];
-      // single-bit runs centred on d[7..14]; edge errors on the pairs (d[7..14], d[8..15])
-      is[i-8] = (d_word[i-2] != d_word[i-1]) && (d_word[i-1] != d_word[i]);
+      // runs ending at d[7..14]; edge errors on the pairs (d[7..14], d[8..15])
+      od[i-8] = odd_end(d_word[i -: 9]);
       er[i-8] = (d_word[i-1] == d_word[i]) && (e_word[i-1] != d_word[i-1]);
     end
     c_hi = sd8(lt, acq ? ea : ei);
-    tr_hi = pop8(tr); iso_hi = pop8(is); eerr_hi = pop8(er);
+    tr_hi = pop8(tr); odd_hi = pop8(od); eerr_hi = pop8(er);
   end
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
-      c <= '0; chi_oh <= '0; n_trans <= '0; n_iso <= '0; n_eerr <= '0;
+      c <= '0; chi_oh <= '0; n_trans <= '0; n_odd <= '0; n_eerr <= '0;
     end else begin
       c       <= s0_c + W_C'(c_hi);
       chi_oh  <= 17'(1) << (c_hi + 5'sd8);
       n_trans <= {1'b0, s0_tr} + {1'b0, tr_hi};
-      n_iso   <= {1'b0, s0_iso} + {1'b0, iso_hi};
+      n_odd   <= {1'b0, s0_odd} + {1'b0, odd_hi};
       n_eerr  <= {1'b0, s0_eerr} + {1'b0, eerr_hi};
     end
 endmodule

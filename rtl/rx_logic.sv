@@ -45,7 +45,7 @@ module rx_logic
 
   // --- pclk domain ----------------------------------------------------------------------------
   logic enable, warm_en, idle_req, wake_req, idle_take, wake_take, pclr_t;
-  logic [W_R-1:0] r_p;
+  logic [W_R-1:0] r_p, r_far_p;
   logic [W_GAIN-1:0] ki_acq_p, kp_acq_p, ki_cnf_p, kp_cnf_p, ki_trk_p, kp_trk_p;
   logic [W_KW-1:0] kw_p;
   logic [W_NWIN-1:0] n_p;
@@ -75,7 +75,7 @@ module rx_logic
     .pwdata(pwdata), .prdata(prdata), .pready(pready),
     .enable(enable), .warm_en(warm_en), .idle_req(idle_req), .wake_req(wake_req),
     .idle_take(idle_take), .wake_take(wake_take), .pclr_t(pclr_t),
-    .boost(boost), .r(r_p), .ki_acq(ki_acq_p), .kp_acq(kp_acq_p), .ki_cnf(ki_cnf_p), .kp_cnf(kp_cnf_p),
+    .boost(boost), .r(r_p), .r_far(r_far_p), .ki_acq(ki_acq_p), .kp_acq(kp_acq_p), .ki_cnf(ki_cnf_p), .kp_cnf(kp_cnf_p),
     .ki_trk(ki_trk_p), .kp_trk(kp_trk_p),
     .kw(kw_p), .n_win(n_p), .t_lock(t_p), .t_unlock(tu_p), .s_step(s_p), .m_margin(m_p), .l_mark(l_p),
     .b0(b0_p), .gx(gx_p), .t_start(t_start), .t_acq(t_acq), .t_warm(t_warm),
@@ -94,13 +94,13 @@ module rx_logic
     .fail(fail), .store_timeout(store_timeout));
 
   // --- crossings ------------------------------------------------------------------------------
-  localparam int W_CFG = W_R + 6 * W_GAIN + W_KW + W_NWIN + 2 * W_REG + 3 * W_CODE + W_B0 + W_GX;
-  localparam logic [W_CFG-1:0] CFG_DEF = {W_R'(DEF_R), W_GAIN'(DEF_KI_ACQ), W_GAIN'(DEF_KP_ACQ), W_GAIN'(DEF_KI_CNF), W_GAIN'(DEF_KP_CNF),
+  localparam int W_CFG = 2 * W_R + 6 * W_GAIN + W_KW + W_NWIN + 2 * W_REG + 3 * W_CODE + W_B0 + W_GX;
+  localparam logic [W_CFG-1:0] CFG_DEF = {W_R'(DEF_R), W_R'(DEF_R_FAR), W_GAIN'(DEF_KI_ACQ), W_GAIN'(DEF_KP_ACQ), W_GAIN'(DEF_KI_CNF), W_GAIN'(DEF_KP_CNF),
       W_GAIN'(DEF_KI_TRK), W_GAIN'(DEF_KP_TRK), W_KW'(DEF_KW), W_NWIN'(DEF_N), W_REG'(DEF_T),
       W_REG'(DEF_T_U), W_CODE'(DEF_S), W_CODE'(DEF_M), W_CODE'(DEF_L), W_B0'(DEF_B0), W_GX'(DEF_GX)};
   logic [W_CFG-1:0] cfg_w;
   logic cfg_upd_unused;
-  logic [W_R-1:0] r_w;
+  logic [W_R-1:0] r_w, r_far_w;
   logic [W_GAIN-1:0] ki_acq_w, kp_acq_w, ki_cnf_w, kp_cnf_w, ki_trk_w, kp_trk_w;
   logic [W_KW-1:0] kw_w;
   logic [W_NWIN-1:0] n_w;
@@ -108,11 +108,11 @@ module rx_logic
   logic [W_CODE-1:0] s_w, m_w, l_w;
   logic [W_B0-1:0] b0_w;
   logic [W_GX-1:0] gx_w;
-  assign {r_w, ki_acq_w, kp_acq_w, ki_cnf_w, kp_cnf_w, ki_trk_w, kp_trk_w, kw_w, n_w, t_w, tu_w, s_w, m_w, l_w, b0_w, gx_w} = cfg_w;
+  assign {r_w, r_far_w, ki_acq_w, kp_acq_w, ki_cnf_w, kp_cnf_w, ki_trk_w, kp_trk_w, kw_w, n_w, t_w, tu_w, s_w, m_w, l_w, b0_w, gx_w} = cfg_w;
 
   rx_snap #(.W(W_CFG), .RESET_VAL(CFG_DEF)) u_cfg_snap (
     .src_clk(pclk), .src_rst_n(rst_p),
-    .src_data({r_p, ki_acq_p, kp_acq_p, ki_cnf_p, kp_cnf_p, ki_trk_p, kp_trk_p, kw_p, n_p, t_p, tu_p, s_p, m_p, l_p, b0_p, gx_p}),
+    .src_data({r_p, r_far_p, ki_acq_p, kp_acq_p, ki_cnf_p, kp_cnf_p, ki_trk_p, kp_trk_p, kw_p, n_p, t_p, tu_p, s_p, m_p, l_p, b0_p, gx_p}),
     .dst_clk(clk_word), .dst_rst_n(rst_w), .dst_data(cfg_w), .dst_upd(cfg_upd_unused));
 
   rx_snap #(.W(W_ST)) u_st_snap (
@@ -133,7 +133,7 @@ module rx_logic
   // --- clk_word domain ------------------------------------------------------------------------
   logic [W_WORD-1:0] d_word, e_word;
   logic signed [W_C-1:0] c;
-  logic [4:0] n_trans, n_iso, n_eerr;
+  logic [4:0] n_trans, n_odd, n_eerr;
   logic [W_D-1:0] d_lo, e_lo;              // rx_deser's falling half
   logic [16:0] chi_oh;                     // S1: one-hot of c_hi + 8
   logic [W_KM-1:0] plo_m, uf1, uf3, uf5, uf7;
@@ -157,10 +157,10 @@ module rx_logic
   rx_detect u_detect (.clk_word(clk_word), .rst_n(rst_w), .d_lo(d_lo), .e_lo(e_lo), .d_word(d_word),
                       .e_word(e_word), .acq(acq), .r_f(r_f), .u1(uf1), .u3(uf3), .u5(uf5), .u7(uf7),
                       .plo_m(plo_m), .plo_neg(plo_neg), .c(c), .chi_oh(chi_oh), .n_trans(n_trans),
-                      .n_iso(n_iso), .n_eerr(n_eerr));
+                      .n_odd(n_odd), .n_eerr(n_eerr));
 
-  rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .chi_oh(chi_oh), .n_trans(n_trans), .n_iso(n_iso),
-                  .n_eerr(n_eerr), .plo_m(plo_m), .plo_neg(plo_neg), .r(r_w), .r_f(r_f),
+  rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .chi_oh(chi_oh), .n_trans(n_trans), .n_odd(n_odd),
+                  .n_eerr(n_eerr), .plo_m(plo_m), .plo_neg(plo_neg), .r(r_w), .r_far(r_far_w), .r_f(r_f),
                   .uf1(uf1), .uf3(uf3), .uf5(uf5), .uf7(uf7), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_cnf(ki_cnf_w), .kp_cnf(kp_cnf_w), .ki_trk(ki_trk_w),
                   .kp_trk(kp_trk_w), .kw(kw_w), .n_win(n_w), .t_lock(t_w), .t_unlock(tu_w),
                   .s_step(s_w), .m_margin(m_w), .l_mark(l_w), .b0(b0_w), .gx(gx_w),

@@ -1,10 +1,12 @@
 // rx_loop: the loop's word-rate rules as a pipeline (doc/logic.md, "The clk_word pipeline"): the
 // launch of band and fine (S2), the integral's step (S3), the 21-bit PI filter's one recursion with
 // the band steps and the wrap (ACQ), the lock over windows, the confirmation with IAPD and r = 0
-// (R5), the double-rate rule (S1), the TRACK clamp and unlock rules (R8, R9), the stored code (S4,
+// (R5), the double-rate rule (S1: odd-length runs), the TRACK clamp and unlock rules (R8, R9), the stored code (S4,
 // R10), the warm start and the sweep's reach (a sweep that passes base - delta unlocked reloads
 // warm(base) once; base: the stored code in a warm sweep, in a cold one the code where HINT_RUN
-// words in a row had c >= 0).
+// words in a row had c >= 0), the two sweep rates (r_far until that dwell, then r_near) with the
+// bias scaled by the last window's transitions, and the retry of a pass that ends unlocked after a
+// sign of the rate (warm(mark) at r_near instead of the wrap, once a pass).
 // Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
 // code 1023 (the cold start), stored code invalid, every pipeline register 0 (the launch at band 3,
 // fine 1023).
@@ -39,12 +41,13 @@ module rx_loop
   input  logic signed [W_C-1:0] c,
   input  logic [16:0]           chi_oh,
   input  logic [4:0]            n_trans,
-  input  logic [4:0]            n_iso,
+  input  logic [4:0]            n_odd,
   input  logic [4:0]            n_eerr,
   input  logic [W_KM-1:0]       plo_m,
   input  logic                  plo_neg,
   // configuration (registers, snapshot into clk_word)
-  input  logic [W_R-1:0]        r,
+  input  logic [W_R-1:0]        r,           // r_near (and r_far when r_far = 0)
+  input  logic [W_R-1:0]        r_far,
   input  logic [W_GAIN-1:0]     ki_acq, kp_acq, ki_cnf, kp_cnf, ki_trk, kp_trk,
   input  logic [W_KW-1:0]       kw,
   input  logic [W_NWIN-1:0]     n_win,
@@ -80,12 +83,12 @@ module rx_loop
   logic                     kick;          // the next launch adds the kick (a PI mode, no load)
   logic [KW_MAX-1:0]        wcnt;
   logic signed [W_SUMC-1:0] sumc;
-  logic [W_CNT-1:0]         acc_trans, acc_iso, acc_eerr;
+  logic [W_CNT-1:0]         acc_trans, acc_odd, acc_eerr;
   logic                     wt_v;          // a window's totals registered at the last edge
   logic signed [W_SUMC-1:0] wt_c;
-  logic [W_CNT-1:0]         wt_tr, wt_iso, wt_eerr;
+  logic [W_CNT-1:0]         wt_tr, wt_odd, wt_eerr;
   logic                     vd_v;          // its verdict registered at the last edge: act on it
-  logic                     vd_sumok, vd_sumbad, vd_dens, vd_iso, vd_eerr, vd_elock, vd_etrack;
+  logic                     vd_sumok, vd_sumbad, vd_dens, vd_odd, vd_eerr, vd_elock, vd_etrack;
   logic                     rst_w;         // the last edge restarted: the windows restart now
   logic [W_NWIN-1:0]        qcount;
   logic [W_BAND-1:0]        cp1_band, cp2_band;
@@ -99,7 +102,14 @@ module rx_loop
   logic [3:0]               run_pos;
   logic [2:0]               since;         // edges since (band, intg) were loaded or stepped, to 7
   logic signed [W_INTG-1:0] s3_i;          // S3: c ui of the word in S1 at the last edge
-  logic [W_R-1:0]           rw;            // the sweep's bias
+  logic [W_R-1:0]           rw;            // the sweep's bias r_w
+  logic [W_CNT-1:0]         tw;            // the last window's transitions (8 2^kw a word before one)
+  logic [7:0]               ta;            // transitions a word, in eighths
+  logic                     near;          // the dwell seen this pass: r_near
+  logic                     mark_v;        // a sign of the rate seen this pass: the retry's mark
+  logic [W_BAND-1:0]        mark_wb;       // warm(mark)
+  logic [W_FINE-1:0]        mark_wf;
+  logic                     retry_used;
   // gain schedule and warm codes of the code as it was
   logic [W_XL-1:0]          g1_xl, g2_xl, g3_floor;
   logic [W_BAND-1:0]        g1_b, g2_b, g3_b, g3_wb;
@@ -253,11 +263,11 @@ module rx_loop
 
   // the windows' sums: this word's counts onto the window's
   logic signed [W_SUMC-1:0] sumc_n;
-  logic [W_CNT-1:0]         tr_n, iso_n, eerr_n;
+  logic [W_CNT-1:0]         tr_n, odd_n, eerr_n;
   logic co_a [0:3];
   rx_add #(.W(W_SUMC)) u_ac (.a(sumc), .b(W_SUMC'(c)), .ci(1'b0), .s(sumc_n), .co(co_a[0]));
   rx_add #(.W(W_CNT)) u_at (.a(acc_trans), .b(W_CNT'(n_trans)), .ci(1'b0), .s(tr_n), .co(co_a[1]));
-  rx_add #(.W(W_CNT)) u_ai (.a(acc_iso), .b(W_CNT'(n_iso)), .ci(1'b0), .s(iso_n), .co(co_a[2]));
+  rx_add #(.W(W_CNT)) u_ao (.a(acc_odd), .b(W_CNT'(n_odd)), .ci(1'b0), .s(odd_n), .co(co_a[2]));
   rx_add #(.W(W_CNT)) u_ae (.a(acc_eerr), .b(W_CNT'(n_eerr)), .ci(1'b0), .s(eerr_n), .co(co_a[3]));
 
   // the constants from the registers (two edges to settle after a write: k_smd and k_nld from k_sm, k_nl)
@@ -272,17 +282,57 @@ module rx_loop
   rx_add #(.W(W_XL)) u_ks3 (.a(W_XL'(s_step)), .b(W_XL'(s_step) << 1), .ci(1'b0), .s(ks3_n), .co(co_k[4]));
   rx_add #(.W(12)) u_kms (.a(12'(m_margin)), .b(~12'(s_step)), .ci(1'b1), .s(kms_n), .co(co_k[5]));
 
-  // the warm offset (x + WARM_ADD) WARM_MUL >> WARM_SHIFT of xl (G2) and of the stored code's x
-  localparam int WD = W_XL + 2;
-  logic [WD-1:0] dx_g, dx_s;
-  logic co_d [0:1];
-  rx_add #(.W(WD)) u_dg (.a(WD'(g1_xl)), .b(WD'(WARM_ADD)), .ci(1'b0), .s(dx_g), .co(co_d[0]));
-  rx_add #(.W(WD)) u_ds (.a(WD'(sw1_x)), .b(WD'(WARM_ADD)), .ci(1'b0), .s(dx_s), .co(co_d[1]));
-  function automatic logic [11:0] warm_scale(input logic [WD-1:0] v);
-    logic [31:0] prod;
-    prod = 32'(v) * 32'(WARM_MUL);
-    warm_scale = 12'(prod >> WARM_SHIFT);
+  // the warm offset (x WARM_MUL + WARM_ADD) >> WARM_SHIFT of xl (G2) and of the stored code's x:
+  // x WARM_MUL as the sum of x shifted to WARM_MUL's set bits (at most three), two carry-save rows
+  // with WARM_ADD and one adder
+  function automatic int bit_of(input int v, input int n);   // the position of v's n-th set bit, or -1
+    int k;
+    k = 0;
+    bit_of = -1;
+    for (int i = 0; i < 31; i++)
+      if (((v >> i) & 1) != 0) begin
+        if (k == n) bit_of = i;
+        k++;
+      end
   endfunction
+  localparam int WB0 = bit_of(WARM_MUL, 0), WB1 = bit_of(WARM_MUL, 1), WB2 = bit_of(WARM_MUL, 2);
+  localparam int WD = W_XL + 6;
+  if (bit_of(WARM_MUL, 3) != -1 || WB0 == -1) begin : g_warm_mul_check
+    $error("rx_loop: WARM_MUL must have one to three set bits");
+  end
+  function automatic logic [WD-1:0] shl(input logic [W_XL-1:0] x, input int b);
+    shl = (b < 0) ? '0 : (WD'(x) << b);
+  endfunction
+  logic [WD-1:0] dx_g, dx_s;
+  logic [WD-1:0] d1s_g, d1c_g, d2s_g, d2c_g, d1s_s, d1c_s, d2s_s, d2c_s;
+  logic co_d [0:1];
+  always_comb begin
+    logic [WD-1:0] a, b, k;
+    k = WD'(WARM_ADD);
+    a = shl(g1_xl, WB0); b = shl(g1_xl, WB1);
+    d1s_g = a ^ b ^ shl(g1_xl, WB2);
+    d1c_g = ((a & b) | (a & shl(g1_xl, WB2)) | (b & shl(g1_xl, WB2))) << 1;
+    d2s_g = d1s_g ^ d1c_g ^ k;
+    d2c_g = ((d1s_g & d1c_g) | (d1s_g & k) | (d1c_g & k)) << 1;
+    a = shl(sw1_x, WB0); b = shl(sw1_x, WB1);
+    d1s_s = a ^ b ^ shl(sw1_x, WB2);
+    d1c_s = ((a & b) | (a & shl(sw1_x, WB2)) | (b & shl(sw1_x, WB2))) << 1;
+    d2s_s = d1s_s ^ d1c_s ^ k;
+    d2c_s = ((d1s_s & d1c_s) | (d1s_s & k) | (d1c_s & k)) << 1;
+  end
+  rx_add #(.W(WD)) u_dg (.a(d2s_g), .b(d2c_g), .ci(1'b0), .s(dx_g), .co(co_d[0]));
+  rx_add #(.W(WD)) u_ds (.a(d2s_s), .b(d2c_s), .ci(1'b0), .s(dx_s), .co(co_d[1]));
+  function automatic logic [11:0] warm_scale(input logic [WD-1:0] v);
+    warm_scale = 12'(v >> WARM_SHIFT);
+  endfunction
+
+  // the sweep's bias: r_sel = r_near after the dwell (or when r_far = 0), else r_far; r_w =
+  // min(15, (r_sel ta + 32) >> 6)
+  logic [W_R-1:0] r_sel, rw_n;
+  logic [11:0]    rw_p;
+  assign r_sel = (near || r_far == '0) ? r : r_far;
+  assign rw_p  = 12'(r_sel) * 12'(ta) + 12'd32;
+  assign rw_n  = (rw_p[11:10] != '0) ? W_R'(15) : W_R'(rw_p[9:6]);
 
   // the window's word count + 1
   logic [KW_MAX-1:0] wcnt_n;
@@ -360,7 +410,7 @@ module rx_loop
   logic [3:0]               kwe;
   logic [W_NWIN-1:0]        ne;
   assign vd      = vd_v && !rst_w;            // a verdict to act on (none in flight across a restart)
-  assign vd_good = vd_sumok && vd_dens && vd_iso;
+  assign vd_good = vd_sumok && vd_dens && vd_odd;
   assign vd_data = vd_dens && vd_eerr;
   assign kwe     = (kw > W_KW'(KW_MAX)) ? 4'(KW_MAX) : 4'(kw);
   assign ne      = (n_win == '0) ? W_NWIN'(1) : n_win;
@@ -371,7 +421,9 @@ module rx_loop
   logic [W_NWIN-1:0]        q_n;
   logic                     kick_n, restart, load, clamp, st_wr, ack_n, armed_n;
   logic [3:0]               run_n;
-  logic                     reach_on_n, hint_used_n;
+  logic                     reach_on_n, hint_used_n, near_n, mark_v_n, retry_used_n, tw_start;
+  logic [W_BAND-1:0]        mark_wb_n;
+  logic [W_FINE-1:0]        mark_wf_n;
   logic [W_XL-1:0]          reach_floor_n;
   logic [W_BAND-1:0]        reach_band_n, reach_wb_n, sb_n;
   logic [W_FINE-1:0]        reach_fine_n, reach_wf_n, sf_n;
@@ -384,6 +436,8 @@ module rx_loop
     run_n = '0; armed_n = armed;
     ack_n = store_req ? store_ack : 1'b0;
     reach_on_n = reach_on; hint_used_n = hint_used; reach_floor_n = reach_floor;
+    near_n = near; mark_v_n = mark_v; mark_wb_n = mark_wb; mark_wf_n = mark_wf; retry_used_n = retry_used;
+    tw_start = 1'b0;
     reach_band_n = reach_band; reach_fine_n = reach_fine; reach_wb_n = reach_wb; reach_wf_n = reach_wf;
     sb_n = stored_band; sf_n = stored_fine; sv_n = stored_valid;
     drop = 1'b0; gt1 = 1'b0; lt1 = 1'b0; neg1 = 1'b0;
@@ -398,6 +452,7 @@ module rx_loop
       end
       m_n = LM_HOLD; restart = 1'b1; load = 1'b1;
       armed_n = 1'b1;
+      near_n = 1'b0; mark_v_n = 1'b0; retry_used_n = 1'b0; tw_start = 1'b1;
     end else if (!run) begin
       m_n = LM_HOLD;
     end else if (store_req && !store_ack) begin            // STORE: freeze and store (R10)
@@ -416,12 +471,16 @@ module rx_loop
         m_n = LM_ACQ; restart = 1'b1; load = 1'b1;
         reach_on_n = 1'b1; reach_floor_n = flst; reach_band_n = stored_band; reach_fine_n = stored_fine;
         reach_wb_n = wst_b; reach_wf_n = wst_f; hint_used_n = 1'b1;
+        near_n = 1'b0; mark_v_n = 1'b0; retry_used_n = 1'b0;
       end
     end else begin                                          // ACQ, CONFIRM, TRACK: the PI filter
       kick_n = 1'b1;
       x_n = xa;
       if (mode == LM_ACQ) begin
-        drop = vd && vd_sumok && vd_dens && !vd_iso;     // S1: no single-bit run: drop and sweep on
+        if (c >= 0 || (vd && vd_sumok)) begin               // a sign of the rate: the retry's mark
+          mark_v_n = 1'b1; mark_wb_n = g3_wb; mark_wf_n = g3_wf;
+        end
+        drop = vd && vd_sumok && vd_dens && !vd_odd;     // S1: no single-bit run: drop and sweep on
         gt1  = drop ? gt_d : gt_a;
         lt1  = drop ? lt_d : lt_a;
         neg1 = drop ? neg_d : neg_a;
@@ -430,18 +489,24 @@ module rx_loop
           b_n = band - 1'b1;
           x_n = drop ? xds : xas;
           restart = 1'b1; load = 1'b1;
-        end else if (band == '0 && neg1) begin               // wrap: band 3, code 1023
-          b_n = W_BAND'(BAND_TOP);
-          x_n = X_TOP;
+        end else if (band == '0 && neg1) begin               // the pass ends unlocked:
+          if (mark_v && !retry_used) begin                   // the retry: warm(mark) at r_near
+            b_n = mark_wb; x_n = {1'b0, mark_wf, 10'd0};
+            retry_used_n = 1'b1; near_n = 1'b1;
+          end else begin                                     // the wrap: band 3, code 1023
+            b_n = W_BAND'(BAND_TOP); x_n = X_TOP;
+            reach_on_n = 1'b0; hint_used_n = 1'b0; retry_used_n = 1'b0; near_n = 1'b0;
+          end
+          mark_v_n = 1'b0;
           restart = 1'b1; load = 1'b1; kick_n = 1'b0;
-          reach_on_n = 1'b0; hint_used_n = 1'b0;
         end
         run_n = (c >= 0) ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
+        if (32'(run_n) >= HINT_RUN) near_n = 1'b1;          // the phase dwells: r_near for the pass
         if (reach_on && since != '0 && g1_xl < reach_floor) begin   // passed base - delta unlocked:
           b_n = reach_wb; x_n = {1'b0, reach_wf, 10'd0};             // warm(base) once more
           restart = 1'b1; load = 1'b1; kick_n = 1'b0;
           reach_on_n = 1'b0;
-          run_n = '0;
+          run_n = '0; near_n = 1'b1;                          // the reach's retry at r_near
         end else if (!reach_on && !hint_used && 32'(run_n) >= HINT_RUN) begin   // the rate is near:
           reach_on_n = 1'b1; hint_used_n = 1'b1;            // the reach from the code the unit holds
           reach_band_n = g3_b; reach_fine_n = g3_f; reach_floor_n = g3_floor;
@@ -486,14 +551,15 @@ module rx_loop
     if (!rst_n) begin
       mode <= LM_HOLD; band <= W_BAND'(BAND_TOP); intg <= X_TOP; kick <= 1'b0;
       locked <= 1'b0; armed <= 1'b0; store_ack <= 1'b0;
-      wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0; qcount <= '0;
-      wt_v <= 1'b0; wt_c <= '0; wt_tr <= '0; wt_iso <= '0; wt_eerr <= '0; rst_w <= 1'b0;
-      vd_v <= 1'b0; vd_sumok <= 1'b0; vd_sumbad <= 1'b0; vd_dens <= 1'b0; vd_iso <= 1'b0;
+      wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; qcount <= '0;
+      wt_v <= 1'b0; wt_c <= '0; wt_tr <= '0; wt_odd <= '0; wt_eerr <= '0; rst_w <= 1'b0;
+      vd_v <= 1'b0; vd_sumok <= 1'b0; vd_sumbad <= 1'b0; vd_dens <= 1'b0; vd_odd <= 1'b0;
       vd_eerr <= 1'b0; vd_elock <= 1'b0; vd_etrack <= 1'b0;
       cp1_band <= W_BAND'(BAND_TOP); cp2_band <= W_BAND'(BAND_TOP); cp1_intg <= X_TOP; cp2_intg <= X_TOP;
       stored_band <= '0; stored_fine <= '0; stored_valid <= 1'b0;
       reach_on <= 1'b0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0; reach_wb <= '0; reach_wf <= '0;
       hint_used <= 1'b0; run_pos <= '0; since <= '0; s3_i <= '0; rw <= '0;
+      tw <= '0; ta <= '0; near <= 1'b0; mark_v <= 1'b0; mark_wb <= '0; mark_wf <= '0; retry_used <= 1'b0;
       g1_xl <= '0; g1_b <= '0; g1_f <= '0; g1_m <= '0;
       g2_xl <= '0; g2_b <= '0; g2_f <= '0; g2_m <= '0; g2_p <= '0; g2_mm <= '0; g2_d <= '0;
       g3_wb <= '0; g3_wf <= '0; g3_floor <= '0; g3_b <= '0; g3_f <= '0; g3_m <= '0;
@@ -516,17 +582,19 @@ module rx_loop
       reach_on <= reach_on_n; hint_used <= hint_used_n; reach_floor <= reach_floor_n;
       reach_band <= reach_band_n; reach_fine <= reach_fine_n; reach_wb <= reach_wb_n; reach_wf <= reach_wf_n;
       run_pos <= run_n;
+      near <= near_n; mark_v <= mark_v_n; mark_wb <= mark_wb_n; mark_wf <= mark_wf_n; retry_used <= retry_used_n;
       since <= load ? 3'd0 : ((since == 3'(SINCE_MAX)) ? since : since + 3'd1);
       // ---- windows (S1's registered counts) and their verdicts ----
       bits = (W_CNT+3)'(W_WORD) << kwe;
+      if (tw_start) tw <= W_CNT'(8) << kwe;                 // nominal until a window has counted
       rst_w <= restart;
       if (rst_w) begin
-        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0;
+        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0;
         qcount <= '0;
         cp1_band <= band; cp2_band <= band; cp1_intg <= intg; cp2_intg <= intg;
         wt_v <= 1'b0; vd_v <= 1'b0;
       end else if (mode == LM_HOLD) begin
-        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0;
+        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0;
         wt_v <= 1'b0; vd_v <= 1'b0;
       end else begin
         if (vd) begin                                       // the verdict acted on
@@ -536,24 +604,26 @@ module rx_loop
         end
         wt_v <= 1'b0;
         if (32'(wcnt) >= (32'(1) << kwe) - 1) begin         // the window's last word: its totals
-          wt_c <= sumc_n; wt_tr <= tr_n; wt_iso <= iso_n; wt_eerr <= eerr_n;
+          wt_c <= sumc_n; wt_tr <= tr_n; wt_odd <= odd_n; wt_eerr <= eerr_n;
+          tw <= tr_n;
           wt_v <= 1'b1;
-          wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_iso <= '0; acc_eerr <= '0;
+          wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0;
         end else begin
           wcnt <= wcnt_n; sumc <= sumc_n;
-          acc_trans <= tr_n; acc_iso <= iso_n; acc_eerr <= eerr_n;
+          acc_trans <= tr_n; acc_odd <= odd_n; acc_eerr <= eerr_n;
         end
         vd_v      <= wt_v;
         vd_sumok  <= v_le_t[WV-1] && !v_ge_mt[WV-1];        // -T <= sum <= T
         vd_sumbad <= !v_le_tu[WV-1] || v_ge_mtu[WV-1];      // sum > T_u or sum < -T_u
         vd_dens   <= ((W_CNT+3)'(wt_tr) * 4 >= bits * DENS_LO_NUM) && ((W_CNT+3)'(wt_tr) * 4 <= bits * DENS_HI_NUM);
-        vd_iso    <= (W_CNT+3)'(wt_iso) >= ((W_CNT+3)'(ISO_PER_WORD) << kwe);
+        vd_odd    <= (W_CNT+3)'(wt_odd) >= ((W_CNT+3)'(ODD_PER_WORD) << kwe);
         vd_eerr   <= (W_CNT+3)'(wt_eerr) <= (bits >> EERR_SHIFT);
         vd_elock  <= (W_CNT+3)'(wt_eerr) <= (bits >> EERR_LOCK_SHIFT);
         vd_etrack <= (W_CNT+3)'(wt_eerr) <= (bits >> EERR_TRACK_SHIFT);
       end
       // ---- the sweep's bias and the constants ----
-      rw <= r;
+      ta <= 8'(({3'b0, tw} << 3) >> kwe);                 // the window's transitions a word, eighths
+      rw <= rw_n;
       k_sm <= ksm_n; k_smd <= ksmd_n; k_nl <= knl_n; k_nld <= knld_n; k_s3 <= ks3_n; k_ms <= kms_n;
       // ---- the gain schedule and warm codes of the code as it was ----
       g1_xl <= xl_g;
@@ -652,5 +722,5 @@ module rx_loop
   assign win_end = vd;
   assign sum_ok  = vd_sumok;
   assign dens_ok = vd_dens;
-  assign iso_ok  = vd_iso;
+  assign iso_ok  = vd_odd;
 endmodule

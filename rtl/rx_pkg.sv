@@ -46,13 +46,13 @@ package rx_pkg;
   localparam int S1_DROP        = 64;  // codes intg drops on a window with no single-bit run (S1)
   localparam int DENS_LO_NUM    = 1;   // transition density window 25 % .. 75 % (R8):
   localparam int DENS_HI_NUM    = 3;   //   trans * 4 >= 1 * bits and trans * 4 <= 3 * bits
-  localparam int ISO_PER_WORD   = 1;   // S1: at least 2^kw single-bit runs in a window
+  localparam int ODD_PER_WORD   = 1;   // S1: at least 2^kw odd-length runs (1, 3, 5, 7 bits) in a window
   localparam int EERR_SHIFT     = 3;   // edge errors above bits/8 in a window: no data (R8, noise)
   localparam int EERR_LOCK_SHIFT = 9; // CONFIRM: edge errors above bits/512 fail a window (R5: a slip)
   localparam int EERR_TRACK_SHIFT = 11; // TRACK: edge errors above bits/2048 (any in a 64-word window) unlock (R8: a slip)
-  localparam int WARM_MUL       = 1;   // delta = ((x + 31) * 1) >> 5 = ceil(x / 32) = ceil(0.03125 x)
-  localparam int WARM_ADD       = 31;  //   (was ceil(0.02 x): 1.2 % of frequency at ss, too close to +1 %)
-  localparam int WARM_SHIFT     = 5;
+  localparam int WARM_MUL       = 11;  // delta = (x * 11 + 255) >> 8 = ceil(11 x / 256) = ceil(0.043 x):
+  localparam int WARM_ADD       = 255; //   >= 2.21 % of frequency on every typed law (ceil(x / 32) gave
+  localparam int WARM_SHIFT     = 8;   //   1.61 %; doc/logic.md)
   localparam int KICK_FRAC      = 4;   // the kick in 2^-4 code: fine = sat((intg >> 6 + c u) >> 4) (doc/logic.md)
   localparam int KICK_UNIT_MAX  = 511; // the kick's unit u, 2^-4 code a unit of c: at most 32 codes
   localparam int INTG_UNIT_MAX  = 32767; // the integral's unit ui, 2^-10 code a unit of c: at most 32 codes
@@ -66,7 +66,8 @@ package rx_pkg;
 
   // --- register defaults ----------------------------------------------------------------------
   localparam int DEF_BOOST   = 5;     // CTLE boost code of the long channel (the short one's is 2: model/registers.py)
-  localparam int DEF_R       = 4;     // virtual earlies a word while unlocked (P1)
+  localparam int DEF_R       = 4;     // virtual earlies a word while unlocked (P1); r_near after the dwell
+  localparam int DEF_R_FAR   = 0;     // r_far, the sweep's bias until the dwell; 0: R's (one rate)
   localparam int DEF_KI_ACQ  = 8;     // s = r 2^(ki - 10) = 1 code a word (R7)
   localparam int DEF_KP_ACQ  = 11;
   localparam int DEF_KI_CNF  = 7;     // confirmation gains (CONFIRM): the warm relock's confirmation at ff
@@ -109,6 +110,7 @@ package rx_pkg;
   localparam int A_PRBS    = 19;  // read only
   localparam int A_GAIN_C  = 21;  // [3:0] ki, [7:4] kp (confirmation)
   localparam int A_GX      = 20;  // [3:0] gain schedule exponent (0: no schedule), [4] gains times 3/4
+  localparam int A_R_FAR   = 22;  // [3:0] r_far (0: R's)
 
   // CTRL bits
   localparam int C_ENABLE = 0;

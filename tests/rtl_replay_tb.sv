@@ -8,7 +8,7 @@
 // a rising edge and taken at the falling edge, its second half taken at the next rising edge, after
 // which row j is written, every value as it is after that edge: the loop's band, the DAC's band and
 // fine (launched at the falling edge before), locked, the loop's mode, S1's registered c n_trans
-// n_iso n_eerr, and intg's code.
+// n_odd n_eerr, and intg's code.
 // Clocks: clk_word 12.8 ns, pclk 20 ns (asynchronous to each other, as in the slice).
 `timescale 1ns/1ps
 module rtl_replay_tb;
@@ -70,7 +70,7 @@ module rtl_replay_tb;
       d_in = dhi[j]; e_in = ehi[j];
       @(posedge clk_word); #1;
       $fwrite(fd_out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", dut.u_loop.band, band, fine, locked,
-              dut.u_loop.mode, dut.c, dut.n_trans, dut.n_iso, dut.n_eerr, dut.u_loop.code);
+              dut.u_loop.mode, dut.c, dut.n_trans, dut.n_odd, dut.n_eerr, dut.u_loop.code);
     end
     $fclose(fd_out);
     $finish;

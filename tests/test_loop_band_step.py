@@ -12,12 +12,12 @@ import numpy as np
 from model import loop
 
 L, S, M = 128, 768, 48
-GOOD = (loop.L_VD_SUMOK, loop.L_VD_DENS, loop.L_VD_ISO, loop.L_VD_EERR, loop.L_VD_ELOCK, loop.L_VD_ETRACK)
+GOOD = (loop.L_VD_SUMOK, loop.L_VD_DENS, loop.L_VD_ODD, loop.L_VD_EERR, loop.L_VD_ELOCK, loop.L_VD_ETRACK)
 
 
 def acq_state(band, intg, qcount, wcnt, step, verdict=False):
     """ACQ at (band, intg) with S3's step `step` (2^-10 code), q windows counted, the word counter at
-    wcnt, a window's sums so far (density 40 %, single-bit runs above one a word); verdict: a good
+    wcnt, a window's sums so far (density 40 %, odd-length runs above one a word); verdict: a good
     window's verdict registered at the last edge, to act on now."""
     ls = np.zeros(loop.N_LS, np.int64)
     ls[loop.L_MODE] = loop.LM_ACQ
@@ -26,7 +26,7 @@ def acq_state(band, intg, qcount, wcnt, step, verdict=False):
     ls[loop.L_QCOUNT] = qcount
     ls[loop.L_WCNT] = wcnt
     ls[loop.L_ATR] = 400
-    ls[loop.L_AISO] = 200
+    ls[loop.L_AODD] = 200
     ls[loop.L_S3_I] = step
     ls[loop.L_SINCE] = loop.SINCE_MAX
     if verdict:
@@ -93,7 +93,7 @@ def test_a_verdict_in_flight_is_dropped_across_a_step():
     ls = acq_state(2, (L << 10) + 256, 1, 5, HALF_CODE_DOWN)
     ls[loop.L_WT_V] = 1
     ls[loop.L_WT_TR] = 16 * 64 // 2
-    ls[loop.L_WT_ISO] = 2 * 64
+    ls[loop.L_WT_ODD] = 2 * 64
     ls = edge(ls)                                # the step; the verdict of the totals is registered
     assert ls[loop.L_BAND] == 1 and ls[loop.L_VD_V] == 1
     ls[loop.L_S3_I] = 0

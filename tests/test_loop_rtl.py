@@ -16,9 +16,9 @@ import pytest
 from model import loop, registers
 
 ROOT = Path(__file__).resolve().parent.parent
-COLS = (loop.T_BAND, loop.T_BAND_O, loop.T_FINE, loop.T_LOCKED, loop.T_MODE, loop.T_C, loop.T_NTR, loop.T_NISO,
+COLS = (loop.T_BAND, loop.T_BAND_O, loop.T_FINE, loop.T_LOCKED, loop.T_MODE, loop.T_C, loop.T_NTR, loop.T_NODD,
         loop.T_NEERR, loop.T_CODE)
-NAMES = ("band", "band_dac", "fine", "locked", "mode", "c", "n_trans", "n_iso", "n_eerr", "code")
+NAMES = ("band", "band_dac", "fine", "locked", "mode", "c", "n_trans", "n_odd", "n_eerr", "code")
 
 
 def model_cold_lock(regs, rate_bps=1.25e9, words_after_lock=300):
@@ -92,13 +92,23 @@ def model_warm_reach(regs, rate_bps=1.25e9, drop_pct=-6.0):
     return lp.trace_array(), stored
 
 
-def reloads(tr):
+def jumps(tr):
     """Words of a trace where ACQ's code jumped up in the same band or one above (not a band step
-    down, not the wrap from band 0 to band 3, not the PI filter's few codes)."""
+    down, not the wrap from band 0 to band 3, not the PI filter's few codes): (the reach's reloads,
+    the retries). A retry replaces the wrap where a pass ends (band 0, code below 0) after a sign of
+    the rate, so it jumps from band 0's few lowest codes; a reach's reload jumps from where the
+    sweep passed its floor."""
     b, c, m = tr[:, loop.T_BAND].astype(int), tr[:, loop.T_CODE].astype(int), tr[:, loop.T_MODE].astype(int)
     up = (b[1:] * 1024 + c[1:]) - (b[:-1] * 1024 + c[:-1]) > 16
     wrap = (b[:-1] == 0) & (b[1:] == 3)
-    return np.nonzero(up & ~wrap & (m[:-1] == loop.LM_ACQ) & (m[1:] == loop.LM_ACQ))[0] + 1
+    acq = up & ~wrap & (m[:-1] == loop.LM_ACQ) & (m[1:] == loop.LM_ACQ)
+    retry = (b[:-1] == 0) & (c[:-1] < 8)
+    return np.nonzero(acq & ~retry)[0] + 1, np.nonzero(acq & retry)[0] + 1
+
+
+def reloads(tr):
+    """Words of a trace where the reach reloaded warm(base) (jumps less retries)."""
+    return jumps(tr)[0]
 
 
 def test_warm_sweep_reloads_once_at_its_reach():
@@ -191,8 +201,8 @@ def assert_rtl_equals_model(tr, regs, tmp_path):
 
 def test_model_equals_rtl_word_for_word_on_a_cold_hint_and_its_reload(tmp_path):
     tr, _, _, regs = model_cold_hint(loop.default_regs())
-    assert reloads(tr).size == 2
     model = assert_rtl_equals_model(tr, regs, tmp_path)
+    assert reloads(tr).size == 2
 
 
 def replay(tr, regs, folder):
@@ -205,7 +215,7 @@ def replay(tr, regs, folder):
     regfile = folder / "regs.txt"
     a = registers.ADDRESS
     with open(regfile, "w") as fh:
-        for name, value in (("R", regs["r"]), ("GAIN_A", regs["ki_acq"] | regs["kp_acq"] << 4),
+        for name, value in (("R", regs["r"]), ("R_FAR", regs["r_far"]), ("GAIN_A", regs["ki_acq"] | regs["kp_acq"] << 4),
                             ("GAIN_T", regs["ki_trk"] | regs["kp_trk"] << 4),
                             ("GAIN_C", regs["ki_cnf"] | regs["kp_cnf"] << 4), ("KW", regs["kw"]),
                             ("N", regs["n"]), ("T", regs["t"]), ("T_U", regs["t_u"]), ("S", regs["s"]),
@@ -246,8 +256,8 @@ def test_model_equals_rtl_word_for_word_on_an_unlock_and_warm_relock(tmp_path):
 def test_model_equals_rtl_word_for_word_on_a_warm_sweep_past_its_reach(tmp_path):
     regs = loop.default_regs()
     tr, _ = model_warm_reach(regs)
-    assert reloads(tr).size == 1
     assert_rtl_equals_model(tr, regs, tmp_path)
+    assert reloads(tr).size == 1
 
 
 def test_model_equals_rtl_word_for_word_on_a_rate_step_that_slips(tmp_path):

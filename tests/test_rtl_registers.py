@@ -41,27 +41,47 @@ def test_a_garbled_reference_fails(tmp_path):
         registers.parse_package(p)
 
 
-def test_warm_delta_is_the_ceiling_of_x_over_32_everywhere():
+def test_warm_delta_is_the_ceiling_everywhere():
     # exact over every x the registers allow (band <= 3, S and fine <= 1023, B0 <= 8191)
     c = registers.CONSTANT
+    assert c["WARM_ADD"] == (1 << c["WARM_SHIFT"]) - 1
     for x in range(0, 3 * 1023 + 1023 + 8191 + 1):
-        assert ((x + c["WARM_ADD"]) * c["WARM_MUL"]) >> c["WARM_SHIFT"] == -(-x // 32)
+        assert (x * c["WARM_MUL"] + c["WARM_ADD"]) >> c["WARM_SHIFT"] == -(-x * c["WARM_MUL"] // (1 << c["WARM_SHIFT"]))
 
 
 def test_warm_delta_known_answers():
-    # band 1, fine 872, S 768, B0 1536: x = 3176, /32 = 99.25 -> 100; a factor of 2 would give 50 or 200
-    assert registers.warm_delta(1, 872, b0=1536) == 100
-    # the default B0 is dco_core's base current, 1344: x = 2984, 93.25 -> 94
-    assert registers.DEFAULTS["B0"] == 1344 and registers.warm_delta(1, 872) == 94
-    assert registers.warm_delta(0, 0, b0=32) == 1
-    assert registers.warm_delta(0, 0, b0=33) == 2
+    # ceil(11 x / 256): band 1, fine 872, S 768, B0 1536: x = 3176, 136.47 -> 137; a factor of 2
+    # would give 69 or 274
+    assert registers.warm_delta(1, 872, b0=1536) == 137
+    # the default B0 is dco_core's base current, 1344: x = 2984, 128.2 -> 129
+    assert registers.DEFAULTS["B0"] == 1344 and registers.warm_delta(1, 872) == 129
+    assert registers.warm_delta(0, 0, b0=23) == 1            # 0.99 -> 1
+    assert registers.warm_delta(0, 0, b0=24) == 2            # 1.03 -> 2
 
 
 def test_warm_floor_known_answers():
     # the warm sweep's reach: x - delta in xl's units (band S + fine + B0)
-    assert registers.warm_floor(1, 872) == 2984 - 94
-    assert registers.warm_floor(2, 0, b0=1344) == 2880 - 90
-    assert registers.warm_floor(0, 0, b0=33) == 31
+    assert registers.warm_floor(1, 872) == 2984 - 129
+    assert registers.warm_floor(2, 0, b0=1344) == 2880 - 124
+    assert registers.warm_floor(0, 0, b0=24) == 22
+
+
+def test_the_warm_offset_is_at_least_two_percent_on_every_typed_law():
+    # the warm start's code against the stored one, every third code of every band on every typed
+    # law (doc/interfaces.md's table), where band 3's top does not saturate it
+    from model import loop
+    d = registers.DEFAULTS
+    worst = 1.0
+    for corner in loop.TYPED_MHZ:
+        law = loop.DcoLaw.typed(corner)
+        for b in range(4):
+            for f in range(0, 1024, 3):
+                delta = registers.warm_delta(b, f)
+                if b == 3 and f + delta > 1023:
+                    continue
+                bw, fw = (b, f + delta) if f + delta <= 1023 else (b + 1, min(max(f + delta - d["S"] + d["M"], 0), 1023))
+                worst = min(worst, law.f_hz(bw, fw) / law.f_hz(b, f) - 1)
+    assert worst >= 0.02, f"the warm offset is {worst * 100:.2f} % somewhere"
 
 
 def test_boost_bits_order_and_range():

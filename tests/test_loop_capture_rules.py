@@ -1,0 +1,143 @@
+"""The capture's rules in model/loop.py (doc/logic.md): odd-length runs for the double-rate rule (S1),
+the sweep's bias scaled by the last window's transitions, the two sweep rates, and the retry of a
+pass that ends unlocked after a sign of the rate. Known answers on hand-made words and registers;
+the RTL's equality is tests/test_loop_rtl.py's."""
+
+import numpy as np
+import pytest
+
+from model import loop
+
+
+def bits(s):
+    """A 16-bit word from a string of 16 bits, bit 0 (the oldest) first."""
+    assert len(s) == 16
+    return sum(int(b) << i for i, b in enumerate(s))
+
+
+def odd_runs(word, prev8=0):
+    """Odd-length runs ending at d[-1] .. d[14] of a word (both halves), with the previous word's
+    d[8..15] in prev8 (bit 0 = d[8])."""
+    lo = loop._half_sums(word & 0xFF | (word & 0xFF00), 0, True, prev8, 0)[4]
+    hi = loop._half_sums(word, 0, False, 0, 0)[4]
+    return lo + hi
+
+
+def test_runs_of_one_and_three_count_runs_of_two_do_not():
+    # 0101...: every run is one bit; the runs ending at d[0..14] count (15), and the one ending at
+    # d[-1] too when the previous word ended in a 1 after a 0 (d[-2], d[-1] = 0, 1: bits 6, 7)
+    assert odd_runs(bits("0101010101010101"), prev8=0b10000000) == 16
+    # ended in 1, 0 instead: d[-1] = d[0] = 0 make a run of two ending at d[0]: 14
+    assert odd_runs(bits("0101010101010101"), prev8=0b01000000) == 14
+    # 0011 0011 ...: runs of two, none odd (the previous word's last two bits 11, before them 00)
+    assert odd_runs(bits("0011001100110011"), prev8=0b11001100) == 0
+    # 000 111 000 111 ...: runs of three; those ending at d[2], d[5], d[8], d[11], d[14] count (the
+    # previous word ended 0, 1, 1: a run of two ending at d[-1])
+    assert odd_runs(bits("0001110001110001"), prev8=0b11000000) == 5
+    # the previous word all zeros: d[-8..2] is a run of eleven, not counted
+    assert odd_runs(bits("0001110001110001"), prev8=0) == 4
+
+
+def test_twice_the_rate_has_no_odd_run():
+    # every bit sampled twice: each run of the line is an even run of samples
+    line = [1, 0, 1, 1, 0, 0, 0, 1]
+    word = "".join(str(b) * 2 for b in line)
+    assert odd_runs(bits(word), prev8=0b11000000) == 0
+
+
+def test_a_run_of_seven_counts_and_a_run_of_eight_does_not():
+    # seven ones then a 0: ends at d[6]; eight ones then a 0: ends at d[7], not counted (8 or more)
+    assert loop._half_sums(bits("1111111000000000"), 0, True, 0, 0)[4] == 1
+    assert loop._half_sums(bits("1111111100000000"), 0, True, 0, 0)[4] == 0
+    # a run that began in the previous word: d[-3..2] = 1 (six), ends at d[2]: even, not counted;
+    # d[-4..2] = 1 (seven): counted
+    assert loop._half_sums(bits("1110000000000000"), 0, True, 0b11100000, 0)[4] == 0
+    assert loop._half_sums(bits("1110000000000000"), 0, True, 0b11110000, 0)[4] == 1
+
+
+def regs_vec(**kw):
+    r = loop.default_regs()
+    r.update(kw)
+    return np.array([r[n] for n in loop.REG_NAMES] + [loop.KW_MAX], np.int64), r
+
+
+def hold_edges(ls, rv, n):
+    ctl = np.array([0, 0, 0, 0], np.int64)       # run low: HOLD, the bias's pipeline still runs
+    for _ in range(n):
+        loop._logic_rise(ls, rv, ctl, 0, 0)
+
+
+@pytest.mark.parametrize("trans_a_word, r, r_w", [(8, 4, 4), (4, 8, 4), (6, 4, 3), (5, 4, 3), (16, 12, 15), (0, 8, 0)])
+def test_the_bias_scales_with_the_last_windows_transitions(trans_a_word, r, r_w):
+    # r_w = min(15, round(r x transitions a word / 8)), from the last window's count (64 words)
+    rv, regs = regs_vec(r=r)
+    ls = np.zeros(loop.N_LS, np.int64)
+    ls[loop.L_TW] = trans_a_word << regs["kw"]
+    hold_edges(ls, rv, 2)
+    assert ls[loop.L_RW] == r_w
+
+
+def test_r_far_until_the_dwell_then_r_near():
+    rv, regs = regs_vec(r=3, r_far=9)
+    ls = np.zeros(loop.N_LS, np.int64)
+    ls[loop.L_TW] = 8 << regs["kw"]
+    hold_edges(ls, rv, 2)
+    assert ls[loop.L_RW] == 9
+    ls[loop.L_NEAR] = 1
+    hold_edges(ls, rv, 1)
+    assert ls[loop.L_RW] == 3
+    # r_far = 0: one rate, R's
+    rv, regs = regs_vec(r=5, r_far=0)
+    ls[loop.L_NEAR] = 0
+    hold_edges(ls, rv, 1)
+    assert ls[loop.L_RW] == 5
+
+
+def acq_at_wrap(mark):
+    """ACQ at band 0, a tenth of a code above 0, half a code down (the pass ends at this edge)."""
+    ls = np.zeros(loop.N_LS, np.int64)
+    ls[loop.L_MODE] = loop.LM_ACQ
+    ls[loop.L_BAND] = 0
+    ls[loop.L_INTG] = 100
+    ls[loop.L_S3_I] = -(1 << 9)
+    ls[loop.L_C] = -4
+    ls[loop.L_SINCE] = loop.SINCE_MAX
+    if mark:
+        ls[loop.L_MARK_V] = 1
+        ls[loop.L_MARK_WB] = 1
+        ls[loop.L_MARK_WF] = 300
+    return ls
+
+
+def test_a_pass_with_a_sign_of_the_rate_retries_from_its_mark_once():
+    rv, _ = regs_vec()
+    ctl = np.array([0, 0, 1, 0], np.int64)
+    ls = acq_at_wrap(mark=True)
+    loop._logic_rise(ls, rv, ctl, 0, 0)
+    assert (ls[loop.L_BAND], ls[loop.L_INTG]) == (1, 300 << 10), "no retry from warm(mark)"
+    assert ls[loop.L_NEAR] == 1 and ls[loop.L_RETRY_USED] == 1 and ls[loop.L_MARK_V] == 0
+    # the retry's pass ends too, after another sign: now the wrap, and the next pass may retry again
+    ls2 = acq_at_wrap(mark=True)
+    ls2[loop.L_RETRY_USED] = 1
+    loop._logic_rise(ls2, rv, ctl, 0, 0)
+    assert (ls2[loop.L_BAND], ls2[loop.L_INTG]) == (3, 1023 << 10)
+    assert ls2[loop.L_RETRY_USED] == 0 and ls2[loop.L_NEAR] == 0
+
+
+def test_a_pass_with_no_sign_of_the_rate_wraps():
+    rv, _ = regs_vec()
+    ctl = np.array([0, 0, 1, 0], np.int64)
+    ls = acq_at_wrap(mark=False)
+    loop._logic_rise(ls, rv, ctl, 0, 0)
+    assert (ls[loop.L_BAND], ls[loop.L_INTG]) == (3, 1023 << 10)
+
+
+def test_a_word_with_c_at_or_above_zero_marks_the_code_the_unit_holds():
+    rv, _ = regs_vec()
+    ctl = np.array([0, 0, 1, 0], np.int64)
+    ls = acq_at_wrap(mark=False)
+    ls[loop.L_INTG] = 500 << 10                  # well inside band 0: no wrap at this edge
+    ls[loop.L_C] = 0
+    ls[loop.L_G3_WB], ls[loop.L_G3_WF] = 0, 612
+    loop._logic_rise(ls, rv, ctl, 0, 0)
+    assert ls[loop.L_MARK_V] == 1 and (ls[loop.L_MARK_WB], ls[loop.L_MARK_WF]) == (0, 612)

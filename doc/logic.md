@@ -10,10 +10,11 @@ from there (DEFAULTS, ADDRESS, CONSTANT).
 | file | module | clock, reset | latency |
 |---|---|---|---|
 | rx_pkg.sv | package rx_pkg | widths, constants, defaults, register numbers, state codes | |
-| rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (both domains) | word in to DAC code: 1 word |
-| rx_deser.sv | 1:2 | clk_word, both edges; rst_n | word complete at the rising edge |
-| rx_detect.sv | detector and sum | combinational from the word register (keeps the previous word's last bits on clk_word rising); rst_n | none |
-| rx_loop.sv | PI filter, bands, lock, unlock, stored code, warm start | clk_word rising; rst_n | 1 word |
+| rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (both domains) | word complete to the launch of band and fine: 1.5 words (falling edge); the DAC a quarter word later |
+| rx_deser.sv | 1:2 | clk_word, both edges; rst_n | word complete at the rising edge (bits 0-7 at the falling edge before) |
+| rx_detect.sv | detector and sum | clk_word, both edges: S0 (lo half) falling, S1 (hi half, c) rising; rst_n | c 1 word after the word is complete |
+| rx_loop.sv | the launch (S2), the integral's step (S3), PI filter (S4), bands, lock, unlock, stored code, warm start, the schedule's and warm codes' pipelines | clk_word, both edges; rst_n | launch 0.5 word after S1; intg 2 words after S1 |
+| rx_add.sv | parallel-prefix (Kogge-Stone) adder | none | none |
 | rx_prbs7.sv | PRBS7 checker | clk_word rising; rst_n | 3 words (`PRBS_LATENCY`): error bits, their sum, then the count |
 | rx_seq.sv | wake sequencer | pclk rising; presetn | 1 pclk |
 | rx_apb.sv | APB registers | pclk rising; presetn | writes at the access phase's edge; reads combinational |
@@ -44,7 +45,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 |---|---|---|---|---|
 | 0 | CTRL | [0] enable, [1] warm, [2] idle request, [3] wake request, [4] PRBS clear (write 1) | 0 | [1:0] RW; [2], [3]: writing 1 sets the request (and clears the other one), it reads 1 while pending and clears when the sequencer takes it (or in OFF); [4] reads 0 |
 | 1 | BOOST | [2:0] CTLE boost code, to the boost port | 5 | RW |
-| 2 | R | [3:0] r, virtual earlies a word while unlocked | 4 | RW |
+| 2 | R | [3:0] r (r_near): virtual earlies a word while unlocked, after the phase has dwelt (and before, when R_FAR = 0) | 4 | RW |
 | 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 8, kp 11 | RW |
 | 4 | GAIN_T | [3:0] ki, [7:4] kp, tracking | ki 6, kp 11 | RW |
 | 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
@@ -64,6 +65,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
 | 20 | GX | [3:0] gain schedule exponent gx (0: no schedule), [4] gains times 3/4 | 27 (gx 11, times 3/4) | RW |
 | 21 | GAIN_C | [3:0] ki, [7:4] kp, confirmation (CONFIRM) | ki 7, kp 11 | RW |
+| 22 | R_FAR | [3:0] r_far: the sweep's bias until the phase dwells (0: R's, one rate) | 0 | RW |
 
 A time register of 0 is taken as 1 tick. STORED, STATUS[3], STATUS[5], STATUS[8:6], CODE and
 PRBS are the clk_word domain's values through the status snapshot (a few words and pclk cycles
@@ -77,7 +79,7 @@ TRACK 3, STORE 4, IDLE 5, FAIL 6, STOP 7. Loop modes: HOLD 0, ACQ 1, CONFIRM 2, 
   run (sequencer in ACQ, TRACK, STORE or STOP), store_req (sequencer in STORE or STOP), and the PRBS clear toggle
   (a clear pulse at each change).
 - clk_word to pclk, levels through rx_sync2: locked, waiting (loop mode WAIT), store_ack.
-- The configuration (r, both gain sets, kw, N, T, T_u, S, M, L, B0) crosses into clk_word by a
+- The configuration (r, r_far, the gain sets, kw, N, T, T_u, S, M, L, B0, GX) crosses into clk_word by a
   repeating snapshot (rx_snap); the loop uses the last copy, reset to the defaults. The status
   (mode, locked, band, code, stored band, fine and valid, PRBS count and sync) crosses out by
   another.
@@ -85,18 +87,48 @@ TRACK 3, STORE 4, IDLE 5, FAIL 6, STOP 7. Loop modes: HOLD 0, ACQ 1, CONFIRM 2, 
 
 ## The clk_word pipeline
 
-At each rising edge of clk_word every register takes its new value from the values before the edge:
+Word W_k completes in rx_deser's word register at rising edge k; its bits 0-7 were taken at falling
+edge k − ½. By the project's convention (model/loop.py, the lane) the word's last bit is sampled half a
+word before edge k. Each register takes its new value from the values all registers held before its
+edge; model/loop.py holds the same registers (_logic_fall, _logic_rise) and tests/test_loop_rtl.py
+replays the model's words into the RTL and compares every word.
 
-1. rx_deser: the word register takes {d_in now, d_in at the last falling edge} (and the same for
-   e): bit i of the falling-edge half is bit i, the rising-edge half bits 8 to 15. rx_data is this
-   register.
-2. rx_loop: from the word register as it was (word k) through rx_detect (combinational: c,
-   n_trans, n_iso, n_eerr of word k, with the detector and r chosen by the loop mode as it was):
-   intg, band, fine, mode. rx_detect keeps word k's d[14], d[15], e[15] for word k + 1.
-3. rx_prbs7: from the word register as it was.
+| stage | edge | registered | from | routed worst slack, ss | routed worst slack, ff |
+|---|---|---|---|---|---|
+| deser lo | falling k − ½ | d_lo, e_lo: W_k's bits 0-7 | d_in, e_in | pending the flow | pending the flow |
+| deser word | rising k | d_word, e_word: W_k (rx_data) | d_in, d_lo, e_lo | pending the flow | pending the flow |
+| copies | falling k − ½ | W_(k−1)'s d[8..15], e[15] | the word register | pending the flow | pending the flow |
+| S0 | falling k + ½ | lo half of W_k: c_lo for the mode's detector less r_w in ACQ; \|c_lo\|·u and c_lo's sign; transitions, odd runs, edge errors of bits 0-7 | d_lo, e_lo, the copies; mode and r_w (falling copy) as after rising k; u's multiples (falling copy) | pending the flow | pending the flow |
+| S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits), c_hi's one-hot (17), n_trans, n_odd, n_eerr | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k | pending the flow | pending the flow |
+| kick's base | falling k + ½ | B = (intg ≫ 6) − R, intg's code, band, kick enable, u's multiples | the falling copies made at falling k − ½ of intg, band, kick, R, u (as after rising k − 1) | pending the flow | pending the flow |
+| S2 (launch) | falling k + 1½ | fine = sat((B + c_lo·u + c_hi·u) ≫ 4), or intg's code; band | B and its copies (falling k + ½), S0 (falling k + ½), c_hi's one-hot (rising k + 1): the 17 sums B + c_lo·u + j·u formed side by side, the one-hot picks one | pending the flow | pending the flow |
+| DAC | ckd4 rising k + 1¾ | idac10's retiming register (outside rx_logic) | band, fine | | |
+| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add) | S1's c; ui's multiples | pending the flow | pending the flow |
+| S4 | rising k + 3 | intg, band, mode, kick enable, run, the reach, the retry's mark, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP}·2^10 side by side, picked by sign bits, the mode and the registered verdict; the loads' codes from registers | pending the flow | pending the flow |
+| windows | rising | sums of c, transitions, odd runs, edge errors; the totals at the window's last word | S1's registers | pending the flow | pending the flow |
+| verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | pending the flow | pending the flow |
+| restart | rising (S4's + 1) | the window, its count q and both checkpoints restart; a verdict in flight dropped | S4's restart, registered | pending the flow | pending the flow |
+| bias | rising, two stages | ta = transitions a word in eighths, then r_w | the last window's transitions; R, R_FAR, the dwell flag | pending the flow | pending the flow |
+| schedule G1..G6 | rising, six stages | G1 xl = band·S + code + B0; G2 its leading one p, mantissa m, Δ(xl); G3 the warm code and floor of that code, the shifts and mantissa for the mode's ki, kp; G4 the units u, ui; G5 R's bias, 3u, 5u, 7u, 3ui, 5ui, 7ui; G6 R = r·u, the multiples copied | band, intg, mode as after the last edge; the registers | pending the flow | pending the flow |
+| stored code's warm unit | rising, three stages | x, Δ, warm(stored) and floor(stored), with a count to 3 since stored changed | stored band, fine | pending the flow | pending the flow |
 
-So word k, complete at edge t, moves the DAC code at t + 1 (1 word). The mode that picks the
-detector for word k is the one the loop holds between edges t and t + 1.
+End to end: the kick of W_k reaches the DCO at the DAC's register, ckd4 rising k + 1¾: 2.25 words
+after W_k's last bit (at most 2.5: doc/interfaces.md). The model applies a new code from that instant:
+the first two of the four DCO periods of the half word after the falling launch run at the old code,
+the last two at the new one (Link._half_word takes the code per pair of periods). The integral step
+of W_k enters intg at rising k + 3 (1.5 words after the kick's launch) and reaches the DCO with the
+kick launched at falling k + 4½ (the base B takes intg as it was one word before the launch's word,
+so that the final stage holds only the 17 sums and their pick): 5.25 words after the last bit. The
+gain schedule's units are those of the code as it was five to six words before (G1 takes band and
+intg as after the last edge); the warm codes' third stage those of the code three to four words
+before (the hint's base, the retry's mark, CONFIRM's return). A window's verdict acts two edges
+after the edge that adds its last word (its totals at that edge, the verdict at the next). rx_prbs7
+is three words behind rx_data (`PRBS_LATENCY`).
+
+The falling edge launches band and fine: both come from falling-edge registers (band from a falling
+copy of the loop's band as after the same rising edge as B's intg), so both change together; the
+DAC's retiming register takes them a quarter word later. The loop's own band (S4's) is what CODE
+reports.
 
 ## Detector and sum (rx_detect)
 
@@ -108,13 +140,17 @@ the cited paper, {early, late}:
 | IAPD | 0,0 | 0,1 | 0,0 | 1,0 | 1,0 | 0,0 | 0,1 | 0,0 |
 | ABPD | 0,0 | 0,1 | 1,0 | 1,0 | 1,0 | 1,0 | 0,1 | 0,0 |
 
-nE, nL: the numbers of earlies and lates in the word. c = nL − nE − (mode = ACQ ? r : 0), 6-bit
-two's complement (−31..16).
+nE, nL: the numbers of earlies and lates. S0 sums bits 0-7, S1 bits 8-15, each half for both
+detectors; the mode as after rising edge k (the one the loop holds between edges k and k + 1) picks
+ABPD with r_w (ACQ) or IAPD with no bias for word k in both halves. c = nL − nE − (ACQ ? r_w : 0),
+6-bit two's complement (−31..16); r_w as after rising edge k − 1 (S0 takes its falling copy).
 
-Per-word counts (d[−1], d[−2] the previous word's d[15], d[14]):
+Per-word counts (d[−8..−1] the previous word's d[8..15]):
 - n_trans = #{i = 0..15 : d[i] ≠ d[i−1]}.
-- n_iso = #{j = −1..14 : d[j−1] ≠ d[j] and d[j] ≠ d[j+1]} (single-bit runs centred on the previous
-  word's d[15] and on d[0..14]).
+- n_odd = #{j = −1..14 : d[j] ≠ d[j+1] and the run of equal bits ending at d[j] is 1, 3, 5 or 7
+  long} (the run counted back over at most eight bits: a run of eight or more does not count). At
+  twice the rate each bit is sampled twice, so every run has an even length and n_odd is 0; PRBS7,
+  PRBS31 and 8b/10b data have runs of one and three bits.
 - n_eerr = #{j = −1..14 : d[j] = d[j+1] and e[j] ≠ d[j]} (edge errors: an edge between two equal
   bits that disagrees with them).
 
@@ -123,95 +159,104 @@ Per-word counts (d[−1], d[−2] the previous word's d[15], d[14]):
 intg is 21-bit two's complement; its code is intg[19:10], the fraction intg[9:0]. X_TOP = 1023·2^10
 (fine 1023, fraction 0); INTG_MAX = 2^20 − 1. The arithmetic below is exact in 23 bits.
 
-Window: the loop counts words in a window (wcnt) and sums c, n_trans, n_iso, n_eerr over it. The
-word with wcnt ≥ 2^kw' − 1 (kw' = min(kw, 10)) ends the window; its own values are in the totals
-(Σc, trans, iso, eerr). With bits = 16·2^kw':
+Window: the loop counts words in a window (wcnt) and sums S1's registered c, n_trans, n_odd and
+n_eerr over it. The edge where wcnt ≥ 2^kw' − 1 (kw' = min(kw, 10)) adds the window's last word and
+registers its totals (Σc, trans, odd, eerr); the next edge registers its verdict; S4 acts on it at
+the edge after that. With bits = 16·2^kw':
 - dens_ok: 4·trans ≥ bits and 4·trans ≤ 3·bits (25 % to 75 %).
-- iso_ok: iso ≥ 2^kw' (on average one single-bit run a word; PRBS7 has four, twice the rate none).
+- odd_ok: odd ≥ `ODD_PER_WORD`·2^kw' (on average one odd-length run a word; twice the rate none).
 - eerr_ok: eerr ≤ bits/8.
 - eerr_lock: eerr ≤ bits/512 (`EERR_LOCK_SHIFT` = 9: 2 in a window of 64 words), CONFIRM's only.
 - eerr_track: eerr ≤ bits/2048 (`EERR_TRACK_SHIFT` = 11: none in a window of 64 words, 1 in 128),
   TRACK's only (a slip, R8).
 - sum_ok: |Σc| ≤ T; sum_bad: |Σc| > T_u. data_ok = dens_ok and eerr_ok. good = sum_ok and dens_ok
-  and iso_ok.
+  and odd_ok.
 
-warm(b, f): x = b·S + f + B0; Δ = ((x + 31)·1) >> 5 (`WARM_ADD`, `WARM_MUL`, `WARM_SHIFT`:
-= ⌈x/32⌉, 3.125 % of the DCO's current, for every x the registers allow); f' = f + Δ; if f' > 1023:
-if b < 3 then b ← b + 1, f' ← f' − S + M clamped to 0..1023, else f' ← 1023. Result: band b,
-intg = f'·2^10 (fraction 0). floor(b, f) = x − Δ, in the units of the gain schedule's xl (band·S
-+ code + B0): the warm sweep's reach.
+A restart (any mode change, start load, band step, wrap, reach reload, retry, CONFIRM's return,
+TRACK's unlock) is registered; at the next edge the window, its sums, q and both checkpoints restart
+from (band, intg) as the restart left them, that edge's word is not counted (S1 took it in the old
+mode) and a verdict in flight is dropped (S4 does not act on it). In HOLD the window stays at zero.
 
-Δ was ⌈0.02·x⌉ until commit d691ba2: on the extracted dco_core's law at ss (the model bench's
-law, `signoff sim signoff/rx.toml model --corner ss`, build/loop_helper/m_ss) 2 % of the current
-moved band 2 code 293 by +1.20 % of frequency, so a warm start after a +1 % drift began 0.2 %
-above the rate and missed the capture in 4 of 168 cases (seeds 1 to 4); ⌈x/32⌉ moves it +1.87 %
-there and +2.04 to +2.90 % at the tt and ss stored codes of the bench's warm cases, and the floor
-sits 1.9 to 2.4 % below the stored code.
+warm(b, f): x = b·S + f + B0; Δ = (x·11 + 255) ≫ 8 = ⌈11x/256⌉ (`WARM_MUL`, `WARM_ADD`,
+`WARM_SHIFT`: 4.3 % of the DCO's current); f' = f + Δ; if f' > 1023: if b < 3 then b ← b + 1,
+f' ← f' − S + M clamped to 0..1023, else f' ← 1023. Result: band b, intg = f'·2^10 (fraction 0).
+floor(b, f) = x − Δ, in the units of the gain schedule's xl (band·S + code + B0): the warm sweep's
+reach. On every typed law (doc/interfaces.md's table, nine corners and temperatures) warm(b, f) is
+at least 2.21 % above (b, f) in frequency where band 3's top does not clip it (worst: ff 125 °C,
+band 3 code 819), and the floor at least 2.33 % below (tests/test_rtl_registers.py); ⌈x/32⌉ gave
+1.61 % there. Δ was ⌈0.02·x⌉ until commit d691ba2 and ⌈x/32⌉ until this revision.
 
-The controls are taken in this order; the first that applies is the word's action:
+Sweep bias: r_w = min(15, (r_sel·ta + 32) ≫ 6): r_sel is R (r_near) once the phase has dwelt in
+this pass (below), or when R_FAR = 0; else R_FAR (r_far). ta = (trans·8) ≫ kw' is the last window's
+transitions a word in eighths (64 for 8 a word: PRBS7's), set to 8 a word at a start load until a
+window has counted; r_w follows ta two edges later. A line with fewer transitions a word (near the
+rate a scrambled line has about as many as PRBS7; far above it the DCO samples each bit more than
+once) gets a smaller bias.
 
-1. start: load the start code: warm and stored valid: (band, intg) = warm(stored band, stored fine),
-   the reach armed with base = stored and floor(base), hint used; else band 3, intg = X_TOP (cold),
-   the reach disarmed, hint not used. Mode HOLD, armed set. fine = intg's code.
-2. not run: mode HOLD; intg and band held; fine = intg's code.
+The controls are taken in this order; the first that applies is the edge's action:
+
+1. start: load the start code: warm and stored valid: (band, intg) = warm(stored) from the stored
+   code's unit, the reach armed with base = stored and floor(stored), hint used; else band 3,
+   intg = X_TOP (cold), the reach disarmed, hint not used. Mode HOLD, armed set; the dwell flag,
+   the retry's mark and its use cleared; ta nominal.
+2. not run: mode HOLD; intg and band held.
 3. store_req and not store_ack: if mode is TRACK, stored ← (band, intg's code), valid. Mode HOLD;
    store_ack set. (store_ack clears at any edge where store_req is low.)
 4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
-5. mode WAIT: at a window's end with data_ok: (band, intg) = warm(stored), mode ACQ, the reach
-   armed with base = stored and floor(base), hint used. Else held.
-6. mode ACQ, CONFIRM or TRACK: the PI filter. ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM, GAIN_T in
-   TRACK.
-   x = intg + sched(c, ki), out (below) = x + sched(c, kp), with the gain schedule's sched (next
-   section; c·2^k when GX[3:0] = 0).
+5. mode WAIT: a verdict with data_ok, the stored code's unit valid (three edges since stored
+   changed): (band, intg) = warm(stored), mode ACQ, the reach armed with base = stored and
+   floor(stored), hint used, the dwell flag, mark and retry cleared. Else held.
+6. mode ACQ, CONFIRM or TRACK: the PI filter, x = intg + I (S3's step of the word that S1 held an
+   edge earlier). ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM, GAIN_T in TRACK (the schedule's mode).
    - ACQ:
-     1. at a window's end with sum_ok, dens_ok and not iso_ok (S1): x ← x − S1_DROP·2^10
-        (`S1_DROP` = 64 codes), and the count of good windows restarts.
-     2. x > INTG_MAX: x ← INTG_MAX (no step up).
-     3. band > 0 and x < L·2^10: band − 1, x ← x + (S + M)·2^10. Else band = 0 and x < 0: band 3,
-        x ← X_TOP (the wrap), the reach disarmed and the hint not used (a new pass). Either
-        restarts the window (below).
-     4. run: the words in a row with c ≥ 0 in ACQ, counted to 15 (0 in any other mode and on a
-        reload).
-     5. the reach: armed and xl < floor (xl from the registered band and intg, as the gain
-        schedule's): (band, intg) = warm(base), the reach disarmed, run 0, the window restarts;
-        this word's fine is intg's code. Else the hint: not armed, hint not used and run ≥
-        `HINT_RUN` (8): the reach armed with base = (band, intg's code) as registered and
-        floor(base), hint used. A sweep that has passed 1.9 to 2.4 % below its base unlocked (a
-        missed capture) starts once more from base + Δ instead of sweeping on to the wrap, once a
-        pass. The base is the stored code in a warm sweep; in a cold sweep, the code where the phase
-        first slipped slowly enough to leave eight words in a row without net earlies (with r in
-        c): over the cold cases of the model bench's laws (tt and ff, three seeds), every such run
-        of eight came within 0.56 % of the rate, while runs of c < 0 of any length are the sweep
-        far from it (c ≈ −r when the phase turns within a word). CONFIRM's return to ACQ leaves
-        the reach as it is.
-     6. at a window's end, unless 3 or 5 moved (band, intg) on this word: good: q ← q + 1, and
-        q ≥ N' (N' = max(N, 1)) switches to CONFIRM; else q ← 0.
+     1. a sign of the rate (S1's c ≥ 0, or a verdict with sum_ok): the retry's mark ← the code the
+        warm codes' third stage holds and its warm code.
+     2. a verdict with sum_ok, dens_ok and not odd_ok (S1): x ← x − S1_DROP·2^10 (`S1_DROP` = 64
+        codes).
+     3. x > INTG_MAX: x ← INTG_MAX (no step up).
+     4. band > 0 and x < L·2^10: band − 1, x ← x + (S + M)·2^10. Else band = 0 and x < 0, the pass
+        ends: with a mark and no retry yet this pass, the retry: (band, intg) = warm(mark), the
+        dwell flag set (r_near), retry used; else the wrap: band 3, x ← X_TOP, the reach disarmed,
+        hint not used, retry and dwell flag cleared (a new pass). Either way the mark is cleared.
+     5. run: the words in a row with S1's c ≥ 0 in ACQ, counted to 15 (0 in any other mode and on a
+        reload); run ≥ `HINT_RUN` sets the dwell flag (r_near for the rest of the pass).
+     6. the reach: armed, at least one edge since the last load, and G1's xl (the code as it was two
+        edges before) < floor: (band, intg) = warm(base), the reach disarmed, run 0, the dwell flag
+        set (the retry at r_near). Else the hint: not armed, hint not used and run ≥ `HINT_RUN`
+        (8): the reach armed with base = the code the warm codes' third stage holds (three words
+        before), its floor and warm code, hint used. CONFIRM's return to ACQ leaves the reach as it
+        is.
+     7. a verdict: good: q ← q + 1, and q ≥ N' (N' = max(N, 1)) switches to CONFIRM unless 4 or 6
+        moved (band, intg) at this edge; not good: q ← 0.
    - CONFIRM and TRACK: x < 0: x ← 0, clamp hit; x > INTG_MAX: x ← INTG_MAX, clamp hit. No band step
      or wrap (R9).
-     - CONFIRM: clamp hit, or a window's end that is not good or not eerr_lock: (band, intg) =
-       warm(band, x's code), mode ACQ (R5). Else at a window's end q ← q + 1, and q ≥ N' switches to TRACK.
-     - TRACK (unlock rules, R8): clamp hit, or a window's end with not data_ok, sum_bad or not
-       eerr_track: stored ←
-       (cp2 band, cp2 intg's code), valid (S4); (band, intg) = cp2 and mode WAIT: the code is held
-       until a window has data, and WAIT then starts the warm sweep from stored + Δ.
-   fine = out[19:10] saturated to 0..1023 with out = x + sched(c, kp), except on a word where a rule
-   loaded (band, intg) (CONFIRM's return to ACQ, TRACK's unlock, the reach's reload): there fine =
-   intg's code.
-7. locked = (mode after the edge = TRACK).
+     - CONFIRM: clamp hit, or a verdict that is not good or not eerr_lock: (band, intg) = the warm
+       code the warm codes' third stage holds (of the code three to four words before), mode ACQ
+       (R5). Else a verdict: q ← q + 1, and q ≥ N' switches to TRACK.
+     - TRACK (unlock rules, R8): clamp hit, or a verdict with not data_ok, sum_bad or not
+       eerr_track: stored ← (cp2 band, cp2 intg's code), valid (S4); (band, intg) = cp2 and mode
+       WAIT: the code is held until a window has data, and WAIT then starts the warm sweep from
+       stored + Δ.
+7. locked = (mode after the edge = TRACK). The kick's enable = a PI mode after the edge and no load
+   (start, WAIT's load, wrap, retry, reach reload, CONFIRM's return, TRACK's unlock) at the edge.
 
-Checkpoints: cp1 holds (band, intg) after the last window's end and cp2 the one before; at a
-window's end cp2 ← cp1 and cp1 ← the new (band, intg). Whenever the mode changes (and on every
-start load, band step, wrap and reach reload) the window, its sums, q and both checkpoints restart
-from the new (band, intg). A band step restarts them since commit d691ba2: before it, a loop
-captured at band 2 code 133 (just above L) at ss stepped on its integral's wander to band 1 code
-944, 1.7 % above the rate, in the middle of a window whose good sums were counted; the window's end
-gave q = N, CONFIRM (IAPD, r = 0) saw no edge errors above the rate and |Σc| within T, and the
-loop locked 1.74 % off (the model bench at ss on the extracted dco_core, 1.1828 Gb/s, long, 10 ps,
-seed 2; doc/failures.md). In
-HOLD the window stays at zero. So an unlock returns the code of one to two windows before the
-failing window's end, before whatever ran the DCO away (R8: code held).
+The kick (S2): fine = sat(⌊(B + c_lo·u + c_hi·u) / 2^4⌋) to 0..1023, B = ⌊intg / 2^6⌋ − R, with u
+= min(⌊g_p·2^(sh_p − 6)⌋, `KICK_UNIT_MAX`) the kick's unit in 2^−4 code (g_p, sh_p the schedule's
+mantissa and shift for kp) and R = r_w·u (r_w in ACQ, else 0): the kick is c·u with c's r, as
+(c·g_p)·2^(sh_p − 10) codes was before, exact at the default gains (sh_p ≥ 6). When the kick's
+enable (as after the rising edge before B's) is low fine is intg's code. The integral's step: I =
+c·ui, ui = min(⌊g_i·2^sh_i⌋, `INTG_UNIT_MAX`) in 2^−10 code.
 
-Cold start: band 3, code 1023. Sweep rate in ACQ with no detector imbalance: s = r·2^(ki−10)·G
+Checkpoints: cp1 holds (band, intg) at the last verdict and cp2 the one before; at a verdict cp2 ←
+cp1 and cp1 ← (band, intg) as before that edge. A restart resets both (above). A band step restarts
+the window since commit d691ba2: before it, a loop captured at band 2 code 133 (just above L) at ss
+stepped on its integral's wander to band 1 code 944, 1.7 % above the rate, in the middle of a window
+whose good sums were counted; the window's end gave q = N, CONFIRM (IAPD, r = 0) saw no edge errors
+above the rate and |Σc| within T, and the loop locked 1.74 % off (doc/failures.md). So an unlock
+returns the code of one to two windows before the failing verdict, before whatever ran the DCO away
+(R8: code held).
+
+Cold start: band 3, code 1023. Sweep rate in ACQ with no detector imbalance: s = r_w·2^(ki−10)·G
 codes a word, G the gain schedule's factor below (R7).
 
 ## Gain schedule
@@ -225,7 +270,7 @@ is slightly compressive). At 562.5 to 687.5 MHz the step is 160 to 250 ppm a cod
 that it has at ss, and no one set of gains captured at every corner (doc/loop_defaults.rst). The
 schedule multiplies c by xl, so that δ·G = α/X_REF, the same at every corner and rate:
 
-  xl = band·S + intg's code + B0 (14 bits, from the registered band and intg);
+  xl = band·S + intg's code + B0 (14 bits, the schedule's pipeline: G1, from band and intg as after the last edge);
   p = the position of xl's leading one, m = the two bits of xl below it (xl ≈ 2^p·(4 + m)/4,
   truncated: within −20 %..0 of xl);
   sched(c, k) = (c·(4 + m)·g3) shifted by k + p − 2 − gx', arithmetically (floor) when negative,
@@ -262,6 +307,8 @@ at ss and 5 of 792 at ff (seeds 1 to 24, doc/loop_defaults.rst); the ff misses s
 cost a wrap (64.9 to 74.7 µs). The model bench at 18d9c8a: cold_lock 33.8, 60.4 and 73.7 µs at tt,
 ss and ff, each over 60 a single wrapped case.
 
+Since the pipeline (The clk_word pipeline, above) the schedule is six registered stages beside the
+loop, off every path of c; the paragraph below records the one-word loop it was first built in.
 On clk_word's one-word path (issue 9's −32.7 ns at ss) the schedule adds, after c: c·(4 + m)
 (two adds of 8 to 10 bits), its 3/4 (one more add) and a wider shift (26 bits, was 23). xl, its
 leading one and the shift counts come from registered band and intg in parallel with the
@@ -344,14 +391,14 @@ the DC blocks stay charged and a warm START does not wait t_start.
 |---|---|
 | P1 | c includes −r in ACQ; lock needs \|Σc\| ≤ T with r in, then again with r = 0 |
 | R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
-| R5 | latency 1 word in rx_logic (1.5 words from a word's last bit to the DCO with the demultiplexers and the DAC, in the model and the bench alike); CONFIRM (IAPD, r = 0, confirmation gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
+| R5 | the kick 2.25 words from a word's last bit to the DCO (launched on clk_word falling 1.5 words after the word is complete, the DAC's register a quarter word later), the integral 1.5 words after the kick, in the model and the RTL alike; CONFIRM (IAPD, r = 0, confirmation gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
-| R7 | s = r·2^(ki−10)·G codes a word, G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
+| R7 | s = r_w·2^(ki−10)·G codes a word (r_w: R_FAR until the dwell, then R, times the transitions a word over 8), G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, edge errors above 1/8 of the bits (no data) or above bits/2048 (a slip: any in a 64-word window); the code returns to cp2 and waits (WAIT) for a window with data |
 | R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ, each restarting the window and its count |
 | R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
-| S1 | a window with no single-bit runs (fewer than one a word) is not good; in ACQ it drops intg by 64 codes |
-| S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ reloads once when it passes stored − Δ unlocked (the cold sweep likewise from its hint) |
+| S1 | a window with fewer odd-length runs (1, 3, 5, 7 bits) than one a word is not good; in ACQ it drops intg by 64 codes |
+| S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ reloads once when it passes stored − Δ unlocked (the cold sweep likewise from its hint); a pass that ends unlocked after a sign of the rate retries once from warm(mark) at r_near |
 | S3 | seven zeros in a row are errors; sync drops |
 | S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK; an idle from ACQ (after an unlock) or FAIL keeps it |
 
@@ -421,18 +468,33 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   law, 1.25 Gb/s, long channel) unlocked 0.80 µs after a +1.5 % step and relocked 5.60 µs after it
   (f error +0.023 %), and 1.40 and 13.20 µs after a −2 % step (+0.006 %), 0 PRBS errors after
   either relock.
+- The pipeline with the capture's rules and today's defaults (`python3 -m benches.logic` in
+  build/venv, this tree on 63a8783, not committed; logic bench CPU 287 s): failures = 9, cases = 25,
+  unknown_outputs = 0. Passed: cold_long_1g25 (31.98 µs from START's end), cold_long_1g375 (24.98),
+  cold_short_1g25 (30.78), both out_of_range cases, warm_relock_plus1 (5.69 µs) and _minus1 (6.59),
+  rate_step_track (relocked 6.40 and 10.80 µs after +1.5 and −2 %), prbs_checker_s3, stall_14lsb_r5
+  (the review's gains and the defaults both locked at the rate, 0 PRBS errors after), apb_readback,
+  sequence_start_idle_wake and the four enable/presetn cases. Failed, each on the capture at 2.25
+  words with the gains chosen for 1.5: cold_long_1g125, cold_short_1g125 and _1g375 (no lock in
+  100 µs), double_rate_ff_1g125 (no lock at 562.5 MHz in 120 µs; never locked at 1125 MHz, S1
+  rejected 38 windows there), loss_of_data_r8 (relock 20 µs, f error −10 %), band_edge_r9 (1.4979
+  Gb/s: no lock in 100 µs), idle_phases_r10_slow and _fast (worst warm relock 20.04 µs, ff law),
+  data_stop_before_idle_s4 (warm relock 10.64 µs). The model sees the same (typed tt law, long
+  channel, 1.125, 1.25 and 1.375 Gb/s, seeds 1 to 3; a scratch script, not committed): the defaults
+  locked 6 of 9 within 100 µs; ki_acq 7 locked all 9, in 44.8 to 82.0 µs (far above the rate each
+  bit is sampled more than once, so the bias scaled by transitions sweeps slower there). The gains
+  and the capture's defaults for the new latency are not chosen yet.
 - How the bench drives rx_logic (benches/logic_cases.py, Bench._drive), as the hardware does:
-  each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts; its
-  bits reach d_in/e_in one ckd4 cycle later (the demultiplexers launch on ckd4 rising what they
-  sampled in the cycle before); clk_word toggles in the middle of each ckd4 cycle (ckd4 falling),
-  so a falling edge takes the older half and the next rising edge the newer one; a new code from a
-  rising edge reaches the DCO from the next ckd4 cycle. From the last bit of a word to the DCO's new
-  code this is 1.5 words: a quarter word to the rising edge that completes the word, rx_logic's one
-  word, and a quarter word to the next ckd4 cycle. model/loop.py's _run_words does the same since
-  this round: each word's first half reaches the logic one ckd4 cycle after it was sampled (the
-  demultiplexers' cycle), and the code from a rising edge drives the next ckd4 cycle, so the model,
-  this bench and the hardware all have 1.5 words from a word's last bit to the DCO; tests/test_loop_rtl.py
-  replays the model's own d_in/e_in into the RTL.
+  each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts (ckd4
+  rising: the DAC's retiming register); its bits reach d_in/e_in one ckd4 cycle later (the
+  demultiplexers launch on ckd4 rising what they sampled in the cycle before); clk_word toggles in
+  the middle of each ckd4 cycle (ckd4 falling), so a falling edge takes the older half and the next
+  rising edge the newer one, and band and fine, launched on clk_word falling, reach the DCO at the
+  next ckd4 rising edge, a quarter word later. From the last bit of a word to the DCO's new code
+  this is 2.0 words in the bench (its word ends a quarter word before the rising edge that completes
+  it) and 2.25 words in model/loop.py, whose convention puts the word's last bit half a word before
+  that edge (at most 2.5 words); tests/test_loop_rtl.py replays the model's own
+  d_in/e_in into the RTL.
 - Planted slips checked on copies in build/work/logic/ (not committed, except the signoff fault):
   the wrap to band 3 code 0 (tests/faults/logic_wrap_to_code0.patch) fails out_of_range_above and
   _below; S1 removed fails double_rate_ff_1g125 (a lock held at 1125 MHz with r = 2); the edge-error
