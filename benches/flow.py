@@ -18,10 +18,10 @@ named maximum delays' paths and slack, CPU and wall time. A step that fails, a t
 report that is missing or can't be read (a named maximum delay missing or without a path among
 them) makes the bench exit non-zero without the figure that needed it.
 
-The flow runs on NUM_CORES threads (default 4). Its time-out, TIMEOUT_S, is 50 minutes: on four
-threads the flow took 15 to 20 wall minutes (signoff/rx.toml); detailed routing alone once took 1462 s on two
-threads under twice the machine's load. signoff's limit for this bench (signoff/rx.toml) is longer,
-so that the bench's own time-out, with its message, comes first.
+The flow runs on NUM_CORES threads (default 4). Its time-out, TIMEOUT_S, is 80 minutes: on four
+threads the flow took 15 to 34 wall minutes (signoff/rx.toml gives the runs), and under twice the
+machine's load it may take twice as long. signoff's limit for this bench (signoff/rx.toml) is
+longer, so that the bench's own time-out, with its message, comes first.
 """
 
 import argparse
@@ -38,7 +38,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "rx_logic.sh"
 WORK = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
-TIMEOUT_S = 50 * 60          # see the docstring: room for a machine under twice the load
+TIMEOUT_S = 80 * 60          # see the docstring: room for a machine under twice the load
 NUM_CORES = "4"
 RESULTS = Path("results/sky130hd/rx_logic/base")
 ROUTE_LOG = Path("logs/sky130hd/rx_logic/base/5_2_route.log")

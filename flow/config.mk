@@ -25,12 +25,16 @@ export ABC_CLOCK_PERIOD_IN_PS = 6400
 # Adders: abc's own, not the kit's full-adder cells. sky130hd's platform sets ADDER_MAP_FILE
 # (cells_adders_hd.v): Yosys then extracts full adders and maps them to fa cells, a ripple carry
 # a bit deep (the rx_loop paths of doc/failures.md). Empty, the adders stay Yosys's parallel
-# prefix (Brent-Kung) for abc to restructure for delay. Routed by flow/rx_logic.sh on four threads,
-# the same loop (rx_loop at 0185d1b) gave worst setup -51.19 ns at ss and -11.34 at ff with the fa
-# cells, -33.62 and -6.23 with abc's (10742 cells against 8065). The flow's own alternatives,
-# SYNTH_WRAPPED_OPERATORS and SWAP_ARITH_OPERATORS (several adder architectures kept for
-# repair_timing to swap), need the hierarchical flow (OPENROAD_HIERARCHICAL) and were not taken;
-# the RTL writes no adder of its own.
+# prefix (Brent-Kung), and the RTL's own (rtl/rx_add.sv, Kogge-Stone) stay as written, for abc to
+# restructure with the logic around them. Routed by flow/rx_logic.sh on four threads, the
+# one-word loop (rx_loop at 0185d1b) gave worst setup -51.19 ns at ss and -11.34 at ff with the fa
+# cells, -33.62 and -6.23 with abc's; the pipelined loop at dfb753a -3.92 and +0.75. Synthesis
+# stays flat: kept as modules of their own (SYNTH_KEEP_MODULES, every rx_add at dfb753a), the
+# RTL's adders made the worst data path at ss -8.26 ns against -3.46 flat (synthesis alone, no
+# wires). The flow's other alternatives, SYNTH_WRAPPED_OPERATORS and SWAP_ARITH_OPERATORS
+# (several adder architectures kept for repair_timing to swap), need the hierarchical flow
+# (OPENROAD_HIERARCHICAL) and were not taken. abc's delay target (ABC_CLOCK_PERIOD_IN_PS above)
+# does not change what the flow's abc script maps: 3200 and 6400 gave the same netlist.
 export ADDER_MAP_FILE =
 
 # Timing corners for placement, the tree, repair and the routed report. The flow repairs one
