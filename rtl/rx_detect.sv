@@ -4,14 +4,16 @@
 // edge errors (e[i] != d[i] where d[i] = d[i+1]).
 // S0, clk_word falling edge k + 1/2: word k's bits 0-7 (rx_deser's falling half, held since falling
 //   k - 1/2) with word k-1's d[8..15], e[15] (copied from the word register at falling k - 1/2):
-//   the lo half's late count and both detectors' early counts, so c_lo = nL - nE for the detector of
-//   the loop's mode (ABPD with r in ACQ, IAPD otherwise; the mode after rising edge k); the lo
-//   half's partial counts; and the lo half's proportional term |c_lo| u (from the unit's
-//   multiples u, 3u, 5u, 7u, 8u a shift) with c_lo's sign.
-// S1, rising edge k + 1: word k's bits 8-15 from the word register (e[7] and d[6], d[7] from it
-//   too): c_hi for the same detector, as a one-hot of c_hi + 8 for the kick's select, and the
-//   word's c = c_lo - r + c_hi (6 bits) and counts.
-// Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low (every register 0).
+//   the lo half's sums late - early for both detectors (the ABPD's less r, the IAPD's), each also
+//   as a one-hot of c_lo + 8, and the lo half's counts. No mode is read here.
+// S1, rising edge k + 1, a full word from the word register: the hi half's sums and counts (bits
+//   8-15, e[7] and d[0..7] from the word register too); the loop's mode (the one after rising edge
+//   k) picks the detector for both halves (ABPD with r in ACQ, IAPD otherwise): the word's c =
+//   c_lo - r + c_hi (6 bits, one adder), the detector's sum c_lo + c_hi as a one-hot of
+//   c_lo + c_hi + 16 (for the kick's select; from the halves' one-hots, an AND-OR, no adder), and
+//   the counts (one adder each). The paths from S0 are half a word: one adder or one AND-OR.
+// Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low (every register 0, the
+// one-hots at c_lo = 0).
 // Latency: a word complete at rising edge k has its c and counts registered at k + 1.
 module rx_detect
   import rx_pkg::*;
@@ -23,14 +25,10 @@ module rx_detect
   input  logic [W_WORD-1:0] d_word,   // word k, from rising edge k
   input  logic [W_WORD-1:0] e_word,
   input  logic              acq,      // 1: ABPD and r (the loop in ACQ); 0: IAPD, no r
-  input  logic [W_R-1:0]    r_f,      // r, a falling-edge copy
-  input  logic [W_KM-1:0]   u1, u3, u5, u7,   // the kick's unit u and 3u, 5u, 7u (falling-edge copies)
-  // S0 (falling)
-  output logic [W_KM-1:0]   plo_m,    // |c_lo| u
-  output logic              plo_neg,  // c_lo < 0
-  // S1 (rising)
+  input  logic [W_R-1:0]    r_f,      // the sweep's bias r_w, a falling-edge copy
   output logic signed [W_C-1:0] c,
-  output logic [16:0]       chi_oh,   // one-hot of c_hi + 8
+  output logic [16:0]       clo_oh,   // S0 (falling): one-hot of c_lo + 8 for the mode's detector
+  output logic [16:0]       chi_oh,   // S1 (rising): one-hot of c_hi + 8 for the mode's detector
   output logic [4:0]        n_trans,  // 0..16 d transitions (d[-1] from the previous word)
   output logic [4:0]        n_odd,    // 0..16 odd-length runs ending at prev d[15], d[0..14]
   output logic [4:0]        n_eerr    // 0..16 edge errors on the pairs (prev d[15], d[0]), (d[i], d[i+1])
@@ -47,19 +45,12 @@ module rx_detect
     early_a = t[2] ^ t[1];
   endfunction
 
-  // |c| u for c = -8..8 (5-bit two's complement), from u, 3u, 5u, 7u (8u a shift)
-  function automatic logic [W_KM-1:0] mult(input logic signed [4:0] cc, input logic [W_KM-1:0] x1, x3, x5, x7);
-    case (cc)
-      5'sd1, -5'sd1: mult = x1;
-      5'sd2, -5'sd2: mult = x1 << 1;
-      5'sd3, -5'sd3: mult = x3;
-      5'sd4, -5'sd4: mult = x1 << 2;
-      5'sd5, -5'sd5: mult = x5;
-      5'sd6, -5'sd6: mult = x3 << 1;
-      5'sd7, -5'sd7: mult = x7;
-      5'sd8, -5'sd8: mult = x1 << 3;
-      default:       mult = '0;
-    endcase
+  // a run of 1, 3, 5 or 7 equal bits ends at d[j]: w = d[j+1], d[j], ..., d[j-7] (w[8] first)
+  function automatic logic odd_end(input logic [8:0] w);
+    logic [6:0] eq;                         // eq[m]: d[j-m] = d[j-m-1]
+    for (int m = 0; m < 7; m++) eq[m] = (w[7-m] == w[6-m]);
+    odd_end = (w[8] != w[7]) && (!eq[0] || (eq[0] && eq[1] && !eq[2]) || (&eq[3:0] && !eq[4]) ||
+                                 (&eq[5:0] && !eq[6]));
   endfunction
 
   // sum over 8 bits of (late - early), as a balanced tree: pairs, quads, the eight (-8..8)
@@ -75,14 +66,6 @@ module rx_detect
     sd8 = 5'(q0) + 5'(q1);
   endfunction
 
-  // a run of 1, 3, 5 or 7 equal bits ends at d[j]: w = d[j+1], d[j], ..., d[j-7] (w[8] first)
-  function automatic logic odd_end(input logic [8:0] w);
-    logic [6:0] eq;                         // eq[m]: d[j-m] = d[j-m-1]
-    for (int m = 0; m < 7; m++) eq[m] = (w[7-m] == w[6-m]);
-    odd_end = (w[8] != w[7]) && (!eq[0] || (eq[0] && eq[1] && !eq[2]) || (&eq[3:0] && !eq[4]) ||
-                                 (&eq[5:0] && !eq[6]));
-  endfunction
-
   // the number of ones among 8 bits, as a balanced tree
   function automatic logic [3:0] pop8(input logic [7:0] b);
     logic [1:0] p0, p1, p2, p3;
@@ -91,14 +74,27 @@ module rx_detect
     pop8 = ({2'b0, p0} + {2'b0, p1}) + ({2'b0, p2} + {2'b0, p3});
   endfunction
 
+  function automatic logic [16:0] oh17(input logic signed [4:0] v);   // one-hot of v + 8, v = -8..8
+    oh17 = 17'(1) << (v + 5'sd8);
+  endfunction
+  function automatic logic [3:0] pop4(input logic [3:0] b);
+    pop4 = 4'(b[0]) + 4'(b[1]) + 4'(b[2]) + 4'(b[3]);
+  endfunction
+  // a + b + z (12 bits) as a carry-save row; the caller adds the two rows
+  function automatic logic [11:0] csa_s(input logic [11:0] a, b, z);
+    csa_s = a ^ b ^ z;
+  endfunction
+  function automatic logic [11:0] csa_c(input logic [11:0] a, b, z);
+    csa_c = ((a & b) | (a & z) | (b & z)) << 1;
+  endfunction
+
   // ---- S0: the lo half (falling edge) ----
   logic [7:0] pfd;                          // word k-1's d[8..15]
   logic pfe15;                              // and e[15]
-  logic signed [W_C-1:0] s0_c;              // c_lo, less r in ACQ
+  logic signed [W_C-1:0] s0_ca, s0_ci;      // c_lo - r (ABPD), c_lo (IAPD)
   logic [3:0] s0_tr, s0_odd, s0_eerr;
-
+  logic signed [4:0] cla, cli;
   logic [3:0] tr_lo, odd_lo, eerr_lo;
-  logic signed [4:0] cla, cli;              // c_lo for the ABPD and the IAPD
   always_comb begin
     logic [8:0] ee;                         // ee[i+1] = e[i], ee[0] = e[-1]
     logic [15:0] dd;                        // dd[j+8] = d[j], dd[0..7] = d[-8..-1]
@@ -120,29 +116,22 @@ module rx_detect
     tr_lo = pop8(tr); odd_lo = pop8(od); eerr_lo = pop8(er);
   end
 
-  // the lo half's proportional term for each detector, then the mode's
-  logic [W_KM-1:0] pa_m, pi_m;
-  always_comb begin
-    pa_m = mult(cla, u1, u3, u5, u7);
-    pi_m = mult(cli, u1, u3, u5, u7);
-  end
-
   always_ff @(negedge clk_word or negedge rst_n)
     if (!rst_n) begin
       pfd <= '0; pfe15 <= 1'b0;
-      s0_c <= '0; s0_tr <= '0; s0_odd <= '0; s0_eerr <= '0;
-      plo_m <= '0; plo_neg <= 1'b0;
+      s0_ca <= '0; s0_ci <= '0; clo_oh <= oh17('0);
+      s0_tr <= '0; s0_odd <= '0; s0_eerr <= '0;
     end else begin
       pfd <= d_word[15:8]; pfe15 <= e_word[15];
-      s0_c    <= acq ? W_C'(cla) - W_C'({1'b0, r_f}) : W_C'(cli);
-      plo_m   <= acq ? pa_m : pi_m;
-      plo_neg <= acq ? cla[4] : cli[4];
+      s0_ca <= W_C'(cla) - W_C'({1'b0, r_f});
+      s0_ci <= W_C'(cli);
+      clo_oh <= acq ? oh17(cla) : oh17(cli);       // the mode (after rising k) only at the end
       s0_tr <= tr_lo; s0_odd <= odd_lo; s0_eerr <= eerr_lo;
     end
 
   // ---- S1: the hi half (rising edge) ----
-  (* keep *) logic [3:0] tr_hi, odd_hi, eerr_hi;    // kept: each half's sum apart, added last
-  (* keep *) logic signed [4:0] c_hi;
+  logic signed [4:0] cha, chi;
+  logic [3:0] th0, th1, oh0, oh1, eh0, eh1; // the hi half's counts in groups of four
   always_comb begin
     logic [2:0] t;
     logic [7:0] lt, ea, ei, tr, od, er;
@@ -156,18 +145,38 @@ module rx_detect
       od[i-8] = odd_end(d_word[i -: 9]);
       er[i-8] = (d_word[i-1] == d_word[i]) && (e_word[i-1] != d_word[i-1]);
     end
-    c_hi = sd8(lt, acq ? ea : ei);
-    tr_hi = pop8(tr); odd_hi = pop8(od); eerr_hi = pop8(er);
+    cha = sd8(lt, ea);
+    chi = sd8(lt, ei);
+    th0 = pop4(tr[3:0]); th1 = pop4(tr[7:4]);
+    oh0 = pop4(od[3:0]); oh1 = pop4(od[7:4]);
+    eh0 = pop4(er[3:0]); eh1 = pop4(er[7:4]);
   end
 
+  // the mode picks the detector; c = c_lo (- r) + c_hi, one adder; the counts: the hi half's two
+  // groups of four and S0's register as a carry-save row and one adder each
+  logic [W_C-1:0] a_lo, a_hi, c_n;
+  logic [16:0] o_hi;
+  logic [4:0] tr_n, odd_n, eerr_n;
+  logic [11:0] t_s, t_c, o_s, o_c, e_s, e_c;
+  logic co_c, co_t, co_o, co_e;
+  assign a_lo = acq ? s0_ca : s0_ci;
+  assign a_hi = acq ? W_C'(cha) : W_C'(chi);
+  assign o_hi = acq ? oh17(cha) : oh17(chi);
+  assign t_s = csa_s(12'(s0_tr), 12'(th0), 12'(th1));   assign t_c = csa_c(12'(s0_tr), 12'(th0), 12'(th1));
+  assign o_s = csa_s(12'(s0_odd), 12'(oh0), 12'(oh1));  assign o_c = csa_c(12'(s0_odd), 12'(oh0), 12'(oh1));
+  assign e_s = csa_s(12'(s0_eerr), 12'(eh0), 12'(eh1)); assign e_c = csa_c(12'(s0_eerr), 12'(eh0), 12'(eh1));
+  rx_add #(.W(W_C)) u_c (.a(a_lo), .b(a_hi), .ci(1'b0), .s(c_n), .co(co_c));
+  rx_add #(.W(5)) u_tr (.a(t_s[4:0]), .b(t_c[4:0]), .ci(1'b0), .s(tr_n), .co(co_t));
+  rx_add #(.W(5)) u_od (.a(o_s[4:0]), .b(o_c[4:0]), .ci(1'b0), .s(odd_n), .co(co_o));
+  rx_add #(.W(5)) u_er (.a(e_s[4:0]), .b(e_c[4:0]), .ci(1'b0), .s(eerr_n), .co(co_e));
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       c <= '0; chi_oh <= '0; n_trans <= '0; n_odd <= '0; n_eerr <= '0;
     end else begin
-      c       <= s0_c + W_C'(c_hi);
-      chi_oh  <= 17'(1) << (c_hi + 5'sd8);
-      n_trans <= {1'b0, s0_tr} + {1'b0, tr_hi};
-      n_odd   <= {1'b0, s0_odd} + {1'b0, odd_hi};
-      n_eerr  <= {1'b0, s0_eerr} + {1'b0, eerr_hi};
+      c       <= c_n;
+      chi_oh  <= o_hi;
+      n_trans <= tr_n;
+      n_odd   <= odd_n;
+      n_eerr  <= eerr_n;
     end
 endmodule

@@ -135,10 +135,8 @@ module rx_logic
   logic signed [W_C-1:0] c;
   logic [4:0] n_trans, n_odd, n_eerr;
   logic [W_D-1:0] d_lo, e_lo;              // rx_deser's falling half
-  logic [16:0] chi_oh;                     // S1: one-hot of c_hi + 8
-  logic [W_KM-1:0] plo_m, uf1, uf3, uf5, uf7;
-  logic plo_neg;
-  logic [W_R-1:0] r_f;
+  logic [16:0] clo_oh, chi_oh;             // S0, S1: one-hots of c_lo + 8, c_hi + 8 (the kick's select)
+  logic [W_R-1:0] r_f;                      // the sweep's bias r_w, a falling-edge copy
   logic [W_BAND-1:0] band_loop;            // the loop's band (reported); band is the DAC's
   logic [2:0] mode;
   logic [W_FINE-1:0] code, stored_fine;
@@ -155,24 +153,21 @@ module rx_logic
                     .d_lo(d_lo), .e_lo(e_lo), .d_word(d_word), .e_word(e_word));
 
   rx_detect u_detect (.clk_word(clk_word), .rst_n(rst_w), .d_lo(d_lo), .e_lo(e_lo), .d_word(d_word),
-                      .e_word(e_word), .acq(acq), .r_f(r_f), .u1(uf1), .u3(uf3), .u5(uf5), .u7(uf7),
-                      .plo_m(plo_m), .plo_neg(plo_neg), .c(c), .chi_oh(chi_oh), .n_trans(n_trans),
-                      .n_odd(n_odd), .n_eerr(n_eerr));
+                      .e_word(e_word), .acq(acq), .r_f(r_f), .c(c), .clo_oh(clo_oh), .chi_oh(chi_oh),
+                      .n_trans(n_trans), .n_odd(n_odd), .n_eerr(n_eerr));
 
-  rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .chi_oh(chi_oh), .n_trans(n_trans), .n_odd(n_odd),
-                  .n_eerr(n_eerr), .plo_m(plo_m), .plo_neg(plo_neg), .r(r_w), .r_far(r_far_w), .r_f(r_f),
-                  .uf1(uf1), .uf3(uf3), .uf5(uf5), .uf7(uf7), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_cnf(ki_cnf_w), .kp_cnf(kp_cnf_w), .ki_trk(ki_trk_w),
+  rx_loop u_loop (.clk_word(clk_word), .rst_n(rst_w), .c(c), .clo_oh(clo_oh), .chi_oh(chi_oh), .n_trans(n_trans), .n_odd(n_odd),
+                  .n_eerr(n_eerr), .r(r_w), .r_far(r_far_w), .r_f(r_f), .ki_acq(ki_acq_w), .kp_acq(kp_acq_w), .ki_cnf(ki_cnf_w), .kp_cnf(kp_cnf_w), .ki_trk(ki_trk_w),
                   .kp_trk(kp_trk_w), .kw(kw_w), .n_win(n_w), .t_lock(t_w), .t_unlock(tu_w),
                   .s_step(s_w), .m_margin(m_w), .l_mark(l_w), .b0(b0_w), .gx(gx_w),
                   .start(start_w), .warm(warm_w), .run(run_w), .store_req(store_w),
-                  .store_ack(ack_w), .mode(mode), .band(band_loop), .band_dac(band), .fine(fine), .code(code),
+                  .store_ack(ack_w), .mode(mode), .acq(acq), .band(band_loop), .band_dac(band), .fine(fine), .code(code),
                   .locked(locked_w), .stored_band(stored_band), .stored_fine(stored_fine),
                   .stored_valid(stored_valid));
 
   rx_prbs7 u_prbs (.clk_word(clk_word), .rst_n(rst_w), .data(d_word), .clr(pclr_w ^ pclr_d),
                    .count(prbs_count), .sync(prbs_sync));
 
-  assign acq       = (mode == LM_ACQ);
   assign rx_data   = d_word;
   assign waiting_w = (mode == LM_WAIT);
   // `locked` falls with the DCO's enable, at once: with no clock the loop can't clear its own (V3, T3)

@@ -12,10 +12,13 @@
 // fine 1023).
 // Word k completes at rising edge k; rx_detect registers its lo half's sums and proportional term
 // at falling edge k + 1/2 (S0) and its c and hi half at rising edge k + 1 (S1).
-//   S2, falling edge k + 3/2: fine = sat((B + |c_lo| u +- c_hi u) >> KICK_FRAC), B = (intg >>> 6) - R
-//     registered at falling edge k + 1/2 from a falling copy of intg as it was after rising edge
-//     k - 1; the 17 sums for c_hi = -8..8 are formed beside each other and c_hi's one-hot picks one.
-//     band_dac from a falling copy of band beside it. A word after a load fine is intg's code.
+//   S2, falling edge k + 3/2: fine = sat((B + (c_lo + c_hi) u) >> KICK_FRAC), B = (intg >>> 6) - R
+//     with intg as it was after rising edge k - 1 (a falling copy): the 33 candidates for
+//     c_lo + c_hi = -16..16 are formed beside each other, saturated and registered at falling edge
+//     k + 1/2 (a full word from their operands); S0's one-hot of c_lo (falling k + 1/2) picks 17
+//     rows of them (a full word to the launch), S1's one-hot of c_hi one row (an AND-OR, half a
+//     word). band_dac from a falling copy of band beside it. A word
+//     after a load fine is intg's code.
 //   S3, rising edge k + 2: I = c ui (radix 8: two multiples of ui and one add).
 //   S4, rising edge k + 3: intg from its candidates formed in parallel (intg + I, less the S1
 //     drop, plus (S + M) 2^10 at a band step; compared with L 2^10 and the clamps by sign bits; the
@@ -39,12 +42,11 @@ module rx_loop
   input  logic                  rst_n,
   // rx_detect: S1 (rising) and S0 (falling)
   input  logic signed [W_C-1:0] c,
-  input  logic [16:0]           chi_oh,
+  input  logic [16:0]           clo_oh,      // S0 (falling k + 1/2): one-hot of c_lo + 8
+  input  logic [16:0]           chi_oh,      // S1 (rising k + 1): one-hot of c_hi + 8
   input  logic [4:0]            n_trans,
   input  logic [4:0]            n_odd,
   input  logic [4:0]            n_eerr,
-  input  logic [W_KM-1:0]       plo_m,
-  input  logic                  plo_neg,
   // configuration (registers, snapshot into clk_word)
   input  logic [W_R-1:0]        r,           // r_near (and r_far when r_far = 0)
   input  logic [W_R-1:0]        r_far,
@@ -58,11 +60,11 @@ module rx_loop
   // controls (synchronised levels)
   input  logic                  start, warm, run, store_req,
   output logic                  store_ack,
-  // to rx_detect (falling-edge copies)
-  output logic [W_R-1:0]        r_f,
-  output logic [W_KM-1:0]       uf1, uf3, uf5, uf7,
+  // to rx_detect
+  output logic [W_R-1:0]        r_f,         // the sweep's bias, a falling-edge copy
   // outputs
   output logic [2:0]            mode,
+  output logic                  acq,         // mode == ACQ, a register beside mode (the detector's pick)
   output logic [W_BAND-1:0]     band,        // the loop's band (reported with code)
   output logic [W_BAND-1:0]     band_dac,    // to the DAC, launched on falling edges with fine
   output logic [W_FINE-1:0]     fine,
@@ -76,6 +78,7 @@ module rx_loop
   localparam logic signed [W_INTG-1:0] X_MAX = W_INTG'(INTG_MAX);
   localparam int WH = 14;                 // the candidates' upper part: bits 10 and up of intg + I + K
   localparam int KS = 17;                 // the kick's sums, 2^-KICK_FRAC code, two's complement
+  localparam int WM2 = W_KM + 1;          // the kick's unit multiples m u, m = 0..16
   localparam int SINCE_MAX = 7;
 
   // ================= registers =================
@@ -102,6 +105,7 @@ module rx_loop
   logic [3:0]               run_pos;
   logic [2:0]               since;         // edges since (band, intg) were loaded or stepped, to 7
   logic signed [W_INTG-1:0] s3_i;          // S3: c ui of the word in S1 at the last edge
+  logic [13:0]              s3_ik [0:4];   // S3: the upper parts of s3_i + K 2^10 (S4's constants K)
   logic [W_R-1:0]           rw;            // the sweep's bias r_w
   logic [W_CNT-1:0]         tw;            // the last window's transitions (8 2^kw a word before one)
   logic [7:0]               ta;            // transitions a word, in eighths
@@ -123,7 +127,8 @@ module rx_loop
   logic [W_KU-1:0]          g4_u;
   logic [W_IU-1:0]          g4_ui;
   logic [W_R-1:0]           g4_r;
-  logic [W_KM-1:0]          g5_u1, g5_u3, g5_u5, g5_u7, g6_u1, g6_u3, g6_u5, g6_u7;
+  logic [WM2-1:0]           g5_u1, g5_u3, g5_u5, g5_u7, g5_u9, g5_u11, g5_u13, g5_u15;
+  logic [WM2-1:0]           g6_u1, g6_u3, g6_u5, g6_u7, g6_u9, g6_u11, g6_u13, g6_u15;
   logic [W_IM-1:0]          g5_i1, g5_i3, g5_i5, g5_i7;
   logic [W_KR-1:0]          g6_r;
   logic [W_R-1:0]           g5_reff;      // the bias in R (r in ACQ, else 0)
@@ -137,13 +142,13 @@ module rx_loop
   logic signed [WH-1:0]     k_sm, k_smd, k_nl, k_nld;   // S + M, S + M - S1_DROP, -L, -L - S1_DROP
   logic [W_XL-1:0]          k_s3;                       // 3 S
   logic signed [11:0]       k_ms;                       // M - S
-  // falling edge: the kick's base and the launch
+  // falling edge: the kick's candidates and the launch
   logic signed [W_INTG-1:0] intg_f;
   logic [W_BAND-1:0]        band_f, band_f2;
   logic                     kick_f, kick_f2;
   logic [W_KR-1:0]          rf;
-  logic [W_KM-1:0]          uf2_1, uf2_3, uf2_5, uf2_7;
-  logic signed [15:0]       kb;
+  logic [WM2-1:0]           uf1, uf3, uf5, uf7, uf9, uf11, uf13, uf15;
+  logic [W_FINE-1:0]        kc [0:32];     // the kick's candidates for c_lo + c_hi = -16..16
   logic [W_FINE-1:0]        code_f2;
 
   // ================= functions =================
@@ -172,7 +177,7 @@ module rx_loop
   endfunction
 
   // the multiple m x for m = 0..8 from x, 3x, 5x, 7x
-  function automatic logic [W_KM-1:0] kmult(input logic [3:0] m, input logic [W_KM-1:0] x1, x3, x5, x7);
+  function automatic logic [WM2-1:0] kmult(input logic [3:0] m, input logic [WM2-1:0] x1, x3, x5, x7);
     case (m)
       4'd1:    kmult = x1;
       4'd2:    kmult = x1 << 1;
@@ -241,19 +246,25 @@ module rx_loop
     else                             warm_pick = {b + 1'b1, fv[W_FINE-1:0]};
   endfunction
 
-  // the kick's base: (intg >>> 6) - R
-  logic [15:0] kb_n;
-  logic        co_kb;
-  rx_add #(.W(16)) u_kb (.a(16'(intg_f >>> (W_FRAC - KICK_FRAC))), .b(~16'(rf)), .ci(1'b1), .s(kb_n), .co(co_kb));
-
-  // the units' multiples 3x = x + 2x, 5x = x + 4x, 7x = 8x - x; R = r u at G6 (radix 8 on r)
-  logic [W_KM-1:0] u3_n, u5_n, u7_n;
+  // the units' multiples 3x = x + 2x, 5x = x + 4x, 7x = 8x - x, 9x = x + 8x, 11x = 3x + 8x (as
+  // x + 2x + 8x), 13x = x + 4x + 8x, 15x = 16x - x; R = r u at G6 (radix 8 on r)
+  logic [WM2-1:0] u3_n, u5_n, u7_n, u9_n, u11_n, u13_n, u15_n, u1w, u11s, u11c, u13s, u13c;
   logic [W_IM-1:0] i3_n, i5_n, i7_n;
   logic [W_KR-1:0] r_n, r_lo, r_hi;
   logic co_m [0:6];
-  rx_add #(.W(W_KM)) u_u3 (.a(W_KM'(g4_u)), .b(W_KM'(g4_u) << 1), .ci(1'b0), .s(u3_n), .co(co_m[0]));
-  rx_add #(.W(W_KM)) u_u5 (.a(W_KM'(g4_u)), .b(W_KM'(g4_u) << 2), .ci(1'b0), .s(u5_n), .co(co_m[1]));
-  rx_add #(.W(W_KM)) u_u7 (.a(W_KM'(g4_u) << 3), .b(~W_KM'(g4_u)), .ci(1'b1), .s(u7_n), .co(co_m[2]));
+  logic co_m2 [0:3];
+  assign u1w  = WM2'(g4_u);
+  assign u11s = u1w ^ (u1w << 1) ^ (u1w << 3);
+  assign u11c = ((u1w & (u1w << 1)) | (u1w & (u1w << 3)) | ((u1w << 1) & (u1w << 3))) << 1;
+  assign u13s = u1w ^ (u1w << 2) ^ (u1w << 3);
+  assign u13c = ((u1w & (u1w << 2)) | (u1w & (u1w << 3)) | ((u1w << 2) & (u1w << 3))) << 1;
+  rx_add #(.W(WM2)) u_u3 (.a(u1w), .b(u1w << 1), .ci(1'b0), .s(u3_n), .co(co_m[0]));
+  rx_add #(.W(WM2)) u_u5 (.a(u1w), .b(u1w << 2), .ci(1'b0), .s(u5_n), .co(co_m[1]));
+  rx_add #(.W(WM2)) u_u7 (.a(u1w << 3), .b(~u1w), .ci(1'b1), .s(u7_n), .co(co_m[2]));
+  rx_add #(.W(WM2)) u_u9 (.a(u1w), .b(u1w << 3), .ci(1'b0), .s(u9_n), .co(co_m2[0]));
+  rx_add #(.W(WM2)) u_u11 (.a(u11s), .b(u11c), .ci(1'b0), .s(u11_n), .co(co_m2[1]));
+  rx_add #(.W(WM2)) u_u13 (.a(u13s), .b(u13c), .ci(1'b0), .s(u13_n), .co(co_m2[2]));
+  rx_add #(.W(WM2)) u_u15 (.a(u1w << 4), .b(~u1w), .ci(1'b1), .s(u15_n), .co(co_m2[3]));
   rx_add #(.W(W_IM)) u_i3 (.a(W_IM'(g4_ui)), .b(W_IM'(g4_ui) << 1), .ci(1'b0), .s(i3_n), .co(co_m[3]));
   rx_add #(.W(W_IM)) u_i5 (.a(W_IM'(g4_ui)), .b(W_IM'(g4_ui) << 2), .ci(1'b0), .s(i5_n), .co(co_m[4]));
   rx_add #(.W(W_IM)) u_i7 (.a(W_IM'(g4_ui) << 3), .b(~W_IM'(g4_ui)), .ci(1'b1), .s(i7_n), .co(co_m[5]));
@@ -348,23 +359,48 @@ module rx_loop
   rx_add #(.W(WV)) u_v2 (.a(WV'(wt_c)), .b(~WV'({1'b0, t_unlock})), .ci(1'b0), .s(v_le_tu),  .co(co_v[2]));
   rx_add #(.W(WV)) u_v3 (.a(WV'(wt_c)), .b(WV'({1'b0, t_unlock})),  .ci(1'b0), .s(v_ge_mtu), .co(co_v[3]));
 
+  // S4's constants K (2^10 code): -S1_DROP, S + M, S + M - S1_DROP, -L, -L - S1_DROP
+  logic signed [WH-1:0] kconst [0:4];
+  assign kconst[0] = -WH'(S1_DROP);
+  assign kconst[1] = k_sm;
+  assign kconst[2] = k_smd;
+  assign kconst[3] = k_nl;
+  assign kconst[4] = k_nld;
+
   // ================= S3: I = c ui, c = 8 ch + cl (cl = c[2:0] >= 0, ch = c[5:3] in -4..3) =================
+  // Beside I, S3 forms the upper parts of I + K 2^10 for S4's constants K (S4 then adds two terms):
+  // the constants as they were a word before S4's edge (they follow the registers three edges late).
+  localparam int WI = W_FRAC + WH;
   logic signed [W_INTG-1:0] i_next;
-  logic [W_INTG-1:0]        i_lo, i_hi;
+  logic [W_INTG-1:0]        i_lo, i_hm, i_hi;
   logic                     i_neg, i_co;
   always_comb begin
     logic [2:0] ch_m;
     i_neg = c[5];
     ch_m  = c[5] ? 3'(-$signed(c[5:3])) : c[5:3];          // |ch|, 0..4
     i_lo  = W_INTG'(imult(c[2:0], g5_i1, g5_i3, g5_i5, g5_i7));
-    i_hi  = W_INTG'(imult(ch_m, g5_i1, g5_i3, g5_i5, g5_i7)) << 3;
-    if (i_neg) i_hi = ~i_hi;                                 // - |ch| 8 ui = ~(|ch| 8 ui) + 1
+    i_hm  = W_INTG'(imult(ch_m, g5_i1, g5_i3, g5_i5, g5_i7)) << 3;
+    i_hi  = i_neg ? ~i_hm : i_hm;                           // - |ch| 8 ui = ~(|ch| 8 ui) + 1
   end
   rx_add #(.W(W_INTG)) u_s3 (.a(i_lo), .b(i_hi), .ci(i_neg), .s(i_next), .co(i_co));
+  logic [WI-1:0] i_a, i_b;
+  logic [WH-1:0] ik_n [0:4];
+  assign i_a = WI'(i_lo);
+  assign i_b = i_neg ? ~WI'(i_hm) : WI'(i_hm);
+  for (genvar q = 0; q < 5; q++) begin : g_ik
+    logic [WI-1:0] kk, cs, cc, sk;
+    logic          co;
+    assign kk = WI'(kconst[q]) << W_FRAC;
+    assign cs = i_a ^ i_b ^ kk;
+    assign cc = (i_a & i_b) | (i_a & kk) | (i_b & kk);
+    rx_add #(.W(WI)) u_ik (.a(cs), .b({cc[WI-2:0], i_neg}), .ci(1'b0), .s(sk), .co(co));
+    assign ik_n[q] = sk[WI-1:W_FRAC];
+  end
 
   // ================= S4: intg's candidates (PI modes) =================
   // intg + I + K for K in {0, -S1_DROP, S + M, S + M - S1_DROP, -L, -L - S1_DROP} (K 2^10): the low
-  // 10 bits are common; the upper parts are separate adders with the low part's carry.
+  // 10 bits are common; the upper parts are separate adders, each formed for a carry in of 0 and 1
+  // beside the low part's adder, whose carry picks one (carry select).
   logic [9:0]            lo_s;
   logic                  c10;
   logic signed [WH-1:0]  hi_i, hi_I;
@@ -372,23 +408,19 @@ module rx_loop
   logic                  co_unused [0:6];
   assign hi_i = WH'($signed(intg[W_INTG-1:W_FRAC]));
   assign hi_I = WH'($signed(s3_i[W_INTG-1:W_FRAC]));
+  logic [WH-1:0] hA0, hA1;
   rx_add #(.W(10)) u_lo (.a(intg[9:0]), .b(s3_i[9:0]), .ci(1'b0), .s(lo_s), .co(c10));
-  rx_add #(.W(WH)) u_hA (.a(hi_i), .b(hi_I), .ci(c10), .s(hA), .co(co_unused[0]));
+  rx_add #(.W(WH)) u_hA0 (.a(hi_i), .b(hi_I), .ci(1'b0), .s(hA0), .co(co_unused[0]));
+  rx_add #(.W(WH)) u_hA1 (.a(hi_i), .b(hi_I), .ci(1'b1), .s(hA1), .co());
+  assign hA = c10 ? hA1 : hA0;
 
-  // a + b + k + ci as a carry-save row and one adder
-  logic [WH-1:0] csa_s [0:4], csa_c [0:4];
-  logic signed [WH-1:0] kconst [0:4];
-  assign kconst[0] = -WH'(S1_DROP);
-  assign kconst[1] = k_sm;
-  assign kconst[2] = k_smd;
-  assign kconst[3] = k_nl;
-  assign kconst[4] = k_nld;
+  // intg's upper part + S3's (I + K 2^10) upper part + the low part's carry
   logic [WH-1:0] hK [0:4];
   for (genvar q = 0; q < 5; q++) begin : g_hk
-    assign csa_s[q] = hi_i ^ hi_I ^ kconst[q];
-    assign csa_c[q] = (hi_i & hi_I) | (hi_i & kconst[q]) | (hi_I & kconst[q]);
-    rx_add #(.W(WH)) u_hk (.a(csa_s[q]), .b({csa_c[q][WH-2:0], 1'b0}), .ci(c10), .s(hK[q]),
-                           .co(co_unused[q+1]));
+    logic [WH-1:0] hk0, hk1;
+    rx_add #(.W(WH)) u_hk0 (.a(hi_i), .b(s3_ik[q]), .ci(1'b0), .s(hk0), .co(co_unused[q+1]));
+    rx_add #(.W(WH)) u_hk1 (.a(hi_i), .b(s3_ik[q]), .ci(1'b1), .s(hk1), .co());
+    assign hK[q] = c10 ? hk1 : hk0;
   end
   assign hD = hK[0]; assign hAS = hK[1]; assign hDS = hK[2]; assign hAL = hK[3]; assign hDL = hK[4];
 
@@ -549,7 +581,7 @@ module rx_loop
     logic [3:0] ki_m, kp_m;
     logic [W_CNT+2:0] bits;
     if (!rst_n) begin
-      mode <= LM_HOLD; band <= W_BAND'(BAND_TOP); intg <= X_TOP; kick <= 1'b0;
+      mode <= LM_HOLD; acq <= 1'b0; band <= W_BAND'(BAND_TOP); intg <= X_TOP; kick <= 1'b0;
       locked <= 1'b0; armed <= 1'b0; store_ack <= 1'b0;
       wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; qcount <= '0;
       wt_v <= 1'b0; wt_c <= '0; wt_tr <= '0; wt_odd <= '0; wt_eerr <= '0; rst_w <= 1'b0;
@@ -559,6 +591,7 @@ module rx_loop
       stored_band <= '0; stored_fine <= '0; stored_valid <= 1'b0;
       reach_on <= 1'b0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0; reach_wb <= '0; reach_wf <= '0;
       hint_used <= 1'b0; run_pos <= '0; since <= '0; s3_i <= '0; rw <= '0;
+      for (int q = 0; q < 5; q++) s3_ik[q] <= '0;
       tw <= '0; ta <= '0; near <= 1'b0; mark_v <= 1'b0; mark_wb <= '0; mark_wf <= '0; retry_used <= 1'b0;
       g1_xl <= '0; g1_b <= '0; g1_f <= '0; g1_m <= '0;
       g2_xl <= '0; g2_b <= '0; g2_f <= '0; g2_m <= '0; g2_p <= '0; g2_mm <= '0; g2_d <= '0;
@@ -566,15 +599,18 @@ module rx_loop
       g3_gmul <= '0; g3_shi <= '0; g3_shp <= '0;
       g4_u <= '0; g4_ui <= '0; g4_r <= '0;
       g5_u1 <= '0; g5_u3 <= '0; g5_u5 <= '0; g5_u7 <= '0; g5_i1 <= '0; g5_i3 <= '0; g5_i5 <= '0; g5_i7 <= '0;
+      g5_u9 <= '0; g5_u11 <= '0; g5_u13 <= '0; g5_u15 <= '0;
       g5_reff <= '0; g6_u1 <= '0; g6_u3 <= '0; g6_u5 <= '0; g6_u7 <= '0; g6_r <= '0;
+      g6_u9 <= '0; g6_u11 <= '0; g6_u13 <= '0; g6_u15 <= '0;
       sw1_x <= '0; sw1_b <= '0; sw1_f <= '0; sw2_x <= '0; sw2_b <= '0; sw2_f <= '0; sw2_d <= '0;
       wst_b <= '0; wst_f <= '0; flst <= '0; ws_cnt <= '0;
       k_sm <= '0; k_smd <= '0; k_nl <= '0; k_nld <= '0; k_s3 <= '0; k_ms <= '0;
     end else begin
       // ---- S3 ----
       s3_i <= i_next;
+      for (int q = 0; q < 5; q++) s3_ik[q] <= ik_n[q];
       // ---- S4 ----
-      mode <= m_n; band <= b_n; intg <= x_n;
+      mode <= m_n; acq <= (m_n == LM_ACQ); band <= b_n; intg <= x_n;
       kick <= kick_n && (m_n == LM_ACQ || m_n == LM_CONFIRM || m_n == LM_TRACK);
       locked <= (m_n == LM_TRACK);
       armed <= armed_n; store_ack <= ack_n;
@@ -646,10 +682,12 @@ module rx_loop
       g4_u  <= W_KU'(unit(g3_gmul, g3_shp - 7'(W_FRAC - KICK_FRAC), 20'(KICK_UNIT_MAX)));
       g4_ui <= W_IU'(unit(g3_gmul, g3_shi, 20'(INTG_UNIT_MAX)));
       g4_r  <= (g3_m == LM_ACQ) ? rw : '0;
-      g5_u1 <= W_KM'(g4_u); g5_u3 <= u3_n; g5_u5 <= u5_n; g5_u7 <= u7_n;
+      g5_u1 <= u1w; g5_u3 <= u3_n; g5_u5 <= u5_n; g5_u7 <= u7_n;
+      g5_u9 <= u9_n; g5_u11 <= u11_n; g5_u13 <= u13_n; g5_u15 <= u15_n;
       g5_i1 <= W_IM'(g4_ui); g5_i3 <= i3_n; g5_i5 <= i5_n; g5_i7 <= i7_n;
       g5_reff <= g4_r;
       g6_u1 <= g5_u1; g6_u3 <= g5_u3; g6_u5 <= g5_u5; g6_u7 <= g5_u7; g6_r <= r_n;
+      g6_u9 <= g5_u9; g6_u11 <= g5_u11; g6_u13 <= g5_u13; g6_u15 <= g5_u15;
       // ---- the stored code's warm code and floor ----
       sw1_x <= xl_s;
       sw1_b <= stored_band; sw1_f <= stored_fine;
@@ -661,31 +699,48 @@ module rx_loop
     end
   end
 
-  // ================= falling edge: the kick's base and the launch (S2) =================
-  // the 17 sums B + P + j u (j = c_hi = -8..8) side by side; c_hi's one-hot picks one
-  logic signed [KS-1:0] k_base, k_p;
-  logic                 k_pc;
-  assign k_base = KS'(kb);
-  assign k_p    = plo_neg ? ~KS'(plo_m) : KS'(plo_m);     // - |c_lo| u = ~(|c_lo| u) + 1
-  assign k_pc   = plo_neg;
-  logic [W_FINE-1:0] f_j [0:16];
-  for (genvar j = 0; j < 17; j++) begin : g_kick
-    localparam int JM = (j >= 8) ? j - 8 : 8 - j;
-    localparam bit JN = (j < 8);
+  // ================= falling edge: the kick's candidates and the launch (S2) =================
+  // the 33 candidates sat((intg >>> 6) - R + m u) >> KICK_FRAC for m = c_lo + c_hi = -16..16, from
+  // the falling copies: a carry-save row of (intg >>> 6), -R and +-m u, one adder, the saturation
+  function automatic logic [WM2-1:0] umult(input int m, input logic [WM2-1:0] x1, x3, x5, x7, x9, x11, x13, x15);
+    case (m)
+      1: umult = x1;        2: umult = x1 << 1;   3: umult = x3;        4: umult = x1 << 2;
+      5: umult = x5;        6: umult = x3 << 1;   7: umult = x7;        8: umult = x1 << 3;
+      9: umult = x9;        10: umult = x5 << 1;  11: umult = x11;      12: umult = x3 << 2;
+      13: umult = x13;      14: umult = x7 << 1;  15: umult = x15;      16: umult = x1 << 4;
+      default: umult = '0;
+    endcase
+  endfunction
+  logic [KS-1:0] k_a, k_b;
+  assign k_a = KS'(intg_f >>> (W_FRAC - KICK_FRAC));
+  assign k_b = ~KS'(rf);                                   // - R = ~R + 1 (the adder's carry in)
+  logic [W_FINE-1:0] kc_n [0:32];
+  for (genvar j = 0; j < 33; j++) begin : g_kick
+    localparam int JM = (j >= 16) ? j - 16 : 16 - j;
+    localparam bit JN = (j < 16);
     logic [KS-1:0] m_j, s_j, cs, cc;
     logic          co;
-    assign m_j = JN ? ~KS'(kmult(4'(JM), uf2_1, uf2_3, uf2_5, uf2_7)) : KS'(kmult(4'(JM), uf2_1, uf2_3, uf2_5, uf2_7));
-    assign cs  = k_base ^ k_p ^ m_j;
-    assign cc  = (k_base & k_p) | (k_base & m_j) | (k_p & m_j);
-    rx_add #(.W(KS)) u_k (.a(cs), .b({cc[KS-2:0], k_pc}), .ci(JN), .s(s_j), .co(co));
-    assign f_j[j] = s_j[KS-1] ? '0 : (s_j[KS-2:W_FINE+KICK_FRAC] != '0) ? W_FINE'(FINE_MAX)
-                                                                        : s_j[W_FINE+KICK_FRAC-1:KICK_FRAC];
+    assign m_j = JN ? ~KS'(umult(JM, uf1, uf3, uf5, uf7, uf9, uf11, uf13, uf15))
+                    : KS'(umult(JM, uf1, uf3, uf5, uf7, uf9, uf11, uf13, uf15));   // - m u = ~(m u) + 1
+    assign cs  = k_a ^ k_b ^ m_j;
+    assign cc  = (k_a & k_b) | (k_a & m_j) | (k_b & m_j);
+    rx_add #(.W(KS)) u_k (.a(cs), .b({cc[KS-2:0], JN}), .ci(1'b1), .s(s_j), .co(co));
+    assign kc_n[j] = s_j[KS-1] ? '0 : (s_j[KS-2:W_FINE+KICK_FRAC] != '0) ? W_FINE'(FINE_MAX)
+                                                                         : s_j[W_FINE+KICK_FRAC-1:KICK_FRAC];
   end
-  // c_hi's one-hot picks one: an AND-OR of 17, as a balanced tree (32 leaves)
+  // the pick: row b = the candidate for c_lo + b - 8 (c_lo's one-hot from S0 picks it among 17: a
+  // falling-to-falling path), then c_hi's one-hot from S1 picks one row (half a word)
+  logic [W_FINE-1:0] k_row [0:16];
+  always_comb
+    for (int b = 0; b < 17; b++) begin
+      k_row[b] = '0;
+      for (int a = 0; a < 17; a++)
+        if (clo_oh[a]) k_row[b] = k_row[b] | kc[a + b];
+    end
   logic [W_FINE-1:0] f_or [0:62];
   for (genvar j = 0; j < 32; j++) begin : g_leaf
     if (j < 17) begin : g_used
-      assign f_or[31 + j] = chi_oh[j] ? f_j[j] : '0;
+      assign f_or[31 + j] = chi_oh[j] ? k_row[j] : '0;
     end else begin : g_zero
       assign f_or[31 + j] = '0;
     end
@@ -696,23 +751,29 @@ module rx_loop
   logic [W_FINE-1:0] f_sel;
   assign f_sel = f_or[0];
 
+  // fine and band_dac are held inverted: their launch flops reset to 0 (a set flop's clock to Q is
+  // about 0.7 ns longer at ss, on the ports' path to the DAC)
+  logic [W_FINE-1:0] fine_n;
+  logic [W_BAND-1:0] band_dac_n;
+  assign fine     = ~fine_n;
+  assign band_dac = ~band_dac_n;
   always_ff @(negedge clk_word or negedge rst_n)
     if (!rst_n) begin
-      fine <= W_FINE'(FINE_MAX); band_dac <= W_BAND'(BAND_TOP);
-      kb <= 16'(X_TOP >>> (W_FRAC - KICK_FRAC)); code_f2 <= W_FINE'(FINE_MAX);
+      fine_n <= '0; band_dac_n <= '0;          // fine 1023, band 3
+      for (int j = 0; j < 33; j++) kc[j] <= W_FINE'(FINE_MAX);
+      code_f2 <= W_FINE'(FINE_MAX);
       band_f2 <= W_BAND'(BAND_TOP); kick_f2 <= 1'b0;
-      uf2_1 <= '0; uf2_3 <= '0; uf2_5 <= '0; uf2_7 <= '0;
       intg_f <= X_TOP; band_f <= W_BAND'(BAND_TOP); kick_f <= 1'b0; rf <= '0;
-      uf1 <= '0; uf3 <= '0; uf5 <= '0; uf7 <= '0; r_f <= '0;
+      uf1 <= '0; uf3 <= '0; uf5 <= '0; uf7 <= '0; uf9 <= '0; uf11 <= '0; uf13 <= '0; uf15 <= '0; r_f <= '0;
     end else begin
-      fine     <= kick_f2 ? f_sel : code_f2;
-      band_dac <= band_f2;
-      kb       <= kb_n;
+      fine_n     <= ~(kick_f2 ? f_sel : code_f2);
+      band_dac_n <= ~band_f2;
+      for (int j = 0; j < 33; j++) kc[j] <= kc_n[j];
       code_f2  <= intg_f[W_FRAC+W_FINE-1:W_FRAC];
       band_f2  <= band_f; kick_f2 <= kick_f;
-      uf2_1 <= uf1; uf2_3 <= uf3; uf2_5 <= uf5; uf2_7 <= uf7;
       intg_f <= intg; band_f <= band; kick_f <= kick; rf <= g6_r;
-      uf1 <= g6_u1; uf3 <= g6_u3; uf5 <= g6_u5; uf7 <= g6_u7; r_f <= rw;
+      uf1 <= g6_u1; uf3 <= g6_u3; uf5 <= g6_u5; uf7 <= g6_u7;
+      uf9 <= g6_u9; uf11 <= g6_u11; uf13 <= g6_u13; uf15 <= g6_u15; r_f <= rw;
     end
 
   assign code = intg[W_FRAC+W_FINE-1:W_FRAC];

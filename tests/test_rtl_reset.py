@@ -17,7 +17,7 @@ def test_product_has_no_unknown_output(tmp_path):
 
 @pytest.mark.parametrize("module, reset_line", [
     ("rx_seq.sv", "en_fast <= 1'b0; "),
-    ("rx_loop.sv", "fine <= W_FINE'(FINE_MAX); "),
+    ("rx_loop.sv", "fine_n <= '0; "),
 ])
 def test_a_missing_reset_is_caught(tmp_path, module, reset_line):
     rtl = tmp_path / "rtl"

@@ -12,9 +12,9 @@ from there (DEFAULTS, ADDRESS, CONSTANT).
 | rx_pkg.sv | package rx_pkg | widths, constants, defaults, register numbers, state codes | |
 | rx_logic.sv | rx_logic (top) | clk_word and pclk, asynchronous; rst_n (clk_word domain), presetn (both domains) | word complete to the launch of band and fine: 1.5 words (falling edge); the DAC a quarter word later |
 | rx_deser.sv | 1:2 | clk_word, both edges; rst_n | word complete at the rising edge (bits 0-7 at the falling edge before) |
-| rx_detect.sv | detector and sum | clk_word, both edges: S0 (lo half) falling, S1 (hi half, c) rising; rst_n | c 1 word after the word is complete |
+| rx_detect.sv | detector and sum | clk_word, both edges: S0 (lo half, c_lo's one-hot) falling, S1 (hi half, c, c_hi's one-hot) rising; rst_n | c 1 word after the word is complete |
 | rx_loop.sv | the launch (S2), the integral's step (S3), PI filter (S4), bands, lock, unlock, stored code, warm start, the schedule's and warm codes' pipelines | clk_word, both edges; rst_n | launch 0.5 word after S1; intg 2 words after S1 |
-| rx_add.sv | parallel-prefix (Kogge-Stone) adder | none | none |
+| rx_add.sv | parallel-prefix (Kogge-Stone) adder, its levels kept nets (abc otherwise folds it into a ripple of maj3 cells) | none | none |
 | rx_prbs7.sv | PRBS7 checker | clk_word rising; rst_n | 3 words (`PRBS_LATENCY`): error bits, their sum, then the count |
 | rx_seq.sv | wake sequencer | pclk rising; presetn | 1 pclk |
 | rx_apb.sv | APB registers | pclk rising; presetn | writes at the access phase's edge; reads combinational |
@@ -90,21 +90,22 @@ TRACK 3, STORE 4, IDLE 5, FAIL 6, STOP 7. Loop modes: HOLD 0, ACQ 1, CONFIRM 2, 
 Word W_k completes in rx_deser's word register at rising edge k; its bits 0-7 were taken at falling
 edge k − ½. By the project's convention (model/loop.py, the lane) the word's last bit is sampled half a
 word before edge k. Each register takes its new value from the values all registers held before its
-edge; model/loop.py holds the same registers (_logic_fall, _logic_rise) and tests/test_loop_rtl.py
-replays the model's words into the RTL and compares every word.
+edge; model/loop.py holds the same stages and delays (_logic_fall, _logic_rise; the kick's terms in
+the model's form B, c_lo·u, c_hi where the RTL holds the 33 candidates and the halves' one-hots) and
+tests/test_loop_rtl.py replays the model's words into the RTL and compares every word.
 
 | stage | edge | registered | from | routed worst slack, ss | routed worst slack, ff |
 |---|---|---|---|---|---|
 | deser lo | falling k − ½ | d_lo, e_lo: W_k's bits 0-7 | d_in, e_in | pending the flow | pending the flow |
 | deser word | rising k | d_word, e_word: W_k (rx_data) | d_in, d_lo, e_lo | pending the flow | pending the flow |
 | copies | falling k − ½ | W_(k−1)'s d[8..15], e[15] | the word register | pending the flow | pending the flow |
-| S0 | falling k + ½ | lo half of W_k: c_lo for the mode's detector less r_w in ACQ; \|c_lo\|·u and c_lo's sign; transitions, odd runs, edge errors of bits 0-7 | d_lo, e_lo, the copies; mode and r_w (falling copy) as after rising k; u's multiples (falling copy) | pending the flow | pending the flow |
-| S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits), c_hi's one-hot (17), n_trans, n_odd, n_eerr | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k | pending the flow | pending the flow |
-| kick's base | falling k + ½ | B = (intg ≫ 6) − R, intg's code, band, kick enable, u's multiples | the falling copies made at falling k − ½ of intg, band, kick, R, u (as after rising k − 1) | pending the flow | pending the flow |
-| S2 (launch) | falling k + 1½ | fine = sat((B + c_lo·u + c_hi·u) ≫ 4), or intg's code; band | B and its copies (falling k + ½), S0 (falling k + ½), c_hi's one-hot (rising k + 1): the 17 sums B + c_lo·u + j·u formed side by side, the one-hot picks one | pending the flow | pending the flow |
+| S0 | falling k + ½ | lo half of W_k, both detectors: c_lo − r_w (ABPD), c_lo (IAPD); c_lo's one-hot (17) for the mode's detector; transitions, odd runs, edge errors of bits 0-7 | d_lo, e_lo, the copies; r_w (falling copy) as after rising k − 1; the mode as after rising k picks the one-hot's detector (the last gate) | pending the flow | pending the flow |
+| S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits, one adder), c_hi's one-hot (17), n_trans, n_odd, n_eerr (one adder each) | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k picks the detector | pending the flow | pending the flow |
+| kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | pending the flow | pending the flow |
+| S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: 17 rows picked, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | pending the flow | pending the flow |
 | DAC | ckd4 rising k + 1¾ | idac10's retiming register (outside rx_logic) | band, fine | | |
-| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add) | S1's c; ui's multiples | pending the flow | pending the flow |
-| S4 | rising k + 3 | intg, band, mode, kick enable, run, the reach, the retry's mark, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP}·2^10 side by side, picked by sign bits, the mode and the registered verdict; the loads' codes from registers | pending the flow | pending the flow |
+| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP} | S1's c; ui's multiples; the constants (registered) | pending the flow | pending the flow |
+| S4 | rising k + 3 | intg, band, mode, kick enable, run, the reach, the retry's mark, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | pending the flow | pending the flow |
 | windows | rising | sums of c, transitions, odd runs, edge errors; the totals at the window's last word | S1's registers | pending the flow | pending the flow |
 | verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | pending the flow | pending the flow |
 | restart | rising (S4's + 1) | the window, its count q and both checkpoints restart; a verdict in flight dropped | S4's restart, registered | pending the flow | pending the flow |
@@ -117,8 +118,8 @@ after W_k's last bit (at most 2.5: doc/interfaces.md). The model applies a new c
 the first two of the four DCO periods of the half word after the falling launch run at the old code,
 the last two at the new one (Link._half_word takes the code per pair of periods). The integral step
 of W_k enters intg at rising k + 3 (1.5 words after the kick's launch) and reaches the DCO with the
-kick launched at falling k + 4½ (the base B takes intg as it was one word before the launch's word,
-so that the final stage holds only the 17 sums and their pick): 5.25 words after the last bit. The
+kick launched at falling k + 4½ (the candidates take intg as it was one word before the launch's
+word, so that the final stage holds only their pick): 5.25 words after the last bit. The
 gain schedule's units are those of the code as it was five to six words before (G1 takes band and
 intg as after the last edge); the warm codes' third stage those of the code three to four words
 before (the hint's base, the retry's mark, CONFIRM's return). A window's verdict acts two edges
@@ -143,7 +144,8 @@ the cited paper, {early, late}:
 nE, nL: the numbers of earlies and lates. S0 sums bits 0-7, S1 bits 8-15, each half for both
 detectors; the mode as after rising edge k (the one the loop holds between edges k and k + 1) picks
 ABPD with r_w (ACQ) or IAPD with no bias for word k in both halves. c = nL − nE − (ACQ ? r_w : 0),
-6-bit two's complement (−31..16); r_w as after rising edge k − 1 (S0 takes its falling copy).
+6-bit two's complement (−31..16); r_w as after rising edge k − 1 (S0 takes its falling copy). The
+kick takes nL − nE (no r_w) as c_lo + c_hi, each half as a one-hot.
 
 Per-word counts (d[−8..−1] the previous word's d[8..15]):
 - n_trans = #{i = 0..15 : d[i] ≠ d[i−1]}.
@@ -240,7 +242,8 @@ The controls are taken in this order; the first that applies is the edge's actio
 7. locked = (mode after the edge = TRACK). The kick's enable = a PI mode after the edge and no load
    (start, WAIT's load, wrap, retry, reach reload, CONFIRM's return, TRACK's unlock) at the edge.
 
-The kick (S2): fine = sat(⌊(B + c_lo·u + c_hi·u) / 2^4⌋) to 0..1023, B = ⌊intg / 2^6⌋ − R, with u
+The kick (S2): fine = sat(⌊(B + c_lo·u + c_hi·u) / 2^4⌋) to 0..1023, B = ⌊intg / 2^6⌋ − R (the RTL
+forms the 33 codes for c_lo + c_hi = −16..16 a word ahead and picks one by the halves' one-hots), with u
 = min(⌊g_p·2^(sh_p − 6)⌋, `KICK_UNIT_MAX`) the kick's unit in 2^−4 code (g_p, sh_p the schedule's
 mantissa and shift for kp) and R = r_w·u (r_w in ACQ, else 0): the kick is c·u with c's r, as
 (c·g_p)·2^(sh_p − 10) codes was before, exact at the default gains (sh_p ≥ 6). When the kick's
