@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff runs the benches with this PATH, so the benches' python3 is the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build gds gds-layout layout-plot lane test lane-phase lane-code-offset plots clean
+.PHONY: all build gds gds-layout layout-plot lane capture test lane-phase lane-code-offset plots clean
 
 all: build
 
@@ -68,6 +68,14 @@ endef
 lane: build
 	$(call lane_run,)
 
+# The cold capture over seeds 1 to 24 at tt, ss and ff (benches/capture.py): the model bench's cold
+# cases replayed on the DCO laws and pulse responses that the model bench's last runs wrote under
+# build/signoff/rx.sim.model/ (`signoff sim signoff/rx.toml model --corner tt,ss,ff` first; a missing
+# law fails). PATTERN=prbs31 or 8b10b picks the data, CAPTURE_JOBS the processes (default 3).
+CAPTURE_JOBS ?= 3
+capture: $(VENV)/ready
+	$(PYTHON) -m benches.capture --jobs $(CAPTURE_JOBS) $(if $(PATTERN),--pattern $(PATTERN))
+
 # The tests run beside signoff (they take about 3 CPU minutes, mostly one core, while signoff's
 # benches fill the others); their log is printed after signoff's, and either failing fails the target.
 # signoff/rx.toml runs in the foreground; every other configuration (the drawn blocks, short runs)
@@ -117,8 +125,8 @@ layout-plot: build/gds/dco_core.gds $(VENV)/ready
 model-plots: build
 	MODEL_PLOTS=$(CURDIR)/plots signoff sim signoff/rx.toml model --corner tt
 
-# rx_logic's flow: the kit's stock OpenROAD flow on sky130hd (flow/rx_logic.sh, 11 to 15 wall
-# minutes on two threads) into build/flow/, its routed figures (benches/flow.py: setup and hold
+# rx_logic's flow: the kit's stock OpenROAD flow on sky130hd (flow/rx_logic.sh, on four threads;
+# signoff/rx.toml's flow bench gives its wall time as run) into build/flow/, its routed figures (benches/flow.py: setup and hold
 # slack of both corners, route and antenna violations), then the routed block's picture
 # plots/rx_logic_layout.png, titled with the run that made it.
 FLOW_RESULTS = build/flow/results/sky130hd/rx_logic/base
