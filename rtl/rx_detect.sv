@@ -4,16 +4,17 @@
 // edge errors (e[i] != d[i] where d[i] = d[i+1]).
 // S0, clk_word falling edge k + 1/2: word k's bits 0-7 (rx_deser's falling half, held since falling
 //   k - 1/2) with word k-1's d[8..15], e[15] (copied from the word register at falling k - 1/2):
-//   the lo half's sums late - early for both detectors (the ABPD's less r, the IAPD's), each also
-//   as a one-hot of c_lo + 8, and the lo half's counts. No mode is read here.
+//   the lo half's sums late - early for both detectors (the ABPD's less r, the IAPD's), the
+//   one-hot of c_lo + 8 for the loop's mode's detector (the mode after rising edge k, a register
+//   beside it, at the last gate: half a word), and the lo half's counts.
 // S1, rising edge k + 1, a full word from the word register: the hi half's sums and counts (bits
 //   8-15, e[7] and d[0..7] from the word register too); the loop's mode (the one after rising edge
 //   k) picks the detector for both halves (ABPD with r in ACQ, IAPD otherwise): the word's c =
-//   c_lo - r + c_hi (6 bits, one adder), the detector's sum c_lo + c_hi as a one-hot of
-//   c_lo + c_hi + 16 (for the kick's select; from the halves' one-hots, an AND-OR, no adder), and
-//   the counts (one adder each). The paths from S0 are half a word: one adder or one AND-OR.
-// Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low (every register 0, the
-// one-hots at c_lo = 0).
+//   c_lo - r + c_hi (6 bits: S0's term and the hi half's two sums of four as a carry-save row and
+//   one adder), the one-hot of c_hi + 8 (rx_loop's launch picks the kick's candidate by c_lo's and
+//   c_hi's one-hots), and the counts (likewise). The paths from S0 are half a word: one adder.
+// Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low (every register 0, c_lo's
+// one-hot at c_lo = 0).
 // Latency: a word complete at rising edge k has its c and counts registered at k + 1.
 module rx_detect
   import rx_pkg::*;
@@ -64,6 +65,14 @@ module rx_detect
     q0 = 4'(p0) + 4'(p1);
     q1 = 4'(p2) + 4'(p3);
     sd8 = 5'(q0) + 5'(q1);
+  endfunction
+
+  // sum over 4 bits of (late - early), -4..4
+  function automatic logic signed [3:0] sd4(input logic [3:0] l, input logic [3:0] e);
+    logic signed [2:0] p0, p1;
+    p0 = $signed({2'b0, l[0]}) - $signed({2'b0, e[0]}) + $signed({2'b0, l[1]}) - $signed({2'b0, e[1]});
+    p1 = $signed({2'b0, l[2]}) - $signed({2'b0, e[2]}) + $signed({2'b0, l[3]}) - $signed({2'b0, e[3]});
+    sd4 = 4'(p0) + 4'(p1);
   endfunction
 
   // the number of ones among 8 bits, as a balanced tree
@@ -131,6 +140,7 @@ module rx_detect
 
   // ---- S1: the hi half (rising edge) ----
   logic signed [4:0] cha, chi;
+  logic signed [3:0] qa0, qa1, qi0, qi1;    // the hi half's quads (c's adder takes them apart)
   logic [3:0] th0, th1, oh0, oh1, eh0, eh1; // the hi half's counts in groups of four
   always_comb begin
     logic [2:0] t;
@@ -147,25 +157,32 @@ module rx_detect
     end
     cha = sd8(lt, ea);
     chi = sd8(lt, ei);
+    qa0 = sd4(lt[3:0], ea[3:0]); qa1 = sd4(lt[7:4], ea[7:4]);
+    qi0 = sd4(lt[3:0], ei[3:0]); qi1 = sd4(lt[7:4], ei[7:4]);
     th0 = pop4(tr[3:0]); th1 = pop4(tr[7:4]);
     oh0 = pop4(od[3:0]); oh1 = pop4(od[7:4]);
     eh0 = pop4(er[3:0]); eh1 = pop4(er[7:4]);
   end
 
-  // the mode picks the detector; c = c_lo (- r) + c_hi, one adder; the counts: the hi half's two
-  // groups of four and S0's register as a carry-save row and one adder each
-  logic [W_C-1:0] a_lo, a_hi, c_n;
+  // the mode picks the detector; c = c_lo (- r) + c_hi and the counts: the hi half's two groups of
+  // four and S0's register as a carry-save row and one adder each
+  logic [W_C-1:0] a_lo, c_n;
+  logic [3:0] a_q0, a_q1;
+  logic [11:0] c_s, c_c;
   logic [16:0] o_hi;
   logic [4:0] tr_n, odd_n, eerr_n;
   logic [11:0] t_s, t_c, o_s, o_c, e_s, e_c;
   logic co_c, co_t, co_o, co_e;
   assign a_lo = acq ? s0_ca : s0_ci;
-  assign a_hi = acq ? W_C'(cha) : W_C'(chi);
+  assign a_q0 = acq ? qa0 : qi0;
+  assign a_q1 = acq ? qa1 : qi1;
+  assign c_s = csa_s(12'($signed(a_lo)), 12'($signed(a_q0)), 12'($signed(a_q1)));
+  assign c_c = csa_c(12'($signed(a_lo)), 12'($signed(a_q0)), 12'($signed(a_q1)));
   assign o_hi = acq ? oh17(cha) : oh17(chi);
   assign t_s = csa_s(12'(s0_tr), 12'(th0), 12'(th1));   assign t_c = csa_c(12'(s0_tr), 12'(th0), 12'(th1));
   assign o_s = csa_s(12'(s0_odd), 12'(oh0), 12'(oh1));  assign o_c = csa_c(12'(s0_odd), 12'(oh0), 12'(oh1));
   assign e_s = csa_s(12'(s0_eerr), 12'(eh0), 12'(eh1)); assign e_c = csa_c(12'(s0_eerr), 12'(eh0), 12'(eh1));
-  rx_add #(.W(W_C)) u_c (.a(a_lo), .b(a_hi), .ci(1'b0), .s(c_n), .co(co_c));
+  rx_add #(.W(W_C)) u_c (.a(c_s[W_C-1:0]), .b(c_c[W_C-1:0]), .ci(1'b0), .s(c_n), .co(co_c));
   rx_add #(.W(5)) u_tr (.a(t_s[4:0]), .b(t_c[4:0]), .ci(1'b0), .s(tr_n), .co(co_t));
   rx_add #(.W(5)) u_od (.a(o_s[4:0]), .b(o_c[4:0]), .ci(1'b0), .s(odd_n), .co(co_o));
   rx_add #(.W(5)) u_er (.a(e_s[4:0]), .b(e_c[4:0]), .ci(1'b0), .s(eerr_n), .co(co_e));

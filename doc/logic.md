@@ -100,7 +100,7 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | deser word | rising k | d_word, e_word: W_k (rx_data) | d_in, d_lo, e_lo | pending the flow | pending the flow |
 | copies | falling k − ½ | W_(k−1)'s d[8..15], e[15] | the word register | pending the flow | pending the flow |
 | S0 | falling k + ½ | lo half of W_k, both detectors: c_lo − r_w (ABPD), c_lo (IAPD); c_lo's one-hot (17) for the mode's detector; transitions, odd runs, edge errors of bits 0-7 | d_lo, e_lo, the copies; r_w (falling copy) as after rising k − 1; the mode as after rising k picks the one-hot's detector (the last gate) | pending the flow | pending the flow |
-| S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits, one adder), c_hi's one-hot (17), n_trans, n_odd, n_eerr (one adder each) | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k picks the detector | pending the flow | pending the flow |
+| S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits: S0's term and the hi half's two sums of four as a carry-save row and one adder), c_hi's one-hot (17), n_trans, n_odd, n_eerr (likewise) | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k picks the detector | pending the flow | pending the flow |
 | kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | pending the flow | pending the flow |
 | S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: 17 rows picked, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | pending the flow | pending the flow |
 | DAC | ckd4 rising k + 1¾ | idac10's retiming register (outside rx_logic) | band, fine | | |
