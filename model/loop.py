@@ -632,6 +632,7 @@ EERR_SHIFT = _K["EERR_SHIFT"]
 EERR_LOCK_SHIFT = _K["EERR_LOCK_SHIFT"]
 EERR_TRACK_SHIFT = _rtl_param("EERR_TRACK_SHIFT")
 HINT_RUN = _K["HINT_RUN"]
+HINT_FLOOR_K = _K["HINT_FLOOR_K"]            # the hint's reach: floor = base - HINT_FLOOR_K delta
 DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
 WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
 LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
@@ -655,7 +656,7 @@ N_REGS = 18
  L_S3_I, L_RW, L_TA, L_TW, L_NEAR,                                                   # S3, the bias
  L_MODE, L_BAND, L_INTG, L_KICK, L_LOCKED, L_ARMED, L_STORE_ACK, L_QCOUNT,             # S4
  L_CP1B, L_CP2B, L_CP1I, L_CP2I, L_SB, L_SF, L_SV, L_REACH_ON, L_REACH_FLOOR, L_REACH_B, L_REACH_F,
- L_REACH_WB, L_REACH_WI, L_HINT_USED, L_RUN, L_SINCE, L_RSTW,
+ L_REACH_WB, L_REACH_WI, L_RUN, L_SINCE, L_RSTW,
  L_MARK_V, L_MARK_B, L_MARK_F, L_MARK_WB, L_MARK_WF, L_RETRY_USED,                     # the retry
  L_WCNT, L_SUMC, L_ATR, L_AODD, L_AEERR, L_WT_V, L_WT_C, L_WT_TR, L_WT_ODD, L_WT_EERR,  # windows
  L_VD_V, L_VD_SUMOK, L_VD_SUMBAD, L_VD_DENS, L_VD_ODD, L_VD_EERR, L_VD_ELOCK, L_VD_ETRACK,   # verdicts
@@ -664,8 +665,10 @@ N_REGS = 18
  L_G3_WB, L_G3_WF, L_G3_FLOOR, L_G3_B, L_G3_F, L_G3_M, L_G3_GMUL, L_G3_SHI, L_G3_SHP,
  L_G4_U, L_G4_UI, L_G4_R, L_G5_U, L_G5_UI, L_G5_R, L_G6_U, L_G6_R,
  L_SW1_X, L_SW1_B, L_SW1_F, L_SW2_X, L_SW2_B, L_SW2_F, L_SW2_D,                        # stored code's
- L_WST_B, L_WST_F, L_FLST, L_WS_CNT) = range(126)                                      #   warm unit
-N_LS = 126
+ L_WST_B, L_WST_F, L_FLST, L_WS_CNT,                                                   #   warm unit
+ L_G3_D, L_MARK_FL, L_C_ACQ, L_ODD_LAST, L_AHIT, L_WT_HIT, L_MARK_BEST,                # the capture
+ L_G3_FL2, L_CPD, L_CPW_B, L_CPW_F, L_CPW_FL) = range(137)                             #   CP1's warm unit
+N_LS = 137
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
@@ -867,6 +870,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     c_hi = nl - nea if acq else nl - nei
     nw[L_S1_CHI] = c_hi
     nw[L_C] = _wrap(ls[L_S0_C] + c_hi, 6)
+    nw[L_C_ACQ] = 1 if acq else 0
     nw[L_NTR] = ls[L_S0_TR] + ntr
     nw[L_NODD] = ls[L_S0_ODD] + nodd
     nw[L_NEERR] = ls[L_S0_EERR] + ner
@@ -907,25 +911,25 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         if ctl[C_WARM] != 0 and ls[L_SV] != 0:
             b_n = ls[L_WST_B]
             x = ls[L_WST_F] << W_FRAC
-            nw[L_REACH_ON] = 1
+            nw[L_REACH_ON] = 3
             nw[L_REACH_FLOOR] = ls[L_FLST]
             nw[L_REACH_B] = ls[L_SB]
             nw[L_REACH_F] = ls[L_SF]
             nw[L_REACH_WB] = ls[L_WST_B]
             nw[L_REACH_WI] = ls[L_WST_F] << W_FRAC
-            nw[L_HINT_USED] = 1
         else:
             b_n = BAND_TOP
             x = X_TOP
             nw[L_REACH_ON] = 0
-            nw[L_HINT_USED] = 0
         m_n = LM_HOLD
         restart = True
         load = True
         nw[L_ARMED] = 1
         n_near = 0
         nw[L_MARK_V] = 0
+        nw[L_MARK_BEST] = 0
         nw[L_RETRY_USED] = 0
+        nw[L_ODD_LAST] = 1
         nw[L_TW] = 8 << kwe                    # a word's nominal transitions until a window has counted
     elif ctl[C_RUN] == 0:
         m_n = LM_HOLD
@@ -949,81 +953,127 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             m_n = LM_ACQ
             restart = True
             load = True
-            nw[L_REACH_ON] = 1
+            nw[L_REACH_ON] = 3
             nw[L_REACH_FLOOR] = ls[L_FLST]
             nw[L_REACH_B] = ls[L_SB]
             nw[L_REACH_F] = ls[L_SF]
             nw[L_REACH_WB] = ls[L_WST_B]
             nw[L_REACH_WI] = ls[L_WST_F] << W_FRAC
-            nw[L_HINT_USED] = 1
             n_near = 0
+            nw[L_MARK_BEST] = 0
             nw[L_MARK_V] = 0
             nw[L_RETRY_USED] = 0
     else:
         x = intg + ls[L_S3_I]
         kick = True
         if mode == LM_ACQ:
-            if c >= 0 or (vd and sum_ok):
-                # a sign of the rate (a word with c >= 0, a window within T): the retry's mark, the
-                # code the warm codes' unit holds (three words before) and its warm code
+            reach = ls[L_REACH_ON]             # 0 off, 1 first pass (near), 2 retry (near), 3 armed far
+            n_reach = reach
+            if vd and reach == 0 and odd_ok and ls[L_WT_HIT] >= 2 and ls[L_WT_HIT] > ls[L_MARK_BEST]:
+                # the retry's mark: the window of the pass with the most words c >= 0 formed in ACQ (at
+                # least 2, odd-length runs enough) while the reach is off; its code: the window's start
+                # (CP1), with its warm code and its floor 2 delta below from CP1's warm unit (G3 three
+                # edges after CP1 was taken, held from then on)
+                cpw = (ls[L_CPD] & 4) != 0
                 nw[L_MARK_V] = 1
-                nw[L_MARK_B] = ls[L_G3_B]
-                nw[L_MARK_F] = ls[L_G3_F]
-                nw[L_MARK_WB] = ls[L_G3_WB]
-                nw[L_MARK_WF] = ls[L_G3_WF]
+                nw[L_MARK_BEST] = ls[L_WT_HIT]
+                nw[L_MARK_B] = ls[L_CP1B]
+                nw[L_MARK_F] = (ls[L_CP1I] >> W_FRAC) & FINE_MAX
+                nw[L_MARK_WB] = ls[L_G3_WB] if cpw else ls[L_CPW_B]
+                nw[L_MARK_WF] = ls[L_G3_WF] if cpw else ls[L_CPW_F]
+                nw[L_MARK_FL] = ls[L_G3_FL2] if cpw else ls[L_CPW_FL]
             if vd and sum_ok and dens_ok and not odd_ok:
                 x = x - (S1_DROP << W_FRAC)
             if x > INTG_MAX:
                 x = INTG_MAX
+            wrapped = False
             if band != 0 and x < (regs[R_L] << W_FRAC):
                 b_n = band - 1
-                x = x + ((s_step + m_margin) << W_FRAC)
+                if reach == 1 or reach == 2:
+                    x = x + (s_step << W_FRAC)     # near: no M; the first pass's reach waits for a dwell
+                    if reach == 1:
+                        n_reach = 3
+                else:
+                    x = x + ((s_step + m_margin) << W_FRAC)
                 restart = True                 # a band step or wrap: a fresh window and count
                 load = True
             elif band == 0 and x < 0:
                 if ls[L_MARK_V] != 0 and ls[L_RETRY_USED] == 0:
-                    # the pass ends unlocked after a sign of the rate: the retry, warm(mark) at r_near
+                    # the pass ends unlocked: warm(mark) at r_near, the reach's retry state with the
+                    # floor 2 delta below the mark
                     b_n = ls[L_MARK_WB]
                     x = ls[L_MARK_WF] << W_FRAC
                     nw[L_RETRY_USED] = 1
-                    n_near = 1
+                    n_reach = 2
+                    nw[L_REACH_FLOOR] = ls[L_MARK_FL]
+                    nw[L_REACH_B] = ls[L_MARK_B]
+                    nw[L_REACH_F] = ls[L_MARK_F]
+                    nw[L_REACH_WB] = b_n
+                    nw[L_REACH_WI] = x
                 else:                          # the wrap: band 3, code 1023, a new pass
                     b_n = BAND_TOP
                     x = X_TOP
-                    nw[L_REACH_ON] = 0
-                    nw[L_HINT_USED] = 0
+                    n_reach = 0
                     nw[L_RETRY_USED] = 0
-                    n_near = 0
                 nw[L_MARK_V] = 0
+                nw[L_MARK_BEST] = 0
                 restart = True
                 load = True
                 kick = False
-            n_run = ls[L_RUN] + 1 if c >= 0 else 0
+                wrapped = True
+            n_run = ls[L_RUN] + 1 if (c >= 0 and ls[L_C_ACQ] != 0) else 0
             if n_run > 15:
                 n_run = 15
-            if n_run >= HINT_RUN:
-                n_near = 1                     # the phase dwells: r_near for the rest of the pass
-            if ls[L_REACH_ON] != 0 and ls[L_SINCE] >= 1 and ls[L_G1_XL] < ls[L_REACH_FLOOR]:
-                # the sweep passed its reach (base - delta) unlocked: warm(base) once more (base: the
-                # stored code in a warm sweep, the hint's code in a cold one)
-                b_n = ls[L_REACH_WB]
-                x = ls[L_REACH_WI]
-                restart = True
-                load = True
-                kick = False
-                nw[L_REACH_ON] = 0
-                n_run = 0
-                n_near = 1                     # the reach's retry at r_near
-            elif ls[L_REACH_ON] == 0 and ls[L_HINT_USED] == 0 and n_run >= HINT_RUN:
-                # HINT_RUN words in a row with c >= 0 (the phase slips slowly: the rate within about
-                # 0.5 %): the reach from the code the warm codes' unit holds (three words before)
-                nw[L_REACH_ON] = 1
-                nw[L_REACH_B] = ls[L_G3_B]
-                nw[L_REACH_F] = ls[L_G3_F]
-                nw[L_REACH_FLOOR] = ls[L_G3_FLOOR]
-                nw[L_REACH_WB] = ls[L_G3_WB]
-                nw[L_REACH_WI] = ls[L_G3_WF] << W_FRAC
-                nw[L_HINT_USED] = 1
+            odd_last = ls[L_ODD_LAST] != 0       # the last verdict had odd-length runs enough
+            if vd:
+                nw[L_ODD_LAST] = 1 if odd_ok else 0
+            if not wrapped:
+                if vd and not odd_ok and (reach == 1 or reach == 2):
+                    # a window without odd-length runs while near: twice the rate; the sweep on at r_far
+                    n_reach = 0
+                    n_run = 0
+                elif reach != 0 and ls[L_SINCE] >= 1 and ls[L_G1_XL] < ls[L_REACH_FLOOR]:
+                    # the sweep passed its reach unlocked: warm(base) once more at r_near (first pass
+                    # or armed far), or on at r_far (after the retry)
+                    if reach == 1 or reach == 3:
+                        b_n = ls[L_REACH_WB]
+                        x = ls[L_REACH_WI]
+                        restart = True
+                        load = True
+                        kick = False
+                        n_reach = 2
+                    else:
+                        n_reach = 0
+                    n_run = 0
+                elif reach == 0 and ls[L_MARK_V] != 0 and ls[L_SINCE] >= 1 and ls[L_G1_XL] < ls[L_MARK_FL]:
+                    # the sweep passed 2 delta below the mark with no hint: warm(mark) at r_near
+                    b_n = ls[L_MARK_WB]
+                    x = ls[L_MARK_WF] << W_FRAC
+                    n_reach = 2
+                    nw[L_REACH_FLOOR] = ls[L_MARK_FL]
+                    nw[L_REACH_B] = ls[L_MARK_B]
+                    nw[L_REACH_F] = ls[L_MARK_F]
+                    nw[L_REACH_WB] = b_n
+                    nw[L_REACH_WI] = x
+                    nw[L_MARK_V] = 0
+                    nw[L_MARK_BEST] = 0
+                    restart = True
+                    load = True
+                    kick = False
+                    n_run = 0
+                elif reach == 3 and n_run >= HINT_RUN and odd_last:
+                    n_reach = 1                # the phase dwells: r_near, the armed reach kept
+                elif reach == 0 and n_run >= HINT_RUN and odd_last:
+                    # HINT_RUN words in a row with c >= 0 at r_far: the reach from the code the warm
+                    # codes' unit holds (three words before), floor HINT_FLOOR_K deltas below
+                    n_reach = 1
+                    nw[L_REACH_B] = ls[L_G3_B]
+                    nw[L_REACH_F] = ls[L_G3_F]
+                    nw[L_REACH_FLOOR] = ls[L_G3_FLOOR] - (HINT_FLOOR_K - 1) * ls[L_G3_D]
+                    nw[L_REACH_WB] = ls[L_G3_WB]
+                    nw[L_REACH_WI] = ls[L_G3_WF] << W_FRAC
+            nw[L_REACH_ON] = n_reach
+            n_near = 1 if (n_reach == 1 or n_reach == 2) else 0
             if vd:
                 if good:
                     q_n = (ls[L_QCOUNT] + 1) & 15
@@ -1083,9 +1133,16 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     wmask = (1 << regs[R_WCNT_BITS]) - 1
     bits = 16 << kwe
     nw[L_RSTW] = 1 if restart else 0
+    cp1_set = rst_w or (mode != LM_HOLD and vd)
+    nw[L_CPD] = ((ls[L_CPD] << 1) & 6) | (1 if cp1_set else 0)
+    if (ls[L_CPD] & 4) != 0:                   # CP1's warm code and 2-delta floor, three edges on
+        nw[L_CPW_B] = ls[L_G3_WB]
+        nw[L_CPW_F] = ls[L_G3_WF]
+        nw[L_CPW_FL] = ls[L_G3_FL2]
     if rst_w:
         nw[L_WCNT] = 0
         nw[L_SUMC] = 0
+        nw[L_AHIT] = 0
         nw[L_ATR] = 0
         nw[L_AODD] = 0
         nw[L_AEERR] = 0
@@ -1099,6 +1156,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     elif mode == LM_HOLD:
         nw[L_WCNT] = 0
         nw[L_SUMC] = 0
+        nw[L_AHIT] = 0
         nw[L_ATR] = 0
         nw[L_AODD] = 0
         nw[L_AEERR] = 0
@@ -1114,6 +1172,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_WT_V] = 0
         if ls[L_WCNT] >= (1 << kwe) - 1:       # the window's last word: its totals, registered
             nw[L_WT_C] = ls[L_SUMC] + ls[L_C]
+            nw[L_WT_HIT] = ls[L_AHIT] + (1 if (ls[L_C] >= 0 and ls[L_C_ACQ] != 0) else 0)
             nw[L_WT_TR] = ls[L_ATR] + ls[L_NTR]
             nw[L_TW] = ls[L_ATR] + ls[L_NTR]
             nw[L_WT_ODD] = ls[L_AODD] + ls[L_NODD]
@@ -1121,12 +1180,14 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             nw[L_WT_V] = 1
             nw[L_WCNT] = 0
             nw[L_SUMC] = 0
+            nw[L_AHIT] = 0
             nw[L_ATR] = 0
             nw[L_AODD] = 0
             nw[L_AEERR] = 0
         else:
             nw[L_WCNT] = (ls[L_WCNT] + 1) & wmask
             nw[L_SUMC] = ls[L_SUMC] + ls[L_C]
+            nw[L_AHIT] = ls[L_AHIT] + (1 if (ls[L_C] >= 0 and ls[L_C_ACQ] != 0) else 0)
             nw[L_ATR] = ls[L_ATR] + ls[L_NTR]
             nw[L_AODD] = ls[L_AODD] + ls[L_NODD]
             nw[L_AEERR] = ls[L_AEERR] + ls[L_NEERR]
@@ -1148,8 +1209,10 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     # transitions a word over the nominal 8, rounded half up, at most 15 (two edges: the window's
     # transitions a word in eighths, then r_w) ----------------
     nw[L_TA] = (ls[L_TW] << 3) >> kwe          # transitions a word, 1/8 (64: 8 a word)
-    r_sel = regs[R_R] if (ls[L_NEAR] != 0 or regs[R_R_FAR] == 0) else regs[R_R_FAR]
-    rw = (r_sel * ls[L_TA] + 32) >> 6
+    if ls[L_NEAR] != 0 or regs[R_R_FAR] == 0:
+        rw = (regs[R_R] * ls[L_TA] + 63) >> 6
+    else:
+        rw = regs[R_R_FAR]
     nw[L_RW] = 15 if rw > 15 else rw
 
     # ---------------- the gain schedule and warm codes of the code as it was (6 stages) -----------
@@ -1169,6 +1232,8 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     nw[L_G3_WB] = wb
     nw[L_G3_WF] = wi >> W_FRAC
     nw[L_G3_FLOOR] = ls[L_G2_XL] - ls[L_G2_D]
+    nw[L_G3_D] = ls[L_G2_D]
+    nw[L_G3_FL2] = ls[L_G2_XL] - 2 * ls[L_G2_D]
     nw[L_G3_B] = ls[L_G2_B]
     nw[L_G3_F] = ls[L_G2_F]
     nw[L_G3_M] = ls[L_G2_M]

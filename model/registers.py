@@ -20,7 +20,8 @@ ADDRESSES = ("CTRL", "BOOST", "R", "GAIN_A", "GAIN_T", "KW", "N", "T", "T_U", "S
 # Constants of the rules that a bit-true port needs (doc/logic.md names each).
 CONSTANTS = ("TICK_PCLK", "STORE_TIMEOUT", "STORE_SNAPS", "S1_DROP", "DENS_LO_NUM", "DENS_HI_NUM",
              "ODD_PER_WORD", "EERR_SHIFT", "WARM_MUL", "WARM_ADD", "WARM_SHIFT", "KW_MAX",
-             "PRBS_ZERO_RUN", "PRBS_SYNC_WORDS", "SH_MAX", "SH_NEG", "EERR_LOCK_SHIFT", "HINT_RUN")
+             "PRBS_ZERO_RUN", "PRBS_SYNC_WORDS", "SH_MAX", "SH_NEG", "EERR_LOCK_SHIFT", "HINT_RUN",
+             "HINT_FLOOR_K")
 
 _LINE = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([^;]+);")
 
@@ -81,8 +82,9 @@ def boost_bits(code):
 
 
 def sweep_codes_per_word(r=None, ki=None):
-    """The acquisition sweep rate s = r 2^(ki - 10) in fine codes a word (R7 wants >= 1)."""
-    r = DEFAULTS["R"] if r is None else r
+    """The acquisition sweep rate s = r 2^(ki - 10) in fine codes a word (R7 wants >= 1); r by default
+    the far sweep's, R_FAR (R's when R_FAR = 0)."""
+    r = (DEFAULTS["R_FAR"] or DEFAULTS["R"]) if r is None else r
     ki = DEFAULTS["KI_ACQ"] if ki is None else ki
     return r * 2.0 ** (ki - 10)
 

@@ -2,11 +2,12 @@
 // launch of band and fine (S2), the integral's step (S3), the 21-bit PI filter's one recursion with
 // the band steps and the wrap (ACQ), the lock over windows, the confirmation with IAPD and r = 0
 // (R5), the double-rate rule (S1: odd-length runs), the TRACK clamp and unlock rules (R8, R9), the stored code (S4,
-// R10), the warm start and the sweep's reach (a sweep that passes base - delta unlocked reloads
-// warm(base) once; base: the stored code in a warm sweep, in a cold one the code where HINT_RUN
-// words in a row had c >= 0), the two sweep rates (r_far until that dwell, then r_near) with the
-// bias scaled by the last window's transitions, and the retry of a pass that ends unlocked after a
-// sign of the rate (warm(mark) at r_near instead of the wrap, once a pass).
+// R10), the warm start and the capture (REACH: 0 off, 1 first pass near, 2 retry near, 3 armed at
+// r_far until a dwell; a sweep that passes its floor unlocked reloads warm(base) at r_near; base:
+// the stored code in a warm sweep, in a cold one the code where HINT_RUN words in a row had c >= 0,
+// floor 2 delta below), the two sweep rates (r_far unscaled; r_near times the last window's
+// transitions, rounded up), the pass's mark (the window of most words c >= 0: its own reach 2 delta
+// below it, and the retry at the pass's end, once a pass) and the double-rate gate (ODD_LAST).
 // Clock: clk_word, both edges. Reset: rst_n, asynchronous, active low: mode HOLD, band 3, intg at
 // code 1023 (the cold start), stored code invalid, every pipeline register 0 (the launch at band 3,
 // fine 1023).
@@ -80,6 +81,7 @@ module rx_loop
   localparam int KS = 17;                 // the kick's sums, 2^-KICK_FRAC code, two's complement
   localparam int WM2 = W_KM + 1;          // the kick's unit multiples m u, m = 0..16
   localparam int SINCE_MAX = 7;
+  localparam int W_AH = KW_MAX + 1;      // a window's count of words (2^KW_MAX at most)
 
   // ================= registers =================
   logic signed [W_INTG-1:0] intg;
@@ -97,25 +99,33 @@ module rx_loop
   logic [W_BAND-1:0]        cp1_band, cp2_band;
   logic signed [W_INTG-1:0] cp1_intg, cp2_intg;
   logic                     armed;
-  logic                     reach_on;
+  logic [1:0]               reach;         // 0 off, 1 first pass (near), 2 retry (near), 3 armed (r_far)
   logic [W_XL-1:0]          reach_floor;
   logic [W_BAND-1:0]        reach_band, reach_wb;
   logic [W_FINE-1:0]        reach_fine, reach_wf;
-  logic                     hint_used;
   logic [3:0]               run_pos;
   logic [2:0]               since;         // edges since (band, intg) were loaded or stepped, to 7
   logic signed [W_INTG-1:0] s3_i;          // S3: c ui of the word in S1 at the last edge
-  logic [13:0]              s3_ik [0:4];   // S3: the upper parts of s3_i + K 2^10 (S4's constants K)
+  logic [13:0]              s3_ik [0:6];   // S3: the upper parts of s3_i + K 2^10 (S4's constants K)
   logic [W_R-1:0]           rw;            // the sweep's bias r_w
   logic [W_CNT-1:0]         tw;            // the last window's transitions (8 2^kw a word before one)
   logic [7:0]               ta;            // transitions a word, in eighths
   logic                     near;          // the dwell seen this pass: r_near
-  logic                     mark_v;        // a sign of the rate seen this pass: the retry's mark
-  logic [W_BAND-1:0]        mark_wb;       // warm(mark)
-  logic [W_FINE-1:0]        mark_wf;
+  logic                     mark_v;        // the retry's mark: the window of most words c >= 0 this pass
+  logic [W_BAND-1:0]        mark_b, mark_wb;   // the mark (the window's start) and warm(mark)
+  logic [W_FINE-1:0]        mark_f, mark_wf;
+  logic [W_XL-1:0]          mark_fl;       // x_m - 2 delta(x_m)
+  logic [W_AH-1:0]          mark_best;     // the mark's words c >= 0
   logic                     retry_used;
+  logic                     c_acq;         // S1's c was formed with the ABPD (ACQ picked the detector)
+  logic                     odd_last;      // the last ACQ verdict had odd-length runs enough
+  logic [W_AH-1:0]          ahit, wt_hit;  // a window's words c >= 0 formed in ACQ
+  logic [2:0]               cpd;           // CP1 taken 1, 2, 3 edges before
+  logic [W_BAND-1:0]        cpw_b;         // CP1's warm code and 2-delta floor (from G3, three edges on)
+  logic [W_FINE-1:0]        cpw_f;
+  logic [W_XL-1:0]          cpw_fl;
   // gain schedule and warm codes of the code as it was
-  logic [W_XL-1:0]          g1_xl, g2_xl, g3_floor;
+  logic [W_XL-1:0]          g1_xl, g2_xl, g3_fl2;
   logic [W_BAND-1:0]        g1_b, g2_b, g3_b, g3_wb;
   logic [W_FINE-1:0]        g1_f, g2_f, g3_f, g3_wf;
   logic [2:0]               g1_m, g2_m, g3_m;
@@ -140,6 +150,7 @@ module rx_loop
   logic [1:0]               ws_cnt;
   // constants from the registers
   logic signed [WH-1:0]     k_sm, k_smd, k_nl, k_nld;   // S + M, S + M - S1_DROP, -L, -L - S1_DROP
+  logic signed [WH-1:0]     k_s, k_sd;                  // S, S - S1_DROP (a band step while near)
   logic [W_XL-1:0]          k_s3;                       // 3 S
   logic signed [11:0]       k_ms;                       // M - S
   // falling edge: the kick's candidates and the launch
@@ -224,7 +235,7 @@ module rx_loop
   // the warm code: fine + delta, and fine + delta + M - S, side by side; the floor xl - delta
   localparam int WW = 13;
   logic [WW-1:0] fu_g, fv_g, fu_s, fv_s, vs_g, vc_g, vs_s, vc_s;
-  logic [W_XL-1:0] fl_g, fl_s;
+  logic [W_XL-1:0] fl_s;
   logic co_w [0:5];
   rx_add #(.W(WW)) u_fug (.a(WW'(g2_f)), .b(WW'(g2_d)), .ci(1'b0), .s(fu_g), .co(co_w[0]));
   rx_add #(.W(WW)) u_fus (.a(WW'(sw2_f)), .b(WW'(sw2_d)), .ci(1'b0), .s(fu_s), .co(co_w[1]));
@@ -234,8 +245,11 @@ module rx_loop
   assign vc_s = (WW'(sw2_f) & WW'(sw2_d)) | (WW'(sw2_f) & WW'(k_ms)) | (WW'(sw2_d) & WW'(k_ms));
   rx_add #(.W(WW)) u_fvg (.a(vs_g), .b({vc_g[WW-2:0], 1'b0}), .ci(1'b0), .s(fv_g), .co(co_w[2]));
   rx_add #(.W(WW)) u_fvs (.a(vs_s), .b({vc_s[WW-2:0], 1'b0}), .ci(1'b0), .s(fv_s), .co(co_w[3]));
-  rx_add #(.W(W_XL)) u_flg (.a(g2_xl), .b(~W_XL'(g2_d)), .ci(1'b1), .s(fl_g), .co(co_w[4]));
+  assign co_w[4] = 1'b0;
   rx_add #(.W(W_XL)) u_fls (.a(sw2_x), .b(~W_XL'(sw2_d)), .ci(1'b1), .s(fl_s), .co(co_w[5]));
+  logic [W_XL-1:0] fl2_g;                 // xl - 2 delta (the hint's floor, and CP1's for the mark)
+  logic co_fl2;
+  rx_add #(.W(W_XL)) u_fl2g (.a(g2_xl), .b(~(W_XL'(g2_d) << 1)), .ci(1'b1), .s(fl2_g), .co(co_fl2));
 
   function automatic logic [W_BAND+W_FINE-1:0] warm_pick(input logic [W_BAND-1:0] b,
                                                          input logic [WW-1:0] fu, input logic [WW-1:0] fv);
@@ -280,6 +294,10 @@ module rx_loop
   rx_add #(.W(W_CNT)) u_at (.a(acc_trans), .b(W_CNT'(n_trans)), .ci(1'b0), .s(tr_n), .co(co_a[1]));
   rx_add #(.W(W_CNT)) u_ao (.a(acc_odd), .b(W_CNT'(n_odd)), .ci(1'b0), .s(odd_n), .co(co_a[2]));
   rx_add #(.W(W_CNT)) u_ae (.a(acc_eerr), .b(W_CNT'(n_eerr)), .ci(1'b0), .s(eerr_n), .co(co_a[3]));
+  logic [W_AH-1:0] ahit_n;
+  logic            hit, co_ah;
+  assign hit = !c[W_C-1] && c_acq;        // a word with c >= 0 formed in ACQ
+  rx_add #(.W(W_AH)) u_ah (.a(ahit), .b('0), .ci(hit), .s(ahit_n), .co(co_ah));
 
   // the constants from the registers (two edges to settle after a write: k_smd and k_nld from k_sm, k_nl)
   logic [WH-1:0] ksm_n, ksmd_n, knl_n, knld_n;
@@ -292,6 +310,9 @@ module rx_loop
   rx_add #(.W(WH)) u_knld (.a(k_nl), .b(~WH'(S1_DROP)), .ci(1'b1), .s(knld_n), .co(co_k[3]));
   rx_add #(.W(W_XL)) u_ks3 (.a(W_XL'(s_step)), .b(W_XL'(s_step) << 1), .ci(1'b0), .s(ks3_n), .co(co_k[4]));
   rx_add #(.W(12)) u_kms (.a(12'(m_margin)), .b(~12'(s_step)), .ci(1'b1), .s(kms_n), .co(co_k[5]));
+  logic [WH-1:0] ksd_n;
+  logic co_ksd;
+  rx_add #(.W(WH)) u_ksd (.a(k_s), .b(~WH'(S1_DROP)), .ci(1'b1), .s(ksd_n), .co(co_ksd));
 
   // the warm offset (x WARM_MUL + WARM_ADD) >> WARM_SHIFT of xl (G2) and of the stored code's x:
   // x WARM_MUL as the sum of x shifted to WARM_MUL's set bits (at most three), two carry-save rows
@@ -308,6 +329,9 @@ module rx_loop
   endfunction
   localparam int WB0 = bit_of(WARM_MUL, 0), WB1 = bit_of(WARM_MUL, 1), WB2 = bit_of(WARM_MUL, 2);
   localparam int WD = W_XL + 6;
+  if (HINT_FLOOR_K != 2) begin : g_hint_floor_check
+    $error("rx_loop: the hint's floor is G3's 2-delta floor: HINT_FLOOR_K must be 2");
+  end
   if (bit_of(WARM_MUL, 3) != -1 || WB0 == -1) begin : g_warm_mul_check
     $error("rx_loop: WARM_MUL must have one to three set bits");
   end
@@ -337,13 +361,11 @@ module rx_loop
     warm_scale = 12'(v >> WARM_SHIFT);
   endfunction
 
-  // the sweep's bias: r_sel = r_near after the dwell (or when r_far = 0), else r_far; r_w =
-  // min(15, (r_sel ta + 32) >> 6)
-  logic [W_R-1:0] r_sel, rw_n;
+  // the sweep's bias: near (or r_far = 0): r_w = min(15, (r_near ta + 63) >> 6) (ceil), else r_far
+  logic [W_R-1:0] rw_n;
   logic [11:0]    rw_p;
-  assign r_sel = (near || r_far == '0) ? r : r_far;
-  assign rw_p  = 12'(r_sel) * 12'(ta) + 12'd32;
-  assign rw_n  = (rw_p[11:10] != '0) ? W_R'(15) : W_R'(rw_p[9:6]);
+  assign rw_p  = 12'(r) * 12'(ta) + 12'd63;
+  assign rw_n  = (near || r_far == '0) ? ((rw_p[11:10] != '0) ? W_R'(15) : W_R'(rw_p[9:6])) : r_far;
 
   // the window's word count + 1
   logic [KW_MAX-1:0] wcnt_n;
@@ -359,13 +381,16 @@ module rx_loop
   rx_add #(.W(WV)) u_v2 (.a(WV'(wt_c)), .b(~WV'({1'b0, t_unlock})), .ci(1'b0), .s(v_le_tu),  .co(co_v[2]));
   rx_add #(.W(WV)) u_v3 (.a(WV'(wt_c)), .b(WV'({1'b0, t_unlock})),  .ci(1'b0), .s(v_ge_mtu), .co(co_v[3]));
 
-  // S4's constants K (2^10 code): -S1_DROP, S + M, S + M - S1_DROP, -L, -L - S1_DROP
-  logic signed [WH-1:0] kconst [0:4];
+  // S4's constants K (2^10 code): -S1_DROP, S + M, S + M - S1_DROP, -L, -L - S1_DROP, S, S - S1_DROP
+  localparam int NK = 7;
+  logic signed [WH-1:0] kconst [0:NK-1];
   assign kconst[0] = -WH'(S1_DROP);
   assign kconst[1] = k_sm;
   assign kconst[2] = k_smd;
   assign kconst[3] = k_nl;
   assign kconst[4] = k_nld;
+  assign kconst[5] = k_s;
+  assign kconst[6] = k_sd;
 
   // ================= S3: I = c ui, c = 8 ch + cl (cl = c[2:0] >= 0, ch = c[5:3] in -4..3) =================
   // Beside I, S3 forms the upper parts of I + K 2^10 for S4's constants K (S4 then adds two terms):
@@ -384,10 +409,10 @@ module rx_loop
   end
   rx_add #(.W(W_INTG)) u_s3 (.a(i_lo), .b(i_hi), .ci(i_neg), .s(i_next), .co(i_co));
   logic [WI-1:0] i_a, i_b;
-  logic [WH-1:0] ik_n [0:4];
+  logic [WH-1:0] ik_n [0:6];
   assign i_a = WI'(i_lo);
   assign i_b = i_neg ? ~WI'(i_hm) : WI'(i_hm);
-  for (genvar q = 0; q < 5; q++) begin : g_ik
+  for (genvar q = 0; q < NK; q++) begin : g_ik
     logic [WI-1:0] kk, cs, cc, sk;
     logic          co;
     assign kk = WI'(kconst[q]) << W_FRAC;
@@ -404,8 +429,8 @@ module rx_loop
   logic [9:0]            lo_s;
   logic                  c10;
   logic signed [WH-1:0]  hi_i, hi_I;
-  logic [WH-1:0]         hA, hD, hAS, hDS, hAL, hDL;
-  logic                  co_unused [0:6];
+  logic [WH-1:0]         hA, hD, hAS, hDS, hAL, hDL, hAN, hDN;
+  logic                  co_unused [0:NK+1];
   assign hi_i = WH'($signed(intg[W_INTG-1:W_FRAC]));
   assign hi_I = WH'($signed(s3_i[W_INTG-1:W_FRAC]));
   logic [WH-1:0] hA0, hA1;
@@ -415,16 +440,19 @@ module rx_loop
   assign hA = c10 ? hA1 : hA0;
 
   // intg's upper part + S3's (I + K 2^10) upper part + the low part's carry
-  logic [WH-1:0] hK [0:4];
-  for (genvar q = 0; q < 5; q++) begin : g_hk
+  logic [WH-1:0] hK [0:NK-1];
+  for (genvar q = 0; q < NK; q++) begin : g_hk
     logic [WH-1:0] hk0, hk1;
     rx_add #(.W(WH)) u_hk0 (.a(hi_i), .b(s3_ik[q]), .ci(1'b0), .s(hk0), .co(co_unused[q+1]));
     rx_add #(.W(WH)) u_hk1 (.a(hi_i), .b(s3_ik[q]), .ci(1'b1), .s(hk1), .co());
     assign hK[q] = c10 ? hk1 : hk0;
   end
   assign hD = hK[0]; assign hAS = hK[1]; assign hDS = hK[2]; assign hAL = hK[3]; assign hDL = hK[4];
+  assign hAN = hK[5]; assign hDN = hK[6];
 
-  logic signed [W_INTG-1:0] xa, xd, xas, xds;
+  logic signed [W_INTG-1:0] xa, xd, xas, xds, xan, xdn;
+  assign xan = {hAN[W_INTG-W_FRAC-1:0], lo_s};
+  assign xdn = {hDN[W_INTG-W_FRAC-1:0], lo_s};
   logic neg_a, neg_d, gt_a, gt_d, lt_a, lt_d;
   assign xa  = {hA[W_INTG-W_FRAC-1:0], lo_s};
   assign xd  = {hD[W_INTG-W_FRAC-1:0], lo_s};
@@ -453,38 +481,42 @@ module rx_loop
   logic [W_NWIN-1:0]        q_n;
   logic                     kick_n, restart, load, clamp, st_wr, ack_n, armed_n;
   logic [3:0]               run_n;
-  logic                     reach_on_n, hint_used_n, near_n, mark_v_n, retry_used_n, tw_start;
-  logic [W_BAND-1:0]        mark_wb_n;
-  logic [W_FINE-1:0]        mark_wf_n;
+  logic                     near_n, mark_v_n, retry_used_n, tw_start, odd_last_n;
+  logic [1:0]               reach_n;
+  logic [W_BAND-1:0]        mark_b_n, mark_wb_n;
+  logic [W_FINE-1:0]        mark_f_n, mark_wf_n;
+  logic [W_XL-1:0]          mark_fl_n;
+  logic [W_AH-1:0]          mark_best_n;
   logic [W_XL-1:0]          reach_floor_n;
   logic [W_BAND-1:0]        reach_band_n, reach_wb_n, sb_n;
   logic [W_FINE-1:0]        reach_fine_n, reach_wf_n, sf_n;
   logic                     sv_n;
 
   always_comb begin
-    logic drop, gt1, lt1, neg1;
+    logic drop, gt1, lt1, neg1, wrapped;
     x_n = intg; b_n = band; m_n = mode; q_n = qcount;
     kick_n = 1'b0; restart = 1'b0; load = 1'b0; clamp = 1'b0; st_wr = 1'b0;
     run_n = '0; armed_n = armed;
     ack_n = store_req ? store_ack : 1'b0;
-    reach_on_n = reach_on; hint_used_n = hint_used; reach_floor_n = reach_floor;
+    reach_n = reach; reach_floor_n = reach_floor;
     near_n = near; mark_v_n = mark_v; mark_wb_n = mark_wb; mark_wf_n = mark_wf; retry_used_n = retry_used;
+    mark_b_n = mark_b; mark_f_n = mark_f; mark_fl_n = mark_fl; mark_best_n = mark_best; odd_last_n = odd_last;
     tw_start = 1'b0;
     reach_band_n = reach_band; reach_fine_n = reach_fine; reach_wb_n = reach_wb; reach_wf_n = reach_wf;
     sb_n = stored_band; sf_n = stored_fine; sv_n = stored_valid;
-    drop = 1'b0; gt1 = 1'b0; lt1 = 1'b0; neg1 = 1'b0;
+    drop = 1'b0; gt1 = 1'b0; lt1 = 1'b0; neg1 = 1'b0; wrapped = 1'b0;
     if (start) begin                                        // load the start code (cold or warm)
-      if (warm && stored_valid) begin
+      if (warm && stored_valid) begin                       // the reach armed far at the stored code
         b_n = wst_b; x_n = {1'b0, wst_f, 10'd0};
-        reach_on_n = 1'b1; reach_floor_n = flst; reach_band_n = stored_band; reach_fine_n = stored_fine;
-        reach_wb_n = wst_b; reach_wf_n = wst_f; hint_used_n = 1'b1;
+        reach_n = 2'd3; reach_floor_n = flst; reach_band_n = stored_band; reach_fine_n = stored_fine;
+        reach_wb_n = wst_b; reach_wf_n = wst_f;
       end else begin
         b_n = W_BAND'(BAND_TOP); x_n = X_TOP;
-        reach_on_n = 1'b0; hint_used_n = 1'b0;
+        reach_n = 2'd0;
       end
       m_n = LM_HOLD; restart = 1'b1; load = 1'b1;
       armed_n = 1'b1;
-      near_n = 1'b0; mark_v_n = 1'b0; retry_used_n = 1'b0; tw_start = 1'b1;
+      near_n = 1'b0; mark_v_n = 1'b0; mark_best_n = '0; retry_used_n = 1'b0; odd_last_n = 1'b1; tw_start = 1'b1;
     end else if (!run) begin
       m_n = LM_HOLD;
     end else if (store_req && !store_ack) begin            // STORE: freeze and store (R10)
@@ -501,49 +533,76 @@ module rx_loop
       if (vd && vd_data && ws_cnt == 2'd3) begin
         b_n = wst_b; x_n = {1'b0, wst_f, 10'd0};
         m_n = LM_ACQ; restart = 1'b1; load = 1'b1;
-        reach_on_n = 1'b1; reach_floor_n = flst; reach_band_n = stored_band; reach_fine_n = stored_fine;
-        reach_wb_n = wst_b; reach_wf_n = wst_f; hint_used_n = 1'b1;
-        near_n = 1'b0; mark_v_n = 1'b0; retry_used_n = 1'b0;
+        reach_n = 2'd3; reach_floor_n = flst; reach_band_n = stored_band; reach_fine_n = stored_fine;
+        reach_wb_n = wst_b; reach_wf_n = wst_f;
+        near_n = 1'b0; mark_v_n = 1'b0; mark_best_n = '0; retry_used_n = 1'b0;
       end
     end else begin                                          // ACQ, CONFIRM, TRACK: the PI filter
       kick_n = 1'b1;
       x_n = xa;
       if (mode == LM_ACQ) begin
-        if (c >= 0 || (vd && vd_sumok)) begin               // a sign of the rate: the retry's mark
-          mark_v_n = 1'b1; mark_wb_n = g3_wb; mark_wf_n = g3_wf;
+        // 1. the retry's mark: the window of most words c >= 0 (at least 2) with odd-length runs enough,
+        // while the reach is off; its code the window's start (CP1), warm code and floor from CP1's unit
+        if (vd && reach == 2'd0 && vd_odd && wt_hit >= W_AH'(2) && wt_hit > mark_best) begin
+          mark_v_n = 1'b1; mark_best_n = wt_hit;
+          mark_b_n = cp1_band; mark_f_n = cp1_intg[W_FRAC+W_FINE-1:W_FRAC];
+          mark_wb_n = cpd[2] ? g3_wb : cpw_b; mark_wf_n = cpd[2] ? g3_wf : cpw_f;
+          mark_fl_n = cpd[2] ? g3_fl2 : cpw_fl;
         end
-        drop = vd && vd_sumok && vd_dens && !vd_odd;     // S1: no single-bit run: drop and sweep on
+        if (vd) odd_last_n = vd_odd;
+        // 2. S1: no odd-length runs enough: drop and sweep on; the clamp
+        drop = vd && vd_sumok && vd_dens && !vd_odd;
         gt1  = drop ? gt_d : gt_a;
         lt1  = drop ? lt_d : lt_a;
         neg1 = drop ? neg_d : neg_a;
         x_n  = gt1 ? X_MAX : (drop ? xd : xa);
-        if (band != '0 && lt1) begin                       // band step at the low-water mark
+        if (band != '0 && lt1) begin                       // 3. band step at the low-water mark
           b_n = band - 1'b1;
-          x_n = drop ? xds : xas;
+          if (reach == 2'd1 || reach == 2'd2) begin          //    near: + S (no M); first -> armed
+            x_n = drop ? xdn : xan;
+            if (reach == 2'd1) reach_n = 2'd3;
+          end else x_n = drop ? xds : xas;
           restart = 1'b1; load = 1'b1;
-        end else if (band == '0 && neg1) begin               // the pass ends unlocked:
-          if (mark_v && !retry_used) begin                   // the retry: warm(mark) at r_near
+        end else if (band == '0 && neg1) begin               // 4. the pass ends unlocked:
+          if (mark_v && !retry_used) begin                   //    the retry: warm(mark) at r_near
             b_n = mark_wb; x_n = {1'b0, mark_wf, 10'd0};
-            retry_used_n = 1'b1; near_n = 1'b1;
-          end else begin                                     // the wrap: band 3, code 1023
+            retry_used_n = 1'b1; reach_n = 2'd2;
+            reach_floor_n = mark_fl; reach_band_n = mark_b; reach_fine_n = mark_f;
+            reach_wb_n = mark_wb; reach_wf_n = mark_wf;
+          end else begin                                     //    the wrap: band 3, code 1023
             b_n = W_BAND'(BAND_TOP); x_n = X_TOP;
-            reach_on_n = 1'b0; hint_used_n = 1'b0; retry_used_n = 1'b0; near_n = 1'b0;
+            reach_n = 2'd0; retry_used_n = 1'b0;
           end
-          mark_v_n = 1'b0;
-          restart = 1'b1; load = 1'b1; kick_n = 1'b0;
+          mark_v_n = 1'b0; mark_best_n = '0;
+          restart = 1'b1; load = 1'b1; kick_n = 1'b0; wrapped = 1'b1;
         end
-        run_n = (c >= 0) ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
-        if (32'(run_n) >= HINT_RUN) near_n = 1'b1;          // the phase dwells: r_near for the pass
-        if (reach_on && since != '0 && g1_xl < reach_floor) begin   // passed base - delta unlocked:
-          b_n = reach_wb; x_n = {1'b0, reach_wf, 10'd0};             // warm(base) once more
-          restart = 1'b1; load = 1'b1; kick_n = 1'b0;
-          reach_on_n = 1'b0;
-          run_n = '0; near_n = 1'b1;                          // the reach's retry at r_near
-        end else if (!reach_on && !hint_used && 32'(run_n) >= HINT_RUN) begin   // the rate is near:
-          reach_on_n = 1'b1; hint_used_n = 1'b1;            // the reach from the code the unit holds
-          reach_band_n = g3_b; reach_fine_n = g3_f; reach_floor_n = g3_floor;
-          reach_wb_n = g3_wb; reach_wf_n = g3_wf;
+        run_n = hit ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
+        if (!wrapped) begin                                  // 5. the reach
+          if (vd && !vd_odd && (reach == 2'd1 || reach == 2'd2)) begin   // 5-0: twice the rate: on at r_far
+            reach_n = 2'd0; run_n = '0;
+          end else if (reach != 2'd0 && since != '0 && g1_xl < reach_floor) begin   // 5a: passed the floor
+            if (reach == 2'd1 || reach == 2'd3) begin        //    warm(base) once more at r_near
+              b_n = reach_wb; x_n = {1'b0, reach_wf, 10'd0};
+              restart = 1'b1; load = 1'b1; kick_n = 1'b0;
+              reach_n = 2'd2;
+            end else reach_n = 2'd0;                         //    after the retry: on at r_far
+            run_n = '0;
+          end else if (reach == 2'd0 && mark_v && since != '0 && g1_xl < mark_fl) begin   // 5b: the mark's reach
+            b_n = mark_wb; x_n = {1'b0, mark_wf, 10'd0};
+            reach_n = 2'd2; reach_floor_n = mark_fl; reach_band_n = mark_b; reach_fine_n = mark_f;
+            reach_wb_n = mark_wb; reach_wf_n = mark_wf;
+            mark_v_n = 1'b0; mark_best_n = '0;
+            restart = 1'b1; load = 1'b1; kick_n = 1'b0;
+            run_n = '0;
+          end else if (reach == 2'd3 && 32'(run_n) >= HINT_RUN && odd_last) begin   // 5c: the dwell, armed
+            reach_n = 2'd1;
+          end else if (reach == 2'd0 && 32'(run_n) >= HINT_RUN && odd_last) begin   // 5d: the hint
+            reach_n = 2'd1;
+            reach_band_n = g3_b; reach_fine_n = g3_f; reach_floor_n = g3_fl2;
+            reach_wb_n = g3_wb; reach_wf_n = g3_wf;
+          end
         end
+        near_n = (reach_n == 2'd1 || reach_n == 2'd2);
         if (vd) begin
           if (vd_good) begin
             q_n = qcount + 1'b1;
@@ -589,13 +648,16 @@ module rx_loop
       vd_eerr <= 1'b0; vd_elock <= 1'b0; vd_etrack <= 1'b0;
       cp1_band <= W_BAND'(BAND_TOP); cp2_band <= W_BAND'(BAND_TOP); cp1_intg <= X_TOP; cp2_intg <= X_TOP;
       stored_band <= '0; stored_fine <= '0; stored_valid <= 1'b0;
-      reach_on <= 1'b0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0; reach_wb <= '0; reach_wf <= '0;
-      hint_used <= 1'b0; run_pos <= '0; since <= '0; s3_i <= '0; rw <= '0;
-      for (int q = 0; q < 5; q++) s3_ik[q] <= '0;
+      reach <= 2'd0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0; reach_wb <= '0; reach_wf <= '0;
+      run_pos <= '0; since <= '0; s3_i <= '0; rw <= '0;
+      for (int q = 0; q < NK; q++) s3_ik[q] <= '0;
       tw <= '0; ta <= '0; near <= 1'b0; mark_v <= 1'b0; mark_wb <= '0; mark_wf <= '0; retry_used <= 1'b0;
+      mark_b <= '0; mark_f <= '0; mark_fl <= '0; mark_best <= '0; c_acq <= 1'b0; odd_last <= 1'b0;
+      ahit <= '0; wt_hit <= '0; cpd <= '0; cpw_b <= '0; cpw_f <= '0; cpw_fl <= '0; g3_fl2 <= '0;
+      k_s <= '0; k_sd <= '0;
       g1_xl <= '0; g1_b <= '0; g1_f <= '0; g1_m <= '0;
       g2_xl <= '0; g2_b <= '0; g2_f <= '0; g2_m <= '0; g2_p <= '0; g2_mm <= '0; g2_d <= '0;
-      g3_wb <= '0; g3_wf <= '0; g3_floor <= '0; g3_b <= '0; g3_f <= '0; g3_m <= '0;
+      g3_wb <= '0; g3_wf <= '0; g3_b <= '0; g3_f <= '0; g3_m <= '0;
       g3_gmul <= '0; g3_shi <= '0; g3_shp <= '0;
       g4_u <= '0; g4_ui <= '0; g4_r <= '0;
       g5_u1 <= '0; g5_u3 <= '0; g5_u5 <= '0; g5_u7 <= '0; g5_i1 <= '0; g5_i3 <= '0; g5_i5 <= '0; g5_i7 <= '0;
@@ -608,29 +670,35 @@ module rx_loop
     end else begin
       // ---- S3 ----
       s3_i <= i_next;
-      for (int q = 0; q < 5; q++) s3_ik[q] <= ik_n[q];
+      for (int q = 0; q < NK; q++) s3_ik[q] <= ik_n[q];
       // ---- S4 ----
       mode <= m_n; acq <= (m_n == LM_ACQ); band <= b_n; intg <= x_n;
       kick <= kick_n && (m_n == LM_ACQ || m_n == LM_CONFIRM || m_n == LM_TRACK);
       locked <= (m_n == LM_TRACK);
       armed <= armed_n; store_ack <= ack_n;
       stored_band <= sb_n; stored_fine <= sf_n; stored_valid <= sv_n;
-      reach_on <= reach_on_n; hint_used <= hint_used_n; reach_floor <= reach_floor_n;
+      reach <= reach_n; reach_floor <= reach_floor_n;
       reach_band <= reach_band_n; reach_fine <= reach_fine_n; reach_wb <= reach_wb_n; reach_wf <= reach_wf_n;
       run_pos <= run_n;
       near <= near_n; mark_v <= mark_v_n; mark_wb <= mark_wb_n; mark_wf <= mark_wf_n; retry_used <= retry_used_n;
+      mark_b <= mark_b_n; mark_f <= mark_f_n; mark_fl <= mark_fl_n; mark_best <= mark_best_n;
+      odd_last <= odd_last_n;
+      c_acq <= acq;                                         // the detector S1 used at this edge
       since <= load ? 3'd0 : ((since == 3'(SINCE_MAX)) ? since : since + 3'd1);
       // ---- windows (S1's registered counts) and their verdicts ----
       bits = (W_CNT+3)'(W_WORD) << kwe;
       if (tw_start) tw <= W_CNT'(8) << kwe;                 // nominal until a window has counted
       rst_w <= restart;
+      // CP1's warm unit: G3 holds warm(CP1) three edges after CP1 was taken
+      cpd <= {cpd[1:0], rst_w || (mode != LM_HOLD && vd)};
+      if (cpd[2]) begin cpw_b <= g3_wb; cpw_f <= g3_wf; cpw_fl <= g3_fl2; end
       if (rst_w) begin
-        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0;
+        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; ahit <= '0;
         qcount <= '0;
         cp1_band <= band; cp2_band <= band; cp1_intg <= intg; cp2_intg <= intg;
         wt_v <= 1'b0; vd_v <= 1'b0;
       end else if (mode == LM_HOLD) begin
-        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0;
+        wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; ahit <= '0;
         wt_v <= 1'b0; vd_v <= 1'b0;
       end else begin
         if (vd) begin                                       // the verdict acted on
@@ -640,12 +708,12 @@ module rx_loop
         end
         wt_v <= 1'b0;
         if (32'(wcnt) >= (32'(1) << kwe) - 1) begin         // the window's last word: its totals
-          wt_c <= sumc_n; wt_tr <= tr_n; wt_odd <= odd_n; wt_eerr <= eerr_n;
+          wt_c <= sumc_n; wt_tr <= tr_n; wt_odd <= odd_n; wt_eerr <= eerr_n; wt_hit <= ahit_n;
           tw <= tr_n;
           wt_v <= 1'b1;
-          wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0;
+          wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; ahit <= '0;
         end else begin
-          wcnt <= wcnt_n; sumc <= sumc_n;
+          wcnt <= wcnt_n; sumc <= sumc_n; ahit <= ahit_n;
           acc_trans <= tr_n; acc_odd <= odd_n; acc_eerr <= eerr_n;
         end
         vd_v      <= wt_v;
@@ -660,6 +728,7 @@ module rx_loop
       // ---- the sweep's bias and the constants ----
       ta <= 8'(({3'b0, tw} << 3) >> kwe);                 // the window's transitions a word, eighths
       rw <= rw_n;
+      k_s <= WH'(s_step); k_sd <= ksd_n;
       k_sm <= ksm_n; k_smd <= ksmd_n; k_nl <= knl_n; k_nld <= knld_n; k_s3 <= ks3_n; k_ms <= kms_n;
       // ---- the gain schedule and warm codes of the code as it was ----
       g1_xl <= xl_g;
@@ -672,7 +741,7 @@ module rx_loop
       g2_xl <= g1_xl; g2_b <= g1_b; g2_f <= g1_f; g2_m <= g1_m;
       wc = warm_pick(g2_b, fu_g, fv_g);
       g3_wb <= wc[W_BAND+W_FINE-1:W_FINE]; g3_wf <= wc[W_FINE-1:0];
-      g3_floor <= fl_g;
+      g3_fl2 <= fl2_g;
       g3_b <= g2_b; g3_f <= g2_f; g3_m <= g2_m;
       ki_m = (g2_m == LM_ACQ) ? ki_acq : (g2_m == LM_CONFIRM) ? ki_cnf : ki_trk;
       kp_m = (g2_m == LM_ACQ) ? kp_acq : (g2_m == LM_CONFIRM) ? kp_cnf : kp_trk;

@@ -46,7 +46,7 @@ package rx_pkg;
   localparam int S1_DROP        = 64;  // codes intg drops on a window with no single-bit run (S1)
   localparam int DENS_LO_NUM    = 1;   // transition density window 25 % .. 75 % (R8):
   localparam int DENS_HI_NUM    = 3;   //   trans * 4 >= 1 * bits and trans * 4 <= 3 * bits
-  localparam int ODD_PER_WORD   = 1;   // S1: at least 2^kw odd-length runs (1, 3, 5, 7 bits) in a window
+  localparam int ODD_PER_WORD   = 2;   // S1: at least 2 2^kw odd-length runs (1, 3, 5, 7 bits) in a window
   localparam int EERR_SHIFT     = 3;   // edge errors above bits/8 in a window: no data (R8, noise)
   localparam int EERR_LOCK_SHIFT = 9; // CONFIRM: edge errors above bits/512 fail a window (R5: a slip)
   localparam int EERR_TRACK_SHIFT = 11; // TRACK: edge errors above bits/2048 (any in a 64-word window) unlock (R8: a slip)
@@ -56,8 +56,9 @@ package rx_pkg;
   localparam int KICK_FRAC      = 4;   // the kick in 2^-4 code: fine = sat((intg >> 6 + c u) >> 4) (doc/logic.md)
   localparam int KICK_UNIT_MAX  = 511; // the kick's unit u, 2^-4 code a unit of c: at most 32 codes
   localparam int INTG_UNIT_MAX  = 32767; // the integral's unit ui, 2^-10 code a unit of c: at most 32 codes
-  localparam int HINT_RUN       = 8;   // ACQ: words in a row with c >= 0 that mark the rate near (the
-                                       //   cold sweep's reach from there, once a pass)
+  localparam int HINT_RUN       = 2;   // ACQ: words in a row with c >= 0 (formed in ACQ) that mark the
+                                       //   rate near: the sweep's reach from there at r_near
+  localparam int HINT_FLOOR_K   = 2;   // the hint's reach floor: HINT_FLOOR_K deltas below its base
   localparam int PRBS_ORDER     = 7;   // x^7 + x^6 + 1
   localparam int PRBS_TAP       = 6;
   localparam int PRBS_ZERO_RUN  = 7;   // seven or more zeros in a row count as errors (S3)
@@ -67,13 +68,13 @@ package rx_pkg;
   // --- register defaults ----------------------------------------------------------------------
   localparam int DEF_BOOST   = 5;     // CTLE boost code of the long channel (the short one's is 2: model/registers.py)
   localparam int DEF_R       = 4;     // virtual earlies a word while unlocked (P1); r_near after the dwell
-  localparam int DEF_R_FAR   = 0;     // r_far, the sweep's bias until the dwell; 0: R's (one rate)
-  localparam int DEF_KI_ACQ  = 8;     // s = r 2^(ki - 10) = 1 code a word (R7)
+  localparam int DEF_R_FAR   = 8;     // r_far, the sweep's bias until the dwell (not scaled); 0: R's (one rate)
+  localparam int DEF_KI_ACQ  = 7;     // s = r_far 2^(ki - 10) = 1 code a word (R7)
   localparam int DEF_KP_ACQ  = 11;
   localparam int DEF_KI_CNF  = 7;     // confirmation gains (CONFIRM): the warm relock's confirmation at ff
   localparam int DEF_KP_CNF  = 11;
   localparam int DEF_KI_TRK  = 6;     // intg wanders half as far in TRACK as with 7 (stored code, R6, S4)
-  localparam int DEF_KP_TRK  = 11;
+  localparam int DEF_KP_TRK  = 10;    // kp 11 gave 0.156 UIpp JTOL at 20 MHz at ff (doc/logic.md)
   localparam int DEF_KW      = 6;     // window 64 words
   localparam int DEF_N       = 2;     // windows in a row, before and after the switch to IAPD
   localparam int DEF_T       = 96;    // |sum c| <= T over a window qualifies (128 let the review's gains lock off the rate)

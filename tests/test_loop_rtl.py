@@ -1,5 +1,6 @@
 """model/loop.py held equal to rx_logic word for word on a cold lock, an unlock with a warm relock,
-a warm sweep that passes its reach, and a cold sweep that reloads from its hint.
+a warm sweep that passes its reach, and a cold sweep that reloads from its hint and then from its
+mark (doc/logic.md's capture rules).
 
 The model runs a cold lock (typed tt law, long channel, 10 ps RJ); the words it fed its own copy of
 the logic are replayed into rx_logic in Icarus (tests/rtl_replay_tb.sv), and band, fine, locked,
@@ -134,9 +135,13 @@ def test_warm_sweep_reloads_once_at_its_reach():
 
 def model_cold_hint(regs, rate_bps=1.25e9):
     """A cold sweep with T = 0 (no window is good, so the loop never leaves ACQ): it captures the rate
-    and arms the reach from the hint (HINT_RUN words in a row with c >= 0); then the data run 5 %
-    faster, the DCO is below the rate, the sweep passes the hint's floor, reloads warm(hint) once,
-    sweeps on to the wrap (which allows the next hint) and captures the new rate."""
+    and arms the reach from the hint (HINT_RUN words in a row with c >= 0 at r_far, the last verdict
+    with odd-length runs enough: REACH 1, r_near). Then the data run 5 % faster, the DCO is below the
+    rate: the sweep steps a band (REACH 1 -> 3), passes the hint's floor (2 delta below it) and
+    reloads warm(hint) (REACH 2, the retry); passes the floor once more (REACH 0, on at r_far) and at
+    the next edge the mark's own reach reloads warm(mark) (REACH 2), from where the loop dwells at the
+    new rate. The model runs word by word; the reach's state and the mark are recorded a row a word.
+    Returns (trace, hint, per-row (reach, mark band, mark code), loop, regs)."""
     regs = dict(regs, t=0)
     link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=14, channel="short")
     lp = loop.Loop(link, regs)
@@ -144,47 +149,104 @@ def model_cold_hint(regs, rate_bps=1.25e9):
     lp.cold_start(t_start_s=400e-9)
     link.set_data()
     lp.trace = []
-    lp.hold(32e-6)
-    assert lp.ls[loop.L_REACH_ON] == 1 and lp.ls[loop.L_HINT_USED] == 1, "no hint at the capture"
+    state = []
+
+    def run_for(t_s):
+        t_end = lp.t_s + t_s
+        while lp.t_s < t_end:
+            lp.words(1)
+            state.append((int(lp.ls[loop.L_REACH_ON]), int(lp.ls[loop.L_MARK_B]), int(lp.ls[loop.L_MARK_F])))
+
+    run_for(32e-6)
+    assert lp.ls[loop.L_REACH_ON] == 1, "no hint at the capture"
     hint = int(lp.ls[loop.L_REACH_B]), int(lp.ls[loop.L_REACH_F])
     link.set_ppm(5e4)
-    lp.hold(60e-6)
-    hint2 = int(lp.ls[loop.L_REACH_B]), int(lp.ls[loop.L_REACH_F])
-    assert lp.ls[loop.L_REACH_ON] == 1 and hint2 != hint, "no new hint after the wrap"
-    link.set_ppm(10e4)                       # and once more: the second pass reloads from its own hint
-    lp.hold(20e-6)
-    return lp.trace_array(), hint, lp, regs
+    run_for(60e-6)
+    return lp.trace_array(), hint, np.array(state), lp, regs
 
 
-def hint_words(tr):
-    """Words where ACQ's run of c >= 0 reached HINT_RUN (the hint's edge)."""
-    run, out = 0, []
-    for k in range(len(tr)):
-        run = run + 1 if (tr[k, loop.T_MODE] == loop.LM_ACQ and tr[k, loop.T_C] >= 0) else 0
-        if run == loop.HINT_RUN:
-            out.append(k)
-    return out
-
-
-def test_cold_sweep_reloads_once_from_its_hint():
-    tr, hint, lp, regs = model_cold_hint(loop.default_regs())
+def test_cold_sweep_reloads_from_its_hint_then_from_its_mark():
+    tr, hint, st, lp, regs = model_cold_hint(loop.default_regs())
+    assert len(st) == len(tr)
+    reach = st[:, 0]
+    xl = lambda i: int(tr[i, loop.T_BAND]) * regs["s"] + int(tr[i, loop.T_CODE]) + regs["b0"]
     k = reloads(tr)
     b = tr[:, loop.T_BAND].astype(int)
     wraps = np.nonzero((b[:-1] == 0) & (b[1:] == 3))[0] + 1
-    # one reload a pass: the first pass's before the wrap, the second pass's after it
-    assert k.size == 2 and wraps.size >= 1 and k[0] < wraps[0] < k[1], (k, wraps)
-    # the hint's base: the code the warm codes' unit holds when the run reaches HINT_RUN. The run
-    # counts S1's registered c (row h is the word that completes it, taken at the next edge); the
-    # unit's third stage holds the code three rows before that (doc/logic.md, the table of stages).
-    h = hint_words(tr)[0]
-    assert hint == (int(tr[h - 3, loop.T_BAND]), int(tr[h - 3, loop.T_CODE]))
+    assert k.size == 2 and wraps.size == 0, (k, wraps)
+    # the hint's base: the code the warm codes' unit holds at the hint's edge (row j), of the code
+    # three edges before that edge (row j - 4: the schedule's G1 takes the code as it was before its
+    # edge; doc/logic.md, the table of stages)
+    j = int(np.nonzero(reach == 1)[0][0])
+    assert reach[j - 1] == 0
+    assert hint == (int(tr[j - 4, loop.T_BAND]), int(tr[j - 4, loop.T_CODE]))
+    # a band step while near: the reach armed far (REACH 3) before the floor
+    assert np.any(reach[j:k[0]] == 3)
+    # the first reload: warm(hint) where the code two edges before fell below hint - 2 delta
     delta = registers.warm_delta(*hint)
+    floor2 = hint[0] * regs["s"] + hint[1] + regs["b0"] - loop.HINT_FLOOR_K * delta
     assert (int(tr[k[0], loop.T_BAND]), int(tr[k[0], loop.T_CODE])) == (hint[0], hint[1] + delta)
-    # reloaded where the linear code fell below the hint's floor
-    xl = lambda i: int(tr[i, loop.T_BAND]) * regs["s"] + int(tr[i, loop.T_CODE]) + regs["b0"]
-    assert xl(k[0] - 2) < registers.warm_floor(*hint) <= xl(k[0] - 3)
-    # the second pass's hint came after the wrap, at the new rate
-    assert hint_words(tr[wraps[0]:k[1]])
+    assert xl(k[0] - 2) < floor2 <= xl(k[0] - 3), (xl(k[0] - 3), xl(k[0] - 2), floor2)
+    assert reach[k[0] - 1] == 3 and reach[k[0]] == 2
+    # the retry passes the same floor: REACH 0 (on at r_far), and at the next edge the mark's own reach
+    assert reach[k[1] - 1] == 0 and reach[k[1]] == 2 and np.all(reach[k[0]:k[1] - 1] == 2)
+    assert xl(k[1] - 3) < floor2
+    mb, mf = int(st[k[1] - 1, 1]), int(st[k[1] - 1, 2])
+    md = registers.warm_delta(mb, mf)
+    assert (int(tr[k[1], loop.T_BAND]), int(tr[k[1], loop.T_CODE])) == (
+        (mb, mf + md) if mf + md <= 1023 else (mb + 1, mf + md - regs["s"] + regs["m"]))
+    assert xl(k[1] - 2) < mb * regs["s"] + mf + regs["b0"] - 2 * md
+    # from warm(mark) the loop dwells at the new rate: REACH 2 to the end, the code within 16 codes
+    # over the last 20 us
+    assert np.all(reach[k[1]:] == 2)
+    last = tr[-int(20e-6 * 1.3125e9 / 16):]
+    assert int(last[:, loop.T_BAND].min()) == int(last[:, loop.T_BAND].max())
+    assert int(np.ptp(last[:, loop.T_CODE])) <= 16
+
+
+def model_pass_end_retry(regs, rate_bps=1.125e9):
+    """A cold sweep at ff's law with T = 0 (never leaves ACQ) captures 1.125 Gb/s low in band 0 (the
+    mark set, then the hint: REACH 1). Then the data run 5 % faster: the DCO is below the rate, the
+    hint's floor lies below band 0's bottom, so the sweep reaches the pass's end and, with a mark and
+    no retry yet, reloads warm(mark) (REACH 2, RETRY_USED) instead of the wrap, from where it dwells
+    at the new rate. Word by word, the reach, the mark and RETRY_USED recorded a row a word.
+    Returns (trace, per-row (reach, mark band, mark code, retry used), regs)."""
+    regs = dict(regs, t=0)
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("ff"), rj_ui_rms=10e-12 * rate_bps, seed=15, channel="short")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    state = []
+
+    def run_for(t_s):
+        t_end = lp.t_s + t_s
+        while lp.t_s < t_end:
+            lp.words(1)
+            state.append((int(lp.ls[loop.L_REACH_ON]), int(lp.ls[loop.L_MARK_B]), int(lp.ls[loop.L_MARK_F]),
+                          int(lp.ls[loop.L_RETRY_USED])))
+
+    run_for(50e-6)
+    link.set_ppm(5e4)
+    run_for(50e-6)
+    return lp.trace_array(), np.array(state), regs
+
+
+def test_model_equals_rtl_word_for_word_on_a_pass_end_retry(tmp_path):
+    tr, st, regs = model_pass_end_retry(loop.default_regs())
+    acq, retry = jumps(tr)
+    b = tr[:, loop.T_BAND].astype(int)
+    wraps = np.nonzero((b[:-1] == 0) & (b[1:] == 3))[0] + 1
+    assert retry.size == 1 and acq.size == 0 and wraps.size == 0, (acq, retry, wraps)
+    k = int(retry[0])
+    assert st[k - 1, 3] == 0 and st[k, 3] == 1 and st[k, 0] == 2 and st[k - 1, 0] == 1
+    mb, mf = int(st[k - 1, 1]), int(st[k - 1, 2])
+    md = registers.warm_delta(mb, mf)
+    assert (int(tr[k, loop.T_BAND]), int(tr[k, loop.T_CODE])) == (
+        (mb, mf + md) if mf + md <= 1023 else (mb + 1, mf + md - regs["s"] + regs["m"]))
+    assert np.all(st[k:, 0] == 2)
+    assert_rtl_equals_model(tr, regs, tmp_path)
 
 
 def assert_rtl_equals_model(tr, regs, tmp_path):
@@ -200,7 +262,7 @@ def assert_rtl_equals_model(tr, regs, tmp_path):
 
 
 def test_model_equals_rtl_word_for_word_on_a_cold_hint_and_its_reload(tmp_path):
-    tr, _, _, regs = model_cold_hint(loop.default_regs())
+    tr, _, _, _, regs = model_cold_hint(loop.default_regs())
     model = assert_rtl_equals_model(tr, regs, tmp_path)
     assert reloads(tr).size == 2
 
