@@ -1,6 +1,6 @@
 """The capture's rules in model/loop.py (doc/logic.md): odd-length runs for the double-rate rule (S1),
-the sweep's bias scaled by the last window's transitions, the two sweep rates, and the retry of a
-pass that ends unlocked after a sign of the rate. Known answers on hand-made words and registers;
+the sweep's bias scaled by the last window's transitions, the two sweep rates, the retry's mark (the
+window of most words c >= 0) and the retry of a pass that ends unlocked with a mark. Known answers on hand-made words and registers;
 the RTL's equality is tests/test_loop_rtl.py's."""
 
 import numpy as np
@@ -67,10 +67,12 @@ def hold_edges(ls, rv, n):
         loop._logic_rise(ls, rv, ctl, 0, 0)
 
 
-@pytest.mark.parametrize("trans_a_word, r, r_w", [(8, 4, 4), (4, 8, 4), (6, 4, 3), (5, 4, 3), (16, 12, 15), (0, 8, 0)])
+@pytest.mark.parametrize("trans_a_word, r, r_w", [(8, 4, 4), (4, 8, 4), (6, 4, 3), (5, 4, 3), (16, 12, 15), (0, 8, 0),
+                                               (2, 5, 2), (1, 4, 1)])
 def test_the_bias_scales_with_the_last_windows_transitions(trans_a_word, r, r_w):
-    # r_w = min(15, round(r x transitions a word / 8)), from the last window's count (64 words)
-    rv, regs = regs_vec(r=r)
+    # r_w = min(15, ceil(r x transitions a word / 8)), from the last window's count (64 words), at
+    # r_near (R_FAR = 0: one rate); (2, 5): 1.25 -> 2 (rounding gave 1)
+    rv, regs = regs_vec(r=r, r_far=0)
     ls = np.zeros(loop.N_LS, np.int64)
     ls[loop.L_TW] = trans_a_word << regs["kw"]
     hold_edges(ls, rv, 2)
@@ -132,12 +134,66 @@ def test_a_pass_with_no_sign_of_the_rate_wraps():
     assert (ls[loop.L_BAND], ls[loop.L_INTG]) == (3, 1023 << 10)
 
 
-def test_a_word_with_c_at_or_above_zero_marks_the_code_the_unit_holds():
+def acq_verdict(hit, best, odd_ok, reach=0):
+    """ACQ well inside band 0 at a window's verdict (no step, no wrap): the window had `hit` words
+    with c >= 0 formed in ACQ, the pass's mark `best`; CP1 (the window's start) at band 1 code 400,
+    its warm code and floor from CP1's unit (band 1 code 612, floor 1234)."""
+    ls = acq_at_wrap(mark=False)
+    ls[loop.L_INTG] = 500 << 10
+    ls[loop.L_VD_V] = 1
+    ls[loop.L_VD_ODD] = 1 if odd_ok else 0
+    ls[loop.L_WT_HIT] = hit
+    ls[loop.L_MARK_BEST] = best
+    ls[loop.L_REACH_ON] = reach
+    ls[loop.L_CP1B], ls[loop.L_CP1I] = 1, 400 << 10
+    ls[loop.L_CPW_B], ls[loop.L_CPW_F], ls[loop.L_CPW_FL] = 1, 612, 1234
+    ls[loop.L_G1_XL] = 5000
+    return ls
+
+
+@pytest.mark.parametrize("hit, best, odd_ok, reach, marked", [(5, 3, True, 0, True), (2, 0, True, 0, True),
+                                                              (1, 0, True, 0, False), (3, 3, True, 0, False),
+                                                              (5, 3, False, 0, False), (5, 3, True, 2, False),
+                                                              (5, 3, True, 3, False)])
+def test_the_window_of_most_words_c_at_or_above_zero_marks_its_start(hit, best, odd_ok, reach, marked):
     rv, _ = regs_vec()
     ctl = np.array([0, 0, 1, 0], np.int64)
-    ls = acq_at_wrap(mark=False)
-    ls[loop.L_INTG] = 500 << 10                  # well inside band 0: no wrap at this edge
-    ls[loop.L_C] = 0
-    ls[loop.L_G3_WB], ls[loop.L_G3_WF] = 0, 612
+    ls = acq_verdict(hit, best, odd_ok, reach)
     loop._logic_rise(ls, rv, ctl, 0, 0)
-    assert ls[loop.L_MARK_V] == 1 and (ls[loop.L_MARK_WB], ls[loop.L_MARK_WF]) == (0, 612)
+    if marked:
+        assert ls[loop.L_MARK_V] == 1 and ls[loop.L_MARK_BEST] == hit
+        assert (ls[loop.L_MARK_B], ls[loop.L_MARK_F]) == (1, 400)
+        assert (ls[loop.L_MARK_WB], ls[loop.L_MARK_WF], ls[loop.L_MARK_FL]) == (1, 612, 1234)
+    else:
+        assert ls[loop.L_MARK_V] == 0 and ls[loop.L_MARK_BEST] == best
+    assert ls[loop.L_ODD_LAST] == (1 if odd_ok else 0)
+
+
+def test_the_marks_own_reach_reloads_warm_mark_below_its_floor():
+    rv, _ = regs_vec()
+    ctl = np.array([0, 0, 1, 0], np.int64)
+    ls = acq_at_wrap(mark=True)
+    ls[loop.L_INTG] = 500 << 10
+    ls[loop.L_MARK_FL] = 2000
+    ls[loop.L_G1_XL] = 1999                      # the code two edges before: below the mark's floor
+    loop._logic_rise(ls, rv, ctl, 0, 0)
+    assert (ls[loop.L_BAND], ls[loop.L_INTG]) == (1, 300 << 10)
+    assert ls[loop.L_REACH_ON] == 2 and ls[loop.L_REACH_FLOOR] == 2000 and ls[loop.L_MARK_V] == 0
+    assert ls[loop.L_NEAR] == 1
+    ls = acq_at_wrap(mark=True)
+    ls[loop.L_INTG] = 500 << 10
+    ls[loop.L_MARK_FL] = 2000
+    ls[loop.L_G1_XL] = 2000                      # at the floor: no reload
+    loop._logic_rise(ls, rv, ctl, 0, 0)
+    assert ls[loop.L_BAND] == 0 and ls[loop.L_REACH_ON] == 0 and ls[loop.L_MARK_V] == 1
+
+
+def test_twice_the_rate_while_near_turns_the_reach_off():
+    rv, _ = regs_vec()
+    ctl = np.array([0, 0, 1, 0], np.int64)
+    for reach, after in ((1, 0), (2, 0), (3, 3)):
+        ls = acq_verdict(0, 0, odd_ok=False, reach=reach)
+        ls[loop.L_REACH_FLOOR] = 0
+        ls[loop.L_RUN] = 5
+        loop._logic_rise(ls, rv, ctl, 0, 0)
+        assert ls[loop.L_REACH_ON] == after and ls[loop.L_ODD_LAST] == 0

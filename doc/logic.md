@@ -45,9 +45,9 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 |---|---|---|---|---|
 | 0 | CTRL | [0] enable, [1] warm, [2] idle request, [3] wake request, [4] PRBS clear (write 1) | 0 | [1:0] RW; [2], [3]: writing 1 sets the request (and clears the other one), it reads 1 while pending and clears when the sequencer takes it (or in OFF); [4] reads 0 |
 | 1 | BOOST | [2:0] CTLE boost code, to the boost port | 5 | RW |
-| 2 | R | [3:0] r (r_near): virtual earlies a word while unlocked, after the phase has dwelt (and before, when R_FAR = 0) | 4 | RW |
-| 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 8, kp 11 | RW |
-| 4 | GAIN_T | [3:0] ki, [7:4] kp, tracking | ki 6, kp 11 | RW |
+| 2 | R | [3:0] r (r_near): virtual earlies a word while unlocked and the reach is near (REACH 1 or 2), and always when R_FAR = 0; scaled by the last window's transitions | 4 | RW |
+| 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 7, kp 11 | RW |
+| 4 | GAIN_T | [3:0] ki, [7:4] kp, tracking | ki 6, kp 10 | RW |
 | 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
 | 6 | N | [3:0] N windows (0 taken as 1) | 2 | RW |
 | 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 96 | RW |
@@ -65,7 +65,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
 | 20 | GX | [3:0] gain schedule exponent gx (0: no schedule), [4] gains times 3/4 | 27 (gx 11, times 3/4) | RW |
 | 21 | GAIN_C | [3:0] ki, [7:4] kp, confirmation (CONFIRM) | ki 7, kp 11 | RW |
-| 22 | R_FAR | [3:0] r_far: the sweep's bias until the phase dwells (0: R's, one rate) | 0 | RW |
+| 22 | R_FAR | [3:0] r_far: the sweep's bias while the reach is not near (REACH 0 or 3), not scaled (0: R's, one rate) | 8 | RW |
 
 A time register of 0 is taken as 1 tick. STORED, STATUS[3], STATUS[5], STATUS[8:6], CODE and
 PRBS are the clk_word domain's values through the status snapshot (a few words and pclk cycles
@@ -104,14 +104,15 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | pending the flow | pending the flow |
 | S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: 17 rows picked, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | pending the flow | pending the flow |
 | DAC | ckd4 rising k + 1¾ | idac10's retiming register (outside rx_logic) | band, fine | | |
-| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP} | S1's c; ui's multiples; the constants (registered) | pending the flow | pending the flow |
-| S4 | rising k + 3 | intg, band, mode, kick enable, run, the reach, the retry's mark, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | pending the flow | pending the flow |
-| windows | rising | sums of c, transitions, odd runs, edge errors; the totals at the window's last word | S1's registers | pending the flow | pending the flow |
+| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP} | S1's c; ui's multiples; the constants (registered) | pending the flow | pending the flow |
+| S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | pending the flow | pending the flow |
+| windows | rising | sums of c, transitions, odd runs, edge errors, hits (c ≥ 0 formed in ACQ: AHIT); the totals at the window's last word (WT_HIT beside Σc) | S1's registers, C_ACQ | pending the flow | pending the flow |
 | verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | pending the flow | pending the flow |
 | restart | rising (S4's + 1) | the window, its count q and both checkpoints restart; a verdict in flight dropped | S4's restart, registered | pending the flow | pending the flow |
-| bias | rising, two stages | ta = transitions a word in eighths, then r_w | the last window's transitions; R, R_FAR, the dwell flag | pending the flow | pending the flow |
-| schedule G1..G6 | rising, six stages | G1 xl = band·S + code + B0; G2 its leading one p, mantissa m, Δ(xl); G3 the warm code and floor of that code, the shifts and mantissa for the mode's ki, kp; G4 the units u, ui; G5 R's bias, 3u, 5u, 7u, 3ui, 5ui, 7ui; G6 R = r·u, the multiples copied | band, intg, mode as after the last edge; the registers | pending the flow | pending the flow |
+| bias | rising, two stages | ta = transitions a word in eighths, then r_w | the last window's transitions; R, R_FAR, the dwell flag (REACH ∈ {1, 2}) | pending the flow | pending the flow |
+| schedule G1..G6 | rising, six stages | G1 xl = band·S + code + B0; G2 its leading one p, mantissa m, Δ(xl); G3 the warm code and floors (xl − Δ, xl − 2Δ) of that code, the shifts and mantissa for the mode's ki, kp; G4 the units u, ui; G5 R's bias, 3u, 5u, 7u, 3ui, 5ui, 7ui; G6 R = r·u, the multiples copied | band, intg, mode as after the last edge; the registers | pending the flow | pending the flow |
 | stored code's warm unit | rising, three stages | x, Δ, warm(stored) and floor(stored), with a count to 3 since stored changed | stored band, fine | pending the flow | pending the flow |
+| CP1's warm unit | rising | a 3-edge delay of cp1's loads; at its end the warm codes' third stage (warm(cp1), x − 2Δ) held | G3 | pending the flow | pending the flow |
 
 End to end: the kick of W_k reaches the DCO at the DAC's register, ckd4 rising k + 1¾: 2.25 words
 after W_k's last bit (at most 2.5: doc/interfaces.md). The model applies a new code from that instant:
@@ -166,7 +167,8 @@ n_eerr over it. The edge where wcnt ≥ 2^kw' − 1 (kw' = min(kw, 10)) adds the
 registers its totals (Σc, trans, odd, eerr); the next edge registers its verdict; S4 acts on it at
 the edge after that. With bits = 16·2^kw':
 - dens_ok: 4·trans ≥ bits and 4·trans ≤ 3·bits (25 % to 75 %).
-- odd_ok: odd ≥ `ODD_PER_WORD`·2^kw' (on average one odd-length run a word; twice the rate none).
+- odd_ok: odd ≥ `ODD_PER_WORD`·2^kw' (`ODD_PER_WORD` = 2: on average two odd-length runs a word;
+  twice the rate none).
 - eerr_ok: eerr ≤ bits/8.
 - eerr_lock: eerr ≤ bits/512 (`EERR_LOCK_SHIFT` = 9: 2 in a window of 64 words), CONFIRM's only.
 - eerr_track: eerr ≤ bits/2048 (`EERR_TRACK_SHIFT` = 11: none in a window of 64 words, 1 in 128),
@@ -188,47 +190,63 @@ at least 2.21 % above (b, f) in frequency where band 3's top does not clip it (w
 band 3 code 819), and the floor at least 2.33 % below (tests/test_rtl_registers.py); ⌈x/32⌉ gave
 1.61 % there. Δ was ⌈0.02·x⌉ until commit d691ba2 and ⌈x/32⌉ until this revision.
 
-Sweep bias: r_w = min(15, (r_sel·ta + 32) ≫ 6): r_sel is R (r_near) once the phase has dwelt in
-this pass (below), or when R_FAR = 0; else R_FAR (r_far). ta = (trans·8) ≫ kw' is the last window's
-transitions a word in eighths (64 for 8 a word: PRBS7's), set to 8 a word at a start load until a
-window has counted; r_w follows ta two edges later. A line with fewer transitions a word (near the
+Sweep bias: near (the reach in state 1 or 2, as registered after the last edge) or R_FAR = 0:
+r_w = min(15, (R·ta + 63) ≫ 6) = min(15, ⌈R·ta/64⌉); else r_w = R_FAR (r_far, not scaled).
+ta = (trans·8) ≫ kw' is the last window's transitions a word in eighths (64 for 8 a word: PRBS7's),
+set to 8 a word at a start load until a window has counted; r_w follows ta two edges later. A line with fewer transitions a word (near the
 rate a scrambled line has about as many as PRBS7; far above it the DCO samples each bit more than
 once) gets a smaller bias.
 
 The controls are taken in this order; the first that applies is the edge's action:
 
 1. start: load the start code: warm and stored valid: (band, intg) = warm(stored) from the stored
-   code's unit, the reach armed with base = stored and floor(stored), hint used; else band 3,
-   intg = X_TOP (cold), the reach disarmed, hint not used. Mode HOLD, armed set; the dwell flag,
-   the retry's mark and its use cleared; ta nominal.
+   code's unit, REACH 3 (armed, r_far until a dwell) with base = stored, floor(stored) and warm
+   code warm(stored); else band 3, intg = X_TOP (cold), REACH 0. Mode HOLD, armed set; the mark
+   (MARK_V, MARK_BEST) and RETRY_USED cleared, ODD_LAST set; ta nominal.
 2. not run: mode HOLD; intg and band held.
 3. store_req and not store_ack: if mode is TRACK, stored ← (band, intg's code), valid. Mode HOLD;
    store_ack set. (store_ack clears at any edge where store_req is low.)
 4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
 5. mode WAIT: a verdict with data_ok, the stored code's unit valid (three edges since stored
-   changed): (band, intg) = warm(stored), mode ACQ, the reach armed with base = stored and
-   floor(stored), hint used, the dwell flag, mark and retry cleared. Else held.
+   changed): (band, intg) = warm(stored), mode ACQ, REACH 3 with base = stored, floor(stored) and
+   warm code warm(stored); the mark and RETRY_USED cleared. Else held.
 6. mode ACQ, CONFIRM or TRACK: the PI filter, x = intg + I (S3's step of the word that S1 held an
    edge earlier). ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM, GAIN_T in TRACK (the schedule's mode).
    - ACQ:
-     1. a sign of the rate (S1's c ≥ 0, or a verdict with sum_ok): the retry's mark ← the code the
-        warm codes' third stage holds and its warm code.
+     The capture's state: REACH (0 off, 1 first pass near, 2 retry near, 3 armed: r_far until the
+     dwell), its base, floor and warm code; run; ODD_LAST (the last ACQ verdict's odd_ok); the mark
+     (MARK_V, MARK_B/F, MARK_BEST, warm(mark) and x_m − 2Δ(x_m)); RETRY_USED. A word's hit: S1's c ≥ 0
+     and c formed with the ABPD (C_ACQ, registered beside c: ACQ picked the detector). AHIT counts a
+     window's hits beside its Σc (cleared with it; 11 bits, up to 2^`KW_MAX` words); WT_HIT is the window's total, registered with
+     its Σc. Every rule reads the state as registered before the edge; in this order:
+     1. the mark: a verdict, REACH 0, odd_ok, WT_HIT ≥ 2 and WT_HIT > MARK_BEST: MARK_V set,
+        MARK_BEST ← WT_HIT, the mark ← cp1 (the window's start), with cp1's warm code and floor
+        x − 2Δ from CP1's unit (the warm codes' third stage three edges after cp1 was taken, held
+        from then on: valid at every verdict for kw ≥ 2). At every verdict ODD_LAST ← odd_ok.
      2. a verdict with sum_ok, dens_ok and not odd_ok (S1): x ← x − S1_DROP·2^10 (`S1_DROP` = 64
-        codes).
-     3. x > INTG_MAX: x ← INTG_MAX (no step up).
-     4. band > 0 and x < L·2^10: band − 1, x ← x + (S + M)·2^10. Else band = 0 and x < 0, the pass
-        ends: with a mark and no retry yet this pass, the retry: (band, intg) = warm(mark), the
-        dwell flag set (r_near), retry used; else the wrap: band 3, x ← X_TOP, the reach disarmed,
-        hint not used, retry and dwell flag cleared (a new pass). Either way the mark is cleared.
-     5. run: the words in a row with S1's c ≥ 0 in ACQ, counted to 15 (0 in any other mode and on a
-        reload); run ≥ `HINT_RUN` sets the dwell flag (r_near for the rest of the pass).
-     6. the reach: armed, at least one edge since the last load, and G1's xl (the code as it was two
-        edges before) < floor: (band, intg) = warm(base), the reach disarmed, run 0, the dwell flag
-        set (the retry at r_near). Else the hint: not armed, hint not used and run ≥ `HINT_RUN`
-        (8): the reach armed with base = the code the warm codes' third stage holds (three words
-        before), its floor and warm code, hint used. CONFIRM's return to ACQ leaves the reach as it
-        is.
-     7. a verdict: good: q ← q + 1, and q ≥ N' (N' = max(N, 1)) switches to CONFIRM unless 4 or 6
+        codes). x > INTG_MAX: x ← INTG_MAX (no step up).
+     3. band > 0 and x < L·2^10: band − 1; REACH 1 or 2 (near): x ← x + S·2^10 (no M), REACH 1 → 3
+        (2 stays 2); else x ← x + (S + M)·2^10.
+     4. else band = 0 and x < 0, the pass ends: MARK_V and not RETRY_USED: the retry:
+        (band, intg) = warm(mark), REACH 2 with base = mark, floor x_m − 2Δ(x_m) and warm(mark),
+        RETRY_USED set; else the wrap: band 3, x ← X_TOP, REACH 0, RETRY_USED cleared. Either way
+        the mark is cleared (MARK_V, MARK_BEST 0); rule 5's 0 to d are skipped at this edge.
+     5. run ← run + 1 (to 15) on a hit, else 0 (0 in any other mode). Then the first that applies
+        (its loads override rule 3's step at the same edge):
+        0. a verdict with not odd_ok and REACH 1 or 2 (twice the rate): REACH 0, run 0.
+        a. REACH ≠ 0, at least one edge since the last load, and G1's xl (the code as it was two
+           edges before) < the reach's floor: REACH 1 or 3: (band, intg) = the reach's warm code,
+           REACH 2 (the retry at r_near); REACH 2: REACH 0 (on at r_far). run 0.
+        b. REACH 0, MARK_V, at least one edge since the last load and G1's xl < x_m − 2Δ(x_m) (the
+           mark's own reach, no dwell needed): (band, intg) = warm(mark), REACH 2 with base = mark,
+           that floor and warm(mark); the mark cleared; run 0.
+        c. REACH 3, run ≥ `HINT_RUN` (2) and ODD_LAST: REACH 1 (base and floor kept).
+        d. REACH 0, run ≥ `HINT_RUN` and ODD_LAST: the hint: REACH 1 with base = the code the warm
+           codes' third stage holds (three words before), its warm code and floor xl − `HINT_FLOOR_K`·Δ
+           (`HINT_FLOOR_K` = 2; the warm start's and CONFIRM's floors stay 1 Δ).
+        The dwell flag (r_near) after the edge is REACH ∈ {1, 2}. CONFIRM's return to ACQ leaves the
+        reach as it is.
+     6. a verdict: good: q ← q + 1, and q ≥ N' (N' = max(N, 1)) switches to CONFIRM unless 3, 4 or 5
         moved (band, intg) at this edge; not good: q ← 0.
    - CONFIRM and TRACK: x < 0: x ← 0, clamp hit; x > INTG_MAX: x ← INTG_MAX, clamp hit. No band step
      or wrap (R9).
@@ -308,7 +326,9 @@ instead, and since 18d9c8a a cold sweep reloads once from its hint, where the ph
 extracted dco_core's laws the cold capture missed, with the hint, in 0 of 936 cases at tt, 1 of 1080
 at ss and 5 of 792 at ff (seeds 1 to 24, doc/loop_defaults.rst); the ff misses show no dwell and
 cost a wrap (64.9 to 74.7 µs). The model bench at 18d9c8a: cold_lock 33.8, 60.4 and 73.7 µs at tt,
-ss and ff, each over 60 a single wrapped case.
+ss and ff, each over 60 a single wrapped case. The capture rules above (REACH's four states, r_far until a dwell, the
+mark's own reach and the pass's retry) replace that single hint; their defaults and figures:
+doc/loop_defaults.rst.
 
 Since the pipeline (The clk_word pipeline, above) the schedule is six registered stages beside the
 loop, off every path of c; the paragraph below records the one-word loop it was first built in.
@@ -318,7 +338,7 @@ leading one and the shift counts come from registered band and intg in parallel 
 detector, off c's path. The confirmation gains (GAIN_C) add a third input to the ki/kp select,
 from the registered mode, also off c's path. The edge-error tests of CONFIRM (eerr_lock) and
 TRACK (eerr_track) are compares beside eerr_ok's on the window's count. The hint (since 18d9c8a)
-puts c's sign bit into a 4-bit run counter and a compare with 8 before the reach's register enables, beside the window's sum;
+puts c's sign bit (and C_ACQ) into a 4-bit run counter and a compare with `HINT_RUN` before the reach's register enables, beside the window's sum;
 the reach's floor compare and its reload take registered band, intg and base, off c's path. The
 stock flow (flow/rx_logic.sh, routed, rtl/ as at a3289ca) reads a worst setup slack of −52.99 ns at
 ss and −11.52 ns at ff on this path (band to fine); a pipelined loop that keeps the capture (2.5
@@ -396,12 +416,12 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
 | R5 | the kick 2.25 words from a word's last bit to the DCO (launched on clk_word falling 1.5 words after the word is complete, the DAC's register a quarter word later), the integral 1.5 words after the kick, in the model and the RTL alike; CONFIRM (IAPD, r = 0, confirmation gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
-| R7 | s = r_w·2^(ki−10)·G codes a word (r_w: R_FAR until the dwell, then R, times the transitions a word over 8), G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
+| R7 | s = r_w·2^(ki−10)·G codes a word (r_w: R_FAR while the reach is not near, else R times the transitions a word over 8, rounded up), G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, edge errors above 1/8 of the bits (no data) or above bits/2048 (a slip: any in a 64-word window); the code returns to cp2 and waits (WAIT) for a window with data |
 | R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ, each restarting the window and its count |
 | R10 | STORE: store_req, store_ack, two status snapshots or 63 pclk, then IDLE |
 | S1 | a window with fewer odd-length runs (1, 3, 5, 7 bits) than one a word is not good; in ACQ it drops intg by 64 codes |
-| S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ reloads once when it passes stored − Δ unlocked (the cold sweep likewise from its hint); a pass that ends unlocked after a sign of the rate retries once from warm(mark) at r_near |
+| S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ (REACH 3, r_far until a dwell) reloads warm(stored) at r_near when it passes stored − Δ unlocked (the cold sweep likewise from its hint, floor 2Δ below); the window of most words c ≥ 0 marks the pass: the sweep reloads warm(mark) when it passes 2Δ below the mark with no hint, and a pass that ends unlocked with a mark retries once from warm(mark) at r_near |
 | S3 | seven zeros in a row are errors; sync drops |
 | S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK; an idle from ACQ (after an unlock) or FAIL keeps it |
 
@@ -487,6 +507,13 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   locked 6 of 9 within 100 µs; ki_acq 7 locked all 9, in 44.8 to 82.0 µs (far above the rate each
   bit is sampled more than once, so the bias scaled by transitions sweeps slower there). The gains
   and the capture's defaults for the new latency are not chosen yet.
+- The capture rules (The loop, ACQ's rules 1 to 6; REACH, the mark, R_FAR 8, GAIN_A ki 7, GAIN_T
+  kp 10, `HINT_RUN` 2, `ODD_PER_WORD` 2) in model and RTL alike: `python3 -m pytest -q
+  tests/test_loop_rtl.py` (build/venv, this tree, not committed): 9 passed, every replay equal word
+  for word: the cold lock, the unlock and warm relock, the warm sweep past its reach, the rate step
+  that slips (it relocks), GX 30, the cold sweep that reloads from its hint (REACH 1, 3 after a band
+  step, the reload to 2, off at its floor, then the mark's own reach) and the pass's end that retries
+  from warm(mark) at ff's law (1.125 Gb/s, then 5 % faster). The logic bench was not rerun.
 - How the bench drives rx_logic (benches/logic_cases.py, Bench._drive), as the hardware does:
   each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts (ckd4
   rising: the DAC's retiming register); its bits reach d_in/e_in one ckd4 cycle later (the
