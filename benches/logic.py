@@ -44,6 +44,8 @@ CASES = [
     "idle_phases_r10_slow", "idle_phases_r10_fast", "data_stop_before_idle_s4",
     "prbs_checker_s3", "stall_14lsb_r5",
     "enable_low_track_top", "enable_low_track_bottom", "presetn_track_top", "presetn_track_bottom",
+    "cold_long_1g125_prbs31", "cold_long_1g375_prbs31", "cold_long_1g25_8b10b", "cold_short_1g375_8b10b",
+    "warm_relock_minus1_prbs31", "warm_relock_plus1_8b10b",
 ]
 
 

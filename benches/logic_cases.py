@@ -240,7 +240,10 @@ def f_err(b, corner, rate):
 
 
 async def lock_and_hold(b, corner, rate, timeout_us, hold_windows=4):
-    """Enable, wait for locked, check the frequency and hold: (ok, t_lock_us, detail)."""
+    """Enable, wait for locked, check the frequency and hold: (ok, t_lock_us, detail). The PRBS7
+    checker's count after the lock must not move where the link sends PRBS7; on another pattern
+    (PRBS31, 8b/10b) the checker counts the pattern itself, so the lock is judged by its frequency
+    and its hold alone."""
     t0 = now_us()
     await b.ctrl(enable=1)
     got = await b.wait_until(lambda: b.sig("locked") == 1 or b.sig("fail") == 1, timeout_us)
@@ -253,21 +256,23 @@ async def lock_and_hold(b, corner, rate, timeout_us, hold_windows=4):
     w0 = b.words
     await b.run_words(hold_windows * WINDOW_WORDS)
     held = b.sig("locked") == 1 and b.loop("band") == band0
-    slips = b.prbs_count() - n0
+    prbs7 = b.link.pattern == "prbs7"
+    slips = b.prbs_count() - n0 if prbs7 else 0
     ok = abs(err) <= RIGHT_F_TOL and held and slips == 0
     return ok, t_lock, (f"locked at {t_lock:.2f} us, code {b.code()}, f error {err * 100:+.3f} %, "
-                        f"held {b.words - w0} words: {'yes' if held else 'no'}, PRBS errors after lock {slips}")
+                        f"held {b.words - w0} words: {'yes' if held else 'no'}, "
+                        + (f"PRBS errors after lock {slips}" if prbs7 else f"{b.link.pattern} data (no PRBS7 check)"))
 
 
 # --- the cases --------------------------------------------------------------------------------
 
 
-async def cold_case(dut, name, rate, channel, corner="tt", seed=11):
-    b = await start_bench(dut, corner, rate, channel, seed)
+async def cold_case(dut, name, rate, channel, corner="tt", seed=11, pattern="prbs7"):
+    b = await start_bench(dut, corner, rate, channel, seed, pattern=pattern)
     print(f"  {name}: {b.link.assumptions()}", flush=True)
     ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
     ok = ok and t_lock - SHORT_T_START * 0.32 <= COLD_LOCK_US
-    record(name, ok, f"{rate / 1e9:.4g} Gb/s {channel}, {corner} law: " + detail
+    record(name, ok, f"{rate / 1e9:.4g} Gb/s {channel}, {pattern}, {corner} law: " + detail
            + f"; from the end of START {t_lock - SHORT_T_START * 0.32:.2f} us (<= {COLD_LOCK_US:.0f})")
 
 
@@ -304,8 +309,8 @@ async def case_cold_short_1g375(dut):
 @cocotb.test()
 async def case_double_rate_ff_1g125(dut):
     """C2, S1: at ff -40 C the DCO reaches 1125 MHz, twice 562.5. Part 1: a cold sweep with the
-    defaults passes 1125 MHz and locks at 562.5. Part 2: with r = 2 (a register setting at which
-    the doubled pattern holds a lock with Σc within T), ACQ starts 20 codes above the DCO code of
+    defaults passes 1125 MHz and locks at 562.5. Part 2: with r = 2 and R_FAR = 0 (one sweep rate,
+    r: a register setting at which the doubled pattern holds a lock with Σc within T), ACQ starts 20 codes above the DCO code of
     1125 MHz: `locked` must not rise there, and the S1 rule (a window with no single-bit run drops
     intg by 64 codes) must be what moves it on."""
     name, corner, rate = "double_rate_ff_1g125", "ff", 1.125e9
@@ -325,7 +330,7 @@ async def case_double_rate_ff_1g125(dut):
     b.driver.cancel()
     ok1 = ok1 and passed_double["seen"] and not passed_double["locked_there"]
 
-    b = await start_bench(dut, corner, rate, "short", seed=22, regs_w=((A["R"], 2),))
+    b = await start_bench(dut, corner, rate, "short", seed=22, regs_w=((A["R"], 2), (A["R_FAR"], 0)))
     await b.ctrl(enable=1)
     started = await b.wait_until(lambda: b.loop("mode") == MODE["ACQ"], 5, poll_ns=10)
     bd, cd = L.code_for(rate)                          # the DCO at the bit rate: twice the right one
@@ -412,9 +417,9 @@ async def go_idle(b, timeout_us=5):
     return got, (now_us() - t0) * 1000 / PCLK_NS
 
 
-async def warm_case(dut, name, ppm):
+async def warm_case(dut, name, ppm, pattern="prbs7"):
     corner, rate, channel = "tt", 1.25e9, "long"
-    b = await start_bench(dut, corner, rate, channel, seed=41)
+    b = await start_bench(dut, corner, rate, channel, seed=41, pattern=pattern)
     ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 40)
     if not ok:
         record(name, False, "cold lock first: " + detail)
@@ -430,10 +435,10 @@ async def warm_case(dut, name, ppm):
     err = f_err(b, corner, rate * (1 + ppm * 1e-6))
     n0 = b.prbs_count()
     await b.run_words(4 * WINDOW_WORDS)
-    slips = b.prbs_count() - n0
+    slips = b.prbs_count() - n0 if pattern == "prbs7" else 0
     ok = idle_ok and got and t_relock <= WARM_RELOCK_US and abs(err) <= RIGHT_F_TOL and slips == 0 \
         and b.sig("locked") == 1
-    record(name, ok, f"1.25 Gb/s long, tt law, stored band {(stored >> 10) & 3} code {stored & 1023} "
+    record(name, ok, f"1.25 Gb/s long, {pattern}, tt law, stored band {(stored >> 10) & 3} code {stored & 1023} "
            f"(valid {stored >> 15}); rate {ppm / 1e4:+.1f} %; relock {t_relock:.2f} us from the wake "
            f"request (<= {WARM_RELOCK_US:.0f}), f error {err * 100:+.3f} %, PRBS errors after {slips}")
 
@@ -446,6 +451,38 @@ async def case_warm_relock_plus1(dut):
 @cocotb.test()
 async def case_warm_relock_minus1(dut):
     await warm_case(dut, "warm_relock_minus1", -10000)
+
+
+# The data a user sends: a scrambled line (PRBS31) and 8b/10b-coded random bytes (model/linecode.py),
+# cold at the three rates' middle and ends on the long channel, and a warm relock at -1 %.
+@cocotb.test()
+async def case_cold_long_1g125_prbs31(dut):
+    await cold_case(dut, "cold_long_1g125_prbs31", 1.125e9, "long", pattern="prbs31")
+
+
+@cocotb.test()
+async def case_cold_long_1g375_prbs31(dut):
+    await cold_case(dut, "cold_long_1g375_prbs31", 1.375e9, "long", pattern="prbs31")
+
+
+@cocotb.test()
+async def case_cold_long_1g25_8b10b(dut):
+    await cold_case(dut, "cold_long_1g25_8b10b", 1.25e9, "long", pattern="8b10b")
+
+
+@cocotb.test()
+async def case_cold_short_1g375_8b10b(dut):
+    await cold_case(dut, "cold_short_1g375_8b10b", 1.375e9, "short", pattern="8b10b")
+
+
+@cocotb.test()
+async def case_warm_relock_minus1_prbs31(dut):
+    await warm_case(dut, "warm_relock_minus1_prbs31", -10000, pattern="prbs31")
+
+
+@cocotb.test()
+async def case_warm_relock_plus1_8b10b(dut):
+    await warm_case(dut, "warm_relock_plus1_8b10b", +10000, pattern="8b10b")
 
 
 @cocotb.test()
