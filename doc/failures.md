@@ -696,3 +696,52 @@ last, 24.3 minutes in all). Fix: none in the order; the entry's comment says wha
 minutes in and took 14.9 (detailed routing 677 s against 566 s at 25923a7), the faults 331 s against
 225 s. Not fixed: the flow on four threads in CI's tail, where most cores are idle, is the next
 step; it was not tried, as its routed figures would need a run of their own first.
+Later: the locked limits now lead with the flow's and the logic's rows, so the flow starts first,
+and it runs on four threads (flow/config.mk, benches/flow.py).
+
+## rx_logic's flow: global routing failed on congestion with the pipelined loop
+The first route of the pipelined loop (rtl/ at 63a8783, 14,855 nets, CORE_UTILIZATION 40) stopped in
+global routing on 5 overflows (GRT-0116); the cells had been placed at 48 to 51 % of the core. Cause:
+the pipeline's registers and parallel candidates grew the block from about 8,000 to 16,700 cells on
+the same utilisation target. Fix: CORE_UTILIZATION 35 (flow/config.mk): global routing at dfb753a
+with no overflow, 0 route and 0 antenna violations.
+
+## rx_logic's flow: band and fine from the falling edge missed their quarter word at ss
+At dfb753a the routed band/fine ports missed their budget (launched on clk_word's falling edge and
+taken by the DAC's register a quarter word later, flow/constraint.sdc) by 0.50 ns at ss. Cause: the
+fine flops reset to code 1023 and so were set-type flops, whose clock-to-output at ss (1.43 ns
+driving the 80 fF port) is slower than a plain flop's. Fix (7596069): fine and band's DAC copy are
+held inverted inside rx_loop, so their launch flops reset to 0; the port is the inverse.
+
+## rx_logic: abc folded the adders into ripple chains of majority cells
+With the kit's full-adder map removed (flow/config.mk), abc still made every adder off its critical
+path, rtl/rx_add.sv's Kogge-Stone trees included, into chains of maj3 cells (about 0.9 ns a bit at
+ss), and its delay target changed nothing (3200 and 6400 ps gave the same netlist). Keeping
+rx_add as modules of their own (SYNTH_KEEP_MODULES) made the worst path worse (-8.26 against -3.46
+ns, synthesis alone). Fix (7596069): rx_add marks its prefix levels as kept nets, so abc maps each
+level and cannot fold the tree (estimate at ss after sizing, no wires: -2.99 to -0.99 ns with the
+retiming of the same commits); the cost is area (about 112,000 to 208,000 um2 in the estimate).
+
+## rx_prbs7: the parallel checker's error sum missed clk_word at ss
+The first parallel checker (its 16 error bits registered, then summed into the count) had a -2.54
+ns path from the error bits through the sum and the saturating count at ss (synthesis, no wires).
+Fix: three stages (error bits, their sum, the count; PRBS_LATENCY = 3 in rx_pkg.sv); the lane's
+replay reads the latency from its bench's first line (benches/lane.py).
+
+## Loop: the pipelined loop missed captures with the one-latency defaults
+At 2.25 words from a word's last bit to the DCO (the kick) and the integral 1.5 words after it
+(dfb753a, model equal to the RTL word for word), the present defaults (r 4, ki 8, kp 11, HINT_RUN 8)
+missed captures: the logic bench failed 9 of 25 cases (cold 1.125 long, 1.125 and 1.375 short,
+double_rate, loss_of_data_r8, band_edge_r9, idle_phases_r10 fast and slow with a 20.04 us warm
+relock at ff, data_stop_before_idle_s4), and the model locked 6 of 9 tt cases (long channel, seeds
+1 to 3). Cause: the same sweep and gains with 0.75 word more delay swing the phase past the rate.
+Fix: the capture rules of doc/logic.md ("Capture"): two sweep rates (R_FAR 8 far, R 4 near once
+the phase dwells), the near bias scaled by the data's transitions, a mark and a retry that need no
+dwell, odd-length runs for S1, ki_acq 7, tracking ki 6 kp 10 (runs in doc/loop_defaults.rst).
+
+## Loop: the sweep's bias scaled by the sampled transitions slowed the far sweep
+Scaling r by the last window's transitions a word, as planned for a scrambled line, also scaled the
+far sweep: above the rate a word holds fewer data bits, so fewer transitions, and the sweep slowed
+(model emulation: worst cold lock 20 us later at ff). Fix: r_far is not scaled; only the near bias
+is, rounded up (ceil(4 t / 8): 4 on PRBS7 and PRBS31, 5 on 8b/10b, whose 9.8 transitions a word
+let an unscaled r 4 stall above the rate in 46 of 198 ff cases).
