@@ -21,21 +21,24 @@ the simulations of this run.
      jitter at the samplers' +-30 mV alone (R11 as written: >= 0.55 UI), eye_width_offset_ui with no
      random jitter at +-offset_budget_mv, and eye_width_1e12_ui at 1e-12 with the nominal jitter at
      +-offset_budget_mv.
-  5. The loop (model/loop.py, rx_logic's rules bit for bit, registers from model/registers.py):
+  5. The loop (model/loop.py, rx_logic's rules bit for bit, registers from model/registers.py), on
+     three kinds of data: PRBS7, PRBS31 and 8b/10b-coded random bytes (model/linecode.py):
      cold_lock_us: the worst time from ACQ's start at band 3, code 1023 (START's wait belongs to
-       start-up and is not counted) to `locked`, over 1.125 to 1.375 Gb/s in 25 Mb/s steps plus the
-       rates that lock at each band's edges, on both channels and both jitter cases (10 ps rms;
-       1 ps rms on the short channel), two seeds each. A lock counts only at the right frequency:
-       after `locked` rises the loop runs on and the DCO's mean frequency must be within
-       LOCK_PPM of rate/2 with `locked` held (S1, C2); otherwise the case reads the time-out.
+       start-up and is not counted) to `locked`, over every case: PRBS7 at 1.125 to 1.375 Gb/s in
+       25 Mb/s steps plus the rates that lock at each band's edges, PRBS31 and 8b/10b at every other
+       grid rate (EXTRA_RATES_BPS), each on both channels and both jitter cases (10 ps rms; 1 ps rms
+       on the short channel), two seeds each. A lock counts only at the right frequency: after
+       `locked` rises the loop runs on and the DCO's mean frequency must be within LOCK_PPM of
+       rate/2 with `locked` held (S1, C2); otherwise the case reads the time-out.
      warm_relock_us: the worst time from the wake request (warm START's wait t_warm included, S2)
        to `locked`, after a lock in each band that holds a rate and at band edges, idle, and the
-       rate moved +1 % and -1 %.
+       rate moved +1 % and -1 %, on each of the three patterns.
      jtol_20mhz_uipp: an estimate at 1e-12: the largest sinusoidal jitter at 20 MHz for which the
        data samplers, tracking on the model with the nominal jitter, never sample at a phase where
        the statistical eye (long channel, 1.25 Gb/s, offset +-offset_budget_mv, data RJ 10 ps rms) has
-       an error probability above 1e-12, and the loop stays locked. The noise and jitter it assumes
-       are printed beside it.
+       an error probability above 1e-12, and the loop stays locked. The same estimate is printed at
+       1, 2, 5, 10, 20 and 50 MHz (JTOL_FREQS_HZ; 20 MHz is the row's figure). The noise and jitter it
+       assumes are printed beside it.
   6. R7's figures at 1.125 Gb/s (sweep, band reloads, lock qualification) and P1's line (lock time
      against data RJ for r = 0 and the default r, short channel, 1.125 Gb/s).
 Progress lines are flushed; the bench ends on its figures and exits non-zero when a simulation
@@ -61,6 +64,9 @@ RATE_NOM_BPS = 1.25e9
 RJ_NOM_S, RJ_LOW_S = 10e-12, 1e-12
 JITTER_CASES = (("long", RJ_NOM_S), ("short", RJ_NOM_S), ("short", RJ_LOW_S))
 SEEDS = (1, 2)
+PATTERNS = ("prbs7", "prbs31", "8b10b")   # the data of the cold and warm cases (model/linecode.py)
+EXTRA_RATES_BPS = (1.125e9, 1.175e9, 1.225e9, 1.275e9, 1.325e9, 1.375e9)   # PRBS31 and 8b/10b: every
+                                  # other grid rate (PRBS7 takes the whole grid and the band edges)
 OFFSET_V = 0.030                  # the samplers' untrimmed offset budget alone (+-30 mV, row sampler_offset)
 BER = 1e-12
 LOCK_PPM = 1000                   # a right lock: mean DCO frequency within this of rate/2
@@ -70,7 +76,7 @@ T_LIMIT_S = 102.4e-6              # a cold or warm lock not made by then reads t
 DRIFT_PCT = (+1.0, -1.0)
 T_IDLE_S = 2e-6                   # the idle time before a wake (the DCO stopped, data running)
 SJ_HZ = 20e6
-JTOL_FREQS_HZ = (0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
+JTOL_FREQS_HZ = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
 N_PHASE = 128
 DCO_TRAN_CODES = (0, 512, 1023)   # transients a band
 DCO_CHECK = (1, 256)              # the law's check: a transient at a code between the others
@@ -164,25 +170,30 @@ def lock_is_right(lp, rate_bps):
 
 
 def phases(tr, t0):
-    """R7's split of a cold lock: ACQ start to the first CONFIRM (sweep), the band steps taken
-    and the wraps, first CONFIRM to `locked` (qualification and any return to ACQ)."""
+    """R7's split of a cold lock: ACQ start to the first CONFIRM (sweep), the band steps taken,
+    the wraps (band 0 to band 3 at code 1023: a new pass from the top) and the other reloads
+    upward across a band (a reach's or the pass-end retry's warm code), first CONFIRM to `locked`
+    (qualification and any return to ACQ)."""
     mode = tr[:, loop.T_MODE]
     band = tr[:, loop.T_BAND]
+    code = tr[:, loop.T_CODE]
     conf = np.nonzero(mode == loop.LM_CONFIRM)[0]
     t_conf = tr[conf[0], loop.T_TIME] if conf.size else np.nan
     steps = np.diff(band)
+    wrap = (band[:-1] == 0) & (band[1:] == loop.BAND_TOP) & (code[1:] == loop.FINE_MAX)
     return {"sweep_us": (t_conf - t0) * 1e6, "band_steps": int(np.count_nonzero(steps < 0)),
-            "wraps": int(np.count_nonzero(steps > 0))}
+            "wraps": int(np.count_nonzero(wrap)), "reloads_up": int(np.count_nonzero((steps > 0) & ~wrap))}
 
 
-def cold_lock_case(law, resp, rate_bps, rj_s, seed, regs=None, keep=False):
-    """One cold lock: dict(t_us, right, err_ppm, ...); t_us is T_LIMIT_S's when no right lock."""
-    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
+def cold_lock_case(law, resp, rate_bps, rj_s, seed, regs=None, keep=False, pattern="prbs7"):
+    """One cold lock on data `pattern`: dict(t_us, right, err_ppm, ...); t_us is T_LIMIT_S's when
+    no right lock."""
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp, pattern=pattern)
     lp = loop.Loop(link, regs)
     t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
     t_lock = lp.run_until_locked(t0 + T_LIMIT_S)
     out = {"rate": rate_bps, "rj_ps": rj_s * 1e12, "seed": seed, "right": False, "err_ppm": np.nan,
-           "t_us": T_LIMIT_S * 1e6, "band": lp.band, "code": lp.code}
+           "t_us": T_LIMIT_S * 1e6, "band": lp.band, "code": lp.code, "pattern": pattern}
     tr = lp.trace_array()
     out.update(phases(tr, t0))
     if t_lock is not None:
@@ -210,21 +221,25 @@ def band_edge_rates(law, regs):
     return sorted(rates)
 
 
-def cold_rates(law, regs):
+def cold_rates(law, regs, pattern="prbs7"):
+    """(rate, kind) of the cold cases: PRBS7 the whole grid and the band edges, the other patterns
+    EXTRA_RATES_BPS."""
+    if pattern != "prbs7":
+        return [(r, "grid") for r in EXTRA_RATES_BPS]
     grid = list(np.arange(RATE_LO_BPS, RATE_HI_BPS + 1, RATE_STEP_BPS))
     return [(r, "grid") for r in grid] + [(r, "band edge") for r in band_edge_rates(law, regs)]
 
 
-def warm_relock_case(law, resp, rate_bps, rj_s, band, code, drift_pct, seed, regs=None):
+def warm_relock_case(law, resp, rate_bps, rj_s, band, code, drift_pct, seed, regs=None, pattern="prbs7"):
     """Lock warm from a stored code (band, code) near the rate, idle T_IDLE_S while the rate moves
     by drift_pct, then wake: dict(t_us from the wake request to `locked`, right, ...)."""
-    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp, pattern=pattern)
     lp = loop.Loop(link, regs)
     # the stored code as a lock in that band leaves it (S4: stored is intg's code)
     lp.ls[loop.L_SB], lp.ls[loop.L_SF], lp.ls[loop.L_SV] = band, code, 1
     lp.ls[loop.L_MODE] = loop.LM_HOLD
     out = {"rate": rate_bps, "rj_ps": rj_s * 1e12, "drift_pct": drift_pct, "band0": band, "code0": code,
-           "seed": seed, "right": False, "t_us": T_LIMIT_S * 1e6}
+           "seed": seed, "right": False, "t_us": T_LIMIT_S * 1e6, "pattern": pattern}
     lp.wake(warm=True)
     if lp.run_until_locked(lp.t_s + T_LIMIT_S) is None:
         out["stage"] = "first lock"
@@ -338,40 +353,46 @@ def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v):
     say(f"# DCO law: {law.name}; band 0 code 0 {law.f_hz(0, 0) / 1e6:.1f} MHz, band 3 code 1023 "
         f"{law.f_hz(3, 1023) / 1e6:.1f} MHz")
 
-    # cold lock
+    # cold lock, on each pattern
     t_begin = time.process_time()
-    worst = None
     rows = []
-    rates = cold_rates(law, regs_d)
-    for rate, kind in rates:
-        for channel, rj in JITTER_CASES:
-            for seed in (SEEDS[:1] if quick else SEEDS):
-                c = cold_lock_case(law, res[channel], rate, rj, seed, regs_d)
-                c.update(channel=channel, kind=kind)
-                rows.append(c)
-                if worst is None or c["t_us"] > worst["t_us"]:
-                    worst = c
-        r_rows = [c for c in rows if c["rate"] == rate]
-        say(f"# cold {rate / 1e9:.4f} Gb/s ({kind}): " + ", ".join(
-            f"{c['channel']} {c['rj_ps']:.0f} ps {'%.1f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % _why(c)}"
-            for c in r_rows))
+    for pattern in PATTERNS:
+        for rate, kind in cold_rates(law, regs_d, pattern):
+            for channel, rj in JITTER_CASES:
+                for seed in (SEEDS[:1] if quick else SEEDS):
+                    c = cold_lock_case(law, res[channel], rate, rj, seed, regs_d, pattern=pattern)
+                    c.update(channel=channel, kind=kind)
+                    rows.append(c)
+            say(f"# cold {pattern} {rate / 1e9:.4f} Gb/s ({kind}): " + ", ".join(
+                f"{c['channel']} {c['rj_ps']:.0f} ps {'%.1f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % _why(c)}"
+                for c in rows if c["rate"] == rate and c["pattern"] == pattern))
+    worst = worst_case(rows)
     figs["cold_lock_us"] = worst["t_us"]
     figs["cold_lock_cases"] = len(rows)
     figs["cold_lock_misses"] = sum(not c["right"] for c in rows)
+    figs["cold_lock_wraps"] = sum(c["wraps"] for c in rows)
     say("# cold lock: from ACQ's start at band 3, code 1023 to `locked` (START's wait belongs to start-up and "
-        "is not counted); a lock counts only at the right frequency")
-    say(f"# cold lock worst: {worst['rate'] / 1e9:.4f} Gb/s, {worst['channel']}, {worst['rj_ps']:.0f} ps, seed "
-        f"{worst['seed']}: {worst['t_us']:.1f} us (sweep {worst['sweep_us']:.1f} us, {worst['band_steps']} band "
-        f"steps, {worst['wraps']} wraps); {len(rows)} cases in {time.process_time() - t_begin:.0f} CPU s")
+        "is not counted); a lock counts only at the right frequency; the worst over PRBS7 (the grid and the "
+        "band edges), PRBS31 and 8b/10b (" + ", ".join(f"{r / 1e9:g}" for r in EXTRA_RATES_BPS) + " Gb/s)")
+    for pattern in PATTERNS:
+        pr = [c for c in rows if c["pattern"] == pattern]
+        w = worst_case(pr)
+        say(f"# cold lock {pattern}: {len(pr)} cases, {sum(not c['right'] for c in pr)} without a right lock, "
+            f"{sum(c['wraps'] for c in pr)} wraps; worst {w['t_us']:.1f} us ({w['rate'] / 1e9:.4f} Gb/s, "
+            f"{w['channel']}, {w['rj_ps']:.0f} ps, seed {w['seed']})")
+    say(f"# cold lock worst: {worst['pattern']}, {worst['rate'] / 1e9:.4f} Gb/s, {worst['channel']}, "
+        f"{worst['rj_ps']:.0f} ps, seed {worst['seed']}: {worst['t_us']:.1f} us (sweep {worst['sweep_us']:.1f} us, "
+        f"{worst['band_steps']} band steps, {worst['wraps']} wraps); {len(rows)} cases in "
+        f"{time.process_time() - t_begin:.0f} CPU s")
 
     # R7 at 1.125 Gb/s
-    r7 = [c for c in rows if c["rate"] == RATE_LO_BPS]
+    r7 = [c for c in rows if c["rate"] == RATE_LO_BPS and c["pattern"] == "prbs7"]
     w7 = max(r7, key=lambda c: c["t_us"])
     word_s = 8 / (RATE_LO_BPS / 2)
     # the sweep at the lock's code, with the gain schedule's factor G there (doc/logic.md)
     g_mul, g_sh = loop._schedule(w7["band"], w7["code"] << loop.W_FRAC, regs_d["s"], regs_d["b0"], regs_d["gx"],
                                  regs_d["ki_acq"])
-    s_codes = regs_d["r"] * g_mul * 2.0 ** (g_sh - 10)
+    s_codes = (regs_d.get("r_far") or regs_d["r"]) * g_mul * 2.0 ** (g_sh - 10)    # the far sweep's rate
     figs["r7_sweep_us"] = w7["sweep_us"] if np.isfinite(w7["sweep_us"]) else T_LIMIT_S * 1e6   # never qualified
     figs["r7_reload_us"] = w7["band_steps"] * regs_d["m"] / max(s_codes, 1e-9) * word_s * 1e6
     figs["r7_lock_us"] = w7["t_us"]
@@ -381,36 +402,58 @@ def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v):
         f"{s_codes:g} codes a word: {figs['r7_reload_us']:.2f} us), locked at {w7['t_us']:.1f} us, "
         f"{w7['wraps']} wraps")
 
-    # warm relock
+    # warm relock, on each pattern
     t_begin = time.process_time()
     wrows = []
-    for rate, band, code in warm_cases(law, regs_d):
-        for drift in DRIFT_PCT:
-            for channel, rj in JITTER_CASES:
-                c = warm_relock_case(law, res[channel], rate, rj, band, code, drift, SEEDS[0], regs_d)
-                c["channel"] = channel
-                wrows.append(c)
-        say(f"# warm from band {band} code {code} ({rate / 1e9:.4f} Gb/s): " + ", ".join(
-            f"{c['drift_pct']:+.0f} % {c['channel']} {c['rj_ps']:.0f} ps "
-            f"{'%.2f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % c.get('stage', 'wrong frequency')}"
-            for c in wrows if c["band0"] == band and c["code0"] == code))
-    ww = max(wrows, key=lambda c: c["t_us"])
+    for pattern in PATTERNS:
+        for rate, band, code in warm_cases(law, regs_d):
+            for drift in DRIFT_PCT:
+                for channel, rj in JITTER_CASES:
+                    c = warm_relock_case(law, res[channel], rate, rj, band, code, drift, SEEDS[0], regs_d,
+                                         pattern=pattern)
+                    c["channel"] = channel
+                    wrows.append(c)
+            say(f"# warm {pattern} from band {band} code {code} ({rate / 1e9:.4f} Gb/s): " + ", ".join(
+                f"{c['drift_pct']:+.0f} % {c['channel']} {c['rj_ps']:.0f} ps "
+                f"{'%.2f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % c.get('stage', 'wrong frequency')}"
+                for c in wrows if c["band0"] == band and c["code0"] == code and c["pattern"] == pattern))
+    ww = worst_case(wrows)
     figs["warm_relock_us"] = ww["t_us"]
     figs["warm_relock_cases"] = len(wrows)
-    say(f"# warm relock worst: from band {ww['band0']} code {ww['code0']}, {ww['drift_pct']:+.0f} %, "
+    for pattern in PATTERNS:
+        pw = [c for c in wrows if c["pattern"] == pattern]
+        w = worst_case(pw)
+        say(f"# warm relock {pattern}: {len(pw)} cases, {sum(not c['right'] for c in pw)} without a right relock; "
+            f"worst {w['t_us']:.2f} us (band {w['band0']} code {w['code0']}, {w['drift_pct']:+.0f} %, {w['channel']} "
+            f"{w['rj_ps']:.0f} ps)")
+    say(f"# warm relock worst: {ww['pattern']}, from band {ww['band0']} code {ww['code0']}, {ww['drift_pct']:+.0f} %, "
         f"{ww['channel']} {ww['rj_ps']:.0f} ps: {ww['t_us']:.2f} us from the wake request (t_warm "
         f"{regs_d['t_warm'] * loop.TICK_PCLK * loop.PCLK_S * 1e6:.2f} us included); {len(wrows)} cases in "
         f"{time.process_time() - t_begin:.0f} CPU s")
 
-    # JTOL
+    # JTOL: the estimate at each frequency; 20 MHz is the row's
     t_begin = time.process_time()
-    figs["jtol_20mhz_uipp"] = jtol_uipp(law, res["long"], eye, t_l[0], RATE_NOM_BPS, RJ_NOM_S, SJ_HZ, 1, regs_d,
-                                        offset_v=offset_v)
+    amps = {f: jtol_uipp(law, res["long"], eye, t_l[0], RATE_NOM_BPS, RJ_NOM_S, f, 1, regs_d, offset_v=offset_v)
+            for f in JTOL_FREQS_HZ}
+    figs["jtol_20mhz_uipp"] = amps[SJ_HZ]
+    figs["jtol_uipp"] = amps
     probe = loop.Link(RATE_NOM_BPS, law, rj_ui_rms=RJ_NOM_S * RATE_NOM_BPS, response=res["long"])
-    say(f"# JTOL at 20 MHz: {figs['jtol_20mhz_uipp']:.3f} UIpp, an estimate at 1e-12 (long channel, 1.25 Gb/s, "
-        f"offset +-{offset_v * 1e3:.1f} mV in the eye, CTLE and sampler); the model assumes: {probe.assumptions()}; "
-        f"{time.process_time() - t_begin:.0f} CPU s")
+    say("# JTOL (UIpp), an estimate at 1e-12 (long channel, 1.25 Gb/s, PRBS7, data RJ "
+        f"{RJ_NOM_S * 1e12:.0f} ps rms, offset +-{offset_v * 1e3:.1f} mV in the eye, CTLE and sampler): "
+        + ", ".join(f"{f / 1e6:g} MHz {a:.3f}" for f, a in amps.items())
+        + f"; the model assumes: {probe.assumptions()}; {time.process_time() - t_begin:.0f} CPU s")
     return figs, rows, wrows
+
+
+def worst_case(rows):
+    """The case with the longest t_us (the first of equals); a case without a right lock reads the
+    time-out, so it is never better than a lock. No rows: an error."""
+    if not rows:
+        raise ModelBenchError("no cases to take a worst from")
+    for c in rows:
+        if not np.isfinite(c["t_us"]):
+            raise ModelBenchError(f"a case without a time: {c}")
+    return max(rows, key=lambda c: c["t_us"])
 
 
 def _why(c):
@@ -420,10 +463,11 @@ def _why(c):
 
 
 def p1_line(law, res, regs_d):
-    """P1: lock time against data RJ for r = 0 and the default r (short channel, 1.125 Gb/s)."""
+    """P1: lock time against data RJ for r = 0 (r_far 0 too: no virtual earlies at all) and the default
+    r (short channel, 1.125 Gb/s)."""
     parts = []
     for r in (0, regs_d["r"]):
-        regs = dict(regs_d, r=r)
+        regs = dict(regs_d, r=r, **({"r_far": 0} if r == 0 and "r_far" in regs_d else {}))
         for rj in (1e-12, 3e-12, 10e-12, 20e-12):
             c = cold_lock_case(law, res["short"], RATE_LO_BPS, rj, 1, regs)
             parts.append(f"r {r} RJ {rj * 1e12:.0f} ps: " + (f"{c['t_us']:.1f} us" if c["right"] else "no lock"))
@@ -443,8 +487,9 @@ def run_name(corner):
     return f"signoff sim signoff/rx.toml model --corner {corner}, commit {commit}{'+' if dirty else ''}"
 
 
-def write_plots(folder, law, pulses, regs_d, corner, *, offset_v):
-    """The eye, bathtub, training trace and JTOL plots of this run, as small PNGs in folder."""
+def write_plots(folder, law, pulses, regs_d, corner, *, offset_v, amps=None):
+    """The eye, bathtub, training trace and JTOL plots of this run, as small PNGs in folder (amps: the
+    JTOL estimates {Hz: UIpp} already made, else made here)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -524,8 +569,10 @@ def write_plots(folder, law, pulses, regs_d, corner, *, offset_v):
     # JTOL against frequency
     eye = eyes["long"]
     t_rec0 = pulses["long"][0][0]
-    amps = [jtol_uipp(law, res["long"], eye, t_rec0, RATE_NOM_BPS, RJ_NOM_S, f, 1, regs_d, offset_v=offset_v)
-            for f in JTOL_FREQS_HZ]
+    if amps is None:
+        amps = {f: jtol_uipp(law, res["long"], eye, t_rec0, RATE_NOM_BPS, RJ_NOM_S, f, 1, regs_d, offset_v=offset_v)
+                for f in JTOL_FREQS_HZ}
+    amps = [amps[f] for f in JTOL_FREQS_HZ]
     fig, ax = plt.subplots(**small)
     ax.loglog(np.array(JTOL_FREQS_HZ) / 1e6, amps, "o-")
     ax.plot([SJ_HZ / 1e6], [0.3], "rv", label="row: >= 0.3 UIpp at 20 MHz")
@@ -548,14 +595,18 @@ def main():
     say(f"# model bench at {corner}: the DCO curve and the pulse responses from this run's netlist, then the loop")
     law, check_ppm = measure_law(folder / "dco")
     # the law as measured, for replaying a case of this run in the model alone (DcoLaw(table) of
-    # every code; not read back by any bench: benches share no results)
+    # every code; benches/capture.py replays the cold cases on it; no signoff bench reads it back:
+    # benches share no results)
     (folder / "dco_law.json").write_text(json.dumps({"name": law.name, "run": law.run,
                                                     "f_hz": law.table_hz().tolist()}))
     say(f"# DCO law measured ({time.process_time() - cpu0:.0f} s of this process; ngspice's CPU in its logs); "
         f"its table in {folder / 'dco_law.json'}")
     figure("dco_law_check_ppm", check_ppm, f"band {DCO_CHECK[0]} code {DCO_CHECK[1]} against its transient")
     pulses = measure_pulses(folder)
-    say("# pulse responses measured")
+    # the step responses as measured, beside the law (benches/capture.py replays the cold cases on them)
+    (folder / "pulses.json").write_text(json.dumps({ch: {"dt_s": val[3].dt_s, "step_v": val[3].step_v.tolist(),
+                                                         "name": val[3].name} for ch, val in pulses.items()}))
+    say(f"# pulse responses measured; their steps in {folder / 'pulses.json'}")
     from benches import ctle_offset
     off = ctle_offset.measure(folder / "ctle_offset")
     say(ctle_offset.summary(off))
@@ -566,10 +617,11 @@ def main():
     p1_line(law, responses(pulses), regs_d)
     for name in ("eye_width_30mv_ui", "eye_width_30mv_short_ui", "eye_width_offset_ui", "eye_width_1e12_ui", "r7_sweep_us",
                  "r7_reload_us", "r7_lock_us", "r7_wraps", "cold_lock_cases", "cold_lock_misses",
-                 "warm_relock_cases", "cold_lock_us", "warm_relock_us", "jtol_20mhz_uipp"):
+                 "cold_lock_wraps", "warm_relock_cases", "cold_lock_us", "warm_relock_us", "jtol_20mhz_uipp"):
         figure(name, figs[name])
     if os.environ.get("MODEL_PLOTS"):
-        amps = write_plots(os.environ["MODEL_PLOTS"], law, pulses, regs_d, corner, offset_v=off["budget_v"])
+        amps = write_plots(os.environ["MODEL_PLOTS"], law, pulses, regs_d, corner, offset_v=off["budget_v"],
+                           amps=figs["jtol_uipp"])
         say("# plots written to " + os.environ["MODEL_PLOTS"] + "; JTOL (UIpp) at " + ", ".join(
             f"{f / 1e6:g} MHz {a:.2f}" for f, a in amps.items()))
     kids = os.times()

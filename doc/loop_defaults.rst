@@ -10,6 +10,106 @@ Link.assumptions() prints (data RJ 10 ps rms, 1 ps on the short channel as the l
 DCO period jitter 1 ps rms, white; supply noise 2 mVpp at 1 MHz with pushing 0.5 % a 10 mV;
 sampler noise 0.5 mV rms, no sampler offset in the loop; PRBS7).
 
+The capture at the pipeline's latency (2.25 words)
+--------------------------------------------------
+
+The pipelined loop (doc/logic.md's table of stages) puts the proportional kick 2.25 words after a
+word's last bit and the integral two words after the kick; the capture rules and defaults below were
+chosen for it in the model (two sweep rates, the near rate's bias scaled by the data's transitions,
+two retries that need no dwell, odd-length runs for S1; the rules word by word: doc/logic.md).
+
+Defaults: r (r_near) 4, r_far 8, acquisition ki 7 kp 11, confirmation ki 7 kp 11, tracking ki 6
+kp 10; HINT_RUN 2, ODD_PER_WORD 2, Δ = ⌈11x/256⌉ (WARM_MUL 11, WARM_ADD 255, WARM_SHIFT 8); the
+other registers as below.
+
+* Two rates. r_far 8 (with ki 7: 1 code a word, as the previous loop's single rate) until two words
+  in a row give c ≥ 0, then r_near 4 (half the sweep) while the reach is armed. Over the bench's cold
+  cases (tt, ss, ff, three seeds, 1.15 to 1.35 Gb/s, both channels, both jitter cases) two such words
+  came first 1.2 to 2.3 % above the rate and never more than 5 % from it (none in 850,000 words
+  farther away); a single such word came 1 in 3,800 words far from the rate; eight words of c ≥ 0 (the
+  previous loop's hint) never came at r_far. The previous single rate (r 4, ki 8, kp 11) at this
+  latency (a model copy with the latency emulated, tt, 1.125 to 1.375 Gb/s, seed 1) wrapped in 7 of
+  12 cases. With these rules, acquisition kp 12, or ki 8 (r_far 4 or 6), or ki 8 once near, missed
+  135 to 465 of 468 cases a pattern (seeds 1 to 4, the same emulation): the gains sit on a narrow
+  island at 2.25 words.
+* The bias near the rate, r_w = ⌈r_near · t / 8⌉ with t the last window's transitions a word. The
+  stall that R5 guards against goes with r_w over the transitions: r_near 4 unscaled let 8b/10b (9.8
+  transitions a word) stall about 1 % above the rate (CONFIRM failed and returned in 46 of 198 ff
+  cases), r_near 5 let PRBS31's sparse stretch after its all-ones state (6.9 a word over its first
+  20,000 bits) miss the capture (10 wraps in 198 ff cases), r_near 3 stalled and locked off the rate
+  on every pattern. ⌈4t/8⌉ gives 4 on PRBS7 and PRBS31 and 5 on 8b/10b. The far bias is not scaled:
+  above the rate a word holds fewer bits, and a far bias scaled by them slowed the far sweep (cold
+  worst +20 µs at ff).
+* Retries that need no dwell. The pass's mark is the window with the most words of c ≥ 0 (at least
+  two, with odd-length runs, while the reach is off); 2Δ below the mark, or at band 0's bottom, the
+  loop reloads warm(mark) and sweeps at r_near. With the dwell's switch removed altogether (HINT_RUN
+  99, seeds 1 to 4, 1404 cases), the retries alone locked 1402 cases, worst about 50 µs.
+* S1 with odd-length runs, threshold 2 a word: in ff cold cases that pass twice the rate, 64-word
+  windows there held at most 35 odd-length runs; locked windows at least 296 (PRBS31), 345 (PRBS7),
+  356 (8b/10b). The same verdict gates the capture: near twice the rate 8b/10b gave two words of
+  c ≥ 0 often enough to hold the sweep there for 100 µs until a window without odd-length runs
+  stopped the near rate and the hint.
+* Tracking gains kp 10, ki 6: kp 11 (the previous default) gave a JTOL estimate at 20 MHz of 0.156
+  UIpp at ff at this latency; ki 5 with kp 10 unlocked TRACK in 8b/10b cases (the kick's gain halving
+  at CONFIRM's end).
+* Δ ≥ 2 % of frequency at every corner on the extracted laws: over the stored codes whose frequency
+  is within 1.5 % of the rates' range, ⌈11x/256⌉ moves 2.92 to 3.79 % at tt, 2.15 to 2.75 % at ss,
+  3.22 to 3.47 % at ff (⌈x/32⌉ gave 1.57 % at ss, band 3 code 416).
+
+Runs (the model bench's DCO laws and pulse responses of ``signoff sim signoff/rx.toml model
+--corner tt``, ``ss``, ``ff`` at commit 0185d1b, extracted dco_core; the loop: model/loop.py at
+commit dfb753a with the rules above applied to a scratch copy, build/h2/h1/rules_patch.py, not
+committed; model/loop.py at 4bff3f4, the rules ported, gives the same figures to the last digit shown;
+seeds 1 to 24; the bench's rates, both channels, both jitter cases; not in CI):
+
+=========  ==============================  ==============================
+pattern    cold cases (tt + ss + ff)       misses / wraps / worst lock
+=========  ==============================  ==============================
+PRBS7      2808 (936 + 1080 + 792)         0 / 0 / 40.3 µs (ff 1.125 Gb/s)
+PRBS31     2808                            0 / 0 / 42.0 µs (ff 1.2 Gb/s)
+8b/10b     2808                            0 / 0 / 40.4 µs (ff 1.275 Gb/s)
+=========  ==============================  ==============================
+
+The present loop's capture over the same set (18d9c8a's rules at 1.5 words, recorded above): wraps 0
+of 936 at tt, 1 of 1080 at ss, 5 of 792 at ff. Warm relocks (the bench's warm cases, ±1 %, seeds 1
+to 8, PRBS7): 528 cases, none missed, one above 10 µs (10.55 µs: ss, stored band 1 code 1019, +1 %,
+long channel, seed 4), the next 9.24 µs; on PRBS31, seeds 1 to 4: 7 of 168 ss cases above 10 µs
+(worst 13.05 µs, band 2 code 300, +1 %): the warm sweep starts at r_far 1.2 to 1.5 % above the rate
+after a +1 % drift, passes it before two words of c ≥ 0 switch it to r_near, and is caught only by
+the reach's reload from warm(stored). That miss is open.
+
+The model bench's loop part (run_model on the same laws and pulses, benches/model.py as changed for
+the three patterns; Python CPU 41 / 38 / 46 s at tt / ss / ff against 11 to 12 s before):
+
+====  ============  ===================  ================================================
+corn  cold_lock_us  warm_relock_us       JTOL estimate (UIpp) at 1, 2, 5, 10, 20, 50 MHz
+====  ============  ===================  ================================================
+tt    41.9          9.32                 0.869, 0.244, 0.281, 0.336, 0.375, 0.336
+ss    31.4          13.05 (PRBS31, +1 %) 0.400, 0.244, 0.258, 0.281, 0.344, 0.312
+ff    39.9          8.33                 0.938, 0.273, 0.219, 0.328, 0.367, 0.352
+====  ============  ===================  ================================================
+
+The present loop at 0185d1b (model bench, ``signoff sim signoff/rx.toml model --corner tt`` and so
+on, PRBS7 only): cold_lock 33.8 / 60.4 / 73.7 µs, warm_relock 6.62 / 6.78 / 5.74 µs, jtol_20mhz
+0.484 / 0.422 / 0.492 UIpp at tt / ss / ff.
+
+``make capture`` (benches/capture.py) replays the cold cases over seeds 1 to 24 at tt, ss and ff on
+the laws and pulse steps that the model bench's last runs wrote (dco_law.json, pulses.json under
+build/signoff/rx.sim.model/; a missing one fails the run). Run at commit 3d521a5 (model/loop.py as at
+4bff3f4, the rules ported), on copies of the 0185d1b runs' laws and pulses (``python3 -m
+benches.capture --runs DIR --jobs 3 --reg ki_cnf=7 --reg kp_cnf=11``, 72 s on three processes; not in
+CI), PRBS7, beside the present loop's record at 18d9c8a:
+
+====  ==============================  ================================
+corn  pipelined loop, these rules     the loop at 18d9c8a (1.5 words)
+====  ==============================  ================================
+tt    0 wraps in 936, worst 35.1 µs   0 wraps in 936
+ss    0 wraps in 1080, worst 26.3 µs  1 wrap in 1080 (54.4 µs)
+ff    0 wraps in 792, worst 40.3 µs   5 wraps in 792 (64.9 to 74.7 µs)
+====  ==============================  ================================
+
+No case without a right lock in either.
+
 Defaults judged
 ---------------
 

@@ -16,44 +16,54 @@ def linear_law(f0=500e6, per_code=0.2e6):
 
 
 def test_cold_sweep_time_known_answer():
-    # from band 3 code 1023 down to the rate's code at s = r 2^(ki - 10) = 1 code a word (+ M codes
-    # at each band step): one word (8 DCO periods) a code, then N windows of 2^kw words qualify in
-    # ACQ before CONFIRM; the ABPD adds earlies, so allow -25 %
+    # from band 3 code 1023 down to the rate's code at the far sweep's s = r_far 2^(ki - 10) = 1 code
+    # a word (+ M codes at each band step): one word (8 DCO periods) a code, then N windows of 2^kw
+    # words qualify in ACQ before CONFIRM; the last stretch above the rate (at most 2.5 %, where two
+    # words in a row with c >= 0 switch to r_near) runs at r_near's s, half as fast, less the lates
+    # that the slipping phase gives there (up to a third of r_w); the ABPD adds earlies: allow -25 %
     law = linear_law()
     regs = loop.default_regs()
-    s = regs["r"] * 2 ** (regs["ki_acq"] - 10)
-    assert s == 1
-    c = M.cold_lock_case(law, loop.Response.typed("long"), RATE, 10e-12, 1, regs)
-    assert c["right"], c
+    s_far = regs["r_far"] * 2 ** (regs["ki_acq"] - 10)
+    s_near = regs["r"] * 2 ** (regs["ki_acq"] - 10)
+    assert s_far == 1 and s_near == 0.5
     total_target = (RATE / 2 - 500e6) / 0.2e6                  # 625 codes above band 0 code 0
     start = 3 * 768 + 1023
     codes = np.arange(total_target, start)
-    steps = c["band_steps"]
-    expected_us = (np.sum(8 / (500e6 + codes * 0.2e6)) / s + steps * regs["m"] * 8 / (RATE / 2) / s
-                   + regs["n"] * 2 ** regs["kw"] * 8 / (RATE / 2)) * 1e6
-    assert c["sweep_us"] == pytest.approx(expected_us, rel=0.25)
-    assert c["sweep_us"] < expected_us * 1.05
-    assert steps == 3 and c["wraps"] == 0
+    word_s = 8 / (RATE / 2)
+    near_codes = 0.025 * (RATE / 2) / 0.2e6
+    for seed in (1, 2):
+        c = M.cold_lock_case(law, loop.Response.typed("long"), RATE, 10e-12, seed, regs)
+        assert c["right"], c
+        steps = c["band_steps"]
+        expected_us = (np.sum(8 / (500e6 + codes * 0.2e6)) / s_far + steps * regs["m"] * word_s / s_far
+                       + regs["n"] * 2 ** regs["kw"] * word_s) * 1e6
+        near_us = near_codes * (1.5 / s_near - 1 / s_far) * word_s * 1e6
+        assert c["sweep_us"] == pytest.approx(expected_us, rel=0.25)
+        assert c["sweep_us"] < expected_us + near_us
+        assert steps == 3 and c["wraps"] == 0 and c["reloads_up"] == 0
 
 
-def test_the_double_rate_never_raises_locked():
+@pytest.mark.parametrize("pattern", M.PATTERNS)
+def test_the_double_rate_never_raises_locked(pattern):
     # ff's typed law tops out above 2 x 562.5 MHz: the sweep meets the double rate first (C2, S1);
-    # locked must never be high with the DCO near 1125 MHz
+    # locked must never be high with the DCO near 1125 MHz, whatever the data
     law = loop.DcoLaw.typed("ff")
     assert law.f_hz(3, 1023) > 2 * 562.5e6
-    c = M.cold_lock_case(law, loop.Response.typed("short"), 1.125e9, 1e-12, 1, None, keep=True)
+    c = M.cold_lock_case(law, loop.Response.typed("short"), 1.125e9, 1e-12, 1, None, keep=True, pattern=pattern)
+    assert c["loop"].link.pattern == pattern
     tr = c["loop"].trace_array()
     near_double = np.abs(tr[:, loop.T_FDCO] / 1125e6 - 1) < 0.02
     assert near_double.any(), "the sweep passed the double rate"
     assert not np.any(tr[near_double, loop.T_LOCKED] == 1)
 
 
-def test_lock_at_the_right_frequency_after_the_double_rate():
+@pytest.mark.parametrize("pattern", M.PATTERNS)
+def test_lock_at_the_right_frequency_after_the_double_rate(pattern):
     # ff -40 C, 1.125 Gb/s: missed before the gain schedule (doc/loop_defaults.rst); with it the
-    # sweep passes the double rate and locks at 562.5 MHz within the cold-lock limit
+    # sweep passes the double rate and locks at 562.5 MHz within the cold-lock limit, on each pattern
     law = loop.DcoLaw.typed("ff")
-    c = M.cold_lock_case(law, loop.Response.typed("short"), 1.125e9, 1e-12, 1, None)
-    assert c["right"] and c["wraps"] == 0 and c["t_us"] <= 60.0
+    c = M.cold_lock_case(law, loop.Response.typed("short"), 1.125e9, 1e-12, 1, None, pattern=pattern)
+    assert c["right"] and c["wraps"] == 0 and c["t_us"] <= 60.0 and c["pattern"] == pattern
     assert law.f_hz(c["band"], c["code"]) == pytest.approx(562.5e6, rel=0.01)
 
 
@@ -70,21 +80,58 @@ def test_a_lock_that_moves_off_frequency_is_not_right():
     assert not right
 
 
-def fake_trace(modes, bands, t_step=1e-8):
+def fake_trace(modes, bands, codes=None, t_step=1e-8):
     tr = np.zeros((len(modes), loop.N_TR))
     tr[:, loop.T_TIME] = np.arange(len(modes)) * t_step
     tr[:, loop.T_MODE] = modes
     tr[:, loop.T_BAND] = bands
+    tr[:, loop.T_CODE] = 500 if codes is None else codes
     return tr
 
 
 def test_phases_counts_steps_and_wraps_in_both_orders():
     a = M.phases(fake_trace([1, 1, 1, 1, 2, 3], [3, 2, 1, 0, 0, 0]), 0.0)
-    assert a == {"sweep_us": pytest.approx(0.04), "band_steps": 3, "wraps": 0}
-    b = M.phases(fake_trace([1, 1, 1, 2, 2, 3], [0, 3, 3, 2, 2, 2]), 0.0)
-    assert b["band_steps"] == 1 and b["wraps"] == 1 and b["sweep_us"] == pytest.approx(0.03)
+    assert a == {"sweep_us": pytest.approx(0.04), "band_steps": 3, "wraps": 0, "reloads_up": 0}
+    # a wrap: band 0 to band 3 at code 1023
+    b = M.phases(fake_trace([1, 1, 1, 2, 2, 3], [0, 3, 3, 2, 2, 2], [5, 1023, 1000, 900, 900, 900]), 0.0)
+    assert b["band_steps"] == 1 and b["wraps"] == 1 and b["reloads_up"] == 0
+    assert b["sweep_us"] == pytest.approx(0.03)
+    # a retry's warm code into band 3 below code 1023, and a reload up one band: no wrap
+    d = M.phases(fake_trace([1, 1, 1, 1], [0, 3, 2, 3], [5, 700, 100, 40]), 0.0)
+    assert d["wraps"] == 0 and d["reloads_up"] == 2 and d["band_steps"] == 1
     c = M.phases(fake_trace([1, 1, 1], [3, 3, 2]), 0.0)
     assert np.isnan(c["sweep_us"])             # never qualified: no sweep time
+
+
+def test_worst_case_picks_the_longest_in_both_orders():
+    lo = {"t_us": 20.0, "right": True}
+    hi = {"t_us": 55.0, "right": True}
+    miss = {"t_us": M.T_LIMIT_S * 1e6, "right": False}
+    assert M.worst_case([lo, hi]) is hi and M.worst_case([hi, lo]) is hi
+    assert M.worst_case([miss, hi]) is miss and M.worst_case([hi, miss]) is miss
+    with pytest.raises(M.ModelBenchError):
+        M.worst_case([])
+    with pytest.raises(M.ModelBenchError):
+        M.worst_case([lo, {"t_us": float("nan"), "right": False}])
+
+
+def test_the_extra_patterns_take_fewer_rates():
+    law = linear_law(f0=450e6, per_code=0.1e6)
+    regs = loop.default_regs()
+    prbs7 = M.cold_rates(law, regs, "prbs7")
+    kinds = {k for _, k in prbs7}
+    assert len(prbs7) >= 11 and kinds == {"grid", "band edge"}
+    for pattern in ("prbs31", "8b10b"):
+        extra = M.cold_rates(law, regs, pattern)
+        assert [r for r, _ in extra] == list(M.EXTRA_RATES_BPS) and len(extra) < len(prbs7)
+    assert set(M.PATTERNS) == {"prbs7", "prbs31", "8b10b"}
+    assert M.JTOL_FREQS_HZ == (1e6, 2e6, 5e6, 10e6, 20e6, 50e6) and M.SJ_HZ in M.JTOL_FREQS_HZ
+
+
+def test_warm_case_carries_its_pattern():
+    law = linear_law()
+    c = M.warm_relock_case(law, loop.Response.typed("short"), RATE, 1e-12, 0, 625, 1.0, 1, None, pattern="8b10b")
+    assert c["pattern"] == "8b10b" and c["right"] and c["t_us"] <= 10.0, c
 
 
 def test_band_edge_rates_sit_at_the_band_edges():
