@@ -2,8 +2,9 @@
 // Written as generate and propagate terms, not as `+`, so that synthesis keeps a tree of
 // log2(W + 1) levels (each node fans out to two) rather than mapping a ripple of full adders.
 // The carry in takes position 0 of the tree, bit i of a and b position i + 1.
-// The tree's levels are kept nets: without them abc folds the tree back into a ripple of maj3
-// cells a bit deep (about 0.9 ns a bit at ss_100C_1v60).
+// The tree's levels are not kept nets: kept, abc could not fold the tree into a ripple of maj3 cells
+// (about 0.9 ns a bit at ss_100C_1v60), but the block's area went from about 112,000 to 208,000
+// um2 and its flow from 34 to over 60 minutes, past CI's time (doc/failures.md).
 // Clock: none (combinational). Reset: none. Latency: none.
 module rx_add #(
   parameter int W = 16
@@ -16,8 +17,8 @@ module rx_add #(
 );
   localparam int N = W + 1;                 // tree positions: the carry in and the W bits
   localparam int L = $clog2(N);
-  (* keep *) logic [N-1:0] g [0:L];
-  (* keep *) logic [N-1:0] p [0:L];
+  logic [N-1:0] g [0:L];
+  logic [N-1:0] p [0:L];
   logic [W-1:0] h;                          // the half sums a ^ b
 
   assign h    = a ^ b;
