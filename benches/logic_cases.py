@@ -546,7 +546,7 @@ async def case_loss_of_data_r8(dut):
                 and t_rel <= WARM_RELOCK_US and slips == 0 and abs(err) <= RIGHT_F_TOL):
             bad.append(f"{what}: unlock {windows:.2f} windows, held {dh}, state {state}, relock "
                        f"{t_rel:.2f} us, errors {slips}, f error {err * 100:+.2f} %")
-    record(name, not bad, f"17 losses of {loss_us:.1f} us each (t_acq {loss_us / 2:.1f} us; the review's "
+    record(name, not bad, f"17 losses of {loss_us:.1f} us each (t_acq {loss_us / 2:.1f} us; R8's "
            f"1 ms shortened: the code is held and ACQ's time-out stands still while there is no data); "
            f"worst unlock {worst_unlock:.2f} windows, held code at worst {worst_held} codes outside the range "
            f"intg took over the two windows before the loss, worst relock "
@@ -812,7 +812,7 @@ async def stall_run(dut, corner, rate, regs_w, seed):
 @cocotb.test()
 async def case_stall_14lsb_r5(dut):
     """R5: ACQ started 14 codes above the rate's code (1.25 Gb/s, short channel, 1 ps RJ), once with
-    the review's gains (r = 2, ki = 8, kp = 8) and once with the defaults. `locked` must never be
+    R5's gains (r = 2, ki = 8, kp = 8) and once with the defaults. `locked` must never be
     high while intg's code is more than 0.1 % off the rate, and a lock must hold N windows with no
     phase slip (0 PRBS errors)."""
     name, corner, rate = "stall_14lsb_r5", "tt", 1.25e9

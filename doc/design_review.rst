@@ -365,9 +365,8 @@ Review of the built slice
 After the layout, the flow and the datasheet, the built slice was reviewed by reading its cells,
 the lane bench, rtl/, the loop's and the flow's failure notes and signoff/pending, by CI in a clean
 clone with an empty HOME, and by two small Icarus benches on rx_logic; no synthesis or timing of a
-changed loop was run. Each case below, its fix and the test that covers it. "In work" names the
-test being built with the fix; "not built yet" means that neither the fix nor its test is in the
-project.
+changed loop was run. Each case below, its fix and the test that covers it; "not built yet" means
+that neither the fix nor its test is in the project.
 
 .. list-table::
    :header-rows: 1
@@ -390,16 +389,20 @@ project.
        in parallel and chosen by sign bits and the mode; the detector, the kick and the window
        verdicts registered stages; the gain schedule, constants and warm codes from registers a word
        or two old; fast adders in the flow.
-     - In work: the flow's setup rows at ss_100C_1v60 and ff_n40C_1v95, routed;
-       tests/test_loop_rtl.py's replays (RTL against model word for word).
+     - The flow's setup rows, routed (flow/rx_logic.sh): ff met (+0.755 ns at dfb753a), ss still
+       missed (-3.92 ns at dfb753a, -1.49 ns after global routing at 7596069; signoff/pending);
+       tests/test_loop_rtl.py's nine replays, RTL against model word for word (run at 4bff3f4 and
+       afc127f). Open: the ss row.
    * - V2
      - A missed cold capture costs a wrap: about one cold case in 80 at ss and at ff sweeps past the
        rate without a lock, so cold_lock reads 60.4 and 73.7 µs against 60.
      - Serious
      - Two sweep rates (fast while the phase races, slower once it dwells near the rate) and, after
        a pass with no lock, a retry that does not wait for a dwell.
-     - In work: the capture runs on the extracted DCO laws at every corner, seeds 1 to 24, no wrap
-       allowed; cold_lock at every corner.
+     - benches/capture.py (``make capture``) on the model bench's extracted laws, tt, ss, ff, seeds
+       1 to 24, both channels and jitter cases: 0 wraps in 936 / 1080 / 792 passes, worst 35.1 /
+       26.3 / 40.3 µs (at 3d521a5); 2808 cases each on PRBS7, PRBS31 and 8b/10b with no miss or
+       wrap (doc/loop_defaults.rst); cold_lock in the model bench at every corner (CI).
    * - V3
      - Enable written low leaves ``locked`` high with the clock stopped: the sequencer sends every
        state to OFF and drops run and en_dco on the same pclk edge, so rx_loop never sees run low
@@ -407,20 +410,22 @@ project.
      - Serious
      - ``locked`` gated by en_dco; enable low passes through a stop state (freeze, acknowledge,
        time-out, as STORE) before en_dco falls; with T3's reset of the clk_word domain.
-     - In work: logic-bench cases for enable low and for presetn from TRACK, with the DCO at its top
-       and at its bottom.
+     - Logic-bench cases enable_low_track_top and _bottom, presetn_track_top and _bottom (ff law,
+       band 3 and band 0): pass at dfb753a and 4bff3f4, fail on the RTL before the fix.
    * - V4
      - GX 30 and 31 overflow the gain schedule's 4-bit exponent: the RTL shifts by 15 where the
        model shifts by 0 and −1.
      - Minor
      - A 5-bit exponent.
-     - In work: a replay of the model through the RTL at GX 30.
+     - tests/test_loop_rtl.py's replay at GX 30 (equal word for word at afc127f); it fails on a
+       planted 4-bit exponent.
    * - V5
      - rx_snap's held data crosses into the other clock with no timing on it: the two clock groups
        are asynchronous and no datapath-only maximum delay is set.
      - Margin
      - set_max_delay -datapath_only of one destination period on that crossing.
-     - In work: the flow's report of rx_snap's datapath-only constraint and its slack.
+     - The flow's routed report names each snapshot's datapath-only maximum delay with its slack;
+       benches/flow.py fails where one is missing (tests/test_flow.py).
    * - V6
      - The DAC code's bits reach idac10 unretimed: the constraints let each bit arrive anywhere in
        0 to 3.2 ns, so at the 511/512 crossing the DCO passes through code 0 or 1023 for the skew,
@@ -456,7 +461,9 @@ project.
      - Margin
      - The flow's rows first in the locked limits file, so that its bench starts first; the flow on
        4 threads.
-     - In work: CI's wall time.
+     - CI's wall time (the closing runs' record in doc/failures.md): the flow starts first on four
+       threads, but the pipelined loop's flow takes about 34 minutes under load, so CI is over 30
+       minutes; open.
    * - V11
      - Stage 1's half-tails leave saturation at ss during long runs: 0.126 V of margin at rest,
        about −0.05 V with ±0.18 V at the input.
@@ -487,7 +494,9 @@ offset-trimmed sampler bank was reviewed by reading, before it was built.
      - The kick in one stage from the registered c with a held gain mantissa; the DAC's register on
        ckd4's rising edge a quarter word after launch; at most 2.5 words end to end, the same in
        RTL, model and lane.
-     - In work: the latency table in doc/logic.md.
+     - doc/logic.md's table of stages: the kick launched on clk_word's falling edge 1.5 words after
+       a word completes, taken by the DAC a quarter word later, 2.25 words after its last bit; the
+       model applies the code at that instant (two of a half word's four DCO periods).
    * - T2
      - A calibration early in a cold START runs while en_fast's divider still pulls the common mode
        down to about 0.7 V: stage 1's tails are in triode and carry part of their current, so the
@@ -502,8 +511,7 @@ offset-trimmed sampler bank was reviewed by reading, before it was built.
      - Serious
      - ``locked`` gated by en_dco; presetn also resets the clk_word domain; enable low passes
        through a stop state (V3).
-     - In work: as V3, the logic-bench cases for enable low and presetn from TRACK at the DCO's top
-       and bottom.
+     - As V3: the four logic-bench cases, pass.
    * - T4
      - The two-rate capture's evidence (78, 78 and 72 cold cases on the typed laws) cannot see the
        recorded miss rate (no miss in 72 cases happens with 63 % chance at 1 in 160), and the
@@ -511,4 +519,5 @@ offset-trimmed sampler bank was reviewed by reading, before it was built.
      - Serious
      - A retry that does not wait for a dwell; the loop accepted on the extracted laws at every
        corner, seeds 1 to 24, both channels, with no wrap.
-     - In work: as V2, the capture runs on the extracted laws, seeds 1 to 24.
+     - As V2: the capture runs on the extracted laws, seeds 1 to 24, no wrap; the retries (the
+       mark's reach and warm(mark) at a pass's end) need no dwell.

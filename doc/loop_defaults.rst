@@ -184,7 +184,7 @@ ss    25.2 (0 misses in 90, no wrap)       6.78 µs       0.45 UIpp   6 s + 280 
 ff    39.4 (0 misses in 66, no wrap)       6.58 µs       0.53 UIpp   6 s + 234 s
 ====  ===================================  ============  ==========  =====================
 
-At 6b093f3 (the same netlists, the lead's run) the figures were tt 67.6 / 49.9, ss 102.4 / 53.3,
+At 6b093f3 (the same netlists; the model bench at that commit, doc/failures.md) the figures were tt 67.6 / 49.9, ss 102.4 / 53.3,
 ff 39.1 / 5.74 µs (cold / warm). cold_lock stays missed at tt; the 5 µs warm stretch stays missed.
 
 The cold sweep's hint (commit 18d9c8a): in that tt miss the phase dwelt 8 words with c ≥ 0 at
@@ -375,8 +375,8 @@ Other findings
   bench runs above; a dev run with five transients a band at tt gave at most −297 ppm at
   codes 256 and 768 (band 0), all within ±500 ppm.
 
-Latency: the loop against clk_word's 6.4 ns at ss (issue 9, not adopted)
--------------------------------------------------------------------------
+Latency: the loop against clk_word's 6.4 ns at ss (not adopted)
+---------------------------------------------------------------
 
 The defaults above hold with rx_logic's 1 word from a word's completion to the DAC code (1.5 words
 from its last bit to the DCO), which does not fit 6.4 ns at ss (doc/failures.md). Runs of

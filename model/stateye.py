@@ -14,7 +14,7 @@ Error probability at a phase, with the sampler's offset anywhere in +-offset_v: 
 P(a one reads below +offset_v) and P(a zero reads above -offset_v). Random jitter rj (rms) moves the
 sampling phase against the data: that probability is convolved in phase with a Gaussian (the eye is
 periodic in UI). With no ISI and a pulse open over a width W this gives an eye of W - 2 Q^-1(BER) rj,
-W - 14.07 rj at 1e-12 (the review's R11 case).
+W - 14.07 rj at 1e-12 (design review R11's case).
 
 The deterministic eye (R3's agreement figure) is measured by one function, eye_width_ui, on any
 waveform with its bits: the model's superposed waveform and the lane's transistor waveform alike.

@@ -77,7 +77,7 @@ package rx_pkg;
   localparam int DEF_KP_TRK  = 10;    // kp 11 gave 0.156 UIpp JTOL at 20 MHz at ff (doc/logic.md)
   localparam int DEF_KW      = 6;     // window 64 words
   localparam int DEF_N       = 2;     // windows in a row, before and after the switch to IAPD
-  localparam int DEF_T       = 96;    // |sum c| <= T over a window qualifies (128 let the review's gains lock off the rate)
+  localparam int DEF_T       = 96;    // |sum c| <= T over a window qualifies (128 let R5's gains lock off the rate)
   localparam int DEF_T_U     = 192;   // |sum c| > T_u over a window unlocks (R8)
   localparam int DEF_S       = 768;   // a band step in fine codes
   localparam int DEF_M       = 48;    // reload margin

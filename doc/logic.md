@@ -1,7 +1,7 @@
 # rx_logic: register map and rules, word by word
 
 This page and the RTL in rtl/ say the same thing; where they differ, the RTL is what runs and this
-page is wrong (tell the logic designer). It is written so that the loop can be ported bit for bit
+page is wrong and is mended to match it. It is written so that the loop can be ported bit for bit
 (model/loop.py). Names in `CAPS` are localparams of rtl/rx_pkg.sv; model/registers.py reads them
 from there (DEFAULTS, ADDRESS, CONSTANT).
 
@@ -317,7 +317,7 @@ R7 in relative frequency: the sweep is r·2^(ki−10)·δ·G = α/X_REF·(4·2^�
 widest range to sweep is ff's, band 3 code 1023 (1257 MHz) to 562.5 MHz, ln 2.24 = 0.80, about
 3,000 to 4,600 words (28 to 40 µs at the words' mean length there) plus the band steps' reloads.
 At ss, R7's own case (0.13 MHz a code), 562.5 MHz sits at band 1 code 600: G = 15/16, so s = 0.94
-code a word there, below the review's 1 code; the budget still closes, since the schedule makes
+code a word there, below R5's 1 code; the budget still closes, since the schedule makes
 the sweep faster than 1 code a word above it (G up to 2·3/4 at band 3's top): the model bench's R7
 figures at 1.125 Gb/s are 32.5 (tt), 23.0 (ss) and 37.7 µs (ff) to the first qualified window, no
 wrap (commit 8238603, doc/loop_defaults.rst). There is no margin for a missed capture: one costs a
@@ -332,7 +332,7 @@ doc/loop_defaults.rst.
 
 Since the pipeline (The clk_word pipeline, above) the schedule is six registered stages beside the
 loop, off every path of c; the paragraph below records the one-word loop it was first built in.
-On clk_word's one-word path (issue 9's −32.7 ns at ss) the schedule adds, after c: c·(4 + m)
+On clk_word's one-word path (−32.7 ns at ss in the estimate of doc/failures.md, "rx_logic: the loop's one-word path is far longer than the 6.4 ns clk_word at ss") the schedule adds, after c: c·(4 + m)
 (two adds of 8 to 10 bits), its 3/4 (one more add) and a wider shift (26 bits, was 23). xl, its
 leading one and the shift counts come from registered band and intg in parallel with the
 detector, off c's path. The confirmation gains (GAIN_C) add a third input to the ki/kp select,
@@ -433,11 +433,11 @@ more) turns through every phase within a window, so the IAPD's earlies and lates
 window passed T and the loop reached TRACK. At a lock the edge sampler between two equal bits reads
 them (0 edge errors in every window of the tt cold locks, long channel with 10 ps and short with
 1 ps); slipping below the rate it reads 5 to 11 a window at −3.5 % and 0 to 6 at −1 %. The
-logic bench's stall_14lsb_r5 with the review's gains (r 2, ki 8, kp 8) under the gain schedule
+logic bench's stall_14lsb_r5 with R5's gains (r 2, ki 8, kp 8) under the gain schedule
 stalled 3.5 % below the rate and locked there (293 PRBS errors) before this rule. Above the rate
 the slip gives no edge errors; there the sweep, not the lock detector, carries the loop on.
 
-One rule added to the architecture's three for R8: edge errors above 1/8 of a window's bits also
+One rule added to the three above for R8: edge errors above 1/8 of a window's bits also
 unlock (to WAIT). A dead input with a noisy front end gives random bits: their transition density
 is 50 % and Σc is a random walk of about 22 rms over a 64-word window, so neither the density rule
 nor T_u unlocks it within two windows; random bits give edge errors on a quarter of the bits, locked
@@ -496,7 +496,7 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   unknown_outputs = 0. Passed: cold_long_1g25 (31.98 µs from START's end), cold_long_1g375 (24.98),
   cold_short_1g25 (30.78), both out_of_range cases, warm_relock_plus1 (5.69 µs) and _minus1 (6.59),
   rate_step_track (relocked 6.40 and 10.80 µs after +1.5 and −2 %), prbs_checker_s3, stall_14lsb_r5
-  (the review's gains and the defaults both locked at the rate, 0 PRBS errors after), apb_readback,
+  (R5's gains and the defaults both locked at the rate, 0 PRBS errors after), apb_readback,
   sequence_start_idle_wake and the four enable/presetn cases. Failed, each on the capture at 2.25
   words with the gains chosen for 1.5: cold_long_1g125, cold_short_1g125 and _1g375 (no lock in
   100 µs), double_rate_ff_1g125 (no lock at 562.5 MHz in 120 µs; never locked at 1125 MHz, S1
