@@ -745,3 +745,44 @@ far sweep: above the rate a word holds fewer data bits, so fewer transitions, an
 (model emulation: worst cold lock 20 us later at ff). Fix: r_far is not scaled; only the near bias
 is, rounded up (ceil(4 t / 8): 4 on PRBS7 and PRBS31, 5 on 8b/10b, whose 9.8 transitions a word
 let an unscaled r 4 stall above the rate in 46 of 198 ff cases).
+
+## Logic bench: double_rate's part 2 no longer held the doubled pattern (a register added)
+At 4bff3f4 the case's part 2 (r = 2 written, ACQ started 20 codes above twice the rate at ff) saw
+no S1 rejection: the far sweep now runs at R_FAR (8 by default), not at R, so the doubled pattern
+never held Σc within T and S1 had nothing to reject; the loop moved on and did not lock there.
+Cause: the case's premise ("a register setting at which the doubled pattern holds a lock") named R
+alone. Fix (dc35162): part 2 writes R_FAR = 0 too (one sweep rate, r = 2); the case passes, with S1
+rejections counted (logic bench run of dc35162's cases in build/coord, not committed).
+
+## Logic bench: stall_14lsb_r5 locks, then the gain switch moves the code 0.13 % (open)
+With the pipelined loop's defaults (4bff3f4: GAIN_C ki 7 kp 11, GAIN_T ki 6 kp 10) the case started
+14 codes above the rate's code (tt, 1.25 Gb/s, short, 1 ps, seed 92) raises `locked` on the rate's
+code (190, model and RTL alike), then the switch from CONFIRM's kp 11 to TRACK's kp 10 moves intg's
+code about 4 codes (to 194, +0.128 %) within 24 words while `locked` is high: past R5's 0.1 %.
+Tried (logic bench on copies of rtl/ with the defaults changed; model runs of the same start, 8 to 12
+seeds): GAIN_C 6/10 (no switch) passes the case but fails idle_phases_r10_slow (a CONFIRM window
+fails at ff's low codes and the relock takes 13.89 µs) and puts 31 of 528 model warm relocks above
+10 µs; 7/10 and 6/11 fail the case's part with R5's gains (r 2, ki 8, kp 8); GAIN_T ki 5 or kp 9
+lock off in 1 and 5 of 8 seeds; GAIN_A kp 10 slows the capture. Not fixed: the defaults stay 7/11 and
+the case stays a listed miss (signoff/pending, logic_failures). Next step: a rule that holds
+`locked` until the transient after the gain switch has settled (a window in TRACK), in the model
+and the RTL alike.
+
+## Model bench: warm relock on PRBS31 at ss above 10 µs with the pipelined loop (open)
+The model bench at ss with the pipelined loop and its capture rules (benches/model.py's warm cases on
+PRBS7, PRBS31 and 8b/10b) read warm_relock 13.05 µs: 7 of 168 ss PRBS31 warm cases (+1 % drift)
+above 10 µs; tt 9.32, ff 7.49 µs; PRBS7 alone 1 of 528 above 10 µs (10.55 µs) over seeds 1 to 8.
+Before the pipeline the row read 6.62 / 6.78 / 5.74 µs on PRBS7 alone. Cause: the warm sweep
+starts from stored + Δ, only 1.2 to 1.5 % above the rate at ss, at r_far, and with the kick 0.75
+word later and PRBS31's sparse transitions the far sweep overshoots before two words of c ≥ 0 arm
+the near rate. Three other warm starts were tried in the model (the capture's scratch runs), each
+worse. Not fixed: signoff/pending lists warm_relock.
+
+## rx_logic's flow: the kept prefix levels doubled the block and its routing time
+With rx_add's prefix levels kept (7596069), the estimate at ss went from -2.99 to -0.99 ns and the
+flow's global route reached -1.49 ns after its repair, but the block grew to 207,684 µm² of cells
+(43 % of its core) and detailed routing began with 6,517 violations and had 2,065 after its third
+iteration, 45 minutes into the route step (run of flow/rx_logic.sh on 7596069 in build/coord, ended
+there after 65 minutes). Cause: every level of every Kogge-Stone tree kept as a net stops abc's
+sharing and sizing across them. Fix, for CI's time: the levels are not kept (afc127f); the
+routed slack of that RTL is CI's figure (signoff/pending, flow_setup_slack).
