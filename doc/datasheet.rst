@@ -342,22 +342,34 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - (no row; counted in the eye and JTOL below)
      - transistors
      - CI (model bench)
-   * - Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges),
-       both channels, 10 ps and 1 ps RJ
-     - 33.8 / **60.4 / 73.7 µs**, 0 misses in 78 / 90 / 66 cases
-     - ≤ 60 µs (cold_lock: **missed at ss and ff**, out of reach with three recorded attempts)
+   * - Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges;
+       PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31, 8b/10b
+     - **41.9** / 31.4 / 39.9 µs, no miss, no wrap
+     - ≤ 60 µs (cold_lock)
      - model
-     - CI
-   * - Warm relock from the wake request, ±1 % drift
-     - **6.62 / 6.78 / 5.74 µs**
-     - ≤ 10 µs (warm_relock: met); stretch ≤ 5 µs: missed
+     - tt: `make model-plots` at 1e43fc7; ss, ff: CI at afc127f
+   * - Cold capture on the extracted DCO laws, seeds 1 to 24, both channels and jitter cases
+       (`make capture`)
+     - 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs; PRBS31 and 8b/10b 2808
+       cases each, no miss or wrap
+     - (no row; the loop before the pipeline wrapped 0 / 1 / 5 times)
      - model
-     - CI
+     - benches/capture.py at 3d521a5 (doc/loop_defaults.rst)
+   * - Warm relock from the wake request, ±1 % drift, PRBS7, PRBS31, 8b/10b
+     - **9.32** / **13.05** / 8.33 µs
+     - ≤ 10 µs (warm_relock: **missed at ss**, PRBS31, pending); stretch ≤ 5 µs: missed
+     - model
+     - as cold lock
    * - Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12
-     - **0.484 / 0.422 / 0.492 UIpp**
-     - ≥ 0.3 UIpp (jtol_20mhz: met)
+     - **0.375** / 0.344 / 0.367 UIpp
+     - ≥ 0.3 UIpp (jtol_20mhz)
      - model
-     - CI
+     - as cold lock
+   * - The same against frequency at tt: 1, 2, 5, 10, 20, 50 MHz
+     - 0.87, 0.24, 0.28, 0.34, 0.38, 0.34 UIpp
+     - (no row below 20 MHz)
+     - model
+     - `make model-plots` at 1e43fc7 (plot below)
    * - Eye width: at ±30 mV, no RJ; at the offset budget; at 1e-12 with 10 ps RJ and the budget
      - 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI
      - ≥ 0.55 UI at ±30 mV (design review R11)
@@ -369,16 +381,16 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - transistors, model (first lock)
      - CI
    * - Logic bench (cocotb on Verilator, closed around the model); Icarus reset test
-     - 0 failures in 21 cases; 0 unknown outputs
-     - 0, ≥ 8, 0 (logic rows: met)
+     - **1 failure in 31 cases** (stall_14lsb_r5); 0 unknown outputs
+     - 0, ≥ 8, 0 (logic_failures: **missed**, pending; the others met)
      - logic
-     - CI
+     - CI at afc127f
    * - rx_logic routed by the stock flow: setup, hold (worst of ss_100C_1v60 and ff_n40C_1v95, 5 %
        derate), route and antenna violations
-     - setup **−51.19 ns** (−11.34 at ff); hold +0.092 ns; 0; 0
-     - slack ≥ 0, 0, 0 (flow_setup_slack: **missed**, out of reach; the others met)
+     - setup at ss −4.95 ns after global routing's repair (post-CTS −4.82 ns; ff met at dfb753a, +0.755 ns); the routed hold, route and antenna figures: CI's report (its detailed routing was still running when this was written)
+     - slack ≥ 0, 0, 0 (flow_setup_slack: **missed at ss**, pending)
      - flow
-     - CI
+     - CI at afc127f
    * - Lane variants at tt: data phase ±0.15 UI; fine code +1 %; short channel; 1.375 and 1.125 Gb/s
      - IAPD early/late 74/0 and 0/74, 0 errors; 68 errors in 152 (+7433 ppm); 0; 0 (+285.2 ppm); 0
        (−166.3 ppm), each in 152 bits
@@ -497,8 +509,8 @@ is the same).
 Eye, bathtub, training and jitter tolerance
 ===========================================
 
-The model's plots at tt (the model bench with MODEL_PLOTS, `signoff sim signoff/rx.toml model --corner
-tt` at commit d508f5e, whose rx_logic, model and cells equal CI's run): the statistical eye of the long
+The model's plots at tt (the model bench with MODEL_PLOTS, `make model-plots` at commit 1e43fc7, whose
+model and cells equal CI's run at afc127f): the statistical eye of the long
 channel at 1.25 Gb/s from the transistor pulse response, its bathtub at the offset budget, a cold start
 from band 3 code 1023 and a warm start after idle with the rate 1 % higher, and the jitter tolerance
 against frequency.
@@ -547,19 +559,18 @@ Each stands in signoff/pending with its reason and is printed by CI. `signoff ru
 slice therefore ends SIGNOFF FAIL on these two rows; on dco_core it ends SIGNOFF PASS
 (doc/release_check.md, at a1cc0af).
 
-* **rx_logic's setup slack** (flow_setup_slack ≥ 0): −51.19 ns at ss_100C_1v60 and −11.34 ns at
-  ff_n40C_1v95 with clk_word at 6.4 ns (CI at 25923a7), on the one-word loop path from band through the
-  integral's adders to the fine code. Out of reach for this loop: its capture needs the proportional
-  kick within 2 words of a word's completion, and the phase detector alone takes 7.35 ns at ss. Three
-  recorded attempts (doc/failures.md, doc/loop_defaults.rst): more latency on the same loop (39 of 78
-  cold cases missed); two sweep rates for 2.5 words (model: no miss); that loop pipelined in RTL and
-  model, whose best routed figure was −11.98 ns at ss and +0.77 ns at ff (−4.63 ns at ss with adders
-  left to abc), but whose logic bench passed 18 of 20 cases. Best figure: −11.98 ns (not committed);
-  the committed RTL reads −51.19 ns.
-* **Cold lock** (≤ 60 µs): 60.4 µs at ss and 73.7 µs at ff (tt 33.8 µs): one case of about 80 at each
-  corner sweeps past the rate and wraps once. Out of reach with three recorded attempts
-  (signoff/pending, doc/loop_defaults.rst); met on the schematic ring before drawing.
-* **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 6.62 / 6.78 / 5.74 µs.
+* **rx_logic's setup slack** (flow_setup_slack ≥ 0): the loop is now a pipeline (doc/logic.md:
+  one recursion a word, the kick launched on clk_word's falling edge 2.25 words after a word's last
+  bit with the DAC's quarter-word retiming), met at ff_n40C_1v95 and missed at ss_100C_1v60:
+  −3.92 ns routed at dfb753a, −1.49 ns after global routing at 7596069 (its prefix adders kept as
+  nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing in CI at afc127f, whose route was still running when this was written (signoff/pending).
+  The one-word loop before it read −51.19 ns.
+* **Warm relock** (≤ 10 µs): 13.05 µs at ss on PRBS31 with +1 % drift: the warm sweep starts
+  1.2 to 1.5 % above the rate at r_far and overshoots on the sparse line at the pipeline's latency
+  (doc/failures.md). Met on PRBS7 alone before the pipeline (6.78 µs at ss).
+* **Logic bench**: stall_14lsb_r5 fails with the defaults: the gain switch at CONFIRM → TRACK moves
+  intg's code 0.13 % while `locked` is high, past R5's 0.1 % (doc/failures.md).
+* **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.32 µs at tt (as warm relock).
 * The tool row lane_at_word_values: `signoff sim --at channel=short` writes an unquoted parameter that
   ngspice refuses; the lane takes the channel from its environment instead.
 
@@ -571,7 +582,8 @@ What is not claimed
 * No low error rate from the transistor runs: each lane compares 152 bits (PRBS7), with noiseless
   devices. Error rates and jitter tolerance at 1e-12 are model estimates with the noise and jitter
   stated above.
-* No timing closure of rx_logic at clk_word's 6.4 ns at the slow Liberty corner (see above); the
+* No timing closure of rx_logic at clk_word's 6.4 ns at the slow Liberty corner (see above); no
+  jitter tolerance of 0.3 UIpp between 2 and 5 MHz (0.24 and 0.28 UIpp at tt, model); the
   sky130hd libraries have no 125 °C view, so the slow corner is ss_100C_1v60.
 * Only dco_core is drawn. The other blocks are schematics with estimated wire loads; no fill, no
   dummy devices in dco_core's banks, no LEF, no resistance extraction.

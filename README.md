@@ -29,8 +29,8 @@ fingers merged) and the other blocks' schematic netlists (junction areas and est
 "transistors" is ngspice on schematic netlists only; "model" is the loop and eye model fed by block
 simulations made in the same run at the same corner, an estimate with the noise and jitter it
 prints. Corners: tt 1.80 V 27 °C; ss 1.71 V 125 °C, res and cap high; ff 1.89 V −40 °C, res and
-cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME at commit 25923a7 (the figures
-that CI at e74f348 gave before are unchanged where the part did not change).
+cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME: "CI at afc127f" for the pipelined
+loop's rows (loop, logic, flow), commit 25923a7 for the rest (unchanged where the part did not change).
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
@@ -50,13 +50,14 @@ that CI at e74f348 gave before are unchanged where the part did not change).
 | DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.259 to 0.324 MHz; 0 | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | CI | extracted dco_core, idac10 schematic |
 | Sampler offset, mean ± 3σ, 20 mismatch samples | −27.99 to +28.42 mV (σ 9.4 mV) | within ±30 mV (sampler_offset: met) | CI | transistors |
 | CTLE chain's offset at the samplers' inputs, 200 mismatch samples by operating point | σ 9.18 / 8.19 / 10.00 mV, mean within 0.04 mV; the eye's and JTOL's offset budget \|mean\| + √(30² + (3σ)²) = 40.8 / 38.8 / 42.5 mV | (no row; counted in jtol_20mhz) | CI (model bench) | transistors |
-| Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges), both channels, 10 ps and 1 ps RJ | 33.8 / **60.4 / 73.7 µs**: one case at ss and one at ff sweeps past the rate and wraps | ≤ 60 µs (cold_lock: **missed at ss and ff**, pending with three recorded attempts) | CI | model, extracted DCO law |
-| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges | **6.62 / 6.78 / 5.74 µs** | ≤ 10 µs (warm_relock: met); stretch ≤ 5 µs: missed | CI | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.484 / 0.422 / 0.492 UIpp** (CTLE and sampler offset ±40.8 / 38.8 / 42.5 mV in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing) | ≥ 0.3 UIpp (jtol_20mhz: met) | CI | model |
+| Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges; PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31 and 8b/10b | **41.9** / 31.4 / 39.9 µs, no miss, no wrap | ≤ 60 µs (cold_lock) | tt: `make model-plots` at 1e43fc7; ss, ff: CI at afc127f | model, extracted DCO law |
+| Cold capture on the extracted DCO laws (`make capture`: tt, ss, ff, seeds 1 to 24, both channels, both jitter cases) | 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs (the loop before the pipeline: 0 / 1 / 5 wraps); 2808 cases each on PRBS7, PRBS31 and 8b/10b, no miss or wrap | (no row) | benches/capture.py on the model bench's laws, 3d521a5 (doc/loop_defaults.rst) | model, extracted DCO laws |
+| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | **9.32** / **13.05** / 8.33 µs | ≤ 10 µs (warm_relock: **missed at ss** on PRBS31, pending); stretch ≤ 5 µs: missed | tt: `make model-plots` at 1e43fc7; ss, ff: CI at afc127f | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.375** / 0.344 / 0.367 UIpp (CTLE and sampler offset ±40.8 mV at tt in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing); at tt against frequency 0.87 / 0.24 / 0.28 / 0.34 / 0.38 / 0.34 UIpp at 1 / 2 / 5 / 10 / 20 / 50 MHz (below 0.3 at 2 and 5 MHz: no row there; doc/datasheet.rst) | ≥ 0.3 UIpp at 20 MHz (jtol_20mhz) | tt: `make model-plots` at 1e43fc7; ss, ff: CI at afc127f | model |
 | Eye width at ±30 mV, no RJ (R11); at the offset budget; at 1e-12 with 10 ps RJ and the budget | 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
-| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | 0 failures in 21 cases (with a rate step in TRACK: unlock and relock); 0 unknown outputs | 0, ≥ 8, 0 (logic rows: met) | CI | logic |
+| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | **1 failure in 31 cases** (stall_14lsb_r5: `locked` high while the gain switch at CONFIRM → TRACK moves the code 0.13 %, past R5's 0.1 %; PRBS31 and 8b/10b cold and warm cases, enable low and presetn from TRACK at the DCO's top and bottom pass); 0 unknown outputs | 0, ≥ 8, 0 (logic_failures: **missed**, pending; logic_cases, logic_unknown_outputs: met) | CI at afc127f | logic |
 | Start-up from 0 V (R14): pads within 10 mV of vcm after the supply ramp's start; `locked` after it (T_START 128 µs, then the first lock on the model) | 98.1 / 105.7 / 93.0 µs; 163.8 / 154.4 / 171.7 µs; bias, DAC, CTLE tail and headroom within 0.02 %, the ring at START's end within 0.003 % of its operating point | the project's startup rows (met) | CI | transistors (supply ramp, bias, en_fast, CTLE, ring), model (first lock) |
-| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns, pclk 20 ns), routed | setup **−51.19 ns** (slow; −11.34 fast), hold +0.092 ns, 0 route and 0 antenna violations; 8065 cells, 75,324 µm² of cells in a 152,083 µm² core | slack ≥ 0, 0 violations (flow_hold_slack, flow_route_violations, flow_antenna_violations: met; flow_setup_slack: **missed**, out of reach for this loop with three recorded attempts, pending) | CI | flow |
+| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup at ss **−4.95 ns** after global routing's repair in CI at afc127f, post-CTS −4.82 ns (worst u_loop.sum_ok; ff met at dfb753a, +0.755 ns); the routed hold, route and antenna figures are CI's report (its detailed routing was still running when this table was written) (earlier routes of this design: −3.92 ns at ss, +0.755 at ff at dfb753a; −1.49 ns at ss after global routing at 7596069) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts) | CI at afc127f | flow |
 
 How the margins moved from the schematic to the extracted ring, corner by corner, is in
 [doc/margins.rst](doc/margins.rst); in short:

@@ -786,3 +786,15 @@ iteration, 45 minutes into the route step (run of flow/rx_logic.sh on 7596069 in
 there after 65 minutes). Cause: every level of every Kogge-Stone tree kept as a net stops abc's
 sharing and sizing across them. Fix, for CI's time: the levels are not kept (afc127f); the
 routed slack of that RTL is CI's figure (signoff/pending, flow_setup_slack).
+
+## CI: the pipelined loop's flow is CI's tail, far past 30 minutes (open)
+CI in a clean clone at afc127f (started 23:41 UTC): the flow started first on four threads, but with
+the pipelined block (190,595 µm² of cells at 42 % of its core) and every other bench beside it
+(a load of 10 to 14 on 8 cores) it reached the clock tree after about 11 minutes, finished global
+routing with its repair (-4.95 ns at ss) after about 32, and began detailed routing 40 minutes in;
+the model, sampler and start-up benches started about 30 minutes in, once the lane's corners had
+ended. The session's time ran out before the run ended, so its wall time and verdict are not
+recorded here. Cause: the block doubled (8,065 to about 16,700 cells) with the pipeline's registers
+and parallel candidates, and the repair runs long on a slack of -5 ns; the flow at 0185d1b took 15
+minutes on four threads. Not fixed. Next steps: close the ss paths (fewer repair passes follow), a
+smaller kick (the 33 candidates), and the stock repair limited where the slack is beyond reach.
