@@ -111,7 +111,7 @@ minutes at tt / ss / ff (CI's run at 25923a7, of which the lane run itself 6.5 /
 ngspice thread a run. `bash .ci/run` is what CI runs: it checks the machine's tools (installing
 Icarus or Verilator from Debian's packages if either is missing), prints the open items, then runs
 `make test`: signoff/rx.toml in the foreground, signoff/dco_core.toml and the tests beside it
-(CI at a1cc0af in a clean clone with an empty HOME: 24.3 minutes on 8 cores, 120 CPU minutes; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 389 tests passed; at 25923a7, whose figures are above, 27.1 minutes; at 8bbec5f 30.4 minutes, the flow taking 14.9 wall minutes at the end: doc/failures.md).
+(CI at a1cc0af in a clean clone with an empty HOME: 24.3 minutes on 8 cores, 120 CPU minutes; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 389 tests passed; at 25923a7, whose figures are above, 27.1 minutes; at 8bbec5f 30.4 minutes, the flow taking 14.9 wall minutes at the end; at afc127f, with the pipelined loop, the flow alone took over 40 minutes and the run had not ended when this was written: doc/failures.md).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
 the machine; the project writes no check of its own for what it checks, and only its last line

@@ -96,23 +96,36 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 
 | stage | edge | registered | from | routed worst slack, ss | routed worst slack, ff |
 |---|---|---|---|---|---|
-| deser lo | falling k − ½ | d_lo, e_lo: W_k's bits 0-7 | d_in, e_in | pending the flow | pending the flow |
-| deser word | rising k | d_word, e_word: W_k (rx_data) | d_in, d_lo, e_lo | pending the flow | pending the flow |
-| copies | falling k − ½ | W_(k−1)'s d[8..15], e[15] | the word register | pending the flow | pending the flow |
-| S0 | falling k + ½ | lo half of W_k, both detectors: c_lo − r_w (ABPD), c_lo (IAPD); c_lo's one-hot (17) for the mode's detector; transitions, odd runs, edge errors of bits 0-7 | d_lo, e_lo, the copies; r_w (falling copy) as after rising k − 1; the mode as after rising k picks the one-hot's detector (the last gate) | pending the flow | pending the flow |
-| S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits: S0's term and the hi half's two sums of four as a carry-save row and one adder), c_hi's one-hot (17), n_trans, n_odd, n_eerr (likewise) | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k picks the detector | pending the flow | pending the flow |
-| kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | pending the flow | pending the flow |
-| S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: 17 rows picked, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | pending the flow | pending the flow |
+| deser lo | falling k − ½ | d_lo, e_lo: W_k's bits 0-7 | d_in, e_in | below the table | below the table |
+| deser word | rising k | d_word, e_word: W_k (rx_data) | d_in, d_lo, e_lo | below the table | below the table |
+| copies | falling k − ½ | W_(k−1)'s d[8..15], e[15] | the word register | below the table | below the table |
+| S0 | falling k + ½ | lo half of W_k, both detectors: c_lo − r_w (ABPD), c_lo (IAPD); c_lo's one-hot (17) for the mode's detector; transitions, odd runs, edge errors of bits 0-7 | d_lo, e_lo, the copies; r_w (falling copy) as after rising k − 1; the mode as after rising k picks the one-hot's detector (the last gate) | below the table | below the table |
+| S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits: S0's term and the hi half's two sums of four as a carry-save row and one adder), c_hi's one-hot (17), n_trans, n_odd, n_eerr (likewise) | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k picks the detector | below the table | below the table |
+| kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | below the table | below the table |
+| S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: 17 rows picked, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | below the table | below the table |
 | DAC | ckd4 rising k + 1¾ | idac10's retiming register (outside rx_logic) | band, fine | | |
-| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP} | S1's c; ui's multiples; the constants (registered) | pending the flow | pending the flow |
-| S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | pending the flow | pending the flow |
-| windows | rising | sums of c, transitions, odd runs, edge errors, hits (c ≥ 0 formed in ACQ: AHIT); the totals at the window's last word (WT_HIT beside Σc) | S1's registers, C_ACQ | pending the flow | pending the flow |
-| verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | pending the flow | pending the flow |
-| restart | rising (S4's + 1) | the window, its count q and both checkpoints restart; a verdict in flight dropped | S4's restart, registered | pending the flow | pending the flow |
-| bias | rising, two stages | ta = transitions a word in eighths, then r_w | the last window's transitions; R, R_FAR, the dwell flag (REACH ∈ {1, 2}) | pending the flow | pending the flow |
-| schedule G1..G6 | rising, six stages | G1 xl = band·S + code + B0; G2 its leading one p, mantissa m, Δ(xl); G3 the warm code and floors (xl − Δ, xl − 2Δ) of that code, the shifts and mantissa for the mode's ki, kp; G4 the units u, ui; G5 R's bias, 3u, 5u, 7u, 3ui, 5ui, 7ui; G6 R = r·u, the multiples copied | band, intg, mode as after the last edge; the registers | pending the flow | pending the flow |
-| stored code's warm unit | rising, three stages | x, Δ, warm(stored) and floor(stored), with a count to 3 since stored changed | stored band, fine | pending the flow | pending the flow |
-| CP1's warm unit | rising | a 3-edge delay of cp1's loads; at its end the warm codes' third stage (warm(cp1), x − 2Δ) held | G3 | pending the flow | pending the flow |
+| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP} | S1's c; ui's multiples; the constants (registered) | below the table | below the table |
+| S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | below the table | below the table |
+| windows | rising | sums of c, transitions, odd runs, edge errors, hits (c ≥ 0 formed in ACQ: AHIT); the totals at the window's last word (WT_HIT beside Σc) | S1's registers, C_ACQ | below the table | below the table |
+| verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | below the table | below the table |
+| restart | rising (S4's + 1) | the window, its count q and both checkpoints restart; a verdict in flight dropped | S4's restart, registered | below the table | below the table |
+| bias | rising, two stages | ta = transitions a word in eighths, then r_w | the last window's transitions; R, R_FAR, the dwell flag (REACH ∈ {1, 2}) | below the table | below the table |
+| schedule G1..G6 | rising, six stages | G1 xl = band·S + code + B0; G2 its leading one p, mantissa m, Δ(xl); G3 the warm code and floors (xl − Δ, xl − 2Δ) of that code, the shifts and mantissa for the mode's ki, kp; G4 the units u, ui; G5 R's bias, 3u, 5u, 7u, 3ui, 5ui, 7ui; G6 R = r·u, the multiples copied | band, intg, mode as after the last edge; the registers | below the table | below the table |
+| stored code's warm unit | rising, three stages | x, Δ, warm(stored) and floor(stored), with a count to 3 since stored changed | stored band, fine | below the table | below the table |
+| CP1's warm unit | rising | a 3-edge delay of cp1's loads; at its end the warm codes' third stage (warm(cp1), x − 2Δ) held | G3 | below the table | below the table |
+
+Each stage's worst setup slack (ns; routed runs of flow/rx_logic.sh on four threads, 5 % derate,
+6.4 ns). At dfb753a (the first pipeline), routed, ss_100C_1v60: the launch S2 (S0's lo-half terms
+and the kick's base into the falling-edge fine) −3.92; S3 (c → I) −2.54; S0 (d_lo/e_lo → the lo
+sums) −2.42; windows (c → the sums) −2.3; the schedule (band → xl) −2.20; verdicts (window totals →
+sum_ok) −2.10; the warm unit −2.00; S4 (intg → intg) −1.77; ff_n40C_1v95 met at every stage
+(worst +0.755), hold +0.298 (ss) and +0.103 (ff), 0 route and 0 antenna violations. At 7596069
+(the kick's candidates a word ahead, S3's upper parts, S4 carry-select, prefix levels kept as
+nets), after global routing's repair at ss: −1.49 (S1's c). At afc127f (levels not kept), in CI
+after global routing's repair at ss: −4.95 (the verdict sum_ok), post-CTS −4.82; its routed
+figures are CI's flow report. Estimates per stage at ss without wires (Yosys and abc, OpenROAD's
+repair, levels kept): S4 −0.99, S3 −0.90, S1 −0.78, S0 −0.77, the bias −0.40, the schedule −0.29,
+the candidates −0.07, S2, the windows, the verdicts and the warm unit ≥ 0.
 
 End to end: the kick of W_k reaches the DCO at the DAC's register, ckd4 rising k + 1¾: 2.25 words
 after W_k's last bit (at most 2.5: doc/interfaces.md). The model applies a new code from that instant:
