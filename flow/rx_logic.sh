@@ -12,7 +12,8 @@
 #
 # Each step runs in its own process group (job control on). Ended by TERM or INT, or leaving for
 # any reason, the script ends the running step's whole group (make, yosys, openroad) and waits
-# for it, so that no tool runs on after it.
+# until no process of the group is left (up to 10 s, then KILL), so that no tool runs on after it:
+# waiting for the group's leader alone let a grandchild outlive the script on a loaded machine.
 set -euo pipefail
 set -m
 step_pgid=""
@@ -20,6 +21,9 @@ end_step() {
   if [ -n "$step_pgid" ]; then
     kill -TERM -- "-$step_pgid" 2>/dev/null || true
     wait "$step_pgid" 2>/dev/null || true
+    local n=0
+    while kill -0 -- "-$step_pgid" 2>/dev/null && [ "$n" -lt 100 ]; do sleep 0.1; n=$((n + 1)); done
+    kill -KILL -- "-$step_pgid" 2>/dev/null || true
     step_pgid=""
   fi
 }
