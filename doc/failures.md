@@ -798,3 +798,11 @@ recorded here. Cause: the block doubled (8,065 to about 16,700 cells) with the p
 and parallel candidates, and the repair runs long on a slack of -5 ns; the flow at 0185d1b took 15
 minutes on four threads. Not fixed. Next steps: close the ss paths (fewer repair passes follow), a
 smaller kick (the 33 candidates), and the stock repair limited where the slack is beyond reach.
+
+## flow/rx_logic.sh: a step's grandchild outlived the script on a loaded machine
+In CI at afc127f (a load of 10 to 14 on 8 cores) tests/test_flow.py's
+test_the_flow_script_ends_its_running_step[15] failed: after TERM the script ended the step's
+group and waited for the group's leader (make) only, and one of the stand-in step's two sleeps was
+still alive when the script exited (462 other tests passed). Cause: the wait covered the leader, not
+the grandchildren that TERM had not yet ended. Fix (1dd7f7d): the script waits until no process of
+the group is left (up to 10 s, then KILL); the test passed 4 times of 4 on the loaded machine.
