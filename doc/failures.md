@@ -806,3 +806,11 @@ group and waited for the group's leader (make) only, and one of the stand-in ste
 still alive when the script exited (462 other tests passed). Cause: the wait covered the leader, not
 the grandchildren that TERM had not yet ended. Fix (1dd7f7d): the script waits until no process of
 the group is left (up to 10 s, then KILL); the test passed 4 times of 4 on the loaded machine.
+
+## rx_logic's flow: the floorplan's setup-effort rule read the unbuffered reset net (open)
+flow/setup_effort.tcl limits the floorplan's setup repair to the worst endpoint when the worst slack
+is beyond one clk_word period. On the pipelined loop (63a8783, dfb753a) the floorplan's worst slack
+was -58.8 ns on the reset synchroniser's unbuffered net to every register (a recovery path that the
+later steps buffer), so the rule took the pipelined loop for an unreachable one and repaired one
+endpoint there; the steps after the clock tree and global routing repaired as stock. Not changed:
+the rule should judge data paths only (the reset's recovery set aside), which was not tried.
