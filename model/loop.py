@@ -852,6 +852,18 @@ def _logic_fall(ls, regs, d_in, e_in):
 
 
 @njit(cache=False)
+def _window_clear(nw):
+    """The window's accumulators to zero (a restart, HOLD, or a window's last word): rx_loop's
+    wcnt, sumc, ahit, acc_trans, acc_odd, acc_eerr."""
+    nw[L_WCNT] = 0
+    nw[L_SUMC] = 0
+    nw[L_AHIT] = 0
+    nw[L_ATR] = 0
+    nw[L_AODD] = 0
+    nw[L_AEERR] = 0
+
+
+@njit(cache=False)
 def _logic_rise(ls, regs, ctl, d_in, e_in):
     """One rising edge of clk_word: rx_deser completes the next word; S1 (W_k's hi half and c), S3
     (W_(k-1)'s integral step), S4 and the rules (intg, band, mode, with W_(k-2)'s step), the windows
@@ -1140,12 +1152,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_CPW_F] = ls[L_G3_WF]
         nw[L_CPW_FL] = ls[L_G3_FL2]
     if rst_w:
-        nw[L_WCNT] = 0
-        nw[L_SUMC] = 0
-        nw[L_AHIT] = 0
-        nw[L_ATR] = 0
-        nw[L_AODD] = 0
-        nw[L_AEERR] = 0
+        _window_clear(nw)
         nw[L_QCOUNT] = 0
         nw[L_CP1B] = band
         nw[L_CP2B] = band
@@ -1154,12 +1161,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_WT_V] = 0
         nw[L_VD_V] = 0
     elif mode == LM_HOLD:
-        nw[L_WCNT] = 0
-        nw[L_SUMC] = 0
-        nw[L_AHIT] = 0
-        nw[L_ATR] = 0
-        nw[L_AODD] = 0
-        nw[L_AEERR] = 0
+        _window_clear(nw)
         nw[L_WT_V] = 0
         nw[L_VD_V] = 0
     else:
@@ -1178,12 +1180,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             nw[L_WT_ODD] = ls[L_AODD] + ls[L_NODD]
             nw[L_WT_EERR] = ls[L_AEERR] + ls[L_NEERR]
             nw[L_WT_V] = 1
-            nw[L_WCNT] = 0
-            nw[L_SUMC] = 0
-            nw[L_AHIT] = 0
-            nw[L_ATR] = 0
-            nw[L_AODD] = 0
-            nw[L_AEERR] = 0
+            _window_clear(nw)
         else:
             nw[L_WCNT] = (ls[L_WCNT] + 1) & wmask
             nw[L_SUMC] = ls[L_SUMC] + ls[L_C]
