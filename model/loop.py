@@ -1216,7 +1216,10 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     nw[L_G1_XL] = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
     nw[L_G1_B] = band
     nw[L_G1_F] = (intg >> W_FRAC) & FINE_MAX
-    nw[L_G1_M] = mode
+    # the gain set (GAIN_A, GAIN_C or GAIN_T by the mode): CONFIRM's first window at GAIN_C, its later
+    # windows at GAIN_T (q counts CONFIRM's passed windows; at the edge after a restart q is stale), so
+    # that the switch's transient falls in a window that must pass before `locked` rises
+    nw[L_G1_M] = LM_TRACK if (mode == LM_CONFIRM and ls[L_QCOUNT] != 0 and not rst_w) else mode
     p, mm = _lead(ls[L_G1_XL])
     nw[L_G2_P] = p
     nw[L_G2_MM] = mm

@@ -732,7 +732,11 @@ module rx_loop
       k_sm <= ksm_n; k_smd <= ksmd_n; k_nl <= knl_n; k_nld <= knld_n; k_s3 <= ks3_n; k_ms <= kms_n;
       // ---- the gain schedule and warm codes of the code as it was ----
       g1_xl <= xl_g;
-      g1_b <= band; g1_f <= intg[W_FRAC+W_FINE-1:W_FRAC]; g1_m <= mode;
+      g1_b <= band; g1_f <= intg[W_FRAC+W_FINE-1:W_FRAC];
+      // the gain set: CONFIRM's first window at GAIN_C, its later windows at GAIN_T (qcount counts its
+      // passed windows; stale at the edge after a restart), so that the switch's transient falls in a
+      // window that must pass before locked rises
+      g1_m <= (mode == LM_CONFIRM && qcount != '0 && !rst_w) ? LM_TRACK : mode;
       pp = '0;
       for (int i = 0; i < W_XL; i++) if (g1_xl[i]) pp = 4'(i);
       g2_p <= pp;

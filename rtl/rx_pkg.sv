@@ -71,8 +71,8 @@ package rx_pkg;
   localparam int DEF_R_FAR   = 8;     // r_far, the sweep's bias until the dwell (not scaled); 0: R's (one rate)
   localparam int DEF_KI_ACQ  = 7;     // s = r_far 2^(ki - 10) = 1 code a word (R7)
   localparam int DEF_KP_ACQ  = 11;
-  localparam int DEF_KI_CNF  = 7;     // confirmation gains (CONFIRM): the warm relock's confirmation at ff
-  localparam int DEF_KP_CNF  = 11;
+  localparam int DEF_KI_CNF  = 7;     // confirmation gains (CONFIRM's first window; the later ones at GAIN_T):
+  localparam int DEF_KP_CNF  = 11;    // the warm relock's confirmation at ff
   localparam int DEF_KI_TRK  = 6;     // intg wanders half as far in TRACK as with 7 (stored code, R6, S4)
   localparam int DEF_KP_TRK  = 10;    // kp 11 gave 0.156 UIpp JTOL at 20 MHz at ff (doc/logic.md)
   localparam int DEF_KW      = 6;     // window 64 words

@@ -754,19 +754,41 @@ Cause: the case's premise ("a register setting at which the doubled pattern hold
 alone. Fix (dc35162): part 2 writes R_FAR = 0 too (one sweep rate, r = 2); the case passes, with S1
 rejections counted (logic bench run of dc35162's cases in build/coord, not committed).
 
-## Logic bench: stall_14lsb_r5 locks, then the gain switch moves the code 0.13 % (open)
+## Logic bench: stall_14lsb_r5 locks, then the gain switch moves the code 0.13 % (fixed)
 With the pipelined loop's defaults (4bff3f4: GAIN_C ki 7 kp 11, GAIN_T ki 6 kp 10) the case started
-14 codes above the rate's code (tt, 1.25 Gb/s, short, 1 ps, seed 92) raises `locked` on the rate's
-code (190, model and RTL alike), then the switch from CONFIRM's kp 11 to TRACK's kp 10 moves intg's
-code about 4 codes (to 194, +0.128 %) within 24 words while `locked` is high: past R5's 0.1 %.
-Tried (logic bench on copies of rtl/ with the defaults changed; model runs of the same start, 8 to 12
-seeds): GAIN_C 6/10 (no switch) passes the case but fails idle_phases_r10_slow (a CONFIRM window
-fails at ff's low codes and the relock takes 13.89 µs) and puts 31 of 528 model warm relocks above
-10 µs; 7/10 and 6/11 fail the case's part with R5's gains (r 2, ki 8, kp 8); GAIN_T ki 5 or kp 9
-lock off in 1 and 5 of 8 seeds; GAIN_A kp 10 slows the capture. Not fixed: the defaults stay 7/11 and
-the case stays a listed miss (signoff/pending, logic_failures). Next step: a rule that holds
-`locked` until the transient after the gain switch has settled (a window in TRACK), in the model
-and the RTL alike.
+14 codes above the rate's code (tt, 1.25 Gb/s, short, 1 ps, seed 92) raised `locked` on the rate's
+code (190, model and RTL alike), then the switch from CONFIRM's kp 11 to TRACK's kp 10 moved intg's
+code about 4 codes (to 194, +0.128 %) within 24 words while `locked` was high: past R5's 0.1 %.
+Tried first (logic bench on copies of rtl/ with the defaults changed; model runs of the same start):
+GAIN_C 6/10 (no switch) passed the case but failed idle_phases_r10_slow (13.89 µs relock at ff) and
+put 31 of 528 model warm relocks above 10 µs; 7/10 and 6/11 failed the case's part with R5's gains;
+GAIN_T ki 5 or kp 9 locked off in 1 and 5 of 8 seeds; GAIN_A kp 10 slowed the capture.
+Cause: CONFIRM's limit cycle at GAIN_C swings intg 4 to 5 codes either side of the rate, TRACK's at
+GAIN_T at most 3 (model, 16 seeds held 8,000 words). The switch at `locked`'s rise handed TRACK the
+cycle's phase and intg, and TRACK's halved kick took about 30 words to bring the phase back while its
+integral ran on: from the case's start in the model, 15 of 48 seeds were 4 codes off while locked, all
+at the rise or within 32 words of it. It is the switch's transient, not TRACK's wander; intg loaded
+with the last window's mean at the switch made it worse (15 of 24 seeds), since the phase drives it.
+Fix: CONFIRM's first window runs at GAIN_C, its later windows at GAIN_T (rx_loop's and model/loop.py's
+gain set, G1: TRACK's set for CONFIRM with q ≠ 0 outside a restart's edge), so the transient falls in
+a window that must pass CONFIRM's test and `locked` rises with no change of gains (doc/logic.md, the
+second rule for R5). The lock time is unchanged (N windows in CONFIRM). Runs, tree 13d4f10 with the
+rule: the same start in the model 0 of 48 seeds off while locked; the model bench's cold cases at tt
+(saved law) and at ss and ff (typed laws) lock at the same times (41.93, 25.74, 40.33 µs) with the
+same returns from CONFIRM; its warm cases over seeds 1 to 8: 8 of 1,440 above 10 µs against 10
+before, means within 0.05 µs; tests/test_loop_rtl.py's nine replays equal word for word (9 passed,
+548 s); tests/test_loop_gain_switch.py (3 passed; on the old rule 2 of its 3 tests fail); the logic
+bench, `python3 -m benches.logic` (this tree): failures = 0, cases = 31, unknown_outputs = 0
+(stall_14lsb_r5 locked at the rate with both gain sets, idle_phases_r10_slow worst relock 8.24 µs).
+
+## Model: TRACK's own wander puts intg's code more than 0.1 % off at ff (open)
+R5 read word by word on intg's code (as the logic bench's stall_14lsb_r5 reads it): over the model
+bench's PRBS7 cold locks (seeds 1 and 2; tt on its saved law, ss and ff on the typed laws), from word
+256 to 1023 after `locked` the code passed 0.1 % off the rate in 15 of 78 locks at tt (worst
+0.113 %), 2 of 78 at ss and 48 of 72 at ff (worst 0.125 %), with or without the gain-switch rule
+(build/s2_lock/r5scan.py, not committed). TRACK's limit cycle at GAIN_T reaches about 0.1 % on its
+own (at tt 3 codes of 0.032 %); why more often at ff is not examined. The model bench judges a lock by
+its mean frequency over 4 µs (1000 ppm), the logic bench by every word of one case at tt. Not fixed.
 
 ## Model bench: warm relock on PRBS31 at ss above 10 µs with the pipelined loop (open)
 The model bench at ss with the pipelined loop and its capture rules (benches/model.py's warm cases on

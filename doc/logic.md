@@ -47,7 +47,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 1 | BOOST | [2:0] CTLE boost code, to the boost port | 5 | RW |
 | 2 | R | [3:0] r (r_near): virtual earlies a word while unlocked and the reach is near (REACH 1 or 2), and always when R_FAR = 0; scaled by the last window's transitions | 4 | RW |
 | 3 | GAIN_A | [3:0] ki, [7:4] kp, acquisition | ki 7, kp 11 | RW |
-| 4 | GAIN_T | [3:0] ki, [7:4] kp, tracking | ki 6, kp 10 | RW |
+| 4 | GAIN_T | [3:0] ki, [7:4] kp, tracking (TRACK, and CONFIRM after its first window) | ki 6, kp 10 | RW |
 | 5 | KW | [3:0] kw: a window is 2^kw words (above 10 taken as 10) | 6 | RW |
 | 6 | N | [3:0] N windows (0 taken as 1) | 2 | RW |
 | 7 | T | [15:0] lock: \|Σc\| ≤ T over a window | 96 | RW |
@@ -64,7 +64,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 18 | CODE | [9:0] intg's fine code, [11:10] band | | RO |
 | 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
 | 20 | GX | [3:0] gain schedule exponent gx (0: no schedule), [4] gains times 3/4 | 27 (gx 11, times 3/4) | RW |
-| 21 | GAIN_C | [3:0] ki, [7:4] kp, confirmation (CONFIRM) | ki 7, kp 11 | RW |
+| 21 | GAIN_C | [3:0] ki, [7:4] kp, confirmation (CONFIRM's first window) | ki 7, kp 11 | RW |
 | 22 | R_FAR | [3:0] r_far: the sweep's bias while the reach is not near (REACH 0 or 3), not scaled (0: R's, one rate) | 8 | RW |
 
 A time register of 0 is taken as 1 tick. STORED, STATUS[3], STATUS[5], STATUS[8:6], CODE and
@@ -110,7 +110,7 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | below the table | below the table |
 | restart | rising (S4's + 1) | the window, its count q and both checkpoints restart; a verdict in flight dropped | S4's restart, registered | below the table | below the table |
 | bias | rising, two stages | ta = transitions a word in eighths, then r_w | the last window's transitions; R, R_FAR, the dwell flag (REACH ∈ {1, 2}) | below the table | below the table |
-| schedule G1..G6 | rising, six stages | G1 xl = band·S + code + B0; G2 its leading one p, mantissa m, Δ(xl); G3 the warm code and floors (xl − Δ, xl − 2Δ) of that code, the shifts and mantissa for the mode's ki, kp; G4 the units u, ui; G5 R's bias, 3u, 5u, 7u, 3ui, 5ui, 7ui; G6 R = r·u, the multiples copied | band, intg, mode as after the last edge; the registers | below the table | below the table |
+| schedule G1..G6 | rising, six stages | G1 xl = band·S + code + B0; G2 its leading one p, mantissa m, Δ(xl); G3 the warm code and floors (xl − Δ, xl − 2Δ) of that code, the shifts and mantissa for the gain set's ki, kp (G1: the mode, or TRACK's set in CONFIRM after its first window); G4 the units u, ui; G5 R's bias, 3u, 5u, 7u, 3ui, 5ui, 7ui; G6 R = r·u, the multiples copied | band, intg, mode, q, the restart flag as after the last edge; the registers | below the table | below the table |
 | stored code's warm unit | rising, three stages | x, Δ, warm(stored) and floor(stored), with a count to 3 since stored changed | stored band, fine | below the table | below the table |
 | CP1's warm unit | rising | a 3-edge delay of cp1's loads; at its end the warm codes' third stage (warm(cp1), x − 2Δ) held | G3 | below the table | below the table |
 
@@ -224,7 +224,9 @@ The controls are taken in this order; the first that applies is the edge's actio
    changed): (band, intg) = warm(stored), mode ACQ, REACH 3 with base = stored, floor(stored) and
    warm code warm(stored); the mark and RETRY_USED cleared. Else held.
 6. mode ACQ, CONFIRM or TRACK: the PI filter, x = intg + I (S3's step of the word that S1 held an
-   edge earlier). ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM, GAIN_T in TRACK (the schedule's mode).
+   edge earlier). ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM's first window, GAIN_T in its later windows
+   and in TRACK (the schedule's gain set: G1 takes TRACK's for CONFIRM with q ≠ 0, except at the edge
+   after a restart, where q still holds ACQ's count).
    - ACQ:
      The capture's state: REACH (0 off, 1 first pass near, 2 retry near, 3 armed: r_far until the
      dwell), its base, floor and warm code; run; ODD_LAST (the last ACQ verdict's odd_ok); the mark
@@ -427,7 +429,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 |---|---|
 | P1 | c includes −r in ACQ; lock needs \|Σc\| ≤ T with r in, then again with r = 0 |
 | R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
-| R5 | the kick 2.25 words from a word's last bit to the DCO (launched on clk_word falling 1.5 words after the word is complete, the DAC's register a quarter word later), the integral 1.5 words after the kick, in the model and the RTL alike; CONFIRM (IAPD, r = 0, confirmation gains, N windows, at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
+| R5 | the kick 2.25 words from a word's last bit to the DCO (launched on clk_word falling 1.5 words after the word is complete, the DAC's register a quarter word later), the integral 1.5 words after the kick, in the model and the RTL alike; CONFIRM (IAPD, r = 0, N windows: the first at the confirmation gains, the others at the tracking gains; at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
 | R6 | the stored and reported code is intg's, never out's |
 | R7 | s = r_w·2^(ki−10)·G codes a word (r_w: R_FAR while the reach is not near, else R times the transitions a word over 8, rounded up), G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, edge errors above 1/8 of the bits (no data) or above bits/2048 (a slip: any in a 64-word window); the code returns to cp2 and waits (WAIT) for a window with data |
@@ -449,6 +451,38 @@ them (0 edge errors in every window of the tt cold locks, long channel with 10 p
 logic bench's stall_14lsb_r5 with R5's gains (r 2, ki 8, kp 8) under the gain schedule
 stalled 3.5 % below the rate and locked there (293 PRBS errors) before this rule. Above the rate
 the slip gives no edge errors; there the sweep, not the lock detector, carries the loop on.
+
+A second rule for R5: the tracking gains take over inside CONFIRM. At GAIN_C (ki 7, kp 11) the
+confirmation's limit cycle swings intg 4 to 5 codes either side of the rate (at tt, band 1, a code
+is 0.032 %); at GAIN_T (ki 6, kp 10) TRACK's stays within 3. When the gains switched at `locked`'s
+rise, TRACK took over CONFIRM's phase and intg wherever the cycle had left them, and its slower loop
+needed about 30 words to settle: in the model, from the logic bench's stall_14lsb_r5 start (tt typed
+law, 1.25 Gb/s, short channel, 1 ps RJ, ACQ from band 1 code 190 + 14, the defaults), intg's code
+was 4 codes (0.128 %) off the rate while `locked` was high in 15 of 48 seeds, at the rise or within
+the 32 words after it, and in none from word 32 to 256; TRACK held 8,000 words never passed 3 codes
+(16 seeds). Loading intg at the switch with the last window's mean (a bumpless integral) made it
+worse, 15 of 24 seeds 4 to 5 codes off within 32 words: the move comes from the phase the cycle
+leaves, which TRACK's halved kick corrects more slowly while its integral runs on. So the gains
+switch where a window still has to pass: CONFIRM's first window runs at GAIN_C (the transient after
+ACQ, where ki 6 failed windows), its later windows at GAIN_T, and `locked` rises at the end of a
+window passed at the tracking gains, with no change of gains there. With N = 1 the switch still
+falls at the rise. CONFIRM still takes N windows, so the lock time is the same. Model runs with the
+rule (scratch scripts in build/s2_lock/, not committed; tree 13d4f10 with the rule): the stall start
+had 0 of 48 seeds more than 3 codes off while locked; the model bench's cold cases (150 at tt on its
+saved law, 150 at ss and 144 at ff on the typed laws with tt's saved pulses) locked at the same
+times as before (worst 41.93, 25.74 and 40.33 µs; the traces are equal up to CONFIRM's second
+window) with the same returns from CONFIRM (0, 1, 0); its warm cases with seeds 1 to 8 (1,440
+relocks) had 8 above 10 µs against 10 before, mean 7.08, 7.01 and 7.12 µs at tt, ss and ff against
+7.05, 7.02 and 7.17 (each relock runs on a different random history after the rule, so single cases
+move either way: seed 1's worst at tt 9.34 µs against 9.32). Over the model bench's PRBS7 cold
+locks (seeds 1 and 2), the locks with intg's code more than 0.1 % off the rate while `locked` was
+high in the first 256 words fell from 34 to 7 of 78 at tt, 22 to 2 of 78 at ss and 52 to 35 of 72
+at ff; from word 256 to 1023 TRACK's own wander passed 0.1 % in 15, 2 and 48 of them (before: 15, 0
+and 52; up to 0.125 % at ff, where a code is 0.04 to 0.05 %), which this rule does not touch.
+tests/test_loop_gain_switch.py holds the known trace. The logic bench, `python3 -m benches.logic`
+(build/venv, this tree): failures = 0, cases = 31, unknown_outputs = 0, 326 CPU s; stall_14lsb_r5
+locked at the rate with both gain sets (f error +0.032 % and −0.032 %, 0 PRBS errors after),
+idle_phases_r10_slow's worst warm relock 8.24 µs.
 
 One rule added to the three above for R8: edge errors above 1/8 of a window's bits also
 unlock (to WAIT). A dead input with a noisy front end gives random bits: their transition density
