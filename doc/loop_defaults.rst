@@ -76,7 +76,15 @@ to 8, PRBS7): 528 cases, none missed, one above 10 µs (10.55 µs: ss, stored ba
 long channel, seed 4), the next 9.24 µs; on PRBS31, seeds 1 to 4: 7 of 168 ss cases above 10 µs
 (worst 13.05 µs, band 2 code 300, +1 %): the warm sweep starts at r_far 1.2 to 1.5 % above the rate
 after a +1 % drift, passes it before two words of c ≥ 0 switch it to r_near, and is caught only by
-the reach's reload from warm(stored). That miss is open.
+the reach's reload from warm(stored). Since then, while the warm sweep is armed (REACH 3, r_far) a
+word counts toward the two-word dwell at c ≥ −3 (``ARMED_SLACK``, doc/logic.md's rule 5c): with
+CONFIRM's gain switch (its windows after the first at GAIN_T) the warm cases over seeds 1 to 4 (792
+relocks: tt, ss and ff, PRBS7, PRBS31 and 8b/10b, ±1 %) have 8 above 10 µs against 10 before, all at
+ss, worst 19.34 µs (PRBS31, band 2 code 1019, −1 %: a CONFIRM window at TRACK's gains failed and
+returned to ACQ); the bench's own cases (seed 1) read 9.61 / 9.28 / 8.32 µs at tt / ss / ff, and the
+cold capture is unchanged. Those 8 are open (doc/failures.md, "Model bench: warm relock on PRBS31 at
+ss above 10 µs with the pipelined loop", which names the runs: tree e777445 with the rule, a scratch
+driver in build/ on the 0185d1b runs' laws and pulses, not in CI).
 
 The model bench's loop part (run_model on the same laws and pulses, benches/model.py as changed for
 the three patterns; Python CPU 41 / 38 / 46 s at tt / ss / ff against 11 to 12 s before):

@@ -633,6 +633,7 @@ EERR_LOCK_SHIFT = _K["EERR_LOCK_SHIFT"]
 EERR_TRACK_SHIFT = _rtl_param("EERR_TRACK_SHIFT")
 HINT_RUN = _K["HINT_RUN"]
 HINT_FLOOR_K = _K["HINT_FLOOR_K"]            # the hint's reach: floor = base - HINT_FLOOR_K delta
+ARMED_SLACK = _K["ARMED_SLACK"]              # armed (REACH 3): a dwell word at c >= -ARMED_SLACK
 DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
 WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
 LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
@@ -1033,7 +1034,9 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
                 load = True
                 kick = False
                 wrapped = True
-            n_run = ls[L_RUN] + 1 if (c >= 0 and ls[L_C_ACQ] != 0) else 0
+            # a word toward the dwell: c >= 0 formed in ACQ; armed at r_far (REACH 3), c >= -ARMED_SLACK
+            c_min = -ARMED_SLACK if reach == 3 else 0
+            n_run = ls[L_RUN] + 1 if (c >= c_min and ls[L_C_ACQ] != 0) else 0
             if n_run > 15:
                 n_run = 15
             odd_last = ls[L_ODD_LAST] != 0       # the last verdict had odd-length runs enough

@@ -297,6 +297,10 @@ module rx_loop
   logic [W_AH-1:0] ahit_n;
   logic            hit, co_ah;
   assign hit = !c[W_C-1] && c_acq;        // a word with c >= 0 formed in ACQ
+  // a word toward the dwell (run): a hit, or while armed at r_far (REACH 3) c >= -ARMED_SLACK, in ACQ
+  localparam logic signed [W_C-1:0] C_ARMED = W_C'(-ARMED_SLACK);
+  logic hit_run;
+  assign hit_run = c_acq && (reach == 2'd3 ? (c >= C_ARMED) : !c[W_C-1]);
   rx_add #(.W(W_AH)) u_ah (.a(ahit), .b('0), .ci(hit), .s(ahit_n), .co(co_ah));
 
   // the constants from the registers (two edges to settle after a write: k_smd and k_nld from k_sm, k_nl)
@@ -576,7 +580,7 @@ module rx_loop
           mark_v_n = 1'b0; mark_best_n = '0;
           restart = 1'b1; load = 1'b1; kick_n = 1'b0; wrapped = 1'b1;
         end
-        run_n = hit ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
+        run_n = hit_run ? ((run_pos == 4'd15) ? 4'd15 : run_pos + 4'd1) : 4'd0;
         if (!wrapped) begin                                  // 5. the reach
           if (vd && !vd_odd && (reach == 2'd1 || reach == 2'd2)) begin   // 5-0: twice the rate: on at r_far
             reach_n = 2'd0; run_n = '0;

@@ -59,6 +59,8 @@ package rx_pkg;
   localparam int HINT_RUN       = 2;   // ACQ: words in a row with c >= 0 (formed in ACQ) that mark the
                                        //   rate near: the sweep's reach from there at r_near
   localparam int HINT_FLOOR_K   = 2;   // the hint's reach floor: HINT_FLOOR_K deltas below its base
+  localparam int ARMED_SLACK    = 3;   // REACH 3 (armed, r_far): a word counts toward the dwell with
+                                       //   c >= -3, lates - earlies >= r_far - 3 (doc/logic.md)
   localparam int PRBS_ORDER     = 7;   // x^7 + x^6 + 1
   localparam int PRBS_TAP       = 6;
   localparam int PRBS_ZERO_RUN  = 7;   // seven or more zeros in a row count as errors (S3)

@@ -1,6 +1,7 @@
 """The capture's rules in model/loop.py (doc/logic.md): odd-length runs for the double-rate rule (S1),
 the sweep's bias scaled by the last window's transitions, the two sweep rates, the retry's mark (the
-window of most words c >= 0) and the retry of a pass that ends unlocked with a mark. Known answers on hand-made words and registers;
+window of most words c >= 0), the retry of a pass that ends unlocked with a mark and the armed sweep's
+dwell (c >= -ARMED_SLACK). Known answers on hand-made words and registers;
 the RTL's equality is tests/test_loop_rtl.py's."""
 
 import numpy as np
@@ -197,3 +198,41 @@ def test_twice_the_rate_while_near_turns_the_reach_off():
         ls[loop.L_RUN] = 5
         loop._logic_rise(ls, rv, ctl, 0, 0)
         assert ls[loop.L_REACH_ON] == after and ls[loop.L_ODD_LAST] == 0
+
+
+def acq_word(reach, c, run, c_acq=1):
+    """ACQ well inside band 0 between verdicts, the reach in state `reach` (floor 0: not passed), S1's
+    c and the run so far; the last verdict had odd-length runs enough."""
+    ls = acq_at_wrap(mark=False)
+    ls[loop.L_INTG] = 500 << 10
+    ls[loop.L_S3_I] = 0
+    ls[loop.L_C] = c
+    ls[loop.L_C_ACQ] = c_acq
+    ls[loop.L_RUN] = run
+    ls[loop.L_ODD_LAST] = 1
+    ls[loop.L_REACH_ON] = reach
+    ls[loop.L_REACH_FLOOR] = 0
+    ls[loop.L_G1_XL] = 5000
+    return ls
+
+
+@pytest.mark.parametrize("reach, c, c_acq, run_after, reach_after", [
+    (3, -3, 1, 2, 1),          # armed: c >= -3 counts; the second word in a row: the dwell, r_near
+    (3, -4, 1, 0, 3),          # armed: c = -4 does not count
+    (3, 2, 1, 2, 1),
+    (3, -3, 0, 0, 3),          # c not formed in ACQ: no count
+    (0, -3, 1, 0, 0),          # the cold pass's hint still needs c >= 0
+    (0, 0, 1, 2, 1),
+    (1, -1, 1, 0, 1)])         # near: c >= 0 (the run, not the state, is what changes)
+def test_armed_at_r_far_a_word_counts_toward_the_dwell_at_c_down_to_minus_armed_slack(reach, c, c_acq, run_after,
+                                                                                      reach_after):
+    # ARMED_SLACK = 3: two words in a row with lates - earlies >= r_far - 3 switch the armed sweep
+    # (the warm start's) to r_near; the cold hint (REACH 0) is unchanged
+    assert loop.ARMED_SLACK == 3
+    rv, _ = regs_vec()
+    ctl = np.array([0, 0, 1, 0], np.int64)
+    ls = acq_word(reach, c, run=1, c_acq=c_acq)
+    loop._logic_rise(ls, rv, ctl, 0, 0)
+    assert ls[loop.L_RUN] == run_after
+    assert ls[loop.L_REACH_ON] == reach_after
+    assert ls[loop.L_NEAR] == (1 if reach_after in (1, 2) else 0)

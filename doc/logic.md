@@ -246,8 +246,9 @@ The controls are taken in this order; the first that applies is the edge's actio
         (band, intg) = warm(mark), REACH 2 with base = mark, floor x_m − 2Δ(x_m) and warm(mark),
         RETRY_USED set; else the wrap: band 3, x ← X_TOP, REACH 0, RETRY_USED cleared. Either way
         the mark is cleared (MARK_V, MARK_BEST 0); rule 5's 0 to d are skipped at this edge.
-     5. run ← run + 1 (to 15) on a hit, else 0 (0 in any other mode). Then the first that applies
-        (its loads override rule 3's step at the same edge):
+     5. run ← run + 1 (to 15) on a hit, else 0 (0 in any other mode); while REACH is 3 (armed, r_far) a
+        word counts with c ≥ −`ARMED_SLACK` (3: lates − earlies ≥ r_far − 3) formed in ACQ. Then the
+        first that applies (its loads override rule 3's step at the same edge):
         0. a verdict with not odd_ok and REACH 1 or 2 (twice the rate): REACH 0, run 0.
         a. REACH ≠ 0, at least one edge since the last load, and G1's xl (the code as it was two
            edges before) < the reach's floor: REACH 1 or 3: (band, intg) = the reach's warm code,
@@ -255,7 +256,12 @@ The controls are taken in this order; the first that applies is the edge's actio
         b. REACH 0, MARK_V, at least one edge since the last load and G1's xl < x_m − 2Δ(x_m) (the
            mark's own reach, no dwell needed): (band, intg) = warm(mark), REACH 2 with base = mark,
            that floor and warm(mark); the mark cleared; run 0.
-        c. REACH 3, run ≥ `HINT_RUN` (2) and ODD_LAST: REACH 1 (base and floor kept).
+        c. REACH 3, run ≥ `HINT_RUN` (2) and ODD_LAST: REACH 1 (base and floor kept). (With c ≥ 0 at
+           r_far 8 the dwell came 0.5 to 2 % above the rate, or below it, or never on PRBS31's sparse
+           stretches; with c ≥ −3 it came 0.8 to 3.2 % above the rate in all 792 far sweeps of the
+           model bench's warm cases over seeds 1 to 4, and the near sweep needs about 1.2 % of run-in
+           to capture: doc/failures.md, "Model bench: warm relock on PRBS31 at ss above 10 µs with the
+           pipelined loop".)
         d. REACH 0, run ≥ `HINT_RUN` and ODD_LAST: the hint: REACH 1 with base = the code the warm
            codes' third stage holds (three words before), its warm code and floor xl − `HINT_FLOOR_K`·Δ
            (`HINT_FLOOR_K` = 2; the warm start's and CONFIRM's floors stay 1 Δ).
