@@ -76,25 +76,34 @@ CAPTURE_JOBS ?= 3
 capture: $(VENV)/ready
 	$(PYTHON) -m benches.capture --jobs $(CAPTURE_JOBS) $(if $(PATTERN),--pattern $(PATTERN))
 
-# The tests run beside signoff (they take about 3 CPU minutes, mostly one core, while signoff's
-# benches fill the others); their log is printed after signoff's, and either failing fails the target.
-# signoff/rx.toml runs in the foreground; every other configuration (the drawn blocks, short runs)
-# runs beside it on SIDE_CORES cores into build/signoff_NAME.log, printed once rx's run has ended.
+# The tests run beside signoff in TEST_JOBS processes (pytest-xdist, each test file whole in one
+# process, so a file's shared runs are made once): about 21 CPU minutes, most of them in
+# tests/test_lane_bench.py and tests/test_loop_rtl.py (`pytest --durations` on one core at 13d4f10).
+# In one process beside signoff's benches they took 35 wall minutes in CI (afc127f), as long as
+# rx's bench runs other than the flow (36). Their log is printed after signoff's, and either
+# failing fails the target.
+# signoff/rx.toml runs in the foreground on RX_CORES: once its specification's runs have ended,
+# signoff runs its three [[fault]] entries side by side on RX_CORES / 3 cores each, so at 9 the
+# model bench's fault (spec:jtol_20mhz) simulates its three corners at once; at 8 (two each), in two rounds.
+# Every other configuration (the drawn blocks, short runs) runs beside it on SIDE_CORES cores into
+# build/signoff_NAME.log, printed once rx's run has ended.
 MAIN_CONFIG := signoff/rx.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 SIDE_CORES ?= 2
+RX_CORES ?= 9
+TEST_JOBS ?= 4
 test: build
-	@rm -f build/pytest.rc build/signoff_*.rc; ( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
+	@rm -f build/pytest.rc build/signoff_*.rc; ( $(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
 	for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config -j $(SIDE_CORES) (beside $(MAIN_CONFIG); log build/signoff_$$name.log)"; \
 	  ( signoff run $$config -j $(SIDE_CORES) > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.rc ) & \
 	done; \
-	status=0; echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; \
+	status=0; echo "== signoff run $(MAIN_CONFIG) -j $(RX_CORES)"; signoff run $(MAIN_CONFIG) -j $(RX_CORES) || status=1; \
 	wait; for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config (ran beside $(MAIN_CONFIG); log build/signoff_$$name.log)"; cat build/signoff_$$name.log; \
 	  [ "$$(cat build/signoff_$$name.rc 2>/dev/null || echo 1)" = 0 ] || status=1; \
 	done; \
-	echo "== pytest -q tests (ran beside signoff; log build/pytest.log)"; cat build/pytest.log; \
+	echo "== pytest -q -n $(TEST_JOBS) tests (ran beside signoff; log build/pytest.log)"; cat build/pytest.log; \
 	rc=$$(cat build/pytest.rc 2>/dev/null || echo 1); \
 	[ "$$rc" = 0 ] || echo "make test: the tests failed (exit $$rc)" >&2; \
 	[ "$$rc" = 0 ] && [ "$$status" = 0 ]

@@ -142,6 +142,11 @@ def control(tstep_s, tstop_s, vectors, data_file):
             # -40 C, KLU's source stepping failed without it and completed with it (the CTLE's output within
             # 0.05 mV of Sparse's point); ngspice's transient-op fallback had left the CTLE with no data
             "option rshunt=1e12",
+            # only the vectors written are kept through the transient: the bench at tt on afc127f's cells,
+            # run with and without it, wrote align.dat, aperture.dat and lane.dat equal byte for byte and
+            # printed the same figures; its three decks took 819 CPU s against 875 (lane.sp over its first
+            # 30 ns: 747 MB against 865)
+            "save " + " ".join(vectors),
             f"tran {tstep_s:.3e} {tstop_s:.4e}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
             f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end"]
 
@@ -408,9 +413,31 @@ def checker_figures(counts, syncs):
     return int(counts[words] - counts[1]), (words - 1) * 2 * HALF_BITS, int(syncs[words])
 
 
-def replay(folder, d_in, e_in):
-    """The lane's words through rx_logic in Icarus (benches/lane_replay_tb.sv): parse_replay's arrays."""
+def replay_build(folder):
+    """Compile the replay bench (rx_logic's RTL and benches/lane_replay_tb.sv) in Icarus into
+    folder/replay.vvp; returns its path."""
     from benches import logic
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        sources = [str(p) for p in logic.rtl_paths()]
+    except FileNotFoundError as error:
+        raise LaneError(str(error)) from None
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-o", "replay.vvp", *sources, str(REPLAY_TB)],
+                               cwd=folder, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise LaneError(f"the replay could not be compiled: {error}") from None
+    if build.returncode != 0:
+        raise LaneError(f"iverilog failed on the replay bench: {(build.stderr or build.stdout).strip()[:300]}")
+    return folder / "replay.vvp"
+
+
+def replay(folder, d_in, e_in, vvp=None):
+    """The lane's words through rx_logic in Icarus (benches/lane_replay_tb.sv): parse_replay's arrays.
+    The bench compiles the replay in folder; vvp, where given, is one that replay_build compiled
+    from the same sources (tests/test_lane_bench.py shares one between its runs: the compile is
+    about ten CPU seconds, the run one)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rows = replay_rows(d_in, e_in)
@@ -418,17 +445,12 @@ def replay(folder, d_in, e_in):
     out = folder / "replay_rows.txt"
     if out.exists():
         out.unlink()
-    try:
-        sources = [str(p) for p in logic.rtl_paths()]
-    except FileNotFoundError as error:
-        raise LaneError(str(error)) from None
     say(f"Icarus: {len(rows)} of the lane's words through rx_logic's 1:2 and PRBS7 checker")
+    program = Path(vvp if vvp is not None else replay_build(folder)).resolve()
+    if not program.is_file():
+        raise LaneError(f"no compiled replay bench at {program}")
     try:
-        build = subprocess.run(["iverilog", "-g2012", "-o", "replay.vvp", *sources, str(REPLAY_TB)],
-                               cwd=folder, capture_output=True, text=True, timeout=300)
-        if build.returncode != 0:
-            raise LaneError(f"iverilog failed on the replay bench: {(build.stderr or build.stdout).strip()[:300]}")
-        done = subprocess.run(["vvp", "-n", "replay.vvp", "+words=replay_words.txt", f"+n={len(rows)}",
+        done = subprocess.run(["vvp", "-n", str(program), "+words=replay_words.txt", f"+n={len(rows)}",
                                "+out=replay_rows.txt"], cwd=folder, capture_output=True, text=True, timeout=300)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise LaneError(f"the replay could not run: {error}") from None

@@ -55,8 +55,25 @@ lane.acquire_code = _acquire
 """
 
 
+# The replay bench (rx_logic's RTL and benches/lane_replay_tb.sv in Icarus) compiled once for this module
+# (the fixture replay_vvp): every run but default_run takes it in place of its own compile, about ten
+# CPU seconds a run; default_run compiles its own, as the bench does under signoff.
+SHARED = {}
+SHARED_REPLAY = """
+_replay = lane.replay
+lane.replay = lambda folder, d_in, e_in: _replay(folder, d_in, e_in, vvp={vvp!r})
+"""
+
+
+@pytest.fixture(scope="module", autouse=True)
+def replay_vvp(tmp_path_factory):
+    SHARED["replay_vvp"] = lane.replay_build(tmp_path_factory.mktemp("replay_build"))
+    yield SHARED["replay_vvp"]
+    SHARED.pop("replay_vvp", None)
+
+
 def run_lane(tmp_path, *args, netlist=ROOT / "tests/cases/lane_standins.spice", patch=None, extra_env=None,
-             real_acquire=False):
+             real_acquire=False, own_replay=False):
     header = tmp_path / "header.spice"
     header.write_text("* no device models: the stand-ins hold none\n.param channel=short\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
@@ -68,6 +85,8 @@ def run_lane(tmp_path, *args, netlist=ROOT / "tests/cases/lane_standins.spice", 
     env |= extra_env or {}
     if not real_acquire:
         patch = STANDIN_ACQUIRE + (patch or "")
+    if not own_replay:
+        patch = SHARED_REPLAY.format(vvp=str(SHARED["replay_vvp"])) + (patch or "")
     command = [sys.executable, "-m", "benches.lane"] if patch is None else [sys.executable, "-c", PATCHED, patch]
     if "SIGNOFF_CHANNEL" not in env:
         args = ("--channel", "short", *args)
@@ -78,9 +97,9 @@ def run_lane(tmp_path, *args, netlist=ROOT / "tests/cases/lane_standins.spice", 
 
 @pytest.fixture(scope="module")
 def default_run(tmp_path_factory):
-    """One run at the defaults, read by the tests that follow."""
+    """One run at the defaults, read by the tests that follow; it compiles its own replay bench."""
     folder = tmp_path_factory.mktemp("lane")
-    done, figures = run_lane(folder)
+    done, figures = run_lane(folder, own_replay=True)
     return folder, done, figures
 
 
@@ -314,7 +333,7 @@ def test_replay_rows_put_each_ckd4_cycle_in_its_half_word():
 
 
 def replayed(tmp_path, d):
-    return lane.replay(tmp_path, d, np.zeros_like(d))
+    return lane.replay(tmp_path, d, np.zeros_like(d), vvp=SHARED["replay_vvp"])
 
 
 def test_replay_of_prbs7_gives_the_bits_and_a_clean_checker(tmp_path):
@@ -515,3 +534,9 @@ def test_a_block_left_on_vdd_fails_the_lane(tmp_path):
     assert done.returncode == 1
     assert "past its own supply" in done.stderr
     assert figures["bits"] >= 127            # the figures were printed before the bench failed
+
+
+def test_replay_with_a_compiled_bench_that_is_not_there_fails(tmp_path):
+    d = measure.prbs7(160)
+    with pytest.raises(lane.LaneError, match="no compiled replay bench"):
+        lane.replay(tmp_path, d, np.zeros_like(d), vvp=tmp_path / "none.vvp")

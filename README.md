@@ -119,7 +119,7 @@ SIGNOFF PASS means signed off), ngspice 45, Icarus Verilog and Verilator, the Op
 scripts at `$FLOW_HOME` with Yosys and OpenROAD (rx_logic's flow), a Python with the klayout
 module (`$PYTHON_EXE`; dco_core's layout), Python 3.11 with venv, GNU make, and the SKY130 kit
 under `$PDK_ROOT/sky130A`.
-The Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) come from requirements.txt.
+The Python packages (numpy, scipy, matplotlib, pytest, pytest-xdist, numba, cocotb) come from requirements.txt.
 
 More runs, kept as make targets and recorded in [doc/lane_runs.rst](doc/lane_runs.rst) and
 [doc/loop_defaults.rst](doc/loop_defaults.rst), not in CI:
