@@ -19,9 +19,10 @@ report that is missing or can't be read (a named maximum delay missing or withou
 them) makes the bench exit non-zero without the figure that needed it.
 
 The flow runs on NUM_CORES threads (default 4). Its time-out, TIMEOUT_S, is 80 minutes: on four
-threads the flow took 15 to 34 wall minutes (signoff/rx.toml gives the runs), and under twice the
-machine's load it may take twice as long. signoff's limit for this bench (signoff/rx.toml) is
-longer, so that the bench's own time-out, with its message, comes first.
+threads the flow took 15 to 48 wall minutes (signoff/rx.toml gives the runs; 47.6 with rtl/ at
+e777445, its detailed routing 24 of them), and a heavier load than those runs saw stretches it.
+signoff's limit for this bench (signoff/rx.toml) is longer, so that the bench's own time-out, with
+its message, comes first.
 """
 
 import argparse

@@ -45,10 +45,16 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(RX_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(RX_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan: about 35 % of the core in cells leaves room for the hold buffers, the antenna diodes
+# Floorplan: about 30 % of the core in cells leaves room for the hold buffers, the antenna diodes
 # and the routing of the loop's wide adders. At 40 % the pipelined loop (rtl/ at 63a8783, 14855
-# nets, placed at 48 to 51 % after the repairs) failed global routing with 5 overflows.
-export CORE_UTILIZATION = 35
+# nets, placed at 48 to 51 % after the repairs) failed global routing with 5 overflows. Timing-
+# driven global placement keeps the buffers of its own repair (about 4,700 on rtl/ at afc127f,
+# +19 % of area) and raises its density target to match: from 0.60 to 0.76 at 35 %, to 0.72 at 30 %.
+# With fastroute.tcl's capacities the detailed router's first pass ended with 6382 violations on
+# CI's placement at 35 % and with 5872 on one at 30 % (8 % more wire); the whole run at 30 % (rtl/
+# at e777445; python3 -m benches.flow on four threads) went 6185, 2182, 1968, 383, 59, 10, 0 in 24
+# minutes.
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 # Cells spread by padding (sites each side): packed at the stock 0, the detailed router began with
 # 3500 violations, mostly met1 shorts at the cells' pins, and took about 2 minutes an iteration.
@@ -58,10 +64,20 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Hold is repaired with 0.1 ns to spare at both corners, so that the routed wires (longer than
 # the estimates the repair saw) leave it at or above zero.
 export HOLD_SLACK_MARGIN = 0.1
-# Setup repair: the stock one (every violating endpoint), unless the worst slack is beyond one
-# clk_word period; then the floorplan's repair works on the worst path alone and the later steps
-# repair hold alone (flow/setup_effort.tcl).
+# Slew fixed to half the Liberty limit (0.75 ns at ss) after placement, at global routing too. The
+# reset synchronisers' nets (about 1900 reset pins in clk_word) were built as buffer chains with
+# 0.8 to 1.0 ns slews: recovery slack after placement +0.18 ns at 0 %, +0.71 at 50 % (ideal clocks,
+# 23 more buffers, 271 more resized cells); at 75 % the repair ran past 10 minutes. Routed at ss:
+# +0.04 ns (the run at e777445 above), against -0.60 ns after global routing in CI's run at 0 %.
+export SLEW_MARGIN = 50
+# Setup repair: on the worst endpoint only, in every step (flow/setup_effort.tcl); hold as stock.
+# The last-gasp pass (sizing across every endpoint after the repair) moved the total alone.
 export PRE_FLOORPLAN_TCL = $(RX_FLOW_DIR)/pre_floorplan.tcl
+export SKIP_LAST_GASP    = 1
+# The stock flow's timing reports at each step (report_metrics: reports/ and the metrics files)
+# are not written: about 1.5 minutes at global routing on two threads. The routed figures come
+# from flow/report.tcl.
+export SKIP_REPORT_METRICS = 1
 
 # The port budgets follow the tree (the SDC's input and output delays count from the mean clock
 # arrival at the registers), so the repair after CTS runs in our hook with the SDC read again.
@@ -77,7 +93,9 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(RX_FLOW_DIR)/pad_conb.tcl
 # Global routing keeps more of met1 and met2 free for the cells' pins (flow/fastroute.tcl).
 export FASTROUTE_TCL = $(RX_FLOW_DIR)/fastroute.tcl
 
-# Antennas: the flow inserts diodes after global routing and repairs again after detailed routing.
-export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
+# Antennas: one repair after global routing, with margin (flow/antenna_margin.tcl; the stock
+# repair before it is not run: the margin's repair covers it), and the stock repair after detailed
+# routing (in the run at e777445 above: 13 nets, 18 diodes and a second routing pass, about 3 minutes).
+export MAX_REPAIR_ANTENNAS_ITER_GRT =
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
 export POST_GLOBAL_ROUTE_TCL = $(RX_FLOW_DIR)/antenna_margin.tcl

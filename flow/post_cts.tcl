@@ -7,7 +7,7 @@ puts "rx_logic post-CTS: reading $::env(RX_SDC) again with the tree built"
 source $::env(RX_SDC)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
-set rx_effort hold_only
+set rx_effort cts
 source [file join [file dirname [info script]] setup_effort.tcl]
 repair_timing_helper
 detailed_placement

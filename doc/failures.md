@@ -895,10 +895,45 @@ still alive when the script exited (462 other tests passed). Cause: the wait cov
 the grandchildren that TERM had not yet ended. Fix (1dd7f7d): the script waits until no process of
 the group is left (up to 10 s, then KILL); the test passed 4 times of 4 on the loaded machine.
 
-## rx_logic's flow: the floorplan's setup-effort rule read the unbuffered reset net (open)
+## rx_logic's flow: the floorplan's setup-effort rule read the unbuffered reset net (fixed: the next note)
 flow/setup_effort.tcl limits the floorplan's setup repair to the worst endpoint when the worst slack
 is beyond one clk_word period. On the pipelined loop (63a8783, dfb753a) the floorplan's worst slack
 was -58.8 ns on the reset synchroniser's unbuffered net to every register (a recovery path that the
 later steps buffer), so the rule took the pipelined loop for an unreachable one and repaired one
 endpoint there; the steps after the clock tree and global routing repaired as stock. Not changed:
 the rule should judge data paths only (the reset's recovery set aside), which was not tried.
+
+## rx_logic's flow: CI's flow past 80 minutes, in its repairs and its detailed routing (partly fixed)
+CI at afc127f (four threads, a load of 10 to 14 on 8 cores): the flow bench had not finished
+routing after 80 minutes, so hold, route and antenna had no figure. Where the time went: the setup
+repair after global routing, 741 s on all 1067 violating endpoints, whose worst slack (-5.50 ns with
+the global route's parasitics) reached -4.95 ns by pass 174 of about 3060 (the rest moved the total
+alone); the repair after the clock tree, 236 s, its worst slack settled by pass 95 of 1550; the
+stock reports at each step; and the detailed router, about 18 CPU minutes an iteration (8676
+violations after its first, 4112 after its second, 1502 in its fourth 21 minutes in).
+Causes: (1) the stock repair works on every violating endpoint; (2) timing-driven global placement
+keeps the buffers of its own repair (about 4,650 on this RTL, 165,709 to 190,595 um2 of cells) and
+raises its density target to fit them, 0.60 to 0.76, so the cells sat closer than CORE_UTILIZATION
+35 and PLACE_DENSITY 0.60 say, and the global router loaded met1 and met2 to 66 and 57 % of their
+reduced capacity; (3) the floorplan's setup-effort rule read the unbuffered reset net (the
+note above: -85.67 ns of recovery against -4.66 ns on the data paths), so its repair went to the
+reset net; (4) that net's buffer tree was a six-stage chain with 0.8 to 1.0 ns slews (recovery
+-0.60 ns at ss after global routing).
+Fix (flow/): every setup repair on the worst endpoint only, hold as stock, no last-gasp pass
+(flow/setup_effort.tcl); the floorplan's step leaves recovery and removal out of its timing
+(flow/pre_floorplan.tcl; this closes the note above); CORE_UTILIZATION 30 (density target
+0.72); met1 and met2 70 and 50 % off in global routing, read again before it (flow/fastroute.tcl,
+flow/pre_global_route.tcl); SLEW_MARGIN 50; one antenna repair after global routing; no stock
+reports (SKIP_REPORT_METRICS). Whole run, `NUM_CORES=4 python3 -m benches.flow` with rtl/ at
+e777445 (a load of 3 to 15): 47.6 wall minutes, 126 CPU minutes (synthesis 2.5, floorplan 0.4,
+placement 5.3, tree 1.2, global routing 5.9, detailed routing 30.2, finishing and report 2.0);
+setup -4.577 ns at ss and +0.564 at ff, hold +0.385 and +0.109, recovery +0.039 ns at ss, route 0,
+antenna 0; 22,693 cells, 200,211 um2 in a core of 521,888 um2. Detailed routing went 6185, 2182,
+1968, 383, 59, 10, 10, 0 violations in 24 minutes (75.8 CPU minutes), then 13 antenna nets, 18
+diodes and a second pass. Not taken: GPL_KEEP_OVERFLOW 0 (placement's buffers left virtual): 1,537
+buffers against 5,108, but -6.94 ns against -5.46 ns after placement, recovery -2.49 ns, and 195 s
+of repair after placement; SLEW_MARGIN 75: its repair ran past 10 minutes.
+Open: 47.6 minutes is not the 30 that CI aims at. The detailed router's first three passes cost
+about 15 to 20 CPU minutes each on this block (about 2 CPU minutes per 100 mm of wire: 249 mm at
+0185d1b, 529 mm at dfb753a, 860 mm here), so on four threads it needs about 15 minutes at the
+least; a smaller block or more threads for that step are what is left.
