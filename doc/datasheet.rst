@@ -266,8 +266,8 @@ and ngspice's devices are silent in transient. A rate or a tolerance from the mo
 Results
 =======
 
-Every row at tt / ss / ff. Run: CI at commit 25923a7 (`bash .ci/run` in a fresh clone with an empty
-HOME; rx SIGNOFF OPEN, dco_core SIGNOFF PASS) unless the row names another. Corners: tt 1.80 V 27 °C;
+Every row at tt / ss / ff. Run: CI at commit 653bc50 (`bash .ci/run` in a fresh clone with an empty
+HOME; rx SIGNOFF OPEN, dco_core SIGNOFF PASS; 63.9 wall minutes) unless the row names another. Corners: tt 1.80 V 27 °C;
 ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
 
 .. list-table::
@@ -285,18 +285,18 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - extracted
      - CI
    * - DCO code rx_logic acquired on the model at the corner's law (band, fine); its lock time
-     - (1, 227) / (2, 421) / (0, 349); 25.7 / 15.9 / 32.4 µs
+     - (1, 226) / (2, 420) / (0, 349); 26.5 / 16.8 / 34.3 µs
      - (no row)
      - model, logic
      - CI
    * - The lane's DCO at that code; drift over the bits; the judged run's sampling offset
-     - +289.2 / −73.1 / +436.7 ppm; −0.045 / +0.011 / −0.067 UI; −0.020 / −0.000 / −0.027 UI
+     - −26.7 / −241.3 / +436.7 ppm; +0.004 / +0.037 / −0.067 UI; +0.001 / +0.011 / −0.027 UI
      - ≤ 500 ppm (the lane fails beyond, R6); drift printed, not judged; data samplers within
        ±0.05 UI of the run's own eye centre (the lane fails beyond, L2)
      - extracted
      - CI
    * - Energy per bit, all analog blocks and clock buffers
-     - **8.69** / 7.01 / 10.73 pJ/bit
+     - **8.70** / 7.01 / 10.73 pJ/bit
      - ≤ 36 at tt (energy: met)
      - extracted
      - CI
@@ -347,7 +347,7 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - **41.9** / 26.1 / 39.9 µs, no miss, no wrap
      - ≤ 60 µs (cold_lock)
      - model
-     - `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc
+     - CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc)
    * - Cold capture on the extracted DCO laws, seeds 1 to 24, both channels and jitter cases
        (`make capture`)
      - 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs; PRBS31 and 8b/10b 2808
@@ -376,21 +376,21 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - model from transistor pulses
      - CI
    * - Start-up from 0 V: pads within 10 mV of vcm, from the supply ramp's start; `locked`
-     - 98.1 / 105.7 / 93.0 µs; 163.8 / 154.4 / 171.7 µs
+     - 98.1 / 105.7 / 93.0 µs; 164.9 / 155.3 / 171.6 µs
      - T_START margin ≥ 10 µs: 39.9 / 32.3 / 45.0 µs (startup rows: met)
      - transistors, model (first lock)
      - CI
    * - Logic bench (cocotb on Verilator, closed around the model); Icarus reset test
-     - **1 failure in 31 cases** (stall_14lsb_r5); 0 unknown outputs
-     - 0, ≥ 8, 0 (logic_failures: **missed**, pending; the others met)
+     - **0 failures in 31 cases**; 0 unknown outputs
+     - 0, ≥ 8, 0 (logic_failures, logic_cases, logic_unknown_outputs: met)
      - logic
-     - CI at afc127f
+     - CI
    * - rx_logic routed by the stock flow: setup, hold (worst of ss_100C_1v60 and ff_n40C_1v95, 5 %
        derate), route and antenna violations
-     - setup at ss −4.95 ns after global routing's repair (post-CTS −4.82 ns; ff met at dfb753a, +0.755 ns); the routed hold, route and antenna figures: CI's report (its detailed routing was still running when this was written)
-     - slack ≥ 0, 0, 0 (flow_setup_slack: **missed at ss**, pending)
+     - setup **−4.93** ns at ss, +0.566 ns at ff; hold +0.467 / +0.116 ns; 0 route, 0 antenna violations (22,157 cells, 193,730 µm²; 55.4 wall minutes on four threads)
+     - slack ≥ 0, 0, 0 (flow_setup_slack: **missed at ss**, pending; the others met)
      - flow
-     - CI at afc127f
+     - CI
    * - Lane variants at tt: data phase ±0.15 UI; fine code +1 %; short channel; 1.375 and 1.125 Gb/s
      - IAPD early/late 74/0 and 0/74, 0 errors; 68 errors in 152 (+7433 ppm); 0; 0 (+285.2 ppm); 0
        (−166.3 ppm), each in 152 bits
@@ -403,7 +403,7 @@ Energy per bit by block
 
 The lane feeds each block from its own supply and prints each one's energy per bit over the same
 whole PRBS7 periods as the total (benches/lane.py; the bench fails where the blocks miss the total by
-more than 0.5 %). CI at 25923a7, extracted dco_core, pJ/bit:
+more than 0.5 %). CI at 653bc50, extracted dco_core, pJ/bit:
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +471,7 @@ terminations (60 Ω) set a 12 µs time constant that no divider can beat.
 .. list-table::
    :header-rows: 1
 
-   * - figure (CI at 25923a7)
+   * - figure (CI at 653bc50)
      - tt
      - ss
      - ff
@@ -496,9 +496,9 @@ terminations (60 Ω) set a 12 µs time constant that no divider can beat.
      - 32.3 µs
      - 45.0 µs
    * - ACQ's start to `locked` (model); the ramp's start to `locked`
-     - 25.7 µs; 163.8 µs
-     - 16.4 µs; 154.4 µs
-     - 33.7 µs; 171.7 µs
+     - 26.9 µs; 164.9 µs
+     - 17.3 µs; 155.3 µs
+     - 33.6 µs; 171.6 µs
 
 .. image:: ../plots/startup_tt.png
    :width: 70 %
@@ -563,7 +563,7 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   one recursion a word, the kick launched on clk_word's falling edge 2.25 words after a word's last
   bit with the DAC's quarter-word retiming), met at ff_n40C_1v95 and missed at ss_100C_1v60:
   −3.92 ns routed at dfb753a, −1.49 ns after global routing at 7596069 (its prefix adders kept as
-  nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing in CI at afc127f, whose route was still running when this was written (signoff/pending).
+  nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing at afc127f, and −4.93 ns routed in CI at 653bc50 with the flow's settings for CI's time (setup repaired on the worst endpoint at each step; signoff/pending).
   The one-word loop before it read −51.19 ns.
 * **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.61 µs at tt (`signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc).
 * **R5's stall above the rate** (the project's own row r5_stall_above_rate): with R5's gains (r 2,

@@ -886,6 +886,13 @@ recorded here. Cause: the block doubled (8,065 to about 16,700 cells) with the p
 and parallel candidates, and the repair runs long on a slack of -5 ns; the flow at 0185d1b took 15
 minutes on four threads. Not fixed. Next steps: close the ss paths (fewer repair passes follow), a
 smaller kick (the 33 candidates), and the stock repair limited where the slack is beyond reach.
+CI in a clean clone at 653bc50 (the flow's settings of the note "CI's flow past 80 minutes", pytest
+on four workers, rx's signoff on 9 cores): green, 63.9 wall minutes; rx SIGNOFF OPEN (flow_setup_slack
+-4.93 ns and the sampler bank's three rows), dco_core SIGNOFF PASS, 474 tests passed in 18.7 minutes
+beside signoff. The flow took 55.4 wall minutes (160.9 CPU minutes; detailed routing its longest
+step) and rx's three faults 7.6 minutes after it, so the flow is still CI's tail and CI is 34
+minutes past its 30. Still open: a smaller block (the kick's 33 candidates, the set and reset
+flops of registers that need none) or more threads for detailed routing.
 
 ## flow/rx_logic.sh: a step's grandchild outlived the script on a loaded machine
 In CI at afc127f (a load of 10 to 14 on 8 cores) tests/test_flow.py's

@@ -115,7 +115,14 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | CP1's warm unit | rising | a 3-edge delay of cp1's loads; at its end the warm codes' third stage (warm(cp1), x − 2Δ) held | G3 | below the table | below the table |
 
 Each stage's worst setup slack (ns; routed runs of flow/rx_logic.sh on four threads, 5 % derate,
-6.4 ns). At dfb753a (the first pipeline), routed, ss_100C_1v60: the launch S2 (S0's lo-half terms
+6.4 ns). In CI at 653bc50 (routed, the flow's settings for CI's time: setup repaired on the worst endpoint
+at each step), ss_100C_1v60 / ff_n40C_1v95: S4 (intg) −4.93 / +2.82; S3 (I + K, s3_ik) −4.72 / +2.93;
+the kick's candidates (kc) −4.70 / +2.00; the verdicts (sum_ok) −4.61 / +3.30; the schedule (G3)
+−4.28 / +3.01; the stored code's warm unit −4.21 / +2.98; the windows (Σc) −4.02 / +3.35; S1 (c)
+−2.51 / +1.62; the bias (r_w) −2.45 / +3.73; S0 −1.86 / +1.85; S2's launch (fine, band) −1.55 / +0.70;
+the deserialiser −0.52 / +0.57; CP1's unit +1.57 / +4.82; hold +0.467 / +0.116, 0 route and 0 antenna
+violations (OpenSTA on the routed block with its extracted parasitics, endpoints grouped by register
+name; the grouping script is not committed). At dfb753a (the first pipeline), routed, ss_100C_1v60: the launch S2 (S0's lo-half terms
 and the kick's base into the falling-edge fine) −3.92; S3 (c → I) −2.54; S0 (d_lo/e_lo → the lo
 sums) −2.42; windows (c → the sums) −2.3; the schedule (band → xl) −2.20; verdicts (window totals →
 sum_ok) −2.10; the warm unit −2.00; S4 (intg → intg) −1.77; ff_n40C_1v95 met at every stage
