@@ -81,12 +81,16 @@ signoff/pending, or the run was not repeated after the part changed.
      - Serious
      - Latency ≤ 2 words in the model's gains; after the switch to IAPD with r = 0, lock is qualified
        again for N windows, else back to ACQ.
-     - Latency: one word in rx_logic, 1.5 words from a word's last bit to the DCO, the same in
-       model/loop.py and the logic bench (doc/logic.md); after the switch to IAPD with r = 0 the
-       lock is confirmed for N windows with \|Σc\| ≤ T and at most bits/512 edge errors. Logic bench
-       stall_14lsb_r5: with R5's gains (r 2, ki 8, kp 8) locked never rises; with the defaults it locks at the
-       rate with 0 PRBS errors (signoff sim logic, commit 8238603). tests/test_loop_rtl.py holds the
-       model equal to the RTL word for word on a cold lock and on an unlock with a warm relock.
+     - Latency: the pipelined loop's kick reaches the DCO 2.25 words after a word's last bit, the
+       same in model/loop.py and the logic bench (doc/logic.md); after the switch to IAPD with r = 0
+       the lock is confirmed for N windows with \|Σc\| ≤ T and at most bits/512 edge errors, the
+       windows after CONFIRM's first at TRACK's gains (the gain switch's transient inside a window
+       that must pass). Logic bench stall_14lsb_r5: with R5's gains (r 2, ki 8, kp 8) locked never
+       rises; with the defaults it locks at the rate with 0 PRBS errors (CI at 653bc50).
+       tests/test_loop_rtl.py holds the model equal to the RTL word for word;
+       tests/test_loop_gain_switch.py holds the gain switch. Open: in the model over seeds 60 to
+       119 with R5's gains, locked rises 1.3 to 1.6 % above the rate in 9 of 60 seeds
+       (signoff/pending, r5_stall_above_rate).
    * - R6
      - Over 200 UI, ±0.2 UI of drift allows \|Δf\| ≤ 0.1 %; a curve not tied to the lane's netlist, or a
        stored code that includes the proportional kick, misses that.
@@ -390,9 +394,9 @@ that neither the fix nor its test is in the project.
        verdicts registered stages; the gain schedule, constants and warm codes from registers a word
        or two old; fast adders in the flow.
      - The flow's setup rows, routed (flow/rx_logic.sh): ff met (+0.755 ns at dfb753a), ss still
-       missed (-3.92 ns at dfb753a, -1.49 ns after global routing at 7596069; signoff/pending);
-       tests/test_loop_rtl.py's nine replays, RTL against model word for word (run at 4bff3f4 and
-       afc127f). Open: the ss row.
+       missed (-3.92 ns at dfb753a, -1.49 ns after global routing at 7596069, -4.93 ns routed in CI
+       at 653bc50; signoff/pending); tests/test_loop_rtl.py's nine replays, RTL against model word
+       for word (CI at 653bc50). Open: the ss row.
    * - V2
      - A missed cold capture costs a wrap: about one cold case in 80 at ss and at ff sweeps past the
        rate without a lock, so cold_lock reads 60.4 and 73.7 µs against 60.
@@ -417,7 +421,7 @@ that neither the fix nor its test is in the project.
        model shifts by 0 and −1.
      - Minor
      - A 5-bit exponent.
-     - tests/test_loop_rtl.py's replay at GX 30 (equal word for word at afc127f); it fails on a
+     - tests/test_loop_rtl.py's replay at GX 30 (equal word for word in CI at 653bc50); it fails on a
        planted 4-bit exponent.
    * - V5
      - rx_snap's held data crosses into the other clock with no timing on it: the two clock groups
@@ -462,8 +466,8 @@ that neither the fix nor its test is in the project.
      - The flow's rows first in the locked limits file, so that its bench starts first; the flow on
        4 threads.
      - CI's wall time (the closing runs' record in doc/failures.md): the flow starts first on four
-       threads, but the pipelined loop's flow takes about 34 minutes under load, so CI is over 30
-       minutes; open.
+       threads; in CI at 653bc50 (green) it took 55.4 of CI's 63.9 minutes, the faults 7.6 after
+       it, so CI is over 30 minutes; open.
    * - V11
      - Stage 1's half-tails leave saturation at ss during long runs: 0.126 V of margin at rest,
        about −0.05 V with ±0.18 V at the input.
