@@ -369,7 +369,7 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - 0.87, 0.27, 0.24, 0.34, 0.38, 0.34 UIpp
      - (no row below 20 MHz)
      - model
-     - `make model-plots` at 1e43fc7 (plot below)
+     - `make model-plots` at bba8031 (plot below)
    * - Eye width: at ±30 mV, no RJ; at the offset budget; at 1e-12 with 10 ps RJ and the budget
      - 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI
      - ≥ 0.55 UI at ±30 mV (design review R11)
@@ -509,8 +509,8 @@ is the same).
 Eye, bathtub, training and jitter tolerance
 ===========================================
 
-The model's plots at tt (the model bench with MODEL_PLOTS, `make model-plots` at commit 1e43fc7, whose
-model and cells equal CI's run at afc127f): the statistical eye of the long
+The model's plots at tt (the model bench with MODEL_PLOTS, `make model-plots` at commit bba8031, whose
+model and cells equal CI's run at 653bc50): the statistical eye of the long
 channel at 1.25 Gb/s from the transistor pulse response, its bathtub at the offset budget, a cold start
 from band 3 code 1023 and a warm start after idle with the rate 1 % higher, and the jitter tolerance
 against frequency.
