@@ -567,8 +567,9 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   The one-word loop before it read −51.19 ns.
 * **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.61 µs at tt (`signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc).
 * **R5's stall above the rate** (the project's own row r5_stall_above_rate): with R5's gains (r 2,
-  ki 8, kp 8) the model raises `locked` 1.3 to 1.6 % above the rate in 9 of 60 seeds; the logic
-  bench's case passes on its seeds (doc/failures.md). Not fixed.
+  ki 8, kp 8) the model raises `locked` 0.5 to 1 % above the rate in 9 of 60 seeds, and tracking
+  then holds the code at a false point near +1.5 %; the logic bench's case passes on its seeds; the
+  default gains gave 0 of 60 (doc/failures.md). Not fixed.
 * The tool row lane_at_word_values: `signoff sim --at channel=short` writes an unquoted parameter that
   ngspice refuses; the lane takes the channel from its environment instead.
 

@@ -89,7 +89,8 @@ signoff/pending, or the run was not repeated after the part changed.
        rises; with the defaults it locks at the rate with 0 PRBS errors (CI at 653bc50).
        tests/test_loop_rtl.py holds the model equal to the RTL word for word;
        tests/test_loop_gain_switch.py holds the gain switch. Open: in the model over seeds 60 to
-       119 with R5's gains, locked rises 1.3 to 1.6 % above the rate in 9 of 60 seeds
+       119 with R5's gains, locked rises 0.5 to 1 % above the rate in 9 of 60 seeds and tracking
+       holds the code at a false point near +1.5 %
        (signoff/pending, r5_stall_above_rate).
    * - R6
      - Over 200 UI, ±0.2 UI of drift allows \|Δf\| ≤ 0.1 %; a curve not tied to the lane's netlist, or a

@@ -815,8 +815,8 @@ above the rate, passes CONFIRM, raises locked at +0.48 % and unlocks 67 words la
 open R5 stall above the rate (below), not the band step: in the model (ACQ from the rate's code + 14,
 band 1, tt typed law, 1.25 Gb/s, short channel, 1 ps RJ, R5's gains, seeds 60 to 119, locked while
 more than 0.1 % off) it comes in 7 of 60 seeds at e777445, 9 of 60 with the dwell rule and 8 of 60
-with both rules; the off locks sit 1.3 to 1.6 % above the rate, where the phase slips through every
-phase in a few words, Σc cancels and no edge errors come, and held locked 640 words. Open.
+with both rules (the note "under R5's gains a stall above the rate raises `locked`" has its cause).
+Open.
 Also measured with both warm rules and not taken (792 cases, above 10 µs; the bench's seed 1 worst):
 CONFIRM's second window at ki 6, kp 11 for its first 32 words, then GAIN_T: 5 (ss 11.11 µs at seed
 1); at ki 7, kp 10 for 32 words: 5 (14.38); GAIN_T from word 16 of the second window: 8 (16.32);
@@ -856,15 +856,32 @@ rerun: the rule acts only in ACQ.
 
 ## Model: under R5's gains a stall above the rate raises `locked` (open)
 R5's case, ACQ started 14 codes above the rate's code with R5's gains (r 2, ki 8, kp 8), run in the
-model over more seeds than the logic bench's one (band 1, tt typed law, 1.25 Gb/s, short channel,
-1 ps RJ, seeds 60 to 119, `locked` high while the code is more than 0.1 % off): 7 of 60 seeds at
-e777445, 9 of 60 with the armed dwell (ARMED_SLACK 3, the committed loop), 8 of 60 with the near band
-step as well. The off locks sit 1.3 to 1.6 % above the rate: the phase slips through every phase in a
-few words, so Σc cancels over CONFIRM's windows and no edge errors come; `locked` held about 640 words,
-then fell. The logic bench's stall_14lsb_r5 (seeds 91 and 92) passes in both parts, so its pass is
-partly the seed's. With the default gains the model bench's cold cases lock only at the right
-frequency (its LOCK_PPM check after every lock). Cause not settled; no rule found (runs of the
-coordinator's scratch drivers, not committed). Open: signoff/pending, r5_stall_above_rate.
+model over more seeds than the logic bench's (band 1, tt typed law, 1.25 Gb/s, short channel, 1 ps
+RJ, seeds 60 to 119): `locked` rises off the rate in 9 of 60 seeds within 40 µs at 4a39b38 (11 of 60
+within 80 µs; 7 of 60 at e777445, before the armed dwell). `locked` rises at +0.54 to +0.95 % (two
+seeds entering from above at +1.8 %), and TRACK then carries intg's code up to +1.49 to +1.58 %,
+where it stays: `locked` held all 20,000 words of the run in 8 of the 9 seeds. The logic bench's
+stall_14lsb_r5 (seeds 91 and 92) passes in both parts, so its pass is partly the seed's. With the
+default gains (R 4, R_FAR 8, GAIN_A ki 7 kp 11) the same starts and six others (+0.51 to +3.00 %)
+gave 0 of 60 off locks each.
+Cause (word traces, and runs with intg held and the mode forced, 2048 words a code): (1) the kick
+acts about 3.25 words after the mean decision, so at a frequency offset ε the phase has slipped
+about 52·ε UI by then; the mean of c then follows the detector's own correlation at that lag: it
+pulls in below 0.25 UI, pushes away between 0.25 and 0.75 UI, and is zero at 0.75 UI, a false
+equilibrium at about +1.44 to +1.52 % (measured: mean c +0.14 to +2.22 from +0.51 to +1.40 % at
+GAIN_C, −0.03 at +1.52 %); the kick alone holds the phase only to +0.38 % (GAIN_C) or +0.25 % (GAIN_T);
+(2) above the rate a slip takes a bit twice, so the edge samplers make no edge error (0.00 to 0.09 a
+window at +0.5 to +2.5 % on the short channel), and CONFIRM's |Σc| ≤ T passes on the push-away's
+Σc of +57 to +91; (3) with R5's gains ACQ enters CONFIRM at +0.32 to +0.54 %, at the edge of the
+kick's hold range, where the default gains' sweep (r_w 4, kp 11) does not dwell.
+A test that would catch it, measured and not built: the frequency of intg's code rising more than
+0.4 % from CONFIRM's entry to TRACK's eighth window flags 8 of 10 off locks and 0 of 489 right ones
+(R5's 46 right locks and the model bench's cold grid on the typed laws, seeds 1 and 2; under
+sinusoidal jitter up to 0.5 UIpp at 10 to 50 MHz intg's window means moved at most 1.04 codes); it
+misses a stall entered from above. The count of sign changes of c a window separates without
+sinusoidal jitter but reads 12 to 41 a window on a true lock under the JTOL row's jitter, so not on
+its own. Runs: scratch drivers on the model in a clone of 4a39b38 (build/, not committed). Open:
+signoff/pending, r5_stall_above_rate.
 
 ## rx_logic's flow: the kept prefix levels doubled the block and its routing time
 With rx_add's prefix levels kept (7596069), the estimate at ss went from -2.99 to -0.99 ns and the
