@@ -928,8 +928,10 @@ endpoint there; the steps after the clock tree and global routing repaired as st
 the rule should judge data paths only (the reset's recovery set aside), which was not tried.
 
 ## rx_logic's flow: CI's flow past 80 minutes, in its repairs and its detailed routing (partly fixed)
-CI at afc127f (four threads, a load of 10 to 14 on 8 cores): the flow bench had not finished
-routing after 80 minutes, so hold, route and antenna had no figure. Where the time went: the setup
+A clean-clone run at afc127f (four threads, a load of 10 to 14 on 8 cores) still had the flow in
+detailed routing 54 minutes in, when it was ended; the project's CI at 13d4f10 (the same RTL and
+flow) failed after 91 minutes in make test's rx run (the part of its log on record does not name
+the item). Where the time went in the afc127f run: the setup
 repair after global routing, 741 s on all 1067 violating endpoints, whose worst slack (-5.50 ns with
 the global route's parasitics) reached -4.95 ns by pass 174 of about 3060 (the rest moved the total
 alone); the repair after the clock tree, 236 s, its worst slack settled by pass 95 of 1550; the
