@@ -1,20 +1,22 @@
 """Bench dac_steps: the DCO's step at every binary carry of the fine code, every band (R12).
 
 One mismatch sample a run (signoff sim signoff/rx.toml dac_steps --samples 10). In one ngspice
-session, so that one mismatch draw holds throughout (benches/dco_curve.py):
+session, so that one mismatch draw holds throughout (benches/dco_session.py):
   1. idac10's sink current out of dco_core's summing node by .op at both sides of every carry
      (codes 2^k - 1 and 2^k, k = 1..9) in every band, and at codes 0, 512 and 1023;
-  2. a transient at codes 0, 512 and 1023 of each band at the lane's 10 ps step, en released by
-     an edge after the operating point, the frequency counted over settled periods (a code step
-     inside one transient stopped ngspice on 'timestep too small' at one step time of many);
+  2. a transient at codes 0, 512 and 1023 of each band at the lane's 10 ps step, each started from
+     its own operating point with en_dco high, the frequency counted over settled periods (a code
+     step inside one transient stopped ngspice on 'timestep too small' at one step time of many,
+     and left the ring 0.1 % slow 30 ns after a step from code 512 to 1023 at tt, band 0, seed 1);
   3. per band, df/dI from a quadratic through those three (I, f) points, taken at each carry's
      mean current; the step is df/dI x (I(2^k) - I(2^k - 1)).
 Prints each band's LSB near its middle (lsb_b{band}_khz) and its worst carry
 (carry_b{band}_worst_mhz), then once:
     carry_step_mhz  largest |step| at any carry of any band
     reversal_mhz    largest downward step for an upward code step, 0 if there is none
---direct also runs a transient pair at 511 and 512 in every band (40 ns settled, 40 ns counted)
-and prints the direct step beside the current-based one (R12's check; a recorded run, not CI).
+--direct also runs a transient pair at 511 and 512 in every band with en_dco released by an edge
+(benches/dco_curve.py, 40 ns settled, 40 ns counted) and prints the direct step beside the
+current-based one (R12's check; a recorded run, not CI).
 """
 
 import argparse
@@ -26,7 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco_curve  # noqa: E402
+from benches import dco_curve, dco_session  # noqa: E402
 
 TRAN_CODES = (0, 512, 1023)
 
@@ -60,9 +62,9 @@ def main(argv=None):
     carries = [c for pair in dco_curve.carry_codes() for c in pair]
     op_points = [(b, c) for b in range(4) for c in sorted(set(carries) | set(TRAN_CODES))]
     tran_points = [(b, c) for b in range(4) for c in TRAN_CODES]
-    print(f"# {len(op_points)} operating points, {len(tran_points)} transients, "
-          f"{dco_curve.T_STEP_S * 1e12:.0f} ps step", flush=True)
-    currents, freqs = dco_curve.measure(folder, op_points, tran_points, name="dac_steps")
+    print(f"# {len(op_points)} operating points, {len(tran_points)} transients from the operating point, "
+          f"{dco_curve.T_STEP_S * 1e12:.0f} ps step, one session", flush=True)
+    currents, freqs = dco_session.measure(folder, op_points, tran_points, name="dac_steps")
     for (b, c), f in freqs.items():
         print(f"# band {b} code {c}: {f / 1e6:.3f} MHz, idac10 {currents[(b, c)] * 1e6:.3f} uA", flush=True)
     steps = carry_steps_hz(currents, freqs)

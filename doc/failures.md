@@ -963,3 +963,21 @@ Open: 47.6 minutes is not the 30 that CI aims at. The detailed router's first th
 about 15 to 20 CPU minutes each on this block (about 2 CPU minutes per 100 mm of wire: 249 mm at
 0185d1b, 529 mm at dfb753a, 860 mm here), so on four threads it needs about 15 minutes at the
 least; a smaller block or more threads for that step are what is left.
+
+## dco_curve: the en edge at a transient's start left idac10's reference low for the whole run
+Found while cutting dco_range's and dac_steps' CPU (benches/dco_session.py's docstring has the
+trace): the law's transients hold en_dco low through the operating point and release it by an edge.
+dco_core's summing node falls from 1.21 to 1.08 V (tt, band 0, code 1023), and idac10's reference
+line (about 150 pF, tau about 0.5 us) takes a kick from that swing and keeps it through the run:
+70 uV under its operating point at tt, band 0, code 1023, mismatch seed 1, where the ring ran 377
+ppm slow (618.013 against 618.246 MHz from the operating point). Codes 512 and 1023 ran 200 to 600
+ppm slow; code 0 and every operating-point current were unaffected. Fix for dco_range and dac_steps
+(benches/dco_session.py): one ngspice session a run, en_dco high from the operating point, the
+ring's eight nodes started from en's reset state by .ic (held through the operating point only),
+edges counted after three periods with dco_curve's window rules, and a check that ck90 lags ck0 by a
+quarter period. Figures (signoff sim ... -j 1, working tree on d3c028f, against d3c028f):
+dco_range's rows unchanged at code 0 (low_mhz to 0.05 MHz), code 1023 +0.04 to +0.07 % at every
+corner (worst overlap 26.949 -> 27.068 MHz at ss 125 C); dac_steps' carry steps 0.2790/0.3145 ->
+0.2792/0.3149 MHz, 80 idac10 currents a sample identical. CPU 0.70x for both (time points 51,030 ->
+35,910 for a dac_steps sample, 34,020 -> 23,940 for a dco_range run). The same start is not yet in
+benches/dco_curve.py (the model's, lane's and start-up bench's law): open.
