@@ -882,6 +882,25 @@ misses a stall entered from above. The count of sign changes of c a window separ
 sinusoidal jitter but reads 12 to 41 a window on a true lock under the JTOL row's jitter, so not on
 its own. Runs: scratch drivers on the model in a clone of 4a39b38 (build/, not committed). Open:
 signoff/pending, r5_stall_above_rate.
+Tried, not taken (model and RTL at d3c028f, scratch drivers in build/, not in CI). Over seeds 60 to
+119 from +14 codes and from +0.5, +1.0, +1.5, +2.0, +2.5 and +3.0 % (420 starts), R5's gains lock
+more than 0.25 % off in 114 and fail to lock within 40 µs in 25; the defaults lock off in none.
+(1) Register values alone: r 2 with kp 11 locked 1.3 to 1.5 % above the rate in 58 of 60 (the
+sweep stalls at the lag's false point); kp 10 gave 5 off and 47 unlocked; r 3 or 4, or ki 5, none
+off but 31 to 60 of 60 unlocked after 40 µs. (2) A bias of CONFIRM's own, 3 virtual earlies a word
+scaled by the transitions as r is (CNF_BIAS; in the integral's step, the window sums and the kick's
+base), above the lag's largest push (2.22 a word at GAIN_C), so that no point above the rate holds:
+ended after CONFIRM's first window it gave R5 0 of 420 off, the defaults 0 of 420 with every lock
+time unchanged, tests/test_loop_rtl.py's replays equal and the logic bench 0 of 31 failures, but
+the model bench at ss (`signoff sim signoff/rx.toml model --corner ss -j 1`) read warm_relock 12.56
+µs and cold_lock 35.92 µs against 9.28 and 26.10 without it: the bias's end is a transient that
+pushes CONFIRM's second window past T (|Σc| 127 against 96 in a cold 8b/10b case at tt; the lowest
+second-window sums over 300 entries −96 against −74). Ended at TRACK's entry it moved TRACK's code
+0.127 % in 16 of 60 default locks; kept in TRACK it missed a warm relock at tt and took jtol_20mhz
+to 0.32 (tt) and 0.25 UIpp (ss). Next: the first-window bias eased out through the second window,
+or intg corrected by the bias's share when it ends. Also found: R5's right locks wander 0.105 to
+0.118 % in TRACK in 6 of 60 seeds (3 to 4 codes of limit cycle), above stall_14lsb_r5's 0.1 %
+bound, so that case's pass also depends on its seed.
 
 ## rx_logic's flow: the kept prefix levels doubled the block and its routing time
 With rx_add's prefix levels kept (7596069), the estimate at ss went from -2.99 to -0.99 ns and the
