@@ -10,7 +10,10 @@ through the operating point and released by a real edge (L2); nothing else start
      this rate and channel (benches/logic.py acquire(): model/loop.py's Link until `locked`), whose
      stored code (intg's) the lane runs at; rx_logic acquires on the law measured here.
   2. Alignment: a short run with data, and a vernier run of one sampler for its aperture delay;
-     the data is moved so that the data samplers decide at the eye's centre.
+     the data is moved so that the data samplers decide at the eye's centre. The short run is the
+     lane's deck with its data from 2 ns on (the data path does not wait for the ring); its
+     crossings are taken to the lane's time and set against its data clocks from the lane's first
+     judged bit on (align_window, alignment_reading).
   3. The lane: PRBS7 bits through the driver (50 ohm a side, 800 mVppd into a matched load, edges
      150 ps from 20 to 80 %), the channel, rx_term, two CTLE stages, four samplers, four
      demultiplexers; the bits read at the demultiplexer outputs through the port-to-time map (R4).
@@ -71,6 +74,15 @@ DRIVE_V = 0.4                       # open-circuit volts a side: 800 mVppd into 
 T_EN_DCO_S = 0.5e-9                 # en_dco's release edge (mid-rail), after the operating point (L2)
 T_SETTLE_S = 20e-9                  # driver at 0 V differential while the DCO starts and settles (R2, L2):
                                     # the release kicks the DCO's mirror gate, tau about 2.3 ns at tt (doc/failures.md)
+T_ALIGN_DATA_S = 2e-9               # the alignment run's data starts here: en_dco's edge moves the CTLE output's
+                                    # common mode by up to 26 mV before 2 ns, its mean by under 0.6 mV after
+                                    # (tt, the lane's align.dat in CI at 653bc50)
+ALIGN_BITS = 40                     # the alignment run's PRBS7 bits: its crossings place the eye centre
+ALIGN_CLOCK_PERIODS = 10            # the alignment run lasts to T_SETTLE_S + this many DCO periods at least: its
+                                    # data clocks are read from the lane's first judged bit on (7 or more ck0 edges
+                                    # below 2 ns of path delay, at every rate)
+READ_TAIL_PERIODS = 3               # the lane run's end after its last bit's arrival: a word loaded (ckd4 rising)
+                                    # before the last judged bit is read two periods later (ckd4 falling)
 DCO_ERROR_MAX_PPM = 500             # R6: the lane's DCO at rx_logic's code; further off, the open-loop lane drifts out of the eye
 T_STEP_S = 10e-12                   # the largest time step; edges take smaller ones by error control
 SAMPLING_OFFSET_MAX_UI = 0.05       # the judged run's own sampling offset from its eye centre (L2)
@@ -98,6 +110,42 @@ CHANNEL_PARAMS = ".param long=1 short=2 $ channel names, so that the header's .p
 
 class LaneError(RuntimeError):
     """The bench can't give its figures."""
+
+
+DECK_CPU_S = {}     # CPU seconds of each ngspice deck that run() ran, by deck name
+
+
+def cpu_by_part(marks):
+    """[(part, CPU s)] from [(part, the bench's CPU s when that part ended)], in order: each part's
+    own share, the first counted from 0. No marks, or a mark below the one before, fail."""
+    if not marks:
+        raise LaneError("no CPU marks to split by part")
+    out, before = [], 0.0
+    for name, at in marks:
+        if not np.isfinite(at) or at < before:
+            raise LaneError(f"the CPU mark of {name!r} ({at} s) falls below the one before ({before} s)")
+        out.append((name, at - before))
+        before = at
+    return out
+
+
+def cpu_line(marks, total_s, bits_compared, decks_s, bits_sent):
+    """The log line of the bench's CPU (user + system seconds, getrusage: its own Python and every
+    program it ran and waited for, the ngspice runs, Verilator and Icarus): the total, a compared bit,
+    by part (cpu_by_part), and by ngspice deck of this module's own (decks_s, with the judged lane
+    run's CPU a bit sent)."""
+    if bits_compared <= 0 or bits_sent <= 0:
+        raise LaneError(f"no CPU a bit over {bits_compared} bits compared and {bits_sent} sent")
+    parts = cpu_by_part(marks)
+    if total_s < marks[-1][1]:
+        raise LaneError(f"the bench's CPU ({total_s} s) falls below its last mark ({marks[-1][1]} s)")
+    by_part = "; ".join(f"{name} {seconds / 60:.1f}" for name, seconds in parts)
+    by_deck = "; ".join(f"{name}.sp {seconds:.1f}" for name, seconds in decks_s.items())
+    lane = (f", the judged run lane.sp {decks_s['lane'] / bits_sent:.2f} CPU s a bit sent ({bits_sent})"
+            if "lane" in decks_s else "")
+    return (f"CPU of this bench (user + system, its Python and the ngspice, Verilator and Icarus runs it waited "
+            f"for): {total_s / 60:.1f} min, {total_s / bits_compared:.2f} CPU s a bit compared ({bits_compared}); "
+            f"by part, min: {by_part}; by ngspice deck of its own, s: {by_deck}{lane}")
 
 
 def say(line):
@@ -286,6 +334,27 @@ def ngspice_failures(body):
             if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in NGSPICE_FATAL)]
 
 
+def rising_record(wave):
+    """wave without the samples whose time repeats the next one's: wrdata prints time to numdgt (8)
+    decimals, about 1 fs at 100 ns, and two of ngspice's timepoints closer than that (a breakpoint
+    and a step) print alike (seen at 100.754253 ns in a run at 1.375 Gb/s on the stand-ins); the later
+    is kept. A time that falls fails: the record is garbled. Returns (wave, samples dropped)."""
+    t = np.asarray(wave["time"], float)
+    step = np.diff(t)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(step < 0):
+        raise LaneError("the record's time falls, or is not finite, or holds under two samples")
+    keep = np.append(step > 0, True)
+    return {name: np.asarray(v)[keep] for name, v in wave.items()}, int(np.count_nonzero(~keep))
+
+
+def read_record(path, vectors):
+    """measure.read_wrdata's columns of a deck's data file, each time once (rising_record)."""
+    wave, dropped = rising_record(measure.read_wrdata(path, vectors))
+    if dropped:
+        say(f"{Path(path).name}: {dropped} sample(s) printed at the time of the next dropped (time to 8 decimals)")
+    return wave
+
+
 def run(folder, name, text, what):
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -294,7 +363,8 @@ def run(folder, name, text, what):
     start = cpu_s()
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    say(f"ngspice {path.name} ended ({cpu_s() - start:.1f} CPU s)")
+    DECK_CPU_S[name] = cpu_s() - start
+    say(f"ngspice {path.name} ended ({DECK_CPU_S[name]:.1f} CPU s)")
     bad = ngspice_failures(log.read_text(errors="replace"))
     if done.returncode != 0 or bad:
         raise LaneError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
@@ -524,7 +594,7 @@ def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s, period_s):
         "Cq q 0 2f $ the demultiplexer's d", "Cqb qb 0 2f",
         *control(T_STEP_S / 2, tstop, ["v(clk)", "v(q)"], "aperture.dat")]) + "\n"
     run(folder, "aperture", text, f"one sampler, {2 * len(offsets)} clock cycles of a vernier for its aperture delay")
-    wave = measure.read_wrdata(folder / "aperture.dat", ["v(clk)", "v(q)"])
+    wave = read_record(folder / "aperture.dat", ["v(clk)", "v(q)"])
     edges = measure.crossings(wave["time"], wave["v(clk)"], vdd_v / 2)
     if edges.size != len(reads):
         raise LaneError(f"the aperture bench's clock gave {edges.size} edges, not {len(reads)}")
@@ -535,6 +605,78 @@ def sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s, period_s):
     rise = measure.flip_time_s(x[kinds > 0], decided[kinds > 0], rising=True)
     fall = measure.flip_time_s(x[kinds < 0], decided[kinds < 0], rising=False)
     return 0.5 * (rise + fall), rise, fall
+
+
+def read_times(loads_s, reads_s):
+    """The read instant of each loaded word: the first ckd4 falling edge after its load. A word
+    with no read before the run's end fails (a run cut short must not drop judged bits)."""
+    reads = np.asarray(reads_s, float)
+    out = []
+    for load in loads_s:
+        later = reads[reads > load]
+        if later.size == 0:
+            raise LaneError(f"the word loaded at {load * 1e9:.3f} ns has no read (ckd4 falling) before the run's end")
+        out.append(float(later[0]))
+    return out
+
+
+def align_window(ui_s, period_s):
+    """The alignment run: ALIGN_BITS PRBS7 bits from T_ALIGN_DATA_S, and its end, the later of the
+    data's (the bits and 2 ns for the path) and T_SETTLE_S + ALIGN_CLOCK_PERIODS DCO periods (its data
+    clocks are read where the lane's are). move_s takes its crossings to where the lane's data puts
+    them; clocks_until_s ends the span over which its data clocks are set against them (the bits and
+    2 ns from T_SETTLE_S, less a period: the span of the same bits sent at the lane's start)."""
+    bits = measure.prbs7(ALIGN_BITS)
+    tstop = max(T_ALIGN_DATA_S + len(bits) * ui_s + 2e-9, T_SETTLE_S + ALIGN_CLOCK_PERIODS * period_s)
+    return {"bits": bits, "t_data_s": T_ALIGN_DATA_S, "tstop_s": float(np.ceil(tstop / T_STEP_S) * T_STEP_S),
+            "move_s": T_SETTLE_S - T_ALIGN_DATA_S,
+            "clocks_until_s": T_SETTLE_S + len(bits) * ui_s + 2e-9 - period_s}
+
+
+def alignment_reading(wave, vdd_v, ui_s, period_s, align):
+    """What the alignment run gives (align_window's run; wave holds time, v(ck0), v(ck180), v(c2p),
+    v(c2n)): the path delay (the first 50 mV of the CTLE output after the data starts); the data
+    crossings from the first bit wholly at the CTLE output to the last bit's end, moved by move_s to
+    the lane's time; ck0's edges from the lane's first judged bit on (T_SETTLE_S + delay + 2 UI); the
+    data clocks (ck0, ck180), each phase's edges read from there to the run's end, fitted by a line
+    (an edge a period) and extended over the span of the moved crossings (to clocks_until_s), so that a
+    DCO off rate/2 is set against the crossings over the same span as with the data at the lane's start
+    (at ss, -240 ppm, the edges as read placed the data 2.4 ps earlier); and the CTLE output as the
+    samplers see it (common mode and slope over the bits, and its median level at the data clocks'
+    phase, taken back by move_s over the bits). Too few crossings or clock edges fail."""
+    t, vdiff = wave["time"], wave["v(c2p)"] - wave["v(c2n)"]
+    t_data, move_s, n_bits = align["t_data_s"], align["move_s"], len(align["bits"])
+    arrived = t[(t > t_data) & (np.abs(vdiff) > 0.05)]
+    if arrived.size == 0:
+        raise LaneError("no data reached the CTLE output in the alignment run")
+    delay_s = float(arrived[0] - t_data)
+    settled, data_end = t_data + delay_s + 2 * ui_s, t_data + delay_s + n_bits * ui_s
+    cross = np.sort(np.concatenate([measure.crossings(t, vdiff, 0.0, True), measure.crossings(t, vdiff, 0.0, False)]))
+    cross = cross[(cross > settled) & (cross < data_end)]
+    clock_from = T_SETTLE_S + delay_s + 2 * ui_s
+    ck0 = measure.crossings(t, wave["v(ck0)"], vdd_v / 2)
+    ck0 = ck0[ck0 > clock_from]
+    edges = {name: measure.crossings(t, wave[f"v({name})"], vdd_v / 2) for name in ("ck0", "ck180")}
+    edges = {name: e[(e > clock_from) & (e < t[-1] - period_s)] for name, e in edges.items()}
+    if ck0.size < 6 or min(e.size for e in edges.values()) < 4 or cross.size < 4:
+        raise LaneError(f"the alignment run holds {cross.size} data crossings and {ck0.size} ck0 edges from "
+                        f"{clock_from * 1e9:.1f} ns: too few to place the eye centre (4 crossings, 6 edges)")
+    clocks, level_at = [], []
+    for e in edges.values():
+        step, first = np.polyfit(np.arange(e.size), e, 1)       # e_k = first + step k
+        k = np.arange(-int(first // step) - 1, int((align["clocks_until_s"] - first) // step) + 2)
+        clocks.append(first + step * k)
+        level_at.append(first + step * k - move_s)
+    clocks = np.concatenate(clocks)
+    clocks = clocks[(clocks > clock_from) & (clocks < align["clocks_until_s"])]
+    level_at = np.concatenate(level_at)
+    level_at = level_at[(level_at > settled) & (level_at < data_end)]
+    inside = (t > settled) & (t < data_end)
+    slope = np.gradient(vdiff, t)
+    return {"delay_s": delay_s, "cross_s": cross + move_s, "clocks_s": clocks,
+            "ck0_s": ck0, "cm_v": float(np.mean((wave["v(c2p)"][inside] + wave["v(c2n)"][inside]) / 2)),
+            "amp_v": float(np.median(np.abs(measure.sample(t, vdiff, level_at)))),
+            "slope_v_per_s": float(np.median(np.abs(np.interp(cross, t, slope))))}
 
 
 def main(argv=None):
@@ -611,47 +753,38 @@ def main(argv=None):
     # 2. Alignment: a short run with data. The samplers decide a little after their clock's
     #    mid-rail crossing (the aperture delay, from a vernier run of one sampler at this corner);
     #    the data is then moved so that the data samplers' decision instants sit at the eye centre.
-    t_data = T_SETTLE_S
-    align_bits = measure.prbs7(40)
-    tstop = t_data + len(align_bits) * ui_s + 2e-9
-    points = measure.nrz_pwl(align_bits, ui_s, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
+    #    The deck is the lane's, data aside, so its ring keeps the lane's phase. The data path does
+    #    not wait for the ring: the data starts at T_ALIGN_DATA_S, and its crossings, moved by
+    #    T_SETTLE_S - T_ALIGN_DATA_S, are where the lane's data (at T_SETTLE_S) puts them; the data
+    #    clocks are read from the lane's first judged bit on, once the ring has settled.
+    align = align_window(ui_s, period_s)
+    points = measure.nrz_pwl(align["bits"], ui_s, align["t_data_s"], EDGE_S, DRIVE_V, -DRIVE_V)
     vectors = ["v(ck0)", "v(ck180)", "v(c2p)", "v(c2n)"]
-    run(folder, "align", deck("* lane, alignment run", vdd_v, band, fine, points, tstop, vectors, "align.dat",
-                              args.channel, boost), f"alignment, {len(align_bits)} bits")
-    wave = measure.read_wrdata(folder / "align.dat", vectors)
-    t, vdiff = wave["time"], wave["v(c2p)"] - wave["v(c2n)"]
-    arrived = t[(t > t_data) & (np.abs(vdiff) > 0.05)]
-    if arrived.size == 0:
-        raise LaneError("no data reached the CTLE output in the alignment run")
-    delay_s = arrived[0] - t_data
-    settled = t_data + delay_s + 2 * ui_s
+    run(folder, "align", deck("* lane, alignment run", vdd_v, band, fine, points, align["tstop_s"], vectors,
+                              "align.dat", args.channel, boost),
+        f"alignment, {len(align['bits'])} bits from {align['t_data_s'] * 1e9:g} ns, clocks read to "
+        f"{align['tstop_s'] * 1e9:.1f} ns")
+    wave = read_record(folder / "align.dat", vectors)
+    reading = alignment_reading(wave, vdd_v, ui_s, period_s, align)
+    delay_s = reading["delay_s"]
     # R6 at rx_logic's code, first read here: a DCO far off rate/2 leaves no eye centre to align to
-    ck0_align = measure.crossings(t, wave["v(ck0)"], vdd_v / 2)
-    align_ppm = (measure.frequency_hz(ck0_align[ck0_align > settled]) / f_target_hz - 1) * 1e6
-    say(f"alignment run: the DCO {align_ppm:+.1f} ppm from rate/2")
+    align_ppm = (measure.frequency_hz(reading["ck0_s"]) / f_target_hz - 1) * 1e6
+    say(f"alignment run: the DCO {align_ppm:+.1f} ppm from rate/2 ({reading['ck0_s'].size} ck0 edges from "
+        f"{reading['ck0_s'][0] * 1e9:.1f} ns)")
     if not args.code_offset_pct and abs(align_ppm) > DCO_ERROR_MAX_PPM:
         print(f"dco_error_ppm = {align_ppm:.1f}")
         code_figures()
         raise LaneError(f"the lane's DCO runs {align_ppm:+.1f} ppm from rate/2 at rx_logic's code (band {band}, fine "
                         f"{fine}; alignment run): more than {DCO_ERROR_MAX_PPM} ppm (R6); the open-loop lane drifts "
                         "out of the eye")
-    cross = np.concatenate([measure.crossings(t, vdiff, 0.0, True), measure.crossings(t, vdiff, 0.0, False)])
-    cross = cross[cross > settled]
-    data_clocks = np.concatenate([measure.crossings(t, wave[f"v({SAMPLER_PHASE[name]})"], vdd_v / 2)
-                                  for name in ("d0", "d180")])
-    data_clocks = data_clocks[(data_clocks > settled) & (data_clocks < t[-1] - period_s)]
-    # the CTLE output as the samplers see it: common mode, eye level and slope at the crossings
-    inside = t > settled
-    cm_v = float(np.mean((wave["v(c2p)"][inside] + wave["v(c2n)"][inside]) / 2))
-    amp_v = float(np.median(np.abs(measure.sample(t, vdiff, data_clocks))))
-    slope = np.gradient(vdiff, t)
-    slope_v_per_s = float(np.median(np.abs(np.interp(cross, t, slope))))
+    cm_v, amp_v, slope_v_per_s = reading["cm_v"], reading["amp_v"], reading["slope_v_per_s"]
     aperture_s, rise_s, fall_s = sampler_aperture_s(folder, vdd_v, cm_v, amp_v, slope_v_per_s, period_s)
-    offset_s = measure.eye_centre_offset_s(cross, data_clocks + aperture_s, ui_s)
+    offset_s = measure.eye_centre_offset_s(reading["cross_s"], reading["clocks_s"] + aperture_s, ui_s)
     shift_s = offset_s % ui_s + args.phase_ui * ui_s     # delaying the data moves the eye centre later
     say(f"CTLE output {cm_v:.3f} V common mode, {amp_v * 1e3:.0f} mV at the clocks, {slope_v_per_s / 1e9:.2f} V/ns; "
         f"sampler aperture delay {aperture_s * 1e12:.1f} ps (rising {rise_s * 1e12:.1f}, falling {fall_s * 1e12:.1f})")
-    say(f"path delay {delay_s * 1e9:.3f} ns; decisions {offset_s * 1e12:+.1f} ps from the eye centre; "
+    say(f"path delay {delay_s * 1e9:.3f} ns; decisions {offset_s * 1e12:+.1f} ps from the eye centre "
+        f"({reading['cross_s'].size} crossings, {reading['clocks_s'].size} data clock edges fitted over their span); "
         f"data moved {shift_s * 1e12:.1f} ps ({args.phase_ui:+g} UI past aligned)")
 
     parts["alignment and aperture"] = cpu_s()
@@ -659,13 +792,13 @@ def main(argv=None):
     # 3. The lane.
     t_data = T_SETTLE_S + shift_s
     bits = measure.prbs7(args.bits)
-    tstop = t_data + len(bits) * ui_s + delay_s + 8 * period_s   # two more words to read them out
+    tstop = t_data + len(bits) * ui_s + delay_s + READ_TAIL_PERIODS * period_s   # the last word's read
     points = measure.nrz_pwl(bits, ui_s, t_data, EDGE_S, DRIVE_V, -DRIVE_V)
     run(folder, "lane", deck(f"* lane, PRBS7 through the {args.channel} channel", vdd_v, band, fine, points, tstop,
                              lane_vectors(), "lane.dat", args.channel, boost),
-        f"the lane, {len(bits)} PRBS7 bits (about one CPU second a bit on transistors)")
+        f"the lane, {len(bits)} PRBS7 bits to {tstop * 1e9:.1f} ns")
     parts["lane run"] = cpu_s()
-    wave = measure.read_wrdata(folder / "lane.dat", lane_vectors())
+    wave = read_record(folder / "lane.dat", lane_vectors())
     t = wave["time"]
     first_s = t_data + delay_s + 2 * ui_s                       # the first bit wholly at the samplers
     last_s = t_data + delay_s + (len(bits) - 2) * ui_s          # the last one
@@ -673,7 +806,7 @@ def main(argv=None):
     reads = measure.crossings(t, wave["v(ckd4)"], vdd_v / 2, False)
     # A word loaded at a ckd4 rising edge holds bits sampled within the six DCO periods before it.
     words = [load for load in loads if load - 6 * period_s > first_s and load < last_s]
-    read_at = [reads[reads > load][0] for load in words if np.any(reads > load)]
+    read_at = read_times(words, reads)
     if len(read_at) * measure.WORD_BITS < 127:
         raise LaneError(f"only {len(read_at)} whole words lie in the data window")
     outputs = {name: np.stack([measure.sample(t, wave[f"v(q_{name}_{k})"], read_at) > vdd_v / 2
@@ -753,10 +886,7 @@ def main(argv=None):
         f"the bit response ({cpu_s() - t_pulse:.0f} CPU s), bits {k0} to {k1 - 1} sent")
     say(f"{len(read_at)} words read; pattern shift {shift}; ck0 edges in the window {ck0.size}; "
         f"{edge_judged} edge samples judged (between equal bits)")
-    marks = list(parts.items())
-    by_part = "; ".join(f"{name} {(at - (marks[k - 1][1] if k else 0)) / 60:.1f}" for k, (name, at) in enumerate(marks))
-    say(f"CPU of this bench: {cpu_s() / 60:.1f} min (its ngspice runs, Verilator and its own Python); "
-        f"by part, min: {by_part}")
+    say(cpu_line(list(parts.items()), cpu_s(), compared, DECK_CPU_S, len(bits)))
     say(f"results in {folder}: lane.sp, lane.log, lane.dat (the judged run); figures below and in command.log")
     if energy_blocks is not None:
         blocks, total = energy_blocks

@@ -1000,3 +1000,22 @@ corner (worst overlap 26.949 -> 27.068 MHz at ss 125 C); dac_steps' carry steps 
 0.2792/0.3149 MHz, 80 idac10 currents a sample identical. CPU 0.70x for both (time points 51,030 ->
 35,910 for a dac_steps sample, 34,020 -> 23,940 for a dco_range run). The same start is not yet in
 benches/dco_curve.py (the model's, lane's and start-up bench's law): open.
+
+## Lane bench: a record's repeated time point broke its reading (fixed), and its CPU
+Cutting the lane run's tail from 8 to 3 DCO periods after the last bit (benches/lane.py) exposed a
+latent fault: ngspice's wrdata prints time to 8 decimals (about 1 fs at 100 ns), so a breakpoint and
+a step closer than that print alike, and tests/test_lane_bench.py's test_the_rate_option_moves_the_code
+failed with "time must rise" (at 100.754253 ns, 1.375 Gb/s, the stand-ins). Fix: the lane's record
+readers drop a sample whose time repeats the next one's and fail on a time that falls
+(rising_record, read_record); a loaded word with no read edge now fails the bench (it was dropped).
+The same reading (measure.read_wrdata) still accepts repeated times for the other benches: open.
+CPU: the alignment run's data from 2 ns (not 20), its data clocks fitted per phase from the lane's
+first judged bit and extended over the lane's span (without the extension ss placed the data 2.4
+ps early, with it 0.5 ps): align.sp 184.8 -> 126.2 CPU s back to back on one core (5520 -> 3721
+time points); lane.sp's time points 17406 -> 16607. The whole bench at tt 20.0 -> 20.1 CPU minutes
+under a load of 5 to 6 (about 7 % of its work by time points; `signoff sim signoff/rx.toml lane
+--corner tt -j 1`, d3c028f against it with the change). Figures: tt unchanged in errors (0 in 152),
+code (band 1, 226), eye widths (0.9321 / 0.9323 UI); energy 8.6983 -> 8.6965 pJ/bit, sampling offset
+0.0009 -> 0.0014 UI; ss equal to CI at 653bc50 except dco_error_ppm -241.3 -> -241.1 and sampling
+offset 0.0110 -> 0.0116 UI. Not halved: the rest is the DCO law (dco_curve), the acquisition's RTL
+run and the judged run at the law's 10 ps step.
