@@ -1,5 +1,8 @@
 """Known-answer tests of the DCO measurement library's arithmetic (benches/dco_curve.py)."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -167,3 +170,172 @@ def test_stop_times_on_the_step_grid_and_long_enough():
         t = dc.tstop_for(band)
         assert abs(t / dc.T_STEP_S - round(t / dc.T_STEP_S)) < 1e-6
         assert t - dc.T_SETTLE_S >= (dc.PERIODS + 1) / (0.85 * dc.BAND_FLOOR_HZ[band])
+
+
+# --- measure(): the law in one session (or `jobs`), on a stand-in for ngspice -----------------------
+# The stand-in reads the deck measure() writes (benches/dco_session.py's), prints idac10's current for
+# each .op and writes each transient's ck0 and ck90 (linear edges on a 10 ps grid, so the edges read
+# back exactly): a start-up at 0.9 x f for the first 0.8 t_from_for(band), then f, ck90 a quarter on.
+
+from benches import dco_session as ds  # noqa: E402
+
+F_HZ = {(0, 0): 401.0e6, (0, 1023): 612.0e6, (1, 256): 523.0e6, (2, 512): 741.0e6, (3, 1023): 958.0e6}
+I_A = {p: 1e-7 * (1 + p[0]) + 1.6e-7 * p[1] for p in F_HZ}
+
+
+def two_clocks(f_hz, t_stop_s, start_s, f_start_hz, lag=0.25, vdd=1.8):
+    """ck0 and ck90 on the 10 ps grid: f_start_hz until start_s, then f_hz; ck90 lag of a period later."""
+    t = np.arange(int(round(t_stop_s / 1e-11)) + 1) * 1e-11
+    cycles = np.where(t < start_s, t * f_start_hz, start_s * f_start_hz + (t - start_s) * f_hz)
+    def wave(cycles, edge=0.02):                     # linear edges of 2 % of a period, rising through vdd/2 at whole cycles
+        x = cycles % 1.0
+        return vdd * np.where(x < edge / 2, 0.5 + x / edge,
+                     np.where(x < 0.5 - edge / 2, 1.0,
+                     np.where(x < 0.5 + edge / 2, 0.5 - (x - 0.5) / edge,
+                     np.where(x < 1 - edge / 2, 0.0, 0.5 + (x - 1) / edge))))
+    return t, wave(cycles), wave(cycles - lag)
+
+
+class FakeSpice:
+    """dco_curve.run in place of ngspice: records each deck, writes what ngspice would."""
+
+    def __init__(self, freqs=F_HZ, currents=I_A, skew=None, lag=0.25, drop=(), ic_ignored=False):
+        self.freqs, self.currents, self.skew, self.lag = freqs, currents, skew or {}, lag
+        self.drop, self.ic_ignored, self.decks = set(drop), ic_ignored, {}
+
+    def __call__(self, folder, name, text):
+        folder = Path(folder)
+        self.decks[name] = text
+        out = []
+        for b, c in re.findall(r'echo "dac_b(\d)_c(\d+) = ', text):
+            point = (int(b), int(c))
+            out.append(f"dac_b{b}_c{c} = {self.currents[point] * self.skew.get(name, 1.0):.9e}")
+        for stop, b, c in re.findall(r"tran 1\.000e-11 (\S+)\nwrdata tran_b(\d)_c(\d+)\.dat v\(ck0\) v\(ck90\)", text):
+            point = (int(b), int(c))
+            if point not in self.drop:
+                t, v0, v90 = two_clocks(self.freqs[point], float(stop), 0.8 * ds.t_from_for(point[0]),
+                                        0.9 * self.freqs[point], self.lag)
+                rows = "\n".join(f"{a:.6e} {x:.6f} {y:.6f}" for a, x, y in zip(t, v0, v90))
+                (folder / f"tran_b{b}_c{c}.dat").write_text("time v(ck0) v(ck90)\n" + rows + "\n")
+            out.append(f"tag_b{b}_c{c} = 1")
+        log = "\n".join(out) + "\n"
+        (folder / f"{name}.log").write_text(log)
+        (folder / f"{name}.err").write_text("Warning : IC on non-existent node - xdco.op1, ignored\n"
+                                            if self.ic_ignored else "")
+        return log
+
+
+@pytest.fixture
+def spice(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/x/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    def install(**kwargs):
+        fake = FakeSpice(**kwargs)
+        monkeypatch.setattr(dc, "run", fake)
+        return fake
+    return install
+
+
+def stop_of(text, point):
+    return float(re.search(rf"tran 1\.000e-11 (\S+)\nwrdata tran_b{point[0]}_c{point[1]}\.dat", text)[1])
+
+
+def test_measure_one_session_known_answer(spice, tmp_path):
+    fake = spice()
+    ops, trans = [(0, 1023), (3, 1023)], [(3, 1023), (0, 0), (1, 256)]
+    currents, freqs = dc.measure(tmp_path, ops, trans, name="law")
+    assert list(fake.decks) == ["law"]                        # one session for all
+    text = fake.decks["law"]
+    assert "Ven_dco en_dco 0 dc 1.8" in text and ".ic v(xdco.op1)=0" in text     # en high from the .op
+    assert text.count("\nop\n") == 4 and text.count("\ntran ") == 3       # .op at every op and tran point
+    assert currents == {p: pytest.approx(I_A[p], rel=1e-8) for p in ops}
+    assert set(freqs) == set(trans)
+    for p in trans:                                           # each point's own f: a swap is 0.4 % or more off
+        assert freqs[p] == pytest.approx(F_HZ[p], rel=1e-7), p
+        assert stop_of(text, p) == pytest.approx(ds.tstop_for(p[0]), abs=1e-13)
+
+
+def test_measure_counts_after_the_start_up(spice, tmp_path):
+    # the start-up (0.9 x f) ends at 0.8 t_from_for(band): counted from 0, the window would fail its halves' check
+    spice()
+    _, freqs = dc.measure(tmp_path, (), [(2, 512)])
+    assert freqs[(2, 512)] == pytest.approx(F_HZ[(2, 512)], rel=1e-7)
+    t, v0, _ = two_clocks(F_HZ[(2, 512)], ds.tstop_for(2), 0.8 * ds.t_from_for(2), 0.9 * F_HZ[(2, 512)])
+    with pytest.raises(dc.DcoCurveError, match="not settled"):
+        dc.settled_frequency_hz(t, v0, 0.9, t_from_s=0.0)
+
+
+def test_measure_shares_transients_over_jobs_and_checks_the_draw(spice, tmp_path):
+    fake = spice()
+    ops = [(0, 1023), (3, 1023)]
+    trans = list(F_HZ)
+    currents, freqs = dc.measure(tmp_path, ops, trans, name="law", jobs=3)
+    assert sorted(fake.decks) == ["law_s1", "law_s2", "law_s3"]
+    owner = {p: [n for n, text in fake.decks.items() if f"wrdata tran_b{p[0]}_c{p[1]}.dat" in text] for p in trans}
+    assert all(len(names) == 1 for names in owner.values())  # each transient in one session
+    first = fake.decks["law_s1"]
+    assert all(f'echo "dac_b{p[0]}_c{p[1]} = ' in first for p in ops + trans)   # the first: .op at every point
+    for name in ("law_s2", "law_s3"):                          # the others: at their own transients
+        own = [p for p in trans if owner[p] == [name]]
+        assert own and fake.decks[name].count("\nop\n") == len(own)
+    assert freqs == {p: pytest.approx(F_HZ[p], rel=1e-7) for p in trans}
+    assert set(currents) == set(ops)
+
+
+def test_measure_fails_when_a_session_draws_other_currents(spice, tmp_path):
+    spice(skew={"law_s2": 1 + 1e-5})
+    with pytest.raises(dc.DcoCurveError, match="mismatch draw"):
+        dc.measure(tmp_path, [(0, 1023)], list(F_HZ), name="law", jobs=2)
+    spice(skew={"law_s1": 1 - 1e-5})                        # the other way round
+    with pytest.raises(dc.DcoCurveError, match="mismatch draw"):
+        dc.measure(tmp_path, [(0, 1023)], list(F_HZ), name="law", jobs=2)
+
+
+def test_shares_longest_first_least_loaded_in_given_order():
+    stops = {"a": 5.0, "b": 4.0, "c": 3.0, "d": 2.0, "e": 1.0}
+    assert dc.shares(list("abcde"), 2, stops) == [["a", "d", "e"], ["b", "c"]]
+    assert dc.shares(list("edcba"), 2, stops) == [["e", "d", "a"], ["c", "b"]]
+    assert dc.shares(list("abc"), 8, stops) == [["a"], ["b"], ["c"]]
+    assert dc.shares(list("abc"), 0, stops) == [["a", "b", "c"]]
+
+
+def test_measure_runs_a_slow_ring_again_with_a_longer_window(spice, tmp_path):
+    slow = {**F_HZ, (0, 0): 0.5 * dc.BAND_FLOOR_HZ[0]}        # half the band's floor: too few periods
+    fake = spice(freqs=slow)
+    _, freqs = dc.measure(tmp_path, (), [(0, 0), (3, 1023)], name="law")
+    assert list(fake.decks) == ["law", "law_long"]
+    assert "tran_b3_c1023" not in fake.decks["law_long"]
+    t_from = ds.t_from_for(0)
+    assert stop_of(fake.decks["law_long"], (0, 0)) == pytest.approx(t_from + 3 * (ds.tstop_for(0) - t_from), abs=1e-11)
+    assert freqs[(0, 0)] == pytest.approx(slow[(0, 0)], rel=1e-7)
+    assert freqs[(3, 1023)] == pytest.approx(F_HZ[(3, 1023)], rel=1e-7)
+
+
+def test_measure_takes_a_given_stop_and_count_start(spice, tmp_path):
+    fake = spice()
+    _, freqs = dc.measure(tmp_path, (), [(1, 256)], tstop_s=80e-9, name="direct", t_from_s=40e-9)
+    assert stop_of(fake.decks["direct"], (1, 256)) == pytest.approx(80e-9)
+    assert freqs[(1, 256)] == pytest.approx(F_HZ[(1, 256)], rel=1e-7)
+
+
+@pytest.mark.parametrize("fault, match", [
+    (dict(drop=[(0, 0)]), "not written"),                    # a transient's record missing
+    (dict(ic_ignored=True), "start state"),                  # the ring's .ic ignored by ngspice
+    (dict(lag=0.5), "fundamental mode"),                     # ck90 half a period on: not the ring's mode
+])
+def test_measure_fails_on_a_missing_record_an_ignored_start_or_the_wrong_mode(spice, tmp_path, fault, match):
+    spice(**fault)
+    with pytest.raises(dc.DcoCurveError, match=match):
+        dc.measure(tmp_path, [(0, 0)], [(0, 0), (3, 1023)])
+
+
+def test_measure_fails_on_a_missing_echo_a_repeated_point_or_a_wrong_code(spice, tmp_path, monkeypatch):
+    fake = spice()
+    monkeypatch.setattr(dc, "run", lambda folder, name, text: fake(folder, name, text).replace("tag_b3_c1023 = 1", ""))
+    with pytest.raises(dc.DcoCurveError, match="no result"):
+        dc.measure(tmp_path, (), [(0, 0), (3, 1023)])
+    with pytest.raises(dc.DcoCurveError, match="twice"):
+        dc.measure(tmp_path, (), [(0, 0), (0, 0)])
+    with pytest.raises(dc.DcoCurveError, match="no such DCO code"):
+        dc.measure(tmp_path, (), [(4, 0)])

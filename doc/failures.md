@@ -998,8 +998,25 @@ quarter period. Figures (signoff sim ... -j 1, working tree on d3c028f, against 
 dco_range's rows unchanged at code 0 (low_mhz to 0.05 MHz), code 1023 +0.04 to +0.07 % at every
 corner (worst overlap 26.949 -> 27.068 MHz at ss 125 C); dac_steps' carry steps 0.2790/0.3145 ->
 0.2792/0.3149 MHz, 80 idac10 currents a sample identical. CPU 0.70x for both (time points 51,030 ->
-35,910 for a dac_steps sample, 34,020 -> 23,940 for a dco_range run). The same start is not yet in
-benches/dco_curve.py (the model's, lane's and start-up bench's law): open.
+35,910 for a dac_steps sample, 34,020 -> 23,940 for a dco_range run).
+benches/dco_curve.py (the model's, lane's and start-up bench's law) takes the same start: measure()
+runs its operating points and transients in one ngspice session, or `jobs` sessions with a share of
+the transients each (the model bench and the lane: 4); the first session takes the .op at every
+point, each other session at its own transients' codes, and the currents must agree to 1e-6.
+Figures at tt (benches/model.py's points; the working tree on d3c028f, old and new library): code
+1023 +211 to +365 ppm (band 0 635.3118 -> 635.5439 MHz), code 512 +44 to +173 ppm, code 0 -10 to -21
+ppm, the check code (band 1, 256) +11 ppm; the 16 idac10 currents identical, one session and four
+the same to the printed digit. Run 400 ns from each start (band 0): at code 1023 the edge start
+climbs from 635.311 to 635.411 MHz and the new start holds 635.544 +- 0.001 MHz; at code 0 the edge
+start read +17 ppm in 20 to 60 ns (its count's window) and agrees within about 1 ppm from 60 ns on.
+Model bench (`signoff sim signoff/rx.toml model --corner tt -j 1`, same tree both ways):
+dco_law_check_ppm -175.9 -> -173.2, cold_lock_us 41.933 -> 34.901, warm_relock_us 9.767 -> 9.452,
+jtol_20mhz_uipp 0.375 -> 0.391 (the worst cold case moved from PRBS31 at 1.175 Gb/s to PRBS7 at
+1.125 Gb/s), ngspice CPU 372 -> 309 s. The law alone: 55,314 -> 38,949 time points, 14 -> 4
+sessions, about 200 -> 112 to 152 CPU s. The lane's test stand-ins (tests/cases/lane_standins.spice)
+took dco_core's ring nodes for the .ic and clock edges linear through mid-rail: their tanh edges
+read the law about 30 ppm off on 10 ps steps (law check -31.9 ppm against the test's 30); now exact
+to 2 ppb.
 
 ## Lane bench: a record's repeated time point broke its reading (fixed), and its CPU
 Cutting the lane run's tail from 8 to 3 DCO periods after the last bit (benches/lane.py) exposed a
@@ -1019,3 +1036,35 @@ code (band 1, 226), eye widths (0.9321 / 0.9323 UI); energy 8.6983 -> 8.6965 pJ/
 0.0009 -> 0.0014 UI; ss equal to CI at 653bc50 except dco_error_ppm -241.3 -> -241.1 and sampling
 offset 0.0110 -> 0.0116 UI. Not halved: the rest is the DCO law (dco_curve), the acquisition's RTL
 run and the judged run at the law's 10 ps step.
+
+## rx_logic's flow: abc's mapping relaxes every cone to the slowest one's delay
+Read from the routed paths of CI at 653bc50 (worst at ss: u_loop.intg[6] -> intg[19] through nine
+maj3 cells in a row, 0.7 ns each) and from runs of the synthesis alone on rtl/ at d3c028f (OpenSTA
+at ss_100C_1v60 with flow/constraint.sdc, no wires, build/ scratch): the ripples are made in two
+places. (1) Yosys's generic `abc` inside `synth -run fine:` (the stock flow leaves it on) rewrites
+Yosys's own Kogge-Stone adders and rtl/rx_add.sv's trees as ripples before the mapping sees them: a
+20-bit adder's longest path went from 13 to 38 gates; SYNTH_ARGS = -noabc keeps them (worst
+clk_word slack -5.11 -> -3.63 ns, area +4 %). (2) abc maps the flat block as one network with one
+required time, the delay of its slowest cone (about 4.0 ns at tt with the stock speed script), and
+recovers area on every faster cone up to it; the stock script's five rounds of &syn2, &if -g and
+&synch2 also made a lone 16-bit rx_add 1.70 ns deep at tt where one &nf on Yosys's tree gives 1.26.
+One round of choices and one &nf with the stock sizing (flow/synth.tcl, a wrapper that passes the
+stock synthesis this script): -3.63 -> -2.11 ns, 146,893 against 155,767 um2. abc's delay target
+(-D) is not read by &nf, so the slowest cones still set the bound (the bias's r x ta product and
+S3's I + K at about 3.5 ns at tt; with them removed the next is xl - 2 delta at 3.2 ns). OpenROAD's
+`restructure -target timing` (resynthesis of the failing cones at the slow Liberty) ended in a
+segmentation fault on this block (in its path expansion, with the project's SDC and with a four-line
+one): not used.
+Whole flow with both (flow/rx_logic.sh on four threads, rtl/ at d3c028f, a load of 6 to 8): routed
+setup -2.03 ns at ss and +0.55 at ff (against -4.93 / +0.57 in CI at 653bc50), hold +0.434 /
++0.101, antenna 0, route 0, 21,216 cells, 189,825 um2 in a core of 486,867 um2; but 84.7 wall
+minutes, past the flow bench's 80-minute time-out: detailed routing began with 7,964 violations
+(5,739 in CI's run) and took 152 CPU minutes in its first pass (107 in CI's) and two more passes
+for 14 and then 2 antenna nets. The smaller netlist sat in a smaller core (39 % against 37.5 % of
+it in cells after the repairs).
+A second run with CORE_UTILIZATION 28 (a core as large as CI's) began detailed routing with 7,844
+violations (25.6 CPU minutes for the first pass's first iteration, as the 30 % run); it was ended
+there. Not taken: the flow bench's time-out is 80 minutes and CI's flow took 55 with the stock
+mapping. The wrapper is kept out of flow/ (the runs: build/ scratch, rtl/ at d3c028f); the next
+step is the slow cones in rtl/ (the bias's product, S3, xl - 2 delta, the kick's candidates) and
+then this mapping again.
