@@ -854,7 +854,7 @@ tests/test_loop_rtl.py's nine replays are equal word for word (538 s); the logic
 benches.logic``, build/venv): failures = 0, cases = 31, unknown_outputs = 0, CPU 304 s. JTOL was not
 rerun: the rule acts only in ACQ.
 
-## Model: under R5's gains a stall above the rate raises `locked` (open)
+## Model: under R5's gains a stall above the rate raised `locked` (fixed)
 R5's case, ACQ started 14 codes above the rate's code with R5's gains (r 2, ki 8, kp 8), run in the
 model over more seeds than the logic bench's (band 1, tt typed law, 1.25 Gb/s, short channel, 1 ps
 RJ, seeds 60 to 119): `locked` rises off the rate in 9 of 60 seeds within 40 µs at 4a39b38 (11 of 60
@@ -880,8 +880,8 @@ A test that would catch it, measured and not built: the frequency of intg's code
 sinusoidal jitter up to 0.5 UIpp at 10 to 50 MHz intg's window means moved at most 1.04 codes); it
 misses a stall entered from above. The count of sign changes of c a window separates without
 sinusoidal jitter but reads 12 to 41 a window on a true lock under the JTOL row's jitter, so not on
-its own. Runs: scratch drivers on the model in a clone of 4a39b38 (build/, not committed). Open:
-signoff/pending, r5_stall_above_rate.
+its own. Runs: scratch drivers on the model in a clone of 4a39b38 (build/, not committed). It was
+open in signoff/pending (r5_stall_above_rate) until the fix below.
 Tried, not taken (model and RTL at d3c028f, scratch drivers in build/, not in CI). Over seeds 60 to
 119 from +14 codes and from +0.5, +1.0, +1.5, +2.0, +2.5 and +3.0 % (420 starts), R5's gains lock
 more than 0.25 % off in 114 and fail to lock within 40 µs in 25; the defaults lock off in none.
@@ -901,6 +901,27 @@ to 0.32 (tt) and 0.25 UIpp (ss). Next: the first-window bias eased out through t
 or intg corrected by the bias's share when it ends. Also found: R5's right locks wander 0.105 to
 0.118 % in TRACK in 6 of 60 seeds (3 to 4 codes of limit cycle), above stall_14lsb_r5's 0.1 %
 bound, so that case's pass also depends on its seed.
+Fixed (model and RTL, CNF_BIAS = 3 in rtl/rx_pkg.sv; doc/logic.md, step 6): through CONFIRM's first
+window the loop counts 3 virtual earlies a word, times the last window's transitions a word over 8
+(rounded up, at most 3), in the integral's step, the window sums and the kick's base; none from the
+first window's verdict on. The attempt above capped the bias at 7 (up to 6 at 16 transitions a
+word), and its end was the transient that failed the second window (11.11 µs on the ss law, 8b/10b
+band 3 code 300 +1 % short 1 ps); capped at 3 the second window stays within T. R5's 420 starts lock
+off in 0 (114 before; 25 not locked in 40 µs and 8 between 0.1 and 0.25 %, all from +14 codes); the
+defaults' 420 lock off in 0, each seed's lock time as before. Model bench (`signoff sim
+signoff/rx.toml model --corner C -j 1`, on the law read after the en edge, before its fix below):
+cold_lock / warm_relock / jtol_20mhz ss 26.10 / 9.47 / 0.336, tt 41.93 / 9.77 / 0.375, ff 39.91 /
+8.32 / 0.375 (before: 26.10 / 9.28 / 0.336, 41.93 / 9.61 / 0.375, 39.9 / 8.32 / 0.375). The bench's
+warm cases at seeds 1 to 4 on the same laws (scratch driver, not in CI): ss 8 of 504 above 10 µs,
+worst 14.28 (before 8, 19.34); tt 1 of 216, PRBS7 band 1 code 300 +1 % short 10 ps seed 4, 13.44 µs
+(before 0). tests/test_loop_rtl.py's nine replays equal (610 s); tests/test_loop_cnf_bias.py (34
+known answers, both signs); the logic bench 0 failures of 31. Not taken: the bias stepped down by
+one each quarter of the second window (ss warm_relock 13.57 µs: c stayed near 3 a word at TRACK's
+gains and the second window summed 118 against T 96); the kick's bias ended at once and the rest
+stepped down (ss 9.47, tt 9.46 µs, but one default lock time changed at +14 codes).
+Listed miss: tests/test_loop_gain_switch.py's test_the_switch_transient_falls_before_locked_and_locked_holds_within_r5
+(marked xfail, strict) fails its check that seed 1's code moves 4 codes or more after the gain
+switch: it moves 3 (4 of 13 seeds move 4 or more, 7 before); `locked` holds within 0.1 % in all 13.
 
 ## rx_logic's flow: the kept prefix levels doubled the block and its routing time
 With rx_add's prefix levels kept (7596069), the estimate at ss went from -2.99 to -0.99 ns and the
