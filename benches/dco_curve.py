@@ -7,31 +7,21 @@ capacitors sized to the pins' budgets in doc/interfaces.md. These loads sit behi
 stages: doubling them moved f by 4 ppm (tt, band 1, code 512), and the real cells in their place
 gave the same period to 0.01 ps in 1578 ps (tt); the real cells cost ten times the CPU. The two
 CTLE stages' tails load nbias_ctle as 80 units of their tail device. The band and the fine code
-are CMOS levels from vdd. In netlist(), en_dco is low through the operating point and is released
-at 1 ns by a 150 ps (20 to 80 %) edge (benches/startup.py's decks start so); measure() holds it high.
+are CMOS levels from vdd; en_dco is low through the operating point (the ring's operating point
+with en high is unstable) and is released at 1 ns by a 150 ps (20 to 80 %) edge.
 
 Every transient uses the lane's 10 ps largest time step (the frequency moved about 0.1 % between
-2 ps and 5 ps steps, so the curve is measured with the step the lane runs). measure() runs the
-transients as benches/dco_session.py does: en_dco high from the operating point, so every bias line
-starts at its running value, and the ring's nodes started by .ic in en's reset state (the ring's
-operating point with en high is unstable; the .ic holds only through it). Released by
-an edge after an operating point with en low, the ring ran slow at high codes for the whole run
-(tt, code 1023: 211 to 365 ppm; band 0 635.311 MHz from 20 ns, still 635.411 at 400 ns, against a
-steady 635.544 from the operating point): the summing node's swing kicks idac10's reference line
-(~150 pF, tau ~ 0.5 us) and it keeps the kick (doc/failures.md). A frequency is counted from ck0's
-rising edges at vdd/2 after dco_session's SETTLE_PERIODS (3) periods at 0.85 x the band's floor:
-whole periods between the first and last edge of the window, the two halves of the window compared
-as a check, and ck90 must lag ck0 by a quarter period (the ring's fundamental mode). tstop_for()
-and T_SETTLE_S are the en-edge start's window, which benches/startup.py still runs on its own decks.
+2 ps and 5 ps steps, so the curve is measured with the step the lane runs). A frequency is counted
+from ck0's rising edges at vdd/2 after the ring has settled (from 20 ns on: after en the band
+mirrors' gate line settles with tau ~ 3 ns, 100 ppm in ~ 20 ns): whole periods between
+the first and last edge of the window, the two halves of the window compared as a check.
 
 The decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST (signoff writes both) and run in a given
-folder. A call's operating points and transients share one ngspice session (or `jobs` sessions, a
-share of the transients each, run side by side): the kit's models and the netlist are read once a
-session, not once a transient. The netlist and seed are the same in all, so one mismatch sample
-holds throughout, and each further session checks that by its own .op at its transients' codes
-against the first session's. Functions:
+folder. A call's operating points share one ngspice session and each transient has its own (as
+in the lane); the netlist and seed are the same in all, so one mismatch sample holds throughout,
+and each transient's session checks that by its own .op. Functions:
     frequency_hz(folder, band, fine)            f of one code, Hz
-    frequencies_hz(folder, points)              {(band, fine): Hz}, one session
+    frequencies_hz(folder, points)              {(band, fine): Hz}, a session a point
     dac_currents_a(folder, codes, band=1)       {code: A}, idac10's sink out of dco_core's ifine, by .op
     measure(folder, op_points, tran_points)     both at once: ({(band, code): A}, {(band, code): Hz})
     dfdi_hz_per_a(currents_a, freqs_hz, at_a)   df/dI of one band from a few transients (R12)
@@ -142,6 +132,23 @@ def alter_lines(vdd_v, band, fine):
     return [f"alter v{name} dc = {vdd_v if bit else 0}" for name, bit in code_levels(band, fine).items()]
 
 
+def deck(vdd_v, op_points, tran_points, tstop_s=None, title="* dco_curve"):
+    """One session: an .op at each op point (idac10's current echoed), then a transient at each
+    tran point (to tstop_s, or to tstop_for(band)) with ck0 written to tran_b{band}_c{fine}.dat."""
+    header, cells = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    body = [title, f".include {header}", f".include {cells}", netlist(vdd_v), ".control",
+            "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    for band, code in op_points:
+        body += alter_lines(vdd_v, band, code)
+        body += ["op", "let ia = i(vmdac)", f"echo \"dac_b{band}_c{code} = $&ia\"", "destroy all"]
+    for band, code in tran_points:
+        body += alter_lines(vdd_v, band, code)
+        body += [f"tran {T_STEP_S:.3e} {tstop_s or tstop_for(band):.4e}", f"wrdata tran_b{band}_c{code}.dat v(ck0)",
+                 f"echo \"tag_b{band}_c{code} = 1\"", "destroy all"]
+    body += ["quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
 def run(folder, name, text):
     """Run a deck in folder; its log's text. Any failure of ngspice raises."""
     folder = Path(folder)
@@ -229,87 +236,47 @@ def settled_frequency_hz(t_s, v, level, t_from_s=T_SETTLE_S, min_periods=8, tol=
     return periods / (edges[-1] - edges[0])
 
 
-def shares(points, jobs, stops):
-    """points split into at most `jobs` lists for sessions side by side: the longest transient first
-    into the share with the least simulated time so far (the lowest index on a tie); each share
-    keeps the points' given order."""
-    n = max(1, min(int(jobs), len(points)))
-    load, owner = [0.0] * n, {}
-    for point in sorted(points, key=lambda p: -stops[p]):     # sorted() is stable: ties keep their order
-        k = min(range(n), key=lambda j: (load[j], j))
-        owner[point] = k
-        load[k] += stops[point]
-    return [[p for p in points if owner[p] == k] for k in range(n)]
-
-
-def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve", t_from_s=None, jobs=1):
-    """idac10's currents at op_points {(band, code): A} and the frequencies at tran_points
-    {(band, code): Hz}, by benches/dco_session.py's deck: en_dco high from the operating point, the
-    ring started by .ic. One session, or `jobs` sessions with a share of the transients each (run
-    side by side, one ngspice thread each). The first session takes the .op at every op and tran
-    point, every other session at its own transients' points; where two sessions hold a point their
-    currents must agree to 1e-6, which holds the mismatch draw the same in every session. A
-    transient runs to tstop_s (dco_session.tstop_for(band) if None) and is counted from t_from_s
-    (dco_session.t_from_for(band) if None); a ring too slow for its window is run once more with a
-    window 3 x as long."""
-    from benches import dco_session           # it imports this module: imported at the call
+def measure(folder, op_points=(), tran_points=(), tstop_s=None, name="dco_curve", t_from_s=T_SETTLE_S, jobs=1):
+    """idac10's currents at op_points (one session) and the frequencies at tran_points (a session
+    each, as the lane runs one transient a deck). Each transient's session also takes the .op at its own
+    code first; where that code is an op point too, the two currents must agree to 1e-6, which
+    holds the mismatch draw the same in every session (same netlist, same seed)."""
     folder = Path(folder)
     vdd_v = float(env("SIGNOFF_VDD"))
     op_points = [tuple(map(int, p)) for p in op_points]
     tran_points = [tuple(map(int, p)) for p in tran_points]
-    if len(set(op_points)) != len(op_points) or len(set(tran_points)) != len(tran_points):
-        raise DcoCurveError("a point is named twice")
     for band, code in op_points + tran_points:
         code_levels(band, code)
-    for band, code in tran_points:
+    currents = {}
+    if op_points:
+        currents = parse_log(run(folder, f"{name}_op", deck(vdd_v, op_points, (), tstop_s)), op_points, ())
+    def one(point):
+        band, code = point
         data = folder / f"tran_b{band}_c{code}.dat"
         if data.exists():
             data.unlink()
-    stops = {p: float(tstop_s) if tstop_s else dco_session.tstop_for(p[0]) for p in tran_points}
-    starts = {p: dco_session.t_from_for(p[0]) if t_from_s is None else float(t_from_s) for p in tran_points}
-    parts = shares(tran_points, jobs, stops) if tran_points else [[]]
-    sessions = []
-    for k, part in enumerate(parts):
-        ops = op_points + [p for p in tran_points if p not in op_points] if k == 0 else list(part)
-        sessions.append((name if len(parts) == 1 else f"{name}_s{k + 1}", ops, part))
-
-    def one(session):
-        label, ops, part = session
-        log = run(folder, label, dco_session.deck(vdd_v, ops, part, stops))
-        dco_session.check_log(folder, label)
-        return parse_log(log, ops, part)
-
-    # the sessions are independent (own deck, log and data files); the first failure is raised once all have ended
-    with ThreadPoolExecutor(len(sessions)) as pool:
-        futures = [pool.submit(one, session) for session in sessions]
-    got = [future.result() for future in futures]
-    for (label, _, _), currents in zip(sessions[1:], got[1:]):
-        for point, again in currents.items():
-            first = got[0][point]
-            if abs(again - first) > 1e-6 * abs(first) + 1e-12:
-                raise DcoCurveError(f"idac10 gave {first:.6e} A and {again:.6e} A at band {point[0]} code "
-                                    f"{point[1]} in sessions {sessions[0][0]} and {label}: the mismatch draw differs")
-
-    def count(point):
-        wave = dco_session.read_wave(folder / f"tran_b{point[0]}_c{point[1]}.dat")
-        return dco_session.frequency_hz(*wave, vdd_v, point[0], t_from_s=starts[point])
-
-    freqs, slow = {}, []
-    for point in tran_points:
+        stop = tstop_s or tstop_for(band)
+        log = run(folder, f"{name}_b{band}_c{code}", deck(vdd_v, [point], [point], stop))
+        again = parse_log(log, [point], [point])[point]
+        if point in currents and abs(again - currents[point]) > 1e-6 * abs(currents[point]) + 1e-12:
+            raise DcoCurveError(f"idac10 gave {currents[point]:.6e} A and {again:.6e} A at band {band} "
+                                f"code {code} in two sessions: the mismatch draw differs")
+        t, v = read_wave(data)
         try:
-            freqs[point] = count(point)
+            return settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
         except TooFewPeriods:
-            slow.append(point)
-    if slow:
-        # a ring slower than the band's floor (a fault, a corner never run): once more, a window 3 x as long
-        for p in slow:
-            stops[p] = float(np.ceil(round((starts[p] + 3 * (stops[p] - starts[p])) / T_STEP_S, 6)) * T_STEP_S)
-        log = run(folder, f"{name}_long", dco_session.deck(vdd_v, (), slow, stops))
-        dco_session.check_log(folder, f"{name}_long")
-        parse_log(log, (), slow)
-        for point in slow:
-            freqs[point] = count(point)
-    return {p: got[0][p] for p in op_points}, freqs
+            # a ring slower than the band's floor (a fault, a corner never run): once more, a window 3 x as long
+            stop = float(np.ceil((t_from_s + 3 * (stop - t_from_s)) / T_STEP_S) * T_STEP_S)
+            run(folder, f"{name}_b{band}_c{code}_long", deck(vdd_v, (), [point], stop))
+            t, v = read_wave(data)
+            return settled_frequency_hz(t, v, vdd_v / 2, t_from_s=t_from_s)
+
+    # The transients are independent sessions (own deck, log and data file), run `jobs` at a time,
+    # each ngspice on one thread; the first failure is raised once all have ended.
+    with ThreadPoolExecutor(max(1, min(jobs, len(tran_points)))) as pool:
+        futures = [(point, pool.submit(one, point)) for point in tran_points]
+    freqs = {point: future.result() for point, future in futures}
+    return currents, freqs
 
 
 def frequencies_hz(folder, points, tstop_s=None, jobs=1):
@@ -375,8 +342,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    from benches import dco_curve as library     # the one copy that benches/dco_session.py imports and raises from
     try:
-        library.main()
-    except library.DcoCurveError as error:
+        main()
+    except DcoCurveError as error:
         sys.exit(f"dco_curve: {error}")

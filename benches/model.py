@@ -81,7 +81,7 @@ N_PHASE = 128
 DCO_TRAN_CODES = (0, 512, 1023)   # transients a band
 DCO_CHECK = (1, 256)              # the law's check: a transient at a code between the others
 DAC_OP_CODES = (0, 511, 512, 1023)   # operating points a band: the ends and the MSB carry
-LAW_JOBS = 4                      # the law's 13 transients run in 4 sessions side by side, a share each (one ngspice thread each):
+LAW_JOBS = 4                      # the law's 13 transients run 4 sessions at a time (one ngspice thread each):
                                   # the lane and model benches wait on the law, at the head of CI's longest path
 
 

@@ -34,9 +34,7 @@ What each run covers, and what is transistors and what is the model:
   D. the ring at START's end (transistors): B's every node at START's end as the initial state,
      en_dco released from reset by an edge: the settled frequency (benches/dco_curve.py's count).
   E. the operating-point frequency at band 3, code 1023: benches/dco_curve.py frequency_hz (the
-     ring started from the .op with en_dco high, its nodes set by .ic: D's edge start reads about
-     0.02 % slower here, the kick of the edge to idac10's reference, doc/failures.md); ring_error_pct
-     = D against E.
+     ring released from the .op by the same edge); ring_error_pct = D against E.
   F. the first acquisition (model): model/loop.py's Loop (rx_logic bit for bit) on the typed DCO
      law of this corner (DcoLaw.typed: the schematic law of its TYPED_RUN, not this run's ring) and
      the typed long-channel response, PRBS7 at 1.25 Gb/s with 10 ps rms of data jitter, seed 1;

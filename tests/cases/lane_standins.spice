@@ -48,26 +48,12 @@ Vfine ifine vss 1.0
 * clocks are static until en rises and the first ck0 edge comes 1/8 cycle after the release
 Cphi phi vss 1n
 Rphi phi vss 1e12 $ DC path for the operating point; its leak (1000 s) is nothing over a run
-* the ring's eight nodes by dco_core's names, for the .ic of benches/dco_session.py (en's reset
-* state: op low, on high): held high through the operating point, on1 stands the phase still at 0
-* as en low does; free, it falls to 0 in a few ps (1 kohm, 1 fF) and the phase runs from 0
-Rop1 op1 vss 1k
-Ron1 on1 vss 1k
-Con1 on1 vss 1f
-Rop2 op2 vss 1k
-Ron2 on2 vss 1k
-Rop3 op3 vss 1k
-Ron3 on3 vss 1k
-Rop4 op4 vss 1k
-Ron4 on4 vss 1k
-Bf vss phi I={(v(en) > 0.9 && v(on1) < 0.9 ? 1n : 0)*0.15e6*(2870 + 768*(v(band0)>0.9) + 1536*(v(band1)>0.9) - i(Vfine)/0.5u)}
-* each clock a trapezoid in phase, linear through mid-rail for 1/16 cycle either side of its edge, so
-* the benches' edges, interpolated between 10 ps steps, read the law exactly
-B0 ck0 vss V={0.9 + 0.9*max(-1, min(1, 4 - 16*abs(v(phi) - 0.125 - floor(v(phi) - 0.125 + 0.25) - 0.25)))}
-B90 ck90 vss V={0.9 + 0.9*max(-1, min(1, 4 - 16*abs(v(phi) - 0.375 - floor(v(phi) - 0.375 + 0.25) - 0.25)))}
-B180 ck180 vss V={0.9 + 0.9*max(-1, min(1, 4 - 16*abs(v(phi) - 0.625 - floor(v(phi) - 0.625 + 0.25) - 0.25)))}
-B270 ck270 vss V={0.9 + 0.9*max(-1, min(1, 4 - 16*abs(v(phi) - 0.875 - floor(v(phi) - 0.875 + 0.25) - 0.25)))}
-Bdiv ckdiv vss V={0.9 + 0.9*max(-1, min(1, 4 - 16*abs(v(phi) - 0.125 - floor(v(phi) - 0.125 + 0.25) - 0.25)))}
+Bf vss phi I={(v(en) > 0.9 ? 1n : 0)*0.15e6*(2870 + 768*(v(band0)>0.9) + 1536*(v(band1)>0.9) - i(Vfine)/0.5u)}
+B0 ck0 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.125)))}
+B90 ck90 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.375)))}
+B180 ck180 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.625)))}
+B270 ck270 vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.875)))}
+Bdiv ckdiv vss V={0.9 + 0.9*tanh(25*sin(6.283185307*(v(phi) - 0.125)))}
 .ends dco_core
 
 .subckt sa_latch clk inp inn q qb vdd vss

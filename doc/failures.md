@@ -854,7 +854,7 @@ tests/test_loop_rtl.py's nine replays are equal word for word (538 s); the logic
 benches.logic``, build/venv): failures = 0, cases = 31, unknown_outputs = 0, CPU 304 s. JTOL was not
 rerun: the rule acts only in ACQ.
 
-## Model: under R5's gains a stall above the rate raised `locked` (fixed)
+## Model: under R5's gains a stall above the rate raises `locked` (open)
 R5's case, ACQ started 14 codes above the rate's code with R5's gains (r 2, ki 8, kp 8), run in the
 model over more seeds than the logic bench's (band 1, tt typed law, 1.25 Gb/s, short channel, 1 ps
 RJ, seeds 60 to 119): `locked` rises off the rate in 9 of 60 seeds within 40 µs at 4a39b38 (11 of 60
@@ -881,7 +881,7 @@ sinusoidal jitter up to 0.5 UIpp at 10 to 50 MHz intg's window means moved at mo
 misses a stall entered from above. The count of sign changes of c a window separates without
 sinusoidal jitter but reads 12 to 41 a window on a true lock under the JTOL row's jitter, so not on
 its own. Runs: scratch drivers on the model in a clone of 4a39b38 (build/, not committed). It was
-open in signoff/pending (r5_stall_above_rate) until the fix below.
+open in signoff/pending (r5_stall_above_rate); the fix below was reverted.
 Tried, not taken (model and RTL at d3c028f, scratch drivers in build/, not in CI). Over seeds 60 to
 119 from +14 codes and from +0.5, +1.0, +1.5, +2.0, +2.5 and +3.0 % (420 starts), R5's gains lock
 more than 0.25 % off in 114 and fail to lock within 40 µs in 25; the defaults lock off in none.
@@ -901,7 +901,7 @@ to 0.32 (tt) and 0.25 UIpp (ss). Next: the first-window bias eased out through t
 or intg corrected by the bias's share when it ends. Also found: R5's right locks wander 0.105 to
 0.118 % in TRACK in 6 of 60 seeds (3 to 4 codes of limit cycle), above stall_14lsb_r5's 0.1 %
 bound, so that case's pass also depends on its seed.
-Fixed (model and RTL, CNF_BIAS = 3 in rtl/rx_pkg.sv; doc/logic.md, step 6): through CONFIRM's first
+Tried and reverted (model and RTL at 0c1aacc, CNF_BIAS = 3 in rtl/rx_pkg.sv): through CONFIRM's first
 window the loop counts 3 virtual earlies a word, times the last window's transitions a word over 8
 (rounded up, at most 3), in the integral's step, the window sums and the kick's base; none from the
 first window's verdict on. The attempt above capped the bias at 7 (up to 6 at 16 transitions a
@@ -922,6 +922,16 @@ stepped down (ss 9.47, tt 9.46 µs, but one default lock time changed at +14 cod
 Listed miss: tests/test_loop_gain_switch.py's test_the_switch_transient_falls_before_locked_and_locked_holds_within_r5
 (marked xfail, strict) fails its check that seed 1's code moves 4 codes or more after the gain
 switch: it moves 3 (4 of 13 seeds move 4 or more, 7 before); `locked` holds within 0.1 % in all 13.
+Why reverted: CI in a clean clone at 0c1aacc (with the law's fix of the note "dco_curve: the en
+edge ...", 2bbfd7a) stopped the lane at tt: rx_logic acquired band 1 fine 228 on the lane's law
+(226 before) and the alignment run read the DCO +580.8 ppm from rate/2, past R6's 500 ppm (the
+bench's error ends its rows, so CI fails); the model bench read warm_relock 12.56 us at ss (PRBS31
+from band 2 code 600, +1 %, short channel, 10 ps; 10.45 with the law's fix alone, 9.47 with the
+bias alone, 9.28 with neither), 9.45 at tt and 8.29 at ff, cold_lock 34.90 / 35.92 / 40.11 us,
+jtol_20mhz 0.391 / 0.336 / 0.383 UIpp, and 547 tests passed with 1 listed miss. The two changes
+were not run apart on the lane at tt, so which of them moved the code is not known. The CI was
+ended there (its flow in detailed routing) and both were reverted; the test of the rule and the
+listed miss went with the bias.
 
 ## rx_logic's flow: the kept prefix levels doubled the block and its routing time
 With rx_add's prefix levels kept (7596069), the estimate at ss went from -2.99 to -0.99 ns and the
@@ -1020,7 +1030,8 @@ dco_range's rows unchanged at code 0 (low_mhz to 0.05 MHz), code 1023 +0.04 to +
 corner (worst overlap 26.949 -> 27.068 MHz at ss 125 C); dac_steps' carry steps 0.2790/0.3145 ->
 0.2792/0.3149 MHz, 80 idac10 currents a sample identical. CPU 0.70x for both (time points 51,030 ->
 35,910 for a dac_steps sample, 34,020 -> 23,940 for a dco_range run).
-benches/dco_curve.py (the model's, lane's and start-up bench's law) takes the same start: measure()
+Tried and reverted for benches/dco_curve.py (the model's, lane's and start-up bench's law, at
+2bbfd7a; reverted with CONFIRM's bias, the note "under R5's gains", for the CI run there): measure()
 runs its operating points and transients in one ngspice session, or `jobs` sessions with a share of
 the transients each (the model bench and the lane: 4); the first session takes the .op at every
 point, each other session at its own transients' codes, and the currents must agree to 1e-6.
@@ -1038,6 +1049,11 @@ sessions, about 200 -> 112 to 152 CPU s. The lane's test stand-ins (tests/cases/
 took dco_core's ring nodes for the .ic and clock edges linear through mid-rail: their tanh edges
 read the law about 30 ppm off on 10 ps steps (law check -31.9 ppm against the test's 30); now exact
 to 2 ppb.
+With it, `signoff sim signoff/rx.toml model --corner ss -j 1` read warm_relock 10.45 us (PRBS7
+from band 2 code 132, -1 %, long channel, 10 ps), past its 10 us: the law read after the en edge
+hides that margin. The lane at ff and the start-up bench at tt passed on it (0 errors in 152 bits;
+startup_ring -0.0242 %). Open: the law's start in dco_curve, with warm_relock's margin at ss and
+the lane's code at tt run together.
 
 ## Lane bench: a record's repeated time point broke its reading (fixed), and its CPU
 Cutting the lane run's tail from 8 to 3 DCO periods after the last bit (benches/lane.py) exposed a
