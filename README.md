@@ -106,12 +106,13 @@ requirements.txt, the channel subcircuits in build/gen, dco_core's GDS in build/
 layout/dco_core.py and its extracted netlist in build/extracted). `make lane` runs `signoff sim` on
 the lane at tt, prints its progress as it goes, and ends on where its results are and its figures;
 `make lane RATE=1.375` and `make lane CHANNEL=short` choose the rate and the channel (the CTLE
-boost is the channel's register value, model/registers.py). The lane takes 12.3 / 12.1 / 13.5 CPU
-minutes at tt / ss / ff (CI's run at 25923a7, of which the lane run itself 6.5 / 6.5 / 7.2), one
-ngspice thread a run. `bash .ci/run` is what CI runs: it checks the machine's tools (installing
+boost is the channel's register value, model/registers.py). The lane printed 18.6 and 20.4 CPU
+minutes at ss and ff in CI at 1f807f4 (its log line: user and system seconds of the bench and of the
+ngspice, Verilator and Icarus runs it waited for; the judged run about half of it), one ngspice
+thread a run. `bash .ci/run` is what CI runs: it checks the machine's tools (installing
 Icarus or Verilator from Debian's packages if either is missing), prints the open items, then runs
 `make test`: signoff/rx.toml in the foreground, signoff/dco_core.toml and the tests beside it
-(CI at a1cc0af in a clean clone with an empty HOME: 24.3 minutes on 8 cores, 120 CPU minutes; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 389 tests passed; at 25923a7 27.1 minutes; at 8bbec5f 30.4 minutes, the flow taking 14.9 wall minutes at the end; with the pipelined loop, CI at 13d4f10 failed after 91 minutes (make test's rx run; the part of its log on record does not show which item), and a local run at afc127f still had the flow in detailed routing 54 minutes in; at 653bc50 63.9 minutes, the flow taking 55.4 of them on four threads and the three faults after it 7.6: CI's 30 minutes are not met, doc/failures.md).
+(CI at a1cc0af in a clean clone with an empty HOME: 24.3 minutes on 8 cores, 120 CPU minutes; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 389 tests passed; at 25923a7 27.1 minutes; at 8bbec5f 30.4 minutes, the flow taking 14.9 wall minutes at the end; with the pipelined loop, CI at 13d4f10 failed after 91 minutes (make test's rx run; the part of its log on record does not show which item), and a local run at afc127f still had the flow in detailed routing 54 minutes in; at 653bc50 63.9 minutes, the flow taking 55.4 of them on four threads and the three faults after it 7.6; at 1f807f4 (the same loop and RTL) 71.0 minutes, rx SIGNOFF OPEN with the same four open rows, dco_core SIGNOFF PASS, 503 tests passed, the flow 63.2 wall minutes (179.2 CPU minutes, the same routed figures) and the faults 6.4 after it: CI's 30 minutes are not met, doc/failures.md).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
 the machine; the project writes no check of its own for what it checks, and only its last line

@@ -960,6 +960,13 @@ beside signoff. The flow took 55.4 wall minutes (160.9 CPU minutes; detailed rou
 step) and rx's three faults 7.6 minutes after it, so the flow is still CI's tail and CI is 34
 minutes past its 30. Still open: a smaller block (the kick's 33 candidates, the set and reset
 flops of registers that need none) or more threads for detailed routing.
+CI in a clean clone at 1f807f4 (the same loop, RTL and flow; dco_range and dac_steps in one ngspice
+session each, the lane's shorter alignment run): green, 71.0 wall minutes under a load of 12 to 19;
+rx SIGNOFF OPEN with the same four open rows, dco_core SIGNOFF PASS, 503 tests passed in 23.6
+minutes; the flow 63.2 wall minutes and 179.2 CPU minutes with the same routed figures as 653bc50's,
+then the faults 6.4 minutes. The tests alone on four workers at a load of about 7 took 10.0
+minutes (514 tests, tests/test_loop_rtl.py 573 s and tests/test_lane_bench.py 361 s of it; not in
+CI). abc's mapping (the note above) gave -2.03 ns routed but a flow of 84.7 minutes. Still open.
 
 ## flow/rx_logic.sh: a step's grandchild outlived the script on a loaded machine
 In CI at afc127f (a load of 10 to 14 on 8 cores) tests/test_flow.py's
