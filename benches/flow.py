@@ -18,11 +18,13 @@ named maximum delays' paths and slack, CPU and wall time. A step that fails, a t
 report that is missing or can't be read (a named maximum delay missing or without a path among
 them) makes the bench exit non-zero without the figure that needed it.
 
-The flow runs on NUM_CORES threads (default 4). Its time-out, TIMEOUT_S, is 80 minutes: on four
-threads the flow took 15 to 48 wall minutes (signoff/rx.toml gives the runs; 47.6 with rtl/ at
-e777445, its detailed routing 24 of them), and a heavier load than those runs saw stretches it.
-signoff's limit for this bench (signoff/rx.toml) is longer, so that the bench's own time-out, with
-its message, comes first.
+The flow runs on NUM_CORES threads (default 4). Its time-out, TIMEOUT_S, is 120 minutes: on four
+threads the flow took 15 to 48 wall minutes on a machine at a load below its cores (signoff/rx.toml
+gives the runs; 47.6 with rtl/ at e777445, its detailed routing 24 of them), 63.2 in CI at 1f807f4
+(a load of 12 to 19 on 8 cores) and 84.7 with abc's mapping of doc/failures.md at a load of 6 to 8;
+twice the quiet run's time is about 95 minutes, and the time-out leaves room above that. signoff's
+limit for this bench (signoff/rx.toml) is longer, so that the bench's own time-out, with its
+message, comes first.
 """
 
 import argparse
@@ -39,7 +41,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "rx_logic.sh"
 WORK = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
-TIMEOUT_S = 80 * 60          # see the docstring: room for a machine under twice the load
+TIMEOUT_S = 120 * 60         # see the docstring: room for a machine under twice the load
 NUM_CORES = "4"
 RESULTS = Path("results/sky130hd/rx_logic/base")
 ROUTE_LOG = Path("logs/sky130hd/rx_logic/base/5_2_route.log")

@@ -634,6 +634,7 @@ EERR_TRACK_SHIFT = _rtl_param("EERR_TRACK_SHIFT")
 HINT_RUN = _K["HINT_RUN"]
 HINT_FLOOR_K = _K["HINT_FLOOR_K"]            # the hint's reach: floor = base - HINT_FLOOR_K delta
 ARMED_SLACK = _K["ARMED_SLACK"]              # armed (REACH 3): a dwell word at c >= -ARMED_SLACK
+CNF_BIAS = _rtl_param("CNF_BIAS")            # CONFIRM's bias (doc/failures.md)
 DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
 WARM_MUL, WARM_ADD, WARM_SHIFT = _K["WARM_MUL"], _K["WARM_ADD"], _K["WARM_SHIFT"]
 LM_HOLD, LM_ACQ, LM_CONFIRM, LM_TRACK, LM_WAIT = 0, 1, 2, 3, 4
@@ -668,8 +669,9 @@ N_REGS = 18
  L_SW1_X, L_SW1_B, L_SW1_F, L_SW2_X, L_SW2_B, L_SW2_F, L_SW2_D,                        # stored code's
  L_WST_B, L_WST_F, L_FLST, L_WS_CNT,                                                   #   warm unit
  L_G3_D, L_MARK_FL, L_C_ACQ, L_ODD_LAST, L_AHIT, L_WT_HIT, L_MARK_BEST,                # the capture
- L_G3_FL2, L_CPD, L_CPW_B, L_CPW_F, L_CPW_FL) = range(137)                             #   CP1's warm unit
-N_LS = 137
+ L_G3_FL2, L_CPD, L_CPW_B, L_CPW_F, L_CPW_FL,                                        #   CP1's warm unit
+ L_RWC, L_G4_C, L_G5_C, L_CB1, L_S3_IB) = range(142)                                  # CONFIRM's bias
+N_LS = 142
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
@@ -890,6 +892,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
 
     # ---------------- S3: the integral's step of the word in S1 ----------------
     nw[L_S3_I] = ls[L_C] * ls[L_G5_UI]
+    nw[L_S3_IB] = ls[L_C] * ls[L_G5_UI] - ls[L_CB1] * ls[L_G5_UI]   # CONFIRM's step, less its bias
 
     # ---------------- S4: the loop (takes S3's step and the registered verdicts) ----------------
     c = ls[L_C]                                 # the word in S1's register (for the run count)
@@ -1098,6 +1101,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
                 else:
                     q_n = 0
         else:
+            x = intg + ls[L_S3_IB]             # the step less CONFIRM's bias (S3's second sum; 0 in TRACK)
             if x < 0:
                 x = 0
                 clamp = True
@@ -1146,6 +1150,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     # both checkpoints at the next edge, from (band, intg) as the restart left them; that edge's word
     # (S1 took it in the old mode) is not counted, and a verdict in flight is dropped.
     wmask = (1 << regs[R_WCNT_BITS]) - 1
+    cbw = ls[L_CB1] if (mode == LM_CONFIRM or mode == LM_TRACK) else 0   # CONFIRM's bias in its window sums
     bits = 16 << kwe
     nw[L_RSTW] = 1 if restart else 0
     cp1_set = rst_w or (mode != LM_HOLD and vd)
@@ -1176,7 +1181,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             nw[L_CP1I] = intg
         nw[L_WT_V] = 0
         if ls[L_WCNT] >= (1 << kwe) - 1:       # the window's last word: its totals, registered
-            nw[L_WT_C] = ls[L_SUMC] + ls[L_C]
+            nw[L_WT_C] = ls[L_SUMC] + ls[L_C] - cbw
             nw[L_WT_HIT] = ls[L_AHIT] + (1 if (ls[L_C] >= 0 and ls[L_C_ACQ] != 0) else 0)
             nw[L_WT_TR] = ls[L_ATR] + ls[L_NTR]
             nw[L_TW] = ls[L_ATR] + ls[L_NTR]
@@ -1186,7 +1191,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             _window_clear(nw)
         else:
             nw[L_WCNT] = (ls[L_WCNT] + 1) & wmask
-            nw[L_SUMC] = ls[L_SUMC] + ls[L_C]
+            nw[L_SUMC] = ls[L_SUMC] + ls[L_C] - cbw
             nw[L_AHIT] = ls[L_AHIT] + (1 if (ls[L_C] >= 0 and ls[L_C_ACQ] != 0) else 0)
             nw[L_ATR] = ls[L_ATR] + ls[L_NTR]
             nw[L_AODD] = ls[L_AODD] + ls[L_NODD]
@@ -1214,6 +1219,13 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     else:
         rw = regs[R_R_FAR]
     nw[L_RW] = 15 if rw > 15 else rw
+    # CONFIRM's bias: CNF_BIAS times the last window's transitions a word over 8, rounded up, at most
+    # CNF_BIAS, through CONFIRM's first window (q = 0, or q stale at the edge after a restart); else 0
+    if mode == LM_CONFIRM and (ls[L_QCOUNT] == 0 or rst_w):
+        bw = (CNF_BIAS * ls[L_TA] + 63) >> 6
+        nw[L_RWC] = CNF_BIAS if bw > CNF_BIAS else bw
+    else:
+        nw[L_RWC] = 0
 
     # ---------------- the gain schedule and warm codes of the code as it was (6 stages) -----------
     nw[L_G1_XL] = (band * s_step + ((intg >> W_FRAC) & FINE_MAX) + b0) & ((1 << 14) - 1)
@@ -1250,7 +1262,14 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
     nw[L_G3_SHP] = shp
     nw[L_G4_U] = _unit(ls[L_G3_GMUL], ls[L_G3_SHP] - (W_FRAC - KICK_FRAC), KICK_UNIT_MAX)
     nw[L_G4_UI] = _unit(ls[L_G3_GMUL], ls[L_G3_SHI], INTG_UNIT_MAX)
-    nw[L_G4_R] = ls[L_RW] if ls[L_G3_M] == LM_ACQ else 0
+    # the kick's bias: r_w in ACQ, CONFIRM's bias in the schedule's CONFIRM and TRACK (CONFIRM's second
+    # window runs at TRACK's gains), else 0; CONFIRM's bias, for the integral and the window sums,
+    # follows the schedule to G6 (CB1), so that it begins (and ends) within a word of the kick's at the DAC
+    g3_pi = ls[L_G3_M] == LM_CONFIRM or ls[L_G3_M] == LM_TRACK
+    nw[L_G4_R] = ls[L_RW] if ls[L_G3_M] == LM_ACQ else (ls[L_RWC] if g3_pi else 0)
+    nw[L_G4_C] = ls[L_RWC] if g3_pi else 0
+    nw[L_G5_C] = ls[L_G4_C]
+    nw[L_CB1] = ls[L_G5_C]
     nw[L_G5_U] = ls[L_G4_U]
     nw[L_G5_UI] = ls[L_G4_UI]
     nw[L_G5_R] = ls[L_G4_R] * ls[L_G4_U]

@@ -1,7 +1,8 @@
 // rx_loop: the loop's word-rate rules as a pipeline (doc/logic.md, "The clk_word pipeline"): the
 // launch of band and fine (S2), the integral's step (S3), the 21-bit PI filter's one recursion with
 // the band steps and the wrap (ACQ), the lock over windows, the confirmation with IAPD and r = 0
-// (R5), the double-rate rule (S1: odd-length runs), the TRACK clamp and unlock rules (R8, R9), the stored code (S4,
+// (R5; CONFIRM's first window with a bias of its own, CNF_BIAS, in the integral, sums and kick), the
+// double-rate rule (S1: odd-length runs), the TRACK clamp and unlock rules (R8, R9), the stored code (S4,
 // R10), the warm start and the capture (REACH: 0 off, 1 first pass near, 2 retry near, 3 armed at
 // r_far until a dwell; a sweep that passes its floor unlocked reloads warm(base) at r_near; base:
 // the stored code in a warm sweep, in a cold one the code where HINT_RUN words in a row had c >= 0,
@@ -20,8 +21,10 @@
 //     rows of them (a full word to the launch), S1's one-hot of c_hi one row (an AND-OR, half a
 //     word). band_dac from a falling copy of band beside it. A word
 //     after a load fine is intg's code.
-//   S3, rising edge k + 2: I = c ui (radix 8: two multiples of ui and one add).
-//   S4, rising edge k + 3: intg from its candidates formed in parallel (intg + I, less the S1
+//   S3, rising edge k + 2: I = c ui (radix 8: two multiples of ui and one add); beside it CONFIRM's
+//     and TRACK's (c - b) ui, b CONFIRM's bias as the schedule carried it (a carry-save row more).
+//   S4, rising edge k + 3: intg from its candidates formed in parallel (intg + I or, in CONFIRM and
+//     TRACK, intg + (c - b) ui, less the S1
 //     drop, plus (S + M) 2^10 at a band step; compared with L 2^10 and the clamps by sign bits; the
 //     loads), band, mode and the rules.
 // Windows sum S1's registered counts; a window's totals are registered at the edge that adds its
@@ -108,6 +111,10 @@ module rx_loop
   logic signed [W_INTG-1:0] s3_i;          // S3: c ui of the word in S1 at the last edge
   logic [13:0]              s3_ik [0:6];   // S3: the upper parts of s3_i + K 2^10 (S4's constants K)
   logic [W_R-1:0]           rw;            // the sweep's bias r_w
+  logic [2:0]               rwc;           // CONFIRM's bias, 0..CNF_BIAS
+  logic [2:0]               g4_c, g5_c;    // the bias down the schedule (the kick's, G4 and G5)
+  logic [2:0]               cb1;           // G6: the integral's and the windows' (S3 and the sums)
+  logic signed [W_INTG-1:0] s3_ib;         // S3: (c - cb1) ui, CONFIRM's and TRACK's step (cb1 0 in TRACK)
   logic [W_CNT-1:0]         tw;            // the last window's transitions (8 2^kw a word before one)
   logic [7:0]               ta;            // transitions a word, in eighths
   logic                     near;          // the dwell seen this pass: r_near
@@ -141,7 +148,7 @@ module rx_loop
   logic [WM2-1:0]           g6_u1, g6_u3, g6_u5, g6_u7, g6_u9, g6_u11, g6_u13, g6_u15;
   logic [W_IM-1:0]          g5_i1, g5_i3, g5_i5, g5_i7;
   logic [W_KR-1:0]          g6_r;
-  logic [W_R-1:0]           g5_reff;      // the bias in R (r in ACQ, else 0)
+  logic [W_R-1:0]           g5_reff;      // the bias in R (r in ACQ, rwc in CONFIRM's schedule, else 0)
   // the stored code's warm code and floor
   logic [W_XL-1:0]          sw1_x, sw2_x, flst;
   logic [W_BAND-1:0]        sw1_b, sw2_b, wst_b;
@@ -290,7 +297,13 @@ module rx_loop
   logic signed [W_SUMC-1:0] sumc_n;
   logic [W_CNT-1:0]         tr_n, odd_n, eerr_n;
   logic co_a [0:3];
-  rx_add #(.W(W_SUMC)) u_ac (.a(sumc), .b(W_SUMC'(c)), .ci(1'b0), .s(sumc_n), .co(co_a[0]));
+  // sumc + c - cbw (the bias of the word in S1, in CONFIRM and TRACK; else 0): a carry-save row, one adder
+  logic [W_SUMC-1:0] ac_c, ac_s, ac_k, ac_y;
+  assign ac_c = W_SUMC'(c);
+  assign ac_k = ~W_SUMC'((mode == LM_CONFIRM || mode == LM_TRACK) ? cb1 : 3'd0);
+  assign ac_s = sumc ^ ac_c ^ ac_k;
+  assign ac_y = ((sumc & ac_c) | (sumc & ac_k) | (ac_c & ac_k)) << 1;
+  rx_add #(.W(W_SUMC)) u_ac (.a(ac_s), .b(ac_y), .ci(1'b1), .s(sumc_n), .co(co_a[0]));
   rx_add #(.W(W_CNT)) u_at (.a(acc_trans), .b(W_CNT'(n_trans)), .ci(1'b0), .s(tr_n), .co(co_a[1]));
   rx_add #(.W(W_CNT)) u_ao (.a(acc_odd), .b(W_CNT'(n_odd)), .ci(1'b0), .s(odd_n), .co(co_a[2]));
   rx_add #(.W(W_CNT)) u_ae (.a(acc_eerr), .b(W_CNT'(n_eerr)), .ci(1'b0), .s(eerr_n), .co(co_a[3]));
@@ -412,6 +425,14 @@ module rx_loop
     i_hi  = i_neg ? ~i_hm : i_hm;                           // - |ch| 8 ui = ~(|ch| 8 ui) + 1
   end
   rx_add #(.W(W_INTG)) u_s3 (.a(i_lo), .b(i_hi), .ci(i_neg), .s(i_next), .co(i_co));
+  // beside it the PI modes' step (c - cb1) ui = I - cb1 ui: a carry-save row of i_lo, i_hi and ~(cb1 ui),
+  // i_neg into the row's free bit, the negation's 1 into the adder
+  logic signed [W_INTG-1:0] ib_next;
+  logic [W_INTG-1:0]        ib_k, ib_s, ib_c;
+  assign ib_k = ~W_INTG'(imult(cb1, g5_i1, g5_i3, g5_i5, g5_i7));
+  assign ib_s = i_lo ^ i_hi ^ ib_k;
+  assign ib_c = (i_lo & i_hi) | (i_lo & ib_k) | (i_hi & ib_k);
+  rx_add #(.W(W_INTG)) u_s3b (.a(ib_s), .b({ib_c[W_INTG-2:0], i_neg}), .ci(1'b1), .s(ib_next), .co());
   logic [WI-1:0] i_a, i_b;
   logic [WH-1:0] ik_n [0:6];
   assign i_a = WI'(i_lo);
@@ -442,6 +463,16 @@ module rx_loop
   rx_add #(.W(WH)) u_hA0 (.a(hi_i), .b(hi_I), .ci(1'b0), .s(hA0), .co(co_unused[0]));
   rx_add #(.W(WH)) u_hA1 (.a(hi_i), .b(hi_I), .ci(1'b1), .s(hA1), .co());
   assign hA = c10 ? hA1 : hA0;
+  // CONFIRM's and TRACK's candidate intg + (c - cb1) ui, the same way
+  logic [9:0]            lob_s;
+  logic                  c10b;
+  logic signed [WH-1:0]  hi_IB;
+  logic [WH-1:0]         hB, hB0, hB1;
+  assign hi_IB = WH'($signed(s3_ib[W_INTG-1:W_FRAC]));
+  rx_add #(.W(10)) u_lob (.a(intg[9:0]), .b(s3_ib[9:0]), .ci(1'b0), .s(lob_s), .co(c10b));
+  rx_add #(.W(WH)) u_hB0 (.a(hi_i), .b(hi_IB), .ci(1'b0), .s(hB0), .co());
+  rx_add #(.W(WH)) u_hB1 (.a(hi_i), .b(hi_IB), .ci(1'b1), .s(hB1), .co());
+  assign hB = c10b ? hB1 : hB0;
 
   // intg's upper part + S3's (I + K 2^10) upper part + the low part's carry
   logic [WH-1:0] hK [0:NK-1];
@@ -458,6 +489,11 @@ module rx_loop
   assign xan = {hAN[W_INTG-W_FRAC-1:0], lo_s};
   assign xdn = {hDN[W_INTG-W_FRAC-1:0], lo_s};
   logic neg_a, neg_d, gt_a, gt_d, lt_a, lt_d;
+  logic signed [W_INTG-1:0] xb;
+  logic neg_b, gt_b;
+  assign xb    = {hB[W_INTG-W_FRAC-1:0], lob_s};
+  assign neg_b = hB[WH-1];
+  assign gt_b  = !hB[WH-1] && (hB[WH-2:W_INTG-W_FRAC-1] != '0);
   assign xa  = {hA[W_INTG-W_FRAC-1:0], lo_s};
   assign xd  = {hD[W_INTG-W_FRAC-1:0], lo_s};
   assign xas = {hAS[W_INTG-W_FRAC-1:0], lo_s};
@@ -477,6 +513,13 @@ module rx_loop
   assign vd_good = vd_sumok && vd_dens && vd_odd;
   assign vd_data = vd_dens && vd_eerr;
   assign kwe     = (kw > W_KW'(KW_MAX)) ? 4'(KW_MAX) : 4'(kw);
+  // CONFIRM's bias: min(CNF_BIAS, (CNF_BIAS ta + 63) >> 6) through its first window (q = 0, or q
+  // stale at the edge after a restart), else 0
+  logic [2:0]  rwc_n;
+  logic [11:0] rwc_p;
+  assign rwc_p = 12'(CNF_BIAS) * 12'(ta) + 12'd63;
+  assign rwc_n = (mode == LM_CONFIRM && (qcount == '0 || rst_w)) ?
+                 ((rwc_p[11:6] > 6'(CNF_BIAS)) ? 3'(CNF_BIAS) : rwc_p[8:6]) : 3'd0;
   assign ne      = (n_win == '0) ? W_NWIN'(1) : n_win;
 
   logic signed [W_INTG-1:0] x_n;
@@ -614,8 +657,9 @@ module rx_loop
           end else q_n = '0;
         end
       end else begin                                        // CONFIRM, TRACK: clamped, no band step
-        if (neg_a)     begin x_n = '0;    clamp = 1'b1; end
-        else if (gt_a) begin x_n = X_MAX; clamp = 1'b1; end
+        x_n = xb;                                           // the step less the bias
+        if (neg_b)     begin x_n = '0;    clamp = 1'b1; end
+        else if (gt_b) begin x_n = X_MAX; clamp = 1'b1; end
         if (mode == LM_CONFIRM) begin
           if (clamp || (vd && !(vd_good && vd_elock))) begin   // R5: back to ACQ from warm(code)
             b_n = g3_wb; x_n = {1'b0, g3_wf, 10'd0};
@@ -654,6 +698,7 @@ module rx_loop
       stored_band <= '0; stored_fine <= '0; stored_valid <= 1'b0;
       reach <= 2'd0; reach_floor <= '0; reach_band <= '0; reach_fine <= '0; reach_wb <= '0; reach_wf <= '0;
       run_pos <= '0; since <= '0; s3_i <= '0; rw <= '0;
+      rwc <= '0; g4_c <= '0; g5_c <= '0; cb1 <= '0; s3_ib <= '0;
       for (int q = 0; q < NK; q++) s3_ik[q] <= '0;
       tw <= '0; ta <= '0; near <= 1'b0; mark_v <= 1'b0; mark_wb <= '0; mark_wf <= '0; retry_used <= 1'b0;
       mark_b <= '0; mark_f <= '0; mark_fl <= '0; mark_best <= '0; c_acq <= 1'b0; odd_last <= 1'b0;
@@ -674,6 +719,7 @@ module rx_loop
     end else begin
       // ---- S3 ----
       s3_i <= i_next;
+      s3_ib <= ib_next;
       for (int q = 0; q < NK; q++) s3_ik[q] <= ik_n[q];
       // ---- S4 ----
       mode <= m_n; acq <= (m_n == LM_ACQ); band <= b_n; intg <= x_n;
@@ -732,6 +778,7 @@ module rx_loop
       // ---- the sweep's bias and the constants ----
       ta <= 8'(({3'b0, tw} << 3) >> kwe);                 // the window's transitions a word, eighths
       rw <= rw_n;
+      rwc <= rwc_n;
       k_s <= WH'(s_step); k_sd <= ksd_n;
       k_sm <= ksm_n; k_smd <= ksmd_n; k_nl <= knl_n; k_nld <= knld_n; k_s3 <= ks3_n; k_ms <= kms_n;
       // ---- the gain schedule and warm codes of the code as it was ----
@@ -758,7 +805,12 @@ module rx_loop
       g3_shp <= sched_sh(kp_m, g2_p, gx);
       g4_u  <= W_KU'(unit(g3_gmul, g3_shp - 7'(W_FRAC - KICK_FRAC), 20'(KICK_UNIT_MAX)));
       g4_ui <= W_IU'(unit(g3_gmul, g3_shi, 20'(INTG_UNIT_MAX)));
-      g4_r  <= (g3_m == LM_ACQ) ? rw : '0;
+      g4_r  <= (g3_m == LM_ACQ) ? rw : ((g3_m == LM_CONFIRM || g3_m == LM_TRACK) ? W_R'(rwc) : '0);
+      // the bias for the integral and the sums follows the kick's to G6: the integral's begins (and
+      // ends) within a word of the kick's at the DAC
+      g4_c  <= (g3_m == LM_CONFIRM || g3_m == LM_TRACK) ? rwc : 3'd0;
+      g5_c  <= g4_c;
+      cb1   <= g5_c;
       g5_u1 <= u1w; g5_u3 <= u3_n; g5_u5 <= u5_n; g5_u7 <= u7_n;
       g5_u9 <= u9_n; g5_u11 <= u11_n; g5_u13 <= u13_n; g5_u15 <= u15_n;
       g5_i1 <= W_IM'(g4_ui); g5_i3 <= i3_n; g5_i5 <= i5_n; g5_i7 <= i7_n;

@@ -61,6 +61,10 @@ package rx_pkg;
   localparam int HINT_FLOOR_K   = 2;   // the hint's reach floor: HINT_FLOOR_K deltas below its base
   localparam int ARMED_SLACK    = 3;   // REACH 3 (armed, r_far): a word counts toward the dwell with
                                        //   c >= -3, lates - earlies >= r_far - 3 (doc/logic.md)
+  localparam int CNF_BIAS       = 3;   // CONFIRM's first window: virtual earlies a word (times the
+                                       //   transitions a word over 8, as r, at most 3) in the integral,
+                                       //   sums and kick: above the push of the kick's lag (2.22 a word
+                                       //   at GAIN_C), no point above the rate holds (doc/failures.md)
   localparam int PRBS_ORDER     = 7;   // x^7 + x^6 + 1
   localparam int PRBS_TAP       = 6;
   localparam int PRBS_ZERO_RUN  = 7;   // seven or more zeros in a row count as errors (S3)

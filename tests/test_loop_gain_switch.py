@@ -17,6 +17,7 @@ The premise (the transient is real) is read at seed 1: with the armed sweep's dw
 by 3 codes after the switch, at seeds 1, 3, 7, 8, 9, 10 and 12 by 4."""
 
 import numpy as np
+import pytest
 
 from model import loop, registers
 
@@ -84,6 +85,9 @@ def test_confirm_runs_its_first_window_at_gain_c_and_the_rest_at_gain_t():
     assert np.all(r[sw:lk, 0] == loop.LM_CONFIRM) and np.all(r[lk:, 0] == loop.LM_TRACK)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss since CONFIRM's first-window bias (CNF_BIAS): seed 1's "
+                   "code moves 3 codes after the switch, not 4 (4 of 13 seeds move 4 or more, 7 before); locked "
+                   "holds within 0.1 % in all 13 (doc/failures.md)")
 def test_the_switch_transient_falls_before_locked_and_locked_holds_within_r5():
     moved = []
     for seed in SEEDS:

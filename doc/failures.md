@@ -854,7 +854,7 @@ tests/test_loop_rtl.py's nine replays are equal word for word (538 s); the logic
 benches.logic``, build/venv): failures = 0, cases = 31, unknown_outputs = 0, CPU 304 s. JTOL was not
 rerun: the rule acts only in ACQ.
 
-## Model: under R5's gains a stall above the rate raises `locked` (open)
+## Model: under R5's gains a stall above the rate raises `locked` (fixed: CONFIRM's first-window bias)
 R5's case, ACQ started 14 codes above the rate's code with R5's gains (r 2, ki 8, kp 8), run in the
 model over more seeds than the logic bench's (band 1, tt typed law, 1.25 Gb/s, short channel, 1 ps
 RJ, seeds 60 to 119): `locked` rises off the rate in 9 of 60 seeds within 40 µs at 4a39b38 (11 of 60
@@ -932,6 +932,36 @@ jtol_20mhz 0.391 / 0.336 / 0.383 UIpp, and 547 tests passed with 1 listed miss. 
 were not run apart on the lane at tt, so which of them moved the code is not known. The CI was
 ended there (its flow in detailed routing) and both were reverted; the test of the rule and the
 listed miss went with the bias.
+Taken again on its own (attempt 3, the bias of 0c1aacc's model, rtl/ and tests on e682563, without
+the law's start from the operating point): tests/test_loop_rtl.py's nine replays equal,
+tests/test_loop_cnf_bias.py's 34 pass, the logic bench 0 failures of 31, the whole suite 536 passed
+with the listed miss. The lane (`signoff sim signoff/rx.toml lane --corner C -j 1`): tt band 1 fine
+226 as before, -36.6 ppm in its alignment run and -26.6 ppm in the judged run, 0 errors in 152 bits;
+ff (0, 349), +436.8 ppm, 0 errors; ss (2, 421), -73.0 ppm, 0 errors (420 before). The model bench
+(`signoff sim signoff/rx.toml model --corner C -j 1`): cold_lock / warm_relock / jtol_20mhz ss 26.10
+/ 9.47 / 0.336, tt 41.93 / 9.77 / 0.375, ff 39.91 / 8.32 / 0.375. R5's case in the model (ACQ from the
+rate's code + 14, tt typed law, short channel, 1 ps RJ, seeds 60 to 119, 40 us): locked more than
+0.25 % off in 0 of 60 (11 without the bias), 8 not locked within 40 us (5 without); the defaults 0 of
+60 either way, each lock time within 1 ns. The cold capture (benches/capture.py on that bench's laws
+and pulses, seeds 1 to 24, both channels, both jitter cases; PRBS7 at every rate of the grid, PRBS31
+and 8b/10b at every other): 5400 cases, 0 misses, 0 wraps, worst 41.9 us (tt 1.175 Gb/s, PRBS31,
+short channel, 1 ps, seed 2), as doc/loop_defaults.rst's record. Why CI's fine 228 at 0c1aacc: the
+note "Lane bench: the stored code is a draw of TRACK's wander" below.
+
+## Lane bench: the stored code is a draw of TRACK's wander (open)
+Found while running the bias above apart from the law's change. In TRACK intg's code wanders over
+about ±3 codes (223 to 229 at tt on the lane's law, 311 ppm a code; 346 to 350 at ff, 462 ppm a code;
+64 windows after the lock, seeds 1 to 30: 25 to 27 % of TRACK's words lie more than 500 ppm from the
+rate, 226 the mode, 224 and 228 about 12 % each, with and without the bias), and the stored code is
+intg's at the STORE's edge. The lane runs open loop at that code and stops above 500 ppm (R6), so its
+R6 is met by where its one acquisition (seed 1) stores: rx_logic's own acquisition on the lanes' laws
+(benches/logic.py's acquire, seeds 1 to 8) stored a code beyond 500 ppm in 2 of 8 at tt (fine 228,
++627 ppm on the law) and 1 of 8 at ff without the bias, 1 and 3 of 8 with it; seed 1 lands on 226 and
+349 in both. CI's fine 228 at 0c1aacc was one such draw. Runs: scratch drivers on the model and on
+rx_logic in Verilator in a working tree at e682563 with the bias (build/, not committed). Not fixed:
+a stored code averaged over a window of intg (still intg's, as R6 asks) or a smaller wander in TRACK
+would give R6 a margin that does not rest on the seed; neither was tried. It stays on
+signoff/pending (r6_stored_code_wander).
 
 ## rx_logic's flow: the kept prefix levels doubled the block and its routing time
 With rx_add's prefix levels kept (7596069), the estimate at ss went from -2.99 to -0.99 ns and the

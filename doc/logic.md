@@ -233,7 +233,12 @@ The controls are taken in this order; the first that applies is the edge's actio
 6. mode ACQ, CONFIRM or TRACK: the PI filter, x = intg + I (S3's step of the word that S1 held an
    edge earlier). ki, kp: GAIN_A in ACQ, GAIN_C in CONFIRM's first window, GAIN_T in its later windows
    and in TRACK (the schedule's gain set: G1 takes TRACK's for CONFIRM with q ≠ 0, except at the edge
-   after a restart, where q still holds ACQ's count).
+   after a restart, where q still holds ACQ's count). Through CONFIRM's first window the loop counts
+   `CNF_BIAS` (3) virtual earlies a word, times the last window's transitions a word over 8 (rounded
+   up, at most 3), as r_w is scaled in ACQ: in S3's step (I − b·ui), in S4's candidates, in the window
+   sums (Σc − b a word) and in the kick's base (R = b·u through the schedule); none from the first
+   window's verdict on. It is larger than the push of the kick's 3.25-word lag at GAIN_C (2.22 a
+   word), so no point above the rate holds CONFIRM (R5's stall above the rate, doc/failures.md).
    - ACQ:
      The capture's state: REACH (0 off, 1 first pass near, 2 retry near, 3 armed: r_far until the
      dwell), its base, floor and warm code; run; ODD_LAST (the last ACQ verdict's odd_ok); the mark
