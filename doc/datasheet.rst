@@ -285,7 +285,7 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - extracted
      - CI
    * - DCO code rx_logic acquired on the model at the corner's law (band, fine); its lock time
-     - (1, 226) / (2, 420) / (0, 349); 26.5 / 16.8 / 34.3 µs
+     - (1, 226) / (2, 421) / (0, 349); 26.5 / 16.8 / 34.3 µs
      - (no row)
      - model, logic
      - CI
@@ -356,7 +356,7 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - model
      - benches/capture.py at 3d521a5 (doc/loop_defaults.rst)
    * - Warm relock from the wake request, ±1 % drift, PRBS7, PRBS31, 8b/10b
-     - **9.61** / 9.28 / 8.32 µs (seeds 1 to 4, model, not in CI: 8 of 792 above 10 µs, all at ss)
+     - **9.77** / 9.47 / 8.32 µs (`signoff sim signoff/rx.toml model --corner C -j 1` on 09bdc36's tree; seeds 1 to 4 before CONFIRM's first-window bias, model, not in CI: 8 of 792 above 10 µs, all at ss)
      - ≤ 10 µs (warm_relock); stretch ≤ 5 µs: missed
      - model
      - as cold lock
@@ -565,11 +565,11 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   −3.92 ns routed at dfb753a, −1.49 ns after global routing at 7596069 (its prefix adders kept as
   nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing at afc127f, and −4.93 ns routed in CI at 653bc50 with the flow's settings for CI's time (setup repaired on the worst endpoint at each step; signoff/pending).
   The one-word loop before it read −51.19 ns.
-* **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.61 µs at tt (`signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc).
-* **R5's stall above the rate** (the project's own row r5_stall_above_rate): with R5's gains (r 2,
-  ki 8, kp 8) the model raises `locked` 0.5 to 1 % above the rate in 9 of 60 seeds, and tracking
-  then holds the code at a false point near +1.5 %; the logic bench's case passes on its seeds; the
-  default gains gave 0 of 60 (doc/failures.md). Not fixed.
+* **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.77 µs at tt (`signoff sim signoff/rx.toml model --corner tt -j 1` on 09bdc36's tree).
+* **The lane's stored code** (the project's own row r6_stored_code_wander): rx_logic stores intg's
+  code at one edge of TRACK's wander (about ±3 codes, 311 ppm a code at tt), so the open-loop lane's
+  500 ppm bound (R6) is met by its acquisition's seed; over seeds 1 to 8 the store landed beyond it
+  in 1 of 8 at tt and 3 of 8 at ff (doc/failures.md). Not fixed.
 * The tool row lane_at_word_values: `signoff sim --at channel=short` writes an unquoted parameter that
   ngspice refuses; the lane takes the channel from its environment instead.
 

@@ -88,10 +88,11 @@ signoff/pending, or the run was not repeated after the part changed.
        that must pass). Logic bench stall_14lsb_r5: with R5's gains (r 2, ki 8, kp 8) locked never
        rises; with the defaults it locks at the rate with 0 PRBS errors (CI at 653bc50).
        tests/test_loop_rtl.py holds the model equal to the RTL word for word;
-       tests/test_loop_gain_switch.py holds the gain switch. Open: in the model over seeds 60 to
-       119 with R5's gains, locked rises 0.5 to 1 % above the rate in 9 of 60 seeds and tracking
-       holds the code at a false point near +1.5 %
-       (signoff/pending, r5_stall_above_rate).
+       tests/test_loop_gain_switch.py holds the gain switch. In the model over seeds 60 to 119 with
+       R5's gains, locked rose 0.5 to 1.8 % above the rate in 11 of 60 seeds (a false point of the
+       kick's lag); CONFIRM's first-window bias (doc/logic.md, rule 6) takes that to 0 of 60, the
+       defaults' lock times unchanged (tests/test_loop_cnf_bias.py; runs on 09bdc36's tree,
+       doc/failures.md).
    * - R6
      - Over 200 UI, ±0.2 UI of drift allows \|Δf\| ≤ 0.1 %; a curve not tied to the lane's netlist, or a
        stored code that includes the proportional kick, misses that.
@@ -105,7 +106,10 @@ signoff/pending, or the run was not repeated after the part changed.
        over 152 bits at tt, ss, ff; the bench fails above 500 ppm (CI's run at c4300c4, before the
        anchor, stopped the ff lane at +717 ppm: doc/failures.md). R6's +1 % code run on the drawn ring
        (``make lane-code-offset``, doc/lane_runs.rst third round, 8b49f33, tt): fine 250 against 227,
-       +7433 ppm, −1.136 UI of drift, 68 errors in 152 bits.
+       +7433 ppm, −1.136 UI of drift, 68 errors in 152 bits. Open: the stored code is intg's at one
+       edge of TRACK's ±3-code wander, so the 500 ppm bound is met by the acquisition's seed (over
+       seeds 1 to 8, beyond it in 1 of 8 at tt and 3 of 8 at ff; signoff/pending,
+       r6_stored_code_wander; doc/failures.md).
    * - R7
      - The cold-lock budget used the top's word rate; at LSB 0.13 MHz, s = 0.6, 1100 → 562.5 MHz takes
        68.8 µs > 60.

@@ -36,7 +36,7 @@ cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed).
 |---|---|---|---|---|
 | Bit errors, PRBS7, long channel, 1.25 Gb/s: data, edge (L1) and rx_data through rx_logic's 1:2 (R4) | **0 / 0 / 0 in 152 bits** (data + edge + rx_data at each corner) | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits, prbs_errors, prbs_bits: met) | CI | extracted dco_core, transistors |
 | rx_logic's PRBS7 checker on the lane's words (S3) | 0 / 0 / 0 errors in 128 bits, sync 1 / 1 / 1 | (no row) | CI | extracted, logic |
-| DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 226; ss 2, 420; ff 0, 349; 26.5 / 16.8 / 34.3 µs | (no row) | CI | model, logic |
+| DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 226; ss 2, 421; ff 0, 349; 26.5 / 16.8 / 34.3 µs (the lanes at 09bdc36's tree: ss (2, 421) at −73.0 ppm, one code from (2, 420) before CONFIRM's first-window bias) | (no row) | CI | model, logic |
 | The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | −26.7 / −241.3 / +436.7 ppm; +0.0041 / +0.0372 / −0.0672 UI; −0.09 / +0.03 / −0.20 mV; +0.0009 / +0.0110 / −0.0273 UI | ≤ 500 ppm (the bench fails beyond); drift: no limit (printed); ≤ 5 mV (design review, R2); within ±0.05 UI of the run's own eye centre (the bench fails beyond) | CI | extracted |
 | Energy per bit, all analog blocks and clock buffers | **8.70 pJ/bit** at tt (ss 7.01, ff 10.73) | ≤ 36 at tt (energy: met) | CI | extracted |
 | The same by block at tt, pJ/bit (each block on its own supply in the lane) | CTLE stages 2.74 + 2.78, dco_core 2.08, sa_latch ×4 0.29, bias_gen 0.26, tspc_demux4 ×4 0.26, idac10 0.19, clk_div 0.08, rx_term 0.03 | (no row) | CI | extracted |
@@ -52,10 +52,10 @@ cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed).
 | CTLE chain's offset at the samplers' inputs, 200 mismatch samples by operating point | σ 9.18 / 8.19 / 10.00 mV, mean within 0.04 mV; the eye's and JTOL's offset budget \|mean\| + √(30² + (3σ)²) = 40.8 / 38.8 / 42.5 mV | (no row; counted in jtol_20mhz) | CI (model bench) | transistors |
 | Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges; PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31 and 8b/10b | **41.9** / 26.1 / 39.9 µs, no miss, no wrap | ≤ 60 µs (cold_lock) | CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc) | model, extracted DCO law |
 | Cold capture on the extracted DCO laws (`make capture`: tt, ss, ff, seeds 1 to 24, both channels, both jitter cases) | 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs (the loop before the pipeline: 0 / 1 / 5 wraps); 2808 cases each on PRBS7, PRBS31 and 8b/10b, no miss or wrap | (no row) | benches/capture.py on the model bench's laws, 3d521a5 (doc/loop_defaults.rst) | model, extracted DCO laws |
-| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | **9.61** / 9.28 / 8.32 µs (seeds 1 to 4 in the model, not in CI: 8 of 792 relocks above 10 µs, all at ss, listed in doc/failures.md) | ≤ 10 µs (warm_relock); stretch ≤ 5 µs: missed | CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc) | model |
+| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | **9.77** / 9.47 / 8.32 µs (with CONFIRM's first-window bias; 9.61 / 9.28 / 8.32 before it; seeds 1 to 4 in the model, not in CI, before the bias: 8 of 792 relocks above 10 µs, all at ss, listed in doc/failures.md) | ≤ 10 µs (warm_relock); stretch ≤ 5 µs: missed | `signoff sim signoff/rx.toml model --corner C -j 1` on 09bdc36's tree (one corner a run) | model |
 | Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.375** / 0.336 / 0.375 UIpp (CTLE and sampler offset ±40.8 mV at tt in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing); at tt against frequency 0.87 / 0.27 / 0.24 / 0.34 / 0.38 / 0.34 UIpp at 1 / 2 / 5 / 10 / 20 / 50 MHz (below 0.3 at 2 and 5 MHz: no row there; doc/datasheet.rst) | ≥ 0.3 UIpp at 20 MHz (jtol_20mhz) | CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc) | model |
 | Eye width at ±30 mV, no RJ (R11); at the offset budget; at 1e-12 with 10 ps RJ and the budget | 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
-| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | **0 failures in 31 cases** (stall_14lsb_r5 with R5's gains and the defaults, PRBS31 and 8b/10b cold and warm cases, enable low and presetn from TRACK at the DCO's top and bottom); 0 unknown outputs; in the model, R5's stall with R5's gains still raises `locked` above the rate in 9 of 60 seeds (r5_stall_above_rate, pending) | 0, ≥ 8, 0 (logic_failures, logic_cases, logic_unknown_outputs: met) | CI | logic |
+| Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | **0 failures in 31 cases** (stall_14lsb_r5 with R5's gains and the defaults, PRBS31 and 8b/10b cold and warm cases, enable low and presetn from TRACK at the DCO's top and bottom); 0 unknown outputs; in the model, R5's gains lock more than 0.25 % off in 0 of 60 seeds with CONFIRM's first-window bias (11 of 60 without it; doc/failures.md) | 0, ≥ 8, 0 (logic_failures, logic_cases, logic_unknown_outputs: met) | CI | logic |
 | Start-up from 0 V (R14): pads within 10 mV of vcm after the supply ramp's start; `locked` after it (T_START 128 µs, then the first lock on the model) | 98.1 / 105.7 / 93.0 µs; 164.9 / 155.3 / 171.6 µs; bias, DAC, CTLE tail and headroom within 0.02 %, the ring at START's end within 0.003 % of its operating point | the project's startup rows (met) | CI | transistors (supply ramp, bias, en_fast, CTLE, ring), model (first lock) |
 | rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup **−4.93 ns** at ss, +0.566 ns at ff (worst by stage at ss: S4 −4.93, S3 and the kick's candidates −4.72 and −4.70, the verdicts −4.61; doc/logic.md); hold +0.467 / +0.116 ns; 0 route and 0 antenna violations; 22,157 cells, 193,730 µm²; 55.4 wall minutes on four threads in CI (earlier routes of this design: −3.92 ns at ss at dfb753a; −1.49 ns at ss after global routing at 7596069) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts; hold, route, antenna: met) | CI | flow |
 

@@ -881,7 +881,7 @@ sinusoidal jitter up to 0.5 UIpp at 10 to 50 MHz intg's window means moved at mo
 misses a stall entered from above. The count of sign changes of c a window separates without
 sinusoidal jitter but reads 12 to 41 a window on a true lock under the JTOL row's jitter, so not on
 its own. Runs: scratch drivers on the model in a clone of 4a39b38 (build/, not committed). It was
-open in signoff/pending (r5_stall_above_rate); the fix below was reverted.
+open in signoff/pending (r5_stall_above_rate) until the fix below was taken on its own (attempt 3).
 Tried, not taken (model and RTL at d3c028f, scratch drivers in build/, not in CI). Over seeds 60 to
 119 from +14 codes and from +0.5, +1.0, +1.5, +2.0, +2.5 and +3.0 % (420 starts), R5's gains lock
 more than 0.25 % off in 114 and fail to lock within 40 µs in 25; the defaults lock off in none.
