@@ -118,6 +118,14 @@ ff    0 wraps in 792, worst 40.3 µs   5 wraps in 792 (64.9 to 74.7 µs)
 
 No case without a right lock in either.
 
+Again with CONFIRM's first-window bias (model/loop.py at 09bdc36's tree; ``python3 -m benches.capture
+--runs DIR --corners tt,ss,ff --jobs 1 --pattern P`` on the laws and pulses of that tree's model bench
+runs at tt, ss and ff, seeds 1 to 24, both channels, both jitter cases; PRBS7 at every rate of the
+grid, PRBS31 and 8b/10b at every other; 111, 61 and 62 s wall on one process; not in CI): PRBS7 2808
+cases, 0 misses, 0 wraps, worst 40.3 µs (ff 1.125 Gb/s, short channel, 10 ps, seed 8); PRBS31 1296,
+0 / 0, worst 41.9 µs (tt 1.175 Gb/s, short, 1 ps, seed 2); 8b/10b 1296, 0 / 0, worst 40.4 µs (ff 1.275
+Gb/s, long, 10 ps, seed 10). In all 5400 cases, 0 wraps, as before the bias.
+
 Defaults judged
 ---------------
 
