@@ -1142,3 +1142,16 @@ there. Not taken: the flow bench's time-out is 80 minutes and CI's flow took 55 
 mapping. The wrapper is kept out of flow/ (the runs: build/ scratch, rtl/ at d3c028f); the next
 step is the slow cones in rtl/ (the bias's product, S3, xl - 2 delta, the kick's candidates) and
 then this mapping again.
+
+## Lane bench: a longer largest time step moves the ring's frequency (tried, not taken)
+To cut the lane's CPU (8.5 of its 15.3 CPU minutes at tt are the judged run, 3.03 CPU s a bit sent),
+its decks' largest time step (benches/lane.py T_STEP_S, the transient's step with no separate
+maximum) was doubled from 10 to 20 ps in a scratch copy, on the grounds that error control takes the
+edges' steps anyway. The lane at tt (`signoff sim signoff/rx.toml lane --corner tt -j 1` on 8576819's
+tree with that one change): the alignment deck took 81.0 CPU s against 142.3, but read the DCO -598.9
+ppm from rate/2 at band 1 fine 226 against -36.6 ppm at 10 ps, and the bench stopped on R6's 500 ppm
+(the law's own transients, run at their own step, read the same 625.1975 MHz anchor in both runs).
+Cause: the ring's period in the lane's deck depends on the step between its edges at the 0.05 % level,
+so the step away from the edges is not free; the law and the lane would both have to move to the
+coarser step, and the judged figures then rest on a less converged ring. Not taken: T_STEP_S stays
+10 ps.
