@@ -15,11 +15,23 @@ RX_RTL_DIR ?= $(RX_ROOT)/rtl
 export VERILOG_FILES      = $(RX_RTL_DIR)/rx_pkg.sv $(filter-out %/rx_pkg.sv,$(sort $(wildcard $(RX_RTL_DIR)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 
+# Synthesis: the stock script with rx_logic's mapping (flow/synth.tcl, flow/abc_speed.script: abc's
+# `map` held to 2.0 ns at tt, then &nf on the structure it left); -noabc leaves out the generic abc
+# inside Yosys's `synth -run fine:`, which rewrote the Kogge-Stone adders (Yosys's and
+# rtl/rx_add.sv's) as ripples. Synthesis alone, rtl/ at e682563, OpenSTA at ss with
+# flow/constraint.sdc and no wires: worst clk_word slack -5.11 ns with the stock script, -3.63 with
+# -noabc, -2.15 with one &nf, -0.885 with this script (-0.53 with the kick's pick by a shifter,
+# rtl/rx_loop.sv). Routed with the pick (flow/rx_logic.sh on four threads): -1.36 ns at ss, +0.55 at
+# ff, in 24.7 minutes (doc/failures.md).
+export SYNTH_SCRIPT = $(RX_FLOW_DIR)/synth.tcl
+export SYNTH_ARGS   = -noabc
+
 # Constraints: one SDC, read at every step (ORFS copies it into its results and writes it again
 # after each step). RX_SDC names it for the post-CTS hook, where SDC_FILE is unset.
 export SDC_FILE = $(RX_FLOW_DIR)/constraint.sdc
 export RX_SDC   = $(RX_FLOW_DIR)/constraint.sdc
 # ABC's delay target: clk_word's period (the SDC's first clock is computed, so it is given here).
+# The stock speed script does not read it; flow/abc_speed.script carries its own target (2.0 ns).
 export ABC_CLOCK_PERIOD_IN_PS = 6400
 
 # Adders: abc's own, not the kit's full-adder cells. sky130hd's platform sets ADDER_MAP_FILE
@@ -56,6 +68,15 @@ export FAST_LIB_FILES = $(RX_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # minutes.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
+# The die 2.5 um beyond the core on each side (the stock margin is 1 um), so that the I/O pins (0.8
+# um deep from the die's edge: met3 on the sides, met2 at top and bottom) clear the via stacks of a
+# power stripe that lies at the core's edge. With 1 um, a core 692.3 um wide (a variant of the kick,
+# not kept, at 144,016 um2 of cells) put the last met4 stripe (x 692.65 to 694.25 um) beside three
+# of fine's pins (694.055 to 694.855 um): detailed routing held 6 met3 spacing violations between
+# them and VSS from its fifth iteration on, in stubborn-tile passes of about a minute each, until
+# the run was ended. With 2.5 um (core 706.6 um wide) the routed run of the present RTL ended with
+# none.
+export CORE_MARGIN      = 2.5
 # Cells spread by padding (sites each side): packed at the stock 0, the detailed router began with
 # 3500 violations, mostly met1 shorts at the cells' pins, and took about 2 minutes an iteration.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2

@@ -17,9 +17,9 @@
 //   S2, falling edge k + 3/2: fine = sat((B + (c_lo + c_hi) u) >> KICK_FRAC), B = (intg >>> 6) - R
 //     with intg as it was after rising edge k - 1 (a falling copy): the 33 candidates for
 //     c_lo + c_hi = -16..16 are formed beside each other, saturated and registered at falling edge
-//     k + 1/2 (a full word from their operands); S0's one-hot of c_lo (falling k + 1/2) picks 17
-//     rows of them (a full word to the launch), S1's one-hot of c_hi one row (an AND-OR, half a
-//     word). band_dac from a falling copy of band beside it. A word
+//     k + 1/2 (a full word from their operands); S0's one-hot of c_lo (falling k + 1/2), taken to
+//     binary, picks 17 rows of them by a shifter (a full word to the launch), S1's one-hot of c_hi
+//     one row (an AND-OR, half a word). band_dac from a falling copy of band beside it. A word
 //     after a load fine is intg's code.
 //   S3, rising edge k + 2: I = c ui (radix 8: two multiples of ui and one add); beside it CONFIRM's
 //     and TRACK's (c - b) ui, b CONFIRM's bias as the schedule carried it (a carry-save row more).
@@ -857,15 +857,29 @@ module rx_loop
     assign kc_n[j] = s_j[KS-1] ? '0 : (s_j[KS-2:W_FINE+KICK_FRAC] != '0) ? W_FINE'(FINE_MAX)
                                                                          : s_j[W_FINE+KICK_FRAC-1:KICK_FRAC];
   end
-  // the pick: row b = the candidate for c_lo + b - 8 (c_lo's one-hot from S0 picks it among 17: a
-  // falling-to-falling path), then c_hi's one-hot from S1 picks one row (half a word)
-  logic [W_FINE-1:0] k_row [0:16];
-  always_comb
-    for (int b = 0; b < 17; b++) begin
-      k_row[b] = '0;
-      for (int a = 0; a < 17; a++)
-        if (clo_oh[a]) k_row[b] = k_row[b] | kc[a + b];
-    end
+  // the pick: row b = the candidate for c_lo + b - 8 (c_lo from S0 picks it among 17: a
+  // falling-to-falling path), then c_hi's one-hot from S1 picks one row (half a word). The rows by
+  // one-hot (17 x 17 x 10 AND terms, each candidate into 17 gates) held the densest of detailed
+  // routing's first violations (doc/failures.md).
+  // c_lo + 8 in binary from S0's one-hot, then the rows kc[a + b] (b = 0..16) by a shifter on a's
+  // bits 16, 8, 4, 2, 1 (each candidate drives two muxes, not 17 AND terms)
+  logic [4:0] k_a5;
+  always_comb begin
+    k_a5 = '0;
+    for (int a = 0; a < 17; a++) if (clo_oh[a]) k_a5 = k_a5 | 5'(a);
+  end
+  // (a = 16 leaves bits 3..0 at zero: past the first stage only rows 0..16 matter, and the
+  // candidates 17..32 go on as they are when a < 16)
+  logic [W_FINE-1:0] k_t16 [0:16], k_t8 [0:23], k_t4 [0:19], k_t2 [0:17], k_row [0:16];
+  always_comb begin
+    for (int i = 0; i < 17; i++) k_t16[i] = k_a5[4] ? kc[i + 16] : kc[i];
+    for (int i = 0; i < 9; i++)   k_t8[i] = k_a5[3] ? k_t16[i + 8] : k_t16[i];
+    for (int i = 9; i < 17; i++)  k_t8[i] = k_a5[3] ? kc[i + 8] : k_t16[i];
+    for (int i = 17; i < 24; i++) k_t8[i] = k_a5[3] ? kc[i + 8] : kc[i];
+    for (int i = 0; i < 20; i++) k_t4[i]  = k_a5[2] ? k_t8[i + 4] : k_t8[i];
+    for (int i = 0; i < 18; i++) k_t2[i]  = k_a5[1] ? k_t4[i + 2] : k_t4[i];
+    for (int i = 0; i < 17; i++) k_row[i] = k_a5[0] ? k_t2[i + 1] : k_t2[i];
+  end
   logic [W_FINE-1:0] f_or [0:62];
   for (genvar j = 0; j < 32; j++) begin : g_leaf
     if (j < 17) begin : g_used

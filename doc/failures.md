@@ -1155,3 +1155,45 @@ Cause: the ring's period in the lane's deck depends on the step between its edge
 so the step away from the edges is not free; the law and the lane would both have to move to the
 coarser step, and the judged figures then rest on a less converged ring. Not taken: T_STEP_S stays
 10 ps.
+
+## rx_logic's flow: abc's mapping held to a delay target, and the kick's crossbar (attempt 5)
+Mapping. Synthesis alone (ORFS's synthesis and OpenSTA at ss_100C_1v60 with flow/constraint.sdc, no
+wires, rtl/ at e682563) gave a worst clk_word slack of -5.110 ns with the stock flow, -3.626 with
+SYNTH_ARGS -noabc, -2.148 with one &dch and &nf (attempt 4), the same with `&nf -D 2500` (the same
+netlist: &nf takes no target), and -1.469, -1.034 and -0.725 ns with `map -D` at 2.6, 2.2 and 2.0 ns
+(abc's Liberty is tt), the rx_loop paths at -0.02 with 2.0 ns; but that block grew to 21,692 cells,
+2,842 of them inverters, and to global routing (two threads) it had 1,355 mm of wire against 1,185
+stock, with placement's routability inflation at +35 %. Fix (flow/synth.tcl, flow/abc_speed.script):
+the stock synthesis with the script `strash; dch; map -D 2000; &get -n; &st; &nf; &put`, then the
+stock buffering and sizing: &nf remaps map's structure and takes its inverters into cells; -0.885 ns
+(rx_loop -0.58) in 18,360 cells (455 inverters), 155,356 um2.
+Crossbar. Detailed routing's first iteration (two threads, the same placement settings) took 12:05
+CPU minutes and ended with 5,739 violations on the stock netlist, 16:07 and 7,964 on attempt 4's; the
+extra ones were met1 spacing and shorts, and the densest bins held the kick's candidates (kc) and the
+launch flops: the 17 x 17 x 10 AND-OR by which c_lo's one-hot picked 17 rows, each candidate into 17
+gates. Fix (rtl/rx_loop.sv): c_lo + 8 in binary and a five-stage shifter pick the rows (each
+candidate into two muxes); the candidates, every register and every edge are as before,
+tests/test_loop_rtl.py's nine replays equal and the logic bench 0 failures of 31. Synthesis alone:
+-0.530 ns, 17,896 cells, 149,949 um2. Tried, not kept: 17 unsaturated candidates with c_lo's multiple
+added after S0 (144,016 um2, the fastest routing: a first iteration of 5,249 violations in 7:40 CPU
+minutes on four threads), -2.44 ns after global routing on its longer launch path.
+Whole flow (flow/rx_logic.sh on four threads, rtl/ at e682563 with the shifter, a load of 1 to 4 on 8
+cores): 24.7 wall minutes and 65.4 CPU minutes (CI at 1f807f4: 63.2 and 179.2); synthesis 77 s,
+floorplan 27, placement 212, the tree 112, routing 958 (detailed 760), finishing 69, the report 27.
+Detailed routing went 5,294, 956, 656, 58, 16, 0 violations (26:55 CPU minutes), then 21 antenna nets,
+30 diodes and a second pass (421, 137, 100, 0). Routed: setup -1.359 ns at ss and +0.545 at ff, hold
++0.495 / +0.109, 0 route and 0 antenna violations; 24,303 cells and 717 diodes (most from the 50 %
+antenna margin after global routing), 204,272 um2 in a core of 497,757 um2, 834 mm of wire. Open:
+setup at ss, about twenty register groups at -1.1 to -1.4 ns with none ahead (kc -1.36, s3_ik -1.35,
+the launch from clo_oh -1.31, intg -1.30, the mode's detector pick -1.28, the schedule -1.18).
+
+## rx_logic's flow: I/O pins beside a power stripe at the core's edge
+In a run of the flow with a smaller block (the kick variant above, 144,016 um2 of cells,
+CORE_UTILIZATION 30 and the stock CORE_MARGIN of 1 um: core 692.3 um wide, die 694.855 um) the last
+met4 stripe's via stack (x 692.65 to 694.25 um) lay beside three of fine's met3 pins (694.055 to
+694.855 um), and detailed routing held 6 met3 spacing violations between them and VSS from its fifth
+iteration on, which routing can't change; its stubborn-tile passes took about a minute each and the
+run was ended in its 16th iteration. At e682563's block (core 719.9 um wide) the same stripe had
+left 0.38 um to the pins. Fix: CORE_MARGIN 2.5 (flow/config.mk): the pins start about 1.7 um beyond
+the core's edge, about 0.9 um clear of a stripe centred on it; the run above (core 706.6 um wide)
+ended with none.

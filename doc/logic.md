@@ -102,7 +102,7 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | S0 | falling k + ½ | lo half of W_k, both detectors: c_lo − r_w (ABPD), c_lo (IAPD); c_lo's one-hot (17) for the mode's detector; transitions, odd runs, edge errors of bits 0-7 | d_lo, e_lo, the copies; r_w (falling copy) as after rising k − 1; the mode as after rising k picks the one-hot's detector (the last gate) | below the table | below the table |
 | S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits: S0's term and the hi half's two sums of four as a carry-save row and one adder), c_hi's one-hot (17), n_trans, n_odd, n_eerr (likewise) | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k picks the detector | below the table | below the table |
 | kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | below the table | below the table |
-| S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: 17 rows picked, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | below the table | below the table |
+| S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: taken to binary, 17 rows picked by a five-stage shifter, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | below the table | below the table |
 | DAC | ckd4 rising k + 1¾ | idac10's retiming register (outside rx_logic) | band, fine | | |
 | S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP} | S1's c; ui's multiples; the constants (registered) | below the table | below the table |
 | S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | below the table | below the table |
