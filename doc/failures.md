@@ -960,8 +960,33 @@ R6 is met by where its one acquisition (seed 1) stores: rx_logic's own acquisiti
 349 in both. CI's fine 228 at 0c1aacc was one such draw. Runs: scratch drivers on the model and on
 rx_logic in Verilator in a working tree at e682563 with the bias (build/, not committed). Not fixed:
 a stored code averaged over a window of intg (still intg's, as R6 asks) or a smaller wander in TRACK
-would give R6 a margin that does not rest on the seed; neither was tried. It stays on
-signoff/pending (r6_stored_code_wander).
+would give R6 a margin that does not rest on the seed. It stays on signoff/pending
+(r6_stored_code_wander).
+Tried, not taken (attempt 1; model/loop.py and rtl/rx_loop.sv in a working tree at 09bdc36, scratch
+drivers in build/, not committed): the wander is a limit cycle of about 79 words a period. Over
+seeds 1 to 30 on the lanes' tt and ff laws the model's stores landed beyond 500 ppm in 6 and 19 of
+30; intg's code averaged over TRACK's last complete window, or its last two, in 0 of 30 at both (over
+1,950 two-window means none beyond; the worst at ff 0.29 codes inside the bound, ff's long-run mean
+348.11 lying 0.61 codes inside it). Built as a rule (each window sums intg's code; STORE from TRACK
+writes the mean of the last two complete windows, rounded half up, intg's code before the first; 73
+flops off intg's recursion; tests of the mean and an RTL-against-model store test passed, the nine
+replays equal): rx_logic's acquisitions on the lanes' laws over seeds 1 to 8 stored (1, 226) and (0,
+348) every time, 0 beyond 500 ppm; the lane at ff read -43.9 ppm and 0.0068 UI of drift (+436.8 ppm
+and -0.067 UI before), at tt as before. Not taken: the model bench at ss (`signoff sim signoff/rx.toml
+model --corner ss -j 1`) read warm_relock 12.40 us (9.47 before): the mean stored (2, 601) where the
+code at the store's edge had been (2, 602), and from 601 the warm case misses its first capture (the
+next note); the logic bench's idle_phases_r10_fast (1 failure of 31) and tests/test_rtl_acquire.py
+compare STORED with intg's code at the freeze, the rule this would change.
+
+## Model: the warm sweep misses its first capture from one stored code (open)
+Found with the stored-code mean above. The model bench's worst warm case at ss (PRBS31, stored band 2
+code 600 drifted +1 %, short channel, 1 ps), replayed with the stored code forced after the first lock
+and the warm unit's registers formed again (a scratch driver on the model at 09bdc36 and on the mean's
+tree, the same times in both): from stored fine 597 to 602 the relock takes 5.46 us, from 596 and 603 to
+606 about 6.25, from 601 12.40 us: ACQ starts at 751, the sweep passes its reach unlocked at 6.79 us and
+reloads warm(base), confirms at 10.75 us and locks at 12.36 us. The bench's own run stores 602 there,
+one draw of TRACK's wander, so its warm_relock at ss (9.47 us) is met by that draw. Not fixed; on
+signoff/pending (warm_capture_miss_from_one_code).
 
 ## rx_logic's flow: the kept prefix levels doubled the block and its routing time
 With rx_add's prefix levels kept (7596069), the estimate at ss went from -2.99 to -0.99 ns and the
