@@ -115,7 +115,17 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | CP1's warm unit | rising | a 3-edge delay of cp1's loads; at its end the warm codes' third stage (warm(cp1), x − 2Δ) held | G3 | below the table | below the table |
 
 Each stage's worst setup slack (ns; routed runs of flow/rx_logic.sh on four threads, 5 % derate,
-6.4 ns). In CI at 653bc50 (routed, the flow's settings for CI's time: setup repaired on the worst endpoint
+6.4 ns). At fb02b59 (abc's mapping held to 2.0 ns, flow/abc_speed.script; the kick's rows picked by a
+shifter; CONFIRM's first-window bias; `RX_RTL_REV=HEAD NUM_CORES=4 flow/rx_logic.sh`, 26.2 wall
+minutes), ss_100C_1v60 / ff_n40C_1v95: the kick's candidates (kc) −1.41 / +3.81; S2's launch (fine)
+−1.38 / +1.67; S3 (I + K, s3_ik) −1.29 / +3.75; S4 (reach_wf; intg_f at ff) −1.28 / +2.10; the
+restart −1.26 / +3.88; the schedule (G1 xl) −1.10 / +3.89; S1 (c) −1.01 / +1.83; S0 (c_lo's
+one-hot) −0.96 / +1.80; the windows (q) −0.93 / +3.99; the bias (r_w) −0.88 / +4.03; the verdicts
+(eerr) −0.78 / +4.11; the deserialiser −0.57 / +0.55; the stored code's warm unit −0.23 / +4.17; the
+PRBS checker −0.13 / +4.28; CONFIRM's bias count (rwc, cb1) +1.19 / +4.76; worst −1.4046 / +0.549,
+hold +0.345 / +0.097, 0 route and 0 antenna violations (OpenSTA on the routed block with its
+extracted parasitics, endpoints grouped by register name; the grouping script is not committed).
+The repair works on the worst endpoint alone, so the groups sit within 0.5 ns of each other. In CI at 653bc50 (routed, the flow's settings for CI's time: setup repaired on the worst endpoint
 at each step), ss_100C_1v60 / ff_n40C_1v95: S4 (intg) −4.93 / +2.82; S3 (I + K, s3_ik) −4.72 / +2.93;
 the kick's candidates (kc) −4.70 / +2.00; the verdicts (sum_ok) −4.61 / +3.30; the schedule (G3)
 −4.28 / +3.01; the stored code's warm unit −4.21 / +2.98; the windows (Σc) −4.02 / +3.35; S1 (c)
