@@ -387,7 +387,7 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - CI
    * - rx_logic routed by the stock flow: setup, hold (worst of ss_100C_1v60 and ff_n40C_1v95, 5 %
        derate), route and antenna violations
-     - setup **−4.93** ns at ss, +0.566 ns at ff; hold +0.467 / +0.116 ns; 0 route, 0 antenna violations (22,157 cells, 193,730 µm²; 55.4 wall minutes on four threads)
+     - setup **−1.40** ns at ss, +0.549 ns at ff; hold +0.345 / +0.097 ns; 0 route, 0 antenna violations (25,607 cells, 214,993 µm²; 27.0 wall minutes on four threads in CI at 8b984e5)
      - slack ≥ 0, 0, 0 (flow_setup_slack: **missed at ss**, pending; the others met)
      - flow
      - CI
@@ -563,7 +563,7 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   one recursion a word, the kick launched on clk_word's falling edge 2.25 words after a word's last
   bit with the DAC's quarter-word retiming), met at ff_n40C_1v95 and missed at ss_100C_1v60:
   −3.92 ns routed at dfb753a, −1.49 ns after global routing at 7596069 (its prefix adders kept as
-  nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing at afc127f, and −4.93 ns routed in CI at 653bc50 with the flow's settings for CI's time (setup repaired on the worst endpoint at each step; signoff/pending).
+  nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing at afc127f, −4.93 ns routed in CI at 653bc50 with the flow's settings for CI's time (setup repaired on the worst endpoint at each step), and −1.40 ns routed in CI at 8b984e5 with abc's mapping held to a delay target and the kick's rows picked by a shifter (signoff/pending).
   The one-word loop before it read −51.19 ns.
 * **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.77 µs at tt (`signoff sim signoff/rx.toml model --corner tt -j 1` on 09bdc36's tree).
 * **The lane's stored code** (the project's own row r6_stored_code_wander): rx_logic stores intg's

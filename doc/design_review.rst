@@ -400,7 +400,7 @@ that neither the fix nor its test is in the project.
        or two old; fast adders in the flow.
      - The flow's setup rows, routed (flow/rx_logic.sh): ff met (+0.755 ns at dfb753a), ss still
        missed (-3.92 ns at dfb753a, -1.49 ns after global routing at 7596069, -4.93 ns routed in CI
-       at 653bc50; signoff/pending); tests/test_loop_rtl.py's nine replays, RTL against model word
+       at 653bc50, -1.40 ns routed in CI at 8b984e5 with abc's mapping held to 2.0 ns; signoff/pending); tests/test_loop_rtl.py's nine replays, RTL against model word
        for word (CI at 653bc50). Open: the ss row.
    * - V2
      - A missed cold capture costs a wrap: about one cold case in 80 at ss and at ff sweeps past the
@@ -472,7 +472,9 @@ that neither the fix nor its test is in the project.
        4 threads.
      - CI's wall time (the closing runs' record in doc/failures.md): the flow starts first on four
        threads; in CI at 653bc50 (green) it took 55.4 of CI's 63.9 minutes, the faults 7.6 after
-       it, so CI is over 30 minutes; open.
+       it; in CI at 8b984e5 (green; abc's mapping held to a delay target, the kick's rows by a
+       shifter) 27.0 of 31.8 minutes, 72 s past the lane's last corner, the faults 4.0 after it, so
+       CI is still over 30 minutes; open.
    * - V11
      - Stage 1's half-tails leave saturation at ss during long runs: 0.126 V of margin at rest,
        about −0.05 V with ±0.18 V at the input.

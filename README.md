@@ -30,7 +30,10 @@ fingers merged) and the other blocks' schematic netlists (junction areas and est
 simulations made in the same run at the same corner, an estimate with the noise and jitter it
 prints. Corners: tt 1.80 V 27 °C; ss 1.71 V 125 °C, res and cap high; ff 1.89 V −40 °C, res and
 cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME at 653bc50 (63.9 wall minutes on 8
-cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed).
+cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed); the rows of the loop, the lane and
+the flow were run again in CI at 8b984e5 (31.8 wall minutes on 8 cores; rx SIGNOFF OPEN with
+flow_setup_slack and the sampler bank's three rows open, dco_core SIGNOFF PASS, 536 tests passed and
+one listed miss), whose figures those rows give; every other row's figure it printed as before.
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
@@ -52,12 +55,12 @@ cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed).
 | CTLE chain's offset at the samplers' inputs, 200 mismatch samples by operating point | σ 9.18 / 8.19 / 10.00 mV, mean within 0.04 mV; the eye's and JTOL's offset budget \|mean\| + √(30² + (3σ)²) = 40.8 / 38.8 / 42.5 mV | (no row; counted in jtol_20mhz) | CI (model bench) | transistors |
 | Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges; PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31 and 8b/10b | **41.9** / 26.1 / 39.9 µs, no miss, no wrap | ≤ 60 µs (cold_lock) | CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc) | model, extracted DCO law |
 | Cold capture on the extracted DCO laws (`make capture`: tt, ss, ff, seeds 1 to 24, both channels, both jitter cases) | 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs (the loop before the pipeline: 0 / 1 / 5 wraps); 2808 cases each on PRBS7, PRBS31 and 8b/10b, no miss or wrap | (no row) | benches/capture.py on the model bench's laws, 3d521a5 (doc/loop_defaults.rst) | model, extracted DCO laws |
-| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | **9.77** / 9.47 / 8.32 µs (with CONFIRM's first-window bias; 9.61 / 9.28 / 8.32 before it; seeds 1 to 4 in the model, not in CI, before the bias: 8 of 792 relocks above 10 µs, all at ss, listed in doc/failures.md) | ≤ 10 µs (warm_relock); stretch ≤ 5 µs: missed | `signoff sim signoff/rx.toml model --corner C -j 1` on 09bdc36's tree (one corner a run) | model |
+| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | **9.77** / 9.47 / 8.32 µs (with CONFIRM's first-window bias; 9.61 / 9.28 / 8.32 before it; seeds 1 to 4 in the model, not in CI, before the bias: 8 of 792 relocks above 10 µs, all at ss, listed in doc/failures.md) | ≤ 10 µs (warm_relock); stretch ≤ 5 µs: missed | CI at 8b984e5 | model |
 | Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.375** / 0.336 / 0.375 UIpp (CTLE and sampler offset ±40.8 mV at tt in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing); at tt against frequency 0.87 / 0.27 / 0.24 / 0.34 / 0.38 / 0.34 UIpp at 1 / 2 / 5 / 10 / 20 / 50 MHz (below 0.3 at 2 and 5 MHz: no row there; doc/datasheet.rst) | ≥ 0.3 UIpp at 20 MHz (jtol_20mhz) | CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc) | model |
 | Eye width at ±30 mV, no RJ (R11); at the offset budget; at 1e-12 with 10 ps RJ and the budget | 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
 | Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | **0 failures in 31 cases** (stall_14lsb_r5 with R5's gains and the defaults, PRBS31 and 8b/10b cold and warm cases, enable low and presetn from TRACK at the DCO's top and bottom); 0 unknown outputs; in the model, R5's gains lock more than 0.25 % off in 0 of 60 seeds with CONFIRM's first-window bias (11 of 60 without it; doc/failures.md) | 0, ≥ 8, 0 (logic_failures, logic_cases, logic_unknown_outputs: met) | CI | logic |
 | Start-up from 0 V (R14): pads within 10 mV of vcm after the supply ramp's start; `locked` after it (T_START 128 µs, then the first lock on the model) | 98.1 / 105.7 / 93.0 µs; 164.9 / 155.3 / 171.6 µs; bias, DAC, CTLE tail and headroom within 0.02 %, the ring at START's end within 0.003 % of its operating point | the project's startup rows (met) | CI | transistors (supply ramp, bias, en_fast, CTLE, ring), model (first lock) |
-| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup **−4.93 ns** at ss, +0.566 ns at ff (worst by stage at ss: S4 −4.93, S3 and the kick's candidates −4.72 and −4.70, the verdicts −4.61; doc/logic.md); hold +0.467 / +0.116 ns; 0 route and 0 antenna violations; 22,157 cells, 193,730 µm²; 55.4 wall minutes on four threads in CI (earlier routes of this design: −3.92 ns at ss at dfb753a; −1.49 ns at ss after global routing at 7596069) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts; hold, route, antenna: met) | CI | flow |
+| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup **−1.40 ns** at ss, +0.549 ns at ff (abc's mapping held to 2.0 ns, flow/abc_speed.script; worst by stage at ss: the kick's candidates −1.41, the launch −1.38, S3 −1.29, S4 −1.28; doc/logic.md); hold +0.345 / +0.097 ns; 0 route and 0 antenna violations; 25,607 cells, 214,993 µm²; 27.0 wall minutes on four threads in CI (earlier routes of this design: −4.93 ns at ss in CI at 1f807f4 with the stock mapping; −3.92 ns at dfb753a) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts; hold, route, antenna: met) | CI | flow |
 
 How the margins moved from the schematic to the extracted ring, corner by corner, is in
 [doc/margins.rst](doc/margins.rst); in short:
@@ -106,13 +109,17 @@ requirements.txt, the channel subcircuits in build/gen, dco_core's GDS in build/
 layout/dco_core.py and its extracted netlist in build/extracted). `make lane` runs `signoff sim` on
 the lane at tt, prints its progress as it goes, and ends on where its results are and its figures;
 `make lane RATE=1.375` and `make lane CHANNEL=short` choose the rate and the channel (the CTLE
-boost is the channel's register value, model/registers.py). The lane printed 18.6 and 20.4 CPU
-minutes at ss and ff in CI at 1f807f4 (its log line: user and system seconds of the bench and of the
+boost is the channel's register value, model/registers.py). The lane printed 15.9, 14.8 and 16.1 CPU
+minutes at tt, ss and ff in CI at 8b984e5 (its log line: user and system seconds of the bench and of the
 ngspice, Verilator and Icarus runs it waited for; the judged run about half of it), one ngspice
 thread a run. `bash .ci/run` is what CI runs: it checks the machine's tools (installing
 Icarus or Verilator from Debian's packages if either is missing), prints the open items, then runs
 `make test`: signoff/rx.toml in the foreground, signoff/dco_core.toml and the tests beside it
-(CI at a1cc0af in a clean clone with an empty HOME: 24.3 minutes on 8 cores, 120 CPU minutes; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 389 tests passed; at 25923a7 27.1 minutes; at 8bbec5f 30.4 minutes, the flow taking 14.9 wall minutes at the end; with the pipelined loop, CI at 13d4f10 failed after 91 minutes (make test's rx run; the part of its log on record does not show which item), and a local run at afc127f still had the flow in detailed routing 54 minutes in; at 653bc50 63.9 minutes, the flow taking 55.4 of them on four threads and the three faults after it 7.6; at 1f807f4 (the same loop and RTL) 71.0 minutes, rx SIGNOFF OPEN with the same four open rows, dco_core SIGNOFF PASS, 503 tests passed, the flow 63.2 wall minutes (179.2 CPU minutes, the same routed figures) and the faults 6.4 after it: CI's 30 minutes are not met, doc/failures.md).
+(CI at a1cc0af in a clean clone with an empty HOME: 24.3 minutes on 8 cores, 120 CPU minutes; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 389 tests passed; at 25923a7 27.1 minutes; at 8bbec5f 30.4 minutes, the flow taking 14.9 wall minutes at the end; with the pipelined loop, CI at 13d4f10 failed after 91 minutes (make test's rx run; the part of its log on record does not show which item), and a local run at afc127f still had the flow in detailed routing 54 minutes in; at 653bc50 63.9 minutes, the flow taking 55.4 of them on four threads and the three faults after it 7.6; at 1f807f4 (the same loop and RTL) 71.0 minutes, rx SIGNOFF OPEN with the same four open rows, dco_core SIGNOFF PASS, 503 tests passed, the flow 63.2 wall minutes (179.2 CPU minutes, the same routed figures) and the faults 6.4 after it; at 8b984e5 (abc's mapping held to a delay target and the kick's rows
+picked by a shifter, CONFIRM's first-window bias) 31.8 minutes, rx SIGNOFF OPEN with flow_setup_slack
+and the sampler bank's three rows, dco_core SIGNOFF PASS, 536 tests passed and one listed miss, the
+flow 27.0 wall minutes and still the last of rx's benches by 72 s (the lane's last corner before
+it), the faults 4.0 minutes after it: CI's 30 minutes are missed by 1.8, doc/failures.md).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
 the machine; the project writes no check of its own for what it checks, and only its last line

@@ -1021,7 +1021,19 @@ rx SIGNOFF OPEN with the same four open rows, dco_core SIGNOFF PASS, 503 tests p
 minutes; the flow 63.2 wall minutes and 179.2 CPU minutes with the same routed figures as 653bc50's,
 then the faults 6.4 minutes. The tests alone on four workers at a load of about 7 took 10.0
 minutes (514 tests, tests/test_loop_rtl.py 573 s and tests/test_lane_bench.py 361 s of it; not in
-CI). abc's mapping (the note above) gave -2.03 ns routed but a flow of 84.7 minutes. Still open.
+CI). abc's mapping (the note above) gave -2.03 ns routed but a flow of 84.7 minutes.
+CI in a clean clone at 8b984e5 (abc's mapping held to a delay target and the kick's rows picked by a
+shifter, the note "abc's mapping held to a delay target"; CONFIRM's first-window bias): green, 31.8
+wall minutes (1907 s) under a load of 10 to 18; rx SIGNOFF OPEN (flow_setup_slack -1.4046 ns and the
+sampler bank's three rows), faults 3 of 3, dco_core SIGNOFF PASS, 536 tests passed and one listed
+miss in 14.8 minutes beside signoff. rx's spec runs took 1622 s: the flow 1621 s (synthesis 88,
+floorplan 29, placement 176, the tree 107, routing 1132, finishing 63, the report 26; the same routed
+figures as a run on a quieter machine), ending 72 s after the lane's last corner (ff, 16.1 CPU
+minutes); then the faults 241 s (the logic bench's fault the longest, 237 s; the model's 204, the
+DCO's 190). Still open: 1.8 minutes over 30, and the flow is still rx's last bench. What is left:
+the flow's detailed routing under CI's load (1132 s against 958 on a quieter machine, its antenna
+repair's second pass about two minutes of it), the lane's three corners (about 15 CPU minutes each,
+single-threaded), and the logic bench's fault.
 
 ## flow/rx_logic.sh: a step's grandchild outlived the script on a loaded machine
 In CI at afc127f (a load of 10 to 14 on 8 cores) tests/test_flow.py's
