@@ -33,7 +33,8 @@ cap low. "CI" is CI's `bash .ci/run` in a clean clone with an empty HOME at 653b
 cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed); the rows of the loop, the lane and
 the flow were run again in CI at 8b984e5 (31.8 wall minutes on 8 cores; rx SIGNOFF OPEN with
 flow_setup_slack and the sampler bank's three rows open, dco_core SIGNOFF PASS, 536 tests passed and
-one listed miss), whose figures those rows give; every other row's figure it printed as before.
+one listed miss: tests/test_loop_gain_switch.py's check that seed 1's code moves 4 codes after the
+gain switch, doc/failures.md), whose figures those rows give; every other row's figure it printed as before.
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|

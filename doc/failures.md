@@ -935,7 +935,7 @@ listed miss went with the bias.
 Taken again on its own (attempt 3, the bias of 0c1aacc's model, rtl/ and tests on e682563, without
 the law's start from the operating point): tests/test_loop_rtl.py's nine replays equal,
 tests/test_loop_cnf_bias.py's 34 pass, the logic bench 0 failures of 31, the whole suite 536 passed
-with the listed miss. The lane (`signoff sim signoff/rx.toml lane --corner C -j 1`): tt band 1 fine
+with the listed miss above back in (tests/test_loop_gain_switch.py, xfail, strict: seed 1's code moves 3 codes after the gain switch, not 4). The lane (`signoff sim signoff/rx.toml lane --corner C -j 1`): tt band 1 fine
 226 as before, -36.6 ppm in its alignment run and -26.6 ppm in the judged run, 0 errors in 152 bits;
 ff (0, 349), +436.8 ppm, 0 errors; ss (2, 421), -73.0 ppm, 0 errors (420 before). The model bench
 (`signoff sim signoff/rx.toml model --corner C -j 1`): cold_lock / warm_relock / jtol_20mhz ss 26.10
