@@ -570,6 +570,11 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   code at one edge of TRACK's wander (about ±3 codes, 311 ppm a code at tt), so the open-loop lane's
   500 ppm bound (R6) is met by its acquisition's seed; over seeds 1 to 8 the store landed beyond it
   in 1 of 8 at tt and 3 of 8 at ff (doc/failures.md). Not fixed.
+* **The warm capture from one stored code** (the project's own row warm_capture_miss_from_one_code):
+  the model bench's worst warm case at ss (PRBS31, band 2 code 600 drifted +1 %, short channel, 1 ps)
+  relocks in 5.5 to 6.3 µs from stored codes 596 to 606 except 601, from which the warm sweep misses
+  its first capture and relocks in 12.40 µs; the bench's run stores 602 (9.47 µs), so warm_relock at
+  ss is met by that draw (doc/failures.md). Not fixed.
 * The tool row lane_at_word_values: `signoff sim --at channel=short` writes an unquoted parameter that
   ngspice refuses; the lane takes the channel from its environment instead.
 
