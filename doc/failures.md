@@ -1234,3 +1234,17 @@ run was ended in its 16th iteration. At e682563's block (core 719.9 um wide) the
 left 0.38 um to the pins. Fix: CORE_MARGIN 2.5 (flow/config.mk): the pins start about 1.7 um beyond
 the core's edge, about 0.9 um clear of a stripe centred on it; the run above (core 706.6 um wide)
 ended with none.
+
+## rx_logic's flow: a denser core and a wider antenna margin, for CI's time (tried, not taken)
+Two whole flows on 8c389c1's RTL (flow/rx_logic.sh on four threads each, side by side on 8 cores,
+scratch copies of flow/; not in CI), to cut detailed routing's time that sets CI's tail. (1)
+CORE_UTILIZATION 35 (30 in flow/config.mk): global routing failed on congestion (GRT-0116 after its
+30 extra iterations, 1,234,837 um of global wire), as at 40 % on the first pipelined loop; 30 stays.
+(2) The antenna repair after global routing with 70 % of margin (50 in flow/antenna_margin.tcl):
+2,695 diodes against 869, and detailed routing still ended its first pass with antenna nets (21
+diodes inserted, a second pass of 146, 54, 54, 0 violations); the flow took 1468 s (1574 s for the
+50 % run at fb02b59 on a quieter machine, so the two times do not compare one for one), routed setup
+-1.4377 ns at ss and +0.496 at ff, hold +0.345 / +0.098, 0 antenna. Not taken: three times the
+diodes for no saved pass. What is left for the flow's time: the work of detailed routing itself
+(the smaller kick variant of the note "abc's mapping held to a delay target" routed fastest but
+missed its launch path).
