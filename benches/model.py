@@ -28,8 +28,9 @@ the simulations of this run.
        25 Mb/s steps plus the rates that lock at each band's edges, PRBS31 and 8b/10b at every other
        grid rate (EXTRA_RATES_BPS), each on both channels and both jitter cases (10 ps rms; 1 ps rms
        on the short channel), two seeds each. A lock counts only at the right frequency: after
-       `locked` rises the loop runs on and the DCO's mean frequency must be within LOCK_PPM of
-       rate/2 with `locked` held (S1, C2); otherwise the case reads the time-out.
+       `locked` rises the loop runs on and the DCO's mean frequency (its periods over the time they
+       took) must be within LOCK_PPM of rate/2 with `locked` held (S1, C2); otherwise the case reads
+       the time-out.
      warm_relock_us: the worst time from the wake request (warm START's wait t_warm included, S2)
        to `locked`, after a lock in each band that holds a rate and at band edges, idle, and the
        rate moved +1 % and -1 %, on each of the three patterns.
@@ -41,6 +42,19 @@ the simulations of this run.
        assumes are printed beside it.
   6. R7's figures at 1.125 Gb/s (sweep, band reloads, lock qualification) and P1's line (lock time
      against data RJ for r = 0 and the default r, short channel, 1.125 Gb/s).
+  7. The MSB carry. idac10's code step disturbs the ring's phase, most at the 511/512 carry, and
+     the loop dithers across it at the rate where its lock code sits there: the carry rate
+     2 f(b, 511.5) (two bits a DCO period) of the band b whose carry rate lies in 1.125 to 1.375
+     Gb/s (if none, a line says so and the carry cases are not run). The phase lost a unit cell
+     turned on is measured in this run at that band by benches/dac_code_step.py (511 -> 512 and
+     512 -> 511; the step with the largest |loss| / units_on, signed) and put in the link
+     (model/loop.py's dac_step_loss_s_per_unit). At the carry rate, with that loss: the cold cases
+     (PRBS7, both channels and both jitter cases, counted in cold_lock_us); JTOL at 20 MHz as above
+     but with the statistical eye built at the carry rate, printed as jtol_20mhz_carry_uipp and a
+     second time under jtol_20mhz_uipp (the row holds at both rates); and tracking with no SJ, the
+     data samplers' phases over CARRY_TRACK_S after lock against that eye: carry_track_error_prob
+     (the error probability of each data sample's phase bin, averaged over the samples) and
+     carry_track_phase_bins (bins of N_PHASE visited).
 Progress lines are flushed; the bench ends on its figures and exits non-zero when a simulation
 fails or a figure can't be made.
 """
@@ -81,6 +95,9 @@ N_PHASE = 128
 DCO_TRAN_CODES = (0, 512, 1023)   # transients a band
 DCO_CHECK = (1, 256)              # the law's check: a transient at a code between the others
 DAC_OP_CODES = (0, 511, 512, 1023)   # operating points a band: the ends and the MSB carry
+CARRY_STEPS = ((511, 512), (512, 511))   # the code steps across the MSB carry whose phase loss is measured
+CARRY_JOBS = 2                    # their transients, two ngspice sessions at a time
+CARRY_TRACK_S = 20e-6             # the tracking run at the carry rate after lock (no SJ)
 LAW_JOBS = 4                      # the law's 13 transients run 4 sessions at a time (one ngspice thread each):
                                   # the lane and model benches wait on the law, at the head of CI's longest path
 
@@ -159,12 +176,17 @@ def responses(pulses):
 
 def lock_is_right(lp, rate_bps):
     """Run on HOLD_AFTER_LOCK_S after `locked`: (right, mean frequency error in ppm). Right: locked
-    held throughout and the mean DCO frequency within LOCK_PPM of the data's rate/2."""
+    held throughout and the mean DCO frequency within LOCK_PPM of the data's rate/2. The mean
+    frequency is the ring's periods over the time they took (8 a word), so that it counts what moves
+    the ring's edges besides its code: the DAC's code-step phase loss, jitter and supply pushing."""
     n0 = sum(len(a) for a in lp.trace)
+    if n0 == 0:
+        raise ModelBenchError("lock_is_right: no word run before the lock")
+    t_lock = float(lp.trace_array()[n0 - 1, loop.T_TIME])       # the end of the word that raised locked
     lp.hold(HOLD_AFTER_LOCK_S)
     tr = lp.trace_array()[n0:]
     held = bool(np.all(tr[:, loop.T_LOCKED] == 1))
-    f_mean = float(np.mean(tr[:, loop.T_FDCO]))
+    f_mean = 8.0 * len(tr) / (float(tr[-1, loop.T_TIME]) - t_lock)
     err_ppm = (f_mean / (lp.link.rate_now_bps() / 2) - 1) * 1e6
     return held and abs(err_ppm) <= LOCK_PPM, err_ppm
 
@@ -185,10 +207,11 @@ def phases(tr, t0):
             "wraps": int(np.count_nonzero(wrap)), "reloads_up": int(np.count_nonzero((steps > 0) & ~wrap))}
 
 
-def cold_lock_case(law, resp, rate_bps, rj_s, seed, regs=None, keep=False, pattern="prbs7"):
+def cold_lock_case(law, resp, rate_bps, rj_s, seed, regs=None, keep=False, pattern="prbs7", dac_loss_s=0.0):
     """One cold lock on data `pattern`: dict(t_us, right, err_ppm, ...); t_us is T_LIMIT_S's when
-    no right lock."""
-    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp, pattern=pattern)
+    no right lock. dac_loss_s: the phase a DAC code step loses a unit turned on (the link's)."""
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp, pattern=pattern,
+                     dac_step_loss_s_per_unit=dac_loss_s)
     lp = loop.Loop(link, regs)
     t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
     t_lock = lp.run_until_locked(t0 + T_LIMIT_S)
@@ -287,10 +310,13 @@ def phase_ref_s(resp_record_t0_s, eye):
 
 
 def jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, sj_uipp, seed, regs=None, t_run_s=None, *,
-              offset_v):
+              offset_v, dac_loss_s=0.0):
     """True when the loop, locked and then under SJ of sj_uipp at sj_hz, stays locked and its data
-    samplers visit only phases where the eye's error probability (RJ, offset +-offset_v) is at most BER."""
-    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
+    samplers visit only phases where the eye's error probability (RJ, offset +-offset_v) is at most BER.
+    The eye must be built at rate_bps (eye_at); dac_loss_s: the link's DAC code-step loss a unit."""
+    check_eye_rate(eye, rate_bps)
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp,
+                     dac_step_loss_s_per_unit=dac_loss_s)
     lp = loop.Loop(link, regs)
     t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
     if lp.run_until_locked(t0 + T_LIMIT_S) is None:
@@ -310,29 +336,145 @@ def jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, sj_uipp, seed, re
     return held and worst <= BER, worst
 
 
-def jtol_uipp(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, seed=1, regs=None, hi=None, *, offset_v):
+def jtol_uipp(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, seed=1, regs=None, hi=None, *, offset_v,
+              dac_loss_s=0.0):
     """Bisection on the SJ amplitude (UIpp) between 0 and hi: the largest that passes, 0.01 UIpp."""
-    ok0, _ = jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, 0.0, seed, regs, offset_v=offset_v)
+    kw = dict(offset_v=offset_v, dac_loss_s=dac_loss_s)
+    ok0, _ = jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, 0.0, seed, regs, **kw)
     if not ok0:
         return 0.0
     lo, hi = 0.0, hi if hi is not None else max(1.0, 2e7 / sj_hz)
-    while jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, hi, seed, regs, offset_v=offset_v)[0] and hi < 200:
+    while jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, hi, seed, regs, **kw)[0] and hi < 200:
         lo, hi = hi, 2 * hi
     while hi - lo > 0.01:
         mid = 0.5 * (lo + hi)
-        if jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, mid, seed, regs, offset_v=offset_v)[0]:
+        if jtol_case(law, resp, eye, t_rec0_s, rate_bps, rj_s, sj_hz, mid, seed, regs, **kw)[0]:
             lo = mid
         else:
             hi = mid
     return lo
 
 
+# --- The MSB carry -------------------------------------------------------------------------------------
+
+
+def check_eye_rate(eye, rate_bps):
+    """An eye built at another rate than the link's fails (its UI must be the link's)."""
+    if not (rate_bps > 0 and abs(eye.ui_s * rate_bps - 1.0) < 1e-9):
+        raise ModelBenchError(f"the eye is built at {1 / eye.ui_s / 1e9:.4f} Gb/s, the link runs at "
+                              f"{rate_bps / 1e9:.4f} Gb/s")
+
+
+def eye_at(resp, t_rec0_s, rate_bps, name=""):
+    """The statistical eye at rate_bps from the (rate-free) step response: the pulse of one UI at that
+    rate, p(t) = s(t) - s(t - UI), on the step's grid from t_rec0_s (the pulse record's start, so that
+    the eye's t0 and the link's phase reference agree as at 1.25 Gb/s)."""
+    if not rate_bps > 0:
+        raise ModelBenchError(f"no eye at {rate_bps} b/s")
+    t = t_rec0_s + resp.dt_s * np.arange(resp.step_v.size)
+    ui = 1.0 / rate_bps
+    p = resp.step_v - np.interp(t - ui, t, resp.step_v, left=0.0)
+    return stateye.StatEye(t, p, ui, v_base=0.0, n_phase=N_PHASE, name=name)
+
+
+def carry_rates(law):
+    """[(band, rate)] of the bands whose MSB carry's rate lies in RATE_LO_BPS..RATE_HI_BPS: rate =
+    2 f(b, 511.5) (two bits a DCO period), f at 511.5 halfway between codes 511 and 512."""
+    out = []
+    for band in range(loop.N_BANDS):
+        rate = law.f_hz(band, 511) + law.f_hz(band, 512)
+        if RATE_LO_BPS <= rate <= RATE_HI_BPS:
+            out.append((band, rate))
+    return out
+
+
+def measure_carry_loss(folder, band, lib=None):
+    """The code steps across the MSB carry at `band` by transients of this run's netlist
+    (benches/dac_code_step.py, or lib with its API): ({(old, new): phase lost in s}, the loss a unit
+    turned on in s, signed: the step with the largest |loss| / units_on). Any failure raises."""
+    if lib is None:
+        from benches import dac_code_step as lib
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        losses = lib.measure(Path(folder), band, steps=CARRY_STEPS, jobs=CARRY_JOBS)
+        a = lib.loss_per_unit_s(losses)
+    except Exception as err:   # the code-step bench's own error, verbatim
+        raise ModelBenchError(f"the code-step bench (benches/dac_code_step.py) failed at band {band}: "
+                              f"{type(err).__name__}: {err}") from err
+    if not isinstance(losses, dict) or any(s not in losses for s in CARRY_STEPS):
+        raise ModelBenchError(f"the code-step bench gave {losses!r}, not a loss for each of {CARRY_STEPS}")
+    if not all(math.isfinite(float(losses[s])) for s in CARRY_STEPS) or not math.isfinite(float(a)):
+        raise ModelBenchError(f"the code-step bench gave a non-finite loss: {losses!r}, {a!r} a unit")
+    per_unit = [float(losses[s]) / loop.units_on(*s) for s in CARRY_STEPS]
+    if not any(abs(float(a) - x) <= 1e-9 * abs(x) + 1e-24 for x in per_unit):
+        raise ModelBenchError(f"the loss a unit {a!r} is none of the steps' loss over units on {per_unit}")
+    return {s: float(losses[s]) for s in CARRY_STEPS}, float(a)
+
+
+def carry_track(law, resp, eye, t_rec0_s, rate_bps, rj_s, seed, regs=None, t_run_s=CARRY_TRACK_S, *, offset_v,
+                dac_loss_s):
+    """Cold lock at rate_bps with the DAC's code-step loss, then t_run_s of tracking with no SJ: the data
+    samplers' phases (N_PHASE bins of a UI) against the eye at that rate (RJ, offset +-offset_v).
+    dict(locked, held, error_prob: the eye's error probability of each sample's phase bin averaged over
+    the samples (1.0 with no lock), bins: bins visited, worst: the largest over the visited bins,
+    samples, code_steps and carry_steps: fine-code changes and those across the MSB carry (bit 9), link)."""
+    check_eye_rate(eye, rate_bps)
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp,
+                     dac_step_loss_s_per_unit=dac_loss_s)
+    lp = loop.Loop(link, regs)
+    t0 = lp.cold_start(t_start_s=T_START_MODEL_S)
+    out = {"locked": False, "held": False, "error_prob": 1.0, "bins": 0, "worst": 1.0, "samples": 0,
+           "code_steps": 0, "carry_steps": 0, "link": link}
+    if lp.run_until_locked(t0 + T_LIMIT_S) is None:
+        return out
+    lp.hold(2e-6)
+    link.track_phase(N_PHASE, eye.t0_s - t_rec0_s)
+    n0 = sum(len(a) for a in lp.trace)
+    lp.hold(t_run_s)
+    tr = lp.trace_array()[n0:]
+    fine = tr[:, loop.T_FINE].astype(np.int64)
+    h = link.phase_hist()
+    _, p = eye.bathtub(offset_v, rj_s * rate_bps)
+    if h.sum() <= 0:
+        raise ModelBenchError("the carry's tracking run counted no data samples")
+    out.update(locked=True, held=bool(np.all(tr[:, loop.T_LOCKED] == 1)), error_prob=float(np.sum(h * p) / h.sum()),
+               bins=int(np.count_nonzero(h)), worst=float(np.max(p[h > 0])), samples=int(h.sum()),
+               code_steps=int(np.count_nonzero(np.diff(fine))),
+               carry_steps=int(np.count_nonzero((fine[1:] ^ fine[:-1]) & 512)))
+    return out
+
+
+def run_carry(law, res, t_rec0_s, regs_d, carry, *, offset_v, seed=1):
+    """At a carry (dict band, rate, loss_s_per_unit): JTOL at SJ_HZ and the tracking run, both on the long
+    channel with the nominal jitter and the eye built at the carry rate; fills carry's jtol_uipp and track."""
+    rate, a = carry["rate"], carry["loss_s_per_unit"]
+    eye_c = eye_at(res["long"], t_rec0_s, rate, name=f"long at {rate / 1e9:.4f} Gb/s")
+    t_begin = time.process_time()
+    carry["jtol_uipp"] = jtol_uipp(law, res["long"], eye_c, t_rec0_s, rate, RJ_NOM_S, SJ_HZ, seed, regs_d,
+                                   offset_v=offset_v, dac_loss_s=a)
+    say(f"# carry JTOL at {SJ_HZ / 1e6:g} MHz, {rate / 1e9:.4f} Gb/s (band {carry['band']}), DAC loss "
+        f"{a * 1e15:+.1f} fs a unit: {carry['jtol_uipp']:.3f} UIpp; {time.process_time() - t_begin:.0f} CPU s")
+    t_begin = time.process_time()
+    tk = carry_track(law, res["long"], eye_c, t_rec0_s, rate, RJ_NOM_S, seed, regs_d, offset_v=offset_v,
+                     dac_loss_s=a)
+    carry["track"] = tk
+    say(f"# carry tracking, {CARRY_TRACK_S * 1e6:.0f} us after lock, no SJ: " + (
+        "NO LOCK" if not tk["locked"] else
+        f"{tk['samples']} data samples in {tk['bins']} of {N_PHASE} phase bins, mean error probability "
+        f"{tk['error_prob']:.3g} (worst visited bin {tk['worst']:.3g}), {tk['code_steps']} code steps, "
+        f"{tk['carry_steps']} across the carry, locked {'held' if tk['held'] else 'LOST'}")
+        + f"; {time.process_time() - t_begin:.0f} CPU s")
+    return carry
+
+
 # --- The bench --------------------------------------------------------------------------------------
 
 
-def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v):
+def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v, carry=()):
     """Everything after the simulations: prints the figures and returns them. offset_v: the offset
-    bound at the samplers (the CTLE's with the samplers', benches/ctle_offset.py)."""
+    bound at the samplers (the CTLE's with the samplers', benches/ctle_offset.py). carry: dicts (band,
+    rate, loss_s_per_unit) of the MSB carries in range (carry_rates, measure_carry_loss): their cold
+    cases join the others, and each gets its JTOL and tracking run (figs["carry"], run_carry)."""
     regs_d = loop.default_regs()
     regs_d.update(regs or {})
     res = responses(pulses)
@@ -365,7 +507,20 @@ def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v):
                     rows.append(c)
             say(f"# cold {pattern} {rate / 1e9:.4f} Gb/s ({kind}): " + ", ".join(
                 f"{c['channel']} {c['rj_ps']:.0f} ps {'%.1f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % _why(c)}"
-                for c in rows if c["rate"] == rate and c["pattern"] == pattern))
+                for c in rows if c["rate"] == rate and c["pattern"] == pattern and c["kind"] == kind))
+    # the MSB carry's rate, PRBS7, with the DAC's code-step loss in the link
+    for cy in carry:
+        for channel, rj in JITTER_CASES:
+            for seed in (SEEDS[:1] if quick else SEEDS):
+                c = cold_lock_case(law, res[channel], cy["rate"], rj, seed, regs_d, pattern="prbs7",
+                                   dac_loss_s=cy["loss_s_per_unit"])
+                c.update(channel=channel, kind="carry")
+                rows.append(c)
+        say(f"# cold prbs7 {cy['rate'] / 1e9:.4f} Gb/s (band {cy['band']}'s MSB carry, DAC loss "
+            f"{cy['loss_s_per_unit'] * 1e15:+.1f} fs a unit): " + ", ".join(
+                f"{c['channel']} {c['rj_ps']:.0f} ps {'%.1f us' % c['t_us'] if c['right'] else 'NO LOCK (%s)' % _why(c)}"
+                f" (code {c['code']}, the law there {(law.f_hz(c['band'], c['code']) / (cy['rate'] / 2) - 1) * 1e6:+.0f} ppm)"
+                for c in rows if c["kind"] == "carry" and c["rate"] == cy["rate"]))
     worst = worst_case(rows)
     figs["cold_lock_us"] = worst["t_us"]
     figs["cold_lock_cases"] = len(rows)
@@ -442,6 +597,9 @@ def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v):
         f"{RJ_NOM_S * 1e12:.0f} ps rms, offset +-{offset_v * 1e3:.1f} mV in the eye, CTLE and sampler): "
         + ", ".join(f"{f / 1e6:g} MHz {a:.3f}" for f, a in amps.items())
         + f"; the model assumes: {probe.assumptions()}; {time.process_time() - t_begin:.0f} CPU s")
+
+    # the MSB carry: JTOL at 20 MHz and tracking at the carry rate, with the loss, the eye at that rate
+    figs["carry"] = [run_carry(law, res, t_l[0], regs_d, dict(cy), offset_v=offset_v) for cy in carry]
     return figs, rows, wrows
 
 
@@ -586,6 +744,51 @@ def write_plots(folder, law, pulses, regs_d, corner, *, offset_v, amps=None):
     return dict(zip(JTOL_FREQS_HZ, amps))
 
 
+def print_carry(carries, offset_v):
+    """The MSB carry's figures, each after a comment line naming its rate, band and loss."""
+    for cy in carries:
+        tk = cy["track"]
+        say(f"# the MSB carry of band {cy['band']}: {cy['rate'] / 1e9:.4f} Gb/s, DAC code-step loss "
+            f"{cy['loss_s_per_unit'] * 1e15:+.2f} fs a unit turned on (this run's benches/dac_code_step.py: "
+            + ", ".join(f"{o} -> {n} {v * 1e12:+.2f} ps" for (o, n), v in cy["losses"].items())
+            + f"); JTOL at {SJ_HZ / 1e6:g} MHz with the eye at that rate, long channel, data RJ "
+            f"{RJ_NOM_S * 1e12:.0f} ps rms, offset +-{offset_v * 1e3:.1f} mV")
+        figure("jtol_20mhz_uipp", cy["jtol_uipp"], f"at the carry rate {cy['rate'] / 1e9:.4f} Gb/s")
+        figure("jtol_20mhz_carry_uipp", cy["jtol_uipp"], f"band {cy['band']}, {cy['rate'] / 1e9:.4f} Gb/s")
+        say(f"# carry tracking: {CARRY_TRACK_S * 1e6:.0f} us after lock, no SJ, "
+            + ("no lock" if not tk["locked"] else
+               f"{tk['samples']} data samples, locked {'held' if tk['held'] else 'LOST'}, worst visited bin "
+               f"{tk['worst']:.3g}, {tk['code_steps']} code steps ({tk['carry_steps']} across the carry)")
+            + f"; an estimate: the model assumes {tk['link'].assumptions()}")
+        figure("carry_track_error_prob", tk["error_prob"], "mean over the data samples of the eye's error "
+               "probability at their phase")
+        figure("carry_track_phase_bins", tk["bins"], f"of {N_PHASE} visited")
+
+
+def carry_cases(law, folder, lib=None):
+    """The MSB carries in range at this corner (carry_rates), each with its loss a unit measured in
+    this run (measure_carry_loss): dicts band, rate, losses, loss_s_per_unit. None in range: a line
+    says so and the list is empty."""
+    found = carry_rates(law)
+    if not found:
+        say(f"# the MSB carry: no band's carry rate 2 f(b, 511.5) lies in {RATE_LO_BPS / 1e9:g} to "
+            f"{RATE_HI_BPS / 1e9:g} Gb/s at this corner (" + ", ".join(
+                f"band {b} {(law.f_hz(b, 511) + law.f_hz(b, 512)) / 1e9:.4f}" for b in range(loop.N_BANDS))
+            + " Gb/s): the carry cases are not run")
+        return []
+    out = []
+    for band, rate in found:
+        t0 = time.time()
+        say(f"# the MSB carry: band {band}, {rate / 1e9:.4f} Gb/s; measuring the code steps "
+            + ", ".join(f"{o} -> {n}" for o, n in CARRY_STEPS) + " (benches/dac_code_step.py)")
+        losses, a = measure_carry_loss(Path(folder) / f"dac_code_step_b{band}", band, lib)
+        say("# code-step phase loss: " + ", ".join(
+            f"{o} -> {n} {v * 1e12:+.2f} ps ({loop.units_on(o, n)} units on)" for (o, n), v in losses.items())
+            + f"; {a * 1e15:+.2f} fs a unit in the link; {time.time() - t0:.0f} s wall")
+        out.append({"band": band, "rate": rate, "losses": losses, "loss_s_per_unit": a})
+    return out
+
+
 def main():
     cpu0 = time.process_time()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -602,6 +805,7 @@ def main():
     say(f"# DCO law measured ({time.process_time() - cpu0:.0f} s of this process; ngspice's CPU in its logs); "
         f"its table in {folder / 'dco_law.json'}")
     figure("dco_law_check_ppm", check_ppm, f"band {DCO_CHECK[0]} code {DCO_CHECK[1]} against its transient")
+    carry = carry_cases(law, folder)
     pulses = measure_pulses(folder)
     # the step responses as measured, beside the law (benches/capture.py replays the cold cases on them)
     (folder / "pulses.json").write_text(json.dumps({ch: {"dt_s": val[3].dt_s, "step_v": val[3].step_v.tolist(),
@@ -613,12 +817,13 @@ def main():
     figure("ctle_offset_sigma_mv", off["sigma_v"] * 1e3, "the CTLE chain's offset at the samplers, sigma")
     figure("offset_budget_mv", off["budget_v"] * 1e3, "|mean| + sqrt(30^2 + (3 sigma)^2): the eye's and JTOL's offset")
     regs_d = loop.default_regs()
-    figs, rows, wrows = run_model(law, pulses, corner=corner, offset_v=off["budget_v"])
+    figs, rows, wrows = run_model(law, pulses, corner=corner, offset_v=off["budget_v"], carry=carry)
     p1_line(law, responses(pulses), regs_d)
     for name in ("eye_width_30mv_ui", "eye_width_30mv_short_ui", "eye_width_offset_ui", "eye_width_1e12_ui", "r7_sweep_us",
                  "r7_reload_us", "r7_lock_us", "r7_wraps", "cold_lock_cases", "cold_lock_misses",
                  "cold_lock_wraps", "warm_relock_cases", "cold_lock_us", "warm_relock_us", "jtol_20mhz_uipp"):
         figure(name, figs[name])
+    print_carry(figs["carry"], off["budget_v"])
     if os.environ.get("MODEL_PLOTS"):
         amps = write_plots(os.environ["MODEL_PLOTS"], law, pulses, regs_d, corner, offset_v=off["budget_v"],
                            amps=figs["jtol_uipp"])

@@ -30,6 +30,9 @@ What this model assumes, and every bench prints beside its figures (Link.assumpt
                       +10 %), under an assumed supply noise of supply_mvpp at supply_hz
   sampler             offset per sampler (volts) and an input-referred noise of sampler_noise_v rms
   quadrature          the four phases exactly T/4 apart (the drawn ring's error is a dco_core row)
+  DAC code step       where idac10 takes a new fine code (Loop's words), the ring's later edges
+                      come dac_step_loss_s_per_unit * units_on(old, new) later: the phase the code
+                      step loses, as a step at the DAC's retiming edge (0 by default: no loss)
 Every random draw comes from the Link's own generator (xorshift64*), seeded by seed: a Link
 repeats exactly.
 """
@@ -245,8 +248,9 @@ class Response:
 
 # Float state: fs[...]
 F_T_DCO, F_T_IDEAL, F_UI0, F_PPM, F_DRIFT, F_SJ_A, F_SJ_W, F_SJ_PH, F_RJ, F_DCO_J, F_PUSH, \
-    F_SUP_A, F_SUP_W, F_SN, F_OFF0, F_OFF1, F_OFF2, F_OFF3, F_DT, F_SPAN, F_F_LAST, F_T0, F_HN, F_PHREF = range(24)
-N_FS = 24
+    F_SUP_A, F_SUP_W, F_SN, F_OFF0, F_OFF1, F_OFF2, F_OFF3, F_DT, F_SPAN, F_F_LAST, F_T0, F_HN, F_PHREF, \
+    F_DAC_LOSS = range(25)
+N_FS = 25
 # Integer state: ist[...]
 I_HEAD, I_OLD, I_BSET, I_MODE, I_PAT, I_LFSR, I_PRBS, I_CONST = range(8)
 N_IS = 8
@@ -306,11 +310,27 @@ def _normal(rng):
     return math.sqrt(-2.0 * math.log(1.0 - u1)) * math.cos(2.0 * math.pi * u2)
 
 
+def units_on(old, new):
+    """idac10's unit cells a fine-code step from old to new turns on: the sum of 2^k over the bits k
+    that go 0 -> 1 (bit k switches 2^k units), new & ~old. Codes are integers 0..1023."""
+    for name, c in (("old", old), ("new", new)):
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c <= N_FINE - 1:
+            raise ValueError(f"units_on: {name} code {c!r} is not an integer in 0..1023")
+    return int(new) & ~int(old) & (N_FINE - 1)
+
+
 @njit(cache=False)
-def _half_word(fs, ist, rng, bt, bv, step, f_hz, f_hz2, out, hist):
+def _units_on(old, new):
+    """idac10's unit cells turned on by a fine-code step: sum of 2^k over the bits k that go 0 -> 1."""
+    return new & ~old & FINE_MAX
+
+
+@njit(cache=False)
+def _half_word(fs, ist, rng, bt, bv, step, f_hz, f_hz2, t_step, out, hist):
     """One ckd4 cycle (four DCO periods), the first two at f_hz and the last two at f_hz2 (a code
     that changes a quarter word into the cycle, at the DAC's retiming register): out[0] = d8, out[1] = e8 (bit i = d_in[i]),
-    returns the cycle's length in seconds. Generates data edges as the samplers need them. With
+    returns the cycle's length in seconds. t_step: the ring's phase step where the code changes (the
+    third period and every edge after it come t_step later; 0 for none). Generates data edges as the samplers need them. With
     fs[F_HN] > 0, each data sample's phase against the jitter-free (SJ-displaced) bit grid is
     counted into hist (Link.track_phase)."""
     t_start = fs[F_T_DCO]
@@ -320,6 +340,8 @@ def _half_word(fs, ist, rng, bt, bv, step, f_hz, f_hz2, out, hist):
     n_step = step.shape[0]
     s_inf = step[n_step - 1]
     for k in range(4):
+        if k == 2 and t_step != 0.0:
+            fs[F_T_DCO] += t_step
         t0 = fs[F_T_DCO]
         v_sup = fs[F_SUP_A] * math.sin(fs[F_SUP_W] * t0)
         period = (1.0 / (f_hz if k < 2 else f_hz2)) / (1.0 + fs[F_PUSH] * v_sup) + fs[F_DCO_J] * _normal(rng)
@@ -395,7 +417,7 @@ def _link_words(fs, ist, rng, bt, bv, step, f_tab, bands, fines, out_d, out_e, o
     out = np.zeros(2, np.int64)
     for n in range(bands.shape[0]):
         fs[F_F_LAST] = f_tab[bands[n], fines[n]]
-        out_t[n] = _half_word(fs, ist, rng, bt, bv, step, fs[F_F_LAST], fs[F_F_LAST], out, hist)
+        out_t[n] = _half_word(fs, ist, rng, bt, bv, step, fs[F_F_LAST], fs[F_F_LAST], 0.0, out, hist)
         out_d[n] = out[0]
         out_e[n] = out[1]
 
@@ -412,12 +434,15 @@ class Link:
     four samplers' offsets, 0/90/180/270 degrees, volts), sampler_noise_v (rms), dco_jitter_s_rms
     (a period), supply_mvpp and supply_hz (the assumed supply noise, a sine), push_per_v (relative
     frequency change a volt of supply: 0.5 % per 10 mV = 0.5), ppm and drift_ppm_per_us (the
-    rate's offset and its slope in time), phase_ui (the data's start against the DCO's)."""
+    rate's offset and its slope in time), phase_ui (the data's start against the DCO's),
+    dac_step_loss_s_per_unit (the phase a fine-code step loses a unit cell turned on, seconds, signed:
+    a negative figure gains phase; applied by Loop's words where the DAC takes a new code, so
+    half_word and half_words, which take a code a cycle from their caller, refuse a link with one)."""
 
     def __init__(self, rate_bps, dco_law, rj_ui_rms=0.0125, sj_uipp=0.0, sj_hz=20e6, seed=1,
                  response=None, channel="long", pattern="prbs7", offsets_v=(0.0, 0.0, 0.0, 0.0),
                  sampler_noise_v=0.5e-3, dco_jitter_s_rms=1e-12, supply_mvpp=2.0, supply_hz=1e6,
-                 push_per_v=0.5, ppm=0.0, drift_ppm_per_us=0.0, phase_ui=0.0):
+                 push_per_v=0.5, ppm=0.0, drift_ppm_per_us=0.0, phase_ui=0.0, dac_step_loss_s_per_unit=0.0):
         if not 0.5e9 <= rate_bps <= 3e9:
             raise ValueError(f"Link: rate {rate_bps} b/s is not a rate of this receiver")
         if not isinstance(dco_law, DcoLaw):
@@ -430,6 +455,13 @@ class Link:
                         ("supply_mvpp", supply_mvpp), ("sampler_noise_v", sampler_noise_v)):
             if not (math.isfinite(x) and x >= 0):
                 raise ValueError(f"Link: {name} must be finite and >= 0")
+        # the largest step (all 1023 units) within one period at the law's top: a larger figure is no
+        # phase disturbance of this ring (and a negative one would run its edges backwards)
+        loss = dac_step_loss_s_per_unit
+        if not (isinstance(loss, (int, float, np.floating, np.integer)) and math.isfinite(loss)
+                and abs(loss) * FINE_MAX < 1.0 / float(dco_law.table_hz().max())):
+            raise ValueError(f"Link: dac_step_loss_s_per_unit {loss!r} is not a finite phase loss under one "
+                             f"DCO period at 1023 units")
         self.dco_law = dco_law
         self.response = response if response is not None else Response.typed(channel)
         self.channel = channel
@@ -459,6 +491,8 @@ class Link:
         fs[F_OFF0:F_OFF0 + 4] = offsets_v
         fs[F_DT] = self.response.dt_s
         fs[F_SPAN] = self.response.dt_s * (self._step.size - 1)
+        fs[F_DAC_LOSS] = float(dac_step_loss_s_per_unit)
+        self.dac_step_loss_s_per_unit = float(dac_step_loss_s_per_unit)
         self._fs = fs
         self._ist = np.zeros(N_IS, np.int64)
         self._ist[I_PAT] = PATTERNS[pattern]
@@ -485,9 +519,10 @@ class Link:
         (time bit i, 0 oldest), of e8 is e_in[i] (the edge after it); t_s is the cycle's length."""
         if not (0 <= band < N_BANDS and 0 <= fine < N_FINE):
             raise ValueError(f"Link.half_word: no code band {band}, fine {fine}")
+        self._no_step_loss("half_word")
         f = self._f_tab[int(band), int(fine)]
         self._fs[F_F_LAST] = f
-        t = _half_word(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, f, f, self._out,
+        t = _half_word(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, f, f, 0.0, self._out,
                        self._hist)
         return int(self._out[0]), int(self._out[1]), float(t)
 
@@ -497,11 +532,17 @@ class Link:
         fines = np.asarray(fines, np.int64)
         if bands.shape != fines.shape or np.any((bands < 0) | (bands > 3) | (fines < 0) | (fines > 1023)):
             raise ValueError("Link.half_words: codes out of range or unequal lengths")
+        self._no_step_loss("half_words")
         n = bands.size
         d, e, t = np.zeros(n, np.int64), np.zeros(n, np.int64), np.zeros(n)
         _link_words(self._fs, self._ist, self._rng, self._bt, self._bv, self._step, self._f_tab,
                     bands, fines, d, e, t, self._hist)
         return d, e, t
+
+    def _no_step_loss(self, who):
+        if self._fs[F_DAC_LOSS] != 0.0:
+            raise ValueError(f"Link.{who}: the DAC's code-step loss is applied by Loop's words only, "
+                             "where the DAC takes the launched code")
 
     # --- the rate ---
     @property
@@ -592,7 +633,9 @@ class Link:
                 f"{self.supply_hz / 1e6:.3g} MHz with pushing {self._fs[F_PUSH]:.2f} % a 10 mV, "
                 f"sampler noise {self.sampler_noise_v * 1e3:.2f} mV rms, offsets "
                 + "/".join(f"{o * 1e3:+.1f}" for o in self.offsets_v) + " mV, pattern " + self.pattern
-                + f", response {self.response.name}, DCO law {self.dco_law.name}")
+                + f", response {self.response.name}, DCO law {self.dco_law.name}"
+                + (f", DAC code step {self.dac_step_loss_s_per_unit * 1e15:+.1f} fs a unit turned on"
+                   if self.dac_step_loss_s_per_unit != 0.0 else ""))
 
 
 # --- rx_logic's clk_word rules (rtl/rx_deser.sv, rx_detect.sv, rx_loop.sv; doc/logic.md) -----------
@@ -1319,12 +1362,13 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
     half word before it as the next word's bits 0-7, and rx_logic launches band and fine); the half
     word after it, whose first two DCO periods run at the DAC's old code and last two at the new
     one (the DAC's retiming register takes the launch on ckd4's rising edge, a quarter word after
-    it); the rising edge. Stops after the word whose edge raises locked when stop_locked. Returns
+    it; there the code step's phase loss, if the link has one, delays the ring's later edges); the
+    rising edge. Stops after the word whose edge raises locked when stop_locked. Returns
     (words run, time at the end)."""
     out = np.zeros(2, np.int64)
     for n in range(n_words):
         f_old = f_tab[ls[L_DAC_B], ls[L_DAC_F]]
-        t_now += _half_word(fs, ist, rng, bt, bv, step, f_old, f_old, out, hist)
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f_old, f_old, 0.0, out, hist)
         d_hi = out[0]
         e_hi = out[1]
         # the demultiplexers launch a ckd4 cycle's bits one cycle later: the falling edge takes the
@@ -1333,7 +1377,12 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
         e_lo = ls[L_PEND_E]
         _logic_fall(ls, regs, d_lo, e_lo)
         f_new = f_tab[ls[L_BAND_O], ls[L_FINE]]
-        t_now += _half_word(fs, ist, rng, bt, bv, step, f_old, f_new, out, hist)
+        # idac10's code step disturbs the ring's phase where the DAC takes the new code: its edges from
+        # then on come later by t_step = a * units_on(old, new), a = fs[F_DAC_LOSS] in s a unit (signed)
+        t_step = 0.0
+        if fs[F_DAC_LOSS] != 0.0:
+            t_step = fs[F_DAC_LOSS] * _units_on(ls[L_DAC_F], ls[L_FINE])
+        t_now += _half_word(fs, ist, rng, bt, bv, step, f_old, f_new, t_step, out, hist)
         fs[F_F_LAST] = f_new
         ls[L_DAC_B] = ls[L_BAND_O]
         ls[L_DAC_F] = ls[L_FINE]
