@@ -113,18 +113,19 @@ word by word.
      - RW
    * - 2
      - R
-     - [3:0] r, virtual earlies a word while unlocked (the acquisition bias)
+     - [3:0] r (r_near): virtual earlies a word while unlocked and the reach is near (REACH 1 or 2),
+       and always when R_FAR = 0; scaled by the last window's transitions
      - 4
      - RW
    * - 3
      - GAIN_A
      - [3:0] ki, [7:4] kp, acquisition
-     - ki 8, kp 11
+     - ki 7, kp 11
      - RW
    * - 4
      - GAIN_T
-     - [3:0] ki, [7:4] kp, tracking
-     - ki 6, kp 11
+     - [3:0] ki, [7:4] kp, tracking (TRACK, and CONFIRM after its first window)
+     - ki 6, kp 10
      - RW
    * - 5
      - KW
@@ -210,6 +211,12 @@ word by word.
      - GAIN_C
      - [3:0] ki, [7:4] kp, confirmation after the switch to IAPD
      - ki 7, kp 11
+     - RW
+   * - 22
+     - R_FAR
+     - [3:0] r_far: the sweep's bias while the reach is not near (REACH 0 or 3), not scaled (0: R's,
+       one rate)
+     - 8
      - RW
 
 Sequencer: OFF → START (en_bias, en_rx, en_fast, en_dco; wait T_START) → ACQ (ABPD with r, downward
