@@ -99,8 +99,8 @@ RETIME_PHASE = {"d0": "ck270", "e90": "ck270", "d180": "ck0", "e270": "ck90"}   
 # solves as with one supply node. The wires and loads are capacitors to ground: what charges them
 # is drawn by the block that drives them.
 SUPPLY_BLOCKS = {"rx_term": "vdd_term", "ctle_stage1": "vdd_ctle1", "ctle_stage2": "vdd_ctle2",
-                 "bias_gen": "vdd_bias", "idac10": "vdd_dac", "dco_core": "vdd_dco", "clk_div": "vdd_div",
-                 "sa_latch_x4": "vdd_sa", "tspc_demux4_x4": "vdd_dm"}
+                 "bias_gen": "vdd_bias", "idac10": "vdd_dac", "dac_reg": "vdd_reg", "dco_core": "vdd_dco",
+                 "clk_div": "vdd_div", "sa_latch_x4": "vdd_sa", "tspc_demux4_x4": "vdd_dm"}
 ENERGY_SPLIT_TOLERANCE = 0.005      # the blocks' sum against the supply's total
 ENERGY_SPLIT_FLOOR_J = 1e-18        # below 1 aJ a bit the sum and total are both nothing (the 1 Tohm shunts)
 # signoff writes each --at value into the header as `.param NAME=VALUE`; a word such as `short`
@@ -206,12 +206,13 @@ def en_dco_points(vdd_v):
 
 
 def control_sources(vdd_v, band, fine, boost):
-    """The bench's stand-ins for rx_logic's outputs: static CMOS levels on the code and enables,
-    and en_dco released by a real edge through 50 ohm (a bench driver) after the operating point."""
+    """The bench's stand-ins for rx_logic's outputs: static CMOS levels on the code (fine[9:0] on
+    fi0..fi9, band[1:0] on bi0, bi1, into dac_reg) and the enables, and en_dco released by a real
+    edge through 50 ohm (a bench driver) after the operating point."""
     if not (0 <= band <= 3 and 0 <= fine <= 1023):
         raise LaneError(f"no such DCO code: band {band}, fine {fine}")
-    levels = {f"c{k}": (fine >> k) & 1 for k in range(10)}
-    levels |= {"band0": band & 1, "band1": band >> 1 & 1}
+    levels = {f"fi{k}": (fine >> k) & 1 for k in range(10)}
+    levels |= {"bi0": band & 1, "bi1": band >> 1 & 1}
     levels |= {f"b{k}": bit for k, bit in enumerate(boost)}
     levels |= {"en_bias": 1, "en_rx": 1, "en_div": 1, "en_fast": 0}
     lines = [f"V{name} {name} 0 {vdd_v if bit else 0}" for name, bit in levels.items()]
@@ -238,6 +239,9 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
         f"Xctle1 padp padn c1p c1n b0 b1 b2 en_rx nbias {SUPPLY_BLOCKS['ctle_stage1']} 0 ctle_stage",
         f"Xctle2 c1p c1n c2p c2n b0 b1 b2 en_rx nbias {SUPPLY_BLOCKS['ctle_stage2']} 0 ctle_stage",
         f"Xbias en_bias nbias iref_dco iref_dac {SUPPLY_BLOCKS['bias_gen']} 0 bias_gen",
+        "* the code: dac_reg (transparent while en_dco is low, then taking it on ckd4's rising edges) to idac10 and dco_core",
+        "Xreg en_dco ckd4 " + " ".join(f"fi{k}" for k in range(10)) + " bi0 bi1 " + " ".join(f"c{k}" for k in range(10))
+        + f" band0 band1 {SUPPLY_BLOCKS['dac_reg']} 0 dac_reg",
         "Xdac " + " ".join(f"c{k}" for k in range(10)) + f" iref_dac ifine {SUPPLY_BLOCKS['idac10']} 0 idac10",
         f"Xdco en_dco band0 band1 ifine iref_dco ck0 ck90 ck180 ck270 ckdiv {SUPPLY_BLOCKS['dco_core']} 0 dco_core",
         f"Xdiv ckdiv en_div ckd4 ckd4b clk_word {SUPPLY_BLOCKS['clk_div']} 0 clk_div",
@@ -246,6 +250,7 @@ def lane_netlist(vdd_v, band, fine, driver_points, channel_name, boost):
         "* wires between blocks (estimates at 0.15 fF/um; the cells hold their own inner wires)",
         "Ccw_c1p c1p 0 4.5f $ 30 um, stage 1 to stage 2",
         "Ccw_c1n c1n 0 4.5f $ 30 um, stage 1 to stage 2",
+        *CODE_WIRES,
         *SAMPLER_WIRES,
         *CLOCK_WIRES,
         *sampler_bank(SUPPLY_BLOCKS["sa_latch_x4"], SUPPLY_BLOCKS["tspc_demux4_x4"]),
@@ -287,6 +292,8 @@ def energy_by_block_j(wave, vdd_v, t0_s, t1_s, bits):
 # The wires from ctle_stage 2 to the samplers and from dco_core to its loads (estimates at
 # 0.15 fF/um), and the four samplers with their demultiplexers: the DCO's loads in the lane, which
 # benches/dco_phase.py hangs on the drawn ring as they are here.
+CODE_WIRES = [f"Ccw_{name} {name} 0 15f $ 100 um, dac_reg to idac10 or dco_core"
+              for name in [f"c{k}" for k in range(10)] + ["band0", "band1"]]
 SAMPLER_WIRES = ["Ccw_c2p c2p 0 22.5f $ 150 um, stage 2 to the four samplers",
                  "Ccw_c2n c2n 0 22.5f $ 150 um, stage 2 to the four samplers"]
 CLOCK_WIRES = ["Ccw_ck0 ck0 0 15f $ 100 um to sampler D0 and demultiplexer D180's ckr",

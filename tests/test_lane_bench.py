@@ -441,7 +441,7 @@ def test_energy_by_block_known_answer():
     assert list(blocks) == list(lane.SUPPLY_BLOCKS)
     for name, amps in BLOCK_CURRENTS_A.items():
         assert blocks[name] == pytest.approx(1.8 * amps * 6e-9 / 5, rel=1e-9)    # V I T / bits
-    assert total == pytest.approx(1.8 * 4.5e-3 * 6e-9 / 5, rel=1e-9)             # 0.1 + ... + 0.9 mA
+    assert total == pytest.approx(1.8 * 5.5e-3 * 6e-9 / 5, rel=1e-9)             # 0.1 + ... + 1.0 mA
     # a current that steps inside the window: only the window's part counts
     wave["i(vvdd_dco)"] = np.where(wave["time"] < 5e-9, 0.0, -1e-3)
     blocks, _ = lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
@@ -458,7 +458,7 @@ def test_energy_by_block_fails_on_a_missing_column(drop):
 
 @pytest.mark.parametrize("extra_pct, fails", [(0.4, False), (-0.4, False), (0.6, True), (-0.6, True)])
 def test_energy_by_block_fails_where_the_blocks_miss_the_total(extra_pct, fails):
-    wave = split_wave(BLOCK_CURRENTS_A, extra_a=4.5e-3 * extra_pct / 100)
+    wave = split_wave(BLOCK_CURRENTS_A, extra_a=5.5e-3 * extra_pct / 100)
     if fails:
         with pytest.raises(lane.LaneError, match="past its own supply"):
             lane.energy_by_block_j(wave, 1.8, 2e-9, 8e-9, 5)
@@ -485,6 +485,7 @@ def test_every_block_of_the_lane_hangs_on_its_own_supply():
     for fields in instances:
         blocks[fields[-1]].add(fields[-3])
     assert blocks["rx_term"] == {nodes["rx_term"]} and blocks["dco_core"] == {nodes["dco_core"]}
+    assert blocks["dac_reg"] == {nodes["dac_reg"]} and blocks["idac10"] == {nodes["idac10"]}
     assert blocks["sa_latch"] == {nodes["sa_latch_x4"]} and blocks["tspc_demux4"] == {nodes["tspc_demux4_x4"]}
     ctle = [fields[-3] for fields in instances if fields[-1] == "ctle_stage"]
     assert ctle == [nodes["ctle_stage1"], nodes["ctle_stage2"]]
@@ -498,8 +499,8 @@ def test_every_block_of_the_lane_hangs_on_its_own_supply():
 
 
 # the stand-ins with a resistor from each block's vdd to its vss: block k draws 1.8 V / R_k
-SUPPLY_LOADS_OHM = {"rx_term": 1800, "ctle_stage": 900, "bias_gen": 3600, "idac10": 7200, "dco_core": 600,
-                    "clk_div": 2400, "sa_latch": 4800, "tspc_demux4": 9600}
+SUPPLY_LOADS_OHM = {"rx_term": 1800, "ctle_stage": 900, "bias_gen": 3600, "idac10": 7200, "dac_reg": 14400,
+                    "dco_core": 600, "clk_div": 2400, "sa_latch": 4800, "tspc_demux4": 9600}
 
 
 def loaded_standins(folder):
@@ -519,7 +520,7 @@ def test_the_lane_prints_each_blocks_known_energy(tmp_path):
     ui = 0.8e-9
     pj = {name: 1.8 ** 2 / ohms * ui * 1e12 for name, ohms in SUPPLY_LOADS_OHM.items()}
     expected = {"rx_term": pj["rx_term"], "ctle_stage1": pj["ctle_stage"], "ctle_stage2": pj["ctle_stage"],
-                "bias_gen": pj["bias_gen"], "idac10": pj["idac10"], "dco_core": pj["dco_core"],
+                "bias_gen": pj["bias_gen"], "idac10": pj["idac10"], "dac_reg": pj["dac_reg"], "dco_core": pj["dco_core"],
                 "clk_div": pj["clk_div"], "sa_latch_x4": 4 * pj["sa_latch"], "tspc_demux4_x4": 4 * pj["tspc_demux4"]}
     assert list(printed) == list(expected)
     for name, value in expected.items():

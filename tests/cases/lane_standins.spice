@@ -1,4 +1,4 @@
-* Behavioural stand-ins for the eight leaf blocks, with the cells' own ports. They are NOT the
+* Behavioural stand-ins for the nine leaf blocks, with the cells' own ports. They are NOT the
 * product: the committed lane runs the transistor cells of cells/. They served to close the lane
 * bench (benches/lane.py) before the transistors existed, and now give tests/test_lane_bench.py a
 * lane whose answers are known: a DCO at exactly f = K (B0 + 768 band + fine), K = 0.15 MHz, and
@@ -40,6 +40,22 @@ Ra iref_dac vss 10k
 Bdac iout vss I={0.5u*((v(c0)>0.9)+2*(v(c1)>0.9)+4*(v(c2)>0.9)+8*(v(c3)>0.9)+16*(v(c4)>0.9)
 + +32*(v(c5)>0.9)+64*(v(c6)>0.9)+128*(v(c7)>0.9)+256*(v(c8)>0.9)+512*(v(c9)>0.9))}
 .ends idac10
+
+.subckt dac_reg en ck fi0 fi1 fi2 fi3 fi4 fi5 fi6 fi7 fi8 fi9 bi0 bi1 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 band0 band1 vdd vss
+* transparent: each output is its input through 1 ohm (the lane holds one code)
+R0 fi0 c0 1
+R1 fi1 c1 1
+R2 fi2 c2 1
+R3 fi3 c3 1
+R4 fi4 c4 1
+R5 fi5 c5 1
+R6 fi6 c6 1
+R7 fi7 c7 1
+R8 fi8 c8 1
+R9 fi9 c9 1
+Rb0 bi0 band0 1
+Rb1 bi1 band1 1
+.ends dac_reg
 
 .subckt dco_core en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss
 Vfine ifine vss 1.0
