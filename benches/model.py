@@ -50,8 +50,8 @@ the simulations of this run.
      512 -> 511; the step with the largest |loss| / units_on, signed) and put in the link
      (model/loop.py's dac_step_loss_s_per_unit). At the carry rate, with that loss: the cold cases
      (PRBS7, both channels and both jitter cases, counted in cold_lock_us); JTOL at 20 MHz as above
-     but with the statistical eye built at the carry rate, printed as jtol_20mhz_carry_uipp and a
-     second time under jtol_20mhz_uipp (the row holds at both rates); and tracking with no SJ, the
+     but with the statistical eye built at the carry rate, printed as jtol_20mhz_carry_uipp (the
+     project's row jtol_20mhz_carry; jtol_20mhz_uipp stays the 1.25 Gb/s figure); and tracking with no SJ, the
      data samplers' phases over CARRY_TRACK_S after lock against that eye: carry_track_error_prob
      (the error probability of each data sample's phase bin, averaged over the samples) and
      carry_track_phase_bins (bins of N_PHASE visited).
@@ -753,7 +753,6 @@ def print_carry(carries, offset_v):
             + ", ".join(f"{o} -> {n} {v * 1e12:+.2f} ps" for (o, n), v in cy["losses"].items())
             + f"); JTOL at {SJ_HZ / 1e6:g} MHz with the eye at that rate, long channel, data RJ "
             f"{RJ_NOM_S * 1e12:.0f} ps rms, offset +-{offset_v * 1e3:.1f} mV")
-        figure("jtol_20mhz_uipp", cy["jtol_uipp"], f"at the carry rate {cy['rate'] / 1e9:.4f} Gb/s")
         figure("jtol_20mhz_carry_uipp", cy["jtol_uipp"], f"band {cy['band']}, {cy['rate'] / 1e9:.4f} Gb/s")
         say(f"# carry tracking: {CARRY_TRACK_S * 1e6:.0f} us after lock, no SJ, "
             + ("no lock" if not tk["locked"] else

@@ -264,7 +264,7 @@ def test_a_lock_at_the_carry_with_the_loss_is_at_the_right_frequency():
     assert (law.f_hz(band, c["code"]) / (rate / 2) - 1) * 1e6 > 500
 
 
-def test_the_carry_figures_print_under_both_names(capsys):
+def test_the_carry_figures_print_under_their_own_names(capsys):
     link = quiet_link(0.143e-12)
     cy = {"band": 1, "rate": 1.374e9, "losses": {(511, 512): 73.3e-12, (512, 511): 69.6e-12},
           "loss_s_per_unit": 73.3e-12 / 512, "jtol_uipp": 0.125,
@@ -273,7 +273,7 @@ def test_the_carry_figures_print_under_both_names(capsys):
     M.print_carry([cy], 0.0408)
     lines = capsys.readouterr().out.splitlines()
     figs = [ln.split("#")[0].strip() for ln in lines if not ln.startswith("#")]
-    assert figs == ["jtol_20mhz_uipp = 0.125", "jtol_20mhz_carry_uipp = 0.125", "carry_track_error_prob = 2.5e-09",
+    assert figs == ["jtol_20mhz_carry_uipp = 0.125", "carry_track_error_prob = 2.5e-09",
                     "carry_track_phase_bins = 37"]
     assert any("band 1" in ln and "1.3740 Gb/s" in ln and "+143.16 fs a unit" in ln for ln in lines if ln.startswith("#"))
     cy["track"]["error_prob"] = math.nan
