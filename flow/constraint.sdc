@@ -24,7 +24,8 @@ set_timing_derate -late  -net_delay  1.05
 # --- drivers and loads -------------------------------------------------------------------------
 # Inputs: TSPC demultiplexer outputs, clk_div and the APB master, each through its wire, taken as a
 # buf_2 (clocks as a buf_4). Outputs: the largest load each port drives (doc/interfaces.md):
-# idac10's c9 switch and inverter (80 fF) for band/fine, the blocks' enables 50 fF, the rest 20 fF.
+# band/fine 80 fF (the route to dac_reg, whose input is ~1 fF; the figure of the unretimed DAC's
+# largest input, kept), the blocks' enables 50 fF, the rest 20 fF.
 set data_inputs [get_ports {d_in[*] e_in[*]}]
 set apb_inputs  [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set resets      [get_ports {rst_n presetn}]
@@ -61,16 +62,16 @@ set_input_delay  {*}$at_pclk -min 1.0 $apb_inputs
 set_output_delay {*}$at_pclk -max [expr {0.3 * $pclk_period}] [get_ports {prdata[*] pready}]
 set_output_delay {*}$at_pclk -min 0.0 [get_ports {prdata[*] pready}]
 
-# band/fine: launched on clk_word's falling edge (the loop's last stage) and taken by idac10's
-# retiming register on ckd4's next rising edge, a quarter word later (ckd4 rises midway between two
-# clk_word edges: clk_word toggles on ckd4's falling edge). From the falling edge, as the registers
-# see it, the code has that quarter word (1.6 ns at the 1.25 GHz top) less the DAC register's setup,
-# dac_setup (not drawn yet: tspc_demux4's retiming flop needs 90 ps at ss): an output delay of 0.75
-# of a word plus dac_setup from the falling edge. A code launched on a rising edge would have a
-# quarter word less than nothing, and fails. Counting from the mean clock arrival asks of the DAC
-# that ckd4 reach its register no earlier than clk_word reaches rx_logic's registers (the tree's
-# insertion and clk_word's wire from clk_div: doc/interfaces.md). Hold: the code must not change
-# before the falling edge that launches it.
+# band/fine: launched on clk_word's falling edge (the loop's last stage) and taken by dac_reg, the
+# DAC code's retiming register beside idac10 (cells/dac_reg.spice), on ckd4's next rising edge, a
+# quarter word later (ckd4 rises midway between two clk_word edges: clk_word toggles on ckd4's falling
+# edge). From the falling edge, as the registers see it, the code has that quarter word (1.6 ns at the
+# 1.25 GHz top) less dac_reg's setup, dac_setup (0.1 ns; benches/blocks/dac_reg.sp measures its
+# flops' setup under 30 ps at tt, ss and ff): an output delay of 0.75 of a word plus dac_setup from
+# the falling edge. A code launched on a rising edge would have a quarter word less than nothing, and
+# fails. Counting from the mean clock arrival asks of the DAC that ckd4 reach its register no earlier
+# than clk_word reaches rx_logic's registers (the tree's insertion and clk_word's wire from clk_div:
+# doc/interfaces.md). Hold: the code must not change before the falling edge that launches it.
 set dac_setup 0.1
 set_output_delay {*}$at_word -clock_fall -max [expr {0.75 * $word_period + $dac_setup}] [get_ports {band[*] fine[*]}]
 set_output_delay {*}$at_word -clock_fall -min 0.0 [get_ports {band[*] fine[*]}]

@@ -328,7 +328,7 @@ def _units_on(old, new):
 @njit(cache=False)
 def _half_word(fs, ist, rng, bt, bv, step, f_hz, f_hz2, t_step, out, hist):
     """One ckd4 cycle (four DCO periods), the first two at f_hz and the last two at f_hz2 (a code
-    that changes a quarter word into the cycle, at the DAC's retiming register): out[0] = d8, out[1] = e8 (bit i = d_in[i]),
+    that changes a quarter word into the cycle, at dac_reg, the DAC code's retiming register): out[0] = d8, out[1] = e8 (bit i = d_in[i]),
     returns the cycle's length in seconds. t_step: the ring's phase step where the code changes (the
     third period and every edge after it come t_step later; 0 for none). Generates data edges as the samplers need them. With
     fs[F_HN] > 0, each data sample's phase against the jitter-free (SJ-displaced) bit grid is
@@ -1361,7 +1361,7 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
     8-15, taken at the next rising edge) at the DAC's code; the falling edge (rx_deser takes the
     half word before it as the next word's bits 0-7, and rx_logic launches band and fine); the half
     word after it, whose first two DCO periods run at the DAC's old code and last two at the new
-    one (the DAC's retiming register takes the launch on ckd4's rising edge, a quarter word after
+    one (dac_reg, the DAC code's retiming register, takes the launch on ckd4's rising edge, a quarter word after
     it; there the code step's phase loss, if the link has one, delays the ring's later edges); the
     rising edge. Stops after the word whose edge raises locked when stop_locked. Returns
     (words run, time at the end)."""

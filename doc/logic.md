@@ -103,7 +103,7 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | S1 | rising k + 1 | c = c_lo − r_w + c_hi (6 bits: S0's term and the hi half's two sums of four as a carry-save row and one adder), c_hi's one-hot (17), n_trans, n_odd, n_eerr (likewise) | the word register (bits 8-15, d[6..7], e[7]), S0; mode as after rising k picks the detector | below the table | below the table |
 | kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | below the table | below the table |
 | S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: taken to binary, 17 rows picked by a five-stage shifter, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | below the table | below the table |
-| DAC | ckd4 rising k + 1¾ | idac10's retiming register (outside rx_logic) | band, fine | | |
+| DAC | ckd4 rising k + 1¾ | dac_reg, the DAC code's retiming register beside idac10 (outside rx_logic, cells/dac_reg.spice) | band, fine | | |
 | S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP} | S1's c; ui's multiples; the constants (registered) | below the table | below the table |
 | S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | below the table | below the table |
 | windows | rising | sums of c, transitions, odd runs, edge errors, hits (c ≥ 0 formed in ACQ: AHIT); the totals at the window's last word (WT_HIT beside Σc) | S1's registers, C_ACQ | below the table | below the table |
@@ -159,7 +159,7 @@ is three words behind rx_data (`PRBS_LATENCY`).
 
 The falling edge launches band and fine: both come from falling-edge registers (band from a falling
 copy of the loop's band as after the same rising edge as B's intg), so both change together; the
-DAC's retiming register takes them a quarter word later. The loop's own band (S4's) is what CODE
+DAC code's retiming register (dac_reg) takes them a quarter word later. The loop's own band (S4's) is what CODE
 reports.
 
 ## Detector and sum (rx_detect)
@@ -591,7 +591,7 @@ constant pattern. A link that goes quiet waits with locked low and fail low.
   from warm(mark) at ff's law (1.125 Gb/s, then 5 % faster). The logic bench was not rerun.
 - How the bench drives rx_logic (benches/logic_cases.py, Bench._drive), as the hardware does:
   each ckd4 cycle is one Link.half_word at the code rx_logic outputs when the cycle starts (ckd4
-  rising: the DAC's retiming register); its bits reach d_in/e_in one ckd4 cycle later (the
+  rising: dac_reg, the DAC code's retiming register); its bits reach d_in/e_in one ckd4 cycle later (the
   demultiplexers launch on ckd4 rising what they sampled in the cycle before); clk_word toggles in
   the middle of each ckd4 cycle (ckd4 falling), so a falling edge takes the older half and the next
   rising edge the newer one, and band and fine, launched on clk_word falling, reach the DCO at the
