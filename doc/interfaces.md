@@ -20,27 +20,32 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | ctle_stage | budget, benches | 2 mA a stage at tt; DC gain −6 to 0 dB a stage; both stages 0 to ≥ 16 dB of peaking at 625 MHz over the codes, ≥ 2 GHz into real loads, linear to ±0.4 V differential at DC; benches/ctle_eye.py (row ctle_eye: the eye through driver, channel, rx_term, bias_gen and the four clocked samplers), benches/pulse.py (the model's pulse responses through the same path), benches/blocks/ctle_ac.sp and ctle_dc.sp (design decks, with a bench bias current) |
 | bias_gen | en | CMOS in, high = on, with start-up; low = core off, every output current zero |
 | bias_gen | nbias_ctle | the diode voltage above, 100 µA at tt, set by a kit resistor so that the CTLE current follows the load resistors' spread |
-| bias_gen | iref_dco, iref_dac | currents sourced by bias_gen (out of the port), each over 100 µm of wire (15 fF, inside the cell): iref_dco 30 µA at tt (192 DAC LSBs) into dco_core's 2-unit NMOS diode, iref_dac 10 µA (64 LSBs) into idac10's 64-unit diode, both diodes at 0.6 to 0.9 V |
+| bias_gen | iref_dco, iref_dac | currents sourced by bias_gen (out of the port), each over 100 µm of wire (15 fF, inside the cell): iref_dco 30 µA at tt (192 LSBs) into dco_core's 2-unit NMOS diode at 0.6 to 0.9 V; iref_dac 9.7 µA at tt (59 LSBs) into idac10's cascoded reference, whose node sits at 1.16 to 1.27 V over the corners (its output PMOS gives ~6 % less there than into a diode at 0.63 V, which idac10's 59 reference units, not 64, make up) |
 | bias_gen | law, budget, benches | I = Vgs(XNB1) / R(XRB), res_high_po: × 0.79 (ss 125 °C, R high) to × 1.25 (ff −40 °C, R low) of tt (benches/blocks/bias_dc.sp), the DCO's corner spread (R1); the DCO's and the DAC's references share the core, so a band step stays 768 LSBs at every corner; ≤ 0.3 mA of its own (core 2 × 20 µA, CTLE diode 100 µA, start-up ≈ 1 µA); with the DCO: dco_range |
 
 ## DCO, DAC and divider
 
 | block | port | level, direction, load |
 |---|---|---|
-| idac10 | c0 … c9 | CMOS in, fine code, c0 = LSB; each drives its bit's steering switch and an inverter (c9: ≈ 80 fF) |
-| idac10 | iref | current in, from bias_gen.iref_dac, into a reference diode of 64 units (nfet_01v8 W = 1.5, L = 12, the bits' unit) |
-| idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine (≈ 1.1 V); I_LSB = iref_dac / 64 (161 nA at tt); dco_core's base current is B0 = 1344 LSBs |
-| idac10 | law, budget, benches | binary: bit k is 2^k units, steered by a switch pair to iout (c_k high) or to vdd, so no unit ever stops and a code step settles within two DCO periods; full scale 165 µA drawn from vdd at every code (0.3 mW at tt); dac_steps (the carry rows, R12), dco_range |
+| idac10 | c0 … c9 | CMOS in from dac_reg, fine code, c0 = LSB; each ≈ 3 fF (its bit's inverter and pass gate, which drive the bit's switch pair) and 100 µm of wire from dac_reg (15 fF) |
+| idac10 | iref | current in, from bias_gen.iref_dac, into a self-biased cascode reference: 62 kΩ (res_high_po) down to the gate line of 59 units (nfet_01v8 W = 1.5, L = 12, the bits' unit) behind a W = 0.5 cascode whose gate is this node, ≈ 0.6 V above the gate line (1.23 V at tt); the units' drains sit at 0.23 / 0.29 / 0.34 V (ss / tt / ff) |
+| idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine (≈ 1.05 V); I_LSB = iref_dac / 59 (164 nA at tt, within 2 % of the earlier DAC's 163 nA at tt, ss, ff and both ends of the temperature range); dco_core's base current is B0 = 1344 LSBs |
+| idac10 | law, budget, benches | binary: bit k is 2^k units behind a cascode, steered by a switch pair to iout (c_k high) or to vdd, so no unit ever stops; the cascode holds the units' drains whatever the switches do, the dump switch holds the pair's node at its on level, and each pair is driven through two equal paths from c_k, so a code step moves only the node's few fF: the DCO's phase at a 255/256 or 511/512 step through dac_reg is within ±5 ps in the design runs (doc/failures.md) and judged by dac_code_step; full scale 168 µA drawn from vdd at every code (0.3 mW at tt); dac_steps (the carry rows, R12), dac_code_step (the phase at a code step), dco_range |
+| dac_reg | fi0 … fi9, bi0, bi1 | CMOS in: rx_logic's fine[9:0] and band[1:0], launched on clk_word's falling edge (the flow's output budget: valid by 0.75 word + 0.1 ns after it); each ≈ 1 fF (a pass gate) |
+| dac_reg | ck | CMOS in: clk_div's ckd4; the code is taken on its rising edge, a quarter word after the launch; ≈ 5 fF (an inverter and two NAND inputs) |
+| dac_reg | en | CMOS in: rx_logic's en_dco; high = edge-triggered; low = both latches open, the outputs follow the code, so while the ring (and ckd4) is stopped the DAC and the bands hold the code rx_logic sets and the ring starts at it |
+| dac_reg | c0 … c9, band0, band1 | CMOS out to idac10's c0..c9 and dco_core's band0, band1, each an inverter (n 1.5 µm, p 2 µm) over 100 µm (15 fF); all twelve switch within ~15 ps of each other at a ckd4 edge (rising and falling outputs within 5 / 16 / 6 ps at tt / ss / ff) |
+| dac_reg | budget, benches | twelve static master-slave flops (static: ckd4 stops whenever the ring does); setup under 30 ps at tt, ss and ff (the flow budgets 0.1 ns, dac_setup); ckd4 to the outputs 0.41 / 0.52 / 0.33 ns at tt / ss / ff into 40 fF; benches/blocks/dac_reg.sp (setup, clock to output, transparency); in the code-step path of dac_code_step and the lane |
 | dco_core | ifine | dco_core's summing node, an LVT PMOS diode of 8 units (W = 8, L = 0.5), ≈ 1.1 V at tt; B0, the bands and idac10 sink from it, and each of the four stages' source and sink carries 3/8 of the sum |
 | dco_core | iref | current in, from bias_gen.iref_dco (192 LSBs), into a 2-unit NMOS diode; mirror units of 96 LSBs: B0 = 14 units = 1344 LSBs, band0 8 units, band1 16 |
-| dco_core | band0 band1 | CMOS in; each band step adds S = 768 fine LSBs of current (exact in current; in frequency the ring's law bends, so a band step is not exactly 768 codes' worth) |
+| dco_core | band0 band1 | CMOS in from dac_reg; each band step adds S = 768 fine LSBs of current (exact in current; in frequency the ring's law bends, so a band step is not exactly 768 codes' worth) |
 | dco_core | en | CMOS in, high = ring on; low = sources and sinks off, every stage's op low and on high, clocks static. The ring's operating point with en high is unstable: hold en low through it and release it by an edge. After en rises (or a band step) the frequency settles with τ ≈ 3 ns, to 100 ppm in ≈ 20 ns |
 | dco_core | ck0 ck90 ck180 ck270 | CMOS out, full swing, 50 % duty, quadrature (ck90 lags ck0 by a quarter period); loads: ck0 and ck90 40 fF + 100 µm, ck180 110 fF + 200 µm, ck270 45 fF + 100 µm; 562.5 to 687.5 MHz in use; the top code gives 1222.7 MHz at ff −40 °C on the extracted block, under the 1.25 GHz rating (see the law below) |
 | dco_core | ckdiv | CMOS out, the 0° phase through a buffer of its own, to clk_div (≤ 10 fF + 30 µm) |
 | dco_core | law, budget, benches | I(ifine) = I_LSB · (B0 + 768 · band + fine), B0 = 1344; f rises with I, compressive (table below); ring + buffers ≤ 3 mA at 625 MHz (extracted, band 1 code 512: 1.59 / 1.25 / 2.06 mA at tt / ss / ff); drawn by layout/dco_core.py and judged by signoff/dco_core.toml (DRC, LVS, quadrature by benches/dco_phase.py; doc/layout.rst); dco_range, dac_steps, and benches/dco_curve.py, the measurement library (frequency_hz, dac_currents_a, curve) that the model and the lane use |
 | clk_div | ckdiv | CMOS in from dco_core's divider buffer, ≈ 5 fF (≤ 10 fF); 310 MHz (the DCO's bottom, ss −40 °C) to 1.25 GHz (its top, ff −40 °C) |
 | clk_div | en | CMOS in (≈ 3 fF); low = held, at once: ckd4 = 0, ckd4b = 1, clk_word = 0; high = run. It may rise at any phase of ckdiv: inside, the release waits for ckdiv high, and the first output edges come at ckdiv rising edges, with full-width first pulses (div_en_release.py) |
-| clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 pins (≈ 2.5 fF each) over 200 µm of wire, ckd4b 50 µm of wire (both wires inside the cell) |
+| clk_div | ckd4, ckd4b | CMOS out, ckdiv ÷ 4, 50 % duty, and its complement; ckd4 drives the four demultiplexers' ckd4 pins (≈ 2.5 fF each) and dac_reg's ck (≈ 5 fF) over 200 µm of wire, ckd4b 50 µm of wire (both wires inside the cell) |
 | clk_div | clk_word | CMOS out, ckdiv ÷ 8, toggling on ckd4 falling edges; drives the logic (≈ 20 fF) over 200 µm of wire (inside the cell) |
 | clk_div | budget, benches | 0.6 mW at 625 MHz (tt); benches/blocks/div_sweep.sp (frequency, duty, delay, hold under en), div_en_release.py (en released at every phase of ckdiv), demux_slice.py (with the samplers and demultiplexers) |
 
@@ -110,7 +115,7 @@ report. Every port delay counts from the mean arrival of its clock at the regist
 | d_in, e_in | clk_word, rising and falling edges | input delay max 2.0 ns, min 1.2 ns | launched on ckd4 rising, midway between two clk_word edges (clk_word toggles on ckd4 falling): at the 1.25 GHz top a ckd4 cycle is 3.2 ns, so the data change 1.6 ns after each clk_word edge and stay 1.6 ns past the next; ±0.4 ns for the demultiplexers' clk → q against clk_div's clk → clk_word and their wires |
 | psel, penable, pwrite, paddr, pwdata | pclk | input delay max 6 ns (30 %), min 1 ns | the APB master's outputs |
 | prdata, pready | pclk | output delay max 6 ns (30 %), min 0 | the master's register setup and wire; rx_apb's read path, combinational from paddr to prdata, keeps the middle 40 % (at 40 % each way it missed by 0.75 ns at ss) |
-| band, fine | clk_word, falling edge | output delay max 0.75 word + 0.1 ns = 4.9 ns from the falling edge, min 0 | launched on clk_word's falling edge and taken by idac10's retiming register on ckd4's next rising edge, a quarter word later (clk_word toggles on ckd4's falling edge): 1.6 ns at the 1.25 GHz top, less 0.1 ns for that register's setup (dac_setup; tspc_demux4's retiming flop needs 90 ps at ss), less the clock uncertainty. A code launched on a rising edge fails by design. The budget counts from clk_word's edge at rx_logic's registers (mean arrival): the DAC's ckd4 must reach its register no earlier than clk_word reaches them, that is clk_word's wire from clk_div plus rx_logic's tree (the routed tree's insertion is printed by the flow's report); a ckd4 taken straight from clk_div would leave the code that much less |
+| band, fine | clk_word, falling edge | output delay max 0.75 word + 0.1 ns = 4.9 ns from the falling edge, min 0 | launched on clk_word's falling edge and taken by dac_reg, the DAC code's retiming register beside idac10, on ckd4's next rising edge, a quarter word later (clk_word toggles on ckd4's falling edge): 1.6 ns at the 1.25 GHz top, less 0.1 ns for that register's setup (dac_setup; dac_reg's flops need under 30 ps at tt, ss and ff), less the clock uncertainty. A code launched on a rising edge fails by design. The budget counts from clk_word's edge at rx_logic's registers (mean arrival): the DAC's ckd4 must reach its register no earlier than clk_word reaches them, that is clk_word's wire from clk_div plus rx_logic's tree (the routed tree's insertion is printed by the flow's report); a ckd4 taken straight from clk_div would leave the code that much less |
 | rx_data, locked | clk_word | output delay max 3.2 ns, min 0 | the chip's logic on clk_word; `locked` is the loop's flag gated by en_dco (a pclk flop), and the gate's path from pclk is not timed: it acts when the DCO stops and clk_word has no edge |
 | boost, en_bias, en_rx, en_fast, en_dco, fail | pclk | output delay max 10 ns (half a period), min 0 | static levels to switches, bias and the DCO's enable, changed every few µs at most |
 | rst_n, presetn | clk_word, pclk | max delay without clock latency: rst_n 6.4 ns, presetn 20 ns into pclk's synchroniser and 6.4 ns into clk_word's; no hold check | asynchronous, active low, into the two-flop reset synchronisers (rx_rst_sync): rst_n into clk_word's, presetn into both (clk_word's asynchronous input is rst_n && presetn, so presetn also resets the loop, the 1:2 and the checker, with no clock edge needed) |
@@ -118,8 +123,8 @@ report. Every port delay counts from the mean arrival of its clock at the regist
 | rx_snap's held data (hold → dst_data, both snapshots) | — | max delay of one destination period (6.4 ns into clk_word, 20 ns into pclk) without clock latency; no hold check | the hold register is loaded a request round before the destination copies it and stays put until the acknowledge returns, so its bits need only arrive within a destination period whatever the clocks' phase; the routed report names each (max_delay_path) with its worst path and slack |
 
 Drivers and loads: data and APB inputs and the resets are driven as by a sky130_fd_sc_hd__buf_2,
-the clocks by a buf_4; band and fine carry 80 fF (idac10's c9 switch and inverter, the largest
-load in the table above), the enables 50 fF, the other outputs 20 fF.
+the clocks by a buf_4; band and fine carry 80 fF (the route to dac_reg, whose input is ≈ 1 fF: the
+unretimed DAC's largest input, kept as the budget), the enables 50 fF, the other outputs 20 fF.
 
 Corners: slow ss_100C_1v60 and fast ff_n40C_1v95 (sky130hd has no 125 °C Liberty; 100 °C is its
 hottest slow view), both repaired by the flow and both in the routed report.
