@@ -442,8 +442,15 @@ that neither the fix nor its test is in the project.
        carry.
      - Serious
      - A retiming register at the DAC, clocked a quarter word after rx_logic launches the code.
-     - Not built yet. Its test: a transient of the 255/256 and 511/512 crossings with the routed
-       skew, printing the phase hit.
+     - dac_reg (cells/dac_reg.spice) on ckd4's rising edge. benches/dac_code_step.py steps the
+       255/256 and 511/512 carries from stand-in launch flops through buffer chains (skew up to
+       ~1 ns) and dac_reg, and prints the phase lost (row dac_code_step_phase, ±0.02 UI).
+   * - V12
+     - A 511/512 step shared the MSB's unit-drain charge with ifine: up to 95 ps of phase lost,
+       JTOL 0 at the carry rate.
+     - Serious
+     - Cascoded cells, matched switch levels and drives, dac_reg.
+     - dac_code_step; the model's carry cases.
    * - V7
      - Nothing in the product drives clk_div's en (the lane ties it high): in IDLE the ring stops
        with ckdiv low, a stage node floats, leaks in about 1 µs at 125 °C and may clock a runt.

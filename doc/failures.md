@@ -1248,3 +1248,51 @@ diodes inserted, a second pass of 146, 54, 54, 0 violations); the flow took 1468
 diodes for no saved pass. What is left for the flow's time: the work of detailed routing itself
 (the smaller kick variant of the note "abc's mapping held to a delay target" routed fastest but
 missed its launch path).
+
+## idac10: a code step across a major carry cost up to 95 ps of the DCO's phase (fixed)
+Seen (a transistor run of the slice as the lane wires it: bias_gen, idac10, extracted dco_core, the
+lane's clock loads; the fine code stepped once, all ten bits switched together as flop outputs, 100 ps
+edges through 1 kohm; the phase lost over the next 8 ck0 periods against the settled period):
+511 -> 512 73.3 ps at tt (band 1), 64.3 at ss (band 2), 95.0 at ff (band 0); 512 -> 511 69.6 ps,
+255 -> 256 35.7 ps, 300 -> 301 -0.4 ps (tt). In the loop model with that loss put in at every fine
+step (0.143 / 0.126 / 0.186 ps a unit turned on) at the rates whose lock code sits on the 511/512
+carry, JTOL at 20 MHz fell from 0.352 UIpp to 0.000 (tt), 0.102 (ss), 0.000 (ff). No bench had
+stepped the code in a transient (dac_steps reads operating points), the model changed the
+frequency with no phase disturbance, the lane holds one code, and JTOL ran at 1.25 Gb/s only.
+Cause: (1) each bit's switch pair met at the drains of its 2^k units (~200 fF for the MSB), which
+the dump switch held ~0.15 V above ifine (1.054 V at tt); at turn-on that charge went onto ifine
+and starved the ring for about a period (with the dump drains held at ifine's voltage by an ideal
+follower, a diagnosis only: 13.7 ps against 73.3). (2) Those drains moving also kicked the units'
+150 pF gate line, a tail that lasts tens of periods. (3) No cell held the retiming register that
+doc/interfaces.md and flow/constraint.sdc assumed: the bits came straight from rx_logic's launch
+flops, so their routed skew (up to the flow's 0.75 word) put intermediate codes in the DAC at
+every carry.
+Fix: dac_reg (cells/dac_reg.spice), twelve static flops on ckd4's rising edge beside idac10, so all
+twelve bits switch from one edge; idac10's units behind a cascode with small switches, the dump
+switch sized to hold the pair's node at its on level, a half-width twin of the output switch on
+iout, and each pair driven through two equal paths (cells/idac10.spice says why each is there).
+The way there, in scratch runs (not in CI): the DCO's phase through dac_reg with the extracted ring
+(band 1 at tt, settled figure: mean over edges 16 to 40 after the step), and the charge the DAC
+moves at a step into an ideal 1.056 V ifine stand-in (a diagnosis only; ~1.9 ps of phase a fC):
+- the unmended DAC through dac_reg: 86.5 / 71.6 ps lost at 511 -> 512 / 512 -> 511 (46 / 29 ps over
+  8 periods), -50 / -43 fC;
+- cascode, small switches, the dump switch as wide as the output switch, cb from one inverter: 8.5
+  / 11.0 ps (-4.3 / -6.1 fC). The output switches of the bits turning off opened at the top of c's
+  falling edge (they need c above ifine + Vth ~ 1.6 V), while the dump switches of the bits turning
+  on closed one inverter after c rose: a gap of tens of ps with too little current;
+- each pair from two equal paths: +3.0 / +0.45 fC, but dac_reg's rising outputs led its falling ones
+  by 67 ps (the slave's 0.42 um PMOS pass gate, which opens one inverter after its NMOS); that
+  gate at 0.84 um and the output NMOS at 1.5 um: 5 / 16 / 6 ps apart at tt / ss / ff, then -2.1 /
+  -4.9 fC;
+- the half-width twin on iout took the pair's split between its two directions from 2.9 to 0.9 fC;
+  the common -3.5 fC came over ~4 ns after the step: an on bit's node sat 57 mV below an off bit's
+  (the output switch's drop), the cascode's finite gain moved the 512 units' drains by 3.4 mV, and
+  their junctions drew the difference from ifine. The dump switch at 0.7 x the output switch puts
+  the two levels within ~20 mV at tt, ss and ff: +2.1 / -0.5 fC at tt, within +-2.1 fC at ss and ff;
+- with that DAC through dac_reg and the extracted ring: -2.4 / +0.5 ps at tt (band 1), -4.6 / -1.2
+  at ss (band 2), -3.5 / +0.8 at ff (band 0).
+The cascoded reference sits at ~1.2 V, where bias_gen's iref_dac gave 6 % less than into the old
+diode at 0.63 V (its output PMOS's channel-length modulation), and the units' matched drains took
+away the old DAC's +1.2 % ratio: 59 reference units in place of 64 keep I_LSB within 2 % of the old
+DAC's at tt, ss, ff and both ends of the temperature range (167.75 against 166.78 uA at code 1023,
+tt), so the law against dco_core's band steps holds. CI's figures are in the README and datasheet.
