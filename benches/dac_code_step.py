@@ -23,7 +23,9 @@ The circuit (netlist below), dco_core wired with its neighbours and loads as in 
     words later, so each step falls a fixed number of ring periods after the last at any corner.
     The flops start at the first code by .ic on their latches (their closed latch has no defined
     operating point).
-Per band, two transients: 255 -> 256 -> 255 and 511 -> 512 -> 511. The run checks, and fails if not:
+At one band a corner (BAND_AT_CORNER: the band whose 511/512 carry lies in the rate range there;
+--bands names others), two transients: 255 -> 256 -> 255 and 511 -> 512 -> 511. The run checks, and
+fails if not: the judged band's carry rate 2 f(b, 511) within 1.125 to 1.375 Gb/s;
 the code at both ends of dac_reg at the operating point; every D change at least a quarter word from
 the flops' clock edges; each step reaching dac_reg's outputs on one ckd4 edge (every bit that changes
 crossing vdd/2 once, all within REG_SKEW_MAX_S, no other output moving: this one fails after the figures
@@ -76,27 +78,33 @@ BANDS = (0, 1, 2, 3)
 # The lane's largest step. At tt, band 1, 511 -> 512 (idac10 at 4981c57, dac_reg as first written):
 # 86.61 ps lost at 10 ps, 86.49 ps at 5 ps (one run each), 0.12 ps apart.
 T_STEP_S = 10e-12
-BEFORE = 16                         # edges before t_sw in T0's fit
-FIRST, LAST = 16, 40                # edges after t_sw in T1's fit and the mean (16 periods: > 5 tau of ifine's settling)
+BEFORE = 12                         # edges before t_sw in T0's fit
+FIRST, LAST = 8, 20                 # edges after t_sw in T1's fit and the mean (8 periods, ~12 ns: ~5 tau of ifine's settling)
 PERIODS_8 = 8                       # the 8-period figure
 FIT_RMS_MAX_S = 1e-12               # a fit's rms residual above this: the period is not settled
-T_SETTLE_S = 20e-9                  # ifine settles with tau ~ 2.5 ns (benches/dco_session.py): the BEFORE edges start this long after en or a step
+T_SETTLE_S = 15e-9                  # ifine settles with tau ~ 2.5 ns (benches/dco_session.py): the BEFORE edges start this long after en or a step
 REG_SKEW_MAX_S = 50e-12             # dac_reg's outputs at a step: all within this of each other
 D_MARGIN_WORDS = 0.25               # every D change at least this far (of a word) from a launch edge
-WORDS = 6                           # words between steps: 48 ring periods, more than LAST + 1 edges after t_sw
+WORDS = 4                           # words between steps: 32 ring periods, more than LAST + 1 edges after t_sw, and
+                                    # T_SETTLE_S and BEFORE edges before the next (at 1.1 GHz: 16.5 + 12 periods)
 # The first step on clk_word's FIRST_EDGE[band]-th rising edge. clk_word's first rising edge comes ~4 ring
 # periods after en and t_sw ~6.2 periods after the edge that steps the code (tt, band 1), so t_sw falls
-# ~(8 FIRST_EDGE + 2.2) periods after en and the BEFORE edges start (8 FIRST_EDGE - 13.8) periods after
-# it: at least 25.8 ns at the band's fastest ring (ff -40 C at code 512, doc/interfaces.md's law: 671,
-# 859, 1014, 1146 MHz) against the T_SETTLE_S asked (the run checks it; at tt they started 35 to 42 ns
-# after en).
-FIRST_EDGE = (4, 5, 5, 6)
+# ~(8 FIRST_EDGE + 2.2) periods after en and the BEFORE edges start (8 FIRST_EDGE - 9.8) periods after
+# it: 22.2 periods, at least 19.4 ns at the fastest ring at codes 255 to 512 (ff -40 C, band 3: 1146 MHz
+# in doc/interfaces.md's law), against the T_SETTLE_S asked (the run checks it).
+FIRST_EDGE = (4, 4, 4, 4)
 END_HALF = 64                       # the end counter's half count: above any end edge
-TAIL_WORDS = 6                      # the run stops on clk_word's rising edge this many words after the last step's:
-                                    # t_sw comes ~6 periods (0.75 word) after that edge, so 42 periods follow it
+TAIL_WORDS = 4                      # the run stops on clk_word's rising edge this many words after the last step's:
+                                    # t_sw comes ~6 periods (0.75 word) after that edge, so 26 periods follow it
 # Caps on the run's length, at 0.9 x the slowest ring at codes 255 to 512 (ss 125 C, doc/interfaces.md's
 # law: band 0 ~386 MHz at 255): the run stops at its last step's tail, or here with too few edges (a fail).
 F_FLOOR_HZ = (345e6, 455e6, 540e6, 610e6)
+# The band judged at each corner: the one whose 511/512 carry lies in the rate range, 2 f(b, 511) within
+# 1.125 to 1.375 Gb/s (the rates where the loop dithers across the MSB carry): 1.358 / 1.361 / 1.186
+# Gb/s at tt / ss / ff in this bench's runs (doc/failures.md). The run fails if the band's carry rate is
+# out of range, so a law that moves it shows. --bands runs others.
+BAND_AT_CORNER = {"tt": 1, "ss": 2, "ff": 0}
+RATE_LO_BPS, RATE_HI_BPS = 1.125e9, 1.375e9
 WORD_BITS = ("fi0", "fi1", "fi2", "fi3", "fi4", "fi5", "fi6", "fi7", "fi8", "fi9", "bi0", "bi1")
 REG_OUTS = ("c0", "c1", "c2", "c3", "c4", "c5", "c6", "c7", "c8", "c9", "band0", "band1")
 # Buffers from each launch flop to dac_reg's input: 0 to 8, different for each bit (routed skew of up
@@ -555,12 +563,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=int(float(os.environ.get("SIGNOFF_JOBS") or 4)),
                         help="transients at a time (default $SIGNOFF_JOBS or 4)")
-    parser.add_argument("--bands", default=",".join(map(str, BANDS)), help="bands, with commas")
+    parser.add_argument("--bands", default=None,
+                        help="bands, with commas (default: BAND_AT_CORNER's band for $SIGNOFF_CORNER)")
     parser.add_argument("--step-ps", type=float, default=T_STEP_S * 1e12, help="largest time step (ps)")
     args = parser.parse_args(argv)
     folder = Path(env("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
-    bands = tuple(int(b) for b in args.bands.split(","))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if args.bands is None and corner not in BAND_AT_CORNER:
+        raise StepError(f"no band for corner '{corner}' in BAND_AT_CORNER: name one with --bands")
+    bands = tuple(int(b) for b in args.bands.split(",")) if args.bands else (BAND_AT_CORNER[corner],)
+    judged = args.bands is None
     t_step_s = args.step_ps * 1e-12
     vdd_v = float(env("SIGNOFF_VDD"))
 
@@ -603,6 +616,12 @@ def main(argv=None):
     for line in lines:
         print(line)
     sys.stdout.flush()
+    if judged:
+        out = [band for band in bands if not RATE_LO_BPS <= 2 * f511[band] <= RATE_HI_BPS]
+        if out:
+            raise StepError(f"band {out[0]}'s 511/512 carry is at {2 * f511[out[0]] / 1e9:.4f} Gb/s at {corner}, "
+                            f"outside {RATE_LO_BPS / 1e9:g} to {RATE_HI_BPS / 1e9:g}: BAND_AT_CORNER names the "
+                            "wrong band for this corner's law")
     bad = skew_failures(got)
     if bad:         # after the figures, as the lane fails on its DCO error: the phase is still worth reading
         raise StepError(f"{len(bad)} steps do not reach dac_reg's outputs within {REG_SKEW_MAX_S * 1e12:.0f} ps; "

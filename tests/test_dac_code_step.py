@@ -55,7 +55,7 @@ def test_the_8_period_figure():
     assert r["loss"] == pytest.approx(30e-12, abs=0.2e-12)
     # a jump after the 8 periods: in the loss, not in the 8-period figure
     e = train(0.0, t1=T0)
-    e[after[10:]] += 30e-12
+    e[after[dcs.FIRST:]] += 30e-12                                 # from the fit's first edge on
     r = dcs.phase_lost(e, T_SW)
     assert r["loss_8p"] == pytest.approx(0.0, abs=0.01e-12)
     assert r["loss"] == pytest.approx(30e-12, abs=0.2e-12)
@@ -71,13 +71,13 @@ def test_jump_with_the_step_anywhere_in_a_period():
 def test_too_few_edges_fails():
     e = train(20e-12)
     with pytest.raises(StepError, match="too few"):
-        dcs.phase_lost(e[e < T_SW + 30 * T0], T_SW)                 # 40 after are asked for
+        dcs.phase_lost(e[e < T_SW + (dcs.LAST - 5) * T0], T_SW)     # LAST + 1 after are asked for
     with pytest.raises(StepError, match="too few"):
-        dcs.phase_lost(e[e > T_SW - 10 * T0], T_SW)                 # 16 before
+        dcs.phase_lost(e[e > T_SW - (dcs.BEFORE - 4) * T0], T_SW)   # BEFORE before
     with pytest.raises(StepError, match="too few"):
         dcs.phase_lost(e, T_SW, t_from_s=T_SW - 8 * T0)             # settled edges only
     with pytest.raises(StepError, match="too few"):
-        dcs.phase_lost(e, T_SW, t_until_s=T_SW + 20 * T0)           # the next step comes first
+        dcs.phase_lost(e, T_SW, t_until_s=T_SW + (dcs.LAST - 4) * T0)   # the next step comes first
 
 
 def test_unsettled_period_fails():
@@ -224,3 +224,12 @@ def test_deck_code_path_flop_buffers_register_dac():
 def test_flop_ic_matches_the_cell():
     assert dcs.flop_ic("xff_fi0", 1, 1.8) == ["v(xff_fi0.a_466_413#)=0", "v(xff_fi0.a_634_159#)=1.8",
                                                "v(xff_fi0.a_891_413#)=1.8", "v(xff_fi0.a_1059_315#)=0"]
+
+
+def test_the_judged_band_comes_from_the_corner(monkeypatch, tmp_path):
+    assert dcs.BAND_AT_CORNER == {"tt": 1, "ss": 2, "ff": 0}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")          # a corner with no band in the table: refused, not guessed
+    with pytest.raises(StepError, match="no band for corner 'sf'"):
+        dcs.main([])
