@@ -34,9 +34,9 @@ Block diagram
      rx_term (2 x 50 ohm to vcm; en_fast) - ctle_stage - ctle_stage -+- sa_latch ck0   - tspc_demux4 -+ d_in[0,2,4,6]
                                 boost[2:0] to both stages            +- sa_latch ck90  - tspc_demux4 -+ e_in[0,2,4,6]
      bias_gen - currents to ctle, dco_core, idac10                   +- sa_latch ck180 - tspc_demux4 -+ d_in[1,3,5,7]
-     idac10 (fine[9:0]) -+                                           +- sa_latch ck270 - tspc_demux4 -+ e_in[1,3,5,7]
+     dac_reg - idac10 (fine[9:0]) -+                                 +- sa_latch ck270 - tspc_demux4 -+ e_in[1,3,5,7]
      dco_core (band[1:0], drawn) - ck0 ck90 ck180 ck270, ckdiv
-     clk_div (/2 /4 /8) - ckd4 to the demultiplexers, clk_word to the logic
+     clk_div (/2 /4 /8) - ckd4 to the demultiplexers and dac_reg, clk_word to the logic
      rx_logic  clk_word: 1:2 - ABPD/IAPD - sum - gain schedule - PI filter - band/fine - lock - PRBS7
                pclk:     APB registers, wake sequencer with time-outs
 

@@ -14,10 +14,10 @@ eye model is Python with numba (model/), held equal to the RTL word for word.
    rx_term (2 × 50 Ω res_high_po to vcm) ─ ctle_stage ─ ctle_stage ─┬ sa_latch ck0   ─ tspc_demux4 (ckr ck270) ─┐ d_in[0,2,4,6]
                                boost[2:0] to both stages            ├ sa_latch ck90  ─ tspc_demux4 (ckr ck270) ─┤ e_in[0,2,4,6]
    bias_gen ─ currents to ctle, dco_core, idac10                    ├ sa_latch ck180 ─ tspc_demux4 (ckr ck0)   ─┤ d_in[1,3,5,7]
-   idac10 (fine[9:0]) ─┐                                            └ sa_latch ck270 ─ tspc_demux4 (ckr ck90)  ─┘ e_in[1,3,5,7]
+   dac_reg ─ idac10 (fine[9:0]) ─┐                                  └ sa_latch ck270 ─ tspc_demux4 (ckr ck90)  ─┘ e_in[1,3,5,7]
    dco_core (band[1:0]: band switches, 4-stage ring, phase buffers) ─ ck0 ck90 ck180 ck270, ckdiv      all shift on ck180
-   clk_div (TSPC ÷2 ÷4 ÷8, from ckdiv) ─ ckd4 to the demultiplexers, clk_word to the logic
-   rx_logic  clk_word: 1:2 ─ ABPD/IAPD ─ Σ ─ gain schedule ─ PI filter ─ band/fine ─ lock ─ PRBS7 checker
+   clk_div (TSPC ÷2 ÷4 ÷8, from ckdiv) ─ ckd4 to the demultiplexers and dac_reg, clk_word to the logic
+   rx_logic  clk_word: 1:2 ─ ABPD/IAPD ─ Σ ─ gain schedule ─ PI filter ─ band/fine (to dac_reg) ─ lock ─ PRBS7 checker
              pclk:     APB registers, wake sequencer with time-outs
 ```
 
@@ -155,7 +155,8 @@ clock phases, the port-to-time map, the DCO's law at every corner) is
 | sa_latch ×4 | clk inp inn q qb vdd vss | StrongARM sampler with NAND SR latch |
 | tspc_demux4 ×4 | d **ckr** ck ckd4 q0 q1 q2 q3 vdd vss | retiming flop on ckr, 4-stage TSPC shift register on ck, output register on ckd4 |
 | clk_div | ckdiv en ckd4 ckd4b clk_word vdd vss | TSPC ÷2 ÷4 ÷8; en released only while ckdiv is high, so the first edges are whole |
-| idac10 | c0..c9 iref iout vdd vss | 10-bit binary current DAC, 161 nA a code at tt, each bit steered to dco_core's summing node or to vdd |
+| idac10 | c0..c9 iref iout vdd vss | 10-bit binary current DAC, 164 nA a code at tt; each bit's units behind a cascode, steered to dco_core's summing node or to vdd by a switch pair held at one level on and off and driven through two equal paths, so a code step leaves ifine undisturbed |
+| dac_reg | en ck fi0..fi9 bi0 bi1 c0..c9 band0 band1 vdd vss | the DCO code's retiming register beside idac10: twelve static flops on ckd4's rising edge (transparent while en_dco is low), so all twelve bits of band and fine switch together whatever the routed skew from rx_logic |
 | dco_core (drawn) | en band0 band1 ifine iref ck0 ck90 ck180 ck270 ckdiv vdd vss | 4-stage pseudo-differential current-starved ring with keepers at 0.5 × the mains, I = LSB (1344 + 768 band + fine), phase buffers; drawn by layout/dco_core.py (klayout.db), 92.6 × 20.5 µm; 410.5 to 957.6 MHz at tt, extracted |
 | rx_logic (rtl/) | clk_word, rst_n, d_in[7:0], e_in[7:0]; band, fine, boost, en_*; APB; rx_data, locked, fail | 1:2, ABPD/IAPD, Σ with the acquisition bias r, a gain schedule that follows the DCO's step, 21-bit PI filter, bands with low-water mark and wrap, lock with a second qualification (R5, S1), TRACK clamp and unlock (R8, R9), warm start, sequencer with time-outs and STORE (R10), PRBS7 checker (S3) |
 
