@@ -20,7 +20,7 @@ XPBOFF b en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XNBOFF y enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ en low: follower off
 
 * outputs (the core's unit device, so each ratio is set by m alone)
-XPODAC iref_dac b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ 10 uA = 64 DAC LSBs of ~160 nA
+XPODAC iref_dac b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ 9.7 uA at tt into idac10's cascoded reference at ~1.2 V (10.3 into a diode at 0.63 V): 59 DAC LSBs of 164 nA
 XPODCO iref_dco b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ 30 uA = 192 LSBs; DAC and bands share the core, so S stays 768 LSBs at every corner
 * CTLE reference: 5 x the core branch into the interface's diode
 XPOCT nbias_ctle b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10 $ 10 units = 100 uA
