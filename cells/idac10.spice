@@ -7,31 +7,26 @@
 * line); iout sinks code x I_LSB out of dco_core.ifine (~1.05 V at tt), I_LSB = iref / 59 (164 nA at
 * tt). Full scale 168 uA (tt), drawn from vdd at every code. Benches: dac_steps (the carries by
 * operating point), dac_code_step (the DCO's phase at a code step, transient), dco_range.
-* A code step must not disturb ifine. Three things did (doc/failures.md): the drain junctions of all
-* 2^k units on the switches' node d_k (~200 fF for the MSB), which moved ~0.15 V between the dump
-* level and ifine and charge-shared onto ifine; the units' drains on d_k, which kicked the 150 pF gate
-* line; and the bits' switch pairs opening at different instants. Here the cascode holds the units'
-* drains at z (~0.3 V) whatever the switches do, so d_k is the cascode's drain and two small
-* switches (~5 fF for the MSB); the dump switch is sized so that d_k sits at the same level on and
-* off; and each pair is driven from one edge through two equal paths.
+* A code step must not disturb ifine (doc/failures.md): the cascode holds the units' drains at z
+* (~0.3 V) whatever the switches do, so the switches' node d_k is only the cascode's drain and two
+* small switches (~5 fF for the MSB), and the units' 150 pF gate line is never kicked; the dump
+* switch holds d_k at its on level; and each pair is driven from one edge through two equal paths.
 
 * reference: a self-biased cascode (iref -> RCAS -> g; the cascode XMCR from g to zr; the diode XMREF)
 * The units' gates take g, the cascodes' gates take iref = g + iref x RCAS: zr = g + iref RCAS - Vgs(XMCR),
 * ~0.3 V, which the bits' cascodes copy onto the units' drains (same current density).
 XRCAS iref g vss sky130_fd_pr__res_high_po W=0.69 L=130 m=1 $ ~62 kohm: iref x R ~ 0.6 V over the gate line puts zr at 0.29 V (tt; 0.23 ss, 0.34 ff), above the units' Vdsat in weak inversion (~0.1 V), with the cascodes saturated at ifine's lowest (0.81 V, ss -40 C)
 XMCR g iref zr vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1 $ the reference's cascode: at its current (59 units) the density of every bit's cascode unit (64 units a W=0.5)
-XMREF zr g vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=12 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=59 m=59 $ 59 units of the bits' unit (L=12 for matching: 0.79 mV of sigma a unit, ~2 % of its current in weak inversion). 59, not 64: at the cascode's ~1.2 V bias_gen's source gives ~7 % less than into the old diode at 0.63 V, and 59 keeps I_LSB within 2 % of that DAC's at every corner, so the law against dco_core's band steps holds
+XMREF zr g vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=12 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=59 m=59 $ 59 units of the bits' unit (L=12 for matching: 0.79 mV of sigma a unit, ~2 % of its current in weak inversion): bias_gen's source gives 9.7 uA at this node's ~1.2 V (tt), and 59 puts I_LSB at 164 nA, the LSB that dco_core's band steps (768 LSBs from iref_dco) are sized to, within 2 % at tt, ss, ff and -40 / 125 C
 
 * bit k: 2^k units (XMU); their cascode (XMC: 2^k/64 cascode units of W=0.5, the reference's density;
 * bits 0-5 one W=0.42 device); the output switch XMS to iout and the dump switch XMD to vdd.
 * XMS: 0.84 um (bits 0-7), 1 um (bit 8), 2 um (bit 9): in triode its drop (~0.3 V for the MSB) only
 * has to leave the cascode saturated; small switches keep d_k small. XMD at 0.7 x XMS: its source
 * follows vdd - Vgs, and at 0.7 x an off bit's d_k sits within ~20 mV of an on bit's at tt, ss and
-* ff (MSB: 0.749 / 0.748 V at tt), so neither d_k nor the cascode's source u_k moves when the bit
-* switches (at 1 x, d_k moved 57 mV, u_9 3.4 mV, and the 512 units' drains drew 3 fC from ifine
-* over ~4 ns). XMQ: XMS's twin at half width, source and drain on iout, gate gd_k: as XMS's gate
-* rises gd_k falls, so the two gates' charge on iout cancels (without it the 511/512 pair split by
-* 2.5 fC between its two directions).
+* ff (MSB: 0.749 / 0.748 V at tt), so neither d_k nor the cascode's source u_k (the 2^k units'
+* drain junctions) moves when the bit switches. XMQ: XMS's twin at half width, source and drain on
+* iout, gate gd_k: as XMS's gate rises gd_k falls, so the two gates' charge on iout cancels.
 * Drive: gs_k = not x_k, x_k = not c_k (two inverters); gd_k = not p_k, p_k = c_k through an open
 * pass gate (an inverter's delay): two equal paths from c_k's edge, so an on bit's dump switch and
 * an off bit's output switch open together and the code never passes through a third value.
