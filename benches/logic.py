@@ -195,8 +195,9 @@ def acquire(dco_law, rate_bps, channel="long", rj_ui_rms=None, seed=1, work=None
     """Run rx_logic (Verilator) around model/loop.py's Link with the DCO law dco_law until `locked`,
     then two more windows, and return (band, fine, trace). dco_law is a model/loop.py DcoLaw (the law
     that a bench measured at its corner: its table at every code is written into work for the
-    simulation to read) or a corner's name (DcoLaw.typed). The result: the stored code (intg's, read
-    back through the STORED register after an idle request: R6, R10) and the trace, a list of
+    simulation to read) or a corner's name (DcoLaw.typed). The result: the stored code (intg's code
+    averaged over TRACK's last two windows by the STORE rule, read back through the STORED register
+    after an idle request: R6, R10) and the trace, a list of
     (t_s, band, fine_out, code, mode) a word. work: the caller's own folder (a bench passes its
     $SIGNOFF_DIR: benches share no results); rebuild=False reuses a build already in work.
     Raises when rx_logic does not lock within max_words."""

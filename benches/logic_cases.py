@@ -26,7 +26,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model import registers as regs
-from model.loop import DcoLaw, Link
+from model.loop import DcoLaw, Link, stored_by_rule
 
 A = regs.ADDRESS
 D = regs.DEFAULTS
@@ -651,10 +651,13 @@ async def case_rate_step_track(dut):
 
 
 async def idle_phases(dut, name, rate, n_tries):
-    """R10: idle requested at many pclk phases against clk_word: STORED equals intg's code at the
-    freeze, no hang (IDLE within STORE's time-out, no time-out flag), then a warm relock."""
+    """R10: idle requested at many pclk phases against clk_word: STORED holds the band at the freeze
+    and the STORE rule's code (the mean of intg's code over TRACK's last two complete windows, rounded
+    half up, or intg's code at the freeze before two windows; model/loop.py's stored_by_rule on the
+    words' record), no hang (IDLE within STORE's time-out, no time-out flag), then a warm relock."""
     corner = "ff"
     b = await start_bench(dut, corner, rate, "short", seed=71)
+    b.trace = []
     ok, t_lock, detail = await lock_and_hold(b, corner, rate, timeout_us=COLD_LOCK_US + 60, hold_windows=1)
     if not ok:
         record(name, False, f"{rate / 1e9:.3g} Gb/s: " + detail)
@@ -665,6 +668,7 @@ async def idle_phases(dut, name, rate, n_tries):
     phases = []
     worst_cycles = 0.0
     worst_relock = 0.0
+    n_mean = 0
     for k in range(n_tries):
         await b.run_words(rng.randrange(3, 40))
         await Timer(rng.randrange(0, PCLK_NS * 1000), unit="ps")
@@ -675,6 +679,9 @@ async def idle_phases(dut, name, rate, n_tries):
         stored = await b.read(A["STORED"])
         status = await b.read(A["STATUS"])
         frozen = (b.loop("band"), b.loop("code"))
+        _, rule_fine, sums = stored_by_rule([w[3] for w in b.trace], [w[4] for w in b.trace], D["KW"])
+        rule = (frozen[0], rule_fine)
+        n_mean += len(sums) >= 2
         s_code = ((stored >> 10) & 3, stored & 1023)
         timeout = (status >> 9) & 1
         await Timer(2, unit="us")
@@ -683,13 +690,15 @@ async def idle_phases(dut, name, rate, n_tries):
         relocked = await b.wait_until(lambda: b.sig("locked") == 1, WARM_RELOCK_US + 10, poll_ns=50)
         t_rel = now_us() - t0
         worst_relock = max(worst_relock, t_rel)
-        if not (got and stored >> 15 and s_code == frozen and not timeout and relocked
+        if not (got and stored >> 15 and s_code == rule and not timeout and relocked
                 and t_rel <= WARM_RELOCK_US):
             bad.append(f"try {k}: IDLE {'yes' if got else 'no'} in {cycles:.0f} pclk, stored {s_code} "
-                       f"against intg {frozen}, time-out flag {timeout}, relock {t_rel:.2f} us")
+                       f"against the rule's {rule} (intg {frozen}, {len(sums)} windows), time-out flag "
+                       f"{timeout}, relock {t_rel:.2f} us")
     bins = len({int(p * 16) for p in phases})
     record(name, not bad, f"{rate / 1e9:.3g} Gb/s short, ff law, DCO {f_dco / 1e6:.0f} MHz: {n_tries} idle "
-           f"requests, request phases cover {bins} of 16 sixteenths of a word; worst IDLE after "
+           f"requests ({n_mean} after two windows in TRACK: STORED their mean), request phases cover "
+           f"{bins} of 16 sixteenths of a word; worst IDLE after "
            f"{worst_cycles:.0f} pclk, worst warm relock {worst_relock:.2f} us"
            + ("; " + "; ".join(bad[:4]) if bad else ""))
 
@@ -1102,7 +1111,7 @@ async def acquire_run(dut):
         got, _ = await go_idle(b)
         stored = await b.read(A["STORED"])
         rec = {"locked": bool(got and stored >> 15), "band": (stored >> 10) & 3, "fine": stored & 1023,
-               "intg_code": list(b.code()), "why": "" if got else "no IDLE after the idle request"}
+               "intg_code": list(b.code()), "kw": D["KW"], "why": "" if got else "no IDLE after the idle request"}
     else:
         rec["why"] = f"fail={b.sig('fail')}, words {b.words}"
     rec["trace"] = b.trace

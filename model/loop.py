@@ -713,8 +713,10 @@ N_REGS = 18
  L_WST_B, L_WST_F, L_FLST, L_WS_CNT,                                                   #   warm unit
  L_G3_D, L_MARK_FL, L_C_ACQ, L_ODD_LAST, L_AHIT, L_WT_HIT, L_MARK_BEST,                # the capture
  L_G3_FL2, L_CPD, L_CPW_B, L_CPW_F, L_CPW_FL,                                        #   CP1's warm unit
- L_RWC, L_G4_C, L_G5_C, L_CB1, L_S3_IB) = range(142)                                  # CONFIRM's bias
-N_LS = 142
+ L_RWC, L_G4_C, L_G5_C, L_CB1, L_S3_IB,                                              # CONFIRM's bias
+ L_SM_ACC, L_SM_W1, L_SM_PAIR, L_SM_N, L_SM_B1) = range(147)                           # the stored mean
+N_LS = 147
+W_SM = 10 + KW_MAX                     # a window's sum of intg's 10-bit code (2^KW_MAX words of 1023 at most)
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
 
@@ -898,6 +900,14 @@ def _logic_fall(ls, regs, d_in, e_in):
 
 
 @njit(cache=False)
+def _stored_mean(pair, kwe):
+    """The stored code from two windows' sum of intg's code (2^kwe words each): ((pair >> kwe) + 1) >> 1
+    = (pair + 2^kwe) >> (kwe + 1), the mean rounded half up (11 bits of pair >> kwe, at most 1023)."""
+    m = (((pair >> kwe) & 2047) + 1) >> 1
+    return FINE_MAX if m > FINE_MAX else m
+
+
+@njit(cache=False)
 def _window_clear(nw):
     """The window's accumulators to zero (a restart, HOLD, or a window's last word): rx_loop's
     wcnt, sumc, ahit, acc_trans, acc_odd, acc_eerr."""
@@ -994,8 +1004,13 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         m_n = LM_HOLD
     elif ctl[C_STORE_REQ] != 0 and ls[L_STORE_ACK] == 0:
         if mode == LM_TRACK:
+            # the mean of intg's code over TRACK's last two complete windows of this band, rounded
+            # half up; before two such windows, intg's code
             nw[L_SB] = band
-            nw[L_SF] = (intg >> W_FRAC) & FINE_MAX
+            if ls[L_SM_N] == 2 and ls[L_SM_B1] == band:
+                nw[L_SF] = _stored_mean(ls[L_SM_PAIR], kwe)
+            else:
+                nw[L_SF] = (intg >> W_FRAC) & FINE_MAX
             nw[L_SV] = 1
             st_wr = True
         m_n = LM_HOLD
@@ -1202,8 +1217,12 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_CPW_B] = ls[L_G3_WB]
         nw[L_CPW_F] = ls[L_G3_WF]
         nw[L_CPW_FL] = ls[L_G3_FL2]
+    code = (intg >> W_FRAC) & FINE_MAX         # the code CODE reads, summed over each window
+    sm_acc_n = (ls[L_SM_ACC] + code) & ((1 << W_SM) - 1)
     if rst_w:
         _window_clear(nw)
+        nw[L_SM_ACC] = 0
+        nw[L_SM_N] = 0
         nw[L_QCOUNT] = 0
         nw[L_CP1B] = band
         nw[L_CP2B] = band
@@ -1213,6 +1232,8 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
         nw[L_VD_V] = 0
     elif mode == LM_HOLD:
         _window_clear(nw)
+        nw[L_SM_ACC] = 0
+        nw[L_SM_N] = 0
         nw[L_WT_V] = 0
         nw[L_VD_V] = 0
     else:
@@ -1232,6 +1253,16 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             nw[L_WT_EERR] = ls[L_AEERR] + ls[L_NEERR]
             nw[L_WT_V] = 1
             _window_clear(nw)
+            # the stored code's mean: the window's sum of intg's code, the last two windows' sum, and
+            # the windows of one band in TRACK (a window in another band counts as the first)
+            nw[L_SM_W1] = sm_acc_n
+            nw[L_SM_PAIR] = (ls[L_SM_W1] + sm_acc_n) & ((1 << (W_SM + 1)) - 1)
+            nw[L_SM_B1] = band
+            nw[L_SM_ACC] = 0
+            if mode != LM_TRACK:
+                nw[L_SM_N] = 0
+            else:
+                nw[L_SM_N] = 2 if (ls[L_SM_N] != 0 and ls[L_SM_B1] == band) else 1
         else:
             nw[L_WCNT] = (ls[L_WCNT] + 1) & wmask
             nw[L_SUMC] = ls[L_SUMC] + ls[L_C] - cbw
@@ -1239,6 +1270,9 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             nw[L_ATR] = ls[L_ATR] + ls[L_NTR]
             nw[L_AODD] = ls[L_AODD] + ls[L_NODD]
             nw[L_AEERR] = ls[L_AEERR] + ls[L_NEERR]
+            nw[L_SM_ACC] = sm_acc_n
+            if mode != LM_TRACK:
+                nw[L_SM_N] = 0
         # the verdict of a window whose totals were registered at the last edge
         nw[L_VD_V] = ls[L_WT_V]
         tc = ls[L_WT_C]
@@ -1347,12 +1381,44 @@ def _logic_word(ls, regs, ctl, d_lo_in, e_lo_in, d_hi_in, e_hi_in):
     _logic_rise(ls, regs, ctl, d_hi_in, e_hi_in)
 
 
+def stored_by_rule(codes, modes, kw):
+    """The code a STORE from TRACK writes, from a record of words alone (one row a rising edge, each
+    row as it is after its edge: intg's code and the loop's mode): the last STORE's edge is the last
+    row k in HOLD after a row in TRACK. TRACK's entry (row i0) restarts the windows, the next edge
+    clears them and counts no word, each later edge adds the code of the row before it, and a window
+    of 2^kw words completes at the edge that adds its last (kw above KW_MAX is KW_MAX). Returns
+    (k, stored fine, the sums of TRACK's windows complete before row k): the mean of the last two
+    sums rounded half up, or with fewer than two the code of row k - 1 (intg's at the freeze).
+    Raises on a record with no STORE from TRACK or unequal columns."""
+    codes = np.asarray(codes, dtype=np.int64)
+    modes = np.asarray(modes, dtype=np.int64)
+    if codes.ndim != 1 or codes.shape != modes.shape:
+        raise ValueError("stored_by_rule: codes and modes must be equal 1-D records")
+    ks = np.nonzero((modes[1:] == LM_HOLD) & (modes[:-1] == LM_TRACK))[0] + 1
+    if ks.size == 0:
+        raise ValueError("stored_by_rule: no STORE from TRACK in the record")
+    k = int(ks[-1])
+    entries = np.nonzero((modes[1:k] == LM_TRACK) & (modes[:k - 1] != LM_TRACK))[0] + 1
+    i0 = int(entries[-1]) if entries.size else 0
+    if i0 == 0 and modes[0] == LM_TRACK:
+        raise ValueError("stored_by_rule: the record starts in TRACK (its entry is not in it)")
+    n = 1 << min(int(kw), KW_MAX)
+    sums = []
+    e = i0 + 1 + n                             # the edge that adds the first window's last word
+    while e <= k - 1:
+        sums.append(int(codes[e - n:e].sum()))
+        e += n
+    if len(sums) < 2:
+        return k, int(codes[k - 1]), sums
+    return k, (sums[-1] + sums[-2] + n) // (2 * n), sums
+
+
 # --- The loop closed around the link (numba) ---------------------------------------------------------
 
 # trace columns (tr[n, ...]), one row a word, after the word's rising edge
 T_TIME, T_BAND, T_FINE, T_CODE, T_MODE, T_LOCKED, T_C, T_NTR, T_NODD, T_NEERR, T_DLO, T_ELO, T_DHI, T_EHI, \
-    T_FDCO, T_INTG, T_BAND_O, T_RW = range(18)
-N_TR = 18
+    T_FDCO, T_INTG, T_BAND_O, T_RW, T_SB, T_SF, T_SV = range(21)
+N_TR = 21
 
 
 @njit(cache=False)
@@ -1408,6 +1474,9 @@ def _run_words(fs, ist, rng, bt, bv, step, f_tab, ls, regs, ctl, n_words, stop_l
             tr[n, T_INTG] = ls[L_INTG]
             tr[n, T_BAND_O] = ls[L_BAND_O]
             tr[n, T_RW] = ls[L_RW]
+            tr[n, T_SB] = ls[L_SB]
+            tr[n, T_SF] = ls[L_SF]
+            tr[n, T_SV] = ls[L_SV]
         if stop_locked and ls[L_LOCKED] != 0:
             return n + 1, t_now
     return n_words, t_now

@@ -3,7 +3,8 @@
 // the band steps and the wrap (ACQ), the lock over windows, the confirmation with IAPD and r = 0
 // (R5; CONFIRM's first window with a bias of its own, CNF_BIAS, in the integral, sums and kick), the
 // double-rate rule (S1: odd-length runs), the TRACK clamp and unlock rules (R8, R9), the stored code (S4,
-// R10), the warm start and the capture (REACH: 0 off, 1 first pass near, 2 retry near, 3 armed at
+// R10: a STORE from TRACK writes the band and the mean of intg's code over TRACK's last two complete
+// windows, rounded half up, or intg's code before two windows of the band have passed), the warm start and the capture (REACH: 0 off, 1 first pass near, 2 retry near, 3 armed at
 // r_far until a dwell; a sweep that passes its floor unlocked reloads warm(base) at r_near; base:
 // the stored code in a warm sweep, in a cold one the code where HINT_RUN words in a row had c >= 0,
 // floor 2 delta below), the two sweep rates (r_far unscaled; r_near times the last window's
@@ -85,6 +86,8 @@ module rx_loop
   localparam int WM2 = W_KM + 1;          // the kick's unit multiples m u, m = 0..16
   localparam int SINCE_MAX = 7;
   localparam int W_AH = KW_MAX + 1;      // a window's count of words (2^KW_MAX at most)
+  localparam int W_SM = W_FINE + KW_MAX; // a window's sum of intg's code (2^KW_MAX words of 1023 at most)
+  localparam int W_SP = W_SM + 1;        // two windows' sum
 
   // ================= registers =================
   logic signed [W_INTG-1:0] intg;
@@ -131,6 +134,12 @@ module rx_loop
   logic [W_BAND-1:0]        cpw_b;         // CP1's warm code and 2-delta floor (from G3, three edges on)
   logic [W_FINE-1:0]        cpw_f;
   logic [W_XL-1:0]          cpw_fl;
+  // the stored code's mean: intg's code summed over each window, off intg's path
+  logic [W_SM-1:0]          sm_acc;        // this window's sum so far
+  logic [W_SM-1:0]          sm_w1;         // the last complete window's sum
+  logic [W_SP-1:0]          sm_pair;       // the last two complete windows' sum
+  logic [1:0]               sm_n;          // complete windows in TRACK of band sm_b1, to 2
+  logic [W_BAND-1:0]        sm_b1;         // the band of the last complete window
   // gain schedule and warm codes of the code as it was
   logic [W_XL-1:0]          g1_xl, g2_xl, g3_fl2;
   logic [W_BAND-1:0]        g1_b, g2_b, g3_b, g3_wb;
@@ -315,6 +324,25 @@ module rx_loop
   logic hit_run;
   assign hit_run = c_acq && (reach == 2'd3 ? (c >= C_ARMED) : !c[W_C-1]);
   rx_add #(.W(W_AH)) u_ah (.a(ahit), .b('0), .ci(hit), .s(ahit_n), .co(co_ah));
+
+  // the stored code's mean: the window's sum of intg's code (the code CODE reads) and, at its last
+  // word, the last two windows' sum (a carry-save row of sm_w1, sm_acc and the code, one adder); at
+  // STORE the mean ((pair >> kw) + 1) >> 1 = (pair + 2^kw) >> (kw + 1), rounded half up
+  logic [W_SM-1:0] sm_acc_n;
+  logic [W_SP-1:0] sm_pair_n, smp_s, smp_c;
+  logic [W_SP-1:0] smp_a, smp_b, smp_k;
+  logic [10:0]     sm_t;
+  logic [11:0]     sm_inc;
+  logic [W_FINE-1:0] sm_mean;
+  logic            sm_ok, co_sm [0:2];
+  rx_add #(.W(W_SM)) u_sma (.a(sm_acc), .b(W_SM'(intg[W_FRAC+W_FINE-1:W_FRAC])), .ci(1'b0), .s(sm_acc_n),
+                            .co(co_sm[0]));
+  assign smp_a = W_SP'(sm_w1);
+  assign smp_b = W_SP'(sm_acc);
+  assign smp_k = W_SP'(intg[W_FRAC+W_FINE-1:W_FRAC]);
+  assign smp_s = smp_a ^ smp_b ^ smp_k;
+  assign smp_c = (smp_a & smp_b) | (smp_a & smp_k) | (smp_b & smp_k);
+  rx_add #(.W(W_SP)) u_smp (.a(smp_s), .b({smp_c[W_SP-2:0], 1'b0}), .ci(1'b0), .s(sm_pair_n), .co(co_sm[1]));
 
   // the constants from the registers (two edges to settle after a write: k_smd and k_nld from k_sm, k_nl)
   logic [WH-1:0] ksm_n, ksmd_n, knl_n, knld_n;
@@ -513,6 +541,11 @@ module rx_loop
   assign vd_good = vd_sumok && vd_dens && vd_odd;
   assign vd_data = vd_dens && vd_eerr;
   assign kwe     = (kw > W_KW'(KW_MAX)) ? 4'(KW_MAX) : 4'(kw);
+  // the stored code's mean of the last two windows, and whether STORE takes it
+  assign sm_t = 11'(sm_pair >> kwe);
+  rx_add #(.W(12)) u_smi (.a(12'(sm_t)), .b('0), .ci(1'b1), .s(sm_inc), .co(co_sm[2]));
+  assign sm_mean = sm_inc[11] ? W_FINE'(FINE_MAX) : sm_inc[W_FINE:1];
+  assign sm_ok = (sm_n == 2'd2) && (sm_b1 == band);
   // CONFIRM's bias: min(CNF_BIAS, (CNF_BIAS ta + 63) >> 6) through its first window (q = 0, or q
   // stale at the edge after a restart), else 0
   logic [2:0]  rwc_n;
@@ -567,8 +600,8 @@ module rx_loop
     end else if (!run) begin
       m_n = LM_HOLD;
     end else if (store_req && !store_ack) begin            // STORE: freeze and store (R10)
-      if (mode == LM_TRACK) begin
-        sb_n = band; sf_n = intg[W_FRAC+W_FINE-1:W_FRAC]; sv_n = 1'b1; st_wr = 1'b1;
+      if (mode == LM_TRACK) begin                         // the mean of two windows of the band, or intg's code
+        sb_n = band; sf_n = sm_ok ? sm_mean : intg[W_FRAC+W_FINE-1:W_FRAC]; sv_n = 1'b1; st_wr = 1'b1;
       end
       m_n = LM_HOLD;
       ack_n = 1'b1;
@@ -703,6 +736,7 @@ module rx_loop
       tw <= '0; ta <= '0; near <= 1'b0; mark_v <= 1'b0; mark_wb <= '0; mark_wf <= '0; retry_used <= 1'b0;
       mark_b <= '0; mark_f <= '0; mark_fl <= '0; mark_best <= '0; c_acq <= 1'b0; odd_last <= 1'b0;
       ahit <= '0; wt_hit <= '0; cpd <= '0; cpw_b <= '0; cpw_f <= '0; cpw_fl <= '0; g3_fl2 <= '0;
+      sm_acc <= '0; sm_w1 <= '0; sm_pair <= '0; sm_n <= '0; sm_b1 <= '0;
       k_s <= '0; k_sd <= '0;
       g1_xl <= '0; g1_b <= '0; g1_f <= '0; g1_m <= '0;
       g2_xl <= '0; g2_b <= '0; g2_f <= '0; g2_m <= '0; g2_p <= '0; g2_mm <= '0; g2_d <= '0;
@@ -744,11 +778,13 @@ module rx_loop
       if (cpd[2]) begin cpw_b <= g3_wb; cpw_f <= g3_wf; cpw_fl <= g3_fl2; end
       if (rst_w) begin
         wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; ahit <= '0;
+        sm_acc <= '0; sm_n <= '0;
         qcount <= '0;
         cp1_band <= band; cp2_band <= band; cp1_intg <= intg; cp2_intg <= intg;
         wt_v <= 1'b0; vd_v <= 1'b0;
       end else if (mode == LM_HOLD) begin
         wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; ahit <= '0;
+        sm_acc <= '0; sm_n <= '0;
         wt_v <= 1'b0; vd_v <= 1'b0;
       end else begin
         if (vd) begin                                       // the verdict acted on
@@ -762,9 +798,15 @@ module rx_loop
           tw <= tr_n;
           wt_v <= 1'b1;
           wcnt <= '0; sumc <= '0; acc_trans <= '0; acc_odd <= '0; acc_eerr <= '0; ahit <= '0;
+          // the stored code's mean: the window's sum of intg's code, the last two windows' sum, and the
+          // windows of one band in TRACK (a window in another band counts as the first)
+          sm_w1 <= sm_acc_n; sm_pair <= sm_pair_n; sm_b1 <= band; sm_acc <= '0;
+          sm_n <= (mode != LM_TRACK) ? 2'd0 : ((sm_n != 2'd0 && sm_b1 == band) ? 2'd2 : 2'd1);
         end else begin
           wcnt <= wcnt_n; sumc <= sumc_n; ahit <= ahit_n;
           acc_trans <= tr_n; acc_odd <= odd_n; acc_eerr <= eerr_n;
+          sm_acc <= sm_acc_n;
+          if (mode != LM_TRACK) sm_n <= '0;
         end
         vd_v      <= wt_v;
         vd_sumok  <= v_le_t[WV-1] && !v_ge_mt[WV-1];        // -T <= sum <= T

@@ -2,13 +2,15 @@
 // and writes what the RTL did with them, one row a word, for tests/test_loop_rtl.py to compare.
 // Inputs (plusargs): +regs=FILE  lines "paddr data" (hex), written over APB before enable;
 //                    +words=FILE lines "d_lo e_lo d_hi e_hi" (hex), the two half words of a word;
-//                    +n=N        the number of words; +out=FILE the rows written.
+//                    +n=N        the number of words; +out=FILE the rows written;
+//                    +store=K    (optional) the loop's store_req high from word K on (the level the
+//                                sequencer's STORE gives it, forced at rx_loop's port).
 // Until the loop leaves HOLD the samplers read all zeros (the model's start-up does the same); from
 // the word after the one whose rising edge puts the loop in ACQ, word j's first half is driven after
 // a rising edge and taken at the falling edge, its second half taken at the next rising edge, after
 // which row j is written, every value as it is after that edge: the loop's band, the DAC's band and
 // fine (launched at the falling edge before), locked, the loop's mode, S1's registered c n_trans
-// n_odd n_eerr, and intg's code.
+// n_odd n_eerr, intg's code, and the stored band, fine and valid.
 // Clocks: clk_word 12.8 ns, pclk 20 ns (asynchronous to each other, as in the slice).
 `timescale 1ns/1ps
 module rtl_replay_tb;
@@ -34,7 +36,7 @@ module rtl_replay_tb;
     @(posedge pclk); #1; psel = 0; penable = 0; pwrite = 0;
   endtask
 
-  integer fd_regs, fd_words, fd_out, n, j, got;
+  integer fd_regs, fd_words, fd_out, n, j, got, k_store;
   reg [31:0] ra, rd;
   reg [7:0] w [0:3];
   reg [1023:0] f_regs, f_words, f_out;
@@ -53,6 +55,7 @@ module rtl_replay_tb;
       dlo[j] = w[0]; elo[j] = w[1]; dhi[j] = w[2]; ehi[j] = w[3];
     end
     $fclose(fd_words);
+    if (!$value$plusargs("store=%d", k_store)) k_store = -1;
     fd_out = $fopen(f_out, "w");
     #50; rst_n = 1; presetn = 1;
     repeat (4) @(posedge pclk);
@@ -65,12 +68,14 @@ module rtl_replay_tb;
     // zeros until the loop leaves HOLD
     do begin @(posedge clk_word); #1; end while (dut.u_loop.mode != LM_ACQ);
     for (j = 0; j < n; j++) begin
+      if (j == k_store) force dut.u_loop.store_req = 1'b1;
       d_in = dlo[j]; e_in = elo[j];
       @(negedge clk_word); #1;
       d_in = dhi[j]; e_in = ehi[j];
       @(posedge clk_word); #1;
-      $fwrite(fd_out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", dut.u_loop.band, band, fine, locked,
-              dut.u_loop.mode, dut.c, dut.n_trans, dut.n_odd, dut.n_eerr, dut.u_loop.code);
+      $fwrite(fd_out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", dut.u_loop.band, band, fine,
+              locked, dut.u_loop.mode, dut.c, dut.n_trans, dut.n_odd, dut.n_eerr, dut.u_loop.code,
+              dut.u_loop.stored_band, dut.u_loop.stored_fine, dut.u_loop.stored_valid);
     end
     $fclose(fd_out);
     $finish;

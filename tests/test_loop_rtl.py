@@ -1,10 +1,11 @@
 """model/loop.py held equal to rx_logic word for word on a cold lock, an unlock with a warm relock,
-a warm sweep that passes its reach, and a cold sweep that reloads from its hint and then from its
-mark (doc/logic.md's capture rules).
+a warm sweep that passes its reach, a cold sweep that reloads from its hint and then from its
+mark (doc/logic.md's capture rules), and a STORE from TRACK after one and after four windows.
 
 The model runs a cold lock (typed tt law, long channel, 10 ps RJ); the words it fed its own copy of
 the logic are replayed into rx_logic in Icarus (tests/rtl_replay_tb.sv), and band, fine, locked,
-the loop's mode, the detector's c and counts and intg's code are compared at every word. Needs
+the loop's mode, the detector's c and counts, intg's code and the stored code are compared at every
+word. Needs
 iverilog on PATH: without it the test fails (a check that can't run is no pass)."""
 
 import shutil
@@ -18,8 +19,9 @@ from model import loop, registers
 
 ROOT = Path(__file__).resolve().parent.parent
 COLS = (loop.T_BAND, loop.T_BAND_O, loop.T_FINE, loop.T_LOCKED, loop.T_MODE, loop.T_C, loop.T_NTR, loop.T_NODD,
-        loop.T_NEERR, loop.T_CODE)
-NAMES = ("band", "band_dac", "fine", "locked", "mode", "c", "n_trans", "n_odd", "n_eerr", "code")
+        loop.T_NEERR, loop.T_CODE, loop.T_SB, loop.T_SF, loop.T_SV)
+NAMES = ("band", "band_dac", "fine", "locked", "mode", "c", "n_trans", "n_odd", "n_eerr", "code", "stored_band",
+         "stored_fine", "stored_valid")
 
 
 def model_cold_lock(regs, rate_bps=1.25e9, words_after_lock=300):
@@ -249,10 +251,10 @@ def test_model_equals_rtl_word_for_word_on_a_pass_end_retry(tmp_path):
     assert_rtl_equals_model(tr, regs, tmp_path)
 
 
-def assert_rtl_equals_model(tr, regs, tmp_path):
-    """Replays the model's trace tr through the RTL and asserts that every column of NAMES is equal
-    word for word; returns the model's columns."""
-    rtl = replay(tr, regs, tmp_path)
+def assert_rtl_equals_model(tr, regs, tmp_path, store_at=None):
+    """Replays the model's trace tr through the RTL (store_req high from word store_at on, if given)
+    and asserts that every column of NAMES is equal word for word; returns the model's columns."""
+    rtl = replay(tr, regs, tmp_path, store_at)
     model = tr[:, COLS]
     for k, name in enumerate(NAMES):
         bad = np.nonzero(model[:, k] != rtl[:, k])[0]
@@ -267,7 +269,7 @@ def test_model_equals_rtl_word_for_word_on_a_cold_hint_and_its_reload(tmp_path):
     assert reloads(tr).size == 2
 
 
-def replay(tr, regs, folder):
+def replay(tr, regs, folder, store_at=None):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog/vvp not on PATH: the RTL comparison can't run"
     words = folder / "words.txt"
@@ -290,7 +292,8 @@ def replay(tr, regs, folder):
                     str(ROOT / "tests" / "rtl_replay_tb.sv")], check=True, capture_output=True)
     out = folder / "rtl.txt"
     run = subprocess.run([vvp, "-n", str(vvp_file), f"+regs={regfile}", f"+words={words}", f"+n={len(tr)}",
-                          f"+out={out}"], capture_output=True, text=True)
+                          f"+out={out}"] + ([] if store_at is None else [f"+store={int(store_at)}"]),
+                         capture_output=True, text=True)
     assert run.returncode == 0 and out.exists(), run.stdout[-2000:] + run.stderr[-2000:]
     rows = np.loadtxt(out, ndmin=2)
     assert rows.shape == (len(tr), len(COLS)), f"the RTL wrote {rows.shape} rows, the model {len(tr)}"
@@ -355,3 +358,41 @@ def test_model_equals_rtl_word_for_word_at_gx_30(tmp_path):
     tr = lp.trace_array()
     assert len(set(tr[:, loop.T_CODE].astype(int))) > 10, "the sweep did not move"
     assert_rtl_equals_model(tr, regs, tmp_path)
+
+
+def model_store(regs, words_after_lock, rate_bps=1.25e9):
+    """A cold lock (as model_cold_lock), words_after_lock words in TRACK, then store_req high for 8
+    words: the STORE edge writes the stored code and freezes the loop (HOLD). Returns (trace, the
+    row the store request starts at)."""
+    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=11, channel="long")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    t0 = lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock: no store to compare"
+    lp.words(words_after_lock)
+    k = len(lp.trace_array())
+    lp.words(8, store_req=1)
+    return lp.trace_array(), k
+
+
+@pytest.mark.parametrize("words_after_lock, windows", [(100, 1), (300, 4)])
+def test_model_equals_rtl_word_for_word_on_a_store_from_track(tmp_path, words_after_lock, windows):
+    """STORE from TRACK after one complete window writes intg's code at the STORE's edge; after four,
+    the mean of the code over the last two, rounded half up (the sums taken from the trace's rows,
+    not from the model's registers); the RTL stores the same word for word."""
+    regs = loop.default_regs()
+    tr, k = model_store(regs, words_after_lock)
+    model = assert_rtl_equals_model(tr, regs, tmp_path, store_at=k)
+    modes = tr[:, loop.T_MODE].astype(int)
+    assert modes[k - 1] == loop.LM_TRACK and modes[k] == loop.LM_HOLD, "the STORE's edge is not row k"
+    k_rule, sf_rule, sums = loop.stored_by_rule(tr[:, loop.T_CODE], modes, regs["kw"])
+    assert k_rule == k and len(sums) == windows, (k_rule, sums)
+    sb, sf, sv = (int(tr[k, c]) for c in (loop.T_SB, loop.T_SF, loop.T_SV))
+    assert sv == 1 and sb == int(tr[k - 1, loop.T_BAND]) and sf == sf_rule
+    if windows < 2:
+        assert sf == int(tr[k - 1, loop.T_CODE])
+    else:
+        assert abs(sf - (sums[-1] + sums[-2]) / (2 << regs["kw"])) <= 0.5
+    assert np.all(model[k:, NAMES.index("stored_fine")] == sf)

@@ -59,7 +59,7 @@ takes effect at the rising pclk edge with psel, penable and pwrite high.
 | 13 | T_START | [15:0] cold START wait in ticks of `TICK_PCLK` = 16 pclk (320 ns) | 400 (128.0 µs) | RW |
 | 14 | T_ACQ | [15:0] ACQ time-out in ticks | 320 (102.4 µs) | RW |
 | 15 | T_WARM | [15:0] warm START wait in ticks | 2 (640 ns) | RW |
-| 16 | STORED | [9:0] stored fine code, [11:10] stored band, [15] valid | 0 | RO |
+| 16 | STORED | [9:0] stored fine code (STORE from TRACK: the mean of intg's code over TRACK's last two complete windows, rounded half up, or intg's code before two; an unlock: cp2's code), [11:10] stored band, [15] valid | 0 | RO |
 | 17 | STATUS | [2:0] sequencer state, [3] locked, [4] fail, [5] PRBS sync, [8:6] loop mode, [9] STORE or STOP timed out (sticky) | | RO |
 | 18 | CODE | [9:0] intg's fine code, [11:10] band | | RO |
 | 19 | PRBS | [15:0] PRBS7 error count, saturating | 0 | RO |
@@ -107,6 +107,7 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP} | S1's c; ui's multiples; the constants (registered) | below the table | below the table |
 | S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | below the table | below the table |
 | windows | rising | sums of c, transitions, odd runs, edge errors, hits (c ≥ 0 formed in ACQ: AHIT); the totals at the window's last word (WT_HIT beside Σc) | S1's registers, C_ACQ | below the table | below the table |
+| stored code's mean | rising | the window's sum of intg's code (SM_ACC, 20 bits); at its last word the window's sum (SM_W1), the last two windows' sum (SM_PAIR, 21 bits: a carry-save row of SM_W1, SM_ACC and the code, one adder), its band (SM_B1) and the count of TRACK's windows of that band (SM_N, to 2); at STORE the mean ((SM_PAIR ≫ kw') + 1) ≫ 1 (an 11-bit increment) | intg's code, band, mode, the window's count; off intg's path | | |
 | verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | below the table | below the table |
 | restart | rising (S4's + 1) | the window, its count q and both checkpoints restart; a verdict in flight dropped | S4's restart, registered | below the table | below the table |
 | bias | rising, two stages | ta = transitions a word in eighths, then r_w | the last window's transitions; R, R_FAR, the dwell flag (REACH ∈ {1, 2}) | below the table | below the table |
@@ -234,8 +235,19 @@ The controls are taken in this order; the first that applies is the edge's actio
    code warm(stored); else band 3, intg = X_TOP (cold), REACH 0. Mode HOLD, armed set; the mark
    (MARK_V, MARK_BEST) and RETRY_USED cleared, ODD_LAST set; ta nominal.
 2. not run: mode HOLD; intg and band held.
-3. store_req and not store_ack: if mode is TRACK, stored ← (band, intg's code), valid. Mode HOLD;
-   store_ack set. (store_ack clears at any edge where store_req is low.)
+3. store_req and not store_ack: if mode is TRACK, stored ← (band, m), valid, with m the mean of
+   intg's code over TRACK's last two complete windows, rounded half up, when two windows of this
+   band have completed in TRACK since its last restart (SM_N = 2 and SM_B1 = band), else intg's
+   code. Mode HOLD; store_ack set. (store_ack clears at any edge where store_req is low.)
+   The windows are the lock detector's (2^kw' words, restarted with it): each edge that adds a word
+   to the window adds intg's code as it was before the edge (the code CODE reads), so a window
+   entered at TRACK's restart (the edge after the one that entered TRACK, which counts no word)
+   holds the codes of the 2^kw' rows after that entry's row. At a window's last word SM_W1 ← its
+   sum, SM_PAIR ← SM_W1 + its sum, SM_B1 ← band and SM_N ← 2 if SM_N ≠ 0 and SM_B1 = band, else 1
+   (0 outside TRACK); SM_N ← 0 at a restart, in HOLD and at any edge outside TRACK. m =
+   ((SM_PAIR ≫ kw') + 1) ≫ 1 = ⌊(SM_PAIR + 2^kw') / 2^(kw'+1)⌋, at most 1023. The mean of two
+   windows holds the stored code near the middle of TRACK's wander, not at one draw of it
+   (doc/failures.md, the stored code's note).
 4. mode HOLD: if armed and not store_req: mode ACQ, armed cleared. Else nothing.
 5. mode WAIT: a verdict with data_ok, the stored code's unit valid (three edges since stored
    changed): (band, intg) = warm(stored), mode ACQ, REACH 3 with base = stored, floor(stored) and
@@ -458,7 +470,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | P1 | c includes −r in ACQ; lock needs \|Σc\| ≤ T with r in, then again with r = 0 |
 | R4 | rx_deser: falling edge bits 0-7, rising bits 8-15, bit 0 oldest; e[i] after d[i] |
 | R5 | the kick 2.25 words from a word's last bit to the DCO (launched on clk_word falling 1.5 words after the word is complete, the DAC's register a quarter word later), the integral 1.5 words after the kick, in the model and the RTL alike; CONFIRM (IAPD, r = 0, N windows: the first at the confirmation gains, the others at the tracking gains; at most bits/512 edge errors a window) before locked, else ACQ from warm(band, code) |
-| R6 | the stored and reported code is intg's, never out's |
+| R6 | the stored and reported code is intg's, never out's (STORED: intg's code averaged over TRACK's last two windows) |
 | R7 | s = r_w·2^(ki−10)·G codes a word (r_w: R_FAR while the reach is not near, else R times the transitions a word over 8, rounded up), G the gain schedule's factor: 175 to 285 ppm a word at every corner (budget: Gain schedule) |
 | R8 | TRACK unlocks on a clamp hit, \|Σc\| > T_u, density outside 25-75 %, edge errors above 1/8 of the bits (no data) or above bits/2048 (a slip: any in a 64-word window); the code returns to cp2 and waits (WAIT) for a window with data |
 | R9 | no band step or wrap in CONFIRM and TRACK; steps at L in ACQ, each restarting the window and its count |
@@ -466,7 +478,7 @@ the DC blocks stay charged and a warm START does not wait t_start.
 | S1 | a window with fewer odd-length runs (1, 3, 5, 7 bits) than one a word is not good; in ACQ it drops intg by 64 codes |
 | S2 | warm START waits t_warm only; en_bias held in IDLE; the warm sweep from stored + Δ (REACH 3, r_far until a dwell) reloads warm(stored) at r_near when it passes stored − Δ unlocked (the cold sweep likewise from its hint, floor 2Δ below); the window of most words c ≥ 0 marks the pass: the sweep reloads warm(mark) when it passes 2Δ below the mark with no hint, and a pass that ends unlocked with a mark retries once from warm(mark) at r_near |
 | S3 | seven zeros in a row are errors; sync drops |
-| S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK; an idle from ACQ (after an unlock) or FAIL keeps it |
+| S4 | the stored code is written at unlock (cp2) and in STORE only when the loop is in TRACK (the mean of the last two windows' codes, or intg's code before two); an idle from ACQ (after an unlock) or FAIL keeps it |
 
 One rule added to R5's confirmation: a window in CONFIRM with more than bits/512 edge errors
 fails. A phase that slips fast (the DCO 0.3 % or more off the rate: a slip of 0.05 UI a word and
