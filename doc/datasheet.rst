@@ -184,7 +184,9 @@ word by word.
      - RW
    * - 16
      - STORED
-     - [9:0] stored fine code, [11:10] stored band, [15] valid
+     - [9:0] stored fine code (a STORE from TRACK: intg's code averaged over TRACK's last two lock
+       windows, rounded half up, or intg's code before two; an unlock: cp2's code), [11:10] stored band,
+       [15] valid
      - 0
      - RO
    * - 17
@@ -577,6 +579,11 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   code at one edge of TRACK's wander (about ±3 codes, 311 ppm a code at tt), so the open-loop lane's
   500 ppm bound (R6) is met by its acquisition's seed; over seeds 1 to 8 the store landed beyond it
   in 1 of 8 at tt and 3 of 8 at ff (doc/failures.md). Not fixed.
+* **Warm relock at ss** (warm_relock ≤ 10 µs): 11.97 µs in the model bench at ss with the mended DAC,
+  from the two known faults of the warm sweep below and in signoff/pending (the miss from one stored
+  code, and the slow sweep after a band step from stored codes just above L with the rate 1 % lower:
+  10.22 µs); tt 9.41 µs. The mended DAC's law (its LSB 1.3 % larger at ss) moved the bench's stored
+  codes onto them; the loop is not changed here.
 * **The warm capture from one stored code** (the project's own row warm_capture_miss_from_one_code):
   the model bench's worst warm case at ss (PRBS31, band 2 code 600 drifted +1 %, short channel, 1 ps)
   relocks in 5.5 to 6.3 µs from stored codes 596 to 606 except 601, from which the warm sweep misses

@@ -948,7 +948,7 @@ and 8b/10b at every other): 5400 cases, 0 misses, 0 wraps, worst 41.9 us (tt 1.1
 short channel, 1 ps, seed 2), as doc/loop_defaults.rst's record. Why CI's fine 228 at 0c1aacc: the
 note "Lane bench: the stored code is a draw of TRACK's wander" below.
 
-## Lane bench: the stored code is a draw of TRACK's wander (open)
+## Lane bench: the stored code is a draw of TRACK's wander (fixed: the stored code is a two-window mean)
 Found while running the bias above apart from the law's change. In TRACK intg's code wanders over
 about ±3 codes (223 to 229 at tt on the lane's law, 311 ppm a code; 346 to 350 at ff, 462 ppm a code;
 64 windows after the lock, seeds 1 to 30: 25 to 27 % of TRACK's words lie more than 500 ppm from the
@@ -977,6 +977,16 @@ model --corner ss -j 1`) read warm_relock 12.40 us (9.47 before): the mean store
 code at the store's edge had been (2, 602), and from 601 the warm case misses its first capture (the
 next note); the logic bench's idle_phases_r10_fast (1 failure of 31) and tests/test_rtl_acquire.py
 compare STORED with intg's code at the freeze, the rule this would change.
+Taken (0ae7e88), when the mended idac10 moved the tt law (I_LSB +0.6 %, the rate's code from 226
+to 225) and the lane's acquisition stored band 1 fine 227, intg's code at the freeze: the lane at tt
+stopped at +656.3 ppm (R6). The rule as built: each lock window sums intg's code; a STORE from TRACK
+writes the mean of TRACK's last two complete windows of the present band, rounded half up, else
+intg's code (doc/logic.md). With it the same acquisition stored 224 (window means 224.45 and 224.53)
+and the lane at tt read -245.4 ppm, 0 errors in 152 bits (`signoff sim signoff/rx.toml lane --corner
+tt`); on that law, seeds 1 to 8 stored 224 three times (-217 ppm) and 225 five times (+96 ppm), where
+intg's code at the freeze would have given 225 to 227, 2 of 8 beyond 500 ppm (a scratch driver, not
+committed). The logic bench: 0 failures of 31. The reason not to take it before, the ss warm case's
+hole, is drawn by the mended DAC's law anyway (the note on idac10's code step).
 
 ## Model: the warm sweep misses its first capture from one stored code (open)
 Found with the stored-code mean above. The model bench's worst warm case at ss (PRBS31, stored band 2
