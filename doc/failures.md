@@ -1306,3 +1306,7 @@ diode at 0.63 V (its output PMOS's channel-length modulation), and the units' ma
 away the old DAC's +1.2 % ratio: 59 reference units in place of 64 keep I_LSB within 2 % of the old
 DAC's at tt, ss, ff and both ends of the temperature range (167.75 against 166.78 uA at code 1023,
 tt), so the law against dco_core's band steps holds. CI's figures are in the README and datasheet.
+The law's small shift moved two draws that rows had rested on: the lane's stored code at tt (227,
++656 ppm; fixed by the stored code's two-window mean, the note "Lane bench: the stored code is a
+draw of TRACK's wander") and the model bench's warm case at ss onto the warm sweep's known holes
+(11.97 us in `signoff sim signoff/rx.toml model --corner ss` before that fix; signoff/pending).
