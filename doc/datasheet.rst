@@ -579,10 +579,10 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   code at one edge of TRACK's wander (about ±3 codes, 311 ppm a code at tt), so the open-loop lane's
   500 ppm bound (R6) is met by its acquisition's seed; over seeds 1 to 8 the store landed beyond it
   in 1 of 8 at tt and 3 of 8 at ff (doc/failures.md). Not fixed.
-* **Warm relock at ss** (warm_relock ≤ 10 µs): 11.97 µs in the model bench at ss with the mended DAC,
+* **Warm relock at ss** (warm_relock ≤ 10 µs): 11.73 µs in the model bench at ss with the mended DAC,
   from the two known faults of the warm sweep below and in signoff/pending (the miss from one stored
   code, and the slow sweep after a band step from stored codes just above L with the rate 1 % lower:
-  10.22 µs); tt 9.41 µs. The mended DAC's law (its LSB 1.3 % larger at ss) moved the bench's stored
+  10.95 µs); tt 9.41 µs, ff 8.30 µs. The mended DAC's law (its LSB 1.3 % larger at ss) moved the bench's stored
   codes onto them; the loop is not changed here.
 * **The warm capture from one stored code** (the project's own row warm_capture_miss_from_one_code):
   the model bench's worst warm case at ss (PRBS31, band 2 code 600 drifted +1 %, short channel, 1 ps)

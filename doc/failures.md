@@ -1309,4 +1309,10 @@ tt), so the law against dco_core's band steps holds. CI's figures are in the REA
 The law's small shift moved two draws that rows had rested on: the lane's stored code at tt (227,
 +656 ppm; fixed by the stored code's two-window mean, the note "Lane bench: the stored code is a
 draw of TRACK's wander") and the model bench's warm case at ss onto the warm sweep's known holes
-(11.97 us in `signoff sim signoff/rx.toml model --corner ss` before that fix; signoff/pending).
+(11.97 us in `signoff sim signoff/rx.toml model --corner ss` before that fix, 11.73 after it;
+signoff/pending).
+With the first cascodes (standard nfet_01v8, the units' drains at 0.23 V at ss) dac_steps at ss read a
+0.548 MHz carry step, 2 of 10 mismatch samples over 0.5 MHz (`signoff sim signoff/rx.toml dac_steps
+--corner ss`): at 125 C weak inversion wants Vds well above 4 kT/q (0.14 V), and a cascode's Vth
+mismatch moved its units' drains and so their current. LVT cascodes put the drains at 0.31 V at ss
+(0.41 tt, 0.50 ff) with the same current: 0.197 to 0.280 MHz, reversal at most 0.020 MHz.
