@@ -34,34 +34,36 @@ cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed); the rows of th
 the flow were run again in CI at 8b984e5 (31.8 wall minutes on 8 cores; rx SIGNOFF OPEN with
 flow_setup_slack and the sampler bank's three rows open, dco_core SIGNOFF PASS, 536 tests passed and
 one listed miss: tests/test_loop_gain_switch.py's check that seed 1's code moves 4 codes after the
-gain switch, doc/failures.md), whose figures those rows give; every other row's figure it printed as before.
+gain switch, doc/failures.md), whose figures those rows give where no later run is named; every other row's figure it printed as before. The rows of the DAC, the DCO, the lane, the loop, the logic and the flow were run again in CI at 350f9c6 (a clean clone with an empty HOME, 44 wall minutes on 8 cores: dco_core SIGNOFF PASS, 621 tests passed and the listed miss; rx SIGNOFF FAIL on one row not yet listed then, jtol_20mhz_carry, which signoff/pending lists from dcdf85b on), whose figures those rows give.
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
 | Bit errors, PRBS7, long channel, 1.25 Gb/s: data, edge (L1) and rx_data through rx_logic's 1:2 (R4) | **0 / 0 / 0 in 152 bits** (data + edge + rx_data at each corner) | 0 in ≥ 127 (prbs_tt_errors, prbs_tt_bits, prbs_errors, prbs_bits: met) | CI | extracted dco_core, transistors |
 | rx_logic's PRBS7 checker on the lane's words (S3) | 0 / 0 / 0 errors in 128 bits, sync 1 / 1 / 1 | (no row) | CI | extracted, logic |
-| DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 226; ss 2, 421; ff 0, 349; 26.5 / 16.8 / 34.3 µs (the lanes at 09bdc36's tree: ss (2, 421) at −73.0 ppm, one code from (2, 420) before CONFIRM's first-window bias) | (no row) | CI | model, logic |
-| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | −26.7 / −241.3 / +436.7 ppm; +0.0041 / +0.0372 / −0.0672 UI; −0.09 / +0.03 / −0.20 mV; +0.0009 / +0.0110 / −0.0273 UI | ≤ 500 ppm (the bench fails beyond); drift: no limit (printed); ≤ 5 mV (design review, R2); within ±0.05 UI of the run's own eye centre (the bench fails beyond) | CI | extracted |
-| Energy per bit, all analog blocks and clock buffers | **8.70 pJ/bit** at tt (ss 7.01, ff 10.73) | ≤ 36 at tt (energy: met) | CI | extracted |
-| The same by block at tt, pJ/bit (each block on its own supply in the lane) | CTLE stages 2.74 + 2.78, dco_core 2.08, sa_latch ×4 0.29, bias_gen 0.26, tspc_demux4 ×4 0.26, idac10 0.19, clk_div 0.08, rx_term 0.03 | (no row) | CI | extracted |
-| Model agreement: deterministic eye width, model on the lane's bits against the lane (R3) | 0.02 / 0.30 / 0.31 % | ≤ 20 % (model_agreement: met) | CI | model against extracted |
+| DCO code: rx_logic acquiring on the model at the corner's measured law (band, fine); lock on the model | tt 1, 225; ss 2, 416; ff 0, 348; 27.3 / 16.8 / 33.5 µs (the stored code: intg's code averaged over TRACK's last two lock windows, doc/logic.md) | (no row) | CI at 350f9c6 | model, logic |
+| The lane's DCO at that code (R6); drift over the bits; eye-centre offset (R2); the judged run's sampling offset (L2) | +61.6 / −136.6 / −20.8 ppm; −0.0095 / +0.0211 / +0.0032 UI; −0.09 / +0.03 / −0.20 mV; −0.0047 / +0.0054 / +0.0032 UI | ≤ 500 ppm (the bench fails beyond); drift: no limit (printed); ≤ 5 mV (design review, R2); within ±0.05 UI of the run's own eye centre (the bench fails beyond) | CI at 350f9c6 | extracted |
+| Energy per bit, all analog blocks and clock buffers | **8.75 pJ/bit** at tt (ss 7.06, ff 10.78) | ≤ 36 at tt (energy: met) | CI at 350f9c6 | extracted |
+| The same by block at tt, pJ/bit (each block on its own supply in the lane) | CTLE stages 2.74 + 2.78, dco_core 2.08, sa_latch ×4 0.29, tspc_demux4 ×4 0.26, bias_gen 0.25, idac10 0.19, clk_div 0.08, dac_reg 0.05, rx_term 0.03 | (no row) | CI at 350f9c6 | extracted |
+| Model agreement: deterministic eye width, model on the lane's bits against the lane (R3) | 0.02 / 0.29 / 0.08 % | ≤ 20 % (model_agreement: met) | CI at 350f9c6 | model against extracted |
 | CTLE output eye, long channel, boost 5: height held over 0.45 UI | **250.5 / 294.6 / 210.1 mV**; width at ±30 mV 0.878 / 0.818 / 0.873 UI; eye-centre offset +1.67 / +0.86 / +1.68 mV | ≥ 120 mVppd (ctle_eye: met) | CI (height); `signoff sim signoff/rx.toml ctle_eye`, commit f9f8896 (width, offset) | transistors (driver, channel, rx_term, bias_gen, four clocked samplers) |
 | The same, short channel, boost 2 | 360.3 / 401.1 / 308.3 mV | (no row) | `--at boost=2` on the short channel, f9f8896 | transistors |
-| DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner | lowest 519.95 MHz (ff −40 °C), highest **746.29 MHz** (ss 125 °C), least band overlap 26.95 MHz (ss 125 °C); top at ff −40 °C 1222.7 MHz (≤ 1.25 GHz rating) | ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met) | CI | extracted |
+| DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner | lowest 519.93 MHz (ff −40 °C), highest **747.23 MHz** (ss 125 °C), least band overlap 28.14 MHz (ss 125 °C); top at ff −40 °C 1223.3 MHz (≤ 1.25 GHz rating) | ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met) | CI at 350f9c6 | extracted |
 | The same with mismatch, 3 samples | ss 125 °C top 733.5 to 738.5 MHz; ff −40 °C low 477.5 to 522.7, top 1191.9 to 1207.9 MHz | as above | `benches/blocks/dco_at.py --seed 1..3`, extraction of 6b093f3 | extracted |
 | DCO quadrature error, band 1, fine 512, lane's loads (signoff/dco_core.toml) | **6.80 / 9.12 / 5.11 ps** at 678.7 / 547.2 / 859.3 MHz; dco_core 1.59 / 1.25 / 2.06 mA | ≤ 20 ps (quadrature_error: met) | CI | extracted |
 | dco_core drawn (signoff/dco_core.toml) | DRC 0 (Magic's full rules and the kit's KLayout deck), LVS 110 devices and 12 ports match, 1896 µm² (92.6 × 20.5 µm), 352 fF of wiring; ring nodes 5.90 to 6.14 fF; SIGNOFF PASS | 0, match | CI | layout |
-| DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.259 to 0.324 MHz; 0 | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | CI | extracted dco_core, idac10 schematic |
+| DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.257 to 0.377 MHz; at most 0.016 MHz (tt; at ss, `signoff sim ... dac_steps --corner ss` at 8581af4: 0.197 to 0.280 MHz, at most 0.020) | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | CI at 350f9c6 | extracted dco_core, idac10 and bias_gen schematics |
+| DCO phase at a fine-code step through dac_reg (255/256 and 511/512, both ways; the code from stand-in launch flops with ~1 ns of routed skew), at the band whose 511/512 carry lies in the rate range (tt 1, ss 2, ff 0) | −2.62 to +1.04 / −2.81 to +1.08 / −4.43 to +0.69 ps: worst **−0.0036 / −0.0036 / −0.0060 UI**; dac_reg's outputs within 15 ps (the unmended DAC through dac_reg at tt: up to 122.5 ps, 86.6 at band 1's 511 → 512; doc/failures.md) | within ±0.02 UI (dac_code_step_phase, the project's row: met) | CI at 350f9c6 | extracted dco_core, transistors |
 | Sampler offset, mean ± 3σ, 20 mismatch samples | −27.99 to +28.42 mV (σ 9.4 mV) | within ±30 mV (sampler_offset: met) | CI | transistors |
 | CTLE chain's offset at the samplers' inputs, 200 mismatch samples by operating point | σ 9.18 / 8.19 / 10.00 mV, mean within 0.04 mV; the eye's and JTOL's offset budget \|mean\| + √(30² + (3σ)²) = 40.8 / 38.8 / 42.5 mV | (no row; counted in jtol_20mhz) | CI (model bench) | transistors |
-| Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges; PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31 and 8b/10b | **41.9** / 26.1 / 39.9 µs, no miss, no wrap | ≤ 60 µs (cold_lock) | CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc) | model, extracted DCO law |
+| Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges; PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31 and 8b/10b | **34.9** / 26.1 / 40.0 µs, no miss, no wrap (the carry rate's cases included) | ≤ 60 µs (cold_lock) | CI at 350f9c6 | model, extracted DCO law |
 | Cold capture on the extracted DCO laws (`make capture`: tt, ss, ff, seeds 1 to 24, both channels, both jitter cases) | 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs (the loop before the pipeline: 0 / 1 / 5 wraps); 2808 cases each on PRBS7, PRBS31 and 8b/10b, no miss or wrap | (no row) | benches/capture.py on the model bench's laws, 3d521a5 (doc/loop_defaults.rst) | model, extracted DCO laws |
-| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | **9.77** / 9.47 / 8.32 µs (with CONFIRM's first-window bias; 9.61 / 9.28 / 8.32 before it; seeds 1 to 4 in the model, not in CI, before the bias: 8 of 792 relocks above 10 µs, all at ss, listed in doc/failures.md) | ≤ 10 µs (warm_relock); stretch ≤ 5 µs: missed | CI at 8b984e5 | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.375** / 0.336 / 0.375 UIpp (CTLE and sampler offset ±40.8 mV at tt in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing); at tt against frequency 0.87 / 0.27 / 0.24 / 0.34 / 0.38 / 0.34 UIpp at 1 / 2 / 5 / 10 / 20 / 50 MHz (below 0.3 at 2 and 5 MHz: no row there; doc/datasheet.rst) | ≥ 0.3 UIpp at 20 MHz (jtol_20mhz) | CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc) | model |
+| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | 9.44 / **10.10** / 8.32 µs: missed at ss (PRBS7 from band 2 code 132, −1 %, the known slow sweep after a band step; signoff/pending) | ≤ 10 µs (warm_relock: **missed at ss**, pending); stretch ≤ 5 µs: missed | CI at 350f9c6 | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.375** / 0.336 / 0.375 UIpp (CTLE and sampler offset ±40.8 mV at tt in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing); at tt against frequency 0.80 / 0.24 / 0.25 / 0.33 / 0.38 / 0.34 UIpp at 1 / 2 / 5 / 10 / 20 / 50 MHz (below 0.3 at 2 and 5 MHz: no row there; doc/datasheet.rst) | ≥ 0.3 UIpp at 20 MHz (jtol_20mhz) | CI at 350f9c6 | model |
+| At the rate whose lock code sits on the 511/512 carry (tt 1.358, ss 1.271, ff 1.342 Gb/s), with the DAC's code-step loss measured in the run (−5.1 / −5.5 / −8.7 fs a unit turned on): JTOL at 20 MHz; tracking with no SJ | 0.320 / **0.289** / **0.297** UIpp (an estimate that moved by ±0.03 between runs of this design; signoff/pending); mean error probability 3.4e-16 / 4.3e-16 / 4.4e-16 over 31 / 27 / 35 of 128 phase bins | ≥ 0.3 UIpp (jtol_20mhz_carry, the project's row: **missed at ss and ff**); ≤ 1e-12 (carry_track: met) | CI at 350f9c6 | model |
 | Eye width at ±30 mV, no RJ (R11); at the offset budget; at 1e-12 with 10 ps RJ and the budget | 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
 | Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | **0 failures in 31 cases** (stall_14lsb_r5 with R5's gains and the defaults, PRBS31 and 8b/10b cold and warm cases, enable low and presetn from TRACK at the DCO's top and bottom); 0 unknown outputs; in the model, R5's gains lock more than 0.25 % off in 0 of 60 seeds with CONFIRM's first-window bias (11 of 60 without it; doc/failures.md) | 0, ≥ 8, 0 (logic_failures, logic_cases, logic_unknown_outputs: met) | CI | logic |
 | Start-up from 0 V (R14): pads within 10 mV of vcm after the supply ramp's start; `locked` after it (T_START 128 µs, then the first lock on the model) | 98.1 / 105.7 / 93.0 µs; 164.9 / 155.3 / 171.6 µs; bias, DAC, CTLE tail and headroom within 0.02 %, the ring at START's end within 0.003 % of its operating point | the project's startup rows (met) | CI | transistors (supply ramp, bias, en_fast, CTLE, ring), model (first lock) |
-| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup **−1.40 ns** at ss, +0.549 ns at ff (abc's mapping held to 2.0 ns, flow/abc_speed.script; worst by stage at ss: the kick's candidates −1.41, the launch −1.38, S3 −1.29, S4 −1.28; doc/logic.md); hold +0.345 / +0.097 ns; 0 route and 0 antenna violations; 25,607 cells, 214,993 µm²; 27.0 wall minutes on four threads in CI (earlier routes of this design: −4.93 ns at ss in CI at 1f807f4 with the stock mapping; −3.92 ns at dfb753a) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts; hold, route, antenna: met) | CI | flow |
+| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup **−1.31 ns** at ss, hold +0.113 ns; 0 route and 0 antenna violations; 18.2 wall minutes (47.0 CPU) on four threads in CI at 350f9c6 (with the stored code's window mean; earlier: −1.40 ns in CI at 8b984e5, −4.93 ns in CI at 1f807f4 with the stock mapping, −3.92 ns at dfb753a; worst by stage at fb02b59 in doc/logic.md) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts; hold, route, antenna: met) | CI at 350f9c6 | flow |
 
 How the margins moved from the schematic to the extracted ring, corner by corner, is in
 [doc/margins.rst](doc/margins.rst); in short:
