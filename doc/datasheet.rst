@@ -276,7 +276,9 @@ Results
 =======
 
 Every row at tt / ss / ff. Run: CI at commit 653bc50 (`bash .ci/run` in a fresh clone with an empty
-HOME; rx SIGNOFF OPEN, dco_core SIGNOFF PASS; 63.9 wall minutes) unless the row names another. Corners: tt 1.80 V 27 °C;
+HOME; rx SIGNOFF OPEN, dco_core SIGNOFF PASS; 63.9 wall minutes) unless the row names another; CI at
+350f9c6 is the same command (44 wall minutes; rx SIGNOFF FAIL on jtol_20mhz_carry alone, listed on
+signoff/pending from dcdf85b on). Corners: tt 1.80 V 27 °C;
 ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
 
 .. list-table::
@@ -294,26 +296,27 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - extracted
      - CI
    * - DCO code rx_logic acquired on the model at the corner's law (band, fine); its lock time
-     - (1, 226) / (2, 421) / (0, 349); 26.5 / 16.8 / 34.3 µs
+     - (1, 225) / (2, 416) / (0, 348); 27.3 / 16.8 / 33.5 µs (STORED: intg's code averaged over
+       TRACK's last two lock windows)
      - (no row)
      - model, logic
-     - CI
+     - CI at 350f9c6
    * - The lane's DCO at that code; drift over the bits; the judged run's sampling offset
-     - −26.7 / −241.3 / +436.7 ppm; +0.004 / +0.037 / −0.067 UI; +0.001 / +0.011 / −0.027 UI
+     - +61.6 / −136.6 / −20.8 ppm; −0.009 / +0.021 / +0.003 UI; −0.005 / +0.005 / +0.003 UI
      - ≤ 500 ppm (the lane fails beyond, R6); drift printed, not judged; data samplers within
        ±0.05 UI of the run's own eye centre (the lane fails beyond, L2)
      - extracted
-     - CI
+     - CI at 350f9c6
    * - Energy per bit, all analog blocks and clock buffers
-     - **8.70** / 7.01 / 10.73 pJ/bit
+     - **8.75** / 7.06 / 10.78 pJ/bit
      - ≤ 36 at tt (energy: met)
      - extracted
-     - CI
+     - CI at 350f9c6
    * - Model eye width against the lane's, same bits
-     - 0.03 / 0.30 / 0.31 %
+     - 0.02 / 0.29 / 0.08 %
      - ≤ 20 % (model_agreement: met)
      - model vs extracted
-     - CI
+     - CI at 350f9c6
    * - CTLE output eye, long channel, boost 5: height held over 0.45 UI; width at ±30 mV
      - **250.5 / 294.6 / 210.1 mV**; 0.878 / 0.818 / 0.873 UI
      - ≥ 120 mVppd (ctle_eye: met)
@@ -321,11 +324,11 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - CI
    * - DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner: lowest, highest,
        least overlap
-     - lowest 519.95 MHz (ff −40 °C); highest **746.29 MHz** (ss 125 °C); least overlap 26.95 MHz
-       (ss 125 °C); top at ff −40 °C 1222.7 MHz (≤ the 1.25 GHz rating)
+     - lowest 519.93 MHz (ff −40 °C); highest **747.23 MHz** (ss 125 °C); least overlap 28.14 MHz
+       (ss 125 °C); top at ff −40 °C 1223.3 MHz (≤ the 1.25 GHz rating)
      - ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met)
      - extracted
-     - CI
+     - CI at 350f9c6
    * - The same at the crossed corners sf and fs (1.80 V 27 °C, 1.89 V −40 °C, 1.71 V 125 °C)
      - lowest 372.66 MHz, highest 1082.89 MHz, least overlap 28.19 MHz; every row met
      - as above
@@ -337,10 +340,17 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - extracted
      - CI (signoff/dco_core.toml)
    * - DCO fine step at any binary carry, every band, 10 mismatch samples; reversal
-     - 0.259 to 0.324 MHz; 0
+     - 0.257 to 0.377 MHz; at most 0.016 MHz (at ss, outside CI: 0.197 to 0.280; 0.020)
      - ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met)
      - extracted dco_core, schematic idac10
-     - CI (tt)
+     - CI at 350f9c6 (tt); `signoff sim signoff/rx.toml dac_steps --corner ss` at 8581af4
+   * - DCO phase lost at a fine-code step through dac_reg, 255/256 and 511/512 both ways, at the band
+       whose 511/512 carry lies in the rate range (tt 1, ss 2, ff 0); the code from stand-in launch
+       flops with ~1 ns of routed skew
+     - −2.62 to +1.04 / −2.81 to +1.08 / −4.43 to +0.69 ps; worst **−0.0036 / −0.0036 / −0.0060 UI**
+     - within ±0.02 UI (dac_code_step_phase, the project's row: met)
+     - extracted dco_core, transistors
+     - CI at 350f9c6
    * - Sampler offset, mean ± 3σ, 20 mismatch samples
      - −27.99 to +28.42 mV
      - within ±30 mV (sampler_offset: met)
@@ -353,10 +363,10 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - CI (model bench)
    * - Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges;
        PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31, 8b/10b
-     - **41.9** / 26.1 / 39.9 µs, no miss, no wrap
+     - **34.9** / 26.1 / 40.0 µs, no miss, no wrap (the MSB carry's rate among the cases)
      - ≤ 60 µs (cold_lock)
      - model
-     - CI (the same figures from `signoff sim signoff/rx.toml model --corner tt,ss,ff` at 12ba0cc)
+     - CI at 350f9c6
    * - Cold capture on the extracted DCO laws, seeds 1 to 24, both channels and jitter cases
        (`make capture`)
      - 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs; PRBS31 and 8b/10b 2808
@@ -365,13 +375,23 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - model
      - benches/capture.py at 3d521a5 (doc/loop_defaults.rst)
    * - Warm relock from the wake request, ±1 % drift, PRBS7, PRBS31, 8b/10b
-     - **9.77** / 9.47 / 8.32 µs (`signoff sim signoff/rx.toml model --corner C -j 1` on 09bdc36's tree; seeds 1 to 4 before CONFIRM's first-window bias, model, not in CI: 8 of 792 above 10 µs, all at ss)
-     - ≤ 10 µs (warm_relock); stretch ≤ 5 µs: missed
+     - 9.44 / **10.10** / 8.32 µs (ss: PRBS7 from band 2 code 132, −1 %, the known slow sweep after a
+       band step)
+     - ≤ 10 µs (warm_relock: **missed at ss**, pending); stretch ≤ 5 µs: missed
      - model
      - as cold lock
    * - Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12
      - **0.375** / 0.336 / 0.375 UIpp
      - ≥ 0.3 UIpp (jtol_20mhz)
+     - model
+     - as cold lock
+   * - At the rate whose lock code sits on the 511/512 carry (1.358 / 1.271 / 1.342 Gb/s), with the
+       DAC's code-step loss measured in the run (−5.1 / −5.5 / −8.7 fs a unit turned on): JTOL at
+       20 MHz; tracking, no SJ, the data samples' mean error probability
+     - 0.320 / **0.289** / **0.297** UIpp (an estimate that moved by ±0.03 between runs of this
+       design); 3.4e-16 / 4.3e-16 / 4.4e-16
+     - ≥ 0.3 UIpp (jtol_20mhz_carry, the project's row: **missed at ss and ff**, pending);
+       ≤ 1e-12 (carry_track: met)
      - model
      - as cold lock
    * - The same against frequency at tt: 1, 2, 5, 10, 20, 50 MHz
@@ -396,7 +416,7 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - CI
    * - rx_logic routed by the stock flow: setup, hold (worst of ss_100C_1v60 and ff_n40C_1v95, 5 %
        derate), route and antenna violations
-     - setup **−1.40** ns at ss, +0.549 ns at ff; hold +0.345 / +0.097 ns; 0 route, 0 antenna violations (25,607 cells, 214,993 µm²; 27.0 wall minutes on four threads in CI at 8b984e5)
+     - setup **−1.31** ns at ss; hold +0.113 ns; 0 route, 0 antenna violations (18.2 wall minutes on four threads in CI at 350f9c6; −1.40 ns in CI at 8b984e5)
      - slack ≥ 0, 0, 0 (flow_setup_slack: **missed at ss**, pending; the others met)
      - flow
      - CI
@@ -412,7 +432,7 @@ Energy per bit by block
 
 The lane feeds each block from its own supply and prints each one's energy per bit over the same
 whole PRBS7 periods as the total (benches/lane.py; the bench fails where the blocks miss the total by
-more than 0.5 %). CI at 653bc50, extracted dco_core, pJ/bit:
+more than 0.5 %). CI at 350f9c6, extracted dco_core, pJ/bit:
 
 .. list-table::
    :header-rows: 1
@@ -430,39 +450,43 @@ more than 0.5 %). CI at 653bc50, extracted dco_core, pJ/bit:
      - 2.070
      - 3.670
    * - dco_core (ring, band switches, phase buffers and the clock wires they drive)
-     - 2.081
-     - 1.999
-     - 2.205
+     - 2.082
+     - 2.000
+     - 2.203
    * - sa_latch × 4
-     - 0.288
+     - 0.290
      - 0.278
-     - 0.299
+     - 0.297
    * - tspc_demux4 × 4
-     - 0.256
+     - 0.264
      - 0.255
-     - 0.269
+     - 0.264
    * - bias_gen
-     - 0.256
-     - 0.192
-     - 0.336
+     - 0.255
+     - 0.191
+     - 0.335
    * - idac10
-     - 0.187
-     - 0.106
+     - 0.188
+     - 0.108
      - 0.208
    * - clk_div (and clk_word's wire)
-     - 0.076
-     - 0.071
-     - 0.082
+     - 0.080
+     - 0.074
+     - 0.086
+   * - dac_reg (the code's retiming register, holding one code)
+     - 0.047
+     - 0.045
+     - 0.053
    * - rx_term
      - 0.029
      - 0.022
      - 0.038
    * - **total**
-     - **8.687**
-     - **7.014**
-     - **10.734**
+     - **8.748**
+     - **7.063**
+     - **10.781**
 
-The two CTLE stages take 64 % at tt and the ring 24 %. The logic's energy is not in these figures
+The two CTLE stages take 63 % at tt and the ring 24 %. The logic's energy is not in these figures
 (rx_logic is not simulated on transistors).
 
 Start-up
@@ -579,6 +603,12 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   code at one edge of TRACK's wander (about ±3 codes, 311 ppm a code at tt), so the open-loop lane's
   500 ppm bound (R6) is met by its acquisition's seed; over seeds 1 to 8 the store landed beyond it
   in 1 of 8 at tt and 3 of 8 at ff (doc/failures.md). Not fixed.
+* **JTOL at the MSB carry's rate** (the project's row jtol_20mhz_carry ≥ 0.3 UIpp): at the rate whose
+  lock code sits on the 511/512 carry, with the DAC's code-step loss measured in the run, 0.320 / 0.289
+  / 0.297 UIpp at tt / ss / ff in CI at 350f9c6. The estimate moved by ±0.03 between runs of this
+  design whose eye and loop were the same, and with no DAC loss at all it read 0.297 to 0.320 at tt
+  over four seeds: the long channel's eye at the top of the rate range (0.545 UI at 1e-12 at 1.375
+  Gb/s against 0.693 at 1.25), not the DAC's residual step (under 5 ps), sets it. Open.
 * **Warm relock at ss** (warm_relock ≤ 10 µs): 11.73 µs in the model bench at ss with the mended DAC,
   from the two known faults of the warm sweep below and in signoff/pending (the miss from one stored
   code, and the slow sweep after a band step from stored codes just above L with the rate 1 % lower:

@@ -30,7 +30,7 @@ vss = 0 V; every CMOS control input is full swing (vss = 0, vdd = 1).
 | idac10 | c0 … c9 | CMOS in from dac_reg, fine code, c0 = LSB; each ≈ 3 fF (its bit's inverter and pass gate, which drive the bit's switch pair) and 100 µm of wire from dac_reg (15 fF) |
 | idac10 | iref | current in, from bias_gen.iref_dac, into a self-biased cascode reference: 62 kΩ (res_high_po) down to the gate line of 59 units (nfet_01v8 W = 1.5, L = 12, the bits' unit) behind a W = 0.5 LVT cascode whose gate is this node, ≈ 0.6 V above the gate line (1.23 V at tt); the units' drains sit at 0.31 / 0.41 / 0.50 V (ss / tt / ff) |
 | idac10 | iout | current out of the node: the DAC sinks code × I_LSB from dco_core.ifine (≈ 1.05 V); I_LSB = iref_dac / 59 (164 nA at tt, within 2 % of the earlier DAC's 163 nA at tt, ss, ff and both ends of the temperature range); dco_core's base current is B0 = 1344 LSBs |
-| idac10 | law, budget, benches | binary: bit k is 2^k units behind a cascode, steered by a switch pair to iout (c_k high) or to vdd, so no unit ever stops; the cascode holds the units' drains whatever the switches do, the dump switch holds the pair's node at its on level, and each pair is driven through two equal paths from c_k, so a code step moves only the node's few fF: the DCO's phase at a 255/256 or 511/512 step through dac_reg, at the band whose 511/512 carry lies in the rate range, is −2.9 to +1.4 ps at tt (band 1), −4.0 to +1.0 at ss (band 2), −3.7 to +1.9 at ff (band 0) (dac_code_step, `signoff sim` at 3c4914e; −6.2 to +1.8 ps over all four bands at tt at 5c40bb8's bench); full scale 168 µA drawn from vdd at every code (0.3 mW at tt); dac_steps (the carry rows, R12), dac_code_step (the phase at a code step), dco_range |
+| idac10 | law, budget, benches | binary: bit k is 2^k units behind a cascode, steered by a switch pair to iout (c_k high) or to vdd, so no unit ever stops; the cascode holds the units' drains whatever the switches do, the dump switch holds the pair's node at its on level, and each pair is driven through two equal paths from c_k, so a code step moves only the node's few fF: the DCO's phase at a 255/256 or 511/512 step through dac_reg, at the band whose 511/512 carry lies in the rate range, is −2.6 to +1.0 ps at tt (band 1), −2.8 to +1.1 at ss (band 2), −4.4 to +0.7 at ff (band 0) (dac_code_step in CI at 350f9c6; with the standard cascodes before it, −6.2 to +1.8 ps over all four bands at tt); full scale 168 µA drawn from vdd at every code (0.3 mW at tt); dac_steps (the carry rows, R12), dac_code_step (the phase at a code step), dco_range |
 | dac_reg | fi0 … fi9, bi0, bi1 | CMOS in: rx_logic's fine[9:0] and band[1:0], launched on clk_word's falling edge (the flow's output budget: valid by 0.75 word + 0.1 ns after it); each ≈ 1 fF (a pass gate) |
 | dac_reg | ck | CMOS in: clk_div's ckd4; the code is taken on its rising edge, a quarter word after the launch; ≈ 5 fF (an inverter and two NAND inputs) |
 | dac_reg | en | CMOS in: rx_logic's en_dco; high = edge-triggered; low = both latches open, the outputs follow the code, so while the ring (and ckd4) is stopped the DAC and the bands hold the code rx_logic sets and the ring starts at it |
