@@ -480,8 +480,9 @@ that neither the fix nor its test is in the project.
      - CI's wall time (the closing runs' record in doc/failures.md): the flow starts first on four
        threads; in CI at 653bc50 (green) it took 55.4 of CI's 63.9 minutes, the faults 7.6 after
        it; in CI at 8b984e5 (green; abc's mapping held to a delay target, the kick's rows by a
-       shifter) 27.0 of 31.8 minutes, 72 s past the lane's last corner, the faults 4.0 after it, so
-       CI is still over 30 minutes; open.
+       shifter) 27.0 of 31.8 minutes, 72 s past the lane's last corner, the faults 4.0 after it; in
+       CI at 350f9c6 44 minutes, the model bench's code-step transient in its own run and in the
+       model fault's three reruns (doc/failures.md); open.
    * - V11
      - Stage 1's half-tails leave saturation at ss during long runs: 0.126 V of margin at rest,
        about −0.05 V with ±0.18 V at the input.

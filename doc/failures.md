@@ -1316,3 +1316,12 @@ With the first cascodes (standard nfet_01v8, the units' drains at 0.23 V at ss) 
 --corner ss`): at 125 C weak inversion wants Vds well above 4 kT/q (0.14 V), and a cascode's Vth
 mismatch moved its units' drains and so their current. LVT cascodes put the drains at 0.31 V at ss
 (0.41 tt, 0.50 ff) with the same current: 0.197 to 0.280 MHz, reversal at most 0.020 MHz.
+
+## CI: the DAC's code-step transients put CI at 44 minutes (open)
+CI at 350f9c6 (a clean clone, empty HOME, 8 cores): 44 wall minutes against 31.8 at 8b984e5. rx's
+spec phase took 29.4 minutes (the flow 18.2 of them, 47.0 CPU minutes), its faults 11.0 (4.0 before).
+Cause: the model bench measures the DAC's code-step loss in its own run, one transient of 511 -> 512
+-> 511 with the extracted ring and the lane's loads, 8.5 to 11 wall minutes a corner (623 s at tt),
+and model_ctle_b2_switch_on_b1 reruns the model bench at every corner; dac_code_step adds two
+transients a corner (937 CPU s at tt). Not cut here: a shorter step transient (one step, fewer
+settled edges) is the next thing to try; the fault's bench needs the loss only to run its carry case.
