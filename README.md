@@ -122,7 +122,9 @@ Icarus or Verilator from Debian's packages if either is missing), prints the ope
 picked by a shifter, CONFIRM's first-window bias) 31.8 minutes, rx SIGNOFF OPEN with flow_setup_slack
 and the sampler bank's three rows, dco_core SIGNOFF PASS, 536 tests passed and one listed miss, the
 flow 27.0 wall minutes and still the last of rx's benches by 72 s (the lane's last corner before
-it), the faults 4.0 minutes after it: CI's 30 minutes are missed by 1.8, doc/failures.md).
+it), the faults 4.0 minutes after it: CI's 30 minutes are missed by 1.8, doc/failures.md; at 350f9c6, with
+the DAC's code-step transients in the model bench, its fault's reruns and dac_code_step, 44 minutes:
+the spec phase 29.4, the flow 18.2 of them, the faults 11.0).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
 the machine; the project writes no check of its own for what it checks, and only its last line
