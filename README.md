@@ -34,7 +34,7 @@ cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed); the rows of th
 the flow were run again in CI at 8b984e5 (31.8 wall minutes on 8 cores; rx SIGNOFF OPEN with
 flow_setup_slack and the sampler bank's three rows open, dco_core SIGNOFF PASS, 536 tests passed and
 one listed miss: tests/test_loop_gain_switch.py's check that seed 1's code moves 4 codes after the
-gain switch, doc/failures.md), whose figures those rows give where no later run is named; every other row's figure it printed as before. The rows of the DAC, the DCO, the lane, the loop, the logic and the flow were run again in CI at 350f9c6 (a clean clone with an empty HOME, 44 wall minutes on 8 cores: dco_core SIGNOFF PASS, 621 tests passed and the listed miss; rx SIGNOFF FAIL on one row not yet listed then, jtol_20mhz_carry, which signoff/pending lists from dcdf85b on), whose figures those rows give.
+gain switch, doc/failures.md), whose figures those rows give where no later run is named; every other row's figure it printed as before. The rows of the DAC, the DCO, the lane, the loop, the logic and the flow were run again in CI at 350f9c6 (a clean clone with an empty HOME, 44 wall minutes on 8 cores: dco_core SIGNOFF PASS, 621 tests passed and the listed miss; rx SIGNOFF FAIL on one row not yet listed then, jtol_20mhz_carry, which signoff/pending lists from dcdf85b on), whose figures those rows give; CI at dcdf85b (the same tree with that row listed) was green in 40 wall minutes: rx SIGNOFF OPEN (flow_setup_slack, warm_relock at ss, jtol_20mhz_carry and the sampler bank's three rows open), dco_core SIGNOFF PASS, 621 tests passed and the listed miss.
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
