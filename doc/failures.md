@@ -1325,3 +1325,24 @@ Cause: the model bench measures the DAC's code-step loss in its own run, one tra
 and model_ctle_b2_switch_on_b1 reruns the model bench at every corner; dac_code_step adds two
 transients a corner (937 CPU s at tt). Not cut here: a shorter step transient (one step, fewer
 settled edges) is the next thing to try; the fault's bench needs the loss only to run its carry case.
+
+## Model bench: JTOL at the MSB carry's rate sits on its limit (open)
+Found with the carry cases that the DAC's code step asked for (benches/model.py, part 7). At the rate
+whose lock code sits on the 511/512 carry, JTOL at 20 MHz read 0.320 / 0.289 / 0.297 UIpp at tt / ss /
+ff in CI at 350f9c6 (1.358 / 1.271 / 1.342 Gb/s; the DAC's loss -5.1 / -5.5 / -8.7 fs a unit), against
+0.3. Runs a step earlier on the same eye and loop (standard cascodes, the loss -5.7 / -7.9 / -7.3 fs a
+unit) read 0.3125 / 0.336 / 0.305, and at tt with no loss at all over seeds 1 to 4 0.297 to 0.320
+(scratch runs on that run's law and pulses, not committed). Cause: the long channel's eye at the top
+of the rate range (0.545 UI at 1e-12 at 1.375 Gb/s against 0.693 at 1.25) leaves the estimate at the
+limit, where it moves by +-0.03 with changes that leave the eye and loop as they are; the DAC's
+residual step (under 5 ps) does not set it. Not fixed: signoff/pending (jtol_20mhz_carry).
+
+## dac_code_step: all four bands cost 90 CPU minutes a corner (fixed), and a miscounted last step
+As first written the bench ran eight transients a corner, all four bands, 16 edges before a step and
+16 to 40 after, steps six words apart: 5427 CPU s at tt (32.9 wall minutes three at a time), about
+three times CI's whole budget for one bench. Fix (d053a0d): the band whose 511/512 carry lies in the
+rate range at the corner (the run fails if its carry rate is out of range), 12 edges before and 8 to 20
+after, steps four words apart: 937 CPU s at tt in CI at 350f9c6. Its first run on the unmended DAC
+stopped on its own check: each run ends on the clock edge that would step the code once more, and the
+count of the code source's changes took that last edge for a step; changes in a run's last 0.5 ns are
+now left out (fixed before 5c40bb8).
