@@ -34,6 +34,11 @@ the simulations of this run.
      warm_relock_us: the worst time from the wake request (warm START's wait t_warm included, S2)
        to `locked`, after a lock in each band that holds a rate and at band edges, idle, and the
        rate moved +1 % and -1 %, on each of the three patterns.
+     warm_relock_low_code_us: the worst time from the wake request to `locked` from stored codes L to
+       L + 50 (every code) in every band whose rate there is in range, the rate fallen 1 %
+       during the idle, PRBS7, long channel 10 ps and short channel 1 ps, seeds 1 to 3 (project row
+       warm_relock_low_code). The stored code is set as a lock or an unlock leaves it, with no first
+       lock that could move it: a 1 % fall from codes that close to L may need the band below.
      jtol_20mhz_uipp: an estimate at 1e-12: the largest sinusoidal jitter at 20 MHz for which the
        data samplers, tracking on the model with the nominal jitter, never sample at a phase where
        the statistical eye (long channel, 1.25 Gb/s, offset +-offset_budget_mv, data RJ 10 ps rms) has
@@ -88,6 +93,10 @@ HOLD_AFTER_LOCK_S = 4e-6          # the run after `locked` that judges the lock
 T_START_MODEL_S = 400e-9          # START's wait in the model's cold start (not counted)
 T_LIMIT_S = 102.4e-6              # a cold or warm lock not made by then reads this (t_acq's default)
 DRIFT_PCT = (+1.0, -1.0)
+LOW_SPAN, LOW_STRIDE = 50, 1      # warm relock from stored codes L to L + LOW_SPAN, every LOW_STRIDE-th code
+LOW_DRIFT_PCT = -1.0              # the rate falls: the relock may need the band below
+LOW_JITTER = (("long", RJ_NOM_S), ("short", RJ_LOW_S))
+LOW_SEEDS = (1, 2, 3)
 T_IDLE_S = 2e-6                   # the idle time before a wake (the DCO stopped, data running)
 SJ_HZ = 20e6
 JTOL_FREQS_HZ = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
@@ -299,6 +308,45 @@ def warm_cases(law, regs):
             if RATE_LO_BPS <= rate <= RATE_HI_BPS:
                 cases.append((rate, band, code))
     return cases
+
+
+def low_code_cases(law, regs):
+    """(rate, band, code): stored codes L to L + LOW_SPAN, every LOW_STRIDE-th, in every band, at the
+    rate whose lock sits there (twice the DCO's frequency), where that rate is in range."""
+    tab = law.table_hz()
+    cases = []
+    for band in range(4):
+        for code in range(regs["l"], regs["l"] + LOW_SPAN + 1, LOW_STRIDE):
+            rate = 2 * tab[band, code]
+            if RATE_LO_BPS <= rate <= RATE_HI_BPS:
+                cases.append((rate, band, code))
+    return cases
+
+
+def warm_from_stored_case(law, resp, rate_bps, rj_s, band, code, drift_pct, seed, regs=None):
+    """A warm wake from the stored code (band, code), set as a STORE or an unlock writes it, after an
+    idle of T_IDLE_S in which the rate moved by drift_pct: dict(t_us from the wake request to `locked`
+    at the right frequency, else the time-out; right, band and code of the lock)."""
+    if not (0 <= int(band) < loop.N_BANDS and 0 <= int(code) < loop.N_FINE):
+        raise ModelBenchError(f"no stored code band {band} code {code}")
+    link = loop.Link(rate_bps, law, rj_ui_rms=rj_s * rate_bps, seed=seed, response=resp)
+    lp = loop.Loop(link, regs)
+    lp.ls[loop.L_SB], lp.ls[loop.L_SF], lp.ls[loop.L_SV] = band, code, 1
+    out = {"rate": rate_bps, "rj_ps": rj_s * 1e12, "drift_pct": drift_pct, "band0": band, "code0": code,
+           "seed": seed, "right": False, "t_us": T_LIMIT_S * 1e6}
+    lp.go_idle(T_IDLE_S)
+    link.set_ppm(drift_pct * 1e4)
+    t_wake = lp.wake(warm=True)
+    t_lock = lp.run_until_locked(t_wake + T_LIMIT_S)
+    if t_lock is None:
+        return out
+    out["t_lock_us"] = (t_lock - t_wake) * 1e6
+    right, err = lock_is_right(lp, rate_bps * (1 + drift_pct / 100))
+    out["right"], out["err_ppm"] = right, err
+    out["band"], out["code"] = lp.band, lp.code
+    if right:
+        out["t_us"] = out["t_lock_us"]
+    return out
 
 
 # --- JTOL ----------------------------------------------------------------------------------------------
@@ -586,6 +634,30 @@ def run_model(law, pulses, regs=None, corner="?", quick=False, *, offset_v, carr
         f"{regs_d['t_warm'] * loop.TICK_PCLK * loop.PCLK_S * 1e6:.2f} us included); {len(wrows)} cases in "
         f"{time.process_time() - t_begin:.0f} CPU s")
 
+    # warm relock from stored codes just above the low-water mark, the rate fallen 1 %
+    t_begin = time.process_time()
+    lrows = []
+    for rate, band, code in low_code_cases(law, regs_d):
+        here = []
+        for channel, rj in LOW_JITTER:
+            for seed in LOW_SEEDS:
+                c = warm_from_stored_case(law, res[channel], rate, rj, band, code, LOW_DRIFT_PCT, seed, regs_d)
+                c["channel"] = channel
+                here.append(c)
+        lrows += here
+        w = worst_case(here)
+        say(f"# warm low code: from band {band} code {code} ({rate / 1e9:.4f} Gb/s), {LOW_DRIFT_PCT:+.0f} %: worst "
+            f"{w['t_us']:.2f} us ({w['channel']} {w['rj_ps']:.0f} ps seed {w['seed']}), relocked in band(s) "
+            f"{sorted({c['band'] for c in here if c['right']})}, {sum(not c['right'] for c in here)} of "
+            f"{len(here)} without a right relock")
+    wl = worst_case(lrows)
+    figs["warm_relock_low_code_us"] = wl["t_us"]
+    figs["warm_relock_low_code_cases"] = len(lrows)
+    say(f"# warm relock from stored codes L to L + {LOW_SPAN}: {len(lrows)} cases, "
+        f"{sum(not c['right'] for c in lrows)} without a right relock, {sum(c['t_us'] > 10 for c in lrows)} above "
+        f"10 us; worst {wl['t_us']:.2f} us from band {wl['band0']} code {wl['code0']} ({wl['channel']} "
+        f"{wl['rj_ps']:.0f} ps, seed {wl['seed']}); {time.process_time() - t_begin:.0f} CPU s")
+
     # JTOL: the estimate at each frequency; 20 MHz is the row's
     t_begin = time.process_time()
     amps = {f: jtol_uipp(law, res["long"], eye, t_l[0], RATE_NOM_BPS, RJ_NOM_S, f, 1, regs_d, offset_v=offset_v)
@@ -820,7 +892,8 @@ def main():
     p1_line(law, responses(pulses), regs_d)
     for name in ("eye_width_30mv_ui", "eye_width_30mv_short_ui", "eye_width_offset_ui", "eye_width_1e12_ui", "r7_sweep_us",
                  "r7_reload_us", "r7_lock_us", "r7_wraps", "cold_lock_cases", "cold_lock_misses",
-                 "cold_lock_wraps", "warm_relock_cases", "cold_lock_us", "warm_relock_us", "jtol_20mhz_uipp"):
+                 "cold_lock_wraps", "warm_relock_cases", "cold_lock_us", "warm_relock_us", "warm_relock_low_code_cases",
+                 "warm_relock_low_code_us", "jtol_20mhz_uipp"):
         figure(name, figs[name])
     print_carry(figs["carry"], off["budget_v"])
     if os.environ.get("MODEL_PLOTS"):

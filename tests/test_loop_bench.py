@@ -148,3 +148,44 @@ def test_band_edge_rates_sit_at_the_band_edges():
 def test_garbled_rate_fails():
     with pytest.raises(ValueError):
         M.cold_lock_case(linear_law(), loop.Response.typed("long"), -1.0, 10e-12, 1)
+
+
+def test_low_code_cases_hold_l_to_l_plus_50_where_the_rate_is_in_range():
+    law = linear_law(f0=480e6, per_code=0.1e6)
+    regs = loop.default_regs()
+    cases = M.low_code_cases(law, regs)
+    assert cases
+    for rate, band, code in cases:
+        assert M.RATE_LO_BPS <= rate <= M.RATE_HI_BPS
+        assert regs["l"] <= code <= regs["l"] + M.LOW_SPAN
+        assert rate == pytest.approx(2 * (480e6 + (768 * band + code) * 0.1e6))
+    # every code of the span in every band whose rate there is in range, none outside it
+    want = [(b, c) for b in range(4) for c in range(regs["l"], regs["l"] + M.LOW_SPAN + 1)
+            if M.RATE_LO_BPS <= 2 * (480e6 + (768 * b + c) * 0.1e6) <= M.RATE_HI_BPS]
+    assert [(b, c) for _, b, c in cases] == want and len(want) == 2 * (M.LOW_SPAN + 1)
+
+
+def test_warm_from_a_code_just_above_l_relocks_in_the_band_below():
+    # tt's typed law: the rate 1 % below band 1 code L + 10 sits below L in band 1, so the relock
+    # crosses to band 0, inside 10 us, at the drifted rate
+    law = loop.DcoLaw.typed("tt")
+    regs = loop.default_regs()
+    code = regs["l"] + 10
+    rate = 2 * law.f_hz(1, code)
+    c = M.warm_from_stored_case(law, loop.Response.typed("short"), rate, 1e-12, 1, code, -1.0, 1, regs)
+    assert c["right"] and c["band"] == 0, c
+    t_warm_us = regs["t_warm"] * loop.TICK_PCLK * loop.PCLK_S * 1e6
+    assert t_warm_us < c["t_us"] <= 10.0, c
+    assert law.f_hz(0, c["code"]) == pytest.approx(rate * 0.99 / 2, rel=3e-3)
+
+
+def test_warm_from_stored_fails_on_a_garbled_code_or_a_rate_out_of_reach():
+    law = loop.DcoLaw.typed("tt")
+    with pytest.raises(M.ModelBenchError):
+        M.warm_from_stored_case(law, loop.Response.typed("short"), RATE, 1e-12, 4, 200, -1.0, 1)
+    with pytest.raises(M.ModelBenchError):
+        M.warm_from_stored_case(law, loop.Response.typed("short"), RATE, 1e-12, 1, 1024, -1.0, 1)
+    # a rate above band 3's top: no right lock, the time-out
+    top = 2 * law.f_hz(3, 1023) * 1.05
+    c = M.warm_from_stored_case(law, loop.Response.typed("short"), top, 1e-12, 3, 1000, -1.0, 1)
+    assert not c["right"] and c["t_us"] == M.T_LIMIT_S * 1e6
