@@ -451,6 +451,11 @@ that neither the fix nor its test is in the project.
      - Serious
      - Cascoded cells, matched switch levels and drives, dac_reg.
      - dac_code_step; the model's carry cases.
+   * - V13
+     - A warm sweep's band step landed S + M up, 1 to 2 % above the rate: 15.4 µs relocks at ss.
+     - Minor
+     - Reach on: S − 16 up (S − 32 from band 2).
+     - warm_relock_low_code: tt, ss met.
    * - V7
      - Nothing in the product drives clk_div's en (the lane ties it high): in IDLE the ring stops
        with ckdiv low, a stage node floats, leaks in about 1 µs at 125 °C and may clock a runt.

@@ -676,6 +676,8 @@ EERR_LOCK_SHIFT = _K["EERR_LOCK_SHIFT"]
 EERR_TRACK_SHIFT = _rtl_param("EERR_TRACK_SHIFT")
 HINT_RUN = _K["HINT_RUN"]
 HINT_FLOOR_K = _K["HINT_FLOOR_K"]            # the hint's reach: floor = base - HINT_FLOOR_K delta
+STEP_LESS = _K["STEP_LESS"]                    # a band step with the reach on lands S - STEP_LESS up,
+STEP_LESS_21 = _K["STEP_LESS_21"]              # S - STEP_LESS_21 from band 2 to band 1
 ARMED_SLACK = _K["ARMED_SLACK"]              # armed (REACH 3): a dwell word at c >= -ARMED_SLACK
 CNF_BIAS = _rtl_param("CNF_BIAS")            # CONFIRM's bias (doc/failures.md)
 DENS_LO_NUM, DENS_HI_NUM = _K["DENS_LO_NUM"], _K["DENS_HI_NUM"]
@@ -714,8 +716,9 @@ N_REGS = 18
  L_G3_D, L_MARK_FL, L_C_ACQ, L_ODD_LAST, L_AHIT, L_WT_HIT, L_MARK_BEST,                # the capture
  L_G3_FL2, L_CPD, L_CPW_B, L_CPW_F, L_CPW_FL,                                        #   CP1's warm unit
  L_RWC, L_G4_C, L_G5_C, L_CB1, L_S3_IB,                                              # CONFIRM's bias
- L_SM_ACC, L_SM_W1, L_SM_PAIR, L_SM_N, L_SM_B1) = range(147)                           # the stored mean
-N_LS = 147
+ L_SM_ACC, L_SM_W1, L_SM_PAIR, L_SM_N, L_SM_B1,                                       # the stored mean
+ L_S3_B) = range(148)                                                                  # S3's band
+N_LS = 148
 W_SM = 10 + KW_MAX                     # a window's sum of intg's 10-bit code (2^KW_MAX words of 1023 at most)
 # controls (ctl[...]): synchronised levels into clk_word
 C_START, C_WARM, C_RUN, C_STORE_REQ = range(4)
@@ -945,6 +948,7 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
 
     # ---------------- S3: the integral's step of the word in S1 ----------------
     nw[L_S3_I] = ls[L_C] * ls[L_G5_UI]
+    nw[L_S3_B] = ls[L_BAND]                # the band whose step constant S3 adds (S4 acts on it an edge on)
     nw[L_S3_IB] = ls[L_C] * ls[L_G5_UI] - ls[L_CB1] * ls[L_G5_UI]   # CONFIRM's step, less its bias
 
     # ---------------- S4: the loop (takes S3's step and the registered verdicts) ----------------
@@ -1063,10 +1067,11 @@ def _logic_rise(ls, regs, ctl, d_in, e_in):
             wrapped = False
             if band != 0 and x < (regs[R_L] << W_FRAC):
                 b_n = band - 1
-                if reach == 1 or reach == 2:
-                    x = x + (s_step << W_FRAC)     # near: no M; the first pass's reach waits for a dwell
-                    if reach == 1:
-                        n_reach = 3
+                if reach != 0:
+                    # a warm sweep, a reach or its retry: S - STEP_LESS up (S - STEP_LESS_21 from band 2,
+                    # by the band S3 saw an edge before), no M, at or above the frequency it left; the
+                    # reach and its rate are kept
+                    x = x + ((s_step - (STEP_LESS_21 if ls[L_S3_B] == 2 else STEP_LESS)) << W_FRAC)
                 else:
                     x = x + ((s_step + m_margin) << W_FRAC)
                 restart = True                 # a band step or wrap: a fresh window and count
@@ -1533,6 +1538,7 @@ class Loop:
         ls[L_FINE] = ls[L_DAC_F] = ls[L_CODE_F2] = FINE_MAX
         ls[L_CP1B] = ls[L_CP2B] = BAND_TOP
         ls[L_CP1I] = ls[L_CP2I] = X_TOP
+        ls[L_S3_B] = BAND_TOP
 
     @property
     def band(self):

@@ -21,7 +21,7 @@ ADDRESSES = ("CTRL", "BOOST", "R", "GAIN_A", "GAIN_T", "KW", "N", "T", "T_U", "S
 CONSTANTS = ("TICK_PCLK", "STORE_TIMEOUT", "STORE_SNAPS", "S1_DROP", "DENS_LO_NUM", "DENS_HI_NUM",
              "ODD_PER_WORD", "EERR_SHIFT", "WARM_MUL", "WARM_ADD", "WARM_SHIFT", "KW_MAX",
              "PRBS_ZERO_RUN", "PRBS_SYNC_WORDS", "SH_MAX", "SH_NEG", "EERR_LOCK_SHIFT", "HINT_RUN",
-             "HINT_FLOOR_K", "ARMED_SLACK")
+             "HINT_FLOOR_K", "ARMED_SLACK", "STEP_LESS", "STEP_LESS_21")
 
 _LINE = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([^;]+);")
 

@@ -26,7 +26,8 @@
 //     and TRACK's (c - b) ui, b CONFIRM's bias as the schedule carried it (a carry-save row more).
 //   S4, rising edge k + 3: intg from its candidates formed in parallel (intg + I or, in CONFIRM and
 //     TRACK, intg + (c - b) ui, less the S1
-//     drop, plus (S + M) 2^10 at a band step; compared with L 2^10 and the clamps by sign bits; the
+//     drop, plus (S + M) 2^10 at a band step (S - STEP_LESS, or STEP_LESS_21 from band 2, with the
+//     reach on); compared with L 2^10 and the clamps by sign bits; the
 //     loads), band, mode and the rules.
 // Windows sum S1's registered counts; a window's totals are registered at the edge that adds its
 // last word, its verdict one edge later, and S4 acts on the verdict one edge after that. A restart
@@ -166,7 +167,8 @@ module rx_loop
   logic [1:0]               ws_cnt;
   // constants from the registers
   logic signed [WH-1:0]     k_sm, k_smd, k_nl, k_nld;   // S + M, S + M - S1_DROP, -L, -L - S1_DROP
-  logic signed [WH-1:0]     k_s, k_sd;                  // S, S - S1_DROP (a band step while near)
+  logic signed [WH-1:0]     k_s, k_sd;                  // S - STEP_LESS, less S1_DROP (a band step, the reach on)
+  logic signed [WH-1:0]     k_s21, k_sd21;              // S - STEP_LESS_21, less S1_DROP (the same from band 2)
   logic [W_XL-1:0]          k_s3;                       // 3 S
   logic signed [11:0]       k_ms;                       // M - S
   // falling edge: the kick's candidates and the launch
@@ -358,6 +360,13 @@ module rx_loop
   logic [WH-1:0] ksd_n;
   logic co_ksd;
   rx_add #(.W(WH)) u_ksd (.a(k_s), .b(~WH'(S1_DROP)), .ci(1'b1), .s(ksd_n), .co(co_ksd));
+  logic [WH-1:0] ksl_n;
+  logic co_ksl;
+  rx_add #(.W(WH)) u_ksl (.a(WH'(s_step)), .b(~WH'(STEP_LESS)), .ci(1'b1), .s(ksl_n), .co(co_ksl));
+  logic [WH-1:0] ksl21_n, ksd21_n;
+  logic co_ksl21, co_ksd21;
+  rx_add #(.W(WH)) u_ksl21 (.a(WH'(s_step)), .b(~WH'(STEP_LESS_21)), .ci(1'b1), .s(ksl21_n), .co(co_ksl21));
+  rx_add #(.W(WH)) u_ksd21 (.a(k_s21), .b(~WH'(S1_DROP)), .ci(1'b1), .s(ksd21_n), .co(co_ksd21));
 
   // the warm offset (x WARM_MUL + WARM_ADD) >> WARM_SHIFT of xl (G2) and of the stored code's x:
   // x WARM_MUL as the sum of x shifted to WARM_MUL's set bits (at most three), two carry-save rows
@@ -426,7 +435,8 @@ module rx_loop
   rx_add #(.W(WV)) u_v2 (.a(WV'(wt_c)), .b(~WV'({1'b0, t_unlock})), .ci(1'b0), .s(v_le_tu),  .co(co_v[2]));
   rx_add #(.W(WV)) u_v3 (.a(WV'(wt_c)), .b(WV'({1'b0, t_unlock})),  .ci(1'b0), .s(v_ge_mtu), .co(co_v[3]));
 
-  // S4's constants K (2^10 code): -S1_DROP, S + M, S + M - S1_DROP, -L, -L - S1_DROP, S, S - S1_DROP
+  // S4's constants K (2^10 code): -S1_DROP, S + M, S + M - S1_DROP, -L, -L - S1_DROP, S - STEP_LESS,
+  // S - STEP_LESS - S1_DROP (STEP_LESS_21 in place of STEP_LESS while band is 2)
   localparam int NK = 7;
   logic signed [WH-1:0] kconst [0:NK-1];
   assign kconst[0] = -WH'(S1_DROP);
@@ -434,8 +444,8 @@ module rx_loop
   assign kconst[2] = k_smd;
   assign kconst[3] = k_nl;
   assign kconst[4] = k_nld;
-  assign kconst[5] = k_s;
-  assign kconst[6] = k_sd;
+  assign kconst[5] = (band == 2'd2) ? k_s21 : k_s;        // S3 takes the band's step constant; S4 acts
+  assign kconst[6] = (band == 2'd2) ? k_sd21 : k_sd;      //   on it an edge later (the model's L_S3_B)
 
   // ================= S3: I = c ui, c = 8 ch + cl (cl = c[2:0] >= 0, ch = c[5:3] in -4..3) =================
   // Beside I, S3 forms the upper parts of I + K 2^10 for S4's constants K (S4 then adds two terms):
@@ -638,10 +648,8 @@ module rx_loop
         x_n  = gt1 ? X_MAX : (drop ? xd : xa);
         if (band != '0 && lt1) begin                       // 3. band step at the low-water mark
           b_n = band - 1'b1;
-          if (reach == 2'd1 || reach == 2'd2) begin          //    near: + S (no M); first -> armed
-            x_n = drop ? xdn : xan;
-            if (reach == 2'd1) reach_n = 2'd3;
-          end else x_n = drop ? xds : xas;
+          if (reach != 2'd0) x_n = drop ? xdn : xan;         //    the reach on: + S - STEP_LESS (no M), reach kept
+          else               x_n = drop ? xds : xas;         //    cold: + S + M
           restart = 1'b1; load = 1'b1;
         end else if (band == '0 && neg1) begin               // 4. the pass ends unlocked:
           if (mark_v && !retry_used) begin                   //    the retry: warm(mark) at r_near
@@ -737,7 +745,7 @@ module rx_loop
       mark_b <= '0; mark_f <= '0; mark_fl <= '0; mark_best <= '0; c_acq <= 1'b0; odd_last <= 1'b0;
       ahit <= '0; wt_hit <= '0; cpd <= '0; cpw_b <= '0; cpw_f <= '0; cpw_fl <= '0; g3_fl2 <= '0;
       sm_acc <= '0; sm_w1 <= '0; sm_pair <= '0; sm_n <= '0; sm_b1 <= '0;
-      k_s <= '0; k_sd <= '0;
+      k_s <= '0; k_sd <= '0; k_s21 <= '0; k_sd21 <= '0;
       g1_xl <= '0; g1_b <= '0; g1_f <= '0; g1_m <= '0;
       g2_xl <= '0; g2_b <= '0; g2_f <= '0; g2_m <= '0; g2_p <= '0; g2_mm <= '0; g2_d <= '0;
       g3_wb <= '0; g3_wf <= '0; g3_b <= '0; g3_f <= '0; g3_m <= '0;
@@ -821,7 +829,7 @@ module rx_loop
       ta <= 8'(({3'b0, tw} << 3) >> kwe);                 // the window's transitions a word, eighths
       rw <= rw_n;
       rwc <= rwc_n;
-      k_s <= WH'(s_step); k_sd <= ksd_n;
+      k_s <= ksl_n; k_sd <= ksd_n; k_s21 <= ksl21_n; k_sd21 <= ksd21_n;
       k_sm <= ksm_n; k_smd <= ksmd_n; k_nl <= knl_n; k_nld <= knld_n; k_s3 <= ks3_n; k_ms <= kms_n;
       // ---- the gain schedule and warm codes of the code as it was ----
       g1_xl <= xl_g;

@@ -59,6 +59,13 @@ package rx_pkg;
   localparam int HINT_RUN       = 2;   // ACQ: words in a row with c >= 0 (formed in ACQ) that mark the
                                        //   rate near: the sweep's reach from there at r_near
   localparam int HINT_FLOOR_K   = 2;   // the hint's reach floor: HINT_FLOOR_K deltas below its base
+  localparam int STEP_LESS      = 16;  // ACQ's band step with the reach on (a warm sweep, a reach or its
+                                       //   retry) lands S - 16 codes up, no M, the reach kept: at or
+                                       //   above the frequency it left wherever the rate is in range
+                                       //   (the DCO's 3 to 2 and 1 to 0 steps are worth 731 to 746 codes
+                                       //   there, doc/logic.md)
+  localparam int STEP_LESS_21   = 32;  //   from band 2 to 1 (both band bits switch; 719 to 730 codes'
+                                       //   worth there): S - 32
   localparam int ARMED_SLACK    = 3;   // REACH 3 (armed, r_far): a word counts toward the dwell with
                                        //   c >= -3, lates - earlies >= r_far - 3 (doc/logic.md)
   localparam int CNF_BIAS       = 3;   // CONFIRM's first window: virtual earlies a word (times the

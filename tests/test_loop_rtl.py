@@ -1,5 +1,6 @@
 """model/loop.py held equal to rx_logic word for word on a cold lock, an unlock with a warm relock,
-a warm sweep that passes its reach, a cold sweep that reloads from its hint and then from its
+a warm sweep that passes its reach, a warm sweep that steps a band (from band 2 on the ss law,
+from band 1 on tt), a cold sweep that reloads from its hint and then from its
 mark (doc/logic.md's capture rules), and a STORE from TRACK after one and after four windows.
 
 The model runs a cold lock (typed tt law, long channel, 10 ps RJ); the words it fed its own copy of
@@ -182,14 +183,20 @@ def test_cold_sweep_reloads_from_its_hint_then_from_its_mark():
     j = int(np.nonzero(reach == 1)[0][0])
     assert reach[j - 1] == 0
     assert hint == (int(tr[j - 4, loop.T_BAND]), int(tr[j - 4, loop.T_CODE]))
-    # a band step while near: the reach armed far (REACH 3) before the floor
-    assert np.any(reach[j:k[0]] == 3)
+    # a band step while near keeps the reach (REACH 1 from the hint to the floor) and lands S - STEP_LESS
+    # codes up (S - STEP_LESS_21 from band 2)
+    steps = [i for i in range(j, k[0]) if b[i] == b[i - 1] - 1]
+    assert steps and np.all(reach[j:k[0]] == 1), steps
+    for i in steps:
+        less = loop.STEP_LESS_21 if b[i - 1] == 2 else loop.STEP_LESS
+        assert int(tr[i, loop.T_CODE]) - int(tr[i - 1, loop.T_CODE]) in range(regs["s"] - less - 40,
+                                                                              regs["s"] - less + 1)
     # the first reload: warm(hint) where the code two edges before fell below hint - 2 delta
     delta = registers.warm_delta(*hint)
     floor2 = hint[0] * regs["s"] + hint[1] + regs["b0"] - loop.HINT_FLOOR_K * delta
     assert (int(tr[k[0], loop.T_BAND]), int(tr[k[0], loop.T_CODE])) == (hint[0], hint[1] + delta)
     assert xl(k[0] - 2) < floor2 <= xl(k[0] - 3), (xl(k[0] - 3), xl(k[0] - 2), floor2)
-    assert reach[k[0] - 1] == 3 and reach[k[0]] == 2
+    assert reach[k[0] - 1] == 1 and reach[k[0]] == 2
     # the retry passes the same floor: REACH 0 (on at r_far), and at the next edge the mark's own reach
     assert reach[k[1] - 1] == 0 and reach[k[1]] == 2 and np.all(reach[k[0]:k[1] - 1] == 2)
     assert xl(k[1] - 3) < floor2
@@ -323,6 +330,49 @@ def test_model_equals_rtl_word_for_word_on_a_warm_sweep_past_its_reach(tmp_path)
     tr, _ = model_warm_reach(regs)
     assert_rtl_equals_model(tr, regs, tmp_path)
     assert reloads(tr).size == 1
+
+
+def model_warm_band_step(regs, corner, rate_bps, drop_pct, seed):
+    """A cold lock on the typed law of the corner, 200 words held, the data lost for 400 words (TRACK
+    unlocks to WAIT and stores the code), then data back drop_pct off: the warm sweep from just above
+    L steps a band down with its reach on. Returns (trace from the data's return, stored code)."""
+    link = loop.Link(rate_bps, loop.DcoLaw.typed(corner), rj_ui_rms=10e-12 * rate_bps, seed=seed, channel="long")
+    lp = loop.Loop(link, regs)
+    link.set_constant(0, 0, 0, 0)
+    t0 = lp.cold_start(t_start_s=400e-9)
+    link.set_data()
+    lp.trace = []
+    assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock cold"
+    lp.words(200)
+    link.set_constant(1, 0, 0, 1)
+    lp.words(400)
+    assert lp.mode == loop.LM_WAIT, "the lost data did not unlock to WAIT"
+    stored = lp.stored
+    k0 = len(lp.trace_array())
+    link.set_data()
+    link.set_ppm(drop_pct * 1e4)
+    assert lp.run_until_locked(lp.t_s + 40e-6) is not None, "the model did not relock warm"
+    lp.words(100)
+    return lp.trace_array(), k0, stored
+
+
+@pytest.mark.parametrize("corner, rate_bps, band_from", [("ss", 1.201e9, 2), ("tt", 1.230e9, 1)])
+def test_model_equals_rtl_word_for_word_on_a_warm_band_step(tmp_path, corner, rate_bps, band_from):
+    """Stored codes 10 to 30 above L, the rate 1 % lower: the warm sweep steps from band_from to the
+    band below with its reach on and lands S - STEP_LESS up (S - STEP_LESS_21 from band 2), less at
+    most a word's sweep; the RTL is equal word for word from the cold lock to the relock."""
+    regs = loop.default_regs()
+    tr, k0, (sb, sf, sv) = model_warm_band_step(regs, corner, rate_bps, -1.0, seed=16)
+    assert sv and sb == band_from and regs["l"] + 10 <= sf <= regs["l"] + 30, (sb, sf)
+    b, c = tr[:, loop.T_BAND].astype(int), tr[:, loop.T_CODE].astype(int)
+    steps = [i for i in range(k0 + 1, len(tr)) if b[i] == b[i - 1] - 1]
+    assert len(steps) == 1 and b[steps[0] - 1] == band_from, steps
+    i = steps[0]
+    less = loop.STEP_LESS_21 if band_from == 2 else loop.STEP_LESS
+    assert c[i] - c[i - 1] in range(regs["s"] - less - 40, regs["s"] - less + 1), (c[i - 1], c[i])
+    assert np.all(tr[i:, loop.T_MODE].astype(int) != loop.LM_WAIT)
+    assert tr[-1, loop.T_LOCKED] == 1 and b[-1] == band_from - 1
+    assert_rtl_equals_model(tr, regs, tmp_path)
 
 
 def test_model_equals_rtl_word_for_word_on_a_rate_step_that_slips(tmp_path):

@@ -1346,3 +1346,53 @@ after, steps four words apart: 937 CPU s at tt in CI at 350f9c6. Its first run o
 stopped on its own check: each run ends on the clock edge that would step the code once more, and the
 count of the code source's changes took that last edge for a step; changes in a run's last 0.5 ns are
 now left out (fixed before 5c40bb8).
+
+## Model: warm relock across a band step from stored codes just above L, rate 1 % lower (fixed at tt and ss)
+Found by a run of the model bench's warm_relock_case from stored codes 140 to 172 at ss: relocks of
+10.07 to 10.68 µs when the rate fell 1 % (5 of 40 above 10 µs), one of 14.84; tt 10.09 µs from band 1
+code 136. The bench's own warm cases stored L + 4, and at ss their first lock already landed in band
+1, so no case crossed a band. Row first: warm_relock_low_code (benches/model.py, 71e0246), a warm wake
+from every stored code L to L + 50 in every band in range, −1 %, long 10 ps and short 1 ps, seeds 1
+to 3, the stored code set directly. On CI's laws at dcdf85b (a scratch driver over that code, not
+committed): tt 10.60 µs (3 of 306 cases above 10), ss 15.42 (113 of 612), ff 16.18 (1 of 246).
+Cause (word traces, ss): a band step in ACQ adds S + M = 816 codes unless the reach is near, so an
+armed warm sweep (REACH 3, r_far) that reaches L lands 1.1 to 2 % above the rate (the DCO's band step
+is worth only 719 to 746 codes in frequency where the rate is in range: S = 768 is exact in current,
+not in frequency, and M is the cold sweep's margin); the dwell then comes at once and r_near sweeps it
+back at about 0.35 % a µs. A near step added S alone, 22 to 49 codes above the frequency it left, and
+set REACH 1 to 3, so the far sweep either dwelt again at once or, from a close landing, ran past the
+rate and its floor and reloaded (the 14 µs cases).
+Fix: a band step with the reach on (REACH 1, 2 or 3: a warm sweep, a reach or its retry) lands
+S − 16 codes up (`STEP_LESS`), S − 32 from band 2 (`STEP_LESS_21`: both band bits switch, and that
+step is worth 719 to 730 codes against 731 to 746 for the other two), no M, the reach kept; the cold
+sweep (REACH 0) keeps S + M. The landing is at or just above the frequency the sweep left on the nine
+typed laws and on CI's measured laws. rtl/rx_loop.sv and model/loop.py together: both constants (and
+each less S1_DROP) are registered from S like the others; S3 takes the one for the band it sees and
+S4 steps on it an edge later (the model's L_S3_B). tests/test_loop_rtl.py replays a warm band step
+from band 2 (ss law) and from band 1 (tt) word for word, and its cold-hint case keeps REACH 1 across
+the step; the logic bench (`signoff sim signoff/rx.toml logic --corner tt`): 0 failures of 31, 0
+unknown outputs; the tests: 626 passed and the listed miss.
+Runs on CI's dcdf85b laws (scratch driver, every code, 306 / 612 / 246 cases), before → after:
+tt 10.60 → 9.76 µs, ss 15.42 → 9.87 (0 of 612 above 10 µs), ff 16.18 → 16.18 (the first-capture miss
+of warm_capture_miss_from_one_code, in band 0 code 169: no band step). On the typed laws (the same
+driver, tt and ss at −40, 27 and 125 °C): 9.17 to 9.61 µs. The listed warm capture miss (ss, band 2
+code 600, +1 %, PRBS31, short 1 ps, stored 596 to 606) has no band step down and read the same with
+the first version below (5.45 to 6.24 µs on CI's law; 11.73 at 601 on the earlier standard-cascode
+law). Routed setup slack at ss (`signoff sim signoff/rx.toml flow`, this tree): −1.401 ns (worst
+u_detect.c → S3's I + K; before, c → S3's I), hold +0.115 ns; fcea34e's tree rerun: −1.307 ns.
+Tried and not taken (the same scratch driver and laws, −1 % unless named):
+1. The step lands S − 16 but REACH 1 still goes to 3 (r_far after a near step): the far sweep from a
+   landing close above the rate ran past it and its floor and reloaded, 13.5 to 14.7 µs at ss.
+2. A low-water hysteresis: a near sweep (REACH 1 or 2; also REACH 3) steps only below L − 24 or L − 48.
+   Fewer steps, but more first-capture misses below L: ss worst 14.5 to 16.4 µs; tt 10.78 at L − 48.
+3. The warm start one band down for stored codes below L + M (at min(1023, f + Δ + S)): no band step
+   at −1 % (ss 8.5 µs), but band b − 1's code 1023 is only 1.45 to 1.9 % above the stored code at
+   L + M on the typed laws, under the 2 % the warm start must add.
+4. No M on a warm step alone (S + 0, REACH 1 still to 3): tt 10.47 µs, ss 11.09.
+5. S − 16 on every step with the reach kept: tt 9.76, ss 10.68 µs (23 of 612 above 10, all band 2
+   codes 140 to 156: the 2 to 1 step lands up to 33 codes above); the model bench at ss read
+   warm_relock 9.24 µs, cold lock 26.05 µs, JTOL 0.336 UIpp and the cold capture (benches/capture.py,
+   seeds 1 and 2) no miss or wrap in 234 cases; but its routed setup slack read −1.513 ns at ss, 0.21 ns
+   worse than the tree before it, over a tenth: left out.
+6. S − 32 on every step: tt at −40 °C 13.27 µs (the 3 to 2 and 1 to 0 steps landed below the rate).
+Open: warm_relock_low_code at ff (16.18 µs, the first-capture miss) stays on signoff/pending.

@@ -104,8 +104,8 @@ tests/test_loop_rtl.py replays the model's words into the RTL and compares every
 | kick's candidates | falling k + ½ | K_m = sat(((intg ≫ 6) − R + m·u) ≫ 4) for m = −16..16 (33 codes), intg's code, band, kick enable | the falling copies made at falling k − ½ of intg, band, kick, R and u, 3u, ..., 15u (as after rising k − 1): a carry-save row and one adder each | below the table | below the table |
 | S2 (launch) | falling k + 1½ | fine = K_(c_lo + c_hi), or intg's code; band | the candidates and S0's one-hot of c_lo (falling k + ½: taken to binary, 17 rows picked by a five-stage shifter, a full word), c_hi's one-hot (rising k + 1: one row picked, half a word) | below the table | below the table |
 | DAC | ckd4 rising k + 1¾ | dac_reg, the DAC code's retiming register beside idac10 (outside rx_logic, cells/dac_reg.spice) | band, fine | | |
-| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP} | S1's c; ui's multiples; the constants (registered) | below the table | below the table |
-| S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S, S − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | below the table | below the table |
+| S3 | rising k + 2 | I = c·ui (radix 8 on c: two multiples of ui, one add); the upper parts (bits 10 and up) of I + K·2^10 for K in {−S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S − STEP_LESS, S − STEP_LESS − S1_DROP} (STEP_LESS_21 in place of STEP_LESS while band is 2: S4 acts on the band S3 saw) | S1's c; ui's multiples; the constants (registered), band | below the table | below the table |
+| S4 | rising k + 3 | intg, band, mode, kick enable, run, REACH and its base, the retry's mark, ODD_LAST, RETRY_USED, stored, since | intg + I + K for K in {0, −S1_DROP, S + M, S + M − S1_DROP, −L, −L − S1_DROP, S − STEP_LESS, S − STEP_LESS − S1_DROP}·2^10 side by side (intg's upper part + S3's, each formed for a carry in of 0 and 1 beside the low 10 bits' adder, whose carry picks one), picked by sign bits, the mode and the registered verdict; the loads' codes from registers | below the table | below the table |
 | windows | rising | sums of c, transitions, odd runs, edge errors, hits (c ≥ 0 formed in ACQ: AHIT); the totals at the window's last word (WT_HIT beside Σc) | S1's registers, C_ACQ | below the table | below the table |
 | stored code's mean | rising | the window's sum of intg's code (SM_ACC, 20 bits); at its last word the window's sum (SM_W1), the last two windows' sum (SM_PAIR, 21 bits: a carry-save row of SM_W1, SM_ACC and the code, one adder), its band (SM_B1) and the count of TRACK's windows of that band (SM_N, to 2); at STORE the mean ((SM_PAIR ≫ kw') + 1) ≫ 1 (an 11-bit increment) | intg's code, band, mode, the window's count; off intg's path | | |
 | verdict | rising (a window's totals + 1) | sum_ok, sum_bad, dens_ok, odd_ok, eerr_ok, eerr_lock, eerr_track | the totals, T, T_u | below the table | below the table |
@@ -274,8 +274,15 @@ The controls are taken in this order; the first that applies is the edge's actio
         from then on: valid at every verdict for kw ≥ 2). At every verdict ODD_LAST ← odd_ok.
      2. a verdict with sum_ok, dens_ok and not odd_ok (S1): x ← x − S1_DROP·2^10 (`S1_DROP` = 64
         codes). x > INTG_MAX: x ← INTG_MAX (no step up).
-     3. band > 0 and x < L·2^10: band − 1; REACH 1 or 2 (near): x ← x + S·2^10 (no M), REACH 1 → 3
-        (2 stays 2); else x ← x + (S + M)·2^10.
+     3. band > 0 and x < L·2^10: band − 1; REACH ≠ 0 (a warm sweep, a reach or its retry): x ← x +
+        (S − `STEP_LESS`)·2^10 (16), or (S − `STEP_LESS_21`)·2^10 (32) from band 2, no M, REACH
+        kept; REACH 0 (the cold sweep): x ← x + (S + M)·2^10. The DCO's band step is worth fewer
+        fine codes in frequency than S (S = 768 is exact in current only): where the rate is in
+        range, 731 to 746 codes for the steps from band 3 and from band 1 and 719 to 730 for the step
+        from band 2, whose both band bits switch (the nine typed laws and the model bench's measured
+        tt, ss and ff laws at dcdf85b). So the step lands at or just above the frequency the sweep
+        left, the least that is never below it; S + M is the cold sweep's reload with its margin.
+        The constant is the one S3 added for the band it saw, an edge before S4's step.
      4. else band = 0 and x < 0, the pass ends: MARK_V and not RETRY_USED: the retry:
         (band, intg) = warm(mark), REACH 2 with base = mark, floor x_m − 2Δ(x_m) and warm(mark),
         RETRY_USED set; else the wrap: band 3, x ← X_TOP, REACH 0, RETRY_USED cleared. Either way
