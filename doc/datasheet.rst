@@ -278,7 +278,8 @@ Results
 Every row at tt / ss / ff. Run: CI at commit 653bc50 (`bash .ci/run` in a fresh clone with an empty
 HOME; rx SIGNOFF OPEN, dco_core SIGNOFF PASS; 63.9 wall minutes) unless the row names another; CI at
 350f9c6 is the same command (44 wall minutes; rx SIGNOFF FAIL on jtol_20mhz_carry alone, listed on
-signoff/pending from dcdf85b on). Corners: tt 1.80 V 27 °C;
+signoff/pending from dcdf85b on), and so is CI at ac6237c (60.7 wall minutes; rx SIGNOFF OPEN, dco_core
+SIGNOFF PASS). Corners: tt 1.80 V 27 °C;
 ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
 
 .. list-table::
@@ -374,12 +375,14 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - (no row; the loop before the pipeline wrapped 0 / 1 / 5 times)
      - model
      - benches/capture.py at 3d521a5 (doc/loop_defaults.rst)
-   * - Warm relock from the wake request, ±1 % drift, PRBS7, PRBS31, 8b/10b
-     - 9.44 / **10.10** / 8.32 µs (ss: PRBS7 from band 2 code 132, −1 %, the known slow sweep after a
-       band step)
-     - ≤ 10 µs (warm_relock: **missed at ss**, pending); stretch ≤ 5 µs: missed
+   * - Warm relock from the wake request, ±1 % drift, PRBS7, PRBS31, 8b/10b; and from stored codes L
+       to L + 50 with the rate 1 % lower
+     - 9.44 / 9.24 / 8.32 µs; from stored codes L to L + 50 with the rate 1 % lower: 9.76 / 9.87 /
+       **16.18** µs (ff: band 0 code 169, the warm sweep's first capture missed, no band step)
+     - ≤ 10 µs (warm_relock: met; warm_relock_low_code: **missed at ff**, pending); stretch ≤ 5 µs:
+       missed
      - model
-     - as cold lock
+     - CI at ac6237c
    * - Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12
      - **0.375** / 0.336 / 0.375 UIpp
      - ≥ 0.3 UIpp (jtol_20mhz)
@@ -416,7 +419,7 @@ ss 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low.
      - CI
    * - rx_logic routed by the stock flow: setup, hold (worst of ss_100C_1v60 and ff_n40C_1v95, 5 %
        derate), route and antenna violations
-     - setup **−1.31** ns at ss; hold +0.113 ns; 0 route, 0 antenna violations (18.2 wall minutes on four threads in CI at 350f9c6; −1.40 ns in CI at 8b984e5)
+     - setup **−1.40** ns at ss; hold +0.115 ns; 0 route, 0 antenna violations (28.2 wall minutes on four threads in CI at ac6237c; −1.31 ns in CI at 350f9c6, −1.40 ns in CI at 8b984e5)
      - slack ≥ 0, 0, 0 (flow_setup_slack: **missed at ss**, pending; the others met)
      - flow
      - CI
@@ -596,29 +599,26 @@ slice therefore ends SIGNOFF FAIL on the specification's row among them; on dco_
   one recursion a word, the kick launched on clk_word's falling edge 2.25 words after a word's last
   bit with the DAC's quarter-word retiming), met at ff_n40C_1v95 and missed at ss_100C_1v60:
   −3.92 ns routed at dfb753a, −1.49 ns after global routing at 7596069 (its prefix adders kept as
-  nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing at afc127f, −4.93 ns routed in CI at 653bc50 with the flow's settings for CI's time (setup repaired on the worst endpoint at each step), and −1.40 ns routed in CI at 8b984e5 with abc's mapping held to a delay target and the kick's rows picked by a shifter (signoff/pending).
+  nets, 208,000 µm², a route too long for CI), −4.95 ns after global routing at afc127f, −4.93 ns routed in CI at 653bc50 with the flow's settings for CI's time (setup repaired on the worst endpoint at each step), −1.40 ns routed in CI at 8b984e5 with abc's mapping held to a delay target and the kick's rows picked by a shifter, and −1.40 ns in CI at ac6237c with the warm band step's constants picked by band (signoff/pending).
   The one-word loop before it read −51.19 ns.
-* **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.77 µs at tt (`signoff sim signoff/rx.toml model --corner tt -j 1` on 09bdc36's tree).
-* **The lane's stored code** (the project's own row r6_stored_code_wander): rx_logic stores intg's
-  code at one edge of TRACK's wander (about ±3 codes, 311 ppm a code at tt), so the open-loop lane's
-  500 ppm bound (R6) is met by its acquisition's seed; over seeds 1 to 8 the store landed beyond it
-  in 1 of 8 at tt and 3 of 8 at ff (doc/failures.md). Not fixed.
+* **Warm relock stretch** (≤ 5 µs, a stretch row that gates nothing): 9.44 µs at tt in CI at ac6237c.
 * **JTOL at the MSB carry's rate** (the project's row jtol_20mhz_carry ≥ 0.3 UIpp): at the rate whose
   lock code sits on the 511/512 carry, with the DAC's code-step loss measured in the run, 0.320 / 0.289
   / 0.297 UIpp at tt / ss / ff in CI at 350f9c6. The estimate moved by ±0.03 between runs of this
   design whose eye and loop were the same, and with no DAC loss at all it read 0.297 to 0.320 at tt
   over four seeds: the long channel's eye at the top of the rate range (0.545 UI at 1e-12 at 1.375
   Gb/s against 0.693 at 1.25), not the DAC's residual step (under 5 ps), sets it. Open.
-* **Warm relock at ss** (warm_relock ≤ 10 µs): 11.73 µs in the model bench at ss with the mended DAC,
-  from the two known faults of the warm sweep below and in signoff/pending (the miss from one stored
-  code, and the slow sweep after a band step from stored codes just above L with the rate 1 % lower:
-  10.95 µs); tt 9.41 µs, ff 8.30 µs. The mended DAC's law (its LSB 1.3 % larger at ss) moved the bench's stored
-  codes onto them; the loop is not changed here.
+* **Warm relock at tt, ss and ff** (warm_relock and the project's row warm_relock_low_code ≤ 10 µs):
+  from stored codes L to L + 50 with the rate 1 % lower, 9.76 / 9.87 / 16.18 µs at tt / ss / ff in CI
+  at ac6237c, where a warm sweep's band step lands S − 16 codes up (S − 32 from band 2) with its reach
+  kept; the ff case (band 0 code 169, long channel, 10 ps, seed 1) is the warm sweep's first capture
+  missed, below, with no band step. The bench's own warm cases: 9.44 / 9.24 / 8.32 µs, met.
 * **The warm capture from one stored code** (the project's own row warm_capture_miss_from_one_code):
-  the model bench's worst warm case at ss (PRBS31, band 2 code 600 drifted +1 %, short channel, 1 ps)
-  relocks in 5.5 to 6.3 µs from stored codes 596 to 606 except 601, from which the warm sweep misses
-  its first capture and relocks in 12.40 µs; the bench's run stores 602 (9.47 µs), so warm_relock at
-  ss is met by that draw (doc/failures.md). Not fixed.
+  the warm sweep can pass the rate unlocked before its first capture and reload at its floor: in the
+  model bench's warm case at ss (PRBS31, band 2 code 600 drifted +1 %, short channel, 1 ps) from
+  stored code 601 on the earlier DAC's law, 12.40 µs (5.5 to 6.3 µs from 596 to 606 otherwise; on the
+  ss law of CI at ac6237c 5.46 to 6.24 µs from every one of them, a scratch driver), and at ff from
+  band 0 code 169 with the rate 1 % lower, 16.18 µs in CI at ac6237c (above). Not fixed.
 * The tool row lane_at_word_values: `signoff sim --at channel=short` writes an unquoted parameter that
   ngspice refuses; the lane takes the channel from its environment instead.
 

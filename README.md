@@ -34,7 +34,7 @@ cores; rx SIGNOFF OPEN, dco_core SIGNOFF PASS, 474 tests passed); the rows of th
 the flow were run again in CI at 8b984e5 (31.8 wall minutes on 8 cores; rx SIGNOFF OPEN with
 flow_setup_slack and the sampler bank's three rows open, dco_core SIGNOFF PASS, 536 tests passed and
 one listed miss: tests/test_loop_gain_switch.py's check that seed 1's code moves 4 codes after the
-gain switch, doc/failures.md), whose figures those rows give where no later run is named; every other row's figure it printed as before. The rows of the DAC, the DCO, the lane, the loop, the logic and the flow were run again in CI at 350f9c6 (a clean clone with an empty HOME, 44 wall minutes on 8 cores: dco_core SIGNOFF PASS, 621 tests passed and the listed miss; rx SIGNOFF FAIL on one row not yet listed then, jtol_20mhz_carry, which signoff/pending lists from dcdf85b on), whose figures those rows give; CI at dcdf85b (the same tree with that row listed) was green in 40 wall minutes: rx SIGNOFF OPEN (flow_setup_slack, warm_relock at ss, jtol_20mhz_carry and the sampler bank's three rows open), dco_core SIGNOFF PASS, 621 tests passed and the listed miss.
+gain switch, doc/failures.md), whose figures those rows give where no later run is named; every other row's figure it printed as before. The rows of the DAC, the DCO, the lane, the loop, the logic and the flow were run again in CI at 350f9c6 (a clean clone with an empty HOME, 44 wall minutes on 8 cores: dco_core SIGNOFF PASS, 621 tests passed and the listed miss; rx SIGNOFF FAIL on one row not yet listed then, jtol_20mhz_carry, which signoff/pending lists from dcdf85b on), whose figures those rows give; CI at dcdf85b (the same tree with that row listed) was green in 40 wall minutes: rx SIGNOFF OPEN (flow_setup_slack, warm_relock at ss, jtol_20mhz_carry and the sampler bank's three rows open), dco_core SIGNOFF PASS, 621 tests passed and the listed miss. The rows of the loop, the logic and the flow were run again in CI at ac6237c (a warm sweep's band step lands S − 16 codes up, S − 32 from band 2; 60.7 wall minutes on 8 cores): rx SIGNOFF OPEN (flow_setup_slack, warm_relock_low_code at ff, jtol_20mhz_carry and the sampler bank's three rows open), dco_core SIGNOFF PASS, 626 tests passed and the listed miss; the warm relock, flow and logic rows give its figures.
 
 | figure | result (tt / ss / ff) | limit | run | from |
 |---|---|---|---|---|
@@ -57,13 +57,13 @@ gain switch, doc/failures.md), whose figures those rows give where no later run 
 | CTLE chain's offset at the samplers' inputs, 200 mismatch samples by operating point | σ 9.18 / 8.19 / 10.00 mV, mean within 0.04 mV; the eye's and JTOL's offset budget \|mean\| + √(30² + (3σ)²) = 40.8 / 38.8 / 42.5 mV | (no row; counted in jtol_20mhz) | CI (model bench) | transistors |
 | Cold lock from the top code, worst of 1.125 to 1.375 Gb/s (25 Mb/s steps and band edges; PRBS31 and 8b/10b at six rates), both channels, 10 ps and 1 ps RJ, PRBS7, PRBS31 and 8b/10b | **34.9** / 26.1 / 40.0 µs, no miss, no wrap (the carry rate's cases included) | ≤ 60 µs (cold_lock) | CI at 350f9c6 | model, extracted DCO law |
 | Cold capture on the extracted DCO laws (`make capture`: tt, ss, ff, seeds 1 to 24, both channels, both jitter cases) | 0 wraps in 936 / 1080 / 792 passes, worst 35.1 / 26.3 / 40.3 µs (the loop before the pipeline: 0 / 1 / 5 wraps); 2808 cases each on PRBS7, PRBS31 and 8b/10b, no miss or wrap | (no row) | benches/capture.py on the model bench's laws, 3d521a5 (doc/loop_defaults.rst) | model, extracted DCO laws |
-| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b | 9.44 / **10.10** / 8.32 µs: missed at ss (PRBS7 from band 2 code 132, −1 %, the known slow sweep after a band step; signoff/pending) | ≤ 10 µs (warm_relock: **missed at ss**, pending); stretch ≤ 5 µs: missed | CI at 350f9c6 | model |
+| Warm relock from the wake request, ±1 % drift, stored codes in every band and at band edges, PRBS7, PRBS31 and 8b/10b; and from stored codes L to L + 50 with the rate 1 % lower (every code, long and short channel, seeds 1 to 3, PRBS7) | 9.44 / 9.24 / 8.32 µs; from stored codes L to L + 50 with the rate 1 % lower: 9.76 / 9.87 / **16.18** µs (ff: band 0 code 169, long channel, 10 ps, seed 1, the warm sweep's first capture missed with no band step; signoff/pending) | ≤ 10 µs (warm_relock: met; warm_relock_low_code: **missed at ff**, pending); stretch ≤ 5 µs: missed | CI at ac6237c | model |
 | Sinusoidal jitter tolerance at 20 MHz, estimate at 1e-12 | **0.375** / 0.336 / 0.375 UIpp (CTLE and sampler offset ±40.8 mV at tt in the eye; data RJ 10 ps rms, DCO jitter 1 ps rms, supply 2 mVpp at 1 MHz with 0.5 % per 10 mV pushing); at tt against frequency 0.80 / 0.24 / 0.25 / 0.33 / 0.38 / 0.34 UIpp at 1 / 2 / 5 / 10 / 20 / 50 MHz (below 0.3 at 2 and 5 MHz: no row there; doc/datasheet.rst) | ≥ 0.3 UIpp at 20 MHz (jtol_20mhz) | CI at 350f9c6 | model |
 | At the rate whose lock code sits on the 511/512 carry (tt 1.358, ss 1.271, ff 1.342 Gb/s), with the DAC's code-step loss measured in the run (−5.1 / −5.5 / −8.7 fs a unit turned on): JTOL at 20 MHz; tracking with no SJ | 0.320 / **0.289** / **0.297** UIpp (an estimate that moved by ±0.03 between runs of this design; signoff/pending); mean error probability 3.4e-16 / 4.3e-16 / 4.4e-16 over 31 / 27 / 35 of 128 phase bins | ≥ 0.3 UIpp (jtol_20mhz_carry, the project's row: **missed at ss and ff**); ≤ 1e-12 (carry_track: met) | CI at 350f9c6 | model |
 | Eye width at ±30 mV, no RJ (R11); at the offset budget; at 1e-12 with 10 ps RJ and the budget | 0.850 / 0.804 / 0.836 UI; 0.836 / 0.786 / 0.807 UI; 0.693 / 0.642 / 0.675 UI | ≥ 0.55 UI (design review) | CI | model from transistor pulse responses |
 | Logic bench (cocotb on Verilator, closed around the model) and Icarus reset test | **0 failures in 31 cases** (stall_14lsb_r5 with R5's gains and the defaults, PRBS31 and 8b/10b cold and warm cases, enable low and presetn from TRACK at the DCO's top and bottom); 0 unknown outputs; in the model, R5's gains lock more than 0.25 % off in 0 of 60 seeds with CONFIRM's first-window bias (11 of 60 without it; doc/failures.md) | 0, ≥ 8, 0 (logic_failures, logic_cases, logic_unknown_outputs: met) | CI | logic |
 | Start-up from 0 V (R14): pads within 10 mV of vcm after the supply ramp's start; `locked` after it (T_START 128 µs, then the first lock on the model) | 98.1 / 105.7 / 93.0 µs; 164.9 / 155.3 / 171.6 µs; bias, DAC, CTLE tail and headroom within 0.02 %, the ring at START's end within 0.003 % of its operating point | the project's startup rows (met) | CI | transistors (supply ramp, bias, en_fast, CTLE, ring), model (first lock) |
-| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup **−1.31 ns** at ss, hold +0.113 ns; 0 route and 0 antenna violations; 18.2 wall minutes (47.0 CPU) on four threads in CI at 350f9c6 (with the stored code's window mean; earlier: −1.40 ns in CI at 8b984e5, −4.93 ns in CI at 1f807f4 with the stock mapping, −3.92 ns at dfb753a; worst by stage at fb02b59 in doc/logic.md) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts; hold, route, antenna: met) | CI at 350f9c6 | flow |
+| rx_logic through the kit's stock OpenROAD flow (flow/rx_logic.sh on four threads; sky130hd ss_100C_1v60 and ff_n40C_1v95, 5 % derate, clk_word 6.4 ns with band/fine launched on its falling edge, pclk 20 ns), routed, the pipelined loop | setup **−1.40 ns** at ss, hold +0.115 ns; 0 route and 0 antenna violations; 28.2 wall minutes (77.6 CPU) on four threads in CI at ac6237c (with the warm band step's constants picked by band; earlier: −1.31 ns in CI at 350f9c6 with the stored code's window mean, −1.40 ns in CI at 8b984e5, −4.93 ns in CI at 1f807f4 with the stock mapping, −3.92 ns at dfb753a; worst by stage at fb02b59 in doc/logic.md) | slack ≥ 0, 0 violations (flow_setup_slack: **missed at ss**, pending with this design's attempts; hold, route, antenna: met) | CI at ac6237c | flow |
 
 How the margins moved from the schematic to the extracted ring, corner by corner, is in
 [doc/margins.rst](doc/margins.rst); in short:
@@ -124,7 +124,9 @@ and the sampler bank's three rows, dco_core SIGNOFF PASS, 536 tests passed and o
 flow 27.0 wall minutes and still the last of rx's benches by 72 s (the lane's last corner before
 it), the faults 4.0 minutes after it: CI's 30 minutes are missed by 1.8, doc/failures.md; at 350f9c6, with
 the DAC's code-step transients in the model bench, its fault's reruns and dac_code_step, 44 minutes:
-the spec phase 29.4, the flow 18.2 of them, the faults 11.0).
+the spec phase 29.4, the flow 18.2 of them, the faults 11.0; at ac6237c, with the model bench's 1,164 warm
+cases from stored codes L to L + 50, 60.7 minutes: the spec phase 46.1, the flow 28.2 of them on four
+threads, the faults 14.1, the tests 19.2 beside them).
 
 Tools the project needs on the machine: `signoff` (the project's sign-off command, installed with
 the machine; the project writes no check of its own for what it checks, and only its last line

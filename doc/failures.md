@@ -1380,6 +1380,12 @@ code 600, +1 %, PRBS31, short 1 ps, stored 596 to 606) has no band step down and
 the first version below (5.45 to 6.24 µs on CI's law; 11.73 at 601 on the earlier standard-cascode
 law). Routed setup slack at ss (`signoff sim signoff/rx.toml flow`, this tree): −1.401 ns (worst
 u_detect.c → S3's I + K; before, c → S3's I), hold +0.115 ns; fcea34e's tree rerun: −1.307 ns.
+CI at ac6237c (this change, 60.7 wall minutes): warm_relock_low_code 9.76 / 9.87 / 16.18 µs at tt / ss
+/ ff (1 of 1,164 cases above 10 µs, the ff case above), warm_relock 9.44 / 9.24 / 8.32 µs (ss 10.10 in
+CI at 350f9c6: met now), cold lock 34.9 / 26.1 / 40.0 µs, JTOL at 20 MHz 0.375 / 0.336 / 0.375 and at
+the carry's rate 0.320 / 0.289 / 0.297 UIpp as before; routed setup −1.401 ns; the logic bench 0
+failures of 31; 626 tests passed and the listed miss. The listed warm capture case on CI's ss law
+(scratch driver): 5.46 to 6.24 µs from stored codes 596 to 606, as before.
 Tried and not taken (the same scratch driver and laws, −1 % unless named):
 1. The step lands S − 16 but REACH 1 still goes to 3 (r_far after a near step): the far sweep from a
    landing close above the rate ran past it and its floor and reloaded, 13.5 to 14.7 µs at ss.
