@@ -38,10 +38,11 @@ def model_cold_lock(regs, rate_bps=1.25e9, words_after_lock=300):
     return lp.trace_array()
 
 
-def locked_then_lost(regs, rate_bps, seed):
-    """The model after a cold lock and 200 words locked, then the data lost for 400 words (R8's idle
-    pattern, c = +16 a word): TRACK has unlocked to WAIT and holds the code. Returns (link, loop)."""
-    link = loop.Link(rate_bps, loop.DcoLaw.typed("tt"), rj_ui_rms=10e-12 * rate_bps, seed=seed, channel="short")
+def locked_then_lost(regs, rate_bps, seed, corner="tt", channel="short"):
+    """The model (typed law of the corner) after a cold lock and 200 words locked, then the data lost
+    for 400 words (R8's idle pattern, c = +16 a word): TRACK has unlocked to WAIT and holds the code.
+    Returns (link, loop)."""
+    link = loop.Link(rate_bps, loop.DcoLaw.typed(corner), rj_ui_rms=10e-12 * rate_bps, seed=seed, channel=channel)
     lp = loop.Loop(link, regs)
     link.set_constant(0, 0, 0, 0)
     t0 = lp.cold_start(t_start_s=400e-9)
@@ -336,17 +337,7 @@ def model_warm_band_step(regs, corner, rate_bps, drop_pct, seed):
     """A cold lock on the typed law of the corner, 200 words held, the data lost for 400 words (TRACK
     unlocks to WAIT and stores the code), then data back drop_pct off: the warm sweep from just above
     L steps a band down with its reach on. Returns (trace from the data's return, stored code)."""
-    link = loop.Link(rate_bps, loop.DcoLaw.typed(corner), rj_ui_rms=10e-12 * rate_bps, seed=seed, channel="long")
-    lp = loop.Loop(link, regs)
-    link.set_constant(0, 0, 0, 0)
-    t0 = lp.cold_start(t_start_s=400e-9)
-    link.set_data()
-    lp.trace = []
-    assert lp.run_until_locked(t0 + 100e-6) is not None, "the model did not lock cold"
-    lp.words(200)
-    link.set_constant(1, 0, 0, 1)
-    lp.words(400)
-    assert lp.mode == loop.LM_WAIT, "the lost data did not unlock to WAIT"
+    link, lp = locked_then_lost(regs, rate_bps, seed, corner=corner, channel="long")
     stored = lp.stored
     k0 = len(lp.trace_array())
     link.set_data()
