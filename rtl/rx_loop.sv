@@ -26,7 +26,7 @@
 //     and TRACK's (c - b) ui, b CONFIRM's bias as the schedule carried it (a carry-save row more).
 //   S4, rising edge k + 3: intg from its candidates formed in parallel (intg + I or, in CONFIRM and
 //     TRACK, intg + (c - b) ui, less the S1
-//     drop, plus (S + M) 2^10 at a band step (S - STEP_LESS, or STEP_LESS_21 from band 2, with the
+//     drop, plus (S + M) 2^10 at a band step (S - STEP_LESS, or S - STEP_LESS_21 from band 2, with the
 //     reach on); compared with L 2^10 and the clamps by sign bits; the
 //     loads), band, mode and the rules.
 // Windows sum S1's registered counts; a window's totals are registered at the edge that adds its
