@@ -35,6 +35,7 @@ LAY = {
 
 # rules used (um x 1000): licon 170, space 170; diff encl. of licon 60 along the finger; licon to
 # gate 55 (we keep 60); poly licon to pdiff 235 (we keep 250); li encl. of licon 80 on two sides;
+# npc encl. of a poly licon 100 on every side;
 # mcon 170, met1 encl. 30/60; via 150, met1 and met2 encl. 55/85; via2 200, met2 40/85, met3 65.
 SD = 290          # source/drain width: licon 170 + 60 to the gate on each side
 CO = 170
@@ -141,7 +142,8 @@ def mos(pen, x0, yb, w, l, nf, imp, bar=None, bar_side="top", li_ext=None):
         else:
             by1, by2, cy = yb - 530, yb - 130, yb - 450
         pen.box("poly", min(fx) - max(l / 2, 135), by1, max(fx) + max(l / 2, 135), by2)
-        pen.box("npc", min(fx) - max(l / 2, 135) - 40, cy - 100, max(fx) + max(l / 2, 135) + 40,
+        # npc 100 past each end licon (licon 85 from its finger's centre, the bar 135 at least)
+        pen.box("npc", min(fx) - max(l / 2, 135) - 50, cy - 100, max(fx) + max(l / 2, 135) + 50,
                 cy + CO + 100)
         for x in fx:
             pen.box("licon", x - 85, cy, x + 85, cy + CO)
