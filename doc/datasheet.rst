@@ -572,9 +572,10 @@ Layout
 ======
 
 dco_core (ring core, band switches and phase buffers) is drawn by layout/dco_core.py (klayout.db):
-92.63 × 20.47 µm (1896 µm²), DRC 0 in Magic's full rules and the kit's KLayout deck, LVS 110 devices
-and 12 ports matched, the eight ring nodes at 5.90 to 6.14 fF of wire (signoff/dco_core.toml,
-doc/layout.rst).
+92.63 × 20.47 µm (1896 µm²), DRC 0 in Magic's full rules and the kit's KLayout deck sky130A_mr.drc,
+npc 100 nm or more round all 134 poly licons (layout/npc_check.py, the rule that deck does not hold
+outside areaid:core), LVS 110 devices and 12 ports matched, the eight ring nodes at 5.90 to 6.14 fF
+of wire (signoff/dco_core.toml, doc/layout.rst).
 
 .. image:: ../plots/layout.png
    :width: 90 %
@@ -636,7 +637,7 @@ What is not claimed
 * Only dco_core is drawn. The other blocks are schematics with estimated wire loads; no fill, no
   dummy devices in dco_core's banks, no LEF, no resistance extraction.
 * No antenna check runs on dco_core: its signoff (signoff/dco_core.toml) runs DRC (Magic's full
-  rules and the kit's KLayout deck), LVS, extraction and the quadrature bench, none of which checks
-  the antenna rule (doc/layout.rst). The antenna rows are rx_logic's, from the routed flow.
+  rules and the kit's KLayout deck sky130A_mr.drc), LVS, extraction and the quadrature bench, none
+  of which checks the antenna rule (doc/layout.rst). The antenna rows are rx_logic's, from the routed flow.
 * Crossed corners (sf, fs, slow-cold, fast-hot at 1.71 V) were run on blocks outside CI, not on the
   whole lane (doc/crossed_corners.rst, doc/margins.rst).

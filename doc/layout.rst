@@ -4,8 +4,10 @@ dco_core layout
 The one drawn block. ``make gds`` (part of ``make build``) runs layout/dco_core.py, one script on
 klayout.db that places every device as its own rectangles on the kit's layers and draws its own
 wires, and writes build/gds/dco_core.gds; signoff/dco_core.toml judges it (Magic's full rules and
-the kit's KLayout deck, LVS with netgen, extraction with Magic in "c" mode). The GDS is never
-committed. ``make layout-plot`` draws plots/layout.png from it.
+the kit's KLayout deck sky130A_mr.drc, LVS with netgen, extraction with Magic in "c" mode).
+layout/npc_check.py (run by tests/test_layout_npc.py) holds npc 100 nm or more round every poly
+licon, the kit's licon.15, which sky130A_mr.drc does not hold outside areaid:core (a tool row on
+signoff/pending). The GDS is never committed. ``make layout-plot`` draws plots/layout.png from it.
 
 Floorplan
 ---------
@@ -70,10 +72,19 @@ All from layout/dco_core.py and cells/dco_core.spice at commit 6b093f3 (build/gd
 from ``make gds``).
 
 ``signoff run signoff/dco_core.toml --only drc,lvs,pex``: DRC no violation (Magic full rules and the
-KLayout deck), LVS 110 devices and 12 ports match, area 1896 µm² (dco_core.area_um2, 92.63 x
+kit's KLayout deck sky130A_mr.drc), LVS 110 devices and 12 ports match, area 1896 µm² (dco_core.area_um2, 92.63 x
 20.47 µm), 351.9 fF of wiring in all. ``signoff run signoff/dco_core.toml --only lvs,faults``: the
 layout's fault (tests/faults/dco_layout_b1op_on_partner.patch, stage 1's B1op gate led to on1's
 track; refreshed for the moved lines) is caught by LVS.
+
+At cc8e23b (the gate bars' npc drawn 50 nm past the bar, 100 nm past its end licons): ``signoff run
+signoff/dco_core.toml`` SIGNOFF PASS (drc, lvs, pex, dco_phase, the LVS fault), Magic's extraction
+the same file as at 8078122. ``$PYTHON_EXE layout/npc_check.py build/gds/dco_core.gds``: 134 poly
+licons, none outside npc, none enclosed by under 100 nm (worst 100 nm). The kit's other KLayout
+deck, sky130A.lydrc, with its front-end rules switched on in a copy (run by hand, not in CI): no
+licon.15 marker (8 at 8078122); two licon.12 markers, each a whole multi-finger diffusion 8 µm
+tall (that deck marks a diffusion wider than 5.7 µm both ways, licons or not); each of the 413
+source/drain regions holds licons (a klayout.db script run by hand, not committed).
 
 Wiring capacitance from ``signoff extract signoff/dco_core.toml`` and
 ``build/venv/bin/python3 layout/wire_caps.py build/extracted/dco_core.spice NET ...`` (every

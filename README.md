@@ -50,7 +50,7 @@ gain switch, doc/failures.md), whose figures those rows give where no later run 
 | DCO range, every band at codes 0 and 1023, −40 and 125 °C at each corner | lowest 519.93 MHz (ff −40 °C), highest **747.23 MHz** (ss 125 °C), least band overlap 28.14 MHz (ss 125 °C); top at ff −40 °C 1223.3 MHz (≤ 1.25 GHz rating) | ≤ 550, ≥ 700, ≥ 0 (dco_low, dco_high, dco_overlap: met) | CI at 350f9c6 | extracted |
 | The same with mismatch, 3 samples | ss 125 °C top 733.5 to 738.5 MHz; ff −40 °C low 477.5 to 522.7, top 1191.9 to 1207.9 MHz | as above | `benches/blocks/dco_at.py --seed 1..3`, extraction of 6b093f3 | extracted |
 | DCO quadrature error, band 1, fine 512, lane's loads (signoff/dco_core.toml) | **6.80 / 9.12 / 5.11 ps** at 678.7 / 547.2 / 859.3 MHz; dco_core 1.59 / 1.25 / 2.06 mA | ≤ 20 ps (quadrature_error: met) | CI | extracted |
-| dco_core drawn (signoff/dco_core.toml) | DRC 0 (Magic's full rules and the kit's KLayout deck), LVS 110 devices and 12 ports match, 1896 µm² (92.6 × 20.5 µm), 352 fF of wiring; ring nodes 5.90 to 6.14 fF; SIGNOFF PASS | 0, match | CI | layout |
+| dco_core drawn (signoff/dco_core.toml) | DRC 0 (Magic's full rules and the kit's KLayout deck sky130A_mr.drc, as signoff runs them), npc 100 nm or more round all 134 poly licons (layout/npc_check.py: the kit's licon.15, which that deck does not hold outside areaid:core; a tool row on signoff/pending), LVS 110 devices and 12 ports match, 1896 µm² (92.6 × 20.5 µm), 352 fF of wiring; ring nodes 5.90 to 6.14 fF; SIGNOFF PASS | 0, match | CI | layout |
 | DCO fine step at any binary carry; reversal; 10 mismatch samples | 0.257 to 0.377 MHz; at most 0.016 MHz (tt; at ss, `signoff sim ... dac_steps --corner ss` at 8581af4: 0.197 to 0.280 MHz, at most 0.020) | ≤ 0.5 MHz, ≤ 0.2 MHz (dac_carry_step, dac_reversal: met) | CI at 350f9c6 | extracted dco_core, idac10 and bias_gen schematics |
 | DCO phase at a fine-code step through dac_reg (255/256 and 511/512, both ways; the code from stand-in launch flops with ~1 ns of routed skew), at the band whose 511/512 carry lies in the rate range (tt 1, ss 2, ff 0) | −2.62 to +1.04 / −2.81 to +1.08 / −4.43 to +0.69 ps: worst **−0.0036 / −0.0036 / −0.0060 UI**; dac_reg's outputs within 15 ps (the unmended DAC through dac_reg at tt: up to 122.5 ps, 86.6 at band 1's 511 → 512; doc/failures.md) | within ±0.02 UI (dac_code_step_phase, the project's row: met) | CI at 350f9c6 | extracted dco_core, transistors |
 | Sampler offset, mean ± 3σ, 20 mismatch samples | −27.99 to +28.42 mV (σ 9.4 mV) | within ±30 mV (sampler_offset: met) | CI | transistors |
@@ -193,7 +193,7 @@ Choices in the blocks' ports, levels and registers, with their reasons (the IDs 
 | folder | what |
 |---|---|
 | cells/ | the eight leaf blocks (SPICE subcircuits, transistors) |
-| layout/ | dco_core.py (the klayout.db script that draws dco_core), merge_fingers.py (the simulated netlist: Magic's extraction with parallel fingers merged), plot_layout.py (both layout pictures), wire_caps.py, dco_core_magic.toml (for `signoff extract` in the build) |
+| layout/ | dco_core.py (the klayout.db script that draws dco_core), merge_fingers.py (the simulated netlist: Magic's extraction with parallel fingers merged), plot_layout.py (both layout pictures), wire_caps.py, npc_check.py (npc round every poly licon, the kit's 100 nm), dco_core_magic.toml (for `signoff extract` in the build) |
 | rtl/ | rx_logic, one module a file (SystemVerilog) |
 | flow/ | rx_logic.sh (the kit's stock OpenROAD flow on sky130hd into build/flow), config.mk, constraint.sdc (clocks, derate, port budgets), its hooks, report.tcl (the routed timing at both Liberty corners) |
 | benches/ | the signoff benches: lane.py, ctle_eye.py, dco_range.py, dac_steps.py, sampler.py, model.py, logic.py, dco_phase.py, flow.py, startup.py, ctle_offset.py; their shared measurements (measure.py, dco_curve.py, pulse.py); blocks/ (each block's design decks) |

@@ -1402,3 +1402,11 @@ Tried and not taken (the same scratch driver and laws, −1 % unless named):
    worse than the tree before it, over a tenth: left out.
 6. S − 32 on every step: tt at −40 °C 13.27 µs (the 3 to 2 and 1 to 0 steps landed below the rate).
 Open: warm_relock_low_code at ff (16.18 µs, the first-capture miss) stays on signoff/pending.
+
+## dco_core: npc 90 nm past the end licons of four gate bars (fixed)
+The kit's KLayout deck sky130A.lydrc, with its front-end rules on, marked licon.15 8 times: mos()
+drew a gate bar's npc 40 nm past the bar, 90 nm past its end licons where the fingers are 150 nm
+long, under the kit's 100 nm. signoff's deck (sky130A_mr.drc) holds that enclosure only inside
+areaid:core, so signoff's drc passed it. Fix (cc8e23b): the npc 50 nm past the bar; layout/npc_check.py
+and tests/test_layout_npc.py hold the rule (the planted tests/faults/dco_layout_npc_short.patch is
+found), with a tool row on signoff/pending.
