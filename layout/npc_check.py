@@ -40,15 +40,15 @@ def measure(gds):
     npc = region(NPC)
     licons = region(LICON) & region(POLY)
     outside = licons - npc
-    under = npc.enclosing_check(licons, int(round(ENCLOSURE_NM / nm)), False, db.Metrics.Euclidian)
     near = npc.enclosing_check(licons, int(round(LOOK_NM / nm)), False, db.Metrics.Euclidian)
-    worst, at = None, None
+    under, worst, at = 0, None, None
     for ep in near.each():
         d = ep.distance() * nm
+        under += d < ENCLOSURE_NM
         if worst is None or d < worst:
             c = ep.second.bbox().center()
             worst, at = d, (c.x * ly.dbu, c.y * ly.dbu)
-    return {"poly_licons": licons.count(), "outside": outside.count(), "under": under.count(),
+    return {"poly_licons": licons.count(), "outside": outside.count(), "under": under,
             "worst_nm": worst, "worst_at_um": at}
 
 
